@@ -1,0 +1,57 @@
+# Dutile: read top to bottom.
+#   make            venv if missing, then build and sign off the default size
+#   make test       short form of every bench (CI)
+#   make all-sizes  every N = 4..8 plus extra splits at N = 6
+#   make mc         long Monte Carlo sweeps
+#   make bench      performance table (build/bench.md)
+
+PYTHON3  ?= python3.11
+VENV     := .venv
+PY       := $(VENV)/bin/python
+DUTILE   := $(PY) -m dutile
+BITS     ?= 6
+CORNERS  ?= default
+BUILD    := build
+
+.PHONY: all venv default hand spec test all-sizes mc bench clean
+
+all: default
+
+# ---- the project venv (uv is installed into the venv itself) -------------------------------
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	@command -v $(PYTHON3) >/dev/null || { echo "make: missing tool: $(PYTHON3)"; exit 1; }
+	test -x $(PY) || $(PYTHON3) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check uv
+	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.txt
+	touch $@
+
+# ---- the default size: hand analysis, blocks, sign-off ---------------------------------------
+default: venv
+	$(DUTILE) hand --bits $(BITS)
+	$(DUTILE) build --bits $(BITS) --corners $(CORNERS)
+
+hand: venv
+	$(DUTILE) hand --bits $(BITS)
+
+spec: venv
+	$(DUTILE) spec
+
+# ---- tests: short form of every bench ---------------------------------------------------------
+test: venv
+	$(PY) -m pytest -q -m "not long" tests
+
+# ---- long sweeps -------------------------------------------------------------------------------
+all-sizes: venv
+	for n in 4 5 6 7 8; do $(DUTILE) build --bits $$n --corners $(CORNERS) || exit 1; done
+	$(DUTILE) build --bits 6 --msb 3 --corners $(CORNERS)
+	$(DUTILE) build --bits 6 --msb 5 --corners $(CORNERS)
+
+mc: venv
+	$(PY) -m pytest -q -m long tests
+
+bench: venv
+	$(PY) -m dutile.bench $(BUILD)/bench.md
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,241 @@
+"""The one module that knows the IHP SG13G2 kit.
+
+Everything that touches a kit path, a kit runner or a model-library section
+goes through here.  Nothing else in Dutile hard-codes a kit path.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    """A missing or wrong kit, tool or package; str() is one line naming it."""
+
+
+# --------------------------------------------------------------------------- paths
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+@lru_cache(maxsize=None)
+def kit_dir() -> Path:
+    d = pdk_root() / KIT_NAME
+    for must in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models/cornerMOSlv.lib",
+                 "libs.tech/klayout/tech/drc/run_drc.py", "libs.tech/klayout/tech/lvs/run_lvs.py"):
+        if not (d / must).exists():
+            raise KitError(f"kit {KIT_NAME} not found or incomplete: missing {d / must} (set PDK_ROOT)")
+    return d
+
+
+def tech(*parts: str) -> Path:
+    """Path inside the kit's libs.tech."""
+    return kit_dir() / "libs.tech" / Path(*parts)
+
+
+def ref(*parts: str) -> Path:
+    """Path inside the kit's libs.ref (stdcells etc.)."""
+    return kit_dir() / "libs.ref" / Path(*parts)
+
+
+def doc(*parts: str) -> Path:
+    return kit_dir() / "libs.doc" / Path(*parts)
+
+
+def models_dir() -> Path:
+    return tech("ngspice", "models")
+
+
+def magicrc() -> Path:
+    return tech("magic", "ihp-sg13g2.magicrc")
+
+
+def drc_runner() -> Path:
+    return tech("klayout", "tech", "drc", "run_drc.py")
+
+
+def lvs_runner() -> Path:
+    return tech("klayout", "tech", "lvs", "run_lvs.py")
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's run_drc.py / run_lvs.py (has klayout, docopt)."""
+    exe = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
+    if not Path(exe).exists():
+        raise KitError(f"kit runner python not found: {exe} (needed for run_drc.py/run_lvs.py)")
+    return exe
+
+
+def require_tool(name: str) -> str:
+    p = shutil.which(name)
+    if not p:
+        raise KitError(f"tool not found on PATH: {name}")
+    return p
+
+
+# --------------------------------------------------------------------------- corners
+MOS_CORNERS = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss"}
+CAP_CORNERS = {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}
+RES_CORNERS = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
+# Shorthands: a MOS corner alone pairs with the passive corner that pushes the
+# same way (fast devices with best-case passives, slow with worst-case).
+SHORTHAND = {"tt": ("tt", "typ", "typ"), "ff": ("ff", "bcs", "bcs"), "ss": ("ss", "wcs", "wcs")}
+CORNER_SETS = {
+    "default": ["tt-typ-typ", "ff-bcs-bcs", "ss-wcs-wcs"],
+    "typ": ["tt-typ-typ"],
+    "full": [f"{m}-{c}-{r}" for m in MOS_CORNERS for c in CAP_CORNERS for r in RES_CORNERS],
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    mos: str = "tt"
+    cap: str = "typ"
+    res: str = "typ"
+
+    @property
+    def name(self) -> str:
+        return f"{self.mos}-{self.cap}-{self.res}"
+
+    def lib_lines(self, mismatch: bool = False) -> str:
+        """The .lib lines selecting this corner from the kit's corner files."""
+        sfx = "_mismatch" if mismatch else ""
+        return "\n".join([
+            f".lib cornerMOSlv.lib {MOS_CORNERS[self.mos]}{sfx}",
+            f".lib cornerCAP.lib {CAP_CORNERS[self.cap]}{sfx}",
+            f".lib cornerRES.lib {RES_CORNERS[self.res]}{sfx}",
+        ])
+
+
+def parse_corner(text: str) -> Corner:
+    t = text.strip().lower()
+    if t in SHORTHAND:
+        return Corner(*SHORTHAND[t])
+    parts = t.replace("/", "-").replace("_", "-").split("-")
+    if len(parts) == 3 and parts[0] in MOS_CORNERS and parts[1] in CAP_CORNERS and parts[2] in RES_CORNERS:
+        return Corner(*parts)
+    raise ValueError(f"unknown corner '{text}': use tt|ff|ss, a set ({'|'.join(CORNER_SETS)}) "
+                     f"or MOS-CAP-RES with MOS in {sorted(MOS_CORNERS)}, CAP/RES in typ|bcs|wcs")
+
+
+def parse_corners(text: str) -> list[Corner]:
+    out: list[Corner] = []
+    for item in text.split(","):
+        item = item.strip()
+        if not item:
+            continue
+        names = CORNER_SETS.get(item.lower(), [item])
+        for n in names:
+            c = parse_corner(n)
+            if c not in out:
+                out.append(c)
+    if not out:
+        raise ValueError("empty corner list")
+    return out
+
+
+# --------------------------------------------------------------------------- ngspice
+def spice_env() -> dict:
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root())
+    env["PDK"] = KIT_NAME
+    return env
+
+
+def prepare_spice_rundir(run_dir: Path) -> Path:
+    """Make run_dir an ngspice run directory for the kit (copies the kit .spiceinit)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(tech("ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    return run_dir
+
+
+def run_ngspice(deck: Path, run_dir: Path | None = None, timeout: float = 1200) -> str:
+    """Run an ngspice deck in batch mode in its (prepared) run directory; return the log."""
+    require_tool("ngspice")
+    deck = Path(deck)
+    run_dir = prepare_spice_rundir(run_dir or deck.parent)
+    p = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=run_dir, env=spice_env(),
+                       capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (run_dir / (deck.stem + ".log")).write_text(log)
+    fatal = [l for l in log.splitlines() if l.lower().startswith(("error", "fatal"))
+             or "simulation(s) aborted" in l.lower() or "no such vector" in l.lower()]
+    if p.returncode != 0 or fatal:
+        msg = fatal[0] if fatal else f"exit {p.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck.name}: {msg} (log: {run_dir / (deck.stem + '.log')})")
+    return log
+
+
+def read_wrdata(path: Path):
+    """Read an ngspice `wrdata` file into a numpy array (columns as written)."""
+    import numpy as np
+    return np.loadtxt(path, ndmin=2)
+
+
+# --------------------------------------------------------------------------- klayout.db PCells
+@lru_cache(maxsize=None)
+def pcell_library():
+    """Load the kit PCell library SG13_dev into klayout.db; return (db module, library)."""
+    k = tech("klayout")
+    for p in (k / "python" / "pycell4klayout-api" / "source" / "python", k / "python"):
+        if str(p) not in sys.path:
+            sys.path.insert(0, str(p))
+    try:
+        import klayout.db as db
+        import pya  # noqa: F401  (the kit's PCell code imports pya)
+        import psutil  # noqa: F401
+    except ImportError as e:
+        raise KitError(f"venv package missing: {e.name} (run `make venv`)") from e
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    lib = db.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise KitError("kit PCell library SG13_dev did not register")
+    return db, lib
+
+
+def new_layout():
+    """A klayout.db Layout with the kit technology and the PCell library loaded."""
+    db, _ = pcell_library()
+    ly = db.Layout()
+    ly.technology_name = "sg13g2"
+    ly.dbu = 0.001
+    return ly
+
+
+def pcell(ly, name: str, **params):
+    """Instantiate a kit device PCell (SG13_dev) in ly; parameters as strings ('2u')."""
+    pcell_library()
+    c = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if c is None:
+        raise KitError(f"kit PCell {name} could not be created with {params}")
+    return c
+
+
+# Layer numbers (GDS layer/datatype) by "Name.purpose", read at run time from the
+# kit's layer properties: libs.tech/klayout/tech/sg13g2.lyp.
+@lru_cache(maxsize=None)
+def layer_map() -> dict:
+    import re
+    text = tech("klayout", "tech", "sg13g2.lyp").read_text()
+    m: dict = {}
+    for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)", text):
+        l, d = src.split("/")
+        m[name.strip()] = (int(l), int(d))
+    return m
+
+
+def layer(name: str, purpose: str = "drawing") -> tuple[int, int]:
+    """GDS (layer, datatype) of kit layer `name`.`purpose`, e.g. layer("TopMetal2")."""
+    try:
+        return layer_map()[f"{name}.{purpose}"]
+    except KeyError:
+        raise KitError(f"layer {name}.{purpose} not in the kit layer table") from None

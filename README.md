@@ -1,0 +1,18 @@
+# Dutile
+
+A Python array compiler for IHP SG13G2: current-steering amplitude DACs (N = 4..8, unary MSBs +
+binary LSBs) for a 2.5 GHz digital polar transmitter, driving an on-chip differential-to-single-ended
+LC balun with our own spiral inductors. See DEVELOPERS.md for the brief and the rules.
+
+## Set-up on a fresh machine
+
+```
+make
+make test
+```
+
+`make` creates the project venv (`.venv`, Python 3.11, pinned `requirements.txt`) if missing, then
+builds and signs off the default size into `build/`. `make test` runs the short form of every bench.
+
+Other targets: `make all-sizes`, `make mc`, `make bench`, `make clean`. The kit is taken from
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
