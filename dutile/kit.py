@@ -239,3 +239,37 @@ def layer(name: str, purpose: str = "drawing") -> tuple[int, int]:
         return layer_map()[f"{name}.{purpose}"]
     except KeyError:
         raise KitError(f"layer {name}.{purpose} not in the kit layer table") from None
+
+
+# --------------------------------------------------------------------------- process facts from model files
+def model_param(filename: str, name: str, section: str | None = None) -> tuple[float, str]:
+    """Read `.param name = value` (or `name = value` inside a model card) from a kit
+    ngspice model file, optionally inside `.LIB section`; return (value, 'file:line').
+
+    Simple products like '0.9*1.5E-15' or '2.2404e-09*factor' (factor taken as 1) are evaluated.
+    """
+    import re
+    path = models_dir() / filename
+    lines = path.read_text(errors="replace").splitlines()
+    inside = section is None
+    pat = re.compile(r"(?:^|[\s+])" + re.escape(name) + r"\s*=\s*'?([-+0-9.eE*]+(?:\*[A-Za-z_][\w]*)?)'?", re.I)
+    for i, line in enumerate(lines, 1):
+        s = line.strip()
+        if section is not None:
+            if s.lower().startswith(".lib ") and s.split()[1:2] == [section]:
+                inside = True
+                continue
+            if s.lower().startswith(".endl"):
+                if inside and section is not None:
+                    inside = False
+                continue
+        if not inside or s.startswith("*"):
+            continue
+        m = pat.search(s)
+        if m:
+            expr = re.sub(r"\*[A-Za-z_]\w*", "", m.group(1))   # drop symbolic corner factors (=1 at typ)
+            val = 1.0
+            for part in filter(None, expr.split("*")):
+                val *= float(part)
+            return val, f"{path.relative_to(kit_dir())}:{i}"
+    raise KitError(f"parameter {name} not found in {path}" + (f" section {section}" if section else ""))

@@ -1,0 +1,333 @@
+"""Milestone-1 hand analysis (`dutile hand`): the numbers behind every spec row.
+
+Every figure here is computed (closed-form, a small nodal solve of the balun, or a one-device
+ngspice run on the kit models); docs/hand-analysis.md explains the method, and quotes nothing
+that this script does not print.  Process facts are read from the kit model files (kit.model_param).
+"""
+from __future__ import annotations
+
+import math
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, params
+from .params import DacSpec, eng
+from . import spec as spectab
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.854e-12
+
+# ---- stated design choices and assumptions (engineering values, each with its reason) ---------
+RIN_DIFF = 500.0      # balun input resistance (differential) the lattice is designed to present
+R_TERM = 900.0        # rppd back-termination across OUTP-OUTN: sets S22 (a current-source DAC reflects all)
+Q_SPIRAL = 10.0       # expected Q of a ~9 nH TopMetal2 spiral at 2.5 GHz (confirmed by the spiral model, issue 3)
+Q_MIM = 50.0          # MIM capacitor Q at 2.5 GHz (plate + feed resistance)
+LO_DUTY_ERR = 0.02    # LO duty-cycle error budget (2 %, i.e. 8 ps at 2.5 GHz) for the HD2 estimate
+SIGMA_YIELD = 3.0     # INL yield target: 3 sigma (99.7 %)
+VOV_SRC = 0.20        # unit source overdrive (V): low enough for headroom, high enough for gm/I matching
+VOV_CAS = 0.15        # cascode overdrive (V)
+C_OV_PER_M = 0.3e-9   # gate-drain/source overlap + fringe per side, F/m of width (0.3 fF/um, estimate)
+DRIVER_SELF = 1.33    # driver self-loading on the switch-gate nets (driver cap ~ 1/3 of its load)
+L_SRC = 1.0e-6        # unit source length
+UCOX_N = 300e-6       # square-law mu*Cox of sg13_lv_nmos for first sizing only (A/V^2); final sizes by simulation
+W_SW_PER_UNIT = 1.0e-6  # switch width per unit current (70 uA) at L = 0.13 um
+C_LATCH = 8e-15       # switched capacitance of one cell's retiming latch + gating logic (estimate)
+I_BIAS = 0.1e-3       # bias generator (reference branch + mirrors)
+
+
+def kit_facts() -> dict:
+    """Process facts used below, each (value, 'kit file:line')."""
+    f = {}
+    f["avt_n"] = kit.model_param("sg13g2_moslv_mismatch.lib", "sg13g2_lv_nmos_delvto_mm")  # V*um
+    f["abeta_n"] = kit.model_param("sg13g2_moslv_mismatch.lib", "sg13g2_lv_nmos_factuo_mm")  # rel*um
+    f["toxo_n"] = kit.model_param("sg13g2_moslv_parm.lib", "toxo")
+    f["epsrox"] = kit.model_param("sg13g2_moslv_parm.lib", "epsroxo")
+    for c in ("typ", "bcs", "wcs"):
+        f[f"cmim_{c}"] = kit.model_param("cornerCAP.lib", "cap_carea", f"cap_{c}")   # F/um^2
+        f[f"rsh_rppd_{c}"] = kit.model_param("cornerRES.lib", "rsh_rppd", f"res_{c}")  # ohm/sq
+    return f
+
+
+# ---------------------------------------------------------------------------- balun (lattice)
+def lattice_values(rin: float, rl: float, flo: float) -> dict:
+    """Lattice LC balun: arm P: series L to the output, shunt C at P; arm N: series C, shunt L.
+    Both reactances equal X = sqrt(Rin_diff * RL) at flo."""
+    x = math.sqrt(rin * rl)
+    w = 2 * math.pi * flo
+    return {"X": x, "L": x / w, "C": 1 / (w * x)}
+
+
+def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.0), q_l=Q_SPIRAL,
+                q_c=Q_MIM, rin=RIN_DIFF, rterm=R_TERM) -> dict:
+    """Nodal solve of the lossy lattice balun + rppd termination, driven by the DAC's
+    fundamental current (drive = per-side phasors, scaled by I1 = 2/pi * I_FS)."""
+    v = lattice_values(rin, spec.rload, spec.flo)
+    w0, w = 2 * math.pi * spec.flo, 2 * math.pi * f
+    L, C = v["L"], v["C"] * cscale
+    zl = 1j * w * L + w0 * L / q_l
+    zc = 1 / (1j * w * C) + 1 / (w0 * v["C"] * q_c)
+    Y = np.zeros((3, 3), complex)      # nodes: P, N, OUT
+
+    def add(a, b, z):
+        y = 1 / z
+        for n in (a, b):
+            if n is not None:
+                Y[n, n] += y
+        if a is not None and b is not None:
+            Y[a, b] -= y
+            Y[b, a] -= y
+    add(0, 2, zl)
+    add(1, 2, zc)
+    add(0, None, zc)
+    add(1, None, zl)
+    add(0, 1, rterm * rscale)
+    Y2 = Y.copy()
+    add(2, None, spec.rload)
+    i1 = 2 / math.pi * spec.ifs
+    V = np.linalg.solve(Y, -i1 * np.array([drive[0], drive[1], 0], complex))
+    Zout = np.linalg.inv(Y2)[2, 2]
+    gam = (Zout - spec.rload) / (Zout + spec.rload)
+    # per-input transfer as the S-parameter bench defines it: each input a port of
+    # Z0 = Rin_diff/2 (the other input terminated in the same), output port RL; S31 vs S32
+    Yp = Y.copy()
+    Yp[0, 0] += 2 / rin
+    Yp[1, 1] += 2 / rin
+    hp = np.linalg.solve(Yp, np.array([1, 0, 0], complex))[2]
+    hn = np.linalg.solve(Yp, np.array([0, 1, 0], complex))[2]
+    return {"pout_dbm": 10 * math.log10(abs(V[2]) ** 2 / (2 * spec.rload) / 1e-3),
+            "s22_db": 20 * math.log10(abs(gam)),
+            "vside": abs(V[0] - V[1]) / 2, "vp": abs(V[0]), "vn": abs(V[1]),
+            "imb_db": abs(20 * math.log10(abs(hp) / abs(hn))),
+            "phase_err": abs(abs(math.degrees(np.angle(hp / hn))) - 180.0),
+            "h": abs(hp - hn) / 2}
+
+
+def balun_corners(spec: DacSpec, facts: dict) -> list[dict]:
+    rows = []
+    for c in ("typ", "bcs", "wcs"):
+        for r in ("typ", "bcs", "wcs"):
+            cs = facts[f"cmim_{c}"][0] / facts["cmim_typ"][0]
+            rs = facts[f"rsh_rppd_{r}"][0] / facts["rsh_rppd_typ"][0]
+            b = balun_solve(spec, spec.flo, cscale=cs, rscale=rs)
+            b.update(cap=c, res=r, cscale=cs, rscale=rs)
+            rows.append(b)
+    return rows
+
+
+# ---------------------------------------------------------------------------- headroom (ngspice)
+def switch_headroom(spec: DacSpec) -> list[dict]:
+    """Per MOS corner: the switch (gate at VDD, L = 0.13 um) carrying one MSB cell's current:
+    its source voltage (the tail the cascode must live under) and the lowest drain voltage that
+    keeps it saturated (source within 20 mV of its value at VDD)."""
+    i_cell = spec.iunit * spec.unary_weight
+    w_sw = W_SW_PER_UNIT * spec.unary_weight * (spec.iunit / 70e-6)
+    w_sw = max(w_sw, 0.3e-6)
+    out = []
+    with tempfile.TemporaryDirectory(prefix="dutile-hand-") as td:
+        for mos in ("tt", "ff", "ss"):
+            run = kit.prepare_spice_rundir(Path(td) / mos)
+            deck = run / "sw.cir"
+            deck.write_text(f"""* hand analysis: switch headroom at {mos}
+{kit.Corner(mos, 'typ', 'typ').lib_lines()}
+VD d 0 {params.VDD}
+VG g 0 {params.VDD}
+XM d g s 0 sg13_lv_nmos w={w_sw:.3e} l=0.13u ng=1
+IS s 0 {i_cell:.4e}
+.control
+dc VD 0.2 1.2 0.005
+wrdata sw.dat v(s)
+.endc
+.end
+""")
+            kit.run_ngspice(deck, run)
+            d = kit.read_wrdata(run / "sw.dat")
+            vd, vs = d[:, 0], d[:, 1]
+            vs_top = vs[-1]
+            ok = np.where(vs >= vs_top - 0.02)[0]
+            out.append({"mos": mos, "w_sw": w_sw, "i_cell": i_cell, "vs": float(vs_top),
+                        "vd_min": float(vd[ok[0]])})
+    return out
+
+
+# ---------------------------------------------------------------------------- analysis
+def wheeler_square(L: float, w_um=10.0, s_um=3.0) -> dict:
+    """Smallest square spiral (modified Wheeler, Mohan 1999: K1 = 2.34, K2 = 2.75) with the given
+    width/spacing reaching L; a first area estimate only (issue 3 sizes the real one)."""
+    best = None
+    for n2 in range(3, 21):
+        n = n2 / 2
+        for d in np.arange(60, 500, 2.0):
+            din = d - 2 * n * w_um - 2 * (n - 1) * s_um
+            if din < 0.25 * d:
+                continue
+            davg, rho = (d + din) / 2, (d - din) / (d + din)
+            l = 2.34 * MU0 * n * n * davg * 1e-6 / (1 + 2.75 * rho)
+            if l >= L:
+                if best is None or d < best["d_out"]:
+                    best = {"d_out": float(d), "turns": n, "w": w_um, "s": s_um, "L": l}
+                break
+    return best
+
+
+def analyse(spec: DacSpec) -> dict:
+    facts = kit_facts()
+    r: dict = {"facts": {k: {"value": v[0], "source": v[1]} for k, v in facts.items()}}
+    # ---- output power and the balun
+    i1 = 2 / math.pi * spec.ifs
+    bal = lattice_values(RIN_DIFF, spec.rload, spec.flo)
+    reff = RIN_DIFF * R_TERM / (RIN_DIFF + R_TERM)
+    lossless = 0.5 * i1 ** 2 * reff * (reff / RIN_DIFF)        # power into the (lossless) balun input
+    typ = balun_solve(spec, spec.flo)
+    corners = balun_corners(spec, facts)
+    r["power"] = {"ifs": spec.ifs, "i1_per_side": i1, "rin_diff": RIN_DIFF, "r_term": R_TERM, "reff": reff,
+                  "p_balun_in_dbm": 10 * math.log10(lossless / 1e-3),
+                  "balun_loss_db": 10 * math.log10(lossless / 1e-3) - typ["pout_dbm"],
+                  "pout_dbm": typ["pout_dbm"], "vside_pk": typ["vside"], "vmin_drain": params.VDD - typ["vside"],
+                  "vmax_drain": params.VDD + typ["vside"]}
+    r["balun"] = {**bal, "typ": typ, "corners": corners,
+                  "c_area_um2": bal["C"] / facts["cmim_typ"][0],
+                  "rterm_squares": R_TERM / facts["rsh_rppd_typ"][0],
+                  "spiral": wheeler_square(bal["L"])}
+    # ---- headroom
+    hr = switch_headroom(spec)
+    vmin = r["power"]["vmin_drain"]
+    for h in hr:
+        h["tail_room"] = h["vs"]                    # what the cascode + source have below the switch
+        h["stack_need"] = VOV_SRC + VOV_CAS         # cascode + source, each at ~Vov in saturation
+        h["margin_tail"] = h["vs"] - h["stack_need"]
+        h["margin_drain"] = vmin - h["vd_min"]
+    r["headroom"] = hr
+    # ---- supply budget
+    cox = facts["epsrox"][0] * EPS0 / facts["toxo_n"][0]          # F/m^2
+    n_cells = spec.n_unary + spec.lsb
+    w_sw_total = W_SW_PER_UNIT * (2 ** spec.bits - 1) * (spec.iunit / 70e-6)
+    # the two LO-gated switches of every cell toggle each LO period (the dump switch only on a code
+    # change): gate area + overlap on both sides, plus the drivers' own capacitance
+    c_sw = 2 * w_sw_total * (0.13e-6 * cox + 2 * C_OV_PER_M) * DRIVER_SELF
+    c_latch = n_cells * C_LATCH
+    i_dyn = (c_sw + c_latch) * params.VDD * spec.flo
+    idd = spec.ifs + i_dyn + I_BIAS
+    pout_w = 1e-3 * 10 ** (typ["pout_dbm"] / 10)
+    r["supply"] = {"ifs": spec.ifs, "c_switch_gates": c_sw, "c_latches": c_latch, "i_dynamic": i_dyn,
+                   "i_bias": I_BIAS, "idd": idd, "cox": cox, "efficiency": pout_w / (idd * params.VDD)}
+    # ---- matching
+    avt, abeta = facts["avt_n"][0], facts["abeta_n"][0]
+    gm_id = 2 / VOV_SRC
+    wl_over = 2 * 70e-6 / (UCOX_N * VOV_SRC ** 2)                  # W/L for 70 uA at VOV_SRC (square law)
+    wl_ratio = wl_over * spec.iunit / 70e-6
+    w_src = wl_ratio * L_SRC
+    area_um2 = w_src * L_SRC * 1e12
+    sig_u = math.sqrt((gm_id * avt) ** 2 + abeta ** 2) / math.sqrt(area_um2)
+    sig_req = 1 / (2 * SIGMA_YIELD * math.sqrt(2 ** spec.bits))    # Van den Bosch: INL < 0.5 LSB at yield
+    inl_sigma = sig_u * math.sqrt(2 ** spec.bits) / 2              # mid-scale INL, LSB (end-point)
+    dnl_sigma = sig_u * math.sqrt(2 ** spec.lsb + 2 ** spec.lsb - 1)  # binary -> unary carry
+    r["matching"] = {"avt": avt, "abeta": abeta, "gm_id": gm_id, "w_src": w_src, "l_src": L_SRC,
+                     "area_um2": area_um2, "sigma_u": sig_u, "sigma_required": sig_req,
+                     "inl_sigma": inl_sigma, "dnl_sigma": dnl_sigma,
+                     "inl_3s": SIGMA_YIELD * inl_sigma, "dnl_3s": SIGMA_YIELD * dnl_sigma}
+    # ---- HD2 and AM-PM
+    hd2_src = 20 * math.log10(math.pi * LO_DUTY_ERR)
+    h2 = balun_solve(spec, 2 * spec.flo)["h"]
+    h1 = typ["h"]
+    rej = 20 * math.log10(h2 / h1)
+    r["hd2"] = {"duty_err": LO_DUTY_ERR, "hd2_current_dbc": hd2_src, "balun_2f_rel_db": rej,
+                "hd2_dbc": hd2_src + rej}
+    # AM-PM: code-dependent capacitance on each output (switch drain cap of disabled vs enabled cells)
+    c_dd = 0.5e-15 * (w_sw_total * 1e6)                           # ~0.5 fF/um on/off drain-cap change
+    rside = reff / 2
+    ampm = math.degrees(math.atan(2 * math.pi * spec.flo * c_dd * rside))
+    r["ampm"] = {"delta_c": c_dd, "r_side": rside, "ampm_deg": ampm}
+    # ---- area
+    sp = r["balun"]["spiral"]
+    a_spiral = 2 * (sp["d_out"] + 40) ** 2 * 1e-6 if sp else float("nan")   # two spirals + 20 um keep-out
+    a_mim = (2 * bal["C"] + 20e-12) / facts["cmim_typ"][0] * 1e-6 * 1.3     # balun caps + 20 pF VDD decap
+    rows_, cols_ = spec.matrix_shape()
+    a_array = (rows_ + 2) * (cols_ + 2) * 12 * 20 * 1e-6 * 1.5 + spec.lsb * 12 * 20 * 1e-6
+    a_dec = 0.012 * (2 ** spec.msb / 16) ** 0.5
+    area = (a_spiral + a_mim + a_array + a_dec) * 1.5                        # 50 % routing/spacing
+    r["area"] = {"spirals": a_spiral, "mim": a_mim, "array": a_array, "decoder": a_dec, "total": area}
+    # ---- spec rows
+    pw = [b["pout_dbm"] for b in corners]
+    r["spec_rows"] = {
+        "pout_fs": min(pw),
+        "idd": idd * 1e3,
+        "inl": r["matching"]["inl_3s"],
+        "dnl": r["matching"]["dnl_3s"],
+        "ampm": ampm,
+        "imbalance": max(b["imb_db"] for b in corners),
+        "phase_err": max(b["phase_err"] for b in corners),
+        "s22": max(b["s22_db"] for b in corners),
+        "hd2": r["hd2"]["hd2_dbc"],
+        "area": area,
+    }
+    return r
+
+
+def report(spec: DacSpec, r: dict) -> str:
+    p, b, m, s, a = r["power"], r["balun"], r["matching"], r["supply"], r["area"]
+    L = []
+    L.append(f"# Hand analysis: N = {spec.bits} ({spec.msb} unary + {spec.lsb} binary), "
+             f"iunit {eng(spec.iunit, 'A')}, LO {eng(spec.flo, 'Hz')}, load {spec.rload:g} ohm\n")
+    L.append("## Specification beside the hand analysis (worst over cap/res corners where they apply)\n")
+    L.append(spectab.render_table(spectab.load(), r["spec_rows"]))
+    L.append("\n## Process facts read from the kit\n")
+    for k, v in r["facts"].items():
+        L.append(f"- {k} = {v['value']:g}  ({v['source']})")
+    L.append("\n## Output power\n")
+    L.append(f"- full-scale current I_FS = {eng(p['ifs'], 'A')}; LO-switched square current per side, "
+             f"fundamental I1 = 2/pi * I_FS = {eng(p['i1_per_side'], 'A')}")
+    L.append(f"- balun input {p['rin_diff']:g} ohm diff. || rppd termination {p['r_term']:g} ohm = "
+             f"{p['reff']:.0f} ohm seen by the DAC")
+    L.append(f"- power into a lossless balun: {p['p_balun_in_dbm']:.2f} dBm; balun loss (Q_L = {Q_SPIRAL:g}, "
+             f"Q_C = {Q_MIM:g}) {p['balun_loss_db']:.2f} dB; Pout = {p['pout_dbm']:.2f} dBm at typical")
+    L.append(f"- swing {p['vside_pk']:.3f} V peak per side: drains between {p['vmin_drain']:.3f} V and "
+             f"{p['vmax_drain']:.3f} V")
+    L.append("\n## Balun element values (lattice, X = sqrt(Rin * RL))\n")
+    L.append(f"- X = {b['X']:.1f} ohm, L = {eng(b['L'], 'H')}, C = {eng(b['C'], 'F')} "
+             f"(MIM {b['c_area_um2']:.0f} um^2 at the kit cap density)")
+    L.append(f"- rppd termination: {b['rterm_squares']:.2f} squares at the kit sheet resistance "
+             "(role: back-termination across OUTP-OUTN, sets S22; carries no DC)")
+    if b["spiral"]:
+        sp = b["spiral"]
+        L.append(f"- first spiral estimate (modified Wheeler): d_out {sp['d_out']:.0f} um, {sp['turns']:g} turns, "
+                 f"w {sp['w']:g} um, s {sp['s']:g} um")
+    L.append("\n| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg |\n|---|---|---|---|---|---|")
+    for c in b["corners"]:
+        L.append(f"| {c['cap']} | {c['res']} | {c['pout_dbm']:.2f} | {c['s22_db']:.1f} | {c['imb_db']:.3f} | "
+                 f"{c['phase_err']:.2f} |")
+    L.append("\n## Headroom of the switch (ngspice, kit models)\n")
+    L.append("| MOS corner | switch W | cell current | switch source V | min drain V (sat.) | "
+             "margin to drain trough | tail room - (Vov_src + Vov_cas) |\n|---|---|---|---|---|---|---|")
+    for h in r["headroom"]:
+        L.append(f"| {h['mos']} | {eng(h['w_sw'], 'm')} | {eng(h['i_cell'], 'A')} | {h['vs']:.3f} | "
+                 f"{h['vd_min']:.3f} | {h['margin_drain']:+.3f} | {h['margin_tail']:+.3f} |")
+    L.append("\n## Supply current budget\n")
+    L.append(f"- DAC core (code-independent: disabled cells dump to VDD) {eng(s['ifs'], 'A')}; "
+             f"switch gates {eng(s['c_switch_gates'], 'F')} + latches {eng(s['c_latches'], 'F')} at the LO -> "
+             f"{eng(s['i_dynamic'], 'A')}; bias {eng(s['i_bias'], 'A')}; total {eng(s['idd'], 'A')} "
+             f"(Cox {s['cox'] * 1e3:.2f} fF/um^2 from the kit oxide)")
+    L.append(f"- efficiency Pout / P_DC = {100 * s['efficiency']:.1f} %")
+    L.append("\n## Matching (Pelgrom, kit mismatch parameters)\n")
+    L.append(f"- A_VT = {m['avt'] * 1e3:.2f} mV*um, A_beta = {m['abeta'] * 100:.2f} %*um; gm/I = {m['gm_id']:.1f} /V")
+    L.append(f"- unit source W/L = {m['w_src'] * 1e6:.2f} um / {m['l_src'] * 1e6:.2f} um -> sigma(I)/I = "
+             f"{100 * m['sigma_u']:.2f} % (required <= {100 * m['sigma_required']:.2f} %)")
+    L.append(f"- INL sigma {m['inl_sigma']:.3f} LSB, 3 sigma {m['inl_3s']:.3f} LSB; DNL (binary->unary carry) "
+             f"sigma {m['dnl_sigma']:.3f} LSB, 3 sigma {m['dnl_3s']:.3f} LSB")
+    h = r["hd2"]
+    L.append("\n## Second harmonic\n")
+    L.append(f"- LO duty error {100 * h['duty_err']:.1f} % -> 2nd harmonic in the differential current "
+             f"{h['hd2_current_dbc']:.1f} dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO "
+             f"{h['balun_2f_rel_db']:.1f} dB -> HD2 {h['hd2_dbc']:.1f} dBc")
+    am = r["ampm"]
+    L.append("\n## AM-PM\n")
+    L.append(f"- code-dependent output capacitance {eng(am['delta_c'], 'F')} per side into {am['r_side']:.0f} ohm "
+             f"-> {am['ampm_deg']:.2f} deg; delay spread between cells is removed by the per-cell LO retiming")
+    L.append("\n## Area budget\n")
+    L.append(f"- spirals {a['spirals']:.3f} mm2, MIM {a['mim']:.4f} mm2, array {a['array']:.4f} mm2, "
+             f"decoder {a['decoder']:.4f} mm2; with 50 % routing {a['total']:.3f} mm2")
+    L.append("\n## Thesis LC balun (000_0fe3a43c1dbda7e0.txt Table 4-5, 0.18 um CMOS; compared only)\n")
+    L.append(f"- thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = {eng(b['L'], 'H')}, C = {eng(b['C'], 'F')} "
+             f"(ours transforms 50 ohm to {RIN_DIFF:g} ohm differential; theirs was a 50-ohm-class combiner)")
+    return "\n".join(L) + "\n"

@@ -1,0 +1,86 @@
+# Dutile specification table (project copy of the user's brief).
+# At 2.5 GHz LO and 1.2 V; corners tt/ff/ss (cornerMOSlv) with typ/bcs/wcs (cornerCAP, cornerRES).
+# Fixed after milestone 1 (issue 2): tests/test_spec.py pins every limit. A limit changes only
+# for a written engineering reason (the `reason` field), never to pass.
+version: 1
+figures:
+  - id: pout_fs
+    figure: Output at full code
+    unit: dBm
+    sense: min            # measured must be >= limit
+    brief_limit: -3.0
+    project_limit: -3.0
+    condition: into 50 ohm, full code, every corner of the set
+    reason: brief limit kept (hand analysis shows -2 dBm at typical with spiral Q = 10)
+  - id: idd
+    figure: Supply current
+    unit: mA
+    sense: max
+    brief_limit: 6.0
+    project_limit: 6.0
+    condition: whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner
+    reason: brief limit kept
+  - id: inl
+    figure: Amplitude INL at 6 bits
+    unit: LSB
+    sense: max
+    brief_limit: 0.5
+    project_limit: 0.5
+    condition: best-fit line, every corner and every Monte Carlo run
+    reason: brief limit kept
+  - id: dnl
+    figure: Amplitude DNL at 6 bits
+    unit: LSB
+    sense: max
+    brief_limit: 0.5
+    project_limit: 0.5
+    condition: every corner and every Monte Carlo run
+    reason: brief limit kept
+  - id: ampm
+    figure: AM-PM over codes
+    unit: deg
+    sense: max
+    brief_limit: 5.0
+    project_limit: 5.0
+    condition: max - min output phase over codes 1..full, every corner
+    reason: brief limit kept
+  - id: imbalance
+    figure: Balun amplitude imbalance
+    unit: dB
+    sense: max
+    brief_limit: 0.5
+    project_limit: 0.5
+    condition: between the two inputs' paths at the LO, every cap/res corner
+    reason: brief limit kept
+  - id: phase_err
+    figure: Balun phase error
+    unit: deg
+    sense: max
+    brief_limit: 5.0
+    project_limit: 5.0
+    condition: deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner
+    reason: brief limit kept
+  - id: s22
+    figure: S22
+    unit: dB
+    sense: max
+    brief_limit: -10.0
+    project_limit: -10.0
+    condition: at the RF output, LO frequency, DAC at mid and full code, every corner
+    reason: brief limit kept (met by an rppd back-termination across the DAC outputs)
+  - id: hd2
+    figure: Second harmonic
+    unit: dBc
+    sense: max
+    brief_limit: -25.0
+    project_limit: -25.0
+    condition: at the RF output, full code and worst over codes, every corner
+    reason: brief limit kept
+  - id: area
+    figure: Tile area
+    unit: mm2
+    sense: max
+    brief_limit: 0.6
+    project_limit: 0.6
+    condition: GDS bounding box of the finished tile
+    reason: brief limit kept
