@@ -32,7 +32,7 @@ default: venv
 	$(DUTILE) build --bits $(BITS) --corners $(CORNERS)
 
 hand: venv
-	$(DUTILE) hand --bits $(BITS)
+	$(DUTILE) hand --bits $(BITS) --doc docs/hand-analysis.md
 
 spec: venv
 	$(DUTILE) spec

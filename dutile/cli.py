@@ -11,6 +11,14 @@ from pathlib import Path
 from .kit import KitError
 
 
+class _Parser(argparse.ArgumentParser):
+    """argparse with one-line errors (no usage dump)."""
+
+    def error(self, message):
+        print(f"dutile: error: {message}", file=sys.stderr)
+        raise SystemExit(2)
+
+
 def _spec_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--bits", default="6", help="resolution N, 4..8 (default 6)")
     p.add_argument("--msb", default=None, help="unary MSBs, 2..N (default per N)")
@@ -43,6 +51,8 @@ def cmd_hand(a) -> int:
     spec = _make_spec(a)
     res = hand.analyse(spec)
     print(hand.report(spec, res))
+    if a.doc:
+        hand.write_doc(spec, res, Path(a.doc))
     return 0
 
 
@@ -60,8 +70,8 @@ def cmd_spec_check(a) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="dutile", description="SG13G2 current-steering DAC + LC balun compiler")
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    ap = _Parser(prog="dutile", description="SG13G2 current-steering DAC + LC balun compiler")
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     p = sub.add_parser("build", help="build and sign off one size")
     _spec_args(p)
     p.add_argument("--out", default=None, help="output directory (default build/n<N>m<M>)")
@@ -69,6 +79,7 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_build)
     p = sub.add_parser("hand", help="print the hand analysis beside the brief")
     _spec_args(p)
+    p.add_argument("--doc", default=None, help="also write the explained analysis to this markdown file")
     p.set_defaults(fn=cmd_hand)
     p = sub.add_parser("spec", help="print the specification table")
     p.set_defaults(fn=cmd_spec)
@@ -78,8 +89,11 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (ValueError, KitError, FileNotFoundError) as e:
+    except (ValueError, KitError, FileNotFoundError, RuntimeError) as e:
         print(f"dutile: error: {str(e).splitlines()[0] if str(e) else type(e).__name__}", file=sys.stderr)
+        return 2
+    except ImportError as e:
+        print(f"dutile: error: venv package missing: {e.name or e} (run `make venv`)", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
         print("dutile: error: interrupted", file=sys.stderr)

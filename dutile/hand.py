@@ -331,3 +331,50 @@ def report(spec: DacSpec, r: dict) -> str:
     L.append(f"- thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = {eng(b['L'], 'H')}, C = {eng(b['C'], 'F')} "
              f"(ours transforms 50 ohm to {RIN_DIFF:g} ohm differential; theirs was a 50-ohm-class combiner)")
     return "\n".join(L) + "\n"
+
+
+METHOD = """# Hand analysis (milestone 1)
+
+This file is written by `dutile hand --doc docs/hand-analysis.md` (`make hand`); every number below
+is printed by dutile/hand.py from the kit files and small calculations, none is typed by hand.
+tests/test_hand.py fails if this file and the script disagree.
+
+## Method
+
+- **Output power.** Each enabled cell steers its current to OUTP while the LO is high and to OUTN
+  while it is low, so each output draws a square wave between 0 and I_FS whose fundamental is
+  (2/pi) I_FS. The balun transforms the 50 ohm load to Rin (differential) at its inputs. A DAC made
+  of cascoded current sources has a very high output impedance, so without a termination the
+  output would reflect everything (S22 near 0 dB): an rppd resistor across OUTP-OUTN
+  back-terminates it. Its value trades output power against S22; the table gives both.
+  The balun loss comes from a nodal solve of the lattice with lossy spirals (Q_L) and MIM
+  capacitors (Q_C) - the same network the balun bench simulates with the real models later.
+- **Balun values.** Lattice LC balun (thesis section 3.3): arm P has series L to the output and
+  shunt C at P; arm N has series C and shunt L (the shunt L also feeds DC from VDD to OUTN, the
+  series L feeds OUTP through the output node's DC path). Both reactances equal
+  X = sqrt(Rin * RL) at the LO. Imbalance and phase error are defined as the S-parameter bench
+  defines them: S31 against S32 with each input a port of Rin/2. Cap and res corners scale the MIM
+  density and the rppd sheet resistance by the kit's corner values.
+- **Headroom.** One ngspice DC sweep per MOS corner of the switch carrying an MSB cell's current
+  with its gate at VDD gives the switch source voltage (what is left for cascode + source) and the
+  lowest drain voltage that keeps the switch saturated, against the output trough VDD - swing.
+- **Supply.** The DAC core draws I_FS at every code (disabled cells dump their current to VDD so
+  the sources never leave saturation: code-independent settling and AM-PM, at the cost of supply
+  current at low codes). The LO-gated switch gates and the per-cell retiming latches add C V^2 f.
+- **Matching.** Pelgrom with the kit's A_VT and A_beta; the required unit sigma is
+  1 / (2 C sqrt(2^N)) with C = 3 (INL < 0.5 LSB at 99.7 % yield, Van den Bosch et al.).
+- **HD2.** The differential structure cancels even harmonics except for LO duty-cycle error d:
+  a square wave of duty 0.5 + d carries a 2nd harmonic of pi*d relative to its fundamental;
+  the balun's response at 2 f_LO relative to f_LO is added.
+- **AM-PM.** With every source always on, the remaining code dependence is the drain capacitance
+  of a switch that is LO-gated versus one held off; its change over codes, into the output
+  resistance of each side, shifts the phase.
+- **Area.** Two spirals (modified Wheeler first sizing, with a keep-out), MIM area at the kit
+  density plus supply decoupling, the unit matrix with its dummy ring, the decoder, and 50 %
+  routing.
+
+"""
+
+
+def write_doc(spec: DacSpec, r: dict, path: Path) -> None:
+    Path(path).write_text(METHOD + report(spec, r).replace("# Hand analysis:", "## Results:", 1))

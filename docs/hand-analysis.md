@@ -1,0 +1,129 @@
+# Hand analysis (milestone 1)
+
+This file is written by `dutile hand --doc docs/hand-analysis.md` (`make hand`); every number below
+is printed by dutile/hand.py from the kit files and small calculations, none is typed by hand.
+tests/test_hand.py fails if this file and the script disagree.
+
+## Method
+
+- **Output power.** Each enabled cell steers its current to OUTP while the LO is high and to OUTN
+  while it is low, so each output draws a square wave between 0 and I_FS whose fundamental is
+  (2/pi) I_FS. The balun transforms the 50 ohm load to Rin (differential) at its inputs. A DAC made
+  of cascoded current sources has a very high output impedance, so without a termination the
+  output would reflect everything (S22 near 0 dB): an rppd resistor across OUTP-OUTN
+  back-terminates it. Its value trades output power against S22; the table gives both.
+  The balun loss comes from a nodal solve of the lattice with lossy spirals (Q_L) and MIM
+  capacitors (Q_C) - the same network the balun bench simulates with the real models later.
+- **Balun values.** Lattice LC balun (thesis section 3.3): arm P has series L to the output and
+  shunt C at P; arm N has series C and shunt L (the shunt L also feeds DC from VDD to OUTN, the
+  series L feeds OUTP through the output node's DC path). Both reactances equal
+  X = sqrt(Rin * RL) at the LO. Imbalance and phase error are defined as the S-parameter bench
+  defines them: S31 against S32 with each input a port of Rin/2. Cap and res corners scale the MIM
+  density and the rppd sheet resistance by the kit's corner values.
+- **Headroom.** One ngspice DC sweep per MOS corner of the switch carrying an MSB cell's current
+  with its gate at VDD gives the switch source voltage (what is left for cascode + source) and the
+  lowest drain voltage that keeps the switch saturated, against the output trough VDD - swing.
+- **Supply.** The DAC core draws I_FS at every code (disabled cells dump their current to VDD so
+  the sources never leave saturation: code-independent settling and AM-PM, at the cost of supply
+  current at low codes). The LO-gated switch gates and the per-cell retiming latches add C V^2 f.
+- **Matching.** Pelgrom with the kit's A_VT and A_beta; the required unit sigma is
+  1 / (2 C sqrt(2^N)) with C = 3 (INL < 0.5 LSB at 99.7 % yield, Van den Bosch et al.).
+- **HD2.** The differential structure cancels even harmonics except for LO duty-cycle error d:
+  a square wave of duty 0.5 + d carries a 2nd harmonic of pi*d relative to its fundamental;
+  the balun's response at 2 f_LO relative to f_LO is added.
+- **AM-PM.** With every source always on, the remaining code dependence is the drain capacitance
+  of a switch that is LO-gated versus one held off; its change over codes, into the output
+  resistance of each side, shifts the phase.
+- **Area.** Two spirals (modified Wheeler first sizing, with a keep-out), MIM area at the kit
+  density plus supply decoupling, the unit matrix with its dummy ring, the decoder, and 50 %
+  routing.
+
+## Results: N = 6 (4 unary + 2 binary), iunit 69.8 uA, LO 2.5 GHz, load 50 ohm
+
+## Specification beside the hand analysis (worst over cap/res corners where they apply)
+
+| Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |
+|---|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | >= -3 | -2.42 | +0.579 | into 50 ohm, full code, every corner of the set |
+| Supply current | mA | <= 6 | <= 6 | 6.21 | -0.211 | whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.138 | +0.362 | best-fit line, every corner and every Monte Carlo run |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0915 | +0.408 | every corner and every Monte Carlo run |
+| AM-PM over codes | deg | <= 5 | <= 5 | 4.53 | +0.466 | max - min output phase over codes 1..full, every corner |
+| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 1.25 | -0.754 | between the two inputs' paths at the LO, every cap/res corner |
+| Balun phase error | deg | <= 5 | <= 5 | 10.9 | -5.93 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner |
+| S22 | dB | <= -10 | <= -10 | -13 | +2.97 | at the RF output, LO frequency, DAC at mid and full code, every corner |
+| Second harmonic | dBc | <= -25 | <= -25 | -25.4 | +0.428 | at the RF output, full code and worst over codes, every corner |
+| Tile area | mm2 | <= 0.6 | <= 0.6 | 0.328 | +0.272 | GDS bounding box of the finished tile |
+
+## Process facts read from the kit
+
+- avt_n = 0.0039  (libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib:20)
+- abeta_n = 0.005  (libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib:21)
+- toxo_n = 2.2404e-09  (libs.tech/ngspice/models/sg13g2_moslv_parm.lib:73)
+- epsrox = 3.9  (libs.tech/ngspice/models/sg13g2_moslv_parm.lib:73)
+- cmim_typ = 1.5e-15  (libs.tech/ngspice/models/cornerCAP.lib:22)
+- rsh_rppd_typ = 260  (libs.tech/ngspice/models/cornerRES.lib:21)
+- cmim_bcs = 1.35e-15  (libs.tech/ngspice/models/cornerCAP.lib:47)
+- rsh_rppd_bcs = 234  (libs.tech/ngspice/models/cornerRES.lib:55)
+- cmim_wcs = 1.65e-15  (libs.tech/ngspice/models/cornerCAP.lib:63)
+- rsh_rppd_wcs = 286  (libs.tech/ngspice/models/cornerRES.lib:77)
+
+## Output power
+
+- full-scale current I_FS = 4.397 mA; LO-switched square current per side, fundamental I1 = 2/pi * I_FS = 2.799 mA
+- balun input 500 ohm diff. || rppd termination 900 ohm = 321 ohm seen by the DAC
+- power into a lossless balun: -0.92 dBm; balun loss (Q_L = 10, Q_C = 50) 1.05 dB; Pout = -1.97 dBm at typical
+- swing 0.408 V peak per side: drains between 0.792 V and 1.608 V
+
+## Balun element values (lattice, X = sqrt(Rin * RL))
+
+- X = 158.1 ohm, L = 10.07 nH, C = 402.6 fF (MIM 268 um^2 at the kit cap density)
+- rppd termination: 3.46 squares at the kit sheet resistance (role: back-termination across OUTP-OUTN, sets S22; carries no DC)
+- first spiral estimate (modified Wheeler): d_out 256 um, 7.5 turns, w 10 um, s 3 um
+
+| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg |
+|---|---|---|---|---|---|
+| typ | typ | -1.97 | -16.3 | 0.055 | 10.05 |
+| typ | bcs | -2.28 | -18.8 | 0.056 | 10.40 |
+| typ | wcs | -1.71 | -14.6 | 0.053 | 9.76 |
+| bcs | typ | -1.87 | -15.8 | 1.216 | 10.20 |
+| bcs | bcs | -2.20 | -17.3 | 1.254 | 10.58 |
+| bcs | wcs | -1.59 | -14.5 | 1.185 | 9.88 |
+| wcs | typ | -2.14 | -14.3 | 1.191 | 10.53 |
+| wcs | bcs | -2.42 | -16.2 | 1.226 | 10.93 |
+| wcs | wcs | -1.90 | -13.0 | 1.162 | 10.21 |
+
+## Headroom of the switch (ngspice, kit models)
+
+| MOS corner | switch W | cell current | switch source V | min drain V (sat.) | margin to drain trough | tail room - (Vov_src + Vov_cas) |
+|---|---|---|---|---|---|---|
+| tt | 3.989 um | 279.2 uA | 0.430 | 0.830 | -0.038 | +0.080 |
+| ff | 3.989 um | 279.2 uA | 0.481 | 0.860 | -0.068 | +0.131 |
+| ss | 3.989 um | 279.2 uA | 0.381 | 0.800 | -0.008 | +0.031 |
+
+## Supply current budget
+
+- DAC core (code-independent: disabled cells dump to VDD) 4.397 mA; switch gates 435.1 fF + latches 136 fF at the LO -> 1.713 mA; bias 100 uA; total 6.211 mA (Cox 15.41 fF/um^2 from the kit oxide)
+- efficiency Pout / P_DC = 8.5 %
+
+## Matching (Pelgrom, kit mismatch parameters)
+
+- A_VT = 3.90 mV*um, A_beta = 0.50 %*um; gm/I = 10.0 /V
+- unit source W/L = 11.63 um / 1.00 um -> sigma(I)/I = 1.15 % (required <= 2.08 %)
+- INL sigma 0.046 LSB, 3 sigma 0.138 LSB; DNL (binary->unary carry) sigma 0.031 LSB, 3 sigma 0.092 LSB
+
+## Second harmonic
+
+- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -1.4 dB -> HD2 -25.4 dBc
+
+## AM-PM
+
+- code-dependent output capacitance 31.41 fF per side into 161 ohm -> 4.53 deg; delay spread between cells is removed by the per-cell LO retiming
+
+## Area budget
+
+- spirals 0.175 mm2, MIM 0.0180 mm2, array 0.0134 mm2, decoder 0.0120 mm2; with 50 % routing 0.328 mm2
+
+## Thesis LC balun (000_0fe3a43c1dbda7e0.txt Table 4-5, 0.18 um CMOS; compared only)
+
+- thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = 10.07 nH, C = 402.6 fF (ours transforms 50 ohm to 500 ohm differential; theirs was a 50-ohm-class combiner)
