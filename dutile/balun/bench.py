@@ -1,0 +1,192 @@
+"""Balun benches: 3-port S-parameters with ngspice `sp`, Touchstone, scikit-rf figures.
+
+Ports (ngspice, all z0 = 50 ohm, renormalised afterwards in scikit-rf):
+  1 = OUTP, 2 = OUTN (the DAC outputs), 3 = OUT (single-ended RF output).
+VDD is an ideal 1.2 V source (bench element), the block's own MIM decoupling is in the netlist.
+
+Figures at the LO (balun input = the differential port 1-2 of 2*rdiff/2 ohm, i.e. ports 1, 2
+renormalised to rdiff/2 each, port 3 to rload):
+  gp_db        transducer gain differential -> single ended, |Ssd|^2,  Ssd = (S31 - S32)/sqrt2
+  imb_db       amplitude imbalance 20 log10 |S31/S32|
+  phase_err    angle(S31) - angle(S32) - 180 deg (wrapped)
+  s22_db       S33 (the RF output; "S22" of the mixed-mode two-port) with rdiff at the input
+  zin          differential input impedance of the block (from Sdd11)
+With the DAC as a current source (Z-parameters of the same 3-port, ports 1, 2 open):
+  s22_dac_db   output reflection with the DAC outputs open (back-termination only)
+  pout_dbm     output power into rload for a fundamental current +-(2/pi) I_FS into OUTP/OUTN
+  hd2_dm_db    DM transfer at 2 flo relative to flo (2nd-harmonic rejection, DM)
+  hd2_cm_db    CM transfer at 2 flo relative to DM at flo (a 2nd harmonic common-mode current)
+"""
+from __future__ import annotations
+
+import math
+import os
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+
+CAP_RES = [(c, r) for c in ("typ", "bcs", "wcs") for r in ("typ", "bcs", "wcs")]
+SP_NAMES = [f"S_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3)]
+
+
+def passive_lib_lines(cap: str = "typ", res: str = "typ") -> str:
+    """cornerCAP/cornerRES .lib lines from kit.Corner (the block has no MOS: its line is dropped)."""
+    lines = kit.Corner("tt", cap, res).lib_lines().splitlines()
+    return "\n".join(l for l in lines if "cornerMOS" not in l)
+
+
+def freq_grid(flo: float) -> tuple[float, float, int]:
+    """Linear grid with step flo/100 covering 1..4 GHz and 0.4..2.4 flo (flo and 2 flo on it)."""
+    step = flo / 100
+    f0 = math.floor(min(1e9, 0.4 * flo) / step) * step
+    f1 = math.ceil(max(4e9, 2.4 * flo) / step) * step
+    n = int(round((f1 - f0) / step)) + 1
+    return f0, f1, n
+
+
+def sp_deck(block: str, cap: str, res: str, flo: float, top: str = "balun") -> str:
+    f0, f1, n = freq_grid(flo)
+    return f"""* balun 3-port S-parameters, cap_{cap} res_{res}
+{passive_lib_lines(cap, res)}
+{block}
+Xdut outp outn out vdd 0 {top}
+Vdd vdd 0 dc 1.2
+VP outp 0 dc 1.2 ac 1 portnum 1 z0 50
+VN outn 0 dc 1.2 ac 1 portnum 2 z0 50
+VO out 0 dc 0 ac 1 portnum 3 z0 50
+.control
+sp lin {n} {f0:.6g} {f1:.6g}
+wrdata sp.dat {' '.join(SP_NAMES)}
+.endc
+.end
+"""
+
+
+def run_sp(block: str, cap: str = "typ", res: str = "typ", flo: float = 2.5e9,
+           run_dir: Path | None = None, top: str = "balun"):
+    """Simulate; return a scikit-rf Network (z0 = 50 on every port)."""
+    import skrf as rf
+    rd = Path(run_dir) if run_dir else Path(tempfile.mkdtemp(prefix="balun_sp_"))
+    kit.prepare_spice_rundir(rd)
+    deck = rd / "sp.cir"
+    deck.write_text(sp_deck(block, cap, res, flo, top))
+    kit.run_ngspice(deck, rd, timeout=300)
+    d = kit.read_wrdata(rd / "sp.dat")
+    f = d[:, 0]
+    s = np.zeros((len(f), 3, 3), complex)
+    for k, name in enumerate(SP_NAMES):
+        i, j = int(name[2]) - 1, int(name[4]) - 1
+        s[:, i, j] = d[:, 3 * k + 1] + 1j * d[:, 3 * k + 2]
+    nw = rf.Network(frequency=rf.Frequency.from_f(f, unit="hz"), s=s, z0=50)
+    nw.name = f"balun_{cap}_{res}"
+    return nw
+
+
+def _at(f: np.ndarray, x: np.ndarray, f0: float):
+    i = int(np.argmin(abs(f - f0)))
+    if abs(f[i] - f0) > 1e-6 * f0:
+        raise ValueError(f"{f0:g} Hz not on the simulated grid")
+    return x[i]
+
+
+def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: float = 4.4e-3) -> dict:
+    """All balun figures at flo (and 2 flo) from a 50-ohm 3-port network."""
+    f = nw.f
+    n2 = nw.copy()
+    n2.renormalize([rdiff / 2, rdiff / 2, rload])
+    S = n2.s
+    s31, s32, s33 = S[:, 2, 0], S[:, 2, 1], S[:, 2, 2]
+    ssd = (s31 - s32) / math.sqrt(2)
+    sdd = (S[:, 0, 0] - S[:, 0, 1] - S[:, 1, 0] + S[:, 1, 1]) / 2
+    zin = rdiff * (1 + sdd) / (1 - sdd)
+    Z = nw.z
+    z31, z32, z33 = Z[:, 2, 0], Z[:, 2, 1], Z[:, 2, 2]
+    i1 = 2 / math.pi * ifs
+    v3 = i1 * (z31 - z32) / (1 + z33 / rload)
+    pout = np.abs(v3) ** 2 / (2 * rload)
+    g_out = (z33 - rload) / (z33 + rload)
+    tdm = np.abs((z31 - z32) / (1 + z33 / rload))          # V out per A differential drive
+    tcm = np.abs((z31 + z32) / 2 / (1 + z33 / rload))      # V out per A into each input (CM)
+    ph = np.degrees(np.angle(s31 / s32))
+    perr = (ph % 360) - 180
+    a = lambda x: _at(f, x, flo)
+    a2 = lambda x: _at(f, x, 2 * flo)
+    return {
+        "flo": flo,
+        "gp_db": float(10 * np.log10(abs(a(ssd)) ** 2)),
+        "imb_db": float(20 * np.log10(abs(a(s31)) / abs(a(s32)))),
+        "phase_err": float(a(perr)),
+        "s22_db": float(20 * np.log10(abs(a(s33)))),
+        "zin_re": float(a(zin).real), "zin_im": float(a(zin).imag),
+        "s22_dac_db": float(20 * np.log10(abs(a(g_out)))),
+        "pout_dbm": float(10 * np.log10(a(pout) / 1e-3)),
+        "hd2_dm_db": float(20 * np.log10(a2(tdm) / a(tdm))),
+        "hd2_cm_db": float(20 * np.log10(a2(tcm) / a(tdm))),
+    }
+
+
+def curves(nw, rdiff: float = 250.0, rload: float = 50.0) -> dict:
+    """Gp, imbalance, phase error, S22 over the whole grid (for the report / plots)."""
+    n2 = nw.copy()
+    n2.renormalize([rdiff / 2, rdiff / 2, rload])
+    S = n2.s
+    s31, s32, s33 = S[:, 2, 0], S[:, 2, 1], S[:, 2, 2]
+    return {"f": nw.f, "gp_db": 20 * np.log10(abs((s31 - s32) / math.sqrt(2))),
+            "imb_db": 20 * np.log10(abs(s31 / s32)),
+            "phase_err": np.degrees(np.angle(s31 / s32)) % 360 - 180,
+            "s22_db": 20 * np.log10(abs(s33))}
+
+
+def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.4e-3, rdiff: float = 250.0,
+                 rload: float = 50.0, corners=CAP_RES, touchstone: bool = True) -> dict:
+    """Run the 3-port over cap x res corners in parallel; {(cap, res): figures}."""
+    root = Path(root)
+
+    def one(cr):
+        cap, res = cr
+        rd = root / f"sp_{cap}_{res}"
+        nw = run_sp(block, cap, res, flo, rd)
+        if touchstone:
+            nw.write_touchstone(str(rd / f"balun_{cap}_{res}"))
+        return cr, figures(nw, flo, rdiff, rload, ifs)
+
+    workers = max(1, min(len(corners), os.cpu_count() or 2))
+    with ThreadPoolExecutor(workers) as ex:
+        return dict(ex.map(one, corners))
+
+
+LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit)
+    "imbalance": ("imb_db", "absmax", 0.5),
+    "phase_err": ("phase_err", "absmax", 5.0),
+    "s22": ("s22_dac_db", "max", -10.0),
+    "s22_matched": ("s22_db", "max", -10.0),
+    "pout_fs": ("pout_dbm", "min", -3.0),
+}
+
+
+def margin(key: str, sense: str, lim: float, val: float) -> float:
+    """Positive = passes by that much."""
+    if sense == "absmax":
+        return lim - abs(val)
+    if sense == "max":
+        return lim - val
+    return val - lim
+
+
+def load_limits() -> dict:
+    """Limits from spec/spec.yaml where the spec has them (fallback: LIMITS)."""
+    from .. import spec as sp
+    out = dict(LIMITS)
+    try:
+        rows = sp.by_id()
+    except Exception:
+        return out
+    for sid, (key, sense, lim) in LIMITS.items():
+        sid2 = "s22" if sid == "s22_matched" else sid
+        if sid2 in rows:
+            out[sid] = (key, sense, float(rows[sid2]["project_limit"]))
+    return out

@@ -1,0 +1,219 @@
+"""Balun netlist views: Hdl21 generator (kit cap_cmim, rppd; spirals as subcircuits).
+
+Views
+  sim : spirals as our pi-model subcircuits (dutile.spiral.model.subckt) -> ngspice
+  lvs : spirals as kit `inductor` devices (dutile.spiral.model.lvs_instance) -> KLayout LVS
+
+Ports: OUTP OUTN (DAC outputs), OUT (single-ended RF output), VDD, VSS.
+MIM capacitors are split into equal square units no larger than MIM.g allows; the process
+numbers (MIM area/perimeter capacitance, rppd sheet and head resistance) are read from the
+kit's model files at run time (kit_facts()).
+"""
+from __future__ import annotations
+
+import io
+import math
+import re
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+
+from .. import kit
+
+PORTS = ["OUTP", "OUTN", "OUT", "VDD", "VSS"]
+MIM_AREA_MAX = 5625.0     # um^2, MIM.g (kit rule deck sg13g2_maximal.drc: "Max. MIM area per MIM device")
+MIM_SIDE_MIN = 1.14       # um, MIM.a
+GRID = 0.01               # um, device sizes snapped to 10 nm
+RPPD_W_RT = 4.0           # um, back-termination halves (~350 ohm): wide so the heads stay small
+RPPD_W_RB = 1.0           # um, output bleed (~5 kohm)
+
+
+@lru_cache(maxsize=None)
+def kit_facts() -> dict:
+    """Process numbers parsed from the kit's ngspice model files (typical corner)."""
+    capcorner = (kit.models_dir() / "cornerCAP.lib").read_text()
+    capmod = (kit.models_dir() / "capacitors_mod.lib").read_text()
+    rescorner = (kit.models_dir() / "cornerRES.lib").read_text()
+    resmod = (kit.models_dir() / "resistors_mod.lib").read_text()
+    typ = re.search(r"\.LIB cap_typ\s*\n(.*?)\.ENDL", capcorner, re.S | re.I).group(1)
+    carea = float(re.search(r"cap_carea\s*=\s*([0-9.eE+-]+)", typ).group(1))      # F/um^2
+    cjsw = float(re.search(r"model cmim_core.*?CJSW=([0-9.eE+-]+)", capmod, re.S).group(1))  # F/um
+    rtyp = re.search(r"\.LIB res_typ\s*\n(.*?)\.ENDL", rescorner, re.S | re.I).group(1)
+    rsh = float(re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", rtyp).group(1))
+    rppd = re.search(r"\.subckt rppd .*?\.ends", resmod, re.S | re.I).group(0)
+    rzspec = float(re.search(r"rzspec=([0-9.eE+-]+)", rppd).group(1))   # ohm*m, per head
+    return {"cmim_carea": carea, "cmim_cjsw": cjsw, "rppd_rsh": rsh, "rppd_rzspec": rzspec,
+            "src": "cornerCAP.lib cap_typ, capacitors_mod.lib cmim_core, cornerRES.lib res_typ, "
+                   "resistors_mod.lib rppd"}
+
+
+def snap(x: float) -> float:
+    return round(round(x / GRID) * GRID, 4)
+
+
+def cmim_cap(w: float, l: float, facts: dict | None = None) -> float:
+    f = facts or kit_facts()
+    return f["cmim_carea"] * w * l + f["cmim_cjsw"] * 2 * (w + l)
+
+
+def cmim_units(c: float) -> tuple[int, float]:
+    """(n, side_um): n equal square cmim units of side side_um summing to c (F)."""
+    if c <= 0:
+        raise ValueError(f"cmim: capacitance must be positive, got {c}")
+    f = kit_facts()
+    side_max = math.floor(math.sqrt(MIM_AREA_MAX) * 100) / 100
+    n = max(1, math.ceil(c / cmim_cap(side_max, side_max)))
+    cu = c / n
+    a, b = f["cmim_carea"], 4 * f["cmim_cjsw"]
+    side = (-b + math.sqrt(b * b + 4 * a * cu)) / (2 * a)
+    side = snap(side)
+    if side < 6.0:       # kit cmim PCell / model minimum is 6 um... keep the model's valid range
+        raise ValueError(f"cmim: {c:.3g} F needs a {side:g} um unit, below the 6 um minimum")
+    return n, side
+
+
+def rppd_length(r: float, w: float) -> float:
+    """Body length (um) of an rppd of width w (um) for resistance r (typical corner):
+    r = rsh*l/w + 2*rz, rz = rzspec/w (the kit model's head resistance)."""
+    f = kit_facts()
+    rz = f["rppd_rzspec"] / (w * 1e-6)
+    l = (r - 2 * rz) * w / f["rppd_rsh"]
+    if l < 0.5:
+        raise ValueError(f"rppd: {r:g} ohm too small for w={w} um")
+    return snap(l)
+
+
+def rppd_res(w: float, l: float) -> float:
+    f = kit_facts()
+    return f["rppd_rsh"] * l / w + 2 * f["rppd_rzspec"] / (w * 1e-6)
+
+
+@dataclass
+class BalunParams:
+    """Everything the balun's views need.  Values in SI (F, ohm, H); geometries from the
+    spiral package (SpiralGeom) for L1, L2, L3."""
+    flo: float
+    C1: float
+    Cp: float
+    Cb: float
+    Cdec: float
+    Rt: float
+    Rb: float
+    geoms: dict           # {"L1": SpiralGeom, "L2": ..., "L3": ...}
+    name: str = "balun"
+    targets: dict = field(default_factory=dict)   # the design values before sizing
+
+    def caps(self) -> dict:
+        return {"C1": self.C1, "Cp": self.Cp, "Cb": self.Cb, "Cdec": self.Cdec}
+
+    def with_(self, **kw) -> "BalunParams":
+        return replace(self, **kw)
+
+
+# (element, plus node, minus node)
+CAP_NODES = {"C1": ("OUTN", "O"), "Cp": ("OUTP", "VDD"), "Cb": ("O", "OUT"), "Cdec": ("VDD", "VSS")}
+SPIRAL_NODES = {"L1": ("OUTP", "O"), "L2": ("OUTN", "VDD"), "L3": ("OUTP", "VDD")}
+# rppd: (name, p, n, width um, resistance)
+def rppd_list(p: BalunParams) -> list[tuple]:
+    return [("RtP", "OUTP", "VDD", RPPD_W_RT, p.Rt / 2), ("RtN", "OUTN", "VDD", RPPD_W_RT, p.Rt / 2),
+            ("Rb", "OUT", "VSS", RPPD_W_RB, p.Rb)]
+
+
+def device_table(p: BalunParams) -> list[dict]:
+    """Every device instance of the block with its kit sizes (layout and netlists use this)."""
+    rows = []
+    for cname, c in p.caps().items():
+        n, side = cmim_units(c)
+        a, b = CAP_NODES[cname]
+        for i in range(n):
+            rows.append({"kind": "cmim", "inst": f"{cname}_{i}", "elem": cname, "p": a, "n": b,
+                         "w": side, "l": side, "value": cmim_cap(side, side)})
+    for name, a, b, w, r in rppd_list(p):
+        l = rppd_length(r, w)
+        rows.append({"kind": "rppd", "inst": name, "elem": name, "p": a, "n": b, "w": w, "l": l,
+                     "value": rppd_res(w, l)})
+    for lname, (a, b) in SPIRAL_NODES.items():
+        rows.append({"kind": "spiral", "inst": lname, "elem": lname, "p": a, "n": b,
+                     "geom": p.geoms[lname]})
+    return rows
+
+
+def spiral_cell_name(p: BalunParams, lname: str) -> str:
+    return f"{p.name}_{lname.lower()}"
+
+
+class Balun:
+    """Hdl21 generator (plain class): Balun(params).module() -> h.Module."""
+
+    def __init__(self, params: BalunParams):
+        self.p = params
+
+    def module(self):
+        import hdl21 as h
+        from hdl21.prefix import µ
+        import ihp_hdl21 as ihp
+        from ihp_hdl21.primitives import primitives as s
+
+        p = self.p
+        m = h.Module(name=p.name)
+        sig = {}
+        for n in PORTS:
+            sig[n] = m.add(h.Port(name=n))
+        sig["O"] = m.add(h.Signal(name="O"))
+        for row in device_table(p):
+            k = row["kind"]
+            if k == "cmim":
+                inst = s.CAP_CMIM(ihp.IhpCapParams(w=row["w"] * µ, l=row["l"] * µ))(
+                    p=sig[row["p"]], n=sig[row["n"]])
+            elif k == "rppd":
+                inst = s.RPPD(ihp.IhpResParams(w=row["w"] * µ, l=row["l"] * µ))(
+                    p=sig[row["p"]], n=sig[row["n"]], b=sig["VSS"])
+            else:
+                ext = h.ExternalModule(name=spiral_cell_name(p, row["inst"]), domain="dutile",
+                                       port_list=[h.Port(name="LA"), h.Port(name="LB"),
+                                                  h.Port(name="SUB")], paramtype=h.HasNoParams)
+                inst = ext(h.NoParams)(LA=sig[row["p"]], LB=sig[row["n"]], SUB=sig["VSS"])
+            m.add(inst, name=row["inst"])
+        return m
+
+    def spice(self) -> str:
+        """The Hdl21 netlist (spirals as external subcircuit instances)."""
+        import hdl21 as h
+        buf = io.StringIO()
+        h.netlist(self.module(), buf, fmt="spice")
+        return _flatten_continuations(buf.getvalue())
+
+    def sim_view(self, f_model: float | None = None) -> str:
+        """Netlist with the spiral pi subcircuits (evaluated at f_model, default flo)."""
+        from ..spiral import model as sm
+        f = f_model or self.p.flo
+        out = [f"* {self.p.name}: simulation view (spirals: dutile.spiral.model pi at {f:.4g} Hz)"]
+        for lname in SPIRAL_NODES:
+            out.append(sm.subckt(self.p.geoms[lname], f, spiral_cell_name(self.p, lname)))
+        out.append(self.spice())
+        return "\n".join(out) + "\n"
+
+    def lvs_view(self) -> str:
+        """Netlist with kit `inductor` devices for the spirals (KLayout LVS)."""
+        from ..spiral import model as sm
+        text = self.spice()
+        lines = []
+        for ln in text.splitlines():
+            mm = re.match(r"^x(l\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", ln, re.I)
+            if mm and mm.group(5).lower().startswith(f"{self.p.name}_l"):
+                lname = mm.group(1).upper()
+                lines.append(sm.lvs_instance(self.p.geoms[lname], lname, mm.group(2), mm.group(3),
+                                             mm.group(4)).strip())
+            else:
+                lines.append(ln)
+        return f"* {self.p.name}: LVS view (spirals as kit inductor devices)\n" + "\n".join(lines) + "\n"
+
+
+def _flatten_continuations(text: str) -> str:
+    """Join Hdl21's '+' continuation lines so every instance is one line."""
+    out: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] = out[-1].rstrip() + " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return "\n".join(out)
