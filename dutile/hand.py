@@ -60,14 +60,19 @@ def lattice_values(rin: float, rl: float, flo: float) -> dict:
 
 
 def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.0), q_l=Q_SPIRAL,
-                q_c=Q_MIM, rin=RIN_DIFF, rterm=R_TERM) -> dict:
+                q_c=Q_MIM, rin=RIN_DIFF, rterm=R_TERM, k=(1.0, 1.0, 1.0, 1.0)) -> dict:
     """Nodal solve of the lossy lattice balun + rppd termination, driven by the DAC's
     fundamental current (drive = per-side phasors, scaled by I1 = 2/pi * I_FS)."""
     v = lattice_values(rin, spec.rload, spec.flo)
     w0, w = 2 * math.pi * spec.flo, 2 * math.pi * f
-    L, C = v["L"], v["C"] * cscale
-    zl = 1j * w * L + w0 * L / q_l
-    zc = 1 / (1j * w * C) + 1 / (w0 * v["C"] * q_c)
+    # k: re-centring factors on (series L, shunt C at P, series C, shunt L at N)
+    def zl(kk):
+        L = v["L"] * kk
+        return 1j * w * L + w0 * L / q_l
+
+    def zc(kk):
+        C = v["C"] * kk
+        return 1 / (1j * w * C * cscale) + 1 / (w0 * C * q_c)
     Y = np.zeros((3, 3), complex)      # nodes: P, N, OUT
 
     def add(a, b, z):
@@ -78,10 +83,10 @@ def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.
         if a is not None and b is not None:
             Y[a, b] -= y
             Y[b, a] -= y
-    add(0, 2, zl)
-    add(1, 2, zc)
-    add(0, None, zc)
-    add(1, None, zl)
+    add(0, 2, zl(k[0]))
+    add(1, 2, zc(k[2]))
+    add(0, None, zc(k[1]))
+    add(1, None, zl(k[3]))
     add(0, 1, rterm * rscale)
     Y2 = Y.copy()
     add(2, None, spec.rload)
@@ -104,13 +109,36 @@ def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.
             "h": abs(hp - hn) / 2}
 
 
-def balun_corners(spec: DacSpec, facts: dict) -> list[dict]:
+CAP_CORNER_SPAN = (0.9, 1.1)   # replaced at run time by the kit's cap_bcs/cap_wcs ratios in analyse()
+
+
+def recentre(spec: DacSpec) -> tuple:
+    """Re-centre the four lattice elements (factors on their ideal values) so that the lossy
+    balun has zero phase error and zero imbalance at the LO at typical, holding Rin."""
+    from scipy.optimize import least_squares
+
+    def res(x):
+        k = tuple(x)
+        b = balun_solve(spec, spec.flo, k=k)
+        lo = balun_solve(spec, spec.flo, k=k, cscale=CAP_CORNER_SPAN[0])
+        hi = balun_solve(spec, spec.flo, k=k, cscale=CAP_CORNER_SPAN[1])
+        s22 = max(b["s22_db"], lo["s22_db"], hi["s22_db"])
+        # phase error at typical, the worse cap-corner imbalance, S22 kept below -13 dB at the cap
+        # corners, output power held, and the elements kept near the design equations
+        return [b["phase_err"] / 0.5, max(lo["imb_db"], hi["imb_db"]) / 0.1, max(0.0, s22 + 13.0) / 0.2,
+                (b["pout_dbm"] - ref) / 0.2] + [(xi - 1.0) / 0.2 for xi in x]
+    ref = balun_solve(spec, spec.flo)["pout_dbm"]
+    sol = least_squares(res, x0=[1.0, 1.0, 1.0, 1.0], bounds=([0.6] * 4, [1.5] * 4), diff_step=1e-3)
+    return tuple(float(x) for x in sol.x)
+
+
+def balun_corners(spec: DacSpec, facts: dict, k=(1.0, 1.0, 1.0, 1.0)) -> list[dict]:
     rows = []
     for c in ("typ", "bcs", "wcs"):
         for r in ("typ", "bcs", "wcs"):
             cs = facts[f"cmim_{c}"][0] / facts["cmim_typ"][0]
             rs = facts[f"rsh_rppd_{r}"][0] / facts["rsh_rppd_typ"][0]
-            b = balun_solve(spec, spec.flo, cscale=cs, rscale=rs)
+            b = balun_solve(spec, spec.flo, cscale=cs, rscale=rs, k=k)
             b.update(cap=c, res=r, cscale=cs, rscale=rs)
             rows.append(b)
     return rows
@@ -179,14 +207,18 @@ def analyse(spec: DacSpec) -> dict:
     bal = lattice_values(RIN_DIFF, spec.rload, spec.flo)
     reff = RIN_DIFF * R_TERM / (RIN_DIFF + R_TERM)
     lossless = 0.5 * i1 ** 2 * reff * (reff / RIN_DIFF)        # power into the (lossless) balun input
-    typ = balun_solve(spec, spec.flo)
-    corners = balun_corners(spec, facts)
+    raw = balun_solve(spec, spec.flo)
+    global CAP_CORNER_SPAN
+    CAP_CORNER_SPAN = (facts["cmim_bcs"][0] / facts["cmim_typ"][0], facts["cmim_wcs"][0] / facts["cmim_typ"][0])
+    k = recentre(spec)
+    typ = balun_solve(spec, spec.flo, k=k)
+    corners = balun_corners(spec, facts, k)
     r["power"] = {"ifs": spec.ifs, "i1_per_side": i1, "rin_diff": RIN_DIFF, "r_term": R_TERM, "reff": reff,
                   "p_balun_in_dbm": 10 * math.log10(lossless / 1e-3),
                   "balun_loss_db": 10 * math.log10(lossless / 1e-3) - typ["pout_dbm"],
                   "pout_dbm": typ["pout_dbm"], "vside_pk": typ["vside"], "vmin_drain": params.VDD - typ["vside"],
                   "vmax_drain": params.VDD + typ["vside"]}
-    r["balun"] = {**bal, "typ": typ, "corners": corners,
+    r["balun"] = {**bal, "typ": typ, "raw": raw, "k": k, "corners": corners,
                   "c_area_um2": bal["C"] / facts["cmim_typ"][0],
                   "rterm_squares": R_TERM / facts["rsh_rppd_typ"][0],
                   "spiral": wheeler_square(bal["L"])}
@@ -229,7 +261,7 @@ def analyse(spec: DacSpec) -> dict:
                      "inl_3s": SIGMA_YIELD * inl_sigma, "dnl_3s": SIGMA_YIELD * dnl_sigma}
     # ---- HD2 and AM-PM
     hd2_src = 20 * math.log10(math.pi * LO_DUTY_ERR)
-    h2 = balun_solve(spec, 2 * spec.flo)["h"]
+    h2 = balun_solve(spec, 2 * spec.flo, k=k)["h"]
     h1 = typ["h"]
     rej = 20 * math.log10(h2 / h1)
     r["hd2"] = {"duty_err": LO_DUTY_ERR, "hd2_current_dbc": hd2_src, "balun_2f_rel_db": rej,
@@ -293,6 +325,11 @@ def report(spec: DacSpec, r: dict) -> str:
         sp = b["spiral"]
         L.append(f"- first spiral estimate (modified Wheeler): d_out {sp['d_out']:.0f} um, {sp['turns']:g} turns, "
                  f"w {sp['w']:g} um, s {sp['s']:g} um")
+    kk = b["k"]
+    L.append(f"- ideal values with lossy elements: phase error {b['raw']['phase_err']:.1f} deg, imbalance "
+             f"{b['raw']['imb_db']:.2f} dB; re-centred (least squares on the nodal model) with factors "
+             f"series L {kk[0]:.3f}, shunt C {kk[1]:.3f}, series C {kk[2]:.3f}, shunt L {kk[3]:.3f} -> "
+             f"{b['typ']['phase_err']:.2f} deg, {b['typ']['imb_db']:.3f} dB at typical")
     L.append("\n| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg |\n|---|---|---|---|---|---|")
     for c in b["corners"]:
         L.append(f"| {c['cap']} | {c['res']} | {c['pout_dbm']:.2f} | {c['s22_db']:.1f} | {c['imb_db']:.3f} | "
