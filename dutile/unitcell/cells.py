@@ -12,6 +12,7 @@ from ..signoff import run_drc, run_lvs
 from . import layout, netlist, sizing
 
 KINDS = ("unit", "dummy", "edge_tb", "edge_lr", "corner")
+RING = (2, 2)   # unit rows x columns inside the dummy ring of the ring demo
 
 
 def cell_name(kind: str, iunit: float) -> str:
@@ -43,6 +44,26 @@ def build_cells(iunit: float, bits: int, out: Path, kinds=KINDS) -> dict:
         bb = cell.dbbox()
         info["cells"][kind] = {"name": name, "gds": str(gds), "w_um": round(bb.width(), 3),
                                "h_um": round(bb.height(), 3)}
+    # the ring demo: rows x cols units in a dummy ring in the guard ring, all by abutment
+    ly = kit.new_layout()
+    cs = {"unit": layout.draw_unit(ly, p, f"dutile_uc_unit_{tag}")[0],
+          "dummy": layout.draw_unit(ly, p, f"dutile_uc_dummy_{tag}", dummy=True)[0],
+          "edge_tb": layout.draw_edge(ly, p, f"dutile_uc_edge_tb_{tag}", "tb"),
+          "edge_tb_bus": layout.draw_edge(ly, p, f"dutile_uc_edge_tbbus_{tag}", "tb", bias_bus=True),
+          "edge_lr": layout.draw_edge(ly, p, f"dutile_uc_edge_lr_{tag}", "lr"),
+          "corner": layout.draw_edge(ly, p, f"dutile_uc_corner_{tag}", "corner")}
+    rname = f"dutile_uc_ring_{tag}"
+    top, units = layout.assemble_ring(ly, p, RING[0], RING[1], rname, cs)
+    layout.write_gds(ly, top, out / f"{rname}.gds")
+    sub = lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("*")) + "\n"
+    (out / f"{rname}.cdl").write_text(
+        "* ring demo\n" + layout.ring_netlist(RING[0], RING[1], rname,
+                                             {"unit": cs["unit"].name, "dummy": cs["dummy"].name}, units)
+        + sub(netlist.UnitSource(p, cs["unit"].name).cdl())
+        + sub(netlist.DummySource(p, cs["dummy"].name).cdl()))
+    bb = top.dbbox()
+    info["cells"]["ring"] = {"name": rname, "gds": str(out / f"{rname}.gds"), "w_um": round(bb.width(), 3),
+                             "h_um": round(bb.height(), 3), "units": len(units)}
     info["pitch"] = {"w_um": layout.geometry(p)["w"], "h_um": layout.geometry(p)["h"],
                      "guard_um": layout.geometry(p)["guard"]}
     (out / "cells.json").write_text(json.dumps(info, indent=1, default=float))

@@ -99,7 +99,7 @@ class Drawer:
         xc = (x0 + x1) / 2
         n = max(1, int((y1 - y0 - 0.4) / 0.36) + 1)
         for i in range(n):
-            yc = y0 + 0.28 + i * 0.36
+            yc = y0 + 0.30 + i * 0.36
             if yc + 0.08 > y1 - 0.2:
                 break
             self.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
@@ -214,7 +214,7 @@ def draw_unit(ly, p: UnitParams, name: str, dummy: bool = False):
     return cell, g
 
 
-def draw_edge(ly, p: UnitParams, name: str, kind: str):
+def draw_edge(ly, p: UnitParams, name: str, kind: str, bias_bus: bool = False):
     """kind: 'tb' (cell width x guard, bias columns pass), 'lr' (guard x cell height), 'corner'."""
     g = geometry(p)
     cell = ly.create_cell(name)
@@ -226,6 +226,12 @@ def draw_edge(ly, p: UnitParams, name: str, kind: str):
         for x, net in ((g["x_vbn"], "VBN"), (g["x_vbc"], "VBC")):
             d.box("Metal3", x, 0, x + 0.4, H)
             d.pin("Metal3", net, x, 0.4, x + 0.4, 0.8)
+        if bias_bus:
+            # Metal4 bias buses along the bottom ring row (abut cell to cell), Via3 to the columns
+            for x, yb in ((g["x_vbn"], 0.15), (g["x_vbc"], 0.77)):
+                d.box("Metal4", 0, yb, W, yb + 0.3 + 0.1)
+                d.box("Via3", x + 0.105, yb + 0.105, x + 0.295, yb + 0.295)
+                d.box("Metal3", x, yb, x + 0.4, yb + 0.4)
     elif kind == "lr":
         W, H = gd, g["h"]
         d.tap_v(0, W, 0, H)
@@ -248,3 +254,59 @@ def write_gds(ly, cell, path: Path) -> Path:
     top.copy_tree(cell)
     out.write(str(path))
     return path
+
+
+def assemble_ring(ly, p: UnitParams, rows: int, cols: int, name: str, cells: dict):
+    """rows x cols unit cells inside a one-site dummy ring inside the guard edges/corners, all
+    by abutment on the cell pitch.  cells: kind -> klayout cell (unit, dummy, edge_tb,
+    edge_tb_bus, edge_lr, corner).  Top-level: D pins D_<r>_<c> (Metal2), VBN/VBC (Metal4 buses of
+    the bottom edge row), VSS (Metal1).  Returns (top cell, list of (r, c) unit sites)."""
+    db = kit.pcell_library()[0]
+    g = geometry(p)
+    W, H, Gd = g["w"], g["h"], g["guard"]
+    top = ly.create_cell(name)
+    d = Drawer(ly, top)
+    nr, nc = rows + 2, cols + 2
+    put = lambda c, x, y: top.insert(db.CellInstArray(c.cell_index(), db.Trans(_s(x), _s(y))))
+    ytop = Gd + nr * H
+    for j in range(nc + 2):
+        x = 0 if j == 0 else Gd + (j - 1) * W
+        if j in (0, nc + 1):
+            put(cells["corner"], x if j == 0 else Gd + nc * W, 0)
+            put(cells["corner"], x if j == 0 else Gd + nc * W, ytop)
+        else:
+            put(cells["edge_tb_bus"], x, 0)
+            put(cells["edge_tb"], x, ytop)
+    units = []
+    for i in range(nr):
+        y = Gd + i * H
+        put(cells["edge_lr"], 0, y)
+        put(cells["edge_lr"], Gd + nc * W, y)
+        for j in range(nc):
+            inner = 1 <= i <= rows and 1 <= j <= cols
+            put(cells["unit" if inner else "dummy"], Gd + j * W, y)
+            if inner:
+                units.append((i - 1, j - 1))
+                # D pin at the top level over the unit's D bar
+                yd = y + g["yd"]
+                xm = Gd + j * W + g["x0"] + 0.07 + (p.lc + 0.38)   # over the D bar
+                d.pin("Metal2", f"D_{i - 1}_{j - 1}", xm, yd + 0.05, xm + 0.3, yd + 0.45)
+    d.pin("Metal4", "VBN", Gd + 0.2, 0.2, Gd + 0.8, 0.5)
+    d.pin("Metal4", "VBC", Gd + 0.2, 0.8, Gd + 0.8, 1.1)
+    d.pin("Metal1", "VSS", 0.2, 0.2, 0.8, 0.8)
+    return top, units
+
+
+def ring_netlist(rows: int, cols: int, name: str, names: dict, units) -> str:
+    """Reference netlist of assemble_ring (subcircuits appended by the caller)."""
+    ports = [f"D_{r}_{c}" for r, c in units] + ["VBN", "VBC", "VSS"]
+    lines = [f".SUBCKT {name} " + " ".join(ports)]
+    k = 0
+    for r, c in units:
+        lines.append(f"XU{k} D_{r}_{c} VBN VBC VSS {names['unit']}")
+        k += 1
+    ndum = (rows + 2) * (cols + 2) - rows * cols
+    for i in range(ndum):
+        lines.append(f"XD{i} VBN VBC VSS {names['dummy']}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
