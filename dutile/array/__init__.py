@@ -1,0 +1,1 @@
+"""Unary matrix of the DAC array: switching order (order.py); assembly comes later."""
