@@ -10,7 +10,7 @@ renormalised to rdiff/2 each, port 3 to rload):
   imb_db       amplitude imbalance 20 log10 |S31/S32|
   phase_err    angle(S31) - angle(S32) - 180 deg (wrapped)
   s22_db       S33 (the RF output; "S22" of the mixed-mode two-port) with rdiff at the input
-  zin          differential input impedance of the block (from Sdd11)
+  zin          differential input impedance of the block (from Sdd11); zin_err = |zin/rdiff - 1|
 With the DAC as a current source (Z-parameters of the same 3-port, ports 1, 2 open):
   s22_dac_db   output reflection with the DAC outputs open (back-termination only)
   pout_dbm     output power into rload for a fundamental current +-(2/pi) I_FS into OUTP/OUTN
@@ -122,6 +122,7 @@ def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: floa
         "phase_err": float(a(perr)),
         "s22_db": float(20 * np.log10(abs(a(s33)))),
         "zin_re": float(a(zin).real), "zin_im": float(a(zin).imag),
+        "zin_err": float(abs(a(zin) / rdiff - 1)),
         "s22_dac_db": float(20 * np.log10(abs(a(g_out)))),
         "pout_dbm": float(10 * np.log10(a(pout) / 1e-3)),
         "hd2_dm_db": float(20 * np.log10(a2(tdm) / a(tdm))),
@@ -159,11 +160,11 @@ def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.4e-3, rdiff:
         return dict(ex.map(one, corners))
 
 
-LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit)
+LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit); S22 is the spec's condition:
+    # the DAC (a current source) at the inputs.  s22_db (rdiff/2 ports) is reported, not limited.
     "imbalance": ("imb_db", "absmax", 0.5),
     "phase_err": ("phase_err", "absmax", 5.0),
     "s22": ("s22_dac_db", "max", -10.0),
-    "s22_matched": ("s22_db", "max", -10.0),
     "pout_fs": ("pout_dbm", "min", -3.0),
 }
 
@@ -177,16 +178,20 @@ def margin(key: str, sense: str, lim: float, val: float) -> float:
     return val - lim
 
 
-def load_limits() -> dict:
-    """Limits from spec/spec.yaml where the spec has them (fallback: LIMITS)."""
+def load_limits(which: str = "design") -> dict:
+    """Limits from spec/spec.yaml: which="project" -> project_limit, "brief" -> brief_limit,
+    "design" -> the stricter of the two (what the balun is designed to)."""
     from .. import spec as sp
-    out = dict(LIMITS)
-    try:
-        rows = sp.by_id()
-    except Exception:
-        return out
-    for sid, (key, sense, lim) in LIMITS.items():
-        sid2 = "s22" if sid == "s22_matched" else sid
-        if sid2 in rows:
-            out[sid] = (key, sense, float(rows[sid2]["project_limit"]))
+    rows = sp.by_id()
+    out = {}
+    for sid, (key, sense, _) in LIMITS.items():
+        r = rows[sid]
+        b, pj = float(r["brief_limit"]), float(r["project_limit"])
+        if which == "brief":
+            lim = b
+        elif which == "project":
+            lim = pj
+        else:
+            lim = max(b, pj) if sense == "min" else min(b, pj)
+        out[sid] = (key, sense, lim)
     return out

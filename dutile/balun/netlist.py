@@ -18,6 +18,7 @@ from dataclasses import dataclass, field, replace
 from functools import lru_cache
 
 from .. import kit
+from .design import TOPOLOGY
 
 PORTS = ["OUTP", "OUTN", "OUT", "VDD", "VSS"]
 MIM_AREA_MAX = 5625.0     # um^2, MIM.g (kit rule deck sg13g2_maximal.drc: "Max. MIM area per MIM device")
@@ -89,41 +90,46 @@ def rppd_res(w: float, l: float) -> float:
 
 @dataclass
 class BalunParams:
-    """Everything the balun's views need.  Values in SI (F, ohm, H); geometries from the
-    spiral package (SpiralGeom) for L1, L2, L3."""
+    """Everything the balun's views need.  caps: {name: F} for every capacitor of
+    design.TOPOLOGY plus "Cdec"; RtP, RtN (the two halves of the back-termination), Rb in ohm; geoms: {spiral name: SpiralGeom}."""
     flo: float
-    C1: float
-    Cp: float
-    Cb: float
-    Cdec: float
-    Rt: float
+    caps: dict
+    RtP: float
+    RtN: float
     Rb: float
-    geoms: dict           # {"L1": SpiralGeom, "L2": ..., "L3": ...}
+    geoms: dict
     name: str = "balun"
-    targets: dict = field(default_factory=dict)   # the design values before sizing
-
-    def caps(self) -> dict:
-        return {"C1": self.C1, "Cp": self.Cp, "Cb": self.Cb, "Cdec": self.Cdec}
+    targets: dict = field(default_factory=dict)   # the ideal design values (design.element_values)
 
     def with_(self, **kw) -> "BalunParams":
         return replace(self, **kw)
 
+    def with_caps(self, **scaled) -> "BalunParams":
+        c = dict(self.caps)
+        c.update(scaled)
+        return replace(self, caps=c)
 
-# (element, plus node, minus node)
-CAP_NODES = {"C1": ("OUTN", "O"), "Cp": ("OUTP", "VDD"), "Cb": ("O", "OUT"), "Cdec": ("VDD", "VSS")}
-SPIRAL_NODES = {"L1": ("OUTP", "O"), "L2": ("OUTN", "VDD"), "L3": ("OUTP", "VDD")}
-# rppd: (name, p, n, width um, resistance)
+
+CAP_NAMES = [n for n, (_, _, k) in TOPOLOGY.items() if k == "C"] + ["Cdec"]
+SPIRAL_NAMES = [n for n, (_, _, k) in TOPOLOGY.items() if k == "L"]
+
+
+def _nodes(name: str) -> tuple[str, str]:
+    return ("VDD", "VSS") if name == "Cdec" else TOPOLOGY[name][:2]
+
+
 def rppd_list(p: BalunParams) -> list[tuple]:
-    return [("RtP", "OUTP", "VDD", RPPD_W_RT, p.Rt / 2), ("RtN", "OUTN", "VDD", RPPD_W_RT, p.Rt / 2),
+    """(name, p, n, width um, resistance); roles in design.py."""
+    return [("RtP", "OUTP", "VDD", RPPD_W_RT, p.RtP), ("RtN", "OUTN", "VDD", RPPD_W_RT, p.RtN),
             ("Rb", "OUT", "VSS", RPPD_W_RB, p.Rb)]
 
 
 def device_table(p: BalunParams) -> list[dict]:
     """Every device instance of the block with its kit sizes (layout and netlists use this)."""
     rows = []
-    for cname, c in p.caps().items():
-        n, side = cmim_units(c)
-        a, b = CAP_NODES[cname]
+    for cname in CAP_NAMES:
+        n, side = cmim_units(p.caps[cname])
+        a, b = _nodes(cname)
         for i in range(n):
             rows.append({"kind": "cmim", "inst": f"{cname}_{i}", "elem": cname, "p": a, "n": b,
                          "w": side, "l": side, "value": cmim_cap(side, side)})
@@ -131,7 +137,8 @@ def device_table(p: BalunParams) -> list[dict]:
         l = rppd_length(r, w)
         rows.append({"kind": "rppd", "inst": name, "elem": name, "p": a, "n": b, "w": w, "l": l,
                      "value": rppd_res(w, l)})
-    for lname, (a, b) in SPIRAL_NODES.items():
+    for lname in SPIRAL_NAMES:
+        a, b = _nodes(lname)
         rows.append({"kind": "spiral", "inst": lname, "elem": lname, "p": a, "n": b,
                      "geom": p.geoms[lname]})
     return rows
@@ -158,7 +165,8 @@ class Balun:
         sig = {}
         for n in PORTS:
             sig[n] = m.add(h.Port(name=n))
-        sig["O"] = m.add(h.Signal(name="O"))
+        for n in ("O", "M"):
+            sig[n] = m.add(h.Signal(name=n))
         for row in device_table(p):
             k = row["kind"]
             if k == "cmim":
@@ -187,7 +195,7 @@ class Balun:
         from ..spiral import model as sm
         f = f_model or self.p.flo
         out = [f"* {self.p.name}: simulation view (spirals: dutile.spiral.model pi at {f:.4g} Hz)"]
-        for lname in SPIRAL_NODES:
+        for lname in SPIRAL_NAMES:
             out.append(sm.subckt(self.p.geoms[lname], f, spiral_cell_name(self.p, lname)))
         out.append(self.spice())
         return "\n".join(out) + "\n"
@@ -198,9 +206,10 @@ class Balun:
         text = self.spice()
         lines = []
         for ln in text.splitlines():
-            mm = re.match(r"^x(l\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", ln, re.I)
-            if mm and mm.group(5).lower().startswith(f"{self.p.name}_l"):
-                lname = mm.group(1).upper()
+            mm = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", ln, re.I)
+            names = {spiral_cell_name(self.p, n): n for n in SPIRAL_NAMES}
+            if mm and mm.group(5) in names:
+                lname = names[mm.group(5)]
                 lines.append(sm.lvs_instance(self.p.geoms[lname], lname, mm.group(2), mm.group(3),
                                              mm.group(4)).strip())
             else:

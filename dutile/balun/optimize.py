@@ -1,13 +1,13 @@
 """Closed-loop re-centring of the balun on the real elements (ngspice over the kit models).
 
-The ideal lattice values (design.element_values) assume lossless, parasitic-free elements.
-The spiral pi models (series R, oxide and substrate shunts) and the cmim series resistance move
-the balance point, mostly the phase (hand analysis: ~10 deg at Q = 10).  Here the three
-capacitors C1 (series), Cp (shunt at OUTP) and Cb (DC block) are re-centred by Nelder-Mead over
-ngspice runs: the objective is the worst normalised margin over the cap x res corners of
-imbalance, phase error and S22 (DAC as current source), with a small weight on output power.
-The spirals stay at their sized geometry (discrete turns); if the caps cannot reach the
-targets the report says so.
+The ideal values (design.element_values) assume lossless, parasitic-free elements.  The spiral
+pi models (series R, oxide and substrate shunts), the sized spirals' actual inductance and the
+cmim series resistance move the balance point; the feed tanks' loss adds to the
+back-termination.  Here the capacitors (all but Cdec) and the back-termination Rt are re-centred
+by Nelder-Mead over ngspice runs on the kit models: the objective puts the typical corner first
+(its worst normalised margin of imbalance, phase error, S22 with the DAC as current source and
+output power, capped at 0.3) and then the worst margin over the loop corners.  The spirals
+stay at their sized geometry (discrete turns).
 """
 from __future__ import annotations
 
@@ -22,13 +22,16 @@ from . import bench
 from .netlist import BalunParams
 
 # corners in the loop: typical and the four extreme cap/res pairs (the middle ones lie inside)
+SHAPE = ("imbalance", "phase_err", "s22", "pout_fs", "zin")
+ZIN_TOL = 0.15   # design target (not a spec row): the DAC sees rdiff within 15 % (its swing budget)
 LOOP_CORNERS = [("typ", "typ"), ("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs")]
 
 
 def norm_margins(fig: dict, limits: dict | None = None) -> dict:
     lim = limits or bench.load_limits()
     out = {}
-    for sid in ("imbalance", "phase_err", "s22", "pout_fs"):
+    out["zin"] = (ZIN_TOL - fig["zin_err"]) / ZIN_TOL
+    for sid in SHAPE[:4]:
         key, sense, l = lim[sid]
         scale = {"imbalance": 0.5, "phase_err": 5.0, "s22": 5.0, "pout_fs": 1.0}[sid]
         out[sid] = bench.margin(key, sense, l, fig[key]) / scale
@@ -36,18 +39,21 @@ def norm_margins(fig: dict, limits: dict | None = None) -> dict:
 
 
 def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: float, rload: float,
-             ifs: float, work: Path | None = None, corners=LOOP_CORNERS, maxiter: int = 60,
+             ifs: float, work: Path | None = None, corners=LOOP_CORNERS, maxiter: int = 400,
              log: list | None = None) -> tuple[BalunParams, dict]:
     """Return re-centred params and {corner: figures} at the optimum."""
     from scipy.optimize import minimize
     work = Path(work or tempfile.mkdtemp(prefix="balun_opt_"))
-    base = {"C1": p.C1, "Cp": p.Cp, "Cb": p.Cb}
+    base = {n: v for n, v in p.caps.items() if n != "Cdec"}
+    base["RtP"], base["RtN"] = p.RtP, p.RtN
     names = list(base)
     cache: dict = {}
     n_eval = [0]
 
     def params_of(x):
-        return p.with_(**{n: base[n] * math.exp(xi) for n, xi in zip(names, x)})
+        new = {n: base[n] * math.exp(xi) for n, xi in zip(names, x)}
+        rp, rn = new.pop("RtP"), new.pop("RtN")
+        return p.with_caps(**new).with_(RtP=rp, RtN=rn)
 
     def evaluate(x):
         key = tuple(round(float(v), 5) for v in x)
@@ -58,7 +64,7 @@ def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: floa
         figs = bench.corner_sweep(block_of(q), q.flo, work / f"e{n_eval[0] % 4}", ifs=ifs,
                                   rdiff=rdiff, rload=rload, corners=corners, touchstone=False)
         ms = {c: norm_margins(f) for c, f in figs.items()}
-        shape = ("imbalance", "phase_err", "s22", "pout_fs")
+        shape = SHAPE
         typ = min(ms[("typ", "typ")][s] for s in shape)
         worst = min(min(m[s] for s in shape) for m in ms.values())
         # typical first (it must pass), then the worst corner; margins normalised (see norm_margins)
@@ -70,8 +76,8 @@ def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: floa
 
     x0 = np.zeros(len(names))
     res = minimize(lambda x: evaluate(x)[0], x0, method="Nelder-Mead",
-                   options={"maxiter": maxiter, "xatol": 2e-3, "fatol": 2e-3,
-                            "initial_simplex": np.vstack([x0] + [x0 + 0.15 * np.eye(len(names))[i]
+                   options={"maxfev": maxiter, "xatol": 2e-3, "fatol": 1e-3,
+                            "initial_simplex": np.vstack([x0] + [x0 + 0.1 * np.eye(len(names))[i]
                                                                   for i in range(len(names))])})
     best = params_of(res.x)
     return best, evaluate(res.x)[1]

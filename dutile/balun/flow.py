@@ -1,0 +1,125 @@
+"""Balun flow: design -> spiral sizing -> closed-loop re-centring -> views -> corner table.
+
+`design_balun(flo, rload)` is the whole sizing step for one LO frequency; `stage(spec, out)` is
+the `dutile build` stage (netlists, Touchstone, corner table, datasheet rows).
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from . import bench, design
+from .netlist import Balun, BalunParams, device_table
+
+MAX_D_OUT = 320.0    # um, largest spiral the tile budget allows (hand analysis: 3 spirals ~0.2 mm2)
+# thesis Table 4-6 (000_0fe3a43c1dbda7e0.txt line 1841), LC balun at 2.5 GHz, 0.18 um CMOS: compared only
+THESIS_T46 = [("ADS schematic", -0.640, 173.966, 52.285, 0.349),
+              ("Cadence schematic", -0.638, 174.1, 52.18, 0.238),
+              ("Cadence with parasitics", -0.716, 172.8, 50.48, 0.35),
+              ("ADS Momentum", -0.746, 180.604, 56.668, 4.941)]
+
+
+def initial_params(flo: float, rload: float, name: str = "balun") -> tuple[BalunParams, dict]:
+    from ..spiral import design as sd
+    h = design.hand_defaults()
+    v = design.element_values(h["rdiff"], rload, flo, k=h["k"])
+    from .netlist import CAP_NAMES, SPIRAL_NAMES
+    geoms = {}
+    for lname in SPIRAL_NAMES:
+        geoms[lname] = sd.size_for(v[lname], flo, max_d_out=MAX_D_OUT)
+    p = BalunParams(flo=flo, caps={c: v[c] for c in CAP_NAMES}, RtP=v["Rt"] / 2,
+                    RtN=v["Rt"] / 2, Rb=v["Rb"],
+                    geoms=geoms, name=name, targets=v)
+    return p, v
+
+
+def sim_block(p: BalunParams) -> str:
+    return Balun(p).sim_view()
+
+
+def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Path | None = None,
+                 maxiter: int = 400, name: str = "balun") -> dict:
+    """Size and re-centre the balun at flo; return {'params', 'values', 'before', 'after'}."""
+    from . import optimize
+    p0, v = initial_params(flo, rload, name)
+    rdiff = v["rdiff"]
+    before = bench.corner_sweep(sim_block(p0), flo, Path(work) / "before" if work else _tmp(),
+                                ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False)
+    p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs,
+                              work=Path(work) / "opt" if work else None, maxiter=maxiter)
+    return {"params": p1, "params0": p0, "values": v, "before": before}
+
+
+def _tmp() -> Path:
+    import tempfile
+    return Path(tempfile.mkdtemp(prefix="balun_"))
+
+
+def params_json(p: BalunParams) -> dict:
+    g = {k: vars(x) if hasattr(x, "__dict__") else str(x) for k, x in p.geoms.items()}
+    return {"flo": p.flo, "caps": p.caps, "RtP": p.RtP, "RtN": p.RtN, "Rb": p.Rb,
+            "geoms": g, "targets": p.targets,
+            "devices": [{k: (v if k != "geom" else str(v)) for k, v in r.items()} for r in device_table(p)]}
+
+
+def corner_table(figs: dict, title: str = "") -> str:
+    L = [f"### {title}".rstrip(), "",
+         "| cap | res | Gp dB | imbalance dB | phase err deg | S22 (rdiff src) dB | S22 (DAC) dB | Pout dBm | Zin ohm | 2f0 DM dB | 2f0 CM dB |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (c, r), f in figs.items():
+        L.append(f"| {c} | {r} | {f['gp_db']:.2f} | {f['imb_db']:+.2f} | {f['phase_err']:+.2f} | "
+                 f"{f['s22_db']:.1f} | {f['s22_dac_db']:.1f} | {f['pout_dbm']:.2f} | "
+                 f"{f['zin_re']:.0f}{f['zin_im']:+.0f}j | {f['hd2_dm_db']:.1f} | {f['hd2_cm_db']:.1f} |")
+    L.append("")
+    L.append("| figure | brief limit | project limit | worst | corner | margin (brief) | margin (project) |")
+    L.append("|---|---|---|---|---|---|---|")
+    lb, lp = bench.load_limits("brief"), bench.load_limits("project")
+    for sid, (key, sense, l) in lp.items():
+        worst = min(figs.items(), key=lambda kv: bench.margin(key, sense, l, kv[1][key]))
+        mp = bench.margin(key, sense, l, worst[1][key])
+        mb = bench.margin(key, sense, lb[sid][2], worst[1][key])
+        fmt = {"absmax": "abs <= {:g}", "max": "<= {:g}", "min": ">= {:g}"}[sense]
+        L.append(f"| {sid} ({key}) | {fmt.format(lb[sid][2])} | {fmt.format(l)} | {worst[1][key]:+.2f} | "
+                 f"{'-'.join(worst[0])} | {mb:+.2f}{'' if mb >= 0 else ' FAIL'} | "
+                 f"{mp:+.2f}{'' if mp >= 0 else ' FAIL'} |")
+    return "\n".join(L) + "\n"
+
+
+def thesis_table(fig_typ: dict) -> str:
+    L = ["| source | Gp dB | alpha deg | Re Zin ohm | Im Zin ohm |", "|---|---|---|---|---|"]
+    for row in THESIS_T46:
+        L.append(f"| thesis Table 4-6: {row[0]} | {row[1]:.3f} | {row[2]:.2f} | {row[3]:.2f} | {row[4]:.2f} |")
+    L.append(f"| Dutile (ngspice, typ) | {fig_typ['gp_db']:.3f} | {180 + fig_typ['phase_err']:.2f} | "
+             f"{fig_typ['zin_re']:.2f} | {fig_typ['zin_im']:.2f} |")
+    L.append("\n(thesis: 50-ohm-class balun in 0.18 um CMOS, Zin single ended; ours: differential "
+             "Zin of a 321-ohm DAC load with back-termination; compared only)")
+    return "\n".join(L) + "\n"
+
+
+def stage(spec, out: Path) -> dict:
+    """`dutile build` stage "balun"."""
+    out = Path(out)
+    d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work")
+    p = d["params"]
+    blk = Balun(p)
+    (out / "balun_sim.spice").write_text(blk.sim_view())
+    (out / "balun_lvs.spice").write_text(blk.lvs_view())
+    figs = bench.corner_sweep(blk.sim_view(), p.flo, out / "sp", ifs=spec.ifs,
+                              rdiff=d["values"]["rdiff"], rload=spec.rload)
+    rep = ["# Balun", "", f"LO {p.flo / 1e9:g} GHz, load {spec.rload:g} ohm, I_FS {spec.ifs * 1e3:.3f} mA", ""]
+    rep.append(corner_table(d["before"], "Before re-centring (ideal values on real elements)"))
+    rep.append(corner_table(figs, "After re-centring"))
+    rep.append(thesis_table(figs[("typ", "typ")]))
+    (out / "balun.md").write_text("\n".join(rep))
+    (out / "balun.json").write_text(json.dumps({
+        "params": params_json(p),
+        "corners": {f"{c}-{r}": f for (c, r), f in figs.items()},
+        "before": {f"{c}-{r}": f for (c, r), f in d["before"].items()}}, indent=1, default=str))
+    info = {"corners": len(figs)}
+    try:
+        from . import layout
+        info.update(layout.build_and_signoff(p, out))
+    except ImportError:
+        pass
+    return info
