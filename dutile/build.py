@@ -27,6 +27,7 @@ def _hand(spec: DacSpec, out: Path) -> dict:
 # Ordered: later stages may read earlier stages' outputs from outdir.parent / <stage>.
 STAGES: list[tuple[str, Callable[[DacSpec, Path], dict]]] = [
     ("hand", _hand),
+    ("unitcell", lambda spec, out: __import__("dutile.unitcell.stage", fromlist=["run"]).run(spec, out)),
     ("decoder", lambda spec, out: __import__("dutile.decoder", fromlist=["build_stage"]).build_stage(spec, out)),
 ]
 

@@ -61,6 +61,7 @@ class Drawer:
     def via1(self, xc, yc, m1=True):
         """Via1 0.19 centred at (xc, yc) with Metal1 (0.05 x-endcap... both axes) and Metal2 pads."""
         h = 0.095
+        xc, yc = _s(xc) / 1000, _s(yc) / 1000     # centre on the grid: the via stays 0.19 square
         self.box("Via1", xc - h, yc - h, xc + h, yc + h)
         if m1:
             self.box("Metal1", xc - h - 0.05, yc - h - 0.05, xc + h + 0.05, yc + h + 0.05)
@@ -68,6 +69,7 @@ class Drawer:
 
     def via2(self, xc, yc):
         h = 0.095
+        xc, yc = _s(xc) / 1000, _s(yc) / 1000
         self.box("Via2", xc - h, yc - h, xc + h, yc + h)
         self.box("Metal2", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
         self.box("Metal3", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
@@ -267,6 +269,7 @@ def assemble_ring(ly, p: UnitParams, rows: int, cols: int, name: str, cells: dic
     top = ly.create_cell(name)
     d = Drawer(ly, top)
     nr, nc = rows + 2, cols + 2
+    dpin = cells["unit"].bbox_per_layer(ly.layer(*kit.layer("Metal2", "pin")))
     put = lambda c, x, y: top.insert(db.CellInstArray(c.cell_index(), db.Trans(_s(x), _s(y))))
     ytop = Gd + nr * H
     for j in range(nc + 2):
@@ -288,9 +291,10 @@ def assemble_ring(ly, p: UnitParams, rows: int, cols: int, name: str, cells: dic
             if inner:
                 units.append((i - 1, j - 1))
                 # D pin at the top level over the unit's D bar
-                yd = y + g["yd"]
-                xm = Gd + j * W + g["x0"] + 0.07 + (p.lc + 0.38)   # over the D bar
-                d.pin("Metal2", f"D_{i - 1}_{j - 1}", xm, yd + 0.05, xm + 0.3, yd + 0.45)
+                # over the unit's own D pin (inside its Metal2 D bar)
+                b = dpin
+                d.pin("Metal2", f"D_{i - 1}_{j - 1}", Gd + j * W + b.left / 1000, y + b.bottom / 1000,
+                      Gd + j * W + b.right / 1000, y + b.top / 1000)
     d.pin("Metal4", "VBN", Gd + 0.2, 0.2, Gd + 0.8, 0.5)
     d.pin("Metal4", "VBC", Gd + 0.2, 0.8, Gd + 0.8, 1.1)
     d.pin("Metal1", "VSS", 0.2, 0.2, 0.8, 0.8)

@@ -1,0 +1,123 @@
+"""`dutile build` stage "unitcell": size, generate, sign off and characterise the unit-source
+cell family for the spec's unit current; write datasheet.md (figure, target, per corner, margin)."""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from .. import kit
+from ..params import RDIFF_TARGET, VDD
+from . import benches, cells, sizing
+
+INL_LIMIT = 0.5          # LSB (spec/spec.yaml)
+I_TOL = 0.05             # unit current within 5 % of iunit at every corner and supply
+INL_ROUT_BUDGET = 0.25   # LSB of single-ended INL allowed from finite unit output resistance
+
+
+def rout_target(bits: int) -> float:
+    """Single-ended INL from a finite unit output resistance Ru with load R_L per side:
+    INL_max ~ (2^N)^2 R_L / (4 Ru) LSB  ->  Ru >= (2^N)^2 R_L / (4 INL_budget)."""
+    return (2 ** bits) ** 2 * (RDIFF_TARGET / 2) / (4 * INL_ROUT_BUDGET)
+
+
+def characterise(sz: dict, corners, mc_n: int = 60, mc_seed: int = 5, keep: Path | None = None) -> dict:
+    res = {"corners": {}, "mc": None}
+    for c in corners:
+        res["corners"][c.name] = benches.dc_ac(sz, c, keep=(keep / f"bench_{c.mos}") if keep else None)
+    if mc_n:
+        res["mc"] = benches.mc(sz, mc_n, mc_seed, keep=(keep / "mc") if keep else None)
+    return res
+
+
+def _fmt(x, unit, k=1.0, nd=3):
+    return f"{x / k:.{nd}g} {unit}"
+
+
+def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int) -> tuple[str, list[dict]]:
+    iu = sz["iunit"]
+    rows = []
+    cn = list(ch["corners"])
+
+    def row(fig, target, vals, margin, ok):
+        rows.append({"figure": fig, "target": target, "values": vals, "margin": margin, "pass": ok})
+
+    # current at D = VDD over supply, per corner
+    vals, worst = {}, 0.0
+    for c, r in ch["corners"].items():
+        lo, hi = min(r["i_vdd"].values()), max(r["i_vdd"].values())
+        vals[c] = f"{lo * 1e6:.2f}..{hi * 1e6:.2f} uA"
+        worst = max(worst, abs(lo / iu - 1), abs(hi / iu - 1))
+    row(f"I unit, D = VDD, VDD {benches.SUPPLIES[0]}..{benches.SUPPLIES[-1]} V",
+        f"{iu * 1e6:.2f} uA +-{I_TOL * 100:.0f} %", vals, f"{(I_TOL - worst) * 100:+.1f} %-pt", worst <= I_TOL)
+    vals, worst = {}, 0.0
+    for c, r in ch["corners"].items():
+        lo = min(r["i_lo"].values())
+        vals[c] = f"{lo * 1e6:.2f} uA"
+        worst = max(worst, abs(lo / iu - 1))
+    row(f"I unit, D = VDD - {benches.SWING} V (swing bottom)", f"{iu * 1e6:.2f} uA +-{I_TOL * 100:.0f} %",
+        vals, f"{(I_TOL - worst) * 100:+.1f} %-pt", worst <= I_TOL)
+    comp = {c: r["compliance"] for c, r in ch["corners"].items()}
+    w = max(comp.values())
+    row("compliance (1 % below saturated line)", f"<= {benches.COMPLIANCE_MAX:.2f} V",
+        {c: f"{v:.3f} V" for c, v in comp.items()}, f"{benches.COMPLIANCE_MAX - w:+.3f} V",
+        w <= benches.COMPLIANCE_MAX)
+    vx = {c: r["vx"] for c, r in ch["corners"].items()}
+    row("source drain VX (D = VDD)", "0.25..0.35 V", {c: f"{v:.3f} V" for c, v in vx.items()},
+        f"{min(min(vx.values()) - 0.25, 0.35 - max(vx.values())):+.3f} V",
+        all(0.25 <= v <= 0.35 for v in vx.values()))
+    rt = rout_target(bits)
+    ro = {c: r["rout_dc"] for c, r in ch["corners"].items()}
+    row(f"Rout DC at D = 1.2 V (INL <= {INL_ROUT_BUDGET} LSB s.e.)", f">= {rt / 1e3:.0f} kohm",
+        {c: f"{v / 1e3:.0f} kohm" for c, v in ro.items()}, f"x{min(ro.values()) / rt:.2f}",
+        min(ro.values()) >= rt)
+    row(f"Rout at {benches.FLO / 1e9:g} GHz", "info (switch/array)",
+        {c: f"{r['rout_flo'] / 1e3:.1f} kohm" for c, r in ch["corners"].items()}, "-", True)
+    row(f"Cout at {benches.FLO / 1e9:g} GHz", "info (switch/array)",
+        {c: f"{r['cout_flo'] * 1e15:.2f} fF" for c, r in ch["corners"].items()}, "-", True)
+    row("VBN / VBC (replica bias)", "info",
+        {c: f"{r['vbn']:.3f} / {r['vbc']:.3f} V" for c, r in ch["corners"].items()}, "-", True)
+    m = ch.get("mc")
+    if m:
+        row(f"sigma(I)/I, MC {m['n']} instances, seed {m['seed']} (tt)",
+            f"<= {sz['sigma_target'] * 100:.2f} % (Pelgrom pred. {sz['sigma_pelgrom'] * 100:.2f} %)",
+            {"tt-typ-typ": f"{m['sigma_rel'] * 100:.2f} % (95 % CI {m['ci95'][0] * 100:.2f}..{m['ci95'][1] * 100:.2f})"},
+            f"x{sz['sigma_target'] / m['sigma_rel']:.2f}", m["sigma_rel"] <= sz["sigma_target"])
+        inl = 3 * 0.5 * math.sqrt(2 ** bits) * m["sigma_rel"]
+        row(f"INL 3-sigma from MC sigma ({bits} bit)", f"<= {INL_LIMIT} LSB",
+            {"tt-typ-typ": f"{inl:.3f} LSB"}, f"{INL_LIMIT - inl:+.3f} LSB", inl <= INL_LIMIT)
+    if sign:
+        for k, s in sign.items():
+            lvs = "match" if s["lvs_match"] else ("n/a: no devices, LVS in the ring" if k.startswith(("edge", "corner")) else "MISMATCH")
+            row(f"sign-off {s['cell']}", "DRC 0, LVS match",
+                {"-": f"DRC {s['drc_total']}, LVS {lvs}"}, "-",
+                s["drc_total"] == 0 and (s["lvs_match"] or k.startswith(("edge", "corner"))))
+    # markdown
+    hdr = "| figure | target | " + " | ".join(cn) + " | margin | pass |"
+    out = [f"# Unit current source, iunit = {iu * 1e6:g} uA, {bits} bit", "",
+           f"Sizes: source W/L = {sz['src']['w']}/{sz['src']['l']} um (ng {sz['src']['ng']}), "
+           f"cascode W/L = {sz['cas']['w']}/{sz['cas']['l']} um (ng {sz['cas']['ng']}); "
+           f"gm/Id {sz['gmid_src']:g} / {sz['gmid_cas']:g} 1/V; "
+           f"Pelgrom from {', '.join(sz['mismatch_source'].values())}.", "",
+           hdr, "|" + "---|" * (len(cn) + 4)]
+    for r in rows:
+        vals = [r["values"].get(c, r["values"].get("-", "")) if c in r["values"] or "-" in r["values"] else "" for c in cn]
+        out.append(f"| {r['figure']} | {r['target']} | " + " | ".join(vals) + f" | {r['margin']} | {'yes' if r['pass'] else 'NO'} |")
+    return "\n".join(out) + "\n", rows
+
+
+def run(spec, out: Path) -> dict:
+    out = Path(out)
+    info = cells.build_cells(spec.iunit, spec.bits, out)
+    sign = cells.signoff_all(info, out)
+    sz = info["sizing"]
+    ch = characterise(sz, spec.corners, mc_n=60, keep=out / "sim")
+    md, rows = datasheet(sz, ch, sign, spec.bits)
+    (out / "datasheet.md").write_text(md)
+    for c in ch["corners"].values():
+        pass
+    (out / "unitcell.json").write_text(json.dumps({"sizing": sz, "bench": ch, "signoff": sign,
+                                                   "rows": rows, "pitch": info["pitch"]}, indent=1, default=float))
+    bad = [r["figure"] for r in rows if not r["pass"]]
+    return {"cells": {k: v["name"] for k, v in info["cells"].items()}, "failing": bad,
+            "pitch_um": [info["pitch"]["w_um"], info["pitch"]["h_um"]]}
