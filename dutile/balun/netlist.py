@@ -26,6 +26,7 @@ MIM_SIDE_MIN = 1.14       # um, MIM.a
 GRID = 0.01               # um, device sizes snapped to 10 nm
 RPPD_W_RT = 4.0           # um, back-termination halves (~350 ohm): wide so the heads stay small
 RPPD_W_RB = 1.0           # um, output bleed (~5 kohm)
+TAP_W = 2.0               # um, ptap1 substrate tap side
 
 
 @lru_cache(maxsize=None)
@@ -200,18 +201,31 @@ class Balun:
         out.append(self.spice())
         return "\n".join(out) + "\n"
 
-    def lvs_view(self) -> str:
-        """Netlist with kit `inductor` devices for the spirals (KLayout LVS)."""
+    def lvs_view(self, n_taps: int = 0) -> str:
+        """Netlist for the kit KLayout LVS: spirals as kit `inductor` devices, cap_cmim as C lines,
+        rppd as R lines; device bulks (rppd, inductor substrate) on the substrate net SUB, tied
+        to VSS by n_taps kit ptap1 taps (2 um x 2 um each, as the layout draws them)."""
         from ..spiral import model as sm
-        text = self.spice()
+        text = self.spice().replace("'", "")
         lines = []
         for ln in text.splitlines():
+            mc = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", ln, re.I)
+            mr = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$", ln, re.I)
+            if mc:
+                lines.append(f"C{mc.group(1)} {mc.group(2)} {mc.group(3)} cap_cmim {mc.group(4)}")
+                continue
+            if mr:
+                lines.append(f"R{mr.group(1)} {mr.group(2)} {mr.group(3)} SUB rppd {mr.group(5)}")
+                continue
+            if ln.startswith(".ENDS") and n_taps:
+                for i in range(n_taps):
+                    lines.append(f"Rtap{i} VSS SUB ptap1 A={TAP_W * TAP_W:g}p P={4 * TAP_W:g}u")
             mm = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", ln, re.I)
             names = {spiral_cell_name(self.p, n): n for n in SPIRAL_NAMES}
             if mm and mm.group(5) in names:
                 lname = names[mm.group(5)]
                 lines.append(sm.lvs_instance(self.p.geoms[lname], lname, mm.group(2), mm.group(3),
-                                             mm.group(4)).strip())
+                                             "SUB").strip())
             else:
                 lines.append(ln)
         return f"* {self.p.name}: LVS view (spirals as kit inductor devices)\n" + "\n".join(lines) + "\n"
