@@ -69,6 +69,13 @@ def cmd_spec_check(a) -> int:
     return 0 if ok else 1
 
 
+def cmd_geomcheck(a) -> int:
+    from .spiral import check
+    rep = check.check(Path(a.gds), Path(a.netlist))
+    print(rep.text())
+    return 0 if rep.ok else 1
+
+
 def main(argv=None) -> int:
     ap = _Parser(prog="dutile", description="SG13G2 current-steering DAC + LC balun compiler")
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
@@ -86,6 +93,10 @@ def main(argv=None) -> int:
     p = sub.add_parser("spec-check", help="hold measured results against the spec")
     p.add_argument("results", help="results file (JSON or YAML)")
     p.set_defaults(fn=cmd_spec_check)
+    p = sub.add_parser("geomcheck", help="spiral geometry (GDS) versus model (simulation netlist)")
+    p.add_argument("gds")
+    p.add_argument("netlist")
+    p.set_defaults(fn=cmd_geomcheck)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
