@@ -1,0 +1,204 @@
+"""LO-gated differential switch cell with retiming latch: parameters, device list, Hdl21 netlist.
+
+Circuit (one cell; `weight` unit sources sit behind its tail node S):
+
+  latch (transparent while LO is low, holds while LO is high; LO and LOB are both
+  distributed by the array, no local inverter):
+      TGi : EN -> X   (nmos gate LOB, pmos gate LO)
+      I1  : X -> QB,  I2 : QB -> Q
+      TGf : Q -> X    (nmos gate LO, pmos gate LOB)   keeps the state while LO is high
+  so Q (the retimed enable) changes at the LO falling edge for data that settled
+  during the LO-high half period: every cell changes state at the same LO edge.
+
+  gate drivers:
+      NA = NAND(Q, LO),  GP = INV(NA)   -> switch to OUTP on while enabled and LO high
+      NB = NAND(Q, LOB), GN = INV(NB)   -> switch to OUTN on while enabled and LO low
+      GD = INV(Q)                       -> dump switch to VDD on while disabled
+  The GP/GN driver inverters have a strong PMOS and a weak NMOS: rising gate edges are
+  faster than falling ones, so GP and GN cross above VDD/2 (make-before-break) and the tail
+  node S never floats.
+
+  switches (sg13_lv_nmos, bulk VSS): MSP (OUTP, GP, S), MSN (OUTN, GN, S), MSD (VDD, GD, S).
+"""
+from __future__ import annotations
+
+import math
+import threading
+from functools import lru_cache
+from dataclasses import dataclass
+
+VDD = 1.2
+PORTS = ["OUTP", "OUTN", "VDD", "VSS", "S", "LO", "LOB", "EN"]
+
+J_SWITCH = 70e-6 / 1.0e-6   # A per metre of switch width (70 uA/um): Vov ~0.15 V at tt, see docs/switch.md
+W_MIN = 0.3e-6             # smallest width used (kit minimum is 0.15 um; 0.3 um keeps logic robust)
+W_FINGER_MAX = 4.0e-6      # wider devices are split into separate parallel instances
+W_FINGER_MAX_P = 1.8e-6    # PMOS: keeps the NWell under 3 um tall, so the deck generates no
+                           # nBuLay from it (sg13g2_maximal.drc: NWell sized -1.5/+0.5 um)
+L_MIN = 0.13e-6
+
+
+@dataclass(frozen=True)
+class SwitchParams:
+    iunit: float = 70e-6      # unit (LSB) current, A
+    weight: int = 1           # unit sources behind this cell (1, 2, 4, ... 2^lsb)
+    l_sw: float = L_MIN       # switch length
+    # logic sizes (m); the GP/GN drivers scale with the switch width
+    wn_logic: float = 0.3e-6    # latch / dump inverter nmos
+    wp_logic: float = 0.4e-6    # latch / dump inverter pmos
+    wn_nand: float = 0.5e-6     # NAND series nmos (sets the rising gate edge with the driver pmos)
+    wp_nand: float = 0.3e-6     # NAND parallel pmos
+    wn_aoi: float = 0.3e-6      # AOI22 (dump gate) nmos
+    wp_aoi: float = 0.6e-6      # AOI22 (dump gate) series pmos
+    k_drv_p: float = 0.4        # driver pmos width / switch width
+    k_drv_n: float = 0.15       # driver nmos width / switch width
+
+    def __post_init__(self):
+        if not 1e-6 <= self.iunit <= 500e-6:
+            raise ValueError(f"switch: iunit {self.iunit:g} A outside 1 uA..500 uA")
+        if self.weight < 1 or self.weight & (self.weight - 1) or self.weight > 256:
+            raise ValueError(f"switch: weight {self.weight} is not a power of two in 1..256")
+
+    @property
+    def current(self) -> float:
+        return self.iunit * self.weight
+
+    @property
+    def w_switch(self) -> float:
+        return _snap(max(W_MIN, self.current / J_SWITCH))
+
+    @property
+    def w_drv_p(self) -> float:   # strong pull-up: fast rising gate edge
+        return _snap(max(0.5e-6, self.k_drv_p * self.w_switch))
+
+    @property
+    def w_drv_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
+        return _snap(max(W_MIN, self.k_drv_n * self.w_switch))
+
+    @property
+    def name(self) -> str:
+        return f"dutile_sw_i{round(self.iunit * 1e7):d}_w{self.weight}"
+
+
+def _snap(w: float) -> float:
+    """Round a width to 10 nm (layout grid 5 nm, LVS compares W)."""
+    return round(w / 10e-9) * 10e-9
+
+
+@dataclass(frozen=True)
+class Dev:
+    name: str
+    kind: str       # "n" | "p"
+    w: float
+    l: float
+    d: str
+    g: str
+    s: str
+
+    @property
+    def b(self) -> str:
+        return "VSS" if self.kind == "n" else "VDD"
+
+
+def _split(name, kind, w, l, d, g, s) -> list[Dev]:
+    wmax = W_FINGER_MAX if kind == "n" else W_FINGER_MAX_P
+    n = max(1, math.ceil(w / wmax - 1e-9))
+    wf = _snap(w / n)
+    if n == 1:
+        return [Dev(name, kind, wf, l, d, g, s)]
+    return [Dev(f"{name}_{i}", kind, wf, l, d, g, s) for i in range(n)]
+
+
+def devices(p: SwitchParams) -> list[Dev]:
+    """The cell's devices in placement order (layout uses the same list)."""
+    wn, wp, L = p.wn_logic, p.wp_logic, L_MIN
+    nm: list[Dev] = [
+        # latch A (transparent while LO low): EN -> QP
+        Dev("MNAT", "n", wn, L, "XA", "LOB", "EN"),
+        Dev("MNAF", "n", wn, L, "XA", "LO", "QP"),
+        Dev("MNA1", "n", wn, L, "QPB", "XA", "VSS"),
+        Dev("MNA2", "n", wn, L, "QP", "QPB", "VSS"),
+        # latch B (transparent while LO high): QP -> QN
+        Dev("MNBT", "n", wn, L, "XB", "LO", "QP"),
+        Dev("MNBF", "n", wn, L, "XB", "LOB", "QN"),
+        Dev("MNB1", "n", wn, L, "QNB", "XB", "VSS"),
+        Dev("MNB2", "n", wn, L, "QN", "QNB", "VSS"),
+        # NAND(QP, LO) -> NA ; NAND(QN, LOB) -> NB
+        Dev("MNPA", "n", p.wn_nand, L, "NA", "LO", "NAM"),
+        Dev("MNPB", "n", p.wn_nand, L, "NAM", "QP", "VSS"),
+        Dev("MNNA", "n", p.wn_nand, L, "NB", "LOB", "NBM"),
+        Dev("MNNB", "n", p.wn_nand, L, "NBM", "QN", "VSS"),
+        # AOI22: GD = not(QP.LO + QN.LOB)
+        Dev("MNDA", "n", p.wn_aoi, L, "GD", "LO", "DM1"),
+        Dev("MNDB", "n", p.wn_aoi, L, "DM1", "QP", "VSS"),
+        Dev("MNDC", "n", p.wn_aoi, L, "GD", "LOB", "DM2"),
+        Dev("MNDD", "n", p.wn_aoi, L, "DM2", "QN", "VSS"),
+    ]
+    nm += _split("MNGP", "n", p.w_drv_n, L, "GP", "NA", "VSS")
+    nm += _split("MNGN", "n", p.w_drv_n, L, "GN", "NB", "VSS")
+    nm += _split("MSP", "n", p.w_switch, p.l_sw, "OUTP", "GP", "S")
+    nm += _split("MSN", "n", p.w_switch, p.l_sw, "OUTN", "GN", "S")
+    nm += _split("MSD", "n", p.w_switch, p.l_sw, "VDD", "GD", "S")
+    pm = [
+        Dev("MPAT", "p", wp, L, "XA", "LO", "EN"),
+        Dev("MPAF", "p", wp, L, "XA", "LOB", "QP"),
+        Dev("MPA1", "p", wp, L, "QPB", "XA", "VDD"),
+        Dev("MPA2", "p", wp, L, "QP", "QPB", "VDD"),
+        Dev("MPBT", "p", wp, L, "XB", "LOB", "QP"),
+        Dev("MPBF", "p", wp, L, "XB", "LO", "QN"),
+        Dev("MPB1", "p", wp, L, "QNB", "XB", "VDD"),
+        Dev("MPB2", "p", wp, L, "QN", "QNB", "VDD"),
+        Dev("MPPA", "p", p.wp_nand, L, "NA", "LO", "VDD"),
+        Dev("MPPB", "p", p.wp_nand, L, "NA", "QP", "VDD"),
+        Dev("MPNA", "p", p.wp_nand, L, "NB", "LOB", "VDD"),
+        Dev("MPNB", "p", p.wp_nand, L, "NB", "QN", "VDD"),
+        Dev("MPDA", "p", p.wp_aoi, L, "DM3", "LO", "VDD"),
+        Dev("MPDB", "p", p.wp_aoi, L, "DM3", "QP", "VDD"),
+        Dev("MPDC", "p", p.wp_aoi, L, "GD", "LOB", "DM3"),
+        Dev("MPDD", "p", p.wp_aoi, L, "GD", "QN", "DM3"),
+    ]
+    pm += _split("MPGP", "p", p.w_drv_p, L, "GP", "NA", "VDD")
+    pm += _split("MPGN", "p", p.w_drv_p, L, "GN", "NB", "VDD")
+    return nm + pm
+
+
+def hdl21_module(p: SwitchParams, bulks: tuple[str, str] = ("VSS", "VDD")):
+    """The cell as an Hdl21 module (ihp-hdl21 sg13_lv_nmos / sg13_lv_pmos).
+
+    bulks = (NMOS bulk net, PMOS bulk net): the ports VSS/VDD for simulation; for LVS the
+    substrate and NWell nets, which the layout ties to VSS/VDD through ptap1/ntap1 taps."""
+    import hdl21 as h
+    from hdl21.prefix import µ
+    from ihp_hdl21 import IhpMosParams
+    from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
+
+    m = h.Module(name=p.name)
+    sig = {}
+    for n in PORTS:
+        sig[n] = m.add(h.Inout(name=n))
+    bmap = {"VSS": bulks[0], "VDD": bulks[1]}
+    for d in devices(p):
+        for n in (d.d, d.g, d.s, bmap[d.b]):
+            if n not in sig:
+                sig[n] = m.add(h.Signal(name=n))
+    for d in devices(p):
+        prim = LV_NMOS if d.kind == "n" else LV_PMOS
+        par = IhpMosParams(w=round(d.w * 1e8) / 100 * µ, l=round(d.l * 1e8) / 100 * µ, ng=1)
+        m.add(prim(par)(d=sig[d.d], g=sig[d.g], s=sig[d.s], b=sig[bmap[d.b]]), name=d.name)
+    return m
+
+
+_LOCK = threading.Lock()
+
+
+@lru_cache(maxsize=None)
+def spice_netlist(p: SwitchParams, bulks: tuple[str, str] = ("VSS", "VDD")) -> str:
+    """SPICE subcircuit text of the cell, written by Hdl21 (vlsirtools SpiceNetlister).
+
+    Hdl21 elaboration is not thread-safe: serialised here and cached per parameter set."""
+    import io
+    import hdl21 as h
+    with _LOCK:
+        buf = io.StringIO()
+        h.netlist(hdl21_module(p, bulks), buf, fmt="spice")
+        return buf.getvalue()
