@@ -119,5 +119,4 @@ def test_family_and_ring_signoff(iu, tmp_path):
     res = cells.signoff_all(info, tmp_path)
     for k, r in res.items():
         assert r["drc_total"] == 0, r["drc_summary"]
-        if k in ("unit", "dummy", "ring"):
-            assert r["lvs_match"], r["lvs_summary"]
+        assert r["lvs_match"], r["lvs_summary"]

@@ -36,7 +36,8 @@ def build_cells(iunit: float, bits: int, out: Path, kinds=KINDS) -> dict:
         else:
             k = {"edge_tb": "tb", "edge_lr": "lr", "corner": "corner"}[kind]
             cell = layout.draw_edge(ly, p, name, k)
-            gen = netlist.TapCell(name, ("VBN", "VBC", "VSS") if k == "tb" else ("VSS",))
+            gen = netlist.TapCell(name, ("VBN", "VBC", "VSS") if k == "tb" else ("VSS",),
+                                  *layout.ptap1_size(p, k))
             g = layout.geometry(p)
         gds = layout.write_gds(ly, cell, out / f"{name}.gds")
         (out / f"{name}.sp").write_text(gen.spice())
@@ -56,11 +57,15 @@ def build_cells(iunit: float, bits: int, out: Path, kinds=KINDS) -> dict:
     top, units = layout.assemble_ring(ly, p, RING[0], RING[1], rname, cs)
     layout.write_gds(ly, top, out / f"{rname}.gds")
     sub = lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("*")) + "\n"
+    taps = {k: netlist.TapCell(cs[k].name, ("VBN", "VBC", "VSS") if k.startswith("edge_tb") else ("VSS",),
+                               *layout.ptap1_size(p, {"edge_tb": "tb", "edge_tb_bus": "tb", "edge_lr": "lr",
+                                                      "corner": "corner"}[k]))
+            for k in ("edge_tb", "edge_tb_bus", "edge_lr", "corner")}
     (out / f"{rname}.cdl").write_text(
-        "* ring demo\n" + layout.ring_netlist(RING[0], RING[1], rname,
-                                             {"unit": cs["unit"].name, "dummy": cs["dummy"].name}, units)
+        "* ring demo\n" + layout.ring_netlist(RING[0], RING[1], rname, {k: c.name for k, c in cs.items()}, units)
         + sub(netlist.UnitSource(p, cs["unit"].name).cdl())
-        + sub(netlist.DummySource(p, cs["dummy"].name).cdl()))
+        + sub(netlist.DummySource(p, cs["dummy"].name).cdl())
+        + "".join(sub(t.cdl(sub_port=True)) for t in taps.values()))
     bb = top.dbbox()
     info["cells"]["ring"] = {"name": rname, "gds": str(out / f"{rname}.gds"), "w_um": round(bb.width(), 3),
                              "h_um": round(bb.height(), 3), "units": len(units)}

@@ -14,7 +14,8 @@ Unit cell, bottom to top (x: devices on the left, bias columns on the right):
              cell of a column (unit, dummy, top/bottom edge cells), pins on Metal3
 Dummy: the same drawing with gate bars, X and D tied to VSS through a Metal2 spine; the bias
 columns still pass through.  Edge cells (top/bottom: the cell width, left/right: the cell height)
-and corner cells are substrate-tap guard cells with Metal1 VSS; the top/bottom edges carry the
+and corner cells are substrate guard cells: a kit ptap1 tie (Substrate marker + "sub!" text over
+a p+ tap) under Metal1 VSS; the top/bottom edges carry the
 bias columns so the bias enters the matrix from outside the ring.
 """
 from __future__ import annotations
@@ -242,9 +243,23 @@ def draw_edge(ly, p: UnitParams, name: str, kind: str, bias_bus: bool = False):
         d.tap_h(0, W, 0, H)
     else:
         raise ValueError(kind)
+    # the guard tap is a kit ptap1 device: Substrate marker over the tap Activ + "sub!" text
+    # (an LVS-visible substrate tie, so the edge cells compare in LVS on their own)
+    d.box("Substrate", 0.15, 0.15, W - 0.15, H - 0.15)
+    t = d.db.Text("sub!", d.db.Trans(_s(W / 2), _s(min(H, 1.2) / 2)))
+    cell.shapes(d.li("TEXT")).insert(t)
     d.pin("Metal1", "VSS", 0.1, 0.1, W - 0.1, min(H, 1.0) - 0.1)
     d.box("prBoundary", 0, 0, W, H, "boundary")
     return cell
+
+
+def ptap1_size(p: UnitParams, kind: str) -> tuple[float, float]:
+    """(area um2, perimeter um) of the ptap1 tie Activ of an edge cell (Activ inset 0.15)."""
+    g = geometry(p)
+    W, H = {"tb": (g["w"], g["guard"]), "lr": (g["guard"], g["h"]),
+            "corner": (g["guard"], g["guard"])}[kind]
+    a, b = W - 0.3, H - 0.3
+    return round(a * b, 6), round(2 * (a + b), 6)
 
 
 def write_gds(ly, cell, path: Path) -> Path:
@@ -312,5 +327,15 @@ def ring_netlist(rows: int, cols: int, name: str, names: dict, units) -> str:
     ndum = (rows + 2) * (cols + 2) - rows * cols
     for i in range(ndum):
         lines.append(f"XD{i} VBN VBC VSS {names['dummy']}")
+    if "corner" in names:
+        nr, nc = rows + 2, cols + 2
+        for j in range(nc):
+            lines.append(f"XT{j} VBN VBC VSS VSS {names['edge_tb']}")
+            lines.append(f"XB{j} VBN VBC VSS VSS {names['edge_tb_bus']}")
+        for i in range(nr):
+            lines.append(f"XL{i} VSS VSS {names['edge_lr']}")
+            lines.append(f"XR{i} VSS VSS {names['edge_lr']}")
+        for k in range(4):
+            lines.append(f"XC{k} VSS VSS {names['corner']}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

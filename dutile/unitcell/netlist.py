@@ -4,7 +4,7 @@ Cells (ports; bulk of every NMOS = VSS):
   unit  : D VBN VBC VSS   cascoded sg13_lv_nmos source (xs: source, xc: cascode)
   dummy : VBN VBC VSS     same devices, gates/drains/sources on VSS: conducts nothing; the
                           VBN/VBC rails pass through so the array bias lines continue
-  edge/corner cells hold no devices (substrate tap guard + VSS), see layout.py
+  edge_tb, edge_lr, corner: substrate guard cells, one kit ptap1 tie each (TapCell), see layout.py
 """
 from __future__ import annotations
 
@@ -89,23 +89,28 @@ class DummySource(UnitSource):
 
 
 class TapCell(UnitSource):
-    """Edge / corner guard cell: no devices, one VSS port (plus bias pass-through for edges)."""
+    """Edge / corner guard cell: one kit ptap1 substrate tie (TIE = VSS, WELL = the substrate
+    under its marker), ports VSS (plus the bias pass-through VBN VBC of the top/bottom edges).
+    ptap1 has no Hdl21 primitive: the netlist is written directly in the kit's CDL form
+    (R element, model ptap1, A/P of the tie Activ as the kit LVS compares them)."""
 
-    def __init__(self, name: str, ports=("VSS",)):
+    def __init__(self, name: str, ports=("VSS",), area_um2: float = 0.0, perim_um: float = 0.0):
         self.name, self.ports, self.p = name, ports, None
         self.kind = name
+        self.area, self.perim = area_um2, perim_um
 
     def module(self) -> h.Module:
-        m = h.Module(name=self.name)
-        for pn in self.ports:
-            setattr(m, pn, h.Port())
-        return m
+        raise NotImplementedError("TapCell: ptap1 has no Hdl21 primitive; use spice()/cdl()")
 
-    def cdl(self) -> str:
-        return "* " + self.name + "\n" + self.spice()
+    def cdl(self, sub_port: bool = False) -> str:
+        return "* " + self.name + "\n" + self.spice(sub_port)
 
-    def spice(self) -> str:
-        return f".SUBCKT {self.name} {' '.join(self.ports)}\n.ENDS\n"
+    def spice(self, sub_port: bool = False) -> str:
+        """sub_port: bring the substrate node out as port SUB (in an assembly the substrate is
+        one node with the rest of the array, tied to VSS by every unit cell's tap)."""
+        ports = list(self.ports) + (["SUB"] if sub_port else [])
+        return (f".SUBCKT {self.name} {' '.join(ports)}\n"
+                f"R1 VSS {'SUB' if sub_port else 'sub'} ptap1 A={self.area:g}p P={self.perim:g}u\n.ENDS\n")
 
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")

@@ -88,10 +88,9 @@ def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int) -> tuple[str, li
             {"tt-typ-typ": f"{inl:.3f} LSB"}, f"{INL_LIMIT - inl:+.3f} LSB", inl <= INL_LIMIT)
     if sign:
         for k, s in sign.items():
-            lvs = "match" if s["lvs_match"] else ("n/a: no devices, LVS in the ring" if k.startswith(("edge", "corner")) else "MISMATCH")
-            row(f"sign-off {s['cell']}", "DRC 0, LVS match",
-                {"-": f"DRC {s['drc_total']}, LVS {lvs}"}, "-",
-                s["drc_total"] == 0 and (s["lvs_match"] or k.startswith(("edge", "corner"))))
+            lvs = "match" if s["lvs_match"] else "MISMATCH"
+            row(f"sign-off {s['cell']}", "DRC 0 (full deck, no density), LVS match",
+                {"-": f"DRC {s['drc_total']}, LVS {lvs}"}, "-", s["drc_total"] == 0 and s["lvs_match"])
     # markdown
     hdr = "| figure | target | " + " | ".join(cn) + " | margin | pass |"
     out = [f"# Unit current source, iunit = {iu * 1e6:g} uA, {bits} bit", "",
@@ -114,8 +113,6 @@ def run(spec, out: Path) -> dict:
     ch = characterise(sz, spec.corners, mc_n=60, keep=out / "sim")
     md, rows = datasheet(sz, ch, sign, spec.bits)
     (out / "datasheet.md").write_text(md)
-    for c in ch["corners"].values():
-        pass
     (out / "unitcell.json").write_text(json.dumps({"sizing": sz, "bench": ch, "signoff": sign,
                                                    "rows": rows, "pitch": info["pitch"]}, indent=1, default=float))
     bad = [r["figure"] for r in rows if not r["pass"]]
