@@ -19,6 +19,7 @@ from .. import kit
 from .gen import DecoderSpec, testbench, verilog
 
 HERE = Path(__file__).resolve().parent
+UTIL = 30               # core utilisation: low enough that the detailed router converges fast
 PERIOD_NS = 2.0          # sample clock: 500 MS/s amplitude words (docs/decoder.md)
 DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2"]
 LIB_CORNERS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
@@ -48,10 +49,11 @@ def _fill(template: str, **kv) -> str:
 
 
 def _run(cmd, cwd: Path, log: str, timeout=600, env=None) -> str:
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
-                       env=env or os.environ)
-    out = p.stdout + p.stderr
-    (cwd / log).write_text(out)
+    """Run a tool with its output streamed to cwd/log (readable while it runs)."""
+    with open(cwd / log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, text=True,
+                           timeout=timeout, env=env or os.environ)
+    out = (cwd / log).read_text(errors="replace")
     if p.returncode != 0:
         tail = [l for l in out.splitlines() if l.strip()][-3:]
         raise RuntimeError(f"{cmd[0]} failed (exit {p.returncode}, log {cwd / log}): {' | '.join(tail)}")
@@ -93,7 +95,7 @@ def synth(spec: DecoderSpec, out: Path) -> dict:
     _run(["yosys", "-q", "-s", "synth.ys"], out, "yosys.log", env=env)
     stat = (out / "synth_stat.txt").read_text()
     m = re.search(r"Chip area for (?:top )?module.*?:\s*([\d.]+)", stat)
-    cells = re.search(r"^\s*(\d+)\s+[\d.]*\s*cells\s*$", stat, re.M) or re.search(r"Number of cells:\s*(\d+)", stat)
+    cells = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", stat, re.M)
     return {"synth_area_um2": float(m.group(1)) if m else None,
             "synth_cells": int(cells.group(1)) if cells else None}
 
@@ -103,11 +105,11 @@ def pnr(spec: DecoderSpec, out: Path) -> dict:
     kit.require_tool("openroad")
     pf = platform_dir()
     # small blocks get a lower utilisation so the router and the straps have room
-    util = 35 if spec.msb <= 4 else 45
-    tcl = _fill("pnr.tcl.tmpl", TECH_LEF=pf / "lef" / "sg13g2_tech.lef", SC_LEF=pf / "lef" / "sg13g2_stdcell.lef",
+    util = UTIL
+    tcl = _fill("pnr.tcl.tmpl", THREADS=min(4, os.cpu_count() or 1), TECH_LEF=pf / "lef" / "sg13g2_tech.lef", SC_LEF=pf / "lef" / "sg13g2_stdcell.lef",
                 LIB=sc("lib", LIB_CORNERS["typ"]), OUT=out, TOP=spec.name, PERIOD_NS=PERIOD_NS,
                 SETRC=pf / "setRC.tcl", TRACKS=pf / "make_tracks.tcl", UTIL=util, CORE_SPACE=2.0,
-                STRAP_W=2.2, STRAP_PITCH=20.0, STRAP_OFF=5.0, DENSITY=0.7,
+                STRAP_W=2.2, STRAP_OFF=0.5, DENSITY=0.7,
                 SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"))
     (out / "pnr.tcl").write_text(tcl)
     log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log")
