@@ -20,14 +20,60 @@ THESIS_T46 = [("ADS schematic", -0.640, 173.966, 52.285, 0.349),
               ("ADS Momentum", -0.746, 180.604, 56.668, 4.941)]
 
 
+SIZE_TURNS = (3, 4, 5, 6, 7)        # integer turns: both ports on the bottom edge (layout.py)
+SIZE_W = (6.0, 8.0, 10.0, 12.0)
+SIZE_S = (2.0, 2.5, 3.0)
+
+
+def size_spiral(L: float, f: float, max_d_out: float = MAX_D_OUT):
+    """Smallest-loss square spiral with Ls(f) >= L from our model (dutile.spiral.model):
+    for each (turns, w, s) the smallest d_out (1 um steps, bisection) that reaches L; the one
+    with the highest Q at f wins.  Used because dutile.spiral.design.size_for is not available
+    in this tree (see the report); integer turns only, so that both leads leave at the bottom."""
+    try:
+        from ..spiral import design as sd   # the spiral package's own sizing, when it exists
+        return sd.size_for(L, f, max_d_out=max_d_out)
+    except ImportError:
+        pass
+    from ..spiral import model as sm
+    from ..spiral.geometry import SpiralGeom
+
+    def ls(g):
+        return float(sm.figures(sm.pi_params(g, f), [f])["Ls"][0])
+
+    best = None
+    for turns in SIZE_TURNS:
+        for w in SIZE_W:
+            for s in SIZE_S:
+                lo, hi = 40, int(max_d_out)
+                try:
+                    if ls(SpiralGeom(hi, w, s, turns)) < L:
+                        continue
+                except ValueError:
+                    continue
+                while hi - lo > 1:
+                    mid = (lo + hi) // 2
+                    try:
+                        ok = ls(SpiralGeom(mid, w, s, turns)) >= L
+                    except ValueError:
+                        ok = False
+                    lo, hi = (lo, mid) if ok else (mid, hi)
+                g = SpiralGeom(hi, w, s, turns)
+                q = float(sm.figures(sm.pi_params(g, f), [f])["Q"][0])
+                if best is None or q > best[0]:
+                    best = (q, g)
+    if best is None:
+        raise ValueError(f"no spiral up to d_out {max_d_out:g} um reaches {L * 1e9:.2f} nH at {f / 1e9:g} GHz")
+    return best[1]
+
+
 def initial_params(flo: float, rload: float, name: str = "balun") -> tuple[BalunParams, dict]:
-    from ..spiral import design as sd
     h = design.hand_defaults()
     v = design.element_values(h["rdiff"], rload, flo, k=h["k"])
     from .netlist import CAP_NAMES, SPIRAL_NAMES
     geoms = {}
     for lname in SPIRAL_NAMES:
-        geoms[lname] = sd.size_for(v[lname], flo, max_d_out=MAX_D_OUT)
+        geoms[lname] = size_spiral(v[lname], flo)
     p = BalunParams(flo=flo, caps={c: v[c] for c in CAP_NAMES}, RtP=v["Rt"] / 2,
                     RtN=v["Rt"] / 2, Rb=v["Rb"],
                     geoms=geoms, name=name, targets=v)

@@ -39,7 +39,7 @@ def norm_margins(fig: dict, limits: dict | None = None) -> dict:
 
 
 def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: float, rload: float,
-             ifs: float, work: Path | None = None, corners=LOOP_CORNERS, maxiter: int = 400,
+             ifs: float, work: Path | None = None, corners=LOOP_CORNERS, maxiter: int = 250,
              log: list | None = None) -> tuple[BalunParams, dict]:
     """Return re-centred params and {corner: figures} at the optimum."""
     from scipy.optimize import minimize
@@ -74,10 +74,12 @@ def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: floa
             log.append({"x": key, "cost": cost, "worst": worst})
         return cache[key]
 
-    x0 = np.zeros(len(names))
-    res = minimize(lambda x: evaluate(x)[0], x0, method="Nelder-Mead",
-                   options={"maxfev": maxiter, "xatol": 2e-3, "fatol": 1e-3,
-                            "initial_simplex": np.vstack([x0] + [x0 + 0.1 * np.eye(len(names))[i]
-                                                                  for i in range(len(names))])})
-    best = params_of(res.x)
-    return best, evaluate(res.x)[1]
+    x = np.zeros(len(names))
+    for step in (0.1, 0.05, 0.02):      # Nelder-Mead with restarts on shrinking simplices
+        res = minimize(lambda x: evaluate(x)[0], x, method="Nelder-Mead",
+                       options={"maxfev": maxiter, "xatol": 1e-3, "fatol": 1e-4,
+                                "initial_simplex": np.vstack([x] + [x + step * np.eye(len(names))[i]
+                                                                     for i in range(len(names))])})
+        x = res.x
+    best = params_of(x)
+    return best, evaluate(x)[1]
