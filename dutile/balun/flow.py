@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import math
+import shutil
 from pathlib import Path
 
 from . import bench, design
@@ -84,17 +85,50 @@ def sim_block(p: BalunParams) -> str:
     return Balun(p).sim_view()
 
 
+def cache_key(p0: BalunParams, rload: float, ifs: float) -> str:
+    """What the re-centred result depends on: the ideal values, the spiral geometries and their
+    model (its subcircuit text), the kit passive models' facts and the loop settings."""
+    import hashlib
+    from .netlist import kit_facts
+    from . import optimize
+    h = hashlib.sha256()
+    h.update(json.dumps({k: round(v, 18) for k, v in p0.targets.items()}, sort_keys=True).encode())
+    h.update(sim_block(p0).encode())
+    h.update(json.dumps(kit_facts(), sort_keys=True).encode())
+    h.update(json.dumps([rload, ifs, optimize.LOOP_CORNERS, optimize.SHAPE, optimize.ZIN_TOL,
+                         bench.load_limits()], sort_keys=True, default=str).encode())
+    return h.hexdigest()[:16]
+
+
+def params_from_json(d: dict, name: str = "balun") -> BalunParams:
+    from ..spiral.geometry import SpiralGeom
+    geoms = {k: SpiralGeom(g["d_out"], g["w"], g["s"], g["turns"]) for k, g in d["geoms"].items()}
+    return BalunParams(flo=d["flo"], caps=dict(d["caps"]), RtP=d["RtP"], RtN=d["RtN"], Rb=d["Rb"],
+                       geoms=geoms, name=name, targets=dict(d.get("targets", {})))
+
+
 def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Path | None = None,
-                 maxiter: int = 400, name: str = "balun") -> dict:
-    """Size and re-centre the balun at flo; return {'params', 'values', 'before', 'after'}."""
+                 maxiter: int = 250, name: str = "balun", cache: Path | None = None) -> dict:
+    """Size and re-centre the balun at flo; return {'params', 'params0', 'values', 'before',
+    'key', 'cached'}.  cache: a JSON file holding a previous result; it is used only when its
+    key (cache_key) matches, otherwise the loop runs and the file is rewritten."""
     from . import optimize
     p0, v = initial_params(flo, rload, name)
     rdiff = v["rdiff"]
-    before = bench.corner_sweep(sim_block(p0), flo, Path(work) / "before" if work else _tmp(),
+    key = cache_key(p0, rload, ifs)
+    work = Path(work) if work else _tmp()
+    before = bench.corner_sweep(sim_block(p0), flo, work / "before",
                                 ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False)
-    p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs,
-                              work=Path(work) / "opt" if work else None, maxiter=maxiter)
-    return {"params": p1, "params0": p0, "values": v, "before": before}
+    if cache is not None and Path(cache).exists():
+        d = json.loads(Path(cache).read_text())
+        if d.get("key") == key:
+            return {"params": params_from_json(d["params"], name), "params0": p0, "values": v,
+                    "before": before, "key": key, "cached": True}
+    p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs, work=work / "opt", maxiter=maxiter)
+    if cache is not None:
+        Path(cache).write_text(json.dumps({"key": key, "flo": flo, "rload": rload, "ifs": ifs,
+                                           "params": params_json(p1)}, indent=1, default=str))
+    return {"params": p1, "params0": p0, "values": v, "before": before, "key": key, "cached": False}
 
 
 def _tmp() -> Path:
@@ -103,7 +137,7 @@ def _tmp() -> Path:
 
 
 def params_json(p: BalunParams) -> dict:
-    g = {k: vars(x) if hasattr(x, "__dict__") else str(x) for k, x in p.geoms.items()}
+    g = {k: {"d_out": x.d_out, "w": x.w, "s": x.s, "turns": x.turns} for k, x in p.geoms.items()}
     return {"flo": p.flo, "caps": p.caps, "RtP": p.RtP, "RtN": p.RtN, "Rb": p.Rb,
             "geoms": g, "targets": p.targets,
             "devices": [{k: (v if k != "geom" else str(v)) for k, v in r.items()} for r in device_table(p)]}
@@ -143,29 +177,41 @@ def thesis_table(fig_typ: dict) -> str:
     return "\n".join(L) + "\n"
 
 
+def results_rows(figs: dict) -> dict:
+    """spec-check results format (dutile.spec): figures.<id>.corners.{cap-res: value}."""
+    lim = bench.load_limits("project")
+    out = {}
+    for sid, (key, sense, _) in lim.items():
+        out[sid] = {"corners": {f"{c}-{r}": (abs(f[key]) if sense == "absmax" else f[key])
+                                for (c, r), f in figs.items()}}
+    return {"figures": out}
+
+
 def stage(spec, out: Path) -> dict:
-    """`dutile build` stage "balun"."""
+    """`dutile build` stage "balun": design + closed loop (cached under build/ by key), views,
+    9-corner S-parameter table with Touchstone files, layout with DRC/LVS/LEF, datasheet rows."""
+    from . import layout
     out = Path(out)
-    d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work")
+    cache = out.parent.parent / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json"
+    d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work", cache=cache)
     p = d["params"]
     blk = Balun(p)
     (out / "balun_sim.spice").write_text(blk.sim_view())
-    (out / "balun_lvs.spice").write_text(blk.lvs_view())
     figs = bench.corner_sweep(blk.sim_view(), p.flo, out / "sp", ifs=spec.ifs,
                               rdiff=d["values"]["rdiff"], rload=spec.rload)
-    rep = ["# Balun", "", f"LO {p.flo / 1e9:g} GHz, load {spec.rload:g} ohm, I_FS {spec.ifs * 1e3:.3f} mA", ""]
-    rep.append(corner_table(d["before"], "Before re-centring (ideal values on real elements)"))
+    info = layout.build_and_signoff(p, out)
+    rep = ["# Balun", "", f"LO {p.flo / 1e9:g} GHz, load {spec.rload:g} ohm, I_FS {spec.ifs * 1e3:.3f} mA; "
+           f"spirals {p.geoms['L1']}; layout {info['width_um']:.0f} x {info['height_um']:.0f} um "
+           f"({info['area_mm2']:.3f} mm2); {info['drc']}; {info['lvs']}", ""]
+    rep.append(corner_table(d["before"], "Before re-centring (ideal values on the real elements)"))
     rep.append(corner_table(figs, "After re-centring"))
     rep.append(thesis_table(figs[("typ", "typ")]))
     (out / "balun.md").write_text("\n".join(rep))
+    (out / "balun_results.json").write_text(json.dumps(results_rows(figs), indent=1))
     (out / "balun.json").write_text(json.dumps({
-        "params": params_json(p),
+        "key": d["key"], "params": params_json(p),
         "corners": {f"{c}-{r}": f for (c, r), f in figs.items()},
         "before": {f"{c}-{r}": f for (c, r), f in d["before"].items()}}, indent=1, default=str))
-    info = {"corners": len(figs)}
-    try:
-        from . import layout
-        info.update(layout.build_and_signoff(p, out))
-    except ImportError:
-        pass
+    shutil.rmtree(out / "work", ignore_errors=True)
+    info["corners"] = len(figs)
     return info

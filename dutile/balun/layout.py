@@ -301,3 +301,31 @@ def write_gds(p: BalunParams, path: Path) -> dict:
     info["gds"] = str(path)
     info["topcell"] = top.name
     return info
+
+
+def build_and_signoff(p: BalunParams, out: Path, lef: bool = True) -> dict:
+    """GDS, LVS view, kit DRC (full deck, no density) and LVS, and the LEF, under out/.
+    Raises RuntimeError when DRC or LVS is not clean (a failed sign-off is a failed build)."""
+    import shutil
+    from ..signoff import run_drc, run_lvs, write_lef
+    from .netlist import Balun
+    out = Path(out)
+    gds = out / f"{p.name}.gds"
+    info = write_gds(p, gds)
+    lvs_net = out / f"{p.name}_lvs.spice"
+    lvs_net.write_text(Balun(p).lvs_view(info["n_taps"]))
+    for d in ("drc", "lvs"):
+        shutil.rmtree(out / d, ignore_errors=True)      # fresh run dirs: no stale logs
+    drc = run_drc(gds, info["topcell"], out / "drc", mp=2)
+    lvs = run_lvs(gds, lvs_net, info["topcell"], out / "lvs")
+    info.update({"drc": drc.summary(), "drc_clean": drc.clean, "drc_violations": drc.violations,
+                 "lvs": lvs.summary(), "lvs_match": lvs.match})
+    if lef:
+        try:
+            write_lef(gds, info["topcell"], out / f"{p.name}.lef", out / "lef")
+            info["lef"] = str(out / f"{p.name}.lef")
+        except Exception as e:     # LEF is a view for the top-level flow; report, do not hide
+            info["lef_error"] = str(e).splitlines()[0]
+    if not drc.clean or not lvs.match:
+        raise RuntimeError(f"balun sign-off failed: {drc.summary()}; {lvs.summary()}")
+    return info
