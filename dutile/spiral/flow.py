@@ -42,3 +42,46 @@ def signoff(g: SpiralGeom, out: Path, name: str = "spiral"):
     drc = run_drc(gds, top, Path(out) / "drc")
     lvs = run_lvs(gds, cir, top, Path(out) / "lvs")
     return drc, lvs
+
+
+def write_sweep(geoms: list[SpiralGeom], out: Path, name: str = "sweep") -> tuple[Path, Path, str]:
+    """Several spirals side by side under one top cell (one DRC / LVS run for a sweep), each in
+    its own cell `name`_<i> with TopMetal2 pins LA<i>/LB<i>; one ptap1 tap with pin SUB."""
+    import klayout.db as db
+    from .. import kit
+    from .layout import _li, draw_spiral, port_positions
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    ly = kit.new_layout()
+    top = ly.create_cell(f"{name}_top")
+    x = 0.0
+    lines = [f"* {name}_top: spiral sweep for kit LVS", f".subckt {name}_top "
+             + " ".join(f"LA{i} LB{i}" for i in range(len(geoms))) + " SUB",
+             "Rtap SUB sub_i ptap1 A=4p P=8u"]
+    for i, g in enumerate(geoms):
+        mx0, my0, mx1, my1 = g.marker_box()
+        x += -mx0
+        c = draw_spiral(ly, g, f"{name}_{i}")
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(x, 0))))
+        pp = port_positions(g)
+        for pin in ("LA", "LB"):
+            px, py = pp[pin]
+            d = pp["dir"][pin]
+            box = db.DBox(x + px - g.w / 2, min(py, py + 2 * d), x + px + g.w / 2, max(py, py + 2 * d))
+            top.shapes(_li(ly, "TopMetal2")).insert(box)
+            top.shapes(_li(ly, "TopMetal2", "pin")).insert(box)
+            top.shapes(_li(ly, "TopMetal2", "text")).insert(db.DText(f"{pin}{i}", db.DTrans(db.DVector(x + px, py + d))))
+        lines.append(model.lvs_instance(g, f"L{i}", f"LA{i}", f"LB{i}", "sub_i").strip())
+        x += mx1 + 20.0
+    tap = kit.pcell(ly, "ptap1", w="2u", l="2u")
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(-20.0, -40.0))))
+    bb = tap.dbbox()
+    cx, cy = -20.0 + bb.center().x, -40.0 + bb.center().y
+    top.shapes(_li(ly, "Metal1", "pin")).insert(db.DBox(cx - 0.3, cy - 0.3, cx + 0.3, cy + 0.3))
+    top.shapes(_li(ly, "Metal1", "text")).insert(db.DText("SUB", db.DTrans(db.DVector(cx, cy))))
+    lines += [".ends", ""]
+    gds = out / f"{name}.gds"
+    ly.write(str(gds))
+    cir = out / f"{name}_lvs.cir"
+    cir.write_text("\n".join(lines))
+    return gds, cir, top.name
