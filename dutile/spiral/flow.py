@@ -85,3 +85,34 @@ def write_sweep(geoms: list[SpiralGeom], out: Path, name: str = "sweep") -> tupl
     cir = out / f"{name}_lvs.cir"
     cir.write_text("\n".join(lines))
     return gds, cir, top.name
+
+
+STAGE_L = (2e-9, 4e-9, 8e-9, 12e-9)    # the balun's range (issue 3: roughly 2-12 nH)
+
+
+def stage(spec, out: Path) -> dict:
+    """`dutile build` stage `spiral`: size one spiral per STAGE_L at the LO frequency, draw them
+    (one GDS, one cell each), write their simulation subcircuits, and run the geometry-versus-model
+    check on the GDS and that netlist (a failure fails the stage)."""
+    import numpy as np
+    from . import check, design
+    out = Path(out)
+    geoms = [design.size_for(L, spec.flo, max_d_out=320.0) for L in STAGE_L]
+    gds, lvs_cir, top = write_sweep(geoms, out, "spirals")
+    sim = out / "spirals_sim.cir"
+    sim.write_text("\n".join(model.subckt(g, spec.flo, f"spirals_{i}") for i, g in enumerate(geoms)))
+    rep = check.check(gds, sim)
+    (out / "geomcheck.md").write_text(rep.text() + "\n")
+    if not rep.ok:
+        raise RuntimeError("spiral geometry-versus-model check failed: "
+                           + ", ".join(r.name for r in rep.rows if not r.ok))
+    rows = ["| target nH | geometry | Ls nH | Rs ohm | Q | SRF GHz | area mm2 |", "|---|---|---|---|---|---|---|"]
+    for L, g in zip(STAGE_L, geoms):
+        p = model.pi_params(g, spec.flo)
+        srf = model.figures(p, np.linspace(0.1e9, 40e9, 2000))["srf"]
+        mx0, my0, mx1, my1 = g.marker_box()
+        rows.append(f"| {L * 1e9:g} | {g} | {p['Ls'] * 1e9:.3f} | {p['Rs']:.2f} | {design.q_at(g, spec.flo):.2f} | "
+                    f"{srf / 1e9 if srf else float('nan'):.2f} | {(mx1 - mx0) * (my1 - my0) * 1e-6:.4f} |")
+    (out / "spirals.md").write_text(f"Spirals sized at {spec.flo / 1e9:g} GHz (dutile.spiral.design.size_for)\n\n"
+                                    + "\n".join(rows) + "\n")
+    return {"spirals": len(geoms), "geomcheck": "pass"}

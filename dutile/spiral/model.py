@@ -25,7 +25,7 @@ Compact pi model (thesis Fig. 2-3, eq. 6-11): Ls; Rs with skin depth (eq. 6-7, p
 Substrate constants.  The kit ships no substrate Csi/Gsi for inductors (the ITF stack stops at
 the field oxide; magic's extract tech only gives the pwell sheet value for resistors), so the
 thesis's typical values are used as written engineering values (000_0fe3a43c1dbda7e0.txt line
-~574, its ref. [15]): Gsi = 1e-7 S/um^2 and Csi = 1e-3 fF/um^2 (lower end of its 1e-3..1e-2
+~555, its ref. [15]): Gsi = 1e-7 S/um^2 and Csi = 1e-3 fF/um^2 (lower end of its 1e-3..1e-2
 range; Csi/Gsi = 10 ps, the dielectric relaxation time eps_si*rho of a ~10 ohm.cm substrate).
 """
 from __future__ import annotations
@@ -40,8 +40,8 @@ from .geometry import SpiralGeom, Segment, d_in, n_vias, segments
 
 MU0 = 4e-7 * math.pi
 EPS0 = process.EPS0
-GSI = 1e-7          # S/um^2  (thesis line ~574, ref [15])
-CSI = 1e-18          # F/um^2  (thesis line ~574, ref [15]: 1e-3 .. 1e-2 fF/um^2)
+GSI = 1e-7          # S/um^2  (thesis line ~555, ref [15])
+CSI = 1e-18          # F/um^2  (thesis line ~555, ref [15]: 1e-3 .. 1e-2 fF/um^2)
 
 
 # --------------------------------------------------------------------------- layer helpers
