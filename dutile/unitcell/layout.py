@@ -103,7 +103,7 @@ class Drawer:
         n = max(1, int((y1 - y0 - 0.4) / 0.36) + 1)
         for i in range(n):
             yc = y0 + 0.30 + i * 0.36
-            if yc + 0.08 > y1 - 0.2:
+            if yc + 0.08 > y1 - 0.15 - 0.07 + 1e-6:   # Activ inset 0.15, Cnt.c 0.07
                 break
             self.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
 

@@ -100,7 +100,10 @@ def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int) -> tuple[str, li
            f"Pelgrom from {', '.join(sz['mismatch_source'].values())}.", "",
            hdr, "|" + "---|" * (len(cn) + 4)]
     for r in rows:
-        vals = [r["values"].get(c, r["values"].get("-", "")) if c in r["values"] or "-" in r["values"] else "" for c in cn]
+        if "-" in r["values"]:      # corner-independent figure: shown once
+            vals = [r["values"]["-"]] + [""] * (len(cn) - 1)
+        else:
+            vals = [r["values"].get(c, "") for c in cn]
         out.append(f"| {r['figure']} | {r['target']} | " + " | ".join(vals) + f" | {r['margin']} | {'yes' if r['pass'] else 'NO'} |")
     return "\n".join(out) + "\n", rows
 
