@@ -105,22 +105,7 @@ def stack() -> Stack:
     er = [x for x in e if x["name"] == "oxTopMetal1"][0]["ER"]
     gap = tm2.z - (tm1.z + tm1.t)
     via = [x for x in e if x["kind"] == "VIA" and x["name"] == "TopVia2"][0]
-    rules = json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json").read_text())
-
-    def rule(k):
-        def find(o):
-            if isinstance(o, dict):
-                if k in o:
-                    return o[k]
-                for v in o.values():
-                    r = find(v)
-                    if r is not None:
-                        return r
-            return None
-        v = find(rules)
-        if v is None:
-            raise kit.KitError(f"rule {k} not in sg13g2_tech.json")
-        return float(v)
+    rule = rule_value
     xs = xs_heights()
     if abs(xs.get("t_topvia2", gap) - gap) > 0.01 or abs(xs.get("t_tm2", tm2.t) - tm2.t) > 0.01:
         raise kit.KitError(f"ITF and sg13g2_for_EM.xs disagree on the top stack ({gap} vs {xs.get('t_topvia2')})")
@@ -129,17 +114,26 @@ def stack() -> Stack:
                  tv2_enc_tm2=rule("TV2_d"), source=str(itf_path()))
 
 
+@lru_cache(maxsize=None)
+def _tech_json() -> dict:
+    return json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json").read_text())
+
+
+def rule_value(key: str) -> float:
+    """A design-rule value from sg13g2_tech.json (e.g. "TM2_a", "GFil_i")."""
+    v = _find(_tech_json(), key)
+    if v is None:
+        raise kit.KitError(f"rule {key} not in sg13g2_tech.json")
+    return float(v)
+
+
 def min_width(layer: str) -> float:
     """Deck minimum width (TM1_a / TM2_a) in um, from sg13g2_tech.json."""
-    rules = json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json").read_text())
-    key = {"TopMetal1": "TM1_a", "TopMetal2": "TM2_a"}[layer]
-    return float(_find(rules, key))
+    return rule_value({"TopMetal1": "TM1_a", "TopMetal2": "TM2_a"}[layer])
 
 
 def min_space(layer: str) -> float:
-    rules = json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json").read_text())
-    key = {"TopMetal1": "TM1_b", "TopMetal2": "TM2_b"}[layer]
-    return float(_find(rules, key))
+    return rule_value({"TopMetal1": "TM1_b", "TopMetal2": "TM2_b"}[layer])
 
 
 def _find(o, k):

@@ -54,9 +54,7 @@ def draw_spiral(ly, g: SpiralGeom, name: str | None = None):
         if n == "GatPoly":
             # GFil.i: a GatPoly:nofill shape may be at most GFil_i x GFil_i (400 um, kit deck)
             from .. import process
-            import json
-            lim = float(process._find(json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib",
-                                                               "sg13g2_tech.json").read_text()), "GFil_i"))
+            lim = process.rule_value("GFil_i")
             cy = (my0 + my1) / 2
             box = mk & db.DBox(-lim / 2, cy - lim / 2, lim / 2, cy + lim / 2)
         cell.shapes(_li(ly, n, "nofill")).insert(box)
