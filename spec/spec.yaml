@@ -49,19 +49,13 @@ figures:
     unit: dB
     sense: max
     brief_limit: 0.5
-    project_limit: 2.0
+    project_limit: 0.5
     condition: between the two inputs' paths at the LO, every cap/res corner
     reason: >-
-      Revised once at milestone 1 (issue 2), from the hand analysis. A lumped lattice balun has one
-      arm series-L/shunt-C and the other series-C/shunt-L, so a global change of the MIM capacitance
-      moves the two arms' gains in opposite directions. The kit's cap_bcs/cap_wcs corners scale the
-      MIM density by 0.9/1.1 (cornerCAP.lib): dutile hand gives 1.2-1.3 dB of |S31/S32| at either
-      cap corner for a lossless lattice at any impedance level (Rin 100-500 ohm) and 1.33-1.40 dB
-      for the re-centred lossy design, against 0.06 dB at typical. No lattice of MIM capacitors
-      meets 0.5 dB over the cap corners. 2.0 dB keeps about 0.6 dB for spiral and layout tolerance.
-      What the imbalance costs the transmitter is still held by rows that stay: combining loss
-      (2 dB of imbalance costs 0.1 dB) by the output-power row, and the loss of even-order
-      cancellation by the second-harmonic row.
+      Brief limit kept. The plain lattice balun cannot hold it over the MIM corners (cornerCAP.lib
+      scales the MIM density by 0.9/1.1; dutile hand: about 1.2-1.4 dB at either cap corner); the
+      balun therefore makes arm N a high-pass T whose transfer depends to first order on its
+      inductor only, like arm P (dutile/balun/design.py), so both arms track the spirals.
   - id: phase_err
     figure: Balun phase error
     unit: deg

@@ -8,7 +8,7 @@ PINNED = {  # id: (sense, brief limit, project limit)
     "inl": ("max", 0.5, 0.5),
     "dnl": ("max", 0.5, 0.5),
     "ampm": ("max", 5.0, 5.0),
-    "imbalance": ("max", 0.5, 2.0),   # the one milestone-1 revision (reason in spec.yaml)
+    "imbalance": ("max", 0.5, 0.5),
     "phase_err": ("max", 5.0, 5.0),
     "s22": ("max", -10.0, -10.0),
     "hd2": ("max", -25.0, -25.0),
@@ -23,7 +23,7 @@ def test_spec_table_pinned():
         assert (r["sense"], r["brief_limit"], r["project_limit"]) == PINNED[r["id"]], r["id"]
         assert r["reason"].strip() and r["condition"].strip()
     revised = [r["id"] for r in rows if r["brief_limit"] != r["project_limit"]]
-    assert revised == ["imbalance"]          # one limit, once, with its written reason
+    assert revised == []                     # milestone 1 revised no limit
 
 
 def test_spec_check_pass(dutile):
