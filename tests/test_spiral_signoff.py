@@ -45,3 +45,13 @@ def test_lvs_catches_wrong_diameter(sweep, tmp_path):
     cir2.write_text(cir.read_text().replace(good, bad))
     r = run_lvs(gds, cir2, top, tmp_path / "lvs")
     assert not r.match
+
+
+@pytest.mark.long
+def test_drc_lvs_all_model_sweep_geometries(tmp_path):
+    """All 24 geometries of the Greenhouse/Neumann sweep in one GDS: DRC clean, LVS match."""
+    from test_spiral_model import SWEEP as MODEL_SWEEP
+    gs = [SpiralGeom(*map(float, g)) for g in MODEL_SWEEP]
+    gds, cir, top = flow.write_sweep(gs, tmp_path)
+    assert run_drc(gds, top, tmp_path / "drc").clean
+    assert run_lvs(gds, cir, top, tmp_path / "lvs").match

@@ -186,7 +186,7 @@ def check(gds: Path, netlist: Path) -> Report:
             continue
         n = net.get(key)
         if n is None or n["Ls"] is None or n["Rs"] is None:
-            rep.rows.append(Row(f.cell, False, "spiral in GDS but no model subcircuit in the netlist", str(f.geom)))
+            rep.rows.append(Row(f.cell, False, "spiral in GDS but no model subcircuit of the same name in the netlist", str(f.geom)))
             continue
         fr = n["f"] if n["f"] else 2.5e9
         Ls = model.greenhouse_L(f.geom)
