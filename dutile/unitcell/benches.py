@@ -21,9 +21,13 @@ from . import netlist, sizing
 
 SUPPLIES = (1.08, 1.2, 1.32)
 SWING = 0.35            # V peak fundamental per side (design.md): output bottom = VDD - SWING
-SWITCH_BUDGET = 0.20    # V left to the switch between its drain (>= 0.8 V at ss) and D
-V_STACK_MIN = 0.80      # V: switch drain minimum at ss (design.md)
-COMPLIANCE_MAX = V_STACK_MIN - SWITCH_BUDGET
+# Compliance limit: the unit output D is the switch source (tail) node.  With its gate at VDD
+# the switch sets that node at 0.381 V at ss (0.430 tt, 0.481 ff) for the switch that stays
+# saturated down to 0.80 V at its drain (docs/hand-analysis.md, "Headroom of the switch").
+# The unit must hold its current (1 % criterion) below that, with 30 mV left for the dip of the
+# tail node at the LO crossing.
+V_TAIL_SS = 0.381
+COMPLIANCE_MAX = V_TAIL_SS - 0.03
 DROP = 0.01             # compliance: the D voltage where the current is 1 % below I(D = VDD)
 FLO = 2.5e9
 L_VBC = 1.0

@@ -24,9 +24,11 @@ from .. import kit
 
 # ---- design choices (written reasons in docs/unitcell.md) ---------------------------------
 GMID_SRC = 10.0       # 1/V: source in moderate/strong inversion, Vdsat ~ 0.2 V (headroom at 0.3 V)
-GMID_CAS = 12.0       # 1/V: cascode nearer weak inversion: small Vgs, small Vdsat
-VX_TARGET = 0.30      # V: source drain (cascode source) at tt
-L_SRC_MIN = 0.5       # um: no short-channel source (ro, DIBL, L-mismatch)
+GMID_CAS = 15.0       # 1/V: cascode near weak inversion: small Vdsat (compliance)
+VX_TARGET = 0.27      # V: source drain (cascode source) at tt
+L_SRC_MIN = 1.0       # um: long source: with L = 0.5 um channel-length modulation of the source
+                      # alone held the 1 % compliance at 0.37..0.38 V (= the switch source voltage
+                      # at ss of the hand analysis); L = 1 um gives 0.33 V and 2x matching margin
 L_CAS = 0.3           # um: cascode length (speed at the switch node, enough ro gain)
 FINGER_MAX = 4.0      # um: max finger width (cell height)
 INL_3SIGMA_BUDGET = 0.25  # LSB: 3-sigma INL budget = half of the 0.5 LSB limit (2x margin)
