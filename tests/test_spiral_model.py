@@ -1,5 +1,7 @@
 """Spiral model: Greenhouse versus Neumann over a sweep, input validation, stack from the kit."""
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -8,14 +10,8 @@ from dutile.spiral import design, model
 from dutile.spiral.geometry import SpiralGeom, segments
 
 # 24 geometries: d_out 100-400 um, w 2-20 um, s 2-6 um, 1.5-6 turns (integer and half turns)
-SWEEP = [
-    (100, 2, 2, 1.5), (100, 4, 2, 3), (100, 2, 3, 4), (120, 6, 2, 2.5),
-    (150, 5, 2, 2.5), (150, 10, 4, 2), (180, 3, 6, 4.5), (200, 8, 3, 3),
-    (200, 2, 2, 6), (220, 12, 2, 3.5), (250, 15, 5, 2), (250, 6, 4, 5),
-    (280, 20, 2, 2.5), (300, 10, 2, 4), (300, 4, 6, 6), (320, 16, 3, 3),
-    (340, 8, 2, 5.5), (350, 20, 6, 3), (360, 12, 4, 4.5), (380, 5, 5, 6),
-    (400, 20, 6, 6), (400, 2, 2, 1.5), (400, 14, 2, 5), (400, 18, 4, 4),
-]
+CASES = json.loads((Path(__file__).parent / "cases" / "spiral_geometries.json").read_text())
+SWEEP = [tuple(g) for g in CASES["model_sweep"]]
 
 
 @pytest.mark.parametrize("geo", SWEEP, ids=lambda g: "d%g_w%g_s%g_n%g" % g)

@@ -1,5 +1,8 @@
 """Kit DRC (full deck, no density) and kit LVS (inductor2 recognition) of spirals: one GDS with a
 sweep of geometries side by side, so each is one kit run."""
+import json
+from pathlib import Path
+
 import pytest
 
 from dutile.signoff import run_drc, run_lvs
@@ -7,9 +10,8 @@ from dutile.spiral import flow, model
 from dutile.spiral.geometry import SpiralGeom
 
 # the range the balun may use: d_out 100..400, w 2..20, s 2..6, integer and half turns
-SWEEP = [SpiralGeom(*map(float, g)) for g in
-         [(100, 2, 2, 1.5), (150, 5, 2, 2.5), (207.36, 6, 2, 8), (225.94, 20, 2, 3),
-          (320, 10, 6, 4), (400, 16, 3, 5.5)]]
+CASES = json.loads((Path(__file__).parent / "cases" / "spiral_geometries.json").read_text())
+SWEEP = [SpiralGeom(*map(float, g)) for g in CASES["signoff"]]
 
 
 @pytest.fixture(scope="module")
@@ -50,8 +52,7 @@ def test_lvs_catches_wrong_diameter(sweep, tmp_path):
 @pytest.mark.long
 def test_drc_lvs_all_model_sweep_geometries(tmp_path):
     """All 24 geometries of the Greenhouse/Neumann sweep in one GDS: DRC clean, LVS match."""
-    from test_spiral_model import SWEEP as MODEL_SWEEP
-    gs = [SpiralGeom(*map(float, g)) for g in MODEL_SWEEP]
+    gs = [SpiralGeom(*map(float, g)) for g in CASES["model_sweep"]]
     gds, cir, top = flow.write_sweep(gs, tmp_path)
     assert run_drc(gds, top, tmp_path / "drc").clean
     assert run_lvs(gds, cir, top, tmp_path / "lvs").match

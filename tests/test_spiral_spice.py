@@ -1,10 +1,14 @@
 """ngspice self-check of the emitted pi subcircuit (real ngspice runs, wrdata output)."""
+import json
+from pathlib import Path
+
 import pytest
 
 from dutile.spiral import spice
 from dutile.spiral.geometry import SpiralGeom
 
-GEOMS = [(200, 8, 3, 3), (207.36, 6, 2, 8), (300, 16, 2, 2.5)]
+GEOMS = [tuple(g) for g in json.loads(
+    (Path(__file__).parent / "cases" / "spiral_geometries.json").read_text())["spice"]]
 
 
 @pytest.mark.parametrize("geo", GEOMS, ids=lambda g: "d%g_w%g_s%g_n%g" % g)

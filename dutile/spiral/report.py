@@ -49,9 +49,10 @@ def gh_neumann_table(sweep) -> tuple[str, float, float]:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     from . import spice
-    sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tests"))
-    from test_spiral_model import SWEEP  # the same 24 geometries the test asserts on
-    from test_spiral_spice import GEOMS
+    import json
+    cases = json.loads((Path(__file__).resolve().parents[2] / "tests" / "cases" /
+                        "spiral_geometries.json").read_text())   # the geometries the tests assert on
+    SWEEP, GEOMS = cases["model_sweep"], cases["spice"]
     t, wl, wm = gh_neumann_table(SWEEP)
     out = ["## Greenhouse versus Neumann (24 geometries)", "", t, "",
            f"worst |L error| {wl:.3%}, worst |mutual-sum error| {wm:.3%}", ""]
