@@ -3,17 +3,34 @@ import klayout.db as db
 import pytest
 
 from dutile import kit
-from dutile.spiral import check, flow
+from dutile.spiral import check
 from dutile.spiral.geometry import SpiralGeom
 from dutile.spiral.layout import draw_spiral
 
-G = SpiralGeom(207.36, 6.0, 2.0, 8.0)
+CELL = "spirals_3"    # the 12 nH spiral of the build stage (8 turns at 2.5 GHz)
+
+
+@pytest.fixture(scope="module")
+def stage_dir(tmp_path_factory):
+    """A real `dutile build --stage spiral` (default size, 2.5 GHz)."""
+    from dutile.build import build
+    from dutile.params import make_spec
+    root = tmp_path_factory.mktemp("build")
+    build(make_spec("6", None, None, "2.5G", "50", "typ"), root, only=["spiral"])
+    return root / "spiral"
 
 
 @pytest.fixture
-def built(tmp_path):
-    gds, _, _ = flow.write(G, tmp_path)
-    return gds, tmp_path / "spiral_sim.cir"
+def built(stage_dir, tmp_path):
+    import shutil
+    gds = tmp_path / "spirals.gds"
+    shutil.copy(stage_dir / "spirals.gds", gds)
+    return gds, stage_dir / "spirals_sim.cir"
+
+
+def _geom(gds):
+    f = [x for x in check.find_spirals(gds) if x.cell == CELL][0]
+    return f.geom
 
 
 def _metal(ly, name):
@@ -23,14 +40,16 @@ def _metal(ly, name):
 def test_clean_build_passes(built):
     rep = check.check(*built)
     assert rep.ok, rep.text()
-    assert rep.rows[0].geom == str(G)
+    assert len(rep.rows) == 4
 
 
 def test_one_turn_removed_from_gds_fails(built):
     gds, net = built
     ly = db.Layout()
     ly.read(str(gds))
-    cell = ly.cell("spiral")
+    G = _geom(gds)
+    assert G.turns == 8
+    cell = ly.cell(CELL)
     for n in ("TopMetal2", "TopMetal1", "TopVia2"):
         cell.shapes(_metal(ly, n)).clear()
     # redraw the same cell with one turn fewer (same d_out, w, s): the netlist is not touched
@@ -40,16 +59,16 @@ def test_one_turn_removed_from_gds_fails(built):
         cell.shapes(_metal(ly, n)).insert(c7.shapes(tmp.layer(*kit.layer(n))))
     ly.write(str(gds))
     rep = check.check(gds, net)
-    assert not rep.ok
-    assert rep.rows[0].name == "spiral" and "Ls" in rep.rows[0].msg, rep.text()
-    assert "turns=7" in rep.rows[0].geom
+    bad = [r for r in rep.rows if not r.ok]
+    assert not rep.ok and [r.name for r in bad] == [CELL], rep.text()
+    assert "Ls" in bad[0].msg and "turns=7" in bad[0].geom
 
 
 def test_inner_turn_cut_out_of_gds_fails(built):
     gds, net = built
     ly = db.Layout()
     ly.read(str(gds))
-    cell = ly.cell("spiral")
+    cell = ly.cell(CELL)
     li = _metal(ly, "TopMetal2")
     r = db.Region(cell.shapes(li))
     hole = db.Region(db.DBox(-60, -60, 60, 60).to_itype(ly.dbu))
@@ -57,7 +76,7 @@ def test_inner_turn_cut_out_of_gds_fails(built):
     cell.shapes(li).insert(r - hole)
     ly.write(str(gds))
     rep = check.check(gds, net)
-    assert not rep.ok and rep.rows[0].name == "spiral", rep.text()
+    assert not rep.ok and [r.name for r in rep.rows if not r.ok] == [CELL], rep.text()
 
 
 def test_missing_model_fails(built, tmp_path):
@@ -65,7 +84,7 @@ def test_missing_model_fails(built, tmp_path):
     other = tmp_path / "other.cir"
     other.write_text("* no spirals\n.subckt foo a b\nR1 a b 1\n.ends\n")
     rep = check.check(gds, other)
-    assert not rep.ok and "no model subcircuit" in rep.rows[0].msg
+    assert not rep.ok and all("no model subcircuit" in r.msg for r in rep.rows) and len(rep.rows) == 4
 
 
 def test_cli_exit_status(built):
