@@ -25,7 +25,7 @@ def sz():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("uc70")
-    return out, cells.build_cells(IU, BITS, out, kinds=("unit", "dummy"))
+    return out, cells.build_cells(IU, BITS, out, kinds=("unit", "dummy", "edge_lr"))
 
 
 def test_sizing_meets_matching_target(sz):
@@ -45,7 +45,7 @@ def test_sizing_rejects_bad_input():
         sizing.size_unit(70e-6, 20)
 
 
-@pytest.mark.parametrize("kind", ["unit", "dummy"])
+@pytest.mark.parametrize("kind", ["unit", "dummy", "edge_lr"])
 def test_default_cell_drc_lvs_clean(built, kind):
     out, info = built
     n = info["cells"][kind]["name"]
