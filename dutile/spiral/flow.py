@@ -87,17 +87,28 @@ def write_sweep(geoms: list[SpiralGeom], out: Path, name: str = "sweep") -> tupl
     return gds, cir, top.name
 
 
-STAGE_L = (2e-9, 4e-9, 8e-9, 12e-9)    # the balun's range (issue 3: roughly 2-12 nH)
+STAGE_L = (2e-9, 4e-9, 8e-9, 12e-9)    # the balun's range at 2.5 GHz (issue 3: roughly 2-12 nH);
+                                        # the stage scales it by 2.5 GHz / flo (L ~ R / w)
 
 
-def stage(spec, out: Path) -> dict:
+def stage(spec, out: Path, signoff: bool = True) -> dict:
     """`dutile build` stage `spiral`: size one spiral per STAGE_L at the LO frequency, draw them
-    (one GDS, one cell each), write their simulation subcircuits, and run the geometry-versus-model
-    check on the GDS and that netlist (a failure fails the stage)."""
+    (one GDS, one cell each), write their simulation subcircuits, run the geometry-versus-model
+    check on the GDS and that netlist, and (signoff=True) kit DRC and LVS of the GDS.  Any
+    failure fails the stage."""
     import numpy as np
     from . import check, design
     out = Path(out)
-    geoms = [design.size_for(L, spec.flo, max_d_out=320.0) for L in STAGE_L]
+    targets, geoms, missing = [], [], []
+    for L0 in STAGE_L:
+        L = L0 * 2.5e9 / spec.flo
+        try:
+            geoms.append(design.size_for(L, spec.flo, max_d_out=320.0))
+            targets.append(L)
+        except ValueError as e:
+            missing.append((L, str(e)))
+    if not geoms:
+        raise RuntimeError(f"no spiral realizable at {spec.flo:.3g} Hz: {missing[0][1]}")
     gds, lvs_cir, top = write_sweep(geoms, out, "spirals")
     sim = out / "spirals_sim.cir"
     sim.write_text("\n".join(model.subckt(g, spec.flo, f"spirals_{i}") for i, g in enumerate(geoms)))
@@ -107,12 +118,23 @@ def stage(spec, out: Path) -> dict:
         raise RuntimeError("spiral geometry-versus-model check failed: "
                            + ", ".join(r.name for r in rep.rows if not r.ok))
     rows = ["| target nH | geometry | Ls nH | Rs ohm | Q | SRF GHz | area mm2 |", "|---|---|---|---|---|---|---|"]
-    for L, g in zip(STAGE_L, geoms):
+    for L, g in zip(targets, geoms):
         p = model.pi_params(g, spec.flo)
         srf = model.figures(p, np.linspace(0.1e9, 40e9, 2000))["srf"]
         mx0, my0, mx1, my1 = g.marker_box()
         rows.append(f"| {L * 1e9:g} | {g} | {p['Ls'] * 1e9:.3f} | {p['Rs']:.2f} | {design.q_at(g, spec.flo):.2f} | "
-                    f"{srf / 1e9 if srf else float('nan'):.2f} | {(mx1 - mx0) * (my1 - my0) * 1e-6:.4f} |")
+                    f"{f'{srf / 1e9:.2f}' if srf else '> 40'} | {(mx1 - mx0) * (my1 - my0) * 1e-6:.4f} |")
+    for L, msg in missing:
+        rows.append(f"| {L * 1e9:.3g} | not realizable: {msg} | | | | | |")
     (out / "spirals.md").write_text(f"Spirals sized at {spec.flo / 1e9:g} GHz (dutile.spiral.design.size_for)\n\n"
                                     + "\n".join(rows) + "\n")
-    return {"spirals": len(geoms), "geomcheck": "pass"}
+    info = {"spirals": len(geoms), "geomcheck": "pass"}
+    if signoff:
+        from ..signoff import run_drc, run_lvs
+        drc = run_drc(gds, top, out / "drc")
+        lvs = run_lvs(gds, lvs_cir, top, out / "lvs")
+        (out / "signoff.md").write_text(drc.summary() + "\n" + lvs.summary() + "\n")
+        if not (drc.clean and lvs.match):
+            raise RuntimeError(f"spiral sign-off failed: {drc.summary()}; {lvs.summary()}")
+        info.update(drc="clean", lvs="match")
+    return info

@@ -82,8 +82,11 @@ stand-alone netlists carry `Rtap SUB sub_i ptap1 A=4p P=8u` and the inductor's t
 ## Sizing (`design.size_for(L, f, max_d_out)`)
 Integer turns 2..8, w in {4, 6, 8, 10, 12, 16, 20} um, s = 2 um; d_out solved by bisection on the
 Greenhouse L to within 1 %; SRF (pi model, port 2 grounded) >= 2 f; best Q at f (within 1 % of
-the best, the smaller coil).  The `spiral` build stage sizes 2, 4, 8 and 12 nH at the LO
-frequency, draws them, writes their subcircuits and runs the geometry check (`build/<size>/spiral/`).
+the best, the smaller coil).  The `spiral` build stage sizes 2, 4, 8 and 12 nH x (2.5 GHz / flo)
+at the LO frequency (a target that does not fit d_out <= 320 um is listed as not realizable),
+draws them into one GDS, writes their subcircuits, runs the geometry check and kit DRC + LVS
+(`build/<size>/spiral/`: spirals.gds, spirals_sim.cir, spirals_lvs.cir, spirals.md,
+geomcheck.md, signoff.md; about 35 s).
 At 2.5 GHz (`dutile build --stage spiral`):
 
 | target nH | geometry | Ls nH | Rs ohm | Q | SRF GHz | area mm2 |
