@@ -273,10 +273,22 @@ def _eng(v: float) -> str:
     return f"{v:.6e}"
 
 
-def subckt(g: SpiralGeom, f: float, name: str) -> str:
-    """SPICE .subckt `name` LA LB SUB: the compact pi model at f, with geometry and values in it."""
+def subckt(g: SpiralGeom, f: float, name: str, shunts: bool = True) -> str:
+    """SPICE .subckt `name` LA LB SUB: the compact pi model at f, with geometry and values in it.
+
+    shunts=False leaves out Cox/Csub/Rsub (SUB stays a port): for a post-layout netlist whose
+    Magic extraction already carries the spiral's capacitance to substrate, so that Cox is not
+    counted twice (DEVELOPERS.md, Magic/extresist note)."""
     p = pi_params(g, f)
     st = process.stack()
+    shunt_lines = [
+        f"Cox1 LA s1 {_eng(p['Cox'])}",
+        f"Csub1 s1 SUB {_eng(p['Csub'])}",
+        f"Rsub1 s1 SUB {_eng(p['Rsub'])}",
+        f"Cox2 LB s2 {_eng(p['Cox'])}",
+        f"Csub2 s2 SUB {_eng(p['Csub'])}",
+        f"Rsub2 s2 SUB {_eng(p['Rsub'])}",
+    ] if shunts else ["* shunts to substrate omitted (shunts=False): taken from the layout extraction"]
     return "\n".join([
         f"* dutile spiral {name}: square spiral on TopMetal2 with TopMetal1 underpass",
         f"* geometry (um): d_out={g.d_out:g} w={g.w:g} s={g.s:g} turns={g.turns:g} "
@@ -291,12 +303,7 @@ def subckt(g: SpiralGeom, f: float, name: str) -> str:
         f"Ls LA n1 {_eng(p['Ls'])}",
         f"Rs n1 LB {_eng(p['Rs'])}",
         f"Cs LA LB {_eng(p['Cs'])}",
-        f"Cox1 LA s1 {_eng(p['Cox'])}",
-        f"Csub1 s1 SUB {_eng(p['Csub'])}",
-        f"Rsub1 s1 SUB {_eng(p['Rsub'])}",
-        f"Cox2 LB s2 {_eng(p['Cox'])}",
-        f"Csub2 s2 SUB {_eng(p['Csub'])}",
-        f"Rsub2 s2 SUB {_eng(p['Rsub'])}",
+        *shunt_lines,
         f".ends {name}",
         ""])
 

@@ -77,6 +77,10 @@ stand-alone netlists carry `Rtap SUB sub_i ptap1 A=4p P=8u` and the inductor's t
   a constant resistor in the subcircuit (no frequency dependence inside the sweep).
 - Eq. 6 puts the whole current in one skin depth under one surface, so at 2.5 GHz Rs is about
   2x the DC value for TopMetal2 (delta = 1.8 um against t = 3 um): a pessimistic Q.
+- `subckt(..., shunts=False)` leaves Cox/Csub/Rsub out, for a post-layout netlist whose Magic
+  extraction already holds the spiral's capacitance to substrate (do not count Cox twice).
+- The cell puts PWell:block under the coil (as the kit's own inductor does), so the silicon under
+  it is the bare p- substrate; the thesis's Gsi is then, if anything, a pessimistic (lossier) value.
 - `mohan_wheeler_L`, `current_sheet_L`: Mohan's square-spiral expressions, reported only.
 
 ## Sizing (`design.size_for(L, f, max_d_out)`)
