@@ -49,21 +49,25 @@ def _run(deck: str, outs: list[str], tag: str, keep: Path | None = None) -> list
 
 @lru_cache(maxsize=None)
 def vbc_diode_width(iunit: float, vbc: float) -> float:
-    """Width (um, L = L_VBC) of the diode that gives VGS = vbc at iunit (tt)."""
-    deck = f"""* VBC diode sizing
+    """Width (um, L = L_VBC) of the diode that gives VGS = vbc at iunit (tt).  Iterated: the
+    current per um depends on the width (narrow-width effect)."""
+    w = 1.0
+    for _ in range(3):
+        deck = f"""* VBC diode sizing
 {kit.Corner().lib_lines()}
 ib 0 g 1u
-xd g g 0 0 sg13_lv_nmos w=1u l={L_VBC}u ng=1
+xd g g 0 0 sg13_lv_nmos w={w}u l={L_VBC}u ng=1
 .control
-dc ib 0.1u 2000u 0.1u
+dc ib 0.1u {max(2000e-6, 4 * iunit) * 1e6:g}u 0.1u
 wrdata vbcd.txt v(g)
 .endc
 .end
 """
-    (a,) = _run(deck, ["vbcd.txt"], "vbcd")
-    i, v = a[:, 0], a[:, 1]
-    j = float(np.interp(vbc, v, i))       # current per 1 um of width at VGS = vbc
-    return sizing.snap(max(0.3, iunit / j * 1.0))
+        (a,) = _run(deck, ["vbcd.txt"], "vbcd")
+        i, v = a[:, 0], a[:, 1]
+        j = float(np.interp(vbc, v, i)) / w       # current per um of width at VGS = vbc
+        w = sizing.snap(max(0.3, iunit / j))
+    return w
 
 
 def _bias(sz: dict, p: netlist.UnitParams) -> str:

@@ -127,19 +127,21 @@ def _fingers(w_um: float) -> int:
 @lru_cache(maxsize=None)
 def bias_point(ws: float, ls: float, ngs: int, wc: float, lc: float, ngc: int, iunit: float,
                corner: str = "tt") -> dict:
-    """Replica bias at `corner`: iunit into a diode-connected copy of the source gives VBN; VBC
-    swept so that the source drain sits at VX_TARGET with the output at 1.0 V."""
+    """Replica bias at `corner`: iunit into the top of a low-voltage cascode replica (source +
+    cascode, source gate tied to the top) gives VBN; VBC swept so that the unit's source drain
+    sits at VX_TARGET with the output at 1.0 V."""
     c = kit.parse_corner(corner)
     deck = f"""* unit source bias point
 {c.lib_lines()}
 iref 0 vbn {iunit}
-xr vbn vbn 0 0 sg13_lv_nmos w={ws}u l={ls}u ng={ngs}
+xrs xr vbn 0 0 sg13_lv_nmos w={ws}u l={ls}u ng={ngs}
+xrc vbn vbc xr 0 sg13_lv_nmos w={wc}u l={lc}u ng={ngc}
 vbc vbc 0 0.8
 vd d 0 1.0
 xs x vbn 0 0 sg13_lv_nmos w={ws}u l={ls}u ng={ngs}
 xc d vbc x 0 sg13_lv_nmos w={wc}u l={lc}u ng={ngc}
 .control
-dc vbc 0.3 1.2 0.002
+dc vbc 0.45 1.2 0.002
 wrdata bias.txt v(x) v(vbn) i(vd)
 .endc
 .end
@@ -151,7 +153,7 @@ wrdata bias.txt v(x) v(vbn) i(vd)
         a = kit.read_wrdata(Path(d) / "bias.txt")
     vbc, vx, vbn, idd = a[:, 0], a[:, 1], a[:, 3], -a[:, 5]
     vbc_t = float(np.interp(VX_TARGET, vx, vbc))
-    return {"VBN": float(vbn[0]), "VBC": vbc_t, "I_at_VBC": float(np.interp(vbc_t, vbc, idd))}
+    return {"VBN": float(np.interp(vbc_t, vbc, vbn)), "VBC": vbc_t, "I_at_VBC": float(np.interp(vbc_t, vbc, idd))}
 
 
 def size_unit(iunit: float, bits: int) -> dict:
