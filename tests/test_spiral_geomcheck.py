@@ -12,12 +12,14 @@ CELL = "spirals_3"    # the 12 nH spiral of the build stage (8 turns at 2.5 GHz)
 
 @pytest.fixture(scope="module")
 def stage_dir(tmp_path_factory):
-    """A real `dutile build --stage spiral` (default size, 2.5 GHz)."""
-    from dutile.build import build
+    """The `spiral` build stage (default size, 2.5 GHz); its DRC/LVS is left to
+    test_spiral_signoff (same drawing code), so this fixture stays quick."""
     from dutile.params import make_spec
-    root = tmp_path_factory.mktemp("build")
-    build(make_spec("6", None, None, "2.5G", "50", "typ"), root, only=["spiral"])
-    return root / "spiral"
+    from dutile.spiral.flow import stage
+    root = tmp_path_factory.mktemp("build") / "spiral"
+    root.mkdir()
+    stage(make_spec("6", None, None, "2.5G", "50", "typ"), root, signoff=False)
+    return root
 
 
 @pytest.fixture
