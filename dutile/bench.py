@@ -24,7 +24,8 @@ def main(argv=None) -> int:
             continue
         t0 = time.time()
         for r in mod.bench():
-            rows.append((b, *r))
+            r = tuple(r) + ("",) * (3 - len(r))
+            rows.append((b, *r[:3]))
         print(f"bench {b}: {time.time() - t0:.1f} s", flush=True)
     text = [f"# Dutile benchmark ({platform.node()}, {os.cpu_count()} cores, {time.strftime('%Y-%m-%d %H:%M')})", "",
             "| block | what | seconds | note |", "|---|---|---|---|"]

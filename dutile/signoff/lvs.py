@@ -37,7 +37,7 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: floa
     """
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")):
+    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")) + list(run_dir.glob("*.log")):
         old.unlink()
     cmd = [kit.kit_python(), str(kit.lvs_runner()), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
