@@ -1,0 +1,152 @@
+"""Balun: design equations, netlist views, 9-corner S-parameter bench, planted fault, layout
+sign-off.  Figures come from ngspice runs on the kit models (cornerCAP / cornerRES) with our
+spiral pi models; the re-centred values are cached in tests/cases/balun_2p5G.json and used only
+when their key (ideal values, spiral model text, kit facts, loop settings) still matches -
+otherwise the closed loop runs again (a few minutes)."""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from dutile.balun import bench, design, flow
+from dutile.balun.netlist import (CAP_NAMES, MIM_AREA_MAX, Balun, cmim_cap, device_table,
+                                  kit_facts)
+
+CASES = Path(__file__).resolve().parent / "cases"
+FLO = 2.5e9
+IFS = 4.4e-3
+
+
+@pytest.fixture(scope="module")
+def centred(tmp_path_factory):
+    work = tmp_path_factory.mktemp("balun")
+    d = flow.design_balun(FLO, 50.0, IFS, work=work, cache=CASES / "balun_2p5G.json")
+    return d, work
+
+
+# ---------------------------------------------------------------- design equations (fast)
+def test_element_values_equations():
+    h = design.hand_defaults()
+    v = design.element_values(h["rdiff"], 50.0, FLO, k=h["k"])
+    w0 = 2 * math.pi * FLO
+    assert v["Zl"] == pytest.approx(h["rdiff"] * (1 + h["k"]))
+    assert v["Rt"] == pytest.approx(v["Zl"] / h["k"])
+    # every reactance X at flo; the feed tank and the pi shunt at OUTP
+    assert w0 * v["L1"] == pytest.approx(v["X"]) and 1 / (w0 * v["C1a"]) == pytest.approx(v["X"])
+    assert w0 ** 2 * v["L2"] * v["Cn"] == pytest.approx(1.0)
+    assert v["Cp"] == pytest.approx(2 * v["C1a"])
+    # nodal solve of the ideal network: the DAC sees rdiff, the output is sqrt(R'/Zl) of Vd
+    r = design.ideal_response(v, FLO)
+    assert abs(r["zdiff"] - h["rdiff"]) < 1e-6 * h["rdiff"]
+    xb = 50.0 / design.CB_RATIO
+    assert abs(r["vout_over_vd"]) == pytest.approx(math.sqrt((50 ** 2 + xb ** 2) / 50 / v["Zl"]) * 50 /
+                                                   abs(complex(50, -xb)), rel=1e-6)
+
+
+def test_element_values_rejects_bad_input():
+    for bad in ((0, 50, FLO), (250, -1, FLO), (250, 50, float("nan"))):
+        with pytest.raises(ValueError):
+            design.element_values(*bad)
+
+
+def test_high_pass_T_arm_is_cap_insensitive():
+    """The reason for the T arm: with ideal lossless elements the diff->SE transfer moves
+    < 0.2 dB for a +-10 % cap spread (the plain lattice's C arm moves ~0.8 dB)."""
+    h = design.hand_defaults()
+    v = design.element_values(h["rdiff"], 50.0, FLO, k=h["k"])
+    g = [20 * math.log10(abs(design.ideal_response(v, FLO, cscale=c)["vout_over_vd"])) for c in (0.9, 1.0, 1.1)]
+    assert max(g) - min(g) < 0.2
+
+
+# ---------------------------------------------------------------- netlist views
+def test_views(centred):
+    d, _ = centred
+    p = d["params"]
+    rows = device_table(p)
+    facts = kit_facts()
+    for r in rows:
+        if r["kind"] == "cmim":
+            assert r["w"] * r["l"] <= MIM_AREA_MAX            # MIM.g
+    for c in CAP_NAMES:        # units add up to the re-centred value
+        tot = sum(cmim_cap(r["w"], r["l"], facts) for r in rows if r.get("elem") == c)
+        assert tot == pytest.approx(p.caps[c], rel=0.01)
+    assert {r["inst"] for r in rows if r["kind"] == "rppd"} == {"RtP", "RtN", "Rb"}
+    sim = Balun(p).sim_view()
+    lvs = Balun(p).lvs_view(4)
+    assert sim.count(".subckt balun_l") == 4 and "cap_cmim" in sim and " rppd " in sim
+    assert len(re.findall(r"^L\w+ .* inductor w=", lvs, re.M)) == 4
+    assert len(re.findall(r"^R\w+ .* ptap1 ", lvs, re.M)) == 4 and "'" not in lvs
+    # no ideal element in the block: only kit devices and our spiral subcircuits at top level
+    body = sim.split(".SUBCKT balun")[1]
+    for ln in body.splitlines():
+        if ln and ln[0].lower() in "rclvi":
+            raise AssertionError(f"ideal element in the block: {ln}")
+
+
+# ---------------------------------------------------------------- 9 corners at 2.5 GHz
+def test_corners_meet_spec(centred, tmp_path):
+    d, _ = centred
+    p = d["params"]
+    figs = bench.corner_sweep(Balun(p).sim_view(), FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"])
+    assert len(figs) == 9
+    brief = bench.load_limits("brief")
+    for c, f in figs.items():
+        for sid, (key, sense, lim) in brief.items():
+            assert bench.margin(key, sense, lim, f[key]) >= 0, (c, sid, f[key], lim)
+        assert f["zin_err"] < 0.15, (c, f["zin_re"], f["zin_im"])
+    # Touchstone written and read back by scikit-rf
+    import skrf as rf
+    nw = rf.Network(str(tmp_path / "sp_typ_typ" / "balun_typ_typ.s3p"))
+    assert nw.nports == 3 and nw.f[0] <= 1e9 and nw.f[-1] >= 4e9
+    assert flow.thesis_table(figs[("typ", "typ")]).count("|") > 20
+
+
+# ---------------------------------------------------------------- planted fault
+FAULT_CAP = "C1b"
+
+
+def test_planted_fault_cap_30pct_small(centred, tmp_path):
+    """A real edit of the simulation netlist: the cmim instance of FAULT_CAP (the T arm's output
+    capacitor) gets w and l scaled by sqrt(0.7), 30 % less capacitance.  Over the 9 cap/res
+    corners (the spec's "every corner") S22 and the output power must both fail; the unedited
+    netlist passes both (test_corners_meet_spec)."""
+    d, _ = centred
+    p = d["params"]
+    good = Balun(p).sim_view()
+    k = math.sqrt(0.7)
+
+    def shrink(m):
+        return f"{m.group(1)}w='{float(m.group(2)) * k:.3f}u' l='{float(m.group(3)) * k:.3f}u'"
+    bad, n = re.subn(rf"^(x{FAULT_CAP}_\d+ .*cap_cmim )w='([\d.]+)u' l='([\d.]+)u'", shrink, good, flags=re.M)
+    assert n >= 1 and bad != good
+    figs = bench.corner_sweep(bad, FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"], touchstone=False)
+    lim = bench.load_limits("project")
+    worst_s22 = max(f["s22_dac_db"] for f in figs.values())
+    worst_pout = min(f["pout_dbm"] for f in figs.values())
+    assert worst_s22 > lim["s22"][2], worst_s22
+    assert worst_pout < lim["pout_fs"][2], worst_pout
+
+
+# ---------------------------------------------------------------- layout
+def test_layout_drc_lvs_clean(centred, tmp_path):
+    from dutile.balun import layout
+    d, _ = centred
+    info = layout.build_and_signoff(d["params"], tmp_path, lef=False)
+    assert info["drc_clean"], info["drc"]
+    assert info["lvs_match"], info["lvs"]
+    assert info["area_mm2"] < 0.6
+
+
+# ---------------------------------------------------------------- other LO frequencies (long)
+@pytest.mark.long
+@pytest.mark.parametrize("flo", [2.0e9, 3.0e9])
+def test_other_lo_frequencies(flo, tmp_path):
+    d = flow.design_balun(flo, 50.0, IFS, work=tmp_path)
+    figs = bench.corner_sweep(Balun(d["params"]).sim_view(), flo, tmp_path / "sp", ifs=IFS,
+                              rdiff=d["values"]["rdiff"], touchstone=False)
+    for c, f in figs.items():
+        for sid, (key, sense, lim) in bench.load_limits("project").items():
+            assert bench.margin(key, sense, lim, f[key]) >= 0, (flo, c, sid, f[key])
