@@ -25,14 +25,13 @@ def _run(m, l, tag):
 def _check(res):
     s, f = res.spec, res.figures
     print(f"\n{s.name}: die {f['die_um'][0]:.1f} x {f['die_um'][1]:.1f} um, {f['instances']} instances "
-          f"({f['synth_cells']} logic cells), WNS setup {f['wns_setup_ns']} ns / hold {f['wns_hold_ns']} ns "
-          f"at {flow.PERIOD_NS} ns, sim {f['sim_codes']} codes pass, DRC {f['drc_violations'] or 'clean'}, "
+          f"({f['synth_cells']} logic cells), slack at {flow.PERIOD_NS} ns per stdcell corner {f['slack_ns']}, sim {f['sim_codes']} codes pass, DRC {f['drc_violations'] or 'clean'}, "
           f"LVS {'match' if f['lvs_match'] else 'MISMATCH'}, seconds {res.seconds}")
     assert f["sim_pass"] and f["sim_codes"] == 2 ** (s.msb + s.lsb)
     assert f["route_drc"] == 0 and f["antenna_nets"] == 0
     assert f["drc_violations"] == {}
     assert f["lvs_match"]
-    assert f["wns_setup_ns"] >= 0 and f["wns_hold_ns"] >= 0
+    assert min(f["slack_ns"].values()) >= 0 and len(f["slack_ns"]) == 6     # typ/slow/fast x setup/hold
     # the LEF is readable by OpenROAD, same size as the GDS, every port a pin
     lef = flow.read_lef_openroad(res.lef, s.name, res.out / "lefread")
     assert lef["width_um"] == pytest.approx(f["gds_bbox_um"][0], abs=0.01)

@@ -13,5 +13,5 @@ def build_stage(spec, out):
     f = r.figures
     return {"top": r.spec.name, "gds": r.gds.name, "lef": r.lef.name, "cdl": r.cdl.name,
             "die_um": f["die_um"], "cells": f["instances"], "sim_codes": f["sim_codes"],
-            "wns_setup_ns": f["wns_setup_ns"], "wns_hold_ns": f["wns_hold_ns"],
+            "slack_ns": f["slack_ns"],
             "drc": "clean", "lvs": "match", "step_seconds": r.seconds}

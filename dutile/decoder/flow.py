@@ -107,7 +107,8 @@ def pnr(spec: DecoderSpec, out: Path) -> dict:
     # small blocks get a lower utilisation so the router and the straps have room
     util = UTIL
     tcl = _fill("pnr.tcl.tmpl", THREADS=min(4, os.cpu_count() or 1), TECH_LEF=pf / "lef" / "sg13g2_tech.lef", SC_LEF=pf / "lef" / "sg13g2_stdcell.lef",
-                LIB=sc("lib", LIB_CORNERS["typ"]), OUT=out, TOP=spec.name, PERIOD_NS=PERIOD_NS,
+                LIB=sc("lib", LIB_CORNERS["typ"]), LIB_SLOW=sc("lib", LIB_CORNERS["slow"]),
+                LIB_FAST=sc("lib", LIB_CORNERS["fast"]), OUT=out, TOP=spec.name, PERIOD_NS=PERIOD_NS,
                 SETRC=pf / "setRC.tcl", TRACKS=pf / "make_tracks.tcl", UTIL=util, CORE_SPACE=2.0,
                 STRAP_W=2.2, STRAP_OFF=0.5, DENSITY=0.7,
                 SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"))
@@ -120,10 +121,15 @@ def pnr(spec: DecoderSpec, out: Path) -> dict:
     x0, y0, x1, y1, ninst = (out / "die.txt").read_text().split()
     wns = float((out / "wns_setup.txt").read_text().split()[-1])
     whs = float((out / "wns_hold.txt").read_text().split()[-1])
+    slack = {}
+    for c in LIB_CORNERS:
+        for kind in ("max", "min"):
+            vals = re.findall(r"^\S+\s+(-?[\d.]+)\s*$", (out / f"slack_{c}_{kind}.txt").read_text(), re.M)
+            slack[f"{c}_{'setup' if kind == 'max' else 'hold'}_ns"] = min(float(v) for v in vals)
     ant = re.search(r"Found (\d+) net violations", log)
     return {"die_um": [float(x1) - float(x0), float(y1) - float(y0)], "instances": int(ninst),
             "route_drc": nviol, "antenna_nets": int(ant.group(1)) if ant else 0,
-            "wns_setup_ns": wns, "wns_hold_ns": whs, "utilisation": util}
+            "wns_setup_ns": wns, "wns_hold_ns": whs, "slack_ns": slack, "utilisation": util}
 
 
 def merge_gds(spec: DecoderSpec, out: Path) -> dict:
