@@ -34,8 +34,27 @@ def _fmt(x, unit, k=1.0, nd=3):
     return f"{x / k:.{nd}g} {unit}"
 
 
-def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int) -> tuple[str, list[dict]]:
+def hand_targets(root: Path) -> dict:
+    """Targets from the hand stage's output (root/hand/hand.json) when it ran: the switch tail
+    voltage at ss (compliance limit) and the hand analysis's unit sigma."""
+    f = Path(root) / "hand" / "hand.json"
+    out = {"v_tail_ss": benches.V_TAIL_SS, "src": "docs/hand-analysis.md (default size)"}
+    if f.exists():
+        h = json.loads(f.read_text())
+        for r in h.get("headroom", []):
+            if r.get("mos") == "ss":
+                out["v_tail_ss"] = float(r["vs"])
+                out["src"] = "hand.json of this build"
+        m = h.get("matching", {})
+        if "sigma_u" in m:
+            out["sigma_hand"] = float(m["sigma_u"])
+    return out
+
+
+def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int, hand: dict | None = None) -> tuple[str, list[dict]]:
     iu = sz["iunit"]
+    hand = hand or hand_targets(Path("/nonexistent"))
+    cmax = hand["v_tail_ss"] - 0.03
     rows = []
     cn = list(ch["corners"])
 
@@ -59,9 +78,9 @@ def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int) -> tuple[str, li
         vals, f"{(I_TOL - worst) * 100:+.1f} %-pt", worst <= I_TOL)
     comp = {c: r["compliance"] for c, r in ch["corners"].items()}
     w = max(comp.values())
-    row("compliance (1 % below saturated line)", f"<= {benches.COMPLIANCE_MAX:.2f} V",
-        {c: f"{v:.3f} V" for c, v in comp.items()}, f"{benches.COMPLIANCE_MAX - w:+.3f} V",
-        w <= benches.COMPLIANCE_MAX)
+    row("compliance (1 % below saturated line)",
+        f"<= {cmax:.3f} V (switch tail at ss {hand['v_tail_ss']:.3f} V - 30 mV; {hand['src']})",
+        {c: f"{v:.3f} V" for c, v in comp.items()}, f"{cmax - w:+.3f} V", w <= cmax)
     vx = {c: r["vx"] for c, r in ch["corners"].items()}
     row("source drain VX (D = VDD)", "0.25..0.35 V", {c: f"{v:.3f} V" for c, v in vx.items()},
         f"{min(min(vx.values()) - 0.25, 0.35 - max(vx.values())):+.3f} V",
@@ -80,7 +99,8 @@ def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int) -> tuple[str, li
     m = ch.get("mc")
     if m:
         row(f"sigma(I)/I, MC {m['n']} instances, seed {m['seed']} (tt)",
-            f"<= {sz['sigma_target'] * 100:.2f} % (Pelgrom pred. {sz['sigma_pelgrom'] * 100:.2f} %)",
+            f"<= {sz['sigma_target'] * 100:.2f} % (Pelgrom pred. {sz['sigma_pelgrom'] * 100:.2f} %"
+            + (f"; hand analysis {hand['sigma_hand'] * 100:.2f} %" if "sigma_hand" in hand else "") + ")",
             {"tt-typ-typ": f"{m['sigma_rel'] * 100:.2f} % (95 % CI {m['ci95'][0] * 100:.2f}..{m['ci95'][1] * 100:.2f})"},
             f"x{sz['sigma_target'] / m['sigma_rel']:.2f}", m["sigma_rel"] <= sz["sigma_target"])
         inl = 3 * 0.5 * math.sqrt(2 ** bits) * m["sigma_rel"]
@@ -114,7 +134,7 @@ def run(spec, out: Path) -> dict:
     sign = cells.signoff_all(info, out)
     sz = info["sizing"]
     ch = characterise(sz, spec.corners, mc_n=60, keep=out / "sim")
-    md, rows = datasheet(sz, ch, sign, spec.bits)
+    md, rows = datasheet(sz, ch, sign, spec.bits, hand_targets(out.parent))
     (out / "datasheet.md").write_text(md)
     (out / "unitcell.json").write_text(json.dumps({"sizing": sz, "bench": ch, "signoff": sign,
                                                    "rows": rows, "pitch": info["pitch"]}, indent=1, default=float))
