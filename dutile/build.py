@@ -28,6 +28,7 @@ def _hand(spec: DacSpec, out: Path) -> dict:
 STAGES: list[tuple[str, Callable[[DacSpec, Path], dict]]] = [
     ("hand", _hand),
     ("unitcell", lambda spec, out: __import__("dutile.unitcell.stage", fromlist=["run"]).run(spec, out)),
+    ("switch", lambda spec, out: __import__("dutile.switch.stage", fromlist=["run"]).run(spec, out)),
     ("decoder", lambda spec, out: __import__("dutile.decoder", fromlist=["build_stage"]).build_stage(spec, out)),
     ("spiral", lambda spec, out: __import__("dutile.spiral.flow", fromlist=["stage"]).stage(spec, out)),
     ("balun", lambda spec, out: __import__("dutile.balun.flow", fromlist=["stage"]).stage(spec, out)),

@@ -182,40 +182,49 @@ def characterise(p: SwitchParams, corner: kit.Corner, flo: float, run_dir: Path)
 
 
 def setup_hold(p: SwitchParams, corner: kit.Corner, flo: float, run_dir: Path, delay0: float,
-               step: float = 10e-12, tol: float = 5e-12, jobs: int = 4) -> dict:
-    """Sweep the EN rising edge (50 % point) against the LO rising edge at which the cell is
-    meant to change state (t_r = k*T + T/2).  Data is good when the first output event (OUTP
-    current reaching half the cell current) falls at t_r + delay0 within tol.  Latch A is
-    transparent while LO is low, so the good window runs from just after the previous LO rise
-    (t_r - T + hold) to t_r - setup.  Returns setup, hold (s) and the window width."""
+               tol: float = 10e-12, res: float = 2.5e-12) -> dict:
+    """Latch setup/hold against the LO by bisection on the EN rising edge (50 % point).
+
+    The cell is meant to change state at the LO rise t_r = k*T + T/2 (50 %).  Data is good
+    when the first output event (OUTP+OUTN current reaching half the cell current) falls at
+    t_r + delay0 within tol.  Latch A is transparent while LO is low, so the good window runs
+    from just after the previous LO rise (t_r - T + hold) to t_r - setup.  Each boundary is
+    bisected to `res`; the two run in parallel, each simulation in its own run directory.
+    Returns setup and hold (s, positive = data must be that far inside the period) and the
+    window width T - setup - hold."""
     T = 1 / flo
     k = 4
     t_r = k * T + T / 2 + T_EDGE / 2
-    offs_h = np.arange(-T - 40e-12, -T + 40e-12 + 1e-15, step)   # hold side (previous LO rise)
-    offs_s = np.arange(-100e-12, 20e-12 + 1e-15, step)           # setup side (this LO rise)
-    jobsl = [("h", float(o)) for o in offs_h] + [("s", float(o)) for o in offs_s]
-
-    def one(j):
-        side, o = j
-        ten = t_r + o
-        tag = f"sh_{corner.mos}_{side}_{int(round(o * 1e13)):+d}"
-        w = simulate(p, corner, flo, ten - T_EDGE / 2, (k + 2.5) * T, run_dir, tag)
-        t_out = _first_cross(w.t, w.ip + w.in_, 0.5 * p.current, ten)
-        return side, o, t_out
-
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        res = list(ex.map(one, jobsl))
     nominal = t_r + delay0
-    rows, good = [], {"h": [], "s": []}
-    for side, o, t_out in res:
+    log = []
+
+    def good(o: float, side: str) -> bool:
+        ten = t_r + o
+        tag = f"sh_{corner.mos}_{side}_{int(round(o * 1e14)):+d}"
+        d = Path(run_dir) / tag
+        w = simulate(p, corner, flo, ten - T_EDGE / 2, t_r + 0.9 * T, d, tag)
+        t_out = _first_cross(w.t, w.ip + w.in_, 0.5 * p.current, ten)
         ok = (not math.isnan(t_out)) and abs(t_out - nominal) <= tol
-        good[side].append((o, ok))
-        rows.append({"side": side, "offset": o, "event_err": (t_out - nominal) if not math.isnan(t_out) else None, "ok": ok})
-    gh = sorted(good["h"])
-    hold_pts = [o for o, ok in gh if ok and all(g for oo, g in gh if oo >= o)]
-    hold = (min(hold_pts) + T) if hold_pts else math.nan          # relative to the previous LO rise
-    gs = sorted(good["s"])
-    setup_pts = [o for o, ok in gs if ok and all(g for oo, g in gs if oo <= o)]
-    setup = -max(setup_pts) if setup_pts else math.nan            # before this LO rise
-    window = T - setup - hold if not (math.isnan(setup) or math.isnan(hold)) else math.nan
-    return {"setup": setup, "hold": hold, "window": window, "rows": rows, "step": step, "tol": tol}
+        log.append({"side": side, "offset": o, "event_err": None if math.isnan(t_out) else t_out - nominal, "ok": ok})
+        return ok
+
+    def bisect(lo_bad: float, hi_good: float, side: str) -> float:
+        """Boundary between a bad offset and a good one; returns the good-side end."""
+        if good(lo_bad, side) or not good(hi_good, side):
+            return math.nan
+        while abs(hi_good - lo_bad) > res:
+            mid = (lo_bad + hi_good) / 2
+            if good(mid, side):
+                hi_good = mid
+            else:
+                lo_bad = mid
+        return hi_good
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fh = ex.submit(bisect, -T - 150e-12, -T + 60e-12, "h")     # hold side: too early is bad
+        fs = ex.submit(bisect, 40e-12, -T / 2, "s")               # setup side: too late is bad
+        oh, os_ = fh.result(), fs.result()
+    hold = oh + T
+    setup = -os_
+    window = T - setup - hold
+    return {"setup": setup, "hold": hold, "window": window, "rows": log, "res": res, "tol": tol}

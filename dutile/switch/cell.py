@@ -30,7 +30,8 @@ from dataclasses import dataclass
 VDD = 1.2
 PORTS = ["OUTP", "OUTN", "VDD", "VSS", "S", "LO", "LOB", "EN"]
 
-J_SWITCH = 70e-6 / 1.0e-6   # A per metre of switch width (70 uA/um): Vov ~0.15 V at tt, see docs/switch.md
+J_SWITCH = 100e-6 / 1.0e-6  # A per metre of switch width (100 uA/um): tail node S >= 0.30 V at ss
+                            # (bench), gate-chain supply current within budget; docs/switch.md
 W_MIN = 0.3e-6             # smallest width used (kit minimum is 0.15 um; 0.3 um keeps logic robust)
 W_FINGER_MAX = 4.0e-6      # wider devices are split into separate parallel instances
 W_FINGER_MAX_P = 1.8e-6    # PMOS: keeps the NWell under 3 um tall, so the deck generates no
@@ -43,6 +44,7 @@ class SwitchParams:
     iunit: float = 70e-6      # unit (LSB) current, A
     weight: int = 1           # unit sources behind this cell (1, 2, 4, ... 2^lsb)
     l_sw: float = L_MIN       # switch length
+    j_switch: float = J_SWITCH  # switch current density, A per metre of width
     # logic sizes (m); the GP/GN drivers scale with the switch width
     wn_logic: float = 0.3e-6    # latch / dump inverter nmos
     wp_logic: float = 0.4e-6    # latch / dump inverter pmos
@@ -65,15 +67,25 @@ class SwitchParams:
 
     @property
     def w_switch(self) -> float:
-        return _snap(max(W_MIN, self.current / J_SWITCH))
+        return _snap(max(W_MIN, self.current / self.j_switch))
 
     @property
     def w_drv_p(self) -> float:   # strong pull-up: fast rising gate edge
-        return _snap(max(0.5e-6, self.k_drv_p * self.w_switch))
+        return _snap(max(0.4e-6, self.k_drv_p * self.w_switch))
 
     @property
     def w_drv_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
         return _snap(max(W_MIN, self.k_drv_n * self.w_switch))
+
+    @property
+    def scale(self) -> float:
+        """Gate-chain scale: NAND, AOI and driver widths follow the switch width (1 at 1 um) so
+        that cells of every weight have the same LO-to-output delay (no weight-dependent phase,
+        which would be code-dependent phase, i.e. AM-PM)."""
+        return max(1.0, self.w_switch / 1e-6)
+
+    def ws(self, w: float) -> float:
+        return _snap(w * self.scale)
 
     @property
     def name(self) -> str:
@@ -117,17 +129,17 @@ def devices(p: SwitchParams) -> list[Dev]:
         Dev("MNAT", "n", wn, L, "XA", "LOB", "EN"),
         Dev("MNAF", "n", wn, L, "XA", "LO", "QP"),
         Dev("MNA1", "n", wn, L, "QPB", "XA", "VSS"),
-        Dev("MNA2", "n", wn, L, "QP", "QPB", "VSS"),
+        Dev("MNA2", "n", p.ws(wn), L, "QP", "QPB", "VSS"),
         # latch B (transparent while LO high): QP -> QN
         Dev("MNBT", "n", wn, L, "XB", "LO", "QP"),
         Dev("MNBF", "n", wn, L, "XB", "LOB", "QN"),
         Dev("MNB1", "n", wn, L, "QNB", "XB", "VSS"),
-        Dev("MNB2", "n", wn, L, "QN", "QNB", "VSS"),
+        Dev("MNB2", "n", p.ws(wn), L, "QN", "QNB", "VSS"),
         # NAND(QP, LO) -> NA ; NAND(QN, LOB) -> NB
-        Dev("MNPA", "n", p.wn_nand, L, "NA", "LO", "NAM"),
-        Dev("MNPB", "n", p.wn_nand, L, "NAM", "QP", "VSS"),
-        Dev("MNNA", "n", p.wn_nand, L, "NB", "LOB", "NBM"),
-        Dev("MNNB", "n", p.wn_nand, L, "NBM", "QN", "VSS"),
+        Dev("MNPA", "n", p.ws(p.wn_nand), L, "NA", "LO", "NAM"),
+        Dev("MNPB", "n", p.ws(p.wn_nand), L, "NAM", "QP", "VSS"),
+        Dev("MNNA", "n", p.ws(p.wn_nand), L, "NB", "LOB", "NBM"),
+        Dev("MNNB", "n", p.ws(p.wn_nand), L, "NBM", "QN", "VSS"),
         # AOI22: GD = not(QP.LO + QN.LOB)
         Dev("MNDA", "n", p.wn_aoi, L, "GD", "LO", "DM1"),
         Dev("MNDB", "n", p.wn_aoi, L, "DM1", "QP", "VSS"),
@@ -143,15 +155,15 @@ def devices(p: SwitchParams) -> list[Dev]:
         Dev("MPAT", "p", wp, L, "XA", "LO", "EN"),
         Dev("MPAF", "p", wp, L, "XA", "LOB", "QP"),
         Dev("MPA1", "p", wp, L, "QPB", "XA", "VDD"),
-        Dev("MPA2", "p", wp, L, "QP", "QPB", "VDD"),
+        Dev("MPA2", "p", p.ws(wp), L, "QP", "QPB", "VDD"),
         Dev("MPBT", "p", wp, L, "XB", "LOB", "QP"),
         Dev("MPBF", "p", wp, L, "XB", "LO", "QN"),
         Dev("MPB1", "p", wp, L, "QNB", "XB", "VDD"),
-        Dev("MPB2", "p", wp, L, "QN", "QNB", "VDD"),
-        Dev("MPPA", "p", p.wp_nand, L, "NA", "LO", "VDD"),
-        Dev("MPPB", "p", p.wp_nand, L, "NA", "QP", "VDD"),
-        Dev("MPNA", "p", p.wp_nand, L, "NB", "LOB", "VDD"),
-        Dev("MPNB", "p", p.wp_nand, L, "NB", "QN", "VDD"),
+        Dev("MPB2", "p", p.ws(wp), L, "QN", "QNB", "VDD"),
+        Dev("MPPA", "p", p.ws(p.wp_nand), L, "NA", "LO", "VDD"),
+        Dev("MPPB", "p", p.ws(p.wp_nand), L, "NA", "QP", "VDD"),
+        Dev("MPNA", "p", p.ws(p.wp_nand), L, "NB", "LOB", "VDD"),
+        Dev("MPNB", "p", p.ws(p.wp_nand), L, "NB", "QN", "VDD"),
         Dev("MPDA", "p", p.wp_aoi, L, "DM3", "LO", "VDD"),
         Dev("MPDB", "p", p.wp_aoi, L, "DM3", "QP", "VDD"),
         Dev("MPDC", "p", p.wp_aoi, L, "GD", "LOB", "DM3"),
