@@ -1,0 +1,110 @@
+# Switch cell: LO-gated differential pair with retiming latches (issue 5)
+
+Code: `dutile/switch/` (`cell.py` generator, `layout.py` klayout.db layout, `bench.py` ngspice
+benches, `stage.py` the `switch` stage of `dutile build`). Tests: `tests/test_switch.py`
+(short), `tests/test_switch_sizes.py` (long).
+
+## Ports
+
+`OUTP OUTN VDD VSS S LO LOB EN` (in this order in the subcircuit).
+
+* `S`: tail node, the drain of the cell's cascoded unit source(s).
+* `LO`, `LOB`: both distributed by the array; the cell makes no local LOB (one inverter per
+  cell would put a cell-dependent LO/LOB skew right at the switches).
+* `EN`: data bit from the decoder, retimed inside the cell.
+* `VDD`: logic supply and dump target. `VSS`: ground and NMOS bulk (through the substrate).
+
+## Circuit
+
+```
+EN --[latch A, transparent LO low]-- QP --[latch B, transparent LO high]-- QN
+GP = INV(NAND(QP, LO))   -> MSP: S -> OUTP   on while enabled and LO high
+GN = INV(NAND(QN, LOB))  -> MSN: S -> OUTN   on while enabled and LO low
+GD = AOI22(QP, LO, QN, LOB) = not(QP.LO + QN.LOB)
+                         -> MSD: S -> VDD    on whenever neither GP nor GN is enabled
+```
+
+Each latch: input transmission gate, two inverters, feedback transmission gate.
+
+Why two latches. With one latch, the retimed enable changes a latch delay after its LO edge,
+in the middle of a half-period whose gate it enables, so the first (or last) half-period of
+every state change is cut short. Here each gate's enable has half a period to settle before
+its own LO phase begins:
+* `QP` changes at the LO fall (data that arrived while LO was high) and is used by GP only from
+  the next LO rise;
+* `QN` copies `QP` at the LO rise and is used by GN only from the next LO fall;
+* the dump gate is on exactly in the half-periods where the active phase's enable is 0, so the
+  tail always has a path (make-before-break at the LO edges, see crossing below).
+
+Sequence: enabling (EN set up during LO high) gives one dumped half-period (the LO-low one),
+then OUTP, OUTN, OUTP, ...; disabling gives the last OUTN half-period, then dump. Every cell
+therefore changes state at the same LO rise, with whole half-periods only.
+
+Disabled cells dump their current into VDD: the source stays in saturation, the supply current
+is I_FS whatever the code (dumped current is drawn from VDD through the switch instead of from
+the balun centre tap), and the tail node sees the same switch impedance in both states so the
+settling and the output phase do not depend on the code (the AM-PM reason of the design
+decision). The cost: full-scale supply current at every code.
+
+## Sizing (dutile/switch/cell.py)
+
+* Switch width: cell current / 100 uA/um (`J_SWITCH`), L = 0.13 um; 0.7 um per 70 uA unit.
+  At 70 uA/um the tail node sat ~40 mV higher but the gate chain needed ~40 % more supply
+  current (measured: weight-4 cell 110 uA vs 78 uA at tt), which broke the 6 mA budget. With
+  100 uA/um the bench tail node stays >= 0.26 V (weight 1) / 0.31 V (weight 4) at ss while
+  enabled (datasheet). Wider devices are split into parallel instances: NMOS at 4 um, PMOS at
+  1.8 um (keeps the NWell under 3 um tall; a taller NWell makes the deck generate nBuLay from
+  it, sg13g2_maximal.drc `nBuLayGen_sized`, which then violates NBL.a against the ntap1 PCell's
+  nBuLay).
+* Gate chain: NAND (0.5/0.3 um) and the latch output inverters scale with the switch width
+  (factor max(1, W_switch / 1 um)), so cells of every weight have nearly the same
+  LO-to-output delay; the AOI22 and the latch cores stay minimum (they only move at state
+  changes, no dynamic current in steady state).
+* Drivers GP/GN: PMOS 0.4 x W_switch (>= 0.4 um), NMOS 0.15 x W_switch (>= 0.3 um): rising gate
+  edges fast, falling edges slow, so GP and GN cross well above VDD/2 (0.77..1.01 V measured):
+  make-before-break, the tail node never floats.
+
+## Layout (dutile/switch/layout.py)
+
+One row of separate kit PCells (SG13_dev nmos/pmos, ng = 1, instantiated at build time), NMOS
+group then PMOS group in one NWell; ptap1 / ntap1 PCells in the row every 8 devices (LU.b).
+A routing channel above: one horizontal Metal2 track per net; source/drain lifted by a
+Metal1-Via1-Metal2-Via2-Metal3 stack and a Metal3 vertical, gates by a poly extension, a poly
+contact and a Metal1 vertical. Ports are the Metal2 tracks with Metal2.pin + Metal2.text labels.
+Pitch 1.3 um (NMOS) / 1.5 um (PMOS, pSD.b 0.31 um between PCell pSD boxes). The layout is
+simple and not area-optimised: ~66 um x 16..19 um (about 1000..1200 um2) per cell; 19 cells of
+the default size are ~0.02 mm2 against the 0.6 mm2 tile.
+
+LVS netlist (`layout.lvs_netlist`): written from the same device list as the Hdl21 netlist,
+flat M cards, NMOS bulks on net SUB and PMOS bulks on NW, plus one ptap1 (VSS-SUB) / ntap1
+(VDD-NW) device per tap PCell, because the kit deck extracts the tap PCells as 2-terminal tap
+devices (`tap_extraction.lvs`). The simulation netlist (`cell.spice_netlist`, Hdl21 /
+ihp-hdl21) ties the bulks to VSS/VDD directly.
+
+## Benches (dutile/switch/bench.py)
+
+ngspice transient, kit models per corner (`kit.Corner.lib_lines()`), results by `wrdata`.
+Bench-only ideal elements: supplies, LO/LOB (25 ps edges), EN (PWL), the reference current of
+the tail mirror and the cascode bias (VBC = 0.8 V). Tail: sg13_lv_nmos mirror (L = 0.5 um)
++ cascode. Outputs: 125 ohm each to 1.2 V (the balun's 250 ohm differential).
+
+* Fundamental per side: Fourier of OUTP current over 6 settled periods, compared with
+  (2/pi) x the tail current the bench actually delivered (mean of OUTP+OUTN; the bench
+  mirror is 3..12 % off the nominal current over corners) and, for information, with the
+  nominal (2/pi) x weight x iunit.
+* Symmetry: OUTP vs OUTN fundamental (dB) and the duty of iP - iN > 0.
+* Crossing point: value of GP where GP = GN, minimum over the window.
+* Disabled: fundamental of OUTP/OUTN and current drawn from VDD over 3 periods before enabling.
+* Delay: EN set up mid LO-high; delay = LO rise (50 %) at which the cell must switch -> OUTP
+  current at half the cell current. Steady delay = phase of the OUTP fundamental against an
+  ideal LO square wave.
+* Supply current of latch + drivers: mean current from the cell's VDD while enabled (the
+  dump switch is off; the load current comes from a separate source). LO/LOB load: charging
+  current drawn from the LO/LOB sources (what an LO buffer spends on the cell).
+* Setup/hold: bisection (2.5 ps) of the EN edge against the LO rise at which the cell changes
+  state; good = output event within 10 ps of nominal.
+
+## Results
+
+See the datasheet printed by the stage (`build/<size>/switch/datasheet.md`); the figures of
+the run recorded for this note are in the report below.
