@@ -80,8 +80,10 @@ continuations, unquoted values, M elements: the reader only maps M lines to its 
 - current at D = VDD for VDD = 1.08 / 1.2 / 1.32 V and at D = VDD - 0.35 V (swing trough), per
   corner; the unit's only supply dependence is through D (bias from the replica).
 - compliance: D swept 0..1.32 V; the lowest D where the current stays within 1 % of the
-  saturated line (linear extrapolation of I(D) around 1.2 V).  Limit 0.35 V = the switch tail
-  voltage at ss (0.381 V, hand analysis) minus 30 mV for the tail dip at the LO crossing.
+  saturated line (linear extrapolation of I(D) around 1.2 V).  Limit = the switch tail voltage
+  at ss minus 30 mV for the tail dip at the LO crossing: 0.381 - 0.03 = 0.351 V, read from the
+  hand stage's `hand.json` of the same build when it ran (headroom, mos = ss), else the
+  default-size value of docs/hand-analysis.md.
 - DC output resistance (slope 1.1..1.3 V) against (2^N)^2 R_L / (4 * 0.25 LSB), R_L = 125 ohm
   per side (single-ended INL from finite Rout held at 0.25 LSB; the switch adds more cascoding).
 - Rout and Cout at 2.5 GHz from a one-point AC analysis at D = 1.2 V (Y = I/V).
