@@ -20,7 +20,7 @@ from .gen import DecoderSpec, testbench, verilog
 
 HERE = Path(__file__).resolve().parent
 UTIL = 30               # core utilisation: low enough that the detailed router converges fast
-PERIOD_NS = 2.0          # sample clock: 500 MS/s amplitude words (docs/decoder.md)
+PERIOD_NS = 2.5          # sample clock: 400 MS/s amplitude words (docs/decoder.md)
 DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2"]
 LIB_CORNERS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
                "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
