@@ -1,0 +1,329 @@
+"""klayout.db layout of one DAC array (issue 6): unit-source matrix in a dummy ring, switch
+column, routing, pins.  The LVS view of the same drawing is dutile/array/lvs.py.
+
+Floorplan (x to the right, y up; all leaf cells are the signed-off generators of
+dutile/unitcell and dutile/switch, instantiated, never redrawn):
+
+  guard ring | dummy ring | unit-source matrix          | channel | switch column | output/bus
+             |            |  rows x cols unary sites     |  M4     |  one switch   | TM1 OUTP, OUTN
+             |            |  (each site = 2^lsb units in |  jogs   |  cell per     | M3 LO LOB VDD VSS
+             |            |   one row, abutted)          |         |  unary/binary | M2 EN pins
+             |            |  + one binary row on top     |         |  cell         |
+
+* Unary site (r, c) of DacSpec.matrix_shape() holds the 2^lsb unit sources of one MSB cell
+  side by side (grouped, not spread): the common-centroid order of dutile.array.order already
+  cancels linear and quadratic gradients between the MSB cells at the site scale; spreading
+  the 2^lsb units of one cell would need 2^lsb tail wires per cell instead of one strap and
+  buys only the residual gradient across one site (a few unit pitches).  The dummy site of
+  order.dummy_site() holds 2^lsb dummy sources.
+* Binary LSB cells: 2^i unit sources each, contiguous, centred in one extra unit row on top of
+  the unary matrix, inside the dummy ring (same surroundings as every unary unit: no edge
+  effect); the rest of that row is dummies.  Their weights are below one MSB cell together, so
+  their gradient error is a fraction of one unit pitch's gradient.
+* Tail routing: the D bars of a cell's units are joined by a Metal2 strap; a Via2/Via3 stack
+  lifts it to Metal4, a Metal4 jog moves it to the cell's own Metal5 track (one track per cell
+  of a row), Metal5 runs right out of the ring into the channel, a Metal4 channel vertical
+  climbs to the switch cell's S track (Metal5 again to the switch's left edge, stack down to
+  the Metal2 S track, extended out of the switch cell).
+* Switch cells stacked in one column above the matrix top; their Metal2 port tracks are
+  extended to the right: OUTP/OUTN to Via2..TopVia1 stacks under two TopMetal1 output buses
+  (equal length from every cell: same stack, same bus), LO/LOB/VDD/VSS to Metal3 buses,
+  EN to Metal2 pins at the right edge.
+* Bias: VBN/VBC Metal3 columns through every unit column, fed by the Metal4 buses of the
+  bottom guard row (edge_tbbus cells); pins VBN/VBC (Metal4) at its left end.
+* VSS: the ring's Metal1 guard joins the VSS bus by a Metal1 strap along the top guard row.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..params import DacSpec
+from . import order as _order
+
+G = 0.005
+TRACK = 0.9          # Metal5 tail-track pitch within a unit row (0.4 wide)
+CH_PITCH = 1.0       # Metal4 channel pitch
+SW_GAP = 3.0         # vertical gap between switch cells
+TM_W = 2.5           # TopMetal1 output bus width (>= TM1.a 1.64)
+TM_S = 2.0           # TopMetal1 bus spacing (>= TM1.b 1.64)
+BUS_W = 1.0          # Metal3 LO/LOB/VDD/VSS bus width
+BUS_PITCH = 2.0
+
+
+def _s(x: float) -> int:
+    return int(round(x / G)) * 5
+
+
+@dataclass
+class Cell:
+    """One DAC cell (unary or binary) as placed."""
+    label: str          # r<r>c<c> or b<i>
+    kind: str           # unary | binary
+    en: str             # enable pin
+    weight: int
+    units: list         # [(row i, col j)] grid positions of its unit sources
+    track_y: float = 0.0
+    ch_x: float = 0.0
+    sw_name: str = ""
+    sw_origin: tuple = (0.0, 0.0)
+    sw_s_y: float = 0.0
+
+
+@dataclass
+class ArrayLayout:
+    spec: DacSpec
+    top: str
+    gds: Path
+    cells: list
+    counts: dict = field(default_factory=dict)   # dummies, edges, ...
+    unit_params: object = None
+    sizing: dict = field(default_factory=dict)
+    switch_weights: list = field(default_factory=list)
+    bbox_um: tuple = (0.0, 0.0)
+    pins: dict = field(default_factory=dict)     # pin -> (layer, box um)
+
+
+def top_name(spec: DacSpec) -> str:
+    return f"dutile_array_{spec.name}_i{round(spec.iunit * 1e7):d}"
+
+
+class _D:
+    """Drawing helpers on one cell (um in, 5 nm grid)."""
+
+    def __init__(self, ly, cell):
+        import klayout.db as db
+        self.db, self.ly, self.cell = db, ly, cell
+
+    def li(self, name, purpose="drawing"):
+        return self.ly.layer(*kit.layer(name, purpose))
+
+    def box(self, name, x0, y0, x1, y1, purpose="drawing"):
+        self.cell.shapes(self.li(name, purpose)).insert(
+            self.db.Box(_s(min(x0, x1)), _s(min(y0, y1)), _s(max(x0, x1)), _s(max(y0, y1))))
+
+    def sq(self, name, xc, yc, a):
+        self.box(name, xc - a / 2, yc - a / 2, xc + a / 2, yc + a / 2)
+
+    def pin(self, layer, net, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer, x0, y0, x1, y1, "pin")
+        t = self.db.Text(net, self.db.Trans(_s((x0 + x1) / 2), _s((y0 + y1) / 2)))
+        t.size = 200
+        self.cell.shapes(self.li(layer, "text")).insert(t)
+
+    def stack(self, xc, yc, lo: int, hi: int, pad=0.4):
+        """Via stack from Metal<lo> to Metal<hi> (2..5) at (xc, yc), pads on every metal."""
+        xc, yc = _s(xc) / 1000, _s(yc) / 1000
+        for m in range(lo, hi + 1):
+            self.sq(f"Metal{m}", xc, yc, pad)
+        for m in range(lo, hi):
+            self.sq(f"Via{m}", xc, yc, 0.19)
+
+    def topvia1(self, xc, yc):
+        """Metal5 -> TopMetal1: TopVia1 0.42 (TV1.a), Metal5 enclosure 0.10 (TV1.c),
+        TopMetal1 enclosure 0.42 (TV1.d) - the bus itself provides the TopMetal1."""
+        xc, yc = _s(xc) / 1000, _s(yc) / 1000
+        self.sq("Metal5", xc, yc, 0.42 + 2 * 0.12)
+        self.sq("TopVia1", xc, yc, 0.42)
+
+
+def _switch_cells(ly, spec: DacSpec, weights, tmp: Path) -> dict:
+    """Build each switch weight with dutile.switch.layout and copy it into `ly`."""
+    import klayout.db as db
+    from ..switch import layout as sl
+    from ..switch.cell import SwitchParams
+    out = {}
+    for w in weights:
+        p = SwitchParams(iunit=spec.iunit, weight=w)
+        f = Path(tmp) / f"{p.name}.gds"
+        sl.build(p, f)
+        src = db.Layout()
+        src.read(str(f))
+        s = src.cell(p.name)
+        c = ly.create_cell(p.name)
+        c.copy_tree(s)
+        # port tracks (Metal2 pin boxes) by label
+        pins = {}
+        pl, tl = src.layer(*kit.layer("Metal2", "pin")), src.layer(*kit.layer("Metal2", "text"))
+        boxes = [sh.box for sh in s.shapes(pl).each()]
+        for sh in s.shapes(tl).each():
+            t = sh.text
+            for b in boxes:
+                if b.contains(db.Point(t.x, t.y)):
+                    pins[t.string] = (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+        bb = c.dbbox()
+        out[w] = {"name": p.name, "cell": c, "pins": pins,
+                  "bbox": (bb.left, bb.bottom, bb.right, bb.top), "params": p}
+    return out
+
+
+def build(spec: DacSpec, out: Path) -> ArrayLayout:
+    """Draw the array of `spec`; write <out>/<top>.gds.  Returns the placement record."""
+    import klayout.db as db
+    from ..unitcell import layout as ul, netlist as ucn, sizing
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sz = sizing.size_unit(spec.iunit, spec.bits)
+    p = ucn.UnitParams.from_sizing(sz)
+    g = ul.geometry(p)
+    W, H, Gd = g["w"], g["h"], g["guard"]
+    top = top_name(spec)
+    tag = f"i{round(spec.iunit * 1e7):d}"
+    ly = kit.new_layout()
+    cs = {"unit": ul.draw_unit(ly, p, f"dutile_uc_unit_{tag}")[0],
+          "dummy": ul.draw_unit(ly, p, f"dutile_uc_dummy_{tag}", dummy=True)[0],
+          "edge_tb": ul.draw_edge(ly, p, f"dutile_uc_edge_tb_{tag}", "tb"),
+          "edge_tb_bus": ul.draw_edge(ly, p, f"dutile_uc_edge_tbbus_{tag}", "tb", bias_bus=True),
+          "edge_lr": ul.draw_edge(ly, p, f"dutile_uc_edge_lr_{tag}", "lr"),
+          "corner": ul.draw_edge(ly, p, f"dutile_uc_corner_{tag}", "corner")}
+    K = spec.unary_weight
+    rows, cols = spec.matrix_shape()
+    NR, NC = rows + (1 if spec.lsb else 0), cols * K
+    weights = sorted({K} | {2 ** i for i in range(spec.lsb)}, reverse=True)
+    sw = _switch_cells(ly, spec, weights, out)
+
+    T = ly.create_cell(top)
+    d = _D(ly, T)
+    put = lambda c, x, y: T.insert(db.CellInstArray(c.cell_index(), db.Trans(_s(x), _s(y))))
+    X = lambda j: Gd + j * W            # grid column j (0 .. NC+1, ring included)
+    Y = lambda i: Gd + i * H            # grid row i
+    # ---- cells and their unit positions (grid indices incl. the dummy ring: inner from 1)
+    seq = _order.order(rows, cols)
+    cells: list[Cell] = []
+    for j, (r, c) in enumerate(seq):
+        cells.append(Cell(f"r{r}c{c}", "unary", f"EN_T{j}", K,
+                          [(1 + r, 1 + c * K + k) for k in range(K)]))
+    if spec.lsb:
+        j0 = 1 + (NC - (K - 1)) // 2
+        for i in range(spec.lsb):
+            w = 2 ** i
+            cells.append(Cell(f"b{i}", "binary", f"EN_B{i}", w, [(NR, j0 + k) for k in range(w)]))
+            j0 += w
+    active = {u for c in cells for u in c.units}
+    # ---- matrix, dummy ring, guard ring
+    nr, nc = NR + 2, NC + 2
+    ytop, xr = Gd + nr * H, Gd + nc * W
+    n = {"unit": 0, "dummy": 0, "edge_tb": 0, "edge_tb_bus": 0, "edge_lr": 0, "corner": 0}
+    for x, y in ((0, 0), (xr, 0), (0, ytop), (xr, ytop)):
+        put(cs["corner"], x, y)
+        n["corner"] += 1
+    for j in range(nc):
+        put(cs["edge_tb_bus"], X(j), 0)
+        put(cs["edge_tb"], X(j), ytop)
+        n["edge_tb_bus"] += 1
+        n["edge_tb"] += 1
+    for i in range(nr):
+        put(cs["edge_lr"], 0, Y(i))
+        put(cs["edge_lr"], xr, Y(i))
+        n["edge_lr"] += 2
+        for j in range(nc):
+            k = "unit" if (i, j) in active else "dummy"
+            put(cs[k], X(j), Y(i))
+            n[k] += 1
+    # ---- tail straps, stacks, Metal4 jogs, Metal5 tracks
+    dp = cs["unit"].dbbox_per_layer(ly.layer(*kit.layer("Metal2", "pin")))
+    dx0, dx1, yd0, yd1 = dp.left, dp.right, dp.bottom, dp.top
+    ymid = (yd0 + yd1) / 2
+    per_row: dict = {}
+    for c in cells:
+        i = c.units[0][0]
+        t = per_row.setdefault(i, 0)
+        per_row[i] = t + 1
+        ja, jb = c.units[0][1], c.units[-1][1]
+        d.box("Metal2", X(ja) + dx0, Y(i) + yd0, X(jb) + dx1, Y(i) + yd1)
+        xs = X(ja) + (dx0 + dx1) / 2
+        ys = Y(i) + ymid
+        d.stack(xs, ys, 2, 4)
+        c.track_y = ys - TRACK * t
+        if c.track_y - 0.2 < Y(i) + 0.8:
+            raise ValueError(f"array: {per_row[i]} cells in one unit row do not fit its height {H} um")
+        d.box("Metal4", xs - 0.2, c.track_y - 0.2, xs + 0.2, ys + 0.2)
+        d.stack(xs, c.track_y, 4, 5)
+        c._xs = xs
+    ty = sorted(c.track_y for c in cells)
+    if any(b - a < 0.4 + 0.21 for a, b in zip(ty, ty[1:])):
+        raise ValueError("array: Metal5 tail tracks of adjacent rows collide (unit height too small)")
+    # ---- channel and switch column
+    xch0 = xr + Gd + 2.0
+    for k, c in enumerate(cells):
+        c.ch_x = xch0 + k * CH_PITCH
+    XS = xch0 + len(cells) * CH_PITCH + 2.0
+    ycur = ytop + Gd + 4.0
+    wmax = 0.0
+    for c in cells:
+        s = sw[c.weight]
+        bl, bb, br, bt = s["bbox"]
+        oy = ycur - bb
+        ox = XS - bl + 1.5        # room for the S stack left of the cell
+        put(s["cell"], ox, oy)
+        c.sw_name, c.sw_origin = s["name"], (ox, oy)
+        sp = s["pins"]["S"]
+        c.sw_s_y = oy + (sp[1] + sp[3]) / 2
+        wmax = max(wmax, ox + br)
+        ycur = oy + bt + SW_GAP
+    ysw_top = ycur - SW_GAP
+    for c in cells:
+        xs = c._xs
+        d.box("Metal5", xs - 0.2, c.track_y - 0.2, c.ch_x + 0.2, c.track_y + 0.2)
+        d.stack(c.ch_x, c.track_y, 4, 5)
+        d.box("Metal4", c.ch_x - 0.2, c.track_y, c.ch_x + 0.2, c.sw_s_y)
+        d.stack(c.ch_x, c.sw_s_y, 4, 5)
+        xl = XS + 0.6
+        d.box("Metal5", c.ch_x - 0.2, c.sw_s_y - 0.2, xl + 0.2, c.sw_s_y + 0.2)
+        d.stack(xl, c.sw_s_y, 2, 5)
+        ox, oy = c.sw_origin
+        sp = sw[c.weight]["pins"]["S"]
+        d.box("Metal2", xl, oy + sp[1], ox + sp[0] + 0.3, oy + sp[3])
+    # ---- buses right of the switch column
+    xb = wmax + 2.0
+    bus = {"OUTP": (xb, xb + TM_W), "OUTN": (xb + TM_W + TM_S, xb + 2 * TM_W + TM_S)}
+    x = bus["OUTN"][1] + 2.0
+    for net in ("LO", "LOB", "VDD", "VSS"):
+        bus[net] = (x, x + BUS_W)
+        x += BUS_PITCH
+    xen = x + 1.0
+    yb0, yb1 = ytop + Gd + 2.0, ysw_top + 1.0
+    pins = {}
+    for net, (a, b) in bus.items():
+        lay = "TopMetal1" if net in ("OUTP", "OUTN") else "Metal3"
+        y0 = ytop + 0.1 if net == "VSS" else yb0
+        d.box(lay, a, y0, b, yb1)
+        d.pin(lay, net, a, yb1 - (3.0 if lay == "TopMetal1" else 1.0), b, yb1)
+        pins[net] = (lay, (a, yb1 - 1.0, b, yb1))
+    for c in cells:
+        ox, oy = c.sw_origin
+        pp = sw[c.weight]["pins"]
+        for net in ("OUTP", "OUTN", "LO", "LOB", "VDD", "VSS", "EN"):
+            b = pp[net]
+            yc = oy + (b[1] + b[3]) / 2
+            a0 = ox + b[2] - 0.3
+            if net == "EN":
+                d.box("Metal2", a0, oy + b[1], xen + 1.0, oy + b[3])
+                d.pin("Metal2", c.en, xen, oy + b[1], xen + 1.0, oy + b[3])
+                pins[c.en] = ("Metal2", (xen, oy + b[1], xen + 1.0, oy + b[3]))
+                continue
+            xc = (bus[net][0] + bus[net][1]) / 2
+            d.box("Metal2", a0, oy + b[1], xc + 0.2, oy + b[3])
+            if net in ("OUTP", "OUTN"):
+                d.stack(xc, yc, 2, 5)
+                d.topvia1(xc, yc)
+            else:
+                d.stack(xc, yc, 2, 3)
+    # VSS: Metal1 strap along the top guard row to the VSS bus
+    xv = (bus["VSS"][0] + bus["VSS"][1]) / 2
+    d.box("Metal1", xr, ytop + 0.1, xv + 0.3, ytop + Gd - 0.1)
+    yv = ytop + Gd / 2
+    d.sq("Via1", xv, yv, 0.19)
+    d.stack(xv, yv, 2, 3)
+    # bias pins at the left end of the bottom guard row's Metal4 buses
+    d.pin("Metal4", "VBN", Gd + 0.2, 0.2, Gd + 0.8, 0.5)
+    d.pin("Metal4", "VBC", Gd + 0.2, 0.8, Gd + 0.8, 1.1)
+    pins["VBN"] = ("Metal4", (Gd + 0.2, 0.2, Gd + 0.8, 0.5))
+    pins["VBC"] = ("Metal4", (Gd + 0.2, 0.8, Gd + 0.8, 1.1))
+    gds = out / f"{top}.gds"
+    ly.write(str(gds))
+    bb = T.dbbox()
+    return ArrayLayout(spec, top, gds, cells, n, p, sz, weights, (round(bb.width(), 3), round(bb.height(), 3)), pins)

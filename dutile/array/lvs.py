@@ -1,0 +1,81 @@
+"""LVS view of one DAC array, written from the same leaf generators as the layout and the
+simulation netlist (dutile.array.netlist):
+
+  * the same devices as the simulation view: per cell, `weight` unit sources (dutile.unitcell
+    netlist: source + cascode) on the cell's tail net, and one switch cell of that weight
+    (dutile.switch.cell device list);
+  * plus the layout-only devices: dummy sources (every terminal on VSS), the kit ptap1 ties of
+    the guard edge/corner cells and of the switch cells, and the ntap1 ties of the switch NWells.
+The view is flat (M / R cards in one subcircuit): the kit deck's `align` then flattens the
+layout to the same single level, so no cell of ours is compared as a black box.  Substrate =
+VSS (every unit cell carries a VSS tap); each switch cell's NWell is its own net tied to VDD
+by its ntap1 ties.
+
+Differences from the simulation view (stated, not hidden): the bias branch (IREF replica, VBC
+diode, bias capacitors) is not drawn yet, so VBN and VBC are ports of the LVS view and IREF is
+absent.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ..unitcell import layout as ul, netlist as ucn
+from .layout import ArrayLayout
+
+
+def _m_lines(cdl: str) -> list[list[str]]:
+    return [l.split() for l in cdl.splitlines() if l[:1] in "Mm"]
+
+
+def ports(a: ArrayLayout) -> list[str]:
+    t = sorted((c.en for c in a.cells if c.kind == "unary"), key=lambda s: int(s[4:]))
+    b = sorted((c.en for c in a.cells if c.kind == "binary"), key=lambda s: int(s[4:]))
+    return ["OUTP", "OUTN", "VDD", "VSS", "VBN", "VBC", "LO", "LOB"] + t + b
+
+
+def netlist(a: ArrayLayout) -> str:
+    from ..switch.cell import devices, SwitchParams
+    from ..switch.layout import tap_counts
+    p = a.unit_params
+    unit = _m_lines(ucn.UnitSource(p, "u").cdl())
+    dummy = _m_lines(ucn.DummySource(p, "d").cdl())
+    out = [f"* LVS view of {a.top} (dutile.array.lvs)", f".SUBCKT {a.top} {' '.join(ports(a))}"]
+    k = 0
+    for c in a.cells:
+        s = f"s_{c.label}"
+        for u in range(c.weight):
+            for f in unit:
+                # Mxs x VBN VSS VSS ... / Mxc D VBC x VSS ...
+                m = {"x": f"x_{c.label}_{u}", "D": s}
+                out.append(" ".join([f"{f[0]}_{c.label}_{u}"] + [m.get(t, t) for t in f[1:5]] + f[5:]))
+        sp = SwitchParams(iunit=a.spec.iunit, weight=c.weight)
+        pm = {"OUTP": "OUTP", "OUTN": "OUTN", "VDD": "VDD", "VSS": "VSS", "S": s, "LO": "LO",
+              "LOB": "LOB", "EN": c.en}
+        nw = f"nw_{c.label}"
+        ren = lambda net: pm.get(net, f"{net}_{c.label}")
+        for dv in devices(sp):
+            model = "sg13_lv_nmos" if dv.kind == "n" else "sg13_lv_pmos"
+            b = "VSS" if dv.kind == "n" else nw
+            out.append(f"M{dv.name}_{c.label} {ren(dv.d)} {ren(dv.g)} {ren(dv.s)} {b} {model} "
+                       f"W={dv.w * 1e6:.3f}u L={dv.l * 1e6:.3f}u")
+        npt, nnt = tap_counts(sp)
+        out += [f"Rptap{i}_{c.label} VSS VSS ptap1 A=0.6084p P=3.12u" for i in range(npt)]
+        out += [f"Rntap{i}_{c.label} VDD {nw} ntap1 A=0.6084p P=3.12u" for i in range(nnt)]
+        k += 1
+    for i in range(a.counts["dummy"]):
+        for f in dummy:
+            out.append(" ".join([f"{f[0]}_d{i}"] + f[1:]))
+    kinds = {"edge_tb": "tb", "edge_tb_bus": "tb", "edge_lr": "lr", "corner": "corner"}
+    for kind, kk in kinds.items():
+        ar, pe = ul.ptap1_size(p, kk)
+        for i in range(a.counts[kind]):
+            out.append(f"R{kind}{i} VSS VSS ptap1 A={ar:g}p P={pe:g}u")
+    out += [".ENDS", ""]
+    return "\n".join(out)
+
+
+def write(a: ArrayLayout, path: Path) -> Path:
+    path = Path(path)
+    path.write_text(netlist(a))
+    return path
