@@ -30,6 +30,7 @@ STAGES: list[tuple[str, Callable[[DacSpec, Path], dict]]] = [
     ("unitcell", lambda spec, out: __import__("dutile.unitcell.stage", fromlist=["run"]).run(spec, out)),
     ("switch", lambda spec, out: __import__("dutile.switch.stage", fromlist=["run"]).run(spec, out)),
     ("decoder", lambda spec, out: __import__("dutile.decoder", fromlist=["build_stage"]).build_stage(spec, out)),
+    ("array", lambda spec, out: __import__("dutile.array.flow", fromlist=["stage"]).stage(spec, out)),
     ("spiral", lambda spec, out: __import__("dutile.spiral.flow", fromlist=["stage"]).stage(spec, out)),
     ("balun", lambda spec, out: __import__("dutile.balun.flow", fromlist=["stage"]).stage(spec, out)),
 ]

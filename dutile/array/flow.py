@@ -1,0 +1,72 @@
+"""`dutile build` stage "array": GDS, LVS netlist, LEF, kit DRC (full deck, no density) and
+kit LVS of one DAC array; fails (no outputs kept) unless DRC is clean and LVS matches.
+
+Timing per step is recorded and split into our own code (layout + netlist generation) and
+kit/EDA tools (KLayout DRC/LVS decks, Magic LEF, OpenROAD LEF read)."""
+from __future__ import annotations
+
+import json
+import shutil
+import time
+from pathlib import Path
+
+from ..params import DacSpec
+from ..signoff import run_drc, run_lvs, write_lef
+from . import layout, lvs
+
+OWN = ("layout", "lvs_netlist")
+TOOLS = ("drc", "lvs", "lef", "lef_read")
+
+
+def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
+    """OpenROAD reads the kit platform tech LEF and the array LEF (same check as the decoder's)."""
+    from ..decoder.flow import read_lef_openroad as rd
+    return rd(lef, top, run_dir)
+
+
+def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True) -> dict:
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    sec: dict = {}
+    t = time.time()
+    a = layout.build(spec, out)
+    sec["layout"] = time.time() - t
+    t = time.time()
+    cdl = lvs.write(a, out / f"{a.top}.cdl")
+    sec["lvs_netlist"] = time.time() - t
+    res = {"top": a.top, "gds": a.gds.name, "cdl": cdl.name, "bbox_um": list(a.bbox_um),
+           "area_mm2": round(a.bbox_um[0] * a.bbox_um[1] * 1e-6, 4), "counts": a.counts,
+           "cells": len(a.cells), "switch_weights": a.switch_weights, "pins": sorted(a.pins)}
+    # the leaf switch GDS files were only inputs of the merge
+    for f in out.glob("dutile_sw_*.gds"):
+        f.unlink()
+    if signoff:
+        t = time.time()
+        d = run_drc(a.gds, a.top, out / "drc")
+        sec["drc"] = time.time() - t
+        t = time.time()
+        shutil.rmtree(out / "lvs", ignore_errors=True)
+        lv = run_lvs(a.gds, cdl, a.top, out / "lvs")
+        sec["lvs"] = time.time() - t
+        res.update(drc_total=d.total, drc=d.violations, lvs_match=lv.match)
+        if not d.clean:
+            raise RuntimeError(f"array {spec.name}: {d.summary()}")
+        if not lv.match:
+            raise RuntimeError(f"array {spec.name}: {lv.summary()}")
+    if lef:
+        t = time.time()
+        f = write_lef(a.gds, a.top, out / f"{a.top}.lef", out / "magic_lef")
+        sec["lef"] = time.time() - t
+        t = time.time()
+        res["lef_openroad"] = read_lef_openroad(f, a.top, out / "lef_read")
+        sec["lef_read"] = time.time() - t
+        res["lef"] = f.name
+    res["step_seconds"] = {k: round(v, 2) for k, v in sec.items()}
+    res["own_seconds"] = round(sum(v for k, v in sec.items() if k in OWN), 2)
+    res["tool_seconds"] = round(sum(v for k, v in sec.items() if k in TOOLS), 2)
+    (out / "array.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def stage(spec: DacSpec, out: Path) -> dict:
+    return run(spec, out)
