@@ -83,6 +83,7 @@ class ArrayLayout:
     switch_weights: list = field(default_factory=list)
     bbox_um: tuple = (0.0, 0.0)
     pins: dict = field(default_factory=dict)     # pin -> (layer, box um)
+    switch_pins: dict = field(default_factory=dict)  # weight -> {port: track box um, cell frame}
 
 
 def top_name(spec: DacSpec) -> str:
@@ -326,4 +327,5 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     gds = out / f"{top}.gds"
     ly.write(str(gds))
     bb = T.dbbox()
-    return ArrayLayout(spec, top, gds, cells, n, p, sz, weights, (round(bb.width(), 3), round(bb.height(), 3)), pins)
+    return ArrayLayout(spec, top, gds, cells, n, p, sz, weights, (round(bb.width(), 3), round(bb.height(), 3)), pins,
+                       {w: s["pins"] for w, s in sw.items()})
