@@ -1,8 +1,9 @@
-"""Balun: design equations, netlist views, 9-corner S-parameter bench, planted fault, layout
-sign-off.  Figures come from ngspice runs on the kit models (cornerCAP / cornerRES) with our
-spiral pi models; the re-centred values are cached in tests/cases/balun_2p5G.json and used only
-when their key (ideal values, spiral model text, kit facts, loop settings) still matches -
-otherwise the closed loop runs again (a few minutes)."""
+"""Balun: design equations, netlist views, 9-corner S-parameter bench (schematic and extracted),
+planted fault, layout sign-off.  Figures come from ngspice runs on the kit models (cornerCAP /
+cornerRES) with our spiral pi models; the re-centred values (schematic loop: params_sch,
+post-layout loop: params) are cached in tests/cases/balun_2p5G.json and used only when their key
+(ideal values, spiral model text, kit facts, loop settings, layout/extract/netlist code) still
+matches - otherwise both loops run again (about ten minutes)."""
 from __future__ import annotations
 
 import math
@@ -88,8 +89,9 @@ def test_views(centred):
 
 # ---------------------------------------------------------------- 9 corners at 2.5 GHz
 def test_corners_meet_spec(centred, tmp_path):
+    """Schematic view of the schematic-loop values."""
     d, _ = centred
-    p = d["params"]
+    p = d["params_sch"]
     figs = bench.corner_sweep(Balun(p).sim_view(), FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"])
     assert len(figs) == 9
     brief = bench.load_limits("brief")
@@ -104,6 +106,21 @@ def test_corners_meet_spec(centred, tmp_path):
     assert flow.thesis_table(figs[("typ", "typ")]).count("|") > 20
 
 
+def test_post_layout_meets_spec(centred, tmp_path):
+    """Layout of the post-layout-loop values, extracted by Magic (spirals from our model):
+    every figure within the brief limits at all 9 cap/res corners."""
+    from dutile.balun import extract
+    d, _ = centred
+    ex = extract.extracted_block(d["params"], tmp_path / "ext")
+    assert ex["n_parasitic_c"] > 10 and ex["c_total_f"] > 50e-15
+    figs = bench.corner_sweep(ex["block"], FLO, tmp_path / "sp", ifs=IFS, rdiff=d["values"]["rdiff"],
+                              touchstone=False)
+    brief = bench.load_limits("brief")
+    for c, f in figs.items():
+        for sid, (key, sense, lim) in brief.items():
+            assert bench.margin(key, sense, lim, f[key]) >= 0, (c, sid, f[key], lim)
+
+
 # ---------------------------------------------------------------- planted fault
 FAULT_CAP = "C1b"
 
@@ -114,7 +131,7 @@ def test_planted_fault_cap_30pct_small(centred, tmp_path):
     corners (the spec's "every corner") S22 and the output power must both fail; the unedited
     netlist passes both (test_corners_meet_spec)."""
     d, _ = centred
-    p = d["params"]
+    p = d["params_sch"]
     good = Balun(p).sim_view()
     k = math.sqrt(0.7)
 
@@ -144,8 +161,11 @@ def test_layout_drc_lvs_clean(centred, tmp_path):
 @pytest.mark.long
 @pytest.mark.parametrize("flo", [2.0e9, 3.0e9])
 def test_other_lo_frequencies(flo, tmp_path):
+    """Re-sized, both loops, extracted: the project limits at all 9 corners."""
+    from dutile.balun import extract
     d = flow.design_balun(flo, 50.0, IFS, work=tmp_path)
-    figs = bench.corner_sweep(Balun(d["params"]).sim_view(), flo, tmp_path / "sp", ifs=IFS,
+    ex = extract.extracted_block(d["params"], tmp_path / "ext")
+    figs = bench.corner_sweep(ex["block"], flo, tmp_path / "sp", ifs=IFS,
                               rdiff=d["values"]["rdiff"], touchstone=False)
     for c, f in figs.items():
         for sid, (key, sense, lim) in bench.load_limits("project").items():

@@ -97,6 +97,9 @@ def cache_key(p0: BalunParams, rload: float, ifs: float) -> str:
     h.update(json.dumps(kit_facts(), sort_keys=True).encode())
     h.update(json.dumps([rload, ifs, optimize.LOOP_CORNERS, optimize.SHAPE, optimize.ZIN_TOL,
                          bench.load_limits()], sort_keys=True, default=str).encode())
+    here = Path(__file__).resolve().parent
+    for src in ("layout.py", "extract.py", "netlist.py"):     # the drawn parasitics depend on these
+        h.update((here / src).read_bytes())
     return h.hexdigest()[:16]
 
 
@@ -108,27 +111,46 @@ def params_from_json(d: dict, name: str = "balun") -> BalunParams:
 
 
 def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Path | None = None,
-                 maxiter: int = 250, name: str = "balun", cache: Path | None = None) -> dict:
-    """Size and re-centre the balun at flo; return {'params', 'params0', 'values', 'before',
-    'key', 'cached'}.  cache: a JSON file holding a previous result; it is used only when its
-    key (cache_key) matches, otherwise the loop runs and the file is rewritten."""
+                 maxiter: int = 250, name: str = "balun", cache: Path | None = None,
+                 post_layout: bool = True) -> dict:
+    """Size and re-centre the balun at flo.
+
+    1. ideal values (design.py) -> spirals sized -> closed loop on the schematic view (params_sch)
+    2. post_layout: lay it out, extract with Magic (extract.py), and run the loop again with the
+       extracted capacitances overlaid on the schematic (params): the values that, once drawn,
+       give the centred response.  The layout and every view are built from these.
+    Returns {'params', 'params_sch', 'params0', 'values', 'before', 'overlay', 'key', 'cached'}.
+    cache: a JSON file with a previous result, used only when its key (cache_key) matches;
+    otherwise the loops run and the file is rewritten."""
     from . import optimize
     p0, v = initial_params(flo, rload, name)
     rdiff = v["rdiff"]
-    key = cache_key(p0, rload, ifs)
+    key = cache_key(p0, rload, ifs) + ("-pl" if post_layout else "")
     work = Path(work) if work else _tmp()
     before = bench.corner_sweep(sim_block(p0), flo, work / "before",
                                 ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False)
     if cache is not None and Path(cache).exists():
         d = json.loads(Path(cache).read_text())
         if d.get("key") == key:
-            return {"params": params_from_json(d["params"], name), "params0": p0, "values": v,
-                    "before": before, "key": key, "cached": True}
+            return {"params": params_from_json(d["params"], name),
+                    "params_sch": params_from_json(d["params_sch"], name), "params0": p0,
+                    "values": v, "before": before, "overlay": d.get("overlay", []), "key": key,
+                    "cached": True}
     p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs, work=work / "opt", maxiter=maxiter)
+    p2, ovl = p1, []
+    if post_layout:
+        from . import extract
+        from .netlist import Balun as _B
+        ex = extract.extracted_block(p1, work / "ext1")
+        ovl = extract.overlay_lines(ex["overlay"])
+        p2, _ = optimize.recentre(p1, lambda q: _B(q).sim_view(parasitics=ovl), rdiff, rload, ifs,
+                                  work=work / "opt2", maxiter=maxiter)
     if cache is not None:
         Path(cache).write_text(json.dumps({"key": key, "flo": flo, "rload": rload, "ifs": ifs,
-                                           "params": params_json(p1)}, indent=1, default=str))
-    return {"params": p1, "params0": p0, "values": v, "before": before, "key": key, "cached": False}
+                                           "params": params_json(p2), "params_sch": params_json(p1),
+                                           "overlay": ovl}, indent=1, default=str))
+    return {"params": p2, "params_sch": p1, "params0": p0, "values": v, "before": before,
+            "overlay": ovl, "key": key, "cached": False}
 
 
 def _tmp() -> Path:
@@ -187,31 +209,55 @@ def results_rows(figs: dict) -> dict:
     return {"figures": out}
 
 
+def sch_vs_ext_table(fs: dict, fe: dict) -> str:
+    keys = [("gp_db", "Gp dB"), ("imb_db", "imbalance dB"), ("phase_err", "phase err deg"),
+            ("s22_dac_db", "S22 (DAC) dB"), ("pout_dbm", "Pout dBm"), ("zin_re", "Re Zin"), ("zin_im", "Im Zin")]
+    L = ["| cap | res | view | " + " | ".join(k[1] for k in keys) + " |",
+         "|---|---|---|" + "---|" * len(keys)]
+    for c in fe:
+        for tag, f in (("schematic", fs[c]), ("extracted", fe[c])):
+            L.append(f"| {c[0]} | {c[1]} | {tag} | " + " | ".join(f"{f[k]:.2f}" for k, _ in keys) + " |")
+    return "\n".join(L) + "\n"
+
+
 def stage(spec, out: Path) -> dict:
-    """`dutile build` stage "balun": design + closed loop (cached under build/ by key), views,
-    9-corner S-parameter table with Touchstone files, layout with DRC/LVS/LEF, datasheet rows."""
-    from . import layout
+    """`dutile build` stage "balun": design + both closed loops (cached under build/ by key),
+    views, 9-corner S-parameter tables (schematic and extracted) with Touchstone files, layout
+    with DRC/LVS/LEF, datasheet rows (from the extracted view)."""
+    from . import extract, layout
     out = Path(out)
     cache = out.parent.parent / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json"
     d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work", cache=cache)
     p = d["params"]
+    rdiff = d["values"]["rdiff"]
     blk = Balun(p)
     (out / "balun_sim.spice").write_text(blk.sim_view())
-    figs = bench.corner_sweep(blk.sim_view(), p.flo, out / "sp", ifs=spec.ifs,
-                              rdiff=d["values"]["rdiff"], rload=spec.rload)
     info = layout.build_and_signoff(p, out)
+    ex = extract.extracted_block(p, out / "pex")
+    (out / "balun_extracted.spice").write_text(ex["block"])
+    fs = bench.corner_sweep(blk.sim_view(), p.flo, out / "sp_sch", ifs=spec.ifs, rdiff=rdiff,
+                            rload=spec.rload)
+    fe = bench.corner_sweep(ex["block"], p.flo, out / "sp_ext", ifs=spec.ifs, rdiff=rdiff,
+                            rload=spec.rload)
+    fs1 = bench.corner_sweep(Balun(d["params_sch"]).sim_view(), p.flo, out / "sp_sch1", ifs=spec.ifs,
+                             rdiff=rdiff, rload=spec.rload, touchstone=False)
     rep = ["# Balun", "", f"LO {p.flo / 1e9:g} GHz, load {spec.rload:g} ohm, I_FS {spec.ifs * 1e3:.3f} mA; "
            f"spirals {p.geoms['L1']}; layout {info['width_um']:.0f} x {info['height_um']:.0f} um "
-           f"({info['area_mm2']:.3f} mm2); {info['drc']}; {info['lvs']}", ""]
-    rep.append(corner_table(d["before"], "Before re-centring (ideal values on the real elements)"))
-    rep.append(corner_table(figs, "After re-centring"))
-    rep.append(thesis_table(figs[("typ", "typ")]))
+           f"({info['area_mm2']:.3f} mm2); {info['drc']}; {info['lvs']}; Magic: {ex['n_parasitic_c']} "
+           f"parasitic C, {ex['c_total_f'] * 1e15:.0f} fF at the top level", ""]
+    rep.append(corner_table(d["before"], "Ideal values on the real elements (before the loop)"))
+    rep.append(corner_table(fs1, "Schematic loop (params_sch, schematic view)"))
+    rep.append(corner_table(fe, "Post-layout loop (params), extracted view - the signed-off figures"))
+    rep.append("### Schematic vs extracted (params)\n")
+    rep.append(sch_vs_ext_table(fs, fe))
+    rep.append(thesis_table(fe[("typ", "typ")]))
     (out / "balun.md").write_text("\n".join(rep))
-    (out / "balun_results.json").write_text(json.dumps(results_rows(figs), indent=1))
+    (out / "balun_results.json").write_text(json.dumps(results_rows(fe), indent=1))
     (out / "balun.json").write_text(json.dumps({
-        "key": d["key"], "params": params_json(p),
-        "corners": {f"{c}-{r}": f for (c, r), f in figs.items()},
+        "key": d["key"], "params": params_json(p), "params_sch": params_json(d["params_sch"]),
+        "extracted": {f"{c}-{r}": f for (c, r), f in fe.items()},
+        "schematic": {f"{c}-{r}": f for (c, r), f in fs.items()},
         "before": {f"{c}-{r}": f for (c, r), f in d["before"].items()}}, indent=1, default=str))
     shutil.rmtree(out / "work", ignore_errors=True)
-    info["corners"] = len(figs)
+    info["corners"] = len(fe)
     return info

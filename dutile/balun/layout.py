@@ -149,6 +149,8 @@ def build(p: BalunParams, top_name: str | None = None):
     placer = _Placer()
     columns = []   # (band, net, x, y_from, width)
 
+    placed = []
+
     def place_spiral(lname, col, row):
         g = geoms[lname]
         mx0, my0, mx1, my1 = g.marker_box()
@@ -158,6 +160,7 @@ def build(p: BalunParams, top_name: str | None = None):
         else:
             t = db.DTrans(db.DTrans.R180, db.DVector(xc + mx1, y_bot_band0 + my0 - 0.0))
         top.insert(db.DCellInstArray(cells[str(g)].cell_index(), t))
+        placed.append((lname, t, g))
         pp = port_positions(g)
         a, b, _ = TOPOLOGY[lname]
         for pin, net in (("LA", a), ("LB", b)):
@@ -291,12 +294,13 @@ def build(p: BalunParams, top_name: str | None = None):
         top.shapes(txt_li).insert(db.DText(net, db.DTrans(db.DVector(box.center().x, box.center().y))))
     bb = top.dbbox()
     n_taps = sum(1 for d in items if d["kind"] == "tap")
-    info = {"n_taps": n_taps, "width_um": bb.width(), "height_um": bb.height(), "area_mm2": bb.width() * bb.height() * 1e-6}
+    info = {"n_taps": n_taps, "spirals": placed, "width_um": bb.width(), "height_um": bb.height(), "area_mm2": bb.width() * bb.height() * 1e-6}
     return ly, top, info
 
 
 def write_gds(p: BalunParams, path: Path) -> dict:
     ly, top, info = build(p)
+    info.pop("spirals")
     ly.write(str(path))
     info["gds"] = str(path)
     info["topcell"] = top.name

@@ -191,14 +191,21 @@ class Balun:
         h.netlist(self.module(), buf, fmt="spice")
         return _flatten_continuations(buf.getvalue())
 
-    def sim_view(self, f_model: float | None = None) -> str:
-        """Netlist with the spiral pi subcircuits (evaluated at f_model, default flo)."""
+    def sim_view(self, f_model: float | None = None, parasitics: list[str] | None = None) -> str:
+        """Netlist with the spiral pi subcircuits (evaluated at f_model, default flo).
+        parasitics: extra capacitor lines (the extraction overlay, extract.overlay_lines) put
+        inside the block - only for the post-layout re-centring loop, never a signed-off view."""
         from ..spiral import model as sm
         f = f_model or self.p.flo
         out = [f"* {self.p.name}: simulation view (spirals: dutile.spiral.model pi at {f:.4g} Hz)"]
         for lname in SPIRAL_NAMES:
             out.append(sm.subckt(self.p.geoms[lname], f, spiral_cell_name(self.p, lname)))
-        out.append(self.spice())
+        body = self.spice()
+        if parasitics:
+            i = body.rindex(".ENDS")
+            body = body[:i] + "* extraction overlay (Magic C on the named nets)\n" + \
+                "\n".join(parasitics) + "\n" + body[i:]
+        out.append(body)
         return "\n".join(out) + "\n"
 
     def lvs_view(self, n_taps: int = 0) -> str:
