@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import math
 import tempfile
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +23,8 @@ EPS0 = 8.854e-12
 # ---- stated design choices and assumptions (engineering values, each with its reason) ---------
 RIN_DIFF = 500.0      # balun input resistance (differential) the lattice is designed to present
 R_TERM = 900.0        # rppd back-termination across OUTP-OUTN: sets S22 (a current-source DAC reflects all)
-Q_SPIRAL = 10.0       # expected Q of a ~9 nH TopMetal2 spiral at 2.5 GHz (confirmed by the spiral model, issue 3)
+Q_SPIRAL = None       # None: Q of each balun inductor from our spiral model (dutile.spiral: sized for L at
+                      # the LO, Greenhouse L, skin-effect Rs, substrate loss), evaluated at the LO
 Q_MIM = 50.0          # MIM capacitor Q at 2.5 GHz (plate + feed resistance)
 LO_DUTY_ERR = 0.02    # LO duty-cycle error budget (2 %, i.e. 8 ps at 2.5 GHz) for the HD2 estimate
 SIGMA_YIELD = 3.0     # INL yield target: 3 sigma (99.7 %)
@@ -32,7 +34,13 @@ C_OV_PER_M = 0.3e-9   # gate-drain/source overlap + fringe per side, F/m of widt
 DRIVER_SELF = 1.33    # driver self-loading on the switch-gate nets (driver cap ~ 1/3 of its load)
 L_SRC = 1.0e-6        # unit source length
 UCOX_N = 300e-6       # square-law mu*Cox of sg13_lv_nmos for first sizing only (A/V^2); final sizes by simulation
-W_SW_PER_UNIT = 1.0e-6  # switch width per unit current (70 uA) at L = 0.13 um
+def _w_sw_per_unit() -> float:
+    """Switch width per 70 uA at L = 0.13 um: the switch cell's own current density (dutile/switch)."""
+    from .switch.cell import J_SWITCH
+    return 70e-6 / J_SWITCH
+
+
+W_SW_PER_UNIT = _w_sw_per_unit()
 C_LATCH = 8e-15       # switched capacitance of one cell's retiming latch + gating logic (estimate)
 I_BIAS = 0.1e-3       # bias generator (reference branch + mirrors)
 
@@ -50,95 +58,149 @@ def kit_facts() -> dict:
     return f
 
 
-# ---------------------------------------------------------------------------- balun (lattice)
+# ---------------------------------------------------------------------------- balun
 def lattice_values(rin: float, rl: float, flo: float) -> dict:
-    """Lattice LC balun: arm P: series L to the output, shunt C at P; arm N: series C, shunt L.
-    Both reactances equal X = sqrt(Rin_diff * RL) at flo."""
+    """Plain lattice LC balun (thesis section 3.3): arm P series L to the output and shunt C at P;
+    arm N series C and shunt L.  Both reactances X = sqrt(Rin * RL) at flo."""
     x = math.sqrt(rin * rl)
     w = 2 * math.pi * flo
     return {"X": x, "L": x / w, "C": 1 / (w * x)}
 
 
-def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.0), q_l=Q_SPIRAL,
-                q_c=Q_MIM, rin=RIN_DIFF, rterm=R_TERM, k=(1.0, 1.0, 1.0, 1.0)) -> dict:
-    """Nodal solve of the lossy lattice balun + rppd termination, driven by the DAC's
-    fundamental current (drive = per-side phasors, scaled by I1 = 2/pi * I_FS)."""
-    v = lattice_values(rin, spec.rload, spec.flo)
-    w0, w = 2 * math.pi * spec.flo, 2 * math.pi * f
-    # k: re-centring factors on (series L, shunt C at P, series C, shunt L at N)
-    def zl(kk):
-        L = v["L"] * kk
-        return 1j * w * L + w0 * L / q_l
+def balun_elements(spec: DacSpec, topology: str = "piT", rin=RIN_DIFF, rterm=R_TERM, k=None) -> list:
+    """Two-terminal elements (name, node a, node b, kind, value); node "G" is the RF ground
+    (VDD/VSS through the decoupling), the load sits at OUT.
+    piT: the balun's own design equations (dutile/balun/design.py: low-pass pi arm P,
+    high-pass T arm N, DC feeds, DC block) with the hand analysis's Rin and back-termination.
+    lattice: the plain lattice it improves on."""
+    if topology == "lattice":
+        v = lattice_values(rin, spec.rload, spec.flo)
+        el = [("L1", "P", "OUT", "L", v["L"]), ("C2", "P", "G", "C", v["C"]),
+              ("C1", "N", "OUT", "C", v["C"]), ("L2", "N", "G", "L", v["L"])]
+    else:
+        from .balun import design
+        reff = rin * rterm / (rin + rterm)
+        v = design.element_values(reff, spec.rload, spec.flo, k=rin / rterm)
+        gnd = {"VDD": "G", "OUTP": "P", "OUTN": "N"}
+        el = [(n, gnd.get(a, a), gnd.get(b_, b_), kind, v[n]) for n, (a, b_, kind) in design.TOPOLOGY.items()]
+    if topology == "lattice":
+        el.append(("Rt", "P", "N", "R", rterm))
+    else:   # as the balun draws it: two halves to VDD (they also terminate the common mode)
+        el += [("RtP", "P", "G", "R", rterm / 2), ("RtN", "N", "G", "R", rterm / 2)]
+    if k:
+        el = [(n, a, b, kind, val * k.get(n, 1.0)) for n, a, b, kind, val in el]
+    return el
 
-    def zc(kk):
-        C = v["C"] * kk
-        return 1 / (1j * w * C * cscale) + 1 / (w0 * C * q_c)
-    Y = np.zeros((3, 3), complex)      # nodes: P, N, OUT
+
+@lru_cache(maxsize=None)
+def spiral_q(L: float, flo: float) -> tuple:
+    """(Q at flo, geometry) of the spiral our sizing picks for inductance L at flo."""
+    from .spiral import design as sdesign
+    g = sdesign.size_for(L, flo)
+    return sdesign.q_at(g, flo), g
+
+
+@lru_cache(maxsize=None)
+def spiral_pi(L: float, flo: float) -> dict:
+    from .spiral import model as smodel
+    return smodel.pi_params(spiral_q(L, flo)[1], flo)
+
+
+def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.0), q_l=Q_SPIRAL,
+                q_c=Q_MIM, topology="piT", rin=RIN_DIFF, rterm=R_TERM, k=None) -> dict:
+    """Nodal solve of the balun with lossy spirals (Q_L at the LO) and MIM capacitors (Q_C),
+    cap/res corner scale factors, driven by the DAC's fundamental current per side
+    (drive phasors times I1 = 2/pi * I_FS)."""
+    el = balun_elements(spec, topology, rin, rterm, k)
+    nodes = sorted({n for e in el for n in e[1:3]} - {"G"} | {"OUT"}, key=lambda n: (n not in "PN", n))
+    ix = {n: i for i, n in enumerate(nodes)}
+    w0, w = 2 * math.pi * spec.flo, 2 * math.pi * f
+    Y = np.zeros((len(nodes), len(nodes)), complex)
 
     def add(a, b, z):
         y = 1 / z
         for n in (a, b):
-            if n is not None:
-                Y[n, n] += y
-        if a is not None and b is not None:
-            Y[a, b] -= y
-            Y[b, a] -= y
-    add(0, 2, zl(k[0]))
-    add(1, 2, zc(k[2]))
-    add(0, None, zc(k[1]))
-    add(1, None, zl(k[3]))
-    add(0, 1, rterm * rscale)
-    Y2 = Y.copy()
-    add(2, None, spec.rload)
+            if n in ix:
+                Y[ix[n], ix[n]] += y
+        if a in ix and b in ix:
+            Y[ix[a], ix[b]] -= y
+            Y[ix[b], ix[a]] -= y
+    for name, a, b, kind, val in el:
+        if kind == "L" and q_l is None:
+            # our spiral's compact pi model (dutile.spiral.model.pi_params): series Ls + Rs with Cs
+            # across, and Cox - (Rsub || Csub) to the substrate (RF ground) at each end
+            p = spiral_pi(round(val, 13), spec.flo)
+            add(a, b, 1 / (1 / (1j * w * p["Ls"] + p["Rs"]) + 1j * w * p["Cs"]))
+            zsh = 1 / (1j * w * p["Cox"]) + 1 / (1 / p["Rsub"] + 1j * w * p["Csub"])
+            add(a, "G", zsh)
+            add(b, "G", zsh)
+            continue
+        if kind == "L":
+            z = 1j * w * val + w0 * val / q_l
+        elif kind == "C":
+            z = 1 / (1j * w * val * cscale) + 1 / (w0 * val * q_c)
+        else:
+            z = val * rscale
+        add(a, b, z)
+    Yo = Y.copy()                       # without the load: output impedance for S22
+    add("OUT", "G", spec.rload)
     i1 = 2 / math.pi * spec.ifs
-    V = np.linalg.solve(Y, -i1 * np.array([drive[0], drive[1], 0], complex))
-    Zout = np.linalg.inv(Y2)[2, 2]
+    inj = np.zeros(len(nodes), complex)
+    inj[ix["P"]], inj[ix["N"]] = -i1 * drive[0], -i1 * drive[1]
+    V = np.linalg.solve(Y, inj)
+    Zout = np.linalg.inv(Yo)[ix["OUT"], ix["OUT"]]
     gam = (Zout - spec.rload) / (Zout + spec.rload)
     # per-input transfer as the S-parameter bench defines it: each input a port of
-    # Z0 = Rin_diff/2 (the other input terminated in the same), output port RL; S31 vs S32
+    # Z0 = Rin_diff/2 (the other input terminated in the same), output port RL; S31 against S32
     Yp = Y.copy()
-    Yp[0, 0] += 2 / rin
-    Yp[1, 1] += 2 / rin
-    hp = np.linalg.solve(Yp, np.array([1, 0, 0], complex))[2]
-    hn = np.linalg.solve(Yp, np.array([0, 1, 0], complex))[2]
-    return {"pout_dbm": 10 * math.log10(abs(V[2]) ** 2 / (2 * spec.rload) / 1e-3),
+    Yp[ix["P"], ix["P"]] += 2 / rin
+    Yp[ix["N"], ix["N"]] += 2 / rin
+    e = np.zeros(len(nodes), complex)
+    e[ix["P"]] = 1
+    hp = np.linalg.solve(Yp, e)[ix["OUT"]]
+    e[:] = 0
+    e[ix["N"]] = 1
+    hn = np.linalg.solve(Yp, e)[ix["OUT"]]
+    vo = V[ix["OUT"]]
+    return {"pout_dbm": 10 * math.log10(abs(vo) ** 2 / (2 * spec.rload) / 1e-3),
             "s22_db": 20 * math.log10(abs(gam)),
-            "vside": abs(V[0] - V[1]) / 2, "vp": abs(V[0]), "vn": abs(V[1]),
+            "vside": abs(V[ix["P"]] - V[ix["N"]]) / 2, "vp": abs(V[ix["P"]]), "vn": abs(V[ix["N"]]),
             "imb_db": abs(20 * math.log10(abs(hp) / abs(hn))),
             "phase_err": abs(abs(math.degrees(np.angle(hp / hn))) - 180.0),
-            "h": abs(hp - hn) / 2}
+            "h": abs(vo) / i1}
 
 
-CAP_CORNER_SPAN = (0.9, 1.1)   # replaced at run time by the kit's cap_bcs/cap_wcs ratios in analyse()
+RECENTRE = ("Cp", "Co", "C1a", "C1b", "Cn", "RtP", "RtN")   # what the hand re-centring may move (spirals stay)
 
 
-def recentre(spec: DacSpec) -> tuple:
-    """Re-centre the four lattice elements (factors on their ideal values) so that the lossy
-    balun has zero phase error and zero imbalance at the LO at typical, holding Rin."""
-    from scipy.optimize import least_squares
+def recentre(spec: DacSpec, facts: dict) -> dict:
+    """Re-centre the capacitors and the back-termination on the lossy nodal model (spirals keep
+    their sized values): the best worst-corner output power with S22 <= -11 dB, imbalance
+    <= 0.4 dB and phase error <= 3 deg at every cap/res corner (penalties), differential
+    evolution with a fixed seed (deterministic)."""
+    from scipy.optimize import differential_evolution
 
-    def res(x):
-        k = tuple(x)
-        b = balun_solve(spec, spec.flo, k=k)
-        lo = balun_solve(spec, spec.flo, k=k, cscale=CAP_CORNER_SPAN[0])
-        hi = balun_solve(spec, spec.flo, k=k, cscale=CAP_CORNER_SPAN[1])
-        s22 = max(b["s22_db"], lo["s22_db"], hi["s22_db"])
-        # phase error at typical, the worse cap-corner imbalance, S22 kept below -13 dB at the cap
-        # corners, output power held, and the elements kept near the design equations
-        return [b["phase_err"] / 0.5, max(lo["imb_db"], hi["imb_db"]) / 0.1, max(0.0, s22 + 13.0) / 0.2,
-                (b["pout_dbm"] - ref) / 0.2] + [(xi - 1.0) / 0.2 for xi in x]
-    ref = balun_solve(spec, spec.flo)["pout_dbm"]
-    sol = least_squares(res, x0=[1.0, 1.0, 1.0, 1.0], bounds=([0.6] * 4, [1.5] * 4), diff_step=1e-3)
-    return tuple(float(x) for x in sol.x)
+    def worst(x):
+        k = dict(zip(RECENTRE, np.exp(x)))
+        rows = balun_corners(spec, facts, k=k, extremes=True)
+        pen = sum(max(0.0, r["s22_db"] + 11.0) + 20 * max(0.0, r["imb_db"] - 0.4)
+                  + 0.5 * max(0.0, r["phase_err"] - 3.0) for r in rows)
+        return -min(r["pout_dbm"] for r in rows) + 10 * pen
+    res = differential_evolution(worst, [(math.log(0.4), math.log(2.5))] * len(RECENTRE), seed=1,
+                                 maxiter=60, popsize=12, tol=1e-4, polish=True)
+    return {n: float(v) for n, v in zip(RECENTRE, np.exp(res.x))}
 
 
-def balun_corners(spec: DacSpec, facts: dict, k=(1.0, 1.0, 1.0, 1.0)) -> list[dict]:
+def balun_corners(spec: DacSpec, facts: dict, topology="piT", k=None, extremes=False) -> list[dict]:
+    """All 9 cap x res corners (or only typ and the four extreme pairs)."""
     rows = []
     for c in ("typ", "bcs", "wcs"):
         for r in ("typ", "bcs", "wcs"):
+            if extremes and (c == "typ") != (r == "typ"):
+                continue
             cs = facts[f"cmim_{c}"][0] / facts["cmim_typ"][0]
             rs = facts[f"rsh_rppd_{r}"][0] / facts["rsh_rppd_typ"][0]
-            b = balun_solve(spec, spec.flo, cscale=cs, rscale=rs, k=k)
+            b = balun_solve(spec, spec.flo, cscale=cs, rscale=rs, topology=topology, k=k)
             b.update(cap=c, res=r, cscale=cs, rscale=rs)
             rows.append(b)
     return rows
@@ -205,20 +267,21 @@ def analyse(spec: DacSpec) -> dict:
     # ---- output power and the balun
     i1 = 2 / math.pi * spec.ifs
     bal = lattice_values(RIN_DIFF, spec.rload, spec.flo)
-    reff = RIN_DIFF * R_TERM / (RIN_DIFF + R_TERM)
+    reff = RIN_DIFF * R_TERM / (RIN_DIFF + R_TERM)   # before re-centring
     lossless = 0.5 * i1 ** 2 * reff * (reff / RIN_DIFF)        # power into the (lossless) balun input
-    raw = balun_solve(spec, spec.flo)
-    global CAP_CORNER_SPAN
-    CAP_CORNER_SPAN = (facts["cmim_bcs"][0] / facts["cmim_typ"][0], facts["cmim_wcs"][0] / facts["cmim_typ"][0])
-    k = recentre(spec)
+    ideal = balun_corners(spec, facts)
+    k = recentre(spec, facts)
     typ = balun_solve(spec, spec.flo, k=k)
-    corners = balun_corners(spec, facts, k)
+    corners = balun_corners(spec, facts, k=k)
+    lat = balun_corners(spec, facts, topology="lattice")
     r["power"] = {"ifs": spec.ifs, "i1_per_side": i1, "rin_diff": RIN_DIFF, "r_term": R_TERM, "reff": reff,
                   "p_balun_in_dbm": 10 * math.log10(lossless / 1e-3),
                   "balun_loss_db": 10 * math.log10(lossless / 1e-3) - typ["pout_dbm"],
                   "pout_dbm": typ["pout_dbm"], "vside_pk": typ["vside"], "vmin_drain": params.VDD - typ["vside"],
                   "vmax_drain": params.VDD + typ["vside"]}
-    r["balun"] = {**bal, "typ": typ, "raw": raw, "k": k, "corners": corners,
+    from .balun import design as bdesign
+    ev = bdesign.element_values(reff, spec.rload, spec.flo, k=RIN_DIFF / R_TERM)
+    r["balun"] = {**bal, "typ": typ, "corners": corners, "ideal": ideal, "k": k, "lattice": lat, "elements": ev,
                   "c_area_um2": bal["C"] / facts["cmim_typ"][0],
                   "rterm_squares": R_TERM / facts["rsh_rppd_typ"][0],
                   "spiral": wheeler_square(bal["L"])}
@@ -272,14 +335,15 @@ def analyse(spec: DacSpec) -> dict:
     ampm = math.degrees(math.atan(2 * math.pi * spec.flo * c_dd * rside))
     r["ampm"] = {"delta_c": c_dd, "r_side": rside, "ampm_deg": ampm}
     # ---- area
-    sp = r["balun"]["spiral"]
-    a_spiral = 2 * (sp["d_out"] + 40) ** 2 * 1e-6 if sp else float("nan")   # two spirals + 20 um keep-out
+    q_l, g_l = spiral_q(round(ev["L1"], 13), spec.flo)
+    n_spirals = sum(1 for e in balun_elements(spec) if e[3] == "L")
+    a_spiral = n_spirals * (g_l.d_out + 40) ** 2 * 1e-6                   # each with a 20 um keep-out
     a_mim = (2 * bal["C"] + 20e-12) / facts["cmim_typ"][0] * 1e-6 * 1.3     # balun caps + 20 pF VDD decap
     rows_, cols_ = spec.matrix_shape()
     a_array = (rows_ + 2) * (cols_ + 2) * 12 * 20 * 1e-6 * 1.5 + spec.lsb * 12 * 20 * 1e-6
     a_dec = 0.012 * (2 ** spec.msb / 16) ** 0.5
     area = (a_spiral + a_mim + a_array + a_dec) * 1.5                        # 50 % routing/spacing
-    r["area"] = {"spirals": a_spiral, "mim": a_mim, "array": a_array, "decoder": a_dec, "total": area}
+    r["area"] = {"n_spirals": n_spirals, "spirals": a_spiral, "mim": a_mim, "array": a_array, "decoder": a_dec, "total": area}
     # ---- spec rows
     pw = [b["pout_dbm"] for b in corners]
     r["spec_rows"] = {
@@ -312,28 +376,34 @@ def report(spec: DacSpec, r: dict) -> str:
              f"fundamental I1 = 2/pi * I_FS = {eng(p['i1_per_side'], 'A')}")
     L.append(f"- balun input {p['rin_diff']:g} ohm diff. || rppd termination {p['r_term']:g} ohm = "
              f"{p['reff']:.0f} ohm seen by the DAC")
-    L.append(f"- power into a lossless balun: {p['p_balun_in_dbm']:.2f} dBm; balun loss (Q_L = {Q_SPIRAL:g}, "
+    L.append(f"- power into a lossless balun: {p['p_balun_in_dbm']:.2f} dBm; balun loss (spiral Q from our model, "
              f"Q_C = {Q_MIM:g}) {p['balun_loss_db']:.2f} dB; Pout = {p['pout_dbm']:.2f} dBm at typical")
     L.append(f"- swing {p['vside_pk']:.3f} V peak per side: drains between {p['vmin_drain']:.3f} V and "
              f"{p['vmax_drain']:.3f} V")
-    L.append("\n## Balun element values (lattice, X = sqrt(Rin * RL))\n")
-    L.append(f"- X = {b['X']:.1f} ohm, L = {eng(b['L'], 'H')}, C = {eng(b['C'], 'F')} "
-             f"(MIM {b['c_area_um2']:.0f} um^2 at the kit cap density)")
-    L.append(f"- rppd termination: {b['rterm_squares']:.2f} squares at the kit sheet resistance "
-             "(role: back-termination across OUTP-OUTN, sets S22; carries no DC)")
-    if b["spiral"]:
-        sp = b["spiral"]
-        L.append(f"- first spiral estimate (modified Wheeler): d_out {sp['d_out']:.0f} um, {sp['turns']:g} turns, "
-                 f"w {sp['w']:g} um, s {sp['s']:g} um")
-    kk = b["k"]
-    L.append(f"- ideal values with lossy elements: phase error {b['raw']['phase_err']:.1f} deg, imbalance "
-             f"{b['raw']['imb_db']:.2f} dB; re-centred (least squares on the nodal model) with factors "
-             f"series L {kk[0]:.3f}, shunt C {kk[1]:.3f}, series C {kk[2]:.3f}, shunt L {kk[3]:.3f} -> "
-             f"{b['typ']['phase_err']:.2f} deg, {b['typ']['imb_db']:.3f} dB at typical")
-    L.append("\n| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg |\n|---|---|---|---|---|---|")
-    for c in b["corners"]:
+    L.append("\n## Balun element values\n")
+    L.append(f"- plain lattice (thesis 3.3): X = sqrt(Rin * RL) = {b['X']:.1f} ohm, L = {eng(b['L'], 'H')}, "
+             f"C = {eng(b['C'], 'F')}")
+    ev = b["elements"]
+    L.append(f"- chosen design (dutile/balun/design.py: low-pass pi arm P, high-pass T arm N, DC feeds, DC block), "
+             f"X = {ev['X']:.1f} ohm: " + ", ".join(
+                 f"{n} {eng(ev[n], 'H' if n.startswith('L') else 'F')}" for n in
+                 ("L1", "Cp", "Co", "C1a", "C1b", "Lm", "L3", "L2", "Cn", "Cb")))
+    L.append(f"- with the design-equation values and the spirals' own Q: worst-corner Pout "
+             f"{min(c['pout_dbm'] for c in b['ideal']):.2f} dBm, S22 {max(c['s22_db'] for c in b['ideal']):.1f} dB, "
+             f"imbalance {max(c['imb_db'] for c in b['ideal']):.2f} dB; re-centred on the lossy nodal model "
+             "(capacitors and Rt; spirals fixed) with factors " + ", ".join(f"{n} {v:.3f}" for n, v in b["k"].items())
+             + " -> the corner table below")
+    L.append(f"- rppd back-termination Rt = {R_TERM:g} ohm across OUTP-OUTN = "
+             f"{b['rterm_squares']:.2f} squares at the kit sheet resistance (role: sets S22; no DC)")
+    q, g = spiral_q(round(ev["L1"], 13), spec.flo)
+    L.append(f"- each balun inductor by our spiral sizing (dutile.spiral.design.size_for): {g}, Q = {q:.2f} at the LO "
+             f"(modified-Wheeler first estimate was d_out {b['spiral']['d_out']:.0f} um, {b['spiral']['turns']:g} turns "
+             f"at w {b['spiral']['w']:g} um)")
+    L.append("\n| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg | lattice: imbalance dB | "
+             "lattice: phase err deg |\n|---|---|---|---|---|---|---|---|")
+    for c, l in zip(b["corners"], b["lattice"]):
         L.append(f"| {c['cap']} | {c['res']} | {c['pout_dbm']:.2f} | {c['s22_db']:.1f} | {c['imb_db']:.3f} | "
-                 f"{c['phase_err']:.2f} |")
+                 f"{c['phase_err']:.2f} | {l['imb_db']:.3f} | {l['phase_err']:.2f} |")
     L.append("\n## Headroom of the switch (ngspice, kit models)\n")
     L.append("| MOS corner | switch W | cell current | switch source V | min drain V (sat.) | "
              "margin to drain trough | tail room - (Vov_src + Vov_cas) |\n|---|---|---|---|---|---|---|")
@@ -362,7 +432,7 @@ def report(spec: DacSpec, r: dict) -> str:
     L.append(f"- code-dependent output capacitance {eng(am['delta_c'], 'F')} per side into {am['r_side']:.0f} ohm "
              f"-> {am['ampm_deg']:.2f} deg; delay spread between cells is removed by the per-cell LO retiming")
     L.append("\n## Area budget\n")
-    L.append(f"- spirals {a['spirals']:.3f} mm2, MIM {a['mim']:.4f} mm2, array {a['array']:.4f} mm2, "
+    L.append(f"- {a['n_spirals']} spirals {a['spirals']:.3f} mm2, MIM {a['mim']:.4f} mm2, array {a['array']:.4f} mm2, "
              f"decoder {a['decoder']:.4f} mm2; with 50 % routing {a['total']:.3f} mm2")
     L.append("\n## Thesis LC balun (000_0fe3a43c1dbda7e0.txt Table 4-5, 0.18 um CMOS; compared only)\n")
     L.append(f"- thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = {eng(b['L'], 'H')}, C = {eng(b['C'], 'F')} "

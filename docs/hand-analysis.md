@@ -44,16 +44,16 @@ tests/test_hand.py fails if this file and the script disagree.
 
 | Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |
 |---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.5 | +0.496 | into 50 ohm, full code, every corner of the set |
-| Supply current | mA | <= 6 | <= 6 | 6.21 | -0.211 | whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner |
+| Output at full code | dBm | >= -3 | >= -3 | -2.22 | +0.781 | into 50 ohm, full code, every corner of the set |
+| Supply current | mA | <= 6 | <= 6 | 5.82 | +0.181 | whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner |
 | Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.138 | +0.362 | best-fit line, every corner and every Monte Carlo run |
 | Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0915 | +0.408 | every corner and every Monte Carlo run |
-| AM-PM over codes | deg | <= 5 | <= 5 | 4.53 | +0.466 | max - min output phase over codes 1..full, every corner |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 2 | 1.39 | +0.605 | between the two inputs' paths at the LO, every cap/res corner |
-| Balun phase error | deg | <= 5 | <= 5 | 3.59 | +1.41 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner |
-| S22 | dB | <= -10 | <= -10 | -13.5 | +3.5 | at the RF output, LO frequency, DAC at mid and full code, every corner |
-| Second harmonic | dBc | <= -25 | <= -25 | -25.4 | +0.403 | at the RF output, full code and worst over codes, every corner |
-| Tile area | mm2 | <= 0.6 | <= 0.6 | 0.328 | +0.272 | GDS bounding box of the finished tile |
+| AM-PM over codes | deg | <= 5 | <= 5 | 3.18 | +1.82 | max - min output phase over codes 1..full, every corner |
+| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.385 | +0.115 | between the two inputs' paths at the LO, every cap/res corner |
+| Balun phase error | deg | <= 5 | <= 5 | 0.637 | +4.36 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner |
+| S22 | dB | <= -10 | <= -10 | -11.3 | +1.25 | at the RF output, LO frequency, DAC at mid and full code, every corner |
+| Second harmonic | dBc | <= -25 | <= -25 | -32.7 | +7.66 | at the RF output, full code and worst over codes, every corner |
+| Tile area | mm2 | <= 0.6 | <= 0.6 | 0.395 | +0.205 | GDS bounding box of the finished tile |
 
 ## Process facts read from the kit
 
@@ -72,40 +72,41 @@ tests/test_hand.py fails if this file and the script disagree.
 
 - full-scale current I_FS = 4.397 mA; LO-switched square current per side, fundamental I1 = 2/pi * I_FS = 2.799 mA
 - balun input 500 ohm diff. || rppd termination 900 ohm = 321 ohm seen by the DAC
-- power into a lossless balun: -0.92 dBm; balun loss (Q_L = 10, Q_C = 50) 1.21 dB; Pout = -2.13 dBm at typical
-- swing 0.400 V peak per side: drains between 0.800 V and 1.600 V
+- power into a lossless balun: -0.92 dBm; balun loss (spiral Q from our model, Q_C = 50) 0.87 dB; Pout = -1.79 dBm at typical
+- swing 0.494 V peak per side: drains between 0.706 V and 1.694 V
 
-## Balun element values (lattice, X = sqrt(Rin * RL))
+## Balun element values
 
-- X = 158.1 ohm, L = 10.07 nH, C = 402.6 fF (MIM 268 um^2 at the kit cap density)
-- rppd termination: 3.46 squares at the kit sheet resistance (role: back-termination across OUTP-OUTN, sets S22; carries no DC)
-- first spiral estimate (modified Wheeler): d_out 256 um, 7.5 turns, w 10 um, s 3 um
-- ideal values with lossy elements: phase error 10.0 deg, imbalance 0.05 dB; re-centred (least squares on the nodal model) with factors series L 1.026, shunt C 1.028, series C 0.977, shunt L 0.978 -> 2.61 deg, 0.062 dB at typical
+- plain lattice (thesis 3.3): X = sqrt(Rin * RL) = 158.1 ohm, L = 10.07 nH, C = 402.6 fF
+- chosen design (dutile/balun/design.py: low-pass pi arm P, high-pass T arm N, DC feeds, DC block), X = 163.0 ohm: L1 10.38 nH, Cp 781.2 fF, Co 91.03 fF, C1a 390.6 fF, C1b 390.6 fF, Lm 10.38 nH, L3 10.38 nH, L2 10.38 nH, Cn 390.6 fF, Cb 5.093 pF
+- with the design-equation values and the spirals' own Q: worst-corner Pout -4.42 dBm, S22 -16.6 dB, imbalance 0.93 dB; re-centred on the lossy nodal model (capacitors and Rt; spirals fixed) with factors Cp 0.908, Co 0.619, C1a 0.815, C1b 1.342, Cn 0.628, RtP 1.781, RtN 2.395 -> the corner table below
+- rppd back-termination Rt = 900 ohm across OUTP-OUTN = 3.46 squares at the kit sheet resistance (role: sets S22; no DC)
+- each balun inductor by our spiral sizing (dutile.spiral.design.size_for): d_out=194.41u w=6u s=2u turns=8, Q = 6.49 at the LO (modified-Wheeler first estimate was d_out 256 um, 7.5 turns at w 10 um)
 
-| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg |
-|---|---|---|---|---|---|
-| typ | typ | -2.13 | -17.6 | 0.062 | 2.61 |
-| typ | bcs | -2.43 | -20.3 | 0.064 | 2.96 |
-| typ | wcs | -1.88 | -15.7 | 0.060 | 2.32 |
-| bcs | typ | -1.96 | -16.9 | 1.357 | 3.21 |
-| bcs | bcs | -2.28 | -18.5 | 1.395 | 3.59 |
-| bcs | wcs | -1.69 | -15.4 | 1.326 | 2.90 |
-| wcs | typ | -2.22 | -14.9 | 1.357 | 2.90 |
-| wcs | bcs | -2.50 | -16.8 | 1.394 | 3.30 |
-| wcs | wcs | -1.98 | -13.5 | 1.327 | 2.57 |
+| cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg | lattice: imbalance dB | lattice: phase err deg |
+|---|---|---|---|---|---|---|---|
+| typ | typ | -1.79 | -15.7 | 0.044 | 0.33 | 0.113 | 10.14 |
+| typ | bcs | -1.96 | -16.7 | 0.019 | 0.33 | 0.112 | 10.48 |
+| typ | wcs | -1.64 | -15.0 | 0.066 | 0.34 | 0.113 | 9.85 |
+| bcs | typ | -1.71 | -11.7 | 0.332 | 0.59 | 1.147 | 10.02 |
+| bcs | bcs | -1.89 | -12.1 | 0.307 | 0.53 | 1.185 | 10.37 |
+| bcs | wcs | -1.56 | -11.3 | 0.353 | 0.64 | 1.115 | 9.74 |
+| wcs | typ | -2.06 | -16.2 | 0.363 | 0.39 | 1.224 | 10.77 |
+| wcs | bcs | -2.22 | -17.3 | 0.385 | 0.34 | 1.254 | 11.18 |
+| wcs | wcs | -1.92 | -15.4 | 0.344 | 0.43 | 1.199 | 10.44 |
 
 ## Headroom of the switch (ngspice, kit models)
 
 | MOS corner | switch W | cell current | switch source V | min drain V (sat.) | margin to drain trough | tail room - (Vov_src + Vov_cas) |
 |---|---|---|---|---|---|---|
-| tt | 3.989 um | 279.2 uA | 0.430 | 0.830 | -0.030 | +0.080 |
-| ff | 3.989 um | 279.2 uA | 0.481 | 0.860 | -0.060 | +0.131 |
-| ss | 3.989 um | 279.2 uA | 0.381 | 0.800 | -0.000 | +0.031 |
+| tt | 2.792 um | 279.2 uA | 0.368 | 0.830 | -0.124 | +0.018 |
+| ff | 2.792 um | 279.2 uA | 0.421 | 0.855 | -0.149 | +0.071 |
+| ss | 2.792 um | 279.2 uA | 0.317 | 0.795 | -0.089 | -0.033 |
 
 ## Supply current budget
 
-- DAC core (code-independent: disabled cells dump to VDD) 4.397 mA; switch gates 435.1 fF + latches 136 fF at the LO -> 1.713 mA; bias 100 uA; total 6.211 mA (Cox 15.41 fF/um^2 from the kit oxide)
-- efficiency Pout / P_DC = 8.2 %
+- DAC core (code-independent: disabled cells dump to VDD) 4.397 mA; switch gates 304.6 fF + latches 136 fF at the LO -> 1.322 mA; bias 100 uA; total 5.819 mA (Cox 15.41 fF/um^2 from the kit oxide)
+- efficiency Pout / P_DC = 9.5 %
 
 ## Matching (Pelgrom, kit mismatch parameters)
 
@@ -115,15 +116,15 @@ tests/test_hand.py fails if this file and the script disagree.
 
 ## Second harmonic
 
-- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -1.4 dB -> HD2 -25.4 dBc
+- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -8.6 dB -> HD2 -32.7 dBc
 
 ## AM-PM
 
-- code-dependent output capacitance 31.41 fF per side into 161 ohm -> 4.53 deg; delay spread between cells is removed by the per-cell LO retiming
+- code-dependent output capacitance 21.99 fF per side into 161 ohm -> 3.18 deg; delay spread between cells is removed by the per-cell LO retiming
 
 ## Area budget
 
-- spirals 0.175 mm2, MIM 0.0180 mm2, array 0.0134 mm2, decoder 0.0120 mm2; with 50 % routing 0.328 mm2
+- 4 spirals 0.220 mm2, MIM 0.0180 mm2, array 0.0134 mm2, decoder 0.0120 mm2; with 50 % routing 0.395 mm2
 
 ## Thesis LC balun (000_0fe3a43c1dbda7e0.txt Table 4-5, 0.18 um CMOS; compared only)
 
