@@ -171,7 +171,8 @@ def devices(p: SwitchParams) -> list[Dev]:
     ]
     pm += _split("MPGP", "p", p.w_drv_p, L, "GP", "NA", "VDD")
     pm += _split("MPGN", "p", p.w_drv_p, L, "GN", "NB", "VDD")
-    return nm + pm
+    # every device wider than its finger limit becomes parallel instances (scaled gate chain too)
+    return [x for d in nm + pm for x in _split(d.name, d.kind, d.w, d.l, d.d, d.g, d.s)]
 
 
 def hdl21_module(p: SwitchParams, bulks: tuple[str, str] = ("VSS", "VDD")):
