@@ -50,12 +50,16 @@ def test_signoff(built, name):
     assert r["counts"]["corner"] == 4
     assert r["area_mm2"] <= 0.6
     # LEF: every port of the LVS view is a pin OpenROAD sees
-    from dutile.array.lvs import ports
-    n_ports = 8 + s.n_unary + s.lsb
+    n_ports = 7 + s.n_unary + s.lsb     # OUTP OUTN VDD VSS IREF LO LOB + enables
     assert r["lef_openroad"]["pins"] == n_ports
     assert abs(r["lef_openroad"]["width_um"] - r["bbox_um"][0]) < 0.01
     cdl = (out / r["cdl"]).read_text()
-    assert cdl.count("sg13_lv_nmos") > 0 and " X" not in cdl   # flat: no black-box calls
+    # flat: only M / R cards, no subcircuit call of our own cells (no black box)
+    assert cdl.count("sg13_lv_nmos") > 0
+    assert not [l for l in cdl.splitlines() if l[:1] in "Xx"]
+    # the simulation view's bias-branch devices are in the LVS view
+    for dev in ("Mxb_rs", "Mxb_rc", "Mxb_cs", "Mxb_p1", "Mxb_p2", "Mxb_vc", "Mxb_cn", "Mxb_cc"):
+        assert dev + " " in cdl
 
 
 def test_planted_drain_short_fails_lvs(built, tmp_path):

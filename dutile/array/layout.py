@@ -84,6 +84,7 @@ class ArrayLayout:
     bbox_um: tuple = (0.0, 0.0)
     pins: dict = field(default_factory=dict)     # pin -> (layer, box um)
     switch_pins: dict = field(default_factory=dict)  # weight -> {port: track box um, cell frame}
+    bias: list = field(default_factory=list)     # bias-branch devices (from the sim netlist)
 
 
 def top_name(spec: DacSpec) -> str:
@@ -158,6 +159,122 @@ def _switch_cells(ly, spec: DacSpec, weights, tmp: Path) -> dict:
         out[w] = {"name": p.name, "cell": c, "pins": pins,
                   "bbox": (bb.left, bb.bottom, bb.right, bb.top), "params": p}
     return out
+
+
+def bias_devices(spec: DacSpec) -> list[dict]:
+    """The bias-branch devices of the simulation netlist (dutile.array.netlist.generate), parsed
+    from its `xb_` lines, so layout and LVS view carry exactly those devices."""
+    from .netlist import generate
+    devs = []
+    for ln in generate(spec).text.splitlines():
+        f = ln.split()
+        if not f or not f[0].startswith("xb_"):
+            continue
+        kv = dict(t.split("=") for t in f[6:])
+        num = lambda v: float(v.strip("'").rstrip("u"))
+        devs.append({"name": f[0], "d": f[1], "g": f[2], "s": f[3], "b": f[4], "model": f[5],
+                     "w": num(kv["w"]), "l": num(kv["l"]), "ng": int(kv.get("ng", 1))})
+    return devs
+
+
+BIAS_RAILS = ("VSS", "IREF", "VBC", "bx", "bp", "VDD")
+
+
+def _bias_block(ly, d: "_D", spec: DacSpec, x_start: float):
+    """Bias branch below the bottom guard row: kit PCells in one row (gate poly bar below each
+    device, S strips to a Metal2 strap via Via1, D strips up on Metal1 to a Metal1/Metal2 bar),
+    every terminal on a Metal3 vertical down to its Metal4 rail (BIAS_RAILS).  PMOS fingers are
+    chosen so that the NWell stays under 3 um tall (no generated nBuLay), total W as the netlist.
+    Returns {rail: y}, x_end, the per-device draw record."""
+    import math
+    from ..unitcell.layout import Drawer
+    dr = Drawer(ly, d.cell)
+    devs = bias_devices(spec)
+    for v in devs:
+        if v["model"].endswith("pmos"):
+            # fewest fingers with finger width <= 1.75 um (NWell = finger + 1.2 < 3 um) and
+            # on the 5 nm grid (LVS compares the total W exactly)
+            n0 = max(v["ng"], math.ceil(v["w"] / 1.75 - 1e-9))
+            v["ngl"] = next((k for k in range(n0, n0 + 200)
+                             if abs(round(v["w"] / k / 0.005) * 0.005 * k - v["w"]) < 1e-6), None)
+            if v["ngl"] is None:
+                raise ValueError(f"array bias: PMOS W {v['w']} um cannot be split on the 5 nm grid")
+        else:
+            v["ngl"] = v["ng"]
+        v["h"] = v["w"] / v["ngl"]
+    hmax = max(v["h"] for v in devs)
+    y0 = -1.6 - 0.8 - hmax
+    rail_y = {n: y0 - 1.6 - k * 1.0 for k, n in enumerate(BIAS_RAILS)}
+    x = x_start
+    order = [v for v in devs if v["model"].endswith("nmos")] + [v for v in devs if v["model"].endswith("pmos")]
+    drops = []       # (net, x, y) Metal3 drop points
+    nw = None
+    for k, v in enumerate(order):
+        pm = v["model"].endswith("pmos")
+        if pm and nw is None:
+            x += 1.4
+            nw = [x - 0.2, None]
+        x0 = x + 1.7
+        name = "pmos" if pm else "nmos"
+        import klayout.db as kdb
+        pc = kit.pcell(ly, name, w=f"{v['w']:g}u", l=f"{v['l']:g}u", ng=str(v["ngl"]))
+        d.cell.insert(kdb.CellInstArray(pc.cell_index(), kdb.Trans(_s(x0), _s(y0))))
+        # merged: the pmos PCell draws some strips twice
+        m1 = sorted(kdb.Region(pc.begin_shapes_rec(ly.layer(*kit.layer("Metal1")))).merged().each(), key=lambda q: q.bbox().left)
+        gp = sorted(kdb.Region(pc.begin_shapes_rec(ly.layer(*kit.layer("GatPoly")))).merged().each(), key=lambda q: q.bbox().left)
+        act = kdb.Region(pc.begin_shapes_rec(ly.layer(*kit.layer("Activ")))).bbox()
+        f = lambda b: (x0 + b.left / 1000, y0 + b.bottom / 1000, x0 + b.right / 1000, y0 + b.top / 1000)
+        strips, gates, a = [f(q.bbox()) for q in m1], [f(q.bbox()) for q in gp], f(act)
+        h = a[3] - a[1]
+        ya, yt = a[1], a[3]
+        # gate bar below
+        gx0, gx1 = gates[0][0], gates[-1][2]
+        yb = ya - 0.18 - 0.36
+        d.box("GatPoly", gx0, yb, gx1, ya - 0.18)
+        for gg in gates:
+            dr.conts(gg[0] + 0.07, gg[2] - 0.07, yb + 0.18)
+        d.box("Metal1", gx0 - 1.0, yb + 0.05, gx1, yb + 0.31)
+        xg = gx0 - 0.75
+        dr.via1(xg, yb + 0.18)
+        dr.via2(xg, yb + 0.18)
+        drops.append((v["g"], xg, yb + 0.18))
+        # S strips (even): Via1 at mid height onto a Metal2 strap, out to the left
+        ym = (ya + yt) / 2
+        xs = x0 - 1.45
+        for i, st in enumerate(strips):
+            if i % 2 == 0:
+                dr.via1((st[0] + st[2]) / 2, ym)
+        d.box("Metal2", xs - 0.2, ym - 0.2, strips[-1 if len(strips) % 2 else -2][2], ym + 0.2)
+        dr.via2(xs, ym)
+        drops.append((v["s"], xs, ym))
+        # D strips (odd): Metal1 up to the D bar, out to the right
+        yd = yt + 0.3
+        odd = [st for i, st in enumerate(strips) if i % 2 == 1]
+        for st in odd:
+            d.box("Metal1", st[0], st[1], st[2], yd + 0.25)
+            dr.via1((st[0] + st[2]) / 2, yd + 0.25)
+        xd = a[2] + 0.75
+        d.box("Metal1", odd[0][0] - 0.1, yd, odd[-1][2] + 0.1, yd + 0.5)
+        d.box("Metal2", odd[0][0] - 0.1, yd, xd + 0.2, yd + 0.5)
+        dr.via2(xd, yd + 0.25)
+        drops.append((v["d"], xd, yd + 0.25))
+        v["drawn"] = (x0, y0, a)
+        x = xd + 0.6
+    # NWell tap (kit ntap1 PCell) and the NWell around the PMOS group
+    import klayout.db as kdb
+    xt = x + 0.6
+    nt = kit.pcell(ly, "ntap1")
+    d.cell.insert(kdb.CellInstArray(nt.cell_index(), kdb.Trans(_s(xt), _s(y0))))
+    dr.via1(xt + 0.39, y0 + 0.39)
+    dr.via2(xt + 0.39, y0 + 0.39)
+    drops.append(("VDD", xt + 0.39, y0 + 0.39))
+    pmos_top = max(v["drawn"][2][3] for v in devs if v["model"].endswith("pmos"))
+    d.box("NWell", nw[0], y0 - 0.6, xt + 0.78 + 0.6, max(pmos_top, y0 + 0.78) + 0.6)
+    x_end = xt + 0.78 + 1.0
+    for net, xx, yy in drops:
+        d.box("Metal3", xx - 0.2, rail_y[net] - 0.2, xx + 0.2, yy)
+        d.stack(xx, rail_y[net], 3, 4)
+    return rail_y, x_end, devs
 
 
 def build(spec: DacSpec, out: Path) -> ArrayLayout:
@@ -319,13 +436,27 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     yv = ytop + Gd / 2
     d.sq("Via1", xv, yv, 0.19)
     d.stack(xv, yv, 2, 3)
-    # bias pins at the left end of the bottom guard row's Metal4 buses
-    d.pin("Metal4", "VBN", Gd + 0.2, 0.2, Gd + 0.8, 0.5)
-    d.pin("Metal4", "VBC", Gd + 0.2, 0.8, Gd + 0.8, 1.1)
-    pins["VBN"] = ("Metal4", (Gd + 0.2, 0.2, Gd + 0.8, 0.5))
-    pins["VBC"] = ("Metal4", (Gd + 0.2, 0.8, Gd + 0.8, 1.1))
+    # bias branch below the bottom guard row; VBN (= IREF) and VBC reach the Metal4 buses of
+    # the bottom guard row by Metal5 verticals, VSS the guard corner, VDD the VDD bus
+    rail_y, x_end, bdevs = _bias_block(ly, d, spec, Gd + 3.6)
+    xv_vdd = (bus["VDD"][0] + bus["VDD"][1]) / 2
+    for net, xx, yy, lo in (("VSS", 0.6, 0.6, 1), ("IREF", 1.6, 0.35, 4), ("VBC", 2.6, 0.97, 4)):
+        d.box("Metal4", xx - 0.2, rail_y[net] - 0.25, x_end, rail_y[net] + 0.25)
+        d.stack(xx, rail_y[net], 4, 5)
+        d.box("Metal5", xx - 0.2, rail_y[net], xx + 0.2, yy)
+        d.stack(xx, yy, lo, 5)
+        if lo == 1:
+            d.sq("Via1", xx, yy, 0.19)
+    for net in ("bx", "bp"):
+        d.box("Metal4", Gd + 3.6, rail_y[net] - 0.25, x_end, rail_y[net] + 0.25)
+    d.box("Metal4", Gd + 3.6, rail_y["VDD"] - 0.25, xv_vdd + 0.2, rail_y["VDD"] + 0.25)
+    d.box("Metal3", bus["VDD"][0], rail_y["VDD"] - 0.25, bus["VDD"][1], yb0)
+    d.stack(xv_vdd, rail_y["VDD"], 3, 4)
+    ir = (1.4, rail_y["IREF"] - 0.25, 2.2, rail_y["IREF"] + 0.25)
+    d.pin("Metal4", "IREF", *ir)
+    pins["IREF"] = ("Metal4", ir)
     gds = out / f"{top}.gds"
     ly.write(str(gds))
     bb = T.dbbox()
     return ArrayLayout(spec, top, gds, cells, n, p, sz, weights, (round(bb.width(), 3), round(bb.height(), 3)), pins,
-                       {w: s["pins"] for w, s in sw.items()})
+                       {w: s["pins"] for w, s in sw.items()}, bdevs)

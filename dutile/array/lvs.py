@@ -11,9 +11,9 @@ layout to the same single level, so no cell of ours is compared as a black box. 
 VSS (every unit cell carries a VSS tap); each switch cell's NWell is its own net tied to VDD
 by its ntap1 ties.
 
-Differences from the simulation view (stated, not hidden): the bias branch (IREF replica, VBC
-diode, bias capacitors) is not drawn yet, so VBN and VBC are ports of the LVS view and IREF is
-absent.
+Ports and the bias branch are those of the simulation view: VBN is the IREF node, VBC an
+internal net.  Layout-only: dummies, ptap1/ntap1 ties; the bias PMOS are drawn with several
+fingers (NWell under 3 um), compared by total W and L.
 """
 from __future__ import annotations
 
@@ -31,7 +31,7 @@ def _m_lines(cdl: str) -> list[list[str]]:
 def ports(a: ArrayLayout) -> list[str]:
     t = sorted((c.en for c in a.cells if c.kind == "unary"), key=lambda s: int(s[4:]))
     b = sorted((c.en for c in a.cells if c.kind == "binary"), key=lambda s: int(s[4:]))
-    return ["OUTP", "OUTN", "VDD", "VSS", "VBN", "VBC", "LO", "LOB"] + t + b
+    return ["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"] + t + b
 
 
 def netlist(a: ArrayLayout) -> str:
@@ -47,7 +47,7 @@ def netlist(a: ArrayLayout) -> str:
         for u in range(c.weight):
             for f in unit:
                 # Mxs x VBN VSS VSS ... / Mxc D VBC x VSS ...
-                m = {"x": f"x_{c.label}_{u}", "D": s}
+                m = {"x": f"x_{c.label}_{u}", "D": s, "VBN": "IREF"}
                 out.append(" ".join([f"{f[0]}_{c.label}_{u}"] + [m.get(t, t) for t in f[1:5]] + f[5:]))
         sp = SwitchParams(iunit=a.spec.iunit, weight=c.weight)
         pm = {"OUTP": "OUTP", "OUTN": "OUTN", "VDD": "VDD", "VSS": "VSS", "S": s, "LO": "LO",
@@ -63,6 +63,12 @@ def netlist(a: ArrayLayout) -> str:
         out += [f"Rptap{i}_{c.label} VSS VSS ptap1 A=0.6084p P=3.12u" for i in range(npt)]
         out += [f"Rntap{i}_{c.label} VDD {nw} ntap1 A=0.6084p P=3.12u" for i in range(nnt)]
         k += 1
+    # bias branch: the simulation netlist's xb_ devices; PMOS bulks on the bias NWell (ntap1)
+    for v in a.bias:
+        b = "nw_bias" if v["model"].endswith("pmos") else v["b"]
+        out.append(f"M{v['name']} {v['d']} {v['g']} {v['s']} {b} {v['model']} "
+                   f"W={v['w']:g}u L={v['l']:g}u")
+    out.append("Rntap_bias VDD nw_bias ntap1 A=0.6084p P=3.12u")
     for i in range(a.counts["dummy"]):
         for f in dummy:
             out.append(" ".join([f"{f[0]}_d{i}"] + f[1:]))
