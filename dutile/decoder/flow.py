@@ -86,7 +86,7 @@ def synth(spec: DecoderSpec, out: Path) -> dict:
     rtl = out / f"{spec.name}_rtl.v"
     rtl.write_text(verilog(spec))
     lib = sc("lib", LIB_CORNERS["typ"])
-    ys = _fill("synth.ys.tmpl", LIB=lib, RTL=rtl, TOP=spec.name, OUT=out,
+    ys = _fill("synth.ys.tmpl", LIB=lib, LIB_SLOW=sc("lib", LIB_CORNERS["slow"]), RTL=rtl, TOP=spec.name, OUT=out,
                PERIOD_PS=int(PERIOD_NS * 1000),
                DONT_USE_FF=" ".join(f"-dont_use {c}" for c in DONT_USE),
                DONT_USE_ABC=" ".join(f"-dont_use {c}" for c in DONT_USE))

@@ -13,8 +13,11 @@ Architecture (docs/decoder.md):
     The physical cell fed by T[j] is order(rows, cols)[j] (dutile/array/order.py); that
     mapping is wiring in the array, not logic here.
   * The binary LSB bits pass through their flops to B[lsb-1:0].
-Outputs are combinational after the flops; each DAC cell's own latch retimes its enable
-to the LO, so decoder glitches never reach the output.
+  * A second register stage sits on the decoded lines rg/re/cg (2*rows + cols flops) and on
+    the LSBs, so the per-cell logic after it is one gate deep at every size: latency is two
+    CLK cycles for every output.
+Outputs are combinational after the flops (one AO21 level); each DAC cell's own latch
+retimes its enable to the LO, so decoder glitches never reach the output.
 """
 from __future__ import annotations
 
@@ -98,22 +101,34 @@ def verilog(spec: DecoderSpec) -> str:
     else:
         v.append("    wire row = 1'b0;")
     v.append(f"    wire [{cb - 1}:0] col = mq[{cb - 1}:0];")
-    # row thermometer rg[r] = row > r (r = 0..R-1; rg[R-1] = 0), row-equal re[r]
-    v.append(f"    wire [{R - 1}:0] rg, re;")
-    v.append(f"    wire [{C - 1}:0] cg;")
+    # stage-1 decoders: row thermometer rgd[r] = row > r, row-equal red[r], column cgd[c]
+    v.append(f"    wire [{R - 1}:0] rgd, red;")
+    v.append(f"    wire [{C - 1}:0] cgd;")
     for r in range(R):
-        v.append(f"    assign rg[{r}] = (row > {r});")
-    v.append("    assign re[0] = ~rg[0];")
+        v.append(f"    assign rgd[{r}] = (row > {r});")
+    v.append("    assign red[0] = ~rgd[0];")
     for r in range(1, R):
-        v.append(f"    assign re[{r}] = rg[{r - 1}] & ~rg[{r}];")
+        v.append(f"    assign red[{r}] = rgd[{r - 1}] & ~rgd[{r}];")
     for c in range(C):
-        v.append(f"    assign cg[{c}] = (col > {c});")
+        v.append(f"    assign cgd[{c}] = (col > {c});")
+    # stage-2 pipeline register on the decoded lines (and the LSBs, to keep them aligned):
+    # the per-cell logic after it is one gate deep whatever the size
+    v.append(f"    reg [{R - 1}:0] rg, re;")
+    v.append(f"    reg [{C - 1}:0] cg;")
+    if l:
+        v.append(f"    reg [{l - 1}:0] lq2;")
+    v.append("    always @(posedge CLK or negedge RST_N)")
+    v.append("        if (!RST_N) begin")
+    v.append(f"            rg <= 0; re <= 0; cg <= 0;" + (" lq2 <= 0;" if l else ""))
+    v.append("        end else begin")
+    v.append(f"            rg <= rgd; re <= red; cg <= cgd;" + (" lq2 <= lq;" if l else ""))
+    v.append("        end")
     # local logic per cell
     for j in range(n):
         r, c = divmod(j, C)
         v.append(f"    assign T[{j}] = rg[{r}] | (re[{r}] & cg[{c}]);")
     if l:
-        v.append("    assign B = lq;")
+        v.append("    assign B = lq2;")
     v.append("endmodule")
     return "\n".join(v) + "\n"
 
@@ -137,7 +152,7 @@ def testbench(spec: DecoderSpec) -> str:
          "        RST_N = 1; #5;",
          f"        for (code = 0; code < {2 ** m}; code = code + 1)",
          f"          for (lb = 0; lb < {2 ** l}; lb = lb + 1) begin",
-         "            M = code; L = lb; #5 CLK = 1; #5 CLK = 0; #10;",
+         "            M = code; L = lb; #5 CLK = 1; #5 CLK = 0; #5 CLK = 1; #5 CLK = 0; #10;   // latency 2",
          f"            texp = ({n + 1}'b1 << code) - 1;",
          "            checks = checks + 1;",
          "            if (T !== texp" + (f" || B[{l - 1}:0] !== lb[{l - 1}:0]" if l else "") + ") begin",
