@@ -3,7 +3,8 @@ deck (no density) and kit LVS against dutile.array.lvs, Magic LEF read back by O
 planted faults that edit the built GDS with klayout.db.
 
 Short form: N = 6 (default split and unit current) and N = 4 (default split, unit current
-69.8 uA, see test_n4_default_iunit below).  Long form (tests/test_array_layout_sizes.py):
+69.8 uA: at its default 293 uA the switch leaf cell fails NBL.a, see
+tests/test_array_layout_sizes.py).  Long form (tests/test_array_layout_sizes.py):
 N = 4..8 and two extra splits at N = 6."""
 from __future__ import annotations
 
@@ -119,22 +120,3 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
     d = run_drc(bad, r["top"], tmp_path / "drc")
     print(d.summary())
     assert d.violations.get("TM1.b", 0) >= 1
-
-
-@pytest.mark.long
-def test_n4_default_iunit(tmp_path):
-    """N = 4 at its default unit current (293.3 uA, 1.17 mA per unary switch): currently fails
-    on the SWITCH leaf cell itself (NBL.a inside dutile_sw_i2933_w4/_w2, reproduced on the
-    switch GDS alone), not on the array routing.  Strict xfail: turns red when the leaf is fixed
-    so this test becomes a plain pass."""
-    from dutile.array import flow
-    s = make_spec(4)
-    try:
-        r = flow.run(s, tmp_path, lef=False)
-        ok = r["drc_total"] == 0 and r["lvs_match"]
-    except RuntimeError as e:
-        print(e)
-        ok = False
-        assert "NBL.a" in str(e)
-    if not ok:
-        pytest.xfail("switch leaf NBL.a at 293 uA units")

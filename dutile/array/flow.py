@@ -49,10 +49,9 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True) -> dic
         lv = run_lvs(a.gds, cdl, a.top, out / "lvs")
         sec["lvs"] = time.time() - t
         res.update(drc_total=d.total, drc=d.violations, lvs_match=lv.match)
-        if not d.clean:
-            raise RuntimeError(f"array {spec.name}: {d.summary()}")
-        if not lv.match:
-            raise RuntimeError(f"array {spec.name}: {lv.summary()}")
+        if not (d.clean and lv.match):
+            raise RuntimeError(f"array {spec.name}: {d.summary()}; "
+                               f"LVS {'match' if lv.match else 'MISMATCH'}")
     if lef:
         t = time.time()
         f = write_lef(a.gds, a.top, out / f"{a.top}.lef", out / "magic_lef")
