@@ -66,3 +66,13 @@ def test_half_width_fault_edits_one_instance():
     t = an.half_width_fault(a.text, a.unit_name, inst)
     assert t.count(a.unit_name + "_halfw") == 2        # subckt definition + one instance
     assert t != a.text
+
+
+def test_half_width_fault_two_instances():
+    s = make_spec(6)
+    a = an.generate(s)
+    insts = next(c for c in a.cells if c[0] == "unary")[4]
+    t = an.half_width_fault(a.text, a.unit_name, insts[0])
+    t = an.half_width_fault(t, a.unit_name, insts[1])
+    assert t.count(f".SUBCKT {a.unit_name}_halfw ") == 1
+    assert t.count(f" {a.unit_name}_halfw\n") == 2

@@ -167,6 +167,8 @@ def half_width_fault(text: str, unit_name: str, instance: str) -> str:
     if not pat.search(text):
         raise ValueError(f"instance {instance} not in the netlist")
     text = pat.sub(rf"\1 {half}", text)
+    if f".SUBCKT {half} " in text:          # a second faulted instance reuses the copy
+        return text
     return text.replace(sub, sub + "\n" + new_sub, 1)
 
 

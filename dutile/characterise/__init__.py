@@ -1,0 +1,1 @@
+"""Characterisation of the DAC array driving the balun (issue 7)."""

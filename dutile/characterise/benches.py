@@ -1,0 +1,147 @@
+"""ngspice bench decks of the transistor-level DAC array driving the balun's simulation view.
+
+Bench elements (ideal, outside the signed-off blocks): the 1.2 V supply VDD (its current is the
+tile's supply current: array, latches, gate drivers, bias branch, the reference current IREF
+drawn from VDD, and the DAC current through the balun inductors), IREF, the LO/LOB square
+waves (20 ps edges), the enable pins (decoder replaced by its thermometer/binary outputs), the
+load resistor RL (spec.rload) or the 50 ohm sp port.
+
+Decks:
+  tran_deck : one deck per (corner, MC run, chunk of codes); codes run one after the other with
+              `alter` on the enable sources; settled window written by `wrdata`.
+  sp_deck   : S22 at the RF output (ngspice `sp`, port at OUT) and the balun's in-situ path
+              transfers (two `ac` runs, unit AC current into OUTP then OUTN), the DAC held
+              static at a code with LO high (enabled cells steer into OUTP) or LO low (OUTN);
+              the retiming latches are put in the state of the code by `.nodeset`.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from .. import kit
+from ..array import netlist as an
+from ..params import DacSpec, VDD
+
+T_EDGE = 20e-12
+SETTLE_PERIODS = 8         # periods before the Fourier window (8 vs 25 periods: 0.05 dB, 0.1 deg at full code, tt)
+WINDOW_PERIODS = 4         # periods in the Fourier window
+TSTEP = 4e-12
+
+
+def balun_view(spec: DacSpec, build_root: Path | None = None) -> tuple[str, str]:
+    """(simulation-view text, where it came from).  Order: the balun stage's output
+    build/<size>/balun/balun_sim.spice; the balun stage's re-centred cache under build/; the
+    balun tests' cached re-centred design (tests/cases/balun_2p5G.json) at 2.5 GHz / 50 ohm;
+    else the balun design loop is run (slow)."""
+    from ..balun import flow
+    from ..balun.netlist import Balun
+    root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
+    f = root / spec.name / "balun" / "balun_sim.spice"
+    if f.exists():
+        return f.read_text(), str(f)
+    repo = Path(__file__).resolve().parents[2]
+    cands = [root / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json"]
+    if abs(spec.flo - 2.5e9) < 1 and abs(spec.rload - 50) < 1e-9:
+        cands.append(repo / "tests" / "cases" / "balun_2p5G.json")
+    for c in cands:
+        if c.exists():
+            d = json.loads(c.read_text())
+            return Balun(flow.params_from_json(d["params"])).sim_view(), str(c)
+    d = flow.design_balun(spec.flo, spec.rload, spec.ifs, cache=cands[0])
+    return Balun(d["params"]).sim_view(), "dutile.balun.flow.design_balun"
+
+
+def _common(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, mismatch: bool,
+            array_file: str, balun_file: str) -> list[str]:
+    T = 1.0 / spec.flo
+    return [
+        f"* dutile characterisation {spec.name} {corner.name}{' mismatch' if mismatch else ''}",
+        corner.lib_lines(mismatch),
+        f".include {array_file}",
+        f".include {balun_file}",
+        f"VDD vdd 0 {VDD}",
+        f"IREF vdd iref {spec.iunit:.6e}",
+        f"VLO lo 0 PULSE(0 {VDD} {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
+        f"VLOB lob 0 PULSE({VDD} 0 {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
+        f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",
+        "XB outp outn out vdd 0 balun",
+    ]
+
+
+def _en_sources(spec: DacSpec, code: int) -> list[str]:
+    return [f"VE_{p} {p.lower()} 0 {VDD * v:g}" for p, v in an.code_levels(spec, code).items()]
+
+
+def _alter(spec: DacSpec, code: int) -> list[str]:
+    return [f"alter VE_{p} dc = {VDD * v:g}" for p, v in an.code_levels(spec, code).items()]
+
+
+def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: list[int],
+              seed: int | None, array_file: str, balun_file: str, tag: str) -> tuple[str, list[str]]:
+    """Steady-state transient for each code; returns (deck, [output file per code]).
+    Columns: time v(out) v(outp) v(outn) v(lo) i(vdd)."""
+    T = 1.0 / spec.flo
+    t0 = SETTLE_PERIODS * T
+    t1 = (SETTLE_PERIODS + WINDOW_PERIODS) * T
+    L = _common(spec, arr, corner, seed is not None, array_file, balun_file)
+    L += [f"RL out 0 {spec.rload:g}"] + _en_sources(spec, codes[0])
+    L += [".control", "set wr_singlescale", "option numdgt=8"]
+    if seed is not None:
+        L += [f"let seed = {int(seed)}", "setseed $&seed", "reset"]
+    outs = []
+    for c in codes:
+        o = f"{tag}_c{c}.txt"
+        outs.append(o)
+        L += _alter(spec, c)
+        L += [f"tran {TSTEP:.3e} {t1:.6e} {t0 - 2 * TSTEP:.6e}",
+              f"wrdata {o} v(out) v(outp) v(outn) v(lo) i(vdd)", "destroy all"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n", outs
+
+
+def _nodesets(spec: DacSpec, arr: an.ArrayNetlist, code: int, lo_high: bool) -> list[str]:
+    lv = an.code_levels(spec, code)
+    ns = []
+    for kind, label, en, w, _ in arr.cells:
+        q = VDD * lv[en]
+        cell = f"xa.xsw_{label}"
+        gp = q if lo_high else 0.0
+        gn = 0.0 if lo_high else q
+        ns.append(f".nodeset v({cell}.qp)={q:g} v({cell}.qn)={q:g} v({cell}.gp)={gp:g} "
+                  f"v({cell}.gn)={gn:g} v({cell}.gd)={VDD - q:g}")
+    return ns
+
+
+def sp_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, code: int, lo_high: bool,
+            array_file: str, balun_file: str, tag: str, fstart=0.5e9, fstop=5e9, npts=91):
+    """S22 at OUT (port 1, z0 = rload) over fstart..fstop and the in-situ path transfers
+    v(out)/i(OUTP), v(out)/i(OUTN) at the LO (load RL).  Outputs: <tag>_s22.txt
+    (freq, re, im of S_1_1), <tag>_hp.txt, <tag>_hn.txt (freq, re, im of v(out))."""
+    L = _common(spec, arr, corner, False, array_file, balun_file)
+    # static LO: replace the pulses by levels
+    lo, lob = (VDD, 0.0) if lo_high else (0.0, VDD)
+    L = [l for l in L if not l.startswith(("VLO ", "VLOB "))]
+    L += [f"VLO lo 0 {lo:g}", f"VLOB lob 0 {lob:g}"] + _en_sources(spec, code)
+    L += _nodesets(spec, arr, code, lo_high)
+    L += [f"VP out 0 dc 0 ac 1 portnum 1 z0 {spec.rload:g}",
+          # ngspice sp needs two ports: port 2 on an isolated dummy node (S11 is unaffected)
+          f"VP2 pdummy 0 dc 0 ac 0 portnum 2 z0 {spec.rload:g}", f"RPD pdummy 0 {spec.rload:g}",
+          "IACP 0 outp dc 0 ac 0", "IACN 0 outn dc 0 ac 0",
+          ".control", "set wr_singlescale", "option numdgt=8",
+          f"let Rbase = {spec.rload:g}",
+          f"sp lin {npts} {fstart:.6e} {fstop:.6e}",
+          f"wrdata {tag}_s22.txt real(S_1_1) imag(S_1_1)",
+          "destroy all",
+          # path transfers: the port as a plain 50 ohm-terminated node -> replace by RL
+          f"alter VP ac = 0",
+          f"alter IACP ac = 1",
+          f"ac lin 1 {spec.flo:.6e} {spec.flo:.6e}",
+          f"wrdata {tag}_hp.txt real(v(out)) imag(v(out))",
+          "destroy all",
+          f"alter IACP ac = 0",
+          f"alter IACN ac = 1",
+          f"ac lin 1 {spec.flo:.6e} {spec.flo:.6e}",
+          f"wrdata {tag}_hn.txt real(v(out)) imag(v(out))",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n", [f"{tag}_s22.txt", f"{tag}_hp.txt", f"{tag}_hn.txt"]

@@ -1,0 +1,109 @@
+"""Post-processing: Fourier of a settled window (numpy), INL/DNL, AM-PM, S-parameter figures.
+
+Definitions (docs/characterisation.md):
+  amplitude(code) : |V1| of v(out) at the LO frequency, from the Fourier sum over an integer
+                    number of LO periods of the settled window (uniform resampling, 128/period)
+  phase(code)     : angle of V1 minus the angle of the LO source's fundamental in the same window
+  INL (best fit)  : amplitude(code) minus the least-squares straight line over all characterised
+                    codes (0..full), in LSB, LSB = slope of that line; reported max |INL|
+  DNL             : (A(k+1) - A(k)) / LSB - 1 over consecutive codes (only when every code is
+                    characterised); reported max |DNL|
+  AM-PM           : max - min of phase over codes 1..full (code 0 has no carrier)
+  HD2             : 20 log10 |V2/V1| at v(out)
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+N_PER = 128
+
+
+def harmonics(t, x, flo, t0, nper, nh=3) -> np.ndarray:
+    """Complex amplitudes (peak) of harmonics 0..nh of x over [t0, t0 + nper/flo)."""
+    T = 1.0 / flo
+    tu = t0 + np.arange(nper * N_PER) * (T / N_PER)
+    xu = np.interp(tu, t, x)
+    out = []
+    for k in range(nh + 1):
+        c = np.mean(xu * np.exp(-2j * np.pi * k * flo * tu))
+        out.append(c if k == 0 else 2 * c)
+    return np.array(out)
+
+
+def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
+    """a: wrdata columns time v(out) v(outp) v(outn) v(lo) i(vdd) (single scale)."""
+    t = a[:, 0]
+    T = 1 / flo
+    t0 = t[-1] - nper * T
+    t0 = max(t0, t[0])
+    nper = int(round((t[-1] - t0) / T + 1e-6))
+    t0 = t[-1] - nper * T
+    ho = harmonics(t, a[:, 1], flo, t0, nper)
+    hp = harmonics(t, a[:, 2], flo, t0, nper)
+    hn = harmonics(t, a[:, 3], flo, t0, nper)
+    hl = harmonics(t, a[:, 4], flo, t0, nper)
+    idd = -float(np.mean(np.interp(t0 + np.arange(nper * N_PER) * (T / N_PER), t, a[:, 5])))
+    v1 = abs(ho[1])
+    ph = math.degrees(np.angle(ho[1] / hl[1]))
+    pout_w = v1 ** 2 / (2 * rload)
+    return {"amp": float(v1), "phase": float(ph), "phase_abs": float(math.degrees(np.angle(ho[1]))),
+            "pout_dbm": float(10 * math.log10(max(pout_w, 1e-30) / 1e-3)),
+            "hd2_dbc": float(20 * math.log10(max(abs(ho[2]), 1e-15) / max(v1, 1e-15))),
+            "hd3_dbc": float(20 * math.log10(max(abs(ho[3]), 1e-15) / max(v1, 1e-15))),
+            "idd": idd, "vp1": float(abs(hp[1])), "vn1": float(abs(hn[1])),
+            "vp_vn_deg": float(math.degrees(np.angle(hp[1] / hn[1]))),
+            "vdc_p": float(hp[0].real), "vdc_n": float(hn[0].real),
+            "vmin_p": float(a[:, 2].min()), "vmin_n": float(a[:, 3].min())}
+
+
+def unwrap_deg(ph: np.ndarray) -> np.ndarray:
+    return np.degrees(np.unwrap(np.radians(ph)))
+
+
+def linearity(codes, amps) -> dict:
+    """Best-fit INL and DNL (LSB) of amplitude vs code."""
+    c = np.asarray(codes, float)
+    a = np.asarray(amps, float)
+    k = np.argsort(c)
+    c, a = c[k], a[k]
+    slope, icpt = np.polyfit(c, a, 1)
+    inl = (a - (slope * c + icpt)) / slope
+    out = {"codes": c.astype(int).tolist(), "inl": inl.tolist(), "lsb_v": float(slope),
+           "offset_lsb": float(icpt / slope), "inl_max": float(np.max(np.abs(inl)))}
+    if len(c) > 1 and np.all(np.diff(c) == 1):
+        dnl = np.diff(a) / slope - 1
+        out["dnl"] = dnl.tolist()
+        out["dnl_max"] = float(np.max(np.abs(dnl)))
+    else:
+        # codes subset: DNL between characterised neighbours is not a DNL; report the step
+        # error per code step between characterised codes (equal to DNL for unit steps)
+        steps = np.diff(a) / (slope * np.diff(c)) - 1
+        out["dnl_step"] = steps.tolist()
+        out["dnl_max"] = float(np.max(np.abs(steps))) if len(steps) else 0.0
+        out["dnl_partial"] = True
+    return out
+
+
+def ampm(codes, phases) -> float:
+    c = np.asarray(codes)
+    p = np.asarray(phases, float)
+    k = np.argsort(c)
+    c, p = c[k], p[k]
+    p = unwrap_deg(p[c > 0])
+    return float(p.max() - p.min())
+
+
+def sp_figures(s22: np.ndarray, hp: np.ndarray, hn: np.ndarray, flo: float) -> dict:
+    f = s22[:, 0]
+    s = s22[:, 1] + 1j * s22[:, 2]
+    s_lo = np.interp(flo, f, s.real) + 1j * np.interp(flo, f, s.imag)
+    zp = hp[0, 1] + 1j * hp[0, 2]
+    zn = hn[0, 1] + 1j * hn[0, 2]
+    r = zp / (-zn)
+    return {"s22_db": float(20 * math.log10(abs(s_lo))),
+            "s22_curve": {"f": f.tolist(), "db": (20 * np.log10(np.abs(s))).tolist()},
+            "imb_db": float(20 * math.log10(abs(r))),
+            "phase_err": float(math.degrees(np.angle(r))),
+            "zt_diff_ohm": float(abs(zp - zn) / 2 * 2)}

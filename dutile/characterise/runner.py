@@ -1,0 +1,200 @@
+"""Characterisation runner: writes the decks, runs them in parallel (process pool, one ngspice
+per worker, OMP_NUM_THREADS=1), reads the wrdata files and reduces them.
+
+characterise(spec, work, corners, codes, mc_runs, mc_codes, ...) -> results dict:
+  corners.<corner>.codes.<code> : analyse_wave figures per code
+  corners.<corner>.sp.<code>.<lo> : S22 / in-situ balun figures (lo = hi | lo)
+  corners.<corner>.summary       : pout_fs, idd_fs, idd_max, eff, inl, dnl, ampm, hd2 ...
+  mc.runs[i]                      : per-run amplitude/phase per mc code, INL, DNL, AM-PM
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..array import netlist as an
+from ..params import DacSpec, VDD
+from . import benches, post
+
+SHORT_CODES = (0, 1, 2, 3, 4, 8, 16, 32, 48, 63)
+MC_SEED0 = 1000
+
+
+def short_codes(bits: int) -> list[int]:
+    """The short-form code subset scaled to `bits` (the brief's list at 6 bits)."""
+    full = 2 ** bits - 1
+    cs = {0, 1, 2, 3, 4, full}
+    k = 8
+    while k < full:
+        cs.add(k)
+        k *= 2
+    cs.add(3 * 2 ** (bits - 2))
+    return sorted(cs)
+
+
+def _chunks(codes: list[int], n: int) -> list[list[int]]:
+    n = max(1, min(n, len(codes)))
+    return [codes[i::n] for i in range(n)]
+
+
+def _job(args) -> tuple[str, float]:
+    deck, run_dir = args      # one run directory per deck (the kit .spiceinit is copied per run)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    t = time.time()
+    kit.run_ngspice(Path(deck), Path(run_dir), timeout=3600)
+    return deck, time.time() - t
+
+
+def _put(work: Path, tag: str, deck: str) -> tuple[str, str]:
+    d = work / tag
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{tag}.sp").write_text(deck)
+    return str(d / f"{tag}.sp"), str(d)
+
+
+def jobs_default() -> int:
+    return int(os.environ.get("DUTILE_JOBS", os.cpu_count() or 2))
+
+
+def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: int = 0,
+                 mc_codes=None, mc_corner: kit.Corner | None = None, sp_codes=None,
+                 jobs: int | None = None, array_text: str | None = None,
+                 build_root: Path | None = None) -> dict:
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    kit.prepare_spice_rundir(work)
+    corners = list(corners or spec.corners)
+    full = 2 ** spec.bits - 1
+    codes = sorted(set(codes if codes is not None else range(full + 1)))
+    mc_codes = sorted(set(mc_codes if mc_codes is not None else short_codes(spec.bits)))
+    sp_codes = list(sp_codes if sp_codes is not None else [2 ** (spec.bits - 1), full])
+    jobs = jobs or jobs_default()
+    arr = an.generate(spec)
+    (work / "array.sp").write_text(array_text if array_text is not None else arr.text)
+    btxt, bsrc = benches.balun_view(spec, build_root)
+    (work / "balun.sp").write_text(btxt)
+    afile, bfile = str((work / "array.sp").resolve()), str((work / "balun.sp").resolve())
+
+    tasks, tran_map, sp_map = [], [], []
+    # split every corner's codes into chunks so that all workers stay busy
+    n_tran = len(corners) + mc_runs
+    per = max(1, math.ceil(jobs * 2 / max(1, n_tran)))
+    for c in corners:
+        for i, ch in enumerate(_chunks(codes, per)):
+            tag = f"t_{c.name}_{i}"
+            deck, outs = benches.tran_deck(spec, arr, c, ch, None, afile, bfile, tag)
+            tasks.append(_put(work, tag, deck))
+            tran_map.append((c.name, None, ch, outs))
+        for code in sp_codes:
+            for lo in (True, False):
+                tag = f"s_{c.name}_{code}_{'hi' if lo else 'lo'}"
+                deck, outs = benches.sp_deck(spec, arr, c, code, lo, afile, bfile, tag)
+                tasks.append(_put(work, tag, deck))
+                sp_map.append((c.name, code, "hi" if lo else "lo", outs))
+    mcc = mc_corner or kit.Corner()
+    per_mc = max(1, math.ceil(jobs * 2 / max(1, n_tran))) if mc_runs else 1
+    for r in range(mc_runs):
+        for i, ch in enumerate(_chunks(mc_codes, per_mc)):
+            tag = f"m{r}_{i}"
+            deck, outs = benches.tran_deck(spec, arr, mcc, ch, MC_SEED0 + r, afile, bfile, tag)
+            tasks.append(_put(work, tag, deck))
+            tran_map.append((mcc.name, r, ch, outs))
+
+    t0 = time.time()
+    times = []
+    # longest first: transient decks before the short sp decks
+    tasks.sort(key=lambda t: 0 if Path(t[0]).name.startswith(("t_", "m")) else 1)
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        for deck, dt in ex.map(_job, tasks):
+            times.append((Path(deck).name, round(dt, 1)))
+    wall = time.time() - t0
+
+    res = {"spec": {"bits": spec.bits, "msb": spec.msb, "iunit": spec.iunit, "flo": spec.flo,
+                    "rload": spec.rload, "name": spec.name},
+           "balun_view": bsrc, "corners": {}, "mc": {"runs": [], "corner": mcc.name, "codes": mc_codes},
+           "timing": {"wall_s": round(wall, 1), "jobs": jobs, "cpu_s": round(sum(t for _, t in times), 1),
+                      "decks": len(tasks)}}
+    nper = benches.WINDOW_PERIODS
+    mc_raw: dict = {}
+    for cname, run, ch, outs in tran_map:
+        for code, o in zip(ch, outs):
+            fig = post.analyse_wave(kit.read_wrdata(work / o.rsplit("_c", 1)[0] / o), spec.flo, spec.rload, nper)
+            if run is None:
+                res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["codes"][code] = fig
+            else:
+                mc_raw.setdefault(run, {})[code] = fig
+    for cname, code, lo, outs in sp_map:
+        s22, hp, hn = (np.loadtxt(work / o.rsplit("_", 1)[0] / o, ndmin=2) for o in outs)
+        res["corners"][cname]["sp"].setdefault(str(code), {})[lo] = post.sp_figures(s22, hp, hn, spec.flo)
+    for cname, d in res["corners"].items():
+        d["summary"] = summarise(spec, d)
+    for run in sorted(mc_raw):
+        cs = sorted(mc_raw[run])
+        lin = post.linearity(cs, [mc_raw[run][c]["amp"] for c in cs])
+        res["mc"]["runs"].append({"run": run, "seed": MC_SEED0 + run, "inl": lin["inl_max"],
+                                  "dnl": lin["dnl_max"], "dnl_partial": lin.get("dnl_partial", False),
+                                  "ampm": post.ampm(cs, [mc_raw[run][c]["phase"] for c in cs]),
+                                  "amp": {c: mc_raw[run][c]["amp"] for c in cs},
+                                  "phase": {c: mc_raw[run][c]["phase"] for c in cs},
+                                  "inl_curve": lin["inl"]})
+    return res
+
+
+def summarise(spec: DacSpec, d: dict) -> dict:
+    full = 2 ** spec.bits - 1
+    cd = {int(k): v for k, v in d["codes"].items()}
+    cs = sorted(cd)
+    lin = post.linearity(cs, [cd[c]["amp"] for c in cs])
+    s = {"n_codes": len(cs), "inl": lin["inl_max"], "dnl": lin["dnl_max"],
+         "dnl_partial": lin.get("dnl_partial", False), "lsb_mv": lin["lsb_v"] * 1e3,
+         "inl_curve": lin["inl"], "ampm": post.ampm(cs, [cd[c]["phase"] for c in cs]),
+         "idd_max": max(cd[c]["idd"] for c in cs) * 1e3,
+         "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0)}
+    if full in cd:
+        f = cd[full]
+        s.update(pout_fs=f["pout_dbm"], idd_fs=f["idd"] * 1e3, hd2_fs=f["hd2_dbc"],
+                 eff=10 ** (f["pout_dbm"] / 10) * 1e-3 / (f["idd"] * VDD) * 100,
+                 vmin_outp=f["vmin_p"], vmin_outn=f["vmin_n"])
+    sp = d.get("sp", {})
+    if sp:
+        s["s22_worst"] = max(v["s22_db"] for c in sp.values() for v in c.values())
+        s["imb_worst"] = max(abs(v["imb_db"]) for c in sp.values() for v in c.values())
+        s["phase_err_worst"] = max(abs(v["phase_err"]) for c in sp.values() for v in c.values())
+    return s
+
+
+def results_json(spec: DacSpec, res: dict) -> dict:
+    """The dutile.spec results format: figures.<id>.corners / mc."""
+    fig: dict = {}
+
+    def put(fid, key, absval=False):
+        for cname, d in res["corners"].items():
+            v = d["summary"].get(key)
+            if v is not None:
+                fig.setdefault(fid, {"corners": {}})["corners"][cname] = abs(v) if absval else v
+    put("pout_fs", "pout_fs")
+    put("idd", "idd_max")
+    put("inl", "inl")
+    put("dnl", "dnl")
+    put("ampm", "ampm")
+    put("hd2", "hd2_worst")
+    put("s22", "s22_worst")
+    put("imbalance", "imb_worst")
+    put("phase_err", "phase_err_worst")
+    runs = res["mc"]["runs"]
+    if runs:
+        for fid in ("inl", "dnl", "ampm"):
+            v = np.array([r[fid] for r in runs])
+            fig.setdefault(fid, {"corners": {}})["mc"] = {
+                "n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
+                "worst": float(v.max()), "corner": res["mc"]["corner"], "codes": len(res["mc"]["codes"])}
+    return {"figures": fig}

@@ -1,0 +1,175 @@
+"""`dutile build` stage "characterise" and its command line.
+
+  python -m dutile.characterise.stage --bits 6 [--corners default] [--codes all|short]
+        [--mc 20] [--jobs 8] [--out build/n6m4/characterise]
+
+Writes results.json (raw figures), spec_results.json (dutile spec-check format),
+datasheet.md (spec-check table + per-corner detail + MC table + Verilog-A check), PNG plots,
+the Verilog-A model and its OSDI.
+Environment for the build stage: DUTILE_CHAR_CODES=all|short (default short),
+DUTILE_CHAR_MC=<runs> (default 5), DUTILE_JOBS.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, spec as specmod
+from ..params import DacSpec, make_spec
+from . import runner, veriloga
+
+FIGS = [("pout_fs", "Pout full code", "dBm"), ("idd_fs", "I_DD full code", "mA"),
+        ("idd_max", "I_DD max over codes", "mA"), ("eff", "efficiency P_out/P_DC", "%"),
+        ("inl", "INL best fit", "LSB"), ("dnl", "DNL", "LSB"), ("ampm", "AM-PM", "deg"),
+        ("hd2_fs", "HD2 full code", "dBc"), ("hd2_worst", "HD2 worst code", "dBc"),
+        ("s22_worst", "S22 (mid, full code; LO hi/lo)", "dB"),
+        ("imb_worst", "balun imbalance in situ", "dB"), ("phase_err_worst", "balun phase error in situ", "deg"),
+        ("vmin_outp", "min v(OUTP) full code", "V"), ("vmin_outn", "min v(OUTN) full code", "V"),
+        ("lsb_mv", "LSB of the fundamental", "mV")]
+
+
+def plots(res: dict, out: Path) -> list[str]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    files = []
+    fig, ax = plt.subplots(1, 2, figsize=(10, 4))
+    for cname, d in res["corners"].items():
+        cs = sorted(int(c) for c in d["codes"])
+        ax[0].plot(cs, [d["codes"][c]["amp"] * 1e3 for c in cs], "o-", label=cname)
+        ph = np.array([d["codes"][c]["phase"] for c in cs])
+        ax[1].plot(cs[1:], np.degrees(np.unwrap(np.radians(ph[1:]))), "o-", label=cname)
+    ax[0].set(xlabel="code", ylabel="fundamental at OUT (mV peak)")
+    ax[1].set(xlabel="code", ylabel="phase vs LO (deg)")
+    ax[0].legend(); ax[0].grid(); ax[1].grid()
+    fig.tight_layout(); fig.savefig(out / "amp_phase.png", dpi=110); plt.close(fig)
+    files.append("amp_phase.png")
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for cname, d in res["corners"].items():
+        cs = sorted(int(c) for c in d["codes"])
+        ax.plot(cs, d["summary"]["inl_curve"], "o-", label=f"INL {cname}")
+    for r in res["mc"]["runs"]:
+        ax.plot(res["mc"]["codes"], r["inl_curve"], "-", color="grey", alpha=0.5)
+    ax.set(xlabel="code", ylabel="INL (LSB, best fit)", title="INL (grey: MC runs)")
+    ax.grid(); ax.legend(); fig.tight_layout(); fig.savefig(out / "inl.png", dpi=110); plt.close(fig)
+    files.append("inl.png")
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for cname, d in res["corners"].items():
+        for code, v in d["sp"].items():
+            for lo, f in v.items():
+                ax.plot(np.array(f["s22_curve"]["f"]) / 1e9, f["s22_curve"]["db"], label=f"{cname} c{code} LO {lo}")
+    ax.axhline(-10, color="r", ls="--")
+    ax.set(xlabel="GHz", ylabel="S22 (dB)"); ax.grid(); ax.legend(fontsize=6)
+    fig.tight_layout(); fig.savefig(out / "s22.png", dpi=110); plt.close(fig)
+    files.append("s22.png")
+    return files
+
+
+def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None) -> tuple[bool, str]:
+    rows = specmod.load()
+    # figures this stage does not measure (area: layout) are checked elsewhere
+    rows_m = [r for r in rows if r["id"] in sr["figures"]]
+    ok, table = specmod.check(rows_m, _tmpjson(sr))
+    corners = list(res["corners"])
+    L = [f"# Datasheet {spec.name}: {spec.bits} bits ({spec.msb} unary + {spec.lsb} binary), "
+         f"iunit {spec.iunit * 1e6:.4g} uA, LO {spec.flo / 1e9:g} GHz, load {spec.rload:g} ohm", "",
+         "Transistor-level array (dutile.array.netlist) + balun simulation view "
+         f"({res['balun_view']}), ngspice; decoder replaced by ideal thermometer/binary enables, ideal "
+         "LO/LOB square waves (their drivers are not in the supply current). Definitions: "
+         "docs/characterisation.md.", "",
+         "## Against the specification (dutile spec-check)", "", table, "",
+         "Not measured here: tile area (layout, issue 6).", "",
+         "## Per corner", "", "| figure | unit | " + " | ".join(corners) + " |",
+         "|---|---|" + "---|" * len(corners)]
+    for key, name, unit in FIGS:
+        vals = [res["corners"][c]["summary"].get(key) for c in corners]
+        L.append(f"| {name} | {unit} | " + " | ".join("-" if v is None else f"{v:.4g}" for v in vals) + " |")
+    any_c = next(iter(res["corners"].values()))
+    L += ["", f"Codes characterised per corner: {any_c['summary']['n_codes']} "
+          f"({'all' if not any_c['summary']['dnl_partial'] else 'subset: DNL is the step error between characterised codes'})."]
+    runs = res["mc"]["runs"]
+    if runs:
+        L += ["", f"## Monte Carlo ({len(runs)} runs, {res['mc']['corner']} with mismatch libraries, "
+              f"fixed seeds {runs[0]['seed']}..{runs[-1]['seed']}, codes {res['mc']['codes']})", "",
+              "| run | seed | INL (LSB) | DNL/step (LSB) | AM-PM (deg) |", "|---|---|---|---|---|"]
+        for r in runs:
+            L.append(f"| {r['run']} | {r['seed']} | {r['inl']:.3f} | {r['dnl']:.3f} | {r['ampm']:.2f} |")
+        for k in ("inl", "dnl", "ampm"):
+            v = np.array([r[k] for r in runs])
+            L.append(f"\n{k}: mean {v.mean():.3f}, sigma {v.std(ddof=1) if len(v) > 1 else 0:.3f}, "
+                     f"worst {v.max():.3f}, mean+3 sigma {v.mean() + 3 * (v.std(ddof=1) if len(v) > 1 else 0):.3f}")
+    if va:
+        L += ["", "## Verilog-A model check (OpenVAF, ngspice pre_osdi)", "",
+              f"max |d amplitude| {va['max_d_amp_db']:.4f} dB (limit 0.1), max |d phase| "
+              f"{va['max_d_phase_deg']:.3f} deg (limit 1) over {len(va['rows'])} codes"]
+    t = res["timing"]
+    L += ["", f"Simulation: {t['decks']} decks, {t['wall_s']} s wall on {t['jobs']} workers, {t['cpu_s']} s summed."]
+    L += ["", "![amplitude and phase](amp_phase.png)", "![INL](inl.png)", "![S22](s22.png)", ""]
+    return ok, "\n".join(L)
+
+
+def _tmpjson(sr: dict) -> Path:
+    import tempfile
+    f = Path(tempfile.mkstemp(suffix=".json", prefix="dutile_sr_")[1])
+    f.write_text(json.dumps(sr))
+    return f
+
+
+def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners=None,
+        build_root: Path | None = None, va_check: bool = True) -> dict:
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    full = 2 ** spec.bits - 1
+    cl = list(range(full + 1)) if codes == "all" else (runner.short_codes(spec.bits) if codes == "short" else codes)
+    res = runner.characterise(spec, out / "work", corners=corners, codes=cl, mc_runs=mc,
+                              mc_codes=runner.short_codes(spec.bits), jobs=jobs, build_root=build_root)
+    (out / "results.json").write_text(json.dumps(res, indent=1, default=float))
+    sr = runner.results_json(spec, res)
+    (out / "spec_results.json").write_text(json.dumps(sr, indent=1))
+    va = None
+    if va_check:
+        tt = res["corners"].get("tt-typ-typ") or next(iter(res["corners"].values()))
+        va = veriloga.check(spec, {int(k): v for k, v in tt["codes"].items()}, out / "veriloga")
+        (out / "veriloga_check.json").write_text(json.dumps(va, indent=1))
+    plots(res, out)
+    ok, text = datasheet(spec, res, sr, va)
+    (out / "datasheet.md").write_text(text)
+    return {"spec_ok": ok, "datasheet": "datasheet.md", "timing": res["timing"]}
+
+
+def stage(spec: DacSpec, out: Path) -> dict:
+    return run(spec, out, codes=os.environ.get("DUTILE_CHAR_CODES", "short"),
+               mc=int(os.environ.get("DUTILE_CHAR_MC", "5")), build_root=Path(out).parent.parent)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dutile.characterise.stage")
+    ap.add_argument("--bits", default=6)
+    ap.add_argument("--msb", default=None)
+    ap.add_argument("--iunit", default=None)
+    ap.add_argument("--flo", default="2.5G")
+    ap.add_argument("--corners", default="default")
+    ap.add_argument("--codes", default="short", help="all | short | comma list")
+    ap.add_argument("--mc", type=int, default=5)
+    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    try:
+        spec = make_spec(a.bits, a.msb, a.iunit, a.flo, corners=a.corners)
+    except ValueError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    codes = a.codes if a.codes in ("all", "short") else [int(x) for x in a.codes.split(",")]
+    out = Path(a.out or f"build/{spec.name}/characterise")
+    info = run(spec, out, codes=codes, mc=a.mc, jobs=a.jobs)
+    print((out / "datasheet.md").read_text())
+    return 0 if info["spec_ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

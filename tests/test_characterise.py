@@ -1,0 +1,93 @@
+"""Characterisation (issue 7), short form: N = 6 array + balun at tt on the brief's code subset,
+a 3-run fixed-seed Monte Carlo on 3 codes, S22 / in-situ balun at full code, the spec-check
+results file, the Verilog-A model against the transistor level, and the planted fault.
+The full sweeps (every code, the default corner set, 20 MC runs) are @long."""
+import json
+from pathlib import Path
+
+import pytest
+
+from dutile import kit, spec as specmod
+from dutile.array import netlist as an
+from dutile.characterise import runner, stage, veriloga
+from dutile.params import make_spec
+
+SPEC = make_spec(6)
+TT = [kit.Corner()]
+
+
+@pytest.fixture(scope="module")
+def short(tmp_path_factory):
+    w = tmp_path_factory.mktemp("char")
+    res = runner.characterise(SPEC, w / "work", corners=TT, codes=runner.SHORT_CODES,
+                              sp_codes=[63], mc_runs=3, mc_codes=[0, 32, 63])
+    (w / "results.json").write_text(json.dumps(res, default=float))
+    return w, res
+
+
+def test_short_codes_list():
+    assert runner.short_codes(6) == list(runner.SHORT_CODES)
+
+
+def test_full_code_figures(short):
+    _, res = short
+    s = res["corners"]["tt-typ-typ"]["summary"]
+    print(json.dumps({k: v for k, v in s.items() if not isinstance(v, list)}, default=float))
+    # real figures from the transistor-level bench (numbers printed for the report)
+    assert -6 < s["pout_fs"] < 2                 # dBm into 50 ohm (hand analysis: ~ -2 dBm)
+    assert 4.0 < s["idd_fs"] < 8.0               # mA: I_FS 4.4 mA + latches/drivers + bias
+    assert s["idd_max"] >= s["idd_fs"] - 1e-9
+    assert 0 <= s["inl"] < 5 and s["ampm"] >= 0
+    assert s["s22_worst"] < 0
+    # amplitude monotonic over the code subset
+    cd = res["corners"]["tt-typ-typ"]["codes"]
+    amps = [cd[c]["amp"] for c in sorted(cd)]
+    assert all(b > a for a, b in zip(amps, amps[1:]))
+
+
+def test_mc_draws_differ(short):
+    _, res = short
+    runs = res["mc"]["runs"]
+    assert len(runs) == 3
+    a63 = [r["amp"][63] for r in runs]
+    assert max(a63) - min(a63) > 0               # mismatch draws are live (per-instance)
+    assert max(a63) / min(a63) < 1.05            # and small (sigma(I)/I ~ 1 % per unit)
+
+
+def test_spec_results_and_check(short):
+    w, res = short
+    sr = runner.results_json(SPEC, res)
+    f = w / "spec_results.json"
+    f.write_text(json.dumps(sr))
+    rows = [r for r in specmod.load() if r["id"] in sr["figures"]]
+    assert {"pout_fs", "idd", "inl", "ampm", "hd2", "s22", "imbalance", "phase_err"} <= {r["id"] for r in rows}
+    ok, table = specmod.check(rows, f)
+    print(table)
+    assert "tt-typ-typ" in table and "n=3" in table
+
+
+def test_veriloga_matches_transistor_level(short, tmp_path):
+    _, res = short
+    cd = {int(k): v for k, v in res["corners"]["tt-typ-typ"]["codes"].items()}
+    va = veriloga.check(SPEC, cd, tmp_path / "va")
+    for r in va["rows"]:
+        print(r)
+    assert len(va["rows"]) == len(runner.SHORT_CODES)
+    assert va["max_d_amp_db"] <= 0.1
+    assert va["max_d_phase_deg"] <= 1.0
+
+
+def test_planted_fault_msb_cell_half_width_fails_inl(tmp_path):
+    """Planted fault (real edit of the generated netlist): the unit sources of the first unary
+    (MSB) cell at half width.  INL must exceed the 0.5 LSB limit."""
+    a = an.generate(SPEC)
+    cell = next(c for c in a.cells if c[0] == "unary" and c[2] == "EN_T0")
+    text = a.text
+    for inst in cell[4]:
+        text = an.half_width_fault(text, a.unit_name, inst)
+    res = runner.characterise(SPEC, tmp_path / "work", corners=TT, codes=[0, 2, 3, 4, 8, 32, 63],
+                              sp_codes=[], array_text=text)
+    inl = res["corners"]["tt-typ-typ"]["summary"]["inl"]
+    lim = specmod.by_id()["inl"]["project_limit"]
+    print(f"INL with the faulted MSB cell: {inl:.3f} LSB (limit {lim})")
+    assert inl > lim
