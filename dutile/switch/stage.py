@@ -118,6 +118,9 @@ def datasheet(spec, cells, bench_cells, table, sh, info) -> str:
         vals = [fn_val(table[(p.name, c)]) for c in cn]
         margins = [fn_margin(v) for v in vals]
         wm = min(margins)
+        if target.startswith("info"):
+            L.append(f"| {p.name} | {name} | {target} | " + " | ".join(_fmt(v, unit, k, nd) for v in vals) + " | | |")
+            return
         L.append(f"| {p.name} | {name} | {target} | " + " | ".join(_fmt(v, unit, k, nd) for v in vals)
                  + f" | {_fmt(wm, unit, k, nd)} | {'pass' if wm >= 0 else 'FAIL'} |")
 
@@ -179,12 +182,11 @@ def datasheet(spec, cells, bench_cells, table, sh, info) -> str:
               "EN edge swept by bisection (2.5 ps) against the LO rise at which the cell changes state; good = output "
               "event within 10 ps of its nominal time. Setup: data must arrive this long before that LO rise; "
               "hold: data may change this long after the previous LO rise (negative: before it).", "",
-              "| corner | setup | hold | valid data window | target window | margin |", "|---|---|---|---|---|---|"]
+              "| corner | setup | hold | valid data window | target window | margin | verdict |", "|---|---|---|---|---|---|---|"]
         for c in cn:
             s = sh[c]
             tgt = T / 2
             L.append(f"| {c} | {_fmt(s['setup'], ' ps', 1e12)} | {_fmt(s['hold'], ' ps', 1e12)} | {_fmt(s['window'], ' ps', 1e12)} | "
-                     f">= T/2 = {tgt * 1e12:.0f} ps | {_fmt(s['window'] - tgt, ' ps', 1e12)} |"
-                     .replace("| n/a |", "| n/a |"))
-            L[-1] = L[-1][:-1] + (" pass |" if s["window"] >= tgt else " FAIL |")
+                     f">= T/2 = {tgt * 1e12:.0f} ps | {_fmt(s['window'] - tgt, ' ps', 1e12)} | "
+                     f"{'pass' if s['window'] >= tgt else 'FAIL'} |")
     return "\n".join(L) + "\n"
