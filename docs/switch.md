@@ -104,7 +104,55 @@ the tail mirror and the cascode bias (VBC = 0.8 V). Tail: sg13_lv_nmos mirror (L
 * Setup/hold: bisection (2.5 ps) of the EN edge against the LO rise at which the cell changes
   state; good = output event within 10 ps of nominal.
 
-## Results
+## Results (default size n6m4, iunit 69.8 uA, 2.5 GHz; `dutile build --bits 6 --stage switch`)
 
-See the datasheet printed by the stage (`build/<size>/switch/datasheet.md`); the figures of
-the run recorded for this note are in the report below.
+Sign-off: the weight 1, 2 and 4 cells are DRC clean (kit deck, no density) and LVS match.
+`tests/test_switch_sizes.py` (long) also signs off 20 uA (w1, w4), 250 uA (w1, w4) and
+500 uA (w4).
+
+| figure | target | w1 tt / ff / ss | w4 tt / ff / ss |
+|---|---|---|---|
+| fundamental per side / (2/pi) I_tail | 1 +- 0.10 | 1.08 / 1.07 / 1.10 | 1.06 / 1.06 / 1.07 |
+| OUTP/OUTN fundamental imbalance | <= 0.1 dB | 0.030 / 0.027 / 0.032 dB | 0.017 / 0.016 / 0.018 dB |
+| duty of iP - iN > 0 | 0.5 +- 0.01 | 0.499 / 0.499 / 0.498 | 0.500 / 0.500 / 0.500 |
+| GP/GN crossing (min) | >= 0.6 V | 0.83 / 0.77 / 0.87 V | 0.99 / 0.96 / 1.01 V |
+| tail node S min, enabled | >= 0.25 V | 0.30 / 0.35 / 0.26 V | 0.35 / 0.39 / 0.31 V |
+| tail node S min at the enable edge | info | 0.22 / 0.27 / 0.16 V | 0.27 / 0.32 / 0.23 V |
+| disabled OUTP fundamental / enabled | <= 0.01 | 5e-5 / 4e-5 / 6e-5 | 8e-5 / 6e-5 / 9e-5 |
+| disabled: current from VDD / I_tail | 1 (dumped) | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 |
+| LO rise -> output, enable edge | info | 70 / 58 / 86 ps | 66 / 56 / 78 ps |
+| LO -> OUTP, steady (fundamental phase) | info | 80 / 68 / 96 ps | 84 / 71 / 98 ps |
+| latch + driver supply current | budget | 31 / 32 / 31 uA | 78 / 79 / 78 uA |
+| LO + LOB charging current | info | 29 / 30 / 28 uA | 47 / 49 / 45 uA |
+
+* Delay spread over corners (enable edge): 25.3 deg (28 ps) for w1, 20.3 deg (23 ps) for w4.
+  This is a phase common to all cells at a given corner (a static phase offset of the
+  transmitter), not code-dependent phase.
+* Latch (w4): setup 114 / 88 / 146 ps before the LO rise at which the cell switches, hold
+  -58 / -45 / -76 ps after the previous LO rise: valid EN window 344 / 358 / 331 ps of the
+  400 ps period (tt / ff / ss).
+* Supply at full code: 15 x 78 uA + binary cells = 1.25 mA of gate chain + 4.4 mA I_FS =
+  5.65 mA against 6 mA (margin 0.35 mA) without the LO distribution buffers; the cells load
+  LO/LOB with a further ~0.8 mA-equivalent of charging current (15 x 47 uA + LSBs) that the LO
+  buffers will draw. Together that exceeds 6 mA: the LO tree is the next budget question.
+
+## Known shortfalls (open)
+
+* Phase of the weight-1 cell vs the weight-4 cell: up to 3.4 deg (ff). Binary LSB cells lead the
+  unary cells in phase, which is code-dependent phase (AM-PM) at low codes. The gate chain
+  scales with the switch width, but the weight-1 cell sits on minimum widths (clamped) and
+  runs faster. A cure by construction: build every cell from weight-1 switch slices (a weight-4
+  cell = 4 weight-1 slices on one tail node), so every cell has the unit cell's phase. Not done.
+* Fundamental 6..10 % above (2/pi) x I_tail: gate-drain feedthrough of the rail-to-rail gate
+  swing into the outputs (Cgd x dV/dt at the LO rate, in phase with the steering). It scales
+  with the number of enabled cells (a gain term, not a nonlinearity).
+* Enable edge: the first output half-period arrives 10..20 ps earlier than the steady-state
+  edge (dump -> OUTP handover instead of OUTN -> OUTP), and the tail node dips to 0.16 V (w1, ss)
+  for a moment at that handover. Its effect on the array's AM-PM has not been simulated.
+* Benches drive the outputs into 125 ohm to 1.2 V, so the drains stay near 1.2 V; the
+  0.85 V drain swing of the full array is not in this bench (the switch stays saturated as long
+  as the drain is above the tail node by its Vdsat; the unit-source compliance at 0.8 V is the
+  unit-cell bench's job).
+* No post-layout (extracted) simulation of the cell, no LEF, no Verilog-A view yet.
+* The layout is a one-row channel-routed cell (~1000..1150 um2 per cell), not pitch-matched
+  to the unit source or the array.
