@@ -28,13 +28,15 @@ def _spec(case):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
     from dutile.array import flow
-    res = {}
-    for case in CASES["short"]:
-        s = _spec(case)
-        out = tmp_path_factory.mktemp(s.name)
-        res[s.name] = (s, out, flow.run(s, out))
-    return res
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:     # the two sizes side by side (2 CI cores)
+        for case in CASES["short"]:
+            s = _spec(case)
+            out = tmp_path_factory.mktemp(s.name)
+            jobs[s.name] = (s, out, ex.submit(flow.run, s, out))
+        return {k: (s, out, f.result()) for k, (s, out, f) in jobs.items()}
 
 
 @pytest.mark.parametrize("name", [f"n{c['bits']}m{make_spec(c['bits'], c.get('msb')).msb}" for c in CASES["short"]])

@@ -15,7 +15,8 @@ from ..signoff import run_drc, run_lvs, write_lef
 from . import layout, lvs
 
 OWN = ("layout", "lvs_netlist")
-TOOLS = ("drc", "lvs", "lef", "lef_read")
+TOOLS = ("sim_netlist", "drc", "lvs", "lef", "lef_read")   # sim_netlist: dutile.array.netlist
+# .generate, whose time is ngspice sizing the VBC diode (the bias devices come from it)
 
 
 def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
@@ -30,7 +31,8 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True) -> dic
     sec: dict = {}
     t = time.time()
     a = layout.build(spec, out)
-    sec["layout"] = time.time() - t
+    sec["layout"] = time.time() - t - a.t_bias_netlist
+    sec["sim_netlist"] = a.t_bias_netlist
     t = time.time()
     cdl = lvs.write(a, out / f"{a.top}.cdl")
     sec["lvs_netlist"] = time.time() - t

@@ -85,6 +85,7 @@ class ArrayLayout:
     pins: dict = field(default_factory=dict)     # pin -> (layer, box um)
     switch_pins: dict = field(default_factory=dict)  # weight -> {port: track box um, cell frame}
     bias: list = field(default_factory=list)     # bias-branch devices (from the sim netlist)
+    t_bias_netlist: float = 0.0                  # s spent in netlist.generate (ngspice VBC sizing)
 
 
 def top_name(spec: DacSpec) -> str:
@@ -164,9 +165,13 @@ def _switch_cells(ly, spec: DacSpec, weights, tmp: Path) -> dict:
 def bias_devices(spec: DacSpec) -> list[dict]:
     """The bias-branch devices of the simulation netlist (dutile.array.netlist.generate), parsed
     from its `xb_` lines, so layout and LVS view carry exactly those devices."""
+    import time
     from .netlist import generate
+    t0 = time.time()
+    text = generate(spec).text
+    bias_devices.seconds = time.time() - t0
     devs = []
-    for ln in generate(spec).text.splitlines():
+    for ln in text.splitlines():
         f = ln.split()
         if not f or not f[0].startswith("xb_"):
             continue
@@ -459,4 +464,5 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     ly.write(str(gds))
     bb = T.dbbox()
     return ArrayLayout(spec, top, gds, cells, n, p, sz, weights, (round(bb.width(), 3), round(bb.height(), 3)), pins,
-                       {w: s["pins"] for w, s in sw.items()}, bdevs)
+                       {w: s["pins"] for w, s in sw.items()}, bdevs,
+                       getattr(bias_devices, "seconds", 0.0))
