@@ -1,0 +1,125 @@
+# DAC array layout and per-size sign-off (issue 6)
+
+Code: `dutile/array/layout.py` (floorplan, drawing), `dutile/array/lvs.py` (LVS view),
+`dutile/array/flow.py` (build stage `array`: GDS, LVS netlist, kit DRC + LVS, Magic LEF,
+OpenROAD LEF read), `dutile/array/bench.py` (`make bench` rows).
+Tests: `tests/test_array_layout.py` (short, `make test`), `tests/test_array_layout_sizes.py`
+(long), sizes in `tests/cases/array_layout.json`.
+
+Reproduce one size: `dutile build --bits 6 --stage array` or
+`python -c "from dutile.params import make_spec; from dutile.array import flow; print(flow.run(make_spec(6), 'build/x'))"`.
+
+## Floorplan
+
+```
+ guard | dummy | unit-source matrix                 | M4      | switch column  | TM1 OUTP OUTN
+ ring  | ring  |  rows x cols unary sites (one      | channel |  one switch    | M3 LO LOB VDD VSS
+       |       |   site = 2^lsb abutted units)      |         |  cell per DAC  | M2 EN pins
+       |       |  + one binary-LSB row on top       |         |  cell, stacked |
+ ------ bottom guard row: Metal4 VBN / VBC buses ---------------------------------------------
+ bias branch (IREF replica, VBC diode + PMOS mirror, bias MOS caps), Metal4 rails
+```
+
+* **Unary matrix**: `DacSpec.matrix_shape()` sites; unary cell T[j] sits at site
+  `order(rows, cols)[j]` (dutile/array/order.py, common centroid); `order.dummy_site()` holds
+  2^lsb dummy sources. The whole unit grid is inside one full ring of dummy unit cells, then
+  the guard edge/corner cells (dutile/unitcell: `edge_tb`, `edge_tbbus` on the bottom row,
+  `edge_lr`, `corner`). Everything abuts on the unit pitch.
+* **Units of one MSB cell are grouped.** They sit side by side in one site, not spread over
+  the matrix. The common-centroid order already cancels linear and quadratic gradients
+  *between* MSB cells at site scale. Spreading the 2^lsb units of each cell would need 2^lsb
+  tail wires per cell instead of one Metal2 strap, plus more S-node capacitance. The only
+  thing it would buy back is the gradient across one site (2^lsb unit pitches), which is the
+  same for every cell, so it largely cancels.
+* **Binary LSB cells**: 2^i contiguous unit sources each, centred in one extra unit row on
+  top of the unary sites, inside the dummy ring. They have the same surroundings as the unary
+  units (no edge effect). Together they weigh less than one MSB cell, so their gradient error
+  is a fraction of a unit-pitch gradient. The rest of that row is dummies.
+* **Tail (S) routing**: a Metal2 strap joins the D bars of a cell's units. A Via2/Via3 stack
+  goes to Metal4, and a Metal4 jog goes down to the cell's own Metal5 track (0.9 um pitch, one
+  track per cell of a row). Metal5 leaves the ring to the right. A Metal4 channel vertical
+  (one per cell) climbs to the switch cell's S height, and Metal5 plus a stack reach the
+  switch's Metal2 S track, extended out of the cell.
+* **Switch cells** (dutile/switch layout, instantiated by copying its generated GDS): one per
+  DAC cell, stacked in one column above the matrix. Each port track (Metal2) is extended to
+  the right:
+  * OUTP and OUTN go to a Via2..Via4 + TopVia1 stack under two TopMetal1 buses, 2.5 um wide
+    with 2.0 um spacing. Every cell uses the same stack on the same bus pair.
+  * LO, LOB, VDD and VSS go to Metal3 buses, 1 um wide.
+  * EN goes to a Metal2 pin at the right boundary, named EN_T<j> / EN_B<i> as in the
+    simulation netlist.
+* **Bias**:
+  * The bias branch is drawn below the bottom guard row. It uses exactly the `xb_` devices of
+    `dutile.array.netlist.generate` (parsed from its text): source/cascode replica, source
+    copy, PMOS mirror, VBC diode, and the two MOS bias capacitors.
+  * The PMOS are drawn with 4 fingers (finger <= 1.75 um on the 5 nm grid), so the NWell
+    stays under 3 um and no nBuLay is generated. They are compared by total W and L.
+  * Each terminal drops on Metal3 to its Metal4 rail.
+  * IREF (= VBN) and VBC climb on Metal5 to the bottom guard row's Metal4 buses, which feed
+    every Metal3 bias column of the matrix.
+  * VSS goes to the guard corner and VDD to the VDD bus, extended down.
+  * Pin IREF (Metal4) is on the left.
+* **VSS**: the guard ring's Metal1 joins the VSS bus by a Metal1 strap along the top guard row.
+
+## LVS view (dutile/array/lvs.py)
+
+The view is flat, with the same ports as the simulation netlist: `OUTP OUTN VDD VSS IREF LO
+LOB EN_T.. EN_B..`. Its devices are built from the same generators:
+* the unit sources (UnitSource CDL; VBN = IREF);
+* the switch-cell device list (`dutile.switch.cell.devices`, internal nets suffixed per cell;
+  NMOS bulk VSS, PMOS bulk on the cell's own NWell net with its ntap1 ties);
+* the bias branch;
+* the layout-only devices: dummy sources (all VSS), ptap1 of every guard cell and switch tap,
+  and ntap1 of the switch and bias NWells.
+
+The kit deck's `align` flattens the layout to the same single level, so no cell of ours is a
+black box.
+
+## Sign-off (kit KLayout DRC full deck without density, kit LVS deep mode)
+
+Measured on this machine with `dutile.array.flow.run` (sizes at default split and unit
+current unless noted):
+
+| size | iunit | array (um) | area mm2 (limit 0.6) | DRC | LVS |
+|---|---|---|---|---|---|
+| N=4 msb 2 | 69.8 uA | 191.5 x 176.4 | 0.034 | 0 | match |
+| N=4 msb 2 | 293.3 uA (default) | - | - | NBL.a in the switch leaf | match (routing) |
+| N=5 msb 3 | 141.9 uA (default) | - | - | NBL.a in the switch leaf | match |
+| N=6 msb 4 | 69.8 uA | 276.9 x 444.0 | 0.123 | 0 | match |
+| N=6 msb 5 | 69.8 uA | 291.9 x 710.1 | 0.207 | 0 | match |
+| N=7 msb 4 | 34.6 uA | 339.6 x 445.1 | 0.151 | 0 | match (before the bias branch; see below) |
+| N=8 msb 5 | 17.3 uA | 723.5 x 735.5 | 0.532 | 0 | match |
+
+The NBL.a failures come from the switch leaf cell, not from the array routing. The kit DRC of
+`dutile_sw_i2933_w4.gds` alone, as generated by dutile/switch/layout.py, reports the same
+NBL.a. The cause is in `dutile/switch/cell.py`: the latch output PMOS (MPA2/MPB2, width
+0.4 um x scale) is not split at W_FINGER_MAX_P. Once the switch carries more than ~450 uA
+(scale > 4.5), that PMOS is wider than 1.8 um, the NWell grows past 3 um, and the deck
+generates nBuLay next to the ntap1 PCell's own. This is the switch owner's fix. It affects
+N = 4 and 5 at their default unit current and N = 6 with msb = 3. The long test xfails
+exactly those cases, and only when NBL.a is the only violation and LVS matches.
+
+LEF: Magic `lef write -hide` (dutile.signoff.write_lef). OpenROAD reads it after the
+platform tech LEF and sees the macro at the GDS size with every port (N = 6: 24 pins).
+
+Planted faults (short tests, edits of the built GDS with klayout.db):
+* One unary cell's OUTP switch drain is re-wired to OUTN: its OUTP track extension is removed
+  and a Metal2 bridge to its own OUTN track is added. LVS: MISMATCH (the unedited GDS
+  matches in the same test).
+* The OUTN TopMetal1 bus is moved 1.0 um towards OUTP, leaving a 1.0 um gap against
+  TM1.b = 1.64 um. DRC reports TM1.b (plus TV1.d, since the TopVia1 enclosures shift too).
+
+## Known limits / not done
+
+* **The decoder GDS is not merged.** EN_T/EN_B are Metal2 pins on the right boundary,
+  placed where the decoder (dutile/decoder) would sit. Merging and routing its T/B outputs
+  and its TopMetal1 VDD/VSS straps is the next step.
+* **LO/LOB is a spine, not a balanced tree.** It is one Metal3 bus up the switch column, each
+  cell tapping it by its own Metal2 track, so the LO path length differs from cell to cell by
+  up to the column height. The OUTP/OUTN connection is identical per cell (same stack into
+  the same TopMetal1 bus), but the bus length from each cell to the pin differs the same way.
+  No extraction of these skews has been done yet.
+* The switch column makes the array tall: 38 cells at N = 8, 0.53 mm2. Two columns, one on
+  each side of the channel, would halve that.
+* The tail wires (Metal2 strap, Metal4/5, channel) differ in length between cells.
+  Extracted S-node capacitance per cell has not been compared yet.
