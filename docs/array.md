@@ -87,7 +87,7 @@ current unless noted):
 | N=5 msb 3 | 141.9 uA (default) | - | - | NBL.a in the switch leaf | match |
 | N=6 msb 4 | 69.8 uA | 276.9 x 444.0 | 0.123 | 0 | match |
 | N=6 msb 5 | 69.8 uA | 291.9 x 710.1 | 0.207 | 0 | match |
-| N=7 msb 4 | 34.6 uA | 339.6 x 445.1 | 0.151 | 0 | match (before the bias branch; see below) |
+| N=7 msb 4 | 34.6 uA | 339.6 x 464.3 | 0.158 | 0 | match |
 | N=8 msb 5 | 17.3 uA | 723.5 x 735.5 | 0.532 | 0 | match |
 
 The NBL.a failures come from the switch leaf cell, not from the array routing. The kit DRC of
