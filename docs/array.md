@@ -109,6 +109,27 @@ Planted faults (short tests, edits of the built GDS with klayout.db):
 * The OUTN TopMetal1 bus is moved 1.0 um towards OUTP, leaving a 1.0 um gap against
   TM1.b = 1.64 um. DRC reports TM1.b (plus TV1.d, since the TopVia1 enclosures shift too).
 
+## Benchmark (`make bench`, dutile/array/bench.py)
+
+Measured 03:13-03:17 UTC on a shared 8-core host with load average ~45 (other sessions'
+jobs), so the tool times are inflated. Without load, the kit DRC of N = 6 took 81-83 s.
+
+| step | N=4 (69.8 uA) s | N=6 s | whose |
+|---|---|---|---|
+| layout (GDS; includes unit sizing + PCell library load) | 8.65 | 1.15 | own code |
+| sim_netlist (dutile.array.netlist.generate: ngspice VBC-diode sizing) | 22.4 | 23.1 | ngspice |
+| lvs_netlist | 0.02 | 0.03 | own code |
+| kit DRC (full deck, no density) | 126.0 | 129.1 | kit tool |
+| kit LVS | 24.1 | 21.2 | kit tool |
+| Magic LEF | 2.5 | 3.8 | tool |
+| OpenROAD LEF read | 0.6 | 0.3 | tool |
+| total | 184.1 (own 4.7 %) | 178.6 (own 0.7 %) | |
+
+Issue target for N = 6: at most 120 s on 2 cores. It is not met under this load. Unloaded
+the sum is about 130 s (DRC ~82 s + LVS ~10-20 s + the 23 s ngspice bias sizing of the
+simulation netlist). DRC with `--mp=2` was slower than `--mp=1` on this loaded host (126 s vs
+84 s), so the stage keeps mp = 1.
+
 ## Known limits / not done
 
 * **The decoder GDS is not merged.** EN_T/EN_B are Metal2 pins on the right boundary,
