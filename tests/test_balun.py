@@ -1,9 +1,9 @@
 """Balun: design equations, netlist views, 9-corner S-parameter bench (schematic and extracted),
 planted fault, layout sign-off.  Figures come from ngspice runs on the kit models (cornerCAP /
 cornerRES) with our spiral pi models; the re-centred values (schematic loop: params_sch,
-post-layout loop: params) are cached in tests/cases/balun_2p5G.json and used only when their key
-(ideal values, spiral model text, kit facts, loop settings, layout/extract/netlist code) still
-matches - otherwise both loops run again (about ten minutes)."""
+post-layout loop: params) are the committed design in tests/cases/balun_2p5G.json (written by
+flow.design_balun); the tests simulate them afresh with the current models and code, so a design
+that no longer meets the spec fails here even when the cache key is stale."""
 from __future__ import annotations
 
 import math
@@ -24,7 +24,10 @@ IFS = 4.4e-3
 @pytest.fixture(scope="module")
 def centred(tmp_path_factory):
     work = tmp_path_factory.mktemp("balun")
-    d = flow.design_balun(FLO, 50.0, IFS, work=work, cache=CASES / "balun_2p5G.json")
+    d = flow.design_balun(FLO, 50.0, IFS, work=work, cache=CASES / "balun_2p5G.json", reuse_stale=True)
+    if d["stale"]:
+        print("balun: tests/cases/balun_2p5G.json was centred with other model/code versions; "
+              "checking those values against the current models (rebuild: flow.design_balun)")
     return d, work
 
 

@@ -93,7 +93,11 @@ def cache_key(p0: BalunParams, rload: float, ifs: float) -> str:
     from . import optimize
     h = hashlib.sha256()
     h.update(json.dumps({k: round(v, 18) for k, v in p0.targets.items()}, sort_keys=True).encode())
-    h.update(sim_block(p0).encode())
+    from ..spiral import model as sm
+    for lname in sorted(p0.geoms):            # the spiral model's numbers (not its comment text)
+        g = p0.geoms[lname]
+        pp = sm.pi_params(g, p0.flo)
+        h.update(json.dumps([str(g)] + [f"{pp[k]:.6e}" for k in ("Ls", "Rs", "Cs", "Cox", "Csub", "Rsub")]).encode())
     h.update(json.dumps(kit_facts(), sort_keys=True).encode())
     h.update(json.dumps([rload, ifs, optimize.LOOP_CORNERS, optimize.SHAPE, optimize.ZIN_TOL,
                          bench.load_limits()], sort_keys=True, default=str).encode())
@@ -112,7 +116,7 @@ def params_from_json(d: dict, name: str = "balun") -> BalunParams:
 
 def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Path | None = None,
                  maxiter: int = 250, name: str = "balun", cache: Path | None = None,
-                 post_layout: bool = True) -> dict:
+                 post_layout: bool = True, reuse_stale: bool = False) -> dict:
     """Size and re-centre the balun at flo.
 
     1. ideal values (design.py) -> spirals sized -> closed loop on the schematic view (params_sch)
@@ -121,7 +125,9 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
        give the centred response.  The layout and every view are built from these.
     Returns {'params', 'params_sch', 'params0', 'values', 'before', 'overlay', 'key', 'cached'}.
     cache: a JSON file with a previous result, used only when its key (cache_key) matches;
-    otherwise the loops run and the file is rewritten."""
+    otherwise the loops run and the file is rewritten.  reuse_stale=True (tests) takes the cached
+    values even when the key no longer matches - the figures are simulated afresh anyway, so a
+    design that drifted out of spec with the models still fails; 'stale' says so."""
     from . import optimize
     p0, v = initial_params(flo, rload, name)
     rdiff = v["rdiff"]
@@ -131,8 +137,8 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
                                 ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False)
     if cache is not None and Path(cache).exists():
         d = json.loads(Path(cache).read_text())
-        if d.get("key") == key:
-            return {"params": params_from_json(d["params"], name),
+        if d.get("key") == key or (reuse_stale and d.get("flo") == flo and d.get("rload") == rload):
+            return {"params": params_from_json(d["params"], name), "stale": d.get("key") != key,
                     "params_sch": params_from_json(d["params_sch"], name), "params0": p0,
                     "values": v, "before": before, "overlay": d.get("overlay", []), "key": key,
                     "cached": True}
@@ -150,7 +156,7 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
                                            "params": params_json(p2), "params_sch": params_json(p1),
                                            "overlay": ovl}, indent=1, default=str))
     return {"params": p2, "params_sch": p1, "params0": p0, "values": v, "before": before,
-            "overlay": ovl, "key": key, "cached": False}
+            "overlay": ovl, "key": key, "cached": False, "stale": False}
 
 
 def _tmp() -> Path:
