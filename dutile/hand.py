@@ -28,6 +28,7 @@ Q_SPIRAL = None       # None: Q of each balun inductor from our spiral model (du
 Q_MIM = 50.0          # MIM capacitor Q at 2.5 GHz (plate + feed resistance)
 LO_DUTY_ERR = 0.02    # LO duty-cycle error budget (2 %, i.e. 8 ps at 2.5 GHz) for the HD2 estimate
 SIGMA_YIELD = 3.0     # INL yield target: 3 sigma (99.7 %)
+VSIDE_MAX = 0.42      # fundamental swing per side the stack can take (design decision; see the headroom table)
 VOV_SRC = 0.20        # unit source overdrive (V): low enough for headroom, high enough for gm/I matching
 VOV_CAS = 0.15        # cascode overdrive (V)
 C_OV_PER_M = 0.3e-9   # gate-drain/source overlap + fringe per side, F/m of width (0.3 fF/um, estimate)
@@ -162,7 +163,8 @@ def balun_solve(spec: DacSpec, f: float, cscale=1.0, rscale=1.0, drive=(1.0, -1.
     e[ix["N"]] = 1
     hn = np.linalg.solve(Yp, e)[ix["OUT"]]
     vo = V[ix["OUT"]]
-    return {"pout_dbm": 10 * math.log10(abs(vo) ** 2 / (2 * spec.rload) / 1e-3),
+    p_dac = 0.5 * float(np.real(V[ix["P"]] * np.conj(-inj[ix["P"]]) + V[ix["N"]] * np.conj(-inj[ix["N"]])))
+    return {"p_dac_dbm": 10 * math.log10(abs(p_dac) / 1e-3),"pout_dbm": 10 * math.log10(abs(vo) ** 2 / (2 * spec.rload) / 1e-3),
             "s22_db": 20 * math.log10(abs(gam)),
             "vside": abs(V[ix["P"]] - V[ix["N"]]) / 2, "vp": abs(V[ix["P"]]), "vn": abs(V[ix["N"]]),
             "imb_db": abs(20 * math.log10(abs(hp) / abs(hn))),
@@ -176,7 +178,7 @@ RECENTRE = ("Cp", "Co", "C1a", "C1b", "Cn", "RtP", "RtN")   # what the hand re-c
 def recentre(spec: DacSpec, facts: dict) -> dict:
     """Re-centre the capacitors and the back-termination on the lossy nodal model (spirals keep
     their sized values): the best worst-corner output power with S22 <= -11 dB, imbalance
-    <= 0.4 dB and phase error <= 3 deg at every cap/res corner (penalties), differential
+    <= 0.4 dB, phase error <= 3 deg and swing <= VSIDE_MAX per side at every cap/res corner (penalties), differential
     evolution with a fixed seed (deterministic)."""
     from scipy.optimize import differential_evolution
 
@@ -184,6 +186,7 @@ def recentre(spec: DacSpec, facts: dict) -> dict:
         k = dict(zip(RECENTRE, np.exp(x)))
         rows = balun_corners(spec, facts, k=k, extremes=True)
         pen = sum(max(0.0, r["s22_db"] + 11.0) + 20 * max(0.0, r["imb_db"] - 0.4)
+                  + 50 * max(0.0, r["vside"] - VSIDE_MAX)
                   + 0.5 * max(0.0, r["phase_err"] - 3.0) for r in rows)
         return -min(r["pout_dbm"] for r in rows) + 10 * pen
     res = differential_evolution(worst, [(math.log(0.4), math.log(2.5))] * len(RECENTRE), seed=1,
@@ -276,7 +279,8 @@ def analyse(spec: DacSpec) -> dict:
     lat = balun_corners(spec, facts, topology="lattice")
     r["power"] = {"ifs": spec.ifs, "i1_per_side": i1, "rin_diff": RIN_DIFF, "r_term": R_TERM, "reff": reff,
                   "p_balun_in_dbm": 10 * math.log10(lossless / 1e-3),
-                  "balun_loss_db": 10 * math.log10(lossless / 1e-3) - typ["pout_dbm"],
+                  "p_dac_dbm": typ["p_dac_dbm"],
+                  "balun_loss_db": typ["p_dac_dbm"] - typ["pout_dbm"],
                   "pout_dbm": typ["pout_dbm"], "vside_pk": typ["vside"], "vmin_drain": params.VDD - typ["vside"],
                   "vmax_drain": params.VDD + typ["vside"]}
     from .balun import design as bdesign
@@ -376,8 +380,10 @@ def report(spec: DacSpec, r: dict) -> str:
              f"fundamental I1 = 2/pi * I_FS = {eng(p['i1_per_side'], 'A')}")
     L.append(f"- balun input {p['rin_diff']:g} ohm diff. || rppd termination {p['r_term']:g} ohm = "
              f"{p['reff']:.0f} ohm seen by the DAC")
-    L.append(f"- power into a lossless balun: {p['p_balun_in_dbm']:.2f} dBm; balun loss (spiral Q from our model, "
-             f"Q_C = {Q_MIM:g}) {p['balun_loss_db']:.2f} dB; Pout = {p['pout_dbm']:.2f} dBm at typical")
+    L.append(f"- design-equation values, lossless: {p['p_balun_in_dbm']:.2f} dBm into the balun input")
+    L.append(f"- re-centred, with our spiral pi models and Q_C = {Q_MIM:g}: the DAC delivers {p['p_dac_dbm']:.2f} dBm, "
+             f"of which back-termination and balun losses take {p['balun_loss_db']:.2f} dB; "
+             f"Pout = {p['pout_dbm']:.2f} dBm at typical")
     L.append(f"- swing {p['vside_pk']:.3f} V peak per side: drains between {p['vmin_drain']:.3f} V and "
              f"{p['vmax_drain']:.3f} V")
     L.append("\n## Balun element values\n")
@@ -459,7 +465,12 @@ tests/test_hand.py fails if this file and the script disagree.
 - **Balun values.** Lattice LC balun (thesis section 3.3): arm P has series L to the output and
   shunt C at P; arm N has series C and shunt L (the shunt L also feeds DC from VDD to OUTN, the
   series L feeds OUTP through the output node's DC path). Both reactances equal
-  X = sqrt(Rin * RL) at the LO. Imbalance and phase error are defined as the S-parameter bench
+  X = sqrt(Rin * RL) at the LO. The plain lattice cannot hold the imbalance over the MIM corners
+  (its column in the table); the balun block (dutile/balun/design.py) makes arm N a high-pass T so
+  both arms depend on their spirals only, and adds the DC feeds and DC block. That network is
+  solved here with our spiral compact pi models (dutile/spiral), the capacitors and the two
+  back-termination halves then re-centred over the cap/res corners with the swing held to what
+  the headroom allows. Imbalance and phase error are defined as the S-parameter bench
   defines them: S31 against S32 with each input a port of Rin/2. Cap and res corners scale the MIM
   density and the rppd sheet resistance by the kit's corner values.
 - **Headroom.** One ngspice DC sweep per MOS corner of the switch carrying an MSB cell's current
@@ -476,7 +487,7 @@ tests/test_hand.py fails if this file and the script disagree.
 - **AM-PM.** With every source always on, the remaining code dependence is the drain capacitance
   of a switch that is LO-gated versus one held off; its change over codes, into the output
   resistance of each side, shifts the phase.
-- **Area.** Two spirals (modified Wheeler first sizing, with a keep-out), MIM area at the kit
+- **Area.** The balun's spirals as our sizing draws them (with a keep-out), MIM area at the kit
   density plus supply decoupling, the unit matrix with its dummy ring, the decoder, and 50 %
   routing.
 

@@ -17,7 +17,12 @@ tests/test_hand.py fails if this file and the script disagree.
 - **Balun values.** Lattice LC balun (thesis section 3.3): arm P has series L to the output and
   shunt C at P; arm N has series C and shunt L (the shunt L also feeds DC from VDD to OUTN, the
   series L feeds OUTP through the output node's DC path). Both reactances equal
-  X = sqrt(Rin * RL) at the LO. Imbalance and phase error are defined as the S-parameter bench
+  X = sqrt(Rin * RL) at the LO. The plain lattice cannot hold the imbalance over the MIM corners
+  (its column in the table); the balun block (dutile/balun/design.py) makes arm N a high-pass T so
+  both arms depend on their spirals only, and adds the DC feeds and DC block. That network is
+  solved here with our spiral compact pi models (dutile/spiral), the capacitors and the two
+  back-termination halves then re-centred over the cap/res corners with the swing held to what
+  the headroom allows. Imbalance and phase error are defined as the S-parameter bench
   defines them: S31 against S32 with each input a port of Rin/2. Cap and res corners scale the MIM
   density and the rppd sheet resistance by the kit's corner values.
 - **Headroom.** One ngspice DC sweep per MOS corner of the switch carrying an MSB cell's current
@@ -34,7 +39,7 @@ tests/test_hand.py fails if this file and the script disagree.
 - **AM-PM.** With every source always on, the remaining code dependence is the drain capacitance
   of a switch that is LO-gated versus one held off; its change over codes, into the output
   resistance of each side, shifts the phase.
-- **Area.** Two spirals (modified Wheeler first sizing, with a keep-out), MIM area at the kit
+- **Area.** The balun's spirals as our sizing draws them (with a keep-out), MIM area at the kit
   density plus supply decoupling, the unit matrix with its dummy ring, the decoder, and 50 %
   routing.
 
@@ -44,15 +49,15 @@ tests/test_hand.py fails if this file and the script disagree.
 
 | Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |
 |---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.22 | +0.781 | into 50 ohm, full code, every corner of the set |
+| Output at full code | dBm | >= -3 | >= -3 | -3.53 | -0.528 | into 50 ohm, full code, every corner of the set |
 | Supply current | mA | <= 6 | <= 6 | 5.82 | +0.181 | whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner |
 | Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.138 | +0.362 | best-fit line, every corner and every Monte Carlo run |
 | Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0915 | +0.408 | every corner and every Monte Carlo run |
 | AM-PM over codes | deg | <= 5 | <= 5 | 3.18 | +1.82 | max - min output phase over codes 1..full, every corner |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.385 | +0.115 | between the two inputs' paths at the LO, every cap/res corner |
-| Balun phase error | deg | <= 5 | <= 5 | 0.637 | +4.36 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner |
-| S22 | dB | <= -10 | <= -10 | -11.3 | +1.25 | at the RF output, LO frequency, DAC at mid and full code, every corner |
-| Second harmonic | dBc | <= -25 | <= -25 | -32.7 | +7.66 | at the RF output, full code and worst over codes, every corner |
+| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.347 | +0.153 | between the two inputs' paths at the LO, every cap/res corner |
+| Balun phase error | deg | <= 5 | <= 5 | 1.39 | +3.61 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner |
+| S22 | dB | <= -10 | <= -10 | -11.1 | +1.14 | at the RF output, LO frequency, DAC at mid and full code, every corner |
+| Second harmonic | dBc | <= -25 | <= -25 | -32.4 | +7.42 | at the RF output, full code and worst over codes, every corner |
 | Tile area | mm2 | <= 0.6 | <= 0.6 | 0.395 | +0.205 | GDS bounding box of the finished tile |
 
 ## Process facts read from the kit
@@ -72,41 +77,42 @@ tests/test_hand.py fails if this file and the script disagree.
 
 - full-scale current I_FS = 4.397 mA; LO-switched square current per side, fundamental I1 = 2/pi * I_FS = 2.799 mA
 - balun input 500 ohm diff. || rppd termination 900 ohm = 321 ohm seen by the DAC
-- power into a lossless balun: -0.92 dBm; balun loss (spiral Q from our model, Q_C = 50) 0.87 dB; Pout = -1.79 dBm at typical
-- swing 0.494 V peak per side: drains between 0.706 V and 1.694 V
+- design-equation values, lossless: -0.92 dBm into the balun input
+- re-centred, with our spiral pi models and Q_C = 50: the DAC delivers 0.55 dBm, of which back-termination and balun losses take 3.70 dB; Pout = -3.15 dBm at typical
+- swing 0.407 V peak per side: drains between 0.793 V and 1.607 V
 
 ## Balun element values
 
 - plain lattice (thesis 3.3): X = sqrt(Rin * RL) = 158.1 ohm, L = 10.07 nH, C = 402.6 fF
 - chosen design (dutile/balun/design.py: low-pass pi arm P, high-pass T arm N, DC feeds, DC block), X = 163.0 ohm: L1 10.38 nH, Cp 781.2 fF, Co 91.03 fF, C1a 390.6 fF, C1b 390.6 fF, Lm 10.38 nH, L3 10.38 nH, L2 10.38 nH, Cn 390.6 fF, Cb 5.093 pF
-- with the design-equation values and the spirals' own Q: worst-corner Pout -4.42 dBm, S22 -16.6 dB, imbalance 0.93 dB; re-centred on the lossy nodal model (capacitors and Rt; spirals fixed) with factors Cp 0.908, Co 0.619, C1a 0.815, C1b 1.342, Cn 0.628, RtP 1.781, RtN 2.395 -> the corner table below
+- with the design-equation values and the spirals' own Q: worst-corner Pout -4.42 dBm, S22 -16.6 dB, imbalance 0.93 dB; re-centred on the lossy nodal model (capacitors and Rt; spirals fixed) with factors Cp 0.888, Co 1.032, C1a 0.979, C1b 1.015, Cn 0.788, RtP 1.023, RtN 1.348 -> the corner table below
 - rppd back-termination Rt = 900 ohm across OUTP-OUTN = 3.46 squares at the kit sheet resistance (role: sets S22; no DC)
 - each balun inductor by our spiral sizing (dutile.spiral.design.size_for): d_out=194.41u w=6u s=2u turns=8, Q = 6.49 at the LO (modified-Wheeler first estimate was d_out 256 um, 7.5 turns at w 10 um)
 
 | cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg | lattice: imbalance dB | lattice: phase err deg |
 |---|---|---|---|---|---|---|---|
-| typ | typ | -1.79 | -15.7 | 0.044 | 0.33 | 0.113 | 10.14 |
-| typ | bcs | -1.96 | -16.7 | 0.019 | 0.33 | 0.112 | 10.48 |
-| typ | wcs | -1.64 | -15.0 | 0.066 | 0.34 | 0.113 | 9.85 |
-| bcs | typ | -1.71 | -11.7 | 0.332 | 0.59 | 1.147 | 10.02 |
-| bcs | bcs | -1.89 | -12.1 | 0.307 | 0.53 | 1.185 | 10.37 |
-| bcs | wcs | -1.56 | -11.3 | 0.353 | 0.64 | 1.115 | 9.74 |
-| wcs | typ | -2.06 | -16.2 | 0.363 | 0.39 | 1.224 | 10.77 |
-| wcs | bcs | -2.22 | -17.3 | 0.385 | 0.34 | 1.254 | 11.18 |
-| wcs | wcs | -1.92 | -15.4 | 0.344 | 0.43 | 1.199 | 10.44 |
+| typ | typ | -3.15 | -17.1 | 0.015 | 0.30 | 0.113 | 10.14 |
+| typ | bcs | -3.41 | -17.2 | 0.027 | 0.26 | 0.112 | 10.48 |
+| typ | wcs | -2.93 | -16.8 | 0.051 | 0.34 | 0.113 | 9.85 |
+| bcs | typ | -3.20 | -11.4 | 0.282 | 1.31 | 1.147 | 10.02 |
+| bcs | bcs | -3.46 | -11.6 | 0.238 | 1.39 | 1.185 | 10.37 |
+| bcs | wcs | -2.99 | -11.1 | 0.319 | 1.24 | 1.115 | 9.74 |
+| wcs | typ | -3.28 | -37.0 | 0.308 | 1.19 | 1.224 | 10.77 |
+| wcs | bcs | -3.53 | -32.5 | 0.347 | 1.19 | 1.254 | 11.18 |
+| wcs | wcs | -3.07 | -30.8 | 0.274 | 1.18 | 1.199 | 10.44 |
 
 ## Headroom of the switch (ngspice, kit models)
 
 | MOS corner | switch W | cell current | switch source V | min drain V (sat.) | margin to drain trough | tail room - (Vov_src + Vov_cas) |
 |---|---|---|---|---|---|---|
-| tt | 2.792 um | 279.2 uA | 0.368 | 0.830 | -0.124 | +0.018 |
-| ff | 2.792 um | 279.2 uA | 0.421 | 0.855 | -0.149 | +0.071 |
-| ss | 2.792 um | 279.2 uA | 0.317 | 0.795 | -0.089 | -0.033 |
+| tt | 2.792 um | 279.2 uA | 0.368 | 0.830 | -0.037 | +0.018 |
+| ff | 2.792 um | 279.2 uA | 0.421 | 0.855 | -0.062 | +0.071 |
+| ss | 2.792 um | 279.2 uA | 0.317 | 0.795 | -0.002 | -0.033 |
 
 ## Supply current budget
 
 - DAC core (code-independent: disabled cells dump to VDD) 4.397 mA; switch gates 304.6 fF + latches 136 fF at the LO -> 1.322 mA; bias 100 uA; total 5.819 mA (Cox 15.41 fF/um^2 from the kit oxide)
-- efficiency Pout / P_DC = 9.5 %
+- efficiency Pout / P_DC = 6.9 %
 
 ## Matching (Pelgrom, kit mismatch parameters)
 
@@ -116,7 +122,7 @@ tests/test_hand.py fails if this file and the script disagree.
 
 ## Second harmonic
 
-- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -8.6 dB -> HD2 -32.7 dBc
+- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -8.4 dB -> HD2 -32.4 dBc
 
 ## AM-PM
 
