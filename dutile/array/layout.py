@@ -214,11 +214,29 @@ def _bias_block(ly, d: "_D", spec: DacSpec, x_start: float):
     order = [v for v in devs if v["model"].endswith("nmos")] + [v for v in devs if v["model"].endswith("pmos")]
     drops = []       # (net, x, y) Metal3 drop points
     nw = None
+    ntaps = []
+
+    def _ntap(x):
+        """kit ntap1 PCell (0.78 um square) at x + 0.6; returns the next free x."""
+        import klayout.db as kdb
+        xt = x + 0.6
+        nt = kit.pcell(ly, "ntap1")
+        d.cell.insert(kdb.CellInstArray(nt.cell_index(), kdb.Trans(_s(xt), _s(y0))))
+        dr.via1(xt + 0.39, y0 + 0.39)
+        dr.via2(xt + 0.39, y0 + 0.39)
+        drops.append(("VDD", xt + 0.39, y0 + 0.39))
+        ntaps.append(xt)
+        return xt + 0.78 + 0.6
+
     for k, v in enumerate(order):
         pm = v["model"].endswith("pmos")
         if pm and nw is None:
             x += 1.4
             nw = [x - 0.2, None]
+        if pm:
+            # an ntap1 tie before every PMOS (and one after the last): LU.a, p+ in NWell
+            # within 20 um of an NWell tie
+            x = _ntap(x)
         x0 = x + 1.7
         name = "pmos" if pm else "nmos"
         import klayout.db as kdb
@@ -265,20 +283,16 @@ def _bias_block(ly, d: "_D", spec: DacSpec, x_start: float):
         drops.append((v["d"], xd, yd + 0.25))
         v["drawn"] = (x0, y0, a)
         x = xd + 0.6
-    # NWell tap (kit ntap1 PCell) and the NWell around the PMOS group
-    import klayout.db as kdb
-    xt = x + 0.6
-    nt = kit.pcell(ly, "ntap1")
-    d.cell.insert(kdb.CellInstArray(nt.cell_index(), kdb.Trans(_s(xt), _s(y0))))
-    dr.via1(xt + 0.39, y0 + 0.39)
-    dr.via2(xt + 0.39, y0 + 0.39)
-    drops.append(("VDD", xt + 0.39, y0 + 0.39))
+    # closing NWell tie and the NWell around the PMOS group
+    x = _ntap(x)
     pmos_top = max(v["drawn"][2][3] for v in devs if v["model"].endswith("pmos"))
-    d.box("NWell", nw[0], y0 - 0.6, xt + 0.78 + 0.6, max(pmos_top, y0 + 0.78) + 0.6)
-    x_end = xt + 0.78 + 1.0
+    d.box("NWell", nw[0], y0 - 0.6, x - 0.6 + 0.6, max(pmos_top, y0 + 0.78) + 0.6)
+    x_end = x + 0.4
     for net, xx, yy in drops:
         d.box("Metal3", xx - 0.2, rail_y[net] - 0.2, xx + 0.2, yy)
         d.stack(xx, rail_y[net], 3, 4)
+    for v in devs:
+        v["ntaps"] = len(ntaps)
     return rail_y, x_end, devs
 
 

@@ -68,7 +68,8 @@ def netlist(a: ArrayLayout) -> str:
         b = "nw_bias" if v["model"].endswith("pmos") else v["b"]
         out.append(f"M{v['name']} {v['d']} {v['g']} {v['s']} {b} {v['model']} "
                    f"W={v['w']:g}u L={v['l']:g}u")
-    out.append("Rntap_bias VDD nw_bias ntap1 A=0.6084p P=3.12u")
+    for i in range(a.bias[0]["ntaps"] if a.bias else 0):
+        out.append(f"Rntap_bias{i} VDD nw_bias ntap1 A=0.6084p P=3.12u")
     for i in range(a.counts["dummy"]):
         for f in dummy:
             out.append(" ".join([f"{f[0]}_d{i}"] + f[1:]))
