@@ -67,9 +67,14 @@ def jobs_default() -> int:
 def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: int = 0,
                  mc_codes=None, mc_corner: kit.Corner | None = None, sp_codes=None,
                  jobs: int | None = None, array_text: str | None = None,
-                 build_root: Path | None = None) -> dict:
+                 build_root: Path | None = None, fresh: bool = True, run_prefix: str | None = "",
+                 partial: bool = False) -> dict:
+    """fresh=False keeps an existing work directory (decks are rewritten identically);
+    run_prefix: run only the decks whose name starts with it ("" = all, None = none: collect
+    only); partial=True collects what finished (missing codes skipped, incomplete MC runs
+    dropped) -- the datasheet then says how many codes/runs it holds."""
     work = Path(work)
-    if work.exists():
+    if fresh and work.exists():
         shutil.rmtree(work)
     kit.prepare_spice_rundir(work)
     corners = list(corners or spec.corners)
@@ -113,6 +118,10 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
     times = []
     # longest first: transient decks before the short sp decks
     tasks.sort(key=lambda t: 0 if Path(t[0]).name.startswith(("t_", "m")) else 1)
+    if run_prefix is None:
+        tasks = []
+    else:
+        tasks = [t for t in tasks if Path(t[0]).name.startswith(run_prefix)]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         for deck, dt in ex.map(_job, tasks):
             times.append((Path(deck).name, round(dt, 1)))
@@ -125,19 +134,32 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
                       "decks": len(tasks)}}
     nper = benches.WINDOW_PERIODS
     mc_raw: dict = {}
+    incomplete = set()
     for cname, run, ch, outs in tran_map:
         for code, o in zip(ch, outs):
-            fig = post.analyse_wave(kit.read_wrdata(work / o.rsplit("_c", 1)[0] / o), spec.flo, spec.rload, nper)
+            f = work / o.rsplit("_c", 1)[0] / o
+            if partial and not f.exists():
+                incomplete.add(run)
+                continue
+            fig = post.analyse_wave(kit.read_wrdata(f), spec.flo, spec.rload, nper)
             if run is None:
                 res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["codes"][code] = fig
             else:
                 mc_raw.setdefault(run, {})[code] = fig
     for cname, code, lo, outs in sp_map:
-        s22, hp, hn = (np.loadtxt(work / o.rsplit("_", 1)[0] / o, ndmin=2) for o in outs)
-        res["corners"][cname]["sp"].setdefault(str(code), {})[lo] = post.sp_figures(s22, hp, hn, spec.flo)
-    for cname, d in res["corners"].items():
-        d["summary"] = summarise(spec, d)
+        fs = [work / o.rsplit("_", 1)[0] / o for o in outs]
+        if partial and not all(f.exists() for f in fs):
+            continue
+        s22, hp, hn = (np.loadtxt(f, ndmin=2) for f in fs)
+        res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["sp"].setdefault(str(code), {})[lo] = post.sp_figures(s22, hp, hn, spec.flo)
+    for cname in list(res["corners"]):
+        if len(res["corners"][cname]["codes"]) < 3:      # (partial collect) too few codes
+            del res["corners"][cname]
+            continue
+        res["corners"][cname]["summary"] = summarise(spec, res["corners"][cname])
     for run in sorted(mc_raw):
+        if run in incomplete:
+            continue
         cs = sorted(mc_raw[run])
         lin = post.linearity(cs, [mc_raw[run][c]["amp"] for c in cs])
         res["mc"]["runs"].append({"run": run, "seed": MC_SEED0 + run, "inl": lin["inl_max"],

@@ -90,8 +90,11 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None) -> tuple[bool
         vals = [res["corners"][c]["summary"].get(key) for c in corners]
         L.append(f"| {name} | {unit} | " + " | ".join("-" if v is None else f"{v:.4g}" for v in vals) + " |")
     any_c = next(iter(res["corners"].values()))
-    L += ["", f"Codes characterised per corner: {any_c['summary']['n_codes']} "
-          f"({'all' if not any_c['summary']['dnl_partial'] else 'subset: DNL is the step error between characterised codes'})."]
+    L += ["", "Codes characterised per corner: " + ", ".join(
+        f"{c}: {len(d['codes'])} of {2 ** spec.bits} ({sorted(int(k) for k in d['codes'])})"
+        for c, d in res["corners"].items()),
+          "DNL on a code subset is the step error between neighbouring characterised codes "
+          "(docs/characterisation.md); it is a DNL only where the codes are consecutive."]
     runs = res["mc"]["runs"]
     if runs:
         L += ["", f"## Monte Carlo ({len(runs)} runs, {res['mc']['corner']} with mismatch libraries, "
@@ -121,13 +124,16 @@ def _tmpjson(sr: dict) -> Path:
 
 
 def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners=None,
-        build_root: Path | None = None, va_check: bool = True) -> dict:
+        build_root: Path | None = None, va_check: bool = True, run_prefix: str | None = "",
+        collect: bool = False) -> dict:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     full = 2 ** spec.bits - 1
     cl = list(range(full + 1)) if codes == "all" else (runner.short_codes(spec.bits) if codes == "short" else codes)
     res = runner.characterise(spec, out / "work", corners=corners, codes=cl, mc_runs=mc,
-                              mc_codes=runner.short_codes(spec.bits), jobs=jobs, build_root=build_root)
+                              mc_codes=runner.short_codes(spec.bits), jobs=jobs, build_root=build_root,
+                              fresh=not collect and run_prefix == "", run_prefix=run_prefix,
+                              partial=collect)
     (out / "results.json").write_text(json.dumps(res, indent=1, default=float))
     sr = runner.results_json(spec, res)
     (out / "spec_results.json").write_text(json.dumps(sr, indent=1))
@@ -158,6 +164,9 @@ def main(argv=None) -> int:
     ap.add_argument("--mc", type=int, default=5)
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--run-prefix", default="", help="rerun only decks starting with this (keeps work/)")
+    ap.add_argument("--collect", action="store_true",
+                    help="run nothing; collect the finished decks of an existing work/ (partial)")
     a = ap.parse_args(argv)
     try:
         spec = make_spec(a.bits, a.msb, a.iunit, a.flo, corners=a.corners)
@@ -166,7 +175,8 @@ def main(argv=None) -> int:
         return 2
     codes = a.codes if a.codes in ("all", "short") else [int(x) for x in a.codes.split(",")]
     out = Path(a.out or f"build/{spec.name}/characterise")
-    info = run(spec, out, codes=codes, mc=a.mc, jobs=a.jobs)
+    info = run(spec, out, codes=codes, mc=a.mc, jobs=a.jobs, collect=a.collect,
+               run_prefix=None if a.collect else a.run_prefix)
     print((out / "datasheet.md").read_text())
     return 0 if info["spec_ok"] else 1
 
