@@ -2,9 +2,7 @@
 deck (no density) and kit LVS against dutile.array.lvs, Magic LEF read back by OpenROAD, and
 planted faults that edit the built GDS with klayout.db.
 
-Short form: N = 6 (default split and unit current) and N = 4 (default split, unit current
-69.8 uA: at its default 293 uA the switch leaf cell fails NBL.a, see
-tests/test_array_layout_sizes.py).  Long form (tests/test_array_layout_sizes.py):
+Short form: N = 6 and N = 4, default split and unit current (69.8 uA, 293.3 uA).  Long form (tests/test_array_layout_sizes.py):
 N = 4..8 and two extra splits at N = 6."""
 from __future__ import annotations
 
@@ -28,10 +26,10 @@ def _spec(case):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import ProcessPoolExecutor
     from dutile.array import flow
     jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as ex:     # the two sizes side by side (2 CI cores)
+    with ProcessPoolExecutor(max_workers=2) as ex:   # the two sizes side by side (2 CI cores)
         for case in CASES["short"]:
             s = _spec(case)
             out = tmp_path_factory.mktemp(s.name)

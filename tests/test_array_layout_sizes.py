@@ -2,15 +2,11 @@
 split and unit current, N = 4 at 69.8 uA, and the extra splits msb = 3 and msb = 5 at N = 6.
 Kit DRC (full deck, no density) zero errors, kit LVS match, Magic LEF read by OpenROAD.
 
-Sizes whose switch cells carry more than ~450 uA (N = 4 and 5 at their default unit current,
-N = 6 with msb = 3) currently stop on NBL.a inside the SWITCH leaf cell (dutile/switch: the
-latch output PMOS, 0.4 x switch-width scaled, is not split at 1.8 um, so its NWell exceeds 3 um
-and the deck generates nBuLay next to the ntap1 PCell's own).  Those cases xfail only when
-NBL.a is the sole violation and LVS matches; anything else fails."""
+Kit DRC zero errors and LVS match are required for every case (no xfail).
+"""
 from __future__ import annotations
 
 import json
-import re
 import shutil
 from pathlib import Path
 
@@ -29,15 +25,7 @@ CASES = json.loads((Path(__file__).parent / "cases" / "array_layout.json").read_
 def test_size_signoff(case, tmp_path):
     from dutile.array import flow
     s = make_spec(case["bits"], msb=case.get("msb"), iunit=case.get("iunit"))
-    try:
-        r = flow.run(s, tmp_path)
-    except RuntimeError as e:
-        msg = str(e)
-        print(msg)
-        rules = set(re.findall(r"([A-Za-z0-9_.]+):\d+", msg.split("violations", 1)[-1]))
-        if rules == {"NBL.a"} and msg.endswith("LVS match"):
-            pytest.xfail(f"{s.name}: switch leaf NBL.a ({msg})")
-        raise
+    r = flow.run(s, tmp_path)       # raises with the DRC summary / LVS verdict on failure
     print(f"{s.name}: {r['bbox_um']} um ({r['area_mm2']} mm2), DRC {r['drc_total']}, "
           f"LVS {'match' if r['lvs_match'] else 'MISMATCH'}, LEF pins {r['lef_openroad']['pins']}, "
           f"s {r['step_seconds']}")

@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 SIZES = (4, 6)
-IUNIT = {4: "69.8u"}     # N = 4 at its default 293 uA trips the switch leaf's NBL.a (docs/array.md)
+IUNIT: dict = {}         # default unit current per size
 
 
 def bench() -> list:

@@ -195,23 +195,31 @@ def _bias_block(ly, d: "_D", spec: DacSpec, x_start: float):
     from ..unitcell.layout import Drawer
     dr = Drawer(ly, d.cell)
     devs = bias_devices(spec)
+    parts = []       # drawn instances: a PMOS wider than one NWell-safe finger set is drawn as
+                     # parallel instances (LVS sums W of parallel devices of equal L)
     for v in devs:
         if v["model"].endswith("pmos"):
-            # fewest fingers with finger width <= 1.75 um (NWell = finger + 1.2 < 3 um) and
-            # on the 5 nm grid (LVS compares the total W exactly)
-            n0 = max(v["ng"], math.ceil(v["w"] / 1.75 - 1e-9))
-            v["ngl"] = next((k for k in range(n0, n0 + 200)
-                             if abs(round(v["w"] / k / 0.005) * 0.005 * k - v["w"]) < 1e-6), None)
-            if v["ngl"] is None:
-                raise ValueError(f"array bias: PMOS W {v['w']} um cannot be split on the 5 nm grid")
+            # fingers <= 1.6 um (NWell = finger + 1.2 < 3 um: no generated nBuLay), widths on
+            # the 5 nm grid (LVS compares the total W exactly)
+            n0 = max(v["ng"], math.ceil(v["w"] / 1.6 - 1e-9))
+            k = next((k for k in range(n0, n0 + 8)
+                      if abs(round(v["w"] / k / 0.005) * 0.005 * k - v["w"]) < 1e-6), None)
+            if k is not None:
+                parts.append(dict(v, ngl=k))
+            else:
+                fa = math.floor(v["w"] / n0 / 0.005) * 0.005
+                rest = round(v["w"] - (n0 - 1) * fa, 3)
+                parts.append(dict(v, w=round(fa * (n0 - 1), 3), ngl=n0 - 1))
+                parts.append(dict(v, w=rest, ngl=1))
         else:
-            v["ngl"] = v["ng"]
+            parts.append(dict(v, ngl=v["ng"]))
+    for v in parts:
         v["h"] = v["w"] / v["ngl"]
-    hmax = max(v["h"] for v in devs)
+    hmax = max(v["h"] for v in parts)
     y0 = -1.6 - 0.8 - hmax
     rail_y = {n: y0 - 1.6 - k * 1.0 for k, n in enumerate(BIAS_RAILS)}
     x = x_start
-    order = [v for v in devs if v["model"].endswith("nmos")] + [v for v in devs if v["model"].endswith("pmos")]
+    order = [v for v in parts if v["model"].endswith("nmos")] + [v for v in parts if v["model"].endswith("pmos")]
     drops = []       # (net, x, y) Metal3 drop points
     nw = None
     ntaps = []
@@ -285,7 +293,7 @@ def _bias_block(ly, d: "_D", spec: DacSpec, x_start: float):
         x = xd + 0.6
     # closing NWell tie and the NWell around the PMOS group
     x = _ntap(x)
-    pmos_top = max(v["drawn"][2][3] for v in devs if v["model"].endswith("pmos"))
+    pmos_top = max(v["drawn"][2][3] for v in parts if v["model"].endswith("pmos"))
     d.box("NWell", nw[0], y0 - 0.6, x - 0.6 + 0.6, max(pmos_top, y0 + 0.78) + 0.6)
     x_end = x + 0.4
     for net, xx, yy in drops:
