@@ -113,7 +113,7 @@ def pnr(spec: DecoderSpec, out: Path) -> dict:
                 STRAP_W=2.2, STRAP_OFF=0.5, DENSITY=0.7,
                 SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"))
     (out / "pnr.tcl").write_text(tcl)
-    log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log")
+    log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log", timeout=2400)
     drc = (out / "route_drc.rpt")
     nviol = 0
     if drc.exists():
