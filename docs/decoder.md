@@ -91,7 +91,30 @@ dutile.decoder.gen import DecoderSpec; print(run(DecoderSpec(4, 2), 'build/dec/m
 or `python -m dutile build --bits 6 --stage decoder`.
 
 ## Measured (every size; `pytest -s -m long tests/test_decoder.py`)
-RESULTS_TABLE
+| msb | lsb | T outputs | die (um) | logic cells / all instances | setup slack typ / slow / fast (ns, 2.5 ns clock) | hold slack typ / slow / fast (ns) | codes simulated | route DRC | kit DRC | LVS | PnR s | DRC s | LVS s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2 | 2 | 3 | 45.6 x 45.6 | 19 / 127 | 1.92 / 1.58 / 2.11 | 0.19 / 0.30 / 0.13 | 16 all pass | 0 | clean | match | 126 | 266 | 32 |
+| 3 | 2 | 7 | 55.6 x 55.6 | 38 / 211 | 1.85 / 1.48 / 2.07 | 0.20 / 0.31 / 0.13 | 32 all pass | 0 | clean | match | 83 | 160 | 11 |
+| 3 | 3 | 7 | 58.7 x 58.7 | 40 / 244 | 1.81 / 1.43 / 2.05 | 0.20 / 0.31 / 0.13 | 64 all pass | 0 | clean | match | 37 | 91 | 12 |
+| 4 | 2 | 15 | 69.0 x 69.0 | 68 / 353 | 1.71 / 1.30 / 1.99 | 0.20 / 0.31 / 0.13 | 64 all pass | 0 | clean | match | 167 | 290 | 40 |
+| 4 | 3 | 15 | 71.5 x 71.5 | 70 / 377 | 1.66 / 1.22 / 1.95 | 0.20 / 0.31 / 0.13 | 128 all pass | 0 | clean | match | 176 | 298 | 34 |
+| 5 | 1 | 31 | 82.0 x 82.0 | 117 / 548 | 1.63 / 1.18 / 1.93 | 0.20 / 0.31 / 0.13 | 64 all pass | 0 | clean | match | 258 | 282 | 38 |
+| 5 | 3 | 31 | 86.1 x 86.1 | 121 / 580 | 1.50 / 0.96 / 1.83 | 0.19 / 0.31 / 0.13 | 256 all pass | 0 | clean | match | 159 | 112 | 19 |
+| 6 | 0 | 63 | 103.2 x 103.2 | 209 / 893 | 1.45 / 0.90 / 1.80 | 0.18 / 0.29 / 0.12 | 64 all pass | 0 | clean | match | 145 | 120 | 11 |
+
+These are the final flow: two register stages, fillers placed before routing, 2.5 ns clock.
+Every row passed `tests/test_decoder.py::test_decoder_every_size_signed_off` (msb 4 / lsb 2
+is the short test). All figures were taken on a shared 8-core host at load 15 to 40, which
+inflates the times several-fold.
+
+msb = 7 and 8 with this final flow: M7M8_STATUS
+
+Earlier runs of the same sizes, before the last two flow changes, are kept for the record:
+* msb 8, with post-route fillers: 172 x 172 um, slack at slow 2.5 ns positive, all 256 words
+  pass, DRC clean, LVS match. PnR took 15 min.
+* msb 7, with post-route fillers: one M1.b (0.165 um Via1 pad to decap_4 Metal1). That
+  finding is why the fillers now go in before routing.
+
 
 ## Planted faults (short tests)
 * Two thermometer outputs swapped in the routed netlist: the exhaustive Icarus check fails.
