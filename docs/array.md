@@ -94,9 +94,11 @@ use the default split and unit current unless noted:
 | N=7 msb 4 | 34.6 uA | 339.6 x 464.3 | 0.158 | 0 | match | 25 |
 | N=8 msb 5 | 17.3 uA | 723.5 x 735.5 | 0.532 | 0 | match | 41 |
 
-(N=4 at 293.3 uA comes from the short test, `make test`; the long-test run of that case hit
-a transient FileNotFoundError `/tmp/SVaricap_code_pre.py` while the kit PCell library loaded
-in three concurrent processes. See the report of the closing run.)
+The long-test run of N=4 at 293.3 uA first hit a transient FileNotFoundError,
+`/tmp/SVaricap_code_pre.py`. That happened inside the kit PCell library while three processes
+loaded it at once. Re-run alone, the case passed: DRC 0, LVS match, 12 pins. Its steps
+took 101.9 s in all (DRC 78.2 s, LVS 11.1 s, ngspice bias sizing 3.4 s, layout 1.7 s,
+LEF 2.1 s).
 
 Earlier runs failed on NBL.a (N = 4 and 5 at their default unit current, N = 6 msb 3). That
 came from the switch leaf cell: its scaled latch PMOS was not split. The switch owner fixed
