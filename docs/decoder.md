@@ -110,8 +110,12 @@ inflates the times several-fold.
 msb = 7 and 8 with this final flow: M7M8_STATUS
 
 Earlier runs of the same sizes, before the last two flow changes, are kept for the record:
-* msb 8, with post-route fillers: 172 x 172 um, slack at slow 2.5 ns positive, all 256 words
-  pass, DRC clean, LVS match. PnR took 15 min.
+* msb 8, with post-route fillers: 172 x 172 um, 690 logic cells, setup slack typ / slow /
+  fast 0.94 / 0.02 / 1.48 ns, hold 0.13 / 0.22 / 0.09 ns, all 256 words pass, DRC clean, LVS
+  match. PnR took 538 s, DRC 262 s. The slow-corner margin is thin, 0.02 ns: at 172 um the
+  wires from the second-stage flops across the block to the edge pins dominate. Putting the T
+  pins on the matrix side, with the flops near them, is the fix once the array floorplan
+  exists.
 * msb 7, with post-route fillers: one M1.b (0.165 um Via1 pad to decap_4 Metal1). That
   finding is why the fillers now go in before routing.
 
