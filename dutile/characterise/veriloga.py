@@ -77,6 +77,7 @@ def generate(spec: DacSpec, codes_fig: dict, corner: str = "tt-typ-typ") -> str:
 
 def compile_va(va: Path) -> Path:
     exe = kit.require_tool("openvaf")
+    va = Path(va).resolve()
     osdi = va.with_suffix(".osdi")
     p = subprocess.run([exe, str(va), "-o", str(osdi)], capture_output=True, text=True, cwd=va.parent)
     if p.returncode != 0 or not osdi.exists():
