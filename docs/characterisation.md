@@ -79,3 +79,35 @@ amp_phase.png, inl.png, s22.png, veriloga/<model>.va/.osdi.
 
 Cost: one code at one corner is ~40-55 CPU-seconds of ngspice (12 LO periods, ~1000 MOS); the
 short test (10 codes + 3x3 MC codes + 2 sp decks + 7 faulted codes) is ~20 minutes of CPU.
+
+## Results, N = 6 (n6m4, iunit 69.8 uA, 2.5 GHz, 50 ohm) — short code list, this session
+Run on a shared, heavily loaded machine (load average ~40-50 on 8 cores): one code took ~10-12
+minutes wall, so this session characterised the brief's short code list
+(0 1 2 3 4 8 16 32 48 63) at the default corner set, not every code, and the MC figures are the
+short test's (3 fixed-seed runs at tt on codes 0, 32, 63). INL/DNL below are therefore on the
+code subset (DNL = step error between characterised codes). The full sweep and the 20-run MC are
+`tests/test_characterise_long.py` (`make mc`); they were not run in this session.
+See build/n6m4/characterise/datasheet.md for the table as generated.
+
+Findings for the design iteration:
+* AM-PM fails (7.3 deg tt, 8.6 ff, 5.1 ss; limit 5): the phase falls steadily with code
+  (tt: 47.7 deg at code 1 to 40.4 deg at code 63), the same codes where the INL bends down
+  (-0.23 LSB at full code, tt): output-swing compression.  v(OUTN) goes down to 0.60 V at full
+  code (v(OUTP) 0.78 V): the back-termination halves are unequal (RtP 490, RtN 702 ohm in the
+  re-centred balun), so OUTN swings more than the 0.42 V per side of the hand analysis and its
+  switch/cascode stack leaves saturation below the 0.75 V it was designed for.
+* The balun's in-situ path imbalance (current drive, definition above) is 1.8-2.4 dB and
+  13-16 deg: it fails the 0.5 dB / 5 deg rows by this definition.  The balun block itself passes
+  them with rdiff/2 voltage sources (its S31/S32 definition); with the DAC's current drive the
+  unequal RtP/RtN weigh the two paths differently.  Which definition the spec row means is for
+  the lead to fix; both numbers are stated.
+* Supply current at full code 5.92 mA (tt), 5.95 mA (ff): 0.05 mA margin to 6 mA; 1.5 mA of it is
+  the switch cells' latches and gate drivers at 2.5 GHz (I_DD at code 0 is 4.61 mA with the
+  whole DAC current in the dump switches).
+* S22 worst -10.4 dB at ff (one static state); the ff/ss sp decks gave identical numbers for mid
+  and full code in some LO states, i.e. the `.nodeset` may not have put the latches in the
+  code's state there: the S22 rows at ff/ss are to be re-checked.
+* Planted fault (all unit sources of the first MSB cell at half width): INL 1.28 LSB (> 0.5,
+  caught).  A single unit source at half width is a 0.5 LSB step; over all 64 codes that alone
+  is a best-fit INL of 0.39 LSB and a DNL of -0.5 LSB, so INL alone does not catch it at 6 bits;
+  the long test checks the DNL step at code 4 instead.
