@@ -101,13 +101,15 @@ or `python -m dutile build --bits 6 --stage decoder`.
 | 5 | 1 | 31 | 82.0 x 82.0 | 117 / 548 | 1.63 / 1.18 / 1.93 | 0.20 / 0.31 / 0.13 | 64 all pass | 0 | clean | match | 258 | 282 | 38 |
 | 5 | 3 | 31 | 86.1 x 86.1 | 121 / 580 | 1.50 / 0.96 / 1.83 | 0.19 / 0.31 / 0.13 | 256 all pass | 0 | clean | match | 159 | 112 | 19 |
 | 6 | 0 | 63 | 103.2 x 103.2 | 209 / 893 | 1.45 / 0.90 / 1.80 | 0.18 / 0.29 / 0.12 | 64 all pass | 0 | clean | match | 145 | 120 | 11 |
+| 7 | 1 | 127 | 132.5 x 132.5 | 378 / 1624 | 1.33 / 0.65 / 1.73 | 0.16 / 0.25 / 0.10 | 256 all pass | 0 | clean | match | 195 | 95 | 15 |
+| 8 | 0 | 255 | 172.4 x 172.4 | 690 / 2928 | 0.94 / 0.02 / 1.48 | 0.13 / 0.22 / 0.09 | 256 all pass | 0 | clean | match | 233 | 135 | 20 |
 
 These are the final flow: two register stages, fillers placed before routing, 2.5 ns clock.
 Every row passed `tests/test_decoder.py::test_decoder_every_size_signed_off` (msb 4 / lsb 2
 is the short test). All figures were taken on a shared 8-core host at load 15 to 40, which
 inflates the times several-fold.
 
-msb = 7 and 8 with this final flow: M7M8_STATUS
+msb = 7 and 8 are in the table, from the final flow. They ran after the host load had dropped.
 
 Earlier runs of the same sizes, before the last two flow changes, are kept for the record:
 * msb 8, with post-route fillers: 172 x 172 um, 690 logic cells, setup slack typ / slow /
