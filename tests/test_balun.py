@@ -158,6 +158,19 @@ def test_layout_drc_lvs_clean(centred, tmp_path):
     assert info["drc_clean"], info["drc"]
     assert info["lvs_match"], info["lvs"]
     assert info["area_mm2"] < 0.6
+    # geometry-versus-model check on the balun's own GDS: all four spirals match their models
+    from dutile.balun.netlist import Balun
+    from dutile.spiral.check import check
+    sim = tmp_path / "balun_sim.spice"
+    sim.write_text(Balun(d["params"]).sim_view())
+    rep = check(tmp_path / f"{d['params'].name}.gds", sim)
+    assert rep.ok and len(rep.rows) == 4, rep.text()
+    # and it catches a spiral model that no longer matches the drawing (L1's model from 7 turns)
+    from dataclasses import replace
+    p2 = d["params"].with_(geoms={**d["params"].geoms, "L1": replace(d["params"].geoms["L1"], turns=7)})
+    sim.write_text(Balun(p2).sim_view())
+    bad = check(tmp_path / f"{d['params'].name}.gds", sim)
+    assert not bad.ok and any(not r.ok and r.name.endswith("_l1") for r in bad.rows), bad.text()
 
 
 # ---------------------------------------------------------------- other LO frequencies (long)

@@ -37,7 +37,8 @@ def extracted_block(p: BalunParams, run_dir: Path) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
     rc_name = f"{p.name}_rc"
     ly, top, info = layout.build(p, top_name=rc_name)
-    spiral_cells = {c.cell_index() for c in ly.each_cell() if "_spiral_" in c.name}
+    spiral_names = {spiral_cell_name(p, n) for n in SPIRAL_NAMES}
+    spiral_cells = {c.cell_index() for c in ly.each_cell() if c.name in spiral_names}
     # label O and M at a lead end of a spiral they connect to, then drop the spiral instances
     txt = layout._li(ly, "TopMetal2", "text")
     need = {"O": None, "M": None}

@@ -239,6 +239,14 @@ def stage(spec, out: Path) -> dict:
     blk = Balun(p)
     (out / "balun_sim.spice").write_text(blk.sim_view())
     info = layout.build_and_signoff(p, out)
+    # the inductor model must match the drawn geometry (issue 3): every spiral in the GDS against
+    # its subcircuit in the simulation view; a mismatch fails the build
+    from ..spiral.check import check as geomcheck
+    gc = geomcheck(out / f"{p.name}.gds", out / "balun_sim.spice")
+    (out / "geomcheck.md").write_text(gc.text())
+    if not gc.ok:
+        raise RuntimeError(f"balun geometry-versus-model check failed: see {out / 'geomcheck.md'}")
+    info["geomcheck"] = f"{len(gc.rows)} spirals match their models"
     ex = extract.extracted_block(p, out / "pex")
     (out / "balun_extracted.spice").write_text(ex["block"])
     fs = bench.corner_sweep(blk.sim_view(), p.flo, out / "sp_sch", ifs=spec.ifs, rdiff=rdiff,

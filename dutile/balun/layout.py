@@ -109,12 +109,12 @@ def build(p: BalunParams, top_name: str | None = None):
 
     # ---- spirals
     geoms = p.geoms
+    # one spiral cell per inductor, named as the simulation view names its subcircuit, so the
+    # geometry-versus-model check (dutile.spiral.check) pairs every drawn spiral with its model
+    from .netlist import spiral_cell_name
     cells = {}
     for lname in ("L3", "L1", "Lm", "L2"):
-        g = geoms[lname]
-        key = str(g)
-        if key not in cells:
-            cells[key] = draw_spiral(ly, g, f"{p.name}_spiral_{len(cells)}")
+        cells[lname] = draw_spiral(ly, geoms[lname], spiral_cell_name(p, lname))
     mw = max(g.marker_box()[2] - g.marker_box()[0] for g in geoms.values())
     mh = max(g.marker_box()[3] - g.marker_box()[1] for g in geoms.values())
 
@@ -159,7 +159,7 @@ def build(p: BalunParams, top_name: str | None = None):
             t = db.DTrans(db.DVector(xc - mx0, y_top_row - my0))
         else:
             t = db.DTrans(db.DTrans.R180, db.DVector(xc + mx1, y_bot_band0 + my0 - 0.0))
-        top.insert(db.DCellInstArray(cells[str(g)].cell_index(), t))
+        top.insert(db.DCellInstArray(cells[lname].cell_index(), t))
         placed.append((lname, t, g))
         pp = port_positions(g)
         a, b, _ = TOPOLOGY[lname]
