@@ -87,10 +87,28 @@ minutes wall, so this session characterised the brief's short code list
 short test's (3 fixed-seed runs at tt on codes 0, 32, 63). INL/DNL below are therefore on the
 code subset (DNL = step error between characterised codes). The full sweep and the 20-run MC are
 `tests/test_characterise_long.py` (`make mc`); they were not run in this session.
-See build/n6m4/characterise/datasheet.md for the table as generated.
+See build/n6m4/characterise/datasheet.md for the table as generated.  (The ss full-code point
+was simulated in a separate single-code deck of the same bench after the main run was stopped;
+its code-1 result matched the main run's bit for bit.)
+
+| Figure | limit | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs | MC (3 runs, tt) | worst | margin | |
+|---|---|---|---|---|---|---|---|---|
+| Pout full code (dBm) | >= -3 | -1.86 | -2.21 | -1.74 | - | -2.21 | +0.79 | PASS |
+| supply current, max over codes (mA) | <= 6 | 5.92 | 5.95 | 5.88 | - | 5.95 | +0.05 | PASS |
+| INL best fit, code subset (LSB) | <= 0.5 | 0.225 | 0.158 | 0.314 | 0.259 (3 codes) | 0.314 | +0.19 | PASS (subset) |
+| DNL / step error, subset (LSB) | <= 0.5 | 0.046 | 0.031 | 0.050 | 0.013 | 0.050 | +0.45 | PASS (subset) |
+| AM-PM (deg) | <= 5 | 7.25 | 8.59 | 6.03 | 2.61 (3 codes) | 8.59 | -3.59 | FAIL |
+| balun imbalance in situ (dB) | <= 0.5 | 2.31 | 1.82 | 2.39 | - | 2.39 | -1.89 | FAIL |
+| balun phase error in situ (deg) | <= 5 | 15.7 | 13.0 | 16.0 | - | 16.0 | -11.0 | FAIL |
+| S22 (dB) | <= -10 | -12.8 | -10.4 | -15.3 | - | -10.4 | +0.39 | PASS (see note) |
+| HD2 worst code (dBc) | <= -25 | -28.9 | -28.6 | -28.3 | - | -28.3 | +3.25 | PASS |
+| HD2 full code (dBc) | | -31.6 | -31.3 | -31.1 | | | | |
+| efficiency Pout/P_DC (%) | | 9.2 | 8.4 | 9.5 | | | | |
+| min v(OUTP) / v(OUTN) full code (V) | | 0.78 / 0.60 | 0.78 / 0.60 | 0.79 / 0.62 | | | | |
+| Verilog-A vs transistor level, 10 codes | 0.1 dB / 1 deg | 0.0022 dB / 0.002 deg | | | | | | PASS |
 
 Findings for the design iteration:
-* AM-PM fails (7.3 deg tt, 8.6 ff, 5.1 ss; limit 5): the phase falls steadily with code
+* AM-PM fails (7.3 deg tt, 8.6 ff, 6.0 ss; limit 5): the phase falls steadily with code
   (tt: 47.7 deg at code 1 to 40.4 deg at code 63), the same codes where the INL bends down
   (-0.23 LSB at full code, tt): output-swing compression.  v(OUTN) goes down to 0.60 V at full
   code (v(OUTP) 0.78 V): the back-termination halves are unequal (RtP 490, RtN 702 ohm in the
@@ -101,7 +119,7 @@ Findings for the design iteration:
   them with rdiff/2 voltage sources (its S31/S32 definition); with the DAC's current drive the
   unequal RtP/RtN weigh the two paths differently.  Which definition the spec row means is for
   the lead to fix; both numbers are stated.
-* Supply current at full code 5.92 mA (tt), 5.95 mA (ff): 0.05 mA margin to 6 mA; 1.5 mA of it is
+* Supply current at full code 5.92 mA (tt), 5.95 mA (ff), 5.88 mA (ss): 0.05 mA margin to 6 mA; 1.5 mA of it is
   the switch cells' latches and gate drivers at 2.5 GHz (I_DD at code 0 is 4.61 mA with the
   whole DAC current in the dump switches).
 * S22 worst -10.4 dB at ff (one static state); the ff/ss sp decks gave identical numbers for mid
