@@ -195,7 +195,18 @@ def pcell_library():
         import psutil  # noqa: F401
     except ImportError as e:
         raise KitError(f"venv package missing: {e.name} (run `make venv`)") from e
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library preprocesses each PCell module into tempfile.gettempdir()/<name>_pre.py and
+    # deletes it after import: two processes loading it at once race on those names.  Give the
+    # import a private temporary directory.
+    import tempfile
+    saved = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="dutile-pcell-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
         raise KitError("kit PCell library SG13_dev did not register")
