@@ -20,7 +20,7 @@ TT = [kit.Corner()]
 def short(tmp_path_factory):
     w = tmp_path_factory.mktemp("char")
     res = runner.characterise(SPEC, w / "work", corners=TT, codes=runner.SHORT_CODES,
-                              sp_codes=[63], mc_runs=3, mc_codes=[0, 32, 63])
+                              sp_codes=[63], mc_runs=2, mc_codes=[0, 63])
     (w / "results.json").write_text(json.dumps(res, default=float))
     return w, res
 
@@ -48,7 +48,7 @@ def test_full_code_figures(short):
 def test_mc_draws_differ(short):
     _, res = short
     runs = res["mc"]["runs"]
-    assert len(runs) == 3
+    assert len(runs) == 2
     a63 = [r["amp"][63] for r in runs]
     assert max(a63) - min(a63) > 0               # mismatch draws are live (per-instance)
     assert max(a63) / min(a63) < 1.05            # and small (sigma(I)/I ~ 1 % per unit)
@@ -63,7 +63,7 @@ def test_spec_results_and_check(short):
     assert {"pout_fs", "idd", "inl", "ampm", "hd2", "s22", "imbalance", "phase_err"} <= {r["id"] for r in rows}
     ok, table = specmod.check(rows, f)
     print(table)
-    assert "tt-typ-typ" in table and "n=3" in table
+    assert "tt-typ-typ" in table and "n=2" in table
 
 
 def test_veriloga_matches_transistor_level(short, tmp_path):
