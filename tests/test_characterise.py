@@ -34,8 +34,9 @@ def test_full_code_figures(short):
     s = res["corners"]["tt-typ-typ"]["summary"]
     print(json.dumps({k: v for k, v in s.items() if not isinstance(v, list)}, default=float))
     # real figures from the transistor-level bench (numbers printed for the report)
-    assert -6 < s["pout_fs"] < 2                 # dBm into 50 ohm (hand analysis: ~ -2 dBm)
-    assert 4.0 < s["idd_fs"] < 8.0               # mA: I_FS 4.4 mA + latches/drivers + bias
+    lim = {r["id"]: r["project_limit"] for r in specmod.load()}
+    assert lim["pout_fs"] <= s["pout_fs"] < 2    # dBm into 50 ohm: the spec row at tt (measured -1.9)
+    assert 4.0 < s["idd_fs"] <= lim["idd"]       # mA: the spec row at tt (measured 5.92, LO drivers ideal)
     assert s["idd_max"] >= s["idd_fs"] - 1e-9
     assert 0 <= s["inl"] < 5 and s["ampm"] >= 0
     assert s["s22_worst"] < 0

@@ -318,12 +318,7 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     top = top_name(spec)
     tag = f"i{round(spec.iunit * 1e7):d}"
     ly = kit.new_layout()
-    cs = {"unit": ul.draw_unit(ly, p, f"dutile_uc_unit_{tag}")[0],
-          "dummy": ul.draw_unit(ly, p, f"dutile_uc_dummy_{tag}", dummy=True)[0],
-          "edge_tb": ul.draw_edge(ly, p, f"dutile_uc_edge_tb_{tag}", "tb"),
-          "edge_tb_bus": ul.draw_edge(ly, p, f"dutile_uc_edge_tbbus_{tag}", "tb", bias_bus=True),
-          "edge_lr": ul.draw_edge(ly, p, f"dutile_uc_edge_lr_{tag}", "lr"),
-          "corner": ul.draw_edge(ly, p, f"dutile_uc_corner_{tag}", "corner")}
+    cs = ul.draw_family(ly, p, tag)
     K = spec.unary_weight
     rows, cols = spec.matrix_shape()
     NR, NC = rows + (1 if spec.lsb else 0), cols * K

@@ -47,12 +47,7 @@ def build_cells(iunit: float, bits: int, out: Path, kinds=KINDS) -> dict:
                                "h_um": round(bb.height(), 3)}
     # the ring demo: rows x cols units in a dummy ring in the guard ring, all by abutment
     ly = kit.new_layout()
-    cs = {"unit": layout.draw_unit(ly, p, f"dutile_uc_unit_{tag}")[0],
-          "dummy": layout.draw_unit(ly, p, f"dutile_uc_dummy_{tag}", dummy=True)[0],
-          "edge_tb": layout.draw_edge(ly, p, f"dutile_uc_edge_tb_{tag}", "tb"),
-          "edge_tb_bus": layout.draw_edge(ly, p, f"dutile_uc_edge_tbbus_{tag}", "tb", bias_bus=True),
-          "edge_lr": layout.draw_edge(ly, p, f"dutile_uc_edge_lr_{tag}", "lr"),
-          "corner": layout.draw_edge(ly, p, f"dutile_uc_corner_{tag}", "corner")}
+    cs = layout.draw_family(ly, p, tag)
     rname = f"dutile_uc_ring_{tag}"
     top, units = layout.assemble_ring(ly, p, RING[0], RING[1], rname, cs)
     layout.write_gds(ly, top, out / f"{rname}.gds")

@@ -339,3 +339,14 @@ def ring_netlist(rows: int, cols: int, name: str, names: dict, units) -> str:
             lines.append(f"XC{k} VSS VSS {names['corner']}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+def draw_family(ly, p, tag: str) -> dict:
+    """The unit-source family on one pitch (unit, dummy, edges, corner), as the ring demo and the
+    array both place it: name -> cell."""
+    return {"unit": draw_unit(ly, p, f"dutile_uc_unit_{tag}")[0],
+            "dummy": draw_unit(ly, p, f"dutile_uc_dummy_{tag}", dummy=True)[0],
+            "edge_tb": draw_edge(ly, p, f"dutile_uc_edge_tb_{tag}", "tb"),
+            "edge_tb_bus": draw_edge(ly, p, f"dutile_uc_edge_tbbus_{tag}", "tb", bias_bus=True),
+            "edge_lr": draw_edge(ly, p, f"dutile_uc_edge_lr_{tag}", "lr"),
+            "corner": draw_edge(ly, p, f"dutile_uc_corner_{tag}", "corner")}
