@@ -15,8 +15,20 @@ from ..signoff import run_drc, run_lvs, write_lef
 from . import layout, lvs
 
 OWN = ("layout", "lvs_netlist")
-TOOLS = ("sim_netlist", "drc", "lvs", "lef", "lef_read")   # sim_netlist: dutile.array.netlist
-# .generate, whose time is ngspice sizing the VBC diode (the bias devices come from it)
+TOOLS = ("decoder", "sim_netlist", "drc", "lvs", "lef", "lef_read")   # sim_netlist:
+# dutile.array.netlist.generate, whose time is ngspice sizing the VBC diode (the bias devices
+# come from it); decoder: Yosys + OpenROAD + Icarus of dutile.decoder.flow (when not given)
+
+
+def build_decoder(spec: DacSpec, out: Path) -> Path:
+    """Routed decoder of spec's split in <out>/decoder (dutile.decoder.flow.run without its
+    stand-alone sign-off: the merged array is signed off as a whole).  Raises unless the
+    detailed route is clean and the exhaustive gate-level check passes."""
+    from ..decoder.flow import run as drun
+    from ..decoder.gen import DecoderSpec
+    d = Path(out) / "decoder"
+    drun(DecoderSpec(spec.msb, spec.lsb), d, signoff=False)
+    return d
 
 
 def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
@@ -25,12 +37,20 @@ def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
     return rd(lef, top, run_dir)
 
 
-def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True) -> dict:
+def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
+        decoder: Path | None | bool = None) -> dict:
+    """Build and sign off one array into `out`.  decoder: directory of a routed decoder of
+    this split (e.g. the decoder build stage's output); None builds it into <out>/decoder;
+    False draws the array without it (EN pins, the simulation view's ports)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     sec: dict = {}
+    if decoder is None:
+        t = time.time()
+        decoder = build_decoder(spec, out)
+        sec["decoder"] = time.time() - t
     t = time.time()
-    a = layout.build(spec, out)
+    a = layout.build(spec, out, decoder=decoder or None)
     sec["layout"] = time.time() - t - a.t_bias_netlist
     sec["sim_netlist"] = a.t_bias_netlist
     t = time.time()
@@ -39,6 +59,9 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True) -> dic
     res = {"top": a.top, "gds": a.gds.name, "cdl": cdl.name, "bbox_um": list(a.bbox_um),
            "area_mm2": round(a.bbox_um[0] * a.bbox_um[1] * 1e-6, 4), "counts": a.counts,
            "cells": len(a.cells), "switch_weights": a.switch_weights, "pins": sorted(a.pins)}
+    if a.decoder is not None:
+        res["decoder"] = {"name": a.decoder.name, "dir": str(a.decoder.gds.parent),
+                          "die_um": list(a.decoder.size), "origin_um": list(a.decoder.origin)}
     # the leaf switch GDS files were only inputs of the merge
     for f in out.glob("dutile_sw_*.gds"):
         f.unlink()
@@ -70,4 +93,6 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True) -> dic
 
 
 def stage(spec: DacSpec, out: Path) -> dict:
-    return run(spec, out)
+    """Build stage "array": merges the decoder stage's routed decoder (build/<size>/decoder)."""
+    d = Path(out).resolve().parent / "decoder"
+    return run(spec, out, decoder=d if d.is_dir() else None)

@@ -35,6 +35,7 @@ dutile/unitcell and dutile/switch, instantiated, never redrawn):
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -86,6 +87,75 @@ class ArrayLayout:
     switch_pins: dict = field(default_factory=dict)  # weight -> {port: track box um, cell frame}
     bias: list = field(default_factory=list)     # bias-branch devices (from the sim netlist)
     t_bias_netlist: float = 0.0                  # s spent in netlist.generate (ngspice VBC sizing)
+    decoder: "Decoder | None" = None             # merged stdcell decoder (None: EN pins)
+
+
+CH_EN = 1.0          # Metal3 pitch of the EN channel between the buses and the decoder
+DEC_GAP = 3.0        # channel -> decoder left edge
+TM_PWR_W = 2.2       # TopMetal1 width of the decoder supply connections (= its straps)
+
+
+@dataclass
+class Decoder:
+    """The routed stdcell decoder (dutile.decoder) as merged into the array."""
+    name: str
+    gds: Path
+    cdl: Path
+    ports: list                                  # .SUBCKT port order of its routed CDL
+    size: tuple                                  # die (um)
+    pins: dict                                   # Metal3 pin -> box (um, decoder frame)
+    straps: dict                                 # VDD/VSS -> TopMetal1 strap box (um)
+    origin: tuple = (0.0, 0.0)
+
+
+def read_decoder(ddir: Path, msb: int, lsb: int) -> Decoder:
+    """The decoder built by dutile.decoder.flow in `ddir` (GDS + routed CDL), with its pin
+    boxes; its outputs must be on the left edge and its inputs on the right edge
+    (dutile.decoder.flow.pin_constraints)."""
+    import klayout.db as db
+    from ..decoder.gen import DecoderSpec
+    ds = DecoderSpec(msb, lsb)
+    ddir = Path(ddir)
+    gds, cdl = ddir / f"{ds.name}.gds", ddir / f"{ds.name}.cdl"
+    for f in (gds, cdl):
+        if not f.exists():
+            raise FileNotFoundError(f"array: decoder view {f} missing (run the decoder stage first)")
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(ds.name)
+    bb = t.dbbox()
+    if abs(bb.left) > 1e-6 or abs(bb.bottom) > 1e-6:
+        raise ValueError(f"array: decoder {ds.name} origin is not its lower-left corner")
+
+    def labelled(layer):
+        pl, tl = ly.layer(*kit.layer(layer, "pin")), ly.layer(*kit.layer(layer, "text"))
+        boxes = [sh.bbox() for sh in t.shapes(pl).each()]
+        out = {}
+        for sh in t.shapes(tl).each():
+            if not sh.is_text():
+                continue
+            p = db.Point(sh.text.x, sh.text.y)
+            hit = [b for b in boxes if b.contains(p)]
+            if hit:
+                b = max(hit, key=lambda b: b.area())
+                out[sh.text_string] = (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+        return out
+    pins = labelled("Metal3")
+    straps = {k: v for k, v in labelled("TopMetal1").items() if k in ("VDD", "VSS")}
+    miss = [n for n in ds.inputs + ds.outputs if n not in pins] + \
+           [n for n in ("VDD", "VSS") if n not in straps]
+    if miss:
+        raise ValueError(f"array: decoder {gds} lacks pins {miss[:4]} on Metal3/TopMetal1")
+    off = [n for n in ds.outputs if pins[n][0] > 1e-6] + \
+          [n for n in ds.inputs if pins[n][2] < bb.right - 1e-6]
+    if off:
+        raise ValueError(f"array: decoder {gds}: pins {off[:4]} not on the required edge "
+                         f"(outputs left, inputs right; rebuild it with the current decoder flow)")
+    text = cdl.read_text()
+    m = re.search(rf"^\.SUBCKT\s+{ds.name}\s+(.*?)^(?!\+)", text, re.M | re.S)
+    ports = [p.replace("\\[", "[").replace("\\]", "]")
+             for p in m.group(1).replace("\n+", " ").split()]
+    return Decoder(ds.name, gds, cdl, ports, (round(bb.width(), 3), round(bb.height(), 3)), pins, straps)
 
 
 def top_name(spec: DacSpec) -> str:
@@ -304,8 +374,82 @@ def _bias_block(ly, d: "_D", spec: DacSpec, x_start: float):
     return rail_y, x_end, devs
 
 
-def build(spec: DacSpec, out: Path) -> ArrayLayout:
-    """Draw the array of `spec`; write <out>/<top>.gds.  Returns the placement record."""
+def _dec_net(c: Cell) -> str:
+    """Decoder output that drives cell c: T[j] for EN_T<j>, B[i] for EN_B<i>."""
+    return f"T[{c.en[4:]}]" if c.kind == "unary" else f"B[{c.en[4:]}]"
+
+
+def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xen: float, ytop: float,
+                   yb1: float):
+    """Instantiate the decoder right of the EN channel, centred on the switch column, and
+    route every cell's EN track to its decoder output:
+      EN Metal2 track (from the switch cell) -> Via2 -> Metal3 vertical at the net's own
+      channel x (pitch CH_EN) -> Via3 -> Metal4 horizontal at the decoder pin's height ->
+      Via3 -> Metal3 stub -> the decoder's Metal3 pin on its left edge.
+    Layers never share a direction (Metal2/Metal4 horizontal, Metal3 vertical), so the
+    channel has no crossing of equal layers for any pin order.
+    Returns the placed record and the Metal3 bus extents the supply connections need."""
+    import klayout.db as db
+    src = db.Layout()
+    src.read(str(dec.gds))
+    dc = ly.create_cell(dec.name)
+    dc.copy_tree(src.cell(dec.name))
+    names = {c.name for c in ly.each_cell()}
+    lost = {c.name for c in src.each_cell()} - names
+    if lost:
+        raise RuntimeError(f"array: decoder cells renamed on merge: {sorted(lost)[:3]}")
+    en_y = {}
+    for c in cells:
+        b = sw[c.weight]["pins"]["EN"]
+        en_y[c.label] = c.sw_origin[1] + (b[1] + b[3]) / 2
+    for k, c in enumerate(cells):
+        c._en_x = xen + 0.5 + k * CH_EN
+    x0 = xen + 0.5 + (len(cells) - 1) * CH_EN + DEC_GAP + 1.6
+    ys = [en_y[c.label] for c in cells]
+    h = dec.size[1]
+    y0 = (min(ys) + max(ys)) / 2 - h / 2
+    y0 = max(y0, ytop + 8.0)       # room for the VSS connection below it, above the guard row
+    x0, y0 = _s(x0) / 1000, _s(y0) / 1000
+    T.insert(db.CellInstArray(dc.cell_index(), db.Trans(_s(x0), _s(y0))))
+    dec.origin = (x0, y0)
+    xstub = x0 - 1.3
+    for c in cells:
+        pb = dec.pins[_dec_net(c)]
+        yp = y0 + (pb[1] + pb[3]) / 2
+        xk, ye = c._en_x, en_y[c.label]
+        d.stack(xk, ye, 2, 3)
+        d.box("Metal3", xk - 0.15, min(ye, yp), xk + 0.15, max(ye, yp))
+        d.stack(xk, yp, 3, 4)
+        d.box("Metal4", xk - 0.15, yp - 0.15, xstub, yp + 0.15)
+        d.stack(xstub, yp, 3, 4)
+        d.box("Metal3", xstub - 0.2, y0 + pb[1], x0 + pb[2], y0 + pb[3])
+    ext = {"VDD": y0 + h + 3.0 + 1.5, "VSS": y0}
+    return dec, ext
+
+
+def _decoder_supplies(d: "_D", dec: Decoder, bus_x: dict):
+    """The decoder's TopMetal1 straps to the array's Metal3 VDD/VSS buses: VDD strap extended
+    up above the die, VSS strap down below it, each by a TopMetal1 horizontal to its bus and a
+    TopVia1..Via3 stack onto the bus."""
+    x0, y0 = dec.origin
+    h = dec.size[1]
+    for net, yc in (("VDD", y0 + h + 3.0), ("VSS", y0 - 3.0)):
+        sb = dec.straps[net]
+        sx0, sx1 = x0 + sb[0], x0 + sb[2]
+        w2 = TM_PWR_W / 2
+        d.box("TopMetal1", sx0, min(yc - w2, y0 + sb[1]), sx1, max(yc + w2, y0 + sb[3]))
+        d.box("TopMetal1", bus_x[net] - w2, yc - w2, sx1, yc + w2)
+        d.topvia1(bus_x[net], yc)
+        d.stack(bus_x[net], yc, 3, 5)
+
+
+def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
+    """Draw the array of `spec`; write <out>/<top>.gds.  Returns the placement record.
+
+    decoder: directory of the routed stdcell decoder of this split (dutile.decoder.flow.run);
+    it is merged right of the buses and its T/B outputs drive the switch EN tracks through a
+    channel, its VDD/VSS straps join the array supplies, and CLK/RST_N/M/L become array pins.
+    Without it the EN tracks end in Metal2 pins EN_T<j>/EN_B<i> (the simulation view's ports)."""
     import klayout.db as db
     from ..unitcell import layout as ul, netlist as ucn, sizing
 
@@ -427,10 +571,15 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     xen = x + 1.0
     yb0, yb1 = ytop + Gd + 2.0, ysw_top + 1.0
     pins = {}
+    dec = None
+    ext = {}                           # Metal3 bus -> top end when the decoder needs more
+    if decoder is not None:
+        dec = read_decoder(decoder, spec.msb, spec.lsb)
+        dec, ext = _place_decoder(ly, d, T, dec, cells, sw, xen, ytop, yb1)
     for net, (a, b) in bus.items():
         lay = "TopMetal1" if net in ("OUTP", "OUTN") else "Metal3"
         y0 = ytop + 0.1 if net == "VSS" else yb0
-        d.box(lay, a, y0, b, yb1)
+        d.box(lay, a, y0, b, max(yb1, ext.get(net, yb1)))
         d.pin(lay, net, a, yb1 - (3.0 if lay == "TopMetal1" else 1.0), b, yb1)
         pins[net] = (lay, (a, yb1 - 1.0, b, yb1))
     for c in cells:
@@ -440,6 +589,10 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
             b = pp[net]
             yc = oy + (b[1] + b[3]) / 2
             a0 = ox + b[2] - 0.3
+            if net == "EN" and dec is not None:
+                xk = c._en_x
+                d.box("Metal2", a0, oy + b[1], xk + 0.2, oy + b[3])
+                continue
             if net == "EN":
                 d.box("Metal2", a0, oy + b[1], xen + 1.0, oy + b[3])
                 d.pin("Metal2", c.en, xen, oy + b[1], xen + 1.0, oy + b[3])
@@ -462,6 +615,14 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     # the bottom guard row by Metal5 verticals, VSS the guard corner, VDD the VDD bus
     rail_y, x_end, bdevs = _bias_block(ly, d, spec, Gd + 3.6)
     xv_vdd = (bus["VDD"][0] + bus["VDD"][1]) / 2
+    if dec is not None:
+        _decoder_supplies(d, dec, {n: (bus[n][0] + bus[n][1]) / 2 for n in ("VDD", "VSS")})
+        for pn, b in dec.pins.items():
+            if not (pn.startswith("T[") or pn.startswith("B[")):
+                ox, oy = dec.origin
+                box = (ox + b[0], oy + b[1], ox + b[2], oy + b[3])
+                d.pin("Metal3", pn, *box)
+                pins[pn] = ("Metal3", box)
     for net, xx, yy, lo in (("VSS", 0.6, 0.6, 1), ("IREF", 1.6, 0.35, 4), ("VBC", 2.6, 0.97, 4)):
         d.box("Metal4", xx - 0.2, rail_y[net] - 0.25, x_end, rail_y[net] + 0.25)
         d.stack(xx, rail_y[net], 4, 5)
@@ -482,4 +643,4 @@ def build(spec: DacSpec, out: Path) -> ArrayLayout:
     bb = T.dbbox()
     return ArrayLayout(spec, top, gds, cells, n, p, sz, weights, (round(bb.width(), 3), round(bb.height(), 3)), pins,
                        {w: s["pins"] for w, s in sw.items()}, bdevs,
-                       getattr(bias_devices, "seconds", 0.0))
+                       getattr(bias_devices, "seconds", 0.0), dec)

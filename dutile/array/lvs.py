@@ -29,9 +29,30 @@ def _m_lines(cdl: str) -> list[list[str]]:
 
 
 def ports(a: ArrayLayout) -> list[str]:
+    """Ports of the LVS top: with the merged decoder its inputs (CLK RST_N M[..] L[..]),
+    the EN nets then being internal; without it the EN pins of the simulation view."""
+    head = ["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"]
+    if a.decoder is not None:
+        from ..decoder.gen import DecoderSpec
+        return head + DecoderSpec(a.spec.msb, a.spec.lsb).inputs
     t = sorted((c.en for c in a.cells if c.kind == "unary"), key=lambda s: int(s[4:]))
     b = sorted((c.en for c in a.cells if c.kind == "binary"), key=lambda s: int(s[4:]))
-    return ["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"] + t + b
+    return head + t + b
+
+
+def decoder_cdl(a: ArrayLayout) -> str:
+    """The decoder's routed CDL (OpenROAD write_cdl -include_fillers) with plain bus brackets,
+    after a quoted include of the kit's stdcell CDL (as dutile.decoder.flow.lvs_netlist)."""
+    from ..decoder.flow import sc
+    cdl = a.decoder.cdl.read_text().replace("\\[", "[").replace("\\]", "]")
+    return f'.INCLUDE "{sc("cdl", "sg13g2_stdcell.cdl")}"\n' + cdl
+
+
+def decoder_call(a: ArrayLayout) -> str:
+    """The decoder instance: T[j] on net EN_T<j>, B[i] on EN_B<i>, the rest by name."""
+    m = lambda p: (f"EN_T{p[2:-1]}" if p.startswith("T[") else
+                   f"EN_B{p[2:-1]}" if p.startswith("B[") else p)
+    return f"Xdec {' '.join(m(p) for p in a.decoder.ports)} {a.decoder.name}"
 
 
 def netlist(a: ArrayLayout) -> str:
@@ -40,7 +61,12 @@ def netlist(a: ArrayLayout) -> str:
     p = a.unit_params
     unit = _m_lines(ucn.UnitSource(p, "u").cdl())
     dummy = _m_lines(ucn.DummySource(p, "d").cdl())
-    out = [f"* LVS view of {a.top} (dutile.array.lvs)", f".SUBCKT {a.top} {' '.join(ports(a))}"]
+    out = [f"* LVS view of {a.top} (dutile.array.lvs)"]
+    if a.decoder is not None:
+        out.append(decoder_cdl(a))
+    out.append(f".SUBCKT {a.top} {' '.join(ports(a))}")
+    if a.decoder is not None:
+        out.append(decoder_call(a))
     k = 0
     for c in a.cells:
         s = f"s_{c.label}"

@@ -100,6 +100,24 @@ def synth(spec: DecoderSpec, out: Path) -> dict:
             "synth_cells": int(cells.group(1)) if cells else None}
 
 
+MAX_ONE_EDGE_MSB = 6     # T/B outputs all on the left edge up to msb 6 (69 pins on ~100 um)
+
+
+def _tcl_names(names) -> str:
+    return "{" + " ".join(n.replace("[", "\\[").replace("]", "\\]") for n in names) + "}"
+
+
+def pin_constraints(spec: DecoderSpec) -> str:
+    """OpenROAD pin-side constraints for the array assembly (dutile.array.layout): the outputs
+    T[0..], B[0..] on the left edge, bottom to top in that order (the order of the switch
+    column the array stacks, so the channel between them is a plain fan), the inputs on the
+    right edge.  Above MAX_ONE_EDGE_MSB the outputs do not fit one edge: no constraint."""
+    if spec.msb > MAX_ONE_EDGE_MSB:
+        return "# msb > %d: pins unconstrained" % MAX_ONE_EDGE_MSB
+    return (f"set_io_pin_constraint -group -order -region left:* -pin_names {_tcl_names(spec.outputs)}\n"
+            f"set_io_pin_constraint -region right:* -pin_names {_tcl_names(spec.inputs)}")
+
+
 def pnr(spec: DecoderSpec, out: Path) -> dict:
     out = Path(out).resolve()
     kit.require_tool("openroad")
@@ -111,7 +129,7 @@ def pnr(spec: DecoderSpec, out: Path) -> dict:
                 LIB_FAST=sc("lib", LIB_CORNERS["fast"]), OUT=out, TOP=spec.name, PERIOD_NS=PERIOD_NS,
                 SETRC=pf / "setRC.tcl", TRACKS=pf / "make_tracks.tcl", UTIL=util, CORE_SPACE=2.0,
                 STRAP_W=2.2, STRAP_OFF=0.5, DENSITY=0.7,
-                SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"))
+                SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"), PIN_CONSTRAINTS=pin_constraints(spec))
     (out / "pnr.tcl").write_text(tcl)
     log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log", timeout=2400)
     drc = (out / "route_drc.rpt")
