@@ -1,6 +1,8 @@
-"""Array layout sign-off (issue 6): real GDS from dutile.array.layout, the kit's full KLayout DRC
-deck (no density) and kit LVS against dutile.array.lvs, Magic LEF read back by OpenROAD, and
-planted faults that edit the built GDS with klayout.db.
+"""Array layout sign-off (issue 6): real GDS from dutile.array.layout with the routed stdcell
+decoder merged in (dutile.decoder flow run by the array flow), the kit's full KLayout DRC deck
+(no density) and kit LVS against dutile.array.lvs (decoder CDL included), the decoder-to-cell
+wiring traced on the GDS against the switching order, Magic LEF read back by OpenROAD with
+every pin, and planted faults that edit the built GDS with klayout.db.
 
 Short form: N = 6 and N = 4, default split and unit current (69.8 uA, 293.3 uA).  Long form (tests/test_array_layout_sizes.py):
 N = 4..8 and two extra splits at N = 6."""
@@ -12,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from dutile.decoder.gen import DecoderSpec
 from dutile.params import make_spec
 
 kit_ok = shutil.which("magic") and shutil.which("openroad")
@@ -50,17 +53,93 @@ def test_signoff(built, name):
     assert r["counts"]["unit"] + r["counts"]["dummy"] == (nr + 2) * (nc + 2)
     assert r["counts"]["corner"] == 4
     assert r["area_mm2"] <= 0.6
-    # LEF: every port of the LVS view is a pin OpenROAD sees
-    n_ports = 7 + s.n_unary + s.lsb     # OUTP OUTN VDD VSS IREF LO LOB + enables
-    assert r["lef_openroad"]["pins"] == n_ports
-    assert abs(r["lef_openroad"]["width_um"] - r["bbox_um"][0]) < 0.01
+    # ports: OUTP OUTN VDD VSS IREF LO LOB + the decoder inputs; the enables are internal
+    dec = DecoderSpec(s.msb, s.lsb)
+    assert sorted(r["pins"]) == sorted(["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"] + dec.inputs)
+    assert r["enable_map_errors"] == []
     cdl = (out / r["cdl"]).read_text()
-    # flat: only M / R cards, no subcircuit call of our own cells (no black box)
+    # our own cells flat (only M / R cards in the top), the decoder as its routed CDL with the
+    # kit stdcell CDL included (stdcells only through the digital flow)
     assert cdl.count("sg13_lv_nmos") > 0
-    assert not [l for l in cdl.splitlines() if l[:1] in "Xx"]
+    top = cdl[cdl.index(f".SUBCKT {r['top']} "):]
+    calls = [l for l in top.splitlines() if l[:1] in "Xx"]
+    assert len(calls) == 1 and calls[0].split()[-1] == dec.name
+    assert f".SUBCKT {dec.name} " in cdl and "sg13g2_stdcell.cdl" in cdl
+    for j in range(s.n_unary):
+        assert f" EN_T{j} " in f" {calls[0]} "
     # the simulation view's bias-branch devices are in the LVS view
     for dev in ("Mxb_rs", "Mxb_rc", "Mxb_cs", "Mxb_p1", "Mxb_p2", "Mxb_vc", "Mxb_cn", "Mxb_cc"):
         assert dev + " " in cdl
+
+
+@pytest.mark.parametrize("name", [f"n{c['bits']}m{make_spec(c['bits'], c.get('msb')).msb}" for c in CASES["short"]])
+def test_merged_lef_reads_in_openroad_with_all_pins(built, name):
+    """The Magic LEF of the merged array (decoder included) reads in OpenROAD: macro at the
+    GDS size, every port of the LVS view a pin, none more."""
+    from dutile.array import flow
+    s, out, r = built[name]
+    lef = flow.read_lef_openroad(out / r["lef"], r["top"], out / "lef_read_test")
+    print(f"{name}: OpenROAD macro {lef['width_um']} x {lef['height_um']} um, {lef['pins']} pins "
+          f"{lef['pin_layers']}")
+    want = ["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"] + DecoderSpec(s.msb, s.lsb).inputs
+    assert sorted(lef["pin_layers"]) == sorted(want) and lef["pins"] == len(want)
+    assert lef["width_um"] == pytest.approx(r["bbox_um"][0], abs=0.01)
+    assert lef["height_um"] == pytest.approx(r["bbox_um"][1], abs=0.01)
+    assert lef["pin_layers"]["OUTP"] == "TopMetal1" and lef["pin_layers"]["CLK"] == "Metal3"
+
+
+def test_planted_swapped_enable_routes_caught_by_wiring_check(built, tmp_path):
+    """T[0] and T[1] re-routed to each other's switch cell in the GDS (channel verticals,
+    Via3 and Metal4 horizontals moved): kit LVS still matches (unary cells are the same
+    circuit), the GDS wiring trace against the switching order must fail."""
+    import klayout.db as db
+    from dutile import kit
+    from dutile.array import layout, lvs, wiring
+    from dutile.signoff import run_lvs
+    s, out, r = built["n4m2"]
+    a = layout.build(s, tmp_path, decoder=out / "decoder")
+    assert wiring.check(s, wiring.enable_map(a.gds, a.top, a.decoder.name)) == []
+    ly = db.Layout()
+    ly.read(str(a.gds))
+    top = ly.cell(a.top)
+    G = lambda v: int(round(v * 200)) * 5
+    L = {n: ly.layer(*kit.layer(n)) for n in ("Metal3", "Via3", "Metal4")}
+    ox, oy = a.decoder.origin
+    xstub = ox - 1.3
+    c0, c1 = a.cells[0], a.cells[1]
+    yp = [oy + (a.decoder.pins[f"T[{k}]"][1] + a.decoder.pins[f"T[{k}]"][3]) / 2 for k in (0, 1)]
+
+    def erase_at(layer, x, y):
+        hit = [sh for sh in top.shapes(L[layer]).each() if sh.box.contains(db.Point(G(x), G(y)))]
+        assert hit, (layer, x, y)
+        for sh in hit:
+            top.shapes(L[layer]).erase(sh)
+
+    def put(layer, x0, y0, x1, y1):
+        top.shapes(L[layer]).insert(db.Box(G(min(x0, x1)), G(min(y0, y1)), G(max(x0, x1)), G(max(y0, y1))))
+
+    for c, y in ((c0, yp[0]), (c1, yp[1])):
+        erase_at("Via3", c._en_x, y)                  # its channel via
+        erase_at("Metal4", xstub - 0.5, y)            # its Metal4 horizontal (and the pad)
+        erase_at("Metal4", c._en_x, y)
+        erase_at("Metal3", c._en_x, y)                # its channel vertical and pad
+    for c, y_to in ((c0, yp[1]), (c1, yp[0])):
+        b = a.switch_pins[c.weight]["EN"]
+        ye = c.sw_origin[1] + (b[1] + b[3]) / 2
+        x = c._en_x
+        put("Metal3", x - 0.15, ye, x + 0.15, y_to)
+        put("Metal3", x - 0.2, y_to - 0.2, x + 0.2, y_to + 0.2)
+        put("Via3", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
+        put("Metal4", x - 0.2, y_to - 0.2, x + 0.2, y_to + 0.2)
+        put("Metal4", x - 0.15, y_to - 0.15, xstub, y_to + 0.15)
+    bad = tmp_path / "swapped.gds"
+    ly.write(str(bad))
+    errs = wiring.check(s, wiring.enable_map(bad, a.top, a.decoder.name))
+    cdl = lvs.write(a, tmp_path / "ref.cdl")
+    lv = run_lvs(bad, cdl, a.top, tmp_path / "lvs_swapped")
+    print(f"swapped T[0]/T[1] routes: wiring check {len(errs)} errors {errs}; {lv.summary()}")
+    assert len(errs) == 2 and errs[0].startswith("T[0]") and errs[1].startswith("T[1]")
+    assert lv.match        # why the wiring check exists: LVS is blind to the swap
 
 
 def test_planted_drain_short_fails_lvs(built, tmp_path):
@@ -71,7 +150,7 @@ def test_planted_drain_short_fails_lvs(built, tmp_path):
     from dutile.array import layout, lvs
     from dutile.signoff import run_lvs
     s, out, r = built["n6m4"]
-    a = layout.build(s, tmp_path)
+    a = layout.build(s, tmp_path, decoder=out / "decoder")     # the merged GDS
     c = a.cells[3]
     ox, oy = c.sw_origin
     bp, bn = a.switch_pins[c.weight]["OUTP"], a.switch_pins[c.weight]["OUTN"]
@@ -109,7 +188,11 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
     ly.read(str(gds))
     top = ly.cell(r["top"])
     tm = ly.layer(*kit.layer("TopMetal1"))
-    boxes = sorted((sh for sh in top.shapes(tm).each() if sh.is_box()), key=lambda sh: sh.box.left)
+    # the two output buses (the decoder supply connections are TopMetal1 too: short, or right
+    # of the buses' column)
+    boxes = sorted((sh for sh in top.shapes(tm).each()
+                    if sh.is_box() and sh.box.height() > 20000 and sh.box.height() > 5 * sh.box.width()),
+                   key=lambda sh: sh.box.left)
     xs = sorted({sh.box.left for sh in boxes})
     assert len(xs) == 2 and (xs[1] - xs[0]) / 1000 == pytest.approx(layout.TM_W + layout.TM_S)
     for sh in boxes:

@@ -1,6 +1,9 @@
 """Array sign-off over every size (long: `make mc` / `pytest -m long`): N = 4..8 at the default
 split and unit current, N = 4 at 69.8 uA, and the extra splits msb = 3 and msb = 5 at N = 6.
-Kit DRC (full deck, no density) zero errors, kit LVS match, Magic LEF read by OpenROAD.
+Each case builds the stdcell decoder of its split (dutile.decoder flow) and merges it into the
+array.  Kit DRC (full deck, no density) zero errors, kit LVS match (decoder CDL included),
+decoder wiring traced on the GDS in the switching order, Magic LEF read by OpenROAD with
+every pin.
 
 Kit DRC zero errors and LVS match are required for every case (no xfail).
 """
@@ -12,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+from dutile.decoder.gen import DecoderSpec
 from dutile.params import make_spec
 
 pytestmark = [pytest.mark.long,
@@ -28,6 +32,9 @@ def test_size_signoff(case, tmp_path):
     r = flow.run(s, tmp_path)       # raises with the DRC summary / LVS verdict on failure
     print(f"{s.name}: {r['bbox_um']} um ({r['area_mm2']} mm2), DRC {r['drc_total']}, "
           f"LVS {'match' if r['lvs_match'] else 'MISMATCH'}, LEF pins {r['lef_openroad']['pins']}, "
+          f"decoder {r['decoder']}, "
           f"s {r['step_seconds']}")
-    assert r["drc_total"] == 0 and r["lvs_match"]
-    assert r["lef_openroad"]["pins"] == 7 + s.n_unary + s.lsb
+    assert r["drc_total"] == 0 and r["lvs_match"] and r["enable_map_errors"] == []
+    want = ["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"] + DecoderSpec(s.msb, s.lsb).inputs
+    assert sorted(r["lef_openroad"]["pin_layers"]) == sorted(want)
+    assert r["lef_openroad"]["pins"] == len(want)

@@ -12,9 +12,9 @@ from pathlib import Path
 
 from ..params import DacSpec
 from ..signoff import run_drc, run_lvs, write_lef
-from . import layout, lvs
+from . import layout, lvs, wiring
 
-OWN = ("layout", "lvs_netlist")
+OWN = ("layout", "lvs_netlist", "wiring")
 TOOLS = ("decoder", "sim_netlist", "drc", "lvs", "lef", "lef_read")   # sim_netlist:
 # dutile.array.netlist.generate, whose time is ngspice sizing the VBC diode (the bias devices
 # come from it); decoder: Yosys + OpenROAD + Icarus of dutile.decoder.flow (when not given)
@@ -32,9 +32,32 @@ def build_decoder(spec: DacSpec, out: Path) -> Path:
 
 
 def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
-    """OpenROAD reads the kit platform tech LEF and the array LEF (same check as the decoder's)."""
-    from ..decoder.flow import read_lef_openroad as rd
-    return rd(lef, top, run_dir)
+    """OpenROAD reads the platform tech LEF and the array LEF; returns the macro size, the pin
+    count and the pin names it sees (with the layer of each pin's first shape)."""
+    import re
+    from ..decoder.flow import _run, platform_dir
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    pf = platform_dir()
+    tcl = run_dir / "read_lef.tcl"
+    tcl.write_text(f"""read_lef {pf / 'lef' / 'sg13g2_tech.lef'}
+read_lef {Path(lef).resolve()}
+set m [[ord::get_db] findMaster {top}]
+puts "MACRO [ord::dbu_to_microns [$m getWidth]] [ord::dbu_to_microns [$m getHeight]] [llength [$m getMTerms]]"
+foreach t [$m getMTerms] {{
+  set layer "-"
+  foreach p [$t getMPins] {{ foreach b [$p getGeometry] {{ set layer [[$b getTechLayer] getName]; break }}; break }}
+  puts "MTERM [$t getName] $layer"
+}}
+exit
+""")
+    log = _run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], run_dir, "read_lef.log")
+    m = re.search(r"^MACRO (\S+) (\S+) (\d+)", log, re.M)
+    if not m:
+        raise RuntimeError(f"OpenROAD did not find macro {top} in {lef}")
+    names = dict(re.findall(r"^MTERM (\S+) (\S+)", log, re.M))
+    return {"width_um": float(m.group(1)), "height_um": float(m.group(2)), "pins": int(m.group(3)),
+            "pin_layers": names}
 
 
 def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
@@ -77,6 +100,15 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
         if not (d.clean and lv.match):
             raise RuntimeError(f"array {spec.name}: {d.summary()}; "
                                f"LVS {'match' if lv.match else 'MISMATCH'}")
+        if a.decoder is not None:
+            # LVS cannot tell unary cells apart: the T[j] -> site order is checked on the GDS
+            t = time.time()
+            errs = wiring.check(spec, wiring.enable_map(a.gds, a.top, a.decoder.name))
+            sec["wiring"] = time.time() - t
+            res["enable_map_errors"] = errs
+            if errs:
+                raise RuntimeError(f"array {spec.name}: decoder wiring off the switching order: "
+                                   f"{errs[0]} ({len(errs)} errors)")
     if lef:
         t = time.time()
         f = write_lef(a.gds, a.top, out / f"{a.top}.lef", out / "magic_lef")
