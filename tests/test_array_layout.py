@@ -105,7 +105,7 @@ def test_planted_swapped_enable_routes_caught_by_wiring_check(built, tmp_path):
     G = lambda v: int(round(v * 200)) * 5
     L = {n: ly.layer(*kit.layer(n)) for n in ("Metal3", "Via3", "Metal4")}
     ox, oy = a.decoder.origin
-    xstub = ox - 1.3
+    xstub = ox + a.decoder.size[0] + 1.3            # Via3 of the pin stubs, right of the decoder
     c0, c1 = a.cells[0], a.cells[1]
     yp = [oy + (a.decoder.pins[f"T[{k}]"][1] + a.decoder.pins[f"T[{k}]"][3]) / 2 for k in (0, 1)]
 
@@ -120,7 +120,7 @@ def test_planted_swapped_enable_routes_caught_by_wiring_check(built, tmp_path):
 
     for c, y in ((c0, yp[0]), (c1, yp[1])):
         erase_at("Via3", c._en_x, y)                  # its channel via
-        erase_at("Metal4", xstub - 0.5, y)            # its Metal4 horizontal (and the pad)
+        erase_at("Metal4", xstub + 0.5, y)            # its Metal4 horizontal
         erase_at("Metal4", c._en_x, y)
         erase_at("Metal3", c._en_x, y)                # its channel vertical and pad
     for c, y_to in ((c0, yp[1]), (c1, yp[0])):
@@ -188,12 +188,15 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
     ly.read(str(gds))
     top = ly.cell(r["top"])
     tm = ly.layer(*kit.layer("TopMetal1"))
-    # the two output buses (the decoder supply connections are TopMetal1 too: short, or right
-    # of the buses' column)
-    boxes = sorted((sh for sh in top.shapes(tm).each()
-                    if sh.is_box() and sh.box.height() > 20000 and sh.box.height() > 5 * sh.box.width()),
-                   key=lambda sh: sh.box.left)
-    xs = sorted({sh.box.left for sh in boxes})
+    # the two output buses: the TopMetal1 boxes under the OUTP / OUTN labels (the decoder's
+    # supply pads are TopMetal1 too)
+    tl = ly.layer(*kit.layer("TopMetal1", "text"))
+    lab = [db.Point(sh.text.x, sh.text.y) for sh in top.shapes(tl).each()
+           if sh.is_text() and sh.text_string in ("OUTP", "OUTN")]
+    assert len(lab) == 2
+    xs = sorted({sh.box.left for sh in top.shapes(tm).each()
+                 if sh.is_box() and any(sh.box.contains(p) for p in lab)})
+    boxes = [sh for sh in top.shapes(tm).each() if sh.is_box() and sh.box.left in xs]
     assert len(xs) == 2 and (xs[1] - xs[0]) / 1000 == pytest.approx(layout.TM_W + layout.TM_S)
     for sh in boxes:
         if sh.box.left == xs[1]:

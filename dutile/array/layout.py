@@ -90,9 +90,10 @@ class ArrayLayout:
     decoder: "Decoder | None" = None             # merged stdcell decoder (None: EN pins)
 
 
-CH_EN = 1.0          # Metal3 pitch of the EN channel between the buses and the decoder
-DEC_GAP = 3.0        # channel -> decoder left edge
-TM_PWR_W = 2.2       # TopMetal1 width of the decoder supply connections (= its straps)
+CH_EN = 1.0          # Metal3 pitch of the EN channel between the decoder and the tail channel
+DEC_GAP = 3.0        # decoder right edge (+ pin stubs) -> EN channel
+TM2_W = 2.4          # TopMetal2 width of the decoder supply connections (TM2.a 2.0)
+TV2_DY = 1.3         # TopVia2 above the TopVia1 stack on the bus side (no stacked top vias)
 
 
 @dataclass
@@ -140,17 +141,19 @@ def read_decoder(ddir: Path, msb: int, lsb: int) -> Decoder:
                 b = max(hit, key=lambda b: b.area())
                 out[sh.text_string] = (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
         return out
-    pins = labelled("Metal3")
+    pins = {**labelled("Metal3"), **labelled("Metal4")}
     straps = {k: v for k, v in labelled("TopMetal1").items() if k in ("VDD", "VSS")}
     miss = [n for n in ds.inputs + ds.outputs if n not in pins] + \
            [n for n in ("VDD", "VSS") if n not in straps]
     if miss:
-        raise ValueError(f"array: decoder {gds} lacks pins {miss[:4]} on Metal3/TopMetal1")
-    off = [n for n in ds.outputs if pins[n][0] > 1e-6] + \
-          [n for n in ds.inputs if pins[n][2] < bb.right - 1e-6]
+        raise ValueError(f"array: decoder {gds} lacks pins {miss[:4]} on Metal3/4, TopMetal1")
+    m3 = labelled("Metal3")
+    off = [n for n in ds.outputs if n not in m3 or pins[n][2] < bb.right - 1e-6] + \
+          [n for n in ds.inputs if pins[n][3] < bb.top - 1e-6 or n in m3]
     if off:
         raise ValueError(f"array: decoder {gds}: pins {off[:4]} not on the required edge "
-                         f"(outputs left, inputs right; rebuild it with the current decoder flow)")
+                         f"(outputs right on Metal3, inputs top on Metal4; rebuild it with the "
+                         f"current decoder flow)")
     text = cdl.read_text()
     m = re.search(rf"^\.SUBCKT\s+{ds.name}\s+(.*?)^(?!\+)", text, re.M | re.S)
     ports = [p.replace("\\[", "[").replace("\\]", "]")
@@ -379,16 +382,18 @@ def _dec_net(c: Cell) -> str:
     return f"T[{c.en[4:]}]" if c.kind == "unary" else f"B[{c.en[4:]}]"
 
 
-def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xen: float, ytop: float,
-                   yb1: float):
-    """Instantiate the decoder right of the EN channel, centred on the switch column, and
-    route every cell's EN track to its decoder output:
-      EN Metal2 track (from the switch cell) -> Via2 -> Metal3 vertical at the net's own
-      channel x (pitch CH_EN) -> Via3 -> Metal4 horizontal at the decoder pin's height ->
-      Via3 -> Metal3 stub -> the decoder's Metal3 pin on its left edge.
-    Layers never share a direction (Metal2/Metal4 horizontal, Metal3 vertical), so the
-    channel has no crossing of equal layers for any pin order.
-    Returns the placed record and the Metal3 bus extents the supply connections need."""
+def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xch0: float, ytop: float,
+                   yb1: float, xmin: float):
+    """Instantiate the decoder in the free area above the unit matrix, left of the tail
+    channel and the switch column, and route every cell's EN track to its decoder output:
+      switch EN track (Metal2, extended out of the switch cell to the LEFT, across the Metal4/5
+      tail channel) -> Via2 -> Metal3 vertical at the net's own EN-channel x (pitch CH_EN,
+      left of the tail channel) -> Via3 -> Metal4 horizontal at the decoder pin's height ->
+      Via3 -> Metal3 stub -> the decoder's Metal3 pin on its right edge.
+    Metal2/Metal4 run horizontal and Metal3 vertical only, so the channel has no crossing of
+    equal layers for any pin order.  The decoder's inputs (Metal4 pins on its top edge) run
+    straight up on Metal4 to the array's top edge (y = yb1), where they are the array pins.
+    Returns the placed record and {input: Metal4 pin box at the top edge}."""
     import klayout.db as db
     src = db.Layout()
     src.read(str(dec.gds))
@@ -403,16 +408,22 @@ def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xen: float, ytop: fl
         b = sw[c.weight]["pins"]["EN"]
         en_y[c.label] = c.sw_origin[1] + (b[1] + b[3]) / 2
     for k, c in enumerate(cells):
-        c._en_x = xen + 0.5 + k * CH_EN
-    x0 = xen + 0.5 + (len(cells) - 1) * CH_EN + DEC_GAP + 1.6
+        c._en_x = xch0 - 1.5 - (len(cells) - 1 - k) * CH_EN
+    w, h = dec.size
+    x1 = min(c._en_x for c in cells) - DEC_GAP - 1.6
+    x0 = x1 - w
     ys = [en_y[c.label] for c in cells]
-    h = dec.size[1]
     y0 = (min(ys) + max(ys)) / 2 - h / 2
-    y0 = max(y0, ytop + 8.0)       # room for the VSS connection below it, above the guard row
+    y0 = min(y0, yb1 - 6.0 - h)          # room for the input risers below the top edge
+    y0 = max(y0, ytop + 6.0)             # clear of the top guard row
+    if x0 < xmin or y0 + h > yb1 - 4.0:
+        raise ValueError(f"array: decoder {dec.name} ({w} x {h} um) does not fit above the "
+                         f"unit matrix ({x1 - xmin:.1f} x {yb1 - 4.0 - ytop - 6.0:.1f} um free)")
     x0, y0 = _s(x0) / 1000, _s(y0) / 1000
     T.insert(db.CellInstArray(dc.cell_index(), db.Trans(_s(x0), _s(y0))))
     dec.origin = (x0, y0)
-    xstub = x0 - 1.3
+    xr = x0 + w
+    xstub = xr + 1.3
     for c in cells:
         pb = dec.pins[_dec_net(c)]
         yp = y0 + (pb[1] + pb[3]) / 2
@@ -420,27 +431,42 @@ def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xen: float, ytop: fl
         d.stack(xk, ye, 2, 3)
         d.box("Metal3", xk - 0.15, min(ye, yp), xk + 0.15, max(ye, yp))
         d.stack(xk, yp, 3, 4)
-        d.box("Metal4", xk - 0.15, yp - 0.15, xstub, yp + 0.15)
+        d.box("Metal4", xstub, yp - 0.15, xk + 0.15, yp + 0.15)
         d.stack(xstub, yp, 3, 4)
-        d.box("Metal3", xstub - 0.2, y0 + pb[1], x0 + pb[2], y0 + pb[3])
-    ext = {"VDD": y0 + h + 3.0 + 1.5, "VSS": y0}
-    return dec, ext
+        d.box("Metal3", x0 + pb[0], y0 + pb[1], xstub + 0.2, y0 + pb[3])
+    top_pins = {}
+    for n, pb in dec.pins.items():
+        if n.startswith(("T[", "B[")):
+            continue
+        px0, px1 = x0 + pb[0], x0 + pb[2]
+        d.box("Metal4", px0, y0 + pb[1], px1, yb1)
+        top_pins[n] = (px0, yb1 - 1.0, px1, yb1)
+    return dec, top_pins
 
 
-def _decoder_supplies(d: "_D", dec: Decoder, bus_x: dict):
-    """The decoder's TopMetal1 straps to the array's Metal3 VDD/VSS buses: VDD strap extended
-    up above the die, VSS strap down below it, each by a TopMetal1 horizontal to its bus and a
-    TopVia1..Via3 stack onto the bus."""
+def _decoder_supplies(d: "_D", dec: Decoder, bus_x: dict, gaps: list):
+    """The decoder's TopMetal1 straps to the array's Metal3 VDD/VSS buses: one TopMetal2
+    horizontal per net (over the channels, the switch column and the output buses), TopVia2
+    onto the strap, and at the bus a TopMetal1 pad with TopVia2 and, 1.3 um lower, a
+    TopVia1..Via3 stack onto the bus in a gap between two switch cells (no switch track
+    there).  `gaps`: the y of the gaps between switch cells."""
     x0, y0 = dec.origin
     h = dec.size[1]
-    for net, yc in (("VDD", y0 + h + 3.0), ("VSS", y0 - 3.0)):
+    yc = y0 + h / 2
+    ok = sorted((g for g in gaps if y0 + 2.5 < g + TV2_DY < y0 + h - 2.5), key=lambda g: abs(g - yc))
+    if len(ok) < 2:
+        raise ValueError(f"array: fewer than two switch-cell gaps beside decoder {dec.name}")
+    for net, g in zip(("VDD", "VSS"), sorted(ok[:2])):
         sb = dec.straps[net]
-        sx0, sx1 = x0 + sb[0], x0 + sb[2]
-        w2 = TM_PWR_W / 2
-        d.box("TopMetal1", sx0, min(yc - w2, y0 + sb[1]), sx1, max(yc + w2, y0 + sb[3]))
-        d.box("TopMetal1", bus_x[net] - w2, yc - w2, sx1, yc + w2)
-        d.topvia1(bus_x[net], yc)
-        d.stack(bus_x[net], yc, 3, 5)
+        xs = x0 + (sb[0] + sb[2]) / 2
+        xb = bus_x[net]
+        yt = g + TV2_DY
+        d.box("TopMetal2", xs - TM2_W / 2, yt - TM2_W / 2, xb + TM2_W / 2, yt + TM2_W / 2)
+        d.sq("TopVia2", xs, yt, 0.9)
+        d.sq("TopVia2", xb, yt, 0.9)
+        d.box("TopMetal1", xb - 1.1, g - 1.1, xb + 1.1, yt + 1.1)
+        d.topvia1(xb, g)
+        d.stack(xb, g, 3, 5)
 
 
 def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
@@ -572,14 +598,21 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
     yb0, yb1 = ytop + Gd + 2.0, ysw_top + 1.0
     pins = {}
     dec = None
-    ext = {}                           # Metal3 bus -> top end when the decoder needs more
     if decoder is not None:
         dec = read_decoder(decoder, spec.msb, spec.lsb)
-        dec, ext = _place_decoder(ly, d, T, dec, cells, sw, xen, ytop, yb1)
+        dec, dec_top_pins = _place_decoder(ly, d, T, dec, cells, sw, xch0, ytop + Gd, yb1, Gd + 1.0)
+        for pn, box in dec_top_pins.items():
+            d.pin("Metal4", pn, *box)
+            pins[pn] = ("Metal4", box)
+        gaps = []
+        for lo, hi in zip(cells, cells[1:]):
+            bl = sw[lo.weight]["bbox"]
+            bh = sw[hi.weight]["bbox"]
+            gaps.append((lo.sw_origin[1] + bl[3] + hi.sw_origin[1] + bh[1]) / 2)
     for net, (a, b) in bus.items():
         lay = "TopMetal1" if net in ("OUTP", "OUTN") else "Metal3"
         y0 = ytop + 0.1 if net == "VSS" else yb0
-        d.box(lay, a, y0, b, max(yb1, ext.get(net, yb1)))
+        d.box(lay, a, y0, b, yb1)
         d.pin(lay, net, a, yb1 - (3.0 if lay == "TopMetal1" else 1.0), b, yb1)
         pins[net] = (lay, (a, yb1 - 1.0, b, yb1))
     for c in cells:
@@ -590,8 +623,8 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
             yc = oy + (b[1] + b[3]) / 2
             a0 = ox + b[2] - 0.3
             if net == "EN" and dec is not None:
-                xk = c._en_x
-                d.box("Metal2", a0, oy + b[1], xk + 0.2, oy + b[3])
+                # out of the switch cell to the left, to the EN channel
+                d.box("Metal2", c._en_x - 0.2, oy + b[1], ox + b[0] + 0.3, oy + b[3])
                 continue
             if net == "EN":
                 d.box("Metal2", a0, oy + b[1], xen + 1.0, oy + b[3])
@@ -616,13 +649,7 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
     rail_y, x_end, bdevs = _bias_block(ly, d, spec, Gd + 3.6)
     xv_vdd = (bus["VDD"][0] + bus["VDD"][1]) / 2
     if dec is not None:
-        _decoder_supplies(d, dec, {n: (bus[n][0] + bus[n][1]) / 2 for n in ("VDD", "VSS")})
-        for pn, b in dec.pins.items():
-            if not (pn.startswith("T[") or pn.startswith("B[")):
-                ox, oy = dec.origin
-                box = (ox + b[0], oy + b[1], ox + b[2], oy + b[3])
-                d.pin("Metal3", pn, *box)
-                pins[pn] = ("Metal3", box)
+        _decoder_supplies(d, dec, {n: (bus[n][0] + bus[n][1]) / 2 for n in ("VDD", "VSS")}, gaps)
     for net, xx, yy, lo in (("VSS", 0.6, 0.6, 1), ("IREF", 1.6, 0.35, 4), ("VBC", 2.6, 0.97, 4)):
         d.box("Metal4", xx - 0.2, rail_y[net] - 0.25, x_end, rail_y[net] + 0.25)
         d.stack(xx, rail_y[net], 4, 5)

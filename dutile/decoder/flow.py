@@ -108,14 +108,16 @@ def _tcl_names(names) -> str:
 
 
 def pin_constraints(spec: DecoderSpec) -> str:
-    """OpenROAD pin-side constraints for the array assembly (dutile.array.layout): the outputs
-    T[0..], B[0..] on the left edge, bottom to top in that order (the order of the switch
-    column the array stacks, so the channel between them is a plain fan), the inputs on the
-    right edge.  Above MAX_ONE_EDGE_MSB the outputs do not fit one edge: no constraint."""
+    """OpenROAD pin-side constraints for the array assembly (dutile.array.layout places the
+    decoder above the unit matrix, left of the switch column): the outputs T[0..], B[0..] on
+    the right edge (Metal3), bottom to top in that order (the order of the switch column, so
+    the channel between them is a plain fan), the inputs on the top edge (Metal4), from where
+    they run straight up to the array's top edge.  Above MAX_ONE_EDGE_MSB the outputs do not
+    fit one edge: no constraint."""
     if spec.msb > MAX_ONE_EDGE_MSB:
         return "# msb > %d: pins unconstrained" % MAX_ONE_EDGE_MSB
-    return (f"set_io_pin_constraint -group -order -region left:* -pin_names {_tcl_names(spec.outputs)}\n"
-            f"set_io_pin_constraint -region right:* -pin_names {_tcl_names(spec.inputs)}")
+    return (f"set_io_pin_constraint -group -order -region right:* -pin_names {_tcl_names(spec.outputs)}\n"
+            f"set_io_pin_constraint -region top:* -pin_names {_tcl_names(spec.inputs)}")
 
 
 def pnr(spec: DecoderSpec, out: Path) -> dict:
