@@ -85,7 +85,7 @@ def test_merged_lef_reads_in_openroad_with_all_pins(built, name):
     assert sorted(lef["pin_layers"]) == sorted(want) and lef["pins"] == len(want)
     assert lef["width_um"] == pytest.approx(r["bbox_um"][0], abs=0.01)
     assert lef["height_um"] == pytest.approx(r["bbox_um"][1], abs=0.01)
-    assert lef["pin_layers"]["OUTP"] == "TopMetal1" and lef["pin_layers"]["CLK"] == "Metal3"
+    assert lef["pin_layers"]["OUTP"] == "TopMetal1" and lef["pin_layers"]["CLK"] == "Metal4"
 
 
 def test_planted_swapped_enable_routes_caught_by_wiring_check(built, tmp_path):

@@ -1,21 +1,28 @@
 # DAC array layout and per-size sign-off (issue 6)
 
-Code: `dutile/array/layout.py` (floorplan, drawing), `dutile/array/lvs.py` (LVS view),
-`dutile/array/flow.py` (build stage `array`: GDS, LVS netlist, kit DRC + LVS, Magic LEF,
-OpenROAD LEF read), `dutile/array/bench.py` (`make bench` rows).
+Code: `dutile/array/layout.py` (floorplan, drawing, decoder merge), `dutile/array/lvs.py` (LVS
+view), `dutile/array/wiring.py` (decoder-to-cell wiring traced on the GDS),
+`dutile/array/flow.py` (build stage `array`: decoder, GDS, LVS netlist, kit DRC + LVS, wiring
+check, Magic LEF, OpenROAD LEF read), `dutile/array/skew.py` (LO skew on the extracted
+layout), `dutile/array/bench.py` (`make bench` rows).
 Tests: `tests/test_array_layout.py` (short, `make test`), `tests/test_array_layout_sizes.py`
 (long), sizes in `tests/cases/array_layout.json`.
 
-Reproduce one size: `dutile build --bits 6 --stage array` or
-`python -c "from dutile.params import make_spec; from dutile.array import flow; print(flow.run(make_spec(6), 'build/x'))"`.
+Reproduce one size: `dutile build --bits 6 --stage decoder --stage array` (the array stage
+merges the decoder stage's output, build/<size>/decoder), or on its own
+`python -c "from dutile.params import make_spec; from dutile.array import flow; print(flow.run(make_spec(6), 'build/x'))"`
+(builds the decoder into build/x/decoder first). `flow.run(..., decoder=False)` still draws
+the array without the decoder, with the EN_T/EN_B pins of the simulation view.
 
 ## Floorplan
 
 ```
- guard | dummy | unit-source matrix                 | M4      | switch column  | TM1 OUTP OUTN
- ring  | ring  |  rows x cols unary sites (one      | channel |  one switch    | M3 LO LOB VDD VSS
-       |       |   site = 2^lsb abutted units)      |         |  cell per DAC  | M2 EN pins
-       |       |  + one binary-LSB row on top       |         |  cell, stacked |
+        |       |  decoder (stdcells) -> EN   | M4/M5   | switch column  | TM1 OUTP OUTN
+        |       |  channel (M3 verticals)     | tail    |  one switch    | M3 LO LOB VDD VSS
+        |       |  inputs up to the top edge  | channel |  cell per DAC  |
+ guard  | dummy | unit-source matrix           |         |  cell, stacked |
+ ring   | ring  |  rows x cols unary sites (one site = 2^lsb abutted units)
+        |       |  + one binary-LSB row on top
  ------ bottom guard row: Metal4 VBN / VBC buses ---------------------------------------------
  bias branch (IREF replica, VBC diode + PMOS mirror, bias MOS caps), Metal4 rails
 ```
@@ -46,8 +53,8 @@ Reproduce one size: `dutile build --bits 6 --stage array` or
   * OUTP and OUTN go to a Via2..Via4 + TopVia1 stack under two TopMetal1 buses, 2.5 um wide
     with 2.0 um spacing. Every cell uses the same stack on the same bus pair.
   * LO, LOB, VDD and VSS go to Metal3 buses, 1 um wide.
-  * EN goes to a Metal2 pin at the right boundary, named EN_T<j> / EN_B<i> as in the
-    simulation netlist.
+  * EN leaves the switch cell to the LEFT (Metal2), across the Metal4/Metal5 tail channel, to
+    the decoder's EN channel (below).
 * **Bias**:
   * The bias branch is drawn below the bottom guard row. It uses exactly the `xb_` devices of
     `dutile.array.netlist.generate` (parsed from its text): source/cascode replica, source
@@ -62,20 +69,56 @@ Reproduce one size: `dutile build --bits 6 --stage array` or
   * VSS goes to the guard corner and VDD to the VDD bus, extended down.
   * Pin IREF (Metal4) is on the left.
 * **VSS**: the guard ring's Metal1 joins the VSS bus by a Metal1 strap along the top guard row.
+* **Decoder** (the routed stdcell block of dutile/decoder, its GDS merged with klayout.db as
+  one subcell, stdcell names kept):
+  * It sits in the free area above the unit matrix, left of the tail channel and the switch
+    column, centred on the switch column's height. The array does not grow for it: the switch
+    column already makes the array taller than the matrix at every size.
+  * Its pins are placed by OpenROAD on fixed sides (`dutile.decoder.flow.pin_constraints`):
+    T[0..], B[0..] on its right edge (Metal3), bottom to top in the order of the switch
+    column; CLK, RST_N, M[..], L[..] on its top edge (Metal4).
+  * EN channel, one net per cell: switch EN track (Metal2) -> Via2 -> Metal3 vertical at the
+    net's own x (1 um pitch, left of the tail channel) -> Via3 -> Metal4 horizontal at the
+    decoder pin's height -> Via3 -> Metal3 stub -> decoder pin. Metal2 and Metal4 run only
+    horizontally and Metal3 only vertically, so no two equal layers cross for any order.
+  * T[j] drives the cell at site `order(rows, cols)[j]`, B[i] binary cell i (same mapping as
+    dutile/array/netlist.py).
+  * Inputs: Metal4 straight up from the decoder's top-edge pins to the array's top edge, where
+    they are the array pins CLK, RST_N, M[i], L[i] (Metal4).
+  * Supplies: the decoder's TopMetal1 straps (VSS left, VDD right) each carry a TopVia2 and a
+    TopMetal2 horizontal (2.4 um) over the channels, the switch column and the output buses to
+    the Metal3 VDD / VSS bus. There a TopMetal1 pad takes the TopVia2 and, 1.3 um lower (no
+    stacked top vias), a TopVia1..Via3 stack lands on the bus in a gap between two switch
+    cells, clear of every switch track.
 
 ## LVS view (dutile/array/lvs.py)
 
-The view is flat, with the same ports as the simulation netlist: `OUTP OUTN VDD VSS IREF LO
-LOB EN_T.. EN_B..`. Its devices are built from the same generators:
-* the unit sources (UnitSource CDL; VBN = IREF);
-* the switch-cell device list (`dutile.switch.cell.devices`, internal nets suffixed per cell;
-  NMOS bulk VSS, PMOS bulk on the cell's own NWell net with its ntap1 ties);
-* the bias branch;
-* the layout-only devices: dummy sources (all VSS), ptap1 of every guard cell and switch tap,
-  and ntap1 of the switch and bias NWells.
+Ports: `OUTP OUTN VDD VSS IREF LO LOB CLK RST_N M[0..msb-1] L[0..lsb-1]` (the enables are
+internal nets now). Contents:
+* our own devices, flat in the top subcircuit, built from the same generators as the
+  simulation view:
+  * the unit sources (UnitSource CDL; VBN = IREF);
+  * the switch-cell device list (`dutile.switch.cell.devices`, internal nets suffixed per
+    cell; NMOS bulk VSS, PMOS bulk on the cell's own NWell net with its ntap1 ties);
+  * the bias branch;
+  * the layout-only devices: dummy sources (all VSS), ptap1 of every guard cell and switch
+    tap, and ntap1 of the switch and bias NWells;
+* one call `Xdec` of the decoder's routed CDL (OpenROAD `write_cdl -include_fillers`, bus
+  escapes turned into plain brackets) with T[j] on net EN_T<j> and B[i] on EN_B<i>, after a
+  quoted `.INCLUDE` of the kit's `sg13g2_stdcell.cdl` (as the decoder's own LVS).
 
-The kit deck's `align` flattens the layout to the same single level, so no cell of ours is a
-black box.
+The kit deck's `align` flattens every layout cell that has no schematic subcircuit (all of
+ours) into the top, so none of our cells is a black box. The decoder and the stdcells are
+compared as the subcircuits they are on both sides.
+
+**What LVS cannot see.** All unary cells are the same circuit (2^lsb unit sources on one tail,
+one switch cell). Two swapped T routes therefore still match (a short test shows it). The
+switching order is checked on the GDS by `dutile.array.wiring`. It extracts Metal2..Metal5 and
+Via2..Via4 connectivity flat with klayout.db and follows each decoder output pin to the switch
+cell whose EN track is on that net. From that switch's S track it finds the unit cells whose D
+bar is on the same net. Their grid indices (ranks of the unit/dummy instance positions) must be
+the site order(rows, cols)[j] for T[j], or 2^i units of the binary row for B[i]. The array
+flow fails on any difference.
 
 ## Sign-off (kit KLayout DRC full deck without density, kit LVS deep mode)
 
