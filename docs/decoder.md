@@ -15,7 +15,7 @@ Module `dut_dec_m<msb>l<lsb>`, ports:
 | `L[lsb-1:0]` | in | binary LSBs (absent when lsb = 0) |
 | `T[2^msb-2:0]` | out | thermometer: `T[j] = 1` exactly when M > j |
 | `B[lsb-1:0]` | out | the LSBs, retimed |
-| `VDD`, `VSS` | power | TopMetal1 straps, VDD at the left core edge, VSS at the right |
+| `VDD`, `VSS` | power | TopMetal1 straps at the core edges (as built: VSS left, VDD right) |
 
 Architecture (the "your call" of the brief): **the row and column thermometer decoders and
 the per-cell local logic all live in this block**, so the array receives one finished enable
@@ -58,7 +58,10 @@ Sample clock: the flow constrains CLK at 2.5 ns (400 MS/s amplitude words,
 2. OpenROAD (`pnr.tcl.tmpl`):
    * Floorplan at 30 % utilisation, square, 2 um core spacing. Platform `make_tracks.tcl` and
      `setRC.tcl`.
-   * Pins on Metal3/Metal4.
+   * Pins on Metal3/Metal4, on fixed sides for the array (`flow.pin_constraints`, msb <= 6):
+     T[0..], B[0..] on the right edge (Metal3) as one ordered group, bottom to top in the
+     switch column's order; CLK, RST_N, M[..], L[..] on the top edge (Metal4). Above msb 6
+     the outputs do not fit one edge and the pins stay unconstrained; the array uses msb <= 5.
    * pdngen: Metal1 follow-pins, plus one TopMetal1 strap per net at the core edges that
      carries the block pins. There are only two via stacks per row, so the routing area stays
      free. A strap grid over the core left the detailed router unconverged at msb = 6.
@@ -130,9 +133,13 @@ Earlier runs of the same sizes, before the last two flow changes, are kept for t
 * The T outputs come one AO21 gate after the flops, not straight from a flop, so they can
   glitch for a moment after CLK. Glitch-free switching at each cell relies on the per-cell LO
   latch, which belongs to the leaf-cell helper.
-* Pins go round all four sides, as `place_pins` assigns them. The array assembly will want
-  the `T` pins on the side that faces the matrix, via a `-group`/`-side` constraint once the
-  array floorplan exists.
+* The measured table above was taken before the pin-side constraints. After them, msb 4 /
+  lsb 2 (the short test) was re-run: 69.0 x 69.0 um, 357 instances (68 logic cells), setup
+  slack typ / slow / fast 1.72 / 1.32 / 2.00 ns, hold 0.19 / 0.30 / 0.13 ns, 64 codes pass,
+  kit DRC clean, LVS match. The array flow routed msb 2..5 with them (route DRC 0, all codes
+  pass, slow setup slack 1.04 to 1.56 ns; docs/array.md). msb 6..8 were not re-run.
+* In the array the decoder is merged and wired (docs/array.md); it is signed off there as
+  part of the array GDS.
 * Magic LEF pins carry no DIRECTION, because the GDS labels do not give one.
 * Run time is dominated by the kit DRC deck and, at msb = 7..8, by the detailed router, which
   needs several repair iterations on Metal2 next to the 127 to 255 output pins. Measured
