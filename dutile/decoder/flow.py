@@ -100,7 +100,7 @@ def synth(spec: DecoderSpec, out: Path) -> dict:
             "synth_cells": int(cells.group(1)) if cells else None}
 
 
-MAX_ONE_EDGE_MSB = 6     # T/B outputs all on the left edge up to msb 6 (69 pins on ~100 um)
+MAX_ONE_EDGE_MSB = 5     # outputs on one edge up to msb 5 (the array uses msb <= 5; larger: unverified)
 
 
 def _tcl_names(names) -> str:

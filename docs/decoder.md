@@ -58,10 +58,11 @@ Sample clock: the flow constrains CLK at 2.5 ns (400 MS/s amplitude words,
 2. OpenROAD (`pnr.tcl.tmpl`):
    * Floorplan at 30 % utilisation, square, 2 um core spacing. Platform `make_tracks.tcl` and
      `setRC.tcl`.
-   * Pins on Metal3/Metal4, on fixed sides for the array (`flow.pin_constraints`, msb <= 6):
+   * Pins on Metal3/Metal4, on fixed sides for the array (`flow.pin_constraints`, msb <= 5):
      T[0..], B[0..] on the right edge (Metal3) as one ordered group, bottom to top in the
-     switch column's order; CLK, RST_N, M[..], L[..] on the top edge (Metal4). Above msb 6
-     the outputs do not fit one edge and the pins stay unconstrained; the array uses msb <= 5.
+     switch column's order; CLK, RST_N, M[..], L[..] on the top edge (Metal4). Above msb 5
+     the pins stay unconstrained as before (63 to 255 outputs on one edge were not tried);
+     the array uses msb <= 5 and refuses a decoder whose pins are off those sides.
    * pdngen: Metal1 follow-pins, plus one TopMetal1 strap per net at the core edges that
      carries the block pins. There are only two via stacks per row, so the routing area stays
      free. A strap grid over the core left the detailed router unconverged at msb = 6.
@@ -137,7 +138,8 @@ Earlier runs of the same sizes, before the last two flow changes, are kept for t
   lsb 2 (the short test) was re-run: 69.0 x 69.0 um, 357 instances (68 logic cells), setup
   slack typ / slow / fast 1.72 / 1.32 / 2.00 ns, hold 0.19 / 0.30 / 0.13 ns, 64 codes pass,
   kit DRC clean, LVS match. The array flow routed msb 2..5 with them (route DRC 0, all codes
-  pass, slow setup slack 1.04 to 1.56 ns; docs/array.md). msb 6..8 were not re-run.
+  pass, slow setup slack 1.04 to 1.56 ns; docs/array.md). msb 6..8 are unconstrained, as
+  in the table.
 * In the array the decoder is merged and wired (docs/array.md); it is signed off there as
   part of the array GDS.
 * Magic LEF pins carry no DIRECTION, because the GDS labels do not give one.
