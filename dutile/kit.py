@@ -8,6 +8,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import tempfile
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
@@ -154,7 +155,10 @@ def prepare_spice_rundir(run_dir: Path) -> Path:
     """Make run_dir an ngspice run directory for the kit (copies the kit .spiceinit)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech("ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    # copy to a private name, then rename: runs that share a directory never read a half-copied file
+    tmp = Path(tempfile.mkstemp(prefix=".spiceinit.", dir=run_dir)[1])
+    shutil.copy(tech("ngspice", ".spiceinit"), tmp)
+    tmp.replace(run_dir / ".spiceinit")
     return run_dir
 
 

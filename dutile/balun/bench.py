@@ -11,9 +11,17 @@ renormalised to rdiff/2 each, port 3 to rload):
   phase_err    angle(S31) - angle(S32) - 180 deg (wrapped)
   s22_db       S33 (the RF output; "S22" of the mixed-mode two-port) with rdiff at the input
   zin          differential input impedance of the block (from Sdd11); zin_err = |zin/rdiff - 1|
-With the DAC as a current source (Z-parameters of the same 3-port, ports 1, 2 open):
-  s22_dac_db   output reflection with the DAC outputs open (back-termination only)
+With the DAC at the inputs (the spec's condition; Z-parameters of the same 3-port with the DAC's
+own output admittance ydac - a small-signal measurement of the array, dutile.characterise.benches.
+yout_deck - as a shunt at ports 1 and 2; ydac = 0 is an ideal current source):
+  imb_cd_db    amplitude imbalance 20 log10 |z31'/z32'|: the two inputs' paths to OUT under the
+               DAC's current drive (the spec rows "balun amplitude imbalance" / "phase error")
+  phase_err_cd angle(z31'/(-z32')) in deg
+  swing_ratio  |v(OUTP)/v(OUTN)| for a differential drive (the two DAC outputs' swings)
+  s22_dac_db   output reflection with the DAC at the inputs (back-termination + ydac)
   pout_dbm     output power into rload for a fundamental current +-(2/pi) I_FS into OUTP/OUTN
+  zdac_re/im   differential load the DAC sees (balun + back-termination), vswing_side the
+               fundamental swing per side at I_FS
   hd2_dm_db    DM transfer at 2 flo relative to flo (2nd-harmonic rejection, DM)
   hd2_cm_db    CM transfer at 2 flo relative to DM at flo (a 2nd harmonic common-mode current)
 """
@@ -93,8 +101,20 @@ def _at(f: np.ndarray, x: np.ndarray, f0: float):
     return x[i]
 
 
-def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: float = 4.4e-3) -> dict:
-    """All balun figures at flo (and 2 flo) from a 50-ohm 3-port network."""
+def with_source(Z: np.ndarray, ydac: complex) -> np.ndarray:
+    """3-port Z (..., 3, 3) with a shunt admittance ydac at ports 1 and 2 (the DAC outputs)."""
+    if ydac == 0:
+        return Z
+    Y = np.linalg.inv(Z)
+    Y[..., 0, 0] += ydac
+    Y[..., 1, 1] += ydac
+    return np.linalg.inv(Y)
+
+
+def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: float = 4.4e-3,
+            ydac: complex = 0j) -> dict:
+    """All balun figures at flo (and 2 flo) from a 50-ohm 3-port network.  ydac: the DAC's
+    output admittance per side at flo (S), applied at every frequency of the sweep."""
     f = nw.f
     n2 = nw.copy()
     n2.renormalize([rdiff / 2, rdiff / 2, rload])
@@ -103,23 +123,33 @@ def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: floa
     ssd = (s31 - s32) / math.sqrt(2)
     sdd = (S[:, 0, 0] - S[:, 0, 1] - S[:, 1, 0] + S[:, 1, 1]) / 2
     zin = rdiff * (1 + sdd) / (1 - sdd)
-    Z = nw.z
-    z31, z32, z33 = Z[:, 2, 0], Z[:, 2, 1], Z[:, 2, 2]
+    Z = with_source(nw.z, ydac)
+    # the load rload on port 3: the ports-1/2 transfer into the loaded output
+    Zl = Z - Z[:, :, 2:3] * Z[:, 2:3, :] / (Z[:, 2:3, 2:3] + rload)
+    z31, z32, z33 = Zl[:, 2, 0], Zl[:, 2, 1], Z[:, 2, 2]
     i1 = 2 / math.pi * ifs
-    v3 = i1 * (z31 - z32) / (1 + z33 / rload)
+    v3 = i1 * (z31 - z32)
     pout = np.abs(v3) ** 2 / (2 * rload)
     g_out = (z33 - rload) / (z33 + rload)
-    tdm = np.abs((z31 - z32) / (1 + z33 / rload))          # V out per A differential drive
-    tcm = np.abs((z31 + z32) / 2 / (1 + z33 / rload))      # V out per A into each input (CM)
+    vp, vn = Zl[:, 0, 0] - Zl[:, 0, 1], Zl[:, 1, 0] - Zl[:, 1, 1]
+    tdm = np.abs(z31 - z32)          # V out per A differential drive
+    tcm = np.abs((z31 + z32) / 2)    # V out per A into each input (CM)
+    r_cd = z31 / (-z32)
     ph = np.degrees(np.angle(s31 / s32))
     perr = (ph % 360) - 180
     a = lambda x: _at(f, x, flo)
     a2 = lambda x: _at(f, x, 2 * flo)
+    zd = a(vp - vn)
     return {
         "flo": flo,
         "gp_db": float(10 * np.log10(abs(a(ssd)) ** 2)),
         "imb_db": float(20 * np.log10(abs(a(s31)) / abs(a(s32)))),
         "phase_err": float(a(perr)),
+        "imb_cd_db": float(20 * np.log10(abs(a(r_cd)))),
+        "phase_err_cd": float(np.degrees(np.angle(a(r_cd)))),
+        "swing_ratio": float(abs(a(vp) / a(vn))),
+        "zdac_re": float(zd.real), "zdac_im": float(zd.imag),
+        "vswing_side": float(i1 * max(abs(a(vp)), abs(a(vn)))),
         "s22_db": float(20 * np.log10(abs(a(s33)))),
         "zin_re": float(a(zin).real), "zin_im": float(a(zin).imag),
         "zin_err": float(abs(a(zin) / rdiff - 1)),
@@ -143,7 +173,8 @@ def curves(nw, rdiff: float = 250.0, rload: float = 50.0) -> dict:
 
 
 def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.4e-3, rdiff: float = 250.0,
-                 rload: float = 50.0, corners=CAP_RES, touchstone: bool = True) -> dict:
+                 rload: float = 50.0, corners=CAP_RES, touchstone: bool = True,
+                 ydac: complex = 0j) -> dict:
     """Run the 3-port over cap x res corners in parallel; {(cap, res): figures}."""
     root = Path(root)
 
@@ -153,17 +184,18 @@ def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.4e-3, rdiff:
         nw = run_sp(block, cap, res, flo, rd)
         if touchstone:
             nw.write_touchstone(str(rd / f"balun_{cap}_{res}"))
-        return cr, figures(nw, flo, rdiff, rload, ifs)
+        return cr, figures(nw, flo, rdiff, rload, ifs, ydac)
 
     workers = max(1, min(len(corners), os.cpu_count() or 2))
     with ThreadPoolExecutor(workers) as ex:
         return dict(ex.map(one, corners))
 
 
-LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit); S22 is the spec's condition:
-    # the DAC (a current source) at the inputs.  s22_db (rdiff/2 ports) is reported, not limited.
-    "imbalance": ("imb_db", "absmax", 0.5),
-    "phase_err": ("phase_err", "absmax", 5.0),
+LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit); every row with the DAC at the
+    # inputs (its output admittance ydac): the condition the balun works in.  The matched-port
+    # figures (imb_db, phase_err, s22_db with rdiff/2 sources) are reported, not limited.
+    "imbalance": ("imb_cd_db", "absmax", 0.5),
+    "phase_err": ("phase_err_cd", "absmax", 5.0),
     "s22": ("s22_dac_db", "max", -10.0),
     "pout_fs": ("pout_dbm", "min", -3.0),
 }

@@ -85,7 +85,7 @@ def sim_block(p: BalunParams) -> str:
     return Balun(p).sim_view()
 
 
-def cache_key(p0: BalunParams, rload: float, ifs: float) -> str:
+def cache_key(p0: BalunParams, rload: float, ifs: float, ydac: complex = 0j) -> str:
     """What the re-centred result depends on: the ideal values, the spiral geometries and their
     model (its subcircuit text), the kit passive models' facts and the loop settings."""
     import hashlib
@@ -100,7 +100,8 @@ def cache_key(p0: BalunParams, rload: float, ifs: float) -> str:
         h.update(json.dumps([str(g)] + [f"{pp[k]:.6e}" for k in ("Ls", "Rs", "Cs", "Cox", "Csub", "Rsub")]).encode())
     h.update(json.dumps(kit_facts(), sort_keys=True).encode())
     h.update(json.dumps([rload, ifs, optimize.LOOP_CORNERS, optimize.SHAPE, optimize.ZIN_TOL,
-                         bench.load_limits()], sort_keys=True, default=str).encode())
+                         optimize.SWING_TOL_DB, bench.load_limits(), bench.LIMITS,
+                         f"{ydac.real:.3e}", f"{ydac.imag:.3e}"], sort_keys=True, default=str).encode())
     here = Path(__file__).resolve().parent
     for src in ("layout.py", "extract.py", "netlist.py"):     # the drawn parasitics depend on these
         h.update((here / src).read_bytes())
@@ -116,7 +117,7 @@ def params_from_json(d: dict, name: str = "balun") -> BalunParams:
 
 def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Path | None = None,
                  maxiter: int = 250, name: str = "balun", cache: Path | None = None,
-                 post_layout: bool = True, reuse_stale: bool = False) -> dict:
+                 post_layout: bool = True, reuse_stale: bool = False, ydac: complex = 0j) -> dict:
     """Size and re-centre the balun at flo.
 
     1. ideal values (design.py) -> spirals sized -> closed loop on the schematic view (params_sch)
@@ -131,10 +132,10 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
     from . import optimize
     p0, v = initial_params(flo, rload, name)
     rdiff = v["rdiff"]
-    key = cache_key(p0, rload, ifs) + ("-pl" if post_layout else "")
+    key = cache_key(p0, rload, ifs, ydac) + ("-pl" if post_layout else "")
     work = Path(work) if work else _tmp()
     before = bench.corner_sweep(sim_block(p0), flo, work / "before",
-                                ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False)
+                                ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False, ydac=ydac)
     if cache is not None and Path(cache).exists():
         d = json.loads(Path(cache).read_text())
         if d.get("key") == key or (reuse_stale and d.get("flo") == flo and d.get("rload") == rload):
@@ -142,7 +143,8 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
                     "params_sch": params_from_json(d["params_sch"], name), "params0": p0,
                     "values": v, "before": before, "overlay": d.get("overlay", []), "key": key,
                     "cached": True}
-    p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs, work=work / "opt", maxiter=maxiter)
+    p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs, work=work / "opt", maxiter=maxiter,
+                              ydac=ydac)
     p2, ovl = p1, []
     if post_layout:
         from . import extract
@@ -150,9 +152,10 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
         ex = extract.extracted_block(p1, work / "ext1")
         ovl = extract.overlay_lines(ex["overlay"])
         p2, _ = optimize.recentre(p1, lambda q: _B(q).sim_view(parasitics=ovl), rdiff, rload, ifs,
-                                  work=work / "opt2", maxiter=maxiter)
+                                  work=work / "opt2", maxiter=maxiter, ydac=ydac)
     if cache is not None:
         Path(cache).write_text(json.dumps({"key": key, "flo": flo, "rload": rload, "ifs": ifs,
+                                           "ydac": [ydac.real, ydac.imag],
                                            "params": params_json(p2), "params_sch": params_json(p1),
                                            "overlay": ovl}, indent=1, default=str))
     return {"params": p2, "params_sch": p1, "params0": p0, "values": v, "before": before,
@@ -173,12 +176,14 @@ def params_json(p: BalunParams) -> dict:
 
 def corner_table(figs: dict, title: str = "") -> str:
     L = [f"### {title}".rstrip(), "",
-         "| cap | res | Gp dB | imbalance dB | phase err deg | S22 (rdiff src) dB | S22 (DAC) dB | Pout dBm | Zin ohm | 2f0 DM dB | 2f0 CM dB |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cap | res | imbalance (DAC) dB | phase err (DAC) deg | v(OUTP)/v(OUTN) | S22 (DAC) dB | Pout dBm | "
+         "Z DAC load ohm | imbalance (rdiff/2 ports) dB | phase err (ports) deg | S22 (rdiff src) dB | Gp dB | 2f0 DM dB | 2f0 CM dB |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (c, r), f in figs.items():
-        L.append(f"| {c} | {r} | {f['gp_db']:.2f} | {f['imb_db']:+.2f} | {f['phase_err']:+.2f} | "
-                 f"{f['s22_db']:.1f} | {f['s22_dac_db']:.1f} | {f['pout_dbm']:.2f} | "
-                 f"{f['zin_re']:.0f}{f['zin_im']:+.0f}j | {f['hd2_dm_db']:.1f} | {f['hd2_cm_db']:.1f} |")
+        L.append(f"| {c} | {r} | {f['imb_cd_db']:+.2f} | {f['phase_err_cd']:+.2f} | {f['swing_ratio']:.3f} | "
+                 f"{f['s22_dac_db']:.1f} | {f['pout_dbm']:.2f} | {f['zdac_re']:.0f}{f['zdac_im']:+.0f}j | "
+                 f"{f['imb_db']:+.2f} | {f['phase_err']:+.2f} | {f['s22_db']:.1f} | {f['gp_db']:.2f} | "
+                 f"{f['hd2_dm_db']:.1f} | {f['hd2_cm_db']:.1f} |")
     L.append("")
     L.append("| figure | brief limit | project limit | worst | corner | margin (brief) | margin (project) |")
     L.append("|---|---|---|---|---|---|---|")
@@ -233,7 +238,9 @@ def stage(spec, out: Path) -> dict:
     from . import extract, layout
     out = Path(out)
     cache = out.parent.parent / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json"
-    d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work", cache=cache)
+    from ..characterise import yout
+    yd = yout.ydac_for_balun(spec, out / "yout")
+    d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work", cache=cache, ydac=yd)
     p = d["params"]
     rdiff = d["values"]["rdiff"]
     blk = Balun(p)
@@ -250,15 +257,17 @@ def stage(spec, out: Path) -> dict:
     ex = extract.extracted_block(p, out / "pex")
     (out / "balun_extracted.spice").write_text(ex["block"])
     fs = bench.corner_sweep(blk.sim_view(), p.flo, out / "sp_sch", ifs=spec.ifs, rdiff=rdiff,
-                            rload=spec.rload)
+                            rload=spec.rload, ydac=yd)
     fe = bench.corner_sweep(ex["block"], p.flo, out / "sp_ext", ifs=spec.ifs, rdiff=rdiff,
-                            rload=spec.rload)
+                            rload=spec.rload, ydac=yd)
     fs1 = bench.corner_sweep(Balun(d["params_sch"]).sim_view(), p.flo, out / "sp_sch1", ifs=spec.ifs,
-                             rdiff=rdiff, rload=spec.rload, touchstone=False)
+                             rdiff=rdiff, rload=spec.rload, touchstone=False, ydac=yd)
     rep = ["# Balun", "", f"LO {p.flo / 1e9:g} GHz, load {spec.rload:g} ohm, I_FS {spec.ifs * 1e3:.3f} mA; "
            f"spirals {p.geoms['L1']}; layout {info['width_um']:.0f} x {info['height_um']:.0f} um "
            f"({info['area_mm2']:.3f} mm2); {info['drc']}; {info['lvs']}; Magic: {ex['n_parasitic_c']} "
-           f"parasitic C, {ex['c_total_f'] * 1e15:.0f} fF at the top level", ""]
+           f"parasitic C, {ex['c_total_f'] * 1e15:.0f} fF at the top level; DAC source admittance per side "
+           f"(dutile.characterise.yout, tt, mid code, LO-averaged) {yd.real * 1e6:.1f} uS + "
+           f"{yd.imag / (2 * math.pi * p.flo) * 1e15:.1f} fF", ""]
     rep.append(corner_table(d["before"], "Ideal values on the real elements (before the loop)"))
     rep.append(corner_table(fs1, "Schematic loop (params_sch, schematic view)"))
     rep.append(corner_table(fe, "Post-layout loop (params), extracted view - the signed-off figures"))
@@ -268,7 +277,7 @@ def stage(spec, out: Path) -> dict:
     (out / "balun.md").write_text("\n".join(rep))
     (out / "balun_results.json").write_text(json.dumps(results_rows(fe), indent=1))
     (out / "balun.json").write_text(json.dumps({
-        "key": d["key"], "params": params_json(p), "params_sch": params_json(d["params_sch"]),
+        "key": d["key"], "ydac": [yd.real, yd.imag], "params": params_json(p), "params_sch": params_json(d["params_sch"]),
         "extracted": {f"{c}-{r}": f for (c, r), f in fe.items()},
         "schematic": {f"{c}-{r}": f for (c, r), f in fs.items()},
         "before": {f"{c}-{r}": f for (c, r), f in d["before"].items()}}, indent=1, default=str))

@@ -22,8 +22,10 @@ from . import bench
 from .netlist import BalunParams
 
 # corners in the loop: typical and the four extreme cap/res pairs (the middle ones lie inside)
-SHAPE = ("imbalance", "phase_err", "s22", "pout_fs", "zin")
+SHAPE = ("imbalance", "phase_err", "s22", "pout_fs", "zin", "swing")
 ZIN_TOL = 0.15   # design target (not a spec row): the DAC sees rdiff within 15 % (its swing budget)
+SWING_TOL_DB = 1.0   # design target: the two DAC outputs swing alike (|20 log v(OUTP)/v(OUTN)|):
+                     # an unequal split puts one output's trough below the switch's headroom
 LOOP_CORNERS = [("typ", "typ"), ("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs")]
 
 
@@ -31,6 +33,7 @@ def norm_margins(fig: dict, limits: dict | None = None) -> dict:
     lim = limits or bench.load_limits()
     out = {}
     out["zin"] = (ZIN_TOL - fig["zin_err"]) / ZIN_TOL
+    out["swing"] = (SWING_TOL_DB - abs(20 * math.log10(fig["swing_ratio"]))) / SWING_TOL_DB
     for sid in SHAPE[:4]:
         key, sense, l = lim[sid]
         scale = {"imbalance": 0.5, "phase_err": 5.0, "s22": 5.0, "pout_fs": 1.0}[sid]
@@ -40,8 +43,9 @@ def norm_margins(fig: dict, limits: dict | None = None) -> dict:
 
 def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: float, rload: float,
              ifs: float, work: Path | None = None, corners=LOOP_CORNERS, maxiter: int = 250,
-             log: list | None = None) -> tuple[BalunParams, dict]:
-    """Return re-centred params and {corner: figures} at the optimum."""
+             log: list | None = None, ydac: complex = 0j) -> tuple[BalunParams, dict]:
+    """Return re-centred params and {corner: figures} at the optimum.  ydac: the DAC's output
+    admittance per side (dutile.characterise.yout), the source the figures are taken with."""
     from scipy.optimize import minimize
     work = Path(work or tempfile.mkdtemp(prefix="balun_opt_"))
     base = {n: v for n, v in p.caps.items() if n != "Cdec"}
@@ -62,7 +66,8 @@ def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: floa
         q = params_of(x)
         n_eval[0] += 1
         figs = bench.corner_sweep(block_of(q), q.flo, work / f"e{n_eval[0] % 4}", ifs=ifs,
-                                  rdiff=rdiff, rload=rload, corners=corners, touchstone=False)
+                                  rdiff=rdiff, rload=rload, corners=corners, touchstone=False,
+                                  ydac=ydac)
         ms = {c: norm_margins(f) for c, f in figs.items()}
         shape = SHAPE
         typ = min(ms[("typ", "typ")][s] for s in shape)

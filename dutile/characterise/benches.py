@@ -12,7 +12,8 @@ Decks:
   sp_deck   : S22 at the RF output (ngspice `sp`, port at OUT) and the balun's in-situ path
               transfers (two `ac` runs, unit AC current into OUTP then OUTN), the DAC held
               static at a code with LO high (enabled cells steer into OUTP) or LO low (OUTN);
-              the retiming latches are put in the state of the code by `.nodeset`.
+              the array is included in its static-latch bench view (static_latch_view:
+              both retiming latches transparent, so the cells hold the code's state).
 """
 from __future__ import annotations
 
@@ -100,17 +101,26 @@ def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
     return "\n".join(L) + "\n", outs
 
 
-def _nodesets(spec: DacSpec, arr: an.ArrayNetlist, code: int, lo_high: bool) -> list[str]:
-    lv = an.code_levels(spec, code)
-    ns = []
-    for kind, label, en, w, _ in arr.cells:
-        q = VDD * lv[en]
-        cell = f"xa.xsw_{label}"
-        gp = q if lo_high else 0.0
-        gn = 0.0 if lo_high else q
-        ns.append(f".nodeset v({cell}.qp)={q:g} v({cell}.qn)={q:g} v({cell}.gp)={gp:g} "
-                  f"v({cell}.gn)={gn:g} v({cell}.gd)={VDD - q:g}")
-    return ns
+# Static-latch bench view (sp / ac decks only).  A small-signal analysis needs one operating
+# point, but each cell's retiming latches are clocked by LO: with LO held static, one of the two
+# latches is in hold and its state is whatever the DC solver lands on (`.nodeset` does not hold
+# it: ngspice's gmin stepping drops the hint, and the latch falls to 0 - seen on every cell).
+# The bench view therefore ties the latches' clock gates so that both latches are transparent
+# (QP = QN = EN); the NAND/driver chain and the switches still see the real LO/LOB levels.
+# Only the transmission gates' gate connections change; every device stays as sized.
+_STATIC_LATCH_GATE = {"MNAT": "VDD", "MPAT": "VSS", "MNAF": "VSS", "MPAF": "VDD",
+                      "MNBT": "VDD", "MPBT": "VSS", "MNBF": "VSS", "MPBF": "VDD"}
+
+
+def static_latch_view(array_text: str) -> str:
+    """The array netlist with every switch cell's latches made transparent (bench view for the
+    static sp/ac decks; never a signed-off netlist)."""
+    import re
+    pat = re.compile(r"^(x(" + "|".join(_STATIC_LATCH_GATE) + r")\s+\S+\s+)(\S+)(\s.*)$", re.M)
+    out, n = pat.subn(lambda m: m.group(1) + _STATIC_LATCH_GATE[m.group(2)] + m.group(4), array_text)
+    if n == 0:
+        raise ValueError("static_latch_view: no latch transmission gate found in the array netlist")
+    return out
 
 
 def sp_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, code: int, lo_high: bool,
@@ -123,7 +133,6 @@ def sp_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, code: int, 
     lo, lob = (VDD, 0.0) if lo_high else (0.0, VDD)
     L = [l for l in L if not l.startswith(("VLO ", "VLOB "))]
     L += [f"VLO lo 0 {lo:g}", f"VLOB lob 0 {lob:g}"] + _en_sources(spec, code)
-    L += _nodesets(spec, arr, code, lo_high)
     L += [f"VP out 0 dc 0 ac 1 portnum 1 z0 {spec.rload:g}",
           # ngspice sp needs two ports: port 2 on an isolated dummy node (S11 is unaffected)
           f"VP2 pdummy 0 dc 0 ac 0 portnum 2 z0 {spec.rload:g}", f"RPD pdummy 0 {spec.rload:g}",
@@ -145,3 +154,27 @@ def sp_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, code: int, 
           f"wrdata {tag}_hn.txt real(v(out)) imag(v(out))",
           ".endc", ".end"]
     return "\n".join(L) + "\n", [f"{tag}_s22.txt", f"{tag}_hp.txt", f"{tag}_hn.txt"]
+
+
+def yout_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, code: int, lo_high: bool,
+              array_file: str, tag: str, vout: float = VDD) -> tuple[str, list[str]]:
+    """Small-signal output admittance of the DAC at OUTP and OUTN (outputs held at `vout` by
+    ideal sources, AC 1 V on one output at a time) at the LO, array in its static-latch view.
+    Output <tag>_y.txt: columns re/im of Y_PP, Y_NP (AC on OUTP) then Y_NN, Y_PN (AC on OUTN)."""
+    L = [f"* dutile DAC output admittance {spec.name} {corner.name} code {code} LO {'hi' if lo_high else 'lo'}",
+         corner.lib_lines(), f".include {array_file}", f"VDD vdd 0 {VDD}",
+         f"IREF vdd iref {spec.iunit:.6e}"]
+    lo, lob = (VDD, 0.0) if lo_high else (0.0, VDD)
+    L += [f"VLO lo 0 {lo:g}", f"VLOB lob 0 {lob:g}"] + _en_sources(spec, code)
+    L += [f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",
+          f"VOP outp 0 dc {vout:g} ac 1", f"VON outn 0 dc {vout:g} ac 0",
+          ".control", "set wr_singlescale", "option numdgt=8",
+          f"ac lin 1 {spec.flo:.6e} {spec.flo:.6e}",
+          "let ypp = -i(vop)", "let ynp = -i(von)",
+          "alter VOP ac = 0", "alter VON ac = 1",
+          f"ac lin 1 {spec.flo:.6e} {spec.flo:.6e}",
+          "let ynn = -i(von)", "let ypn = -i(vop)",
+          f"wrdata {tag}_y.txt real(ac1.ypp) imag(ac1.ypp) real(ac1.ynp) imag(ac1.ynp) "
+          "real(ynn) imag(ynn) real(ypn) imag(ypn)",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n", [f"{tag}_y.txt"]

@@ -87,7 +87,9 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
     (work / "array.sp").write_text(array_text if array_text is not None else arr.text)
     btxt, bsrc = benches.balun_view(spec, build_root)
     (work / "balun.sp").write_text(btxt)
+    (work / "array_static.sp").write_text(benches.static_latch_view((work / "array.sp").read_text()))
     afile, bfile = str((work / "array.sp").resolve()), str((work / "balun.sp").resolve())
+    sfile = str((work / "array_static.sp").resolve())
 
     tasks, tran_map, sp_map = [], [], []
     # split every corner's codes into chunks so that all workers stay busy
@@ -102,7 +104,7 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
         for code in sp_codes:
             for lo in (True, False):
                 tag = f"s_{c.name}_{code}_{'hi' if lo else 'lo'}"
-                deck, outs = benches.sp_deck(spec, arr, c, code, lo, afile, bfile, tag)
+                deck, outs = benches.sp_deck(spec, arr, c, code, lo, sfile, bfile, tag)
                 tasks.append(_put(work, tag, deck))
                 sp_map.append((c.name, code, "hi" if lo else "lo", outs))
     mcc = mc_corner or kit.Corner()
