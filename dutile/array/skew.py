@@ -2,8 +2,10 @@
 
 1. Magic (kit tech) flattens the array GDS and extracts it with resistance (`extresist`) and
    all capacitances (`ext2spice cthresh 0`), so every LO gate of every switch cell is its own
-   node of the LO wire network (a hierarchical extraction would join each switch cell's LO
-   port at the net's root node and hide the distribution).
+   node of the LO wire network.  Two traps, both seen: a hierarchical extraction joins each
+   switch cell's LO port at the net's root node; and a flatten that keeps the subcell labels
+   (<cell>_<n>.LO, aliases of the net) lets extresist tie every cell's LO track to the root
+   node with a 0.04 ohm resistor, which hides the bus.  Hence `flatten -nolabels`.
 2. ngspice (kit models, tt) runs the extracted netlist with its real devices: supplies, IREF
    at the unit current, outputs held at VDD, decoder in reset (every cell dumped, the LO still
    drives every latch gate), LO / LOB ideal complementary 2.5 GHz-rate pulses at the pins.
@@ -30,7 +32,7 @@ def extract_rc(gds: Path, top: str, run_dir: Path) -> Path:
     out = run_dir / f"{top}_rc.spice"
     _run_magic(f"""gds read {Path(gds).resolve()}
 load {top}
-flatten {top}_flat
+flatten -nolabels -dotoplabels {top}_flat
 load {top}_flat
 select top cell
 extract do local
