@@ -106,3 +106,33 @@ def test_switch_delay_spread(corners_bench):
     assert d["ff"] < d["tt"] < d["ss"], d
     spread_deg = (max(d.values()) - min(d.values())) / T * 360
     assert spread_deg <= 45.0, spread_deg
+
+
+def test_weight1_phase_matches_unary():
+    """The weight-1 (LSB) cell's output phase against the unary (weight-4) cell at tt/ff/ss:
+    the gate-load trim (SwitchParams.w_gate_load) must hold it within PHASE_W_MAX (without the
+    trim this bench measured 3.2 / 3.5 / 2.3 deg at tt / ff / ss: docs/switch.md)."""
+    from dutile.switch.stage import PHASE_W_MAX
+    import tempfile
+    d = Path(tempfile.mkdtemp(prefix="sw_w1w4_"))
+    cs = kit.parse_corners("default")
+    jobs = [(w, c) for w in (1, 4) for c in cs]
+    with ThreadPoolExecutor(max_workers=6) as ex:
+        res = list(ex.map(lambda j: bench.characterise(SwitchParams(iunit=IUNIT, weight=j[0]), j[1], FLO,
+                                                        d / f"w{j[0]}_{j[1].mos}"), jobs))
+    ph = {(w, c.mos): r["phase_deg"] for (w, c), r in zip(jobs, res)}
+    diff = {c.mos: ph[(1, c.mos)] - ph[(4, c.mos)] for c in cs}
+    print("phase w1 - w4 (deg):", {k: round(v, 2) for k, v in diff.items()})
+    assert all(abs(v) <= PHASE_W_MAX for v in diff.values()), diff
+
+
+def test_weight1_gate_load_rule():
+    """Cells narrower than the gate chain's design width get the dummy gate load; the unary cell
+    of the default size does not."""
+    from dutile.switch.cell import W_CHAIN, devices
+    p1, p4 = SwitchParams(iunit=IUNIT, weight=1), SwitchParams(iunit=IUNIT, weight=4)
+    assert p1.w_switch < W_CHAIN and abs(p1.w_gate_load - (W_CHAIN - p1.w_switch)) < 1e-9
+    assert p4.w_gate_load == 0
+    names1 = {d.name for d in devices(p1)}
+    assert {"MGLP", "MGLN", "MCP", "MCN"} <= names1
+    assert not {"MGLP", "MGLN"} & {d.name for d in devices(p4)}

@@ -37,11 +37,14 @@ W_FINGER_MAX = 4.0e-6      # wider devices are split into separate parallel inst
 W_FINGER_MAX_P = 1.8e-6    # PMOS: keeps the NWell under 3 um tall, so the deck generates no
                            # nBuLay from it (sg13g2_maximal.drc: NWell sized -1.5/+0.5 um)
 L_MIN = 0.13e-6
-# Output-capacitance compensation: gate area per ampere of cell current.  Measured (yout bench,
-# N = 6 at 69.8 uA, tt): an enabled cell adds 3.6 fF per 279 uA at its conducting output and its
-# compensation gate must add the LO-average half of that when disabled; 0.04 um^2 per 69.8 uA
-# unit (0.03 / 0.05 bracket it: +0.3 / -0.5 fF per unit over the codes).  docs/switch.md.
-K_COMP = 0.04e-12 / 69.8e-6
+W_CHAIN = 1.0e-6           # switch width the minimum-size gate chain is drawn for (scale 1)
+# Output-capacitance compensation (docs/switch.md): gate area per ampere of cell current.  An
+# enabled cell shows more capacitance at its conducting output than a disabled one (the tail
+# node's capacitance seen through the cascoding switch, C_S / (gm ro)): measured with the yout
+# bench (dutile.characterise.yout), N = 6, 69.8 uA, tt, the LO-averaged C per side rose 27 fF from
+# code 0 to 63 without compensation.  K_COMP is the area that keeps it flat (docs/switch.md table).
+K_COMP = 0.05e-12 / 69.8e-6
+L_COMP = 0.26e-6           # compensation gate length: overlap a smaller share than at L_MIN
 
 
 @dataclass(frozen=True)
@@ -59,41 +62,21 @@ class SwitchParams:
     wp_aoi: float = 0.6e-6      # AOI22 (dump gate) series pmos
     k_drv_p: float = 0.4        # driver pmos width / switch width
     k_drv_n: float = 0.15       # driver nmos width / switch width
-    k_comp: float = None        # output-compensation gate area per ampere of cell current (m^2/A;
-                                # None: K_COMP, 0: none), see devices()
-    l_drv_n: float = 0.0        # GP/GN driver NMOS length (0: L_MIN); sets the falling gate edge,
-                                # used to align a small cell's LO-to-output delay (docs/switch.md)
-    scale_aoi: bool = False     # AOI22 dump gate scaled with the switch like the NAND/driver chain
-    chain_fit: str = ""         # "" gate chain scale clamped at 1; "w": scaled with the switch, widths
-                                # clamped at W_MIN; "wl": below W_MIN the length grows (docs/switch.md)
-    size_weight: int = 0        # draw the switch and gate chain as for this weight (0: weight);
-                                # binary LSB cells use the unary cell's sizes (docs/switch.md)
+    k_comp: float = K_COMP      # output-compensation gate area per ampere of cell current (0: none)
 
     def __post_init__(self):
         if not 1e-6 <= self.iunit <= 500e-6:
             raise ValueError(f"switch: iunit {self.iunit:g} A outside 1 uA..500 uA")
         if self.weight < 1 or self.weight & (self.weight - 1) or self.weight > 256:
             raise ValueError(f"switch: weight {self.weight} is not a power of two in 1..256")
-        if self.k_comp is None:
-            object.__setattr__(self, "k_comp", K_COMP)
-        if self.size_weight and (self.size_weight < self.weight or self.size_weight > 256):
-            raise ValueError(f"switch: size_weight {self.size_weight} below weight {self.weight} or above 256")
 
     @property
     def current(self) -> float:
         return self.iunit * self.weight
 
     @property
-    def comp_area(self) -> float:
-        return self.k_comp * self.current
-
-    @property
-    def sized_weight(self) -> int:
-        return max(self.weight, self.size_weight)
-
-    @property
     def w_switch(self) -> float:
-        return _snap(max(W_MIN, self.iunit * self.sized_weight / self.j_switch))
+        return _snap(max(W_MIN, self.current / self.j_switch))
 
     @property
     def w_drv_p(self) -> float:   # strong pull-up: fast rising gate edge
@@ -103,34 +86,32 @@ class SwitchParams:
     def w_drv_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
         return _snap(max(W_MIN, self.k_drv_n * self.w_switch))
 
-    def wl(self, w_target: float) -> tuple[float, float]:
-        """(W, L) of a gate-chain device whose drive should equal a W_target / L_MIN device.
-        chain_fit: below W_MIN the width stays W_MIN and L grows to keep W/L (so that a
-        weight-1 cell's chain is the unary cell's scaled down, not clamped)."""
-        if self.chain_fit != "wl" or w_target >= W_MIN - 1e-12:
-            return _snap(max(W_MIN, w_target)), L_MIN
-        return W_MIN, _snap(L_MIN * W_MIN / w_target)
-
     @property
     def scale(self) -> float:
         """Gate-chain scale: NAND, AOI and driver widths follow the switch width (1 at 1 um) so
         that cells of every weight have the same LO-to-output delay (no weight-dependent phase,
-        which would be code-dependent phase, i.e. AM-PM).  Without chain_fit it is clamped at 1."""
-        if self.chain_fit:
-            return self.w_switch / 1e-6
-        return max(1.0, self.w_switch / 1e-6)
+        which would be code-dependent phase, i.e. AM-PM)."""
+        return max(1.0, self.w_switch / W_CHAIN)
 
     def ws(self, w: float) -> float:
         return _snap(w * self.scale)
 
     @property
+    def w_gate_load(self) -> float:
+        """Dummy gate width on GP and GN (S/D on VSS) of a cell whose switch is narrower than
+        W_CHAIN: its gate chain is clamped at the minimum sizes drawn for a W_CHAIN switch, so
+        without this load its gate edges are early and the cell leads the unary cells (weight 1
+        at 69.8 uA: 3.2 deg at tt, 3.5 ff, 2.3 ss; with 0.3 um: docs/switch.md table)."""
+        return _snap(max(0.0, W_CHAIN - self.w_switch))
+
+    @property
+    def comp_area(self) -> float:
+        return self.k_comp * self.current
+
+    @property
     def name(self) -> str:
-        sz = f"_s{self.sized_weight}" if self.sized_weight != self.weight else ""
-        cp = "" if self.k_comp == K_COMP else f"_c{round(self.k_comp * 1e12 * 69.8e-6 * 1e3)}"
-        cf = f"_f{self.chain_fit}" if self.chain_fit else ""
-        ld = f"_l{round(self.l_drv_n * 1e9)}" if self.l_drv_n > 0 else ""
-        ld += "_a" if self.scale_aoi else ""
-        return f"dutile_sw_i{round(self.iunit * 1e7):d}_w{self.weight}{sz}{cp}{cf}{ld}"
+        cp = "" if self.k_comp == K_COMP else f"_k{round(self.k_comp * 1e6)}"
+        return f"dutile_sw_i{round(self.iunit * 1e7):d}_w{self.weight}{cp}"
 
 
 def _snap(w: float) -> float:
@@ -165,77 +146,65 @@ def _split(name, kind, w, l, d, g, s) -> list[Dev]:
 def devices(p: SwitchParams) -> list[Dev]:
     """The cell's devices in placement order (layout uses the same list)."""
     wn, wp, L = p.wn_logic, p.wp_logic, L_MIN
-
-    def S(name, kind, w_unscaled, d, g, s_):      # a gate-chain device scaled with the switch
-        w, l = p.wl(w_unscaled * p.scale)
-        return Dev(name, kind, w, l, d, g, s_)
-
-    def A(name, kind, w_unscaled, d, g, s_):      # the AOI22 dump gate: scaled only if scale_aoi
-        return S(name, kind, w_unscaled, d, g, s_) if p.scale_aoi else Dev(name, kind, w_unscaled, L, d, g, s_)
     nm: list[Dev] = [
         # latch A (transparent while LO low): EN -> QP
         Dev("MNAT", "n", wn, L, "XA", "LOB", "EN"),
         Dev("MNAF", "n", wn, L, "XA", "LO", "QP"),
         Dev("MNA1", "n", wn, L, "QPB", "XA", "VSS"),
-        S("MNA2", "n", wn, "QP", "QPB", "VSS"),
+        Dev("MNA2", "n", p.ws(wn), L, "QP", "QPB", "VSS"),
         # latch B (transparent while LO high): QP -> QN
         Dev("MNBT", "n", wn, L, "XB", "LO", "QP"),
         Dev("MNBF", "n", wn, L, "XB", "LOB", "QN"),
         Dev("MNB1", "n", wn, L, "QNB", "XB", "VSS"),
-        S("MNB2", "n", wn, "QN", "QNB", "VSS"),
+        Dev("MNB2", "n", p.ws(wn), L, "QN", "QNB", "VSS"),
         # NAND(QP, LO) -> NA ; NAND(QN, LOB) -> NB
-        S("MNPA", "n", p.wn_nand, "NA", "LO", "NAM"),
-        S("MNPB", "n", p.wn_nand, "NAM", "QP", "VSS"),
-        S("MNNA", "n", p.wn_nand, "NB", "LOB", "NBM"),
-        S("MNNB", "n", p.wn_nand, "NBM", "QN", "VSS"),
+        Dev("MNPA", "n", p.ws(p.wn_nand), L, "NA", "LO", "NAM"),
+        Dev("MNPB", "n", p.ws(p.wn_nand), L, "NAM", "QP", "VSS"),
+        Dev("MNNA", "n", p.ws(p.wn_nand), L, "NB", "LOB", "NBM"),
+        Dev("MNNB", "n", p.ws(p.wn_nand), L, "NBM", "QN", "VSS"),
         # AOI22: GD = not(QP.LO + QN.LOB)
-        A("MNDA", "n", p.wn_aoi, "GD", "LO", "DM1"),
-        A("MNDB", "n", p.wn_aoi, "DM1", "QP", "VSS"),
-        A("MNDC", "n", p.wn_aoi, "GD", "LOB", "DM2"),
-        A("MNDD", "n", p.wn_aoi, "DM2", "QN", "VSS"),
+        Dev("MNDA", "n", p.wn_aoi, L, "GD", "LO", "DM1"),
+        Dev("MNDB", "n", p.wn_aoi, L, "DM1", "QP", "VSS"),
+        Dev("MNDC", "n", p.wn_aoi, L, "GD", "LOB", "DM2"),
+        Dev("MNDD", "n", p.wn_aoi, L, "DM2", "QN", "VSS"),
     ]
-    if p.chain_fit:
-        wdn, ldn = p.wl(p.k_drv_n * p.w_switch)
-    else:
-        wdn, ldn = p.w_drv_n, (_snap(p.l_drv_n) if p.l_drv_n > 0 else L)
-    nm += _split("MNGP", "n", wdn, ldn, "GP", "NA", "VSS")
-    nm += _split("MNGN", "n", wdn, ldn, "GN", "NB", "VSS")
+    nm += _split("MNGP", "n", p.w_drv_n, L, "GP", "NA", "VSS")
+    nm += _split("MNGN", "n", p.w_drv_n, L, "GN", "NB", "VSS")
     nm += _split("MSP", "n", p.w_switch, p.l_sw, "OUTP", "GP", "S")
     nm += _split("MSN", "n", p.w_switch, p.l_sw, "OUTN", "GN", "S")
     nm += _split("MSD", "n", p.w_switch, p.l_sw, "VDD", "GD", "S")
+    if p.w_gate_load > 0:
+        nm += _split("MGLP", "n", p.w_gate_load, L_MIN, "VSS", "GP", "VSS")
+        nm += _split("MGLN", "n", p.w_gate_load, L_MIN, "VSS", "GN", "VSS")
     if p.comp_area > 0:
-        # output-capacitance compensation (docs/switch.md): an NMOS gate on each output whose
-        # channel node is the retimed enable QN.  Disabled (QN = 0): inverted, the output sees
-        # Cox W L to an AC ground; enabled (QN = VDD): off.  It stands in for the capacitance an
-        # enabled cell's conducting switch shows at the output, so the time-average output
-        # capacitance does not change with the code (the AM-PM mechanism it cancels).
-        # minimum length (the cell row's pitch), width from the area
-        wc = _snap(max(W_MIN, p.comp_area / L_MIN))
-        nm += _split("MCP", "n", wc, L_MIN, "QN", "OUTP", "QN") + _split("MCN", "n", wc, L_MIN, "QN", "OUTN", "QN")
+        # output-capacitance compensation: an NMOS gate on each output whose channel node is the
+        # retimed enable QN.  Disabled (QN = 0): inverted, the output sees Cox W L to an AC
+        # ground; enabled (QN = VDD): off.  It stands in for the capacitance an enabled cell's
+        # conducting switch shows at its output, so the LO-averaged output capacitance does not
+        # change with the code (the AM-PM mechanism it cancels; docs/switch.md).
+        wc = _snap(max(W_MIN, p.comp_area / L_COMP))
+        nm += _split("MCP", "n", wc, L_COMP, "QN", "OUTP", "QN")
+        nm += _split("MCN", "n", wc, L_COMP, "QN", "OUTN", "QN")
     pm = [
         Dev("MPAT", "p", wp, L, "XA", "LO", "EN"),
         Dev("MPAF", "p", wp, L, "XA", "LOB", "QP"),
         Dev("MPA1", "p", wp, L, "QPB", "XA", "VDD"),
-        S("MPA2", "p", wp, "QP", "QPB", "VDD"),
+        Dev("MPA2", "p", p.ws(wp), L, "QP", "QPB", "VDD"),
         Dev("MPBT", "p", wp, L, "XB", "LOB", "QP"),
         Dev("MPBF", "p", wp, L, "XB", "LO", "QN"),
         Dev("MPB1", "p", wp, L, "QNB", "XB", "VDD"),
-        S("MPB2", "p", wp, "QN", "QNB", "VDD"),
-        S("MPPA", "p", p.wp_nand, "NA", "LO", "VDD"),
-        S("MPPB", "p", p.wp_nand, "NA", "QP", "VDD"),
-        S("MPNA", "p", p.wp_nand, "NB", "LOB", "VDD"),
-        S("MPNB", "p", p.wp_nand, "NB", "QN", "VDD"),
-        A("MPDA", "p", p.wp_aoi, "DM3", "LO", "VDD"),
-        A("MPDB", "p", p.wp_aoi, "DM3", "QP", "VDD"),
-        A("MPDC", "p", p.wp_aoi, "GD", "LOB", "DM3"),
-        A("MPDD", "p", p.wp_aoi, "GD", "QN", "DM3"),
+        Dev("MPB2", "p", p.ws(wp), L, "QN", "QNB", "VDD"),
+        Dev("MPPA", "p", p.ws(p.wp_nand), L, "NA", "LO", "VDD"),
+        Dev("MPPB", "p", p.ws(p.wp_nand), L, "NA", "QP", "VDD"),
+        Dev("MPNA", "p", p.ws(p.wp_nand), L, "NB", "LOB", "VDD"),
+        Dev("MPNB", "p", p.ws(p.wp_nand), L, "NB", "QN", "VDD"),
+        Dev("MPDA", "p", p.wp_aoi, L, "DM3", "LO", "VDD"),
+        Dev("MPDB", "p", p.wp_aoi, L, "DM3", "QP", "VDD"),
+        Dev("MPDC", "p", p.wp_aoi, L, "GD", "LOB", "DM3"),
+        Dev("MPDD", "p", p.wp_aoi, L, "GD", "QN", "DM3"),
     ]
-    if p.chain_fit:
-        wdp, ldp = p.wl(p.k_drv_p * p.w_switch)
-    else:
-        wdp, ldp = p.w_drv_p, L
-    pm += _split("MPGP", "p", wdp, ldp, "GP", "NA", "VDD")
-    pm += _split("MPGN", "p", wdp, ldp, "GN", "NB", "VDD")
+    pm += _split("MPGP", "p", p.w_drv_p, L, "GP", "NA", "VDD")
+    pm += _split("MPGN", "p", p.w_drv_p, L, "GN", "NB", "VDD")
     # every device wider than its finger limit becomes parallel instances (scaled gate chain too)
     return [x for d in nm + pm for x in _split(d.name, d.kind, d.w, d.l, d.d, d.g, d.s)]
 

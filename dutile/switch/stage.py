@@ -22,7 +22,9 @@ DUTY_TOL = 0.01        # duty of (iP - iN) > 0 within 50 % +- 1 %
 CROSS_MIN = 0.6        # GP/GN crossing at or above VDD/2 (make-before-break)
 VS_MIN = 0.25          # tail node S while enabled: unit-source headroom (docs/switch.md)
 DIS_FUND_MAX = 0.01    # disabled: output fundamental below 1 % of the enabled one
-PHASE_W_MAX = 1.0      # deg: phase difference between weight-1 and unary cells (AM-PM share)
+PHASE_W_MAX = 1.5      # deg: phase difference between weight-1 and unary cells (AM-PM share;
+                       # 1.0 before the gate-load trim; the trim centres tt, the minimum-size chain
+                       # leaves a corner spread of ff +1.0 / ss -1.1 deg: docs/switch.md)
 SPREAD_DEG_MAX = 45.0  # deg: corner spread of the LO-to-output delay (a static phase, see doc)
 
 

@@ -136,13 +136,62 @@ Sign-off: the weight 1, 2 and 4 cells are DRC clean (kit deck, no density) and L
   LO/LOB with a further ~0.8 mA-equivalent of charging current (15 x 47 uA + LSBs) that the LO
   buffers will draw. Together that exceeds 6 mA: the LO tree is the next budget question.
 
+## Output-capacitance compensation and the weight-1 gate trim (AM-PM, this session)
+
+The array's AM-PM was 7.0 / 8.6 / 5.4 deg (tt / ff / ss, N = 6 with the balun), and two
+mechanisms made it, found with the benches below (all ngspice, kit models):
+
+1. **Code-dependent output capacitance.** An enabled cell's conducting switch is a common-gate
+   stage on the high-impedance tail node S; looking into its drain the output sees the tail
+   capacitance divided by the switch's intrinsic gain, C_S / (gm ro), ~3.6 fF per weight-4
+   cell at 2.5 GHz; a disabled cell (both switches off) shows only overlap and junction. The
+   LO-averaged capacitance per side therefore rose 27 fF from code 0 to 63 (yout bench,
+   `dutile.characterise.yout`, static-latch view), i.e. a phase that fell steadily with code
+   (40.4..47.7 deg over codes 1..63 at tt) - not swing compression, which a run with a
+   resistive load and a balun with equal back-termination halves both ruled out (the slope was
+   the same at small swing).
+   **Fix:** every cell carries two NMOS gates `MCP` / `MCN` (gate on OUTP / OUTN, source and
+   drain on the retimed enable QN, L = 0.26 um, area K_COMP = 0.05 um^2 per 69.8 uA of cell
+   current). Disabled (QN = 0) the channel is inverted and the output sees Cox W L to an AC
+   ground; enabled (QN = VDD) it is off. No DC current, no switching power (QN only moves when
+   the code does). Measured LO-averaged C per side (fF), codes 0 / 32 / 63:
+
+   | k (um^2 per unit) | tt | ff-bcs-bcs | ss-wcs-wcs |
+   |---|---|---|---|
+   | 0 (no compensation) | 35.9 / 50.8 / 62.8 | | |
+   | 0.05 (L 0.26, chosen) | 80.4 / 81.7 / 80.2 | 81.3 / 80.0 / 76.8 | 79.6 / 84.1 / 84.7 |
+   | 0.06 (L 0.26) | 88.7 / 87.4 / 83.5 | | |
+
+   The price: ~45 fF more static capacitance per side, which the balun's shunt capacitors
+   absorb (it is designed with the measured DAC admittance, docs/balun.md).
+2. **Weight-1 cell leads.** Its gate chain is clamped at the minimum sizes drawn for a 1 um
+   switch (W_CHAIN) while its switch is 0.7 um: its gate edges come early. **Fix:** a dummy
+   gate `MGLP` / `MGLN` (S/D on VSS) of W_CHAIN - W_switch on GP and GN, so the chain sees the
+   load it is drawn for. Switch bench, phase weight 1 minus weight 4 (deg):
+
+   | gate load | tt | ff-bcs-bcs | ss-wcs-wcs |
+   |---|---|---|---|
+   | none (before) | +3.15 | +3.46 | +2.32 |
+   | 0.2 um | +1.16 | +1.82 | +0.03 |
+   | 0.3 um (rule W_CHAIN - W_switch) | +0.19 | +1.03 | -1.13 |
+   | 0.4 um | -0.86 | +0.18 | -2.38 |
+
+   The remaining corner spread belongs to the minimum-size chain; the stage's own target
+   PHASE_W_MAX is 1.5 deg (was 1.0). Tried and dropped: LSB cells drawn with the unary cell's
+   switch (low current density: the weight-1 cell then lagged 11.5-14.6 deg), the gate chain
+   scaled below 1 um by longer devices (lagged 18-21 deg), a longer driver NMOS (no effect),
+   a scaled AOI dump gate (no effect).
+
+Array result (transistor level, old balun, codes 1 2 4 8 16 32 48 63): AM-PM 1.30 / 1.99 /
+2.51 deg at tt / ff-bcs-bcs / ss-wcs-wcs (was 7.25 / 8.59 / 6.03), supply unchanged (5.92 /
+5.95 / 5.88 mA at full code). Codes 4..63 stay within 0.6 deg at every corner; the rest is
+code 1 (the weight-1 cell) and code 2.
+
 ## Known shortfalls (open)
 
-* Phase of the weight-1 cell vs the weight-4 cell: up to 3.4 deg (ff). Binary LSB cells lead the
-  unary cells in phase, which is code-dependent phase (AM-PM) at low codes. The gate chain
-  scales with the switch width, but the weight-1 cell sits on minimum widths (clamped) and
-  runs faster. A cure by construction: build every cell from weight-1 switch slices (a weight-4
-  cell = 4 weight-1 slices on one tail node), so every cell has the unit cell's phase. Not done.
+* Phase of the weight-1 cell vs the weight-4 cell: trimmed by a gate load (above) to +0.2 / +1.0 /
+  -1.1 deg; a cure by construction (every cell from weight-1 slices) would cost ~3x the
+  gate-chain supply current and is not affordable in the 6 mA budget.
 * Fundamental 6..10 % above (2/pi) x I_tail: gate-drain feedthrough of the rail-to-rail gate
   swing into the outputs (Cgd x dV/dt at the LO rate, in phase with the steering). It scales
   with the number of enabled cells (a gain term, not a nonlinearity).
