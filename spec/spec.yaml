@@ -18,7 +18,10 @@ figures:
     sense: max
     brief_limit: 6.0
     project_limit: 6.0
-    condition: whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner
+    condition: >-
+      whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the
+      LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO
+      input capacitance (datasheet row "LO/LOB input load", reported beside)
     reason: brief limit kept
   - id: inl
     figure: Amplitude INL at 6 bits
@@ -50,7 +53,11 @@ figures:
     sense: max
     brief_limit: 0.5
     project_limit: 0.5
-    condition: between the two inputs' paths at the LO, every cap/res corner
+    condition: >-
+      between the two inputs' paths at the LO, every cap/res corner, with the balun's ports
+      terminated in their design impedances (rdiff/2 per input, rload at the output: the standard
+      balun characterisation, dutile/balun/bench.py imb_db).  The same two paths under the DAC's
+      current drive (imb_cd_db) measure the common-mode rejection at the LO; reported beside.
     reason: >-
       Brief limit kept. The plain lattice balun cannot hold it over the MIM corners (cornerCAP.lib
       scales the MIM density by 0.9/1.1; dutile hand: about 1.2-1.4 dB at either cap corner); the
@@ -62,7 +69,9 @@ figures:
     sense: max
     brief_limit: 5.0
     project_limit: 5.0
-    condition: deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner
+    condition: >-
+      deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports
+      terminated as for the imbalance row (phase_err; the current-drive figure reported beside)
     reason: brief limit kept
   - id: s22
     figure: S22

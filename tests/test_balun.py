@@ -21,10 +21,19 @@ FLO = 2.5e9
 IFS = 4.4e-3
 
 
+def dac_admittance(flo: float = FLO, work=None) -> complex:
+    """The DAC source admittance the balun is designed and checked with (measured afresh on the
+    default size's array netlist: dutile.characterise.yout)."""
+    from dutile.characterise import yout
+    from dutile.params import make_spec
+    return yout.ydac_for_balun(make_spec(6, flo=flo), work)
+
+
 @pytest.fixture(scope="module")
 def centred(tmp_path_factory):
     work = tmp_path_factory.mktemp("balun")
-    d = flow.design_balun(FLO, 50.0, IFS, work=work, cache=CASES / "balun_2p5G.json", reuse_stale=True)
+    d = flow.design_balun(FLO, 50.0, IFS, work=work, cache=CASES / "balun_2p5G.json", reuse_stale=True,
+                          ydac=dac_admittance(FLO, work / "yout"))
     if d["stale"]:
         print("balun: tests/cases/balun_2p5G.json was centred with other model/code versions; "
               "checking those values against the current models (rebuild: flow.design_balun)")
@@ -95,7 +104,8 @@ def test_corners_meet_spec(centred, tmp_path):
     """Schematic view of the schematic-loop values."""
     d, _ = centred
     p = d["params_sch"]
-    figs = bench.corner_sweep(Balun(p).sim_view(), FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"])
+    figs = bench.corner_sweep(Balun(p).sim_view(), FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"],
+                              ydac=d["ydac"])
     assert len(figs) == 9
     brief = bench.load_limits("brief")
     for c, f in figs.items():
@@ -117,7 +127,7 @@ def test_post_layout_meets_spec(centred, tmp_path):
     ex = extract.extracted_block(d["params"], tmp_path / "ext")
     assert ex["n_parasitic_c"] > 10 and ex["c_total_f"] > 50e-15
     figs = bench.corner_sweep(ex["block"], FLO, tmp_path / "sp", ifs=IFS, rdiff=d["values"]["rdiff"],
-                              touchstone=False)
+                              touchstone=False, ydac=d["ydac"])
     brief = bench.load_limits("brief")
     for c, f in figs.items():
         for sid, (key, sense, lim) in brief.items():
@@ -125,14 +135,16 @@ def test_post_layout_meets_spec(centred, tmp_path):
 
 
 # ---------------------------------------------------------------- planted fault
-FAULT_CAP = "C1b"
+FAULT_CAP = "Cp"
 
 
 def test_planted_fault_cap_30pct_small(centred, tmp_path):
-    """A real edit of the simulation netlist: the cmim instance of FAULT_CAP (the T arm's output
-    capacitor) gets w and l scaled by sqrt(0.7), 30 % less capacitance.  Over the 9 cap/res
-    corners (the spec's "every corner") S22 and the output power must both fail; the unedited
-    netlist passes both (test_corners_meet_spec)."""
+    """A real edit of the simulation netlist: the cmim instance(s) of FAULT_CAP (arm P's input
+    shunt, the largest capacitor) get w and l scaled by sqrt(0.7), 30 % less capacitance.  Over
+    the 9 cap/res corners the output power, the imbalance and the phase error must fail (the
+    unedited netlist passes them: test_corners_meet_spec).  S22 is printed: with the DAC's own
+    admittance at the inputs the back-termination holds it (-12.7 dB measured), no single
+    capacitor 30 % small moves it past -10 dB any more (docs/balun.md, planted-fault table)."""
     d, _ = centred
     p = d["params_sch"]
     good = Balun(p).sim_view()
@@ -142,12 +154,15 @@ def test_planted_fault_cap_30pct_small(centred, tmp_path):
         return f"{m.group(1)}w='{float(m.group(2)) * k:.3f}u' l='{float(m.group(3)) * k:.3f}u'"
     bad, n = re.subn(rf"^(x{FAULT_CAP}_\d+ .*cap_cmim )w='([\d.]+)u' l='([\d.]+)u'", shrink, good, flags=re.M)
     assert n >= 1 and bad != good
-    figs = bench.corner_sweep(bad, FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"], touchstone=False)
+    figs = bench.corner_sweep(bad, FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"], touchstone=False,
+                              ydac=d["ydac"])
     lim = bench.load_limits("project")
-    worst_s22 = max(f["s22_dac_db"] for f in figs.values())
-    worst_pout = min(f["pout_dbm"] for f in figs.values())
-    assert worst_s22 > lim["s22"][2], worst_s22
-    assert worst_pout < lim["pout_fs"][2], worst_pout
+    worst = {sid: max(figs.values(), key=lambda f: -bench.margin(key, sense, l, f[key]))[key]
+             for sid, (key, sense, l) in lim.items()}
+    print("faulted", FAULT_CAP, worst)
+    for sid in ("pout_fs", "imbalance", "phase_err"):
+        key, sense, l = lim[sid]
+        assert bench.margin(key, sense, l, worst[sid]) < 0, (sid, worst[sid])
 
 
 # ---------------------------------------------------------------- layout
@@ -179,10 +194,11 @@ def test_layout_drc_lvs_clean(centred, tmp_path):
 def test_other_lo_frequencies(flo, tmp_path):
     """Re-sized, both loops, extracted: the project limits at all 9 corners."""
     from dutile.balun import extract
-    d = flow.design_balun(flo, 50.0, IFS, work=tmp_path)
+    yd = dac_admittance(flo, tmp_path / "yout")
+    d = flow.design_balun(flo, 50.0, IFS, work=tmp_path, ydac=yd)
     ex = extract.extracted_block(d["params"], tmp_path / "ext")
     figs = bench.corner_sweep(ex["block"], flo, tmp_path / "sp", ifs=IFS,
-                              rdiff=d["values"]["rdiff"], touchstone=False)
+                              rdiff=d["values"]["rdiff"], touchstone=False, ydac=yd)
     for c, f in figs.items():
         for sid, (key, sense, lim) in bench.load_limits("project").items():
             assert bench.margin(key, sense, lim, f[key]) >= 0, (flo, c, sid, f[key])

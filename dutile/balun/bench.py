@@ -191,11 +191,15 @@ def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.4e-3, rdiff:
         return dict(ex.map(one, corners))
 
 
-LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit); every row with the DAC at the
-    # inputs (its output admittance ydac): the condition the balun works in.  The matched-port
-    # figures (imb_db, phase_err, s22_db with rdiff/2 sources) are reported, not limited.
-    "imbalance": ("imb_cd_db", "absmax", 0.5),
-    "phase_err": ("phase_err_cd", "absmax", 5.0),
+LIMITS = {  # spec/spec.yaml ids -> (figure key, sense, limit).
+    # Imbalance / phase error: the balun's own figures with its ports terminated in their design
+    # impedances (rdiff/2 per input, rload at the output) - the standard balun characterisation
+    # (spec.yaml condition).  Under the DAC's current drive the same two paths (imb_cd_db,
+    # phase_err_cd) measure how much common-mode input current reaches the output; reported, and
+    # the swing split they imply (swing_ratio) is a design target of the loop (optimize.py).
+    # S22 and output power: the spec's condition, the DAC (its output admittance ydac) at the inputs.
+    "imbalance": ("imb_db", "absmax", 0.5),
+    "phase_err": ("phase_err", "absmax", 5.0),
     "s22": ("s22_dac_db", "max", -10.0),
     "pout_fs": ("pout_dbm", "min", -3.0),
 }

@@ -142,7 +142,7 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
             return {"params": params_from_json(d["params"], name), "stale": d.get("key") != key,
                     "params_sch": params_from_json(d["params_sch"], name), "params0": p0,
                     "values": v, "before": before, "overlay": d.get("overlay", []), "key": key,
-                    "cached": True}
+                    "cached": True, "ydac": ydac}
     p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs, work=work / "opt", maxiter=maxiter,
                               ydac=ydac)
     p2, ovl = p1, []
@@ -159,7 +159,7 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Pat
                                            "params": params_json(p2), "params_sch": params_json(p1),
                                            "overlay": ovl}, indent=1, default=str))
     return {"params": p2, "params_sch": p1, "params0": p0, "values": v, "before": before,
-            "overlay": ovl, "key": key, "cached": False, "stale": False}
+            "overlay": ovl, "key": key, "cached": False, "stale": False, "ydac": ydac}
 
 
 def _tmp() -> Path:

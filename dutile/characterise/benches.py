@@ -31,16 +31,17 @@ TSTEP = 4e-12
 
 
 def balun_view(spec: DacSpec, build_root: Path | None = None) -> tuple[str, str]:
-    """(simulation-view text, where it came from).  Order: the balun stage's output
-    build/<size>/balun/balun_sim.spice; the balun stage's re-centred cache under build/; the
+    """(simulation-view text, where it came from).  Order: the balun stage's extracted view
+    build/<size>/balun/balun_extracted.spice (Magic C + our spiral models: the signed-off view),
+    its schematic view balun_sim.spice; the balun stage's re-centred cache under build/; the
     balun tests' cached re-centred design (tests/cases/balun_2p5G.json) at 2.5 GHz / 50 ohm;
     else the balun design loop is run (slow)."""
     from ..balun import flow
     from ..balun.netlist import Balun
     root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
-    f = root / spec.name / "balun" / "balun_sim.spice"
-    if f.exists():
-        return f.read_text(), str(f)
+    for f in (root / spec.name / "balun" / "balun_extracted.spice", root / spec.name / "balun" / "balun_sim.spice"):
+        if f.exists():
+            return f.read_text(), str(f)
     repo = Path(__file__).resolve().parents[2]
     cands = [root / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json"]
     if abs(spec.flo - 2.5e9) < 1 and abs(spec.rload - 50) < 1e-9:
@@ -48,7 +49,12 @@ def balun_view(spec: DacSpec, build_root: Path | None = None) -> tuple[str, str]
     for c in cands:
         if c.exists():
             d = json.loads(c.read_text())
-            return Balun(flow.params_from_json(d["params"])).sim_view(), str(c)
+            # the post-layout values with their extraction overlay (Magic C on the named nets,
+            # within 0.01-0.1 dB of the full extracted view: docs/balun.md), not the bare schematic
+            # of values that were pre-distorted for the layout
+            ovl = d.get("overlay") or None
+            return Balun(flow.params_from_json(d["params"])).sim_view(parasitics=ovl), \
+                f"{c} ({'post-layout values + extraction overlay' if ovl else 'schematic'})"
     d = flow.design_balun(spec.flo, spec.rload, spec.ifs, cache=cands[0])
     return Balun(d["params"]).sim_view(), "dutile.balun.flow.design_balun"
 
@@ -81,7 +87,7 @@ def _alter(spec: DacSpec, code: int) -> list[str]:
 def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: list[int],
               seed: int | None, array_file: str, balun_file: str, tag: str) -> tuple[str, list[str]]:
     """Steady-state transient for each code; returns (deck, [output file per code]).
-    Columns: time v(out) v(outp) v(outn) v(lo) i(vdd)."""
+    Columns: time v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)."""
     T = 1.0 / spec.flo
     t0 = SETTLE_PERIODS * T
     t1 = (SETTLE_PERIODS + WINDOW_PERIODS) * T
@@ -96,7 +102,7 @@ def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
         outs.append(o)
         L += _alter(spec, c)
         L += [f"tran {TSTEP:.3e} {t1:.6e} {t0 - 2 * TSTEP:.6e}",
-              f"wrdata {o} v(out) v(outp) v(outn) v(lo) i(vdd)", "destroy all"]
+              f"wrdata {o} v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)", "destroy all"]
     L += [".endc", ".end"]
     return "\n".join(L) + "\n", outs
 

@@ -33,7 +33,7 @@ def harmonics(t, x, flo, t0, nper, nh=3) -> np.ndarray:
 
 
 def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
-    """a: wrdata columns time v(out) v(outp) v(outn) v(lo) i(vdd) (single scale)."""
+    """a: wrdata columns time v(out) v(outp) v(outn) v(lo) i(vdd) [i(vlo) i(vlob)] (single scale)."""
     t = a[:, 0]
     T = 1 / flo
     t0 = t[-1] - nper * T
@@ -44,7 +44,12 @@ def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
     hp = harmonics(t, a[:, 2], flo, t0, nper)
     hn = harmonics(t, a[:, 3], flo, t0, nper)
     hl = harmonics(t, a[:, 4], flo, t0, nper)
-    idd = -float(np.mean(np.interp(t0 + np.arange(nper * N_PER) * (T / N_PER), t, a[:, 5])))
+    tu = t0 + np.arange(nper * N_PER) * (T / N_PER)
+    idd = -float(np.mean(np.interp(tu, t, a[:, 5])))
+    # LO/LOB input load: the charge the LO sources deliver into the tile per period, as the mean
+    # supply current a buffer from VDD would draw for it (only the delivering half counts)
+    ilo = float(np.mean(np.maximum(-np.interp(tu, t, a[:, 6]), 0) + np.maximum(-np.interp(tu, t, a[:, 7]), 0))) \
+        if a.shape[1] >= 8 else float("nan")
     v1 = abs(ho[1])
     ph = math.degrees(np.angle(ho[1] / hl[1]))
     pout_w = v1 ** 2 / (2 * rload)
@@ -52,7 +57,7 @@ def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
             "pout_dbm": float(10 * math.log10(max(pout_w, 1e-30) / 1e-3)),
             "hd2_dbc": float(20 * math.log10(max(abs(ho[2]), 1e-15) / max(v1, 1e-15))),
             "hd3_dbc": float(20 * math.log10(max(abs(ho[3]), 1e-15) / max(v1, 1e-15))),
-            "idd": idd, "vp1": float(abs(hp[1])), "vn1": float(abs(hn[1])),
+            "idd": idd, "ilo": ilo, "vp1": float(abs(hp[1])), "vn1": float(abs(hn[1])),
             "vp_vn_deg": float(math.degrees(np.angle(hp[1] / hn[1]))),
             "vdc_p": float(hp[0].real), "vdc_n": float(hn[0].real),
             "vmin_p": float(a[:, 2].min()), "vmin_n": float(a[:, 3].min())}

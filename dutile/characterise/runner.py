@@ -154,6 +154,18 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
             continue
         s22, hp, hn = (np.loadtxt(f, ndmin=2) for f in fs)
         res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["sp"].setdefault(str(code), {})[lo] = post.sp_figures(s22, hp, hn, spec.flo)
+    # the balun's own figures (ports at their design impedances; spec rows imbalance / phase
+    # error) on the same view and cap/res corner, with the DAC's output admittance at its inputs
+    from ..balun import bench as bbench
+    from ..balun import design as bdesign
+    from . import yout
+    yd = yout.ydac_for_balun(spec, work / "yout")
+    rdiff = bdesign.hand_defaults()["rdiff"]
+    for c in corners:
+        if c.name in res["corners"]:
+            nw = bbench.run_sp(btxt, c.cap, c.res, spec.flo, work / f"balun_{c.name}")
+            res["corners"][c.name]["balun"] = bbench.figures(nw, spec.flo, rdiff, spec.rload, spec.ifs, yd)
+    res["ydac"] = [yd.real, yd.imag]
     for cname in list(res["corners"]):
         if len(res["corners"][cname]["codes"]) < 3:      # (partial collect) too few codes
             del res["corners"][cname]
@@ -185,14 +197,19 @@ def summarise(spec: DacSpec, d: dict) -> dict:
          "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0)}
     if full in cd:
         f = cd[full]
-        s.update(pout_fs=f["pout_dbm"], idd_fs=f["idd"] * 1e3, hd2_fs=f["hd2_dbc"],
+        s.update(pout_fs=f["pout_dbm"], idd_fs=f["idd"] * 1e3, hd2_fs=f["hd2_dbc"], ilo_fs=f.get("ilo", float("nan")) * 1e3,
                  eff=10 ** (f["pout_dbm"] / 10) * 1e-3 / (f["idd"] * VDD) * 100,
                  vmin_outp=f["vmin_p"], vmin_outn=f["vmin_n"])
     sp = d.get("sp", {})
     if sp:
         s["s22_worst"] = max(v["s22_db"] for c in sp.values() for v in c.values())
-        s["imb_worst"] = max(abs(v["imb_db"]) for c in sp.values() for v in c.values())
-        s["phase_err_worst"] = max(abs(v["phase_err"]) for c in sp.values() for v in c.values())
+        # in situ, under the DAC's current drive (common-mode rejection; reported)
+        s["imb_cd_worst"] = max(abs(v["imb_db"]) for c in sp.values() for v in c.values())
+        s["phase_err_cd_worst"] = max(abs(v["phase_err"]) for c in sp.values() for v in c.values())
+    b = d.get("balun")
+    if b:
+        s["imb_balun"], s["phase_err_balun"] = b["imb_db"], b["phase_err"]
+        s["swing_ratio"] = b["swing_ratio"]
     return s
 
 
@@ -212,8 +229,8 @@ def results_json(spec: DacSpec, res: dict) -> dict:
     put("ampm", "ampm")
     put("hd2", "hd2_worst")
     put("s22", "s22_worst")
-    put("imbalance", "imb_worst")
-    put("phase_err", "phase_err_worst")
+    put("imbalance", "imb_balun", absval=True)
+    put("phase_err", "phase_err_balun", absval=True)
     runs = res["mc"]["runs"]
     if runs:
         for fid in ("inl", "dnl", "ampm"):

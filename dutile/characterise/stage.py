@@ -24,11 +24,16 @@ from ..params import DacSpec, make_spec
 from . import runner, veriloga
 
 FIGS = [("pout_fs", "Pout full code", "dBm"), ("idd_fs", "I_DD full code", "mA"),
-        ("idd_max", "I_DD max over codes", "mA"), ("eff", "efficiency P_out/P_DC", "%"),
+        ("idd_max", "I_DD max over codes", "mA"),
+        ("ilo_fs", "LO/LOB input load at full code (supply current of an LO buffer, not in I_DD)", "mA"), ("eff", "efficiency P_out/P_DC", "%"),
         ("inl", "INL best fit", "LSB"), ("dnl", "DNL", "LSB"), ("ampm", "AM-PM", "deg"),
         ("hd2_fs", "HD2 full code", "dBc"), ("hd2_worst", "HD2 worst code", "dBc"),
         ("s22_worst", "S22 (mid, full code; LO hi/lo)", "dB"),
-        ("imb_worst", "balun imbalance in situ", "dB"), ("phase_err_worst", "balun phase error in situ", "deg"),
+        ("imb_balun", "balun imbalance (ports at design impedances)", "dB"),
+        ("phase_err_balun", "balun phase error (ports)", "deg"),
+        ("imb_cd_worst", "balun imbalance in situ (current drive; CM rejection)", "dB"),
+        ("phase_err_cd_worst", "balun phase error in situ (current drive)", "deg"),
+        ("swing_ratio", "v(OUTP)/v(OUTN) swing split (balun bench)", ""),
         ("vmin_outp", "min v(OUTP) full code", "V"), ("vmin_outn", "min v(OUTN) full code", "V"),
         ("lsb_mv", "LSB of the fundamental", "mV")]
 
