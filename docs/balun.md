@@ -61,28 +61,42 @@ and is blocked from the load by Cb.
 optimize.recentre: Nelder-Mead (three restarts on shrinking simplices) over the six capacitors
 (Cp, Co, C1a, C1b, Cn, Cb) and RtP, RtN separately, each evaluation = ngspice runs on the kit
 cap_cmim / rppd models and our spiral pi subcircuits (dutile.spiral.model.subckt at flo) at typ
-and the four extreme cap/res pairs.  Objective: the typical corner's worst normalised margin
-(imbalance, phase error, S22 with the DAC as current source, Pout, and |Zin/rdiff - 1| <= 15 % as
-a design target for the DAC swing) first, then the worst over the loop corners.  Limits come
-from spec/spec.yaml (the stricter of brief and project limit).  The spirals keep their sized
-geometry (dutile.spiral.design.size_for; 2.5 GHz: d_out 194.5 um, w 6 um, s 2 um, 8 turns;
-model Ls 10.47 nH, Rs 16.8 ohm, Q 6.5 at 2.5 GHz).
+and the four extreme cap/res pairs.  **The source is the DAC as it is**: its small-signal output
+admittance per side, measured on the array netlist (dutile.characterise.yout: static-latch view,
+tt, mid code, LO-averaged; 34.6 uS + 81.7 fF at N = 6), sits at both inputs in every figure
+that is taken with the DAC at the inputs (S22, Pout, the current-drive paths).  Objective: the
+typical corner's worst normalised margin first, then the worst over the loop corners, of
+imbalance and phase error (ports at rdiff/2: the spec rows), S22 and Pout with the DAC at the
+inputs, and two design targets: |Zin/rdiff - 1| <= 15 % (the DAC's swing budget) and the swing
+split |20 log v(OUTP)/v(OUTN)| <= 1 dB under the DAC's differential current (so neither output's
+trough runs below the switch headroom; the earlier design without it let OUTN swing 1.33x OUTP,
+down to 0.60 V).  Limits come from spec/spec.yaml.  The spirals keep their sized geometry
+(d_out 194.5 um, w 6 um, s 2 um, 8 turns; model Ls 10.47 nH, Rs 16.8 ohm, Q 6.5 at 2.5 GHz).
 
-1. Schematic loop (flow.design_balun -> params_sch): the loop moves the values far from the
-   ideal ones (2.5 GHz: Cp 672.5 fF (0.86x), Co 131.1 fF (1.44x), C1a 323.3 fF (0.83x),
-   C1b 637.6 fF (1.63x), Cn 171.9 fF (0.44x), Cb 5.19 pF; RtP 490, RtN 702 ohm): the spirals'
-   Cox/Csub shunts and their low Q (6.5 against the hand analysis' 10) detune the arms, and the
-   feed tanks' loss adds to the back-termination, which lets the loop raise Rt.
-2. Post-layout loop (-> params): the schematic-loop values are laid out, extracted
-   (extract.py, below), and the loop runs again with the extracted capacitances overlaid on
-   the schematic (extract.parasitic_overlay: Magic's C flattened onto the named nets; it
-   reproduces the full extracted netlist to 0.01-0.1 dB).  Result at 2.5 GHz: Cp 616.6 fF,
-   Co 148.5 fF, C1a 333.7 fF, C1b 596.5 fF, Cn 123.9 fF, Cb 6.15 pF; RtP 537, RtN 706 ohm.
-   Layout, LVS view and datasheet rows are built from these.
+1. Schematic loop (flow.design_balun -> params_sch): Cp 650.0 fF, Co 74.6 fF, C1a 430.8 fF,
+   C1b 605.3 fF, Cn 146.6 fF, Cb 9.99 pF; RtP 714, RtN 551 ohm.
+2. Post-layout loop (-> params): the schematic-loop values are laid out, extracted (extract.py)
+   and the loop runs again with the extracted capacitances overlaid on the schematic
+   (extract.parasitic_overlay).  Result at 2.5 GHz: Cp 595.3 fF, Co 74.2 fF, C1a 448.3 fF,
+   C1b 523.5 fF, Cn 124.7 fF, Cb 12.12 pF; RtP 861, RtN 707 ohm.  Layout, LVS view and
+   datasheet rows are built from these.
 
-Both results for 2.5 GHz are cached in tests/cases/balun_2p5G.json with a key over everything
-they depend on (ideal values, spiral model text, kit facts, loop settings, layout/extract/
-netlist code); a stale key makes the loops run again (about ten minutes).
+Both results for 2.5 GHz are cached in tests/cases/balun_2p5G.json (with the DAC admittance and
+the extraction overlay) under a key over everything they depend on; a stale key makes the loops
+run again (4.5-8.5 minutes on 8 cores).
+
+### Which "imbalance"
+
+The spec rows imbalance / phase error are the balun's own figures with its ports terminated in
+their design impedances (S31/S32 with rdiff/2 at each input, rload at the output; spec.yaml
+condition).  Under the DAC's current drive the same two paths, v(out)/i(OUTP) against
+v(out)/i(OUTN), measure how much common-mode input current reaches the output; at a cap corner
+their ratio moves with the input nodes' MIM susceptance (+-0.45 dB, 3-11 deg here).  For a
+current-steering DAC the LO-rate current is differential by construction, so that figure is
+reported (columns "(DAC)") and its consequence that matters, the swing split, is held by the
+loop.  The previous session's characterisation compared the current-drive figure with the limit
+(1.8-2.4 dB, 13-19 deg with RtP 537 / RtN 706 ohm); that was a CM-rejection figure of a design
+with unequal node impedances, not the balun's balance.
 
 ## Extraction (what comes from where)
 
@@ -100,88 +114,45 @@ capacitor) may overlap the kit model's perimeter term (CJSW) - under 1 % of each
 
 ## Figures (ngspice 45 `sp`, kit models, 3 ports of 50 ohm renormalised in scikit-rf)
 
-Definitions (bench.py): Gp = |(S31 - S32)/sqrt2|^2 with ports 1, 2 at rdiff/2 and port 3 at RL;
-imbalance 20 log|S31/S32|; phase error angle(S31/S32) - 180; "S22 (rdiff src)" = S33 with that
-source; "S22 (DAC)" = output reflection with the DAC outputs open (a current source, the spec's
-condition); Pout for a fundamental current +-(2/pi) I_FS (I_FS = 4.4 mA) into OUTP/OUTN; Zin
-from Sdd11; 2f0 DM / CM: output at 2 flo for a differential / common-mode input current,
-relative to the differential output at flo.  Sweep 1-6 GHz in flo/100 steps; Touchstone .s3p
-per corner (build stage).
+Definitions (bench.py): imbalance 20 log|S31/S32| and phase error angle(S31/S32) - 180 with
+ports 1, 2 at rdiff/2 and port 3 at RL; "(DAC)" columns: the same paths as transimpedances with
+the DAC's admittance at the inputs; v(OUTP)/v(OUTN): swing split under a differential current;
+S22 (DAC) and Pout with the DAC's admittance at the inputs (Pout for +-(2/pi) I_FS, I_FS 4.397 mA);
+"S22 (rdiff src)": S33 with matched rdiff/2 sources (reported); 2f0 DM / CM: output at 2 flo for a
+differential / common-mode input current relative to the differential output at flo.  Sweep
+1-6 GHz in flo/100 steps; Touchstone .s3p per corner (build stage).
 
-### 2.5 GHz, schematic loop values, schematic view (all 9 cap x res corners)
+Reproduce: `.venv/bin/python -m dutile build --bits 6 --stage balun` (build/n6m4/balun/balun.md;
+~2 min with the cache, ~10 min without) and `pytest -q tests/test_balun.py`.
 
-| cap | res | Gp dB | imbalance dB | phase err deg | S22 (rdiff src) dB | S22 (DAC) dB | Pout dBm | Zin ohm | 2f0 DM dB | 2f0 CM dB |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | typ | -3.46 | +0.02 | +0.83 | -8.4 | -14.6 | -2.28 | 327-3j | -6.8 | -17.1 |
-| typ | bcs | -3.59 | -0.02 | +0.81 | -8.3 | -15.3 | -2.54 | 318-3j | -6.6 | -16.9 |
-| typ | wcs | -3.35 | +0.05 | +0.84 | -8.5 | -13.9 | -2.05 | 335-3j | -7.0 | -17.2 |
-| bcs | typ | -3.59 | +0.37 | +1.58 | -8.0 | -11.0 | -2.39 | 328+38j | -6.3 | -17.0 |
-| bcs | bcs | -3.72 | +0.34 | +1.52 | -8.0 | -11.4 | -2.65 | 319+36j | -6.1 | -16.8 |
-| bcs | wcs | -3.47 | +0.40 | +1.64 | -8.1 | -10.6 | -2.17 | 336+40j | -6.4 | -17.1 |
-| wcs | typ | -3.37 | -0.41 | -0.28 | -8.7 | -18.7 | -2.31 | 315-41j | -7.2 | -17.0 |
-| wcs | bcs | -3.50 | -0.44 | -0.24 | -8.6 | -20.5 | -2.57 | 307-38j | -7.0 | -16.8 |
-| wcs | wcs | -3.26 | -0.38 | -0.32 | -8.8 | -17.4 | -2.10 | 322-43j | -7.3 | -17.2 |
+### 2.5 GHz, post-layout values, EXTRACTED view (the signed-off figures, all 9 cap x res corners)
 
-Worst: imbalance -0.44 dB (wcs-bcs, margin +0.06), phase +1.64 deg (bcs-wcs, +3.36),
-S22 (DAC) -10.58 dB (bcs-wcs, +0.58), Pout -2.65 dBm (bcs-bcs, +0.35).
+| cap | res | imbalance dB | phase err deg | S22 (DAC) dB | Pout dBm | v(OUTP)/v(OUTN) | imbalance (DAC) dB | phase err (DAC) deg | Z DAC load ohm | Gp dB | 2f0 CM dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | typ | +0.02 | +2.71 | -20.4 | -2.20 | 0.943 | -0.03 | +6.53 | 317-73j | -3.12 | -19.2 |
+| typ | bcs | +0.05 | +2.69 | -22.5 | -2.39 | 0.951 | +0.03 | +6.11 | 311-70j | -3.22 | -19.0 |
+| typ | wcs | -0.00 | +2.72 | -18.9 | -2.03 | 0.936 | -0.08 | +6.92 | 323-76j | -3.03 | -19.3 |
+| bcs | typ | +0.45 | +3.51 | -17.3 | -2.08 | 0.906 | +0.44 | +10.67 | 335-40j | -3.24 | -19.6 |
+| bcs | bcs | +0.48 | +3.48 | -18.1 | -2.29 | 0.917 | +0.51 | +10.12 | 328-38j | -3.35 | -19.5 |
+| bcs | wcs | +0.43 | +3.53 | -16.5 | -1.91 | 0.896 | +0.37 | +11.17 | 342-41j | -3.15 | -19.8 |
+| wcs | typ | -0.46 | +1.57 | -17.0 | -2.42 | 0.940 | -0.80 | +3.14 | 294-99j | -3.03 | -18.7 |
+| wcs | bcs | -0.43 | +1.56 | -18.1 | -2.60 | 0.948 | -0.73 | +2.78 | 288-95j | -3.13 | -18.6 |
+| wcs | wcs | -0.48 | +1.58 | -16.1 | -2.27 | 0.933 | -0.86 | +3.48 | 298-102j | -2.94 | -18.8 |
 
-### 2.5 GHz, post-layout values, EXTRACTED view (the signed-off figures)
+| figure | limit | worst | corner | margin |
+|---|---|---|---|---|
+| imbalance | abs <= 0.5 dB | -0.48 | wcs-wcs | +0.02 |
+| phase error | abs <= 5 deg | +3.53 | bcs-wcs | +1.47 |
+| S22, DAC at the inputs | <= -10 dB | -16.11 | wcs-wcs | +6.11 |
+| Pout at full code | >= -3 dBm | -2.60 | wcs-bcs | +0.40 |
 
-| cap | res | Gp dB | imbalance dB | phase err deg | S22 (rdiff src) dB | S22 (DAC) dB | Pout dBm | Zin ohm | 2f0 DM dB | 2f0 CM dB |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | typ | -3.57 | +0.05 | +1.43 | -7.7 | -14.5 | -2.30 | 335-6j | -8.6 | -18.5 |
-| typ | bcs | -3.70 | +0.03 | +1.42 | -7.6 | -14.9 | -2.56 | 326-5j | -8.4 | -18.3 |
-| typ | wcs | -3.46 | +0.07 | +1.43 | -7.8 | -14.1 | -2.08 | 343-6j | -8.7 | -18.7 |
-| bcs | typ | -3.68 | +0.44 | +2.33 | -7.4 | -10.9 | -2.39 | 337+32j | -8.2 | -18.6 |
-| bcs | bcs | -3.82 | +0.42 | +2.28 | -7.3 | -11.2 | -2.65 | 328+30j | -8.0 | -18.4 |
-| bcs | wcs | -3.57 | +0.46 | +2.38 | -7.4 | -10.6 | -2.18 | 345+33j | -8.4 | -18.8 |
-| wcs | typ | -3.48 | -0.41 | +0.22 | -8.0 | -19.6 | -2.33 | 324-40j | -8.8 | -18.3 |
-| wcs | bcs | -3.61 | -0.43 | +0.26 | -7.9 | -20.7 | -2.58 | 316-38j | -8.6 | -18.2 |
-| wcs | wcs | -3.37 | -0.39 | +0.18 | -8.1 | -18.5 | -2.11 | 332-42j | -9.0 | -18.5 |
+Schematic loop values, schematic view, worst of 9: imbalance 0.47 dB, phase 3.15 deg, S22
+-14.9 dB, Pout -2.88 dBm.  Layout 642 x 583 um (0.374 mm2; Cb grew to 12.1 pF), kit DRC clean
+(full deck, no density), kit LVS match, LEF written.
 
-| figure | brief limit | project limit | worst | corner | margin (brief) | margin (project) |
-|---|---|---|---|---|---|---|
-| imbalance (imb_db) | abs <= 0.5 | abs <= 0.5 | +0.46 | bcs-wcs | +0.04 | +0.04 |
-| phase_err (phase_err) | abs <= 5 | abs <= 5 | +2.38 | bcs-wcs | +2.62 | +2.62 |
-| s22 (s22_dac_db) | <= -10 | <= -10 | -10.64 | bcs-wcs | +0.64 | +0.64 |
-| pout_fs (pout_dbm) | >= -3 | >= -3 | -2.65 | bcs-bcs | +0.35 | +0.35 |
-
-
-### 2.5 GHz, post-layout values: schematic view (no parasitics) beside the extracted view
-
-The post-layout values are pre-distorted for the layout, so their schematic alone misses S22
-at the cap-bcs corners; the extracted view is the one that counts.
-
-| cap | res | view | Gp dB | imbalance dB | phase err deg | S22 (DAC) dB | Pout dBm | Re Zin | Im Zin |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | typ | schematic | -3.41 | 0.09 | -0.18 | -10.48 | -2.30 | 324.25 | 42.71 |
-| typ | typ | extracted | -3.57 | 0.05 | 1.43 | -14.50 | -2.30 | 335.21 | -5.73 |
-| bcs | bcs | schematic | -3.69 | 0.38 | 0.48 | -8.68 | -2.77 | 308.30 | 73.88 |
-| bcs | bcs | extracted | -3.82 | 0.42 | 2.28 | -11.24 | -2.65 | 327.53 | 30.08 |
-| wcs | wcs | schematic | -3.18 | -0.28 | -1.35 | -12.55 | -2.00 | 330.37 | 6.96 |
-| wcs | wcs | extracted | -3.37 | -0.39 | 0.18 | -18.53 | -2.11 | 331.82 | -42.35 |
-| bcs | wcs | schematic | -3.45 | 0.42 | 0.58 | -8.04 | -2.32 | 323.05 | 81.40 |
-| bcs | wcs | extracted | -3.57 | 0.46 | 2.38 | -10.64 | -2.18 | 345.05 | 33.34 |
-| wcs | bcs | schematic | -3.41 | -0.33 | -1.28 | -13.75 | -2.45 | 314.16 | 6.49 |
-| wcs | bcs | extracted | -3.61 | -0.43 | 0.26 | -20.72 | -2.58 | 315.73 | -38.19 |
-
-
-### Re-sized at the other LO frequencies (both loops, extracted view, all 9 corners)
-
-| flo | spiral (size_for) | layout | worst imbalance | worst phase err | worst S22 (DAC) | worst Pout |
-|---|---|---|---|---|---|---|
-| 2.0 GHz | d_out 215.01 um, w 6, s 2, 8 turns | 638 x 624 um, 0.398 mm2 | -0.45 dB (+0.05) | +2.60 deg (+2.40) | -10.48 dB (+0.48) | -2.65 dBm (+0.35) |
-| 2.5 GHz | d_out 194.5 um, w 6, s 2, 8 turns | 553 x 583 um, 0.322 mm2 | +0.46 dB (+0.04) | +2.38 deg (+2.62) | -10.64 dB (+0.64) | -2.65 dBm (+0.35) |
-| 3.0 GHz | d_out 187.89 um, w 6, s 2, 7 turns | 627 x 570 um, 0.357 mm2 | +0.45 dB (+0.05) | +1.45 deg (+3.55) | -10.65 dB (+0.65) | -2.64 dBm (+0.36) |
-
-All three layouts: kit DRC clean (full deck, no density), kit LVS match, LEF written.
-
-Not met / not a spec row: S22 with a matched rdiff source (-7.3 to -9.0 dB) - the spec's
-condition is the DAC at the inputs and the back-termination is sized for that; Gp
-(-3.3..-3.8 dB) includes the back-termination's share 1/(1+k) = -1.9 dB by design.  The
-imbalance margin (0.04-0.06 dB) is thin: it comes from the cap corners through the feed tanks
-and Co, which the T arm does not make insensitive; Pout's margin (0.35 dB) is set by the
-spirals' Q of 6.5.
+The imbalance margin is thin (0.02 dB): the cap corners move it +-0.47 dB about a centred typ,
+the arms' MIM share being unequal; centring cannot buy more.  Pout's margin (0.40 dB) is set by
+the spirals' Q of 6.5 and the back-termination's 1.9 dB.
 
 ### Thesis Table 4-6 beside ours (000_0fe3a43c1dbda7e0.txt line 1841; compared only)
 
@@ -191,8 +162,7 @@ spirals' Q of 6.5.
 | thesis Cadence schematic | -0.638 | 174.10 | 52.18 | 0.24 |
 | thesis Cadence with parasitics | -0.716 | 172.80 | 50.48 | 0.35 |
 | thesis ADS Momentum | -0.746 | 180.60 | 56.67 | 4.94 |
-| Dutile schematic, typ | -3.46 | 180.83 | 327 | -3 |
-| Dutile extracted, typ | -3.57 | 181.43 | 335 | -6 |
+| Dutile extracted, typ | -3.12 | 182.71 | 336 | -5 |
 
 The thesis balun is a 50-ohm-class design in 0.18 um CMOS (single-ended Zin); ours presents
 321 ohm differential including the back-termination (Gp includes its 1.9 dB) with Q = 6.5
@@ -201,11 +171,22 @@ spirals.
 ## Planted fault
 
 tests/test_balun.py::test_planted_fault_cap_30pct_small edits the simulation netlist (schematic
-loop values): the cmim instance of C1b (T arm, M-O) gets w and l scaled by sqrt(0.7).  Over the 9 corners: S22 (DAC)
-worst -8.57 dB (limit -10) and Pout worst -3.17 dBm (limit -3) - both fail; imbalance 0.55 dB and
-phase error -9.7 deg fail as well.  Of the other capacitors at 30 % small (typ corner): Cp fails
-phase (18 deg) and S22/Pout over the corners; C1a fails imbalance (1.6 dB); Co, Cb and Cn do not
-fail any limit at typ - the design tolerates them.
+loop values): the cmim instance of Cp (arm P's input shunt) gets w and l scaled by sqrt(0.7).
+Over the 9 corners, each capacitor 30 % small in turn (worst of 9; S22 / Pout / imbalance /
+phase; limits -10 dB / -3 dBm / 0.5 dB / 5 deg):
+
+| capacitor | S22 dB | Pout dBm | imbalance dB | phase deg | caught by |
+|---|---|---|---|---|---|
+| Cp | -12.72 | -3.45 | 0.93 | 20.86 | Pout, imbalance, phase (the test's fault) |
+| C1b | -13.26 | -3.05 | 1.31 | 9.77 | Pout, imbalance, phase |
+| C1a | -15.84 | -2.92 | 1.60 | 3.00 | imbalance |
+| Cn | -14.47 | -2.82 | 0.56 | 4.14 | imbalance |
+| Co | -14.53 | -2.89 | 0.47 | 3.15 | not caught |
+| Cb | -14.79 | -2.86 | 0.47 | 3.15 | not caught (DC block) |
+
+With the DAC's own admittance at the inputs S22 no longer fails for any single capacitor 30 %
+small (it did with an ideal current source and the old values: C1b gave -8.6 dB); the brief's
+"S22 and output power" fault is therefore caught by the output power plus the balance rows.
 
 ## Layout
 
@@ -215,7 +196,7 @@ ports down, bottom row Lm, L2 rotated 180 deg with the ports up), a device row b
 band above and below the row, TopMetal2 columns from every terminal to its track (TopVia2
 arrays at the crossings), via stacks Metal1/Metal5 -> TopMetal2 drawn from the kit rule values
 (sg13g2_tech.json Vn_*, TV1_*, TV2_*), the VDD tracks of the two bands tied at the left end, and
-TopMetal2 pins OUTP, OUTN, OUT, VDD, VSS.  2.5 GHz: 553 x 583 um, 0.322 mm2 (the test asserts
+TopMetal2 pins OUTP, OUTN, OUT, VDD, VSS.  2.5 GHz: 642 x 583 um, 0.374 mm2 (the test asserts
 < 0.6 mm2; the whole tile limit is 0.6 mm2, so the balun takes over half of it).  Kit DRC (full deck, no density): clean;
 kit LVS against the LVS view (inductor w/s/d/nr_r, cmim w/l, rppd w/l, ptap1): match
 (tests/test_balun.py::test_layout_drc_lvs_clean).
@@ -225,4 +206,10 @@ kit LVS against the LVS view (inductor w/s/d/nr_r, cmim w/l, rppd w/l, ptap1): m
 - LEF is written by the build stage through dutile.signoff.write_lef; not checked by a test.
 - No planted layout (GDS) fault for the balun's own DRC/LVS.
 - The spiral models are evaluated at flo only (one pi per spiral) over the whole 1-6 GHz sweep.
-- The DAC's own output capacitance is not in the S22/Pout benches (DAC = ideal current source).
+- The 2.0 / 3.0 GHz designs of the previous session (extracted, all 9 corners within the
+  limits then) have not been re-centred with the DAC admittance and the swing target; the long
+  test test_other_lo_frequencies does that and was not run this session.
+- The imbalance margin (0.02 dB) is the cap-corner spread of the topology; a structural fix
+  (equal MIM susceptance at both inputs) is not done.
+- The DAC admittance is one LO-averaged value at the mid code; the switch compensation keeps it
+  within +-5 fF over codes and corners (docs/switch.md).
