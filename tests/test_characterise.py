@@ -38,8 +38,13 @@ def test_full_code_figures(short):
     assert lim["pout_fs"] <= s["pout_fs"] < 2    # dBm into 50 ohm: the spec row at tt (measured -1.9)
     assert 4.0 < s["idd_fs"] <= lim["idd"]       # mA: the spec row at tt (measured 5.92, LO drivers ideal)
     assert s["idd_max"] >= s["idd_fs"] - 1e-9
-    assert 0 <= s["inl"] < 5 and s["ampm"] >= 0
-    assert s["s22_worst"] < 0
+    assert 0 <= s["inl"] <= lim["inl"]
+    assert 0 <= s["ampm"] <= lim["ampm"]         # deg over the code subset (measured 1.3 at tt)
+    assert s["s22_worst"] <= lim["s22"]
+    # the balun's own balance (ports at their design impedances) on the same view and corner
+    assert abs(s["imb_balun"]) <= lim["imbalance"] and abs(s["phase_err_balun"]) <= lim["phase_err"]
+    assert 0.89 <= s["swing_ratio"] <= 1.12      # the two outputs swing alike (+-1 dB design target)
+    assert 0 < s["ilo_fs"] < 2                   # mA: LO/LOB input load reported beside I_DD
     # amplitude monotonic over the code subset
     cd = res["corners"]["tt-typ-typ"]["codes"]
     amps = [cd[c]["amp"] for c in sorted(cd)]

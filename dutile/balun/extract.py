@@ -82,6 +82,7 @@ def extracted_block(p: BalunParams, run_dir: Path) -> dict:
         (ln.rsplit(None, 1)[0] + " rc_" + ln.rsplit(None, 1)[1])
         if ln[:1] in ("X", "x") and ln.split()[-1] in cellnames else ln
         for ln in body.splitlines())
+    pre, body = fold_resistor_bodies(pre, body)
     lines = [f"* {p.name}: extracted view (Magic C + devices, spirals from dutile.spiral.model)", pre]
     for lname in SPIRAL_NAMES:
         lines.append(sm.subckt(p.geoms[lname], p.flo, spiral_cell_name(p, lname)))
@@ -97,6 +98,71 @@ def extracted_block(p: BalunParams, run_dir: Path) -> dict:
     par, dropped = parasitic_overlay(text, rc_name)
     return {"block": block, "pex": str(pex), "n_parasitic_c": len(caps),
             "c_total_f": c_tot, "ports": ports, "overlay": par, "dropped_f": dropped}
+
+
+def fold_resistor_bodies(pre: str, body: str) -> tuple[str, str]:
+    """Magic gives each rppd a body node (the resistor's poly under the salicide block) that is
+    tied to the rest of the circuit by capacitances only: no DC path, so ngspice's operating
+    point is singular once the block meets MOS devices.  The body is the resistor itself: its
+    capacitance is folded onto the two ends, half to each (the pi section of a distributed RC),
+    and the end-to-body couplings (one conductor) are dropped.  Same charge, no floating node."""
+    subs = {}
+    out_pre = []
+    for blk in re.split(r"(?=^\.subckt )", pre, flags=re.M | re.I):
+        m = re.match(r"^\.subckt (\S+) (.*)$", blk, re.M | re.I)
+        x0 = re.search(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\b", blk, re.M | re.I) if m else None
+        if not m or not x0:
+            out_pre.append(blk)
+            continue
+        ports = m.group(2).split()
+        a, b, sub = x0.groups()
+        bodies = [q for q in ports if q not in (a, b, sub)]
+        if not bodies:
+            out_pre.append(blk)
+            continue
+        subs[m.group(1)] = (ports, a, b, bodies)
+        lines = []
+        for ln in blk.splitlines():
+            if ln.lower().startswith(".subckt"):
+                ln = f".subckt {m.group(1)} " + " ".join(q for q in ports if q not in bodies)
+            elif ln[:1] and ln[0] in "Cc":
+                lines.extend(_fold_cap(ln, {q: (a, b) for q in bodies}))
+                continue
+            lines.append(ln)
+        out_pre.append("\n".join(lines) + "\n")
+    # top level: instances of those subcircuits lose the body argument; caps on a body net fold
+    fold = {}
+    new_body = []
+    for ln in body.splitlines():
+        t = ln.split()
+        if t and ln[0] in "Xx" and t[-1] in subs:
+            ports, a, b, bodies = subs[t[-1]]
+            conn = dict(zip(ports, t[1:-1]))
+            for q in bodies:
+                fold[conn[q]] = (conn[a], conn[b])
+            ln = " ".join([t[0]] + [conn[q] for q in ports if q not in bodies] + [t[-1]])
+        new_body.append(ln)
+    body = "\n".join(sum((_fold_cap(l, fold) if l[:1] and l[0] in "Cc" else [l] for l in new_body), []))
+    return "".join(out_pre), body
+
+
+def _fold_cap(ln: str, fold: dict) -> list[str]:
+    """A capacitor line with any node in fold (node -> (end a, end b)) split over the ends."""
+    t = ln.split()
+    if len(t) < 4 or not (t[1] in fold or t[2] in fold):
+        return [ln]
+    c = _val(t[3])
+
+    def ends(n):
+        return fold.get(n, (n, n))
+    out = []
+    k = 0
+    for x in ends(t[1]):
+        for y in ends(t[2]):
+            k += 1
+            if x != y:
+                out.append(f"{t[0]}_f{k} {x} {y} {c / 4:.6g}")
+    return out
 
 
 NAMED = ("OUTP", "OUTN", "OUT", "VDD", "VSS", "O", "M")
