@@ -25,10 +25,12 @@ dutile/unitcell and dutile/switch, instantiated, never redrawn):
   of a row), Metal5 runs right out of the ring into the channel, a Metal4 channel vertical
   climbs to the switch cell's S track (Metal5 again to the switch's left edge, stack down to
   the Metal2 S track, extended out of the switch cell).
-* Switch cells stacked in one column above the matrix top; their Metal2 port tracks are
-  extended to the right: OUTP/OUTN to Via2..TopVia1 stacks under two TopMetal1 output buses
-  (equal length from every cell: same stack, same bus), LO/LOB/VDD/VSS to Metal3 buses,
-  EN to Metal2 pins at the right edge.
+* Switch cells stacked in one column above the matrix top, unary cells in the slots of
+  order.column_slots (the LO buses are fed from the top: the mean LO delay of the cells
+  switched on stays nearly code-independent), binary cells on top; their Metal2 port tracks
+  are extended to the right: OUTP/OUTN to Via2..TopVia1 stacks under two TopMetal1 output
+  buses (same stack, same bus for every cell), LO/LOB/VDD/VSS to Metal3 buses; EN to the
+  left, to the merged decoder (or, without it, to Metal2 pins at the right edge).
 * Bias: VBN/VBC Metal3 columns through every unit column, fed by the Metal4 buses of the
   bottom guard row (edge_tbbus cells); pins VBN/VBC (Metal4) at its left end.
 * VSS: the ring's Metal1 guard joins the VSS bus by a Metal1 strap along the top guard row.
@@ -563,7 +565,13 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
     XS = xch0 + len(cells) * CH_PITCH + 2.0
     ycur = ytop + Gd + 4.0
     wmax = 0.0
-    for c in cells:
+    # stacking order (bottom to top): unary cells by order.column_slots (mean LO delay of the
+    # cells switched on nearly code-independent), then the binary cells
+    unary = [c for c in cells if c.kind == "unary"]
+    slot = _order.column_slots(len(unary), len(cells) - len(unary))
+    stack = [c for _, c in sorted(zip(slot, unary), key=lambda t: t[0])] + \
+            [c for c in cells if c.kind != "unary"]
+    for c in stack:
         s = sw[c.weight]
         bl, bb, br, bt = s["bbox"]
         oy = ycur - bb
@@ -605,7 +613,7 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
             d.pin("Metal4", pn, *box)
             pins[pn] = ("Metal4", box)
         gaps = []
-        for lo, hi in zip(cells, cells[1:]):
+        for lo, hi in zip(stack, stack[1:]):
             bl = sw[lo.weight]["bbox"]
             bh = sw[hi.weight]["bbox"]
             gaps.append((lo.sw_origin[1] + bl[3] + hi.sw_origin[1] + bh[1]) / 2)

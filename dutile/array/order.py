@@ -223,3 +223,28 @@ def render(rows_out: list[dict]) -> str:
 
 if __name__ == "__main__":
     print(render(table()))
+
+
+def column_slots(n_unary: int, n_binary: int = 0) -> list[int]:
+    """Slot (0 = bottom) of each unary cell T[j] in the switch column, whose LO / LOB buses
+    are fed from the top end (dutile/array/layout.py); the binary cells take the top
+    n_binary slots.
+
+    A uniformly tapped line fed at one end delays a tap at distance x from the feed by
+    Elmore ~ x (2 L - x) (L = line length, x in slot pitches).  Stacking T[0], T[1], ... from
+    the bottom makes the mean LO delay of the cells switched on drift with the code by
+    nearly the whole column's skew (an AM-PM term).  Instead each next T[j] takes the free
+    slot that keeps the mean model delay of T[0..j] closest to the column's mean, so the
+    mean LO delay of the on cells is nearly the same for every code.  The model is geometric
+    (slot positions), not fitted to a measurement.  docs/array.md gives the measured result."""
+    L = n_unary + n_binary
+    delay = [(L - i) * (2 * L - (L - i)) for i in range(n_unary)]
+    mean = sum(delay) / n_unary
+    free, slots, s = set(range(n_unary)), [], 0.0
+    while free:
+        k = len(slots) + 1
+        b = min(free, key=lambda i: (abs((s + delay[i]) / k - mean), i))
+        slots.append(b)
+        s += delay[b]
+        free.remove(b)
+    return slots

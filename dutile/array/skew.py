@@ -116,7 +116,10 @@ def deck(spec: DacSpec, ports: list[str], body: list[str], gates: list[tuple], t
             L.append(f"V_{n} {n} 0 0")
     t_ref = period / 4 + period + T_EDGE / 2           # LO pin, second rising 50 % crossing
     # metal islands Magic reports as floating (fill, unused stdcell pins) get a 1 Tohm shunt
-    L += [".option rshunt=1e12", ".control", "option numdgt=8", f"tran 1p {period / 4 + 2 * period:.4e}"]
+    # KLU: 2.1 min instead of 14 min for N = 4 on this host, same crossings to the fs
+    # stop 100 ps after the measured edge (N = 6 msb 5 once stopped converging on the next
+    # falling edge, 700 ps, which nothing here needs)
+    L += [".option rshunt=1e12 klu", ".control", "option numdgt=8", f"tran 1p {t_ref + 100e-12:.4e}"]
     for i, (n, _, _) in enumerate(gates):
         L.append(f"meas tran d{i} when v({n})={VDD / 2} rise=2")
     L.append(f"echo \"REF {t_ref:.6e}\" > {tag}_skew.txt")
@@ -166,8 +169,17 @@ def measure(spec: DacSpec, gds: Path, top: str, run_dir: Path, n_cells: int,
     for i, k in zip(located, lab):
         cells.setdefault(k, []).append(delay[i])
     per_cell = [sum(v) / len(v) for _, v in sorted(cells.items())]
+    # mean LO delay of the unary cells switched on at each thermometer count k: T[j] sits in
+    # slot column_slots(...)[j] (bottom = 0), the binary cells above them
+    from .order import column_slots
+    code_mean = []
+    if len(per_cell) == spec.n_unary + spec.lsb:
+        sl = column_slots(spec.n_unary, spec.lsb)
+        code_mean = [sum(per_cell[sl[j]] for j in range(k)) / k for k in range(1, spec.n_unary + 1)]
     return {"lo_gates": len(gates), "measured": len(delay), "cells_found": len(per_cell),
             "cells_expected": n_cells,
             "delay_ps_per_cell": [round(v, 2) for v in per_cell],
             "skew_ps": round(max(per_cell) - min(per_cell), 2),
-            "gate_spread_ps": round(max(delay.values()) - min(delay.values()), 2)}
+            "gate_spread_ps": round(max(delay.values()) - min(delay.values()), 2),
+            "code_mean_delay_ps": [round(v, 2) for v in code_mean],
+            "code_mean_drift_ps": round(max(code_mean) - min(code_mean), 2) if code_mean else None}
