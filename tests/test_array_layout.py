@@ -206,3 +206,22 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
     d = run_drc(bad, r["top"], tmp_path / "drc")
     print(d.summary())
     assert d.violations.get("TM1.b", 0) >= 1
+
+
+def test_column_slots_keep_the_mean_lo_delay_flat():
+    """order.column_slots: a permutation of the unary slots; under its own top-fed line model
+    the mean delay of T[0..k-1] stays within 1/4 of the column's delay spread for every k
+    from 7 unary cells up (3 cells cannot: one cell alone is not the mean), where stacking
+    T[j] in slot j drifts by more than 1/3 of it."""
+    from dutile.array.order import column_slots
+    for nu, nb in ((3, 2), (7, 2), (15, 2), (15, 3), (7, 3), (31, 1), (31, 3)):
+        sl = column_slots(nu, nb)
+        assert sorted(sl) == list(range(nu))
+        L = nu + nb
+        dl = [(L - i) * (L + i) for i in range(nu)]          # x (2L - x), x = L - i
+        spread = max(dl) - min(dl)
+        drift = lambda pos: (max(sum(dl[p] for p in pos[:k]) / k for k in range(1, nu + 1))
+                             - min(sum(dl[p] for p in pos[:k]) / k for k in range(1, nu + 1)))
+        assert drift(sl) <= (spread / 4 if nu >= 7 else drift(list(range(nu)))), (nu, nb)
+        assert drift(list(range(nu))) > spread / 3
+

@@ -38,3 +38,23 @@ def test_size_signoff(case, tmp_path):
     want = ["OUTP", "OUTN", "VDD", "VSS", "IREF", "LO", "LOB"] + DecoderSpec(s.msb, s.lsb).inputs
     assert sorted(r["lef_openroad"]["pin_layers"]) == sorted(want)
     assert r["lef_openroad"]["pins"] == len(want)
+
+
+def test_lo_skew_extracted_n6_msb5(tmp_path):
+    """LO skew on the Magic R+C extraction of the built N = 6 msb 5 array (32 switch cells,
+    the longest LO bus of the N <= 7 sizes): every switch cell found, delay growing with the
+    distance from the LO pin at the top, and the switch-column order keeping the mean delay of
+    the switched-on cells within a quarter of the column's skew over all codes."""
+    from dutile.array import flow, skew
+    s = make_spec(6, msb=5)
+    r = flow.run(s, tmp_path, signoff=False, lef=False)
+    n = s.n_unary + s.lsb
+    k = skew.measure(s, tmp_path / r["gds"], r["top"], tmp_path / "skew", n)
+    print(f"{s.name}: LO skew {k['skew_ps']} ps over {k['cells_found']} cells "
+          f"(bottom to top {k['delay_ps_per_cell']}), mean delay of the on cells over the codes "
+          f"drifts {k['code_mean_drift_ps']} ps")
+    assert k["cells_found"] == n and k["measured"] == k["lo_gates"]
+    d = k["delay_ps_per_cell"]
+    assert all(a >= b - 0.05 for a, b in zip(d, d[1:]))      # farther from the feed: later
+    assert k["skew_ps"] > 0
+    assert k["code_mean_drift_ps"] < k["skew_ps"] / 4
