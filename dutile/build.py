@@ -33,6 +33,7 @@ STAGES: list[tuple[str, Callable[[DacSpec, Path], dict]]] = [
     ("array", lambda spec, out: __import__("dutile.array.flow", fromlist=["stage"]).stage(spec, out)),
     ("spiral", lambda spec, out: __import__("dutile.spiral.flow", fromlist=["stage"]).stage(spec, out)),
     ("balun", lambda spec, out: __import__("dutile.balun.flow", fromlist=["stage"]).stage(spec, out)),
+    ("tile", lambda spec, out: __import__("dutile.tile.flow", fromlist=["stage"]).stage(spec, out)),
     ("array_netlist", lambda spec, out: __import__("dutile.array.netlist", fromlist=["stage"]).stage(spec, out)),
     ("characterise", lambda spec, out: __import__("dutile.characterise.stage", fromlist=["stage"]).stage(spec, out)),
 ]

@@ -47,10 +47,13 @@ def count_lyrdb(path: Path) -> dict:
 
 
 def run_drc(gds: Path, topcell: str, run_dir: Path, density: bool = False,
-            mp: int = 1, timeout: float = 3000) -> DrcResult:
+            mp: int = 1, timeout: float = 3000, tables: list[str] | None = None,
+            density_only: bool = False) -> DrcResult:
     """Run the kit's full KLayout DRC deck on `topcell` of `gds` in `run_dir`.
 
     density=False passes --no_density (density rules apply to a finished tile only).
+    tables / density_only: the kit runner's --table=<name> / --density_only, to re-check one
+    rule table of an edited GDS (planted faults); sign-off runs use neither.
     """
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -58,8 +61,11 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, density: bool = False,
         old.unlink()
     cmd = [kit.kit_python(), str(kit.drc_runner()), f"--path={gds}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", f"--mp={mp}"]
-    if not density:
+    if not density and not density_only:
         cmd.append("--no_density")
+    cmd += [f"--table={t}" for t in tables or []]
+    if density_only:
+        cmd.append("--density_only")
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=kit.spice_env())
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
@@ -69,4 +75,4 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, density: bool = False,
     for d in dbs:
         for k, v in count_lyrdb(d).items():
             viol[k] = viol.get(k, 0) + v
-    return DrcResult(gds, topcell, run_dir, viol, density)
+    return DrcResult(gds, topcell, run_dir, viol, density or density_only)

@@ -31,9 +31,11 @@ from .layout import rules, snap
 
 MIM_KEEP = 3.0        # um: metal-fill keep-out around MIM
 RF_KEEP = 3.0         # um: TM1/M5/TM2 fill keep-out around the OUTP/OUTN routes
-AG_SPACE = 0.15        # um: Activ filler to GatPoly filler (no kit rule for fillers; > Gat.d 0.07)
+AG_SPACE = 0.15       # um: Activ filler to GatPoly filler (no kit rule for fillers; > Gat.d 0.07)
 EDGE_KEEP = 1.0       # um: fill stays this far inside the tile's bounding box
-G_W = 1.75             # um: GatPoly strip width of the combined Activ+GatPoly fill cell
+G_W = 1.75            # um: GatPoly strip width of the combined Activ+GatPoly fill cell
+DEV_KEEP = 1.0        # um: keep-out of every fill layer around poly-resistor markers
+IMP_KEEP = 0.3        # um: Activ fill stays off pSD/nSD (no implanted filler taps)
 
 
 def _um(x: float) -> int:
@@ -81,6 +83,10 @@ def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None
     activ, gatpoly, cont = reg("Activ"), reg("GatPoly"), reg("Cont")
     psd, nsdb, salb = reg("pSD"), reg("nSD", "block"), reg("SalBlock")
     pwb = reg("PWell", "block")
+    # device-defining markers of the blocks (poly resistors: PolyRes/RES/EXTBlock/SalBlock,
+    # implants): no fill of any layer on or next to them, so every device stays as drawn
+    dev = (reg("PolyRes") | reg("RES") | reg("EXTBlock") | salb).sized(_um(DEV_KEEP))
+    implant = (psd | reg("nSD")).sized(_um(IMP_KEEP))
     rf = db.Region()
     for b in rf_boxes or []:
         rf.insert(_box(*b))
@@ -90,10 +96,10 @@ def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None
     a_excl = (activ.sized(_um(r["AFil_c1"])) | gatpoly.sized(_um(r["AFil_c"]))
               | cont.sized(_um(r["AFil_c"])) | _ring(well, r["AFil_d"])
               | trans.sized(_um(r["AFil_e"])) | _ring(pwb, r["AFil_i"]) | pwb
-              | reg("Activ", "nofill") | ind)
+              | reg("Activ", "nofill") | ind | dev | implant)
     g_excl = ((activ | gatpoly | cont | psd | nsdb | salb).sized(_um(r["GFil_d"]))
               | _ring(well, r["GFil_e"]) | trans.sized(_um(r["GFil_f"])) | pwb
-              | reg("GatPoly", "nofill") | ind)
+              | reg("GatPoly", "nofill") | ind | dev)
     a_ok = inner - a_excl
     g_ok = inner - g_excl
     ag_ok = a_ok & g_ok
@@ -154,7 +160,7 @@ def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None
     m_small = 2.0
     for k, lname in enumerate(["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 1):
         excl = (reg(lname).sized(_um(r["MFil_c"])) | trans.sized(_um(r["MFil_d"]))
-                | reg(lname, "nofill") | reg(lname, "slit") | ind | mkeep)
+                | reg(lname, "nofill") | reg(lname, "slit") | ind | mkeep | dev)
         if lname == "Metal5":
             excl |= rf.sized(_um(RF_KEEP))
         ok = inner - excl
@@ -168,7 +174,8 @@ def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None
         # TMxFil.c 3 um is the deck's minimum; the kit's own filler macro keeps 3.05 um
         # ("exact value of 3.0 ... causes random DRC violations"): we keep 3.1
         excl = (reg(lname).sized(_um(r[f"{pre}_c"] + 0.1)) | trans.sized(_um(r[f"{pre}_d"]))
-                | reg(lname, "nofill") | reg(lname, "slit") | ind | mkeep | rf.sized(_um(RF_KEEP)))
+                | reg(lname, "nofill") | reg(lname, "slit") | ind | mkeep | dev
+                | rf.sized(_um(RF_KEEP)))
         ok = inner - excl
         big = _fill_cell(ly, f"{top}_fill_tm{k}", [(lname, (s / 2, s / 2, s / 2 + w, s / 2 + w))])
         wsm = r[f"{pre}_a"]                    # 5 um squares (min width) in the leftovers
