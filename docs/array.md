@@ -48,8 +48,10 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
   (one per cell) climbs to the switch cell's S height, and Metal5 plus a stack reach the
   switch's Metal2 S track, extended out of the cell.
 * **Switch cells** (dutile/switch layout, instantiated by copying its generated GDS): one per
-  DAC cell, stacked in one column above the matrix. Each port track (Metal2) is extended to
-  the right:
+  DAC cell, stacked in one column above the matrix. The unary cells take the slots of
+  `order.column_slots` (T[0] near the middle, then alternately above and below, so the mean
+  LO delay of the cells switched on hardly moves with the code; see LO skew below), and the
+  binary cells sit on top. Each port track (Metal2) is extended to the right:
   * OUTP and OUTN go to a Via2..Via4 + TopVia1 stack under two TopMetal1 buses, 2.5 um wide
     with 2.0 um spacing. Every cell uses the same stack on the same bus pair.
   * LO, LOB, VDD and VSS go to Metal3 buses, 1 um wide.
@@ -122,73 +124,130 @@ flow fails on any difference.
 
 ## Sign-off (kit KLayout DRC full deck without density, kit LVS deep mode)
 
-Measured on this machine by `pytest -m long tests/test_array_layout_sizes.py` (each case runs
-`dutile.array.flow.run`: GDS, LVS view, kit DRC, kit LVS, Magic LEF, OpenROAD read). Sizes
-use the default split and unit current unless noted:
+Measured on this machine by `pytest -s -m long tests/test_array_layout_sizes.py`, 06:08-06:24
+UTC, 8 passed in 940 s on a shared 8-core host at load ~15-30. Each case runs
+`dutile.array.flow.run`: decoder Yosys + OpenROAD + Icarus (all codes), GDS with the decoder
+merged, LVS view, kit DRC, kit LVS, wiring trace, Magic LEF, OpenROAD read. Sizes use the
+default split and unit current unless noted:
 
-| size | iunit | array (um) | area mm2 (limit 0.6) | kit DRC | kit LVS | LEF pins (OpenROAD) |
-|---|---|---|---|---|---|---|
-| N=4 msb 2 | 293.3 uA | 363.1 x 187.7 | 0.068 | 0 | match | 12 |
-| N=4 msb 2 | 69.8 uA | 191.5 x 176.4 | 0.034 | 0 | match | 12 |
-| N=5 msb 3 | 141.9 uA | 378.1 x 261.5 | 0.099 | 0 | match | 16 |
-| N=6 msb 4 | 69.8 uA | 276.9 x 444.0 | 0.123 | 0 | match | 24 |
-| N=6 msb 3 | 69.8 uA | 426.5 x 279.0 | 0.119 | 0 | match | 17 |
-| N=6 msb 5 | 69.8 uA | 291.9 x 710.1 | 0.207 | 0 | match | 39 |
-| N=7 msb 4 | 34.6 uA | 339.6 x 464.3 | 0.158 | 0 | match | 25 |
-| N=8 msb 5 | 17.3 uA | 723.5 x 735.5 | 0.532 | 0 | match | 41 |
+| size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | kit DRC | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | decoder PnR s | DRC s | LVS s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| N=4 msb 2 | 293.3 uA | 360.8 x 187.7 | 0.068 | m2l2 45.6 | 0 | match | ok | 13 | 16.0 | 68.4 | 7.9 |
+| N=4 msb 2 | 69.8 uA | 189.2 x 176.4 | 0.033 | m2l2 45.6 | 0 | match | ok | 13 | 13.5 | 56.2 | 7.6 |
+| N=5 msb 3 | 141.9 uA | 375.8 x 261.5 | 0.098 | m3l2 55.6 | 0 | match | ok | 14 | 18.1 | 86.0 | 9.6 |
+| N=6 msb 4 | 69.8 uA | 274.6 x 444.0 | 0.122 | m4l2 69.0 | 0 | match | ok | 15 | 27.6 | 72.3 | 10.7 |
+| N=6 msb 3 | 69.8 uA | 424.2 x 279.0 | 0.118 | m3l3 58.7 | 0 | match | ok | 15 | 21.3 | 90.3 | 11.5 |
+| N=6 msb 5 | 69.8 uA | 289.6 x 710.1 | 0.206 | m5l1 82.0 | 0 | match | ok | 15 | 49.1 | 78.0 | 12.9 |
+| N=7 msb 4 | 34.6 uA | 337.3 x 464.3 | 0.157 | m4l3 71.5 | 0 | match | ok | 16 | 24.3 | 85.7 | 10.0 |
+| N=8 msb 5 | 17.3 uA | 721.2 x 735.5 | 0.531 | m5l3 86.1 | 0 | match | ok | 17 | 37.2 | 72.9 | 12.7 |
 
-The long-test run of N=4 at 293.3 uA first hit a transient FileNotFoundError,
-`/tmp/SVaricap_code_pre.py`. That happened inside the kit PCell library while three processes
-loaded it at once. Re-run alone, the case passed: DRC 0, LVS match, 12 pins. Its steps
-took 101.9 s in all (DRC 78.2 s, LVS 11.1 s, ngspice bias sizing 3.4 s, layout 1.7 s,
-LEF 2.1 s).
+LEF pins = OUTP OUTN VDD VSS IREF LO LOB CLK RST_N + msb M bits + lsb L bits. The test
+compares the names OpenROAD lists with the LVS ports. The area is that of the array without
+the decoder, or slightly less: the decoder uses the free area above the matrix, and the EN
+pin column at the right edge is gone. A first placement to the right of the buses took
+N = 8 to 846.7 x 735.5 um (0.623 mm2, over the 0.6 limit); hence the current place.
 
-Earlier runs failed on NBL.a (N = 4 and 5 at their default unit current, N = 6 msb 3). That
-came from the switch leaf cell: its scaled latch PMOS was not split. The switch owner fixed
-it in bac5098, and those sizes are now clean. N = 5 then showed one LU.a in the array's bias
-block, fixed by the per-PMOS NWell ties above.
+Decoder timing of the routed blocks the array merged (same runs, 2.5 ns clock): worst setup
+slack typ / slow / fast 1.54 / 1.04 / 1.86 ns (m5l3) to 1.91 / 1.56 / 2.10 ns (m2l2), hold
+>= 0.13 ns, every code passing the Icarus check.
+
+History: earlier runs failed on NBL.a (N = 4 and 5 at their default unit current, N = 6
+msb 3). That came from the switch leaf cell, whose scaled latch PMOS was not split; the
+switch owner fixed it in bac5098. N = 5 then showed one LU.a in the array's bias block, fixed
+by the per-PMOS NWell ties above.
 
 LEF: Magic `lef write -hide` (dutile.signoff.write_lef). OpenROAD reads it after the
-platform tech LEF and sees the macro at the GDS size with every port (table above).
+platform tech LEF and sees the macro at the GDS size with every port and no other.
 
-Planted faults (short tests, edits of the built GDS with klayout.db):
+Planted faults (short tests, edits of the built merged GDS with klayout.db):
 * One unary cell's OUTP switch drain is re-wired to OUTN: its OUTP track extension is removed
   and a Metal2 bridge to its own OUTN track is added. LVS: MISMATCH (the unedited GDS
   matches in the same test).
-* The OUTN TopMetal1 bus is moved 1.0 um towards OUTP, leaving a 1.0 um gap against
-  TM1.b = 1.64 um. DRC reports TM1.b (plus TV1.d, since the TopVia1 enclosures shift too).
+* The OUTN TopMetal1 bus (the box under the OUTN label) is moved 1.0 um towards OUTP, leaving
+  a 1.0 um gap against TM1.b = 1.64 um. Measured: 9 violations (TM1.b 3, TV1.d 5, Pin.g 1).
+* T[0] and T[1] are re-routed to each other's switch cell: channel verticals, Via3 and Metal4
+  horizontals are moved. Kit LVS still matches (the reason for the trace). The wiring trace
+  reports both: T[0] reaches the units of site (0, 1), not (1, 1), and T[1] the reverse.
+
+## LO skew (dutile/array/skew.py, Magic R+C extraction)
+
+`dutile.array.skew.measure` extracts the built array with Magic (kit tech), flattened with
+`-nolabels -dotoplabels`, `extresist` and `ext2spice cthresh 0`. Every LO gate is then its own
+node of the LO wire network. A first attempt kept the subcell labels (`<cell>.LO`, aliases of
+the net), and extresist tied every cell's track to the root node with 0.04 ohm, which hid the
+bus and gave 0.1 ps. ngspice (tt, KLU) runs the whole extracted netlist with its real devices:
+* supplies, IREF at the unit current, outputs held at VDD;
+* the decoder held in reset (every cell dumped; the LO still drives every latch gate);
+* LO / LOB ideal complementary pulses (20 ps edges, 400 ps period) at the pins.
+
+It measures the 50 % crossing of the second rising edge at every LO gate and averages the
+gates of each switch cell (cells found by position).
+
+Measured 07:20-07:31 UTC on the current layout (switch column stacked by
+`order.column_slots`, switch cells of cd3b21e):
+
+| size | switch cells | LO delay bottom cell / top cell (ps) | skew (ps) | mean delay of the on cells over all codes: drift (ps) | same drift if T[j] were stacked in slot j (ps, from the same measured profile) |
+|---|---|---|---|---|---|
+| N=4 msb 2 | 5 | 2.09 / 1.06 | 1.04 | 0.09 | 0.12 |
+| N=6 msb 4 | 17 | 7.84 / 0.81 | 7.03 | 0.40 | 2.04 |
+| N=6 msb 5 | 32 | 20.16 / 0.82 | 19.33 | 1.15 | 7.33 |
+@N8@
+
+The LO bus is one Metal3 line, 1 um wide (88 mOhm/sq in the kit's Magic extract tech), fed at
+the top and loaded by every cell's latch. Its delay grows with the distance from the pin,
+smoothly (the per-cell list is monotonic). At 2.5 GHz 1 ps is 0.9 deg of LO phase, so N = 6
+msb 5 spreads its cells over 17 deg. Two findings follow:
+* What the output sees is the weighted phase of the cells that are on. With the former
+  stacking (T[0] at the bottom, upward in j) that mean drifted with the code by 7.3 ps = 6.6
+  deg at N = 6 msb 5, an AM-PM term of its own. `order.column_slots` stacks the unary cells
+  so that the mean model delay (Elmore, x (2L - x) from the feed) of T[0..k-1] stays at the
+  column mean. Measured drift: 1.15 ps = 1.0 deg (N = 6 msb 5), 0.40 ps = 0.36 deg (N = 6
+  msb 4).
+* The skew itself (19 ps at 32 cells) is not designed out. A balanced tree was not built.
+  The simplest large gain would be a low-resistance LO/LOB shunt (TopMetal1/TopMetal2 at
+  18 / 11 mOhm/sq against 88), fed at the middle of the column. Today the TopMetal2 layer
+  carries the decoder supply crossings over those buses, so it needs a re-plan.
+The simulation netlist (characterisation) has ideal, skew-free LO wiring. Its AM-PM figures
+do not contain this term.
+
 
 ## Benchmark (`make bench`, dutile/array/bench.py)
 
-Measured 03:13-03:17 UTC on a shared 8-core host with load average ~45 (other sessions'
-jobs), so the tool times are inflated. Without load, the kit DRC of N = 6 took 81-83 s.
+Measured 06:31-06:35 UTC by the array bench (`dutile.array.bench.bench()`, commit 51612fd,
+pinned to 2 cores with `taskset -c 4,5`). The host was shared, load average 25-30 from other
+jobs.
 
-| step | N=4 (69.8 uA, before the bias PMOS split) s | N=6 s | whose |
+| step | N=4 s | N=6 s | whose |
 |---|---|---|---|
-| layout (GDS; includes unit sizing + PCell library load) | 8.65 | 1.15 | own code |
-| sim_netlist (dutile.array.netlist.generate: ngspice VBC-diode sizing) | 22.4 | 23.1 | ngspice |
-| lvs_netlist | 0.02 | 0.03 | own code |
-| kit DRC (full deck, no density) | 126.0 | 129.1 | kit tool |
-| kit LVS | 24.1 | 21.2 | kit tool |
-| Magic LEF | 2.5 | 3.8 | tool |
-| OpenROAD LEF read | 0.6 | 0.3 | tool |
-| total | 184.1 (own 4.7 %) | 178.6 (own 0.7 %) | |
+| decoder (Yosys, OpenROAD place and route, Icarus all codes) | 18.1 | 37.4 | tools |
+| layout (GDS, decoder merge, routing) | 1.7 | 1.5 | own code |
+| sim_netlist (ngspice VBC-diode sizing for the bias devices) | 4.7 | 2.5 | ngspice |
+| lvs_netlist | 0.01 | 0.01 | own code |
+| kit DRC (full deck, no density) | 59.7 | 79.4 | kit tool |
+| kit LVS | 9.2 | 13.0 | kit tool |
+| wiring trace | 0.08 | 0.15 | own code |
+| Magic LEF | 1.5 | 1.7 | tool |
+| OpenROAD LEF read | 0.2 | 0.2 | tool |
+| total with the decoder's place and route | 95.0 (own 1.9 %) | 135.9 (own 1.3 %) | |
+| array stage as `dutile build` runs it (decoder from its own stage) | 76.9 (own 2.3 %) | 98.5 (own 1.7 %) | |
 
-Issue target for N = 6: at most 120 s on 2 cores. It is not met under this load. Unloaded
-the sum is about 130 s (DRC ~82 s + LVS ~10-20 s + the 23 s ngspice bias sizing of the
-simulation netlist). DRC with `--mp=2` was slower than `--mp=1` on this loaded host (126 s vs
-84 s), so the stage keeps mp = 1.
+Issue target for N = 6: at most 120 s on 2 cores. The array stage meets it at 98.5 s. The
+whole flow including the decoder's place and route does not: 135.9 s. The kit DRC is 58 % of
+that, and within it the kit's `sg13g2_maximal` rule set takes ~52 s of ~72 s (N = 6, its
+logs). `--mp=2` was slower again (88.8 s against 72.5 s for `--mp=1` on the same N = 6 GDS,
+both pinned to 2 cores), so the stage keeps mp = 1.
 
 ## Known limits / not done
 
-* **The decoder GDS is not merged.** EN_T/EN_B are Metal2 pins on the right boundary,
-  placed where the decoder (dutile/decoder) would sit. Merging and routing its T/B outputs
-  and its TopMetal1 VDD/VSS straps is the next step.
 * **LO/LOB is a spine, not a balanced tree.** It is one Metal3 bus up the switch column, each
-  cell tapping it by its own Metal2 track, so the LO path length differs from cell to cell by
-  up to the column height. The OUTP/OUTN connection is identical per cell (same stack into
-  the same TopMetal1 bus), but the bus length from each cell to the pin differs the same way.
-  No extraction of these skews has been done yet.
+  cell tapping it by its own Metal2 track. Its skew is measured above, not designed out. The
+  OUTP/OUTN connection is identical per cell (same stack into the same TopMetal1 bus), but
+  the bus length from each cell to the pin differs the same way.
+* The decoder outputs reach the cells through channel wires of different lengths. That is
+  harmless: each cell's latch retimes EN to the LO, and the decoder output settles within a
+  sample period.
+* The array refuses a decoder whose pins are not on the sides it expects (outputs right,
+  inputs top). `dutile.decoder.flow` constrains them up to msb 5, the array's range.
 * The switch column makes the array tall: 38 cells at N = 8, 0.53 mm2. Two columns, one on
   each side of the channel, would halve that.
 * The tail wires (Metal2 strap, Metal4/5, channel) differ in length between cells.
