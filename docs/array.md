@@ -8,7 +8,7 @@ layout), `dutile/array/bench.py` (`make bench` rows).
 Tests: `tests/test_array_layout.py` (short, `make test`), `tests/test_array_layout_sizes.py`
 (long), sizes in `tests/cases/array_layout.json`.
 
-Reproduce one size: `dutile build --bits 6 --stage decoder --stage array` (the array stage
+Reproduce one size: `dutile build --bits 6 --stage decoder,array` (the array stage
 merges the decoder stage's output, build/<size>/decoder), or on its own
 `python -c "from dutile.params import make_spec; from dutile.array import flow; print(flow.run(make_spec(6), 'build/x'))"`
 (builds the decoder into build/x/decoder first). `flow.run(..., decoder=False)` still draws
