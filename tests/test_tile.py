@@ -47,7 +47,7 @@ def test_tile_signoff(tile):
           f"{r['drc']}, density {r['density_deck']}, LVS {r['lvs_match']}, s {r['step_seconds']}")
     # full deck including density: the density deck ran and logged every layer, zero violations
     assert r["drc_total"] == 0 and r["drc"] == {}
-    assert any(out.glob("drc/*density*.lyrdb"))
+    assert any(out.glob("drc/*density*.log"))       # the kit density deck ran (its log)
     from dutile.tile.flow import DENSITY_LAYERS
     assert set(DENSITY_LAYERS) <= set(r["density_deck"])
     assert r["density_deck"]["Activ"] >= 35.0 and r["density_deck"]["GatPoly"] >= 15.0
