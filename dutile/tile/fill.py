@@ -60,9 +60,11 @@ def _fill_cell(ly, name, shapes):
     return c
 
 
-def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None) -> dict:
+def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None,
+             g_w: float = G_W) -> dict:
     """Read the tile, add fill below a `<top>_fill` container, write gds_out.  Returns the
-    fill area per layer (um2) and the instance counts."""
+    fill area per layer (um2) and the instance counts.  g_w: GatPoly strip width of the
+    combined Activ+GatPoly cell (sets the Activ/GatPoly split; see fill_balanced)."""
     import klayout.db as db
     r = rules()
     ly = db.Layout()
@@ -107,7 +109,7 @@ def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None
     a_w = min(r["AFil_a"], 5.0)                # Activ filler square (AFil.a max width)
     a_s = r["AFil_b"]                          # Activ filler space
     g_s = r["GFil_c"]                          # GatPoly filler space
-    g_w = max(r["GFil_b"], G_W)                # GatPoly strip width (GFil.b min .. GFil.a max)
+    g_w = min(max(r["GFil_b"], g_w), r["GFil_a"])   # GatPoly strip width (GFil.b .. GFil.a)
     # combined cell (footprint px x py): a GatPoly strip of the full cell height, AG_SPACE,
     # the Activ square, AG_SPACE.  On the one global grid, cells abutting in y join their
     # strips into continuous lines (no GatPoly end-to-end space needed); cells abutting in x
@@ -189,8 +191,35 @@ def add_fill(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None
     for lname in ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
                   "TopMetal1", "TopMetal2"]:
         area[lname] = round(_layer_of(cont_cell, ly, lname).area() * dbu * dbu, 1)
-    return {"fill_area_um2": area, "ag_cells": placed_ag,
+    return {"fill_area_um2": area, "ag_cells": placed_ag, "g_w_um": g_w,
             "chip_um2": round(chip.area() * dbu * dbu, 1)}
+
+
+def min_density() -> dict:
+    """The deck's global minimum densities (fractions) of Activ and GatPoly."""
+    r = rules()
+    return {"Activ": r["AFil_g"], "GatPoly": r["GFil_g"]}
+
+
+def fill_balanced(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None,
+                  margin: float = 0.003, widths=(G_W, 1.5, 2.0, 1.25, 2.25, 1.0, 2.5)) -> dict:
+    """add_fill with the GatPoly strip width chosen so that both Activ and GatPoly clear the
+    deck's global minimum density by `margin` (tried in order, the first that does wins; else
+    the one with the largest smaller margin, and the DRC run reports the shortfall)."""
+    lim = min_density()
+    best = None
+    for w in widths:
+        info = add_fill(gds_in, top, gds_out, rf_boxes, g_w=w)
+        dens = densities(gds_out, top)
+        m = min(dens[k] - lim[k] for k in lim)
+        if best is None or m > best[0]:
+            best = (m, w)
+        if m >= margin:
+            info["density_margin"] = round(m, 4)
+            return info
+    info = add_fill(gds_in, top, gds_out, rf_boxes, g_w=best[1])
+    info["density_margin"] = round(best[0], 4)
+    return info
 
 
 def _layer_of(cell, ly, lname):

@@ -65,7 +65,7 @@ def run(spec: DacSpec, out: Path, src: dict, signoff: bool = True, lef: bool = T
         raise RuntimeError(f"tile {spec.name}: area {tl.area_mm2:.4f} mm2 over the limit {limit:g}")
     t = time.time()
     gds = out / f"{tl.top}.gds"
-    fi = fill.add_fill(tl.gds, tl.top, gds, rf_boxes=tl.routes["boxes"])
+    fi = fill.fill_balanced(tl.gds, tl.top, gds, rf_boxes=tl.routes["boxes"])
     sec["fill"] = time.time() - t
     t = time.time()
     cdl = lvs.write(out / f"{tl.top}.cdl", tl.top, src["array_cdl"], src["array_top"],
