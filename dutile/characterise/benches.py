@@ -18,6 +18,7 @@ Decks:
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 from .. import kit
@@ -184,3 +185,67 @@ def yout_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, code: int
           "real(ynn) imag(ynn) real(ypn) imag(ypn)",
           ".endc", ".end"]
     return "\n".join(L) + "\n", [f"{tag}_y.txt"]
+
+
+def decoder_spice(cdl_text: str) -> tuple[str, str, list[str]]:
+    """The routed decoder's CDL (OpenROAD write_cdl -include_fillers) as an ngspice subcircuit:
+    bus names D\\[i\\] -> D_i.  Returns (text, subcircuit name, port list)."""
+    import re
+    t = re.sub(r"\\\[(\d+)\\\]", r"_\1", cdl_text)
+    t = re.sub(r"\n\+", " ", t)
+    m = re.search(r"^\.SUBCKT (\S+) (.*)$", t, re.M | re.I)
+    if not m:
+        raise ValueError("decoder CDL: no .SUBCKT line")
+    return t, m.group(1), m.group(2).split()
+
+
+def decoder_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: list[int],
+                 array_file: str, balun_file: str, decoder_file: str, dec_name: str,
+                 dec_ports: list[str], tag: str, clk_period: float, hold_cycles: int = 4) -> tuple[str, dict]:
+    """Transient of the whole signal path with the decoder at transistor level (kit stdcell
+    SPICE): binary code words into the routed decoder (CLK, RST_N, M, L), its T/B outputs onto
+    the array's enable pins, array into the balun into RL.  Each code is applied at a CLK falling
+    edge and held `hold_cycles` clocks; the decoder's supply is its own source VDDD (reported
+    apart; the tile's supply is the sum).  Returns (deck, {"out": wrdata file, "windows": [(code,
+    t0, t1)], ...}): each window is the last 4 LO periods before the next code reaches the
+    output (2 CLK latency, docs/decoder.md)."""
+    T = 1.0 / spec.flo
+    tc = clk_period
+    hold = hold_cycles * tc
+    t_first = 2 * tc                                   # first code after two clocks of reset/code 0
+    lsb, msb = spec.lsb, spec.msb
+    L = _common(spec, arr, corner, False, array_file, balun_file)
+    L.insert(2, f".include {kit.ref('sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")
+    L.insert(3, f".include {decoder_file}")
+    L += [f"RL out 0 {spec.rload:g}", f"VDDD vddd 0 {VDD}",
+          f"VCLK clk 0 PULSE(0 {VDD} {tc / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {tc / 2 - T_EDGE:.6e} {tc:.6e})",
+          f"VRST rst_n 0 PWL(0 0 {tc / 4:.6e} 0 {tc / 4 + T_EDGE:.6e} {VDD})"]
+    # code words: bit b of code k from t_first + k*hold (a CLK falling edge) for `hold`
+    bits = [f"L_{i}" for i in range(lsb)] + [f"M_{i}" for i in range(msb)]
+    for b, name in enumerate(bits):
+        pts = ["0 0"]
+        prev = 0.0
+        for k, c in enumerate(codes):
+            v = VDD * ((c >> b) & 1)
+            t = t_first + k * hold
+            pts.append(f"{t:.6e} {prev:g} {t + T_EDGE:.6e} {v:g}")
+            prev = v
+        L.append(f"V{name} {name.lower()} 0 PWL({' '.join(pts)})")
+    conn = {p: p.lower() for p in dec_ports}
+    conn.update({"VDD": "vddd", "VSS": "0", "CLK": "clk", "RST_N": "rst_n"})
+    for j in range(spec.n_unary):
+        conn[f"T_{j}"] = f"en_t{j}"
+    for i in range(lsb):
+        conn[f"B_{i}"] = f"en_b{i}"
+    L.append(f"XDEC {' '.join(conn[p] for p in dec_ports)} {dec_name}")
+    tstop = t_first + len(codes) * hold + 2 * tc
+    out = f"{tag}.txt"
+    L += [".control", "set wr_singlescale", "option numdgt=8",
+          f"tran {TSTEP:.3e} {tstop:.6e}",
+          f"wrdata {out} v(out) v(outp) v(outn) v(lo) i(vdd) i(vddd)", ".endc", ".end"]
+    wins = []
+    for k, c in enumerate(codes):
+        t_next = t_first + (k + 1) * hold + 1.5 * tc      # the next code reaches the cells' latches
+        t1 = T * math.floor((t_next - 0.5 * T) / T)      # whole LO periods, half a period of margin
+        wins.append((c, t1 - WINDOW_PERIODS * T, t1))
+    return "\n".join(L) + "\n", {"out": out, "windows": wins, "tstop": tstop}

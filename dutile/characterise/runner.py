@@ -239,3 +239,50 @@ def results_json(spec: DacSpec, res: dict) -> dict:
                 "n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
                 "worst": float(v.max()), "corner": res["mc"]["corner"], "codes": len(res["mc"]["codes"])}
     return {"figures": fig}
+
+
+def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | None = None,
+                  codes=None, build_root: Path | None = None) -> dict:
+    """The signal path with the routed stdcell decoder at transistor level (benches.decoder_deck):
+    per code the fundamental at OUT (amplitude, phase against the LO) in its settled window and
+    the mean supply currents of the array+balun (VDD) and of the decoder (VDDD); the amplitude in
+    LSB of the best-fit line through (0, 0) and the codes (the decoder must deliver each code)."""
+    from ..decoder.flow import PERIOD_NS
+    work = Path(work)
+    kit.prepare_spice_rundir(work)
+    corner = corner or kit.Corner()
+    full = 2 ** spec.bits - 1
+    codes = list(codes or [full, 2 ** (spec.bits - 1) - 1, 1, 3 * 2 ** (spec.bits - 2)])
+    arr = an.generate(spec)
+    (work / "array.sp").write_text(arr.text)
+    btxt, bsrc = benches.balun_view(spec, build_root)
+    (work / "balun.sp").write_text(btxt)
+    dtxt, dname, dports = benches.decoder_spice(Path(cdl).read_text())
+    (work / "decoder.sp").write_text(dtxt)
+    deck, meta = benches.decoder_deck(spec, arr, corner, codes, str((work / "array.sp").resolve()),
+                                      str((work / "balun.sp").resolve()), str((work / "decoder.sp").resolve()),
+                                      dname, dports, "dec", PERIOD_NS * 1e-9)
+    (work / "dec.sp").write_text(deck)
+    t0 = time.time()
+    kit.run_ngspice(work / "dec.sp", work, timeout=7200)
+    a = kit.read_wrdata(work / meta["out"])
+    t = a[:, 0]
+    rows = []
+    for c, w0, w1 in meta["windows"]:
+        n = int(round((w1 - w0) * spec.flo))
+        ho = post.harmonics(t, a[:, 1], spec.flo, w0, n)
+        hl = post.harmonics(t, a[:, 4], spec.flo, w0, n)
+        sel = (t >= w0) & (t <= w1)
+        rows.append({"code": c, "amp": float(abs(ho[1])),
+                     "phase": float(math.degrees(np.angle(ho[1] / hl[1]))),
+                     "idd_array": float(-np.mean(a[sel, 5])), "idd_decoder": float(-np.mean(a[sel, 6]))})
+    cs = np.array([r["code"] for r in rows], float)
+    am = np.array([r["amp"] for r in rows])
+    lsb = float(np.dot(cs, am) / np.dot(cs, cs))            # line through the origin
+    for r in rows:
+        r["amp_lsb"] = r["amp"] / lsb
+        r["err_lsb"] = r["amp"] / lsb - r["code"]
+    return {"corner": corner.name, "codes": codes, "rows": rows, "lsb_v": lsb, "balun_view": bsrc,
+            "decoder": str(cdl), "seconds": round(time.time() - t0, 1),
+            "max_err_lsb": float(max(abs(r["err_lsb"]) for r in rows)),
+            "idd_decoder_max": float(max(r["idd_decoder"] for r in rows))}

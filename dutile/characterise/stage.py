@@ -75,7 +75,7 @@ def plots(res: dict, out: Path) -> list[str]:
     return files
 
 
-def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None) -> tuple[bool, str]:
+def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | None = None) -> tuple[bool, str]:
     rows = specmod.load()
     # figures this stage does not measure (area: layout) are checked elsewhere
     rows_m = [r for r in rows if r["id"] in sr["figures"]]
@@ -115,6 +115,18 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None) -> tuple[bool
         L += ["", "## Verilog-A model check (OpenVAF, ngspice pre_osdi)", "",
               f"max |d amplitude| {va['max_d_amp_db']:.4f} dB (limit 0.1), max |d phase| "
               f"{va['max_d_phase_deg']:.3f} deg (limit 1) over {len(va['rows'])} codes"]
+    if dec:
+        L += ["", f"## Signal path with the routed stdcell decoder at transistor level ({dec['corner']})", "",
+              f"Kit stdcell SPICE + the decoder's routed CDL ({dec['decoder']}); binary words on CLK "
+              "(2.5 ns), T/B outputs on the array's enable pins; amplitude in LSB of the line through "
+              "the origin.", "",
+              "| code | amplitude (mV) | amplitude (LSB) | error (LSB) | phase (deg) | I array+balun (mA) | I decoder (mA) |",
+              "|---|---|---|---|---|---|---|"]
+        for r in dec["rows"]:
+            L.append(f"| {r['code']} | {r['amp'] * 1e3:.2f} | {r['amp_lsb']:.2f} | {r['err_lsb']:+.3f} | "
+                     f"{r['phase']:.2f} | {r['idd_array'] * 1e3:.3f} | {r['idd_decoder'] * 1e3:.3f} |")
+        L.append(f"\nmax |error| {dec['max_err_lsb']:.3f} LSB; decoder supply at most "
+                 f"{dec['idd_decoder_max'] * 1e3:.3f} mA (part of the tile's supply)")
     t = res["timing"]
     L += ["", f"Simulation: {t['decks']} decks, {t['wall_s']} s wall on {t['jobs']} workers, {t['cpu_s']} s summed."]
     L += ["", "![amplitude and phase](amp_phase.png)", "![INL](inl.png)", "![S22](s22.png)", ""]
@@ -130,7 +142,7 @@ def _tmpjson(sr: dict) -> Path:
 
 def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners=None,
         build_root: Path | None = None, va_check: bool = True, run_prefix: str | None = "",
-        collect: bool = False) -> dict:
+        collect: bool = False, decoder_bench: bool = True) -> dict:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     full = 2 ** spec.bits - 1
@@ -147,8 +159,15 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
         tt = res["corners"].get("tt-typ-typ") or next(iter(res["corners"].values()))
         va = veriloga.check(spec, {int(k): v for k, v in tt["codes"].items()}, out / "veriloga")
         (out / "veriloga_check.json").write_text(json.dumps(va, indent=1))
+    dec = None
+    root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
+    from ..decoder.gen import DecoderSpec
+    cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
+    if decoder_bench and cdl.exists():
+        dec = runner.decoder_bench(spec, out / "work_decoder", cdl, build_root=build_root)
+        (out / "decoder_bench.json").write_text(json.dumps(dec, indent=1))
     plots(res, out)
-    ok, text = datasheet(spec, res, sr, va)
+    ok, text = datasheet(spec, res, sr, va, dec)
     (out / "datasheet.md").write_text(text)
     return {"spec_ok": ok, "datasheet": "datasheet.md", "timing": res["timing"]}
 

@@ -26,19 +26,28 @@ copy of the unit subcircuit whose source device has half its width.
 Bench elements (ideal, outside the blocks): 1.2 V source VDD, IREF from VDD, LO/LOB square waves
 (first rising LO edge at T/2, 20 ps edges), the enable pins as DC sources (the decoder replaced by
 its thermometer/binary outputs), RL = spec.rload at the RF output, or the ngspice `sp` port.
-The balun is its simulation view (`Balun(params).sim_view()`: kit cmim/rppd + our spiral pi
-models evaluated at the LO); source order: `build/<size>/balun/balun_sim.spice`, the balun stage
-cache under build/, `tests/cases/balun_2p5G.json` (2.5 GHz, 50 ohm), else the balun design loop.
+The balun is its extracted view when the balun stage has run (`build/<size>/balun/
+balun_extracted.spice`: Magic C + kit cmim/rppd + our spiral pi models at the LO), else the
+post-layout values with their extraction overlay from the balun cache under build/ or
+`tests/cases/balun_2p5G.json` (2.5 GHz, 50 ohm; within 0.01-0.1 dB of the extracted view), else
+the balun design loop.
 
 * **Transient** (one deck per corner / MC run / chunk of codes; codes one after the other with
   `alter`): 8 LO periods to settle, then a 4-period window written by `wrdata`
   (v(out), v(outp), v(outn), v(lo), i(vdd)); max step 4 ps. Settling check at full code, tt:
   8 vs 25 settling periods differ by 0.05 dB and 0.08 deg.
 * **sp / ac** (one deck per corner, code and LO state): the DAC static at the code with LO high
-  (enabled cells steer into OUTP) or LO low (into OUTN); the retiming latches put in the code's
-  state with `.nodeset`. S22 = S_1_1 at OUT (port z0 = rload; a second port on an isolated dummy
-  node because ngspice `sp` needs two). In-situ balun paths: unit AC current into OUTP, then into
-  OUTN, v(out) at the LO: Z_P, Z_N.
+  (enabled cells steer into OUTP) or LO low (into OUTN), the array in its **static-latch bench
+  view** (benches.static_latch_view: each cell's two retiming latches made transparent by tying
+  their transmission-gate clocks, so QP = QN = EN; every device stays as sized).  The previous
+  `.nodeset` did not hold the latches: ngspice's gmin stepping drops the hint and every latch
+  fell to 0 (checked on a code-32 deck: GP, GN = 0, GD = 1.2 V in every cell), so the old S22 /
+  in-situ rows at "LO high" were taken with the DAC off.  S22 = S_1_1 at OUT (port z0 = rload; a
+  second port on an isolated dummy node because ngspice `sp` needs two). In-situ balun paths:
+  unit AC current into OUTP, then into OUTN, v(out) at the LO: Z_P, Z_N.
+* **DAC output admittance** (dutile/characterise/yout.py, same static view, outputs held at VDD,
+  AC at the LO): Y per side by code, corner and LO state; its LO average at the mid code is the
+  source the balun is designed with (docs/balun.md) and the balun rows below are taken with.
 
 ## Definitions — `dutile/characterise/post.py`
 * amplitude(code): |V1| of v(out), Fourier sum over the integer-period window (128 points/period);
@@ -53,11 +62,17 @@ cache under build/, `tests/cases/balun_2p5G.json` (2.5 GHz, 50 ohm), else the ba
   divided by their code distance ("step error"; marked partial in the datasheet).
 * AM-PM = max - min of the unwrapped phase over codes 1..full.
 * HD2 = 20 log10 |V2/V1| at v(out); reported at full code and worst over the characterised codes.
-* Balun in situ: imbalance = 20 log10 |Z_P / Z_N|, phase error = angle(Z_P / (-Z_N)) — the two
-  inputs' paths to OUT with the DAC's own output impedance at the inputs (current drive), worst
-  over the mid/full code and LO-high/low states. This differs from the balun block's own figure
-  (S31/S32 with rdiff/2 sources, docs/balun.md): with a current-source drive the two back-
-  termination halves (RtP != RtN) weigh differently.
+* **Balun imbalance / phase error (spec rows)**: the balun's own S31/S32 with its ports at their
+  design impedances (rdiff/2 per input, rload at the output; spec.yaml condition), on the same
+  balun view and cap/res corner as the transient, with the DAC's measured admittance at the
+  inputs (docs/balun.md "Which imbalance").  Reported beside: the in-situ current-drive ratio
+  20 log10 |Z_P / Z_N|, angle(Z_P / (-Z_N)) (a common-mode-rejection figure, worst over the
+  mid/full code and LO-high/low states) and the swing split v(OUTP)/v(OUTN).
+* **LO/LOB input load**: the charge the ideal LO/LOB sources deliver into the tile per period,
+  as the supply current a buffer from VDD would draw for it (the positive half of the source
+  currents).  The supply-current row covers what the tile draws from its own 1.2 V pin; the LO
+  inputs are driven by the transmitter's phase path (spec.yaml condition), so this row is
+  reported beside it, not added.
 * Monte Carlo: `mos_tt_mismatch`, `cap_typ_mismatch`, `res_typ_mismatch`; run r uses seed 1000+r
   (`setseed`, `reset`); every unit source and every switch device is its own instance.
 
