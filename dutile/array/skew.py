@@ -119,7 +119,8 @@ def deck(spec: DacSpec, ports: list[str], body: list[str], gates: list[tuple], t
     # KLU: 2.1 min instead of 14 min for N = 4 on this host, same crossings to the fs
     # stop 100 ps after the measured edge (N = 6 msb 5 once stopped converging on the next
     # falling edge, 700 ps, which nothing here needs)
-    L += [".option rshunt=1e12 klu", ".control", "option numdgt=8", f"tran 1p {t_ref + 100e-12:.4e}"]
+    # gear: the trapezoidal rule stopped converging on N = 8 (timestep too small at 520 ps)
+    L += [".option rshunt=1e12 klu method=gear", ".control", "option numdgt=8", f"tran 1p {t_ref + 100e-12:.4e}"]
     for i, (n, _, _) in enumerate(gates):
         L.append(f"meas tran d{i} when v({n})={VDD / 2} rise=2")
     L.append(f"echo \"REF {t_ref:.6e}\" > {tag}_skew.txt")
@@ -155,7 +156,14 @@ def measure(spec: DacSpec, gds: Path, top: str, run_dir: Path, n_cells: int,
     d = run_dir / "lo_skew.cir"
     d.write_text(deck(spec, ports, body, gates, tag))
     kit.run_ngspice(d, run_dir, timeout=3600)
-    txt = (run_dir / f"{tag}_skew.txt").read_text().split("\n")
+    return summarize(spec, gates, run_dir, n_cells, magic_unit_um)
+
+
+def summarize(spec: DacSpec, gates: list, run_dir: Path, n_cells: int,
+              magic_unit_um: float = 0.005) -> dict:
+    """Per-cell delays, skew and per-code mean delay from a finished run in run_dir."""
+    tag = "lo"
+    txt = (Path(run_dir) / f"{tag}_skew.txt").read_text().split("\n")
     ref = float(txt[0].split()[1])
     delay = {}
     for ln in txt[1:]:

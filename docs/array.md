@@ -183,7 +183,7 @@ bus and gave 0.1 ps. ngspice (tt, KLU) runs the whole extracted netlist with its
 It measures the 50 % crossing of the second rising edge at every LO gate and averages the
 gates of each switch cell (cells found by position).
 
-Measured 07:20-07:31 UTC on the current layout (switch column stacked by
+Measured 07:20-08:00 UTC on the current layout (switch column stacked by
 `order.column_slots`, switch cells of cd3b21e):
 
 | size | switch cells | LO delay bottom cell / top cell (ps) | skew (ps) | mean delay of the on cells over all codes: drift (ps) | same drift if T[j] were stacked in slot j (ps, from the same measured profile) |
@@ -191,7 +191,12 @@ Measured 07:20-07:31 UTC on the current layout (switch column stacked by
 | N=4 msb 2 | 5 | 2.09 / 1.06 | 1.04 | 0.09 | 0.12 |
 | N=6 msb 4 | 17 | 7.84 / 0.81 | 7.03 | 0.40 | 2.04 |
 | N=6 msb 5 | 32 | 20.16 / 0.82 | 19.33 | 1.15 | 7.33 |
-@N8@
+| N=8 msb 5 | 34 | 22.42 / 0.83 | 21.59 | 1.17 | 7.57 |
+
+The transient uses Gear integration. The trapezoidal rule stopped converging at N = 8, and
+N = 4 gives the same crossings with either (to 0.01 ps). The N = 8 figures are from the
+same deck re-run with Gear after the trapezoidal run failed at 520 ps. The N = 4 row was
+re-measured with the final code.
 
 The LO bus is one Metal3 line, 1 um wide (88 mOhm/sq in the kit's Magic extract tech), fed at
 the top and loaded by every cell's latch. Its delay grows with the distance from the pin,
