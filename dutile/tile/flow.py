@@ -130,8 +130,8 @@ def report(spec: DacSpec, res: dict) -> str:
          f"- OUTP/OUTN routes: {res['routes']['layer']} {res['routes']['width_um']:g} um wide, "
          f"{res['routes']['OUTP_um']:.3f} / {res['routes']['OUTN_um']:.3f} um long"]
     if "drc_total" in res:
-        L.append(f"- kit DRC, full deck with density: {res['drc_total']} violations "
-                 f"{res['drc'] or ''}")
+        L.append(f"- kit DRC, full deck with density: {res['drc_total']} violations"
+                 + (f" {res['drc']}" if res['drc'] else ""))
         L.append(f"- kit LVS (deep): {'match' if res['lvs_match'] else 'MISMATCH'}")
     if "lef_openroad" in res:
         lo = res["lef_openroad"]

@@ -91,7 +91,46 @@ Because Activ and GatPoly share the same free area, the tile has little slack on
 
 ## Figures (measured)
 
-@FIGURES@
+Measured by `.venv/bin/python -m dutile build --bits 6 --out build/helper8/n6m4 --stage tile`
+(07:46-07:49 UTC, 8-core host shared with other jobs, load average ~20), on the array built by
+the same command's `--stage decoder,array` from the current code and the balun of
+build/n6m4/balun (copied):
+
+| figure | value |
+|---|---|
+| tile bounding box | 945.72 x 582.81 um |
+| tile area | **0.5512 mm2** (spec row `area`: <= 0.6 mm2) |
+| array / balun placed at | (0, 0)-(281.07, 444.04) / (304.07, 0)-(945.72, 582.81) |
+| OUTP / OUTN route | TopMetal2, 4.0 um, 106.405 / 106.405 um, 2 / 2 TopVia2 |
+| OUTP / OUTN tap height on the bus | 307.355 / 279.955 um (balun pins at 363.31 / 219.5 um) |
+| kit DRC, full deck (main + maximal) **with density** | **0 violations** (592 rule checks of the main and maximal decks, 37 density rules, every one 0) |
+| kit LVS, deep, pins and device sizes | **match** (14 top-level pins on both sides) |
+| LEF (Magic `lef write -hide`), read by OpenROAD | 945.72 x 582.81 um, 14 pins |
+| stage time | 211 s: layout 0.2, fill 4.6, DRC 125.3, LVS 75.1, LEF 2.3, OpenROAD 0.2 |
+
+Density (the kit density deck's own log; our `fill.densities` gives the same to 0.01 %):
+
+| layer | density | kit limits (global) |
+|---|---|---|
+| Activ | 35.62 % | 35 .. 55 % (AFil.g/g1; 800 um windows AFil.g2/g3 25 .. 65 %) |
+| GatPoly | 15.75 % | >= 15 % (GFil.g) |
+| Metal1 | 42.87 % | 35 .. 60 % (M1.j/k; windows MxFil.h/k 25 .. 75 %) |
+| Metal2 | 42.27 % | 35 .. 60 % |
+| Metal3 | 42.12 % | 35 .. 60 % |
+| Metal4 | 45.50 % | 35 .. 60 % |
+| Metal5 | 50.14 % | 35 .. 60 % |
+| TopMetal1 | 32.88 % | 25 .. 70 % (TM1.c/d) |
+| TopMetal2 | 48.03 % | 25 .. 70 % (TM2.c/d) |
+
+Fill placed: Activ 0.1895 mm2, GatPoly 0.0825 mm2, Metal1..5 0.225-0.251 mm2 each,
+TopMetal1 0.1305 mm2, TopMetal2 0.1526 mm2; GatPoly strip width 1.75 um (margin 0.62 % on the
+tighter of Activ/GatPoly).
+
+Not in the kit runner's default deck and therefore not in this sign-off: the optional antenna
+deck (`run_drc.py --antenna`).  Run on the tile it reports Ant.b (Metal4, Metal5, TopMetal1,
+TopMetal2) on 14 gates in the decoder (tile x 98-105 um, y 298-301 um); the array GDS alone
+gives the same 14 gates.  The decoder inputs have no antenna diodes; the tile's pin
+extensions add Metal4 to those nets.  Left to the array/decoder owner (see the limits).
 
 ## Reproduce
 
@@ -119,7 +158,15 @@ Outputs in `build/<size>/tile/`: `<top>.gds` (filled), `<top>.cdl` (LVS view), `
 
 ## Planted faults (tests/test_tile.py, edits of the built, filled tile GDS with klayout.db)
 
-@FAULTS@
+Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, same host):
+4 passed; setup (decoder place and route, array GDS, balun GDS, tile flow with full sign-off)
+223 s, the planted faults 83 + 5 + 6 s, 318 s in all.
+
+| fault (edit of the built, filled GDS) | check | result |
+|---|---|---|
+| OUTN opened: the vertical TopMetal2 segment of the OUTN route deleted | kit LVS (deep) | MISMATCH (the unedited tile matches) |
+| spacing cut: the VSS TopMetal2 stub widened 1.0 um towards the OUTN vertical (1.0 um gap, TM2.b 2.0 um) | kit DRC, TopMetal2 table | TM2.b: 1 |
+| fill removed: the Activ/GatPoly fill instances deleted | kit density deck | AFil.g: 1, GFil.g: 1 |
 
 ## Known limits / not done
 
@@ -133,5 +180,10 @@ Outputs in `build/<size>/tile/`: `<top>.gds` (filled), `<top>.cdl` (LVS view), `
 * The fill over the array and the decoder is new floating metal that the array's extracted
   views (LO skew, characterisation) did not see; the post-extraction part of issue 8 should
   extract the filled tile.
+* The antenna deck (optional in the kit runner) fails on 14 decoder input gates, in the array
+  GDS alone as in the tile: antenna diodes on the decoder inputs (array/decoder) are needed.
+* build/n6m4/array at the time of writing is an older array build (05:41, decoder inputs on its
+  right edge, facing the balun); the tile refuses array pins that are not on its top, bottom or
+  left edge.  The figures above use the array the current code builds (pins on the top edge).
 * Only the "Tile" part of issue 8 is done here (no post-extraction re-simulation, no CI
   summary).
