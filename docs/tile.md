@@ -103,7 +103,7 @@ build/n6m4/balun (copied):
 | array / balun placed at | (0, 0)-(281.07, 444.04) / (304.07, 0)-(945.72, 582.81) |
 | OUTP / OUTN route | TopMetal2, 4.0 um, 106.405 / 106.405 um, 2 / 2 TopVia2 |
 | OUTP / OUTN tap height on the bus | 307.355 / 279.955 um (balun pins at 363.31 / 219.5 um) |
-| kit DRC, full deck (main + maximal) **with density** | **0 violations** (592 rule checks of the main and maximal decks, 37 density rules, every one 0) |
+| kit DRC, full deck (main + maximal) **with density** | **0 violations** (591 distinct rules logged as executed by the main and maximal decks, 37 by the density deck; none reported) |
 | kit LVS, deep, pins and device sizes | **match** (14 top-level pins on both sides) |
 | LEF (Magic `lef write -hide`), read by OpenROAD | 945.72 x 582.81 um, 14 pins |
 | stage time | 211 s: layout 0.2, fill 4.6, DRC 125.3, LVS 75.1, LEF 2.3, OpenROAD 0.2 |
