@@ -1,0 +1,497 @@
+"""Post-layout characterisation of the DAC array (issue 8, "After extraction").
+
+The array GDS of the `array` stage (unit matrix, dummy ring, switch column, bias branch and the
+merged stdcell decoder) is extracted by Magic (kit magicrc, `extract all`, `ext2spice cthresh 0`:
+devices as drawn plus every routing capacitance to substrate and net to net; no resistance -
+dutile.signoff.extract_pex, as for the balun), and turned into a simulation subcircuit that
+replaces the schematic array (dutile.array.netlist.generate) in the characterisation benches:
+
+* same name and port order as the schematic: OUTP OUTN VDD VSS IREF LO LOB EN_T0.. EN_B0..;
+* the decoder: its routed stdcell instance is removed from the extracted top cell and the nets
+  its T[j] / B[i] outputs drive become the EN_T<j> / EN_B<i> ports (the benches drive them with
+  ideal DC sources, as they do the schematic's EN pins).  Everything Magic extracted on those
+  nets stays: the EN channel (Metal2 extension, Metal3 verticals, Metal4 runs) and its coupling
+  to LO, LOB and the supplies.  The decoder's own nets seen from the array top (its inputs CLK,
+  RST_N, M[..], L[..] and the stdcell nodes Magic exposes for top-level coupling) are static
+  logic nodes in this bench: they are tied to VSS (an AC ground, as a driven logic level is);
+* Magic's device cells (PCells: nmos, pmos, ...), the unit, dummy and edge cells are inlined;
+  each switch cell stays one subcircuit per weight (dutile_sw_..._w<k>_pex), its transistors
+  renamed to the schematic's names (xMNAT, xMSP, ...) by a graph match against the schematic
+  switch (device type, W, L and connectivity, ports fixed) - the match is the check that the
+  extracted switch is the schematic's, and the names let benches.static_latch_view make the
+  latches transparent in the static sp/ac decks exactly as for the schematic;
+* nodes that touch only capacitors (metal with no device terminal, no port: e.g. floating
+  edge-cell metal) are eliminated exactly by the star-mesh transform (C_ij = C_i C_j / sum C),
+  so ngspice's operating point has no floating node (same purpose as
+  dutile.balun.extract.fold_resistor_bodies; the array has no resistor);
+* capacitors of 0 F are dropped.
+
+    PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 \
+        [--corners default] [--codes short|all|c1,c2] [--jobs 4] [--build-root build] \
+        [--out build/<size>/postlayout] [--schematic-json results.json]
+
+writes <out>/postlayout.md (schematic beside extracted per corner, spec limits and margins),
+<out>/results.json (the extracted run's figures in the dutile spec-check format),
+<out>/results_full.json (both runs' raw results), <out>/array_extracted.spice.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+import time
+from collections import defaultdict
+from pathlib import Path
+
+from .. import kit
+from ..params import DacSpec, make_spec
+
+SW_PORTS = ("OUTP", "OUTN", "VDD", "VSS", "S", "LO", "LOB", "EN")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+# ----------------------------------------------------------------------------- SPICE parsing
+def _lines(text: str) -> list[str]:
+    out: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln.strip())
+    return [l for l in out if l and not l.startswith("*")]
+
+
+def _val(tok: str) -> float:
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
+    t = tok.strip().lower()
+    if t and t[-1] in scale:
+        return float(t[:-1]) * scale[t[-1]]
+    return float(t)
+
+
+def parse(text: str) -> dict:
+    """{subckt: {"ports": [...], "x": [(name, nodes, cell, params)], "c": [(name, a, b, F)]}}.
+    X lines whose cell is a MOS model are devices (cell = model, params = 'w=.. l=..' text)."""
+    cells: dict = {}
+    cur = None
+    for ln in _lines(text):
+        t = ln.split()
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = {"ports": t[2:], "x": [], "c": []}
+            cells[t[1]] = cur
+        elif k == ".ends":
+            cur = None
+        elif cur is None or k.startswith("."):
+            continue
+        elif k[0] == "x":
+            i = next((j for j in range(1, len(t)) if "=" in t[j]), len(t))
+            cur["x"].append((t[0], t[1:i - 1], t[i - 1], " ".join(t[i:])))
+        elif k[0] == "c":
+            cur["c"].append((t[0], t[1], t[2], _val(t[3])))
+        else:
+            raise ValueError(f"postlayout: unexpected element in extracted netlist: {ln[:60]}")
+    return cells
+
+
+def _flatten(cells: dict, name: str, keep, prefix: str, conn: dict, out: dict, gname) -> None:
+    """Inline `name` (nodes mapped by conn, internal nodes prefixed) into out; instances of
+    cells for which keep(cell) is true stay instances."""
+    c = cells[name]
+
+    def n(x):
+        return conn[x] if x in conn else gname(prefix + x)
+    for xn, nodes, cell, par in c["x"]:
+        if cell in cells and not keep(cell):
+            sub = cells[cell]
+            _flatten(cells, cell, keep, prefix + xn + "/", dict(zip(sub["ports"], [n(a) for a in nodes])),
+                     out, gname)
+        else:
+            out["x"].append((prefix + xn, [n(a) for a in nodes], cell, par))
+    for cn, a, b, v in c["c"]:
+        out["c"].append((prefix + cn, n(a), n(b), v))
+
+
+def _safe(node: str) -> str:
+    s = re.sub(r"[^A-Za-z0-9_]", "_", node)
+    return s if not s[:1].isdigit() else "n" + s
+
+
+# ----------------------------------------------------------------------------- graph match
+def match_devices(sch: list, ext: list, fixed: tuple = SW_PORTS) -> dict:
+    """Map extracted MOS devices onto schematic devices.  sch / ext: [(name, d, g, s, b, model,
+    w_um, l_um)].  Colour refinement on the bipartite device/net graph (source and drain
+    interchangeable), port nets fixed by name, ties broken by individualisation.
+    Returns {ext name: sch name}; raises ValueError if the two are not the same circuit."""
+    if len(sch) != len(ext):
+        raise ValueError(f"switch match: {len(sch)} schematic vs {len(ext)} extracted devices")
+
+    def graph(devs, tag):
+        nets = defaultdict(list)
+        for i, (nm, d, g, s, b, m, w, l) in enumerate(devs):
+            for role, x in (("sd", d), ("g", g), ("sd", s), ("b", b)):
+                nets[x].append((i, role))
+        dcol = [(m, round(w, 3), round(l, 3)) for (_, _, _, _, _, m, w, l) in devs]
+        ncol = {x: (x if x in fixed else "~") for x in nets}
+        return devs, nets, dcol, ncol
+
+    G = [graph(sch, "s"), graph(ext, "e")]
+
+    def refine():
+        for _ in range(60):
+            new = []
+            for devs, nets, dcol, ncol in G:
+                dc = [hash((dcol[i], ncol[g], tuple(sorted((ncol[d], ncol[s]))), ncol[b]))
+                      for i, (_, d, g, s, b, _, _, _) in enumerate(devs)]
+                nc = {x: hash((ncol[x], tuple(sorted((dc[i], r) for i, r in v)))) for x, v in nets.items()}
+                new.append((dc, nc))
+            changed = False
+            for k, (dc, nc) in enumerate(new):
+                devs, nets, dcol, ncol = G[k]
+                if len(set(dc)) != len(set(dcol)) or len(set(nc.values())) != len(set(ncol.values())):
+                    changed = True
+                G[k] = (devs, nets, dc, nc)
+            if not changed:
+                return
+
+    refine()
+    while True:
+        cs, ce = G[0][2], G[1][2]
+        if sorted(cs) != sorted(ce):
+            raise ValueError("switch match: extracted switch differs from the schematic "
+                             "(device sizes or connectivity)")
+        amb = [c for c in set(cs) if cs.count(c) > 1]
+        if not amb:
+            break
+        c = min(amb)                       # individualise one device of the first tied class
+        i, j = cs.index(c), ce.index(c)
+        for k, idx in ((0, i), (1, j)):
+            dcol = list(G[k][2])
+            dcol[idx] = hash((c, "pick"))
+            G[k] = (G[k][0], G[k][1], dcol, G[k][3])
+        refine()
+    by = {c: sch[i][0] for i, c in enumerate(G[0][2])}
+    return {ext[i][0]: by[c] for i, c in enumerate(G[1][2])}
+
+
+def _schematic_switches(spec: DacSpec) -> dict:
+    from ..array import netlist as an
+    cells = parse(an.generate(spec).text)
+    out = {}
+    for name, c in cells.items():
+        if not name.startswith("dutile_sw_"):
+            continue
+        devs = []
+        for xn, nodes, model, par in c["x"]:
+            p = dict(kv.split("=") for kv in par.split())
+            w = _val(p["w"].strip("'")) * 1e6
+            l = _val(p["l"].strip("'")) * 1e6
+            devs.append((xn[1:], *nodes[:4], model, w, l))
+        out[name] = devs
+    return out
+
+
+# ----------------------------------------------------------------------------- star-mesh
+def eliminate_cap_only_nodes(caps: list, keep: set) -> tuple[list, int]:
+    """Remove every node (not in keep) that only capacitors touch, exactly (star-mesh:
+    C_ij = C_i C_j / sum C; a purely capacitive star is eliminated at every frequency).
+    caps: [(a, b, F)].  Returns (caps, number of nodes eliminated)."""
+    adj: dict = defaultdict(lambda: defaultdict(float))
+    for a, b, v in caps:
+        if a == b or v <= 0:
+            continue
+        adj[a][b] += v
+        adj[b][a] += v
+    cand = sorted((n for n in adj if n not in keep), key=lambda n: len(adj[n]))
+    k = 0
+    for n in cand:
+        nb = adj.pop(n)
+        for m in nb:
+            adj[m].pop(n, None)
+        tot = sum(nb.values())
+        items = list(nb.items())
+        for i in range(len(items)):
+            for j in range(i + 1, len(items)):
+                (p, cp), (q, cq) = items[i], items[j]
+                c = cp * cq / tot
+                adj[p][q] += c
+                adj[q][p] += c
+        k += 1
+    out = []
+    for a in adj:
+        for b, v in adj[a].items():
+            if a < b and v > 0:
+                out.append((a, b, v))
+    return out, k
+
+
+# ----------------------------------------------------------------------------- sim view
+def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
+    """The extracted array as a drop-in for dutile.array.netlist.generate(spec).text.
+    Returns (text, info)."""
+    from ..array import netlist as an
+    from ..decoder.gen import DecoderSpec
+    sch = an.generate(spec)
+    top = sch.top
+    cells = parse(pex_text)
+    if top not in cells:
+        raise RuntimeError(f"postlayout: no .subckt {top} in the extracted netlist")
+    dec = DecoderSpec(spec.msb, spec.lsb).name
+    sw_sch = _schematic_switches(spec)
+    sw_names = [c for c in cells if c in sw_sch]
+    if len(sw_names) != len(sw_sch):
+        raise RuntimeError(f"postlayout: switch cells {sorted(sw_sch)} not all in the extraction ({sw_names})")
+
+    # -- switch subcircuits: inline their device cells, match and rename the transistors
+    sub_txt, info = [], {"switch_match": {}}
+    sw_ports = {}
+    for sw in sw_names:
+        flat = {"x": [], "c": []}
+        ports = cells[sw]["ports"]
+        names: dict = {}
+
+        def gname(x, names=names):
+            return names.setdefault(x, x)
+        _flatten(cells, sw, lambda c: False, "", {p: p for p in ports}, flat, gname)
+        missing = [p for p in SW_PORTS if p not in ports]
+        if missing:
+            raise RuntimeError(f"postlayout: extracted {sw} lacks ports {missing}")
+        ext = []
+        for xn, nodes, model, par in flat["x"]:
+            if model not in MOS_MODELS:
+                raise RuntimeError(f"postlayout: unexpected device {model} in {sw}")
+            p = dict(kv.split("=") for kv in par.split())
+            ext.append((xn, *nodes[:4], model, _val(p["w"]) * 1e6, _val(p["l"]) * 1e6))
+        m = match_devices(sw_sch[sw], ext)
+        info["switch_match"][sw] = len(m)
+        keep = set(ports) | {n for x in flat["x"] for n in x[1]}
+        caps, nel = eliminate_cap_only_nodes([(a, b, v) for _, a, b, v in flat["c"]], keep)
+        sp = [_safe(p) for p in ports]
+        sw_ports[sw] = ports
+        L = [f".subckt {sw}_pex {' '.join(sp)}"]
+        for xn, nodes, model, par in sorted(flat["x"], key=lambda x: m[x[0]]):
+            L.append(f"x{m[xn]} {' '.join(_safe(n) for n in nodes)} {model} {par}")
+        for i, (a, b, v) in enumerate(sorted(caps)):
+            L.append(f"C{i} {_safe(a)} {_safe(b)} {v:.6g}")
+        L.append(f".ends {sw}_pex")
+        sub_txt.append("\n".join(L))
+        info.setdefault("switch_caps", {})[sw] = len(caps)
+
+    # -- top: inline everything but the switches; the decoder instance goes, its outputs are EN
+    tc = cells[top]
+    dec_inst = [x for x in tc["x"] if x[2] == dec]
+    if len(dec_inst) != 1:
+        raise RuntimeError(f"postlayout: expected one {dec} instance in {top}, found {len(dec_inst)}")
+    dports = cells[dec]["ports"]
+    dconn = dict(zip(dports, dec_inst[0][1]))
+    ren = {}
+    for j in range(spec.n_unary):
+        ren[dconn[f"T[{j}]"]] = f"EN_T{j}"
+    for i in range(spec.lsb):
+        ren[dconn[f"B[{i}]"]] = f"EN_B{i}"
+    tie = {n for p, n in dconn.items() if n not in ren}          # decoder-side nodes: static
+    for p in tc["ports"]:
+        if p not in an_ports(sch) and p not in ren:
+            tie.add(p)                                           # CLK, RST_N, M[..], L[..]
+    tie -= {"VDD", "VSS"}
+    tc2 = dict(tc)
+    tc2["x"] = [x for x in tc["x"] if x[2] != dec]
+    cells2 = dict(cells)
+    cells2[top] = tc2
+    flat = {"x": [], "c": []}
+
+    def gtop(x):
+        return x
+    conn = {p: p for p in tc["ports"]}
+    _flatten(cells2, top, lambda c: c in sw_names, "", conn, flat, gtop)
+
+    def nm(x):
+        x = ren.get(x, x)
+        return "VSS" if x in tie else x
+    devs, insts = [], []
+    for xn, nodes, cell, par in flat["x"]:
+        if cell in sw_names:
+            insts.append((xn, [nm(n) for n in nodes], cell))
+        elif cell in MOS_MODELS:
+            devs.append((xn, [nm(n) for n in nodes], cell, par))
+        else:
+            raise RuntimeError(f"postlayout: unexpected cell {cell} at the top level")
+    ports = sch.ports
+    keep = set(ports) | {n for _, ns, _, _ in devs for n in ns} | {n for _, ns, _ in insts for n in ns}
+    caps, nel = eliminate_cap_only_nodes([(nm(a), nm(b), v) for _, a, b, v in flat["c"]], keep)
+    missing = [p for p in ports if p not in keep]
+    if missing:
+        raise RuntimeError(f"postlayout: extracted array lacks nets {missing}")
+    L = [f"* {top}: EXTRACTED view (Magic C + devices as drawn; dutile.characterise.postlayout)",
+         f"* decoder {dec} removed: EN_T/EN_B are its output nets (ideal drive by the bench); its",
+         f"* other nets tied to VSS: {', '.join(sorted(_safe(t) for t in tie if '/' not in t))} + "
+         f"{sum('/' in t for t in tie)} stdcell nodes", ""]
+    L += sub_txt
+    L.append(f".subckt {top} {' '.join(ports)}")
+    for k, (xn, nodes, cell) in enumerate(insts):
+        L.append(f"x{_safe(xn)} {' '.join(_safe(n) for n in nodes)} {cell}_pex")
+    for k, (xn, nodes, model, par) in enumerate(devs):
+        L.append(f"x{_safe(xn)} {' '.join(_safe(n) for n in nodes)} {model} {par}")
+    for i, (a, b, v) in enumerate(sorted(caps)):
+        L.append(f"C{i} {_safe(a)} {_safe(b)} {v:.6g}")
+    L.append(f".ends {top}")
+    info.update(top=top, ports=ports, mos_top=len(devs), switches=len(insts), caps_top=len(caps),
+                cap_only_nodes_eliminated=nel, tied_to_vss=len(tie),
+                c_total_f=sum(v for _, _, v in caps))
+    return "\n".join(L) + "\n", info
+
+
+def an_ports(sch) -> list:
+    return list(sch.ports)
+
+
+# ----------------------------------------------------------------------------- checks
+def op_check(spec: DacSpec, text: str, run_dir: Path, code: int | None = None,
+             corner: kit.Corner | None = None) -> dict:
+    """ngspice operating point of the view in the transient bench's DC conditions (LO high)
+    at `code` (default full): returns {"ok", "i_vdd", "v": {outp, outn, iref}}."""
+    from ..array import netlist as an
+    from . import benches
+    run_dir = Path(run_dir)
+    kit.prepare_spice_rundir(run_dir)
+    (run_dir / "array.sp").write_text(text)
+    arr = an.generate(spec)
+    code = 2 ** spec.bits - 1 if code is None else code
+    corner = corner or kit.Corner()
+    L = [f"* op check of the extracted array", corner.lib_lines(), f".include array.sp",
+         f"VDD vdd 0 1.2", f"IREF vdd iref {spec.iunit:.6e}", "VLO lo 0 1.2", "VLOB lob 0 0",
+         f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",
+         "RP vdd outp 100", "RN vdd outn 100"] + benches._en_sources(spec, code)
+    L += [".control", "op", "echo \"OP $&i(vdd) $&v(outp) $&v(outn) $&v(iref)\" > op.txt", ".endc", ".end"]
+    (run_dir / "op.sp").write_text("\n".join(L) + "\n")
+    kit.run_ngspice(run_dir / "op.sp", run_dir, timeout=1800)
+    f = run_dir / "op.txt"
+    if not f.exists():
+        return {"ok": False}
+    t = f.read_text().split()
+    i, vp, vn, vi = (float(x) for x in t[1:5])
+    return {"ok": True, "i_vdd": -i, "v": {"outp": vp, "outn": vn, "iref": vi}}
+
+
+def extract_array(spec: DacSpec, gds: Path, run_dir: Path) -> Path:
+    from ..signoff import extract_pex
+    from ..array.netlist import generate
+    return extract_pex(Path(gds), generate(spec).top, Path(run_dir) / "magic")
+
+
+# ----------------------------------------------------------------------------- report
+ROWS = [("pout_fs", "pout_fs", "Pout full code", "dBm", 2), ("idd", "idd_max", "supply current max over codes", "mA", 3),
+        ("inl", "inl", "INL best fit", "LSB", 3), ("dnl", "dnl", "DNL / step error", "LSB", 3),
+        ("ampm", "ampm", "AM-PM", "deg", 2), ("hd2", "hd2_worst", "HD2 worst code", "dBc", 1),
+        ("s22", "s22_worst", "S22 worst (mid/full code, LO hi/lo)", "dB", 1)]
+
+
+def table(spec: DacSpec, sch: dict, ext: dict) -> tuple[str, bool]:
+    from .. import spec as specmod
+    lim = {r["id"]: r for r in specmod.load()}
+    corners = [c for c in ext["corners"] if c in sch["corners"]]
+    L = ["| figure | unit | limit | corner | schematic | extracted | delta | margin (extracted) | |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    ok = True
+    for fid, key, name, unit, nd in ROWS:
+        r = lim[fid]
+        sense, lv = r["sense"], float(r["project_limit"])
+        for c in corners:
+            a = sch["corners"][c]["summary"].get(key)
+            b = ext["corners"][c]["summary"].get(key)
+            if b is None:
+                continue
+            mg = (b - lv) if sense == "min" else (lv - b)
+            good = mg >= 0
+            ok &= good
+            L.append(f"| {name} | {unit} | {'>=' if sense == 'min' else '<='} {lv:g} | {c} | "
+                     f"{'-' if a is None else f'{a:.{nd}f}'} | {b:.{nd}f} | "
+                     f"{'-' if a is None else f'{b - a:+.{nd}f}'} | {mg:+.{nd}f} | {'PASS' if good else 'FAIL'} |")
+    return "\n".join(L), ok
+
+
+def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jobs: int = 4,
+        schematic_json: Path | None = None, sp_codes=None, gds: Path | None = None) -> dict:
+    from ..array.netlist import generate
+    from . import runner
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    build_root = Path(build_root)
+    top = generate(spec).top
+    gds = Path(gds) if gds else build_root / spec.name / "array" / f"{top}.gds"
+    if not gds.exists():
+        raise FileNotFoundError(f"postlayout: array GDS {gds} missing (run `dutile build --stage decoder,array`)")
+    corners = corners or spec.corners
+    codes = list(codes if codes is not None else runner.SHORT_CODES)
+    t0 = time.time()
+    pex = extract_array(spec, gds, out / "pex")
+    text, info = sim_view(spec, pex.read_text())
+    (out / "array_extracted.spice").write_text(text)
+    info["extract_s"] = round(time.time() - t0, 1)
+    opc = op_check(spec, text, out / "op")
+    info["op"] = opc
+    if not opc["ok"]:
+        raise RuntimeError(f"postlayout: ngspice found no operating point for the extracted array ({out / 'op'})")
+    ext = runner.characterise(spec, out / "work_ext", corners=corners, codes=codes, mc_runs=0,
+                              jobs=jobs, array_text=text, build_root=build_root, sp_codes=sp_codes)
+    if schematic_json:
+        sch = json.loads(Path(schematic_json).read_text())
+        sch_src = str(schematic_json)
+    else:
+        sch = runner.characterise(spec, out / "work_sch", corners=corners, codes=codes, mc_runs=0,
+                                  jobs=jobs, build_root=build_root, sp_codes=sp_codes)
+        sch_src = "this run (same benches, schematic array)"
+    sr = runner.results_json(spec, ext)
+    (out / "results.json").write_text(json.dumps(sr, indent=1))
+    (out / "results_full.json").write_text(json.dumps({"extracted": ext, "schematic": sch, "info": info},
+                                                      indent=1, default=float))
+    tab, ok = table(spec, sch, ext)
+    from .. import spec as specmod
+    rows_m = [r for r in specmod.load() if r["id"] in sr["figures"]]
+    sc_ok, sc_text = specmod.check(rows_m, out / "results.json")
+    md = [f"# Post-layout characterisation {spec.name} (dutile.characterise.postlayout)", "",
+          f"Array: {gds} extracted by Magic (C only) -> {out / 'array_extracted.spice'}; "
+          f"balun view: {ext['balun_view']}; codes {codes}; schematic column: {sch_src}.", "",
+          f"Extraction: {info['switches']} switch cells (every transistor matched to the schematic), "
+          f"{info['mos_top']} top-level MOS, {info['caps_top']} top-level capacitors "
+          f"({info['c_total_f'] * 1e12:.2f} pF), {info['cap_only_nodes_eliminated']} capacitor-only nodes "
+          f"eliminated (star-mesh), {info['tied_to_vss']} decoder-side nodes tied to VSS.", "",
+          f"Operating point (tt, full code, LO high, outputs 100 ohm to VDD): I(VDD) "
+          f"{opc['i_vdd'] * 1e3:.3f} mA.", "", tab, "", "## dutile spec-check (extracted)", "", sc_text, "",
+          f"Simulation: extracted {ext['timing']}, schematic {sch.get('timing')}.", ""]
+    (out / "postlayout.md").write_text("\n".join(md))
+    return {"ok": ok and sc_ok, "info": info, "table": tab}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dutile.characterise.postlayout")
+    ap.add_argument("--bits", default=6)
+    ap.add_argument("--msb", default=None)
+    ap.add_argument("--corners", default="default")
+    ap.add_argument("--codes", default="short", help="short | all | comma list")
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--build-root", default="build")
+    ap.add_argument("--gds", default=None, help="array GDS (default <build-root>/<size>/array/<top>.gds)")
+    ap.add_argument("--out", default=None)
+    ap.add_argument("--schematic-json", default=None,
+                    help="results.json of a schematic characterisation to quote instead of re-running it")
+    a = ap.parse_args(argv)
+    try:
+        spec = make_spec(a.bits, a.msb, corners=a.corners)
+        from . import runner
+        codes = (list(runner.SHORT_CODES) if a.codes == "short" and spec.bits == 6 else
+                 runner.short_codes(spec.bits) if a.codes == "short" else
+                 list(range(2 ** spec.bits)) if a.codes == "all" else [int(x) for x in a.codes.split(",")])
+        out = Path(a.out or Path(a.build_root) / spec.name / "postlayout")
+        r = run(spec, out, Path(a.build_root), codes=codes, jobs=a.jobs, schematic_json=a.schematic_json,
+                gds=a.gds)
+    except (ValueError, FileNotFoundError, RuntimeError, kit.KitError) as e:
+        print(f"error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
+    print((out / "postlayout.md").read_text())
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
