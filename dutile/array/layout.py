@@ -431,7 +431,10 @@ def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xch0: float, ytop: f
         yp = y0 + (pb[1] + pb[3]) / 2
         xk, ye = c._en_x, en_y[c.label]
         d.stack(xk, ye, 2, 3)
-        d.box("Metal3", xk - 0.15, min(ye, yp), xk + 0.15, max(ye, yp))
+        # a short vertical is drawn at the pad width: two 0.4 um pads joined by a 0.3 um neck
+        # less than 0.21 um long leave a notch (M3.b, seen at N = 7 and N = 4 / 69.8 uA)
+        hw = 0.2 if abs(ye - yp) < 1.0 else 0.15
+        d.box("Metal3", xk - hw, min(ye, yp), xk + hw, max(ye, yp))
         d.stack(xk, yp, 3, 4)
         d.box("Metal4", xstub, yp - 0.15, xk + 0.15, yp + 0.15)
         d.stack(xstub, yp, 3, 4)
