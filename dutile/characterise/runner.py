@@ -272,10 +272,13 @@ def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | Non
         n = int(round((w1 - w0) * spec.flo))
         ho = post.harmonics(t, a[:, 1], spec.flo, w0, n)
         hl = post.harmonics(t, a[:, 4], spec.flo, w0, n)
-        sel = (t >= w0) & (t <= w1)
+        tu = np.linspace(w0, w1, n * post.N_PER, endpoint=False)    # uniform: ngspice steps are not
         rows.append({"code": c, "amp": float(abs(ho[1])),
                      "phase": float(math.degrees(np.angle(ho[1] / hl[1]))),
-                     "idd_array": float(-np.mean(a[sel, 5])), "idd_decoder": float(-np.mean(a[sel, 6]))})
+                     "idd_array": float(-np.mean(np.interp(tu, t, a[:, 5]))),
+                     # the decoder's current over the last two whole CLK periods (its own rate)
+                     "idd_decoder": float(-np.mean(np.interp(
+                         np.linspace(w1 - 2 * PERIOD_NS * 1e-9, w1, 2000, endpoint=False), t, a[:, 6])))})
     cs = np.array([r["code"] for r in rows], float)
     am = np.array([r["amp"] for r in rows])
     lsb = float(np.dot(cs, am) / np.dot(cs, cs))            # line through the origin
