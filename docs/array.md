@@ -124,22 +124,33 @@ flow fails on any difference.
 
 ## Sign-off (kit KLayout DRC full deck without density, kit LVS deep mode)
 
-Measured on this machine by `pytest -s -m long tests/test_array_layout_sizes.py`, 06:08-06:24
-UTC, 8 passed in 940 s on a shared 8-core host at load ~15-30. Each case runs
-`dutile.array.flow.run`: decoder Yosys + OpenROAD + Icarus (all codes), GDS with the decoder
-merged, LVS view, kit DRC, kit LVS, wiring trace, Magic LEF, OpenROAD read. Sizes use the
-default split and unit current unless noted:
+Measured on this machine by `pytest -s -m long tests/test_array_layout_sizes.py` at commit
+2127b23, which includes the switch cells of cd3b21e. The run took 08:12-08:52 UTC: 9 passed
+in 2411 s, on a shared 8-core host at load 15-32, which inflates the times about 2x. Each
+case runs `dutile.array.flow.run`:
+* decoder Yosys + OpenROAD + Icarus (all codes);
+* GDS with the decoder merged;
+* LVS view, kit DRC, kit LVS;
+* wiring trace, Magic LEF, OpenROAD read.
+
+Sizes use the default split and unit current unless noted:
 
 | size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | kit DRC | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | decoder PnR s | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| N=4 msb 2 | 293.3 uA | 360.8 x 187.7 | 0.068 | m2l2 45.6 | 0 | match | ok | 13 | 16.0 | 68.4 | 7.9 |
-| N=4 msb 2 | 69.8 uA | 189.2 x 176.4 | 0.033 | m2l2 45.6 | 0 | match | ok | 13 | 13.5 | 56.2 | 7.6 |
-| N=5 msb 3 | 141.9 uA | 375.8 x 261.5 | 0.098 | m3l2 55.6 | 0 | match | ok | 14 | 18.1 | 86.0 | 9.6 |
-| N=6 msb 4 | 69.8 uA | 274.6 x 444.0 | 0.122 | m4l2 69.0 | 0 | match | ok | 15 | 27.6 | 72.3 | 10.7 |
-| N=6 msb 3 | 69.8 uA | 424.2 x 279.0 | 0.118 | m3l3 58.7 | 0 | match | ok | 15 | 21.3 | 90.3 | 11.5 |
-| N=6 msb 5 | 69.8 uA | 289.6 x 710.1 | 0.206 | m5l1 82.0 | 0 | match | ok | 15 | 49.1 | 78.0 | 12.9 |
-| N=7 msb 4 | 34.6 uA | 337.3 x 464.3 | 0.157 | m4l3 71.5 | 0 | match | ok | 16 | 24.3 | 85.7 | 10.0 |
-| N=8 msb 5 | 17.3 uA | 721.2 x 735.5 | 0.531 | m5l3 86.1 | 0 | match | ok | 17 | 37.2 | 72.9 | 12.7 |
+| N=4 msb 2 | 293.3 uA | 364.7 x 187.7 | 0.068 | m2l2 45.6 | 0 | match | ok | 13 | 50.4 | 156.5 | 18.7 |
+| N=4 msb 2 | 69.8 uA | 195.7 x 176.4 | 0.035 | m2l2 45.6 | 0 | match | ok | 13 | 24.4 | 123.9 | 10.9 |
+| N=5 msb 3 | 141.9 uA | 379.7 x 261.5 | 0.099 | m3l2 55.6 | 0 | match | ok | 14 | 29.2 | 128.9 | 19.1 |
+| N=6 msb 4 | 69.8 uA | 281.1 x 444.0 | 0.125 | m4l2 69.0 | 0 | match | ok | 15 | 63.4 | 203.1 | 30.2 |
+| N=6 msb 3 | 69.8 uA | 428.1 x 279.0 | 0.119 | m3l3 58.7 | 0 | match | ok | 15 | 35.5 | 149.0 | 20.3 |
+| N=6 msb 5 | 69.8 uA | 296.1 x 710.1 | 0.210 | m5l1 82.0 | 0 | match | ok | 15 | 60.5 | 128.2 | 23.0 |
+| N=7 msb 4 | 34.6 uA | 343.8 x 464.4 | 0.160 | m4l3 71.5 | 0 | match | ok | 16 | 55.7 | 192.9 | 24.3 |
+| N=8 msb 5 | 17.3 uA | 727.7 x 735.7 | 0.535 | m5l3 86.1 | 0 | match | ok | 17 | 73.1 | 194.7 | 24.8 |
+
+The same test at 7bfb5e1 found M3.b = 2 at N = 7 and at N = 4 / 69.8 uA. Where a cell's
+EN height and its decoder pin lay within 0.45 um, the two 0.4 um via pads of its channel
+vertical were joined by a 0.3 um neck only 0.05 um long, a notch. Such short verticals are
+now drawn at pad width (2127b23). The earlier run at 51612fd (before the column reorder and
+the new switch cells; 06:08-06:24 UTC) passed all 8 sizes, with areas 0.2 to 4.6 um narrower.
 
 LEF pins = OUTP OUTN VDD VSS IREF LO LOB CLK RST_N + msb M bits + lsb L bits. The test
 compares the names OpenROAD lists with the LVS ports. The area is that of the array without
