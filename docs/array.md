@@ -158,7 +158,8 @@ the decoder, or slightly less: the decoder uses the free area above the matrix, 
 pin column at the right edge is gone. A first placement to the right of the buses took
 N = 8 to 846.7 x 735.5 um (0.623 mm2, over the 0.6 limit); hence the current place.
 
-Decoder timing of the routed blocks the array merged (same runs, 2.5 ns clock): worst setup
+Decoder timing of the seven routed blocks the array merges (separate runs of the decoder flow
+without sign-off, 05:50 UTC, 2.5 ns clock): worst setup
 slack typ / slow / fast 1.54 / 1.04 / 1.86 ns (m5l3) to 1.91 / 1.56 / 2.10 ns (m2l2), hold
 >= 0.13 ns, every code passing the Icarus check.
 
