@@ -46,6 +46,14 @@ def test_signoff(built, name):
     print(f"{name}: {r['bbox_um']} um, area {r['area_mm2']} mm2, cells {r['counts']}, "
           f"DRC {r['drc_total']}, LVS {'match' if r['lvs_match'] else 'MISMATCH'}, s {r['step_seconds']}")
     assert r["drc_total"] == 0 and r["lvs_match"]
+    # the kit antenna deck ran in the sign-off (its log), clean: one kit antenna diode per
+    # decoder input, in layout and in the LVS view
+    assert any("Ant.b" in f.read_text() for f in (out / "drc").glob("*antenna*.log"))
+    dec_in = DecoderSpec(s.msb, s.lsb).inputs
+    assert sorted(n for n, _, _ in r["antenna_diodes"]) == sorted(dec_in)
+    dl = [l.split() for l in (out / r["cdl"]).read_text().splitlines() if l.startswith("Dant_")]
+    assert sorted(f[2] for f in dl) == sorted(dec_in) and {f[1] for f in dl} == {"VSS"}
+    assert {f[3] for f in dl} == {"dantenna"}
     rows, cols = s.matrix_shape()
     K = s.unary_weight
     nr, nc = rows + (1 if s.lsb else 0), cols * K
@@ -206,6 +214,31 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
     d = run_drc(bad, r["top"], tmp_path / "drc")
     print(d.summary())
     assert d.violations.get("TM1.b", 0) >= 1
+
+
+def test_planted_missing_antenna_diode_fails_antenna_deck(built, tmp_path):
+    """The kit antenna diode of one decoder input (M[0]) deleted from the built GDS: the kit
+    antenna deck must report Ant.b for the gates of that net (its Metal4 riser to the array's
+    top edge is over the kit's Ant.b ratio without a diode); the unedited GDS was clean in the
+    sign-off (test_signoff)."""
+    import klayout.db as db
+    from dutile.signoff import run_drc
+    s, out, r = built["n4m2"]
+    net, x, y = next(t for t in r["antenna_diodes"] if t[0] == "M[0]")
+    ly = db.Layout()
+    ly.read(str(out / r["gds"]))
+    top = ly.cell(r["top"])
+    p = db.DPoint(x, y)
+    hit = [i for i in top.each_inst()
+           if ly.cell(i.cell_index).name.split("$")[0] == "dantenna" and i.dbbox().contains(p)]
+    assert len(hit) == 1
+    hit[0].delete()
+    bad = tmp_path / "no_diode.gds"
+    ly.write(str(bad))
+    d = run_drc(bad, r["top"], tmp_path / "ant", antenna_only=True)
+    print(f"diode of {net} removed: {d.summary()}")
+    assert d.violations.get("Ant.b_Metal4", 0) >= 1
+    assert set(d.violations) <= {f"Ant.b_{m}" for m in ("Metal4", "Metal5", "TopMetal1", "TopMetal2")}
 
 
 def test_column_slots_keep_the_mean_lo_delay_flat():

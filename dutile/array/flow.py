@@ -1,5 +1,6 @@
-"""`dutile build` stage "array": GDS, LVS netlist, LEF, kit DRC (full deck, no density) and
-kit LVS of one DAC array; fails (no outputs kept) unless DRC is clean and LVS matches.
+"""`dutile build` stage "array": GDS, LVS netlist, LEF, kit DRC (full deck plus the kit's
+antenna deck, no density) and kit LVS of one DAC array; fails (no outputs kept) unless DRC
+(antenna included) is clean and LVS matches.
 
 Timing per step is recorded and split into our own code (layout + netlist generation) and
 kit/EDA tools (KLayout DRC/LVS decks, Magic LEF, OpenROAD LEF read)."""
@@ -85,12 +86,16 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
     if a.decoder is not None:
         res["decoder"] = {"name": a.decoder.name, "dir": str(a.decoder.gds.parent),
                           "die_um": list(a.decoder.size), "origin_um": list(a.decoder.origin)}
+        res["antenna_diodes"] = [list(t) for t in a.decoder.diodes]
+        res["antenna_diode"] = layout.antenna_diode()
     # the leaf switch GDS files were only inputs of the merge
     for f in out.glob("dutile_sw_*.gds"):
         f.unlink()
     if signoff:
         t = time.time()
-        d = run_drc(a.gds, a.top, out / "drc")
+        # the antenna deck (optional in the kit runner) belongs to the sign-off: the decoder
+        # inputs' long Metal4 risers fail Ant.b without their antenna diodes
+        d = run_drc(a.gds, a.top, out / "drc", antenna=True)
         sec["drc"] = time.time() - t
         t = time.time()
         shutil.rmtree(out / "lvs", ignore_errors=True)

@@ -109,6 +109,7 @@ class Decoder:
     pins: dict                                   # Metal3 pin -> box (um, decoder frame)
     straps: dict                                 # VDD/VSS -> TopMetal1 strap box (um)
     origin: tuple = (0.0, 0.0)
+    diodes: list = field(default_factory=list)   # antenna diodes: [(net, x, y um)] as drawn
 
 
 def read_decoder(ddir: Path, msb: int, lsb: int) -> Decoder:
@@ -384,6 +385,68 @@ def _dec_net(c: Cell) -> str:
     return f"T[{c.en[4:]}]" if c.kind == "unary" else f"B[{c.en[4:]}]"
 
 
+ANT_ROW_DY = 1.8     # y pitch of the antenna-diode rows above the decoder
+ANT_DX_MIN = 1.8     # x distance of two diodes in one row (0.78 Activ, 0.4 Metal1-3 pads)
+
+
+def antenna_diode() -> dict:
+    """The kit antenna diode used on every decoder input: PCell `dantenna` (SG13_dev) at the
+    kit's default size, and the rule values it has to meet, all read at run time:
+      * w, l: dantenna_defW / dantenna_defL of the PCell library's techParams
+        (libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json);
+      * Ant_b (max. cumulative metal / gate area without a diode), Ant_e (with a diode),
+        Ant_g (min. diode area) of the antenna deck (libs.tech/klayout/tech/drc/rule_decks/
+        sg13g2_tech_default.json, merged over the pycell library's sg13g2_tech_mod.json as the
+        deck does: the default file wins).
+    The antenna deck counts a net as protected when its connected diffusion exceeds Ant_g."""
+    import json
+    tp = json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+                    .read_text())["techParams"]
+    num = lambda v: float(str(v).rstrip("u"))
+    w, l = num(tp["dantenna_defW"]), num(tp["dantenna_defL"])
+    rules = {}
+    for f in (kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
+              kit.tech("klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")):
+        rules.update(json.loads(f.read_text()).get("drc_rules", {}))
+    r = {k: float(rules[k]) for k in ("Ant_b", "Ant_e", "Ant_g")}
+    if w * l <= r["Ant_g"]:
+        raise ValueError(f"array: kit dantenna default {w} x {l} um is not above Ant.g {r['Ant_g']} um2")
+    return {"model": tp.get("dantenna_model", "dantenna"), "w": w, "l": l,
+            "a": round(w * l, 6), "p": round(2 * (w + l), 6), **r}
+
+
+M1_PAD = 0.62        # Metal1 over the dantenna contacts (0.14..0.64 in 0.78): 0.06 enclosure
+                     # >= M1.c1 0.05 (sg13g2_tech_default.json)
+
+
+def _antenna_diodes(ly, d: "_D", T, nets: dict, ytop: float) -> list:
+    """One kit dantenna per decoder input, right above the decoder's top edge (`ytop`), on the
+    net's own Metal4 riser: diode Metal1 -> Via1..Via3 stack -> the riser.  Its cathode is the
+    net, its anode the substrate (VSS).  `nets`: {net: riser x}.  Inputs closer than
+    ANT_DX_MIN share no row: the rows are stacked ANT_ROW_DY apart.  Returns [(net, x, y)]."""
+    import klayout.db as db
+    ad = antenna_diode()
+    pc = kit.pcell(ly, "dantenna", w=f"{ad['w']:g}u", l=f"{ad['l']:g}u")
+    rows: list = []          # last x per row
+    out = []
+    for net, x in sorted(nets.items(), key=lambda t: t[1]):
+        r = next((k for k, xl in enumerate(rows) if x - xl >= ANT_DX_MIN), None)
+        if r is None:
+            rows.append(x)
+            r = len(rows) - 1
+        rows[r] = x
+        y = ytop + 1.4 + r * ANT_ROW_DY
+        x, y = _s(x) / 1000, _s(y) / 1000
+        T.insert(db.CellInstArray(pc.cell_index(), db.Trans(_s(x - ad["w"] / 2), _s(y - ad["l"] / 2))))
+        # the PCell's Metal1 is the bare contact-array box (no endcap: M1.c1); a Metal1 pad
+        # over it with 0.06 um of enclosure on every side
+        d.sq("Metal1", x, y, M1_PAD)
+        d.sq("Via1", x, y, 0.19)
+        d.stack(x, y, 2, 4)
+        out.append((net, x, y))
+    return out
+
+
 def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xch0: float, ytop: float,
                    yb1: float, xmin: float):
     """Instantiate the decoder in the free area above the unit matrix, left of the tail
@@ -440,12 +503,22 @@ def _place_decoder(ly, d: "_D", T, dec: Decoder, cells, sw, xch0: float, ytop: f
         d.stack(xstub, yp, 3, 4)
         d.box("Metal3", x0 + pb[0], y0 + pb[1], xstub + 0.2, y0 + pb[3])
     top_pins = {}
+    risers = {}
     for n, pb in dec.pins.items():
         if n.startswith(("T[", "B[")):
             continue
         px0, px1 = x0 + pb[0], x0 + pb[2]
         d.box("Metal4", px0, y0 + pb[1], px1, yb1)
         top_pins[n] = (px0, yb1 - 1.0, px1, yb1)
+        risers[n] = (px0 + px1) / 2
+    # antenna: each input riser (and, in the tile, its extension to the tile edge) is far more
+    # Metal4 than the few stdcell gates it drives can take (kit Ant.b); a kit antenna diode on
+    # every input, next to the decoder, protects its gates (Ant.e applies then)
+    dec.diodes = _antenna_diodes(ly, d, T, risers, y0 + h)
+    ytop_d = max(y for _, _, y in dec.diodes) + 0.39
+    if ytop_d > yb1 - 1.5:
+        raise ValueError(f"array: antenna diodes of decoder {dec.name} reach {ytop_d:.2f} um, "
+                         f"too close to the array top edge {yb1:.2f} um")
     return dec, top_pins
 
 

@@ -4,6 +4,7 @@ simulation netlist (dutile.array.netlist):
   * the same devices as the simulation view: per cell, `weight` unit sources (dutile.unitcell
     netlist: source + cascode) on the cell's tail net, and one switch cell of that weight
     (dutile.switch.cell device list);
+  * with the merged decoder, one kit antenna diode (dantenna) per decoder input;
   * plus the layout-only devices: dummy sources (every terminal on VSS), the kit ptap1 ties of
     the guard edge/corner cells and of the switch cells, and the ntap1 ties of the switch NWells.
 The view is flat (M / R cards in one subcircuit): the kit deck's `align` then flattens the
@@ -55,6 +56,17 @@ def decoder_call(a: ArrayLayout) -> str:
     return f"Xdec {' '.join(m(p) for p in a.decoder.ports)} {a.decoder.name}"
 
 
+def antenna_diodes(a: ArrayLayout) -> list[str]:
+    """The kit antenna diodes on the decoder inputs (dutile.array.layout._antenna_diodes), as
+    the kit deck extracts them: device `dantenna` (EnDiode: anode = the PWell = substrate =
+    VSS, cathode = the input net; area and perimeter compared within 1 %), written as the kit's
+    own stdcell CDL writes its antenna cell (`D.. VSS A dantenna m=1 w= l= a= p=`)."""
+    from .layout import antenna_diode
+    ad = antenna_diode()
+    return [f"Dant_{k} VSS {net} {ad['model']} m=1 w={ad['w']:g}u l={ad['l']:g}u "
+            f"a={ad['a']:g}p p={ad['p']:g}u" for k, (net, _, _) in enumerate(a.decoder.diodes)]
+
+
 def netlist(a: ArrayLayout) -> str:
     from ..switch.cell import devices, SwitchParams
     from ..switch.layout import tap_counts
@@ -67,6 +79,7 @@ def netlist(a: ArrayLayout) -> str:
     out.append(f".SUBCKT {a.top} {' '.join(ports(a))}")
     if a.decoder is not None:
         out.append(decoder_call(a))
+        out += antenna_diodes(a)
     k = 0
     for c in a.cells:
         s = f"s_{c.label}"

@@ -3,7 +3,7 @@
 Inputs are the outputs of the earlier stages of the same size (never rebuilt here):
 build/<size>/array/array.json (+ its GDS and LVS view) and build/<size>/balun/balun.gds
 (+ balun_lvs.spice).  Steps: layout (dutile.tile.layout) -> fill (dutile.tile.fill) ->
-kit KLayout DRC, full deck WITH density -> kit LVS (deep) against dutile.tile.lvs ->
+kit KLayout DRC, full deck WITH density and the antenna deck -> kit LVS (deep) against dutile.tile.lvs ->
 Magic LEF -> OpenROAD reads the LEF.  The stage fails (no outputs kept) unless DRC has zero
 violations, LVS matches and the area is within the spec row `area`.
 """
@@ -83,7 +83,7 @@ def run(spec: DacSpec, out: Path, src: dict, signoff: bool = True, lef: bool = T
            "fill": fi, "density_own": fill.densities(gds, tl.top)}
     if signoff:
         t = time.time()
-        d = run_drc(gds, tl.top, out / "drc", density=True)
+        d = run_drc(gds, tl.top, out / "drc", density=True, antenna=True)
         sec["drc"] = time.time() - t
         t = time.time()
         lv = run_lvs(gds, cdl, tl.top, out / "lvs")
@@ -130,7 +130,7 @@ def report(spec: DacSpec, res: dict) -> str:
          f"- OUTP/OUTN routes: {res['routes']['layer']} {res['routes']['width_um']:g} um wide, "
          f"{res['routes']['OUTP_um']:.3f} / {res['routes']['OUTN_um']:.3f} um long"]
     if "drc_total" in res:
-        L.append(f"- kit DRC, full deck with density: {res['drc_total']} violations"
+        L.append(f"- kit DRC, full deck with density and antenna: {res['drc_total']} violations"
                  + (f" {res['drc']}" if res['drc'] else ""))
         L.append(f"- kit LVS (deep): {'match' if res['lvs_match'] else 'MISMATCH'}")
     if "lef_openroad" in res:
