@@ -48,6 +48,9 @@ def test_tile_signoff(tile):
     # full deck including density: the density deck ran and logged every layer, zero violations
     assert r["drc_total"] == 0 and r["drc"] == {}
     assert any(out.glob("drc/*density*.log"))       # the kit density deck ran (its log)
+    # and the kit antenna deck (its log): the pin extensions to the tile edge add Metal4 to
+    # the decoder inputs, the array's antenna diodes cover them
+    assert any("Ant.b" in f.read_text() for f in out.glob("drc/*antenna*.log"))
     from dutile.tile.flow import DENSITY_LAYERS
     assert set(DENSITY_LAYERS) <= set(r["density_deck"])
     assert r["density_deck"]["Activ"] >= 35.0 and r["density_deck"]["GatPoly"] >= 15.0
@@ -148,3 +151,26 @@ def test_planted_fill_removed_density(tile, tmp_path):
     d = run_drc(bad, r["top"], tmp_path / "drc", density_only=True)
     print(d.summary())
     assert d.violations.get("AFil.g", 0) == 1 and d.violations.get("GFil.g", 0) == 1, d.summary()
+
+
+def test_planted_missing_antenna_diode(tile, tmp_path):
+    """The kit antenna diode of decoder input RST_N deleted from the array cell inside the built,
+    filled tile -> the kit antenna deck must report Ant.b (the tile was clean with it)."""
+    import klayout.db as db
+    from dutile.signoff import run_drc
+    spec, out, src, r = tile
+    aj = json.loads((Path(src["array_gds"]).parent / "array.json").read_text())
+    net, x, y = next(t for t in aj["antenna_diodes"] if t[0] == "RST_N")
+    bad = tmp_path / f"{r['top']}.gds"
+
+    def strip(ly, top):
+        ac = ly.cell(src["array_top"])
+        p = db.DPoint(x, y)                          # array frame
+        hit = [i for i in ac.each_inst()
+               if ly.cell(i.cell_index).name.split("$")[0] == "dantenna" and i.dbbox().contains(p)]
+        assert len(hit) == 1
+        hit[0].delete()
+    _edit(out / r["gds"], bad, r["top"], strip)
+    d = run_drc(bad, r["top"], tmp_path / "ant", antenna_only=True)
+    print(f"diode of {net} removed: {d.summary()}")
+    assert d.violations.get("Ant.b_Metal4", 0) >= 1, d.summary()
