@@ -7,24 +7,30 @@ dutile.signoff.extract_pex, as for the balun), and turned into a simulation subc
 replaces the schematic array (dutile.array.netlist.generate) in the characterisation benches:
 
 * same name and port order as the schematic: OUTP OUTN VDD VSS IREF LO LOB EN_T0.. EN_B0..;
-* the decoder: its routed stdcell instance is removed from the extracted top cell and the nets
-  its T[j] / B[i] outputs drive become the EN_T<j> / EN_B<i> ports (the benches drive them with
+* the decoder: its transistors are removed from the extracted top cell and the nets its
+  T[j] / B[i] outputs drive become the EN_T<j> / EN_B<i> ports (the benches drive them with
   ideal DC sources, as they do the schematic's EN pins).  Everything Magic extracted on those
   nets stays: the EN channel (Metal2 extension, Metal3 verticals, Metal4 runs) and its coupling
-  to LO, LOB and the supplies.  The decoder's own nets seen from the array top (its inputs CLK,
-  RST_N, M[..], L[..] and the stdcell nodes Magic exposes for top-level coupling) are static
-  logic nodes in this bench: they are tied to VSS (an AC ground, as a driven logic level is);
+  to LO, LOB and the supplies.  Every other decoder node (its inputs CLK, RST_N, M[..], L[..]
+  and the stdcell nodes) is a static logic level in these benches: tied to VSS (an AC ground,
+  as a driven logic level is), its capacitances kept (they land on VSS);
 * Magic's device cells (PCells: nmos, pmos, ...), the unit, dummy and edge cells are inlined;
   each switch cell stays one subcircuit per weight (dutile_sw_..._w<k>_pex), its transistors
   renamed to the schematic's names (xMNAT, xMSP, ...) by a graph match against the schematic
   switch (device type, W, L and connectivity, ports fixed) - the match is the check that the
   extracted switch is the schematic's, and the names let benches.static_latch_view make the
   latches transparent in the static sp/ac decks exactly as for the schematic;
+* capacitances are summed per node pair over the hierarchy: Magic writes, in the parent,
+  corrections (often negative) to its subcells' capacitances on the nets the subcell exposes as
+  ports; a capacitor between two ports of a switch is therefore moved to the parent (per
+  instance) and added to those corrections (Magic exposes every switch net, so in practice
+  all switch capacitance ends up per instance in the top cell);
 * nodes that touch only capacitors (metal with no device terminal, no port: e.g. floating
   edge-cell metal) are eliminated exactly by the star-mesh transform (C_ij = C_i C_j / sum C),
   so ngspice's operating point has no floating node (same purpose as
   dutile.balun.extract.fold_resistor_bodies; the array has no resistor);
-* capacitors of 0 F are dropped.
+* antenna diodes (dantenna) on the decoder inputs sit between two nodes tied to VSS: dropped;
+* capacitors of 0 F (and pairs whose corrected sum is not positive) are dropped.
 
     PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 \
         [--corners default] [--codes short|all|c1,c2] [--jobs 4] [--build-root build] \
@@ -49,6 +55,7 @@ from ..params import DacSpec, make_spec
 
 SW_PORTS = ("OUTP", "OUTN", "VDD", "VSS", "S", "LO", "LOB", "EN")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+DIODES = ("dantenna", "dpantenna")          # antenna diodes on the decoder inputs
 
 
 # ----------------------------------------------------------------------------- SPICE parsing
@@ -103,7 +110,7 @@ def _flatten(cells: dict, name: str, keep, prefix: str, conn: dict, out: dict, g
     def n(x):
         return conn[x] if x in conn else gname(prefix + x)
     for xn, nodes, cell, par in c["x"]:
-        if cell in cells and not keep(cell):
+        if cell in cells and cell != name and not keep(cell):   # (a kit device cell may carry the model's name)
             sub = cells[cell]
             _flatten(cells, cell, keep, prefix + xn + "/", dict(zip(sub["ports"], [n(a) for a in nodes])),
                      out, gname)
@@ -193,14 +200,29 @@ def _schematic_switches(spec: DacSpec) -> dict:
 
 
 # ----------------------------------------------------------------------------- star-mesh
+def sum_caps(caps: list) -> tuple[dict, float]:
+    """Capacitances summed per unordered node pair: {(a, b): F}, a < b.  Magic's hierarchical
+    extraction writes, in a parent cell, corrections to its subcells' capacitances (negative
+    entries where a parent shape shields a subcell wire); only the sum per pair is physical.
+    Pairs whose sum stays negative are dropped; returns (pairs, the sum dropped that way)."""
+    acc: dict = defaultdict(float)
+    for a, b, v in caps:
+        if a != b:
+            acc[(a, b) if a < b else (b, a)] += v
+    neg = sum(v for v in acc.values() if v < 0)
+    return {k: v for k, v in acc.items() if v > 0}, neg
+
+
 def eliminate_cap_only_nodes(caps: list, keep: set) -> tuple[list, int]:
     """Remove every node (not in keep) that only capacitors touch, exactly (star-mesh:
     C_ij = C_i C_j / sum C; a purely capacitive star is eliminated at every frequency).
-    caps: [(a, b, F)].  Returns (caps, number of nodes eliminated)."""
+    caps: [(a, b, F)] with positive F (sum_caps first).  Returns (caps, nodes eliminated)."""
     adj: dict = defaultdict(lambda: defaultdict(float))
     for a, b, v in caps:
-        if a == b or v <= 0:
+        if a == b:
             continue
+        if v <= 0:
+            raise ValueError("eliminate_cap_only_nodes: non-positive capacitance (sum the pairs first)")
         adj[a][b] += v
         adj[b][a] += v
     cand = sorted((n for n in adj if n not in keep), key=lambda n: len(adj[n]))
@@ -245,7 +267,7 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
 
     # -- switch subcircuits: inline their device cells, match and rename the transistors
     sub_txt, info = [], {"switch_match": {}}
-    sw_ports = {}
+    port_caps: dict = {}
     for sw in sw_names:
         flat = {"x": [], "c": []}
         ports = cells[sw]["ports"]
@@ -265,10 +287,15 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
             ext.append((xn, *nodes[:4], model, _val(p["w"]) * 1e6, _val(p["l"]) * 1e6))
         m = match_devices(sw_sch[sw], ext)
         info["switch_match"][sw] = len(m)
-        keep = set(ports) | {n for x in flat["x"] for n in x[1]}
-        caps, nel = eliminate_cap_only_nodes([(a, b, v) for _, a, b, v in flat["c"]], keep)
+        # capacitors between two ports go to the parent (summed there with Magic's corrections
+        # of this cell's capacitances, which the parent writes on the same port nets)
+        pset = set(ports)
+        inner = [(a, b, v) for _, a, b, v in flat["c"] if not (a in pset and b in pset)]
+        port_caps[sw] = [(a, b, v) for _, a, b, v in flat["c"] if a in pset and b in pset]
+        keep = pset | {n for x in flat["x"] for n in x[1]}
+        pairs, neg = sum_caps(inner)
+        caps, nel = eliminate_cap_only_nodes([(a, b, v) for (a, b), v in pairs.items()], keep)
         sp = [_safe(p) for p in ports]
-        sw_ports[sw] = ports
         L = [f".subckt {sw}_pex {' '.join(sp)}"]
         for xn, nodes, model, par in sorted(flat["x"], key=lambda x: m[x[0]]):
             L.append(f"x{m[xn]} {' '.join(_safe(n) for n in nodes)} {model} {par}")
@@ -276,13 +303,18 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
             L.append(f"C{i} {_safe(a)} {_safe(b)} {v:.6g}")
         L.append(f".ends {sw}_pex")
         sub_txt.append("\n".join(L))
-        info.setdefault("switch_caps", {})[sw] = len(caps)
+        info.setdefault("switch_caps", {})[sw] = {"n": len(caps), "c_f": sum(v for _, _, v in caps),
+                                                  "eliminated": nel, "negative_dropped_f": neg}
 
-    # -- top: inline everything but the switches; the decoder instance goes, its outputs are EN
+    # -- top: inline everything but the switches.  The decoder: its transistors go, its outputs
+    # T[j] / B[i] become EN_T<j> / EN_B<i>, every other decoder node (inputs, stdcell nodes) is
+    # a static logic level in these benches and is tied to VSS (AC ground); its capacitances
+    # stay (onto EN, onto VSS), so that Magic's parent-level corrections find their partners.
     tc = cells[top]
     dec_inst = [x for x in tc["x"] if x[2] == dec]
     if len(dec_inst) != 1:
         raise RuntimeError(f"postlayout: expected one {dec} instance in {top}, found {len(dec_inst)}")
+    dname = dec_inst[0][0]
     dports = cells[dec]["ports"]
     dconn = dict(zip(dports, dec_inst[0][1]))
     ren = {}
@@ -290,43 +322,44 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
         ren[dconn[f"T[{j}]"]] = f"EN_T{j}"
     for i in range(spec.lsb):
         ren[dconn[f"B[{i}]"]] = f"EN_B{i}"
-    tie = {n for p, n in dconn.items() if n not in ren}          # decoder-side nodes: static
-    for p in tc["ports"]:
-        if p not in an_ports(sch) and p not in ren:
-            tie.add(p)                                           # CLK, RST_N, M[..], L[..]
-    tie -= {"VDD", "VSS"}
-    tc2 = dict(tc)
-    tc2["x"] = [x for x in tc["x"] if x[2] != dec]
-    cells2 = dict(cells)
-    cells2[top] = tc2
+    tie = {n for p, n in dconn.items() if n not in ren} - {"VDD", "VSS"}
+    tie |= {p for p in tc["ports"] if p not in sch.ports} - {"VDD", "VSS"}   # CLK, RST_N, M[..], L[..]
     flat = {"x": [], "c": []}
-
-    def gtop(x):
-        return x
-    conn = {p: p for p in tc["ports"]}
-    _flatten(cells2, top, lambda c: c in sw_names, "", conn, flat, gtop)
+    _flatten(cells, top, lambda c: c in sw_names, "", {p: p for p in tc["ports"]}, flat, lambda x: x)
 
     def nm(x):
         x = ren.get(x, x)
-        return "VSS" if x in tie else x
-    devs, insts = [], []
+        return "VSS" if (x in tie or x.startswith(dname + "/")) else x
+    devs, insts, ndec, ndiode = [], [], 0, 0
     for xn, nodes, cell, par in flat["x"]:
-        if cell in sw_names:
+        if xn.startswith(dname + "/"):
+            ndec += 1                                             # a decoder transistor
+        elif cell in sw_names:
             insts.append((xn, [nm(n) for n in nodes], cell))
         elif cell in MOS_MODELS:
             devs.append((xn, [nm(n) for n in nodes], cell, par))
+        elif cell in DIODES:
+            if len({nm(n) for n in nodes}) > 1:
+                devs.append((xn, [nm(n) for n in nodes], cell, par))
+            else:
+                ndiode += 1                                       # on a tied input: shorted
         else:
             raise RuntimeError(f"postlayout: unexpected cell {cell} at the top level")
+    allc = [(nm(a), nm(b), v) for _, a, b, v in flat["c"]]
+    for xn, nodes, cell in insts:
+        pc = dict(zip(cells[cell]["ports"], nodes))
+        allc += [(pc[a], pc[b], v) for a, b, v in port_caps[cell]]
     ports = sch.ports
     keep = set(ports) | {n for _, ns, _, _ in devs for n in ns} | {n for _, ns, _ in insts for n in ns}
-    caps, nel = eliminate_cap_only_nodes([(nm(a), nm(b), v) for _, a, b, v in flat["c"]], keep)
+    pairs, neg = sum_caps(allc)
+    caps, nel = eliminate_cap_only_nodes([(a, b, v) for (a, b), v in pairs.items()], keep)
     missing = [p for p in ports if p not in keep]
     if missing:
         raise RuntimeError(f"postlayout: extracted array lacks nets {missing}")
     L = [f"* {top}: EXTRACTED view (Magic C + devices as drawn; dutile.characterise.postlayout)",
          f"* decoder {dec} removed: EN_T/EN_B are its output nets (ideal drive by the bench); its",
          f"* other nets tied to VSS: {', '.join(sorted(_safe(t) for t in tie if '/' not in t))} + "
-         f"{sum('/' in t for t in tie)} stdcell nodes", ""]
+         f"the stdcell nodes ({ndec} decoder transistors dropped)", ""]
     L += sub_txt
     L.append(f".subckt {top} {' '.join(ports)}")
     for k, (xn, nodes, cell) in enumerate(insts):
@@ -337,13 +370,9 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
         L.append(f"C{i} {_safe(a)} {_safe(b)} {v:.6g}")
     L.append(f".ends {top}")
     info.update(top=top, ports=ports, mos_top=len(devs), switches=len(insts), caps_top=len(caps),
-                cap_only_nodes_eliminated=nel, tied_to_vss=len(tie),
-                c_total_f=sum(v for _, _, v in caps))
+                cap_only_nodes_eliminated=nel, tied_to_vss=len(tie), decoder_mos_dropped=ndec, antenna_diodes_on_tied_inputs=ndiode,
+                negative_pairs_dropped_f=neg, c_total_f=sum(v for _, _, v in caps))
     return "\n".join(L) + "\n", info
-
-
-def an_ports(sch) -> list:
-    return list(sch.ports)
 
 
 # ----------------------------------------------------------------------------- checks
