@@ -21,7 +21,11 @@ RLOAD_RANGE = (10.0, 200.0)    # single-ended load the lumped balun can match
 
 # ---- design constants fixed by the hand analysis (dutile hand prints their origin) ----
 VDD = 1.2
-IFS_TARGET = 4.4e-3            # DAC full-scale current the output power needs (docs/hand-analysis.md)
+IFS_TARGET = 4.2e-3            # DAC full-scale current (A).  4.4 mA from the hand analysis
+                               # (docs/hand-analysis.md) gave Pout -1.75..-1.86 dBm at the default
+                               # corners at transistor level (1.1 dB margin) but a tile supply of
+                               # 6.2 mA with the routed decoder (limit 6): 4.2 mA trades 0.4 dB of
+                               # output power for 0.27 mA (docs/characterisation.md)
 RDIFF_TARGET = 250.0           # differential load the balun presents to the DAC outputs
 DEFAULT_MSB = {4: 2, 5: 3, 6: 4, 7: 4, 8: 5}   # default unary/binary split per N
 

@@ -18,7 +18,7 @@ from dutile.balun.netlist import (CAP_NAMES, MIM_AREA_MAX, Balun, cmim_cap, devi
 
 CASES = Path(__file__).resolve().parent / "cases"
 FLO = 2.5e9
-IFS = 4.4e-3
+IFS = __import__('dutile.params', fromlist=['make_spec']).make_spec(6).ifs
 
 
 def dac_admittance(flo: float = FLO, work=None) -> complex:

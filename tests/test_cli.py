@@ -4,6 +4,7 @@ import json
 import pytest
 
 from dutile import build as buildmod
+from dutile import params
 from dutile.params import make_spec
 
 
@@ -53,7 +54,7 @@ def test_defaults_per_n():
     for n, m in {4: 2, 5: 3, 6: 4, 7: 4, 8: 5}.items():
         s = make_spec(n)
         assert s.msb == m
-        assert abs(s.ifs - 4.4e-3) / 4.4e-3 < 0.01          # full scale from the hand analysis
+        assert abs(s.ifs - params.IFS_TARGET) / params.IFS_TARGET < 0.01   # the design full scale
         r, c = s.matrix_shape()
         assert r * c == 2 ** m and s.n_unary == r * c - 1
 

@@ -111,7 +111,7 @@ def with_source(Z: np.ndarray, ydac: complex) -> np.ndarray:
     return np.linalg.inv(Y)
 
 
-def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: float = 4.4e-3,
+def figures(nw, flo: float, rdiff: float = 250.0, rload: float = 50.0, ifs: float = 4.2e-3,
             ydac: complex = 0j) -> dict:
     """All balun figures at flo (and 2 flo) from a 50-ohm 3-port network.  ydac: the DAC's
     output admittance per side at flo (S), applied at every frequency of the sweep."""
@@ -172,7 +172,7 @@ def curves(nw, rdiff: float = 250.0, rload: float = 50.0) -> dict:
             "s22_db": 20 * np.log10(abs(s33))}
 
 
-def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.4e-3, rdiff: float = 250.0,
+def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.2e-3, rdiff: float = 250.0,
                  rload: float = 50.0, corners=CAP_RES, touchstone: bool = True,
                  ydac: complex = 0j) -> dict:
     """Run the 3-port over cap x res corners in parallel; {(cap, res): figures}."""

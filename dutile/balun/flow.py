@@ -115,7 +115,7 @@ def params_from_json(d: dict, name: str = "balun") -> BalunParams:
                        geoms=geoms, name=name, targets=dict(d.get("targets", {})))
 
 
-def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.4e-3, work: Path | None = None,
+def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.2e-3, work: Path | None = None,
                  maxiter: int = 250, name: str = "balun", cache: Path | None = None,
                  post_layout: bool = True, reuse_stale: bool = False, ydac: complex = 0j) -> dict:
     """Size and re-centre the balun at flo.

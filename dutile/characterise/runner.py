@@ -95,6 +95,8 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
     # split every corner's codes into chunks so that all workers stay busy
     n_tran = len(corners) + mc_runs
     per = max(1, math.ceil(jobs * 2 / max(1, n_tran)))
+    if mc_runs:           # the corner decks carry every code: split them so they end with the MC decks
+        per = max(per, math.ceil(len(codes) / max(1, len(mc_codes))))
     for c in corners:
         for i, ch in enumerate(_chunks(codes, per)):
             tag = f"t_{c.name}_{i}"

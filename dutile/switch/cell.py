@@ -44,7 +44,12 @@ W_CHAIN = 1.0e-6           # switch width the minimum-size gate chain is drawn f
 # bench (dutile.characterise.yout), N = 6, 69.8 uA, tt, the LO-averaged C per side rose 27 fF from
 # code 0 to 63 without compensation.  K_COMP is the area that keeps it flat (docs/switch.md table).
 K_COMP = 0.05e-12 / 69.8e-6
-L_COMP = 0.26e-6           # compensation gate length: overlap a smaller share than at L_MIN
+L_COMP = 0.26e-6
+# Gate-load trim of cells narrower than W_CHAIN: this share of the missing width.  The switch
+# bench alone centres at 1.0 (w1 vs w4: +0.2 / +1.0 / -1.1 deg tt/ff/ss); in the array (unit
+# source tails, the balun's load) the weight-1 cell then lagged 1.2 / -0.2 / 3.6 deg: 0.6
+# centres the array (docs/switch.md).
+GATE_LOAD_FRACTION = 0.6           # compensation gate length: overlap a smaller share than at L_MIN
 
 
 @dataclass(frozen=True)
@@ -102,7 +107,7 @@ class SwitchParams:
         W_CHAIN: its gate chain is clamped at the minimum sizes drawn for a W_CHAIN switch, so
         without this load its gate edges are early and the cell leads the unary cells (weight 1
         at 69.8 uA: 3.2 deg at tt, 3.5 ff, 2.3 ss; with 0.3 um: docs/switch.md table)."""
-        return _snap(max(0.0, W_CHAIN - self.w_switch))
+        return _snap(max(0.0, GATE_LOAD_FRACTION * (W_CHAIN - self.w_switch)))
 
     @property
     def comp_area(self) -> float:
