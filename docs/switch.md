@@ -173,18 +173,28 @@ mechanisms made it, found with the benches below (all ngspice, kit models):
    |---|---|---|---|
    | none (before) | +3.15 | +3.46 | +2.32 |
    | 0.2 um | +1.16 | +1.82 | +0.03 |
-   | 0.3 um (rule W_CHAIN - W_switch) | +0.19 | +1.03 | -1.13 |
+   | 0.3 um (W_CHAIN - W_switch) | +0.19 | +1.03 | -1.13 |
    | 0.4 um | -0.86 | +0.18 | -2.38 |
 
    The remaining corner spread belongs to the minimum-size chain; the stage's own target
-   PHASE_W_MAX is 1.5 deg (was 1.0). Tried and dropped: LSB cells drawn with the unary cell's
+   PHASE_W_MAX is 1.5 deg (was 1.0).  In the array (unit-source tails, the balun as load) the
+   full-width rule left the weight-1 cell lagging (code 1 against code 4: -1.2 / +0.2 / -3.6 deg
+   at tt / ff / ss), so the load is GATE_LOAD_FRACTION = 0.6 of the missing width (0.2 um at
+   66.7 uA): array AM-PM over codes 1 2 4 16 63 then 0.44 / 1.28 / 2.49 deg. Tried and dropped: LSB cells drawn with the unary cell's
    switch (low current density: the weight-1 cell then lagged 11.5-14.6 deg), the gate chain
    scaled below 1 um by longer devices (lagged 18-21 deg), a longer driver NMOS (no effect),
    a scaled AOI dump gate (no effect).
 
-Array result (transistor level, old balun, codes 1 2 4 8 16 32 48 63): AM-PM 1.30 / 1.99 /
-2.51 deg at tt / ff-bcs-bcs / ss-wcs-wcs (was 7.25 / 8.59 / 6.03), supply unchanged (5.92 /
-5.95 / 5.88 mA at full code). Codes 4..63 stay within 0.6 deg at every corner; the rest is
+Array result (transistor level, old balun, 69.8 uA, codes 1 2 4 8 16 32 48 63): AM-PM 1.30 /
+1.99 / 2.51 deg at tt / ff-bcs-bcs / ss-wcs-wcs (was 7.25 / 8.59 / 6.03), supply unchanged
+(5.92 / 5.95 / 5.88 mA at full code).
+
+Supply: with the routed decoder in the bench (0.2-0.27 mA) the tile drew 6.2 mA at full code.
+Cheaper gate chains were measured on the switch bench (weight-4 cell, tt: 78.4 uA): J_SWITCH
+120 uA/um 66.2 uA (tail node -30 mV: ss weight-1 S min 0.216 V), driver PMOS 0.3 x W 73.3 uA,
+NAND at half size 67.6 uA but the weight-1 cell then leads 7-8 deg (its chain is on minimum
+sizes).  None was taken: the full-scale current went from 4.4 to 4.2 mA instead (params.py), a
+single knob whose cost is output power (1.1 dB of margin at transistor level before it). Codes 4..63 stay within 0.6 deg at every corner; the rest is
 code 1 (the weight-1 cell) and code 2.
 
 ## Known shortfalls (open)
