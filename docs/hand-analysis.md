@@ -43,21 +43,21 @@ tests/test_hand.py fails if this file and the script disagree.
   density plus supply decoupling, the unit matrix with its dummy ring, the decoder, and 50 %
   routing.
 
-## Results: N = 6 (4 unary + 2 binary), iunit 69.8 uA, LO 2.5 GHz, load 50 ohm
+## Results: N = 6 (4 unary + 2 binary), iunit 66.7 uA, LO 2.5 GHz, load 50 ohm
 
 ## Specification beside the hand analysis (worst over cap/res corners where they apply)
 
 | Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |
 |---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -3.53 | -0.528 | into 50 ohm, full code, every corner of the set |
-| Supply current | mA | <= 6 | <= 6 | 5.82 | +0.181 | whole tile on 1.2 V (DAC, latches, drivers, bias), worst over codes, every corner |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.138 | +0.362 | best-fit line, every corner and every Monte Carlo run |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0915 | +0.408 | every corner and every Monte Carlo run |
-| AM-PM over codes | deg | <= 5 | <= 5 | 3.18 | +1.82 | max - min output phase over codes 1..full, every corner |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.347 | +0.153 | between the two inputs' paths at the LO, every cap/res corner |
-| Balun phase error | deg | <= 5 | <= 5 | 1.39 | +3.61 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner |
-| S22 | dB | <= -10 | <= -10 | -11.1 | +1.14 | at the RF output, LO frequency, DAC at mid and full code, every corner |
-| Second harmonic | dBc | <= -25 | <= -25 | -32.4 | +7.42 | at the RF output, full code and worst over codes, every corner |
+| Output at full code | dBm | >= -3 | >= -3 | -3.48 | -0.478 | into 50 ohm, full code, every corner of the set |
+| Supply current | mA | <= 6 | <= 6 | 5.58 | +0.417 | whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO input capacitance (datasheet row "LO/LOB input load", reported beside) |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.142 | +0.358 | best-fit line, every corner and every Monte Carlo run |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0936 | +0.406 | every corner and every Monte Carlo run |
+| AM-PM over codes | deg | <= 5 | <= 5 | 3.04 | +1.96 | max - min output phase over codes 1..full, every corner |
+| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.393 | +0.107 | between the two inputs' paths at the LO, every cap/res corner, with the balun's ports terminated in their design impedances (rdiff/2 per input, rload at the output: the standard balun characterisation, dutile/balun/bench.py imb_db).  The same two paths under the DAC's current drive (imb_cd_db) measure the common-mode rejection at the LO; reported beside. |
+| Balun phase error | deg | <= 5 | <= 5 | 1.96 | +3.04 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports terminated as for the imbalance row (phase_err; the current-drive figure reported beside) |
+| S22 | dB | <= -10 | <= -10 | -11.3 | +1.28 | at the RF output, LO frequency, DAC at mid and full code, every corner |
+| Second harmonic | dBc | <= -25 | <= -25 | -33.1 | +8.05 | at the RF output, full code and worst over codes, every corner |
 | Tile area | mm2 | <= 0.6 | <= 0.6 | 0.395 | +0.205 | GDS bounding box of the finished tile |
 
 ## Process facts read from the kit
@@ -75,58 +75,58 @@ tests/test_hand.py fails if this file and the script disagree.
 
 ## Output power
 
-- full-scale current I_FS = 4.397 mA; LO-switched square current per side, fundamental I1 = 2/pi * I_FS = 2.799 mA
+- full-scale current I_FS = 4.202 mA; LO-switched square current per side, fundamental I1 = 2/pi * I_FS = 2.675 mA
 - balun input 500 ohm diff. || rppd termination 900 ohm = 321 ohm seen by the DAC
-- design-equation values, lossless: -0.92 dBm into the balun input
-- re-centred, with our spiral pi models and Q_C = 50: the DAC delivers 0.55 dBm, of which back-termination and balun losses take 3.70 dB; Pout = -3.15 dBm at typical
+- design-equation values, lossless: -1.31 dBm into the balun input
+- re-centred, with our spiral pi models and Q_C = 50: the DAC delivers 0.35 dBm, of which back-termination and balun losses take 3.42 dB; Pout = -3.08 dBm at typical
 - swing 0.407 V peak per side: drains between 0.793 V and 1.607 V
 
 ## Balun element values
 
 - plain lattice (thesis 3.3): X = sqrt(Rin * RL) = 158.1 ohm, L = 10.07 nH, C = 402.6 fF
 - chosen design (dutile/balun/design.py: low-pass pi arm P, high-pass T arm N, DC feeds, DC block), X = 163.0 ohm: L1 10.38 nH, Cp 781.2 fF, Co 91.03 fF, C1a 390.6 fF, C1b 390.6 fF, Lm 10.38 nH, L3 10.38 nH, L2 10.38 nH, Cn 390.6 fF, Cb 5.093 pF
-- with the design-equation values and the spirals' own Q: worst-corner Pout -4.42 dBm, S22 -16.6 dB, imbalance 0.93 dB; re-centred on the lossy nodal model (capacitors and Rt; spirals fixed) with factors Cp 0.888, Co 1.032, C1a 0.979, C1b 1.015, Cn 0.788, RtP 1.023, RtN 1.348 -> the corner table below
+- with the design-equation values and the spirals' own Q: worst-corner Pout -4.82 dBm, S22 -16.6 dB, imbalance 0.93 dB; re-centred on the lossy nodal model (capacitors and Rt; spirals fixed) with factors Cp 0.905, Co 0.514, C1a 1.056, C1b 0.955, Cn 0.859, RtP 1.237, RtN 1.829 -> the corner table below
 - rppd back-termination Rt = 900 ohm across OUTP-OUTN = 3.46 squares at the kit sheet resistance (role: sets S22; no DC)
 - each balun inductor by our spiral sizing (dutile.spiral.design.size_for): d_out=194.41u w=6u s=2u turns=8, Q = 6.49 at the LO (modified-Wheeler first estimate was d_out 256 um, 7.5 turns at w 10 um)
 
 | cap | res | Pout dBm | S22 dB | imbalance dB | phase err deg | lattice: imbalance dB | lattice: phase err deg |
 |---|---|---|---|---|---|---|---|
-| typ | typ | -3.15 | -17.1 | 0.015 | 0.30 | 0.113 | 10.14 |
-| typ | bcs | -3.41 | -17.2 | 0.027 | 0.26 | 0.112 | 10.48 |
-| typ | wcs | -2.93 | -16.8 | 0.051 | 0.34 | 0.113 | 9.85 |
-| bcs | typ | -3.20 | -11.4 | 0.282 | 1.31 | 1.147 | 10.02 |
-| bcs | bcs | -3.46 | -11.6 | 0.238 | 1.39 | 1.185 | 10.37 |
-| bcs | wcs | -2.99 | -11.1 | 0.319 | 1.24 | 1.115 | 9.74 |
-| wcs | typ | -3.28 | -37.0 | 0.308 | 1.19 | 1.224 | 10.77 |
-| wcs | bcs | -3.53 | -32.5 | 0.347 | 1.19 | 1.254 | 11.18 |
-| wcs | wcs | -3.07 | -30.8 | 0.274 | 1.18 | 1.199 | 10.44 |
+| typ | typ | -3.08 | -18.3 | 0.026 | 0.05 | 0.113 | 10.14 |
+| typ | bcs | -3.29 | -19.0 | 0.031 | 0.04 | 0.112 | 10.48 |
+| typ | wcs | -2.90 | -17.6 | 0.074 | 0.07 | 0.113 | 9.85 |
+| bcs | typ | -3.10 | -11.6 | 0.343 | 1.90 | 1.147 | 10.02 |
+| bcs | bcs | -3.31 | -11.8 | 0.284 | 1.96 | 1.185 | 10.37 |
+| bcs | wcs | -2.92 | -11.3 | 0.393 | 1.84 | 1.115 | 9.74 |
+| wcs | typ | -3.28 | -24.7 | 0.321 | 1.28 | 1.224 | 10.77 |
+| wcs | bcs | -3.48 | -27.9 | 0.374 | 1.32 | 1.254 | 11.18 |
+| wcs | wcs | -3.11 | -22.6 | 0.276 | 1.25 | 1.199 | 10.44 |
 
 ## Headroom of the switch (ngspice, kit models)
 
 | MOS corner | switch W | cell current | switch source V | min drain V (sat.) | margin to drain trough | tail room - (Vov_src + Vov_cas) |
 |---|---|---|---|---|---|---|
-| tt | 2.792 um | 279.2 uA | 0.368 | 0.830 | -0.037 | +0.018 |
-| ff | 2.792 um | 279.2 uA | 0.421 | 0.855 | -0.062 | +0.071 |
-| ss | 2.792 um | 279.2 uA | 0.317 | 0.795 | -0.002 | -0.033 |
+| tt | 2.668 um | 266.8 uA | 0.367 | 0.830 | -0.037 | +0.017 |
+| ff | 2.668 um | 266.8 uA | 0.420 | 0.860 | -0.067 | +0.070 |
+| ss | 2.668 um | 266.8 uA | 0.316 | 0.795 | -0.002 | -0.034 |
 
 ## Supply current budget
 
-- DAC core (code-independent: disabled cells dump to VDD) 4.397 mA; switch gates 304.6 fF + latches 136 fF at the LO -> 1.322 mA; bias 100 uA; total 5.819 mA (Cox 15.41 fF/um^2 from the kit oxide)
-- efficiency Pout / P_DC = 6.9 %
+- DAC core (code-independent: disabled cells dump to VDD) 4.202 mA; switch gates 291 fF + latches 136 fF at the LO -> 1.281 mA; bias 100 uA; total 5.583 mA (Cox 15.41 fF/um^2 from the kit oxide)
+- efficiency Pout / P_DC = 7.3 %
 
 ## Matching (Pelgrom, kit mismatch parameters)
 
 - A_VT = 3.90 mV*um, A_beta = 0.50 %*um; gm/I = 10.0 /V
-- unit source W/L = 11.63 um / 1.00 um -> sigma(I)/I = 1.15 % (required <= 2.08 %)
-- INL sigma 0.046 LSB, 3 sigma 0.138 LSB; DNL (binary->unary carry) sigma 0.031 LSB, 3 sigma 0.092 LSB
+- unit source W/L = 11.12 um / 1.00 um -> sigma(I)/I = 1.18 % (required <= 2.08 %)
+- INL sigma 0.047 LSB, 3 sigma 0.142 LSB; DNL (binary->unary carry) sigma 0.031 LSB, 3 sigma 0.094 LSB
 
 ## Second harmonic
 
-- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -8.4 dB -> HD2 -32.4 dBc
+- LO duty error 2.0 % -> 2nd harmonic in the differential current -24.0 dBc (= 20 log(pi*delta)); balun at 2 f_LO relative to f_LO -9.0 dB -> HD2 -33.1 dBc
 
 ## AM-PM
 
-- code-dependent output capacitance 21.99 fF per side into 161 ohm -> 3.18 deg; delay spread between cells is removed by the per-cell LO retiming
+- code-dependent output capacitance 21.01 fF per side into 161 ohm -> 3.04 deg; delay spread between cells is removed by the per-cell LO retiming
 
 ## Area budget
 
