@@ -21,3 +21,29 @@ def run_dutile(*args, env=None, cwd=None):
 @pytest.fixture
 def dutile():
     return run_dutile
+
+
+# ---- CI summary (issue 8): checks run, planted faults caught, total time ---------------------
+import re as _re
+import time as _time
+
+_T0 = _time.time()
+_FAULT = _re.compile(r"planted|catches", _re.I)
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    tr = terminalreporter
+    reps = [r for k in ("passed", "failed", "error") for r in tr.stats.get(k, []) if r.when == "call"]
+    faults = [r for r in reps if _FAULT.search(r.nodeid.split("::")[-1])]
+    caught = [r for r in faults if r.passed]
+    tr.write_sep("=", "Dutile CI summary")
+    tr.write_line(f"checks run: {len(reps)} (ngspice benches, kit DRC/LVS, spec checks)")
+    tr.write_line(f"planted faults: {len(faults)} planted, {len(caught)} caught"
+                  + ("" if len(caught) == len(faults) else
+                     "; NOT caught: " + ", ".join(r.nodeid for r in faults if not r.passed)))
+    for r in faults:
+        tr.write_line(f"  {'caught' if r.passed else 'MISSED'}  {r.nodeid}")
+    n_pass = len(tr.stats.get("passed", []))
+    n_fail = len(tr.stats.get("failed", [])) + len(tr.stats.get("error", []))
+    tr.write_line(f"total time: {_time.time() - _T0:.0f} s")
+    tr.write_line(f"{n_pass} passed, {n_fail} failed")
