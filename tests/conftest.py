@@ -28,7 +28,7 @@ import re as _re
 import time as _time
 
 _T0 = _time.time()
-_FAULT = _re.compile(r"planted|catches", _re.I)
+_FAULT = _re.compile(r"planted|catches|_fails$", _re.I)
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
