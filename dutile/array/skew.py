@@ -51,6 +51,22 @@ ext2spice -o {out}
     return out
 
 
+def without_antenna_diodes(gds: Path, top: str, out: Path) -> Path:
+    """A copy of the array GDS without the kit antenna diodes (dantenna) of the decoder inputs.
+    Magic's `extresist` segfaults on the array with them (exit -11, N = 4, seen); they sit
+    between VSS and decoder inputs, which this bench holds with ideal sources, so they carry
+    no current and load no LO node."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    for i in list(t.each_inst()):
+        if ly.cell(i.cell_index).name.split("$")[0] in ("dantenna", "dpantenna"):
+            i.delete()
+    ly.write(str(out))
+    return out
+
+
 def _node(tok: str) -> str:
     return re.sub(r"[.\[\]#/]", "_", tok).lower()
 
@@ -148,7 +164,7 @@ def measure(spec: DacSpec, gds: Path, top: str, run_dir: Path, n_cells: int,
     the skew.  magic_unit_um: Magic's internal unit of the kit tech (node names a_<x>_<y>)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    rc = extract_rc(gds, top, run_dir)
+    rc = extract_rc(without_antenna_diodes(gds, top, run_dir / "no_diodes.gds"), top, run_dir)
     ports, body, gates = flatten_netlist(rc.read_text())
     if not gates:
         raise RuntimeError("skew: no LO gate found in the extracted netlist")
