@@ -126,11 +126,17 @@ Fill placed: Activ 0.1895 mm2, GatPoly 0.0825 mm2, Metal1..5 0.225-0.251 mm2 eac
 TopMetal1 0.1305 mm2, TopMetal2 0.1526 mm2; GatPoly strip width 1.75 um (margin 0.62 % on the
 tighter of Activ/GatPoly).
 
-Not in the kit runner's default deck and therefore not in this sign-off: the optional antenna
-deck (`run_drc.py --antenna`).  Run on the tile it reports Ant.b (Metal4, Metal5, TopMetal1,
-TopMetal2) on 14 gates in the decoder (tile x 98-105 um, y 298-301 um); the array GDS alone
-gives the same 14 gates.  The decoder inputs have no antenna diodes; the tile's pin
-extensions add Metal4 to those nets.  Left to the array/decoder owner (see the limits).
+Antenna: the tile sign-off runs the kit's optional antenna deck too (`run_drc(...,
+density=True, antenna=True)`, i.e. `run_drc.py --antenna`); `run_drc` fails unless the antenna
+deck's log shows Ant.b executed.  Before the array carried antenna diodes, the deck reported
+Ant.b (Metal4, Metal5, TopMetal1, TopMetal2) on 14 decoder input gates, in the tile as in the
+array alone.  The array now has one kit `dantenna` per decoder input (docs/array.md,
+Antenna), which also covers the tile's Metal4 pin extensions: with a diode the limit is
+Ant.e = 20000 instead of Ant.b = 200 (sg13g2_tech_default.json).  Measured by
+`pytest -q -s --durations=0 tests/test_tile.py` on a `git archive` export of commit d60eeef (antenna diodes in,
+before d056b36: I_FS 4.4 mA, 69.8 uA, switch cells of cd3b21e),
+09:06-09:18 UTC: DRC 0 with density and antenna, LVS match, 945.72 x 582.81 um, 5 passed.
+The current default (66.7 uA) could not be signed off: see the limits.
 
 ## Reproduce
 
@@ -167,6 +173,7 @@ Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, sa
 | OUTN opened: the vertical TopMetal2 segment of the OUTN route deleted | kit LVS (deep) | MISMATCH (the unedited tile matches) |
 | spacing cut: the VSS TopMetal2 stub widened 1.0 um towards the OUTN vertical (1.0 um gap, TM2.b 2.0 um) | kit DRC, TopMetal2 table | TM2.b: 1 |
 | fill removed: the Activ/GatPoly fill instances deleted | kit density deck | AFil.g: 1, GFil.g: 1 |
+| antenna diode removed: the `dantenna` instance of RST_N deleted from the array cell | kit antenna deck (`antenna_only`) | Ant.b_Metal4 2, Ant.b_Metal5 2, Ant.b_TopMetal1 2, Ant.b_TopMetal2 2 (run of d60eeef, 12.3 s) |
 
 ## Known limits / not done
 
@@ -180,8 +187,13 @@ Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, sa
 * The fill over the array and the decoder is new floating metal that the array's extracted
   views (LO skew, characterisation) did not see; the post-extraction part of issue 8 should
   extract the filled tile.
-* The antenna deck (optional in the kit runner) fails on 14 decoder input gates, in the array
-  GDS alone as in the tile: antenna diodes on the decoder inputs (array/decoder) are needed.
+* At the new default unit current (I_FS 4.2 mA, 66.7 uA at N = 6, commit d056b36) the
+  weight-1 switch cell's gate-load trim devices MGLP/MGLN are 0.2 um wide. dutile/switch/layout.py
+  draws them with the kit nmos PCell under a 0.3 um contacted width. The array (and so
+  the tile) then fails kit DRC inside `dutile_sw_i667_w1` (Act.c 2, Gat.d 2, Gat.f 1,
+  M1.b 12) and kit LVS (MGLP/MGLN extracted W 0.215 / L 0.128 against 0.2 / 0.13, nets
+  GP/GN of that cell). This belongs to the switch owner. The tile figures above are from
+  the run before that change.
 * build/n6m4/array at the time of writing is an older array build (05:41, decoder inputs on its
   right edge, facing the balun); the tile refuses array pins that are not on its top, bottom or
   left edge.  The figures above use the array the current code builds (pins on the top edge).
