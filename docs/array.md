@@ -87,6 +87,8 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
     dutile/array/netlist.py).
   * Inputs: Metal4 straight up from the decoder's top-edge pins to the array's top edge, where
     they are the array pins CLK, RST_N, M[i], L[i] (Metal4).
+  * Antenna diodes: one kit `dantenna` on every input, just above the decoder's top edge,
+    on the input's own riser (see Antenna below).
   * Supplies: the decoder's TopMetal1 straps (VSS left, VDD right) each carry a TopVia2 and a
     TopMetal2 horizontal (2.4 um) over the channels, the switch column and the output buses to
     the Metal3 VDD / VSS bus. There a TopMetal1 pad takes the TopVia2 and, 1.3 um lower (no
@@ -105,6 +107,10 @@ internal nets now). Contents:
   * the bias branch;
   * the layout-only devices: dummy sources (all VSS), ptap1 of every guard cell and switch
     tap, and ntap1 of the switch and bias NWells;
+  * one antenna diode per decoder input, `Dant_<k> VSS <input> dantenna m=1 w=0.78u l=0.78u
+    a=0.6084p p=3.12u` (the form of the kit's own stdcell CDL, `sg13g2_antennanp`). The kit
+    deck extracts `dantenna` (class EnDiode: anode = PWell = substrate = VSS, cathode = the
+    net) and compares A and P within 1 %;
 * one call `Xdec` of the decoder's routed CDL (OpenROAD `write_cdl -include_fillers`, bus
   escapes turned into plain brackets) with T[j] on net EN_T<j> and B[i] on EN_B<i>, after a
   quoted `.INCLUDE` of the kit's `sg13g2_stdcell.cdl` (as the decoder's own LVS).
@@ -121,6 +127,51 @@ cell whose EN track is on that net. From that switch's S track it finds the unit
 bar is on the same net. Their grid indices (ranks of the unit/dummy instance positions) must be
 the site order(rows, cols)[j] for T[j], or 2^i units of the binary row for B[i]. The array
 flow fails on any difference.
+
+## Antenna (kit antenna deck, dutile/array/layout.py `_antenna_diodes`)
+
+The kit runner's antenna deck (`run_drc.py --antenna`, `rule_decks/antenna.drc`) is optional
+in the kit and was not in the sign-off. Run on the array it failed: Ant.b at Metal4, Metal5,
+TopMetal1 and TopMetal2 (the ratio is cumulative, so one excess shows on every layer above)
+on 14 gates, two per input of 7 of the 8 decoder inputs. Measured on the N = 6 array at
+66.7 uA (build/helper4/ant0, antenna deck alone, 12 s): cumulative metal / gate area
+274-292 per gate, of which the Metal4 riser from the decoder to the array's top edge is
+253-264. CLK (a larger clock-buffer gate) stayed below the limit.
+
+Rule values, read by the deck at run time from `libs.tech/klayout/tech/drc/rule_decks/
+sg13g2_tech_default.json` (same values in the pycell library's `sg13g2_tech_mod.json`) and
+read again by `dutile.array.layout.antenna_diode()`:
+
+| rule | value | meaning |
+|---|---|---|
+| Ant.b | 200 | max. cumulative metal (Metal1..TopMetal2) / gate area, net without diode |
+| Ant.e | 20000 | the same with a protection diode |
+| Ant.d / Ant.f | 20 / 500 | cumulative via area / gate area, without / with diode |
+| Ant.g | 0.16 um2 | min. diode area; the deck counts a net as protected when its connected diffusion exceeds it |
+
+Fix: a kit antenna diode on each input, not a jump to the top metal. A jump would still
+leave the Metal4 riser (and, in the tile, the Metal4 pin extension) on the gate while it is
+etched, and a TopMetal hop over the decoder's TopMetal straps needs its own routing. The
+diode is the kit's `dantenna` PCell (SG13_dev, instantiated at build time by
+`dutile.kit.pcell`) at the kit's default size, `dantenna_defW` x `dantenna_defL` = 0.78 x 0.78
+um of the PCell library's `sg13g2_tech.json` (0.61 um2 > Ant.g): n+ Activ in the substrate
+under Recog.diode, cathode on Metal1. It sits 1.4 um above the decoder's top edge, centred
+on the input's riser. A Metal1 pad (0.62 um: the PCell's Metal1 is the bare contact box,
+M1.c1 0.05 endcap) and a Via1..Via3 stack join it to the riser at Metal4 level, so every
+metal of the riser is on the diode once it is etched. Inputs closer than 1.8 um go to a
+second row 1.8 um higher (the decoder's top pins are 1.26 um apart). With the diode a net
+falls under Ant.e (20000), far above the 274-292 measured.
+
+The array flow runs the full deck plus the antenna deck (`run_drc(..., antenna=True)`), and
+`run_drc` fails unless the antenna deck's log shows Ant.b executed. The tile flow does the
+same, with density. Planted faults (short tests): the M[0] diode of the N = 4 array removed
+from the built GDS (tests/test_array_layout.py), and the RST_N diode removed from the array
+cell inside the built, filled tile (tests/test_tile.py). Each must make the antenna deck
+report Ant.b.
+
+Extraction: Magic's kit tech has no diode device, so the Magic views (LO skew,
+post-layout) do not carry the diodes. Each is a 0.6 um2 junction on an input that the
+benches drive from an ideal source.
 
 ## Sign-off (kit KLayout DRC full deck without density, kit LVS deep mode)
 
