@@ -107,7 +107,12 @@ class SwitchParams:
         W_CHAIN: its gate chain is clamped at the minimum sizes drawn for a W_CHAIN switch, so
         without this load its gate edges are early and the cell leads the unary cells (weight 1
         at 69.8 uA: 3.2 deg at tt, 3.5 ff, 2.3 ss; with 0.3 um: docs/switch.md table)."""
-        return _snap(max(0.0, GATE_LOAD_FRACTION * (W_CHAIN - self.w_switch)))
+        missing = W_CHAIN - self.w_switch
+        if missing <= 0:
+            return 0.0
+        # not narrower than W_MIN: the cell layout draws contacted devices of >= 0.3 um (a 0.2 um
+        # PCell broke Act.c/Gat.d/M1.b and LVS W in the weight-1 cell at 66.7 uA)
+        return _snap(max(W_MIN, GATE_LOAD_FRACTION * missing))
 
     @property
     def comp_area(self) -> float:
