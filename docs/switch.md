@@ -179,8 +179,11 @@ mechanisms made it, found with the benches below (all ngspice, kit models):
    The remaining corner spread belongs to the minimum-size chain; the stage's own target
    PHASE_W_MAX is 1.5 deg (was 1.0).  In the array (unit-source tails, the balun as load) the
    full-width rule left the weight-1 cell lagging (code 1 against code 4: -1.2 / +0.2 / -3.6 deg
-   at tt / ff / ss), so the load is GATE_LOAD_FRACTION = 0.6 of the missing width (0.2 um at
-   66.7 uA): array AM-PM over codes 1 2 4 16 63 then 0.44 / 1.28 / 2.49 deg. Tried and dropped: LSB cells drawn with the unary cell's
+   at tt / ff / ss), so the load is GATE_LOAD_FRACTION = 0.6 of the missing width, but never
+   narrower than W_MIN = 0.3 um: the cell layout draws contacted devices of at least 0.3 um (a
+   0.2 um PCell broke Act.c / Gat.d / M1.b and LVS W in the weight-1 cell).  At 66.7 uA the rule
+   gives 0.3 um (the 0.2 um it would otherwise give measured 0.44 / 1.28 / 2.49 deg of array
+   AM-PM over codes 1 2 4 16 63; the 0.3 um figures are the characterisation's). Tried and dropped: LSB cells drawn with the unary cell's
    switch (low current density: the weight-1 cell then lagged 11.5-14.6 deg), the gate chain
    scaled below 1 um by longer devices (lagged 18-21 deg), a longer driver NMOS (no effect),
    a scaled AOI dump gate (no effect).
