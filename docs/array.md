@@ -169,22 +169,67 @@ from the built GDS (tests/test_array_layout.py), and the RST_N diode removed fro
 cell inside the built, filled tile (tests/test_tile.py). Each must make the antenna deck
 report Ant.b.
 
-Extraction: Magic's kit tech has no diode device, so the Magic views (LO skew,
-post-layout) do not carry the diodes. Each is a 0.6 um2 junction on an input that the
-benches drive from an ideal source.
+Extraction: Magic's kit extract tech does extract `dantenna`, but `extresist` segfaulted
+(exit -11) on the N = 4 array with the diodes and ran without them. `dutile.array.skew` therefore
+extracts a copy without the diodes. They sit between VSS and decoder inputs, which its bench
+holds with ideal sources. With that copy, N = 4 measured 1.01 ps skew over 5 cells (drift
+0.09 ps), against 1.04 / 0.09 before. The post-layout view (dutile/characterise/postlayout.py,
+another owner) drops them on its tied inputs.
 
-## Sign-off (kit KLayout DRC full deck without density, kit LVS deep mode)
+## Sign-off (kit KLayout DRC full deck + antenna deck without density, kit LVS deep mode)
 
-Measured on this machine by `pytest -s -m long tests/test_array_layout_sizes.py` at commit
-2127b23, which includes the switch cells of cd3b21e. The run took 08:12-08:52 UTC: 9 passed
-in 2411 s, on a shared 8-core host at load 15-32, which inflates the times about 2x. Each
-case runs `dutile.array.flow.run`:
+Latest run: `pytest -q -s -m long --durations=0 tests/test_array_layout_sizes.py` at commit
+6db159b (antenna diodes in, I_FS 4.2 mA of d056b36, switch cells with the 0.6 gate-load
+trim of d056b36). It ran 09:25-09:51 UTC on a shared 8-core host at load 23-37: **3 passed,
+6 failed** in 1550 s. Each case runs `dutile.array.flow.run`:
 * decoder Yosys + OpenROAD + Icarus (all codes);
 * GDS with the decoder merged;
-* LVS view, kit DRC, kit LVS;
+* LVS view;
+* kit DRC with the antenna deck, kit LVS;
 * wiring trace, Magic LEF, OpenROAD read.
 
-Sizes use the default split and unit current unless noted:
+The failures are all one finding in the switch leaf cell (dutile/switch, not this stage). The
+gate-load trim devices MGLP/MGLN of the narrowest switch cell are now 0.18-0.2 um wide
+(0.6 x (1.0 um - W_switch)). dutile/switch/layout.py draws them with the kit nmos PCell,
+which below the 0.3 um contacted Activ width gives:
+* kit DRC inside that switch cell: Act.c 2, Gat.d 2, Gat.f 1, M1.b 12. At N = 8 (cell w4,
+  0.2 um) it is Gat.d 2 and M1.b 12 only.
+* kit LVS: these two devices extract as W 0.215 / L 0.128 um (0.195 / 0.129 at 0.18 um)
+  against 0.2 / 0.13 in the view, so nets GP/GN of that cell mismatch.
+
+Read from the DRC result databases and the LVS databases (klayout.db cross-reference). No
+other device or net mismatches, and no DRC item outside that switch cell. The antenna deck
+ran in every case (its log) and reported nothing in any. The kit antenna diodes, one per
+decoder input (6-10 per size, 62 in all), matched in LVS in all eight sign-off cases.
+
+Sizes use the default split and the new default unit current unless noted. Area = GDS
+bounding box:
+
+| size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | antenna diodes | kit DRC (antenna deck) | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | test s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N=4 msb 2 | 280.0 uA | 364.71 x 185.14 | 0.0675 | m2l2 45.59 | 6 | 0 (0) | match | ok | 13 | 128 |
+| N=4 msb 2 | 69.8 uA | 195.71 x 176.40 | 0.0345 | m2l2 45.59 | 6 | 17 in sw w1 (0) | MISMATCH (MGLP/MGLN w1) | not run | not run | 138 |
+| N=5 msb 3 | 135.5 uA | 379.73 x 258.83 | 0.0983 | m3l2 55.65 | 7 | 0 (0) | match | ok | 14 | 124 |
+| N=6 msb 4 | 66.7 uA | 281.07 x 439.97 | 0.1237 | m4l2 69.02 | 8 | 17 in sw w1 (0) | MISMATCH (w1) | not run | not run | 160 |
+| N=6 msb 3 | 66.7 uA | 428.09 x 276.36 | 0.1183 | m3l3 58.72 | 8 | 17 in sw w1 (0) | MISMATCH (w1) | not run | not run | 160 |
+| N=6 msb 5 | 66.7 uA | 296.07 x 705.69 | 0.2089 | m5l1 82.04 | 8 | 17 in sw w1 (0) | MISMATCH (w1) | not run | not run | 191 |
+| N=7 msb 4 | 33.1 uA | 345.49 x 460.81 | 0.1592 | m4l3 71.48 | 9 | 17 in sw w2 (0) | MISMATCH (w2) | not run | not run | 164 |
+| N=8 msb 5 | 16.5 uA | 734.93 x 732.50 | 0.5383 | m5l3 86.12 | 10 | 14 in sw w4 (0) | MISMATCH (w4) | not run | not run | 134 |
+
+Step times of the two passing cases (decoder PnR / kit DRC with antenna / kit LVS): N = 4
+16.8 / 91.7 / 10.5 s, N = 5 21.9 / 88.2 / 9.2 s. The antenna deck alone takes about 12 s on
+the N = 6 array.
+
+The long file's LO-skew test (N = 6 msb 5, extracted without the diodes) passed: 19.22 ps
+over 32 cells, mean-delay drift over the codes 1.13 ps (was 19.33 / 1.15 at 69.8 uA).
+
+Array areas against the previous table: N = 6 msb 4 went 444.04 -> 439.97 um tall at
+66.7 uA. N = 8 went 727.7 x 735.7 -> 734.9 x 732.5 um (0.538 mm2, limit 0.6).
+
+### Previous run (before the antenna diodes and the current change)
+
+Measured by `pytest -s -m long tests/test_array_layout_sizes.py` at commit 2127b23 (switch
+cells of cd3b21e, I_FS 4.4 mA), 08:12-08:52 UTC: 9 passed in 2411 s, load 15-32:
 
 | size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | kit DRC | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | decoder PnR s | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
