@@ -217,13 +217,14 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
 
 
 def test_planted_missing_antenna_diode_fails_antenna_deck(built, tmp_path):
-    """The kit antenna diode of one decoder input (M[0]) deleted from the built GDS: the kit
-    antenna deck must report Ant.b for the gates of that net (its Metal4 riser to the array's
-    top edge is over the kit's Ant.b ratio without a diode); the unedited GDS was clean in the
-    sign-off (test_signoff)."""
+    """The kit antenna diode of one decoder input (M[0]) deleted from the built N = 6 GDS: the
+    kit antenna deck must report Ant.b for the gates of that net (its Metal4 riser to the
+    array's top edge is over the kit's Ant.b ratio without a diode; at N = 4 the riser is
+    short enough to pass without one); the unedited GDS was clean in the sign-off
+    (test_signoff)."""
     import klayout.db as db
     from dutile.signoff import run_drc
-    s, out, r = built["n4m2"]
+    s, out, r = built["n6m4"]
     net, x, y = next(t for t in r["antenna_diodes"] if t[0] == "M[0]")
     ly = db.Layout()
     ly.read(str(out / r["gds"]))

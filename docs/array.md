@@ -164,10 +164,12 @@ falls under Ant.e (20000), far above the 274-292 measured.
 
 The array flow runs the full deck plus the antenna deck (`run_drc(..., antenna=True)`), and
 `run_drc` fails unless the antenna deck's log shows Ant.b executed. The tile flow does the
-same, with density. Planted faults (short tests): the M[0] diode of the N = 4 array removed
+same, with density. Planted faults (short tests): the M[0] diode of the N = 6 array removed
 from the built GDS (tests/test_array_layout.py), and the RST_N diode removed from the array
 cell inside the built, filled tile (tests/test_tile.py). Each must make the antenna deck
-report Ant.b.
+report Ant.b. (The same M[0] fault on the N = 4 array at 280 uA passed the deck in a first
+version of the test: that riser is short enough without a diode. The diodes stay on every
+input of every size.)
 
 Extraction: Magic's kit extract tech does extract `dantenna`, but `extresist` segfaulted
 (exit -11) on the N = 4 array with the diodes and ran without them. `dutile.array.skew` therefore
