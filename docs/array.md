@@ -180,53 +180,51 @@ another owner) drops them on its tied inputs.
 
 ## Sign-off (kit KLayout DRC full deck + antenna deck without density, kit LVS deep mode)
 
-Latest run: `pytest -q -s -m long --durations=0 tests/test_array_layout_sizes.py` at commit
-6db159b (antenna diodes in, I_FS 4.2 mA of d056b36, switch cells with the 0.6 gate-load
-trim of d056b36). It ran 09:25-09:51 UTC on a shared 8-core host at load 23-37: **3 passed,
-6 failed** in 1550 s. Each case runs `dutile.array.flow.run`:
+Measured by `pytest -q -s -m long --durations=0 tests/test_array_layout_sizes.py` at
+commit dab1f5e. That includes the antenna diodes, I_FS 4.2 mA (d056b36) and the switch
+cells of 2383dad (gate-load trim not below 0.3 um). The run took 10:06-10:36 UTC: **9
+passed** in 1809 s, on a shared 8-core host at load 22-37. Each case runs
+`dutile.array.flow.run`:
 * decoder Yosys + OpenROAD + Icarus (all codes);
 * GDS with the decoder merged;
 * LVS view;
-* kit DRC with the antenna deck, kit LVS;
+* kit DRC, full deck plus the antenna deck;
+* kit LVS;
 * wiring trace, Magic LEF, OpenROAD read.
 
-The failures are all one finding in the switch leaf cell (dutile/switch, not this stage). The
-gate-load trim devices MGLP/MGLN of the narrowest switch cell are now 0.18-0.2 um wide
-(0.6 x (1.0 um - W_switch)). dutile/switch/layout.py draws them with the kit nmos PCell,
-which below the 0.3 um contacted Activ width gives:
-* kit DRC inside that switch cell: Act.c 2, Gat.d 2, Gat.f 1, M1.b 12. At N = 8 (cell w4,
-  0.2 um) it is Gat.d 2 and M1.b 12 only.
-* kit LVS: these two devices extract as W 0.215 / L 0.128 um (0.195 / 0.129 at 0.18 um)
-  against 0.2 / 0.13 in the view, so nets GP/GN of that cell mismatch.
+The antenna deck ran in every case (its log) and reported nothing. The kit antenna diodes,
+one per decoder input (6-10 per size, 62 in all), are in every layout and LVS view, and LVS
+matches. Sizes use the default split and the default unit current (now from I_FS 4.2 mA)
+unless noted. Area = GDS bounding box:
 
-Read from the DRC result databases and the LVS databases (klayout.db cross-reference). No
-other device or net mismatches, and no DRC item outside that switch cell. The antenna deck
-ran in every case (its log) and reported nothing in any. The kit antenna diodes, one per
-decoder input (6-10 per size, 62 in all), matched in LVS in all eight sign-off cases.
+| size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | antenna diodes | kit DRC incl. antenna | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | decoder PnR s | DRC s | LVS s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| N=4 msb 2 | 280.0 uA | 364.71 x 185.14 | 0.0675 | m2l2 45.59 | 6 | 0 | match | ok | 13 | 57.2 | 173.8 | 17.7 |
+| N=4 msb 2 | 69.8 uA | 195.71 x 176.40 | 0.0345 | m2l2 45.59 | 6 | 0 | match | ok | 13 | 28.6 | 128.2 | 16.1 |
+| N=5 msb 3 | 135.5 uA | 379.73 x 258.83 | 0.0983 | m3l2 55.65 | 7 | 0 | match | ok | 14 | 35.6 | 138.2 | 10.2 |
+| N=6 msb 4 | 66.7 uA | 281.07 x 439.97 | 0.1237 | m4l2 69.02 | 8 | 0 | match | ok | 15 | 45.4 | 140.3 | 12.7 |
+| N=6 msb 3 | 66.7 uA | 428.09 x 276.36 | 0.1183 | m3l3 58.72 | 8 | 0 | match | ok | 15 | 32.9 | 126.4 | 11.4 |
+| N=6 msb 5 | 66.7 uA | 296.07 x 705.69 | 0.2089 | m5l1 82.04 | 8 | 0 | match | ok | 15 | 49.2 | 93.5 | 12.0 |
+| N=7 msb 4 | 33.1 uA | 345.49 x 460.81 | 0.1592 | m4l3 71.49 | 9 | 0 | match | ok | 16 | 37.8 | 124.2 | 12.1 |
+| N=8 msb 5 | 16.5 uA | 734.93 x 732.50 | 0.5383 | m5l3 86.12 | 10 | 0 | match | ok | 17 | 47.7 | 134.7 | 19.5 |
 
-Sizes use the default split and the new default unit current unless noted. Area = GDS
-bounding box:
+The long file's LO-skew test (N = 6 msb 5, extracted without the diodes) passed in the same
+run: 19.22 ps over 32 cells, mean-delay drift over the codes 1.13 ps (was 19.33 / 1.15 at
+69.8 uA). The antenna deck alone takes about 12 s on the N = 6 array.
 
-| size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | antenna diodes | kit DRC (antenna deck) | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | test s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| N=4 msb 2 | 280.0 uA | 364.71 x 185.14 | 0.0675 | m2l2 45.59 | 6 | 0 (0) | match | ok | 13 | 128 |
-| N=4 msb 2 | 69.8 uA | 195.71 x 176.40 | 0.0345 | m2l2 45.59 | 6 | 17 in sw w1 (0) | MISMATCH (MGLP/MGLN w1) | not run | not run | 138 |
-| N=5 msb 3 | 135.5 uA | 379.73 x 258.83 | 0.0983 | m3l2 55.65 | 7 | 0 (0) | match | ok | 14 | 124 |
-| N=6 msb 4 | 66.7 uA | 281.07 x 439.97 | 0.1237 | m4l2 69.02 | 8 | 17 in sw w1 (0) | MISMATCH (w1) | not run | not run | 160 |
-| N=6 msb 3 | 66.7 uA | 428.09 x 276.36 | 0.1183 | m3l3 58.72 | 8 | 17 in sw w1 (0) | MISMATCH (w1) | not run | not run | 160 |
-| N=6 msb 5 | 66.7 uA | 296.07 x 705.69 | 0.2089 | m5l1 82.04 | 8 | 17 in sw w1 (0) | MISMATCH (w1) | not run | not run | 191 |
-| N=7 msb 4 | 33.1 uA | 345.49 x 460.81 | 0.1592 | m4l3 71.48 | 9 | 17 in sw w2 (0) | MISMATCH (w2) | not run | not run | 164 |
-| N=8 msb 5 | 16.5 uA | 734.93 x 732.50 | 0.5383 | m5l3 86.12 | 10 | 14 in sw w4 (0) | MISMATCH (w4) | not run | not run | 134 |
+Against the previous table, N = 6 msb 4 went from 444.04 to 439.97 um tall at 66.7 uA. N = 8
+went from 727.7 x 735.7 to 734.9 x 732.5 um (0.538 mm2, limit 0.6). The diodes use the free
+strip between the decoder and the array's top edge, so they add no area.
 
-Step times of the two passing cases (decoder PnR / kit DRC with antenna / kit LVS): N = 4
-16.8 / 91.7 / 10.5 s, N = 5 21.9 / 88.2 / 9.2 s. The antenna deck alone takes about 12 s on
-the N = 6 array.
+An earlier run of the same test at 6db159b (09:25-09:51 UTC) had 3 passed and 6 failed.
+All six failures had one cause: the switch cells of d056b36, whose gate-load trim devices
+were 0.18-0.2 um wide. The kit nmos PCell below the 0.3 um contacted width gave, inside
+that switch cell:
+* DRC: Act.c 2, Gat.d 2, Gat.f 1, M1.b 12;
+* LVS: W 0.215 / L 0.128 extracted against 0.2 / 0.13, nets GP/GN mismatched.
 
-The long file's LO-skew test (N = 6 msb 5, extracted without the diodes) passed: 19.22 ps
-over 32 cells, mean-delay drift over the codes 1.13 ps (was 19.33 / 1.15 at 69.8 uA).
-
-Array areas against the previous table: N = 6 msb 4 went 444.04 -> 439.97 um tall at
-66.7 uA. N = 8 went 727.7 x 735.7 -> 734.9 x 732.5 um (0.538 mm2, limit 0.6).
+The antenna deck was clean there too, and the diodes matched. The switch owner fixed it in
+2383dad.
 
 ### Previous run (before the antenna diodes and the current change)
 
