@@ -207,7 +207,10 @@ code 1 (the weight-1 cell) and code 2.
   gate-chain supply current and is not affordable in the 6 mA budget.
 * Fundamental 6..10 % above (2/pi) x I_tail: gate-drain feedthrough of the rail-to-rail gate
   swing into the outputs (Cgd x dV/dt at the LO rate, in phase with the steering). It scales
-  with the number of enabled cells (a gain term, not a nonlinearity).
+  with the number of enabled cells (a gain term, not a nonlinearity). At 66.7 uA it is
+  11.1 / 9.8 / 12.6 % for the weight-1 cell, 9.1 / 8.0 / 10.4 % (weight 2) and 6.5 / 5.8 / 7.3 %
+  (weight 4) at tt / ff / ss: the binary LSBs are ~0.05 LSB heavy (a DNL term; the array's
+  INL/DNL rows carry the spec).
 * Enable edge: the first output half-period arrives 10..20 ps earlier than the steady-state
   edge (dump -> OUTP handover instead of OUTN -> OUTP), and the tail node dips to 0.16 V (w1, ss)
   for a moment at that handover. Its effect on the array's AM-PM has not been simulated.
