@@ -201,8 +201,11 @@ def min_density() -> dict:
     return {"Activ": r["AFil_g"], "GatPoly": r["GFil_g"]}
 
 
+MARGIN = 0.003        # fraction: Activ/GatPoly global density kept above the kit minima
+
+
 def fill_balanced(gds_in: Path, top: str, gds_out: Path, rf_boxes: list | None = None,
-                  margin: float = 0.003, widths=(G_W, 1.5, 2.0, 1.25, 2.25, 1.0, 2.5)) -> dict:
+                  margin: float = MARGIN, widths=(G_W, 1.5, 2.0, 1.25, 2.25, 1.0, 2.5)) -> dict:
     """add_fill with the GatPoly strip width chosen so that both Activ and GatPoly clear the
     deck's global minimum density by `margin` (tried in order, the first that does wins; else
     the one with the largest smaller margin, and the DRC run reports the shortfall)."""

@@ -10,6 +10,7 @@ violations, LVS matches and the area is within the spec row `area`.
 from __future__ import annotations
 
 import json
+import math
 import re
 import time
 from pathlib import Path
@@ -18,6 +19,7 @@ from ..params import DacSpec
 from ..signoff import run_drc, run_lvs, write_lef
 from . import fill, layout, lvs
 
+FILL_STEP = 20.0      # um: widening of the tile's fill strip per try (see run)
 DENSITY_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
                   "TopMetal1", "TopMetal2")
 
@@ -53,20 +55,43 @@ def run(spec: DacSpec, out: Path, src: dict, signoff: bool = True, lef: bool = T
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     sec: dict = {}
-    t = time.time()
     raw = out / "raw"
-    tl = layout.build(spec, raw, src["array_gds"], src["array_top"], src["balun_gds"],
-                      src["balun_top"])
-    sec["layout"] = time.time() - t
     limit = area_limit()
-    print(f"[{spec.name}] tile {tl.top}: {tl.bbox_um[0]:.2f} x {tl.bbox_um[1]:.2f} um = "
-          f"{tl.area_mm2:.4f} mm2 (spec row area: <= {limit:g} mm2)", flush=True)
-    if tl.area_mm2 > limit:
-        raise RuntimeError(f"tile {spec.name}: area {tl.area_mm2:.4f} mm2 over the limit {limit:g}")
-    t = time.time()
-    gds = out / f"{tl.top}.gds"
-    fi = fill.fill_balanced(tl.gds, tl.top, gds, rf_boxes=tl.routes["boxes"])
-    sec["fill"] = time.time() - t
+    sec["layout"] = sec["fill"] = 0.0
+    fill_w = 0.0
+    tried: list = []          # (strip um, Activ/GatPoly margin)
+    while True:
+        # the blocks' free area must carry the kit's global Activ/GatPoly minima; when it does
+        # not (the balun is ~1/3 inductor, no fill), the tile is widened by an empty fill strip
+        # right of the balun, FILL_STEP at a time, within the area limit
+        t = time.time()
+        tl = layout.build(spec, raw, src["array_gds"], src["array_top"], src["balun_gds"],
+                          src["balun_top"], fill_w=fill_w)
+        sec["layout"] += time.time() - t
+        print(f"[{spec.name}] tile {tl.top}: {tl.bbox_um[0]:.2f} x {tl.bbox_um[1]:.2f} um = "
+              f"{tl.area_mm2:.4f} mm2 (spec row area: <= {limit:g} mm2), fill strip "
+              f"{fill_w:g} um", flush=True)
+        if tl.area_mm2 > limit:
+            raise RuntimeError(f"tile {spec.name}: area {tl.area_mm2:.4f} mm2 over the limit "
+                               f"{limit:g}" + (f" (with a {fill_w:g} um fill strip for the "
+                                               f"Activ/GatPoly density)" if fill_w else ""))
+        t = time.time()
+        gds = out / f"{tl.top}.gds"
+        fi = fill.fill_balanced(tl.gds, tl.top, gds, rf_boxes=tl.routes["boxes"])
+        sec["fill"] += time.time() - t
+        tried.append((fill_w, fi["density_margin"]))
+        if fi["density_margin"] >= fill.MARGIN:
+            break
+        if len(tried) >= 2 and tried[-1][1] > tried[-2][1]:
+            # the margin grows about linearly with the strip: aim at MARGIN from the last two
+            # tries (rounded up to 5 um), at least one FILL_STEP/2 further
+            (w0, m0), (w1, m1) = tried[-2:]
+            aim = w1 + (fill.MARGIN + 0.0005 - m1) * (w1 - w0) / (m1 - m0)
+            fill_w = max(w1 + FILL_STEP / 2, 5.0 * math.ceil(aim / 5.0))
+        else:
+            fill_w += FILL_STEP
+    fi["fill_strip_um"] = fill_w
+    fi["fill_strip_tries"] = tried
     t = time.time()
     cdl = lvs.write(out / f"{tl.top}.cdl", tl.top, src["array_cdl"], src["array_top"],
                     src["balun_lvs"], src["balun_top"])
@@ -128,7 +153,9 @@ def report(spec: DacSpec, res: dict) -> str:
          f"- bounding box {w:.2f} x {h:.2f} um = **{res['area_mm2']:.4f} mm2** "
          f"(spec row area <= {res['area_limit_mm2']:g} mm2)",
          f"- OUTP/OUTN routes: {res['routes']['layer']} {res['routes']['width_um']:g} um wide, "
-         f"{res['routes']['OUTP_um']:.3f} / {res['routes']['OUTN_um']:.3f} um long"]
+         f"{res['routes']['OUTP_um']:.3f} / {res['routes']['OUTN_um']:.3f} um long",
+         f"- fill strip right of the balun (for the global Activ/GatPoly density): "
+         f"{res['fill'].get('fill_strip_um', 0):g} um"]
     if "drc_total" in res:
         L.append(f"- kit DRC, full deck with density and antenna: {res['drc_total']} violations"
                  + (f" {res['drc']}" if res['drc'] else ""))

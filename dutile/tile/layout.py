@@ -212,8 +212,13 @@ def _clear(box, obstacles, space) -> bool:
 
 
 def build(spec: DacSpec, out: Path, array_gds: Path, array_top: str, balun_gds: Path,
-          balun_top: str = "balun") -> TileLayout:
-    """Draw the tile GDS (no fill: fill.add_fill does that) into out/<top>.gds."""
+          balun_top: str = "balun", fill_w: float = 0.0) -> TileLayout:
+    """Draw the tile GDS (no fill: fill.add_fill does that) into out/<top>.gds.
+
+    The tile outline is drawn as one prBoundary (189/0) rectangle, which the kit density deck
+    takes as the chip area.  fill_w: an empty strip that wide right of the balun, inside the
+    outline, for density fill only (dutile.tile.flow widens the tile by it when the blocks
+    leave too little free area for the kit's global Activ/GatPoly minima)."""
     import klayout.db as db
     r = rules()
     out = Path(out)
@@ -247,7 +252,7 @@ def build(spec: DacSpec, out: Path, array_gds: Path, array_top: str, balun_gds: 
               (0.0, 0.0, snap(ab.width()), snap(ab.height())), apins)
     B = Block(balun_top, Path(balun_gds), (bdx, bdy),
               (x_bal, 0.0, snap(x_bal + bb.width()), snap(bb.height())), bpins)
-    W = snap(B.bbox[2])
+    W = snap(B.bbox[2] + fill_w)
     H = snap(max(A.bbox[3], B.bbox[3]))
     d = _Draw(ly, top)
 
@@ -393,6 +398,9 @@ def build(spec: DacSpec, out: Path, array_gds: Path, array_top: str, balun_gds: 
             raise ValueError(f"tile: array pin {n} at {b} is not on the top, bottom or left edge")
     for n, (lay, b) in pins.items():
         d.pin(n, lay, *b)
+
+    # ---- outline ------------------------------------------------------------------------------
+    d.box("prBoundary", 0.0, 0.0, W, H)
 
     # ---- write --------------------------------------------------------------------------------
     gds = out / f"{top.name}.gds"
