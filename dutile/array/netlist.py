@@ -13,8 +13,8 @@ Contents (no ideal element: only kit sg13_lv_nmos / sg13_lv_pmos devices):
     whose drains join the tail node of one switch cell of weight 2^lsb;
   * binary cell i: 2^i unit-source instances + one switch cell of weight 2^i;
   * bias branch: IREF into a low-voltage cascode replica of the unit source (source gate tied to
-    the top = VBN, the dutile.unitcell.sizing.bias_point arrangement); a copy of the unit source
-    (gate VBN) sinks iunit from a PMOS mirror that feeds a diode-connected sg13_lv_nmos
+    the top = VBN, the dutile.unitcell.sizing.bias_point arrangement); a 1/k copy of the unit
+    source (gate VBN, k = vbc_scale(iunit): 4 at N = 4, 2 at N = 5, else 1) sinks iunit/k from a PMOS mirror that feeds a diode-connected sg13_lv_nmos
     (L = 1 um, width from dutile.unitcell.benches.vbc_diode_width) giving VBC;
     MOS capacitors on VBN and VBC hold the bias lines against the switching kick-back.
   The dummy ring (dummy / edge / corner cells) conducts nothing and is not in the simulation view
@@ -31,6 +31,14 @@ from . import order as _order
 
 L_BIAS_P = 0.5        # um, PMOS mirror length
 J_BIAS_P = 10e-6      # A per um of PMOS mirror width (|Vov| ~ 0.2 V at tt)
+I_VBC_MAX = 70e-6     # A: the VBC branch (copy, PMOS mirror, diode) carries iunit / k, k the
+                      # integer nearest iunit / I_VBC_MAX (>= 1): VBC only biases cascode gates,
+                      # and at N = 4 (280 uA units) a full-unit copy was 0.21 mA of the 6 mA
+                      # supply budget (ff supply 6.02 mA, short run of the 4.2 mA design)
+
+
+def vbc_scale(iunit: float) -> int:
+    return max(1, round(iunit / I_VBC_MAX))
 BIAS_CAP_W, BIAS_CAP_L = 10.0, 5.0   # um, MOS bias-line capacitors (~0.4 pF each)
 
 
@@ -127,14 +135,17 @@ def generate(spec: DacSpec, sz: dict | None = None) -> ArrayNetlist:
     for i in range(spec.lsb):
         cell(f"b{i}", bpins[i], 2 ** i)
 
-    wb = vbc_diode_width(spec.iunit, sz["VBC"])
-    wp = max(0.5, round(spec.iunit / J_BIAS_P, 2))
+    k = vbc_scale(spec.iunit)
+    wb = vbc_diode_width(spec.iunit / k, sz["VBC"])
+    wp = max(0.5, round(spec.iunit / k / J_BIAS_P, 2))
+    ngc = max(1, round(up.ngs / k))
+    wcs = round(round(up.ws / k / ngc / 0.005) * 0.005 * ngc, 3)   # fingers on the 5 nm grid
     body += [
         "* bias branch: IREF -> low-voltage cascode replica (VBN), PMOS mirror -> VBC diode",
         f"xb_rs bx IREF VSS VSS sg13_lv_nmos w={up.ws}u l={up.ls}u ng={up.ngs} m=1",
         f"xb_rc IREF VBC bx VSS sg13_lv_nmos w={up.wc}u l={up.lc}u ng={up.ngc} m=1",
         "rb_n IREF VBN 0",  # placeholder removed below (VBN is the IREF node)
-        f"xb_cs bp IREF VSS VSS sg13_lv_nmos w={up.ws}u l={up.ls}u ng={up.ngs} m=1",
+        f"xb_cs bp IREF VSS VSS sg13_lv_nmos w={wcs}u l={up.ls}u ng={ngc} m=1",
         f"xb_p1 bp bp VDD VDD sg13_lv_pmos w={wp}u l={L_BIAS_P}u ng=1 m=1",
         f"xb_p2 VBC bp VDD VDD sg13_lv_pmos w={wp}u l={L_BIAS_P}u ng=1 m=1",
         f"xb_vc VBC VBC VSS VSS sg13_lv_nmos w={wb}u l={L_VBC}u ng=1 m=1",

@@ -225,7 +225,11 @@ def results_json(spec: DacSpec, res: dict) -> dict:
             if v is not None:
                 fig.setdefault(fid, {"corners": {}})["corners"][cname] = abs(v) if absval else v
     put("pout_fs", "pout_fs")
-    put("idd", "idd_max")
+    # the whole tile: array + bias + balun, plus the routed decoder where its bench ran
+    for cname, d in res["corners"].items():
+        v = d["summary"].get("idd_tile_max", d["summary"].get("idd_max"))
+        if v is not None:
+            fig.setdefault("idd", {"corners": {}})["corners"][cname] = v
     put("inl", "inl")
     put("dnl", "dnl")
     put("ampm", "ampm")

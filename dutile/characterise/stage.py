@@ -24,7 +24,9 @@ from ..params import DacSpec, make_spec
 from . import runner, veriloga
 
 FIGS = [("pout_fs", "Pout full code", "dBm"), ("idd_fs", "I_DD full code", "mA"),
-        ("idd_max", "I_DD max over codes", "mA"),
+        ("idd_max", "I_DD max over codes (array, bias, balun)", "mA"),
+        ("idd_decoder", "routed stdcell decoder supply (transistor level)", "mA"),
+        ("idd_tile_max", "tile supply: I_DD max + decoder (spec row)", "mA"),
         ("ilo_fs", "LO/LOB input load at full code (supply current of an LO buffer, not in I_DD)", "mA"), ("eff", "efficiency P_out/P_DC", "%"),
         ("inl", "INL best fit", "LSB"), ("dnl", "DNL", "LSB"), ("ampm", "AM-PM", "deg"),
         ("hd2_fs", "HD2 full code", "dBc"), ("hd2_worst", "HD2 worst code", "dBc"),
@@ -127,6 +129,11 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | N
                      f"{r['phase']:.2f} | {r['idd_array'] * 1e3:.3f} | {r['idd_decoder'] * 1e3:.3f} |")
         L.append(f"\nmax |error| {dec['max_err_lsb']:.3f} LSB; decoder supply at most "
                  f"{dec['idd_decoder_max'] * 1e3:.3f} mA (part of the tile's supply)")
+        if dec.get("per_corner"):
+            L.append("\nPer corner (same bench): decoder supply " + ", ".join(
+                f"{n} {v * 1e3:.3f} mA" for n, v in dec["per_corner"].items()) + "; max |error| " +
+                ", ".join(f"{n} {v:.3f} LSB" for n, v in dec["max_err_per_corner"].items()) +
+                ". The supply-current row is the array+balun maximum over codes plus this.")
     t = res["timing"]
     L += ["", f"Simulation: {t['decks']} decks, {t['wall_s']} s wall on {t['jobs']} workers, {t['cpu_s']} s summed."]
     L += ["", "![amplitude and phase](amp_phase.png)", "![INL](inl.png)", "![S22](s22.png)", ""]
@@ -151,6 +158,27 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
                               mc_codes=runner.short_codes(spec.bits), jobs=jobs, build_root=build_root,
                               fresh=not collect and run_prefix == "", run_prefix=run_prefix,
                               partial=collect)
+    dec = None
+    root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
+    from ..decoder.gen import DecoderSpec
+    cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
+    if decoder_bench and cdl.exists():
+        # the routed decoder at transistor level, one deck per corner of the run: its supply
+        # current is part of the tile's (spec row idd: whole tile on 1.2 V)
+        from concurrent.futures import ThreadPoolExecutor
+        cmap = {c.name: c for c in (corners or spec.corners)}
+        names = [n for n in res["corners"] if n in cmap]
+        with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
+            decs = dict(zip(names, ex.map(lambda n: runner.decoder_bench(
+                spec, out / f"work_decoder_{n}", cdl, corner=cmap[n], build_root=build_root), names)))
+        (out / "decoder_bench.json").write_text(json.dumps(decs, indent=1))
+        for n, dd in decs.items():
+            sm = res["corners"][n]["summary"]
+            sm["idd_decoder"] = dd["idd_decoder_max"] * 1e3
+            sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
+        dec = decs.get("tt-typ-typ") or next(iter(decs.values()))
+        dec["per_corner"] = {n: dd["idd_decoder_max"] for n, dd in decs.items()}
+        dec["max_err_per_corner"] = {n: dd["max_err_lsb"] for n, dd in decs.items()}
     (out / "results.json").write_text(json.dumps(res, indent=1, default=float))
     sr = runner.results_json(spec, res)
     (out / "spec_results.json").write_text(json.dumps(sr, indent=1))
@@ -159,13 +187,6 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
         tt = res["corners"].get("tt-typ-typ") or next(iter(res["corners"].values()))
         va = veriloga.check(spec, {int(k): v for k, v in tt["codes"].items()}, out / "veriloga")
         (out / "veriloga_check.json").write_text(json.dumps(va, indent=1))
-    dec = None
-    root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
-    from ..decoder.gen import DecoderSpec
-    cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
-    if decoder_bench and cdl.exists():
-        dec = runner.decoder_bench(spec, out / "work_decoder", cdl, build_root=build_root)
-        (out / "decoder_bench.json").write_text(json.dumps(dec, indent=1))
     plots(res, out)
     ok, text = datasheet(spec, res, sr, va, dec)
     (out / "datasheet.md").write_text(text)
