@@ -51,8 +51,12 @@ def test_switch_lvs_catches_planted_open(cell_gds):
     ly.read(str(gds))
     top = ly.cell(p.name)
     li = ly.layer(*kit.layer("Via2"))
-    vias = sorted(top.shapes(li).each(), key=lambda s: -s.box.center().y)
-    top.shapes(li).erase(vias[0])           # a via on the highest track: the first port track
+    pin = next(s.box for s in top.shapes(ly.layer(*kit.layer("Metal2", "pin"))).each()
+               if any(t.text.string == "OUTP" and s.box.contains(db.Point(t.text.x, t.text.y))
+                      for t in top.shapes(ly.layer(*kit.layer("Metal2", "text"))).each()))
+    vias = [v for v in top.shapes(li).each() if pin.contains(v.box.center())]
+    assert vias, "no Via2 on the OUTP track"
+    top.shapes(li).erase(vias[0])           # the via landing the switch drain on OUTP
     bad = d / "cell_open.gds"
     ly.write(str(bad))
     r = run_lvs(bad, net, p.name, d / "lvs_open")
