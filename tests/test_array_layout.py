@@ -252,7 +252,7 @@ def test_column_slots_keep_the_mean_lo_delay_flat():
         sl = column_slots(nu, nb)
         assert sorted(sl) == list(range(nu))
         L = nu + nb
-        dl = [(L - i) * (L + i) for i in range(nu)]          # x (2L - x), x = L - i
+        dl = [(L - i - nb) * (L + i + nb) for i in range(nu)]   # x (2L - x), x = L - i - nb
         spread = max(dl) - min(dl)
         drift = lambda pos: (max(sum(dl[p] for p in pos[:k]) / k for k in range(1, nu + 1))
                              - min(sum(dl[p] for p in pos[:k]) / k for k in range(1, nu + 1)))

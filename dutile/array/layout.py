@@ -27,7 +27,8 @@ dutile/unitcell and dutile/switch, instantiated, never redrawn):
   the Metal2 S track, extended out of the switch cell).
 * Switch cells stacked in one column above the matrix top, unary cells in the slots of
   order.column_slots (the LO buses are fed from the top: the mean LO delay of the cells
-  switched on stays nearly code-independent), binary cells on top; their Metal2 port tracks
+  switched on stays nearly code-independent), binary cells at the bottom (next to the binary
+  unit row: short tails); their Metal2 port tracks
   are extended to the right: OUTP/OUTN to Via2..TopVia1 stacks under two TopMetal1 output
   buses (same stack, same bus for every cell), LO/LOB/VDD/VSS to Metal3 buses; EN to the
   left, to the merged decoder (or, without it, to Metal2 pins at the right edge).
@@ -47,7 +48,9 @@ from . import order as _order
 
 G = 0.005
 TRACK = 0.9          # Metal5 tail-track pitch within a unit row (0.4 wide)
-CH_PITCH = 1.0       # Metal4 channel pitch
+CH_PITCH = 2.0       # Metal4 channel pitch (0.4 wide: 1.6 um apart - the tails run in parallel
+                     # over the switch column; at 1.0 um pitch neighbouring S nodes coupled by
+                     # up to 38 fF after extraction)
 SW_GAP = 3.0         # vertical gap between switch cells
 TM_W = 2.5           # TopMetal1 output bus width (>= TM1.a 1.64)
 TM_S = 2.0           # TopMetal1 bus spacing (>= TM1.b 1.64)
@@ -641,12 +644,13 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
     XS = xch0 + len(cells) * CH_PITCH + 2.0
     ycur = ytop + Gd + 4.0
     wmax = 0.0
-    # stacking order (bottom to top): unary cells by order.column_slots (mean LO delay of the
-    # cells switched on nearly code-independent), then the binary cells
+    # stacking order (bottom to top): the binary cells (nearest the binary unit row: short
+    # tails), then the unary cells by order.column_slots (mean LO delay of the cells switched
+    # on nearly code-independent)
     unary = [c for c in cells if c.kind == "unary"]
     slot = _order.column_slots(len(unary), len(cells) - len(unary))
-    stack = [c for _, c in sorted(zip(slot, unary), key=lambda t: t[0])] + \
-            [c for c in cells if c.kind != "unary"]
+    stack = [c for c in cells if c.kind != "unary"] + \
+            [c for _, c in sorted(zip(slot, unary), key=lambda t: t[0])]
     for c in stack:
         s = sw[c.weight]
         bl, bb, br, bt = s["bbox"]

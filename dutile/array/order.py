@@ -226,9 +226,12 @@ if __name__ == "__main__":
 
 
 def column_slots(n_unary: int, n_binary: int = 0) -> list[int]:
-    """Slot (0 = bottom) of each unary cell T[j] in the switch column, whose LO / LOB buses
-    are fed from the top end (dutile/array/layout.py); the binary cells take the top
-    n_binary slots.
+    """Slot (0 = lowest unary slot) of each unary cell T[j] in the switch column, whose LO /
+    LOB buses are fed from the top end (dutile/array/layout.py); the binary cells take the
+    bottom n_binary slots (nearest the binary unit row at the matrix top: their tail wires,
+    whose capacitance is weight-independent while the switch gm scales with the weight, stay
+    short - measured after extraction: 38 fF of S-to-S coupling between the weight-1 and
+    weight-2 tails with the binary cells at the top of the column, a 30 deg lag of codes 1-3).
 
     A uniformly tapped line fed at one end delays a tap at distance x from the feed by
     Elmore ~ x (2 L - x) (L = line length, x in slot pitches).  Stacking T[0], T[1], ... from
@@ -238,7 +241,8 @@ def column_slots(n_unary: int, n_binary: int = 0) -> list[int]:
     mean LO delay of the on cells is nearly the same for every code.  The model is geometric
     (slot positions), not fitted to a measurement.  docs/array.md gives the measured result."""
     L = n_unary + n_binary
-    delay = [(L - i) * (2 * L - (L - i)) for i in range(n_unary)]
+    x = [L - (i + n_binary) for i in range(n_unary)]       # distance from the fed (top) end
+    delay = [xi * (2 * L - xi) for xi in x]
     mean = sum(delay) / n_unary
     free, slots, s = set(range(n_unary)), [], 0.0
     while free:

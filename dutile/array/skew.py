@@ -194,12 +194,13 @@ def summarize(spec: DacSpec, gates: list, run_dir: Path, n_cells: int,
         cells.setdefault(k, []).append(delay[i])
     per_cell = [sum(v) / len(v) for _, v in sorted(cells.items())]
     # mean LO delay of the unary cells switched on at each thermometer count k: T[j] sits in
-    # slot column_slots(...)[j] (bottom = 0), the binary cells above them
+    # unary slot column_slots(...)[j] above the spec.lsb binary cells (bottom = 0)
     from .order import column_slots
     code_mean = []
     if len(per_cell) == spec.n_unary + spec.lsb:
         sl = column_slots(spec.n_unary, spec.lsb)
-        code_mean = [sum(per_cell[sl[j]] for j in range(k)) / k for k in range(1, spec.n_unary + 1)]
+        nb = spec.lsb
+        code_mean = [sum(per_cell[nb + sl[j]] for j in range(k)) / k for k in range(1, spec.n_unary + 1)]
     return {"lo_gates": len(gates), "measured": len(delay), "cells_found": len(per_cell),
             "cells_expected": n_cells,
             "delay_ps_per_cell": [round(v, 2) for v in per_cell],
