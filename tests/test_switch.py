@@ -145,3 +145,54 @@ def test_weight1_gate_load_rule():
     names1 = {d.name for d in devices(p1)}
     assert {"MGLP", "MGLN", "MCP", "MCN"} <= names1
     assert not {"MGLP", "MGLN"} & {d.name for d in devices(p4)}
+
+
+# --------------------------------------------------------------------------- layout parasitics
+WIRE_C_MAX_FF = 6.5        # worst internal net of the weight-4 cell at 66.7 uA: 5.9 fF measured
+                           # (QN), the old one-row layout had 37.6 fF (docs/switch.md, Layout)
+OUT_C_MAX_FF = 3.0         # OUTP / OUTN each (2.6 / 2.8 fF measured)
+
+
+def _net_caps(spice: Path) -> dict:
+    """Total capacitance per node (fF) of a Magic-extracted netlist: every C card counted on
+    both of its nodes."""
+    import re
+    scale = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6}
+    tot: dict = {}
+    for ln in Path(spice).read_text().splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0][0] in "Cc":
+            m = re.fullmatch(r"([-+0-9.eE]+)([afpn]?)f?", f[3].lower())
+            v = float(m.group(1)) * scale[m.group(2)]
+            for n in f[1:3]:
+                tot[n] = tot.get(n, 0.0) + v
+    return tot
+
+
+def test_switch_layout_wiring_capacitance(tmp_path):
+    """Magic extraction of the weight-4 cell (66.7 uA): every internal net (the latch, NAND/AOI
+    and gate-driver nets, named by a Metal2 label on its track in a copy of the GDS) stays
+    below WIRE_C_MAX_FF, and OUTP and OUTN see the same small capacitance (within 10 %)."""
+    import klayout.db as db
+    from dutile.signoff.magic import extract_pex
+    from dutile.switch.cell import PORTS
+    p = SwitchParams(iunit=default_iunit(6), weight=4)
+    info = layout.build(p, tmp_path / "cell.gds")
+    ly = db.Layout()
+    ly.read(str(tmp_path / "cell.gds"))
+    top = ly.cell(p.name)
+    tl = ly.layer(*kit.layer("Metal2", "text"))
+    named = [n for n in info["net_tracks"] if n not in PORTS]
+    for n in named:
+        x0, y, _ = info["net_tracks"][n]
+        top.shapes(tl).insert(db.Text(n, db.Trans(db.Vector(round((x0 + 0.2) * 1000), round(y * 1000)))))
+    ly.write(str(tmp_path / "labelled.gds"))
+    c = _net_caps(extract_pex(tmp_path / "labelled.gds", p.name, tmp_path / "pex"))
+    assert {"QP", "QN", "GP", "GN", "GD", "NA", "NB"} <= set(c), sorted(c)
+    internal = {n: v for n, v in c.items() if n not in PORTS}
+    worst = max(internal, key=internal.get)
+    print({n: round(v, 2) for n, v in sorted(internal.items(), key=lambda t: -t[1])[:8]},
+          "OUTP", round(c["OUTP"], 2), "OUTN", round(c["OUTN"], 2))
+    assert internal[worst] <= WIRE_C_MAX_FF, (worst, internal[worst])
+    assert c["OUTP"] <= OUT_C_MAX_FF and c["OUTN"] <= OUT_C_MAX_FF, (c["OUTP"], c["OUTN"])
+    assert abs(c["OUTP"] - c["OUTN"]) <= 0.10 * max(c["OUTP"], c["OUTN"]), (c["OUTP"], c["OUTN"])

@@ -1,29 +1,28 @@
-"""klayout.db layout of the switch cell: kit device PCells in one row, a routing channel above.
+"""klayout.db layout of the switch cell: kit device PCells in one row, an internal-net channel
+above it, a port channel below it (docs/switch.md, Layout).
 
 Floor plan (all in um, origin at the bottom-left of the first device's active):
-  * one row of separate device PCells (SG13_dev nmos/pmos, ng=1) in alternating groups
-    N | P | N | P | ... | N: every PMOS group is an NWell island (NW_GAP on both sides, its own
-    ntap1), every NMOS group has its own ptap1, no device is more than TAP_EVERY devices from a
-    tap of its group (LU.a / LU.b: tap within 20 um).  The NWell islands are joined by a thin
-    NWell strip below the row (NWELL_STRIP, < 3 um: no generated nBuLay), so the cell keeps one
-    NWell net (the LVS views, here and in dutile/array/lvs.py, have one PMOS bulk net per cell);
-  * the order of the devices and their group assignment come from a seeded, deterministic
-    annealing (`plan`) that minimises the x-span of the internal nets (sum plus worst net), the
-    output devices MSN/MCN/MSP/MCP fixed at the right end, next to the array's output buses;
-  * every device terminal is lifted into a channel above the row: source/drain by a
-    Metal1-Via1-Metal2-Via2-Metal3 stack and a Metal3 vertical, the gate by a poly
-    extension, a poly contact and a Metal1 vertical; verticals cross tracks on another layer;
-  * channel, from the row upwards: internal nets on horizontal Metal2 tracks packed into rows
-    by left-edge channel routing (nets whose x-intervals do not overlap share a row), at a row
-    pitch wider than the minimum (ROW_INT) to cut the sidewall coupling; then the port rows
-    VDD LO LOB EN S VSS (full cell width); then OUTP and OUTN on their own rows with symmetric
-    surroundings: VSS (port row) | OUTP | OUTN | VSS shield, each ROW_OUT apart, both output
-    tracks running from the left end of the output devices to the cell's right edge (the array
-    continues them to the right), nothing else on their rows;
-  * ports are the Metal2 tracks of OUTP, OUTN, VDD, VSS, S, LO, LOB, EN: Metal2.pin shape plus a
-    Metal2.text label naming the port.  Port tracks reach the cell's right edge (the array
-    extends OUTP OUTN LO LOB VDD VSS to the right) and, except OUTP/OUTN, its left edge (EN and S
-    are extended to the left).
+  * one row of separate device PCells (SG13_dev nmos/pmos, ng=1), top-aligned, in alternating
+    groups N | P | N | ... | N: every PMOS group is an NWell island (NW_GAP on both sides, its own
+    ntap1), every NMOS group has its own ptap1, a tap at the start of every group and after every
+    further TAP_EVERY devices (LU.b: tap within 20 um).  The islands are joined by necks to a
+    thin NWell strip below the row (< 3 um: no generated nBuLay), so the cell keeps one NWell net
+    (the LVS views, here and in dutile/array/lvs.py, have one PMOS bulk net per cell);
+  * the device order (which also sets the grouping) and the S/D orientation come from a seeded,
+    deterministic annealing (`plan`) that minimises the x-span and riser count of the internal
+    nets (sum plus worst net); the output devices MSN MCN MSP MCP sit at the right end;
+  * internal nets leave a device upwards, port nets downwards: source/drain by a
+    Metal1-Via1-Metal2-Via2-Metal3 stack and a Metal3 riser, the gate by a poly extension, a poly
+    contact and a Metal1 riser; risers cross tracks on another layer.  Two neighbouring
+    diffusions of one internal net share one riser (Metal2 strap at the stack height);
+  * internal channel: horizontal Metal2 tracks packed into rows by left-edge channel routing,
+    rows ordered for least adjacent overlap and short risers, ROW_INT apart (wider than the
+    minimum: less sidewall coupling);
+  * port channel, top down: EN | S | OUTP | OUTN | VSS | VDD LO LOB, each port one Metal2 track
+    with a Metal2.pin shape and a Metal2.text label naming the port.  S VSS VDD LO LOB EN span
+    the cell (the array extends EN and S to the left, the others to the right); OUTP and OUTN
+    run from the output devices to the right edge, nothing else on their rows, with the same
+    surroundings (S above OUTP, VSS below OUTN, ROW_OUT apart; ROW_OUT_PN between them).
 Every wire/via dimension below is the minimum rule of the kit deck rounded up
 (Via1/Via2 0.19 square; 0.29 landing pads give >= 0.05 enclosure on every metal).
 """
@@ -44,10 +43,11 @@ PITCH = 1.30         # NMOS / tap pitch in the row
 PITCH_P = 1.50       # PMOS pitch: PCell pSD boxes 0.31 apart (pSD.b)
 PAD = 0.29           # via landing pad
 VIA = 0.19
-TRACK_PITCH = 0.56   # minimum Metal2 track pitch (0.29 wide, 0.27 apart)
 ROW_INT = 1.12       # internal-net row pitch (0.83 um between tracks: less sidewall coupling)
 ROW_PORT = 0.84      # port row pitch
-ROW_OUT = 1.12       # OUTP / OUTN rows: 0.83 um to each neighbour
+ROW_OUT = 1.12       # S -> OUTP and OUTN -> VSS row pitch (0.83 um apart)
+ROW_OUT_PN = 0.56    # OUTP -> OUTN: the OUTN risers are this much longer than the OUTP ones;
+                     # a closer pair keeps that difference small against the common coupling
 K_ROW_COUPLE = 1.0  # um of riser per um of adjacent-row overlap (row ordering)
 END_GAP = 0.60       # end-to-end gap of two internal tracks sharing a row
 M2_MIN_LEN = 1.0     # Metal2 minimum area (0.29 x 1.0 > M2.d 0.144 um2)
@@ -59,8 +59,9 @@ NWELL_STRIP = (1.0, 0.8)   # NWell strip joining the islands: 1.0 below the lowe
                            # (NW.b 0.62), 0.8 tall (NW.a 0.62; < 3 um: no generated nBuLay)
 NWELL_NECK = 1.0     # width of the NWell neck from an island down to the strip
 OUT_ORDER = ("MSN", "MCN", "MSP", "MCP")   # right end of the row, left to right
-PORT_ROWS = ("S", "OUTP", "OUTN", "VSS", "VDD", "LO", "LOB", "EN")   # below the row, top down
-SEED = 20240611
+PORT_ROWS = ("EN", "S", "OUTP", "OUTN", "VSS", "VDD", "LO", "LOB")   # below the row, top down
+SEED = 2            # annealing seed: best worst-net C of seeds 1..8 and 20240611 by Magic
+                     # extraction at 66.7 uA w1/w2/w4 (docs/switch.md)
 ANNEAL_STEPS = 30000
 N_SEEDS = 2
 
@@ -248,7 +249,6 @@ def _anneal(p: SwitchParams, seed: int, steps: int):
     free = [i for i in range(len(devs)) if i not in tail]
     # start: NMOS then PMOS in list order (today's floor plan), the output block at the end
     order = [i for i in free if devs[i].kind == "n"] + [i for i in free if devs[i].kind == "p"]
-    # the row ends with an NMOS group: keep the PMOS group followed by at least one NMOS device
     flips = [False] * len(devs)
     cost = _Cost(devs, tail)
     rng = random.Random(seed)
@@ -439,14 +439,14 @@ def build(p: SwitchParams, gds: Path) -> dict:
     ty = {n: y0 + r * ROW_INT for n, r in row.items()}
     seg = dict(internal)
     # ---------------------------------------------------------------- port channel (below)
-    # top to bottom: S | OUTP | OUTN | VSS | VDD LO LOB EN.  OUTP sees S above, OUTN below;
+    # top to bottom: EN | S | OUTP | OUTN | VSS | VDD LO LOB.  OUTP sees S above, OUTN below;
     # OUTN sees OUTP above, VSS below (ROW_OUT apart): the same surroundings for both outputs
     yp = -(0.50 + 0.60)
     out_x0 = min(span[n][0] for n in ("OUTP", "OUTN")) - PAD / 2
     for n in PORT_ROWS:
         ty[n] = yp
         seg[n] = (out_x0, x_right) if n in ("OUTP", "OUTN") else (x_left, x_right)
-        yp -= ROW_OUT if n in ("S", "OUTP", "OUTN") else ROW_PORT
+        yp -= {"S": ROW_OUT, "OUTP": ROW_OUT_PN, "OUTN": ROW_OUT}.get(n, ROW_PORT)
     for n, (x0, x1) in seg.items():
         _box(top, ly, M2, x0, ty[n] - PAD / 2, x1, ty[n] + PAD / 2)
         if n in PORTS:

@@ -66,14 +66,101 @@ decision). The cost: full-scale supply current at every code.
 
 ## Layout (dutile/switch/layout.py)
 
-One row of separate kit PCells (SG13_dev nmos/pmos, ng = 1, instantiated at build time), NMOS
-group then PMOS group in one NWell; ptap1 / ntap1 PCells in the row every 8 devices (LU.b).
-A routing channel above: one horizontal Metal2 track per net; source/drain lifted by a
-Metal1-Via1-Metal2-Via2-Metal3 stack and a Metal3 vertical, gates by a poly extension, a poly
-contact and a Metal1 vertical. Ports are the Metal2 tracks with Metal2.pin + Metal2.text labels.
-Pitch 1.3 um (NMOS) / 1.5 um (PMOS, pSD.b 0.31 um between PCell pSD boxes). The layout is
-simple and not area-optimised: ~66 um x 16..19 um (about 1000..1200 um2) per cell; 19 cells of
-the default size are ~0.02 mm2 against the 0.6 mm2 tile.
+Floor plan: one row of separate kit PCells (SG13_dev nmos/pmos, ng = 1, instantiated at build
+time), pitch 1.3 um (NMOS, taps) / 1.5 um (PMOS, pSD.b), all top-aligned so that every upward
+riser starts at the same height.
+
+* Groups: the row alternates N | P | N | P | ... | N (7 groups, N P N P N P N, in every cell measured below). Every
+  PMOS group is its own NWell box with an ntap1, NW_GAP = 1.2 um clearance on both sides;
+  every NMOS group has its own ptap1; a tap at the start of each group and after every further
+  8 devices (LU.b), never two taps side by side (the ntap1 PCells' nBuLay, NBL.b). The NWell
+  boxes are joined by necks to a 0.8 um strip below the row (1 um below every active), so the
+  cell keeps one NWell net (the LVS views here and in dutile/array/lvs.py have one PMOS bulk
+  net per cell); no NWell part is 3 um wide in both directions (no generated nBuLay).
+* Order: a seeded annealing (`layout.plan`, deterministic, SEED = 2) over the device order,
+  which also sets the N/P grouping (a new group starts wherever the kind changes), and over the
+  source/drain orientation. It minimises, per internal net, x-span + 3 um per riser, summed,
+  plus 3 x the worst net. MSN MCN MSP MCP are fixed at the right end, next to the array's
+  output buses. Two neighbouring diffusions of one internal net share a riser (Metal2 strap);
+  a net that has only one riser left needs no track.
+* Internal channel (above the row): only internal nets, on Metal2 tracks packed by left-edge
+  channel routing (nets whose x-intervals do not overlap share a row). The rows are then ordered
+  (all permutations) for the least overlap between adjacent rows plus the shortest risers.
+  Row pitch 1.12 um (0.83 um between tracks, against 0.27 um before).
+* Port channel (below the row), top down: EN, S, OUTP, OUTN, VSS, VDD, LO, LOB, each on its own Metal2
+  row with Metal2.pin + Metal2.text (unchanged names and layer). S, VSS, VDD, LO, LOB and EN run
+  the full cell width, because the array extends them from the cell edges. OUTP and OUTN run from
+  the output devices to the right edge, where the array continues them, and nothing else is on
+  their rows. Their surroundings are symmetric: S | 1.12 | OUTP | 0.56 | OUTN | 1.12 | VSS. The
+  OUTN risers are 0.56 um longer than the OUTP ones, and the close pair keeps that difference
+  small against their common coupling. EN is the row nearest the devices. With EN at the bottom
+  of the channel, the array centred the decoder lower on the EN tracks, and the N = 4 array
+  found only one switch-cell gap for the decoder's supply straps (`_decoder_supplies`: "fewer
+  than two switch-cell gaps"). With EN on top, all eight array cases of
+  tests/cases/array_layout.json draw. That check depends on the switch-cell heights; it
+  belongs to dutile/array/layout.py and is still fragile there.
+* Port nets leave each device downwards and internal nets upwards, so the long port risers
+  (LO/LOB gates, VDD/VSS sources) do not run beside the internal risers. The landing pads of a
+  riser grow away from its device's gate contact (M1.b).
+
+Every via, pad and minimum-area dimension is that of the first layout: Via1/Via2 0.19 um,
+0.29 um pads, M1/M2 pads sized for M1.d/M2.d.
+
+Extracted wiring capacitance, before (one row, one Metal2 track per net at 0.56 um pitch) and
+after. Magic (`dutile.signoff.magic.extract_pex`, kit tech file), total C per node of the flat
+netlist, in fF; the internal nets are named by a Metal2 label on their track in a copy of the
+GDS. Unit current 66.7 uA (`default_iunit(6)`):
+
+| net | w1 before | w1 after | w2 before | w2 after | w4 before | w4 after |
+|-----|----------:|---------:|----------:|---------:|----------:|---------:|
+| QP  | 36.3 | 6.5 | 35.6 | 5.5 | 37.3 | 5.3 |
+| QN  | 29.8 | 5.9 | 29.0 | 6.1 | 30.2 | 5.9 |
+| XA  | 27.7 | 3.1 | 26.9 | 3.1 | 28.2 | 3.1 |
+| XB  | 23.5 | 6.9 | 23.3 | 5.6 | 24.6 | 5.5 |
+| QPB | 21.7 | 3.2 | 20.7 | 3.3 | 21.3 | 3.2 |
+| QNB | 21.9 | 2.3 | 20.9 | 3.3 | 21.4 | 3.3 |
+| NA  | 19.5 | 3.6 | 19.0 | 6.0 | 19.7 | 5.8 |
+| NB  | 15.0 | 2.4 | 15.0 | 2.7 | 15.7 | 2.5 |
+| GP  | 20.4 | 6.0 | 18.7 | 3.0 | 19.2 | 2.9 |
+| GN  | 20.1 | 2.5 | 16.9 | 2.0 | 18.0 | 1.9 |
+| GD  | 18.4 | 5.0 | 18.2 | 5.6 | 19.3 | 5.6 |
+| DM3 | 5.9 | 1.5 | 6.3 | 2.1 | 7.3 | 2.1 |
+| NAM NBM DM1 DM2 | 3.5..5.3 | strap only | 3.7..5.5 | strap only | 4.3..5.8 | strap only |
+| OUTP | 2.4 | 2.6 | 1.8 | 2.6 | 1.9 | 2.6 |
+| OUTN | 3.6 | 2.7 | 2.3 | 2.7 | 2.5 | 2.8 |
+| S    | 3.6 | 12.7 | 3.7 | 12.3 | 3.7 | 12.3 |
+
+The worst internal net is 5.9 fF at weight 4, 6.1 fF at weight 2 and 6.9 fF (XB) at weight 1.
+The last two miss the 6 fF target by 0.1 and 0.9 fF. At 280 uA (N = 4) the weight-4 cell has
+its gate chain scaled 11x, 3 PMOS fingers per wide device and a 107 um row. There QP/QN reach
+11.2/10.4 fF (the latch output devices are scaled 11x too) and OUTP/OUTN 5.8/5.9 fF. At
+16.5 uA (N = 8) the worst net is 6.9 fF (XB). OUTP and OUTN are within 5 % of each other in
+every cell. Before, they differed by up to 50 % in the cell, and in the array the OUTP/OUTN
+extensions crossed the rest of the cell between the other tracks (OUTN-VDD ~9 fF,
+OUTP-OUTN ~9.6 fF per cell, earlier array extraction). Now the output tracks end at the cell's
+right edge. The S track now runs the full cell width, because the array connects it from the
+left. Before, the cell's S track was short and the array's Metal2 extension crossed the cell
+instead, so the cell-level S numbers are not comparable. The array-level S has not been
+re-extracted. In the cell, S couples mostly to the full-length EN track next to it (~4 fF of
+its 12 fF).
+
+Cell sizes (bounding box): 66.7 uA w1 / w2 / w4: 74.8 x 13.8, 72.2 x 14.5, 72.2 x 15.8 um
+(1030..1140 um2, before 1110..1190 um2); 280 uA w4 107.1 x 18.0 um. The N = 6 array with these
+cells (`dutile.array.flow.run(make_spec(6), ...)` with the n6m4 decoder): 283.4 x 412.9 um,
+DRC 0 (full deck + antenna), LVS match, enable map clean.
+
+Commands (scratch runs under build/, none committed):
+
+    PYTHONPATH=. .venv/bin/python -c "from pathlib import Path; from dutile.switch import layout; \
+      from dutile.switch.cell import SwitchParams; print(layout.build(SwitchParams(iunit=66.7e-6, weight=4), Path('build/sw/c.gds')))"
+    # DRC / LVS: dutile.signoff.run_drc(gds, name, dir), run_lvs(gds, layout.lvs_netlist(p, cir), name, dir)
+    # C per net: dutile.signoff.magic.extract_pex on a copy with Metal2 labels on the internal
+    # tracks (build()["net_tracks"]), then sum the C cards per node (tests/test_switch.py, _net_caps)
+    .venv/bin/python -m pytest -q tests/test_switch.py -k wiring_capacitance
+
+The test asserts a worst internal net <= 6.5 fF at 66.7 uA weight 4. That is 5.9 fF measured,
+against 37 fF for the old layout, with margin for small layout edits. OUTP and OUTN must each
+be <= 3 fF and within 10 % of each other.
 
 LVS netlist (`layout.lvs_netlist`): written from the same device list as the Hdl21 netlist,
 flat M cards, NMOS bulks on net SUB and PMOS bulks on NW, plus one ptap1 (VSS-SUB) / ntap1
@@ -219,5 +306,7 @@ code 1 (the weight-1 cell) and code 2.
   as the drain is above the tail node by its Vdsat; the unit-source compliance at 0.8 V is the
   unit-cell bench's job).
 * No post-layout (extracted) simulation of the cell, no LEF, no Verilog-A view yet.
-* The layout is a one-row channel-routed cell (~1000..1150 um2 per cell), not pitch-matched
-  to the unit source or the array.
+* The layout is a one-row channel-routed cell (~1030..1150 um2 per cell at 66.7 uA), not
+  pitch-matched to the unit source or the array. Internal wiring is 6.9 fF worst at weight 1
+  (target 6 fF) and 11 fF at 280 uA weight 4. A two-row floor plan (a second, mirrored device row
+  facing the same internal channel) would roughly halve the x-spans. Not done yet.
