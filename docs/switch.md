@@ -146,8 +146,8 @@ its 12 fF).
 
 Cell sizes (bounding box): 66.7 uA w1 / w2 / w4: 74.8 x 13.8, 72.2 x 14.5, 72.2 x 15.8 um
 (1030..1140 um2, before 1110..1190 um2); 280 uA w4 107.1 x 18.0 um. The N = 6 array with these
-cells (`dutile.array.flow.run(make_spec(6), ...)` with the n6m4 decoder): 283.4 x 412.9 um,
-DRC 0 (full deck + antenna), LVS match, enable map clean.
+cells (`dutile.array.flow.run(make_spec(6), ...)` with the n6m4 decoder, array code at 1f1e40c):
+300.4 x 412.9 um, DRC 0 (full deck + antenna), LVS match, enable map clean.
 
 Commands (scratch runs under build/, none committed):
 
