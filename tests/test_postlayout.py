@@ -113,9 +113,10 @@ def test_tt_three_codes(tt3):
     assert e["summary"]["s22_worst"] < 0
 
 
-@pytest.mark.xfail(strict=True, reason="post-layout FAIL, docs/postlayout.md: the switch cells' "
-                   "gate-driver wiring (16-20 fF per NA/NB/GP/GN/GD net) and the OUTP/OUTN bus "
-                   "capacitance; remove this mark when the extracted array meets the spec")
+@pytest.mark.xfail(strict=True, reason="post-layout FAIL, docs/postlayout.md: the binary cells' tail "
+                   "capacitance / switch gm (codes 1-3 lag 28-48 deg), the latch and driver wiring "
+                   "(+0.8 mA supply), Pout -3.4 dBm; remove this mark when the extracted array "
+                   "meets the spec")
 def test_tt_spec_after_extraction(tt3):
     e, s = tt3
     lim = {r["id"]: r["project_limit"] for r in specmod.load()}

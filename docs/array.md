@@ -45,13 +45,18 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
 * **Tail (S) routing**: a Metal2 strap joins the D bars of a cell's units. A Via2/Via3 stack
   goes to Metal4, and a Metal4 jog goes down to the cell's own Metal5 track (0.9 um pitch, one
   track per cell of a row). Metal5 leaves the ring to the right. A Metal4 channel vertical
-  (one per cell) climbs to the switch cell's S height, and Metal5 plus a stack reach the
-  switch's Metal2 S track, extended out of the cell.
+  (one per cell, 2.0 um pitch) climbs to the switch cell's S height, and Metal5 plus a stack
+  reach the switch's Metal2 S track, extended out of the cell. The tail wire's capacitance is
+  the same for every weight while the switch gm scales with the weight, so a long tail lags
+  the small cells: after Magic extraction (C only) with the binary cells at the top of the
+  column and a 1.0 um channel pitch, the weight-1 tail coupled 38.6 fF to the weight-2 tail
+  and codes 1-3 lagged code 4..63 by ~30 deg (tt). Hence the binary cells sit at the bottom of
+  the column, next to the binary unit row, and the channel pitch is 2.0 um.
 * **Switch cells** (dutile/switch layout, instantiated by copying its generated GDS): one per
   DAC cell, stacked in one column above the matrix. The unary cells take the slots of
   `order.column_slots` (T[0] near the middle, then alternately above and below, so the mean
-  LO delay of the cells switched on hardly moves with the code; see LO skew below), and the
-  binary cells sit on top. Each port track (Metal2) is extended to the right:
+  LO delay of the cells switched on hardly moves with the code; see LO skew below), above the
+  binary cells at the bottom (short tails, above). Each port track (Metal2) is extended to the right:
   * OUTP and OUTN go to a Via2..Via4 + TopVia1 stack under two TopMetal1 buses, 2.5 um wide
     with 2.0 um spacing. Every cell uses the same stack on the same bus pair.
   * LO, LOB, VDD and VSS go to Metal3 buses, 1 um wide.
