@@ -379,12 +379,14 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
 def op_check(spec: DacSpec, text: str, run_dir: Path, code: int | None = None,
              corner: kit.Corner | None = None) -> dict:
     """ngspice operating point of the view in the transient bench's DC conditions (LO high)
-    at `code` (default full): returns {"ok", "i_vdd", "v": {outp, outn, iref}}."""
+    at `code` (default full), latches transparent (benches.static_latch_view: a plain op of
+    the bistable latches may settle either way, view for view): returns {"ok", "i_vdd",
+    "v": {outp, outn, iref}}."""
     from ..array import netlist as an
     from . import benches
     run_dir = Path(run_dir)
     kit.prepare_spice_rundir(run_dir)
-    (run_dir / "array.sp").write_text(text)
+    (run_dir / "array.sp").write_text(benches.static_latch_view(text))
     arr = an.generate(spec)
     code = 2 ** spec.bits - 1 if code is None else code
     corner = corner or kit.Corner()

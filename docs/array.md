@@ -185,41 +185,29 @@ another owner) drops them on its tied inputs.
 
 ## Sign-off (kit KLayout DRC full deck + antenna deck without density, kit LVS deep mode)
 
-Measured by `pytest -q -s -m long --durations=0 tests/test_array_layout_sizes.py` at
-commit dab1f5e. That includes the antenna diodes, I_FS 4.2 mA (d056b36) and the switch
-cells of 2383dad (gate-load trim not below 0.3 um). The run took 10:06-10:36 UTC: **9
-passed** in 1809 s, on a shared 8-core host at load 22-37. Each case runs
-`dutile.array.flow.run`:
-* decoder Yosys + OpenROAD + Icarus (all codes);
-* GDS with the decoder merged;
-* LVS view;
-* kit DRC, full deck plus the antenna deck;
-* kit LVS;
-* wiring trace, Magic LEF, OpenROAD read.
+Measured by `pytest -q -s -m long --durations=0 tests/test_array_layout_sizes.py` at commit
+9e9aed5 (the re-laid switch cells of d2b0668, the binary cells at the bottom of the column and
+the 2.0 um tail channel of 1f1e40c, the VBC branch at iunit/k of 14efb29), in a clean worktree,
+12:57-13:51 UTC: **9 passed** in 3214 s on a shared 8-core host (load 15-30). Each case runs
+`dutile.array.flow.run`: decoder Yosys + OpenROAD + Icarus (all codes), GDS with the decoder
+merged, LVS view, kit DRC full deck plus the antenna deck, kit LVS, wiring trace, Magic LEF,
+OpenROAD read. Area = GDS bounding box; times in s on that loaded host.
 
-The antenna deck ran in every case (its log) and reported nothing. The kit antenna diodes,
-one per decoder input (6-10 per size, 62 in all), are in every layout and LVS view, and LVS
-matches. Sizes use the default split and the default unit current (now from I_FS 4.2 mA)
-unless noted. Area = GDS bounding box:
+| size | iunit | array (um) | area mm2 (limit 0.6) | kit DRC incl. antenna | kit LVS | LEF pins (OpenROAD) | decoder PnR s | DRC s | LVS s |
+|---|---|---|---|---|---|---|---|---|---|
+| N=4 msb 2 | 280.0 uA | 373.37 x 180.53 | 0.0674 | 0 | match | 13 | 37.5 | 202.0 | 24.5 |
+| N=4 msb 2 | 60 uA (test case) | 203.07 x 168.42 | 0.0342 | 0 | match | 13 | 31.8 | 259.4 | 30.8 |
+| N=5 msb 3 | 135.5 uA | 392.39 x 244.48 | 0.0959 | 0 | match | 14 | 39.9 | 350.0 | 43.6 |
+| N=6 msb 4 | 66.7 uA | 300.43 x 412.85 | 0.1240 | 0 | match | 15 | 61.9 | 207.5 | 16.5 |
+| N=6 msb 3 | 66.7 uA | 441.75 x 260.41 | 0.1150 | 0 | match | 15 | 23.8 | 106.9 | 16.4 |
+| N=6 msb 5 | 66.7 uA | 330.43 x 654.65 | 0.2163 | 0 | match | 15 | 48.9 | 114.7 | 18.8 |
+| N=7 msb 4 | 33.1 uA | 365.85 x 432.10 | 0.1581 | 0 | match | 16 | 31.3 | 226.7 | 27.9 |
+| N=8 msb 5 | 16.5 uA | 771.29 x 678.27 | 0.5231 | 0 | match | 17 | 50.9 | 147.0 | 19.6 |
 
-| size | iunit | array (um) | area mm2 (limit 0.6) | decoder (die um) | antenna diodes | kit DRC incl. antenna | kit LVS | T/B -> site trace | LEF pins (OpenROAD) | decoder PnR s | DRC s | LVS s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| N=4 msb 2 | 280.0 uA | 364.71 x 185.14 | 0.0675 | m2l2 45.59 | 6 | 0 | match | ok | 13 | 57.2 | 173.8 | 17.7 |
-| N=4 msb 2 | 69.8 uA | 195.71 x 176.40 | 0.0345 | m2l2 45.59 | 6 | 0 | match | ok | 13 | 28.6 | 128.2 | 16.1 |
-| N=5 msb 3 | 135.5 uA | 379.73 x 258.83 | 0.0983 | m3l2 55.65 | 7 | 0 | match | ok | 14 | 35.6 | 138.2 | 10.2 |
-| N=6 msb 4 | 66.7 uA | 281.07 x 439.97 | 0.1237 | m4l2 69.02 | 8 | 0 | match | ok | 15 | 45.4 | 140.3 | 12.7 |
-| N=6 msb 3 | 66.7 uA | 428.09 x 276.36 | 0.1183 | m3l3 58.72 | 8 | 0 | match | ok | 15 | 32.9 | 126.4 | 11.4 |
-| N=6 msb 5 | 66.7 uA | 296.07 x 705.69 | 0.2089 | m5l1 82.04 | 8 | 0 | match | ok | 15 | 49.2 | 93.5 | 12.0 |
-| N=7 msb 4 | 33.1 uA | 345.49 x 460.81 | 0.1592 | m4l3 71.49 | 9 | 0 | match | ok | 16 | 37.8 | 124.2 | 12.1 |
-| N=8 msb 5 | 16.5 uA | 734.93 x 732.50 | 0.5383 | m5l3 86.12 | 10 | 0 | match | ok | 17 | 47.7 | 134.7 | 19.5 |
-
-The long file's LO-skew test (N = 6 msb 5, extracted without the diodes) passed in the same
-run: 19.22 ps over 32 cells, mean-delay drift over the codes 1.13 ps (was 19.33 / 1.15 at
-69.8 uA). The antenna deck alone takes about 12 s on the N = 6 array.
-
-Against the previous table, N = 6 msb 4 went from 444.04 to 439.97 um tall at 66.7 uA. N = 8
-went from 727.7 x 735.7 to 734.9 x 732.5 um (0.538 mm2, limit 0.6). The diodes use the free
-strip between the decoder and the array's top edge, so they add no area.
+The wiring trace (every T/B output to its cell's EN, every cell's units to its switch S) passed
+at every size. The LO-skew test of the same file (N = 6 msb 5, extracted without the antenna
+diodes) passed: 13.74 ps over 32 cells, the mean LO delay of the cells switched on drifts by
+0.68 ps over the codes (19.22 / 1.13 ps with the binary cells at the top).
 
 An earlier run of the same test at 6db159b (09:25-09:51 UTC) had 3 passed and 6 failed.
 All six failures had one cause: the switch cells of d056b36, whose gate-load trim devices
