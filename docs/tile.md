@@ -91,40 +91,42 @@ Because Activ and GatPoly share the same free area, the tile has little slack on
 
 ## Figures (measured)
 
-Measured by `.venv/bin/python -m dutile build --bits 6 --out build/helper8/n6m4 --stage tile`
-(07:46-07:49 UTC, 8-core host shared with other jobs, load average ~20), on the array built by
-the same command's `--stage decoder,array` from the current code and the balun of
-build/n6m4/balun (copied):
+Measured by `PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage array,tile`
+(14:03-14:15 UTC, commit a8e9769: re-laid switch cells, binary cells at the column
+bottom, 2.0 um tail channel; balun of the `balun` stage of 11:2x UTC, I_FS 4.2 mA), shared
+8-core host:
 
 | figure | value |
 |---|---|
-| tile bounding box | 945.72 x 582.81 um |
-| tile area | **0.5512 mm2** (spec row `area`: <= 0.6 mm2) |
-| array / balun placed at | (0, 0)-(281.07, 444.04) / (304.07, 0)-(945.72, 582.81) |
-| OUTP / OUTN route | TopMetal2, 4.0 um, 106.405 / 106.405 um, 2 / 2 TopVia2 |
-| OUTP / OUTN tap height on the bus | 307.355 / 279.955 um (balun pins at 363.31 / 219.5 um) |
-| kit DRC, full deck (main + maximal) **with density** | **0 violations** (591 distinct rules logged as executed by the main and maximal decks, 37 by the density deck; none reported) |
-| kit LVS, deep, pins and device sizes | **match** (14 top-level pins on both sides) |
-| LEF (Magic `lef write -hide`), read by OpenROAD | 945.72 x 582.81 um, 14 pins |
-| stage time | 211 s: layout 0.2, fill 4.6, DRC 125.3, LVS 75.1, LEF 2.3, OpenROAD 0.2 |
+| tile bounding box | 990.79 x 582.81 um (prBoundary outline) |
+| tile area | **0.5774 mm2** (spec row `area`: <= 0.6 mm2, margin 0.023 mm2) |
+| array / balun placed at | (0, 19.25) 300.43 x 412.85 / (325.43, 0)-(860.79, 582.81); fill strip 860.79-990.79 |
+| OUTP / OUTN route | TopMetal2, 4.0 um, 117.105 / 117.105 um, 2 / 2 TopVia2 |
+| OUTP / OUTN tap height on the bus | 296.655 / 290.655 um (balun pins at 363.31 / 219.5 um) |
+| kit DRC, full deck **with density** and antenna | **0 violations** |
+| kit LVS, deep, pins and device sizes | **match** (14 top-level pins) |
+| LEF (Magic `lef write -hide`), read by OpenROAD | 990.79 x 582.81 um, 14 pins |
 
-Density (the kit density deck's own log; our `fill.densities` gives the same to 0.01 %):
+**Fill strip.** The blocks leave too little free area for the kit's global Activ (35 %) and
+GatPoly (15 %) minima (the balun is ~1/3 inductor, no fill): without it the filled tile
+measured Activ/GatPoly margin -2.06 %. `dutile.tile.flow` widens the tile by an empty strip
+right of the balun until the tighter of the two clears its minimum by 0.3 % (tries: 0 um
+-2.06 %, 20 um -1.46 %, 85 um +0.26 %, 95 um +0.28 %, 130 um +0.61 %). With the previous
+array (281 um wide, switch cells of the first layout) 105 um sufficed (0.5516 mm2).
+
+Density (the kit density deck's own log; our `fill.densities` gives the same):
 
 | layer | density | kit limits (global) |
 |---|---|---|
-| Activ | 35.62 % | 35 .. 55 % (AFil.g/g1; 800 um windows AFil.g2/g3 25 .. 65 %) |
-| GatPoly | 15.75 % | >= 15 % (GFil.g) |
-| Metal1 | 42.87 % | 35 .. 60 % (M1.j/k; windows MxFil.h/k 25 .. 75 %) |
-| Metal2 | 42.27 % | 35 .. 60 % |
-| Metal3 | 42.12 % | 35 .. 60 % |
-| Metal4 | 45.50 % | 35 .. 60 % |
-| Metal5 | 50.14 % | 35 .. 60 % |
-| TopMetal1 | 32.88 % | 25 .. 70 % (TM1.c/d) |
-| TopMetal2 | 48.03 % | 25 .. 70 % (TM2.c/d) |
-
-Fill placed: Activ 0.1895 mm2, GatPoly 0.0825 mm2, Metal1..5 0.225-0.251 mm2 each,
-TopMetal1 0.1305 mm2, TopMetal2 0.1526 mm2; GatPoly strip width 1.75 um (margin 0.62 % on the
-tighter of Activ/GatPoly).
+| Activ | 36.27 % | 35 .. 55 % (AFil.g/g1) |
+| GatPoly | 15.61 % | >= 15 % (GFil.g) |
+| Metal1 | 45.77 % | 35 .. 60 % |
+| Metal2 | 44.49 % | 35 .. 60 % |
+| Metal3 | 44.94 % | 35 .. 60 % |
+| Metal4 | 47.53 % | 35 .. 60 % |
+| Metal5 | 51.30 % | 35 .. 60 % |
+| TopMetal1 | 35.41 % | 25 .. 70 % |
+| TopMetal2 | 50.39 % | 25 .. 70 % |
 
 Antenna: the tile sign-off runs the kit's optional antenna deck too (`run_drc(...,
 density=True, antenna=True)`, i.e. `run_drc.py --antenna`); `run_drc` fails unless the antenna
@@ -178,24 +180,15 @@ Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, sa
 ## Known limits / not done
 
 * The two taps sit at different heights on their buses (the split that clears the array's
-  TopMetal2 decoder-supply straps): OUTP taps its bus 27.4 um higher than OUTN.  That is
-  ~11 squares of 2.5 um TopMetal1 (~0.2 ohm) against a ~300 ohm differential load; the routes
+  TopMetal2 decoder-supply straps): OUTP taps its bus 6.0 um higher than OUTN.  That is
+  ~2.4 squares of 2.5 um TopMetal1 (~0.05 ohm) against a ~300 ohm differential load; the routes
   themselves are equal.
-* Activ and GatPoly global densities have margins of 0.6 % and 0.75 %: about 32 % of the tile
-  is inductor with no fill.  A block change that removes free area could need a wider tile;
-  the flow then fails on DRC (AFil.g / GFil.g), it does not pass silently.
+* Activ and GatPoly global densities need the fill strip (above): 130 um, 0.076 mm2 of the
+  tile. A layout that leaves more free area inside the blocks, or an Activ/GatPoly fill that
+  reaches a higher density, would give that area back.
 * The fill over the array and the decoder is new floating metal that the array's extracted
   views (LO skew, characterisation) did not see; the post-extraction part of issue 8 should
   extract the filled tile.
-* At the new default unit current (I_FS 4.2 mA, 66.7 uA at N = 6, commit d056b36) the
-  weight-1 switch cell's gate-load trim devices MGLP/MGLN are 0.2 um wide. dutile/switch/layout.py
-  draws them with the kit nmos PCell under a 0.3 um contacted width. The array (and so
-  the tile) then fails kit DRC inside `dutile_sw_i667_w1` (Act.c 2, Gat.d 2, Gat.f 1,
-  M1.b 12) and kit LVS (MGLP/MGLN extracted W 0.215 / L 0.128 against 0.2 / 0.13, nets
-  GP/GN of that cell). This belongs to the switch owner. The tile figures above are from
-  the run before that change.
-* build/n6m4/array at the time of writing is an older array build (05:41, decoder inputs on its
-  right edge, facing the balun); the tile refuses array pins that are not on its top, bottom or
-  left edge.  The figures above use the array the current code builds (pins on the top edge).
-* Only the "Tile" part of issue 8 is done here (no post-extraction re-simulation, no CI
-  summary).
+* Post-extraction: the array is extracted and re-simulated on its own with the balun's
+  extracted view (docs/postlayout.md, it fails the spec); the filled tile as one extraction
+  was not run.
