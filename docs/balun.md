@@ -127,24 +127,31 @@ Reproduce: `.venv/bin/python -m dutile build --bits 6 --stage balun` (build/n6m4
 
 ### 2.5 GHz, post-layout values, EXTRACTED view (the signed-off figures, all 9 cap x res corners)
 
+I_FS 4.202 mA, DAC admittance 33.9 uS + 78.4 fF per side (yout bench, tt, mid code); balun
+stage run of 2026-12-16 ~11:25 UTC (`dutile build --bits 6`, build/n6m4/balun/balun.md).
+
 | cap | res | imbalance dB | phase err deg | S22 (DAC) dB | Pout dBm | v(OUTP)/v(OUTN) | imbalance (DAC) dB | phase err (DAC) deg | Z DAC load ohm | Gp dB | 2f0 CM dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | typ | +0.02 | +2.71 | -20.4 | -2.20 | 0.943 | -0.03 | +6.53 | 317-73j | -3.12 | -19.2 |
-| typ | bcs | +0.05 | +2.69 | -22.5 | -2.39 | 0.951 | +0.03 | +6.11 | 311-70j | -3.22 | -19.0 |
-| typ | wcs | -0.00 | +2.72 | -18.9 | -2.03 | 0.936 | -0.08 | +6.92 | 323-76j | -3.03 | -19.3 |
-| bcs | typ | +0.45 | +3.51 | -17.3 | -2.08 | 0.906 | +0.44 | +10.67 | 335-40j | -3.24 | -19.6 |
-| bcs | bcs | +0.48 | +3.48 | -18.1 | -2.29 | 0.917 | +0.51 | +10.12 | 328-38j | -3.35 | -19.5 |
-| bcs | wcs | +0.43 | +3.53 | -16.5 | -1.91 | 0.896 | +0.37 | +11.17 | 342-41j | -3.15 | -19.8 |
-| wcs | typ | -0.46 | +1.57 | -17.0 | -2.42 | 0.940 | -0.80 | +3.14 | 294-99j | -3.03 | -18.7 |
-| wcs | bcs | -0.43 | +1.56 | -18.1 | -2.60 | 0.948 | -0.73 | +2.78 | 288-95j | -3.13 | -18.6 |
-| wcs | wcs | -0.48 | +1.58 | -16.1 | -2.27 | 0.933 | -0.86 | +3.48 | 298-102j | -2.94 | -18.8 |
+| typ | typ | +0.03 | +2.60 | -16.9 | -2.44 | 0.946 | +0.09 | +6.51 | 317-69j | -2.95 | -20.6 |
+| typ | bcs | +0.05 | +2.57 | -17.8 | -2.58 | 0.949 | +0.11 | +6.16 | 312-67j | -3.03 | -20.5 |
+| typ | wcs | +0.01 | +2.63 | -16.2 | -2.31 | 0.943 | +0.07 | +6.82 | 321-71j | -2.88 | -20.7 |
+| bcs | typ | +0.47 | +3.29 | -12.6 | -2.37 | 0.926 | +0.72 | +10.38 | 329-27j | -3.05 | -21.0 |
+| bcs | bcs | +0.49 | +3.26 | -13.0 | -2.52 | 0.931 | +0.75 | +9.91 | 323-26j | -3.13 | -20.9 |
+| bcs | wcs | +0.46 | +3.32 | -12.3 | -2.25 | 0.922 | +0.70 | +10.80 | 333-28j | -2.99 | -21.1 |
+| wcs | typ | -0.47 | +1.62 | -16.6 | -2.68 | 0.924 | -0.74 | +4.11 | 293-103j | -2.89 | -20.2 |
+| wcs | bcs | -0.45 | +1.59 | -17.5 | -2.81 | 0.928 | -0.71 | +3.80 | 289-100j | -2.97 | -20.1 |
+| wcs | wcs | -0.49 | +1.64 | -15.8 | -2.56 | 0.920 | -0.76 | +4.39 | 296-106j | -2.82 | -20.3 |
 
 | figure | limit | worst | corner | margin |
 |---|---|---|---|---|
-| imbalance | abs <= 0.5 dB | -0.48 | wcs-wcs | +0.02 |
-| phase error | abs <= 5 deg | +3.53 | bcs-wcs | +1.47 |
-| S22, DAC at the inputs | <= -10 dB | -16.11 | wcs-wcs | +6.11 |
-| Pout at full code | >= -3 dBm | -2.60 | wcs-bcs | +0.40 |
+| imbalance | abs <= 0.5 dB | -0.49 | wcs-wcs | +0.01 |
+| phase error | abs <= 5 deg | +3.32 | bcs-wcs | +1.68 |
+| S22, DAC at the inputs | <= -10 dB | -12.3 | bcs-wcs | +2.3 |
+| Pout at full code | >= -3 dBm | -2.81 | wcs-bcs | +0.19 |
+
+Layout 537 x 583 um (0.313 mm2), kit DRC clean (full deck, no density), LVS match, the four
+spirals match their models (geometry check). The paragraph below is from the 4.4 mA design
+(before d056b36), kept for the record.
 
 Schematic loop values, schematic view, worst of 9: imbalance 0.47 dB, phase 3.15 deg, S22
 -14.9 dB, Pout -2.88 dBm.  Layout 642 x 583 um (0.374 mm2; Cb grew to 12.1 pF), kit DRC clean
