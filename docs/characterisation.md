@@ -131,3 +131,10 @@ Read with it:
   weight-1 cell, docs/switch.md).
 * This is the schematic array. After extraction the array fails (docs/postlayout.md).
 * The MC covers mismatch at tt only; corners x mismatch were not run.
+
+## Datasheets as generated (docs/datasheets/)
+`n6m4.md` is the run above (every code, 20-run MC, decoder at every corner). `n4m2.md`,
+`n5m3.md`, `n7m4.md` are the short form (`--codes short --mc 3 --jobs 2`, 13:30-14:30 UTC,
+at the code of a8e9769 / 14efb29 for the netlists; no decoder bench: the decoder stage was not
+built for those sizes, so their supply row is without the decoder's ~0.2-0.3 mA). The PNG plots
+are build products (build/<size>/characterise/).
