@@ -134,7 +134,11 @@ Read with it:
 
 ## Datasheets as generated (docs/datasheets/)
 `n6m4.md` is the run above (every code, 20-run MC, decoder at every corner). `n4m2.md`,
-`n5m3.md`, `n7m4.md` are the short form (`--codes short --mc 3 --jobs 2`, 13:30-14:30 UTC,
+`n5m3.md`, `n7m4.md`, `n8m5.md` are the short form (`--codes short --mc 3 --jobs 2`, 13:30-14:30 UTC,
 at the code of a8e9769 / 14efb29 for the netlists; no decoder bench: the decoder stage was not
 built for those sizes, so their supply row is without the decoder's ~0.2-0.3 mA). The PNG plots
 are build products (build/<size>/characterise/).
+
+N = 8 (16.5 uA) fails two rows as the generic spec check applies them: INL 0.95 LSB in its own
+8-bit LSB (0.24 LSB at the 6-bit scale the brief's row is written for) and AM-PM 5.38 deg at ff
+(limit 5). N = 4, 5, 7 pass every row.

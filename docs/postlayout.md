@@ -40,6 +40,25 @@ session's (`build/pl1`, `build/pl3`, scratch).
 32 -29.9, 48 -29.1, 63 -29.5. Codes 4..63 stay within 3.1 deg; codes 1-3 (the binary cells
 alone) lag by 28-48 deg.
 
+### ff-bcs-bcs and ss-wcs-wcs, layout (c)
+
+`python -m dutile.characterise.postlayout --corners ff-bcs-bcs,ss-wcs-wcs --codes
+0,1,2,3,4,8,16,32,48,63 --jobs 5 --schematic-json build/n6m4/characterise_full/results.json`
+(14:41-14:50 UTC; schematic column = the full characterisation of docs/characterisation.md).
+
+| figure | limit | ff schematic | ff extracted | ss schematic | ss extracted |
+|---|---|---|---|---|---|
+| Pout full code (dBm) | >= -3 | -2.09 | -2.96 PASS | -2.14 | -4.14 FAIL |
+| supply, max over codes (mA) | <= 6 | 5.63 | 6.49 FAIL | 5.55 | 6.22 FAIL |
+| INL best fit (LSB) | <= 0.5 | 0.157 | 0.259 PASS | 0.181 | 0.734 FAIL |
+| DNL / step (LSB) | <= 0.5 | 0.112 | 0.244 PASS | 0.107 | 0.465 PASS |
+| AM-PM (deg) | <= 5 | 1.13 | 41.6 FAIL | 4.20 | 56.1 FAIL |
+| HD2 worst code (dBc) | <= -25 | -35.3 | -23.5 FAIL | -30.4 | -22.8 FAIL |
+| S22 worst (dB) | <= -10 | -12.7 | -14.4 PASS | -15.8 | -8.4 FAIL |
+
+At ss the lag of the small cells also bends the INL (0.73 LSB) and the output capacitance
+detunes the balun (S22 -8.4 dB, Pout -4.1 dBm).
+
 ## What was found and fixed
 1. **Switch-cell wiring** (a -> b). The first switch layout put every device in one row and
    every net on one Metal2 track spanning its terminals over a ~68 um cell: 20-37 fF per latch
@@ -75,7 +94,6 @@ alone) lag by 28-48 deg.
   admittance from the extracted array when it exists.
 * **HD2 worst** is at code 1 (the lagging weight-1 cell), -22.2 dBc; the full-code HD2 is
   -32.8 dBc.
-* Only tt was run on the final layout; ff/ss post-layout decks were run for layout (a) only.
 * Resistance is not extracted. The LO spine skew (R and C, dutile/array/skew.py) is measured
   apart: docs/array.md.
 
