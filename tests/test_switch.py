@@ -91,7 +91,9 @@ def test_switch_fundamental_tt(corners_bench):
     # The weight-1 cell carries it on the smallest current: measured 1.111 / 1.098 / 1.126
     # (tt/ff/ss) against 1.065 / 1.058 / 1.073 for the weight-4 cell at 66.7 uA, i.e. the LSB
     # is ~0.05 LSB heavy (DNL, against 0.5 LSB); the array INL/DNL rows carry the spec.
-    assert 0.95 <= r["fund_ratio_act"] <= 1.15, r["fund_ratio_act"]
+    # Bounds: no current lost (>= 1.00: the steered current all reaches the outputs) and the
+    # feedthrough no more than 2 points above the measured 1.111 at tt.
+    assert 1.00 <= r["fund_ratio_act"] <= 1.13, r["fund_ratio_act"]
     assert abs(r["sym_db"]) <= 0.1
     assert abs(r["duty"] - 0.5) <= 0.01
     assert r["cross_min"] >= 0.6          # make-before-break: GP/GN cross above VDD/2
