@@ -215,10 +215,10 @@ def _switch_cells(ly, spec: DacSpec, weights, tmp: Path) -> dict:
     """Build each switch weight with dutile.switch.layout and copy it into `ly`."""
     import klayout.db as db
     from ..switch import layout as sl
-    from ..switch.cell import SwitchParams
+    from ..switch.cell import array_params
     out = {}
     for w in weights:
-        p = SwitchParams(iunit=spec.iunit, weight=w)
+        p = array_params(spec.iunit, w, spec.unary_weight)
         f = Path(tmp) / f"{p.name}.gds"
         sl.build(p, f)
         src = db.Layout()

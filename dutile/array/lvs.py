@@ -68,7 +68,7 @@ def antenna_diodes(a: ArrayLayout) -> list[str]:
 
 
 def netlist(a: ArrayLayout) -> str:
-    from ..switch.cell import devices, SwitchParams
+    from ..switch.cell import devices, array_params
     from ..switch.layout import tap_counts
     p = a.unit_params
     unit = _m_lines(ucn.UnitSource(p, "u").cdl())
@@ -88,7 +88,7 @@ def netlist(a: ArrayLayout) -> str:
                 # Mxs x VBN VSS VSS ... / Mxc D VBC x VSS ...
                 m = {"x": f"x_{c.label}_{u}", "D": s, "VBN": "IREF"}
                 out.append(" ".join([f"{f[0]}_{c.label}_{u}"] + [m.get(t, t) for t in f[1:5]] + f[5:]))
-        sp = SwitchParams(iunit=a.spec.iunit, weight=c.weight)
+        sp = array_params(a.spec.iunit, c.weight, a.spec.unary_weight)
         pm = {"OUTP": "OUTP", "OUTN": "OUTN", "VDD": "VDD", "VSS": "VSS", "S": s, "LO": "LO",
               "LOB": "LOB", "EN": c.en}
         nw = f"nw_{c.label}"

@@ -93,7 +93,7 @@ def code_levels(spec: DacSpec, code: int) -> dict:
 
 
 def generate(spec: DacSpec, sz: dict | None = None) -> ArrayNetlist:
-    from ..switch.cell import SwitchParams, spice_netlist
+    from ..switch.cell import array_params, spice_netlist
     from ..unitcell import netlist as ucn, sizing
     from ..unitcell.benches import L_VBC, vbc_diode_width
 
@@ -108,7 +108,7 @@ def generate(spec: DacSpec, sz: dict | None = None) -> ArrayNetlist:
     parts.append(_flat(ucn.UnitSource(up, unit_name).spice()))
     sw_names = {}
     for w in sorted({spec.unary_weight} | {2 ** i for i in range(spec.lsb)}):
-        p = SwitchParams(iunit=spec.iunit, weight=w)
+        p = array_params(spec.iunit, w, spec.unary_weight)
         sw_names[w] = p.name
         parts.append(_flat(spice_netlist(p)))
 

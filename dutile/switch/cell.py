@@ -45,58 +45,70 @@ W_CHAIN = 1.0e-6           # switch width the minimum-size gate chain is drawn f
 # code 0 to 63 without compensation.  K_COMP is the area that keeps it flat (docs/switch.md table).
 K_COMP = 0.05e-12 / 69.8e-6
 L_COMP = 0.26e-6
-# Gate-load trim of cells narrower than W_CHAIN: this share of the missing width.  The switch
-# bench alone centres at 1.0 (w1 vs w4: +0.2 / +1.0 / -1.1 deg tt/ff/ss); in the array (unit
-# source tails, the balun's load) the weight-1 cell then lagged 1.2 / -0.2 / 3.6 deg: 0.6
-# centres the array (docs/switch.md).
-GATE_LOAD_FRACTION = 0.6           # compensation gate length: overlap a smaller share than at L_MIN
+# Gate-load trim: a cell whose switch is narrower than the switch its gate chain is drawn for
+# (the binary LSB cells in an array, which carry the unary cell's chain) gets a dummy gate of
+# this share of the missing width on GP and GN.  Swept on the switch bench (N = 6, 66.7 uA,
+# weight 1 against weight 4, tt / ff / ss): 0.6 leads 2.3 / 1.8 / 2.9 deg, 0.8 leads 1.0 / 0.8 /
+# 1.2, 1.0 lags 0.5 / 0.3 / 0.6 (docs/switch.md).
+GATE_LOAD_FRACTION = 0.9           # share of the missing switch width: centres the weight-1 and weight-2
+                                   # cells on the unary cell at tt/ff/ss (switch bench, docs/switch.md)
 
 
 @dataclass(frozen=True)
 class SwitchParams:
     iunit: float = 70e-6      # unit (LSB) current, A
     weight: int = 1           # unit sources behind this cell (1, 2, 4, ... 2^lsb)
+    chain_weight: int = 0     # weight whose switch the gate chain is drawn for (0: this cell's
+                              # own); the array gives every cell the unary cell's chain
     l_sw: float = L_MIN       # switch length
     j_switch: float = J_SWITCH  # switch current density, A per metre of width
-    # logic sizes (m); the GP/GN drivers scale with the switch width
+    # logic sizes (m); the NOR drivers scale with the chain's switch width
     wn_logic: float = 0.3e-6    # latch / dump inverter nmos
     wp_logic: float = 0.4e-6    # latch / dump inverter pmos
-    wn_nand: float = 0.5e-6     # NAND series nmos (sets the rising gate edge with the driver pmos)
-    wp_nand: float = 0.3e-6     # NAND parallel pmos
     wn_aoi: float = 0.3e-6      # AOI22 (dump gate) nmos
     wp_aoi: float = 0.6e-6      # AOI22 (dump gate) series pmos
-    k_drv_p: float = 0.4        # driver pmos width / switch width
-    k_drv_n: float = 0.15       # driver nmos width / switch width
+    k_nor_p: float = 0.8        # NOR series pmos width / chain switch width (strong rising edge)
+    k_nor_n: float = 0.15       # NOR LO nmos width / chain switch width (weak falling edge)
     k_comp: float = K_COMP      # output-compensation gate area per ampere of cell current (0: none)
 
     def __post_init__(self):
         if not 1e-6 <= self.iunit <= 500e-6:
             raise ValueError(f"switch: iunit {self.iunit:g} A outside 1 uA..500 uA")
-        if self.weight < 1 or self.weight & (self.weight - 1) or self.weight > 256:
-            raise ValueError(f"switch: weight {self.weight} is not a power of two in 1..256")
+        for w in (self.weight, self.chain_weight or 1):
+            if w < 1 or w & (w - 1) or w > 256:
+                raise ValueError(f"switch: weight {w} is not a power of two in 1..256")
+        if self.chain_weight and self.chain_weight < self.weight:
+            raise ValueError(f"switch: chain weight {self.chain_weight} below the cell weight {self.weight}")
 
     @property
     def current(self) -> float:
         return self.iunit * self.weight
 
+    def _w_sw(self, weight: int) -> float:
+        return _snap(max(W_MIN, self.iunit * weight / self.j_switch))
+
     @property
     def w_switch(self) -> float:
-        return _snap(max(W_MIN, self.current / self.j_switch))
+        return self._w_sw(self.weight)
 
     @property
-    def w_drv_p(self) -> float:   # strong pull-up: fast rising gate edge
-        return _snap(max(0.4e-6, self.k_drv_p * self.w_switch))
+    def w_chain(self) -> float:
+        """Switch width the gate chain is drawn for: at least W_CHAIN."""
+        return max(W_CHAIN, self._w_sw(self.chain_weight or self.weight))
 
     @property
-    def w_drv_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
-        return _snap(max(W_MIN, self.k_drv_n * self.w_switch))
+    def w_nor_p(self) -> float:   # strong pull-up (two in series): fast rising gate edge
+        return _snap(max(0.4e-6, self.k_nor_p * self.w_chain))
+
+    @property
+    def w_nor_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
+        return _snap(max(W_MIN, self.k_nor_n * self.w_chain))
 
     @property
     def scale(self) -> float:
-        """Gate-chain scale: NAND, AOI and driver widths follow the switch width (1 at 1 um) so
-        that cells of every weight have the same LO-to-output delay (no weight-dependent phase,
-        which would be code-dependent phase, i.e. AM-PM)."""
-        return max(1.0, self.w_switch / W_CHAIN)
+        """Gate-chain scale: the latch output inverters that drive the NOR inputs follow the
+        chain's switch width (1 at 1 um)."""
+        return self.w_chain / W_CHAIN
 
     def ws(self, w: float) -> float:
         return _snap(w * self.scale)
@@ -104,11 +116,10 @@ class SwitchParams:
     @property
     def w_gate_load(self) -> float:
         """Dummy gate width on GP and GN (S/D on VSS) of a cell whose switch is narrower than
-        W_CHAIN: its gate chain is clamped at the minimum sizes drawn for a W_CHAIN switch, so
-        without this load its gate edges are early and the cell leads the unary cells (weight 1
-        at 69.8 uA: 3.2 deg at tt, 3.5 ff, 2.3 ss; with 0.3 um: docs/switch.md table)."""
-        missing = W_CHAIN - self.w_switch
-        if missing <= 0:
+        the switch its gate chain is drawn for, so that every cell's chain sees the same load
+        and every cell switches at the same instant (no code-dependent phase: AM-PM)."""
+        missing = self.w_chain - self.w_switch
+        if missing <= 1e-12:
             return 0.0
         # not narrower than W_MIN: the cell layout draws contacted devices of >= 0.3 um (a 0.2 um
         # PCell broke Act.c/Gat.d/M1.b and LVS W in the weight-1 cell at 66.7 uA)
@@ -121,7 +132,15 @@ class SwitchParams:
     @property
     def name(self) -> str:
         cp = "" if self.k_comp == K_COMP else f"_k{round(self.k_comp * 1e6)}"
-        return f"dutile_sw_i{round(self.iunit * 1e7):d}_w{self.weight}{cp}"
+        ch = f"_c{self.chain_weight}" if self.chain_weight and self.chain_weight != self.weight else ""
+        return f"dutile_sw_i{round(self.iunit * 1e7):d}_w{self.weight}{ch}{cp}"
+
+
+def array_params(iunit: float, weight: int, unary_weight: int) -> SwitchParams:
+    """The switch cell of weight `weight` in an array whose unary cells have `unary_weight`:
+    every cell carries the unary cell's gate chain (same sizes, same wiring, same delay), the
+    binary cells with the gate-load trim for their narrower switch."""
+    return SwitchParams(iunit=iunit, weight=weight, chain_weight=max(weight, unary_weight))
 
 
 def _snap(w: float) -> float:
@@ -157,29 +176,27 @@ def devices(p: SwitchParams) -> list[Dev]:
     """The cell's devices in placement order (layout uses the same list)."""
     wn, wp, L = p.wn_logic, p.wp_logic, L_MIN
     nm: list[Dev] = [
-        # latch A (transparent while LO low): EN -> QP
+        # latch A (transparent while LO low): EN -> XA -> QPB (scaled: drives the NOR) -> QP
         Dev("MNAT", "n", wn, L, "XA", "LOB", "EN"),
         Dev("MNAF", "n", wn, L, "XA", "LO", "QP"),
-        Dev("MNA1", "n", wn, L, "QPB", "XA", "VSS"),
-        Dev("MNA2", "n", p.ws(wn), L, "QP", "QPB", "VSS"),
-        # latch B (transparent while LO high): QP -> QN
+        Dev("MNA1", "n", p.ws(wn), L, "QPB", "XA", "VSS"),
+        Dev("MNA2", "n", wn, L, "QP", "QPB", "VSS"),
+        # latch B (transparent while LO high): QP -> XB -> QNB (scaled) -> QN
         Dev("MNBT", "n", wn, L, "XB", "LO", "QP"),
         Dev("MNBF", "n", wn, L, "XB", "LOB", "QN"),
-        Dev("MNB1", "n", wn, L, "QNB", "XB", "VSS"),
-        Dev("MNB2", "n", p.ws(wn), L, "QN", "QNB", "VSS"),
-        # NAND(QP, LO) -> NA ; NAND(QN, LOB) -> NB
-        Dev("MNPA", "n", p.ws(p.wn_nand), L, "NA", "LO", "NAM"),
-        Dev("MNPB", "n", p.ws(p.wn_nand), L, "NAM", "QP", "VSS"),
-        Dev("MNNA", "n", p.ws(p.wn_nand), L, "NB", "LOB", "NBM"),
-        Dev("MNNB", "n", p.ws(p.wn_nand), L, "NBM", "QN", "VSS"),
+        Dev("MNB1", "n", p.ws(wn), L, "QNB", "XB", "VSS"),
+        Dev("MNB2", "n", wn, L, "QN", "QNB", "VSS"),
+        # switch gate drivers: GP = NOR(QPB, LOB) = QP.LO ; GN = NOR(QNB, LO) = QN.LOB
+        Dev("MNPA", "n", p.w_nor_n, L, "GP", "LOB", "VSS"),
+        Dev("MNPB", "n", W_MIN, L, "GP", "QPB", "VSS"),
+        Dev("MNNA", "n", p.w_nor_n, L, "GN", "LO", "VSS"),
+        Dev("MNNB", "n", W_MIN, L, "GN", "QNB", "VSS"),
         # AOI22: GD = not(QP.LO + QN.LOB)
         Dev("MNDA", "n", p.wn_aoi, L, "GD", "LO", "DM1"),
         Dev("MNDB", "n", p.wn_aoi, L, "DM1", "QP", "VSS"),
         Dev("MNDC", "n", p.wn_aoi, L, "GD", "LOB", "DM2"),
         Dev("MNDD", "n", p.wn_aoi, L, "DM2", "QN", "VSS"),
     ]
-    nm += _split("MNGP", "n", p.w_drv_n, L, "GP", "NA", "VSS")
-    nm += _split("MNGN", "n", p.w_drv_n, L, "GN", "NB", "VSS")
     nm += _split("MSP", "n", p.w_switch, p.l_sw, "OUTP", "GP", "S")
     nm += _split("MSN", "n", p.w_switch, p.l_sw, "OUTN", "GN", "S")
     nm += _split("MSD", "n", p.w_switch, p.l_sw, "VDD", "GD", "S")
@@ -198,23 +215,23 @@ def devices(p: SwitchParams) -> list[Dev]:
     pm = [
         Dev("MPAT", "p", wp, L, "XA", "LO", "EN"),
         Dev("MPAF", "p", wp, L, "XA", "LOB", "QP"),
-        Dev("MPA1", "p", wp, L, "QPB", "XA", "VDD"),
-        Dev("MPA2", "p", p.ws(wp), L, "QP", "QPB", "VDD"),
+        Dev("MPA1", "p", p.ws(wp), L, "QPB", "XA", "VDD"),
+        Dev("MPA2", "p", wp, L, "QP", "QPB", "VDD"),
         Dev("MPBT", "p", wp, L, "XB", "LOB", "QP"),
         Dev("MPBF", "p", wp, L, "XB", "LO", "QN"),
-        Dev("MPB1", "p", wp, L, "QNB", "XB", "VDD"),
-        Dev("MPB2", "p", p.ws(wp), L, "QN", "QNB", "VDD"),
-        Dev("MPPA", "p", p.ws(p.wp_nand), L, "NA", "LO", "VDD"),
-        Dev("MPPB", "p", p.ws(p.wp_nand), L, "NA", "QP", "VDD"),
-        Dev("MPNA", "p", p.ws(p.wp_nand), L, "NB", "LOB", "VDD"),
-        Dev("MPNB", "p", p.ws(p.wp_nand), L, "NB", "QN", "VDD"),
+        Dev("MPB1", "p", p.ws(wp), L, "QNB", "XB", "VDD"),
+        Dev("MPB2", "p", wp, L, "QN", "QNB", "VDD"),
         Dev("MPDA", "p", p.wp_aoi, L, "DM3", "LO", "VDD"),
         Dev("MPDB", "p", p.wp_aoi, L, "DM3", "QP", "VDD"),
         Dev("MPDC", "p", p.wp_aoi, L, "GD", "LOB", "DM3"),
         Dev("MPDD", "p", p.wp_aoi, L, "GD", "QN", "DM3"),
     ]
-    pm += _split("MPGP", "p", p.w_drv_p, L, "GP", "NA", "VDD")
-    pm += _split("MPGN", "p", p.w_drv_p, L, "GN", "NB", "VDD")
+    # NOR pull-ups: the enable device at VDD (its gate static while the code holds, so the
+    # stack node PM/NM stays at VDD), the LO device at the output
+    pm += _split("MPPA", "p", p.w_nor_p, L, "PM", "QPB", "VDD")
+    pm += _split("MPPB", "p", p.w_nor_p, L, "GP", "LOB", "PM")
+    pm += _split("MPNA", "p", p.w_nor_p, L, "NM", "QNB", "VDD")
+    pm += _split("MPNB", "p", p.w_nor_p, L, "GN", "LO", "NM")
     # every device wider than its finger limit becomes parallel instances (scaled gate chain too)
     return [x for d in nm + pm for x in _split(d.name, d.kind, d.w, d.l, d.d, d.g, d.s)]
 

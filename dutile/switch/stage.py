@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ..params import DacSpec
 from . import bench, layout
-from .cell import SwitchParams, devices, spice_netlist
+from .cell import SwitchParams, array_params, devices, spice_netlist
 
 # Targets the cell is held to (origin in docs/switch.md)
 FUND_TOL = 0.10        # fundamental per side within +-10 % of (2/pi) * (measured tail current)
@@ -52,7 +52,7 @@ def _fmt(x, unit="", k=1.0, nd=3):
 
 def run(spec: DacSpec, out: Path, signoff: bool = True, setup_hold: bool = True) -> dict:
     out = Path(out)
-    cells = [SwitchParams(iunit=spec.iunit, weight=w) for w in weights(spec)]
+    cells = [array_params(spec.iunit, w, spec.unary_weight) for w in weights(spec)]
     info = {"cells": []}
     for p in cells:                       # layouts one after the other (kit PCell library)
         (out / f"{p.name}.spice").write_text(spice_netlist(p))
