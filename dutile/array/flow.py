@@ -16,7 +16,7 @@ from ..signoff import run_drc, run_lvs, write_lef
 from . import layout, lvs, wiring
 
 OWN = ("layout", "lvs_netlist", "wiring")
-TOOLS = ("decoder", "sim_netlist", "drc", "lvs", "lef", "lef_read")   # sim_netlist:
+TOOLS = ("decoder", "sim_netlist", "drc", "lvs", "lef", "lef_read", "extract")   # sim_netlist:
 # dutile.array.netlist.generate, whose time is ngspice sizing the VBC diode (the bias devices
 # come from it); decoder: Yosys + OpenROAD + Icarus of dutile.decoder.flow (when not given)
 
@@ -61,11 +61,28 @@ exit
             "pin_layers": names}
 
 
+def extracted_view(spec: DacSpec, gds: Path, out: Path) -> tuple[Path, dict]:
+    """The post-layout simulation view of the array GDS: Magic C extraction turned into a
+    drop-in replacement of the schematic array (dutile.characterise.postlayout.sim_view),
+    written to <out>/<top>_extracted.spice.  The balun stage designs against its output
+    admittance and the post-layout benches simulate it."""
+    from ..characterise import postlayout
+    from .netlist import generate
+    top = generate(spec).top
+    pex = postlayout.extract_array(spec, Path(gds), Path(out) / "pex")
+    text, info = postlayout.sim_view(spec, pex.read_text())
+    f = Path(out) / f"{top}_extracted.spice"
+    f.write_text(text)
+    f.with_suffix(".json").write_text(json.dumps(info, indent=1, default=str))
+    return f, {k: v for k, v in info.items() if k not in ("switch_caps", "switch_match", "ports")}
+
+
 def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
-        decoder: Path | None | bool = None) -> dict:
+        decoder: Path | None | bool = None, extract: bool = True) -> dict:
     """Build and sign off one array into `out`.  decoder: directory of a routed decoder of
     this split (e.g. the decoder build stage's output); None builds it into <out>/decoder;
-    False draws the array without it (EN pins, the simulation view's ports)."""
+    False draws the array without it (EN pins, the simulation view's ports).  extract: write
+    the extracted simulation view (needs the merged decoder)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     sec: dict = {}
@@ -114,6 +131,12 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
             if errs:
                 raise RuntimeError(f"array {spec.name}: decoder wiring off the switching order: "
                                    f"{errs[0]} ({len(errs)} errors)")
+    if extract and a.decoder is not None:
+        t = time.time()
+        f, xinfo = extracted_view(spec, a.gds, out)
+        sec["extract"] = time.time() - t
+        res["extracted_view"] = f.name
+        res["extraction"] = xinfo
     if lef:
         t = time.time()
         f = write_lef(a.gds, a.top, out / f"{a.top}.lef", out / "magic_lef")

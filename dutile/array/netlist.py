@@ -14,7 +14,7 @@ Contents (no ideal element: only kit sg13_lv_nmos / sg13_lv_pmos devices):
   * binary cell i: 2^i unit-source instances + one switch cell of weight 2^i;
   * bias branch: IREF into a low-voltage cascode replica of the unit source (source gate tied to
     the top = VBN, the dutile.unitcell.sizing.bias_point arrangement); a 1/k copy of the unit
-    source (gate VBN, k = vbc_scale(iunit): 4 at N = 4, 2 at N = 5, else 1) sinks iunit/k from a PMOS mirror that feeds a diode-connected sg13_lv_nmos
+    source (gate VBN, k = vbc_scale(iunit): iunit / k nearest I_VBC_MAX) sinks iunit/k from a PMOS mirror that feeds a diode-connected sg13_lv_nmos
     (L = 1 um, width from dutile.unitcell.benches.vbc_diode_width) giving VBC;
     MOS capacitors on VBN and VBC hold the bias lines against the switching kick-back.
   The dummy ring (dummy / edge / corner cells) conducts nothing and is not in the simulation view
@@ -31,10 +31,11 @@ from . import order as _order
 
 L_BIAS_P = 0.5        # um, PMOS mirror length
 J_BIAS_P = 10e-6      # A per um of PMOS mirror width (|Vov| ~ 0.2 V at tt)
-I_VBC_MAX = 70e-6     # A: the VBC branch (copy, PMOS mirror, diode) carries iunit / k, k the
-                      # integer nearest iunit / I_VBC_MAX (>= 1): VBC only biases cascode gates,
-                      # and at N = 4 (280 uA units) a full-unit copy was 0.21 mA of the 6 mA
-                      # supply budget (ff supply 6.02 mA, short run of the 4.2 mA design)
+I_VBC_MAX = 20e-6     # A: the VBC branch (copy, PMOS mirror, diode) carries iunit / k, k the
+                      # integer nearest iunit / I_VBC_MAX (>= 1): VBC only biases cascode gates
+                      # (no DC current), so the branch is kept small: at N = 4 (280 uA units) a
+                      # full-unit copy was 0.21 mA of the 6 mA supply budget, and at N = 6 the
+                      # 66.7 uA branch was 67 uA of it (22 uA now: k = 3)
 
 
 def vbc_scale(iunit: float) -> int:

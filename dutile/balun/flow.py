@@ -239,7 +239,9 @@ def stage(spec, out: Path) -> dict:
     out = Path(out)
     cache = out.parent.parent / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json"
     from ..characterise import yout
-    yd = yout.ydac_for_balun(spec, out / "yout")
+    xa = yout.extracted_array(spec, out.parent)
+    yd = yout.ydac_for_balun(spec, out / "yout", xa.read_text() if xa else None)
+    ysrc = f"extracted array {xa.name}" if xa else "schematic array"
     d = design_balun(spec.flo, spec.rload, spec.ifs, work=out / "work", cache=cache, ydac=yd)
     p = d["params"]
     rdiff = d["values"]["rdiff"]
@@ -266,7 +268,7 @@ def stage(spec, out: Path) -> dict:
            f"spirals {p.geoms['L1']}; layout {info['width_um']:.0f} x {info['height_um']:.0f} um "
            f"({info['area_mm2']:.3f} mm2); {info['drc']}; {info['lvs']}; Magic: {ex['n_parasitic_c']} "
            f"parasitic C, {ex['c_total_f'] * 1e15:.0f} fF at the top level; DAC source admittance per side "
-           f"(dutile.characterise.yout, tt, mid code, LO-averaged) {yd.real * 1e6:.1f} uS + "
+           f"(dutile.characterise.yout, {ysrc}, tt, mid code, LO-averaged) {yd.real * 1e6:.1f} uS + "
            f"{yd.imag / (2 * math.pi * p.flo) * 1e15:.1f} fF", ""]
     rep.append(corner_table(d["before"], "Ideal values on the real elements (before the loop)"))
     rep.append(corner_table(fs1, "Schematic loop (params_sch, schematic view)"))
@@ -277,7 +279,7 @@ def stage(spec, out: Path) -> dict:
     (out / "balun.md").write_text("\n".join(rep))
     (out / "balun_results.json").write_text(json.dumps(results_rows(fe), indent=1))
     (out / "balun.json").write_text(json.dumps({
-        "key": d["key"], "ydac": [yd.real, yd.imag], "params": params_json(p), "params_sch": params_json(d["params_sch"]),
+        "key": d["key"], "ydac": [yd.real, yd.imag], "ydac_source": ysrc, "params": params_json(p), "params_sch": params_json(d["params_sch"]),
         "extracted": {f"{c}-{r}": f for (c, r), f in fe.items()},
         "schematic": {f"{c}-{r}": f for (c, r), f in fs.items()},
         "before": {f"{c}-{r}": f for (c, r), f in d["before"].items()}}, indent=1, default=str))

@@ -456,8 +456,13 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
     corners = corners or spec.corners
     codes = list(codes if codes is not None else runner.SHORT_CODES)
     t0 = time.time()
-    pex = extract_array(spec, gds, out / "pex")
-    text, info = sim_view(spec, pex.read_text())
+    xa = gds.parent / f"{top}_extracted.spice"       # the array stage's extracted view
+    if xa.exists() and xa.with_suffix(".json").exists() and xa.stat().st_mtime >= gds.stat().st_mtime:
+        text, info = xa.read_text(), json.loads(xa.with_suffix(".json").read_text())
+        info["view"] = str(xa)
+    else:
+        pex = extract_array(spec, gds, out / "pex")
+        text, info = sim_view(spec, pex.read_text())
     (out / "array_extracted.spice").write_text(text)
     info["extract_s"] = round(time.time() - t0, 1)
     opc = op_check(spec, text, out / "op")

@@ -23,12 +23,13 @@ from . import benches
 
 
 def measure(spec: DacSpec, work: Path | None = None, corners=None, codes=None,
-            arr: an.ArrayNetlist | None = None) -> dict:
-    """{(corner name, code): {"hi": [ypp, ynp, ynn, ypn], "lo": [...]}} (complex S)."""
+            arr: an.ArrayNetlist | None = None, array_text: str | None = None) -> dict:
+    """{(corner name, code): {"hi": [ypp, ynp, ynn, ypn], "lo": [...]}} (complex S).
+    array_text: a drop-in view of the array (e.g. the extracted one) instead of the schematic."""
     work = Path(work or tempfile.mkdtemp(prefix="dutile_yout_"))
     kit.prepare_spice_rundir(work)
     arr = arr or an.generate(spec)
-    (work / "array_static.sp").write_text(benches.static_latch_view(arr.text))
+    (work / "array_static.sp").write_text(benches.static_latch_view(array_text or arr.text))
     corners = list(corners or [kit.Corner()])
     full = 2 ** spec.bits - 1
     codes = list(codes if codes is not None else [2 ** (spec.bits - 1)])
@@ -66,10 +67,18 @@ def average(entry: dict) -> complex:
     return complex(np.mean(ys))
 
 
-def ydac_for_balun(spec: DacSpec, work: Path | None = None) -> complex:
-    """The DAC source admittance the balun is designed for: tt, mid code, LO-averaged."""
-    r = measure(spec, work, corners=[kit.Corner()], codes=[2 ** (spec.bits - 1)])
+def ydac_for_balun(spec: DacSpec, work: Path | None = None, array_text: str | None = None) -> complex:
+    """The DAC source admittance the balun is designed for: tt, mid code, LO-averaged, of the
+    schematic array or of `array_text` (the array stage's extracted view, when it exists: the
+    routing adds ~20-30 fF per side that the schematic does not have)."""
+    r = measure(spec, work, corners=[kit.Corner()], codes=[2 ** (spec.bits - 1)], array_text=array_text)
     return average(next(iter(r.values())))
+
+
+def extracted_array(spec: DacSpec, build_size_dir: Path) -> Path | None:
+    """The array stage's extracted view of this size, if it was built."""
+    f = Path(build_size_dir) / "array" / f"{an.generate(spec).top}_extracted.spice"
+    return f if f.exists() else None
 
 
 def yout_table(spec: DacSpec, res: dict) -> str:

@@ -30,8 +30,9 @@ from dataclasses import dataclass
 VDD = 1.2
 PORTS = ["OUTP", "OUTN", "VDD", "VSS", "S", "LO", "LOB", "EN"]
 
-J_SWITCH = 100e-6 / 1.0e-6  # A per metre of switch width (100 uA/um): tail node S >= 0.30 V at ss
-                            # (bench), gate-chain supply current within budget; docs/switch.md
+J_SWITCH = 120e-6 / 1.0e-6  # A per metre of switch width (120 uA/um): the switch gates are most of
+                            # the LO-rate supply current (100 uA/um: tile 0.3 mA more at tt,
+                            # array schematic); tail node S >= 0.28 V at ss (bench); docs/switch.md
 W_MIN = 0.3e-6             # smallest width used (kit minimum is 0.15 um; 0.3 um keeps logic robust)
 W_FINGER_MAX = 4.0e-6      # wider devices are split into separate parallel instances
 W_FINGER_MAX_P = 1.8e-6    # PMOS: keeps the NWell under 3 um tall, so the deck generates no
@@ -62,13 +63,16 @@ class SwitchParams:
                               # own); the array gives every cell the unary cell's chain
     l_sw: float = L_MIN       # switch length
     j_switch: float = J_SWITCH  # switch current density, A per metre of width
-    # logic sizes (m); the NOR drivers scale with the chain's switch width
+    # logic sizes (m); the NAND and the GP/GN drivers scale with the chain's switch width
     wn_logic: float = 0.3e-6    # latch / dump inverter nmos
     wp_logic: float = 0.4e-6    # latch / dump inverter pmos
+    wn_nand: float = 0.25e-6    # NAND series nmos (sets the rising gate edge with the driver pmos)
+    wp_nand: float = 0.15e-6    # NAND parallel pmos
     wn_aoi: float = 0.3e-6      # AOI22 (dump gate) nmos
-    wp_aoi: float = 0.6e-6      # AOI22 (dump gate) series pmos
-    k_nor_p: float = 0.8        # NOR series pmos width / chain switch width (strong rising edge)
-    k_nor_n: float = 0.15       # NOR LO nmos width / chain switch width (weak falling edge)
+    wp_aoi: float = 0.3e-6      # AOI22 (dump gate) series pmos (its middle node DM3 swings at the LO
+                                # rate in an enabled cell: smallest)
+    k_drv_p: float = 0.4        # driver pmos width / chain switch width
+    k_drv_n: float = 0.11       # driver nmos width / chain switch width
     k_comp: float = K_COMP      # output-compensation gate area per ampere of cell current (0: none)
 
     def __post_init__(self):
@@ -97,21 +101,21 @@ class SwitchParams:
         return max(W_CHAIN, self._w_sw(self.chain_weight or self.weight))
 
     @property
-    def w_nor_p(self) -> float:   # strong pull-up (two in series): fast rising gate edge
-        return _snap(max(0.4e-6, self.k_nor_p * self.w_chain))
+    def w_drv_p(self) -> float:   # strong pull-up: fast rising gate edge
+        return _snap(max(0.4e-6, self.k_drv_p * self.w_chain))
 
     @property
-    def w_nor_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
-        return _snap(max(W_MIN, self.k_nor_n * self.w_chain))
+    def w_drv_n(self) -> float:   # weak pull-down: slow falling edge, crossing high
+        return _snap(max(W_MIN, self.k_drv_n * self.w_chain))
 
     @property
     def scale(self) -> float:
-        """Gate-chain scale: the latch output inverters that drive the NOR inputs follow the
-        chain's switch width (1 at 1 um)."""
+        """Gate-chain scale: NAND, latch output and driver widths follow the chain's switch
+        width (1 at 1 um), so that the cells of every weight have the same LO-to-output delay."""
         return self.w_chain / W_CHAIN
 
     def ws(self, w: float) -> float:
-        return _snap(w * self.scale)
+        return _snap(max(W_MIN, w * self.scale))
 
     @property
     def w_gate_load(self) -> float:
@@ -176,27 +180,29 @@ def devices(p: SwitchParams) -> list[Dev]:
     """The cell's devices in placement order (layout uses the same list)."""
     wn, wp, L = p.wn_logic, p.wp_logic, L_MIN
     nm: list[Dev] = [
-        # latch A (transparent while LO low): EN -> XA -> QPB (scaled: drives the NOR) -> QP
+        # latch A (transparent while LO low): EN -> QP
         Dev("MNAT", "n", wn, L, "XA", "LOB", "EN"),
         Dev("MNAF", "n", wn, L, "XA", "LO", "QP"),
-        Dev("MNA1", "n", p.ws(wn), L, "QPB", "XA", "VSS"),
-        Dev("MNA2", "n", wn, L, "QP", "QPB", "VSS"),
-        # latch B (transparent while LO high): QP -> XB -> QNB (scaled) -> QN
+        Dev("MNA1", "n", wn, L, "QPB", "XA", "VSS"),
+        Dev("MNA2", "n", p.ws(wn), L, "QP", "QPB", "VSS"),
+        # latch B (transparent while LO high): QP -> QN
         Dev("MNBT", "n", wn, L, "XB", "LO", "QP"),
         Dev("MNBF", "n", wn, L, "XB", "LOB", "QN"),
-        Dev("MNB1", "n", p.ws(wn), L, "QNB", "XB", "VSS"),
-        Dev("MNB2", "n", wn, L, "QN", "QNB", "VSS"),
-        # switch gate drivers: GP = NOR(QPB, LOB) = QP.LO ; GN = NOR(QNB, LO) = QN.LOB
-        Dev("MNPA", "n", p.w_nor_n, L, "GP", "LOB", "VSS"),
-        Dev("MNPB", "n", W_MIN, L, "GP", "QPB", "VSS"),
-        Dev("MNNA", "n", p.w_nor_n, L, "GN", "LO", "VSS"),
-        Dev("MNNB", "n", W_MIN, L, "GN", "QNB", "VSS"),
+        Dev("MNB1", "n", wn, L, "QNB", "XB", "VSS"),
+        Dev("MNB2", "n", p.ws(wn), L, "QN", "QNB", "VSS"),
+        # NAND(QP, LO) -> NA ; NAND(QN, LOB) -> NB
+        Dev("MNPA", "n", p.ws(p.wn_nand), L, "NA", "LO", "NAM"),
+        Dev("MNPB", "n", p.ws(p.wn_nand), L, "NAM", "QP", "VSS"),
+        Dev("MNNA", "n", p.ws(p.wn_nand), L, "NB", "LOB", "NBM"),
+        Dev("MNNB", "n", p.ws(p.wn_nand), L, "NBM", "QN", "VSS"),
         # AOI22: GD = not(QP.LO + QN.LOB)
         Dev("MNDA", "n", p.wn_aoi, L, "GD", "LO", "DM1"),
         Dev("MNDB", "n", p.wn_aoi, L, "DM1", "QP", "VSS"),
         Dev("MNDC", "n", p.wn_aoi, L, "GD", "LOB", "DM2"),
         Dev("MNDD", "n", p.wn_aoi, L, "DM2", "QN", "VSS"),
     ]
+    nm += _split("MNGP", "n", p.w_drv_n, L, "GP", "NA", "VSS")
+    nm += _split("MNGN", "n", p.w_drv_n, L, "GN", "NB", "VSS")
     nm += _split("MSP", "n", p.w_switch, p.l_sw, "OUTP", "GP", "S")
     nm += _split("MSN", "n", p.w_switch, p.l_sw, "OUTN", "GN", "S")
     nm += _split("MSD", "n", p.w_switch, p.l_sw, "VDD", "GD", "S")
@@ -215,23 +221,23 @@ def devices(p: SwitchParams) -> list[Dev]:
     pm = [
         Dev("MPAT", "p", wp, L, "XA", "LO", "EN"),
         Dev("MPAF", "p", wp, L, "XA", "LOB", "QP"),
-        Dev("MPA1", "p", p.ws(wp), L, "QPB", "XA", "VDD"),
-        Dev("MPA2", "p", wp, L, "QP", "QPB", "VDD"),
+        Dev("MPA1", "p", wp, L, "QPB", "XA", "VDD"),
+        Dev("MPA2", "p", p.ws(wp), L, "QP", "QPB", "VDD"),
         Dev("MPBT", "p", wp, L, "XB", "LOB", "QP"),
         Dev("MPBF", "p", wp, L, "XB", "LO", "QN"),
-        Dev("MPB1", "p", p.ws(wp), L, "QNB", "XB", "VDD"),
-        Dev("MPB2", "p", wp, L, "QN", "QNB", "VDD"),
+        Dev("MPB1", "p", wp, L, "QNB", "XB", "VDD"),
+        Dev("MPB2", "p", p.ws(wp), L, "QN", "QNB", "VDD"),
+        Dev("MPPA", "p", p.ws(p.wp_nand), L, "NA", "LO", "VDD"),
+        Dev("MPPB", "p", p.ws(p.wp_nand), L, "NA", "QP", "VDD"),
+        Dev("MPNA", "p", p.ws(p.wp_nand), L, "NB", "LOB", "VDD"),
+        Dev("MPNB", "p", p.ws(p.wp_nand), L, "NB", "QN", "VDD"),
         Dev("MPDA", "p", p.wp_aoi, L, "DM3", "LO", "VDD"),
         Dev("MPDB", "p", p.wp_aoi, L, "DM3", "QP", "VDD"),
         Dev("MPDC", "p", p.wp_aoi, L, "GD", "LOB", "DM3"),
         Dev("MPDD", "p", p.wp_aoi, L, "GD", "QN", "DM3"),
     ]
-    # NOR pull-ups: the enable device at VDD (its gate static while the code holds, so the
-    # stack node PM/NM stays at VDD), the LO device at the output
-    pm += _split("MPPA", "p", p.w_nor_p, L, "PM", "QPB", "VDD")
-    pm += _split("MPPB", "p", p.w_nor_p, L, "GP", "LOB", "PM")
-    pm += _split("MPNA", "p", p.w_nor_p, L, "NM", "QNB", "VDD")
-    pm += _split("MPNB", "p", p.w_nor_p, L, "GN", "LO", "NM")
+    pm += _split("MPGP", "p", p.w_drv_p, L, "GP", "NA", "VDD")
+    pm += _split("MPGN", "p", p.w_drv_p, L, "GN", "NB", "VDD")
     # every device wider than its finger limit becomes parallel instances (scaled gate chain too)
     return [x for d in nm + pm for x in _split(d.name, d.kind, d.w, d.l, d.d, d.g, d.s)]
 

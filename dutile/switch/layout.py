@@ -180,16 +180,22 @@ class _Cost:
     K_TERM per vertical (every vertical is a via stack and a riser in the channel: about
     0.4 fF against 0.13 fF per um of track, fitted to Magic extractions of this layout), summed
     over the nets plus W_WORST x the worst net, plus a little width.  Two diffusions of one
-    internal net side by side share one vertical (an M2 strap, `merged`)."""
+    internal net side by side share one vertical (an M2 strap, `merged`).  The nets that swing
+    rail to rail at the LO rate in an enabled cell (ACTIVE_NETS) count K_ACTIVE times: their
+    capacitance is charged from VDD every LO period (supply current), the others only move when
+    the code does."""
     W_WORST = 3.0
     K_TERM = 3.0
     K_WIDTH = 0.1
+    K_ACTIVE = 3.0
+    ACTIVE_NETS = ("NA", "NB", "GP", "GN", "NAM", "NBM", "DM3")
 
     def __init__(self, devs, tail):
         self.devs, self.tail = devs, tail
         internal = sorted({n for d in devs for n in (d.d, d.g, d.s)} - set(PORTS))
         self.nid = {n: i for i, n in enumerate(internal)}
         self.nn = len(internal)
+        self.wt = [self.K_ACTIVE if n in self.ACTIVE_NETS else 1.0 for n in internal]
         # per device: (net id or -1 for s, d, g), x offsets
         self.t = []
         for d in devs:
@@ -236,7 +242,7 @@ class _Cost:
                 x = lx + lw + NW_ENC + NW_GAP
         tot, worst = 0.0, 0.0
         for n in range(self.nn):
-            v = hi[n] - lo[n] + self.K_TERM * nv[n]
+            v = (hi[n] - lo[n] + self.K_TERM * nv[n]) * self.wt[n]
             tot += v
             if v > worst:
                 worst = v
