@@ -34,10 +34,12 @@ pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ope
 def extracted(tmp_path_factory):
     from dutile.array import flow
     w = tmp_path_factory.mktemp("postlayout")
-    r = flow.run(SPEC, w / "array", signoff=False, lef=False)
-    pex = pl.extract_array(SPEC, w / "array" / r["gds"], w / "pex")
-    text, info = pl.sim_view(SPEC, pex.read_text())
-    return w, pex, text, info
+    # the array stage's own extraction (flow.extracted_view): Magic netlist + drop-in view
+    r = flow.run(SPEC, w / "array", signoff=False, lef=False, extract=True)
+    pex = w / "array" / "pex" / f"{r['top']}_pex.spice"
+    view = w / "array" / r["extracted_view"]
+    info = json.loads(view.with_suffix(".json").read_text())
+    return w, pex, view.read_text(), info
 
 
 def test_view_is_a_drop_in(extracted):

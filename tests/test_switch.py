@@ -16,16 +16,17 @@ from dutile import kit
 from dutile.params import default_iunit
 from dutile.signoff import run_drc, run_lvs
 from dutile.switch import bench, layout
-from dutile.switch.cell import SwitchParams, spice_netlist
+from dutile.switch.cell import SwitchParams, array_params, spice_netlist
 
-IUNIT = default_iunit(6)           # 69.8 uA, the default size's unit current
+IUNIT = default_iunit(6)           # 66.7 uA, the default size's unit current
+UNARY = 4                          # the default size's unary weight: every cell carries its chain
 FLO = 2.5e9
 
 
 @pytest.fixture(scope="module")
 def cell_gds(tmp_path_factory):
     d = tmp_path_factory.mktemp("switch_signoff")
-    p = SwitchParams(iunit=IUNIT, weight=1)
+    p = array_params(IUNIT, 1, UNARY)
     layout.build(p, d / "cell.gds")
     net = layout.lvs_netlist(p, d / "cell.lvs.cir")
     return p, d, d / "cell.gds", net
@@ -77,7 +78,7 @@ def test_switch_netlist_ports_and_sizes():
 @pytest.fixture(scope="module")
 def corners_bench(tmp_path_factory):
     d = tmp_path_factory.mktemp("switch_bench")
-    p = SwitchParams(iunit=IUNIT, weight=1)
+    p = array_params(IUNIT, 1, UNARY)
     cs = kit.parse_corners("default")
     with ThreadPoolExecutor(max_workers=3) as ex:
         res = list(ex.map(lambda c: bench.characterise(p, c, FLO, d / c.mos), cs))
@@ -118,40 +119,51 @@ def test_switch_delay_spread(corners_bench):
 
 
 def test_weight1_phase_matches_unary():
-    """The weight-1 (LSB) cell's output phase against the unary (weight-4) cell at tt/ff/ss:
-    the gate-load trim (SwitchParams.w_gate_load) must hold it within PHASE_W_MAX (without the
-    trim this bench measured 3.2 / 3.5 / 2.3 deg at tt / ff / ss: docs/switch.md)."""
+    """The weight-1 and weight-2 (LSB) cells against the unary (weight-4) cell at tt/ff/ss, as
+    the array builds them (array_params: every cell carries the unary cell's gate chain, the
+    narrower switches a dummy gate load): output phase within PHASE_W_MAX.  Without the shared
+    chain the weight-1 cell ran on a minimum-size chain whose extracted wiring made it lag the
+    unary cells by 46 deg (docs/postlayout.md)."""
     from dutile.switch.stage import PHASE_W_MAX
     import tempfile
     d = Path(tempfile.mkdtemp(prefix="sw_w1w4_"))
     cs = kit.parse_corners("default")
-    jobs = [(w, c) for w in (1, 4) for c in cs]
+    jobs = [(w, c) for w in (1, 2, 4) for c in cs]
     with ThreadPoolExecutor(max_workers=6) as ex:
-        res = list(ex.map(lambda j: bench.characterise(SwitchParams(iunit=IUNIT, weight=j[0]), j[1], FLO,
+        res = list(ex.map(lambda j: bench.characterise(array_params(IUNIT, j[0], UNARY), j[1], FLO,
                                                         d / f"w{j[0]}_{j[1].mos}"), jobs))
     ph = {(w, c.mos): r["phase_deg"] for (w, c), r in zip(jobs, res)}
-    diff = {c.mos: ph[(1, c.mos)] - ph[(4, c.mos)] for c in cs}
-    print("phase w1 - w4 (deg):", {k: round(v, 2) for k, v in diff.items()})
+    diff = {(w, c.mos): ph[(w, c.mos)] - ph[(4, c.mos)] for w in (1, 2) for c in cs}
+    print("phase w - w4 (deg):", {k: round(v, 2) for k, v in diff.items()})
     assert all(abs(v) <= PHASE_W_MAX for v in diff.values()), diff
 
 
-def test_weight1_gate_load_rule():
-    """Cells narrower than the gate chain's design width get the dummy gate load; the unary cell
-    of the default size does not."""
-    from dutile.switch.cell import GATE_LOAD_FRACTION, W_CHAIN, W_MIN, devices
-    p1, p4 = SwitchParams(iunit=IUNIT, weight=1), SwitchParams(iunit=IUNIT, weight=4)
-    want = max(W_MIN, GATE_LOAD_FRACTION * (W_CHAIN - p1.w_switch))
-    assert p1.w_switch < W_CHAIN and abs(p1.w_gate_load - want) < 1e-9
+def test_gate_chain_and_load_rule():
+    """Every cell of an array carries the unary cell's gate chain (same NAND and driver sizes);
+    the binary cells get the dummy gate load GATE_LOAD_FRACTION x the missing switch width,
+    the unary cell none."""
+    from dutile.switch.cell import GATE_LOAD_FRACTION, W_MIN, devices
+    p1, p2, p4 = (array_params(IUNIT, w, UNARY) for w in (1, 2, 4))
+    chain = lambda p: {(d.name, d.w) for d in devices(p) if d.name.startswith(("MNP", "MPP", "MNN", "MPN", "MNG", "MPG"))}
+    assert chain(p1) == chain(p2) == chain(p4)
+    for p in (p1, p2):
+        want = max(W_MIN, GATE_LOAD_FRACTION * (p4.w_switch - p.w_switch))
+        assert abs(p.w_gate_load - want) < 1e-8, (p.weight, p.w_gate_load, want)
     assert p1.w_gate_load >= W_MIN        # narrower devices broke the cell's DRC/LVS (2383dad)
     assert p4.w_gate_load == 0
-    names1 = {d.name for d in devices(p1)}
+    names1 = {d.name.split("_")[0] for d in devices(p1)}
     assert {"MGLP", "MGLN", "MCP", "MCN"} <= names1
-    assert not {"MGLP", "MGLN"} & {d.name for d in devices(p4)}
+    assert not {"MGLP", "MGLN"} & {d.name.split("_")[0] for d in devices(p4)}
 
 
 # --------------------------------------------------------------------------- layout parasitics
-WIRE_C_MAX_FF = 6.5        # worst internal net of the weight-4 cell at 66.7 uA: 5.9 fF measured
-                           # (QN), the old one-row layout had 37.6 fF (docs/switch.md, Layout)
+ACTIVE_C_MAX_FF = 13.0     # the nets charged at the LO rate (NA NB GP GN NAM NBM DM3), summed, of
+                           # the weight-4 cell at 66.7 uA: 12.0 fF measured with the activity-
+                           # weighted placement, 15.9 fF before it (docs/switch.md, Layout)
+WIRE_C_MAX_FF = 10.0       # worst internal net: the static latch nets (QP/QN 8.2 / 9.0 fF measured)
+                           # gave up the room; they move only with the code (latch setup, which
+                           # the switch stage's setup/hold sweep measures); the old one-row
+                           # layout had 37.6 fF
 OUT_C_MAX_FF = 3.0         # OUTP / OUTN each (2.6 / 2.8 fF measured)
 
 
@@ -178,7 +190,8 @@ def test_switch_layout_wiring_capacitance(tmp_path):
     import klayout.db as db
     from dutile.signoff.magic import extract_pex
     from dutile.switch.cell import PORTS
-    p = SwitchParams(iunit=default_iunit(6), weight=4)
+    from dutile.switch.layout import _Cost
+    p = array_params(IUNIT, 4, UNARY)
     info = layout.build(p, tmp_path / "cell.gds")
     ly = db.Layout()
     ly.read(str(tmp_path / "cell.gds"))
@@ -196,5 +209,8 @@ def test_switch_layout_wiring_capacitance(tmp_path):
     print({n: round(v, 2) for n, v in sorted(internal.items(), key=lambda t: -t[1])[:8]},
           "OUTP", round(c["OUTP"], 2), "OUTN", round(c["OUTN"], 2))
     assert internal[worst] <= WIRE_C_MAX_FF, (worst, internal[worst])
+    active = sum(c.get(n, 0.0) for n in _Cost.ACTIVE_NETS)
+    print("LO-rate nets", round(active, 2), "fF")
+    assert active <= ACTIVE_C_MAX_FF, active
     assert c["OUTP"] <= OUT_C_MAX_FF and c["OUTN"] <= OUT_C_MAX_FF, (c["OUTP"], c["OUTN"])
     assert abs(c["OUTP"] - c["OUTN"]) <= 0.10 * max(c["OUTP"], c["OUTN"]), (c["OUTP"], c["OUTN"])

@@ -78,7 +78,7 @@ def extracted_view(spec: DacSpec, gds: Path, out: Path) -> tuple[Path, dict]:
 
 
 def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
-        decoder: Path | None | bool = None, extract: bool = True) -> dict:
+        decoder: Path | None | bool = None, extract: bool = False) -> dict:
     """Build and sign off one array into `out`.  decoder: directory of a routed decoder of
     this split (e.g. the decoder build stage's output); None builds it into <out>/decoder;
     False draws the array without it (EN pins, the simulation view's ports).  extract: write
@@ -155,4 +155,4 @@ def run(spec: DacSpec, out: Path, signoff: bool = True, lef: bool = True,
 def stage(spec: DacSpec, out: Path) -> dict:
     """Build stage "array": merges the decoder stage's routed decoder (build/<size>/decoder)."""
     d = Path(out).resolve().parent / "decoder"
-    return run(spec, out, decoder=d if d.is_dir() else None)
+    return run(spec, out, decoder=d if d.is_dir() else None, extract=True)
