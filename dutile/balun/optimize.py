@@ -26,6 +26,7 @@ SHAPE = ("imbalance", "phase_err", "s22", "pout_fs", "zin", "swing")
 ZIN_TOL = 0.15   # design target (not a spec row): the DAC sees rdiff within 15 % (its swing budget)
 SWING_TOL_DB = 1.0   # design target: the two DAC outputs swing alike (|20 log v(OUTP)/v(OUTN)|):
                      # an unequal split puts one output's trough below the switch's headroom
+INFEASIBLE = 1e3   # cost of a point whose elements cannot be drawn (the loop steps back)
 LOOP_CORNERS = [("typ", "typ"), ("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs")]
 
 
@@ -64,8 +65,15 @@ def recentre(p: BalunParams, block_of: Callable[[BalunParams], str], rdiff: floa
         if key in cache:
             return cache[key]
         q = params_of(x)
+        try:
+            block = block_of(q)
+        except ValueError as e:          # a value the kit devices cannot draw (e.g. a cmim below
+            cache[key] = (INFEASIBLE, None)   # the smallest unit): outside the search space
+            if log is not None:
+                log.append({"x": key, "cost": INFEASIBLE, "why": str(e)})
+            return cache[key]
         n_eval[0] += 1
-        figs = bench.corner_sweep(block_of(q), q.flo, work / f"e{n_eval[0] % 4}", ifs=ifs,
+        figs = bench.corner_sweep(block, q.flo, work / f"e{n_eval[0] % 4}", ifs=ifs,
                                   rdiff=rdiff, rload=rload, corners=corners, touchstone=False,
                                   ydac=ydac)
         ms = {c: norm_margins(f) for c, f in figs.items()}
