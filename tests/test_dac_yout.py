@@ -17,7 +17,9 @@ from dutile import kit
 from dutile.array import netlist as an
 from dutile.characterise import yout
 from dutile.params import make_spec
-from dutile.switch.cell import SwitchParams, spice_netlist
+from dataclasses import replace
+
+from dutile.switch.cell import array_params, spice_netlist
 
 # LO-averaged C per side may move by at most this much from code 0 to full code (tt).  Without
 # compensation the array moves 27 fF (docs/switch.md); the AM-PM budget (docs/characterisation.md)
@@ -50,8 +52,8 @@ def test_planted_fault_no_compensation(spec_arr, tmp_path):
     spec, arr = spec_arr
     text = arr.text
     for w in sorted({spec.unary_weight} | {2 ** i for i in range(spec.lsb)}):
-        a = SwitchParams(iunit=spec.iunit, weight=w)
-        b = SwitchParams(iunit=spec.iunit, weight=w, k_comp=0.0)
+        a = array_params(spec.iunit, w, spec.unary_weight)      # the cell the array instantiates
+        b = replace(a, k_comp=0.0)
         text += an._flat(spice_netlist(b))
         text, n = re.subn(rf" {a.name}$", f" {b.name}", text, flags=re.M)
         assert n > 0

@@ -36,7 +36,7 @@ def extracted(tmp_path_factory):
     w = tmp_path_factory.mktemp("postlayout")
     # the array stage's own extraction (flow.extracted_view): Magic netlist + drop-in view
     r = flow.run(SPEC, w / "array", signoff=False, lef=False, extract=True)
-    pex = w / "array" / "pex" / f"{r['top']}_pex.spice"
+    pex = w / "array" / "pex" / "magic" / f"{r['top']}_pex.spice"
     view = w / "array" / r["extracted_view"]
     info = json.loads(view.with_suffix(".json").read_text())
     return w, pex, view.read_text(), info

@@ -50,10 +50,10 @@ tests/test_hand.py fails if this file and the script disagree.
 | Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |
 |---|---|---|---|---|---|---|
 | Output at full code | dBm | >= -3 | >= -3 | -3.48 | -0.478 | into 50 ohm, full code, every corner of the set |
-| Supply current | mA | <= 6 | <= 6 | 5.58 | +0.417 | whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO input capacitance (datasheet row "LO/LOB input load", reported beside) |
+| Supply current | mA | <= 6 | <= 6 | 5.44 | +0.562 | whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO input capacitance (datasheet row "LO/LOB input load", reported beside) |
 | Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.142 | +0.358 | best-fit line, every corner and every Monte Carlo run |
 | Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0936 | +0.406 | every corner and every Monte Carlo run |
-| AM-PM over codes | deg | <= 5 | <= 5 | 3.04 | +1.96 | max - min output phase over codes 1..full, every corner |
+| AM-PM over codes | deg | <= 5 | <= 5 | 2.53 | +2.47 | max - min output phase over codes 1..full, every corner |
 | Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.393 | +0.107 | between the two inputs' paths at the LO, every cap/res corner, with the balun's ports terminated in their design impedances (rdiff/2 per input, rload at the output: the standard balun characterisation, dutile/balun/bench.py imb_db).  The same two paths under the DAC's current drive (imb_cd_db) measure the common-mode rejection at the LO; reported beside. |
 | Balun phase error | deg | <= 5 | <= 5 | 1.96 | +3.04 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports terminated as for the imbalance row (phase_err; the current-drive figure reported beside) |
 | S22 | dB | <= -10 | <= -10 | -11.3 | +1.28 | at the RF output, LO frequency, DAC at mid and full code, every corner |
@@ -105,14 +105,14 @@ tests/test_hand.py fails if this file and the script disagree.
 
 | MOS corner | switch W | cell current | switch source V | min drain V (sat.) | margin to drain trough | tail room - (Vov_src + Vov_cas) |
 |---|---|---|---|---|---|---|
-| tt | 2.668 um | 266.8 uA | 0.367 | 0.830 | -0.037 | +0.017 |
-| ff | 2.668 um | 266.8 uA | 0.420 | 0.860 | -0.067 | +0.070 |
-| ss | 2.668 um | 266.8 uA | 0.316 | 0.795 | -0.002 | -0.034 |
+| tt | 2.223 um | 266.8 uA | 0.332 | 0.830 | -0.037 | -0.018 |
+| ff | 2.223 um | 266.8 uA | 0.387 | 0.860 | -0.067 | +0.037 |
+| ss | 2.223 um | 266.8 uA | 0.279 | 0.795 | -0.002 | -0.071 |
 
 ## Supply current budget
 
-- DAC core (code-independent: disabled cells dump to VDD) 4.202 mA; switch gates 291 fF + latches 136 fF at the LO -> 1.281 mA; bias 100 uA; total 5.583 mA (Cox 15.41 fF/um^2 from the kit oxide)
-- efficiency Pout / P_DC = 7.3 %
+- DAC core (code-independent: disabled cells dump to VDD) 4.202 mA; switch gates 242.5 fF + latches 136 fF at the LO -> 1.136 mA; bias 100 uA; total 5.438 mA (Cox 15.41 fF/um^2 from the kit oxide)
+- efficiency Pout / P_DC = 7.5 %
 
 ## Matching (Pelgrom, kit mismatch parameters)
 
@@ -126,7 +126,7 @@ tests/test_hand.py fails if this file and the script disagree.
 
 ## AM-PM
 
-- code-dependent output capacitance 21.01 fF per side into 161 ohm -> 3.04 deg; delay spread between cells is removed by the per-cell LO retiming
+- code-dependent output capacitance 17.51 fF per side into 161 ohm -> 2.53 deg; delay spread between cells is removed by the per-cell LO retiming
 
 ## Area budget
 
