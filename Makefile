@@ -39,7 +39,7 @@ spec: venv
 
 # ---- tests: short form of every bench ---------------------------------------------------------
 test: venv
-	$(PY) -m pytest -q -m "not long" tests
+	$(PY) -m pytest -q -m "not long" --durations=30 tests
 
 # ---- long sweeps -------------------------------------------------------------------------------
 all-sizes: venv
