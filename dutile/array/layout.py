@@ -678,8 +678,12 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
     # ---- buses right of the switch column
     xb = wmax + 2.0
     bus = {"OUTP": (xb, xb + TM_W), "OUTN": (xb + TM_W + TM_S, xb + 2 * TM_W + TM_S)}
-    x = bus["OUTN"][1] + 2.0
-    for net in ("LO", "LOB", "VDD", "VSS"):
+    x = bus["OUTN"][1] + 3.0      # the VDD bus's decoder-strap TopMetal1 pad clears OUTN (TM1.b)
+    # the supply buses between the outputs and LO/LOB: the OUTN bus next to the LO bus (2 um)
+    # coupled 3.4 fF to LO and 2.1 fF to LOB against OUTP's 0.72 / 0.66 fF (Magic, n6m4), a
+    # differential LO feedthrough of 0.56 mV at code 0 (0.17 LSB) that bent the phase of the
+    # small codes; VDD and VSS are AC ground and shield LO/LOB from both outputs
+    for net in ("VDD", "VSS", "LO", "LOB"):
         bus[net] = (x, x + BUS_W)
         x += BUS_PITCH
     xen = x + 1.0

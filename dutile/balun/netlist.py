@@ -25,6 +25,11 @@ MIM_AREA_MAX = 5625.0     # um^2, MIM.g (kit rule deck sg13g2_maximal.drc: "Max.
 MIM_SIDE_MIN = 1.14       # um, MIM.a
 GRID = 0.01               # um, device sizes snapped to 10 nm
 RPPD_W_RT = 4.0           # um, back-termination halves (~350 ohm): wide so the heads stay small
+RPPD_W_STEPS = (4.0, 3.0, 2.0, 1.5, 1.0)   # narrower when the body would outgrow the device row
+# (dutile/balun/layout.py: an rppd footprint is l + 12 um tall, a cmim one side + 1.2 um; the row
+# is as tall as its tallest device, normally Cdec's MIM.  Against the extracted array's source
+# admittance the loop took RtN to 7.1 kohm: 109 um at 4 um width, a 125 um row and a tile over
+# the 0.6 mm2 area row)
 RPPD_W_RB = 1.0           # um, output bleed (~5 kohm)
 TAP_W = 2.0               # um, ptap1 substrate tap side
 
@@ -119,9 +124,22 @@ def _nodes(name: str) -> tuple[str, str]:
     return ("VDD", "VSS") if name == "Cdec" else TOPOLOGY[name][:2]
 
 
+def rppd_width(r: float, w0: float, l_max: float) -> float:
+    """w0, or the first narrower step of RPPD_W_STEPS whose body is at most l_max long."""
+    for w in [w0] + [x for x in RPPD_W_STEPS if x < w0]:
+        if rppd_length(r, w) <= l_max:
+            return w
+    return min(RPPD_W_STEPS)
+
+
 def rppd_list(p: BalunParams) -> list[tuple]:
-    """(name, p, n, width um, resistance); roles in design.py."""
-    return [("RtP", "OUTP", "VDD", RPPD_W_RT, p.RtP), ("RtN", "OUTN", "VDD", RPPD_W_RT, p.RtN),
+    """(name, p, n, width um, resistance); roles in design.py.  The back-termination halves are
+    RPPD_W_RT wide unless their body would be taller than the tallest cmim's footprint (then the
+    next narrower step: the device row, and the tile, keep their height)."""
+    side = max(cmim_units(p.caps[c])[1] for c in CAP_NAMES)
+    l_max = side + 1.2 - 12.0
+    return [("RtP", "OUTP", "VDD", rppd_width(p.RtP, RPPD_W_RT, l_max), p.RtP),
+            ("RtN", "OUTN", "VDD", rppd_width(p.RtN, RPPD_W_RT, l_max), p.RtN),
             ("Rb", "OUT", "VSS", RPPD_W_RB, p.Rb)]
 
 

@@ -412,7 +412,9 @@ def extract_array(spec: DacSpec, gds: Path, run_dir: Path) -> Path:
 
 
 # ----------------------------------------------------------------------------- report
-ROWS = [("pout_fs", "pout_fs", "Pout full code", "dBm", 2), ("idd", "idd_max", "supply current max over codes", "mA", 3),
+ROWS = [("pout_fs", "pout_fs", "Pout full code", "dBm", 2),
+        ("idd", "idd_tile_max", "tile supply max over codes (array, bias, balun + routed decoder)", "mA", 3),
+        ("idd", "idd_max", "supply current max over codes without the decoder", "mA", 3),
         ("inl", "inl", "INL best fit", "LSB", 3), ("dnl", "dnl", "DNL / step error", "LSB", 3),
         ("ampm", "ampm", "AM-PM", "deg", 2), ("hd2", "hd2_worst", "HD2 worst code", "dBc", 1),
         ("s22", "s22_worst", "S22 worst (mid/full code, LO hi/lo)", "dB", 1)]
@@ -478,6 +480,16 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
         sch = runner.characterise(spec, out / "work_sch", corners=corners, codes=codes, mc_runs=0,
                                   jobs=jobs, build_root=build_root, sp_codes=sp_codes)
         sch_src = "this run (same benches, schematic array)"
+    # the routed decoder's supply at transistor level (the spec row idd is the whole tile): the
+    # same bench and numbers as the schematic characterisation's, added to both columns
+    from .stage import decoder_supply
+    dec = decoder_supply(spec, ext, out, build_root, corners)
+    if dec is not None:
+        for n, d in sch["corners"].items():
+            sm = d["summary"]
+            if n in ext["corners"] and "idd_decoder" in ext["corners"][n]["summary"]:
+                sm["idd_decoder"] = ext["corners"][n]["summary"]["idd_decoder"]
+                sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
     sr = runner.results_json(spec, ext)
     (out / "results.json").write_text(json.dumps(sr, indent=1))
     (out / "results_full.json").write_text(json.dumps({"extracted": ext, "schematic": sch, "info": info},

@@ -147,6 +147,34 @@ def _tmpjson(sr: dict) -> Path:
     return f
 
 
+def decoder_supply(spec: DacSpec, res: dict, out: Path, build_root: Path | None = None,
+                   corners=None) -> dict | None:
+    """The routed decoder at transistor level, one deck per corner of `res`: its supply current
+    is part of the tile's (spec row idd: whole tile on 1.2 V).  Adds idd_decoder and
+    idd_tile_max (= idd_max + idd_decoder) to each corner's summary; returns the tt entry (with
+    per_corner) or None when the decoder stage has not run."""
+    root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
+    from ..decoder.gen import DecoderSpec
+    cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
+    if not cdl.exists():
+        return None
+    from concurrent.futures import ThreadPoolExecutor
+    cmap = {c.name: c for c in (corners or spec.corners)}
+    names = [n for n in res["corners"] if n in cmap]
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
+        decs = dict(zip(names, ex.map(lambda n: runner.decoder_bench(
+            spec, Path(out) / f"work_decoder_{n}", cdl, corner=cmap[n], build_root=build_root), names)))
+    (Path(out) / "decoder_bench.json").write_text(json.dumps(decs, indent=1))
+    for n, dd in decs.items():
+        sm = res["corners"][n]["summary"]
+        sm["idd_decoder"] = dd["idd_decoder_max"] * 1e3
+        sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
+    dec = decs.get("tt-typ-typ") or next(iter(decs.values()))
+    dec["per_corner"] = {n: dd["idd_decoder_max"] for n, dd in decs.items()}
+    dec["max_err_per_corner"] = {n: dd["max_err_lsb"] for n, dd in decs.items()}
+    return dec
+
+
 def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners=None,
         build_root: Path | None = None, va_check: bool = True, run_prefix: str | None = "",
         collect: bool = False, decoder_bench: bool = True) -> dict:
@@ -158,27 +186,7 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
                               mc_codes=runner.short_codes(spec.bits), jobs=jobs, build_root=build_root,
                               fresh=not collect and run_prefix == "", run_prefix=run_prefix,
                               partial=collect)
-    dec = None
-    root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
-    from ..decoder.gen import DecoderSpec
-    cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
-    if decoder_bench and cdl.exists():
-        # the routed decoder at transistor level, one deck per corner of the run: its supply
-        # current is part of the tile's (spec row idd: whole tile on 1.2 V)
-        from concurrent.futures import ThreadPoolExecutor
-        cmap = {c.name: c for c in (corners or spec.corners)}
-        names = [n for n in res["corners"] if n in cmap]
-        with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
-            decs = dict(zip(names, ex.map(lambda n: runner.decoder_bench(
-                spec, out / f"work_decoder_{n}", cdl, corner=cmap[n], build_root=build_root), names)))
-        (out / "decoder_bench.json").write_text(json.dumps(decs, indent=1))
-        for n, dd in decs.items():
-            sm = res["corners"][n]["summary"]
-            sm["idd_decoder"] = dd["idd_decoder_max"] * 1e3
-            sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
-        dec = decs.get("tt-typ-typ") or next(iter(decs.values()))
-        dec["per_corner"] = {n: dd["idd_decoder_max"] for n, dd in decs.items()}
-        dec["max_err_per_corner"] = {n: dd["max_err_lsb"] for n, dd in decs.items()}
+    dec = decoder_supply(spec, res, out, build_root, corners) if decoder_bench else None
     (out / "results.json").write_text(json.dumps(res, indent=1, default=float))
     sr = runner.results_json(spec, res)
     (out / "spec_results.json").write_text(json.dumps(sr, indent=1))

@@ -301,10 +301,57 @@ def _anneal(p: SwitchParams, seed: int, steps: int):
     return Plan(tuple(elems), tuple(wells), tuple(kinds), c)
 
 
+def _plan_from(template: Plan, p: SwitchParams) -> Plan:
+    """The row of `template` (the unary cell that carries the same gate chain) with p's
+    devices: every chain device and every tap sits where it sits in the unary cell, so the nets
+    of the gate chain (NA, NB, GP, GN, the latches) have the same spans and risers, hence the
+    same wiring capacitance, and the cell switches at the same instant as the unary cells.
+    Devices are drawn with their width vertical and top-aligned: a narrower switch moves no x
+    position.  p's extra devices (the dummy gate loads, NMOS) go just left of the output block
+    (MSN MCN MSP MCP), inside the spans of GP and GN, which both grow by the same pitches;
+    unary fingers without a counterpart (a switch split into more fingers) are dropped.
+    Before this, each weight was annealed on its own: the binary cells' chains came out with
+    ~1 fF more on NA and 0.6 fF more on GP, and after extraction they lagged the unary cells
+    by ~14 deg at 2.5 GHz (docs/postlayout.md)."""
+    devs = devices(p)
+    by_name = {d.name: i for i, d in enumerate(devs)}
+    kinds, seqs, flips, used = [], [], [False] * len(devs), set()
+    for e in template.elems:
+        k = "n" if e.kind in ("n", "ptap1") else "p"
+        if not kinds or kinds[-1] != k:
+            kinds.append(k)
+            seqs.append([])
+        if e.dev is None:
+            seqs[-1].append(-1)
+            continue
+        nm = e.dev.name
+        if nm not in by_name:
+            nm = _base(nm) if _base(nm) in by_name else _base(nm) + "_0"
+        i = by_name.get(nm)
+        if i is None or i in used:
+            continue
+        used.add(i)
+        seqs[-1].append(i)
+        flips[i] = e.flip
+    extra = [i for i in range(len(devs)) if i not in used]
+    if extra:
+        if kinds[-1] != "n" or any(devs[i].kind != "n" for i in extra):
+            raise ValueError(f"switch layout {p.name}: extra devices need an NMOS group at the row end")
+        last = seqs[-1]
+        first_out = min(k for k, i in enumerate(last) if i >= 0 and _base(devs[i].name) in OUT_ORDER)
+        seqs[-1] = last[:first_out] + extra + last[first_out:]
+    elems, wells = _layout_groups(kinds, seqs, devs, flips)
+    return Plan(tuple(elems), tuple(wells), tuple(kinds), template.cost)
+
+
 @lru_cache(maxsize=None)
 def plan(p: SwitchParams) -> Plan:
     """Device order and N / P grouping of the cell: seeded annealing (deterministic), best of
-    a few seeds."""
+    a few seeds.  A cell that carries another weight's gate chain (array_params: the binary
+    cells carry the unary cell's) takes that cell's plan (_plan_from)."""
+    if p.chain_weight and p.chain_weight != p.weight:
+        from dataclasses import replace
+        return _plan_from(plan(replace(p, weight=p.chain_weight)), p)
     best = None
     for k in range(N_SEEDS):
         pl = _anneal(p, SEED + k, ANNEAL_STEPS)
