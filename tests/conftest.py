@@ -23,6 +23,20 @@ def dutile():
     return run_dutile
 
 
+@pytest.fixture(scope="session")
+def array_n6(tmp_path_factory):
+    """The default size's array, built once for every module that needs it (array sign-off,
+    post-layout, tile): decoder place and route, GDS, kit DRC with the antenna deck, kit LVS,
+    the enable-map check, Magic LEF read by OpenROAD, and the extracted simulation view
+    (dutile.array.flow.run as the array build stage runs it).  Returns (spec, out, result);
+    tests edit copies, never these files."""
+    from dutile.array import flow
+    from dutile.params import make_spec
+    spec = make_spec(6)
+    out = tmp_path_factory.mktemp(spec.name) / "array"
+    return spec, out, flow.run(spec, out, extract=True)
+
+
 # ---- CI summary (issue 8): checks run, planted faults caught, total time ---------------------
 import re as _re
 import time as _time

@@ -4,8 +4,9 @@ decoder merged in (dutile.decoder flow run by the array flow), the kit's full KL
 wiring traced on the GDS against the switching order, Magic LEF read back by OpenROAD with
 every pin, and planted faults that edit the built GDS with klayout.db.
 
-Short form: N = 6 and N = 4, default split and unit current (69.8 uA, 293.3 uA).  Long form (tests/test_array_layout_sizes.py):
-N = 4..8 and two extra splits at N = 6."""
+Short form: N = 6, the default size (its build is shared with the post-layout and tile tests,
+tests/conftest.py array_n6); the planted faults edit copies of it.  Long form
+(tests/test_array_layout_sizes.py): N = 4..8 and two extra splits at N = 6."""
 from __future__ import annotations
 
 import json
@@ -28,16 +29,17 @@ def _spec(case):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    from concurrent.futures import ProcessPoolExecutor
+def built(tmp_path_factory, array_n6):
+    """The short cases: the default size from the session's shared build (conftest.array_n6),
+    the others built here."""
     from dutile.array import flow
-    jobs = {}
-    with ProcessPoolExecutor(max_workers=2) as ex:   # the two sizes side by side (2 CI cores)
-        for case in CASES["short"]:
-            s = _spec(case)
+    res = {array_n6[0].name: array_n6}
+    for case in CASES["short"]:
+        s = _spec(case)
+        if s.name not in res:
             out = tmp_path_factory.mktemp(s.name)
-            jobs[s.name] = (s, out, ex.submit(flow.run, s, out))
-        return {k: (s, out, f.result()) for k, (s, out, f) in jobs.items()}
+            res[s.name] = (s, out, flow.run(s, out))
+    return res
 
 
 @pytest.mark.parametrize("name", [f"n{c['bits']}m{make_spec(c['bits'], c.get('msb')).msb}" for c in CASES["short"]])
@@ -104,7 +106,7 @@ def test_planted_swapped_enable_routes_caught_by_wiring_check(built, tmp_path):
     from dutile import kit
     from dutile.array import layout, lvs, wiring
     from dutile.signoff import run_lvs
-    s, out, r = built["n4m2"]
+    s, out, r = built["n6m4"]
     a = layout.build(s, tmp_path, decoder=out / "decoder")
     assert wiring.check(s, wiring.enable_map(a.gds, a.top, a.decoder.name)) == []
     ly = db.Layout()
@@ -190,7 +192,7 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
     from dutile import kit
     from dutile.array import layout
     from dutile.signoff import run_drc
-    s, out, r = built["n4m2"]
+    s, out, r = built["n6m4"]
     gds = out / r["gds"]
     ly = db.Layout()
     ly.read(str(gds))
@@ -211,7 +213,7 @@ def test_planted_topmetal_spacing_fails_drc(built, tmp_path):
             sh.box = sh.box.moved(db.Vector(-1000, 0))
     bad = tmp_path / "fault.gds"
     ly.write(str(bad))
-    d = run_drc(bad, r["top"], tmp_path / "drc")
+    d = run_drc(bad, r["top"], tmp_path / "drc", tables=["topmetal1"])   # the TopMetal1 rule table
     print(d.summary())
     assert d.violations.get("TM1.b", 0) >= 1
 

@@ -91,7 +91,8 @@ def test_planted_fault_msb_cell_half_width_fails_inl(tmp_path):
     text = a.text
     for inst in cell[4]:
         text = an.half_width_fault(text, a.unit_name, inst)
-    res = runner.characterise(SPEC, tmp_path / "work", corners=TT, codes=[0, 2, 3, 4, 8, 32, 63],
+    # codes around the faulted cell's first step (3 -> 4) and the ends of the line
+    res = runner.characterise(SPEC, tmp_path / "work", corners=TT, codes=[0, 3, 4, 8, 63],
                               sp_codes=[], array_text=text)
     inl = res["corners"]["tt-typ-typ"]["summary"]["inl"]
     lim = specmod.by_id()["inl"]["project_limit"]

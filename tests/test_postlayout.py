@@ -31,13 +31,13 @@ pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ope
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    from dutile.array import flow
+def extracted(tmp_path_factory, array_n6):
     w = tmp_path_factory.mktemp("postlayout")
-    # the array stage's own extraction (flow.extracted_view): Magic netlist + drop-in view
-    r = flow.run(SPEC, w / "array", signoff=False, lef=False, extract=True)
-    pex = w / "array" / "pex" / "magic" / f"{r['top']}_pex.spice"
-    view = w / "array" / r["extracted_view"]
+    # the array stage's own extraction (flow.extracted_view) of the session's shared build:
+    # Magic netlist + drop-in view
+    _, out, r = array_n6
+    pex = out / "pex" / "magic" / f"{r['top']}_pex.spice"
+    view = out / r["extracted_view"]
     info = json.loads(view.with_suffix(".json").read_text())
     return w, pex, view.read_text(), info
 

@@ -76,13 +76,22 @@ def test_switch_netlist_ports_and_sizes():
 
 
 @pytest.fixture(scope="module")
-def corners_bench(tmp_path_factory):
+def weights_bench(tmp_path_factory):
+    """The switch bench of the weight-1, weight-2 and unary (weight-4) cells as the array builds
+    them (array_params) at tt / ff / ss: {(weight, mos corner): figures}."""
     d = tmp_path_factory.mktemp("switch_bench")
-    p = array_params(IUNIT, 1, UNARY)
     cs = kit.parse_corners("default")
-    with ThreadPoolExecutor(max_workers=3) as ex:
-        res = list(ex.map(lambda c: bench.characterise(p, c, FLO, d / c.mos), cs))
-    return {c.mos: r for c, r in zip(cs, res)}
+    jobs = [(w, c) for w in (1, 2, 4) for c in cs]
+    with ThreadPoolExecutor(max_workers=6) as ex:
+        res = list(ex.map(lambda j: bench.characterise(array_params(IUNIT, j[0], UNARY), j[1], FLO,
+                                                        d / f"w{j[0]}_{j[1].mos}"), jobs))
+    return {(w, c.mos): r for (w, c), r in zip(jobs, res)}
+
+
+@pytest.fixture(scope="module")
+def corners_bench(weights_bench):
+    """The weight-1 (LSB) cell at tt / ff / ss."""
+    return {c: r for (w, c), r in weights_bench.items() if w == 1}
 
 
 def test_switch_fundamental_tt(corners_bench):
@@ -118,23 +127,17 @@ def test_switch_delay_spread(corners_bench):
     assert spread_deg <= 45.0, spread_deg
 
 
-def test_weight1_phase_matches_unary():
+def test_weight1_phase_matches_unary(weights_bench):
     """The weight-1 and weight-2 (LSB) cells against the unary (weight-4) cell at tt/ff/ss, as
     the array builds them (array_params: every cell carries the unary cell's gate chain, the
     narrower switches a dummy gate load): output phase within PHASE_W_MAX.  Without the shared
     chain the weight-1 cell ran on a minimum-size chain whose extracted wiring made it lag the
     unary cells by 46 deg (docs/postlayout.md)."""
     from dutile.switch.stage import PHASE_W_MAX
-    import tempfile
-    d = Path(tempfile.mkdtemp(prefix="sw_w1w4_"))
-    cs = kit.parse_corners("default")
-    jobs = [(w, c) for w in (1, 2, 4) for c in cs]
-    with ThreadPoolExecutor(max_workers=6) as ex:
-        res = list(ex.map(lambda j: bench.characterise(array_params(IUNIT, j[0], UNARY), j[1], FLO,
-                                                        d / f"w{j[0]}_{j[1].mos}"), jobs))
-    ph = {(w, c.mos): r["phase_deg"] for (w, c), r in zip(jobs, res)}
-    diff = {(w, c.mos): ph[(w, c.mos)] - ph[(4, c.mos)] for w in (1, 2) for c in cs}
+    ph = {k: r["phase_deg"] for k, r in weights_bench.items()}
+    diff = {(w, c): ph[(w, c)] - ph[(4, c)] for (w, c) in ph if w != 4}
     print("phase w - w4 (deg):", {k: round(v, 2) for k, v in diff.items()})
+    assert len(diff) == 6
     assert all(abs(v) <= PHASE_W_MAX for v in diff.values()), diff
 
 

@@ -3,8 +3,8 @@ out together (dutile.tile), filled, and signed off by the kit's FULL KLayout DRC
 density and the kit LVS (deep) against the tile view built from the two blocks' LVS views;
 Magic LEF read back by OpenROAD.  Planted faults are edits of the built, filled tile GDS.
 
-Inputs are built here, not taken from build/: the array by dutile.array.flow.run without its
-own sign-off (decoder place-and-route + GDS + LVS view), the balun GDS and LVS view from the
+Inputs are built in the test session, not taken from build/: the array by dutile.array.flow.run
+(the session's shared build, tests/conftest.py array_n6), the balun GDS and LVS view from the
 centred values of tests/cases/balun_2p5G.json (dutile.balun.layout.write_gds, Balun.lvs_view),
 so the test needs no ngspice loop."""
 from __future__ import annotations
@@ -23,14 +23,13 @@ CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
-def tile(tmp_path_factory):
-    from dutile.array import flow as aflow
+def tile(tmp_path_factory, array_n6):
     from dutile.balun import flow as bflow, layout as blayout
     from dutile.balun.netlist import Balun
     from dutile.tile import flow
-    spec = make_spec(6)
+    spec, aout, a = array_n6                      # the session's shared array build (conftest)
     root = tmp_path_factory.mktemp("tile")
-    a = aflow.run(spec, root / "array", signoff=False, lef=False)
+    (root / "array").symlink_to(aout, target_is_directory=True)
     p = bflow.params_from_json(json.loads((CASES / "balun_2p5G.json").read_text())["params"])
     (root / "balun").mkdir()
     info = blayout.write_gds(p, root / "balun" / "balun.gds")
