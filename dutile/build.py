@@ -36,6 +36,7 @@ STAGES: list[tuple[str, Callable[[DacSpec, Path], dict]]] = [
     ("tile", lambda spec, out: __import__("dutile.tile.flow", fromlist=["stage"]).stage(spec, out)),
     ("array_netlist", lambda spec, out: __import__("dutile.array.netlist", fromlist=["stage"]).stage(spec, out)),
     ("characterise", lambda spec, out: __import__("dutile.characterise.stage", fromlist=["stage"]).stage(spec, out)),
+    ("postlayout", lambda spec, out: __import__("dutile.characterise.postlayout", fromlist=["stage"]).stage(spec, out)),
 ]
 
 

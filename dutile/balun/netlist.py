@@ -23,6 +23,13 @@ from .design import TOPOLOGY
 PORTS = ["OUTP", "OUTN", "OUT", "VDD", "VSS"]
 MIM_AREA_MAX = 5625.0     # um^2, MIM.g (kit rule deck sg13g2_maximal.drc: "Max. MIM area per MIM device")
 MIM_SIDE_MIN = 1.14       # um, MIM.a
+CMIM_SIDE_MIN = 5.0       # um: dutile/balun/layout.py lands a 4 um TopMetal2 pad (COL_W) with a
+                          # 2 x 2 TopVia2 array (2.86 um) on the cmim's TopMetal1 plate, which must
+                          # enclose it by TV2.c 0.5 um: the PCell's plate is 3.78 um at a 4.5 um side
+                          # (TV2.c failed) and 5.04 um from 5.0 um; the kit's own minimum is MIM.a
+                          # (sg13g2_tech.json Mim_a, read in cmim_units).
+                          # It was 6 um with no reason given: the extracted layout's C at node O left
+                          # the loop wanting Co below 55 fF (a 6 um unit), imbalance -0.68 dB at wcs
 GRID = 0.01               # um, device sizes snapped to 10 nm
 RPPD_W_RT = 4.0           # um, back-termination halves (~350 ohm): wide so the heads stay small
 RPPD_W_STEPS = (4.0, 3.0, 2.0, 1.5, 1.0)   # narrower when the body would outgrow the device row
@@ -73,8 +80,10 @@ def cmim_units(c: float) -> tuple[int, float]:
     a, b = f["cmim_carea"], 4 * f["cmim_cjsw"]
     side = (-b + math.sqrt(b * b + 4 * a * cu)) / (2 * a)
     side = snap(side)
-    if side < 6.0:       # kit cmim PCell / model minimum is 6 um... keep the model's valid range
-        raise ValueError(f"cmim: {c:.3g} F needs a {side:g} um unit, below the 6 um minimum")
+    from ..process import rule_value
+    smin = max(CMIM_SIDE_MIN, rule_value("Mim_a"))
+    if side < smin:
+        raise ValueError(f"cmim: {c:.3g} F needs a {side:g} um unit, below the {smin:g} um minimum")
     return n, side
 
 

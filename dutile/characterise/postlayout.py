@@ -512,6 +512,20 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
     return {"ok": ok and sc_ok, "info": info, "table": tab}
 
 
+def stage(spec: DacSpec, out: Path) -> dict:
+    """`dutile build` stage "postlayout": the array stage's extracted view (and the balun
+    stage's extracted balun) through the characterisation benches at every corner of the
+    size's set on the short code list, the schematic array beside it through the same benches
+    and the same balun view in the same run.  The spec-check of the extracted figures is
+    reported (postlayout.md), not enforced: the datasheet shows it."""
+    from . import runner
+    out = Path(out)
+    codes = list(runner.SHORT_CODES) if spec.bits == 6 else runner.short_codes(spec.bits)
+    r = run(spec, out, out.parent.parent, corners=spec.corners, codes=codes, jobs=runner.jobs_default())
+    print((out / "postlayout.md").read_text(), flush=True)
+    return {"spec_ok_after_extraction": r["ok"], "report": "postlayout.md"}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m dutile.characterise.postlayout")
     ap.add_argument("--bits", default=6)

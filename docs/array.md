@@ -18,7 +18,7 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
 
 ```
         |       |  decoder (stdcells) -> EN   | M4/M5   | switch column  | TM1 OUTP OUTN
-        |       |  channel (M3 verticals)     | tail    |  one switch    | M3 LO LOB VDD VSS
+        |       |  channel (M3 verticals)     | tail    |  one switch    | M3 VDD VSS LO LOB
         |       |  inputs up to the top edge  | channel |  cell per DAC  |
  guard  | dummy | unit-source matrix           |         |  cell, stacked |
  ring   | ring  |  rows x cols unary sites (one site = 2^lsb abutted units)
@@ -59,7 +59,14 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
   binary cells at the bottom (short tails, above). Each port track (Metal2) is extended to the right:
   * OUTP and OUTN go to a Via2..Via4 + TopVia1 stack under two TopMetal1 buses, 2.5 um wide
     with 2.0 um spacing. Every cell uses the same stack on the same bus pair.
-  * LO, LOB, VDD and VSS go to Metal3 buses, 1 um wide.
+  * VDD, VSS, LO and LOB go to Metal3 buses, 1 um wide, in that order from the output buses
+    (the first 3.0 um right of OUTN, so the VDD bus's TopMetal1 decoder-strap pad clears OUTN by
+    TM1.b).  The supply buses shield LO/LOB from the outputs: with LO on the bus next to OUTN
+    (2 um), Magic (C only) gave OUTN-LO 3.43 / OUTN-LOB 2.11 fF against OUTP 0.72 / 0.66 fF, a
+    differential LO coupling of 1.26 fF and 0.56 mV at the output at code 0 (0.17 LSB, bending
+    the phase of the small codes).  With the supplies between: OUTP 0.38 / 0.66, OUTN 0.85 /
+    1.12 fF, differential -0.01 fF; code 0 gives 0.19 mV (tt).  The tile takes VDD/VSS up and
+    over the LO/LOB pin extensions on Metal4 (docs/tile.md).
   * EN leaves the switch cell to the LEFT (Metal2), across the Metal4/Metal5 tail channel, to
     the decoder's EN channel (below).
 * **Bias**:

@@ -83,6 +83,18 @@ riser starts at the same height.
   plus 3 x the worst net. MSN MCN MSP MCP are fixed at the right end, next to the array's
   output buses. Two neighbouring diffusions of one internal net share a riser (Metal2 strap);
   a net that has only one riser left needs no track.
+* The binary cells of an array carry the unary cell's gate chain (`array_params`) and take the
+  unary cell's row as well (`layout._plan_from`): every chain device and every tap at the
+  unary cell's x, with its orientation; the narrower switches sit in the same slots (devices
+  are drawn width-vertical and top-aligned, so no x moves) and the dummy gate loads MGLP/MGLN
+  go just left of the output block, inside the GP/GN spans. Magic (66.7 uA, C only): NA
+  2.47 / 2.49 / 2.48 fF, NB 3.12 / 3.14 / 3.13 fF and every latch net equal to 0.05 fF in the
+  w4 / w2 / w1 cells; GP 2.52 / 3.28 / 3.28 fF, GN 2.22 / 2.59 / 2.59 fF (the dummies' wiring).
+  Annealed each on its own, the binary cells had ~1 fF more on NA and 0.6 fF more on GP, and
+  in the extracted array codes 1-3 lagged the unary codes by ~14 deg beyond the tail effect
+  (docs/postlayout.md).  Where the unary switch has more fingers than the binary one (N = 4)
+  the extra finger slots are dropped.  The eight array cases of tests/cases/array_layout.json
+  (long list) were built with it: DRC 0 (full deck + antenna), LVS match.
 * Internal channel (above the row): only internal nets, on Metal2 tracks packed by left-edge
   channel routing (nets whose x-intervals do not overlap share a row). The rows are then ordered
   (all permutations) for the least overlap between adjacent rows plus the shortest risers.

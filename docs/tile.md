@@ -38,8 +38,10 @@ The tile is assembled from the GDS the earlier stages build, never redrawn:
   the same width, the same layer and the same via count; the smallest split that clears the
   array's own TopMetal2 decoder-supply straps (TM2.b) and its TopVia1s is chosen.
   Width 4.0 um stays under the TM2.bR width (5 um), so no 5 um wide-line spacing applies.
-* **Supplies**: array VDD and VSS (Metal3 pins on its top edge) go up, jog right, and a
-  Metal3..TopMetal1 via stack lifts each onto a 5 um TopMetal1 vertical.  VSS runs down the gap
+* **Supplies**: array VDD and VSS (Metal3 pins on its top edge) go up, step onto Metal4, jog
+  right over the LO/LOB Metal3 pin extensions (the array's LO/LOB buses lie right of its supply
+  buses, docs/array.md), and a Metal4..TopMetal1 via stack lifts each onto a 5 um TopMetal1
+  vertical.  VSS runs down the gap
   and enters the balun's VSS pin by TopVia2 + a TopMetal2 stub; VDD lands on the balun's VDD
   TopMetal1 track.  Both verticals continue to the tile's top edge, where they are the tile
   pins VDD and VSS (TopMetal1).
