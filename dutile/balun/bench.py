@@ -102,12 +102,17 @@ def _at(f: np.ndarray, x: np.ndarray, f0: float):
 
 
 def with_source(Z: np.ndarray, ydac: complex) -> np.ndarray:
-    """3-port Z (..., 3, 3) with a shunt admittance ydac at ports 1 and 2 (the DAC outputs)."""
-    if ydac == 0:
+    """3-port Z (..., 3, 3) with the DAC's output admittance across ports 1 and 2 (the DAC
+    outputs): ydac per side, and its OUTP-OUTN transfer admittance ydac.mutual when it carries
+    one (dutile.characterise.yout.DacAdmittance)."""
+    ym = complex(getattr(ydac, "mutual", 0j))
+    if ydac == 0 and ym == 0:
         return Z
     Y = np.linalg.inv(Z)
     Y[..., 0, 0] += ydac
     Y[..., 1, 1] += ydac
+    Y[..., 0, 1] += ym
+    Y[..., 1, 0] += ym
     return np.linalg.inv(Y)
 
 

@@ -101,7 +101,9 @@ def cache_key(p0: BalunParams, rload: float, ifs: float, ydac: complex = 0j) -> 
     h.update(json.dumps(kit_facts(), sort_keys=True).encode())
     h.update(json.dumps([rload, ifs, optimize.LOOP_CORNERS, optimize.SHAPE, optimize.ZIN_TOL,
                          optimize.SWING_TOL_DB, bench.load_limits(), bench.LIMITS,
-                         f"{ydac.real:.3e}", f"{ydac.imag:.3e}"], sort_keys=True, default=str).encode())
+                         f"{ydac.real:.3e}", f"{ydac.imag:.3e}"]
+                        + ([f"{ydac.mutual.real:.3e}", f"{ydac.mutual.imag:.3e}"] if getattr(ydac, "mutual", 0) else []),
+                        sort_keys=True, default=str).encode())
     here = Path(__file__).resolve().parent
     for src in ("layout.py", "extract.py", "netlist.py"):     # the drawn parasitics depend on these
         h.update((here / src).read_bytes())
@@ -156,6 +158,8 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.2e-3, work: Pat
     if cache is not None:
         Path(cache).write_text(json.dumps({"key": key, "flo": flo, "rload": rload, "ifs": ifs,
                                            "ydac": [ydac.real, ydac.imag],
+                                           "ydac_mutual": [complex(getattr(ydac, "mutual", 0)).real,
+                                                           complex(getattr(ydac, "mutual", 0)).imag],
                                            "params": params_json(p2), "params_sch": params_json(p1),
                                            "overlay": ovl}, indent=1, default=str))
     return {"params": p2, "params_sch": p1, "params0": p0, "values": v, "before": before,
@@ -269,7 +273,8 @@ def stage(spec, out: Path) -> dict:
            f"({info['area_mm2']:.3f} mm2); {info['drc']}; {info['lvs']}; Magic: {ex['n_parasitic_c']} "
            f"parasitic C, {ex['c_total_f'] * 1e15:.0f} fF at the top level; DAC source admittance per side "
            f"(dutile.characterise.yout, {ysrc}, tt, mid code, LO-averaged) {yd.real * 1e6:.1f} uS + "
-           f"{yd.imag / (2 * math.pi * p.flo) * 1e15:.1f} fF", ""]
+           f"{yd.imag / (2 * math.pi * p.flo) * 1e15:.1f} fF, OUTP-OUTN {yd.mutual.real * 1e6:.1f} uS + "
+           f"{yd.mutual.imag / (2 * math.pi * p.flo) * 1e15:.1f} fF (transfer admittance)", ""]
     rep.append(corner_table(d["before"], "Ideal values on the real elements (before the loop)"))
     rep.append(corner_table(fs1, "Schematic loop (params_sch, schematic view)"))
     rep.append(corner_table(fe, "Post-layout loop (params), extracted view - the signed-off figures"))
@@ -279,7 +284,7 @@ def stage(spec, out: Path) -> dict:
     (out / "balun.md").write_text("\n".join(rep))
     (out / "balun_results.json").write_text(json.dumps(results_rows(fe), indent=1))
     (out / "balun.json").write_text(json.dumps({
-        "key": d["key"], "ydac": [yd.real, yd.imag], "ydac_source": ysrc, "params": params_json(p), "params_sch": params_json(d["params_sch"]),
+        "key": d["key"], "ydac": [yd.real, yd.imag], "ydac_mutual": [yd.mutual.real, yd.mutual.imag], "ydac_source": ysrc, "params": params_json(p), "params_sch": params_json(d["params_sch"]),
         "extracted": {f"{c}-{r}": f for (c, r), f in fe.items()},
         "schematic": {f"{c}-{r}": f for (c, r), f in fs.items()},
         "before": {f"{c}-{r}": f for (c, r), f in d["before"].items()}}, indent=1, default=str))

@@ -168,6 +168,7 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
             nw = bbench.run_sp(btxt, c.cap, c.res, spec.flo, work / f"balun_{c.name}")
             res["corners"][c.name]["balun"] = bbench.figures(nw, spec.flo, rdiff, spec.rload, spec.ifs, yd)
     res["ydac"] = [yd.real, yd.imag]
+    res["ydac_mutual"] = [yd.mutual.real, yd.mutual.imag]
     for cname in list(res["corners"]):
         if len(res["corners"][cname]["codes"]) < 3:      # (partial collect) too few codes
             del res["corners"][cname]

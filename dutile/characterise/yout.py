@@ -67,12 +67,31 @@ def average(entry: dict) -> complex:
     return complex(np.mean(ys))
 
 
+class DacAdmittance(complex):
+    """The DAC's LO-averaged self admittance per side (the complex value itself) with the
+    OUTP-OUTN transfer admittance `.mutual` (Y_PN = Y_NP, LO-averaged).  The extracted array's
+    output buses couple ~60 fF from OUTP to OUTN (n6m4, Magic): in differential drive that is
+    twice 60 fF per side, which a self-admittance-only source model leaves out of the balun."""
+
+    def __new__(cls, y_self: complex, mutual: complex = 0j):
+        o = super().__new__(cls, y_self)
+        o.mutual = complex(mutual)
+        return o
+
+
+def mutual(entry: dict) -> complex:
+    """Time-average transfer admittance OUTP-OUTN over the two LO states (Y_PN and Y_NP pooled)."""
+    return complex(np.mean([entry["hi"][1], entry["hi"][3], entry["lo"][1], entry["lo"][3]]))
+
+
 def ydac_for_balun(spec: DacSpec, work: Path | None = None, array_text: str | None = None) -> complex:
     """The DAC source admittance the balun is designed for: tt, mid code, LO-averaged, of the
     schematic array or of `array_text` (the array stage's extracted view, when it exists: the
-    routing adds ~20-30 fF per side that the schematic does not have)."""
+    routing adds ~120 fF per side and 60 fF OUTP-OUTN that the schematic does not have); a
+    DacAdmittance (self per side, .mutual)."""
     r = measure(spec, work, corners=[kit.Corner()], codes=[2 ** (spec.bits - 1)], array_text=array_text)
-    return average(next(iter(r.values())))
+    e = next(iter(r.values()))
+    return DacAdmittance(average(e), mutual(e))
 
 
 def extracted_array(spec: DacSpec, build_size_dir: Path) -> Path | None:
