@@ -115,10 +115,9 @@ def test_tt_three_codes(tt3):
     assert e["summary"]["s22_worst"] < 0
 
 
-@pytest.mark.xfail(strict=True, reason="post-layout FAIL, docs/postlayout.md: the binary cells' tail "
-                   "capacitance / switch gm (codes 1-3 lag 28-48 deg), the latch and driver wiring "
-                   "(+0.8 mA supply), Pout -3.4 dBm; remove this mark when the extracted array "
-                   "meets the spec")
+@pytest.mark.xfail(strict=True, reason="post-layout FAIL, docs/postlayout.md: AM-PM 10.7 deg at tt "
+                   "(binary cells' tails: codes 1-3 lag 5-7 deg; unary drift 4 deg), Pout at the "
+                   "limit; remove this mark when the extracted array meets the spec")
 def test_tt_spec_after_extraction(tt3):
     e, s = tt3
     lim = {r["id"]: r["project_limit"] for r in specmod.load()}
@@ -131,8 +130,9 @@ def test_tt_spec_after_extraction(tt3):
 
 
 @pytest.mark.long
-@pytest.mark.xfail(strict=True, reason="post-layout FAIL at every corner (docs/postlayout.md); remove "
-                   "this mark when the extracted array meets the spec")
+@pytest.mark.xfail(strict=True, reason="post-layout FAIL at every corner (docs/postlayout.md: AM-PM "
+                   "8-11 deg; ff supply 6.16 mA; ss Pout -4.75 dBm, HD2, S22); remove this mark "
+                   "when the extracted array meets the spec")
 def test_long_default_corners(tmp_path):
     """Extract, re-simulate at tt/ff/ss on the short code list, schematic beside; spec-check."""
     from dutile.array import flow

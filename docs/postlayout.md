@@ -1,9 +1,11 @@
 # Post-layout characterisation of the N = 6 array (issue 8, "After extraction")
 
-Status: **the extracted array does not meet the spec** (tt, below). The flow works end to end;
-the layout has been changed twice on what it found; the remaining failures have a diagnosed
-cause and a fix that is not built yet. `tests/test_postlayout.py` keeps the spec assertions as
-strict xfail, so they turn into failures the day the extracted array passes.
+Status: **the extracted tile does not meet the spec.**  At tt it passes Pout (margin 0.01 dB),
+supply (0.003 mA), INL, DNL, HD2 and S22 and fails AM-PM (10.7 deg against 5); ff fails supply,
+AM-PM and the balun phase; ss fails Pout, AM-PM, HD2, S22 and the balun imbalance (table
+below).  The flow runs end to end in `make` (build stage `postlayout`); today's layout changes
+took AM-PM at tt from 27.3 to 10.7 deg (below).  `tests/test_postlayout.py` keeps the spec
+assertions as strict xfail, so they turn into failures the day the extracted array passes.
 
 ## Method (dutile/characterise/postlayout.py)
 * The array GDS of `dutile.array.flow` (matrix, dummy ring, switch column, bias, merged decoder)
@@ -18,9 +20,146 @@ strict xfail, so they turn into failures the day the extracted array passes.
 * Capacitances are summed per node pair over the hierarchy; capacitor-only nodes are removed
   by the exact star-mesh transform; the view has the schematic array's name and port order and
   drops into the same benches (`runner.characterise(..., array_text=...)`).
-* The balun is its own extracted view (Magic C + our spiral R/L model), as in the balun stage.
+* The balun is its own extracted view (Magic C + our spiral R/L model), as in the balun stage,
+  designed against the extracted array's output admittance (self per side and OUTP-OUTN
+  transfer, dutile/characterise/yout.py).
+* The tile supply row adds the routed decoder at transistor level, per corner (the same bench
+  as the characterise stage, `characterise.stage.decoder_supply`), to both columns.
 
-## Results, tt-typ-typ, codes 0 1 2 3 4 8 16 32 48 63
+## Results: build stage `postlayout`, n6m4, codes 0 1 2 3 4 8 16 32 48 63
+
+`PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage balun,tile,postlayout` on the
+array of commit 51a3fb0 (stages switch..array of 18:31-18:40 UTC) and the balun of 9bbb976,
+19:36-20:10 UTC, 6 ngspice jobs on a shared 8-core host; extracted decks 5264 CPU-s, schematic
+2413 CPU-s.  Both columns through the same benches and the same extracted balun view.
+
+| figure | limit | corner | schematic | extracted | margin (extracted) | |
+|---|---|---|---|---|---|---|
+| Pout full code (dBm) | >= -3 | tt | -1.30 | -2.99 | +0.01 | PASS |
+| | | ff | -1.44 | -2.27 | +0.73 | PASS |
+| | | ss | -1.51 | -4.75 | -1.75 | FAIL |
+| tile supply, max over codes (mA; array, bias, balun + routed decoder) | <= 6 | tt | 5.426 | 5.997 | +0.003 | PASS |
+| | | ff | 5.474 | 6.156 | -0.156 | FAIL |
+| | | ss | 5.351 | 5.718 | +0.282 | PASS |
+| INL best fit (LSB) | <= 0.5 | tt | 0.268 | 0.353 | +0.147 | PASS |
+| | | ff | 0.275 | 0.318 | +0.182 | PASS |
+| | | ss | 0.251 | 0.478 | +0.022 | PASS |
+| DNL / step error (LSB) | <= 0.5 | tt | 0.028 | 0.045 | +0.455 | PASS |
+| | | ff | 0.029 | 0.033 | +0.467 | PASS |
+| | | ss | 0.035 | 0.113 | +0.387 | PASS |
+| AM-PM (deg) | <= 5 | tt | 1.14 | 10.71 | -5.71 | FAIL |
+| | | ff | 0.87 | 8.40 | -3.40 | FAIL |
+| | | ss | 2.08 | 11.03 | -6.03 | FAIL |
+| HD2 worst code (dBc) | <= -25 | tt | -34.0 | -34.7 | +9.7 | PASS |
+| | | ff | -35.2 | -29.2 | +4.2 | PASS |
+| | | ss | -35.8 | -23.2 | -1.8 | FAIL |
+| S22 worst, mid/full code, LO hi/lo (dB) | <= -10 | tt | -8.6 | -11.0 | +1.0 | PASS |
+| | | ff | -6.8 | -12.6 | +2.6 | PASS |
+| | | ss | -9.9 | -9.2 | -0.8 | FAIL |
+| balun imbalance, ports (dB) | <= 0.5 | tt / ff / ss | | 0.21 / 0.30 / 0.79 | -0.29 (ss) | FAIL |
+| balun phase error, ports (deg) | <= 5 | tt / ff / ss | | 3.39 / 5.23 / 1.39 | -0.23 (ff) | FAIL |
+
+Beside (not spec rows): routed decoder 0.272 / 0.281 / 0.265 mA (tt/ff/ss); LO/LOB input load
+as the supply current of an LO buffer 3.65 mA extracted against 0.45 mA schematic (LO 415 fF,
+LOB 372 fF after extraction: the transmitter's LO buffers must drive ~0.8 pF at 2.5 GHz).
+The schematic column fails S22 at every corner: its balun is the one designed for the
+extracted array's admittance, 2 x 120 fF per side more than the schematic array shows.
+
+Phase per code (deg), extracted: tt code 0 -101.7 (0.2 mV), 1 -55.3, 2 -53.3, 3 -52.6, 4 -48.7,
+8 -48.0, 16 -47.3, 32 -46.2, 48 -45.3, 63 -44.6; ss 1 -80.9, 4 -75.8, 63 -69.9; ff 1 -21.9,
+4 -15.9, 63 -13.5.  Two parts at every corner: the binary cells lag the unary ones by 5-7 deg
+(the tail wiring, below) and the unary codes drift 2.4-5.9 deg with the code.  Schematic:
+within 1.1 / 0.9 / 2.1 deg.
+
+## What was found and fixed on 2026-12-16 (layout of 1ff749d -> 51a3fb0, balun 9bbb976)
+
+Start of the day (layout of 1ff749d, balun of tests/cases/balun_2p5G.json, tt, codes 0 1 2 3 4
+8 16 32 48 63): AM-PM 27.3 deg, Pout -3.98 dBm, array supply 5.73 mA (decoder not added), INL
+0.41 LSB, HD2 -29.8 dBc, S22 -11.2 dB.  Phase per code: code 0 gave 0.56 mV at 164 deg (an LO
+feedthrough of 0.17 LSB), codes 1-3 lagged codes 4..63 by 15-22 deg, codes 4..63 drifted
+4.6 deg.
+
+Diagnosis: edits of the extracted netlist (tt, codes 0-4, 63; scratch scripts, not kept),
+each against the same run without the edit:
+
+| edit of the extracted view | code 0 | binary cells (codes 1-3) vs code 4 |
+|---|---|---|
+| none | 0.56 mV | lag 18-25 deg |
+| top-level OUTP/OUTN-LO/LOB capacitors replaced by their OUTP/OUTN mean | 0.11 mV | lag 18-25 deg |
+| + w1/w2 switches widened to the unary width, dummy loads removed | | lag 20-31 deg (worse) |
+| + every capacitor on the w1/w2 tail nets removed (76) | | lag 14 deg |
+| + unit cascodes moved into the switch cells (rewired; the tail wire on the cascode source) | | lag 14 deg |
+| + dummy gate load 0.4x / removed | | lag 11-12 deg |
+| + every internal-net capacitor of the w1/w2 cells removed | | LEAD 41 deg |
+| + every internal-net capacitor of the unary cells removed | | unary codes move 44 deg earlier |
+
+So the gate chains' wiring delays every cell by ~45-60 deg at 2.5 GHz, and a ~1 fF difference
+on NA and GP between the separately annealed w1/w2 and w4 layouts was most of the binary lag;
+the tail wiring was the rest (~5-10 deg); moving the cascode gained nothing over removing the
+tail wiring.  The two fixes built:
+
+1. The binary switch cells take the unary cell's row (dutile/switch/layout.py `_plan_from`,
+   docs/switch.md): NA/NB/latch nets extract equal to 0.05 fF; GP/GN +0.8/+0.4 fF (dummies).
+2. The array's supply buses sit between the output buses and LO/LOB (docs/array.md):
+   differential LO coupling 1.26 fF -> 0.01 fF.
+
+Result on the re-laid array (tt, codes 0-4 and 63, the balun of the build at the time, designed
+against the previous array): AM-PM 10.3 deg; code 0 0.19 mV; codes 1 / 2 / 3 at -57.0 / -55.5 /
+-54.9 deg against code 4 at -51.1 deg.  Codes 4..63 in steps of 4 drift smoothly from -51.1 to -46.7 deg
+(4.4 deg, INL 0.35 LSB on that subset).  The same extracted array into a plain 100 ohm per
+side load (a diagnosis deck, ideal VCVS to the output) drifts 1.8 deg and gives 0.9 dB less
+fundamental than the schematic array (which stays within 0.1 deg): the rest of the drift is
+the balun's response to the array's code-dependent output admittance (G per side 45 -> 124 uS
+from code 0 to 63 after extraction, 43 -> 85 uS in the schematic; C flat within 3 fF).
+
+3. The balun was designed against the array's self admittance per side only.  The extracted
+   output buses couple 57-60 fF from OUTP to OUTN (yout: mutual -8 uS - 60 fF at 2.5 GHz;
+   schematic: 20 uS - 0.3 fF), which in differential drive is another 2 x 60 fF per side.  The
+   balun's source model now carries the transfer admittance (yout.DacAdmittance).
+4. Balun element limits met on the way: the loop pinned Co at the old 6 um cmim minimum (now
+   5.0 um: the 4 um TopVia2 landing pad on the PCell's TopMetal1 plate, TV2.c), and took RtN to
+   7.1 kohm, 109 um of rppd that made the tile 636 um tall and 0.6054 mm2 (rppd now narrower
+   when its body would outgrow the device row).
+
+## What remains, and why
+* **ss: the gate chains cannot follow 2.5 GHz with their wiring.**  Pout loses 3.2 dB against
+  the schematic at ss (0.8 dB at ff), HD2 at full code falls from -36 to -25 dBc.  The chain
+  wiring delays every cell by ~45-60 deg at tt (diagnosis table); the NAND was halved and the
+  driver NMOS cut to 0.11 of the switch width for the supply budget, on schematic figures.  A
+  stronger chain costs supply, which fails at ff by 0.16 mA already: the LO-rate current of
+  the 17 cells is 1.45 mA after extraction against 0.91 mA in the schematic (~0.5 pF switched
+  at 1.2 V, 2.5 GHz, most of it wiring of NA/NB/GP/GN).  Closing both needs less wiring per
+  cell (the two-row switch cell of docs/switch.md) before the drive can grow.
+* **AM-PM.**  (a) The binary cells' tails: w1/w2 carry 33/35 fF of tail wiring against
+  42-65 fF for cells of 4x the current (C/I 0.50 / 0.26 / 0.16-0.24 fF/uA); removing their tail
+  capacitance in the extracted view was worth ~10 deg before today's fixes.  A tail
+  capacitance proportional to the cell current (padding the unary tails with a MOS capacitor
+  to VDD, or shorter binary tails) is the construction that keeps every cell's S-node time
+  constant equal over corners.  (b) The unary drift: 1.8 deg into a resistive load, 4.1 deg
+  with the balun (its response to the array's code-dependent output conductance).
+* **The balun at the cap corners.**  Designed against the full extracted source admittance,
+  the loop ends with Co at the smallest cmim unit (40 fF, 5 um) and cannot hold imbalance,
+  phase and S22 together at wcs/bcs: the array's output capacitance (196 fF per side + 60 fF
+  OUTP-OUTN) is most of what the input resonances can take.  A scratch build with the output
+  buses 8 um apart instead of 2 um gave 189 fF + 38 fF (DRC 0, LVS match; not committed: the
+  rest of the coupling is the 0.56 um OUTP/OUTN track pair inside every switch cell).
+* Resistance is not extracted. The LO spine skew (R and C, dutile/array/skew.py) is measured
+  apart: docs/array.md.
+
+## Reproduce
+```
+make                                  # every stage, postlayout last: build/n6m4/postlayout/postlayout.md
+# or the stages alone, on an existing build:
+PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage decoder,array,spiral,balun,tile,postlayout
+PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corners tt \
+    --codes 0,1,2,3,4,8,16,32,48,63 --jobs 4          # one corner, into build/n6m4/postlayout
+```
+`pytest -q tests/test_postlayout.py` is the short form: extraction of the session's array
+build, drop-in view, operating point against the schematic, tt on codes 1, 32, 63; the spec
+rows are strict xfail.
+
+## History: the first three layouts (earlier sessions)
+### Results, tt-typ-typ, codes 0 1 2 3 4 8 16 32 48 63
 
 Three layouts of the same schematic. Run (a) is the previous session's; (b) and (c) this
 session's (`build/pl1`, `build/pl3`, scratch).
@@ -40,7 +179,7 @@ session's (`build/pl1`, `build/pl3`, scratch).
 32 -29.9, 48 -29.1, 63 -29.5. Codes 4..63 stay within 3.1 deg; codes 1-3 (the binary cells
 alone) lag by 28-48 deg.
 
-### ff-bcs-bcs and ss-wcs-wcs, layout (c)
+#### ff-bcs-bcs and ss-wcs-wcs, layout (c)
 
 `python -m dutile.characterise.postlayout --corners ff-bcs-bcs,ss-wcs-wcs --codes
 0,1,2,3,4,8,16,32,48,63 --jobs 5 --schematic-json build/n6m4/characterise_full/results.json`
@@ -59,7 +198,7 @@ alone) lag by 28-48 deg.
 At ss the lag of the small cells also bends the INL (0.73 LSB) and the output capacitance
 detunes the balun (S22 -8.4 dB, Pout -4.1 dBm).
 
-## What was found and fixed
+### What was found and fixed then
 1. **Switch-cell wiring** (a -> b). The first switch layout put every device in one row and
    every net on one Metal2 track spanning its terminals over a ~68 um cell: 20-37 fF per latch
    / gate-driver net, which the minimum-size drivers cannot swing at 2.5 GHz (Pout -13 dBm,
@@ -73,36 +212,3 @@ detunes the balun (S22 -8.4 dB, Pout -4.1 dBm).
    33 fF in all: 13.5 fF to the weight-2 tail (the two Metal5 tracks of the binary unit row,
    0.9 um pitch), 6.1 fF to its own EN track inside the switch cell, 5.9 fF to VSS.
 
-## What remains, and why
-* **AM-PM of the binary cells.** A tail capacitance C_S delays the steered current by about
-  C_S / gm of the switch pair; the wire's C_S is nearly the same for every cell while gm scales
-  with the weight. The weight-1 cell (66.7 uA) with 33 fF lags by ~45 deg, the unary cells
-  (266.8 uA, 43-53 fF) by a few degrees. Shortening wires cannot close this (10 fF would still
-  be ~15 deg). Fixes, in order of preference, none built yet:
-  - the cascode device moved from the unit cell into the switch cell, so the long wire hangs
-    on the cascode's source and the switch's S node is only the local ~5 fF;
-  - or the binary unit sources drawn beside their switch cells (short tail), at the cost of
-    their matching surroundings.
-* **Supply +0.8 mA.** The wiring capacitance of the latches and gate drivers (17 cells) and of
-  the LO/LOB distribution inside the cells is charged at the LO rate: 0.8 mA at 1.2 V and
-  2.5 GHz is ~270 fF of switched capacitance. The 6 mA budget had 0.2-0.4 mA left at
-  schematic level. Needs smaller latch/driver wiring (a two-row switch cell, docs/switch.md)
-  and a lower I_FS budget share for the drivers.
-* **Pout -0.4 dB short.** Part of it is the switches' lag above. The rest is the array's output
-  capacitance: 94 / 109 fF on OUTP / OUTN after extraction, against the 78 fF per side that
-  the balun was centred on (the schematic yout bench). The balun stage should take the DAC
-  admittance from the extracted array when it exists.
-* **HD2 worst** is at code 1 (the lagging weight-1 cell), -22.2 dBc; the full-code HD2 is
-  -32.8 dBc.
-* Resistance is not extracted. The LO spine skew (R and C, dutile/array/skew.py) is measured
-  apart: docs/array.md.
-
-## Reproduce
-```
-PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage decoder,array,spiral,balun
-PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corners tt \
-    --codes 0,1,2,3,4,8,16,32,48,63 --jobs 4
-```
-writes build/n6m4/postlayout/postlayout.md (schematic beside extracted, spec-check).
-`pytest -q tests/test_postlayout.py` is the short form: extraction, drop-in view, operating
-point against the schematic, tt on codes 1, 32, 63; the spec rows are strict xfail.
