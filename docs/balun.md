@@ -220,3 +220,28 @@ kit LVS against the LVS view (inductor w/s/d/nr_r, cmim w/l, rppd w/l, ptap1): m
   (equal MIM susceptance at both inputs) is not done.
 - The DAC admittance is one LO-averaged value at the mid code; the switch compensation keeps it
   within +-5 fF over codes and corners (docs/switch.md).
+
+## Against the extracted array (2026-12-16, commits 1ff749d..9bbb976)
+
+Since 1ff749d the balun stage designs against the array stage's extracted view (yout, tt, mid
+code, LO-averaged).  Three changes made it build and made its source model whole:
+
+* **Source model with the OUTP-OUTN transfer admittance** (9bbb976): the extracted array shows
+  108.1 uS + 195.6 fF per side and -8.3 uS - 60.0 fF OUTP-OUTN (schematic 75.3 uS + 73.8 fF,
+  20 uS - 0.3 fF).  `bench.with_source` adds both to the balun's input Y (`yout.DacAdmittance`).
+* **cmim unit down to 5.0 um** (a64d292, `netlist.CMIM_SIDE_MIN`): the layout lands a 4 um
+  TopMetal2 pad with a 2 x 2 TopVia2 array on the cmim PCell's TopMetal1 plate (3.78 um at a
+  4.5 um side: TV2.c failed; 5.04 um from 5.0 um).  The old 6 um floor had no stated reason and
+  aborted the loop (`cmim: 46.9 fF needs a 5.54 um unit`; the loop now treats an undrawable
+  point as infeasible, 0085d50).
+* **rppd narrower when long**: RtN went to 7.1 kohm (109 um at 4 um width, a 125 um device row,
+  tile 0.6054 mm2); `rppd_width` steps the width down so no resistor is taller than the
+  tallest cmim.
+
+Signed-off figures of the balun stage (run 19:17-19:22 UTC, DRC clean full deck without
+density, LVS match, geometry-versus-model check: the four spirals match), worst of the nine
+cap/res corners with the extracted array's admittance at the inputs: imbalance -0.79 dB
+(wcs-wcs) FAIL, phase error 5.26 deg (bcs-wcs) FAIL, S22 -9.17 dB (wcs-wcs) FAIL, Pout -3.42 dBm
+(wcs-bcs) FAIL; at typ-typ -0.21 dB, 3.39 deg, -11.1 dB, -2.97 dBm.  The loop ends with Co at
+the smallest unit (40 fF): the array's output capacitance is most of what the two input
+resonances can absorb (docs/postlayout.md, What remains).

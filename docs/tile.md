@@ -93,21 +93,27 @@ Because Activ and GatPoly share the same free area, the tile has little slack on
 
 ## Figures (measured)
 
-Measured by `PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage array,tile`
-(14:03-14:15 UTC, commit a8e9769: re-laid switch cells, binary cells at the column
-bottom, 2.0 um tail channel; balun of the `balun` stage of 11:2x UTC, I_FS 4.2 mA), shared
-8-core host:
+Measured by the `tile` stage of `PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage
+balun,tile,postlayout` (19:22-19:36 UTC 2026-12-16: array of commit 51a3fb0 - binary switch
+cells on the unary row, supply buses between the outputs and LO/LOB; balun of 9bbb976,
+designed against the extracted array's full output admittance), shared 8-core host:
 
 | figure | value |
 |---|---|
-| tile bounding box | 990.79 x 582.81 um (prBoundary outline) |
-| tile area | **0.5774 mm2** (spec row `area`: <= 0.6 mm2, margin 0.023 mm2) |
-| array / balun placed at | (0, 19.25) 300.43 x 412.85 / (325.43, 0)-(860.79, 582.81); fill strip 860.79-990.79 |
-| OUTP / OUTN route | TopMetal2, 4.0 um, 117.105 / 117.105 um, 2 / 2 TopVia2 |
-| OUTP / OUTN tap height on the bus | 296.655 / 290.655 um (balun pins at 363.31 / 219.5 um) |
-| kit DRC, full deck **with density** and antenna | **0 violations** |
+| tile bounding box | 1001.37 x 582.81 um (prBoundary outline) |
+| tile area | **0.5836 mm2** (spec row `area`: <= 0.6 mm2, margin 0.016 mm2) |
+| fill strip | 140 um (Activ/GatPoly margin: 0 um -1.73 %, 20 um -1.43 %, 140 um +0.64 %) |
+| OUTP / OUTN route | TopMetal2, 4.0 um, 117.405 / 117.405 um |
+| kit DRC, full deck **with density** and antenna | **0 violations** (Activ 36.46 %, GatPoly 15.64 %, Metal1..5 46.2 / 45.0 / 45.7 / 48.0 / 51.5 %, TopMetal1/2 35.3 / 50.2 %) |
 | kit LVS, deep, pins and device sizes | **match** (14 top-level pins) |
-| LEF (Magic `lef write -hide`), read by OpenROAD | 990.79 x 582.81 um, 14 pins |
+| LEF (Magic `lef write -hide`), read by OpenROAD | 1001.37 x 582.81 um |
+| step times (s) | fill 73, DRC 113, LVS 73, LEF 2.4 |
+
+Earlier (14:03-14:15 UTC, commit a8e9769, balun designed against the schematic array):
+990.79 x 582.81 um = 0.5774 mm2, fill strip 130 um, DRC 0, LVS match.  With the balun of
+1ff749d (back-termination RtN 7.1 kohm drawn 4 um wide, 109 um long) the tile was 636.44 um
+tall and 0.6054 mm2 with a 90 um strip, over the area row: the rppd width now steps down
+when its body would outgrow the device row (dutile/balun/netlist.py `rppd_width`).
 
 **Fill strip.** The blocks leave too little free area for the kit's global Activ (35 %) and
 GatPoly (15 %) minima (the balun is ~1/3 inductor, no fill): without it the filled tile
