@@ -238,7 +238,7 @@ code, LO-averaged).  Three changes made it build and made its source model whole
   tile 0.6054 mm2); `rppd_width` steps the width down so no resistor is taller than the
   tallest cmim.
 
-Signed-off figures of the balun stage (run 19:17-19:22 UTC, DRC clean full deck without
+Signed-off figures of the balun stage (the run of 9bbb976, 288 s; DRC clean full deck without
 density, LVS match, geometry-versus-model check: the four spirals match), worst of the nine
 cap/res corners with the extracted array's admittance at the inputs: imbalance -0.79 dB
 (wcs-wcs) FAIL, phase error 5.26 deg (bcs-wcs) FAIL, S22 -9.17 dB (wcs-wcs) FAIL, Pout -3.42 dBm

@@ -94,7 +94,7 @@ Because Activ and GatPoly share the same free area, the tile has little slack on
 ## Figures (measured)
 
 Measured by the `tile` stage of `PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage
-balun,tile,postlayout` (19:22-19:36 UTC 2026-12-16: array of commit 51a3fb0 - binary switch
+balun,tile,postlayout` (tile stage 263 s, 2026-12-16 evening: array of commit 51a3fb0 - binary switch
 cells on the unary row, supply buses between the outputs and LO/LOB; balun of 9bbb976,
 designed against the extracted array's full output admittance), shared 8-core host:
 
