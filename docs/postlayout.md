@@ -129,7 +129,12 @@ from code 0 to 63 after extraction, 43 -> 85 uS in the schematic; C flat within 
   stronger chain costs supply, which fails at ff by 0.16 mA already: the LO-rate current of
   the 17 cells is 1.45 mA after extraction against 0.91 mA in the schematic (~0.5 pF switched
   at 1.2 V, 2.5 GHz, most of it wiring of NA/NB/GP/GN).  Closing both needs less wiring per
-  cell (the two-row switch cell of docs/switch.md) before the drive can grow.
+  cell (the two-row switch cell of docs/switch.md) before the drive can grow.  Measured on the
+  extracted view with the NAND devices of every cell at twice their width (an edit of the
+  extracted netlist, codes 0 1 4 32 63, same balun): ss Pout -4.75 -> -3.33 dBm, ss HD2 worst
+  -23.2 -> -33.0 dBc, ss INL 0.58 -> 0.43 LSB, the chain delay 25 deg shorter; array supply
+  +0.23 / +0.17 / +0.35 mA at tt / ff / ss (tile with the decoder 6.22 / 6.33 mA: FAIL at tt and
+  ff), AM-PM 10.7 / 8.4 / 11.0 -> 11.1 / 9.2 / 13.9 deg.
 * **AM-PM.**  (a) The binary cells' tails: w1/w2 carry 33/35 fF of tail wiring against
   42-65 fF for cells of 4x the current (C/I 0.50 / 0.26 / 0.16-0.24 fF/uA); removing their tail
   capacitance in the extracted view was worth ~10 deg before today's fixes.  A tail
