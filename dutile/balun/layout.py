@@ -21,7 +21,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import kit
-from .netlist import TAP_W, BalunParams, device_table, spiral_cell_name
+from .netlist import CMIM_FOOT_DH, RPPD_FOOT_DH, TAP_W, BalunParams, device_table, spiral_cell_name
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIA_OF = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
@@ -123,9 +123,9 @@ def build(p: BalunParams, top_name: str | None = None):
     foot = []
     for d in devs:
         if d["kind"] == "cmim":
-            foot.append((d["w"] + 0.6 + 2 + PAD + 0.6, d["w"] + 1.2))
+            foot.append((d["w"] + 0.6 + 2 + PAD + 0.6, d["w"] + CMIM_FOOT_DH))
         else:
-            foot.append((d["w"] + 8 + PAD, d["l"] + 12))
+            foot.append((d["w"] + 8 + PAD, d["l"] + RPPD_FOOT_DH))
     n_taps = 4
     row_h = max(h for _, h in foot) + 4
     nt, nb = len(TOP_NETS), len(BOT_NETS)

@@ -39,6 +39,8 @@ RPPD_W_STEPS = (4.0, 3.0, 2.0, 1.5, 1.0)   # narrower when the body would outgro
 # the 0.6 mm2 area row)
 RPPD_W_RB = 1.0           # um, output bleed (~5 kohm)
 TAP_W = 2.0               # um, ptap1 substrate tap side
+CMIM_FOOT_DH = 1.2        # um, a cmim's footprint in the balun's device row is its side + this tall
+RPPD_FOOT_DH = 12.0       # um, an rppd's footprint is its body length + this tall (heads, stacks)
 
 
 @lru_cache(maxsize=None)
@@ -146,7 +148,7 @@ def rppd_list(p: BalunParams) -> list[tuple]:
     RPPD_W_RT wide unless their body would be taller than the tallest cmim's footprint (then the
     next narrower step: the device row, and the tile, keep their height)."""
     side = max(cmim_units(p.caps[c])[1] for c in CAP_NAMES)
-    l_max = side + 1.2 - 12.0
+    l_max = side + CMIM_FOOT_DH - RPPD_FOOT_DH
     return [("RtP", "OUTP", "VDD", rppd_width(p.RtP, RPPD_W_RT, l_max), p.RtP),
             ("RtN", "OUTN", "VDD", rppd_width(p.RtN, RPPD_W_RT, l_max), p.RtN),
             ("Rb", "OUT", "VSS", RPPD_W_RB, p.Rb)]
