@@ -202,3 +202,15 @@ def test_other_lo_frequencies(flo, tmp_path):
     for c, f in figs.items():
         for sid, (key, sense, lim) in bench.load_limits("project").items():
             assert bench.margin(key, sense, lim, f[key]) >= 0, (flo, c, sid, f[key])
+
+
+def test_cmim_floor_holds_the_via_landing():
+    """The smallest cmim unit (netlist.CMIM_SIDE_MIN) against the kit: the PCell's TopMetal1
+    plate at that side encloses the layout's TopVia2 landing by TV2.c; at 4.5 um it does not
+    (that balun failed the kit DRC with TV2.c: 8)."""
+    from dutile.balun import layout as blayout
+    from dutile.balun.netlist import CMIM_SIDE_MIN, cmim_min_side
+    plate, need = blayout.cmim_landing(CMIM_SIDE_MIN)
+    print(f"plate at {CMIM_SIDE_MIN} um: {plate:.2f} um, landing needs {need:.2f} um")
+    assert plate >= need and cmim_min_side() == CMIM_SIDE_MIN
+    assert blayout.cmim_landing(4.5)[0] < need

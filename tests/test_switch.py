@@ -186,26 +186,39 @@ def _net_caps(spice: Path) -> dict:
     return tot
 
 
-def test_switch_layout_wiring_capacitance(tmp_path):
-    """Magic extraction of the weight-4 cell (66.7 uA): every internal net (the latch, NAND/AOI
-    and gate-driver nets, named by a Metal2 label on its track in a copy of the GDS) stays
-    below WIRE_C_MAX_FF, and OUTP and OUTN see the same small capacitance (within 10 %)."""
+def _extracted_net_caps(p, d: Path) -> dict:
+    """Magic extraction of the cell p, its internal nets named by a Metal2 label on their track
+    in a copy of the GDS: total C per net (fF)."""
     import klayout.db as db
     from dutile.signoff.magic import extract_pex
     from dutile.switch.cell import PORTS
-    from dutile.switch.layout import _Cost
-    p = array_params(IUNIT, 4, UNARY)
-    info = layout.build(p, tmp_path / "cell.gds")
+    d.mkdir(parents=True, exist_ok=True)
+    info = layout.build(p, d / "cell.gds")
     ly = db.Layout()
-    ly.read(str(tmp_path / "cell.gds"))
+    ly.read(str(d / "cell.gds"))
     top = ly.cell(p.name)
     tl = ly.layer(*kit.layer("Metal2", "text"))
-    named = [n for n in info["net_tracks"] if n not in PORTS]
-    for n in named:
+    for n in [n for n in info["net_tracks"] if n not in PORTS]:
         x0, y, _ = info["net_tracks"][n]
         top.shapes(tl).insert(db.Text(n, db.Trans(db.Vector(round((x0 + 0.2) * 1000), round(y * 1000)))))
-    ly.write(str(tmp_path / "labelled.gds"))
-    c = _net_caps(extract_pex(tmp_path / "labelled.gds", p.name, tmp_path / "pex"))
+    ly.write(str(d / "labelled.gds"))
+    return _net_caps(extract_pex(d / "labelled.gds", p.name, d / "pex"))
+
+
+@pytest.fixture(scope="module")
+def cell_caps(tmp_path_factory):
+    """Extracted net capacitances of the unary (weight-4) and the weight-1 cell (66.7 uA)."""
+    d = tmp_path_factory.mktemp("switch_pex")
+    return {w: _extracted_net_caps(array_params(IUNIT, w, UNARY), d / f"w{w}") for w in (4, 1)}
+
+
+def test_switch_layout_wiring_capacitance(cell_caps):
+    """Magic extraction of the weight-4 cell (66.7 uA): every internal net (the latch, NAND/AOI
+    and gate-driver nets) stays below WIRE_C_MAX_FF, and OUTP and OUTN see the same small
+    capacitance (within 10 %)."""
+    from dutile.switch.cell import PORTS
+    from dutile.switch.layout import _Cost
+    c = cell_caps[4]
     assert {"QP", "QN", "GP", "GN", "GD", "NA", "NB"} <= set(c), sorted(c)
     internal = {n: v for n, v in c.items() if n not in PORTS}
     worst = max(internal, key=internal.get)
@@ -217,3 +230,40 @@ def test_switch_layout_wiring_capacitance(tmp_path):
     assert active <= ACTIVE_C_MAX_FF, active
     assert c["OUTP"] <= OUT_C_MAX_FF and c["OUTN"] <= OUT_C_MAX_FF, (c["OUTP"], c["OUTN"])
     assert abs(c["OUTP"] - c["OUTN"]) <= 0.10 * max(c["OUTP"], c["OUTN"]), (c["OUTP"], c["OUTN"])
+
+
+# the nets the binary cell shares with the unary cell's row: every net but the switch gates GP/GN
+# (the binary cell's dummy loads) and QN (it is also the channel node of the output-compensation
+# devices, sized per cell current: +0.25 fF at w1).  Measured w1 - w4 at 66.7 uA: 0.003..0.015 fF;
+# separately annealed rows differed by ~1 fF on NA and the extracted binary cells lagged by ~14 deg
+SHARED_NETS = ("NA", "NB", "QP", "QPB", "QNB", "XA", "XB", "GD", "DM3")
+SHARED_C_TOL_FF = 0.10
+
+
+def test_binary_cell_chain_wiring_equals_unary(cell_caps):
+    """The weight-1 cell takes the unary cell's row (dutile.switch.layout._plan_from): after
+    Magic extraction its gate-chain and latch nets carry the unary cell's wiring capacitance."""
+    c1, c4 = cell_caps[1], cell_caps[4]
+    d = {n: c1[n] - c4[n] for n in SHARED_NETS}
+    print("w1 - w4 (fF):", {n: round(v, 3) for n, v in d.items()})
+    assert all(abs(v) <= SHARED_C_TOL_FF for v in d.values()), d
+
+
+@pytest.mark.parametrize("bits", [4, 6, 8])
+def test_binary_cells_take_the_unary_row(bits):
+    """Every device the binary cells share with the unary cell (the whole gate chain and latches)
+    and every tap sits at the unary cell's x with its orientation, at N = 4 (a three-finger unary
+    switch), 6 and 8."""
+    from dutile.params import make_spec
+    s = make_spec(bits)
+    un = layout.plan(array_params(s.iunit, s.unary_weight, s.unary_weight))
+    ref = {e.dev.name: (round(e.x, 4), e.flip) for e in un.elems if e.dev is not None}
+    taps = [round(e.x, 4) for e in un.elems if e.dev is None]
+    for w in [2 ** i for i in range(s.lsb)]:
+        pl = layout.plan(array_params(s.iunit, w, s.unary_weight))
+        got = {e.dev.name: (round(e.x, 4), e.flip) for e in pl.elems if e.dev is not None}
+        shared = [n for n in got if n in ref and not n.startswith(("MSP", "MSN", "MSD", "MCP", "MCN"))]
+        assert len(shared) >= 32, (bits, w, len(shared))
+        assert all(got[n] == ref[n] for n in shared), [(n, got[n], ref[n]) for n in shared if got[n] != ref[n]]
+        t = [round(e.x, 4) for e in pl.elems if e.dev is None]
+        assert t[:len(taps) - 1] == taps[:-1], (bits, w)

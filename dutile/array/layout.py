@@ -56,6 +56,20 @@ TM_W = 2.5           # TopMetal1 output bus width (>= TM1.a 1.64)
 TM_S = 2.0           # TopMetal1 bus spacing (>= TM1.b 1.64)
 BUS_W = 1.0          # Metal3 LO/LOB/VDD/VSS bus width
 BUS_PITCH = 2.0
+OUT_SUP_GAP = 3.0    # OUTN bus edge to the first (VDD) Metal3 bus; the VDD bus carries the decoder
+                     # strap's TopMetal1 pad (SUP_PAD_HALF), which must clear OUTN by TM1.b
+SUP_PAD_HALF = 1.1   # half width of the decoder-strap TopMetal1 pad on a supply bus
+
+
+def check_rules() -> None:
+    """The bus geometry against the kit's TopMetal1 rules (sg13g2_tech.json, read at run time):
+    output buses TM1.a wide and TM1.b apart, the supply-strap pad TM1.b from OUTN."""
+    from ..process import rule_value
+    a, b = rule_value("TM1_a"), rule_value("TM1_b")
+    pad_gap = OUT_SUP_GAP + BUS_W / 2 - SUP_PAD_HALF
+    if TM_W < a or TM_S < b or pad_gap < b:
+        raise kit.KitError(f"array: TopMetal1 bus geometry (width {TM_W}, spacing {TM_S}, strap pad "
+                           f"gap {pad_gap:.2f} um) against TM1.a {a} / TM1.b {b} um")
 
 
 def _s(x: float) -> int:
@@ -545,7 +559,7 @@ def _decoder_supplies(d: "_D", dec: Decoder, bus_x: dict, gaps: list):
         d.box("TopMetal2", xs - TM2_W / 2, yt - TM2_W / 2, xb + TM2_W / 2, yt + TM2_W / 2)
         d.sq("TopVia2", xs, yt, 0.9)
         d.sq("TopVia2", xb, yt, 0.9)
-        d.box("TopMetal1", xb - 1.1, g - 1.1, xb + 1.1, yt + 1.1)
+        d.box("TopMetal1", xb - SUP_PAD_HALF, g - SUP_PAD_HALF, xb + SUP_PAD_HALF, yt + SUP_PAD_HALF)
         d.topvia1(xb, g)
         d.stack(xb, g, 3, 5)
 
@@ -678,7 +692,8 @@ def build(spec: DacSpec, out: Path, decoder: Path | None = None) -> ArrayLayout:
     # ---- buses right of the switch column
     xb = wmax + 2.0
     bus = {"OUTP": (xb, xb + TM_W), "OUTN": (xb + TM_W + TM_S, xb + 2 * TM_W + TM_S)}
-    x = bus["OUTN"][1] + 3.0      # the VDD bus's decoder-strap TopMetal1 pad clears OUTN (TM1.b)
+    check_rules()
+    x = bus["OUTN"][1] + OUT_SUP_GAP
     # the supply buses between the outputs and LO/LOB: the OUTN bus next to the LO bus (2 um)
     # coupled 3.4 fF to LO and 2.1 fF to LOB against OUTP's 0.72 / 0.66 fF (Magic, n6m4), a
     # differential LO feedthrough of 0.56 mV at code 0 (0.17 LSB) that bent the phase of the

@@ -49,6 +49,23 @@ def rules() -> dict:
             "TopVia2": (float(t["TV2_a"]), float(t["TV2_b"]), max(float(t["TV2_c"]), float(t["TV2_d"])))}
 
 
+@lru_cache(maxsize=None)
+def cmim_landing(side: float) -> tuple[float, float]:
+    """(TopMetal1 plate width of the kit's cmim PCell at `side`, the width the plus-terminal
+    landing needs): the COL_W TopMetal2 pad at the plate centre gets a TopVia2 array (via_array)
+    which the plate must enclose by TV2.c.  Both from the kit at run time (PCell, sg13g2_tech.json)."""
+    import klayout.db as db
+    a, s, enc = rules()["TopVia2"]
+    tv2_c = float(json.loads(kit.tech("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+                             .read_text())["techParams"]["TV2_c"])
+    n = int((COL_W - 2 * enc + s) // (a + s))
+    need = n * a + (n - 1) * s + 2 * tv2_c
+    ly = kit.new_layout()
+    c = kit.pcell(ly, "cmim", w=f"{side}u", l=f"{side}u")
+    plate = db.Region(c.begin_shapes_rec(_li(ly, "TopMetal1"))).bbox()
+    return min(plate.width(), plate.height()) / 1000.0, need
+
+
 def _li(ly, name, purpose="drawing"):
     l, d = kit.layer(name, purpose)
     return ly.layer(l, d)

@@ -71,6 +71,19 @@ def cmim_cap(w: float, l: float, facts: dict | None = None) -> float:
     return f["cmim_carea"] * w * l + f["cmim_cjsw"] * 2 * (w + l)
 
 
+@lru_cache(maxsize=None)
+def cmim_min_side() -> float:
+    """CMIM_SIDE_MIN, checked against the kit at run time: not below MIM.a, and the PCell's
+    TopMetal1 plate at that side encloses the layout's TopVia2 landing (layout.cmim_landing)."""
+    from ..process import rule_value
+    from .layout import cmim_landing
+    plate, need = cmim_landing(CMIM_SIDE_MIN)
+    if CMIM_SIDE_MIN < rule_value("Mim_a") or plate < need:
+        raise kit.KitError(f"balun: cmim floor {CMIM_SIDE_MIN} um: plate {plate:.2f} um, the TopVia2 "
+                           f"landing needs {need:.2f} um (MIM.a {rule_value('Mim_a')} um)")
+    return CMIM_SIDE_MIN
+
+
 def cmim_units(c: float) -> tuple[int, float]:
     """(n, side_um): n equal square cmim units of side side_um summing to c (F)."""
     if c <= 0:
@@ -82,8 +95,7 @@ def cmim_units(c: float) -> tuple[int, float]:
     a, b = f["cmim_carea"], 4 * f["cmim_cjsw"]
     side = (-b + math.sqrt(b * b + 4 * a * cu)) / (2 * a)
     side = snap(side)
-    from ..process import rule_value
-    smin = max(CMIM_SIDE_MIN, rule_value("Mim_a"))
+    smin = cmim_min_side()
     if side < smin:
         raise ValueError(f"cmim: {c:.3g} F needs a {side:g} um unit, below the {smin:g} um minimum")
     return n, side

@@ -59,6 +59,7 @@ NWELL_STRIP = (1.0, 0.8)   # NWell strip joining the islands: 1.0 below the lowe
                            # (NW.b 0.62), 0.8 tall (NW.a 0.62; < 3 um: no generated nBuLay)
 NWELL_NECK = 1.0     # width of the NWell neck from an island down to the strip
 OUT_ORDER = ("MSN", "MCN", "MSP", "MCP")   # right end of the row, left to right
+EMPTY = -2          # a row slot left empty (_plan_from); -1 is a tap
 PORT_ROWS = ("EN", "S", "OUTP", "OUTN", "VSS", "VDD", "LO", "LOB")   # below the row, top down
 SEED = 2            # annealing seed: best worst-net C of seeds 1..8 and 20240611 by Magic
                      # extraction at 66.7 uA w1/w2/w4 (docs/switch.md)
@@ -124,6 +125,9 @@ def _layout_groups(kinds, seqs, devs, flips):
             nw0 = x - NW_ENC
         last = None
         for t in seq:
+            if t == EMPTY:                 # a unary finger slot the cell has no device for
+                x += _pitch(k)
+                continue
             if t < 0:
                 e = Elem("ntap1" if k == "p" else "ptap1", x, None, False)
                 x += PITCH
@@ -309,7 +313,8 @@ def _plan_from(template: Plan, p: SwitchParams) -> Plan:
     Devices are drawn with their width vertical and top-aligned: a narrower switch moves no x
     position.  p's extra devices (the dummy gate loads, NMOS) go just left of the output block
     (MSN MCN MSP MCP), inside the spans of GP and GN, which both grow by the same pitches;
-    unary fingers without a counterpart (a switch split into more fingers) are dropped.
+    unary fingers without a counterpart (a switch split into more fingers) leave their slot
+    empty, so no later device moves.
     Before this, each weight was annealed on its own: the binary cells' chains came out with
     ~1 fF more on NA and 0.6 fF more on GP, and after extraction they lagged the unary cells
     by ~14 deg at 2.5 GHz (docs/postlayout.md)."""
@@ -329,6 +334,7 @@ def _plan_from(template: Plan, p: SwitchParams) -> Plan:
             nm = _base(nm) if _base(nm) in by_name else _base(nm) + "_0"
         i = by_name.get(nm)
         if i is None or i in used:
+            seqs[-1].append(EMPTY)         # keep the slot: every later device keeps its x
             continue
         used.add(i)
         seqs[-1].append(i)
@@ -339,6 +345,8 @@ def _plan_from(template: Plan, p: SwitchParams) -> Plan:
             raise ValueError(f"switch layout {p.name}: extra devices need an NMOS group at the row end")
         last = seqs[-1]
         first_out = min(k for k, i in enumerate(last) if i >= 0 and _base(devs[i].name) in OUT_ORDER)
+        while first_out > 0 and last[first_out - 1] == EMPTY:   # before the empty slots too
+            first_out -= 1
         seqs[-1] = last[:first_out] + extra + last[first_out:]
     elems, wells = _layout_groups(kinds, seqs, devs, flips)
     return Plan(tuple(elems), tuple(wells), tuple(kinds), template.cost)

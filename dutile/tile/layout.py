@@ -211,6 +211,17 @@ def _clear(box, obstacles, space) -> bool:
                for a, b, a1, b1 in obstacles)
 
 
+
+def _supply_jog(d, pin, y0: float, y1: float, x0: float, x1: float) -> None:
+    """An array supply pin (Metal3, top edge) up to the jog band y0..y1, onto Metal4, right to
+    the TopMetal1 vertical at x0..x1 and up the stack to it.  The jog is on Metal4 because it
+    crosses the LO/LOB Metal3 pin extensions (the array's LO/LOB buses lie right of its supply
+    buses)."""
+    d.box("Metal3", pin[0], pin[1], pin[2], y1)
+    d.stack("Metal3", "Metal4", pin[0], y0, pin[2], y1)
+    d.box("Metal4", pin[0], y0, x1, y1)
+    d.stack("Metal4", "TopMetal1", x0, y0 - 1.0, x1, y1 + 4.0)
+
 def build(spec: DacSpec, out: Path, array_gds: Path, array_top: str, balun_gds: Path,
           balun_top: str = "balun", fill_w: float = 0.0) -> TileLayout:
     """Draw the tile GDS (no fill: fill.add_fill does that) into out/<top>.gds.
@@ -337,12 +348,7 @@ def build(spec: DacSpec, out: Path, array_gds: Path, array_top: str, balun_gds: 
         raise ValueError("tile: the array's VSS pin is not on its top edge")
     ytop = A.bbox[3]
     yj0, yj1 = ytop + 1.0, ytop + 3.0                     # M3 jog (2 um)
-    # the jog is on Metal4: it crosses the LO/LOB Metal3 pin extensions (the array's LO/LOB
-    # buses lie right of its supply buses)
-    d.box("Metal3", pv[0], pv[1], pv[2], yj1)
-    d.stack("Metal3", "Metal4", pv[0], yj0, pv[2], yj1)
-    d.box("Metal4", pv[0], yj0, x_vss1, yj1)
-    d.stack("Metal4", "TopMetal1", x_vss0, yj0 - 1.0, x_vss1, yj1 + 4.0)
+    _supply_jog(d, pv, yj0, yj1, x_vss0, x_vss1)
     bv = bpins["VSS"][1]
     yv = (bv[1] + bv[3]) / 2
     d.box("TopMetal1", x_vss0, yv - W_SUP / 2, x_vss1, H)
@@ -359,10 +365,7 @@ def build(spec: DacSpec, out: Path, array_gds: Path, array_top: str, balun_gds: 
     x_vdd1 = x_vdd0 + W_SUP - 1.0
     yd0 = yj1 + 4.0 + 3.0
     yd1 = yd0 + 2.0
-    d.box("Metal3", pd[0], pd[1], pd[2], yd1)
-    d.stack("Metal3", "Metal4", pd[0], yd0, pd[2], yd1)
-    d.box("Metal4", pd[0], yd0, x_vdd1, yd1)
-    d.stack("Metal4", "TopMetal1", x_vdd0, yd0 - 1.0, x_vdd1, yd1 + 4.0)
+    _supply_jog(d, pd, yd0, yd1, x_vdd0, x_vdd1)
     d.box("TopMetal1", x_vdd0, bd[1], x_vdd1, H)
     tm1_b = _tm_obstacles(ly, cb, "TopMetal1", bdx, bdy)
     if not any(b[0] <= x_vdd0 + 0.5 and b[2] >= x_vdd0 + 0.5 and b[1] <= bd[1] + 0.5 <= b[3]
