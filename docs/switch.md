@@ -92,9 +92,12 @@ riser starts at the same height.
   w4 / w2 / w1 cells; GP 2.52 / 3.28 / 3.28 fF, GN 2.22 / 2.59 / 2.59 fF (the dummies' wiring).
   Annealed each on its own, the binary cells had ~1 fF more on NA and 0.6 fF more on GP, and
   in the extracted array codes 1-3 lagged the unary codes by ~14 deg beyond the tail effect
-  (docs/postlayout.md).  Where the unary switch has more fingers than the binary one (N = 4)
-  the extra finger slots are dropped.  The eight array cases of tests/cases/array_layout.json
-  (long list) were built with it: DRC 0 (full deck + antenna), LVS match.
+  (docs/postlayout.md).  Where the unary switch has more fingers than the binary one (N = 4,
+  N = 5, N = 6 with 3 MSBs) the extra finger slots stay empty, so no later device moves.  The
+  eight array cases of tests/cases/array_layout.json (long list) were built with it: DRC 0 (full
+  deck + antenna), LVS match (n4m2, n5m3 and n6m3 again after the empty slots).  Tests:
+  tests/test_switch.py `test_binary_cells_take_the_unary_row` (N = 4/6/8) and
+  `test_binary_cell_chain_wiring_equals_unary` (Magic, w1 against w4).
 * Internal channel (above the row): only internal nets, on Metal2 tracks packed by left-edge
   channel routing (nets whose x-intervals do not overlap share a row). The rows are then ordered
   (all permutations) for the least overlap between adjacent rows plus the shortest risers.
