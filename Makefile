@@ -4,6 +4,8 @@
 #   make all-sizes  every N = 4..8 plus extra splits at N = 6
 #   make mc         long Monte Carlo sweeps
 #   make bench      performance table (build/bench.md)
+#   make unmet      the unmet list (spec/unmet.yaml): every figure not met, everything not built
+#   make release    tag v$(VERSION); refused while the unmet list holds a row not out of reach
 
 PYTHON3  ?= python3.11
 VENV     := .venv
@@ -13,7 +15,7 @@ BITS     ?= 6
 CORNERS  ?= default
 BUILD    := build
 
-.PHONY: all venv default hand spec test all-sizes mc bench clean
+.PHONY: all venv default hand spec unmet test release all-sizes mc bench clean
 
 all: default
 
@@ -37,9 +39,19 @@ hand: venv
 spec: venv
 	$(DUTILE) spec
 
-# ---- tests: short form of every bench ---------------------------------------------------------
+unmet: venv
+	$(DUTILE) unmet
+
+# ---- tests: short form of every bench, then the unmet list (last line: `unmet: K rows`) ------
 test: venv
-	$(PY) -m pytest -q -m "not long" --durations=30 tests
+	@rc=0; $(PY) -m pytest -q -m "not long" --durations=30 tests || rc=$$?; \
+	echo; echo "== unmet list (spec/unmet.yaml) =="; $(DUTILE) unmet || rc=$$?; exit $$rc
+
+# ---- release: a version tag, only with an empty unmet list (out-of-reach rows excepted) -------
+VERSION = $(shell sed -n 's/^__version__ = "\(.*\)"/\1/p' dutile/__init__.py)
+release: venv
+	$(DUTILE) unmet --release
+	git tag -a v$(VERSION) -m "Dutile $(VERSION)"
 
 # ---- long sweeps -------------------------------------------------------------------------------
 all-sizes: venv

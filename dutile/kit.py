@@ -82,6 +82,51 @@ def require_tool(name: str) -> str:
     return p
 
 
+class ToolInterrupted(RuntimeError):
+    """A tool run stopped from outside (Ctrl-C, SIGTERM: a run that hung); str() is one line
+    naming the tool and its log."""
+
+
+def _end_group(p) -> None:
+    """End a tool's process group: SIGTERM, then SIGKILL if it is still there after 50 polls."""
+    import time
+    for sig in (15, 9):
+        try:
+            os.killpg(p.pid, sig)
+        except ProcessLookupError:
+            break
+        for _ in range(50):
+            if p.poll() is not None:
+                break
+            time.sleep(0.05)
+        if p.poll() is not None:
+            break
+    p.wait()
+
+
+def run_tool(cmd: list, cwd: Path, log: Path, env: dict | None = None) -> tuple[int, str]:
+    """Run an external tool with stdout and stderr streamed to `log` (readable while it runs);
+    return (exit status, log text).
+
+    No wall-clock limit: a correct run is never failed by time.  Each tool's own work is
+    bounded by counts (ngspice iteration limits, the router's iteration count, ...).  A run
+    that hangs is ended from outside (Ctrl-C, SIGTERM); the child is then ended and the
+    interruption reported in one line with the log path."""
+    cwd, log = Path(cwd), Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, stdout=f, stderr=subprocess.STDOUT,
+                             text=True, env=env if env is not None else os.environ,
+                             start_new_session=True)
+        try:
+            rc = p.wait()
+        except BaseException:
+            _end_group(p)
+            raise ToolInterrupted(f"{Path(str(cmd[0])).name} interrupted before it finished "
+                                  f"(log {log})") from None
+    return rc, log.read_text(errors="replace")
+
+
 # --------------------------------------------------------------------------- corners
 MOS_CORNERS = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss"}
 CAP_CORNERS = {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}
@@ -144,6 +189,9 @@ def parse_corners(text: str) -> list[Corner]:
 
 
 # --------------------------------------------------------------------------- ngspice
+NGSPICE_THREADS = 1     # one thread per run: the workers share the cores, one run each
+
+
 def spice_env() -> dict:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
@@ -156,25 +204,28 @@ def prepare_spice_rundir(run_dir: Path) -> Path:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     # copy to a private name, then rename: runs that share a directory never read a half-copied file
-    tmp = Path(tempfile.mkstemp(prefix=".spiceinit.", dir=run_dir)[1])
-    shutil.copy(tech("ngspice", ".spiceinit"), tmp)
-    tmp.replace(run_dir / ".spiceinit")
+    fd, name = tempfile.mkstemp(prefix=".spiceinit.", dir=run_dir)
+    with os.fdopen(fd, "w") as f:
+        f.write(tech("ngspice", ".spiceinit").read_text())
+        f.write(f"\n* dutile: one thread per ngspice run (ngspice ignores OMP_NUM_THREADS)\n"
+                f"set num_threads={NGSPICE_THREADS}\n")
+    os.chmod(name, 0o644)
+    Path(name).replace(run_dir / ".spiceinit")
     return run_dir
 
 
-def run_ngspice(deck: Path, run_dir: Path | None = None, timeout: float = 1200) -> str:
-    """Run an ngspice deck in batch mode in its (prepared) run directory; return the log."""
+def run_ngspice(deck: Path, run_dir: Path | None = None) -> str:
+    """Run an ngspice deck in batch mode in its (prepared) run directory, one thread
+    (the run directory's .spiceinit sets num_threads=1); return the log."""
     require_tool("ngspice")
     deck = Path(deck)
     run_dir = prepare_spice_rundir(run_dir or deck.parent)
-    p = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=run_dir, env=spice_env(),
-                       capture_output=True, text=True, timeout=timeout)
-    log = p.stdout + p.stderr
-    (run_dir / (deck.stem + ".log")).write_text(log)
+    rc, log = run_tool(["ngspice", "-b", str(deck.resolve())], run_dir,
+                       run_dir / (deck.stem + ".log"), env=spice_env())
     fatal = [l for l in log.splitlines() if l.lower().startswith(("error", "fatal"))
              or "simulation(s) aborted" in l.lower() or "no such vector" in l.lower()]
-    if p.returncode != 0 or fatal:
-        msg = fatal[0] if fatal else f"exit {p.returncode}"
+    if rc != 0 or fatal:
+        msg = fatal[0] if fatal else f"exit {rc}"
         raise RuntimeError(f"ngspice failed on {deck.name}: {msg} (log: {run_dir / (deck.stem + '.log')})")
     return log
 

@@ -1,7 +1,7 @@
 # Dutile specification table (project copy of the user's brief).
 # At 2.5 GHz LO and 1.2 V; corners tt/ff/ss (cornerMOSlv) with typ/bcs/wcs (cornerCAP, cornerRES).
-# Fixed after milestone 1 (issue 2): tests/test_spec.py pins every limit. A limit changes only
-# for a written engineering reason (the `reason` field), never to pass.
+# Fixed after milestone 1 (issue 2): tests/test_spec.py pins every limit. A limit never changes:
+# every limit of the brief stands as written (project_limit == brief_limit).
 version: 1
 figures:
   - id: pout_fs

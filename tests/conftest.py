@@ -15,7 +15,7 @@ def run_dutile(*args, env=None, cwd=None):
     if env:
         e.update(env)
     return subprocess.run([sys.executable, "-m", "dutile", *args], capture_output=True, text=True,
-                          env=e, cwd=cwd or ROOT, timeout=1800)
+                          env=e, cwd=cwd or ROOT)
 
 
 @pytest.fixture

@@ -10,7 +10,6 @@ tests/conftest.py array_n6); the planted faults edit copies of it.  Long form
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,8 +17,6 @@ import pytest
 from dutile.decoder.gen import DecoderSpec
 from dutile.params import make_spec
 
-kit_ok = shutil.which("magic") and shutil.which("openroad")
-pytestmark = pytest.mark.skipif(not kit_ok, reason="magic/openroad not installed")
 
 CASES = json.loads((Path(__file__).parent / "cases" / "array_layout.json").read_text())
 

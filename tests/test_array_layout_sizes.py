@@ -5,12 +5,11 @@ array.  Kit DRC (full deck, no density) zero errors, kit LVS match (decoder CDL 
 decoder wiring traced on the GDS in the switching order, Magic LEF read by OpenROAD with
 every pin.
 
-Kit DRC zero errors and LVS match are required for every case (no xfail).
+Kit DRC zero errors and LVS match are required for every case.
 """
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,9 +17,7 @@ import pytest
 from dutile.decoder.gen import DecoderSpec
 from dutile.params import make_spec
 
-pytestmark = [pytest.mark.long,
-              pytest.mark.skipif(not (shutil.which("magic") and shutil.which("openroad")),
-                                 reason="magic/openroad not installed")]
+pytestmark = pytest.mark.long
 
 CASES = json.loads((Path(__file__).parent / "cases" / "array_layout.json").read_text())["long"]
 

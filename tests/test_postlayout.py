@@ -8,13 +8,13 @@ must find the operating point (no floating node) with the schematic's bias, and 
 codes the extracted array must give the schematic's amplitude/phase within the measured
 parasitic shift and the spec at full code.
 Long form (@long): the default corner set on the brief's short code list, spec-checked.
-The spec assertions are strict xfail: the extracted array FAILS the spec (docs/postlayout.md);
-they turn into failures the moment it passes, so the mark has to be removed then."""
+Each spec row is its own test; the rows the extracted tile fails are rows of the unmet list
+(spec/unmet.yaml) and expected failures through it alone (tests/unmet.py); a listed row that
+passes fails CI until it leaves the list."""
 from __future__ import annotations
 
 import json
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -24,10 +24,9 @@ from dutile.array import netlist as an
 from dutile.characterise import postlayout as pl
 from dutile.characterise import runner
 from dutile.params import make_spec
+from tests.unmet import unmet
 
 SPEC = make_spec(6)
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("openroad")),
-                                reason="magic/openroad not installed")
 
 
 @pytest.fixture(scope="module")
@@ -115,33 +114,49 @@ def test_tt_three_codes(tt3):
     assert e["summary"]["s22_worst"] < 0
 
 
-@pytest.mark.xfail(strict=True, reason="post-layout FAIL, docs/postlayout.md: AM-PM 10.7 deg at tt "
-                   "(binary cells' tails: codes 1-3 lag 5-7 deg; unary drift 4 deg), Pout at the "
-                   "limit; remove this mark when the extracted array meets the spec")
-def test_tt_spec_after_extraction(tt3):
+# spec rows at tt on the three codes: each figure its own test; a figure of the unmet list
+# (spec/unmet.yaml) is an expected failure through that list only
+TT_ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_max"), ("hd2", "hd2_worst"), ("s22", "s22_worst"),
+           ("ampm", "ampm")]
+
+
+@pytest.mark.parametrize("fig,key", [pytest.param(f, k, marks=unmet(f"tile.postlayout.{f}.tt"), id=f)
+                                     for f, k in TT_ROWS])
+def test_tt_spec_after_extraction(tt3, fig, key):
     e, s = tt3
-    lim = {r["id"]: r["project_limit"] for r in specmod.load()}
-    es = e["summary"]
-    assert es["pout_fs"] >= lim["pout_fs"]
-    assert es["idd_max"] <= lim["idd"]
-    assert es["hd2_worst"] <= lim["hd2"]
-    assert es["s22_worst"] <= lim["s22"]
-    assert es["ampm"] <= lim["ampm"]
+    row = specmod.by_id()[fig]
+    v = e["summary"][key]
+    print(f"{fig} extracted at tt: {v:.4g} {row['unit']} (schematic {s['summary'][key]:.4g}); "
+          f"limit {row['project_limit']}")
+    assert specmod.margin(row, v) >= 0
+
+
+# ---- long form: the default corner set on the brief's short code list ------------------------
+LONG_FIGS = ["pout_fs", "idd", "inl", "dnl", "ampm", "hd2", "s22", "imbalance", "phase_err"]
+LONG_CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
+
+
+@pytest.fixture(scope="module")
+def long_run(tmp_path_factory):
+    """Extract, re-simulate at tt/ff/ss on the short code list, schematic beside."""
+    from dutile.array import flow
+    w = tmp_path_factory.mktemp("postlayout_long")
+    r = flow.run(SPEC, w / "n6m4" / "array", signoff=False, lef=False)
+    out = w / "postlayout"
+    res = pl.run(SPEC, out, w, corners=SPEC.corners, codes=runner.SHORT_CODES, jobs=4,
+                 gds=w / "n6m4" / "array" / r["gds"])
+    print((out / "postlayout.md").read_text())
+    return json.loads((out / "results.json").read_text())["figures"], res
 
 
 @pytest.mark.long
-@pytest.mark.xfail(strict=True, reason="post-layout FAIL at every corner (docs/postlayout.md: AM-PM "
-                   "8-11 deg; ff supply 6.16 mA; ss Pout -4.75 dBm, HD2, S22); remove this mark "
-                   "when the extracted array meets the spec")
-def test_long_default_corners(tmp_path):
-    """Extract, re-simulate at tt/ff/ss on the short code list, schematic beside; spec-check."""
-    from dutile.array import flow
-    r = flow.run(SPEC, tmp_path / "n6m4" / "array", signoff=False, lef=False)
-    out = tmp_path / "postlayout"
-    res = pl.run(SPEC, out, tmp_path, corners=SPEC.corners, codes=runner.SHORT_CODES, jobs=4,
-                 gds=tmp_path / "n6m4" / "array" / r["gds"])
-    print((out / "postlayout.md").read_text())
-    ok, text = specmod.check([x for x in specmod.load() if x["id"] in
-                              json.loads((out / "results.json").read_text())["figures"]], out / "results.json")
-    assert ok, text
-    assert res["ok"]
+@pytest.mark.parametrize("fig,corner", [
+    pytest.param(f, c, marks=unmet(f"tile.postlayout.{f}.{c}"), id=f"{f}-{c}")
+    for f in LONG_FIGS for c in LONG_CORNERS])
+def test_long_default_corners(long_run, fig, corner):
+    """Every spec row after extraction at each corner of the default set."""
+    figs, _ = long_run
+    row = specmod.by_id()[fig]
+    v = float(figs[fig]["corners"][LONG_CORNERS[corner]])
+    print(f"{fig} at {corner}: {v:.4g} {row['unit']}, limit {row['project_limit']}")
+    assert specmod.margin(row, v) >= 0

@@ -10,15 +10,12 @@ so the test needs no ngspice loop."""
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 import pytest
 
 from dutile.params import make_spec
 
-kit_ok = shutil.which("magic") and shutil.which("openroad")
-pytestmark = pytest.mark.skipif(not kit_ok, reason="magic/openroad not installed")
 CASES = Path(__file__).parent / "cases"
 
 

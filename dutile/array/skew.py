@@ -171,7 +171,7 @@ def measure(spec: DacSpec, gds: Path, top: str, run_dir: Path, n_cells: int,
     tag = "lo"
     d = run_dir / "lo_skew.cir"
     d.write_text(deck(spec, ports, body, gates, tag))
-    kit.run_ngspice(d, run_dir, timeout=3600)
+    kit.run_ngspice(d, run_dir)
     return summarize(spec, gates, run_dir, n_cells, magic_unit_um)
 
 

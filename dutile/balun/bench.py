@@ -82,7 +82,7 @@ def run_sp(block: str, cap: str = "typ", res: str = "typ", flo: float = 2.5e9,
     kit.prepare_spice_rundir(rd)
     deck = rd / "sp.cir"
     deck.write_text(sp_deck(block, cap, res, flo, top))
-    kit.run_ngspice(deck, rd, timeout=300)
+    kit.run_ngspice(deck, rd)
     d = kit.read_wrdata(rd / "sp.dat")
     f = d[:, 0]
     s = np.zeros((len(f), 3, 3), complex)

@@ -14,7 +14,7 @@ from . import bench, design
 from .netlist import Balun, BalunParams, device_table
 
 MAX_D_OUT = 320.0    # um, largest spiral the tile budget allows (hand analysis: 3 spirals ~0.2 mm2)
-# thesis Table 4-6 (000_0fe3a43c1dbda7e0.txt line 1841), LC balun at 2.5 GHz, 0.18 um CMOS: compared only
+# thesis Table 4-6 (000_0fe3a43c1dbda7e0.txt line 1841), LC balun at 2.5 GHz in the thesis's 0.18 um process: compared only
 THESIS_T46 = [("ADS schematic", -0.640, 173.966, 52.285, 0.349),
               ("Cadence schematic", -0.638, 174.1, 52.18, 0.238),
               ("Cadence with parasitics", -0.716, 172.8, 50.48, 0.35),
@@ -209,7 +209,7 @@ def thesis_table(fig_typ: dict) -> str:
         L.append(f"| thesis Table 4-6: {row[0]} | {row[1]:.3f} | {row[2]:.2f} | {row[3]:.2f} | {row[4]:.2f} |")
     L.append(f"| Dutile (ngspice, typ) | {fig_typ['gp_db']:.3f} | {180 + fig_typ['phase_err']:.2f} | "
              f"{fig_typ['zin_re']:.2f} | {fig_typ['zin_im']:.2f} |")
-    L.append("\n(thesis: 50-ohm-class balun in 0.18 um CMOS, Zin single ended; ours: differential "
+    L.append("\n(thesis: 50-ohm-class balun in the thesis's 0.18 um process, Zin single ended; ours: differential "
              "Zin of a 321-ohm DAC load with back-termination; compared only)")
     return "\n".join(L) + "\n"
 

@@ -30,6 +30,7 @@ VIA_OF = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3",
 TRACK_W = 5.0       # TopMetal1 track width
 TRACK_PITCH = 9.0
 COL_W = 4.0         # TopMetal2 column width for device connections
+MAX_COLUMN_SEARCH = 5000   # 1 um steps: the column search is bounded by count
 PAD = 4.0           # via-stack pad size
 GAP = 4.0           # between TopMetal2 columns (TM2.b = 2) and between device footprints
 SPIRAL_GAP = 30.0   # between spiral markers
@@ -228,11 +229,14 @@ def build(p: BalunParams, top_name: str | None = None):
             terms = [(1.0, "VSS", "bot", 1.0)]
             width = 2.0
         # find x where every column is free in its band
-        while True:
+        for _ in range(MAX_COLUMN_SEARCH):
             ok = all(placer.free(band, x + dx, COL_W) for dx, _, band, _ in terms)
             if ok:
                 break
             x += 1.0
+        else:
+            raise RuntimeError(f"balun layout: no free column for {d['kind']} within "
+                               f"{MAX_COLUMN_SEARCH} um of the row start")
         ox = x + (0.6 if d["kind"] == "cmim" else 0.0)
         if d["kind"] == "cmim":
             c = kit.pcell(ly, "cmim", w=f"{d['w']}u", l=f"{d['l']}u")

@@ -163,7 +163,7 @@ def match_devices(sch: list, ext: list, fixed: tuple = SW_PORTS) -> dict:
                 return
 
     refine()
-    while True:
+    for _ in range(len(G[0][2]) + 1):      # each pass individualises one device: bounded
         cs, ce = G[0][2], G[1][2]
         if sorted(cs) != sorted(ce):
             raise ValueError("switch match: extracted switch differs from the schematic "
@@ -178,6 +178,8 @@ def match_devices(sch: list, ext: list, fixed: tuple = SW_PORTS) -> dict:
             dcol[idx] = hash((c, "pick"))
             G[k] = (G[k][0], G[k][1], dcol, G[k][3])
         refine()
+    else:
+        raise ValueError("switch match: ties left after individualising every device")
     by = {c: sch[i][0] for i, c in enumerate(G[0][2])}
     return {ext[i][0]: by[c] for i, c in enumerate(G[1][2])}
 
@@ -396,7 +398,7 @@ def op_check(spec: DacSpec, text: str, run_dir: Path, code: int | None = None,
          "RP vdd outp 100", "RN vdd outn 100"] + benches._en_sources(spec, code)
     L += [".control", "op", "echo \"OP $&i(vdd) $&v(outp) $&v(outn) $&v(iref)\" > op.txt", ".endc", ".end"]
     (run_dir / "op.sp").write_text("\n".join(L) + "\n")
-    kit.run_ngspice(run_dir / "op.sp", run_dir, timeout=1800)
+    kit.run_ngspice(run_dir / "op.sp", run_dir)
     f = run_dir / "op.txt"
     if not f.exists():
         return {"ok": False}

@@ -49,7 +49,7 @@ def _job(args) -> tuple[str, float]:
     deck, run_dir = args      # one run directory per deck (the kit .spiceinit is copied per run)
     os.environ["OMP_NUM_THREADS"] = "1"
     t = time.time()
-    kit.run_ngspice(Path(deck), Path(run_dir), timeout=3600)
+    kit.run_ngspice(Path(deck), Path(run_dir))
     return deck, time.time() - t
 
 
@@ -271,7 +271,7 @@ def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | Non
                                       dname, dports, "dec", PERIOD_NS * 1e-9)
     (work / "dec.sp").write_text(deck)
     t0 = time.time()
-    kit.run_ngspice(work / "dec.sp", work, timeout=7200)
+    kit.run_ngspice(work / "dec.sp", work)
     a = kit.read_wrdata(work / meta["out"])
     t = a[:, 0]
     rows = []

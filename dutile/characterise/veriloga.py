@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -79,9 +78,9 @@ def compile_va(va: Path) -> Path:
     exe = kit.require_tool("openvaf")
     va = Path(va).resolve()
     osdi = va.with_suffix(".osdi")
-    p = subprocess.run([exe, str(va), "-o", str(osdi)], capture_output=True, text=True, cwd=va.parent)
-    if p.returncode != 0 or not osdi.exists():
-        raise RuntimeError(f"openvaf failed on {va.name}: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    rc, log = kit.run_tool([exe, str(va), "-o", str(osdi)], va.parent, va.with_suffix(".openvaf.log"))
+    if rc != 0 or not osdi.exists():
+        raise RuntimeError(f"openvaf failed on {va.name}: {log.strip().splitlines()[-1:]}")
     return osdi
 
 

@@ -2,7 +2,6 @@
 from the result database the deck writes."""
 from __future__ import annotations
 
-import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,7 +48,7 @@ def count_lyrdb(path: Path) -> dict:
 
 
 def run_drc(gds: Path, topcell: str, run_dir: Path, density: bool = False,
-            mp: int = 1, timeout: float = 3000, tables: list[str] | None = None,
+            mp: int = 1, tables: list[str] | None = None,
             density_only: bool = False, antenna: bool = False,
             antenna_only: bool = False) -> DrcResult:
     """Run the kit's full KLayout DRC deck on `topcell` of `gds` in `run_dir`.
@@ -75,8 +74,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, density: bool = False,
         cmd.append("--antenna")
     if antenna_only:
         cmd.append("--antenna_only")
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=kit.spice_env())
-    (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
+    kit.run_tool(cmd, run_dir, run_dir / "run_drc.out", env=kit.spice_env())
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if (antenna or antenna_only) and not any(
             "Ant.b" in f.read_text(errors="replace") for f in run_dir.glob("*antenna*.log")):

@@ -1,7 +1,6 @@
 """Kit KLayout LVS (run_lvs.py --run_mode=deep) of a GDS against a SPICE/CDL netlist."""
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,7 +29,7 @@ class LvsResult:
         return f"LVS {self.topcell}: {'match' if self.match else 'MISMATCH'} (run dir {self.run_dir})"
 
 
-def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: float = 3000) -> LvsResult:
+def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> LvsResult:
     """Compare `topcell` of `gds` with `netlist` using the kit deck in deep mode.
 
     Pins and device sizes are compared (the deck's default); nothing is waived.
@@ -41,9 +40,7 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: floa
         old.unlink()
     cmd = [kit.kit_python(), str(kit.lvs_runner()), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=kit.spice_env())
-    log = p.stdout + p.stderr
-    (run_dir / "run_lvs.out").write_text(log)
+    _, log = kit.run_tool(cmd, run_dir, run_dir / "run_lvs.out", env=kit.spice_env())
     logs = "".join(f.read_text(errors="replace") for f in run_dir.glob("*.log"))
     match = ("Congratulations! Netlists match." in logs or "Congratulations! Netlists match." in log) \
         and "Netlists don't match" not in logs + log

@@ -6,23 +6,20 @@ R and L from our own model (see dutile/spiral) and only C from Magic.
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 from .. import kit
 
 
-def _run_magic(script: str, run_dir: Path, timeout: float = 1800) -> str:
+def _run_magic(script: str, run_dir: Path) -> str:
     kit.require_tool("magic")
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / "run.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
-                       cwd=run_dir, capture_output=True, text=True, timeout=timeout, env=kit.spice_env())
-    log = p.stdout + p.stderr
-    (run_dir / "magic.log").write_text(log)
-    if p.returncode != 0:
-        raise RuntimeError(f"magic failed (exit {p.returncode}); log: {run_dir / 'magic.log'}")
+    rc, log = kit.run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
+                           run_dir, run_dir / "magic.log", env=kit.spice_env())
+    if rc != 0:
+        raise RuntimeError(f"magic failed (exit {rc}); log: {run_dir / 'magic.log'}")
     return log
 
 

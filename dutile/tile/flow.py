@@ -20,6 +20,7 @@ from ..signoff import run_drc, run_lvs, write_lef
 from . import fill, layout, lvs
 
 FILL_STEP = 20.0      # um: widening of the tile's fill strip per try (see run)
+MAX_FILL_TRIES = 12     # loop bound by count (the area limit ends it sooner)
 DENSITY_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
                   "TopMetal1", "TopMetal2")
 
@@ -60,7 +61,7 @@ def run(spec: DacSpec, out: Path, src: dict, signoff: bool = True, lef: bool = T
     sec["layout"] = sec["fill"] = 0.0
     fill_w = 0.0
     tried: list = []          # (strip um, Activ/GatPoly margin)
-    while True:
+    for _ in range(MAX_FILL_TRIES):
         # the blocks' free area must carry the kit's global Activ/GatPoly minima; when it does
         # not (the balun is ~1/3 inductor, no fill), the tile is widened by an empty fill strip
         # right of the balun, FILL_STEP at a time, within the area limit
@@ -90,6 +91,9 @@ def run(spec: DacSpec, out: Path, src: dict, signoff: bool = True, lef: bool = T
             fill_w = max(w1 + FILL_STEP / 2, 5.0 * math.ceil(aim / 5.0))
         else:
             fill_w += FILL_STEP
+    else:
+        raise RuntimeError(f"tile {spec.name}: Activ/GatPoly density not met after "
+                           f"{MAX_FILL_TRIES} fill-strip tries {tried}")
     fi["fill_strip_um"] = fill_w
     fi["fill_strip_tries"] = tried
     t = time.time()

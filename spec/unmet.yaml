@@ -1,0 +1,227 @@
+# The unmet list: every figure of the brief not yet met and everything of the brief not yet
+# built.  One row each; the limit is read from spec/spec.yaml by `figure` (never restated here).
+# `dutile unmet` prints it, `make test` prints it after the CI summary, `make release` refuses
+# while a row is held that is not out of reach (out_of_reach: true needs three attempts and an
+# analysis paragraph).  A test of a listed figure is an expected failure only through this list
+# (tests/unmet.py); the day it passes, CI fails until its row is removed.
+# Corners: tt/ff/ss = tt-typ-typ / ff-bcs-bcs / ss-wcs-wcs (dutile/kit.py SHORTHAND); balun
+# corners are CAP-RES pairs of cornerCAP.lib / cornerRES.lib.
+version: 1
+rows:
+  # ---- the n6m4 tile after Magic extraction (build stage postlayout; docs/postlayout.md) -----
+  - id: tile.postlayout.ampm.tt
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: ampm
+    corner: tt
+    issue: 14
+    best: {value: 10.71, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 1f1e40c, tried: "binary switch cells at the bottom of the column, Metal4 tail channel at 2.0 um pitch (weight-1 tail coupled 38.6 fF to weight-2)", result: "49 -> 27.3 deg"}
+      - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply buses shield LO/LOB from the output buses", result: "27.3 -> 10.7 deg; binary cells still lag 5-7 deg, unary codes drift 2.4-5.9 deg"}
+    out_of_reach: false
+  - id: tile.postlayout.ampm.ff
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: ampm
+    corner: ff
+    issue: 14
+    best: {value: 8.40, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "42 -> 8.40 deg"}
+    out_of_reach: false
+  - id: tile.postlayout.ampm.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: ampm
+    corner: ss
+    issue: 14
+    best: {value: 11.03, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "56 -> 11.03 deg"}
+    out_of_reach: false
+  - id: tile.postlayout.pout_fs.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: pout_fs
+    corner: ss
+    issue: 15
+    best: {value: -4.75, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 1ff749d, tried: "switch cell back to NAND + driver, half-size NAND", result: "-4.14 -> -4.75 dBm (supply traded)"}
+      - {date: 2026-12-16, commit: fd438d2, tried: "diagnosis edit of the extracted view: NAND at 2x width (not committed as design)", result: "-3.33 dBm, but tile supply 6.22 / 6.33 mA at tt / ff"}
+    out_of_reach: false
+  - id: tile.postlayout.idd.ff
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: idd
+    corner: ff
+    issue: 15
+    best: {value: 6.156, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: d056b36, tried: "I_FS 4.4 -> 4.2 mA", result: "schematic tile supply 6.2 -> 5.9 mA; extracted ff 6.49 mA"}
+      - {date: 2026-12-16, commit: 1ff749d, tried: "half-size NAND, driver NMOS 0.11 um", result: "ff 6.49 -> 6.156 mA"}
+    out_of_reach: false
+  - id: tile.postlayout.hd2.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: hd2
+    corner: ss
+    issue: 15
+    best: {value: -23.2, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 1ff749d, tried: "NOR gate drive back to NAND + driver (LO edge kicked the switch gates)", result: "-26 dBc (tt, NOR) -> ss -23.2 dBc"}
+      - {date: 2026-12-16, commit: fd438d2, tried: "diagnosis edit: NAND at 2x width (not committed)", result: "-33.0 dBc, supply over the limit"}
+    out_of_reach: false
+  - id: tile.postlayout.s22.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: s22
+    corner: ss
+    issue: 17
+    best: {value: -9.17, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance (OUTP-OUTN transfer admittance included)", result: "-8.4 -> -9.2 dB"}
+    out_of_reach: false
+  - id: tile.postlayout.imbalance.ss
+    block: n6m4 tile, extracted (balun ports at their design impedances)
+    figure: imbalance
+    corner: ss
+    issue: 17
+    best: {value: 0.79, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance", result: "0.79 dB at ss"}
+    out_of_reach: false
+  - id: tile.postlayout.phase_err.ff
+    block: n6m4 tile, extracted (balun ports at their design impedances)
+    figure: phase_err
+    corner: ff
+    issue: 17
+    best: {value: 5.23, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance", result: "5.23 deg at ff"}
+    out_of_reach: false
+  # ---- the balun against the extracted array, 9 CAP/RES corners (build stage balun) ----------
+  - id: balun.extracted.imbalance
+    block: balun of n6m4, extracted, against the extracted array's admittance
+    figure: imbalance
+    corner: worst of 9 CAP-RES (wcs-wcs)
+    issue: 17
+    best: {value: 0.79, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: a64d292, tried: "cmim unit floor 6 -> 5.0 um so the loop can shrink Co", result: "loop ends at the smallest cmim unit"}
+      - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "0.79 dB (wcs-wcs)"}
+    out_of_reach: false
+  - id: balun.extracted.phase_err
+    block: balun of n6m4, extracted, against the extracted array's admittance
+    figure: phase_err
+    corner: worst of 9 CAP-RES (bcs-wcs)
+    issue: 17
+    best: {value: 5.26, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "5.26 deg (bcs-wcs)"}
+    out_of_reach: false
+  - id: balun.extracted.s22
+    block: balun of n6m4, extracted, against the extracted array's admittance
+    figure: s22
+    corner: worst of 9 CAP-RES (wcs-wcs)
+    issue: 17
+    best: {value: -9.17, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-9.17 dB (wcs-wcs)"}
+    out_of_reach: false
+  - id: balun.extracted.pout_fs
+    block: balun of n6m4, extracted, against the extracted array's admittance
+    figure: pout_fs
+    corner: worst of 9 CAP-RES (wcs-bcs)
+    issue: 17
+    best: {value: -3.42, commit: c87302b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-16, commit: 0085d50, tried: "balun loop treats an undrawable cmim as infeasible (the loop had aborted)", result: "loop completes against the extracted admittance"}
+      - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-3.42 dBm (wcs-bcs)"}
+    out_of_reach: false
+  # ---- N = 8 at schematic level (docs/datasheets/n8m5.md) --------------------------------------
+  - id: n8m5.schematic.inl
+    block: n8m5 array + balun, schematic
+    figure: inl
+    corner: ff
+    issue: 14
+    note: "in LSB of the 8-bit code (the datasheet's unit)"
+    best: {value: 0.95, commit: ecba132, date: 2026-12-16}
+    attempts:
+      - {date: 2026-12-16, commit: ecba132, tried: "short datasheet of N = 8 at the default split (5 unary + 3 binary, 16.5 uA)", result: "INL 0.90-0.95 LSB at tt/ff/ss, MC worst 0.97"}
+    out_of_reach: false
+  - id: n8m5.schematic.ampm
+    block: n8m5 array + balun, schematic
+    figure: ampm
+    corner: ff
+    issue: 14
+    best: {value: 5.38, commit: ecba132, date: 2026-12-16}
+    attempts:
+      - {date: 2026-12-16, commit: ecba132, tried: "short datasheet of N = 8 at the default split", result: "5.38 deg at ff (tt 2.38, ss 3.50)"}
+    out_of_reach: false
+  # ---- sizes not characterised after extraction ------------------------------------------------
+  - {id: n4m2.postlayout, block: n4m2 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
+  - {id: n5m3.postlayout, block: n5m3 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
+  - {id: n7m4.postlayout, block: n7m4 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
+  - {id: n8m5.postlayout, block: n8m5 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
+  # ---- views and benches of the brief not built -------------------------------------------------
+  - id: n6m4.postlayout.mismatch
+    block: n6m4 tile after extraction, Monte Carlo (mismatch libraries)
+    figure: not built
+    corner: tt
+    issue: 17
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: n6m4.postlayout.settled
+    block: post-layout benches settled on the extracted view (settling check at every corner)
+    figure: not built
+    corner: tt/ff/ss
+    issue: 14
+    note: "an independent review of the extracted view found the 8-period benches unsettled (code-0 residual 0.268 mV; settled ss INL 0.531 LSB): not yet measured here"
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: gates.edge_cases
+    block: every gate with a just-past failing case and a just-inside passing case (spec rows, DRC rule kinds, LVS sizes, geometry check)
+    figure: not built
+    corner: "-"
+    issue: 18
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: crosscheck.independent
+    block: every reported figure against an independent simulation
+    figure: not built
+    corner: "-"
+    issue: 18
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: spec.consistency
+    block: the flows' SDC, derates, limits and corner pairings (MOS/CAP/RES, stdcell and RC corners) against spec/spec.yaml
+    figure: not built
+    corner: "-"
+    issue: 18
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: spiral.rf_model
+    block: spiral Rs(f), Ls(f) from our own filament solve (the pi model's skin formula overstates Rs 1.4-1.85x)
+    figure: not built
+    corner: "-"
+    issue: 16
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  # ---- blocks of the next release ------------------------------------------------------------
+  - id: wilkinson
+    block: lumped Wilkinson combiner (two DAC tiles summed, each lambda/4 arm a pi network)
+    figure: not built
+    corner: "-"
+    issue: 19
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: branchline
+    block: lumped branchline coupler (I/Q)
+    figure: not built
+    corner: "-"
+    issue: 20
+    best: {value: null, commit: c87302b, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false

@@ -1,0 +1,142 @@
+"""The unmet list (spec/unmet.yaml, dutile/unmet.py) and the rule that nothing else is skipped or
+xfailed: the only expected failures in tests/ come through tests/unmet.py."""
+from __future__ import annotations
+
+import io
+import re
+import tokenize
+from pathlib import Path
+
+import pytest
+import yaml
+
+from dutile import spec as specmod
+from dutile import unmet
+from tests import unmet as helper
+
+TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
+BANNED = {"skip", "skipif", "xfail", "importorskip"}
+
+
+def _names(path: Path):
+    """(line, name) of every NAME token of a Python file: code only, no strings or comments."""
+    toks = tokenize.generate_tokens(io.StringIO(path.read_text()).readline)
+    return [(t.start[0], t.string) for t in toks if t.type == tokenize.NAME]
+
+
+def test_no_skip_or_xfail_outside_the_list():
+    found = []
+    for f in sorted(TESTS.rglob("*.py")):
+        if f == TESTS / "unmet.py":
+            continue
+        found += [f"{f.relative_to(ROOT)}:{ln}: {n}" for ln, n in _names(f) if n in BANNED]
+    assert not found, "skip/xfail outside tests/unmet.py:\n" + "\n".join(found)
+    ini = (ROOT / "pytest.ini").read_text()
+    assert "xfail_strict = true" in ini and "runxfail" not in ini
+
+
+def test_scan_catches_a_planted_skip(tmp_path):
+    """The scan itself: a skipif mark and an importorskip written into a test file are found."""
+    f = tmp_path / "test_planted.py"
+    f.write_text('import pytest\nnp = pytest.importorskip("numpy")\n'
+                 '@pytest.mark.skipif(True, reason="tool missing")\ndef test_x():\n    "xfail in a string"\n')
+    assert [n for _, n in _names(f) if n in BANNED] == ["importorskip", "skipif"]
+
+
+def test_rows_are_well_formed_and_limits_come_from_the_spec():
+    rows = unmet.load()
+    assert rows, "the list is empty only when everything is built and met"
+    spec = specmod.by_id()
+    raw = yaml.safe_load(unmet.UNMET_FILE.read_text())["rows"]
+    for r, src in zip(rows, raw):
+        assert "limit" not in src                      # never restated in the list
+        if r["figure"] == unmet.NOT_BUILT:
+            assert r["best"]["value"] is None and r["limit"] == "-"
+        else:
+            s = spec[r["figure"]]
+            assert r["limit"] == f"{'>=' if s['sense'] == 'min' else '<='} {s['project_limit']:g}"
+            # a listed figure fails its limit: its best value is past it
+            assert specmod.margin(s, r["best"]["value"]) < 0, r["id"]
+        assert re.fullmatch(r"[0-9a-f]{7,40}", str(r["best"]["commit"])), r["id"]
+        for a in r["attempts"]:
+            assert re.fullmatch(r"[0-9a-f]{7,40}", str(a["commit"])), r["id"]
+
+
+def test_the_brief_is_listed():
+    """The rows the brief and issue 13 require while they are open."""
+    ids = unmet.ids()
+    for need in ("wilkinson", "branchline", "n4m2.postlayout", "n5m3.postlayout",
+                 "n7m4.postlayout", "n8m5.postlayout"):
+        assert need in ids
+    figs = {(r["figure"], r["corner"]) for r in unmet.load() if r["id"].startswith("tile.postlayout.")}
+    assert {("ampm", "tt"), ("ampm", "ff"), ("ampm", "ss")} <= figs
+
+
+def _write(tmp_path, rows):
+    f = tmp_path / "unmet.yaml"
+    f.write_text(yaml.safe_dump({"version": 1, "rows": rows}))
+    return f
+
+
+ROW = {"id": "x.ampm.tt", "block": "x", "figure": "ampm", "corner": "tt", "best":
+       {"value": 6.0, "commit": "abcdef0", "date": "2026-12-17"}, "attempts": [], "out_of_reach": False}
+
+
+@pytest.mark.parametrize("edit,msg", [
+    (lambda r: r.pop("best"), "missing field best"),
+    (lambda r: r.update(limit=5.0), "unknown field limit"),
+    (lambda r: r.update(figure="nosuch"), "neither a spec row id"),
+    (lambda r: r.update(out_of_reach=True), "needs 3 recorded attempts"),
+    (lambda r: r["best"].update(value=None), "needs a measured best value"),
+])
+def test_malformed_list_is_refused(tmp_path, edit, msg):
+    r = {**ROW, "best": dict(ROW["best"])}
+    edit(r)
+    with pytest.raises(unmet.UnmetError, match=msg):
+        unmet.load(_write(tmp_path, [r]))
+
+
+def test_cli_prints_the_table_and_count(dutile):
+    p = dutile("unmet")
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.strip().splitlines()
+    n = len(unmet.load())
+    assert lines[-1] == f"unmet: {n} rows"
+    assert lines[0].startswith("| id | block | figure | corner | limit | best | attempts |")
+    assert len([l for l in lines if l.startswith("| ")]) == n + 1
+
+
+def test_release_refuses_and_names_the_rows(dutile, tmp_path):
+    p = dutile("unmet", "--release")
+    assert p.returncode == 1
+    err = p.stderr.strip().splitlines()
+    assert len(err) == 1 and "no release" in err[0]
+    assert all(r["id"] in err[0] for r in unmet.load() if not r["out_of_reach"])
+    # a list whose only row is out of reach (three attempts, analysis) lets a release through,
+    # and still prints that row with its best figure
+    att = [{"date": "2026-12-17", "commit": "abcdef0", "tried": f"try {i}", "result": "no"} for i in range(3)]
+    f = _write(tmp_path, [{**ROW, "attempts": att, "out_of_reach": True, "analysis": "why not"}])
+    p = dutile("unmet", "--release", "--file", str(f))
+    assert p.returncode == 0, p.stderr
+    assert "| x.ampm.tt |" in p.stdout and "6 deg" in p.stdout and "(out of reach)" in p.stdout
+    # a malformed list: one line, exit 2
+    p = dutile("unmet", "--file", str(_write(tmp_path, [{"id": "only"}])))
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1
+
+
+def test_helper_marks_only_listed_ids():
+    listed = next(iter(unmet.ids()))
+    m = helper.unmet(listed)
+    assert m.name == "xfail" and m.kwargs["strict"] is True
+    assert helper.unmet("not.a.row").name == "unmet_met"
+
+
+def test_make_release_refuses(tmp_path):
+    """`make release` stops at the list (exit non-zero, the rows named) and tags nothing."""
+    import subprocess
+    tags = subprocess.run(["git", "tag"], cwd=ROOT, capture_output=True, text=True).stdout
+    p = subprocess.run(["make", "-s", "release"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0
+    assert "no release" in p.stderr and "wilkinson" in p.stderr
+    assert subprocess.run(["git", "tag"], cwd=ROOT, capture_output=True, text=True).stdout == tags

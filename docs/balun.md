@@ -171,7 +171,7 @@ the spirals' Q of 6.5 and the back-termination's 1.9 dB.
 | thesis ADS Momentum | -0.746 | 180.60 | 56.67 | 4.94 |
 | Dutile extracted, typ | -3.12 | 182.71 | 336 | -5 |
 
-The thesis balun is a 50-ohm-class design in 0.18 um CMOS (single-ended Zin); ours presents
+The thesis balun is a 50-ohm-class design in the thesis's 0.18 um process (single-ended Zin); ours presents
 321 ohm differential including the back-termination (Gp includes its 1.9 dB) with Q = 6.5
 spirals.
 
