@@ -43,7 +43,10 @@ def parse_si(text, what: str) -> float:
         raise ValueError(f"{what}: cannot read '{text}' as a number (e.g. 70u, 2.5G, 50)")
     unit = m.group(2)
     mult = _SI["meg"] if unit == "meg" else _SI[unit if unit in ("M", "G", "g") else unit.lower() if unit != "m" else "m"]
-    return float(m.group(1)) * mult
+    v = float(m.group(1)) * mult
+    if not math.isfinite(v):   # 1e999: no range message can print it
+        raise ValueError(f"{what}: '{text}' is too large to be a value")
+    return v
 
 
 def eng(x: float, unit: str = "") -> str:

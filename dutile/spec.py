@@ -10,6 +10,7 @@ The worst value over corners and MC worst is held against the project limit.
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 import yaml
@@ -54,12 +55,87 @@ def worst(row: dict, values: list[float]) -> float:
     return min(values) if row["sense"] == "min" else max(values)
 
 
+class ResultsError(ValueError):
+    """A results file that cannot be read or does not have the shape above; str() is one line
+    naming the file (the CLI prints it and exits 2; exit 1 is kept for a spec FAIL)."""
+
+
+def _show(v) -> str:
+    r = repr(v)
+    return r if len(r) <= 60 else r[:57] + "..."
+
+
+def _number(v, where: str) -> float:
+    """A measured value: an int or float (not a bool), finite."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ResultsError(f"{where} is {_show(v)}, not a number")
+    return float(v)
+
+
+def _parse(path: Path, text: str):
+    if path.suffix.lower() == ".json":
+        try:
+            return json.loads(text)
+        except json.JSONDecodeError as e:
+            raise ResultsError(f"results file {path} is not valid JSON: {e.msg} "
+                               f"(line {e.lineno}, column {e.colno})") from None
+    try:
+        return yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        what = getattr(e, "problem", None) or str(e).splitlines()[0]
+        at = f" (line {mark.line + 1}, column {mark.column + 1})" if mark is not None else ""
+        raise ResultsError(f"results file {path} is not valid YAML: {what}{at}") from None
+
+
 def read_results(path: Path) -> dict:
-    text = Path(path).read_text()
-    data = json.loads(text) if path.suffix == ".json" else yaml.safe_load(text)
+    """The `figures` mapping of a results file, checked: {id: {"corners": {name: float},
+    "mc": {"worst": float, ...} or absent}}.  ResultsError (one line) otherwise."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ResultsError(f"results file {path} not found") from None
+    except IsADirectoryError:
+        raise ResultsError(f"results file {path} is a folder, not a file") from None
+    except UnicodeDecodeError:
+        raise ResultsError(f"results file {path} is not text (JSON or YAML)") from None
+    except OSError as e:
+        raise ResultsError(f"results file {path} cannot be read: {e.strerror or e}") from None
+    data = _parse(path, text)
     if not isinstance(data, dict) or "figures" not in data:
-        raise ValueError(f"results file {path} has no 'figures' mapping")
-    return data["figures"]
+        raise ResultsError(f"results file {path} has no 'figures' mapping")
+    figs = data["figures"]
+    if not isinstance(figs, dict):
+        raise ResultsError(f"results file {path}: 'figures' is a {type(figs).__name__}, not a mapping")
+    out = {}
+    for fid, f in figs.items():
+        where = f"results file {path}: figure {fid}"
+        if f is None:
+            out[str(fid)] = {}
+            continue
+        if not isinstance(f, dict):
+            raise ResultsError(f"{where} is {_show(f)}, not a mapping with 'corners' and/or 'mc'")
+        g = dict(f)
+        cv = f.get("corners")
+        if cv is not None:
+            if not isinstance(cv, dict):
+                raise ResultsError(f"{where}: 'corners' is {_show(cv)}, not a mapping of corner: value")
+            g["corners"] = {str(c): _number(v, f"{where}, corner {c}") for c, v in cv.items()}
+        mc = f.get("mc")
+        if mc is not None:
+            if not isinstance(mc, dict):
+                raise ResultsError(f"{where}: 'mc' is {_show(mc)}, not a mapping with 'worst'")
+            if "worst" not in mc:
+                raise ResultsError(f"{where}: 'mc' has no 'worst'")
+            g["mc"] = dict(mc, worst=_number(mc["worst"], f"{where}, mc worst"))
+            for k in ("mean", "sigma"):
+                if k in mc:
+                    g["mc"][k] = _number(mc[k], f"{where}, mc {k}")
+            if "sigma" in mc and "mean" not in mc:
+                raise ResultsError(f"{where}: 'mc' has 'sigma' but no 'mean'")
+        out[str(fid)] = g
+    return out
 
 
 def check(rows: list[dict], results_path: Path) -> tuple[bool, str]:

@@ -60,4 +60,6 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     n_pass = len(tr.stats.get("passed", []))
     n_fail = len(tr.stats.get("failed", [])) + len(tr.stats.get("error", []))
     tr.write_line(f"total time: {_time.time() - _T0:.0f} s")
-    tr.write_line(f"{n_pass} passed, {n_fail} failed")
+    n_x = len(tr.stats.get("xfailed", []))
+    tr.write_line(f"{n_pass} passed, {n_fail} failed, {n_x} expected failures (rows of the unmet "
+                  f"list, printed below)")
