@@ -139,9 +139,10 @@ def _retarget(obj, old: str, new: str):
 
 def _final_paths(tmp: Path, name: str) -> None:
     """Rewrite the temporary folder's name to the stage name in the stage's top-level JSON
-    files.  The name `.<stage>.tmp-<pid>-<hex>` is unique and is always a path component (the
-    sibling of `<stage>`), so this maps relative and absolute paths alike."""
-    for f in tmp.glob("*.json"):
+    files and reports (*.json, *.md).  The name `.<stage>.tmp-<pid>-<hex>` is unique and is
+    always a path component (the sibling of `<stage>`), so this maps relative and absolute
+    paths alike."""
+    for f in sorted(tmp.glob("*.json")) + sorted(tmp.glob("*.md")):
         if not f.is_file():
             continue
         text = f.read_text(errors="surrogateescape")

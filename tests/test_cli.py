@@ -217,13 +217,15 @@ def test_stage_json_names_final_paths(tmp_path, monkeypatch):
         (out / "cells.json").write_text(json.dumps({
             "gds": str(out / "cell.gds"), "abs": str(out.resolve() / "cell.gds"),
             "rel": os.path.relpath(out / "cell.gds"), "runs": [str(out / "sim" / "a.log")]}))
+        (out / "cell.md").write_text(f"LVS: match (run dir {out / 'lvs'})\n")
         return {"gds": out / "cell.gds", "dir": str(out), "n": 3}
 
     monkeypatch.setattr(buildmod, "STAGES", [("cell", stage)])
     res = buildmod.build(make_spec(6), root)
     final = root / "cell"
-    for f in final.glob("*.json"):
+    for f in list(final.glob("*.json")) + list(final.glob("*.md")):
         assert ".cell.tmp-" not in f.read_text(), f
+    assert (final / "cell.md").read_text() == f"LVS: match (run dir {final / 'lvs'})\n"
     cells = json.loads((final / "cells.json").read_text())
     assert Path(cells["gds"]) == final / "cell.gds" and Path(cells["abs"]) == (final / "cell.gds").resolve()
     assert Path(cells["rel"]).resolve() == (final / "cell.gds").resolve()
