@@ -14,5 +14,9 @@ make test
 `make` creates the project venv (`.venv`, Python 3.11, pinned `requirements.txt`) if missing, then
 builds and signs off the default size into `build/`. `make test` runs the short form of every bench.
 
-Other targets: `make all-sizes`, `make mc`, `make bench`, `make clean`. The kit is taken from
+`make test` ends with the unmet list (spec/unmet.yaml): every figure of the brief not yet met
+and everything not yet built, last line `unmet: K rows`.
+
+Other targets: `make unmet`, `make release` (refused while the unmet list holds a row),
+`make all-sizes`, `make mc`, `make bench`, `make clean`. The kit is taken from
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
