@@ -33,15 +33,16 @@ def build_decoder(spec: DacSpec, out: Path) -> Path:
 
 
 def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
-    """OpenROAD reads the platform tech LEF and the array LEF; returns the macro size, the pin
-    count and the pin names it sees (with the layer of each pin's first shape)."""
+    """OpenROAD reads the kit's tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) and the
+    array LEF; returns the macro size, the pin count and the pin names it sees (with the layer
+    of each pin's first shape)."""
     import re
-    from ..decoder.flow import _run, platform_dir
+    from ..decoder.flow import _run
+    from ..decoder.kitfiles import tech_lef
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    pf = platform_dir()
     tcl = run_dir / "read_lef.tcl"
-    tcl.write_text(f"""read_lef {pf / 'lef' / 'sg13g2_tech.lef'}
+    tcl.write_text(f"""read_lef {tech_lef()}
 read_lef {Path(lef).resolve()}
 set m [[ord::get_db] findMaster {top}]
 puts "MACRO [ord::dbu_to_microns [$m getWidth]] [ord::dbu_to_microns [$m getHeight]] [llength [$m getMTerms]]"

@@ -1,41 +1,37 @@
 """Run the decoder flow for one size: RTL -> Yosys -> OpenROAD -> GDS (KLayout merge)
 -> Icarus exhaustive gate-level check -> kit DRC / LVS -> Magic LEF.
 
-Kit files are read from $PDK_ROOT (via dutile.kit); the OpenROAD platform files (tech
-and cell LEF, track script, RC script) from $FLOW_HOME/platforms/ihp-sg13g2.  Nothing of
-either is copied into the repository; templates here are filled in at run time.
+Every process file is the kit's, read from $PDK_ROOT at run time (dutile.decoder.kitfiles,
+through dutile.kit): tech and cell LEF, cell GDS, Liberty, CDL and Verilog models from
+libs.ref/sg13g2_stdcell, the DEF -> GDS layer map from libs.tech/klayout/tech/sg13g2.map,
+the dont-use lists from libs.tech/librelane/sg13g2_stdcell/{synth,pnr}_exclude.cells.  The
+routing tracks (libs.tech/librelane/sg13g2_stdcell/tracks.info) and the layer RC
+(libs.tech/librelane/config.tcl LAYERS_RC / VIAS_R) are written as Tcl into the run folder
+from the kit's numbers.  Nothing of the kit is copied into the repository; templates here
+are filled in at run time.
 """
 from __future__ import annotations
 
 import json
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from . import kitfiles
 from .gen import DecoderSpec, testbench, verilog
+from .kitfiles import LIB_CORNERS, sc  # noqa: F401  (sc: also used by dutile.array.lvs)
 
 HERE = Path(__file__).resolve().parent
 UTIL = 30               # core utilisation: low enough that the detailed router converges fast
 PERIOD_NS = 2.5          # sample clock: 400 MS/s amplitude words (docs/decoder.md)
-DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2"]
-LIB_CORNERS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
-               "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-               "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-
-
-def platform_dir() -> Path:
-    d = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
-    if not (d / "lef" / "sg13g2_tech.lef").exists():
-        raise kit.KitError(f"OpenROAD platform ihp-sg13g2 not found under {d} (set FLOW_HOME)")
-    return d
-
-
-def sc(*parts) -> Path:
-    return kit.ref("sg13g2_stdcell", *parts)
+# signal and clock routing layers (set_routing_layers in pnr.tcl.tmpl); the placement-estimate
+# wire RC is derived from the kit's LAYERS_RC over these (kitfiles.wire_rc)
+ROUTING_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
+# detailed-router threads: the flow shares its host with other runs, at most 2 cores each
+THREADS = min(2, os.cpu_count() or 1)
 
 
 def _fill(template: str, **kv) -> str:
@@ -48,15 +44,13 @@ def _fill(template: str, **kv) -> str:
     return text
 
 
-def _run(cmd, cwd: Path, log: str, timeout=600, env=None) -> str:
-    """Run a tool with its output streamed to cwd/log (readable while it runs)."""
-    with open(cwd / log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, text=True,
-                           timeout=timeout, env=env or os.environ)
-    out = (cwd / log).read_text(errors="replace")
-    if p.returncode != 0:
+def _run(cmd, cwd: Path, log: str, env=None) -> str:
+    """Run a tool with its output streamed to cwd/log (readable while it runs); no time limit
+    (kit.run_tool)."""
+    rc, out = kit.run_tool(cmd, cwd, cwd / log, env=env or os.environ)
+    if rc != 0:
         tail = [l for l in out.splitlines() if l.strip()][-3:]
-        raise RuntimeError(f"{cmd[0]} failed (exit {p.returncode}, log {cwd / log}): {' | '.join(tail)}")
+        raise RuntimeError(f"{cmd[0]} failed (exit {rc}, log {cwd / log}): {' | '.join(tail)}")
     return out
 
 
@@ -85,11 +79,11 @@ def synth(spec: DecoderSpec, out: Path) -> dict:
     kit.require_tool("yosys")
     rtl = out / f"{spec.name}_rtl.v"
     rtl.write_text(verilog(spec))
-    lib = sc("lib", LIB_CORNERS["typ"])
-    ys = _fill("synth.ys.tmpl", LIB=lib, LIB_SLOW=sc("lib", LIB_CORNERS["slow"]), RTL=rtl, TOP=spec.name, OUT=out,
-               PERIOD_PS=int(PERIOD_NS * 1000),
-               DONT_USE_FF=" ".join(f"-dont_use {c}" for c in DONT_USE),
-               DONT_USE_ABC=" ".join(f"-dont_use {c}" for c in DONT_USE))
+    # dont-use: the kit's synth_exclude.cells (+ kitfiles.EXTRA_DONT_USE)
+    dont = " ".join(f"-dont_use {c}" for c in kitfiles.synth_dont_use())
+    ys = _fill("synth.ys.tmpl", LIB=kitfiles.liberty("typ"), LIB_SLOW=kitfiles.liberty("slow"), RTL=rtl,
+               TOP=spec.name, OUT=out, PERIOD_PS=int(PERIOD_NS * 1000),
+               DONT_USE_FF=dont, DONT_USE_ABC=dont, EXCLUDE_FILE=kitfiles.exclude_file("synth_exclude.cells"))
     (out / "synth.ys").write_text(ys)
     env = dict(os.environ, TMPDIR="/tmp")
     _run(["yosys", "-q", "-s", "synth.ys"], out, "yosys.log", env=env)
@@ -120,20 +114,32 @@ def pin_constraints(spec: DecoderSpec) -> str:
             f"set_io_pin_constraint -region top:* -pin_names {_tcl_names(spec.inputs)}")
 
 
+def pnr_inputs(spec: DecoderSpec, out: Path) -> dict:
+    """Write the OpenROAD inputs into `out` without running anything: kit_tracks.tcl and
+    kit_rc.tcl from the kit's tracks.info / config.tcl (kitfiles), and pnr.tcl, which reads
+    the kit's tech and cell LEF, Liberty and CDL and sources those two.  Returns the paths."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    tracks = kitfiles.write_tracks_tcl(out / "kit_tracks.tcl")
+    rc = kitfiles.write_rc_tcl(out / "kit_rc.tcl", ROUTING_LAYERS)
+    tcl = _fill("pnr.tcl.tmpl", THREADS=THREADS, TECH_LEF=kitfiles.tech_lef(), SC_LEF=kitfiles.cell_lef(),
+                LIB=kitfiles.liberty("typ"), LIB_SLOW=kitfiles.liberty("slow"),
+                LIB_FAST=kitfiles.liberty("fast"), OUT=out, TOP=spec.name, PERIOD_NS=PERIOD_NS,
+                SETRC=rc, TRACKS=tracks, UTIL=UTIL, CORE_SPACE=2.0,
+                STRAP_W=2.2, STRAP_OFF=0.5, DENSITY=0.7,
+                ROUTE_LAYERS=f"{ROUTING_LAYERS[0]}-{ROUTING_LAYERS[-1]}",
+                DONT_USE=" ".join(kitfiles.pnr_dont_use()), EXCLUDE_FILE=kitfiles.exclude_file("pnr_exclude.cells"),
+                SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"), PIN_CONSTRAINTS=pin_constraints(spec))
+    (out / "pnr.tcl").write_text(tcl)
+    return {"pnr": out / "pnr.tcl", "tracks": tracks, "rc": rc}
+
+
 def pnr(spec: DecoderSpec, out: Path) -> dict:
     out = Path(out).resolve()
     kit.require_tool("openroad")
-    pf = platform_dir()
-    # small blocks get a lower utilisation so the router and the straps have room
     util = UTIL
-    tcl = _fill("pnr.tcl.tmpl", THREADS=min(4, os.cpu_count() or 1), TECH_LEF=pf / "lef" / "sg13g2_tech.lef", SC_LEF=pf / "lef" / "sg13g2_stdcell.lef",
-                LIB=sc("lib", LIB_CORNERS["typ"]), LIB_SLOW=sc("lib", LIB_CORNERS["slow"]),
-                LIB_FAST=sc("lib", LIB_CORNERS["fast"]), OUT=out, TOP=spec.name, PERIOD_NS=PERIOD_NS,
-                SETRC=pf / "setRC.tcl", TRACKS=pf / "make_tracks.tcl", UTIL=util, CORE_SPACE=2.0,
-                STRAP_W=2.2, STRAP_OFF=0.5, DENSITY=0.7,
-                SC_CDL=sc("cdl", "sg13g2_stdcell.cdl"), PIN_CONSTRAINTS=pin_constraints(spec))
-    (out / "pnr.tcl").write_text(tcl)
-    log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log", timeout=2400)
+    pnr_inputs(spec, out)
+    log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log")
     drc = (out / "route_drc.rpt")
     nviol = 0
     if drc.exists():
@@ -152,18 +158,28 @@ def pnr(spec: DecoderSpec, out: Path) -> dict:
             "wns_setup_ns": wns, "wns_hold_ns": whs, "slack_ns": slack, "utilisation": util}
 
 
+def merge_inputs() -> dict:
+    """The kit files merge_gds reads: the DEF -> GDS layer map (libs.tech/klayout/tech/
+    sg13g2.map), the tech and cell LEF and the cell GDS (libs.ref/sg13g2_stdcell)."""
+    return {"map_file": str(kitfiles.def_map()),
+            "lef_files": [str(kitfiles.tech_lef()), str(kitfiles.cell_lef())],
+            "cell_gds": str(kitfiles.cell_gds())}
+
+
 def merge_gds(spec: DecoderSpec, out: Path) -> dict:
-    """DEF + stdcell GDS -> one GDS (klayout.db): read the routed DEF with the platform LEFs
+    """DEF + stdcell GDS -> one GDS (klayout.db): read the routed DEF with the kit's LEFs
     and layer map (pins on x/2, pin names as text on x/25, the kit's pin/label layers),
-    empty the LEF-made cell views and read the kit's stdcell GDS into them."""
+    empty the LEF-made cell views and read the kit's stdcell GDS into them.  The kit files
+    used are recorded in merge_gds.json."""
     import klayout.db as db
     out = Path(out).resolve()
-    pf = platform_dir()
+    src = merge_inputs()
+    (out / "merge_gds.json").write_text(json.dumps(src, indent=1))
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
-    cfg.map_file = str(pf / "sg13g2.map")
+    cfg.map_file = src["map_file"]
     cfg.read_lef_with_def = False
-    cfg.lef_files = [str(pf / "lef" / "sg13g2_tech.lef"), str(pf / "lef" / "sg13g2_stdcell.lef")]
+    cfg.lef_files = list(src["lef_files"])
     cfg.dbu = 0.001
     cfg.produce_cell_outlines = False
     cfg.produce_placement_blockages = False
@@ -175,7 +191,7 @@ def merge_gds(spec: DecoderSpec, out: Path) -> dict:
     for c in ly.each_cell():
         if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
             c.clear()
-    ly.read(str(sc("gds", "sg13g2_stdcell.gds")))
+    ly.read(src["cell_gds"])
     fin = db.Layout()
     fin.dbu = ly.dbu
     t = fin.create_cell(spec.name)
@@ -233,13 +249,12 @@ def write_lef(spec: DecoderSpec, out: Path) -> dict:
 
 
 def read_lef_openroad(lef: Path, top: str, run_dir: Path) -> dict:
-    """OpenROAD reads the tech LEF and the block LEF; returns the macro size and pin count
-    it sees (the check that the LEF is usable by the array's placer)."""
+    """OpenROAD reads the kit's tech LEF and the block LEF; returns the macro size and pin
+    count it sees (the check that the LEF is usable by the array's placer)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    pf = platform_dir()
     tcl = run_dir / "read_lef.tcl"
-    tcl.write_text(f"""read_lef {pf / 'lef' / 'sg13g2_tech.lef'}
+    tcl.write_text(f"""read_lef {kitfiles.tech_lef()}
 read_lef {Path(lef).resolve()}
 set m [[ord::get_db] findMaster {top}]
 puts "MACRO [ord::dbu_to_microns [$m getWidth]] [ord::dbu_to_microns [$m getHeight]] [llength [$m getMTerms]]"

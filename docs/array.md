@@ -264,8 +264,9 @@ msb 3). That came from the switch leaf cell, whose scaled latch PMOS was not spl
 switch owner fixed it in bac5098. N = 5 then showed one LU.a in the array's bias block, fixed
 by the per-PMOS NWell ties above.
 
-LEF: Magic `lef write -hide` (dutile.signoff.write_lef). OpenROAD reads it after the
-platform tech LEF and sees the macro at the GDS size with every port and no other.
+LEF: Magic `lef write -hide` (dutile.signoff.write_lef). OpenROAD reads it after the kit's
+tech LEF (libs.ref/sg13g2_stdcell/lef) and sees the macro at the GDS size with every port and
+no other.
 
 Planted faults (short tests, edits of the built merged GDS with klayout.db):
 * One unary cell's OUTP switch drain is re-wired to OUTN: its OUTP track extension is removed
