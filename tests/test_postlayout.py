@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -87,8 +88,17 @@ def test_operating_point_matches_schematic(extracted, tmp_path):
 
 @pytest.fixture(scope="module")
 def tt3(extracted):
+    """The tile at tt: the extracted array with the balun the balun stage centres against the
+    extracted array's admittance (tests/cases/balun_2p5G_n6m4_extracted.json, written by the
+    balun stage of c87302b: post-layout values + extraction overlay), both views through it.
+    The build root is the test's own, so a local build/ never changes the figures."""
     w, pex, text, info = extracted
-    kw = dict(corners=[kit.Corner()], codes=[1, 32, 63], sp_codes=[63], mc_runs=0, jobs=2)
+    root = w / "build_root"
+    root.mkdir()
+    shutil.copy(Path(__file__).parent / "cases" / "balun_2p5G_n6m4_extracted.json",
+                root / "balun_cache_2.5G_50ohm.json")
+    kw = dict(corners=[kit.Corner()], codes=[1, 32, 63], sp_codes=[63], mc_runs=0, jobs=2,
+              build_root=root)
     ext = runner.characterise(SPEC, w / "ext", array_text=text, **kw)
     sch = runner.characterise(SPEC, w / "sch", **kw)
     return ext["corners"]["tt-typ-typ"], sch["corners"]["tt-typ-typ"]
