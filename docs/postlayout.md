@@ -4,8 +4,11 @@ Status: **the extracted tile does not meet the spec.**  At tt it passes Pout (ma
 supply (0.003 mA), INL, DNL, HD2 and S22 and fails AM-PM (10.7 deg against 5); ff fails supply,
 AM-PM and the balun phase; ss fails Pout, AM-PM, HD2, S22 and the balun imbalance (table
 below).  The flow runs end to end in `make` (build stage `postlayout`); today's layout changes
-took AM-PM at tt from 27.3 to 10.7 deg (below).  `tests/test_postlayout.py` keeps the spec
-assertions as strict xfail, so they turn into failures the day the extracted array passes.
+took AM-PM at tt from 27.3 to 10.7 deg (below).  Every failing figure is a row of the unmet
+list (spec/unmet.yaml, printed at the end of `make test`); `tests/test_postlayout.py` holds each
+spec row per corner as its own test, an expected failure only through that list, so a row that
+starts to pass fails CI until it leaves the list.  (The table below was re-run on c87302b on
+2026-12-17 with `make`: the same figures to the last digit.)
 
 ## Method (dutile/characterise/postlayout.py)
 * The array GDS of `dutile.array.flow` (matrix, dummy ring, switch column, bias, merged decoder)
@@ -160,8 +163,12 @@ PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corne
     --codes 0,1,2,3,4,8,16,32,48,63 --jobs 4          # one corner, into build/n6m4/postlayout
 ```
 `pytest -q tests/test_postlayout.py` is the short form: extraction of the session's array
-build, drop-in view, operating point against the schematic, tt on codes 1, 32, 63; the spec
-rows are strict xfail.
+build, drop-in view, operating point against the schematic, tt on codes 1, 32, 63 with the
+balun centred against the extracted array (tests/cases/balun_2p5G_n6m4_extracted.json), one
+test per spec row (Pout, array+balun supply, HD2, S22, AM-PM); AM-PM is the unmet row
+tile.postlayout.ampm.tt.  At 8c02938: Pout -2.91 dBm, supply 5.73 mA (decoder not in this
+short bench), HD2 -34.6 dBc, S22 -11.3 dB, AM-PM 10.09 deg (3 codes).  The long form
+(`make mc`) holds every row at tt/ff/ss, one test each.
 
 ## History: the first three layouts (earlier sessions)
 ### Results, tt-typ-typ, codes 0 1 2 3 4 8 16 32 48 63
