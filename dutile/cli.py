@@ -15,7 +15,7 @@ import threading
 import time
 from pathlib import Path
 
-from .kit import KitError
+from .kit import KitError, ToolInterrupted
 
 
 class _Parser(argparse.ArgumentParser):
@@ -130,8 +130,9 @@ def main(argv=None) -> int:
             if uw.signals or isinstance(e, (KeyboardInterrupt, _Interrupted)):
                 sig = uw.signals[0] if uw.signals else signal.SIGINT
                 uw.settle()
-                return uw.last_line(f"interrupted by {signal.Signals(sig).name}; the running stage was "
-                                    f"discarded, earlier outputs are kept", 128 + sig)
+                tool = f" ({e})" if isinstance(e, ToolInterrupted) else ""
+                return uw.last_line(f"interrupted by {signal.Signals(sig).name}{tool}; the running "
+                                    f"stage was discarded, earlier outputs are kept", 128 + sig)
             if isinstance(e, ImportError):
                 return uw.last_line(f"venv package missing: {e.name or e} (run `make venv`)", 2)
             if isinstance(e, (ValueError, KitError, OSError, RuntimeError)):

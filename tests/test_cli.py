@@ -1,5 +1,6 @@
 """Every bad input is one line on stderr and exit status 2; a failed stage leaves no partial output."""
 import json
+import re
 import os
 import shutil
 import signal
@@ -364,6 +365,8 @@ def test_interrupted_build_leaves_no_partial_output(tmp_path, sig, tool):
     assert rc == 128 + sig, err.read_text()
     lines = err.read_text().strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("dutile: error: interrupted by"), lines
+    if sig == signal.SIGTERM:        # ngspice in the main thread: the line names it and its log
+        assert re.search(r"\(ngspice interrupted before it finished \(log /\S+\.log\)\)", lines[0]), lines[0]
     assert sorted(x.name for x in out.iterdir()) == ["unitcell"]          # no .unitcell.tmp-*, no .old
     assert [x.name for x in (out / "unitcell").iterdir()] == ["keep.txt"]
     assert (out / "unitcell" / "keep.txt").read_text() == "earlier\n"
