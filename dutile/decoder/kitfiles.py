@@ -90,6 +90,16 @@ def _need(path: Path) -> Path:
     return path
 
 
+def _complete(path: Path, table: dict, keys: tuple, what: str, lack: str) -> dict:
+    """`table` if it has entries and each entry has every key; else a one-line KitError."""
+    for name, d in table.items():
+        if any(k not in d for k in keys):
+            raise kit.KitError(f"{_cite(path)}: {name} lacks {lack}")
+    if not table:
+        raise kit.KitError(f"{_cite(path)}: no {what}")
+    return table
+
+
 # --------------------------------------------------------------------------- readers
 def read_tracks() -> dict:
     """tracks.info -> {layer: {"x_offset", "x_pitch", "y_offset", "y_pitch": str (um, the
@@ -108,12 +118,7 @@ def read_tracks() -> dict:
         d = out.setdefault(layer, {"lines": []})
         d[f"{axis.lower()}_offset"], d[f"{axis.lower()}_pitch"] = off, pitch
         d["lines"].append(i)
-    for layer, d in out.items():
-        if "x_pitch" not in d or "y_pitch" not in d:
-            raise kit.KitError(f"{_cite(path)}: layer {layer} lacks an X or a Y line")
-    if not out:
-        raise kit.KitError(f"{_cite(path)}: no tracks")
-    return out
+    return _complete(path, out, ("x_pitch", "y_pitch"), "tracks", "an X or a Y line")
 
 
 _DICT_SET = re.compile(r'^dict\s+set\s+::env\((LAYERS_RC|VIAS_R)\)\s+"([^"]*)"\s+(\S+)\s+(res|cap)\s+(\S+)\s*$')
@@ -135,12 +140,7 @@ def read_rc() -> tuple[dict, dict]:
         d = (layers if table == "LAYERS_RC" else vias).setdefault(name, {"lines": []})
         d[what] = val
         d["lines"].append(i)
-    for name, d in layers.items():
-        if "res" not in d or "cap" not in d:
-            raise kit.KitError(f"{_cite(path)}: LAYERS_RC {name} lacks res or cap")
-    if not layers:
-        raise kit.KitError(f"{_cite(path)}: no LAYERS_RC entries")
-    return layers, vias
+    return _complete(path, layers, ("res", "cap"), "LAYERS_RC entries", "res or cap"), vias
 
 
 def exclude_file(name: str) -> Path:
