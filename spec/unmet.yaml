@@ -33,9 +33,21 @@ rows:
     figure: ampm
     corner: ss
     issue: 14
-    best: {value: 11.03, commit: c87302b, date: 2026-12-17}
+    best: {value: 10.70, commit: 8c02938, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "56 -> 11.03 deg"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder from kit files and the balun re-centred", result: "10.70 deg"}
+    out_of_reach: false
+  - id: tile.postlayout.pout_fs.tt
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: pout_fs
+    corner: tt
+    issue: 17
+    note: "on the edge: the balun loop's optimum moves with 0.1 uS of DAC admittance"
+    best: {value: -3.09, commit: 8c02938, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: c87302b, tried: "make: balun centred against the extracted array (108.1 uS + 195.6 fF per side)", result: "-2.99 dBm (a pass by 0.01 dB)"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make after the decoder moved to kit files: the same loop on an admittance equal within 0.1 uS lands on another optimum", result: "-3.09 dBm (balun phase error passes, imbalance/S22/Pout worse)"}
     out_of_reach: false
   - id: tile.postlayout.pout_fs.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -85,15 +97,6 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance", result: "0.79 dB at ss"}
     out_of_reach: false
-  - id: tile.postlayout.phase_err.ff
-    block: n6m4 tile, extracted (balun ports at their design impedances)
-    figure: phase_err
-    corner: ff
-    issue: 17
-    best: {value: 5.23, commit: c87302b, date: 2026-12-17}
-    attempts:
-      - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance", result: "5.23 deg at ff"}
-    out_of_reach: false
   # ---- the balun against the extracted array, 9 CAP/RES corners (build stage balun) ----------
   - id: balun.extracted.imbalance
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -104,15 +107,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: a64d292, tried: "cmim unit floor 6 -> 5.0 um so the loop can shrink Co", result: "loop ends at the smallest cmim unit"}
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "0.79 dB (wcs-wcs)"}
-    out_of_reach: false
-  - id: balun.extracted.phase_err
-    block: balun of n6m4, extracted, against the extracted array's admittance
-    figure: phase_err
-    corner: worst of 9 CAP-RES (bcs-wcs)
-    issue: 17
-    best: {value: 5.26, commit: c87302b, date: 2026-12-17}
-    attempts:
-      - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "5.26 deg (bcs-wcs)"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
   - id: balun.extracted.s22
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -122,6 +117,7 @@ rows:
     best: {value: -9.17, commit: c87302b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-9.17 dB (wcs-wcs)"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
   - id: balun.extracted.pout_fs
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -132,6 +128,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 0085d50, tried: "balun loop treats an undrawable cmim as infeasible (the loop had aborted)", result: "loop completes against the extracted admittance"}
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-3.42 dBm (wcs-bcs)"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
   # ---- N = 8 at schematic level (docs/datasheets/n8m5.md) --------------------------------------
   - id: n8m5.schematic.inl

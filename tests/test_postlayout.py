@@ -86,17 +86,25 @@ def test_operating_point_matches_schematic(extracted, tmp_path):
     assert abs(e["v"]["iref"] - s["v"]["iref"]) < 2e-3
 
 
+def _tile_root(root: Path) -> Path:
+    """A build root holding only the balun the balun stage centred against the extracted array
+    (tests/cases/balun_2p5G_n6m4_extracted.json), where the benches look for it
+    (characterise.benches.balun_view): the tile's balun, and never a local build/."""
+    root.mkdir(parents=True)
+    shutil.copy(Path(__file__).parent / "cases" / "balun_2p5G_n6m4_extracted.json",
+                root / "balun_cache_2.5G_50ohm.json")
+    return root
+
+
 @pytest.fixture(scope="module")
 def tt3(extracted):
     """The tile at tt: the extracted array with the balun the balun stage centres against the
     extracted array's admittance (tests/cases/balun_2p5G_n6m4_extracted.json, written by the
-    balun stage of c87302b: post-layout values + extraction overlay), both views through it.
+    balun stage of `make` at 8c02938: post-layout values + extraction overlay), both views
+    through it.
     The build root is the test's own, so a local build/ never changes the figures."""
     w, pex, text, info = extracted
-    root = w / "build_root"
-    root.mkdir()
-    shutil.copy(Path(__file__).parent / "cases" / "balun_2p5G_n6m4_extracted.json",
-                root / "balun_cache_2.5G_50ohm.json")
+    root = _tile_root(w / "build_root")
     kw = dict(corners=[kit.Corner()], codes=[1, 32, 63], sp_codes=[63], mc_runs=0, jobs=2,
               build_root=root)
     ext = runner.characterise(SPEC, w / "ext", array_text=text, **kw)
@@ -150,7 +158,7 @@ LONG_CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 def long_run(tmp_path_factory):
     """Extract, re-simulate at tt/ff/ss on the short code list, schematic beside."""
     from dutile.array import flow
-    w = tmp_path_factory.mktemp("postlayout_long")
+    w = _tile_root(tmp_path_factory.mktemp("postlayout_long") / "build")
     r = flow.run(SPEC, w / "n6m4" / "array", signoff=False, lef=False)
     out = w / "postlayout"
     res = pl.run(SPEC, out, w, corners=SPEC.corners, codes=runner.SHORT_CODES, jobs=4,

@@ -74,6 +74,31 @@ Phase per code (deg), extracted: tt code 0 -101.7 (0.2 mV), 1 -55.3, 2 -53.3, 3 
 (the tail wiring, below) and the unary codes drift 2.4-5.9 deg with the code.  Schematic:
 within 1.1 / 0.9 / 2.1 deg.
 
+## Re-run on 8c02938 (decoder flow on kit files), `make`, 2026-12-17
+
+The decoder now reads tracks, RC and LEFs from the kit (docs/decoder.md); the array is the same
+size (300.73 x 406.7 um) and its extracted output admittance equal within 0.1 uS (108.0 uS +
+195.6 fF per side, -60.0 fF OUTP-OUTN).  The balun loop, re-run on it, landed on another
+optimum: worst of 9 CAP/RES imbalance 0.87 dB, phase error 3.73 deg (now a pass), S22 -8.57 dB,
+Pout -3.58 dBm (c87302b: 0.79 / 5.26 / -9.17 / -3.42).  The tile (1006.60 x 582.81 um =
+0.5867 mm2) after extraction, same benches and codes as above:
+
+| figure | limit | tt | ff | ss |
+|---|---|---|---|---|
+| Pout full code (dBm) | >= -3 | -3.09 FAIL | -2.29 | -4.87 FAIL |
+| tile supply incl. decoder (mA) | <= 6 | 5.997 | 6.156 FAIL | 5.720 |
+| INL (LSB) | <= 0.5 | 0.367 | 0.349 | 0.489 |
+| DNL (LSB) | <= 0.5 | 0.048 | 0.036 | 0.115 |
+| AM-PM (deg) | <= 5 | 10.74 FAIL | 8.49 FAIL | 10.70 FAIL |
+| HD2 worst code (dBc) | <= -25 | -33.7 | -30.3 | -22.7 FAIL |
+| S22 (dB) | <= -10 | -10.4 | -13.0 | -8.61 FAIL |
+| balun imbalance, ports (dB) | <= 0.5 | 0.271 | 0.264 | 0.866 FAIL |
+| balun phase error, ports (deg) | <= 5 | 2.10 | 3.71 | 0.33 |
+
+Pout at tt sits on the limit either way (-2.99 / -3.09 dBm with the two balun optima): it is
+the unmet row tile.postlayout.pout_fs.tt.  The short test (tests/test_postlayout.py) runs this
+balun (tests/cases/balun_2p5G_n6m4_extracted.json, the balun stage's cache of this build).
+
 ## What was found and fixed on 2026-12-16 (layout of 1ff749d -> 51a3fb0, balun 9bbb976)
 
 Start of the day (layout of 1ff749d, balun of tests/cases/balun_2p5G.json, tt, codes 0 1 2 3 4
