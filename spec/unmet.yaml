@@ -18,6 +18,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 1f1e40c, tried: "binary switch cells at the bottom of the column, Metal4 tail channel at 2.0 um pitch (weight-1 tail coupled 38.6 fF to weight-2)", result: "49 -> 27.3 deg"}
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply buses shield LO/LOB from the output buses", result: "27.3 -> 10.7 deg; binary cells still lag 5-7 deg, unary codes drift 2.4-5.9 deg"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "10.74 deg (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.ampm.ff
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -27,6 +28,7 @@ rows:
     best: {value: 8.40, commit: c87302b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "42 -> 8.40 deg"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "8.49 deg (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.ampm.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -58,6 +60,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 1ff749d, tried: "switch cell back to NAND + driver, half-size NAND", result: "-4.14 -> -4.75 dBm (supply traded)"}
       - {date: 2026-12-16, commit: fd438d2, tried: "diagnosis edit of the extracted view: NAND at 2x width (not committed as design)", result: "-3.33 dBm, but tile supply 6.22 / 6.33 mA at tt / ff"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-4.87 dBm (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.idd.ff
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -68,6 +71,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: d056b36, tried: "I_FS 4.4 -> 4.2 mA", result: "schematic tile supply 6.2 -> 5.9 mA; extracted ff 6.49 mA"}
       - {date: 2026-12-16, commit: 1ff749d, tried: "half-size NAND, driver NMOS 0.11 um", result: "ff 6.49 -> 6.156 mA"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "6.156 mA (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.hd2.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -78,6 +82,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 1ff749d, tried: "NOR gate drive back to NAND + driver (LO edge kicked the switch gates)", result: "-26 dBc (tt, NOR) -> ss -23.2 dBc"}
       - {date: 2026-12-16, commit: fd438d2, tried: "diagnosis edit: NAND at 2x width (not committed)", result: "-33.0 dBc, supply over the limit"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-22.7 dBc (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.s22.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -87,6 +92,7 @@ rows:
     best: {value: -9.17, commit: c87302b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance (OUTP-OUTN transfer admittance included)", result: "-8.4 -> -9.2 dB"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-8.61 dB (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.imbalance.ss
     block: n6m4 tile, extracted (balun ports at their design impedances)
@@ -96,6 +102,7 @@ rows:
     best: {value: 0.79, commit: c87302b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance", result: "0.79 dB at ss"}
+      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "0.866 dB (not better; best stays)"}
     out_of_reach: false
   # ---- the balun against the extracted array, 9 CAP/RES corners (build stage balun) ----------
   - id: balun.extracted.imbalance
@@ -130,7 +137,7 @@ rows:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-3.42 dBm (wcs-bcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
-  # ---- N = 8 at schematic level (docs/datasheets/n8m5.md) --------------------------------------
+  # ---- N = 8 at schematic level (docs/datasheets/n8m5.md; re-run 2026-12-17 at 5bd6cb3) -------
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic
     figure: inl
@@ -140,6 +147,7 @@ rows:
     best: {value: 0.95, commit: ecba132, date: 2026-12-16}
     attempts:
       - {date: 2026-12-16, commit: ecba132, tried: "short datasheet of N = 8 at the default split (5 unary + 3 binary, 16.5 uA)", result: "INL 0.90-0.95 LSB at tt/ff/ss, MC worst 0.97"}
+      - {date: 2026-12-17, commit: 5bd6cb3, tried: "short datasheet re-run on the current switch cells (every cell carries the unary gate chain since 33f9ba7/1ff749d)", result: "INL 2.19 / 1.76 / 2.86 LSB at tt/ff/ss, MC worst 2.30: worse than ecba132"}
     out_of_reach: false
   - id: n8m5.schematic.ampm
     block: n8m5 array + balun, schematic
@@ -149,6 +157,16 @@ rows:
     best: {value: 5.38, commit: ecba132, date: 2026-12-16}
     attempts:
       - {date: 2026-12-16, commit: ecba132, tried: "short datasheet of N = 8 at the default split", result: "5.38 deg at ff (tt 2.38, ss 3.50)"}
+      - {date: 2026-12-17, commit: 5bd6cb3, tried: "short datasheet re-run on the current switch cells", result: "3.82 / 5.57 / 3.31 deg at tt/ff/ss, MC worst 4.68"}
+    out_of_reach: false
+  - id: n8m5.schematic.hd2
+    block: n8m5 array + balun, schematic
+    figure: hd2
+    corner: ss
+    issue: 14
+    best: {value: -23.8, commit: 5bd6cb3, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: 5bd6cb3, tried: "short datasheet of N = 8 on the current switch cells (ecba132 had -29.4 dBc worst)", result: "-25.5 / -28.6 / -23.8 dBc worst code at tt/ff/ss"}
     out_of_reach: false
   # ---- sizes not characterised after extraction ------------------------------------------------
   - {id: n4m2.postlayout, block: n4m2 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}

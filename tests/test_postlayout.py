@@ -97,19 +97,29 @@ def _tile_root(root: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def tt3(extracted):
+def tt3(extracted, array_n6):
     """The tile at tt: the extracted array with the balun the balun stage centres against the
     extracted array's admittance (tests/cases/balun_2p5G_n6m4_extracted.json, written by the
     balun stage of `make` at 8c02938: post-layout values + extraction overlay), both views
-    through it.
+    through it.  The supply row is the whole tile's: the routed decoder of the session's array
+    build at transistor level (characterise.stage.decoder_supply, as the postlayout stage adds
+    it) on top of the array, bias and balun.
     The build root is the test's own, so a local build/ never changes the figures."""
+    from dutile.characterise.stage import decoder_supply
     w, pex, text, info = extracted
     root = _tile_root(w / "build_root")
+    (root / SPEC.name).mkdir()
+    (root / SPEC.name / "decoder").symlink_to(array_n6[1] / "decoder")
     kw = dict(corners=[kit.Corner()], codes=[1, 32, 63], sp_codes=[63], mc_runs=0, jobs=2,
               build_root=root)
     ext = runner.characterise(SPEC, w / "ext", array_text=text, **kw)
     sch = runner.characterise(SPEC, w / "sch", **kw)
-    return ext["corners"]["tt-typ-typ"], sch["corners"]["tt-typ-typ"]
+    dec = decoder_supply(SPEC, ext, w / "dec", root, [kit.Corner()])
+    assert dec is not None, "the routed decoder of the array build was not found"
+    e, s = ext["corners"]["tt-typ-typ"], sch["corners"]["tt-typ-typ"]
+    s["summary"]["idd_decoder"] = e["summary"]["idd_decoder"]
+    s["summary"]["idd_tile_max"] = s["summary"]["idd_max"] + s["summary"]["idd_decoder"]
+    return e, s
 
 
 def test_tt_three_codes(tt3):
@@ -134,7 +144,7 @@ def test_tt_three_codes(tt3):
 
 # spec rows at tt on the three codes: each figure its own test; a figure of the unmet list
 # (spec/unmet.yaml) is an expected failure through that list only
-TT_ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_max"), ("hd2", "hd2_worst"), ("s22", "s22_worst"),
+TT_ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("hd2", "hd2_worst"), ("s22", "s22_worst"),
            ("ampm", "ampm")]
 
 
