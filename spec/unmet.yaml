@@ -168,6 +168,16 @@ rows:
     attempts:
       - {date: 2026-12-17, commit: 5bd6cb3, tried: "short datasheet of N = 8 on the current switch cells (ecba132 had -29.4 dBc worst)", result: "-25.5 / -28.6 / -23.8 dBc worst code at tt/ff/ss"}
     out_of_reach: false
+  - id: n7m4.schematic.inl
+    block: n7m4 array + balun, schematic
+    figure: inl
+    corner: tt (MC worst); ff 0.562
+    issue: 14
+    note: "in LSB of the 7-bit code (the datasheet's unit); passed at d15ee99 (a8e9769/14efb29 netlists)"
+    best: {value: 0.624, commit: dc0807a, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: dc0807a, tried: "short datasheet re-run on the current switch cells (docs/datasheets/n7m4.md)", result: "INL 0.531 / 0.562 / 0.477 LSB at tt/ff/ss, MC worst 0.624"}
+    out_of_reach: false
   # ---- sizes not characterised after extraction ------------------------------------------------
   - {id: n4m2.postlayout, block: n4m2 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
   - {id: n5m3.postlayout, block: n5m3 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}

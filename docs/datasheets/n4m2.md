@@ -1,20 +1,20 @@
 # Datasheet n4m2: 4 bits (2 unary + 2 binary), iunit 280 uA, LO 2.5 GHz, load 50 ohm
 
-Transistor-level array (dutile.array.netlist) + balun simulation view (build/balun_cache_2.5G_50ohm.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
+Transistor-level array (dutile.array.netlist) + balun simulation view (tests/cases/balun_2p5G.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
 | Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.07 | -2.07 | -1.92 | - | -2.07 | +0.932 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.58 | 5.51 | 5.56 | - | 5.58 | +0.42 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0332 | 0.059 | 0.0301 | n=3 worst 0.0471 3s 0.0581 | 0.059 | +0.441 | PASS |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.014 | 0.062 | 0.0182 | n=3 worst 0.0411 3s 0.0525 | 0.062 | +0.438 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 1.15 | 2.77 | 1.87 | n=3 worst 3.43 3s 5.05 | 3.43 | +1.57 | PASS |
+| Output at full code | dBm | >= -3 | >= -3 | -2.28 | -2.53 | -2.25 | - | -2.53 | +0.466 | PASS |
+| Supply current | mA | <= 6 | <= 6 | 5.37 | 5.28 | 5.33 | - | 5.37 | +0.631 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0378 | 0.0767 | 0.0662 | n=3 worst 0.0867 3s 0.138 | 0.0867 | +0.413 | PASS |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0524 | 0.035 | 0.0737 | n=3 worst 0.0338 3s 0.05 | 0.0737 | +0.426 | PASS |
+| AM-PM over codes | deg | <= 5 | <= 5 | 0.646 | 0.836 | 1 | n=3 worst 3.19 3s 5.14 | 3.19 | +1.81 | PASS |
 | Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
 | Balun phase error | deg | <= 5 | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
-| S22 | dB | <= -10 | <= -10 | -12.3 | -15.9 | -16.2 | - | -12.3 | +2.3 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -38 | -35.4 | -37 | - | -35.4 | +10.4 | PASS |
+| S22 | dB | <= -10 | <= -10 | -11.9 | -16.3 | -16.1 | - | -11.9 | +1.93 | PASS |
+| Second harmonic | dBc | <= -25 | <= -25 | -38.2 | -39 | -39.4 | - | -38.2 | +13.2 | PASS |
 
 Not measured here: tile area (layout, issue 6).
 
@@ -22,27 +22,27 @@ Not measured here: tile area (layout, issue 6).
 
 | figure | unit | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs |
 |---|---|---|---|---|
-| Pout full code | dBm | -1.921 | -2.068 | -2.067 |
-| I_DD full code | mA | 5.558 | 5.58 | 5.514 |
-| I_DD max over codes (array, bias, balun) | mA | 5.558 | 5.58 | 5.514 |
+| Pout full code | dBm | -2.25 | -2.281 | -2.534 |
+| I_DD full code | mA | 5.333 | 5.369 | 5.278 |
+| I_DD max over codes (array, bias, balun) | mA | 5.333 | 5.369 | 5.278 |
 | routed stdcell decoder supply (transistor level) | mA | - | - | - |
 | tile supply: I_DD max + decoder (spec row) | mA | - | - | - |
-| LO/LOB input load at full code (supply current of an LO buffer, not in I_DD) | mA | 0.4973 | 0.5194 | 0.4779 |
-| efficiency P_out/P_DC | % | 9.635 | 9.277 | 9.389 |
-| INL best fit | LSB | 0.03006 | 0.03317 | 0.05899 |
-| DNL | LSB | 0.01824 | 0.01402 | 0.06201 |
-| AM-PM | deg | 1.873 | 1.154 | 2.773 |
-| HD2 full code | dBc | -38.74 | -40.36 | -37.45 |
-| HD2 worst code | dBc | -36.98 | -38 | -35.42 |
-| S22 (mid, full code; LO hi/lo) | dB | -16.2 | -12.3 | -15.89 |
+| LO/LOB input load at full code (supply current of an LO buffer, not in I_DD) | mA | 0.3027 | 0.3167 | 0.2904 |
+| efficiency P_out/P_DC | % | 9.308 | 9.179 | 8.809 |
+| INL best fit | LSB | 0.06618 | 0.03781 | 0.07669 |
+| DNL | LSB | 0.07366 | 0.05236 | 0.03496 |
+| AM-PM | deg | 1.004 | 0.646 | 0.8356 |
+| HD2 full code | dBc | -42.25 | -43.01 | -39.55 |
+| HD2 worst code | dBc | -39.4 | -38.19 | -38.98 |
+| S22 (mid, full code; LO hi/lo) | dB | -16.1 | -11.93 | -16.35 |
 | balun imbalance (ports at design impedances) | dB | 0.02659 | 0.4903 | -0.4898 |
 | balun phase error (ports) | deg | 2.577 | 3.235 | 1.605 |
-| balun imbalance in situ (current drive; CM rejection) | dB | 1.45 | 1.554 | 2.514 |
-| balun phase error in situ (current drive) | deg | 17.78 | 23.24 | 12.7 |
-| v(OUTP)/v(OUTN) swing split (balun bench) |  | 0.9424 | 0.925 | 0.9178 |
-| min v(OUTP) full code | V | 0.7246 | 0.7173 | 0.7548 |
-| min v(OUTN) full code | V | 0.7137 | 0.7055 | 0.7296 |
-| LSB of the fundamental | mV | 16.89 | 16.62 | 16.64 |
+| balun imbalance in situ (current drive; CM rejection) | dB | 1.602 | 1.561 | 2.684 |
+| balun phase error in situ (current drive) | deg | 16.88 | 22.45 | 11.24 |
+| v(OUTP)/v(OUTN) swing split (balun bench) |  | 0.9395 | 0.9194 | 0.9169 |
+| min v(OUTP) full code | V | 0.746 | 0.7318 | 0.7864 |
+| min v(OUTN) full code | V | 0.7348 | 0.7165 | 0.7646 |
+| LSB of the fundamental | mV | 16.28 | 16.22 | 15.74 |
 
 Codes characterised per corner: tt-typ-typ: 8 of 16 ([0, 1, 2, 3, 4, 8, 12, 15]), ff-bcs-bcs: 8 of 16 ([0, 1, 2, 3, 4, 8, 12, 15]), ss-wcs-wcs: 8 of 16 ([0, 1, 2, 3, 4, 8, 12, 15])
 DNL on a code subset is the step error between neighbouring characterised codes (docs/characterisation.md); it is a DNL only where the codes are consecutive.
@@ -51,19 +51,21 @@ DNL on a code subset is the step error between neighbouring characterised codes 
 
 | run | seed | INL (LSB) | DNL/step (LSB) | AM-PM (deg) |
 |---|---|---|---|---|
-| 0 | 1000 | 0.037 | 0.036 | 2.06 |
-| 1 | 1001 | 0.043 | 0.041 | 1.82 |
-| 2 | 1002 | 0.047 | 0.030 | 3.43 |
+| 0 | 1000 | 0.087 | 0.034 | 3.19 |
+| 1 | 1001 | 0.034 | 0.019 | 1.69 |
+| 2 | 1002 | 0.055 | 0.029 | 3.07 |
 
-inl: mean 0.042, sigma 0.005, worst 0.047, mean+3 sigma 0.058
+inl: mean 0.059, sigma 0.027, worst 0.087, mean+3 sigma 0.138
 
-dnl: mean 0.036, sigma 0.006, worst 0.041, mean+3 sigma 0.053
+dnl: mean 0.027, sigma 0.008, worst 0.034, mean+3 sigma 0.050
 
-ampm: mean 2.437, sigma 0.871, worst 3.434, mean+3 sigma 5.051
+ampm: mean 2.649, sigma 0.831, worst 3.189, mean+3 sigma 5.143
 
 ## Verilog-A model check (OpenVAF, ngspice pre_osdi)
 
-max |d amplitude| 0.0022 dB (limit 0.1), max |d phase| 0.002 deg (limit 1) over 8 codes
+max |d amplitude| 0.0023 dB (limit 0.1), max |d phase| 0.003 deg (limit 1) over 8 codes
 
-Simulation: 18 decks, 1075.4 s wall on 2 workers, 2149.2 s summed.
+Simulation: 18 decks, 136.5 s wall on 2 workers, 273.0 s summed.
 
+
+Generated 2026-12-17 at dc0807a (dutile/ as at 5bd6cb3): `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 4 --mc 3 --jobs 2 --out /tmp/n4char` (plots not committed).

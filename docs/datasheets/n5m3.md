@@ -1,20 +1,20 @@
 # Datasheet n5m3: 5 bits (3 unary + 2 binary), iunit 135.5 uA, LO 2.5 GHz, load 50 ohm
 
-Transistor-level array (dutile.array.netlist) + balun simulation view (build/balun_cache_2.5G_50ohm.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
+Transistor-level array (dutile.array.netlist) + balun simulation view (tests/cases/balun_2p5G.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
 | Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.1 | -2.12 | -1.96 | - | -2.12 | +0.881 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.59 | 5.52 | 5.56 | - | 5.59 | +0.411 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0412 | 0.0567 | 0.0549 | n=3 worst 0.0672 3s 0.0865 | 0.0672 | +0.433 | PASS |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0393 | 0.0369 | 0.0315 | n=3 worst 0.0527 3s 0.0759 | 0.0527 | +0.447 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 0.893 | 2.92 | 0.943 | n=3 worst 1.91 3s 2.58 | 2.92 | +2.08 | PASS |
+| Output at full code | dBm | >= -3 | >= -3 | -2.28 | -2.57 | -2.26 | - | -2.57 | +0.432 | PASS |
+| Supply current | mA | <= 6 | <= 6 | 5.23 | 5.13 | 5.2 | - | 5.23 | +0.77 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0881 | 0.102 | 0.0788 | n=3 worst 0.097 3s 0.122 | 0.102 | +0.398 | PASS |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0201 | 0.0267 | 0.0179 | n=3 worst 0.0346 3s 0.0473 | 0.0346 | +0.465 | PASS |
+| AM-PM over codes | deg | <= 5 | <= 5 | 0.604 | 0.8 | 0.789 | n=3 worst 2.61 3s 3.53 | 2.61 | +2.39 | PASS |
 | Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
 | Balun phase error | deg | <= 5 | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
-| S22 | dB | <= -10 | <= -10 | -12.4 | -16 | -16.3 | - | -12.4 | +2.38 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -37.1 | -33 | -34.6 | - | -33 | +8.02 | PASS |
+| S22 | dB | <= -10 | <= -10 | -12 | -16.4 | -16.3 | - | -12 | +2.03 | PASS |
+| Second harmonic | dBc | <= -25 | <= -25 | -37 | -38.5 | -38.7 | - | -37 | +12 | PASS |
 
 Not measured here: tile area (layout, issue 6).
 
@@ -22,27 +22,27 @@ Not measured here: tile area (layout, issue 6).
 
 | figure | unit | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs |
 |---|---|---|---|---|
-| Pout full code | dBm | -1.964 | -2.097 | -2.119 |
-| I_DD full code | mA | 5.564 | 5.589 | 5.517 |
-| I_DD max over codes (array, bias, balun) | mA | 5.564 | 5.589 | 5.517 |
+| Pout full code | dBm | -2.262 | -2.283 | -2.568 |
+| I_DD full code | mA | 5.195 | 5.23 | 5.129 |
+| I_DD max over codes (array, bias, balun) | mA | 5.195 | 5.23 | 5.129 |
 | routed stdcell decoder supply (transistor level) | mA | - | - | - |
 | tile supply: I_DD max + decoder (spec row) | mA | - | - | - |
-| LO/LOB input load at full code (supply current of an LO buffer, not in I_DD) | mA | 0.5683 | 0.5938 | 0.5459 |
-| efficiency P_out/P_DC | % | 9.529 | 9.202 | 9.273 |
-| INL best fit | LSB | 0.05492 | 0.04115 | 0.05671 |
-| DNL | LSB | 0.03146 | 0.03931 | 0.03687 |
-| AM-PM | deg | 0.943 | 0.893 | 2.923 |
-| HD2 full code | dBc | -38.87 | -40.33 | -37.67 |
-| HD2 worst code | dBc | -34.62 | -37.08 | -33.02 |
-| S22 (mid, full code; LO hi/lo) | dB | -16.33 | -12.38 | -15.98 |
+| LO/LOB input load at full code (supply current of an LO buffer, not in I_DD) | mA | 0.3358 | 0.3511 | 0.3215 |
+| efficiency P_out/P_DC | % | 9.527 | 9.419 | 8.995 |
+| INL best fit | LSB | 0.07884 | 0.08812 | 0.1016 |
+| DNL | LSB | 0.01792 | 0.02009 | 0.02667 |
+| AM-PM | deg | 0.7887 | 0.6042 | 0.8004 |
+| HD2 full code | dBc | -41 | -41.96 | -38.62 |
+| HD2 worst code | dBc | -38.7 | -37.02 | -38.47 |
+| S22 (mid, full code; LO hi/lo) | dB | -16.26 | -12.03 | -16.44 |
 | balun imbalance (ports at design impedances) | dB | 0.02659 | 0.4903 | -0.4898 |
 | balun phase error (ports) | deg | 2.577 | 3.235 | 1.605 |
-| balun imbalance in situ (current drive; CM rejection) | dB | 1.545 | 1.619 | 2.609 |
-| balun phase error in situ (current drive) | deg | 17.79 | 23.34 | 12.56 |
-| v(OUTP)/v(OUTN) swing split (balun bench) |  | 0.9427 | 0.9259 | 0.9181 |
-| min v(OUTP) full code | V | 0.727 | 0.7187 | 0.7588 |
-| min v(OUTN) full code | V | 0.7181 | 0.7057 | 0.7348 |
-| LSB of the fundamental | mV | 8.139 | 8.014 | 7.995 |
+| balun imbalance in situ (current drive; CM rejection) | dB | 1.724 | 1.631 | 2.775 |
+| balun phase error in situ (current drive) | deg | 17.3 | 22.93 | 11.52 |
+| v(OUTP)/v(OUTN) swing split (balun bench) |  | 0.9398 | 0.9201 | 0.9174 |
+| min v(OUTP) full code | V | 0.7472 | 0.7319 | 0.7884 |
+| min v(OUTN) full code | V | 0.7382 | 0.7177 | 0.7665 |
+| LSB of the fundamental | mV | 7.874 | 7.856 | 7.602 |
 
 Codes characterised per corner: tt-typ-typ: 9 of 32 ([0, 1, 2, 3, 4, 8, 16, 24, 31]), ff-bcs-bcs: 9 of 32 ([0, 1, 2, 3, 4, 8, 16, 24, 31]), ss-wcs-wcs: 9 of 32 ([0, 1, 2, 3, 4, 8, 16, 24, 31])
 DNL on a code subset is the step error between neighbouring characterised codes (docs/characterisation.md); it is a DNL only where the codes are consecutive.
@@ -51,19 +51,21 @@ DNL on a code subset is the step error between neighbouring characterised codes 
 
 | run | seed | INL (LSB) | DNL/step (LSB) | AM-PM (deg) |
 |---|---|---|---|---|
-| 0 | 1000 | 0.067 | 0.053 | 1.91 |
-| 1 | 1001 | 0.056 | 0.043 | 1.69 |
-| 2 | 1002 | 0.048 | 0.030 | 1.29 |
+| 0 | 1000 | 0.076 | 0.035 | 2.61 |
+| 1 | 1001 | 0.092 | 0.022 | 1.93 |
+| 2 | 1002 | 0.097 | 0.029 | 1.65 |
 
-inl: mean 0.057, sigma 0.010, worst 0.067, mean+3 sigma 0.086
+inl: mean 0.088, sigma 0.011, worst 0.097, mean+3 sigma 0.122
 
-dnl: mean 0.042, sigma 0.011, worst 0.053, mean+3 sigma 0.076
+dnl: mean 0.029, sigma 0.006, worst 0.035, mean+3 sigma 0.047
 
-ampm: mean 1.631, sigma 0.316, worst 1.912, mean+3 sigma 2.579
+ampm: mean 2.064, sigma 0.490, worst 2.606, mean+3 sigma 3.533
 
 ## Verilog-A model check (OpenVAF, ngspice pre_osdi)
 
-max |d amplitude| 0.0022 dB (limit 0.1), max |d phase| 0.002 deg (limit 1) over 9 codes
+max |d amplitude| 0.0023 dB (limit 0.1), max |d phase| 0.003 deg (limit 1) over 9 codes
 
-Simulation: 18 decks, 882.1 s wall on 2 workers, 1761.0 s summed.
+Simulation: 18 decks, 252.4 s wall on 2 workers, 503.6 s summed.
 
+
+Generated 2026-12-17 at dc0807a (dutile/ as at 5bd6cb3): `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 5 --mc 3 --jobs 2 --out /tmp/n5char` (plots not committed).
