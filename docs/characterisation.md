@@ -145,12 +145,14 @@ N = 8 (16.5 uA) fails two rows as the generic spec check applies them: INL 0.95 
 
 Re-run 2026-12-17 on the current switch cells (every cell carries the unary gate chain,
 33f9ba7/1ff749d/51a3fb0), same command, dc0807a; `n4m2.md`, `n5m3.md`, `n7m4.md`, `n8m5.md`
-are these runs (worst over tt/ff/ss and the 3-run MC; margin to the limit):
+are these runs (worst over tt/ff/ss and the 3-run MC; margin to the limit); n6m4 the same short
+form (`--bits 6 --mc 3 --jobs 6`, not committed over the long-form `n6m4.md`):
 
 | size | Pout dBm (>= -3) | supply mA, no decoder (<= 6) | INL LSB (<= 0.5) | AM-PM deg (<= 5) | HD2 dBc (<= -25) |
 |---|---|---|---|---|---|
 | n4m2 | -2.53 (+0.47) | 5.37 (+0.63) | 0.087 (+0.41) | 3.19 MC (+1.81) | -38.2 (+13.2) |
 | n5m3 | -2.57 (+0.43) | 5.23 (+0.77) | 0.102 (+0.40) | 2.61 MC (+2.39) | -37.0 (+12.0) |
+| n6m4 | -2.40 (+0.60) | 5.19 (+0.81) | 0.279 MC (+0.22) | 3.17 MC (+1.83) | -37.2 (+12.2) |
 | n7m4 | -2.36 (+0.64) | 5.23 (+0.77) | 0.624 MC (-0.124) FAIL | 4.00 (+1.00) | -36.8 (+11.8) |
 | n8m5 | -1.66 (+1.34) | 5.33 (+0.67) | 2.86 (-2.36) FAIL | 5.57 (-0.57) FAIL | -23.8 (-1.15) FAIL |
 
