@@ -27,8 +27,17 @@ from ..array import netlist as an
 from ..params import DacSpec, VDD
 
 T_EDGE = 20e-12
-SETTLE_PERIODS = 8         # periods before the Fourier window (8 vs 25 periods: 0.05 dB, 0.1 deg at full code, tt)
-WINDOW_PERIODS = 4         # periods in the Fourier window
+WINDOW_PERIODS = 4         # LO periods in one Fourier window
+# Settling (issue 14): each code's transient runs until two consecutive windows agree, checked
+# every CHECK_STEP periods from SETTLE_MIN on, and stops at SETTLE_MAX periods (a count) at the
+# latest.  The deck stops on half the tolerance (its own Fourier: ngspice `meas INTEG` on the
+# simulator's time steps); post.settle_check judges the waveform with the full tolerance and a
+# code that does not meet it is a failure (runner.Unsettled), never a figure.
+SETTLE_MIN = 12            # first check: windows [4, 8) and [8, 12) periods
+SETTLE_MAX = 96            # count bound (periods)
+CHECK_STEP = 2             # periods between checks
+SETTLE_DB = 0.01           # amplitude agreement of two consecutive windows (dB)
+SETTLE_DEG = 0.05          # phase agreement (deg)
 TSTEP = 4e-12
 
 
@@ -87,15 +96,57 @@ def _alter(spec: DacSpec, code: int) -> list[str]:
     return [f"alter VE_{p} dc = {VDD * v:g}" for p, v in an.code_levels(spec, code).items()]
 
 
+def settle_abs_tol(spec: DacSpec) -> float:
+    """Agreement bound of code 0 (no carrier, no phase to compare): the vector change that the
+    amplitude bound is at one LSB of the specification's least full-scale output (pout_fs limit
+    into rload), in volts."""
+    from .. import spec as specmod
+    p_w = 1e-3 * 10 ** (float(specmod.by_id()["pout_fs"]["project_limit"]) / 10)
+    lsb = math.sqrt(2 * spec.rload * p_w) / (2 ** spec.bits - 1)
+    return lsb * (10 ** (SETTLE_DB / 20) - 1)
+
+
+def _settle_loop(spec: DacSpec, code: int, out: str) -> list[str]:
+    """ngspice control lines: one code's transient, stopped every CHECK_STEP periods from
+    SETTLE_MIN on; it ends when the last two WINDOW_PERIODS windows of v(out) agree within half
+    of SETTLE_DB / SETTLE_DEG (code 0: half of settle_abs_tol) or at SETTLE_MAX periods, then
+    writes the waveform from SETTLE_MIN - 2 windows on."""
+    T = 1.0 / spec.flo
+    W = WINDOW_PERIODS
+    t_save = (SETTLE_MIN - 2 * W) * T
+    t_max = (SETTLE_MAX + 0.5) * T
+    L = [f"let pk = {SETTLE_MIN}", "let go = 1", "let first = 1",
+         "while go > 0",
+         f"  let tk = pk * {T:.9e}", "  delete all", "  stop when time > $&tk",
+         "  if first > 0",
+         f"    tran {TSTEP:.3e} {t_max:.6e} {t_save:.6e}",
+         "    let first = 0",
+         "  else", "    resume", "  end",
+         f"  let tb = tk - {W * T:.9e}", f"  let ta = tb - {W * T:.9e}",
+         "  meas tran c1 INTEG v(fc) from=$&ta to=$&tb", "  meas tran s1 INTEG v(fs) from=$&ta to=$&tb",
+         "  meas tran c2 INTEG v(fc) from=$&tb to=$&tk", "  meas tran s2 INTEG v(fs) from=$&tb to=$&tk",
+         f"  let z1 = (c1 + j(s1)) * {2 / (W * T):.9e}", f"  let z2 = (c2 + j(s2)) * {2 / (W * T):.9e}"]
+    if code == 0:
+        L += [f"  let ok = mag(z2 - z1) <= {0.5 * settle_abs_tol(spec):.6e}"]
+    else:
+        L += ["  let r = z2 / z1",
+              f"  let ok = (abs(db(r)) <= {0.5 * SETTLE_DB:g}) & (abs(ph(r)) <= {math.radians(0.5 * SETTLE_DEG):.6e})"]
+    L += [f"  if ok | (pk >= {SETTLE_MAX})", "    let go = 0", "  else",
+          f"    let pk = pk + {CHECK_STEP}", "  end", "end",
+          f"wrdata {out} v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)", "destroy all"]
+    return L
+
+
 def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: list[int],
               seed: int | None, array_file: str, balun_file: str, tag: str) -> tuple[str, list[str]]:
-    """Steady-state transient for each code; returns (deck, [output file per code]).
-    Columns: time v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)."""
-    T = 1.0 / spec.flo
-    t0 = SETTLE_PERIODS * T
-    t1 = (SETTLE_PERIODS + WINDOW_PERIODS) * T
+    """Steady-state transient for each code, run until settled (_settle_loop); returns
+    (deck, [output file per code]).  Columns: time v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo)
+    i(vlob).  The two Fourier products fc, fs of v(out) are bench B-sources (ideal, outside
+    the blocks) read only by the deck's settling check."""
+    w = 2 * math.pi * spec.flo
     L = _common(spec, arr, corner, seed is not None, array_file, balun_file)
     L += [f"RL out 0 {spec.rload:g}"] + _en_sources(spec, codes[0])
+    L += [f"BFC fc 0 V = v(out) * cos({w:.9e} * time)", f"BFS fs 0 V = v(out) * sin({w:.9e} * time)"]
     L += [".control", "set wr_singlescale", "option numdgt=8"]
     if seed is not None:
         L += [f"let seed = {int(seed)}", "setseed $&seed", "reset"]
@@ -104,8 +155,34 @@ def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
         o = f"{tag}_c{c}.txt"
         outs.append(o)
         L += _alter(spec, c)
-        L += [f"tran {TSTEP:.3e} {t1:.6e} {t0 - 2 * TSTEP:.6e}",
-              f"wrdata {o} v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)", "destroy all"]
+        L += _settle_loop(spec, c, o)
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n", outs
+
+
+def held_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: list[int],
+              array_file: str, tag: str) -> tuple[str, list[str]]:
+    """Diagnosis bench (issue 14): the DAC with its switch drains held at VDD by two 0 V
+    ammeters (no balun, no output swing); `out` is a bench B-source carrying
+    rload x (i(OUTP) - i(OUTN)), so the same settling loop and Fourier reduction read the
+    phase of the differential output current.  Same columns as tran_deck."""
+    T = 1.0 / spec.flo
+    w = 2 * math.pi * spec.flo
+    L = [f"* dutile held-drain bench {spec.name} {corner.name}", corner.lib_lines(),
+         f".include {array_file}", f"VDD vdd 0 {VDD}", f"VREF vref 0 {VDD}",
+         f"IREF vref iref {spec.iunit:.6e}",
+         f"VLO lo 0 PULSE(0 {VDD} {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
+         f"VLOB lob 0 PULSE({VDD} 0 {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
+         f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",
+         "VHP vdd outp 0", "VHN vdd outn 0",
+         f"BOUT out 0 V = {spec.rload:g} * (i(vhp) - i(vhn))",
+         f"BFC fc 0 V = v(out) * cos({w:.9e} * time)", f"BFS fs 0 V = v(out) * sin({w:.9e} * time)"]
+    L += _en_sources(spec, codes[0]) + [".control", "set wr_singlescale", "option numdgt=8"]
+    outs = []
+    for c in codes:
+        o = f"{tag}_c{c}.txt"
+        outs.append(o)
+        L += _alter(spec, c) + _settle_loop(spec, c, o)
     L += [".endc", ".end"]
     return "\n".join(L) + "\n", outs
 

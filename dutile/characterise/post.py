@@ -63,6 +63,34 @@ def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
             "vmin_p": float(a[:, 2].min()), "vmin_n": float(a[:, 3].min())}
 
 
+def settle_check(a: np.ndarray, flo: float, code: int, nper: int, tol_db: float, tol_deg: float,
+                 tol_abs: float) -> dict:
+    """Whether the run of one code had settled: the LO fundamental of v(out) in the last two
+    consecutive windows of `nper` periods (a: wrdata columns, time first) must agree within
+    tol_db and tol_deg (code 0, no carrier: the vector change within tol_abs volts).
+    Returns {"periods", "d_db", "d_deg", "dv", "settled"}; a waveform shorter than the two
+    windows raises ValueError (nothing to judge)."""
+    t, x = a[:, 0], a[:, 1]
+    T = 1.0 / flo
+    t_end = t[-1]
+    if t_end - 2 * nper * T < t[0] - 1e-3 * T:
+        raise ValueError(f"settle check: waveform {t[0] * 1e9:.3f}..{t_end * 1e9:.3f} ns holds no two "
+                         f"{nper}-period windows")
+    z1 = harmonics(t, x, flo, t_end - 2 * nper * T, nper, nh=1)[1]
+    z2 = harmonics(t, x, flo, t_end - nper * T, nper, nh=1)[1]
+    dv = float(abs(z2 - z1))
+    if code == 0:
+        d_db = d_deg = float("nan")
+        ok = dv <= tol_abs
+    else:
+        if abs(z1) == 0 or abs(z2) == 0:
+            raise ValueError(f"settle check: code {code} has no carrier in its windows")
+        d_db = float(20 * math.log10(abs(z2) / abs(z1)))
+        d_deg = float(math.degrees(np.angle(z2 / z1)))
+        ok = abs(d_db) <= tol_db and abs(d_deg) <= tol_deg
+    return {"periods": int(round(t_end * flo)), "d_db": d_db, "d_deg": d_deg, "dv": dv, "settled": bool(ok)}
+
+
 def unwrap_deg(ph: np.ndarray) -> np.ndarray:
     return np.degrees(np.unwrap(np.radians(ph)))
 
@@ -97,6 +125,46 @@ def ampm(codes, phases) -> float:
     k = np.argsort(c)
     c, p = c[k], p[k]
     p = unwrap_deg(p[c > 0])
+    return float(p.max() - p.min())
+
+
+# Post-layout phase benches (issue 14): limits of the bench, not spec rows; the AM-PM row
+# (spec/spec.yaml) is what they serve.
+WEIGHT_PHASE_MAX = 1.0     # deg: each binary cell alone against one unary cell alone
+UNARY_DRIFT_MAX = 2.0      # deg: phase max - min over the unary codes (multiples of 2^lsb)
+
+
+def weight_codes(lsb: int) -> list[int]:
+    """The codes that turn on one cell alone: each binary cell (1, 2, .. 2^(lsb-1)) and the first
+    unary cell (2^lsb)."""
+    return [2 ** i for i in range(lsb + 1)]
+
+
+def unary_codes(codes, lsb: int) -> list[int]:
+    """The characterised codes made of unary cells only (multiples of 2^lsb, > 0)."""
+    u = 2 ** lsb
+    return sorted(c for c in codes if c > 0 and c % u == 0)
+
+
+def weight_phases(codes, phases, lsb: int) -> dict:
+    """{weight: phase of that binary cell alone minus the phase of one unary cell alone} (deg,
+    wrapped to +-180).  Every code of weight_codes(lsb) must be among `codes` (ValueError)."""
+    ph = dict(zip((int(c) for c in codes), (float(p) for p in phases)))
+    need = weight_codes(lsb)
+    missing = [c for c in need if c not in ph]
+    if missing:
+        raise ValueError(f"weight phases: codes {missing} not characterised")
+    ref = ph[need[-1]]
+    return {c: float((ph[c] - ref + 180.0) % 360.0 - 180.0) for c in need[:-1]}
+
+
+def unary_drift(codes, phases, lsb: int) -> float:
+    """Phase max - min (deg, unwrapped) over the unary codes; at least two needed (ValueError)."""
+    ph = dict(zip((int(c) for c in codes), (float(p) for p in phases)))
+    u = unary_codes(ph, lsb)
+    if len(u) < 2:
+        raise ValueError(f"unary drift: {len(u)} unary code(s) characterised, two needed")
+    p = unwrap_deg(np.array([ph[c] for c in u]))
     return float(p.max() - p.min())
 
 

@@ -28,6 +28,11 @@ SHORT_CODES = (0, 1, 2, 3, 4, 8, 16, 32, 48, 63)
 MC_SEED0 = 1000
 
 
+class Unsettled(RuntimeError):
+    """A code's transient did not settle within the count bound (benches.SETTLE_MAX periods):
+    its figures are not judged; str() is one line naming the deck's output and the code."""
+
+
 def short_codes(bits: int) -> list[int]:
     """The short-form code subset scaled to `bits` (the brief's list at 6 bits)."""
     full = 2 ** bits - 1
@@ -145,7 +150,16 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
             if partial and not f.exists():
                 incomplete.add(run)
                 continue
-            fig = post.analyse_wave(kit.read_wrdata(f), spec.flo, spec.rload, nper)
+            wave = kit.read_wrdata(f)
+            st = post.settle_check(wave, spec.flo, code, nper, benches.SETTLE_DB, benches.SETTLE_DEG,
+                                   benches.settle_abs_tol(spec))
+            if not st["settled"]:
+                raise Unsettled(f"{f.name}: code {code} ({cname}{'' if run is None else f', MC run {run}'}) "
+                                f"not settled in {st['periods']} LO periods (count bound "
+                                f"{benches.SETTLE_MAX}): last two windows differ by {st['d_db']:.4f} dB, "
+                                f"{st['d_deg']:.3f} deg, {st['dv'] * 1e6:.2f} uV")
+            fig = post.analyse_wave(wave, spec.flo, spec.rload, nper)
+            fig["settle"] = st
             if run is None:
                 res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["codes"][code] = fig
             else:
@@ -188,6 +202,44 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
     return res
 
 
+def held_drain(spec: DacSpec, work: Path, corners, codes, array_text: str | None = None,
+               jobs: int | None = None) -> dict:
+    """Diagnosis (issue 14): the unary codes with the switch drains held at VDD
+    (benches.held_deck): {corner: {"phase": {code: deg}, "unary_drift": deg}}.  The drift of the
+    loaded DAC beside this one is the share the output swing adds."""
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    kit.prepare_spice_rundir(work)
+    arr = an.generate(spec)
+    (work / "array.sp").write_text(array_text if array_text is not None else arr.text)
+    afile = str((work / "array.sp").resolve())
+    tasks, cmap = [], []
+    for c in corners:
+        for code in codes:
+            tag = f"h_{c.name}_{code}"
+            deck, outs = benches.held_deck(spec, arr, c, [code], afile, tag)
+            tasks.append(_put(work, tag, deck))
+            cmap.append((c.name, code, outs[0]))
+    with ProcessPoolExecutor(max_workers=jobs or jobs_default()) as ex:
+        list(ex.map(_job, tasks))
+    res: dict = {}
+    for cname, code, o in cmap:
+        f = work / o.rsplit("_c", 1)[0] / o
+        wave = kit.read_wrdata(f)
+        st = post.settle_check(wave, spec.flo, code, benches.WINDOW_PERIODS, benches.SETTLE_DB,
+                               benches.SETTLE_DEG, benches.settle_abs_tol(spec))
+        if not st["settled"]:
+            raise Unsettled(f"{f.name}: held-drain code {code} ({cname}) not settled in {st['periods']} LO periods")
+        fig = post.analyse_wave(wave, spec.flo, spec.rload, benches.WINDOW_PERIODS)
+        res.setdefault(cname, {"phase": {}, "periods": {}})["phase"][code] = fig["phase"]
+        res[cname]["periods"][code] = st["periods"]
+    for cname, d in res.items():
+        cs = sorted(d["phase"])
+        d["unary_drift"] = post.unary_drift(cs, [d["phase"][c] for c in cs], spec.lsb)
+    return res
+
+
 def summarise(spec: DacSpec, d: dict) -> dict:
     full = 2 ** spec.bits - 1
     cd = {int(k): v for k, v in d["codes"].items()}
@@ -197,7 +249,17 @@ def summarise(spec: DacSpec, d: dict) -> dict:
          "dnl_partial": lin.get("dnl_partial", False), "lsb_mv": lin["lsb_v"] * 1e3,
          "inl_curve": lin["inl"], "ampm": post.ampm(cs, [cd[c]["phase"] for c in cs]),
          "idd_max": max(cd[c]["idd"] for c in cs) * 1e3,
-         "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0)}
+         "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0),
+         # settling (benches.tran_deck): the LO periods each code ran before its window
+         "settle_periods_max": max(cd[c]["settle"]["periods"] for c in cs),
+         "settle_periods_min": min(cd[c]["settle"]["periods"] for c in cs)}
+    ph = [cd[c]["phase"] for c in cs]
+    if all(c in cd for c in post.weight_codes(spec.lsb)):
+        wp = post.weight_phases(cs, ph, spec.lsb)
+        s["weight_phase"] = {str(k): v for k, v in wp.items()}
+        s["weight_phase_worst"] = max(abs(v) for v in wp.values())
+    if len(post.unary_codes(cs, spec.lsb)) >= 2:
+        s["unary_drift"] = post.unary_drift(cs, ph, spec.lsb)
     if full in cd:
         f = cd[full]
         s.update(pout_fs=f["pout_dbm"], idd_fs=f["idd"] * 1e3, hd2_fs=f["hd2_dbc"], ilo_fs=f.get("ilo", float("nan")) * 1e3,

@@ -1,36 +1,37 @@
 # Dutile — developers' brief
 
-Judge your work as a senior analog/RF designer would at a tape-out review: a block counts when it
-meets its written specification over corners and mismatch, is clean in DRC and LVS, and still
-works after extraction.
+You are a founding circuit designer of Dutile. Judge your work as a senior RF designer at a
+tape-out review: a block counts when it meets its written specification over corners and
+mismatch, is clean in DRC and LVS, and still works after extraction.
 
 ## What Dutile is
-A Python array compiler for IHP SG13G2 (1.2 V CMOS, kit under $PDK_ROOT/ihp-sg13g2). Each week
-its user needs a differently sized current-steering amplitude DAC (N = 4..8, unary MSBs + binary
-LSBs) for a 2.5 GHz digital polar transmitter, driving one on-chip differential-to-single-ended LC
-balun with our own square spirals and our own Greenhouse + compact pi model. Outputs per size,
-built by make: SPICE per leaf cell and array, GDS (klayout.db), LEF, a Verilog-A model compiled by
-OpenVAF, datasheet rows beside the spec. The brief's spec table (spec/spec.yaml) holds over
-tt/ff/ss with the CAP/RES corners, mismatch, and after Magic extraction. Next release: a lumped
-Wilkinson combiner and a lumped branchline coupler. The issues give each part in detail.
+A Python array compiler for IHP SG13G2 (1.2 V CMOS; kit at $PDK_ROOT/ihp-sg13g2). Each week its
+user needs a differently sized current-steering amplitude DAC (N = 4..8, unary MSBs + binary LSBs)
+for a 2.5 GHz digital polar transmitter, driving one on-chip differential-to-single-ended LC balun
+with our own square spirals and our own Greenhouse + compact pi model. Per size, make builds SPICE
+per leaf cell and array, GDS (klayout.db), LEF, a Verilog-A model compiled by OpenVAF, and
+datasheet rows beside the specification (spec/spec.yaml), which holds over tt/ff/ss with the
+CAP/RES corners, mismatch, and after Magic extraction. Next: a lumped Wilkinson combiner and a
+lumped branchline coupler. The issues give each part.
 
 ## Rules of the field
 - Grow by more blocks, benches, corners, sizes and views, not by machinery.
-- Draw your own circuits. No kit macro is copied; device PCells are instantiated at build time;
-  stdcells only through the digital flow. Only processes under $PDK_ROOT are used, and kit files
-  are read from there (models, tech and cell LEF, GDS, Liberty, rule decks).
-- No ideal element stays in a signed-off block. Benches may use ideal sources and ports.
-- Write as the field does: xschem or SPICE, ngspice control scripts, Magic Tcl or KLayout
-  Python, Makefiles. Python glues and generates.
+- Draw your own circuits: no kit macro is copied; only processes under $PDK_ROOT are used and kit
+  files are read from there. No ideal element stays in a signed-off block (benches may use ideal
+  sources).
+- Write as the field does: xschem or SPICE, ngspice control scripts, Magic Tcl or KLayout Python,
+  Makefiles; Python glues.
 - Commit sources, small views, datasheets and short reports; never GDS, waveforms or extraction
-  output (build products under build/, git-ignored).
-- A limit never changes: every limit of the brief's table stands as written. Waive no DRC or LVS
-  rule. Build no server.
-- Process facts are read from the kit at run time or cited to the kit file; never invented.
-- Name no process or kit that is not on this machine, in code, docs or tests. A test of a wrong
-  kit name uses the made-up name `nokit`.
-- Reference documents are in ../shared/refs/ (INDEX.md). Compare with their tables; never pass a
-  test by their numbers.
+  output.
+- A limit never changes and is never eased, by the back door either (a looser condition, fewer
+  codes, corners or runs); restore any that was. Waive no rule. Build no server.
+- Process facts are read from the kit or cited to the kit file.
+- Name no process or kit that is not on this machine, in tests either: a wrong-kit test passes the
+  made-up name `nokit`.
+- Reference documents: ../shared/refs/ (INDEX.md). Cite one by its title and section, never by
+  file name; compare with its tables, never pass a test by its numbers.
+- Project files speak in the project's own terms: a limit is the specification's. They never say
+  that a person did what was done here (write "labelled by reading each record").
 
 ## Rules of this workplace
 - Ask a registry only for packages that the project imports, never for another project's source
@@ -38,51 +39,77 @@ Wilkinson combiner and a lumped branchline coupler. The issues give each part in
 - Never compile with -march=native: gcc 12.2 miscompiles under it on some hosts.
 - End only processes you started, by their id.
 
-## The unmet list (brief)
-- One committed list holds every figure not yet met (block, figure, corner, limit, best measured,
-  the attempts with commit and date) and every row, block, cell, size and planted fault of the
-  brief that is not built yet. CI prints it at the end of every run. It is empty only when
-  everything is built and met.
-- A test of a listed figure may be an expected failure only through that list. Nothing else is
-  skipped or xfailed; a missing tool is an install step, not a skip.
-- No release is cut while the list holds a row, except a row that analysis and three recorded
-  attempts show out of reach: it stays printed as unmet with its best figure.
+## The unmet list
+- spec/unmet.yaml holds every figure not yet met (block, figure, corner, limit, best figure,
+  attempts with commit and date) and every row, block, cell, size and planted fault not built
+  yet. CI prints it; it is empty only when everything is built and met.
+- A failing test stays in as a listed miss that does not fail CI (through the list only), and is
+  never swapped for one that passes. Nothing else is skipped or xfailed. What you find in a file
+  you cannot change goes on the list.
+- No release while the list holds a row, except a row that analysis and three recorded attempts
+  show out of reach: it stays printed with its best figure.
+- A check that is skipped, waived or unmet is written down plainly, with its reason.
 
 ## Tests and gates
-- Tests assert real figures from real simulations and real DRC/LVS reports. A planted fault is a
-  real edit of the real netlist or GDS, and its test fails if the check stops catching it.
-- Every gate has a case just past its limit, for each side and kind, that must fail (each spec
-  row min and max, a DRC width or space one grid under, an LVS size one grid off, the geometry
-  check), and a case just inside that must pass.
-- A test compares the SDC, derates, limits and corner pairings (MOS/CAP/RES, stdcell and RC
-  corners) that the flows use with the spec's values.
-- Each reported figure, and each Liberty entry type where a Liberty view exists, is compared with
-  an independent simulation, tightly enough to catch a factor of 2, a swapped edge or sense, and
-  min for max.
-- One run folder per worker, one thread per ngspice run (`set num_threads=1`; ngspice ignores
-  OMP_NUM_THREADS), fixed seeds, limits by count and not by seconds.
-- Commit every fixture: inputs the project writes in tests/cases/, files from elsewhere in
-  tests/fixtures/. .gitignore hides build/, .spef, .def, .log.
-- Speed goes in `make bench` (a short table of ratios), never in a timed test.
+- Tests assert real figures from real simulations and real DRC/LVS reports.
+- A check that can't run fails: a missing tool, file or report section, an unparsed line, a
+  crash, a time-out or an undecided result is never a pass, a zero or a skip. Each gate has a test
+  that removes or garbles its input and must fail.
+- Every gate has a case just past its limit, for each side and kind, that must fail, and one just
+  inside that passes. For each check over several corners, ports, clocks or layers, plant one case
+  where a single item fails and the rest pass, for each side of the limit and each term of the
+  verdict.
+- Each worst, least or greatest value that is judged, reported or written to Liberty has a test on
+  unequal inputs, in both orders, that fails when min and max change places.
+- Each reported figure and Liberty entry type is compared with an independent simulation, tightly
+  enough to catch a factor of 2, a swapped edge or sense, and min for max. A test compares the
+  SDC, derates, limits and corner-RC pairings with spec/spec.yaml.
+- A planted bug is a patch under tests/ that the test applies to a copy, never a switch, option
+  or function in dutile/. Its first lines say it is a deliberate test bug; its comments claim
+  nothing false. CI runs a fixed list of faults on every design: nothing is chosen by commit hash,
+  count or date. A random fault draw is a score, never a gate.
+- LVS alone must fail two damaged copies: one device's W or L just past the LVS setup's
+  tolerance, and two ports swapped in a .SUBCKT line.
+- A design is never made weaker so that a fault gets caught.
+- One run folder per worker, one thread per ngspice run (`set num_threads=1`), fixed seeds,
+  limits by count, not seconds.
+- Commit every fixture: inputs the project writes in tests/cases/, others in tests/fixtures/.
+  .gitignore hides build/, .spef, .def, .log.
+- Speed goes in `make bench`, never in a timed test.
+
+## Honest words
+- Reports, comments and docs say what was run or read and what was not. "Reviewed", "verified",
+  "held out", "never tuned on", "independent", "covered by another test" stand only where that was
+  done in full.
+- A figure in the docs names the run that made it (commit and command).
+- As you touch a file, reword what it says to these rules.
 
 ## How work gets done
-- Take one issue at a time, the one that unblocks the most. Where an issue is silent, build what
-  a circuit designer using this compiler would expect.
-- Stop once `.ci/run` is green on a clean clone of main with ../shared beside it; resolve the
-  issue with a closing note: measured figures (figure, limit, per corner, margin), the command
-  that reproduces them, and what was left and why. Report only what you ran.
-- README: two set-up commands on a fresh machine, `make` (venv, then the default size built and
-  signed off) and `make test`. `.ci/run` calls `make test`, installs everything it uses (apt
-  packages too, after `apt-get update`), passes with an empty HOME, ends within 60 min on 2 cores.
-- Bad input gets a clear one-line error and a non-zero exit; a failed or interrupted build leaves
-  nothing half-written.
-- Commit early, with honest messages.
+- `issues` shows the open issues. Take one at a time, the one that unblocks most; each is about
+  three hours with its flow runs. Where an issue is silent, build what a circuit designer using
+  this compiler would expect. Issues set no 100 % bar on self-made cases.
+- Stop once `.ci/run` is green on a clean clone of your main with ../shared beside it and an
+  empty HOME. Then resolve the issue with a closing note: measured figures (figure, limit, corner,
+  margin), the command that reproduces them, what was left and why.
+- README: two set-up commands, `make` (venv, then the default size built and signed off) and
+  `make test`. `.ci/run` calls `make test`, installs all it uses (apt packages after `apt-get
+  update`), passes with an empty HOME, ends within 60 min on 2 cores.
+- Bad input gets one clear line and a non-zero exit; a failed or killed build leaves nothing
+  half-written.
+- While a flow runs, go on with other parts of the issue: start helper sessions for independent
+  parts and share the cores among the runs. Every helper's brief carries the two registry rules
+  above, word for word.
+- Commit early, with honest messages: a session can stop at any time.
 
-## Shape of the code
-One folder per block holding its generator, layout, benches and datasheet rows; one module that
-reads the kit (dutile/kit.py); one sign-off package (dutile/signoff); one spec table and checker
-(spec/spec.yaml, dutile/spec.py); a Makefile a designer reads top to bottom. A block imports
+## Shape of the code (examples, not rules)
+One folder per block with its generator, layout, benches and datasheet rows; one module reads the
+kit; one sign-off package; one spec table and checker; a Makefile read top to bottom. Models:
+Hdl21 (a parameter class and a generator per cell, each parameter described), gdsfactory (a cell
+is a function of its parameters, with a geometry regression test), glayout (one design-rule
+accessor), BAG3 (a layout method that reads as its strategy, one call per step). A block imports
 what is below it, never a block above it.
+In this project: dutile/kit.py reads the kit, dutile/signoff is the sign-off package,
+spec/spec.yaml and dutile/spec.py the spec table and checker.
 
 ## The unmet list (how the project keeps it)
 - spec/unmet.yaml holds every figure not yet met (block, spec row id, corner, best measured with
