@@ -27,6 +27,25 @@ def by_id(rows=None) -> dict:
     return {r["id"]: r for r in (rows or load())}
 
 
+def load_benches(path: Path = SPEC_FILE) -> list[dict]:
+    """The bench limits of spec/spec.yaml (`benches:`): checks of one mechanism behind a row
+    (`serves`), with the rows' keys id, figure, unit, sense, project_limit, condition."""
+    data = yaml.safe_load(Path(path).read_text())
+    rows = data.get("benches")
+    if not isinstance(rows, list) or not rows:
+        raise ValueError(f"{path}: no `benches` list")
+    ids = {r["id"] for r in data["figures"]}
+    for r in rows:
+        if r.get("serves") not in ids:
+            raise ValueError(f"{path}: bench limit {r.get('id')} serves no row of the table")
+    return rows
+
+
+def bench_limit(bench_id: str) -> float:
+    """The limit of one bench check (spec/spec.yaml `benches:`); KeyError if it is not there."""
+    return float({r["id"]: r for r in load_benches()}[bench_id]["project_limit"])
+
+
 def render_table(rows: list[dict], hand: dict | None = None) -> str:
     head = "| Figure | Unit | Brief limit | Project limit | Condition |"
     if hand is not None:

@@ -5,7 +5,7 @@ summary; `make release` refuses while it holds a row that is not shown out of re
 A row:
   id            unique dotted name, e.g. tile.postlayout.ampm.tt (the name tests use)
   block         what it is about (block, size, view)
-  figure        a spec row id of spec/spec.yaml, or `not built`
+  figure        a spec row id of spec/spec.yaml (a row or a bench limit), or `not built`
   corner        corner name(s) or `-`
   best          {value, commit, date[, note]}: the best measured figure (value null when not built)
   attempts      [{date, commit, tried, result}, ...]
@@ -45,7 +45,7 @@ def load(path: Path = UNMET_FILE) -> list[dict]:
     if not isinstance(data, dict) or not isinstance(data.get("rows", []), list):
         _fail(str(path), "must be a mapping with a `rows` list")
     rows = data.get("rows") or []
-    spec = specmod.by_id()
+    spec = {**specmod.by_id(), **{r["id"]: r for r in specmod.load_benches()}}
     seen = set()
     out = []
     for i, r in enumerate(rows):
@@ -63,7 +63,7 @@ def load(path: Path = UNMET_FILE) -> list[dict]:
         seen.add(r["id"])
         fig = r["figure"]
         if fig != NOT_BUILT and fig not in spec:
-            _fail(where, f"figure {fig!r} is neither a spec row id nor '{NOT_BUILT}'")
+            _fail(where, f"figure {fig!r} is neither a spec row or bench id nor '{NOT_BUILT}'")
         best = r["best"]
         if not isinstance(best, dict) or not {"value", "commit", "date"} <= set(best):
             _fail(where, "best needs value, commit and date")

@@ -97,3 +97,28 @@ figures:
     project_limit: 0.6
     condition: GDS bounding box of the finished tile
     reason: brief limit kept
+
+# Bench limits (issue 14): checks of one mechanism behind a row of the table above, not rows of
+# the brief's table.  Each names the row it serves; its limit is fixed like the rows' and never
+# eased.  tests/test_spec.py pins them; spec/unmet.yaml may list them by id.
+benches:
+  - id: weight_phase
+    figure: Phase of each binary cell alone against one unary cell alone
+    unit: deg
+    sense: max
+    project_limit: 1.0
+    serves: ampm
+    condition: >-
+      |phase(code 2^i) - phase(code 2^lsb)| for every binary weight 2^i (i < lsb), each cell alone
+      on, the extracted array with its balun, settled benches, every corner
+    source: issue 14
+  - id: unary_drift
+    figure: Phase drift over the unary codes
+    unit: deg
+    sense: max
+    project_limit: 2.0
+    serves: ampm
+    condition: >-
+      output phase max - min over the characterised codes from one unary cell to full scale
+      (codes >= 2^lsb), the extracted array with its balun, settled benches, every corner
+    source: issue 14

@@ -96,25 +96,43 @@ def _tile_root(root: Path) -> Path:
     return root
 
 
+# Codes of the short post-layout benches: each binary cell alone (1, 2), one unary cell alone
+# (4), mid and full scale (32, 63); the per-weight phase bench reads 1 and 2 against 4, the
+# unary-drift bench 4 .. 63 (spec/spec.yaml benches weight_phase, unary_drift; issue 14).
+SHORT_CODES = [1, 2, 4, 32, 63]
+CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
+
+
 @pytest.fixture(scope="module")
-def tt3(extracted, array_n6):
-    """The tile at tt: the extracted array with the balun the balun stage centres against the
-    extracted array's admittance (tests/cases/balun_2p5G_n6m4_extracted.json, written by the
-    balun stage of `make` at 8c02938: post-layout values + extraction overlay), both views
-    through it.  The supply row is the whole tile's: the routed decoder of the session's array
-    build at transistor level (characterise.stage.decoder_supply, as the postlayout stage adds
-    it) on top of the array, bias and balun.
-    The build root is the test's own, so a local build/ never changes the figures."""
-    from dutile.characterise.stage import decoder_supply
+def ext3(extracted):
+    """The extracted array with the balun the balun stage centres against it
+    (tests/cases/balun_2p5G_n6m4_extracted.json, written by the balun stage of `make` at
+    8c02938: post-layout values + extraction overlay) at tt, ff and ss on SHORT_CODES, settled
+    benches (each code until two consecutive 4-period windows agree), S22 at full code.  The
+    build root is the test's own, so a local build/ never changes the figures."""
     w, pex, text, info = extracted
     root = _tile_root(w / "build_root")
-    (root / SPEC.name).mkdir()
-    (root / SPEC.name / "decoder").symlink_to(array_n6[1] / "decoder")
-    kw = dict(corners=[kit.Corner()], codes=[1, 32, 63], sp_codes=[63], mc_runs=0, jobs=2,
-              build_root=root)
-    ext = runner.characterise(SPEC, w / "ext", array_text=text, **kw)
-    sch = runner.characterise(SPEC, w / "sch", **kw)
-    dec = decoder_supply(SPEC, ext, w / "dec", root, [kit.Corner()])
+    res = runner.characterise(SPEC, w / "ext", array_text=text, corners=SPEC.corners,
+                              codes=SHORT_CODES, sp_codes=[63], mc_runs=0, jobs=2, build_root=root)
+    return res, root
+
+
+@pytest.fixture(scope="module")
+def tt3(ext3, extracted, array_n6):
+    """The tile at tt: the extracted array of ext3 and the schematic array through the same
+    benches and balun.  The supply row is the whole tile's: the routed decoder of the session's
+    array build at transistor level (characterise.stage.decoder_supply, as the postlayout stage
+    adds it) on top of the array, bias and balun."""
+    from dutile.characterise.stage import decoder_supply
+    w, pex, text, info = extracted
+    ext, root = ext3
+    (root / SPEC.name).mkdir(exist_ok=True)
+    if not (root / SPEC.name / "decoder").exists():
+        (root / SPEC.name / "decoder").symlink_to(array_n6[1] / "decoder")
+    sch = runner.characterise(SPEC, w / "sch", corners=[kit.Corner()], codes=SHORT_CODES, sp_codes=[63],
+                              mc_runs=0, jobs=2, build_root=root)
+    tt = {"corners": {"tt-typ-typ": ext["corners"]["tt-typ-typ"]}}
+    dec = decoder_supply(SPEC, tt, w / "dec", root, [kit.Corner()])
     assert dec is not None, "the routed decoder of the array build was not found"
     e, s = ext["corners"]["tt-typ-typ"], sch["corners"]["tt-typ-typ"]
     s["summary"]["idd_decoder"] = e["summary"]["idd_decoder"]
@@ -122,13 +140,13 @@ def tt3(extracted, array_n6):
     return e, s
 
 
-def test_tt_three_codes(tt3):
-    """Both views simulated at tt on codes 1, 32, 63: the extracted view runs through the same
+def test_tt_short_codes(tt3):
+    """Both views simulated at tt on SHORT_CODES: the extracted view runs through the same
     benches (transient, sp in the static-latch view, balun rows) and gives a signal at every
     code; the shift against the schematic is printed (docs/postlayout.md has the table)."""
     import math
     e, s = tt3
-    for c in (1, 32, 63):
+    for c in SHORT_CODES:
         da = 20 * math.log10(e["codes"][c]["amp"] / s["codes"][c]["amp"])
         dp = e["codes"][c]["phase"] - s["codes"][c]["phase"]
         print(f"code {c}: extracted {e['codes'][c]['pout_dbm']:.2f} dBm vs schematic "
@@ -137,12 +155,52 @@ def test_tt_three_codes(tt3):
     print("extracted", {k: v for k, v in e["summary"].items() if not isinstance(v, list)})
     print("schematic", {k: v for k, v in s["summary"].items() if not isinstance(v, list)})
     for d in (e, s):
-        amps = [d["codes"][c]["amp"] for c in (1, 32, 63)]
+        amps = [d["codes"][c]["amp"] for c in SHORT_CODES]
         assert all(b > a for a, b in zip(amps, amps[1:]))    # the code still steers the output
     assert e["summary"]["s22_worst"] < 0
 
 
-# spec rows at tt on the three codes: each figure its own test; a figure of the unmet list
+# ---- issue 14: settled benches, per-weight phase, unary drift (tt, ff, ss) -------------------
+def test_every_code_settled(ext3):
+    """Each code of the extracted benches ran until its last two 4-period windows agreed
+    (runner raises Unsettled otherwise); the periods each code needed are printed."""
+    from dutile.characterise import benches
+    ext, _ = ext3
+    for cn in CORNERS.values():
+        d = ext["corners"][cn]
+        per = {c: f["settle"]["periods"] for c, f in d["codes"].items()}
+        print(cn, "periods per code:", per)
+        assert set(per) == set(SHORT_CODES)
+        assert all(f["settle"]["settled"] for f in d["codes"].values())
+        assert max(per.values()) <= benches.SETTLE_MAX
+
+
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"tile.postlayout.weight_phase.{c}"), id=c)
+                                    for c in CORNERS])
+def test_weight_phase_after_extraction(ext3, corner):
+    """Each binary cell alone (codes 1, 2) against one unary cell alone (code 4), extracted
+    view: within the bench limit weight_phase (spec/spec.yaml)."""
+    ext, _ = ext3
+    sm = ext["corners"][CORNERS[corner]]["summary"]
+    lim = specmod.bench_limit("weight_phase")
+    print(f"{corner}: binary cell phase against the unary cell (deg): {sm['weight_phase']}; limit {lim}")
+    assert sm["weight_phase_worst"] <= lim
+
+
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"tile.postlayout.unary_drift.{c}"), id=c)
+                                    for c in CORNERS])
+def test_unary_drift_after_extraction(ext3, corner):
+    """Phase max - min over codes 4, 32, 63 (one unary cell to full scale), extracted view:
+    within the bench limit unary_drift (spec/spec.yaml)."""
+    ext, _ = ext3
+    d = ext["corners"][CORNERS[corner]]
+    lim = specmod.bench_limit("unary_drift")
+    print(f"{corner}: phase per code {({c: round(f['phase'], 2) for c, f in d['codes'].items()})}; "
+          f"drift {d['summary']['unary_drift']:.2f} deg, limit {lim}")
+    assert d["summary"]["unary_drift"] <= lim
+
+
+# spec rows at tt on the short codes: each figure its own test; a figure of the unmet list
 # (spec/unmet.yaml) is an expected failure through that list only
 TT_ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("hd2", "hd2_worst"), ("s22", "s22_worst"),
            ("ampm", "ampm")]

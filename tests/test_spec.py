@@ -16,6 +16,17 @@ PINNED = {  # id: (sense, brief limit, project limit)
 }
 
 
+BENCHES_PINNED = {"weight_phase": ("max", 1.0, "ampm"), "unary_drift": ("max", 2.0, "ampm")}
+
+
+def test_bench_limits_pinned():
+    """The bench limits of issue 14 (spec/spec.yaml `benches:`) as written there, each serving a
+    row of the table."""
+    rows = spectab.load_benches()
+    assert {r["id"]: (r["sense"], r["project_limit"], r["serves"]) for r in rows} == BENCHES_PINNED
+    assert all(r["condition"].strip() and r["source"] for r in rows)
+
+
 def test_spec_table_pinned():
     rows = spectab.load()
     assert [r["id"] for r in rows] == list(PINNED)

@@ -86,7 +86,7 @@ ROW = {"id": "x.ampm.tt", "block": "x", "figure": "ampm", "corner": "tt", "best"
 @pytest.mark.parametrize("edit,msg", [
     (lambda r: r.pop("best"), "missing field best"),
     (lambda r: r.update(limit=5.0), "unknown field limit"),
-    (lambda r: r.update(figure="nosuch"), "neither a spec row id"),
+    (lambda r: r.update(figure="nosuch"), "neither a spec row or bench id"),
     (lambda r: r.update(out_of_reach=True), "needs 3 recorded attempts"),
     (lambda r: r["best"].update(value=None), "needs a measured best value"),
 ])

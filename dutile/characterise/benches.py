@@ -33,8 +33,10 @@ WINDOW_PERIODS = 4         # LO periods in one Fourier window
 # latest.  The deck stops on half the tolerance (its own Fourier: ngspice `meas INTEG` on the
 # simulator's time steps); post.settle_check judges the waveform with the full tolerance and a
 # code that does not meet it is a failure (runner.Unsettled), never a figure.
-SETTLE_MIN = 12            # first check: windows [4, 8) and [8, 12) periods
-SETTLE_MAX = 96            # count bound (periods)
+SETTLE_MIN = 12            # first check of a deck's first code (from the operating point):
+                           # windows [4, 8) and [8, 12) periods
+SETTLE_NEXT = 8            # first check of a later code: windows [0, 4) and [4, 8) after its change
+SETTLE_MAX = 96            # count bound (periods of one code)
 CHECK_STEP = 2             # periods between checks
 SETTLE_DB = 0.01           # amplitude agreement of two consecutive windows (dB)
 SETTLE_DEG = 0.05          # phase agreement (deg)
@@ -106,26 +108,31 @@ def settle_abs_tol(spec: DacSpec) -> float:
     return lsb * (10 ** (SETTLE_DB / 20) - 1)
 
 
-def _settle_loop(spec: DacSpec, code: int, out: str) -> list[str]:
-    """ngspice control lines: one code's transient, stopped every CHECK_STEP periods from
-    SETTLE_MIN on; it ends when the last two WINDOW_PERIODS windows of v(out) agree within half
-    of SETTLE_DB / SETTLE_DEG (code 0: half of settle_abs_tol) or at SETTLE_MAX periods, then
-    writes the waveform from SETTLE_MIN - 2 windows on."""
+def _settle_loop(spec: DacSpec, code: int, out: str, first: bool) -> list[str]:
+    """ngspice control lines for one code of a deck's transient.  The deck's codes follow one
+    another in one transient (a code change is an `alter` of the enable sources at the stop
+    where the previous code settled, as the DAC changes code; the first code starts from the
+    operating point).  The run is stopped every CHECK_STEP periods from SETTLE_MIN (first code)
+    or SETTLE_NEXT (later codes) periods after the code change on; the code is done when the
+    last two WINDOW_PERIODS windows of v(out) agree within half of SETTLE_DB / SETTLE_DEG
+    (code 0: half of settle_abs_tol), or at SETTLE_MAX periods.  Then the waveform so far is
+    written (post.settle_check judges its last two windows with the full tolerance).
+    Vectors: t0 = the code's start, tk = the stop, go / started = loop flags."""
     T = 1.0 / spec.flo
     W = WINDOW_PERIODS
-    t_save = (SETTLE_MIN - 2 * W) * T
-    t_max = (SETTLE_MAX + 0.5) * T
-    L = [f"let pk = {SETTLE_MIN}", "let go = 1", "let first = 1",
+    L = [f"let pk = {SETTLE_MIN if first else SETTLE_NEXT}", "let go = 1",
          "while go > 0",
-         f"  let tk = pk * {T:.9e}", "  delete all", "  stop when time > $&tk",
-         "  if first > 0",
-         f"    tran {TSTEP:.3e} {t_max:.6e} {t_save:.6e}",
-         "    let first = 0",
-         "  else", "    resume", "  end",
-         f"  let tb = tk - {W * T:.9e}", f"  let ta = tb - {W * T:.9e}",
-         "  meas tran c1 INTEG v(fc) from=$&ta to=$&tb", "  meas tran s1 INTEG v(fs) from=$&ta to=$&tb",
-         "  meas tran c2 INTEG v(fc) from=$&tb to=$&tk", "  meas tran s2 INTEG v(fs) from=$&tb to=$&tk",
-         f"  let z1 = (c1 + j(s1)) * {2 / (W * T):.9e}", f"  let z2 = (c2 + j(s2)) * {2 / (W * T):.9e}"]
+         f"  let tk = t0 + pk * {T:.9e}", "  delete all", "  stop when time > $&tk"]
+    if first:
+        L += ["  if started = 0", f"    tran {TSTEP:.3e} $&tmax {(SETTLE_MIN - 2 * W) * T:.6e}",
+              "    let started = 1", "  else", "    resume", "  end"]
+    else:
+        L += ["  resume"]
+    L += [
+          f"  let tb = tk - {W * T:.9e}", f"  let ta = tb - {W * T:.9e}",
+          "  meas tran c1 INTEG v(fc) from=$&ta to=$&tb", "  meas tran s1 INTEG v(fs) from=$&ta to=$&tb",
+          "  meas tran c2 INTEG v(fc) from=$&tb to=$&tk", "  meas tran s2 INTEG v(fs) from=$&tb to=$&tk",
+          f"  let z1 = (c1 + j(s1)) * {2 / (W * T):.9e}", f"  let z2 = (c2 + j(s2)) * {2 / (W * T):.9e}"]
     if code == 0:
         L += [f"  let ok = mag(z2 - z1) <= {0.5 * settle_abs_tol(spec):.6e}"]
     else:
@@ -133,8 +140,24 @@ def _settle_loop(spec: DacSpec, code: int, out: str) -> list[str]:
               f"  let ok = (abs(db(r)) <= {0.5 * SETTLE_DB:g}) & (abs(ph(r)) <= {math.radians(0.5 * SETTLE_DEG):.6e})"]
     L += [f"  if ok | (pk >= {SETTLE_MAX})", "    let go = 0", "  else",
           f"    let pk = pk + {CHECK_STEP}", "  end", "end",
-          f"wrdata {out} v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)", "destroy all"]
+          f"wrdata {out} v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo) i(vlob)",
+          "let t0 = tk"]
     return L
+
+
+def _settled_codes(spec: DacSpec, codes: list[int], tag: str) -> tuple[list[str], list[str]]:
+    """The control lines that run `codes` one after the other (_settle_loop); returns (lines,
+    output file per code)."""
+    T = 1.0 / spec.flo
+    L = ["let t0 = 0", "let started = 0", f"let tmax = {len(codes) * (SETTLE_MAX + 1) * T:.6e}"]
+    outs = []
+    for k, c in enumerate(codes):
+        o = f"{tag}_c{c}.txt"
+        outs.append(o)
+        if k:
+            L += _alter(spec, c)
+        L += _settle_loop(spec, c, o, k == 0)
+    return L + ["destroy all"], outs
 
 
 def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: list[int],
@@ -150,13 +173,8 @@ def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
     L += [".control", "set wr_singlescale", "option numdgt=8"]
     if seed is not None:
         L += [f"let seed = {int(seed)}", "setseed $&seed", "reset"]
-    outs = []
-    for c in codes:
-        o = f"{tag}_c{c}.txt"
-        outs.append(o)
-        L += _alter(spec, c)
-        L += _settle_loop(spec, c, o)
-    L += [".endc", ".end"]
+    C, outs = _settled_codes(spec, codes, tag)
+    L += C + [".endc", ".end"]
     return "\n".join(L) + "\n", outs
 
 
@@ -178,12 +196,8 @@ def held_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
          f"BOUT out 0 V = {spec.rload:g} * (i(vhp) - i(vhn))",
          f"BFC fc 0 V = v(out) * cos({w:.9e} * time)", f"BFS fs 0 V = v(out) * sin({w:.9e} * time)"]
     L += _en_sources(spec, codes[0]) + [".control", "set wr_singlescale", "option numdgt=8"]
-    outs = []
-    for c in codes:
-        o = f"{tag}_c{c}.txt"
-        outs.append(o)
-        L += _alter(spec, c) + _settle_loop(spec, c, o)
-    L += [".endc", ".end"]
+    C, outs = _settled_codes(spec, codes, tag)
+    L += C + [".endc", ".end"]
     return "\n".join(L) + "\n", outs
 
 

@@ -64,16 +64,17 @@ def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
 
 
 def settle_check(a: np.ndarray, flo: float, code: int, nper: int, tol_db: float, tol_deg: float,
-                 tol_abs: float) -> dict:
+                 tol_abs: float, t_start: float = 0.0) -> dict:
     """Whether the run of one code had settled: the LO fundamental of v(out) in the last two
     consecutive windows of `nper` periods (a: wrdata columns, time first) must agree within
     tol_db and tol_deg (code 0, no carrier: the vector change within tol_abs volts).
-    Returns {"periods", "d_db", "d_deg", "dv", "settled"}; a waveform shorter than the two
-    windows raises ValueError (nothing to judge)."""
+    t_start: when the code was applied (its deck's previous code ended there).
+    Returns {"periods" (since t_start), "d_db", "d_deg", "dv", "settled"}; a waveform whose two
+    windows do not lie after t_start raises ValueError (nothing to judge)."""
     t, x = a[:, 0], a[:, 1]
     T = 1.0 / flo
     t_end = t[-1]
-    if t_end - 2 * nper * T < t[0] - 1e-3 * T:
+    if t_end - 2 * nper * T < max(t[0], t_start) - 1e-3 * T:
         raise ValueError(f"settle check: waveform {t[0] * 1e9:.3f}..{t_end * 1e9:.3f} ns holds no two "
                          f"{nper}-period windows")
     z1 = harmonics(t, x, flo, t_end - 2 * nper * T, nper, nh=1)[1]
@@ -88,7 +89,7 @@ def settle_check(a: np.ndarray, flo: float, code: int, nper: int, tol_db: float,
         d_db = float(20 * math.log10(abs(z2) / abs(z1)))
         d_deg = float(math.degrees(np.angle(z2 / z1)))
         ok = abs(d_db) <= tol_db and abs(d_deg) <= tol_deg
-    return {"periods": int(round(t_end * flo)), "d_db": d_db, "d_deg": d_deg, "dv": dv, "settled": bool(ok)}
+    return {"periods": int(round((t_end - t_start) * flo)), "d_db": d_db, "d_deg": d_deg, "dv": dv, "settled": bool(ok)}
 
 
 def unwrap_deg(ph: np.ndarray) -> np.ndarray:
@@ -128,10 +129,8 @@ def ampm(codes, phases) -> float:
     return float(p.max() - p.min())
 
 
-# Post-layout phase benches (issue 14): limits of the bench, not spec rows; the AM-PM row
-# (spec/spec.yaml) is what they serve.
-WEIGHT_PHASE_MAX = 1.0     # deg: each binary cell alone against one unary cell alone
-UNARY_DRIFT_MAX = 2.0      # deg: phase max - min over the unary codes (multiples of 2^lsb)
+# Post-layout phase benches (issue 14): their limits are the bench limits weight_phase and
+# unary_drift of spec/spec.yaml (dutile.spec.bench_limit); both serve the AM-PM row.
 
 
 def weight_codes(lsb: int) -> list[int]:
@@ -141,9 +140,11 @@ def weight_codes(lsb: int) -> list[int]:
 
 
 def unary_codes(codes, lsb: int) -> list[int]:
-    """The characterised codes made of unary cells only (multiples of 2^lsb, > 0)."""
+    """The characterised codes from one unary cell up (>= 2^lsb): the unary cells carry the
+    output there (at a code k the binary cells carry (k mod 2^lsb) / k of it, at most 3/63 of
+    full scale for n6m4)."""
     u = 2 ** lsb
-    return sorted(c for c in codes if c > 0 and c % u == 0)
+    return sorted(c for c in codes if c >= u)
 
 
 def weight_phases(codes, phases, lsb: int) -> dict:
@@ -159,7 +160,8 @@ def weight_phases(codes, phases, lsb: int) -> dict:
 
 
 def unary_drift(codes, phases, lsb: int) -> float:
-    """Phase max - min (deg, unwrapped) over the unary codes; at least two needed (ValueError)."""
+    """Phase max - min (deg, unwrapped) over the codes from one unary cell up (unary_codes); at
+    least two needed (ValueError)."""
     ph = dict(zip((int(c) for c in codes), (float(p) for p in phases)))
     u = unary_codes(ph, lsb)
     if len(u) < 2:

@@ -145,14 +145,16 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
     mc_raw: dict = {}
     incomplete = set()
     for cname, run, ch, outs in tran_map:
+        t_start = 0.0                  # a deck's codes follow one another in one transient
         for code, o in zip(ch, outs):
             f = work / o.rsplit("_c", 1)[0] / o
             if partial and not f.exists():
                 incomplete.add(run)
-                continue
+                break
             wave = kit.read_wrdata(f)
             st = post.settle_check(wave, spec.flo, code, nper, benches.SETTLE_DB, benches.SETTLE_DEG,
-                                   benches.settle_abs_tol(spec))
+                                   benches.settle_abs_tol(spec), t_start)
+            t_start = float(wave[-1, 0])
             if not st["settled"]:
                 raise Unsettled(f"{f.name}: code {code} ({cname}{'' if run is None else f', MC run {run}'}) "
                                 f"not settled in {st['periods']} LO periods (count bound "
