@@ -232,11 +232,13 @@ def test_switch_layout_wiring_capacitance(cell_caps):
     assert abs(c["OUTP"] - c["OUTN"]) <= 0.10 * max(c["OUTP"], c["OUTN"]), (c["OUTP"], c["OUTN"])
 
 
-# the nets the binary cell shares with the unary cell's row: every net but the switch gates GP/GN
-# (the binary cell's dummy loads) and QN (it is also the channel node of the output-compensation
-# devices, sized per cell current: +0.25 fF at w1).  Measured w1 - w4 at 66.7 uA: 0.003..0.015 fF;
-# separately annealed rows differed by ~1 fF on NA and the extracted binary cells lagged by ~14 deg
-SHARED_NETS = ("NA", "NB", "QP", "QPB", "QNB", "XA", "XB", "GD", "DM3")
+# the nets the binary cell shares with the unary cell's row: every net but QN (it is also the
+# channel node of the output-compensation devices, sized per cell current: +0.25 fF at w1).
+# GP and GN since the dummy gate loads are stacked under their switch (issue 14; with the dummies
+# in their own slots GP/GN carried +0.78 / +0.38 fF, worth 3.4 deg of binary-cell lag after
+# extraction at tt).  Separately annealed rows differed by ~1 fF on NA and the extracted binary
+# cells lagged by ~14 deg
+SHARED_NETS = ("NA", "NB", "QP", "QPB", "QNB", "XA", "XB", "GD", "DM3", "GP", "GN")
 SHARED_C_TOL_FF = 0.10
 
 
@@ -247,6 +249,24 @@ def test_binary_cell_chain_wiring_equals_unary(cell_caps):
     d = {n: c1[n] - c4[n] for n in SHARED_NETS}
     print("w1 - w4 (fF):", {n: round(v, 3) for n, v in d.items()})
     assert all(abs(v) <= SHARED_C_TOL_FF for v in d.values()), d
+
+
+def test_dummy_gates_stacked_under_the_switch():
+    """At N = 6 the binary cells' dummy gate loads sit under their switch in the switch's own
+    slot (their gate poly continues the switch's): the binary cells have the unary cell's
+    footprint, and MSP / MSN at the unary cell's x, so GP and GN keep its track spans."""
+    from dutile.params import make_spec
+    s = make_spec(6)
+    un = layout.plan(array_params(s.iunit, s.unary_weight, s.unary_weight))
+    ux = {e.dev.name: e.x for e in un.elems if e.dev is not None}
+    for w in (1, 2):
+        p = array_params(s.iunit, w, s.unary_weight)
+        assert [sw for _, sw in layout.stacked_dummies(p)] == ["MSP", "MSN"], w
+        pl = layout.plan(p)
+        got = {e.dev.name: e.x for e in pl.elems if e.dev is not None}
+        assert not any(n.startswith("MGL") for n in got), w          # no slot of their own
+        assert got["MSP"] == ux["MSP"] and got["MSN"] == ux["MSN"], w
+        assert max(e.x for e in pl.elems) == max(e.x for e in un.elems), w
 
 
 @pytest.mark.parametrize("bits", [4, 6, 8])

@@ -446,6 +446,47 @@ def table(spec: DacSpec, sch: dict, ext: dict) -> tuple[str, bool]:
     return "\n".join(L), ok
 
 
+def phase_table(spec: DacSpec, sch: dict, ext: dict, held: dict) -> tuple[str, bool]:
+    """Per corner: each binary cell's phase against one unary cell (bench limit weight_phase),
+    the drift over the codes from one unary cell up (unary_drift) beside the same drift with the
+    switch drains held at VDD (diagnosis), the code-0 output (LO feedthrough) and the LO periods
+    each view's codes ran before their window (settled benches)."""
+    from .. import spec as specmod
+    lw, ld = specmod.bench_limit("weight_phase"), specmod.bench_limit("unary_drift")
+    L = ["| corner | view | binary cell phase vs unary cell (deg) | unary drift (deg) | drift, drains held (deg) "
+         "| code 0 output (mV) | periods per code (min-max) |", "|---|---|---|---|---|---|---|"]
+    ok = True
+    for c in ext["corners"]:
+        for view, res in (("extracted", ext), ("schematic", sch)):
+            d = res["corners"].get(c)
+            if d is None:
+                continue
+            sm = d["summary"]
+            wp = sm.get("weight_phase")
+            wtxt = ", ".join(f"w{k} {v:+.2f}" for k, v in wp.items()) if wp else "-"
+            dr = sm.get("unary_drift")
+            code0 = d["codes"].get(0) or d["codes"].get("0")
+            if view == "extracted":
+                if wp:
+                    good = sm["weight_phase_worst"] <= lw
+                    ok &= good
+                    wtxt += f" {'PASS' if good else 'FAIL'} (<= {lw:g})"
+                if dr is not None:
+                    ok &= dr <= ld
+            h = held.get(c, {}).get("unary_drift") if view == "extracted" else None
+            dtxt = "-" if dr is None else f"{dr:.2f}"
+            if dr is not None and view == "extracted":
+                dtxt += f" {'PASS' if dr <= ld else 'FAIL'} (<= {ld:g})"
+            htxt = "-" if h is None else f"{h:.2f}"
+            c0txt = "-" if code0 is None else f"{code0['amp'] * 1e3:.3f}"
+            per = [f["settle"]["periods"] for f in d["codes"].values() if "settle" in f]
+            ptxt = f"{min(per)}-{max(per)}" if len(per) == len(d["codes"]) else "- (quoted run without settle record)"
+            if view == "extracted" and len(per) != len(d["codes"]):
+                raise RuntimeError(f"postlayout: extracted {c} codes without a settle record")
+            L.append(f"| {c} | {view} | {wtxt} | {dtxt} | {htxt} | {c0txt} | {ptxt} |")
+    return "\n".join(L), ok
+
+
 def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jobs: int = 4,
         schematic_json: Path | None = None, sp_codes=None, gds: Path | None = None) -> dict:
     from ..array.netlist import generate
@@ -492,11 +533,19 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
             if n in ext["corners"] and "idd_decoder" in ext["corners"][n]["summary"]:
                 sm["idd_decoder"] = ext["corners"][n]["summary"]["idd_decoder"]
                 sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
+    # issue 14 diagnosis: the unary codes with the switch drains held at VDD (no output swing)
+    from . import post
+    hcodes = [c for c in post.unary_codes(codes, spec.lsb) if c in (2 ** spec.lsb, 2 ** (spec.bits - 1),
+                                                                   2 ** spec.bits - 1)]
+    held = runner.held_drain(spec, out / "work_held", corners, hcodes, array_text=text, jobs=jobs) \
+        if len(hcodes) >= 2 else {}
     sr = runner.results_json(spec, ext)
     (out / "results.json").write_text(json.dumps(sr, indent=1))
-    (out / "results_full.json").write_text(json.dumps({"extracted": ext, "schematic": sch, "info": info},
-                                                      indent=1, default=float))
+    (out / "results_full.json").write_text(json.dumps({"extracted": ext, "schematic": sch, "info": info,
+                                                       "held_drain": held}, indent=1, default=float))
     tab, ok = table(spec, sch, ext)
+    ptab, pok = phase_table(spec, sch, ext, held)
+    ok &= pok
     from .. import spec as specmod
     rows_m = [r for r in specmod.load() if r["id"] in sr["figures"]]
     sc_ok, sc_text = specmod.check(rows_m, out / "results.json")
@@ -508,7 +557,9 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
           f"({info['c_total_f'] * 1e12:.2f} pF), {info['cap_only_nodes_eliminated']} capacitor-only nodes "
           f"eliminated (star-mesh), {info['tied_to_vss']} decoder-side nodes tied to VSS.", "",
           f"Operating point (tt, full code, LO high, outputs 100 ohm to VDD): I(VDD) "
-          f"{opc['i_vdd'] * 1e3:.3f} mA.", "", tab, "", "## dutile spec-check (extracted)", "", sc_text, "",
+          f"{opc['i_vdd'] * 1e3:.3f} mA.", "", tab, "",
+          "## Phase benches and settling (issue 14; bench limits of spec/spec.yaml)", "", ptab, "",
+          "## dutile spec-check (extracted)", "", sc_text, "",
           f"Simulation: extracted {ext['timing']}, schematic {sch.get('timing')}.", ""]
     (out / "postlayout.md").write_text("\n".join(md))
     return {"ok": ok and sc_ok, "info": info, "table": tab}

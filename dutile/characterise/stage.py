@@ -21,7 +21,7 @@ import numpy as np
 
 from .. import kit, spec as specmod
 from ..params import DacSpec, make_spec
-from . import runner, veriloga
+from . import benches, runner, veriloga
 
 FIGS = [("pout_fs", "Pout full code", "dBm"), ("idd_fs", "I_DD full code", "mA"),
         ("idd_max", "I_DD max over codes (array, bias, balun)", "mA"),
@@ -101,7 +101,14 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | N
         f"{c}: {len(d['codes'])} of {2 ** spec.bits} ({sorted(int(k) for k in d['codes'])})"
         for c, d in res["corners"].items()),
           "DNL on a code subset is the step error between neighbouring characterised codes "
-          "(docs/characterisation.md); it is a DNL only where the codes are consecutive."]
+          "(docs/characterisation.md); it is a DNL only where the codes are consecutive.", "",
+          "Settled benches: each code ran until its last two 4-period windows agreed within "
+          f"{benches.SETTLE_DB:g} dB and {benches.SETTLE_DEG:g} deg (count bound {benches.SETTLE_MAX} "
+          "periods); LO periods per code after its change, per corner: " + "; ".join(
+              f"{c}: " + ", ".join(f"{k} {v['settle']['periods']}" for k, v in sorted(
+                  d["codes"].items(), key=lambda kv: int(kv[0]))) for c, d in res["corners"].items()) + "."]
+    if res["mc"]["runs"]:
+        L.append("Monte Carlo runs: the same settling rule per code (every run's codes settled).")
     runs = res["mc"]["runs"]
     if runs:
         L += ["", f"## Monte Carlo ({len(runs)} runs, {res['mc']['corner']} with mismatch libraries, "

@@ -60,6 +60,11 @@ NWELL_STRIP = (1.0, 0.8)   # NWell strip joining the islands: 1.0 below the lowe
 NWELL_NECK = 1.0     # width of the NWell neck from an island down to the strip
 OUT_ORDER = ("MSN", "MCN", "MSP", "MCP")   # right end of the row, left to right
 EMPTY = -2          # a row slot left empty (_plan_from); -1 is a tap
+DUMMY_OF = {"MGLP": "MSP", "MGLN": "MSN"}   # dummy gate -> the switch it is stacked under
+DUMMY_GAP = 0.30     # switch active bottom -> dummy active top: Act.b 0.21, and the switch's
+                     # Metal1 landing pad (0.055 below its active) >= 0.18 from the dummy's Metal1
+DUMMY_FLOOR = -0.30  # lowest dummy active bottom (y): its poly end-cap and Metal1 stay clear of
+                     # the port channel's first track (EN at -1.1 um)
 PORT_ROWS = ("EN", "S", "OUTP", "OUTN", "VSS", "VDD", "LO", "LOB")   # below the row, top down
 SEED = 2            # annealing seed: best worst-net C of seeds 1..8 and 20240611 by Magic
                      # extraction at 66.7 uA w1/w2/w4 (docs/switch.md)
@@ -311,8 +316,10 @@ def _plan_from(template: Plan, p: SwitchParams) -> Plan:
     of the gate chain (NA, NB, GP, GN, the latches) have the same spans and risers, hence the
     same wiring capacitance, and the cell switches at the same instant as the unary cells.
     Devices are drawn with their width vertical and top-aligned: a narrower switch moves no x
-    position.  p's extra devices (the dummy gate loads, NMOS) go just left of the output block
-    (MSN MCN MSP MCP), inside the spans of GP and GN, which both grow by the same pitches;
+    position.  p's dummy gate loads sit under their switch in its slot where they fit
+    (stacked_dummies: GP and GN keep the unary cell's wiring); an extra device that does not
+    fit (NMOS) goes just left of the output block (MSN MCN MSP MCP), inside the spans of GP and
+    GN, which then both grow by the same pitches;
     unary fingers without a counterpart (a switch split into more fingers) leave their slot
     empty, so no later device moves.
     Before this, each weight was annealed on its own: the binary cells' chains came out with
@@ -339,7 +346,8 @@ def _plan_from(template: Plan, p: SwitchParams) -> Plan:
         used.add(i)
         seqs[-1].append(i)
         flips[i] = e.flip
-    extra = [i for i in range(len(devs)) if i not in used]
+    stacked = {i for i, _ in stacked_dummies(p, template)}
+    extra = [i for i in range(len(devs)) if i not in used and i not in stacked]
     if extra:
         if kinds[-1] != "n" or any(devs[i].kind != "n" for i in extra):
             raise ValueError(f"switch layout {p.name}: extra devices need an NMOS group at the row end")
@@ -350,6 +358,40 @@ def _plan_from(template: Plan, p: SwitchParams) -> Plan:
         seqs[-1] = last[:first_out] + extra + last[first_out:]
     elems, wells = _layout_groups(kinds, seqs, devs, flips)
     return Plan(tuple(elems), tuple(wells), tuple(kinds), template.cost)
+
+
+def row_height(p: SwitchParams) -> float:
+    """Top of the device row (um): the widest device of the cell whose row this cell takes (the
+    unary cell for a binary cell of an array, so both have the same height and the same port
+    risers), dummy gates excluded (they are stacked under their switch)."""
+    from dataclasses import replace
+    q = replace(p, weight=p.chain_weight) if p.chain_weight and p.chain_weight != p.weight else p
+    return max(d.w for d in devices(q) if _base(d.name) not in DUMMY_OF) * 1e6
+
+
+def stacked_dummies(p: SwitchParams, template: Plan | None = None) -> list:
+    """[(device index, name of the switch finger it sits under)] for the dummy gates that fit
+    under their switch in the switch's own row slot: the dummy's gate poly continues the
+    switch's, so the dummy adds no slot, no riser and no track length to GP / GN (the unary
+    cell's chain wiring, by construction; issue 14).  A dummy that does not fit above
+    DUMMY_FLOOR is not stacked (it takes a slot left of the output block, _plan_from)."""
+    devs = devices(p)
+    ytop = max([row_height(p)] + [d.w * 1e6 for d in devs if _base(d.name) not in DUMMY_OF])
+    out = []
+    for i, d in enumerate(devs):
+        base = _base(d.name)
+        if base not in DUMMY_OF:
+            continue
+        suffix = d.name[len(base):]
+        sw = next((x for x in devs if x.name == DUMMY_OF[base] + suffix), None) or \
+            next((x for x in devs if _base(x.name) == DUMMY_OF[base]), None)
+        taken = {s for _, s in out}
+        if sw is None or sw.name in taken:
+            continue
+        if ytop - sw.w * 1e6 - DUMMY_GAP - d.w * 1e6 < DUMMY_FLOOR - 1e-9:
+            continue
+        out.append((i, sw.name))
+    return out
 
 
 @lru_cache(maxsize=None)
@@ -417,8 +459,11 @@ def build(p: SwitchParams, gds: Path) -> dict:
     devs = devices(p)
     pl = plan(p)
     M1, M2, M3 = ("Metal1",), ("Metal2",), ("Metal3",)
-    wmax = max(d.w for d in devs) * 1e6
+    st = stacked_dummies(p)
+    under = {sw: devs[i] for i, sw in st}     # switch name -> the dummy gate stacked under it
+    wmax = max([row_height(p)] + [d.w * 1e6 for i, d in enumerate(devs) if i not in {j for j, _ in st}])
     ytop = wmax            # every element is top-aligned: internal verticals start level
+    dummy_sd = []          # x of the stacked dummies' S/D Metal1 strips and their bottom y
 
     # ---------------------------------------------------------------- row
     terms = []   # (net, x, y, layer, up, grow_up, local): "m3" s/d stacks and taps, "m1" gates;
@@ -443,6 +488,18 @@ def build(p: SwitchParams, gds: Path) -> dict:
             cells[key] = kit.pcell(ly, "nmos" if d.kind == "n" else "pmos",
                                    w=f"{w:.3f}u", l=f"{lg:.3f}u", ng="1")
         top.insert(db.DCellInstArray(cells[key].cell_index(), db.DTrans(db.DVector(e.x, oy))))
+        if d.name in under:
+            # the dummy gate under its switch: same slot, the switch's gate poly continued down
+            # across the gap onto the dummy's; S/D (VSS) leave downwards on Metal1 strips
+            dm = under[d.name]
+            wd = dm.w * 1e6
+            dkey = ("n", round(wd, 3), round(dm.l * 1e6, 3))
+            if dkey not in cells:
+                cells[dkey] = kit.pcell(ly, "nmos", w=f"{wd:.3f}u", l=f"{dm.l * 1e6:.3f}u", ng="1")
+            oyd = oy - DUMMY_GAP - wd
+            top.insert(db.DCellInstArray(cells[dkey].cell_index(), db.DTrans(db.DVector(e.x, oyd))))
+            _box(top, ly, ("GatPoly",), e.x + 0.34, oyd + wd, e.x + 0.34 + lg, oy)
+            dummy_sd += [(e.x + 0.15, oyd), (e.x + 0.66, oyd)]
         # S/D are swappable for LVS: the plan picks which diffusion carries which net.  Internal
         # nets leave the device upwards (channel above), port nets downwards (port channel below)
         gate_up = d.g not in PORTS
@@ -538,6 +595,14 @@ def build(p: SwitchParams, gds: Path) -> dict:
             _box(top, ly, M1, tx - 0.1, lo, tx + 0.1, hi)
             _sq(top, ly, M1, tx, yt, PAD)
             _sq(top, ly, ("Via1",), tx, yt, VIA)
+
+    # stacked dummy gates: each S/D Metal1 strip continues down to the VSS track (Metal1 under
+    # the Metal2 port tracks it crosses), Via1 onto the track
+    for tx, yb in dummy_sd:
+        yv = ty["VSS"]
+        _box(top, ly, M1, tx - 0.08, yv, tx + 0.08, yb + 0.05)
+        _sq(top, ly, M1, tx, yv, PAD)
+        _sq(top, ly, ("Via1",), tx, yv, VIA)
 
     # ---------------------------------------------------------------- wells
     for x0, x1, wp in pl.wells:
