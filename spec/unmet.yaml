@@ -40,16 +40,54 @@ rows:
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "56 -> 11.03 deg"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder from kit files and the balun re-centred", result: "10.70 deg"}
     out_of_reach: false
-  - id: tile.postlayout.pout_fs.tt
-    block: n6m4 tile, extracted (array + decoder + balun)
-    figure: pout_fs
+  # ---- issue 14: the post-layout phase benches (spec/spec.yaml benches; settled benches) -------
+  - id: tile.postlayout.weight_phase.tt
+    block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
+    figure: weight_phase
     corner: tt
-    issue: 17
-    note: "on the edge: the balun loop's optimum moves with 0.1 uS of DAC admittance"
-    best: {value: -3.09, commit: 8c02938, date: 2026-12-17}
+    issue: 14
+    best: {value: 1.91, commit: c7e360b, date: 2026-12-17}
     attempts:
-      - {date: 2026-12-17, commit: c87302b, tried: "make: balun centred against the extracted array (108.1 uS + 195.6 fF per side)", result: "-2.99 dBm (a pass by 0.01 dB)"}
-      - {date: 2026-12-17, commit: 8c02938, tried: "make after the decoder moved to kit files: the same loop on an admittance equal within 0.1 uS lands on another optimum", result: "-3.09 dBm (balun phase error passes, imbalance/S22/Pout worse)"}
+      - {date: 2026-12-17, commit: 0bf86dd, tried: "settled benches on the array of 45a29ea (dummy gate loads in their own row slots)", result: "w1 -4.88, w2 -4.01 deg"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch: GP/GN wiring equal to the unary cell's (extracted 2.71/2.39 against 2.73/2.40 fF)", result: "w1 -1.91, w2 -0.84 deg"}
+      - {date: 2026-12-17, commit: 0bf86dd, tried: "diagnosis, not adopted: dummy width re-trimmed on the extracted view (0.225 of the missing width)", result: "w1 +0.5 / -0.9 / +0.6 deg at tt / ff / ss after extraction, but the schematic binary cells then lead 7.1 / 5.2 / 8.8 deg"}
+    out_of_reach: false
+  - id: tile.postlayout.weight_phase.ff
+    block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
+    figure: weight_phase
+    corner: ff
+    issue: 14
+    best: {value: 3.86, commit: c7e360b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (GP/GN wiring equal to the unary cell's)", result: "w1 -3.86, w2 -1.56 deg (the ff-ss spread of the weight-1 cell is 4.2 deg: no single dummy width centres both)"}
+    out_of_reach: false
+  - id: tile.postlayout.unary_drift.tt
+    block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
+    figure: unary_drift
+    corner: tt
+    issue: 14
+    best: {value: 3.67, commit: c7e360b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: 0bf86dd, tried: "settled benches, codes 4 / 63 of the array of 45a29ea", result: "3.75 deg; switch drains held at VDD: 0.76 deg; output-compensation devices MCP/MCN removed from the extracted view: 0.54 deg (schematic without them: -4.76 deg)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "3.67 deg (codes 4, 32, 63)"}
+    out_of_reach: false
+  - id: tile.postlayout.unary_drift.ff
+    block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
+    figure: unary_drift
+    corner: ff
+    issue: 14
+    best: {value: 2.70, commit: c7e360b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "2.70 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 0.93 deg"}
+    out_of_reach: false
+  - id: tile.postlayout.unary_drift.ss
+    block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
+    figure: unary_drift
+    corner: ss
+    issue: 14
+    best: {value: 5.00, commit: c7e360b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "5.00 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 2.44 deg"}
     out_of_reach: false
   - id: tile.postlayout.pout_fs.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -189,15 +227,6 @@ rows:
     figure: not built
     corner: tt
     issue: 17
-    best: {value: null, commit: c87302b, date: 2026-12-17}
-    attempts: []
-    out_of_reach: false
-  - id: n6m4.postlayout.settled
-    block: post-layout benches settled on the extracted view (settling check at every corner)
-    figure: not built
-    corner: tt/ff/ss
-    issue: 14
-    note: "an independent review of the extracted view found the 8-period benches unsettled (code-0 residual 0.268 mV; settled ss INL 0.531 LSB): not yet measured here"
     best: {value: null, commit: c87302b, date: 2026-12-17}
     attempts: []
     out_of_reach: false

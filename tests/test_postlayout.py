@@ -107,12 +107,14 @@ CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 def ext3(extracted):
     """The extracted array with the balun the balun stage centres against it
     (tests/cases/balun_2p5G_n6m4_extracted.json, written by the balun stage of `make` at
-    8c02938: post-layout values + extraction overlay) at tt, ff and ss on SHORT_CODES, settled
-    benches (each code until two consecutive 4-period windows agree), S22 at full code.  The
-    build root is the test's own, so a local build/ never changes the figures."""
+    8c02938: post-layout values + extraction overlay) at tt on SHORT_CODES, settled benches
+    (each code until two consecutive 4-period windows agree), S22 at full code.  ff and ss are
+    the long form's (one extracted code costs ~100-300 CPU-s settled; the three corners were
+    ~50 min of the 2-core CI hour).  The build root is the test's own, so a local build/ never
+    changes the figures."""
     w, pex, text, info = extracted
     root = _tile_root(w / "build_root")
-    res = runner.characterise(SPEC, w / "ext", array_text=text, corners=SPEC.corners,
+    res = runner.characterise(SPEC, w / "ext", array_text=text, corners=[kit.Corner()],
                               codes=SHORT_CODES, sp_codes=[63], mc_runs=0, jobs=2, build_root=root)
     return res, root
 
@@ -160,13 +162,13 @@ def test_tt_short_codes(tt3):
     assert e["summary"]["s22_worst"] < 0
 
 
-# ---- issue 14: settled benches, per-weight phase, unary drift (tt, ff, ss) -------------------
+# ---- issue 14: settled benches, per-weight phase, unary drift (tt; ff and ss: long form) -----
 def test_every_code_settled(ext3):
     """Each code of the extracted benches ran until its last two 4-period windows agreed
     (runner raises Unsettled otherwise); the periods each code needed are printed."""
     from dutile.characterise import benches
     ext, _ = ext3
-    for cn in CORNERS.values():
+    for cn in ext["corners"]:
         d = ext["corners"][cn]
         per = {c: f["settle"]["periods"] for c, f in d["codes"].items()}
         print(cn, "periods per code:", per)
@@ -175,8 +177,7 @@ def test_every_code_settled(ext3):
         assert max(per.values()) <= benches.SETTLE_MAX
 
 
-@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"tile.postlayout.weight_phase.{c}"), id=c)
-                                    for c in CORNERS])
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=unmet("tile.postlayout.weight_phase.tt"), id="tt")])
 def test_weight_phase_after_extraction(ext3, corner):
     """Each binary cell alone (codes 1, 2) against one unary cell alone (code 4), extracted
     view: within the bench limit weight_phase (spec/spec.yaml)."""
@@ -187,8 +188,7 @@ def test_weight_phase_after_extraction(ext3, corner):
     assert sm["weight_phase_worst"] <= lim
 
 
-@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"tile.postlayout.unary_drift.{c}"), id=c)
-                                    for c in CORNERS])
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=unmet("tile.postlayout.unary_drift.tt"), id="tt")])
 def test_unary_drift_after_extraction(ext3, corner):
     """Phase max - min over codes 4, 32, 63 (one unary cell to full scale), extracted view:
     within the bench limit unary_drift (spec/spec.yaml)."""
@@ -233,6 +233,22 @@ def long_run(tmp_path_factory):
                  gds=w / "n6m4" / "array" / r["gds"])
     print((out / "postlayout.md").read_text())
     return json.loads((out / "results.json").read_text())["figures"], res
+
+
+@pytest.mark.long
+@pytest.mark.parametrize("bench,corner", [
+    pytest.param(b, c, marks=unmet(f"tile.postlayout.{b}.{c}"), id=f"{b}-{c}")
+    for b in ("weight_phase", "unary_drift") for c in LONG_CORNERS])
+def test_long_phase_benches(long_run, bench, corner):
+    """The per-weight phase and unary-drift benches (spec/spec.yaml benches) after extraction at
+    each corner of the default set, on the brief's short code list."""
+    _, res = long_run
+    full = json.loads((res["out"] / "results_full.json").read_text())["extracted"]
+    sm = full["corners"][LONG_CORNERS[corner]]["summary"]
+    v = sm["weight_phase_worst"] if bench == "weight_phase" else sm["unary_drift"]
+    lim = specmod.bench_limit(bench)
+    print(f"{bench} at {corner}: {v:.3f} deg, limit {lim}")
+    assert v <= lim
 
 
 @pytest.mark.long

@@ -562,7 +562,7 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
           "## dutile spec-check (extracted)", "", sc_text, "",
           f"Simulation: extracted {ext['timing']}, schematic {sch.get('timing')}.", ""]
     (out / "postlayout.md").write_text("\n".join(md))
-    return {"ok": ok and sc_ok, "info": info, "table": tab}
+    return {"ok": ok and sc_ok, "info": info, "table": tab, "out": out}
 
 
 def stage(spec: DacSpec, out: Path) -> dict:

@@ -32,10 +32,23 @@ post-layout values with their extraction overlay from the balun cache under buil
 `tests/cases/balun_2p5G.json` (2.5 GHz, 50 ohm; within 0.01-0.1 dB of the extracted view), else
 the balun design loop.
 
-* **Transient** (one deck per corner / MC run / chunk of codes; codes one after the other with
-  `alter`): 8 LO periods to settle, then a 4-period window written by `wrdata`
-  (v(out), v(outp), v(outn), v(lo), i(vdd)); max step 4 ps. Settling check at full code, tt:
-  8 vs 25 settling periods differ by 0.05 dB and 0.08 deg.
+* **Transient** (one deck per corner / MC run / chunk of codes; a deck's codes follow one
+  another in one transient, a code change being an `alter` of the enable sources where the
+  previous code settled, as the DAC changes code; the first code starts from the operating
+  point).  **Settled benches** (issue 14, `benches._settle_loop`): the run stops every 2 LO
+  periods (ngspice `stop when time > t` / `resume`) from 12 periods after the start (8 after a
+  code change) and goes on until the last two 4-period windows of v(out) agree within 0.01 dB
+  and 0.05 deg (code 0, no carrier: the vector change within the 0.01 dB of one LSB at the
+  pout_fs limit, 4.1 uV); the deck stops on half that tolerance (its own Fourier: `meas INTEG`
+  of two bench B-source products), `post.settle_check` judges the written waveform with the
+  full tolerance, and a code that has not settled within the count bound (96 periods) raises
+  `runner.Unsettled` naming the code: no figure.  The datasheet and the post-layout report
+  print the periods each code ran.  Max step 4 ps.  The window written by `wrdata` holds
+  v(out), v(outp), v(outn), v(lo), i(vdd), i(vlo), i(vlob).
+  The slow mode (measured, docs/postlayout.md "Settling"): the bias lines VBC (cascode gates)
+  and VBN (unit-source gates) move for well over 50 periods after a start from the operating
+  point; the window criterion passes on their slope, so a residual drift of the amplitude
+  remains (code 63, extracted, tt: +0.042 dB between period 16 and 57).
 * **sp / ac** (one deck per corner, code and LO state): the DAC static at the code with LO high
   (enabled cells steer into OUTP) or LO low (into OUTN), the array in its **static-latch bench
   view** (benches.static_latch_view: each cell's two retiming latches made transparent by tying
@@ -92,8 +105,10 @@ or the build stage `characterise` (DUTILE_CHAR_CODES=short|all, DUTILE_CHAR_MC, 
 Outputs: results.json, spec_results.json (the `dutile spec-check` format), datasheet.md,
 amp_phase.png, inl.png, s22.png, veriloga/<model>.va/.osdi.
 
-Cost: one code at one corner is ~40-55 CPU-seconds of ngspice (12 LO periods, ~1000 MOS); the
-short test (10 codes + 3x3 MC codes + 2 sp decks + 7 faulted codes) is ~20 minutes of CPU.
+Cost (before the settled benches): one code at one corner was ~40-55 CPU-seconds of ngspice
+(12 LO periods, ~1000 MOS).  With the settled benches (issue 14) the schematic codes run 14-38
+periods (make at 0bf86dd, build/n6m4/characterise/datasheet.md: 14 at code 48 to 38 at code
+63), about 2-3 times the CPU time per code.
 
 ## Results, N = 6 (n6m4, iunit 66.7 uA, I_FS 4.2 mA, 2.5 GHz, 50 ohm) — every code, 20-run MC
 
