@@ -47,7 +47,7 @@ def test_scan_catches_a_planted_skip(tmp_path):
 def test_rows_are_well_formed_and_limits_come_from_the_spec():
     rows = unmet.load()
     assert rows, "the list is empty only when everything is built and met"
-    spec = specmod.by_id()
+    spec = {**specmod.by_id(), **{b["id"]: b for b in specmod.load_benches()}}   # rows and bench limits
     raw = yaml.safe_load(unmet.UNMET_FILE.read_text())["rows"]
     for r, src in zip(rows, raw):
         assert "limit" not in src                      # never restated in the list
