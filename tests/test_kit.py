@@ -112,9 +112,15 @@ def test_tool_interrupted_is_one_line_with_its_log(tmp_path):
 
     import psutil
     me = psutil.Process()
-    threading.Timer(1.0, lambda: os.kill(os.getpid(), signal.SIGINT)).start()
-    with pytest.raises(kit.ToolInterrupted) as e:
-        kit.run_tool(["sleep", "600"], tmp_path, tmp_path / "sleep.log")
+    # the handler this test relies on, set here: under a parent that ignores SIGINT (nohup, a
+    # background job of a non-interactive shell) Python installs none and the signal is lost
+    saved = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        threading.Timer(1.0, lambda: os.kill(os.getpid(), signal.SIGINT)).start()
+        with pytest.raises(kit.ToolInterrupted) as e:
+            kit.run_tool(["sleep", "600"], tmp_path, tmp_path / "sleep.log")
+    finally:
+        signal.signal(signal.SIGINT, saved)
     msg = str(e.value)
     assert len(msg.splitlines()) == 1 and "sleep" in msg and str(tmp_path / "sleep.log") in msg
     assert not [c for c in me.children(recursive=True) if c.name() == "sleep"]

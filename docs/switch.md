@@ -86,10 +86,17 @@ riser starts at the same height.
 * The binary cells of an array carry the unary cell's gate chain (`array_params`) and take the
   unary cell's row as well (`layout._plan_from`): every chain device and every tap at the
   unary cell's x, with its orientation; the narrower switches sit in the same slots (devices
-  are drawn width-vertical and top-aligned, so no x moves) and the dummy gate loads MGLP/MGLN
-  go just left of the output block, inside the GP/GN spans. Magic (66.7 uA, C only): NA
-  2.47 / 2.49 / 2.48 fF, NB 3.12 / 3.14 / 3.13 fF and every latch net equal to 0.05 fF in the
-  w4 / w2 / w1 cells; GP 2.52 / 3.28 / 3.28 fF, GN 2.22 / 2.59 / 2.59 fF (the dummies' wiring).
+  are drawn width-vertical and top-aligned, so no x moves).  The dummy gate loads MGLP/MGLN
+  sit under their switch, in its own slot (`layout.stacked_dummies`, issue 14): the switch's
+  gate poly continues down across a 0.30 um gap onto the dummy's, the dummy's S/D go down to the
+  VSS track on Metal1 under the port tracks, and a binary cell takes the unary cell's row
+  height, so its footprint is the unary cell's (72.17 x 15.35 um at 66.7 uA).  Magic of the lone
+  cells (66.7 uA, C only, tests/test_switch.py): w1 - w4 within 0.01 fF on GP, GN, NA, NB and
+  every latch net.  Before c7e360b the dummies took a row slot left of the
+  output block and GP/GN carried their wiring: 2.52 / 3.28 / 3.28 fF and 2.22 / 2.59 / 2.59 fF
+  (w4 / w2 / w1, lone cells), in the extracted array +0.78 / +0.38 fF, a binary-cell lag of
+  3.4 deg at tt (docs/postlayout.md, issue 14).  Where a dummy does not fit under its switch
+  above y = -0.30 um (N = 4, N = 5, N = 6 with 3 MSBs) it keeps a slot left of the output block.
   Annealed each on its own, the binary cells had ~1 fF more on NA and 0.6 fF more on GP, and
   in the extracted array codes 1-3 lagged the unary codes by ~14 deg beyond the tail effect
   (docs/postlayout.md).  Where the unary switch has more fingers than the binary one (N = 4,
