@@ -14,31 +14,37 @@ rows:
     figure: ampm
     corner: tt
     issue: 14
-    best: {value: 10.71, commit: c87302b, date: 2026-12-17}
+    best: {value: 5.58, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 1f1e40c, tried: "binary switch cells at the bottom of the column, Metal4 tail channel at 2.0 um pitch (weight-1 tail coupled 38.6 fF to weight-2)", result: "49 -> 27.3 deg"}
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply buses shield LO/LOB from the output buses", result: "27.3 -> 10.7 deg; binary cells still lag 5-7 deg, unary codes drift 2.4-5.9 deg"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "10.74 deg (not better; best stays)"}
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "8.61 deg (the 8-period figure was not settled)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "5.58 deg"}
     out_of_reach: false
   - id: tile.postlayout.ampm.ff
     block: n6m4 tile, extracted (array + decoder + balun)
     figure: ampm
     corner: ff
     issue: 14
-    best: {value: 8.40, commit: c87302b, date: 2026-12-17}
+    best: {value: 6.49, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "42 -> 8.40 deg"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "8.49 deg (not better; best stays)"}
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "9.69 deg (the 8-period figure was not settled)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.49 deg"}
     out_of_reach: false
   - id: tile.postlayout.ampm.ss
     block: n6m4 tile, extracted (array + decoder + balun)
     figure: ampm
     corner: ss
     issue: 14
-    best: {value: 10.70, commit: 8c02938, date: 2026-12-17}
+    best: {value: 5.17, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "56 -> 11.03 deg"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder from kit files and the balun re-centred", result: "10.70 deg"}
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "7.21 deg (the 8-period figure was not settled)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "5.17 deg"}
     out_of_reach: false
   # ---- issue 14: the post-layout phase benches (spec/spec.yaml benches; settled benches) -------
   - id: tile.postlayout.weight_phase.tt
@@ -46,59 +52,77 @@ rows:
     figure: weight_phase
     corner: tt
     issue: 14
-    best: {value: 1.91, commit: c7e360b, date: 2026-12-17}
+    best: {value: 1.79, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-17, commit: 0bf86dd, tried: "settled benches on the array of 45a29ea (dummy gate loads in their own row slots)", result: "w1 -4.88, w2 -4.01 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch: GP/GN wiring equal to the unary cell's (extracted 2.71/2.39 against 2.73/2.40 fF)", result: "w1 -1.91, w2 -0.84 deg"}
       - {date: 2026-12-17, commit: 0bf86dd, tried: "diagnosis, not adopted: dummy width re-trimmed on the extracted view (0.225 of the missing width)", result: "w1 +0.5 / -0.9 / +0.6 deg at tt / ff / ss after extraction, but the schematic binary cells then lead 7.1 / 5.2 / 8.8 deg"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, 10 codes, build balun", result: "w1 -1.79, w2 -0.79 deg (make test, codes 1 2 4 32 63: -1.91 / -0.84)"}
     out_of_reach: false
   - id: tile.postlayout.weight_phase.ff
     block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
     figure: weight_phase
     corner: ff
     issue: 14
-    best: {value: 3.86, commit: c7e360b, date: 2026-12-17}
+    best: {value: 3.71, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (GP/GN wiring equal to the unary cell's)", result: "w1 -3.86, w2 -1.56 deg (the ff-ss spread of the weight-1 cell is 4.2 deg: no single dummy width centres both)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, 10 codes, build balun", result: "w1 -3.71, w2 -1.51 deg"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.tt
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
     figure: unary_drift
     corner: tt
     issue: 14
-    best: {value: 3.67, commit: c7e360b, date: 2026-12-17}
+    best: {value: 3.79, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-17, commit: 0bf86dd, tried: "settled benches, codes 4 / 63 of the array of 45a29ea", result: "3.75 deg; switch drains held at VDD: 0.76 deg; output-compensation devices MCP/MCN removed from the extracted view: 0.54 deg (schematic without them: -4.76 deg)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "3.67 deg (codes 4, 32, 63)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "3.79 deg (45a29ea array: 3.85); switch drains held at VDD: 0.94 deg"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.ff
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
     figure: unary_drift
     corner: ff
     issue: 14
-    best: {value: 2.70, commit: c7e360b, date: 2026-12-17}
+    best: {value: 2.78, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "2.70 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 0.93 deg"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "2.78 deg (45a29ea array: 2.88); switch drains held at VDD: 1.2 deg"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.ss
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
     figure: unary_drift
     corner: ss
     issue: 14
-    best: {value: 5.00, commit: c7e360b, date: 2026-12-17}
+    best: {value: 5.17, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "5.00 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 2.44 deg"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "5.17 deg (45a29ea array: 5.21); switch drains held at VDD: 0.29 deg"}
     out_of_reach: false
   - id: tile.postlayout.pout_fs.ss
     block: n6m4 tile, extracted (array + decoder + balun)
     figure: pout_fs
     corner: ss
     issue: 15
-    best: {value: -4.75, commit: c87302b, date: 2026-12-17}
+    best: {value: -4.66, commit: c7e360b, date: 2026-12-17}
     attempts:
       - {date: 2026-12-16, commit: 1ff749d, tried: "switch cell back to NAND + driver, half-size NAND", result: "-4.14 -> -4.75 dBm (supply traded)"}
       - {date: 2026-12-16, commit: fd438d2, tried: "diagnosis edit of the extracted view: NAND at 2x width (not committed as design)", result: "-3.33 dBm, but tile supply 6.22 / 6.33 mA at tt / ff"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-4.87 dBm (not better; best stays)"}
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-4.81 dBm"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-4.66 dBm"}
+    out_of_reach: false
+  - id: tile.postlayout.idd.tt
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: idd
+    corner: tt
+    issue: 15
+    note: "the 8-period benches gave 5.997 mA (a pass by 0.003): settled, the full-code current is higher while the bias lines settle"
+    best: {value: 6.026, commit: c7e360b, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "6.031 mA"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.026 mA (make test short bench, codes 1 2 4 32 63, tests/cases balun: 6.019 mA)"}
     out_of_reach: false
   - id: tile.postlayout.idd.ff
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -110,17 +134,8 @@ rows:
       - {date: 2026-12-16, commit: d056b36, tried: "I_FS 4.4 -> 4.2 mA", result: "schematic tile supply 6.2 -> 5.9 mA; extracted ff 6.49 mA"}
       - {date: 2026-12-16, commit: 1ff749d, tried: "half-size NAND, driver NMOS 0.11 um", result: "ff 6.49 -> 6.156 mA"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "6.156 mA (not better; best stays)"}
-    out_of_reach: false
-  - id: tile.postlayout.hd2.ss
-    block: n6m4 tile, extracted (array + decoder + balun)
-    figure: hd2
-    corner: ss
-    issue: 15
-    best: {value: -23.2, commit: c87302b, date: 2026-12-17}
-    attempts:
-      - {date: 2026-12-16, commit: 1ff749d, tried: "NOR gate drive back to NAND + driver (LO edge kicked the switch gates)", result: "-26 dBc (tt, NOR) -> ss -23.2 dBc"}
-      - {date: 2026-12-16, commit: fd438d2, tried: "diagnosis edit: NAND at 2x width (not committed)", result: "-33.0 dBc, supply over the limit"}
-      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-22.7 dBc (not better; best stays)"}
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "6.202 mA (settled: the bias lines raise the full-code current while they settle; not better, best stays)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.192 mA (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.s22.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -131,6 +146,8 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance (OUTP-OUTN transfer admittance included)", result: "-8.4 -> -9.2 dB"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-8.61 dB (not better; best stays)"}
+      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-8.61 dB (not better; best stays)"}
+      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-8.96 dB (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.imbalance.ss
     block: n6m4 tile, extracted (balun ports at their design impedances)

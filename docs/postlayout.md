@@ -1,4 +1,152 @@
-# Post-layout characterisation of the N = 6 array (issue 8, "After extraction")
+# Post-layout characterisation of the N = 6 array (issues 8 and 14, "After extraction")
+
+Status: **the extracted tile does not meet the spec.**  AM-PM after extraction fails at every
+corner (table "Settled, before and after"), and so do the two bench limits of issue 14 (per-weight
+phase 1 deg at tt and ff, unary drift 2 deg at every corner).  Every failing figure is a row of
+the unmet list (spec/unmet.yaml, printed at the end of `make test`); `tests/test_postlayout.py`
+holds each spec row and each bench limit as its own test, an expected failure only through that
+list, so a row that starts to pass fails CI until it leaves the list.
+
+## Issue 14: settled benches, per-weight phase, unary drift (2026-12-17)
+
+### Settling (dutile/characterise/benches.py, post.settle_check; docs/characterisation.md)
+Each code's transient now runs until the last two 4-period windows of v(out) agree within
+0.01 dB and 0.05 deg (code 0: a vector change of at most 4.1 uV, the 0.01 dB of one LSB at the
+pout_fs limit), checked every 2 periods, bounded at 96 periods; a code that does not settle
+raises `runner.Unsettled` (tests/test_settle.py runs one with the bound at 12 periods).  A deck's
+codes follow one another in one transient.  The report below prints the periods per corner.
+
+**The slow mode is the bias lines.**  A 60-period transient from the operating point,
+extracted array (45a29ea layout), tt (scratch decks, ngspice, in /tmp; not kept):
+
+| | period 5 | 13 | 25 | 41 | 57 |
+|---|---|---|---|---|---|
+| code 0: residual at OUT (mV) | 4.00 | 0.106 | 0.061 | 0.0605 | 0.0605 |
+| code 0: VBC (mV) | 706.6 | 706.8 | 706.8 | 706.7 | 706.5 |
+| code 63: fundamental (mV) | 221.47 | 223.70 | 224.19 | 224.57 | 224.77 |
+| code 63: VBC (mV) | 699.2 | 699.7 | 700.3 | 701.2 | 702.0 |
+| code 63: VBN (IREF node, mV) | 425.9 | 426.1 | 426.4 | 426.5 | 426.6 |
+
+The operating point (LO held low) leaves VBC at 625 mV (code 0) / 699 mV (code 63); in
+operation it moves to about 706 mV, code 0 within 5 periods, code 63 at about 0.055 mV per
+period, still moving after 57 periods, and the full-code amplitude follows it (+0.042 dB from
+period 16, where the window rule stops, to 57).  VBC is the cascode gate line (63 cascode gates
+and a 10 x 5 um MOS capacitor, fed by a 22 uA diode branch), VBN the unit-source gate line; both
+are high-impedance nodes with picofarads on them.  Held by an ideal source (diagnosis deck,
+schematic, code 63), VBC's creep goes and VBN's stays (+0.27 mV over 50 periods).  The code-0
+residual (0.26 mV after 8 periods) is the start-up transient of the outputs and the balun, gone by
+period 25; the steady LO feedthrough at code 0 is 0.0605 mV at -101 deg.  The window rule of the
+issue passes on the slope of the bias tail, so the rule is met while the bias lines still move:
+the settled figures below carry that residual (about 0.04 dB at full code, tt).
+
+### Per-weight phase (bench limit weight_phase, 1 deg)
+Diagnosis by edits of the extracted view of 45a29ea (tt, codes 1 2 4 settled; scratch, not kept):
+
+| edit | w1 against w4 (deg) | w2 against w4 (deg) |
+|---|---|---|
+| none (dummy gate 0.9 of the missing width, in its own row slot) | -4.88 | -4.01 |
+| dummy gate width x 0.5 | -1.53 | -1.85 |
+| dummy gate width x 0.25 (tt / ff / ss) | +0.49 / -0.88 / +0.58 | -0.62 / -0.74 / -0.56 |
+| dummy gates removed (tt / ff / ss) | +2.72 / +1.25 / +1.34 | +0.74 / +0.65 / -0.07 |
+| GP/GN wiring of w1/w2 scaled to the unary cell's (tt / ff / ss) | -1.49 / -3.57 / +0.84 | -0.53 / -1.32 / +0.52 |
+| + the binary tails scaled to the unary cell's capacitance per current (tt) | -0.87 | -0.29 |
+
+So the binary cells lagged by the dummy gates' own wiring: each dummy took a row slot left of
+the output block, which lengthened GP by 0.78 fF and GN by 0.38 fF (3.4 deg at tt).  A dummy
+width re-trimmed on the extracted view centres the extraction (within 0.9 deg at all three
+corners) but the schematic, which has no wiring, then leads: the schematic array with the
+dummies at 0.2 of the missing width gave w1 +7.1 / +5.2 / +8.8 and w2 +6.1 / +4.6 / +7.5 deg
+(tt / ff / ss), an AM-PM of about 9 deg at schematic level.  Not adopted.
+
+**Built: the dummy gate under its switch** (dutile/switch/layout.py stacked_dummies).  MGLP/MGLN
+sit in their switch's own row slot, under the switch, the switch's gate poly continued onto
+theirs; their S/D go down to VSS on Metal1.  The binary cells keep the unary cell's footprint
+(72.17 x 15.35 um at 66.7 uA, was 74.77 x 14.62), MSP/MSN at the unary x, and after extraction
+GP 2.71 fF / GN 2.39 fF against the unary cell's 2.73 / 2.40 (Magic, array of c7e360b).  Cell DRC
+clean and LVS match (w1, w2), array DRC 0 and LVS match.  Where a dummy does not fit under its
+switch (N = 4, 5 and 6 with 3 MSBs) it keeps its slot.  The dummy width stays 0.9 of the
+missing width (centred on the schematic).
+
+### Unary drift (bench limit unary_drift, 2 deg) and the output compensation
+Edits of the extracted view of 45a29ea, tt, codes 4 / 32 / 63 (scratch, not kept):
+
+| edit | drift 4 -> 63 (deg) |
+|---|---|
+| none | 3.75 |
+| switch drains held at VDD by 0 V sources (benches.held_deck) | 0.76 |
+| switch drain junctions (OUTP/OUTN side) removed | 3.62 |
+| output-compensation gates MCP / MCN removed (tt / ff / ss) | 0.54 / -0.93 / 2.44 |
+
+The swing-dependent part is the compensation devices.  An enabled cell's MCP/MCN sit with their
+gate on the output and their channel at VDD (QN high): depleted, a capacitance that moves with the
+output swing.  They were added for the schematic, where an enabled cell's C_S / (gm ro) makes the
+phase fall with the code (docs/switch.md); the schematic array without them drifts -4.76 / -4.66
+/ -4.11 deg (tt / ff / ss, codes 4..63), with them -0.68 / -0.67 / -0.21.  After extraction the
+gate chains delay every cell by about 70 deg more than in the schematic (code 4: -53.6 deg
+extracted against +16.9 schematic, same balun), the switches commutate at another point of the
+output waveform, and the compensation over-corrects.  A compensation between the two (half the
+area) would leave both views about 2-3 deg off and the schematic Monte Carlo (AM-PM mean + 3
+sigma 3.97 deg today) near its limit: not adopted.  The drains-held figure is what a layout
+whose chain delay matches the schematic's would keep: the gate-chain wiring (issue 15) is the
+lever.
+
+### Settled, before and after (postlayout stage, codes 0 1 2 3 4 8 16 32 48 63)
+
+Both runs: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corners
+default --codes short --jobs 6 --schematic-json build/n6m4/characterise/results.json` (the
+schematic column quoted from the `make` characterise stage of this session, settled benches,
+the same balun view), the balun view of that `make` (build/n6m4/balun, the 8c02938 loop's
+optimum again: imbalance 0.866 dB, phase error 3.71 deg, worst of 9).  *Before*: the array of
+45a29ea, benches of 503aed2 (build/n6m4).  *After*: the array of c7e360b (dummy gates stacked
+under their switch; `dutile build --stage array`, DRC 0, LVS match; the tile with it: 949.0 x
+582.81 um = 0.5531 mm2, DRC 0 with density and antenna, LVS match), `--build-root` of that
+build.  The unsettled 8-period figures of c87302b (the table of issue 14) are beside.
+
+| figure | limit | corner | c87302b, 8 periods | before (settled) | after (settled) | margin after |
+|---|---|---|---|---|---|---|
+| AM-PM (deg) | <= 5 | tt | 10.71 | 8.61 | 5.58 | -0.58 FAIL |
+| | | ff | 8.40 | 9.69 | 6.49 | -1.49 FAIL |
+| | | ss | 11.03 | 7.21 | 5.17 | -0.17 FAIL |
+| binary cell vs unary cell, worst (deg) | <= 1 | tt | | 4.76 (w1) | 1.79 (w1) | -0.79 FAIL |
+| | | ff | | 6.80 (w1) | 3.71 (w1) | -2.71 FAIL |
+| | | ss | | 2.00 (w2) | 0.39 (w1) | +0.61 |
+| unary drift, codes 4..63 (deg) | <= 2 | tt | | 3.85 | 3.79 | -1.79 FAIL |
+| | | ff | | 2.88 | 2.78 | -0.78 FAIL |
+| | | ss | | 5.21 | 5.17 | -3.17 FAIL |
+| drift with the switch drains held at VDD (deg) | (diagnosis) | tt / ff / ss | | 0.76 / 1.03 / 0.15 | 0.94 / 1.20 / 0.29 | |
+| INL (LSB) | <= 0.5 | tt / ff / ss | 0.353 / 0.318 / 0.478 | 0.294 / 0.146 / 0.274 | 0.308 / 0.170 / 0.282 | +0.192 (tt) |
+| Pout full code (dBm) | >= -3 | tt | -2.99 | -3.05 | -2.90 | +0.10 |
+| | | ff | -2.27 | -2.21 | -2.08 | +0.92 |
+| | | ss | -4.75 | -4.81 | -4.66 | -1.66 FAIL |
+| tile supply incl. decoder (mA) | <= 6 | tt | 5.997 | 6.031 | 6.026 | -0.026 FAIL |
+| | | ff | 6.156 | 6.202 | 6.192 | -0.192 FAIL |
+| | | ss | 5.718 | 5.744 | 5.751 | +0.249 |
+| HD2 worst code (dBc) | <= -25 | tt / ff / ss | -34.7 / -29.2 / -23.2 | -37.0 / -33.4 / -25.08 | -38.9 / -33.4 / -25.07 | +0.07 (ss) |
+| S22 (dB) | <= -10 | tt / ff / ss | -11.0 / -12.6 / -9.17 | -10.4 / -13.0 / -8.61 | -10.9 / -13.4 / -8.96 | -1.04 (ss) FAIL |
+| code 0 output, LO feedthrough (mV) | | tt / ff / ss | | 0.047 / 0.148 / 0.050 | 0.044 / 0.147 / 0.035 | |
+| LO periods per code | | tt / ff / ss | 12 | 18-28 / 16-48 / 14-54 | 18-28 / 16-48 / 14-52 | |
+
+Settled, INL at ss is 0.27-0.28 LSB (the review's 25-period run on c87302b had 0.531); HD2 at ss passes by 0.07 dB; the supply at tt, which passed by 0.003 mA
+with 8 periods, fails by 0.026 mA: the full-code current rises while the bias lines settle
+(code 63, tt: +23 uA from period 13 to 57).  The code-0 feedthrough (0.04-0.15 mV, 0.01-0.04
+LSB) can turn code 1 by up to 0.7 deg at tt and 2.1 deg at ff (in quadrature); it is in the
+measured phases and was not reduced.  The short form
+(`make test`, tests/test_postlayout.py, codes 1 2 4 32 63 at tt, the balun of
+tests/cases/balun_2p5G_n6m4_extracted.json) on c7e360b's array: w1 -1.91, w2 -0.84 deg,
+drift 3.68 deg, AM-PM 5.59 deg, Pout -2.82 dBm, array supply 5.747 mA at code 63.
+
+### What is left, and why
+* AM-PM after extraction fails by 0.2-1.5 deg.  Two trims set on the schematic are mis-centred
+  after extraction, because the extraction adds about 70 deg of gate-chain delay: the dummy
+  gate width (the weight-1 cell still lags 1.8 deg at tt and 3.7 at ff; its ff-ss spread is
+  4.1 deg, so no single width centres it) and the output compensation (MCP/MCN, the drift).
+  A re-trim on the extraction breaks the schematic (above), so the lever is the chain's wiring
+  delay itself: the switch cell with half the gate-chain wiring (issue 15).
+* The bias lines (VBC, VBN) settle over hundreds of LO periods.  The window rule holds, their
+  tail stays in the figures (about 0.04 dB at full code, +23 uA of supply at tt).  A stiffer
+  VBC (more branch current, or a buffer) costs supply the tile does not have today.
+
+## Issue 8 status as it was (c87302b, 8-period benches)
 
 Status: **the extracted tile does not meet the spec.**  At tt it passes Pout (margin 0.01 dB),
 supply (0.003 mA), INL, DNL, HD2 and S22 and fails AM-PM (10.7 deg against 5); ff fails supply,
@@ -188,12 +336,12 @@ PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corne
     --codes 0,1,2,3,4,8,16,32,48,63 --jobs 4          # one corner, into build/n6m4/postlayout
 ```
 `pytest -q tests/test_postlayout.py` is the short form: extraction of the session's array
-build, drop-in view, operating point against the schematic, tt on codes 1, 32, 63 with the
-balun centred against the extracted array (tests/cases/balun_2p5G_n6m4_extracted.json), one
-test per spec row (Pout, array+balun supply, HD2, S22, AM-PM); AM-PM is the unmet row
-tile.postlayout.ampm.tt.  At 8c02938: Pout -2.91 dBm, supply 5.73 mA (decoder not in this
-short bench), HD2 -34.6 dBc, S22 -11.3 dB, AM-PM 10.09 deg (3 codes).  The long form
-(`make mc`) holds every row at tt/ff/ss, one test each.
+build, drop-in view, operating point against the schematic, settled benches at tt on codes 1,
+2, 4, 32, 63 with the balun centred against the extracted array
+(tests/cases/balun_2p5G_n6m4_extracted.json): one test per spec row (Pout, tile supply with the
+routed decoder, HD2, S22, AM-PM), the per-weight phase and the unary drift (bench limits), and
+the settling record.  Figures at c7e360b in "Settled, before and after" above.  The long form
+(`make mc`) holds every spec row and both bench limits at tt/ff/ss, one test each.
 
 ## History: the first three layouts (earlier sessions)
 ### Results, tt-typ-typ, codes 0 1 2 3 4 8 16 32 48 63
