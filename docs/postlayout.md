@@ -47,7 +47,7 @@ Diagnosis by edits of the extracted view of 45a29ea (tt, codes 1 2 4 settled; sc
 | none (dummy gate 0.9 of the missing width, in its own row slot) | -4.88 | -4.01 |
 | dummy gate width x 0.5 | -1.53 | -1.85 |
 | dummy gate width x 0.25 (tt / ff / ss) | +0.49 / -0.88 / +0.58 | -0.62 / -0.74 / -0.56 |
-| dummy gates removed (tt / ff / ss) | +2.72 / +1.25 / +1.34 | +0.74 / +0.65 / -0.07 |
+| dummy gate devices removed, their wiring kept (tt / ff / ss) | +2.72 / +1.25 / +1.34 | +0.74 / +0.65 / -0.07 |
 | GP/GN wiring of w1/w2 scaled to the unary cell's (tt / ff / ss) | -1.49 / -3.57 / +0.84 | -0.53 / -1.32 / +0.52 |
 | + the binary tails scaled to the unary cell's capacitance per current (tt) | -0.87 | -0.29 |
 
