@@ -59,20 +59,31 @@ echo $&iavg > iavg.txt
     assert abs(i / s.ifs - 1) < 0.03
 
 
-def test_half_width_fault_edits_one_instance():
+def test_half_width_patches_apply_to_the_netlist():
+    """The planted-fault patches (tests/faults/*.patch, applied to a copy of the generated
+    netlist) re-point the instances they name, and only those, to one half-width copy of the
+    unit subcircuit."""
+    from tests import faults
     s = make_spec(6)
     a = an.generate(s)
-    inst = next(c for c in a.cells if c[0] == "unary")[4][0]
-    t = an.half_width_fault(a.text, a.unit_name, inst)
-    assert t.count(a.unit_name + "_halfw") == 2        # subckt definition + one instance
-    assert t != a.text
+    cell = next(c for c in a.cells if c[0] == "unary" and c[2] == "EN_T0")
+    for name, insts in (("one_unit_half_width", cell[4][:1]), ("msb_cell_half_width", cell[4])):
+        t = faults.apply(name, a.text)
+        assert t.count(f".SUBCKT {a.unit_name}_halfw ") == 1
+        halfw = [l.split()[0] for l in t.splitlines() if l.endswith(f" {a.unit_name}_halfw")]
+        assert halfw == list(insts), (name, halfw)
+        sub = t[t.index(f".SUBCKT {a.unit_name}_halfw "):]
+        ws = [l for l in sub.splitlines()[:3] if l.startswith("xxs")]
+        w0 = [l for l in a.text.splitlines() if l.startswith("xxs")][0]
+        import re
+        f = lambda l: float(re.search(r"w='([0-9.]+)u'", l).group(1))
+        assert f(ws[0]) == pytest.approx(f(w0) / 2, abs=0.01)
 
 
-def test_half_width_fault_two_instances():
-    s = make_spec(6)
-    a = an.generate(s)
-    insts = next(c for c in a.cells if c[0] == "unary")[4]
-    t = an.half_width_fault(a.text, a.unit_name, insts[0])
-    t = an.half_width_fault(t, a.unit_name, insts[1])
-    assert t.count(f".SUBCKT {a.unit_name}_halfw ") == 1
-    assert t.count(f" {a.unit_name}_halfw\n") == 2
+def test_fault_patch_refuses_a_changed_netlist():
+    """A patch that no longer matches the product's view is a failure, never a silent no-op."""
+    from tests import faults
+    a = an.generate(make_spec(6))
+    bad = a.text.replace("xu_r2c2_0 ", "xu_r2c2_9 ", 1)
+    with pytest.raises(AssertionError, match="does not apply"):
+        faults.apply("one_unit_half_width", bad)

@@ -84,13 +84,11 @@ def test_veriloga_matches_transistor_level(short, tmp_path):
 
 
 def test_planted_fault_msb_cell_half_width_fails_inl(tmp_path):
-    """Planted fault (real edit of the generated netlist): the unit sources of the first unary
-    (MSB) cell at half width.  INL must exceed the 0.5 LSB limit."""
-    a = an.generate(SPEC)
-    cell = next(c for c in a.cells if c[0] == "unary" and c[2] == "EN_T0")
-    text = a.text
-    for inst in cell[4]:
-        text = an.half_width_fault(text, a.unit_name, inst)
+    """Planted fault (tests/faults/msb_cell_half_width.patch, applied to a copy of the generated
+    netlist): the unit sources of the first unary (MSB) cell at half width.  INL must exceed the
+    0.5 LSB limit."""
+    from tests import faults
+    text = faults.apply("msb_cell_half_width", an.generate(SPEC).text)
     # codes around the faulted cell's first step (3 -> 4) and the ends of the line
     res = runner.characterise(SPEC, tmp_path / "work", corners=TT, codes=[0, 3, 4, 8, 63],
                               sp_codes=[], array_text=text)

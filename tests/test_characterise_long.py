@@ -36,9 +36,8 @@ def test_single_unit_half_width(tmp_path):
     """One unit source of the first MSB cell at half width: the cell loses ~0.5 LSB from code
     2^lsb on.  Over all codes a 0.5 LSB step at code 4 alone gives a best-fit INL of 0.39 LSB
     and a DNL of -0.5 LSB at code 4: the test asserts the DNL step is seen there."""
-    a = an.generate(SPEC)
-    cell = next(c for c in a.cells if c[0] == "unary" and c[2] == "EN_T0")
-    text = an.half_width_fault(a.text, a.unit_name, cell[4][0])
+    from tests import faults
+    text = faults.apply("one_unit_half_width", an.generate(SPEC).text)   # tests/faults/*.patch
     res = runner.characterise(SPEC, tmp_path / "f", corners=[kit.Corner()], codes=list(range(64)),
                               sp_codes=[], array_text=text)
     cd = res["corners"]["tt-typ-typ"]["codes"]

@@ -62,8 +62,25 @@ def test_gitignore_hides_build_products():
 
 
 def test_ci_installs_what_it_uses():
+    """apt packages after apt-get update, before the venv and the tests; `patch` among them
+    (the planted faults are patches, tests/faults.py)."""
     run = "\n".join(l for l in (ROOT / ".ci" / "run").read_text().splitlines()
                     if not l.lstrip().startswith("#"))
     assert "apt-get update" in run and re.search(r"apt-get install -y", run)
     assert run.index("apt-get update") < run.index("apt-get install") < run.index("make venv") \
         < run.index("make test")
+    assert re.search(r"apt-get install -y[^\n]*\bpatch\b", run)
+
+
+def test_reference_documents_cited_by_title():
+    """No project file names a reference document's file (../shared/refs/INDEX.md, column
+    `file`): they are cited by title and section."""
+    index = ROOT.parent / "shared" / "refs" / "INDEX.md"
+    files = re.findall(r"^\|[^|]+\|\s*([^|\s]+\.txt)\s*\|", index.read_text(), re.M)
+    assert files, f"{index}: no reference file names found"
+    texts = CODE + sorted((ROOT / "docs").rglob("*.md")) + sorted((ROOT / "spec").glob("*.yaml")) + \
+        [ROOT / "README.md", ROOT / "DEVELOPERS.md"]
+    pat = re.compile("|".join(re.escape(f) for f in files) + r"|\b[0-9]{3}_[0-9a-f]{16}\.txt\b")
+    bad = [f"{f.relative_to(ROOT)}:{i}" for f in texts for i, line in enumerate(f.read_text().splitlines(), 1)
+           if pat.search(line) and f.name != "test_field_rules.py"]
+    assert not bad, bad

@@ -161,29 +161,6 @@ def generate(spec: DacSpec, sz: dict | None = None) -> ArrayNetlist:
     return ArrayNetlist(spec, top, pts, "".join(parts), unit_name, sz, cells)
 
 
-def half_width_fault(text: str, unit_name: str, instance: str) -> str:
-    """Planted fault: `instance` (one unit source) re-pointed to a copy of the unit subcircuit
-    whose source device has half its width.  Returns the edited netlist text."""
-    m = re.search(rf"^\.SUBCKT {re.escape(unit_name)} .*?^\.ENDS\b.*?$", text, re.M | re.S)
-    if not m:
-        raise ValueError(f"unit subcircuit {unit_name} not in the netlist")
-    sub = m.group(0)
-    half = unit_name + "_halfw"
-
-    def halve(mm):
-        return f"w='{float(mm.group(1)) / 2:g}u'"
-    lines = sub.replace(unit_name, half, 2).splitlines()
-    lines = [re.sub(r"w='([0-9.]+)u'", halve, l) if l.startswith("xxs") else l for l in lines]
-    new_sub = "\n".join(lines)
-    pat = re.compile(rf"^({re.escape(instance)} .*) {re.escape(unit_name)}$", re.M)
-    if not pat.search(text):
-        raise ValueError(f"instance {instance} not in the netlist")
-    text = pat.sub(rf"\1 {half}", text)
-    if f".SUBCKT {half} " in text:          # a second faulted instance reuses the copy
-        return text
-    return text.replace(sub, sub + "\n" + new_sub, 1)
-
-
 def stage(spec: DacSpec, out: Path) -> dict:
     """`dutile build` stage array_netlist: build/<size>/array_netlist/<top>.spice."""
     a = generate(spec)

@@ -10,7 +10,7 @@ Topology (docs/balun.md has the derivation and the numbers):
     back-termination: RtP, RtN (rppd): P-VDD, N-VDD (= Rt across the DAC outputs)
     Cdec: VDD-VSS MIM decoupling, the RF ground of every shunt element above.
 
-Starting point: the lattice balun of 000_0fe3a43c1dbda7e0.txt section 3.3 (Fig. 3-14; series
+Starting point: the lattice balun of the power-combiner dissertation, section 3.3 (Figure 3-14; series
 L / shunt C on one input, series C / shunt L on the other, all of reactance X).  Read as two
 impedance inverters whose output shunts (C and L at O) cancel:
     P: low-pass pi  C-L-C,   Y21 = -1/(jX_L)          (depends on L only)

@@ -14,7 +14,7 @@ from . import bench, design
 from .netlist import Balun, BalunParams, device_table
 
 MAX_D_OUT = 320.0    # um, largest spiral the tile budget allows (hand analysis: 3 spirals ~0.2 mm2)
-# thesis Table 4-6 (000_0fe3a43c1dbda7e0.txt line 1841), LC balun at 2.5 GHz in the thesis's 0.18 um process: compared only
+# the power-combiner dissertation, section 4.3, Table 4-6: LC balun at 2.5 GHz in the thesis's 0.18 um process: compared only
 THESIS_T46 = [("ADS schematic", -0.640, 173.966, 52.285, 0.349),
               ("Cadence schematic", -0.638, 174.1, 52.18, 0.238),
               ("Cadence with parasitics", -0.716, 172.8, 50.48, 0.35),

@@ -2,7 +2,7 @@
 
 Everything is computed from geometry.segments(g), the list the GDS is drawn from.
 
-Greenhouse (000_0fe3a43c1dbda7e0.txt lines ~330-400, eq. 1-5):
+Greenhouse (the power-combiner dissertation, section 2.1, eq. 1-5):
   self   L0 = 2e-4 l [ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)]        nH, um      (eq. 1)
   mutual between every pair of PARALLEL segments (perpendicular pairs have none), sign + when
   the currents run the same way, - when opposite (eq. 2).  Eq. 3-5 are for equal, aligned
@@ -24,8 +24,8 @@ Compact pi model (thesis Fig. 2-3, eq. 6-11): Ls; Rs with skin depth (eq. 6-7, p
 
 Substrate constants.  The kit ships no substrate Csi/Gsi for inductors (the ITF stack stops at
 the field oxide; magic's extract tech only gives the pwell sheet value for resistors), so the
-thesis's typical values are used as written engineering values (000_0fe3a43c1dbda7e0.txt line
-~555, its ref. [15]): Gsi = 1e-7 S/um^2 and Csi = 1e-3 fF/um^2 (lower end of its 1e-3..1e-2
+thesis's typical values are used as written engineering values (the power-combiner dissertation,
+section 2.1, its ref. [15]): Gsi = 1e-7 S/um^2 and Csi = 1e-3 fF/um^2 (lower end of its 1e-3..1e-2
 range; Csi/Gsi = 10 ps, the dielectric relaxation time eps_si*rho of a ~10 ohm.cm substrate).
 """
 from __future__ import annotations

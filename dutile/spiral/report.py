@@ -9,7 +9,7 @@ from pathlib import Path
 from .geometry import SpiralGeom
 from . import model
 
-# 000_0fe3a43c1dbda7e0.txt Table 2-1 (lines ~611-627): name, L (nH, manufacturer), D inner (um), W (um), N
+# the power-combiner dissertation, section 2.2, Table 2-1: name, L (nH, manufacturer), D inner (um), W (um), N
 THESIS_T21 = [("ind 01", 0.585, 126, 6, 1.5), ("ind 02", 1.21, 238, 20, 1.5), ("ind 03", 6.03, 238, 9, 3.5),
               ("ind 04", 4.79, 126, 6, 4.5), ("ind 05", 0.91, 174, 6, 1.5), ("ind 06", 2.02, 158, 6, 2.5),
               ("ind 07", 3.36, 142, 6, 3.5), ("ind 08", 4.79, 126, 6, 4.5)]

@@ -17,8 +17,8 @@ extract.py Magic extraction, flow.py sizing flow and the `balun` build stage).  
  decoupling:                    Cdec VDD-VSS (3 MIM units), the RF ground of every shunt element
 ```
 
-The starting point is the lattice balun of the thesis (000_0fe3a43c1dbda7e0.txt section 3.3,
-Fig. 3-14, line 1149 ff.; section 4.3, line 1714 ff.): series L / shunt C on one input, series C /
+The starting point is the lattice balun of the power-combiner dissertation (section 3.3,
+Figure 3-14; section 4.3): series L / shunt C on one input, series C /
 shunt L on the other.  Read as two impedance inverters whose output shunts cancel, its C arm
 transfers `Y21 = j w C` - proportional to the MIM capacitance - while the L arm transfers
 `1/(j w L)`.  The kit's cap corners are +-10 % (cornerCAP.lib cap_bcs `0.9*1.5E-15`, cap_wcs
@@ -161,7 +161,7 @@ The imbalance margin is thin (0.02 dB): the cap corners move it +-0.47 dB about 
 the arms' MIM share being unequal; centring cannot buy more.  Pout's margin (0.40 dB) is set by
 the spirals' Q of 6.5 and the back-termination's 1.9 dB.
 
-### Thesis Table 4-6 beside ours (000_0fe3a43c1dbda7e0.txt line 1841; compared only)
+### Thesis Table 4-6 beside ours (the power-combiner dissertation, section 4.3, Table 4-6; compared only)
 
 | source | Gp dB | alpha deg | Re Zin ohm | Im Zin ohm |
 |---|---|---|---|---|

@@ -19,8 +19,8 @@
   VBN and VBC.
 * not in this view: the dummy ring (conducts nothing) and the decoder (its outputs are the EN pins).
 
-`half_width_fault(text, unit, instance)` is the planted-fault edit: the instance is re-pointed to a
-copy of the unit subcircuit whose source device has half its width.
+Planted faults are patches under tests/faults/ (first lines: a deliberate test bug) that the
+tests apply to a copy of this netlist (tests/faults.py); the product has no fault code.
 
 ## Benches — `dutile/characterise/benches.py`
 Bench elements (ideal, outside the blocks): 1.2 V source VDD, IREF from VDD, LO/LOB square waves

@@ -132,6 +132,6 @@ tests/test_hand.py fails if this file and the script disagree.
 
 - 4 spirals 0.220 mm2, MIM 0.0180 mm2, array 0.0134 mm2, decoder 0.0120 mm2; with 50 % routing 0.395 mm2
 
-## Thesis LC balun (000_0fe3a43c1dbda7e0.txt Table 4-5, the thesis's 0.18 um process; compared only)
+## Thesis LC balun (the power-combiner dissertation, section 4.3, Table 4-5, the thesis's 0.18 um process; compared only)
 
 - thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = 10.07 nH, C = 402.6 fF (ours transforms 50 ohm to 500 ohm differential; theirs was a 50-ohm-class combiner)

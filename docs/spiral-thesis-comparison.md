@@ -1,6 +1,6 @@
 # Thesis Table 2-1 versus our model (compared only)
 
-The eight inductors of 000_0fe3a43c1dbda7e0.txt Table 2-1 (lines 611-630: inner diameter D,
+The eight inductors of the power-combiner dissertation, section 2.2, Table 2-1 (inner diameter D,
 width W, turns N, manufacturer L) are **circular** spirals in the thesis's 0.18 um process.  Here the same
 D, W, N are drawn as **square** spirals on our SG13G2 stack (TopMetal2, TopMetal1 underpass) with
 the spacing the thesis does not give set to our TopMetal2 minimum, s = 2 um, so

@@ -54,11 +54,11 @@ stand-alone netlists carry `Rtap SUB sub_i ptap1 A=4p P=8u` and the inductor's t
 | TM1 top to TM2 bottom (underpass oxide) | 2.8 um | ITF oxTopMetal1 4.8 - TM1 2.0; xs `t_topvia2 = 2.8` line 129 |
 | TopVia2 resistance | 1.1 ohm/via | ITF line 45 |
 | cross-check | eps0 ER / h = 3.233 aF/um2 | magic `ihp-sg13g2-extract.tech` TopMetal2 areacap line 444 (a test asserts it) |
-| substrate Gsi, Csi | 1e-7 S/um2, 1e-3 fF/um2 | **not in the kit**: thesis typical values, 000_0fe3a43c1dbda7e0.txt lines 555-560 (its ref. [15]); Csi/Gsi = 10 ps ~ eps_si rho for ~10 ohm.cm |
+| substrate Gsi, Csi | 1e-7 S/um2, 1e-3 fF/um2 | **not in the kit**: thesis typical values, the power-combiner dissertation, section 2.1 (its ref. [15]); Csi/Gsi = 10 ps ~ eps_si rho for ~10 ohm.cm |
 
 ## Model (`model.py`)
 
-- Self inductance of every segment: thesis eq. 1 (000_0fe3a43c1dbda7e0.txt line ~350).
+- Self inductance of every segment: thesis eq. 1 (the power-combiner dissertation, section 2.1).
 - Mutual inductance of every pair of parallel segments, signed by current direction (eq. 2-5),
   with Grover's combination for unequal lengths and offsets,
   M = mu0/4pi [F(b1-a2) + F(a1-b2) - F(a1-a2) - F(b1-b2)], F(x) = x asinh(x/D) - sqrt(x^2 + D^2),
