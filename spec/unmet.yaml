@@ -193,6 +193,16 @@ rows:
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
   # ---- N = 8 at schematic level (docs/datasheets/n8m5.md; re-run 2026-12-17 at 5bd6cb3) -------
+  - id: n6m4.schematic.s22
+    block: n6m4 array, schematic, with the balun centred against the extracted array (make characterise stage)
+    figure: s22
+    corner: ff
+    issue: 17
+    note: "the balun is designed for the extracted array's output admittance (2 x 120 fF per side more than the schematic array shows); tt -10.6, ss -11.5 dB"
+    best: {value: -8.59, commit: 0bf86dd, date: 2026-12-17}
+    attempts:
+      - {date: 2026-12-17, commit: 0bf86dd, tried: "make: characterise stage with settled benches, the balun stage's view of this build (build/n6m4/characterise/datasheet.md)", result: "-8.59 dB at ff"}
+    out_of_reach: false
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic
     figure: inl

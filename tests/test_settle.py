@@ -112,6 +112,55 @@ def test_weight_phases_against_the_unary_cell():
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_weight_phase_worst_is_the_largest_magnitude(order):
+    """A lag and a lead of unequal size, in both orders: the larger magnitude is judged (a min
+    for max, or a signed max, would give 0.5 or -0.5)."""
+    items = [(1, -1.5), (2, 0.5)][::order]
+    assert post.weight_phase_worst(dict(items)) == pytest.approx(1.5)
+    items = [(1, 0.5), (2, -1.5)][::order]
+    assert post.weight_phase_worst(dict(items)) == pytest.approx(1.5)
+    for bad in ({}, {1: float("nan")}):
+        with pytest.raises(ValueError):
+            post.weight_phase_worst(bad)
+
+
+def _corner(wp, drift_ph, periods=20):
+    """A post-layout corner as runner.summarise leaves it (codes 0 1 2 4 63)."""
+    codes = {0: {"amp": 5e-5, "phase": 0.0}, 1: {"amp": 1e-3, "phase": wp[0]},
+             2: {"amp": 2e-3, "phase": wp[1]}, 4: {"amp": 4e-3, "phase": 0.0},
+             63: {"amp": 6e-2, "phase": drift_ph}}
+    for c in codes.values():
+        c["settle"] = {"periods": periods, "settled": True}
+    sm = {"weight_phase": {"1": wp[0], "2": wp[1]}, "weight_phase_worst": post.weight_phase_worst(
+        {1: wp[0], 2: wp[1]}), "unary_drift": abs(drift_ph)}
+    return {"codes": codes, "summary": sm}
+
+
+@pytest.mark.parametrize("bad", ["weight_lag", "weight_lead", "drift"])
+def test_phase_table_one_corner_past_its_limit(bad):
+    """The post-layout phase table over three corners: all just inside pass; one corner just
+    past one bench limit (a lag, a lead, or the drift) fails the verdict while the others pass;
+    a corner without its settle record is an error."""
+    from dutile.characterise import postlayout as pl
+    from dutile import spec as specmod
+    lw, ld = specmod.bench_limit("weight_phase"), specmod.bench_limit("unary_drift")
+    ok = {"tt": _corner((-0.99 * lw, 0.99 * lw), 0.99 * ld)}
+    ok["ff"], ok["ss"] = _corner((0.5, -0.5), 1.0), _corner((0.0, 0.2), 0.3)
+    ext = {"corners": dict(ok)}
+    table, good = pl.phase_table(SPEC, {"corners": {}}, ext, {})
+    assert good, table
+    wp, dr = {"weight_lag": ((-1.01 * lw, 0.0), 0.5), "weight_lead": ((0.0, 1.01 * lw), 0.5),
+              "drift": ((0.0, 0.0), 1.01 * ld)}[bad]
+    ext["corners"]["ff"] = _corner(wp, dr)
+    table, good = pl.phase_table(SPEC, {"corners": {}}, ext, {})
+    assert not good and "FAIL" in table
+    ext["corners"]["ff"] = _corner((0.0, 0.0), 0.5)
+    del ext["corners"]["ff"]["codes"][4]["settle"]
+    with pytest.raises(RuntimeError, match="settle record"):
+        pl.phase_table(SPEC, {"corners": {}}, ext, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_unary_drift_is_max_minus_min(order):
     codes = [1, 2, 4, 8, 32, 63][::order]
     ph = [-90.0, -80.0, -50.0, -48.5, -47.0, -46.0][::order]   # binary codes far off: not counted

@@ -1,4 +1,6 @@
 """The specification table is fixed after milestone 1: this test pins every limit."""
+import pytest
+
 from dutile import spec as spectab
 from tests.conftest import CASES
 
@@ -25,6 +27,20 @@ def test_bench_limits_pinned():
     rows = spectab.load_benches()
     assert {r["id"]: (r["sense"], r["project_limit"], r["serves"]) for r in rows} == BENCHES_PINNED
     assert all(r["condition"].strip() and r["source"] for r in rows)
+
+
+def test_bench_limits_refuse_a_garbled_table(tmp_path):
+    """No `benches` list, or a bench serving no row of the table: an error, never a limit."""
+    import yaml
+    data = yaml.safe_load(spectab.SPEC_FILE.read_text())
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump({k: v for k, v in data.items() if k != "benches"}))
+    with pytest.raises(ValueError, match="no `benches`"):
+        spectab.load_benches(f)
+    data["benches"][0]["serves"] = "nosuch"
+    f.write_text(yaml.safe_dump(data))
+    with pytest.raises(ValueError, match="serves no row"):
+        spectab.load_benches(f)
 
 
 def test_spec_table_pinned():

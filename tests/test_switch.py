@@ -269,6 +269,20 @@ def test_dummy_gates_stacked_under_the_switch():
         assert max(e.x for e in pl.elems) == max(e.x for e in un.elems), w
 
 
+def test_dummy_gap_against_the_kit_rules(monkeypatch):
+    """The stacked dummy's gap is held at run time against the kit's Act.b and M1.b (read from
+    sg13g2_tech.json): at the kit's need it passes, 0.01 um under it the layout refuses."""
+    from dutile import kit as kitmod
+    from dutile.process import rule_value
+    need = max(rule_value("Act_b"), rule_value("M1_b") + layout.PAD_DROP)
+    layout.dummy_gap_check()                                  # the drawn gap
+    monkeypatch.setattr(layout, "DUMMY_GAP", need)
+    layout.dummy_gap_check()
+    monkeypatch.setattr(layout, "DUMMY_GAP", need - 0.01)
+    with pytest.raises(kitmod.KitError, match="dummy gap"):
+        layout.dummy_gap_check()
+
+
 @pytest.mark.parametrize("bits", [4, 6, 8])
 def test_binary_cells_take_the_unary_row(bits):
     """Every device the binary cells share with the unary cell (the whole gate chain and latches)

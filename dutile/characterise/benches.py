@@ -73,21 +73,31 @@ def balun_view(spec: DacSpec, build_root: Path | None = None) -> tuple[str, str]
 
 
 def _common(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, mismatch: bool,
-            array_file: str, balun_file: str) -> list[str]:
+            array_file: str, balun_file: str | None) -> list[str]:
+    """The bench around the array: supplies, reference current, LO/LOB, the array, and the
+    balun from OUTP/OUTN to OUT (balun_file None: no balun, the outputs left to the caller)."""
     T = 1.0 / spec.flo
-    return [
+    L = [
         f"* dutile characterisation {spec.name} {corner.name}{' mismatch' if mismatch else ''}",
         corner.lib_lines(mismatch),
         f".include {array_file}",
-        f".include {balun_file}",
         f"VDD vdd 0 {VDD}",
         f"VREF vref 0 {VDD}",
         f"IREF vref iref {spec.iunit:.6e}",
         f"VLO lo 0 PULSE(0 {VDD} {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
         f"VLOB lob 0 PULSE({VDD} 0 {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
         f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",
-        "XB outp outn out vdd 0 balun",
     ]
+    if balun_file is not None:
+        L.insert(3, f".include {balun_file}")
+        L.append("XB outp outn out vdd 0 balun")
+    return L
+
+
+def _fourier_sources(spec: DacSpec) -> list[str]:
+    """Bench B-sources fc, fs: v(out) times cos / sin of the LO, read only by the settling loop."""
+    w = 2 * math.pi * spec.flo
+    return [f"BFC fc 0 V = v(out) * cos({w:.9e} * time)", f"BFS fs 0 V = v(out) * sin({w:.9e} * time)"]
 
 
 def _en_sources(spec: DacSpec, code: int) -> list[str]:
@@ -166,10 +176,8 @@ def tran_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
     (deck, [output file per code]).  Columns: time v(out) v(outp) v(outn) v(lo) i(vdd) i(vlo)
     i(vlob).  The two Fourier products fc, fs of v(out) are bench B-sources (ideal, outside
     the blocks) read only by the deck's settling check."""
-    w = 2 * math.pi * spec.flo
     L = _common(spec, arr, corner, seed is not None, array_file, balun_file)
-    L += [f"RL out 0 {spec.rload:g}"] + _en_sources(spec, codes[0])
-    L += [f"BFC fc 0 V = v(out) * cos({w:.9e} * time)", f"BFS fs 0 V = v(out) * sin({w:.9e} * time)"]
+    L += [f"RL out 0 {spec.rload:g}"] + _en_sources(spec, codes[0]) + _fourier_sources(spec)
     L += [".control", "set wr_singlescale", "option numdgt=8"]
     if seed is not None:
         L += [f"let seed = {int(seed)}", "setseed $&seed", "reset"]
@@ -184,18 +192,11 @@ def held_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes: li
     ammeters (no balun, no output swing); `out` is a bench B-source carrying
     rload x (i(OUTP) - i(OUTN)), so the same settling loop and Fourier reduction read the
     phase of the differential output current.  Same columns as tran_deck."""
-    T = 1.0 / spec.flo
-    w = 2 * math.pi * spec.flo
-    L = [f"* dutile held-drain bench {spec.name} {corner.name}", corner.lib_lines(),
-         f".include {array_file}", f"VDD vdd 0 {VDD}", f"VREF vref 0 {VDD}",
-         f"IREF vref iref {spec.iunit:.6e}",
-         f"VLO lo 0 PULSE(0 {VDD} {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
-         f"VLOB lob 0 PULSE({VDD} 0 {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
-         f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",
-         "VHP vdd outp 0", "VHN vdd outn 0",
-         f"BOUT out 0 V = {spec.rload:g} * (i(vhp) - i(vhn))",
-         f"BFC fc 0 V = v(out) * cos({w:.9e} * time)", f"BFS fs 0 V = v(out) * sin({w:.9e} * time)"]
-    L += _en_sources(spec, codes[0]) + [".control", "set wr_singlescale", "option numdgt=8"]
+    L = _common(spec, arr, corner, False, array_file, None)
+    L[0] = f"* dutile held-drain bench {spec.name} {corner.name}"
+    L += ["VHP vdd outp 0", "VHN vdd outn 0", f"BOUT out 0 V = {spec.rload:g} * (i(vhp) - i(vhn))"]
+    L += _fourier_sources(spec) + _en_sources(spec, codes[0])
+    L += [".control", "set wr_singlescale", "option numdgt=8"]
     C, outs = _settled_codes(spec, codes, tag)
     L += C + [".endc", ".end"]
     return "\n".join(L) + "\n", outs

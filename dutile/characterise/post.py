@@ -159,6 +159,15 @@ def weight_phases(codes, phases, lsb: int) -> dict:
     return {c: float((ph[c] - ref + 180.0) % 360.0 - 180.0) for c in need[:-1]}
 
 
+def weight_phase_worst(wp: dict) -> float:
+    """The judged figure of weight_phases: the largest magnitude over the binary cells (a lead
+    and a lag count alike); ValueError on an empty or non-finite set."""
+    v = [abs(float(x)) for x in wp.values()]
+    if not v or not all(math.isfinite(x) for x in v):
+        raise ValueError(f"weight phases: nothing to judge in {wp}")
+    return max(v)
+
+
 def unary_drift(codes, phases, lsb: int) -> float:
     """Phase max - min (deg, unwrapped) over the codes from one unary cell up (unary_codes); at
     least two needed (ValueError)."""

@@ -33,6 +33,20 @@ class Unsettled(RuntimeError):
     its figures are not judged; str() is one line naming the deck's output and the code."""
 
 
+def settled_figures(spec: DacSpec, wave, code: int, where: str, name: str, t_start: float = 0.0) -> dict:
+    """post.analyse_wave of one code's waveform, with its settle record ("settle"), once
+    post.settle_check has found its last two windows agreeing; Unsettled otherwise."""
+    st = post.settle_check(wave, spec.flo, code, benches.WINDOW_PERIODS, benches.SETTLE_DB,
+                           benches.SETTLE_DEG, benches.settle_abs_tol(spec), t_start)
+    if not st["settled"]:
+        raise Unsettled(f"{name}: code {code} ({where}) not settled in {st['periods']} LO periods "
+                        f"(count bound {benches.SETTLE_MAX}): last two windows differ by "
+                        f"{st['d_db']:.4f} dB, {st['d_deg']:.3f} deg, {st['dv'] * 1e6:.2f} uV")
+    fig = post.analyse_wave(wave, spec.flo, spec.rload, benches.WINDOW_PERIODS)
+    fig["settle"] = st
+    return fig
+
+
 def short_codes(bits: int) -> list[int]:
     """The short-form code subset scaled to `bits` (the brief's list at 6 bits)."""
     full = 2 ** bits - 1
@@ -141,7 +155,6 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
            "balun_view": bsrc, "corners": {}, "mc": {"runs": [], "corner": mcc.name, "codes": mc_codes},
            "timing": {"wall_s": round(wall, 1), "jobs": jobs, "cpu_s": round(sum(t for _, t in times), 1),
                       "decks": len(tasks)}}
-    nper = benches.WINDOW_PERIODS
     mc_raw: dict = {}
     incomplete = set()
     for cname, run, ch, outs in tran_map:
@@ -152,16 +165,9 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
                 incomplete.add(run)
                 break
             wave = kit.read_wrdata(f)
-            st = post.settle_check(wave, spec.flo, code, nper, benches.SETTLE_DB, benches.SETTLE_DEG,
-                                   benches.settle_abs_tol(spec), t_start)
+            fig = settled_figures(spec, wave, code, f"{cname}{'' if run is None else f', MC run {run}'}",
+                                  f.name, t_start)
             t_start = float(wave[-1, 0])
-            if not st["settled"]:
-                raise Unsettled(f"{f.name}: code {code} ({cname}{'' if run is None else f', MC run {run}'}) "
-                                f"not settled in {st['periods']} LO periods (count bound "
-                                f"{benches.SETTLE_MAX}): last two windows differ by {st['d_db']:.4f} dB, "
-                                f"{st['d_deg']:.3f} deg, {st['dv'] * 1e6:.2f} uV")
-            fig = post.analyse_wave(wave, spec.flo, spec.rload, nper)
-            fig["settle"] = st
             if run is None:
                 res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["codes"][code] = fig
             else:
@@ -228,14 +234,9 @@ def held_drain(spec: DacSpec, work: Path, corners, codes, array_text: str | None
     res: dict = {}
     for cname, code, o in cmap:
         f = work / o.rsplit("_c", 1)[0] / o
-        wave = kit.read_wrdata(f)
-        st = post.settle_check(wave, spec.flo, code, benches.WINDOW_PERIODS, benches.SETTLE_DB,
-                               benches.SETTLE_DEG, benches.settle_abs_tol(spec))
-        if not st["settled"]:
-            raise Unsettled(f"{f.name}: held-drain code {code} ({cname}) not settled in {st['periods']} LO periods")
-        fig = post.analyse_wave(wave, spec.flo, spec.rload, benches.WINDOW_PERIODS)
+        fig = settled_figures(spec, kit.read_wrdata(f), code, f"{cname}, drains held", f.name)
         res.setdefault(cname, {"phase": {}, "periods": {}})["phase"][code] = fig["phase"]
-        res[cname]["periods"][code] = st["periods"]
+        res[cname]["periods"][code] = fig["settle"]["periods"]
     for cname, d in res.items():
         cs = sorted(d["phase"])
         d["unary_drift"] = post.unary_drift(cs, [d["phase"][c] for c in cs], spec.lsb)
@@ -251,15 +252,12 @@ def summarise(spec: DacSpec, d: dict) -> dict:
          "dnl_partial": lin.get("dnl_partial", False), "lsb_mv": lin["lsb_v"] * 1e3,
          "inl_curve": lin["inl"], "ampm": post.ampm(cs, [cd[c]["phase"] for c in cs]),
          "idd_max": max(cd[c]["idd"] for c in cs) * 1e3,
-         "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0),
-         # settling (benches.tran_deck): the LO periods each code ran before its window
-         "settle_periods_max": max(cd[c]["settle"]["periods"] for c in cs),
-         "settle_periods_min": min(cd[c]["settle"]["periods"] for c in cs)}
+         "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0)}
     ph = [cd[c]["phase"] for c in cs]
     if all(c in cd for c in post.weight_codes(spec.lsb)):
         wp = post.weight_phases(cs, ph, spec.lsb)
         s["weight_phase"] = {str(k): v for k, v in wp.items()}
-        s["weight_phase_worst"] = max(abs(v) for v in wp.values())
+        s["weight_phase_worst"] = post.weight_phase_worst(wp)
     if len(post.unary_codes(cs, spec.lsb)) >= 2:
         s["unary_drift"] = post.unary_drift(cs, ph, spec.lsb)
     if full in cd:

@@ -61,8 +61,10 @@ NWELL_NECK = 1.0     # width of the NWell neck from an island down to the strip
 OUT_ORDER = ("MSN", "MCN", "MSP", "MCP")   # right end of the row, left to right
 EMPTY = -2          # a row slot left empty (_plan_from); -1 is a tap
 DUMMY_OF = {"MGLP": "MSP", "MGLN": "MSN"}   # dummy gate -> the switch it is stacked under
-DUMMY_GAP = 0.30     # switch active bottom -> dummy active top: Act.b 0.21, and the switch's
-                     # Metal1 landing pad (0.055 below its active) >= 0.18 from the dummy's Metal1
+DUMMY_GAP = 0.30     # switch active bottom -> dummy active top; checked at run time against the
+                     # kit's Act.b and against M1.b below the switch's Metal1 landing pad
+                     # (PAD_DROP below its active) - dummy_gap_check(), sg13g2_tech.json
+PAD_DROP = 0.055     # the down-stack Metal1 pad reaches PAD/2 - 0.20 below a device's active
 DUMMY_FLOOR = -0.30  # lowest dummy active bottom (y): its poly end-cap and Metal1 stay clear of
                      # the port channel's first track (EN at -1.1 um)
 PORT_ROWS = ("EN", "S", "OUTP", "OUTN", "VSS", "VDD", "LO", "LOB")   # below the row, top down
@@ -369,6 +371,16 @@ def row_height(p: SwitchParams) -> float:
     return max(d.w for d in devices(q) if _base(d.name) not in DUMMY_OF) * 1e6
 
 
+def dummy_gap_check() -> None:
+    """DUMMY_GAP against the kit rules read at run time (sg13g2_tech.json): active spacing Act.b,
+    and Metal1 spacing M1.b from the switch's down-stack pad to the dummy's S/D Metal1."""
+    from ..process import rule_value
+    need = max(rule_value("Act_b"), rule_value("M1_b") + PAD_DROP)
+    if DUMMY_GAP < need - 1e-9:
+        raise kit.KitError(f"switch layout: dummy gap {DUMMY_GAP} um below the kit's {need:.3f} um "
+                           "(Act.b, M1.b + pad)")
+
+
 def stacked_dummies(p: SwitchParams, template: Plan | None = None) -> list:
     """[(device index, name of the switch finger it sits under)] for the dummy gates that fit
     under their switch in the switch's own row slot: the dummy's gate poly continues the
@@ -460,6 +472,8 @@ def build(p: SwitchParams, gds: Path) -> dict:
     pl = plan(p)
     M1, M2, M3 = ("Metal1",), ("Metal2",), ("Metal3",)
     st = stacked_dummies(p)
+    if st:
+        dummy_gap_check()
     under = {sw: devs[i] for i, sw in st}     # switch name -> the dummy gate stacked under it
     wmax = max([row_height(p)] + [d.w * 1e6 for i, d in enumerate(devs) if i not in {j for j, _ in st}])
     ytop = wmax            # every element is top-aligned: internal verticals start level
@@ -598,9 +612,12 @@ def build(p: SwitchParams, gds: Path) -> dict:
 
     # stacked dummy gates: each S/D Metal1 strip continues down to the VSS track (Metal1 under
     # the Metal2 port tracks it crosses), Via1 onto the track
+    if dummy_sd:
+        from ..process import rule_value
+        m1w = rule_value("M1_a")              # the PCell's S/D strips are this wide
     for tx, yb in dummy_sd:
         yv = ty["VSS"]
-        _box(top, ly, M1, tx - 0.08, yv, tx + 0.08, yb + 0.05)
+        _box(top, ly, M1, tx - m1w / 2, yv, tx + m1w / 2, yb + 0.05)
         _sq(top, ly, M1, tx, yv, PAD)
         _sq(top, ly, ("Via1",), tx, yv, VIA)
 

@@ -17,7 +17,9 @@ raises `runner.Unsettled` (tests/test_settle.py runs one with the bound at 12 pe
 codes follow one another in one transient.  The report below prints the periods per corner.
 
 **The slow mode is the bias lines.**  A 60-period transient from the operating point,
-extracted array (45a29ea layout), tt (scratch decks, ngspice, in /tmp; not kept):
+extracted array (45a29ea layout), tt: the runner's deck of 0bf86dd for the code with its control
+section replaced by a fixed 60-period `tran` and `wrdata` of v(out), IREF, VBC (scratch decks and
+scripts, run 2026-12-17 11:30-11:50 UTC, not kept):
 
 | | period 5 | 13 | 25 | 41 | 57 |
 |---|---|---|---|---|---|
@@ -40,7 +42,9 @@ issue passes on the slope of the bias tail, so the rule is met while the bias li
 the settled figures below carry that residual (about 0.04 dB at full code, tt).
 
 ### Per-weight phase (bench limit weight_phase, 1 deg)
-Diagnosis by edits of the extracted view of 45a29ea (tt, codes 1 2 4 settled; scratch, not kept):
+Diagnosis by edits of the extracted view of 45a29ea (codes 1 2 4, settled): a scratch script edits
+the view text and calls `runner.characterise` with the tests/cases balun, benches of 0bf86dd (the
+x 0.5 row) and 503aed2 (the rest); not kept:
 
 | edit | w1 against w4 (deg) | w2 against w4 (deg) |
 |---|---|---|
@@ -68,7 +72,8 @@ switch (N = 4, 5 and 6 with 3 MSBs) it keeps its slot.  The dummy width stays 0.
 missing width (centred on the schematic).
 
 ### Unary drift (bench limit unary_drift, 2 deg) and the output compensation
-Edits of the extracted view of 45a29ea, tt, codes 4 / 32 / 63 (scratch, not kept):
+Edits of the extracted view of 45a29ea, tt, codes 4 / 32 / 63 (the same scratch script,
+`runner.characterise` / `runner.held_drain` of 503aed2, tests/cases balun; not kept):
 
 | edit | drift 4 -> 63 (deg) |
 |---|---|

@@ -91,7 +91,8 @@ riser starts at the same height.
   gate poly continues down across a 0.30 um gap onto the dummy's, the dummy's S/D go down to the
   VSS track on Metal1 under the port tracks, and a binary cell takes the unary cell's row
   height, so its footprint is the unary cell's (72.17 x 15.35 um at 66.7 uA).  Magic of the lone
-  cells (66.7 uA, C only, tests/test_switch.py): w1 - w4 within 0.01 fF on GP, GN, NA, NB and
+  cells (66.7 uA, C only; tests/test_switch.py `test_binary_cell_chain_wiring_equals_unary`
+  run on c7e360b): w1 - w4 within 0.01 fF on GP, GN, NA, NB and
   every latch net.  Before c7e360b the dummies took a row slot left of the
   output block and GP/GN carried their wiring: 2.52 / 3.28 / 3.28 fF and 2.22 / 2.59 / 2.59 fF
   (w4 / w2 / w1, lone cells), in the extracted array +0.78 / +0.38 fF, a binary-cell lag of
