@@ -71,7 +71,8 @@ def cmd_spec(a) -> int:
 
 def cmd_spec_check(a) -> int:
     from . import spec as spectab
-    ok, text = spectab.check(spectab.load(), Path(a.results))
+    from .kit import parse_corners
+    ok, text = spectab.check(spectab.load(), Path(a.results), corners=parse_corners(a.corners))
     print(text)
     return 0 if ok else 1
 
@@ -112,6 +113,8 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_spec)
     p = sub.add_parser("spec-check", help="hold measured results against the spec")
     p.add_argument("results", help="results file (JSON or YAML)")
+    p.add_argument("--corners", default="default",
+                   help="the corner set every per-corner row must hold: default|typ|full|tt,ff,ss|tt-typ-typ,...")
     p.set_defaults(fn=cmd_spec_check)
     p = sub.add_parser("unmet", help="print the unmet list (spec/unmet.yaml) and its count")
     p.add_argument("--release", action="store_true",

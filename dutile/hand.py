@@ -209,6 +209,35 @@ def balun_corners(spec: DacSpec, facts: dict, topology="piT", k=None, extremes=F
     return rows
 
 
+def corner_worst(rows: list[dict], key: str, sense: str) -> float:
+    """The worst of `key` over the cap/res corner rows: the least (sense "min", e.g. output
+    power) or the greatest (sense "max", e.g. S22, imbalance).  ValueError (one line naming the
+    corner) when there is no row or a value is not a finite number (min() and max() would skip a
+    NaN that is not first)."""
+    if not rows:
+        raise ValueError(f"hand analysis: no corner row for {key}")
+    v = []
+    for r in rows:
+        x = r.get(key)
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ValueError(f"hand analysis: {key} at cap {r.get('cap')} res {r.get('res')} is {x!r}, not a number")
+        v.append(float(x))
+    if sense == "min":
+        return min(v)
+    if sense == "max":
+        return max(v)
+    raise ValueError(f"hand analysis: sense {sense!r} is neither min nor max")
+
+
+def balun_worst(rows: list[dict]) -> dict:
+    """The spec rows the balun's corner table sets: least output power, greatest imbalance,
+    phase error and S22 over the cap/res corners."""
+    return {"pout_fs": corner_worst(rows, "pout_dbm", "min"),
+            "imbalance": corner_worst(rows, "imb_db", "max"),
+            "phase_err": corner_worst(rows, "phase_err", "max"),
+            "s22": corner_worst(rows, "s22_db", "max")}
+
+
 # ---------------------------------------------------------------------------- headroom (ngspice)
 def switch_headroom(spec: DacSpec) -> list[dict]:
     """Per MOS corner: the switch (gate at VDD, L = 0.13 um) carrying one MSB cell's current:
@@ -236,12 +265,20 @@ wrdata sw.dat v(s)
 """)
             kit.run_ngspice(deck, run)
             d = kit.read_wrdata(run / "sw.dat")
-            vd, vs = d[:, 0], d[:, 1]
-            vs_top = vs[-1]
-            ok = np.where(vs >= vs_top - 0.02)[0]
-            out.append({"mos": mos, "w_sw": w_sw, "i_cell": i_cell, "vs": float(vs_top),
-                        "vd_min": float(vd[ok[0]])})
+            vs_top, vd_min = saturation_edge(d[:, 0], d[:, 1], f"{run / 'sw.dat'}")
+            out.append({"mos": mos, "w_sw": w_sw, "i_cell": i_cell, "vs": vs_top, "vd_min": vd_min})
     return out
+
+
+def saturation_edge(vd, vs, where: str = "sweep", tol: float = 0.02) -> tuple[float, float]:
+    """(switch source voltage at the highest drain voltage of the sweep, the lowest drain voltage
+    whose source voltage is within tol of it), whatever the sweep's order.  ValueError (one line
+    naming `where`) on an empty sweep or a value that is not a finite number."""
+    vd, vs = np.asarray(vd, float), np.asarray(vs, float)
+    if vd.size == 0 or vd.shape != vs.shape or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(vs))):
+        raise ValueError(f"hand analysis: headroom sweep {where} empty or not all numbers")
+    vs_top = float(vs[int(np.argmax(vd))])
+    return vs_top, float(np.min(vd[vs >= vs_top - tol]))
 
 
 # ---------------------------------------------------------------------------- analysis
@@ -349,16 +386,16 @@ def analyse(spec: DacSpec) -> dict:
     area = (a_spiral + a_mim + a_array + a_dec) * 1.5                        # 50 % routing/spacing
     r["area"] = {"n_spirals": n_spirals, "spirals": a_spiral, "mim": a_mim, "array": a_array, "decoder": a_dec, "total": area}
     # ---- spec rows
-    pw = [b["pout_dbm"] for b in corners]
+    bw = balun_worst(corners)
     r["spec_rows"] = {
-        "pout_fs": min(pw),
+        "pout_fs": bw["pout_fs"],
         "idd": idd * 1e3,
         "inl": r["matching"]["inl_3s"],
         "dnl": r["matching"]["dnl_3s"],
         "ampm": ampm,
-        "imbalance": max(b["imb_db"] for b in corners),
-        "phase_err": max(b["phase_err"] for b in corners),
-        "s22": max(b["s22_db"] for b in corners),
+        "imbalance": bw["imbalance"],
+        "phase_err": bw["phase_err"],
+        "s22": bw["s22"],
         "hd2": r["hd2"]["hd2_dbc"],
         "area": area,
     }
@@ -394,9 +431,10 @@ def report(spec: DacSpec, r: dict) -> str:
              f"X = {ev['X']:.1f} ohm: " + ", ".join(
                  f"{n} {eng(ev[n], 'H' if n.startswith('L') else 'F')}" for n in
                  ("L1", "Cp", "Co", "C1a", "C1b", "Lm", "L3", "L2", "Cn", "Cb")))
+    iw = balun_worst(b["ideal"])
     L.append(f"- with the design-equation values and the spirals' own Q: worst-corner Pout "
-             f"{min(c['pout_dbm'] for c in b['ideal']):.2f} dBm, S22 {max(c['s22_db'] for c in b['ideal']):.1f} dB, "
-             f"imbalance {max(c['imb_db'] for c in b['ideal']):.2f} dB; re-centred on the lossy nodal model "
+             f"{iw['pout_fs']:.2f} dBm, S22 {iw['s22']:.1f} dB, "
+             f"imbalance {iw['imbalance']:.2f} dB; re-centred on the lossy nodal model "
              "(capacitors and Rt; spirals fixed) with factors " + ", ".join(f"{n} {v:.3f}" for n, v in b["k"].items())
              + " -> the corner table below")
     L.append(f"- rppd back-termination Rt = {R_TERM:g} ohm across OUTP-OUTN = "

@@ -192,6 +192,15 @@ def parse_corners(text: str) -> list[Corner]:
 NGSPICE_THREADS = 1     # one thread per run: the workers share the cores, one run each
 
 
+def usable_cores() -> int:
+    """The cores this process may run on (its CPU affinity, as `taskset` sets it), not the
+    machine's count: the default number of parallel tool runs."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
+
+
 def spice_env() -> dict:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())

@@ -1,6 +1,7 @@
-"""The unmet list (spec/unmet.yaml): every figure not yet met and everything of the brief not
-yet built, in one committed file.  `dutile unmet` prints it; `make test` prints it after the CI
-summary; `make release` refuses while it holds a row that is not shown out of reach.
+"""The unmet list (spec/unmet.yaml): every figure not yet met and everything of the
+specification not yet built, in one committed file.  `dutile unmet` prints it; `make test`
+prints it after the CI summary; `make release` refuses while it holds a row that is not shown
+out of reach.  A file without its `rows` list is refused (one line), never read as empty.
 
 A row:
   id            unique dotted name, e.g. tile.postlayout.ampm.tt (the name tests use)
@@ -14,6 +15,7 @@ The limit is never written here: it is read from spec/spec.yaml by the figure id
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import yaml
@@ -28,59 +30,73 @@ MIN_ATTEMPTS_OUT_OF_REACH = 3
 
 
 class UnmetError(ValueError):
-    """A malformed unmet list; str() is one line naming the row and the field."""
+    """A malformed unmet list; str() is one line naming the file, the row and the field."""
 
 
-def _fail(where: str, what: str):
-    raise UnmetError(f"{UNMET_FILE.name}: {where}: {what}")
+def _fail(path: Path, where: str, what: str):
+    raise UnmetError(f"{path}: {where}: {what}")
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
 def load(path: Path = UNMET_FILE) -> list[dict]:
-    """The rows, validated, each with `limit` and `unit` filled in from spec/spec.yaml."""
+    """The rows, validated, each with `limit` and `unit` filled in from spec/spec.yaml.  The file
+    must hold a `rows` list: a missing `rows` key, `rows:` left empty (null) or a `rows` that is
+    not a list is an error; `rows: []` is the one empty list."""
     path = Path(path)
     try:
         data = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as e:
-        raise UnmetError(f"{path}: cannot read the unmet list: {str(e).splitlines()[0]}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("rows", []), list):
-        _fail(str(path), "must be a mapping with a `rows` list")
-    rows = data.get("rows") or []
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as e:
+        raise UnmetError(f"{path}: cannot read the unmet list: "
+                         f"{(str(e).splitlines() or [type(e).__name__])[0]}") from None
+    if not isinstance(data, dict):
+        raise UnmetError(f"{path}: the unmet list is not a mapping with a `rows` list")
+    if "rows" not in data:
+        raise UnmetError(f"{path}: the unmet list has no `rows` key (an empty list is `rows: []`)")
+    rows = data["rows"]
+    if not isinstance(rows, list):
+        raise UnmetError(f"{path}: `rows` is {'empty (null)' if rows is None else repr(rows)[:40]}, "
+                         "not a list (an empty list is `rows: []`)")
     spec = {**specmod.by_id(), **{r["id"]: r for r in specmod.load_benches()}}
     seen = set()
     out = []
     for i, r in enumerate(rows):
         where = f"row {i + 1} ({r.get('id', '?') if isinstance(r, dict) else '?'})"
         if not isinstance(r, dict):
-            _fail(where, "is not a mapping")
+            _fail(path, where, "is not a mapping")
         missing = [k for k in FIELDS if k not in r]
         if missing:
-            _fail(where, f"missing field {missing[0]}")
+            _fail(path, where, f"missing field {missing[0]}")
         extra = sorted(set(r) - set(FIELDS) - set(OPTIONAL))
         if extra:
-            _fail(where, f"unknown field {extra[0]} (the limit is read from spec/spec.yaml, never restated)")
+            _fail(path, where, f"unknown field {extra[0]} (the limit is read from spec/spec.yaml, "
+                               "never restated)")
         if r["id"] in seen:
-            _fail(where, "duplicate id")
+            _fail(path, where, "duplicate id")
         seen.add(r["id"])
         fig = r["figure"]
         if fig != NOT_BUILT and fig not in spec:
-            _fail(where, f"figure {fig!r} is neither a spec row or bench id nor '{NOT_BUILT}'")
+            _fail(path, where, f"figure {fig!r} is neither a spec row or bench id nor "
+                               f"'{NOT_BUILT}'")
         best = r["best"]
         if not isinstance(best, dict) or not {"value", "commit", "date"} <= set(best):
-            _fail(where, "best needs value, commit and date")
-        if fig != NOT_BUILT and not isinstance(best["value"], (int, float)):
-            _fail(where, "a figure row needs a measured best value")
+            _fail(path, where, "best needs value, commit and date")
+        if fig != NOT_BUILT and not _number(best["value"]):
+            _fail(path, where, "a figure row needs a measured best value")
         att = r["attempts"]
         if not isinstance(att, list):
-            _fail(where, "attempts must be a list")
+            _fail(path, where, "attempts must be a list")
         for a in att:
             if not isinstance(a, dict) or not {"date", "commit", "tried", "result"} <= set(a):
-                _fail(where, "each attempt needs date, commit, tried and result")
+                _fail(path, where, "each attempt needs date, commit, tried and result")
         if not isinstance(r["out_of_reach"], bool):
-            _fail(where, "out_of_reach must be true or false")
+            _fail(path, where, "out_of_reach must be true or false")
         if r["out_of_reach"] and (len(att) < MIN_ATTEMPTS_OUT_OF_REACH
                                   or not str(r.get("analysis") or "").strip()):
-            _fail(where, f"out_of_reach needs {MIN_ATTEMPTS_OUT_OF_REACH} recorded attempts and an "
-                         "analysis paragraph")
+            _fail(path, where, f"out_of_reach needs {MIN_ATTEMPTS_OUT_OF_REACH} recorded attempts "
+                               "and an analysis paragraph")
         row = dict(r)
         if fig == NOT_BUILT:
             row["limit"], row["unit"] = "-", ""

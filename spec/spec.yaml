@@ -2,6 +2,14 @@
 # At 2.5 GHz LO and 1.2 V; corners tt/ff/ss (cornerMOSlv) with typ/bcs/wcs (cornerCAP, cornerRES).
 # Fixed after milestone 1 (issue 2): tests/test_spec.py pins every limit. A limit never changes:
 # every limit of the brief stands as written (project_limit == brief_limit).
+# How `dutile spec-check` (dutile/spec.py) judges a row:
+#   per          corner: a value at every corner of the set checked; layout: one value of the
+#                finished GDS, under the corner name `layout`
+#   monte_carlo  true where the condition names Monte Carlo: the results need the Monte Carlo
+#                block, and both its mean + 3 sigma and its worst run are held against the limit
+#   magnitude    true where the figure is a magnitude (|x|, max - min): the magnitude is judged
+#                and a negative value fails
+#   resolution   the last reported digit, in the unit (the checker prints values to it)
 version: 1
 figures:
   - id: pout_fs
@@ -10,6 +18,10 @@ figures:
     sense: min            # measured must be >= limit
     brief_limit: -3.0
     project_limit: -3.0
+    per: corner
+    monte_carlo: false
+    magnitude: false
+    resolution: 0.01
     condition: into 50 ohm, full code, every corner of the set
     reason: brief limit kept (hand analysis shows -2 dBm at typical with spiral Q = 10)
   - id: idd
@@ -18,6 +30,10 @@ figures:
     sense: max
     brief_limit: 6.0
     project_limit: 6.0
+    per: corner
+    monte_carlo: false
+    magnitude: false
+    resolution: 0.01
     condition: >-
       whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the
       LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO
@@ -29,6 +45,10 @@ figures:
     sense: max
     brief_limit: 0.5
     project_limit: 0.5
+    per: corner
+    monte_carlo: true
+    magnitude: true
+    resolution: 0.001
     condition: best-fit line, every corner and every Monte Carlo run
     reason: brief limit kept
   - id: dnl
@@ -37,6 +57,10 @@ figures:
     sense: max
     brief_limit: 0.5
     project_limit: 0.5
+    per: corner
+    monte_carlo: true
+    magnitude: true
+    resolution: 0.001
     condition: every corner and every Monte Carlo run
     reason: brief limit kept
   - id: ampm
@@ -45,6 +69,10 @@ figures:
     sense: max
     brief_limit: 5.0
     project_limit: 5.0
+    per: corner
+    monte_carlo: false
+    magnitude: true
+    resolution: 0.01
     condition: max - min output phase over codes 1..full, every corner
     reason: brief limit kept
   - id: imbalance
@@ -53,6 +81,10 @@ figures:
     sense: max
     brief_limit: 0.5
     project_limit: 0.5
+    per: corner
+    monte_carlo: false
+    magnitude: true
+    resolution: 0.001
     condition: >-
       between the two inputs' paths at the LO, every cap/res corner, with the balun's ports
       terminated in their design impedances (rdiff/2 per input, rload at the output: the standard
@@ -69,6 +101,10 @@ figures:
     sense: max
     brief_limit: 5.0
     project_limit: 5.0
+    per: corner
+    monte_carlo: false
+    magnitude: true
+    resolution: 0.01
     condition: >-
       deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports
       terminated as for the imbalance row (phase_err; the current-drive figure reported beside)
@@ -79,6 +115,10 @@ figures:
     sense: max
     brief_limit: -10.0
     project_limit: -10.0
+    per: corner
+    monte_carlo: false
+    magnitude: false
+    resolution: 0.01
     condition: at the RF output, LO frequency, DAC at mid and full code, every corner
     reason: brief limit kept (met by an rppd back-termination across the DAC outputs)
   - id: hd2
@@ -87,6 +127,10 @@ figures:
     sense: max
     brief_limit: -25.0
     project_limit: -25.0
+    per: corner
+    monte_carlo: false
+    magnitude: false
+    resolution: 0.01
     condition: at the RF output, full code and worst over codes, every corner
     reason: brief limit kept
   - id: area
@@ -95,6 +139,10 @@ figures:
     sense: max
     brief_limit: 0.6
     project_limit: 0.6
+    per: layout
+    monte_carlo: false
+    magnitude: false
+    resolution: 0.0001
     condition: GDS bounding box of the finished tile
     reason: brief limit kept
 
@@ -107,6 +155,7 @@ benches:
     unit: deg
     sense: max
     project_limit: 1.0
+    magnitude: true
     serves: ampm
     condition: >-
       |phase(code 2^i) - phase(code 2^lsb)| for every binary weight 2^i (i < lsb), each cell alone
@@ -117,6 +166,7 @@ benches:
     unit: deg
     sense: max
     project_limit: 2.0
+    magnitude: true
     serves: ampm
     condition: >-
       output phase max - min over the characterised codes from one unary cell to full scale

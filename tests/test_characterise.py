@@ -1,6 +1,7 @@
-"""Characterisation (issue 7), short form: N = 6 array + balun at tt on the brief's code subset,
-a 3-run fixed-seed Monte Carlo on 3 codes, S22 / in-situ balun at full code, the spec-check
-results file, the Verilog-A model against the transistor level, and the planted fault.
+"""Characterisation (issue 7), short form: N = 6 array + balun at tt on the specification's code
+subset, a 3-run fixed-seed Monte Carlo on the codes MC_CODES, S22 / in-situ balun at full code, the
+spec-check results file, the Verilog-A model against the transistor level, and the planted faults
+(a half-width MSB cell at tt; a 0.85-width MSB cell that the CI Monte Carlo must report).
 The full sweeps (every code, the default corner set, 20 MC runs) are @long."""
 import json
 from pathlib import Path
@@ -14,13 +15,18 @@ from dutile.params import make_spec
 
 SPEC = make_spec(6)
 TT = [kit.Corner()]
+# The CI Monte Carlo codes (issue 23): 0, 1, the binary carry 3 -> 4 (the first unary cell turns
+# on), the MSB step 31 -> 32, mid and full scale: INL, DNL (step errors between the characterised
+# codes; 3 -> 4 and 31 -> 32 are unit steps) and AM-PM can all fail on them.
+MC_CODES = [0, 1, 3, 4, 31, 32, 63]
+MC_RUNS = 3
 
 
 @pytest.fixture(scope="module")
 def short(tmp_path_factory):
     w = tmp_path_factory.mktemp("char")
     res = runner.characterise(SPEC, w / "work", corners=TT, codes=runner.SHORT_CODES,
-                              sp_codes=[63], mc_runs=2, mc_codes=[0, 63])
+                              sp_codes=[63], mc_runs=MC_RUNS, mc_codes=MC_CODES)
     (w / "results.json").write_text(json.dumps(res, default=float))
     return w, res
 
@@ -54,7 +60,8 @@ def test_full_code_figures(short):
 def test_mc_draws_differ(short):
     _, res = short
     runs = res["mc"]["runs"]
-    assert len(runs) == 2
+    assert len(runs) == MC_RUNS
+    assert all(sorted(r["amp"]) == MC_CODES for r in runs)
     a63 = [r["amp"][63] for r in runs]
     assert max(a63) - min(a63) > 0               # mismatch draws are live (per-instance)
     assert max(a63) / min(a63) < 1.05            # and small (sigma(I)/I ~ 1 % per unit)
@@ -62,14 +69,21 @@ def test_mc_draws_differ(short):
 
 def test_spec_results_and_check(short):
     w, res = short
-    sr = runner.results_json(SPEC, res)
+    # no routed decoder in this bench: the array's own supply is idd_array, and the tile's row
+    # idd is not judged here (test_postlayout's tt3 judges it with the routed decoder)
+    sr = runner.results_json(SPEC, res, array_only=True)
     f = w / "spec_results.json"
     f.write_text(json.dumps(sr))
     rows = [r for r in specmod.load() if r["id"] in sr["figures"]]
-    assert {"pout_fs", "idd", "inl", "ampm", "hd2", "s22", "imbalance", "phase_err"} <= {r["id"] for r in rows}
-    ok, table = specmod.check(rows, f)
+    assert {"pout_fs", "inl", "dnl", "ampm", "hd2", "s22", "imbalance", "phase_err"} <= {r["id"] for r in rows}
+    assert "idd" not in sr["figures"] and set(sr["figures"]["idd_array"]["corners"]) == {"tt-typ-typ"}
+    for fid in ("inl", "dnl", "ampm"):
+        mc = sr["figures"][fid]["mc"]
+        assert mc["n"] == MC_RUNS and mc["codes"] == len(MC_CODES)
+        assert mc["worst"] == max(r[fid] for r in res["mc"]["runs"])
+    ok, table = specmod.check(rows, f, corners=TT)
     print(table)
-    assert "tt-typ-typ" in table and "n=2" in table
+    assert "tt-typ-typ" in table and f"n={MC_RUNS}" in table
 
 
 def test_veriloga_matches_transistor_level(short, tmp_path):
@@ -96,3 +110,19 @@ def test_planted_fault_msb_cell_half_width_fails_inl(tmp_path):
     lim = specmod.by_id()["inl"]["project_limit"]
     print(f"INL with the faulted MSB cell: {inl:.3f} LSB (limit {lim})")
     assert inl > lim
+
+
+def test_planted_mismatch_caught_by_ci_monte_carlo(tmp_path):
+    """Planted fault (tests/faults/msb_cell_mismatch.patch, applied to a copy of the generated
+    netlist): the first unary cell's unit sources at 0.85 of their width, a step error near
+    -0.6 LSB where it turns on (3 -> 4).  One Monte Carlo run (the first CI seed) on the CI codes
+    MC_CODES, no corner decks: its DNL must be past the 0.5 LSB limit."""
+    from tests import faults
+    text = faults.apply("msb_cell_mismatch", an.generate(SPEC).text)
+    res = runner.characterise(SPEC, tmp_path / "work", corners=[], codes=[], sp_codes=[],
+                              mc_runs=1, mc_codes=MC_CODES, array_text=text)
+    (run,) = res["mc"]["runs"]
+    lim = specmod.by_id()["dnl"]["project_limit"]
+    print(f"Monte Carlo run {run['run']} (seed {run['seed']}) with the 0.85-width MSB cell: "
+          f"DNL {run['dnl']:.3f} LSB, INL {run['inl']:.3f} LSB (limit {lim})")
+    assert run["dnl"] > lim

@@ -180,6 +180,14 @@ BAD_RESULTS = [
      "figure inl: 'mc' has no 'worst'"),
     ("r.yaml", "figures:\n  inl:\n    mc: {n: 60, worst: much}\n", "mc worst is 'much', not a number"),
     ("r.yaml", "figures:\n  inl:\n    mc: 0.5\n", "'mc' is 0.5, not a mapping"),
+    # the Monte Carlo block needs n, mean, sigma and worst (both terms of its rule are judged)
+    ("r.yaml", "figures:\n  inl:\n    mc: {n: 60, sigma: 0.05, worst: 0.3}\n", "figure inl: 'mc' has no 'mean'"),
+    ("r.yaml", "figures:\n  inl:\n    mc: {n: 60, mean: 0.2, worst: 0.3}\n", "figure inl: 'mc' has no 'sigma' (60 runs)"),
+    ("r.yaml", "figures:\n  inl:\n    mc: {mean: 0.2, sigma: 0.05, worst: 0.3}\n", "figure inl: 'mc' has no 'n'"),
+    ("r.yaml", "figures:\n  inl:\n    mc: {n: many, mean: 0.2, sigma: 0.05, worst: 0.3}\n", "mc n is 'many', not a number"),
+    ("r.yaml", "figures:\n  inl:\n    mc: {n: 2.5, mean: 0.2, sigma: 0.05, worst: 0.3}\n", "mc n is 2.5, not a count of runs"),
+    ("r.yaml", "figures:\n  inl:\n    mc: {n: 60, mean: 0.2, sigma: -0.05, worst: 0.3}\n", "mc sigma is -0.05, negative"),
+    ("r.yaml", "figures:\n  inl:\n    mc: {n: 60, mean: .nan, sigma: 0.05, worst: 0.3}\n", "mc mean is nan, not a number"),
 ]
 
 

@@ -185,3 +185,13 @@ def test_unsettled_code_fails_loudly(tmp_path, monkeypatch):
     with pytest.raises(runner.Unsettled, match="code 63 .* not settled in 12 LO periods"):
         runner.characterise(SPEC, tmp_path / "w", corners=[kit.Corner()], codes=[63], sp_codes=[],
                             jobs=1, build_root=root)
+
+
+@pytest.mark.parametrize("pos", [0, 2])
+def test_unary_drift_refuses_a_nan_phase(pos):
+    """A NaN phase among the unary codes (first or last) is an error, never skipped by the
+    max - min."""
+    ph = [-48.0, -47.0, -46.0]
+    ph[pos] = float("nan")
+    with pytest.raises(ValueError, match="not all finite"):
+        post.unary_drift([4, 32, 63], ph, 2)

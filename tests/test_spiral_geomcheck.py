@@ -93,3 +93,51 @@ def test_cli_exit_status(built):
     from dutile.cli import main
     assert main(["geomcheck", str(built[0]), str(built[1])]) == 0
     assert main(["geomcheck", str(built[0]) + ".missing", str(built[1])]) == 2
+
+
+def _netlist_with(net, tmp_path, old, new):
+    text = net.read_text()
+    assert old in text
+    out = tmp_path / "garbled_sim.cir"
+    out.write_text(text.replace(old, new))
+    return out
+
+
+def test_missing_model_frequency_fails_with_one_line(built, tmp_path):
+    """A spiral subcircuit whose `* dutile-spiral` line has no f=: Rs cannot be recomputed, the
+    check raises one line naming the netlist (no frequency is assumed)."""
+    import re
+    gds, net = built
+    f = re.search(r"^\*\s*dutile-spiral name=\S+ .*?( f=\S+)", net.read_text(), re.M).group(1)
+    other = _netlist_with(net, tmp_path, f, "")
+    with pytest.raises(ValueError) as e:
+        check.check(gds, other)
+    s = str(e.value)
+    assert "\n" not in s and str(other) in s and "no model frequency" in s and "no f=" in s, s
+    from dutile.cli import main
+    assert main(["geomcheck", str(gds), str(other)]) == 2
+
+
+def test_garbled_model_frequency_fails_with_one_line(built, tmp_path):
+    import re
+    gds, net = built
+    f = re.search(r"^\*\s*dutile-spiral name=\S+ .*?( f=\S+)", net.read_text(), re.M).group(1)
+    other = _netlist_with(net, tmp_path, f, " f=2.5GHz")
+    with pytest.raises(ValueError) as e:
+        check.check(gds, other)
+    s = str(e.value)
+    assert "\n" not in s and str(other) in s and "'2.5GHz' is not a number" in s, s
+    other = _netlist_with(net, tmp_path, f, " f=0")
+    with pytest.raises(ValueError) as e:
+        check.check(gds, other)
+    assert "no model frequency" in str(e.value) and "f=0" in str(e.value), str(e.value)
+
+
+def test_unreadable_gds_fails_with_one_line(built, tmp_path):
+    gds, net = built
+    bad = tmp_path / "truncated.gds"
+    bad.write_bytes(gds.read_bytes()[:1000])
+    with pytest.raises(ValueError) as e:
+        check.check(bad, net)
+    s = str(e.value)
+    assert "\n" not in s and str(bad) in s and "not a readable GDS" in s, s

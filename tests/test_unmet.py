@@ -140,3 +140,68 @@ def test_make_release_refuses(tmp_path):
     assert p.returncode != 0
     assert "no release" in p.stderr and "wilkinson" in p.stderr
     assert subprocess.run(["git", "tag"], cwd=ROOT, capture_output=True, text=True).stdout == tags
+
+
+# ---- the reader refuses a list it cannot read: one line, exit 2, never "0 rows" ----------------
+def _rows_file(tmp_path, text: str) -> Path:
+    f = tmp_path / "unmet.yaml"
+    f.write_text(text)
+    return f
+
+
+def _truncated() -> str:
+    """A two-row list cut after the second row's id line (the rest of that row lost)."""
+    text = yaml.safe_dump({"version": 1, "rows": [ROW, {**ROW, "id": "y.ampm.ff"}]}, sort_keys=False)
+    cut = text.index("- id: y.ampm.ff")
+    return text[: text.index("\n", cut) + 1]
+
+
+GARBLED = [
+    ("no rows key", "version: 1\n", "has no `rows` key"),
+    ("rows null", "version: 1\nrows:\n", "`rows` is empty (null), not a list"),
+    ("rows a mapping", "version: 1\nrows: {id: x}\n", "`rows` is {'id': 'x'}, not a list"),
+    ("rows a number", "version: 1\nrows: 0\n", "`rows` is 0, not a list"),
+    ("section renamed", "version: 1\nrow:\n  - id: x\n", "has no `rows` key"),
+    ("not a mapping", "- 1\n- 2\n", "is not a mapping with a `rows` list"),
+    ("empty file", "", "is not a mapping with a `rows` list"),
+    ("truncated", None, "row 2 (y.ampm.ff): missing field block"),
+    ("word for a number", None, "row 1 (x.ampm.tt): a figure row needs a measured best value"),
+    ("a NaN best", None, "row 1 (x.ampm.tt): a figure row needs a measured best value"),
+    ("not YAML", "rows: [1\n", "cannot read the unmet list"),
+]
+
+
+@pytest.mark.parametrize("release", [False, True], ids=["print", "release"])
+@pytest.mark.parametrize("case,text,msg", GARBLED, ids=[g[0] for g in GARBLED])
+def test_cli_garbled_list_one_line(dutile, tmp_path, case, text, msg, release):
+    """A list without its `rows`, with `rows` not a list, truncated, or with a word where the best
+    figure stands: one line naming the file, exit 2 (a release is never allowed by it)."""
+    if case == "truncated":
+        text = _truncated()
+    elif case == "word for a number":
+        text = yaml.safe_dump({"version": 1, "rows": [{**ROW, "best": {**ROW["best"], "value": "much"}}]})
+    elif case == "a NaN best":
+        text = yaml.safe_dump({"version": 1, "rows": [{**ROW, "best": {**ROW["best"], "value": float("nan")}}]})
+    f = _rows_file(tmp_path, text)
+    p = dutile("unmet", *(["--release"] if release else []), "--file", str(f))
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert p.stdout == "" and "unmet: 0 rows" not in p.stdout
+    err = p.stderr.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("dutile: error: ") and str(f) in err[0] and msg in err[0], p.stderr
+
+
+@pytest.mark.parametrize("release", [False, True], ids=["print", "release"])
+def test_cli_missing_list_one_line(dutile, tmp_path, release):
+    f = tmp_path / "nosuch.yaml"
+    p = dutile("unmet", *(["--release"] if release else []), "--file", str(f))
+    assert p.returncode == 2 and p.stdout == ""
+    err = p.stderr.strip().splitlines()
+    assert len(err) == 1 and str(f) in err[0] and "cannot read the unmet list" in err[0], p.stderr
+
+
+def test_cli_explicit_empty_list(dutile, tmp_path):
+    """`rows: []` is the one empty list: 0 rows, and a release is allowed by it."""
+    f = _rows_file(tmp_path, "version: 1\nrows: []\n")
+    p = dutile("unmet", "--release", "--file", str(f))
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip().splitlines()[-1] == "unmet: 0 rows"

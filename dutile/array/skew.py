@@ -109,6 +109,9 @@ def flatten_netlist(text: str) -> tuple[list[str], list[str], list[tuple]]:
                         xy = (int(m.group(1)), int(m.group(2)))
                         break
                 gates.append((_node(g), g, xy))
+        elif k != ".":
+            # an element this bench does not know would be left out of the delay network
+            raise RuntimeError(f"skew: unparsed element line in the extracted netlist: {ln[:60]!r}")
     return ports, body, gates
 
 
@@ -175,17 +178,56 @@ def measure(spec: DacSpec, gds: Path, top: str, run_dir: Path, n_cells: int,
     return summarize(spec, gates, run_dir, n_cells, magic_unit_um)
 
 
+def read_delays(path: Path, n_gates: int) -> dict:
+    """{gate index: LO delay (ps) from the pin's reference crossing} from the bench's echo file
+    (REF <t>, then D <i> <t> per gate).  Every gate 0..n_gates-1 needs its finite delay: a missing
+    file, a missing or garbled REF, a gate without its D line (a failed `meas`), a word where a
+    number stands or a line that is neither is a RuntimeError, one line naming the file."""
+    import math
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"skew: {path} missing (ngspice wrote no delays)")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines or lines[0][0] != "REF" or len(lines[0]) != 2:
+        raise RuntimeError(f"skew: {path} has no 'REF <time>' first line")
+    try:
+        ref = float(lines[0][1])
+    except ValueError:
+        raise RuntimeError(f"skew: {path}: REF {lines[0][1]!r} is not a number") from None
+    delay = {}
+    for f in lines[1:]:
+        if f[0] != "D" or len(f) not in (2, 3):
+            raise RuntimeError(f"skew: {path}: unparsed line {' '.join(f)[:60]!r}")
+        try:
+            i = int(f[1])
+            t = float(f[2]) if len(f) == 3 else math.nan
+        except ValueError:
+            raise RuntimeError(f"skew: {path}: line {' '.join(f)[:60]!r} holds a word where a number stands") from None
+        if not math.isfinite(t) or not math.isfinite(ref):
+            raise RuntimeError(f"skew: {path}: gate {i} has no measured crossing")
+        delay[i] = (t - ref) * 1e12
+    missing = [i for i in range(n_gates) if i not in delay]
+    if missing:
+        raise RuntimeError(f"skew: {path}: {len(missing)} of {n_gates} LO gates without a delay (first {missing[0]})")
+    return delay
+
+
+def spread(values, what: str) -> float:
+    """max - min of `values` (ValueError, one line, on an empty set or a value that is not finite)."""
+    import math
+    v = [float(x) for x in values]
+    if not v or not all(math.isfinite(x) for x in v):
+        raise ValueError(f"skew: {what}: {v[:4]}... not finite numbers" if v else f"skew: {what}: no value")
+    return max(v) - min(v)
+
+
 def summarize(spec: DacSpec, gates: list, run_dir: Path, n_cells: int,
               magic_unit_um: float = 0.005) -> dict:
-    """Per-cell delays, skew and per-code mean delay from a finished run in run_dir."""
+    """Per-cell delays, skew and per-code mean delay from a finished run in run_dir.  Every LO
+    gate must have its delay (read_delays); gates that carry no Magic coordinates are counted
+    ("unlocated") and not grouped into a cell."""
     tag = "lo"
-    txt = (Path(run_dir) / f"{tag}_skew.txt").read_text().split("\n")
-    ref = float(txt[0].split()[1])
-    delay = {}
-    for ln in txt[1:]:
-        f = ln.split()
-        if len(f) == 3:
-            delay[int(f[1])] = (float(f[2]) - ref) * 1e12
+    delay = read_delays(Path(run_dir) / f"{tag}_skew.txt", len(gates))
     located = [i for i, g in enumerate(gates) if g[2] is not None and i in delay]
     ys = [gates[i][2][1] * magic_unit_um for i in located]
     lab = cluster(ys, 2.5)
@@ -193,6 +235,8 @@ def summarize(spec: DacSpec, gates: list, run_dir: Path, n_cells: int,
     for i, k in zip(located, lab):
         cells.setdefault(k, []).append(delay[i])
     per_cell = [sum(v) / len(v) for _, v in sorted(cells.items())]
+    if not per_cell:
+        raise RuntimeError(f"skew: no LO gate with Magic coordinates among {len(gates)} ({run_dir})")
     # mean LO delay of the unary cells switched on at each thermometer count k: T[j] sits in
     # unary slot column_slots(...)[j] above the spec.lsb binary cells (bottom = 0)
     from .order import column_slots
@@ -202,9 +246,9 @@ def summarize(spec: DacSpec, gates: list, run_dir: Path, n_cells: int,
         nb = spec.lsb
         code_mean = [sum(per_cell[nb + sl[j]] for j in range(k)) / k for k in range(1, spec.n_unary + 1)]
     return {"lo_gates": len(gates), "measured": len(delay), "cells_found": len(per_cell),
-            "cells_expected": n_cells,
+            "cells_expected": n_cells, "unlocated": len(gates) - len(located),
             "delay_ps_per_cell": [round(v, 2) for v in per_cell],
-            "skew_ps": round(max(per_cell) - min(per_cell), 2),
-            "gate_spread_ps": round(max(delay.values()) - min(delay.values()), 2),
+            "skew_ps": round(spread(per_cell, "per-cell delays"), 2),
+            "gate_spread_ps": round(spread(delay.values(), "gate delays"), 2),
             "code_mean_delay_ps": [round(v, 2) for v in code_mean],
-            "code_mean_drift_ps": round(max(code_mean) - min(code_mean), 2) if code_mean else None}
+            "code_mean_drift_ps": round(spread(code_mean, "per-code mean delays"), 2) if code_mean else None}

@@ -191,7 +191,7 @@ def corner_sweep(block: str, flo: float, root: Path, ifs: float = 4.2e-3, rdiff:
             nw.write_touchstone(str(rd / f"balun_{cap}_{res}"))
         return cr, figures(nw, flo, rdiff, rload, ifs, ydac)
 
-    workers = max(1, min(len(corners), os.cpu_count() or 2))
+    workers = max(1, min(len(corners), kit.usable_cores()))
     with ThreadPoolExecutor(workers) as ex:
         return dict(ex.map(one, corners))
 

@@ -21,51 +21,12 @@ THESIS_T46 = [("ADS schematic", -0.640, 173.966, 52.285, 0.349),
               ("ADS Momentum", -0.746, 180.604, 56.668, 4.941)]
 
 
-SIZE_TURNS = (3, 4, 5, 6, 7)        # integer turns: both ports on the bottom edge (layout.py)
-SIZE_W = (6.0, 8.0, 10.0, 12.0)
-SIZE_S = (2.0, 2.5, 3.0)
-
-
 def size_spiral(L: float, f: float, max_d_out: float = MAX_D_OUT):
-    """Smallest-loss square spiral with Ls(f) >= L from our model (dutile.spiral.model):
-    for each (turns, w, s) the smallest d_out (1 um steps, bisection) that reaches L; the one
-    with the highest Q at f wins.  Used because dutile.spiral.design.size_for is not available
-    in this tree (see the report); integer turns only, so that both leads leave at the bottom."""
-    try:
-        from ..spiral import design as sd   # the spiral package's own sizing, when it exists
-        return sd.size_for(L, f, max_d_out=max_d_out)
-    except ImportError:
-        pass
-    from ..spiral import model as sm
-    from ..spiral.geometry import SpiralGeom
-
-    def ls(g):
-        return float(sm.figures(sm.pi_params(g, f), [f])["Ls"][0])
-
-    best = None
-    for turns in SIZE_TURNS:
-        for w in SIZE_W:
-            for s in SIZE_S:
-                lo, hi = 40, int(max_d_out)
-                try:
-                    if ls(SpiralGeom(hi, w, s, turns)) < L:
-                        continue
-                except ValueError:
-                    continue
-                while hi - lo > 1:
-                    mid = (lo + hi) // 2
-                    try:
-                        ok = ls(SpiralGeom(mid, w, s, turns)) >= L
-                    except ValueError:
-                        ok = False
-                    lo, hi = (lo, mid) if ok else (mid, hi)
-                g = SpiralGeom(hi, w, s, turns)
-                q = float(sm.figures(sm.pi_params(g, f), [f])["Q"][0])
-                if best is None or q > best[0]:
-                    best = (q, g)
-    if best is None:
-        raise ValueError(f"no spiral up to d_out {max_d_out:g} um reaches {L * 1e9:.2f} nH at {f / 1e9:g} GHz")
-    return best[1]
+    """The spiral package's own sizing (dutile.spiral.design.size_for): the best-Q square spiral
+    within 1 % of L at f, d_out <= max_d_out.  Its import failing is an error, never a fallback
+    to another sizing."""
+    from ..spiral import design as sd
+    return sd.size_for(L, f, max_d_out=max_d_out)
 
 
 def initial_params(flo: float, rload: float, name: str = "balun") -> tuple[BalunParams, dict]:
@@ -135,16 +96,23 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.2e-3, work: Pat
     p0, v = initial_params(flo, rload, name)
     rdiff = v["rdiff"]
     key = cache_key(p0, rload, ifs, ydac) + ("-pl" if post_layout else "")
-    work = Path(work) if work else _tmp()
-    before = bench.corner_sweep(sim_block(p0), flo, work / "before",
-                                ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False, ydac=ydac)
+    hit = None
     if cache is not None and Path(cache).exists():
         d = json.loads(Path(cache).read_text())
         if d.get("key") == key or (reuse_stale and d.get("flo") == flo and d.get("rload") == rload):
-            return {"params": params_from_json(d["params"], name), "stale": d.get("key") != key,
-                    "params_sch": params_from_json(d["params_sch"], name), "params0": p0,
-                    "values": v, "before": before, "overlay": d.get("overlay", []), "key": key,
-                    "cached": True, "ydac": ydac}
+            if post_layout and not isinstance(d.get("overlay"), list):
+                raise ValueError(f"balun cache {cache}: no 'overlay' list (post-layout values need "
+                                 "their extraction overlay)")
+            hit = d
+    work = Path(work) if work else _tmp()
+    before = bench.corner_sweep(sim_block(p0), flo, work / "before",
+                                ifs=ifs, rdiff=rdiff, rload=rload, touchstone=False, ydac=ydac)
+    if hit is not None:
+        d = hit
+        return {"params": params_from_json(d["params"], name), "stale": d.get("key") != key,
+                "params_sch": params_from_json(d["params_sch"], name), "params0": p0,
+                "values": v, "before": before, "overlay": d["overlay"] if post_layout else d.get("overlay", []),
+                "key": key, "cached": True, "ydac": ydac}
     p1, _ = optimize.recentre(p0, sim_block, rdiff, rload, ifs, work=work / "opt", maxiter=maxiter,
                               ydac=ydac)
     p2, ovl = p1, []
@@ -178,6 +146,23 @@ def params_json(p: BalunParams) -> dict:
             "devices": [{k: (v if k != "geom" else str(v)) for k, v in r.items()} for r in device_table(p)]}
 
 
+def worst_corner(figs: dict, key: str, sense: str, lim: float) -> tuple:
+    """(corner, value, margin) of the corner with the least margin (bench.margin: positive passes)
+    over figs {(cap, res): {key: value}}; ValueError (one line naming the corner and figure) when
+    there is no corner or a value is not a finite number (min() would skip a NaN that is not
+    first)."""
+    if not figs:
+        raise ValueError(f"balun corner table: no corner holds {key}")
+    ms = []
+    for c, f in figs.items():
+        v = f.get(key) if isinstance(f, dict) else None
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"balun corner table: {key} at {'-'.join(c)} is {v!r}, not a number")
+        ms.append((bench.margin(key, sense, lim, v), c, v))
+    m, c, v = min(ms, key=lambda t: t[0])
+    return c, v, m
+
+
 def corner_table(figs: dict, title: str = "") -> str:
     L = [f"### {title}".rstrip(), "",
          "| cap | res | imbalance (DAC) dB | phase err (DAC) deg | v(OUTP)/v(OUTN) | S22 (DAC) dB | Pout dBm | "
@@ -193,12 +178,11 @@ def corner_table(figs: dict, title: str = "") -> str:
     L.append("|---|---|---|---|---|---|---|")
     lb, lp = bench.load_limits("brief"), bench.load_limits("project")
     for sid, (key, sense, l) in lp.items():
-        worst = min(figs.items(), key=lambda kv: bench.margin(key, sense, l, kv[1][key]))
-        mp = bench.margin(key, sense, l, worst[1][key])
-        mb = bench.margin(key, sense, lb[sid][2], worst[1][key])
+        wc, wv, mp = worst_corner(figs, key, sense, l)
+        mb = bench.margin(key, sense, lb[sid][2], wv)
         fmt = {"absmax": "abs <= {:g}", "max": "<= {:g}", "min": ">= {:g}"}[sense]
-        L.append(f"| {sid} ({key}) | {fmt.format(lb[sid][2])} | {fmt.format(l)} | {worst[1][key]:+.2f} | "
-                 f"{'-'.join(worst[0])} | {mb:+.2f}{'' if mb >= 0 else ' FAIL'} | "
+        L.append(f"| {sid} ({key}) | {fmt.format(lb[sid][2])} | {fmt.format(l)} | {wv:+.2f} | "
+                 f"{'-'.join(wc)} | {mb:+.2f}{'' if mb >= 0 else ' FAIL'} | "
                  f"{mp:+.2f}{'' if mp >= 0 else ' FAIL'} |")
     return "\n".join(L) + "\n"
 

@@ -5,10 +5,11 @@ Definitions (docs/characterisation.md):
                     number of LO periods of the settled window (uniform resampling, 128/period)
   phase(code)     : angle of V1 minus the angle of the LO source's fundamental in the same window
   INL (best fit)  : amplitude(code) minus the least-squares straight line over all characterised
-                    codes (0..full), in LSB, LSB = slope of that line; reported max |INL|
+                    codes (0..full, at least three), in LSB, LSB = slope of that line; reported
+                    max |INL|
   DNL             : (A(k+1) - A(k)) / LSB - 1 over consecutive codes (only when every code is
                     characterised); reported max |DNL|
-  AM-PM           : max - min of phase over codes 1..full (code 0 has no carrier)
+  AM-PM           : max - min of phase over codes 1..full (code 0 has no carrier; at least two)
   HD2             : 20 log10 |V2/V1| at v(out)
 """
 from __future__ import annotations
@@ -96,37 +97,68 @@ def unwrap_deg(ph: np.ndarray) -> np.ndarray:
     return np.degrees(np.unwrap(np.radians(ph)))
 
 
+def extreme(values, sense: str, what: str) -> float:
+    """The greatest (sense "max") or the least (sense "min") of `values`: the reduction of every
+    judged or reported worst value here.  ValueError (one line naming `what`) when there is no
+    value or one is not a finite number (a NaN is never skipped)."""
+    if sense not in ("max", "min"):
+        raise ValueError(f"{what}: sense {sense!r} is neither max nor min")
+    v = [float(x) for x in values]
+    if not v:
+        raise ValueError(f"{what}: no value to reduce")
+    bad = [x for x in v if not math.isfinite(x)]
+    if bad:
+        raise ValueError(f"{what}: {len(bad)} of {len(v)} values not finite ({bad[0]})")
+    return max(v) if sense == "max" else min(v)
+
+
 def linearity(codes, amps) -> dict:
-    """Best-fit INL and DNL (LSB) of amplitude vs code."""
+    """Best-fit INL and DNL (LSB) of amplitude vs code.  At least three codes (through two a
+    straight line leaves no INL to judge) and finite amplitudes; ValueError (one line) otherwise."""
     c = np.asarray(codes, float)
     a = np.asarray(amps, float)
+    if len(c) < 3:
+        raise ValueError(f"linearity: {len(c)} code(s) characterised ({[int(x) for x in c]}), "
+                         "three needed for a best-fit INL")
+    if len(a) != len(c) or not np.all(np.isfinite(a)):
+        raise ValueError(f"linearity: amplitudes {list(a)} of codes {[int(x) for x in c]} not all finite")
     k = np.argsort(c)
     c, a = c[k], a[k]
     slope, icpt = np.polyfit(c, a, 1)
+    if not slope > 0:
+        raise ValueError(f"linearity: amplitude does not rise with code (best-fit slope {slope:.3g} V/code)")
     inl = (a - (slope * c + icpt)) / slope
     out = {"codes": c.astype(int).tolist(), "inl": inl.tolist(), "lsb_v": float(slope),
-           "offset_lsb": float(icpt / slope), "inl_max": float(np.max(np.abs(inl)))}
-    if len(c) > 1 and np.all(np.diff(c) == 1):
+           "offset_lsb": float(icpt / slope), "inl_max": extreme(np.abs(inl), "max", "INL")}
+    if np.all(np.diff(c) == 1):
         dnl = np.diff(a) / slope - 1
         out["dnl"] = dnl.tolist()
-        out["dnl_max"] = float(np.max(np.abs(dnl)))
+        out["dnl_max"] = extreme(np.abs(dnl), "max", "DNL")
     else:
         # codes subset: DNL between characterised neighbours is not a DNL; report the step
         # error per code step between characterised codes (equal to DNL for unit steps)
         steps = np.diff(a) / (slope * np.diff(c)) - 1
         out["dnl_step"] = steps.tolist()
-        out["dnl_max"] = float(np.max(np.abs(steps))) if len(steps) else 0.0
+        out["dnl_max"] = extreme(np.abs(steps), "max", "DNL step error")
         out["dnl_partial"] = True
     return out
 
 
 def ampm(codes, phases) -> float:
+    """Phase max - min (deg, unwrapped) over the non-zero codes; at least two of them and finite
+    phases (ValueError, one line): over one code it would be 0 by construction."""
     c = np.asarray(codes)
     p = np.asarray(phases, float)
     k = np.argsort(c)
     c, p = c[k], p[k]
-    p = unwrap_deg(p[c > 0])
-    return float(p.max() - p.min())
+    nz = c > 0
+    if int(nz.sum()) < 2:
+        raise ValueError(f"AM-PM: {int(nz.sum())} non-zero code(s) characterised "
+                         f"({[int(x) for x in c]}), two needed")
+    if not np.all(np.isfinite(p[nz])):
+        raise ValueError(f"AM-PM: phases {list(p[nz])} of codes {[int(x) for x in c[nz]]} not all finite")
+    p = unwrap_deg(p[nz])
+    return extreme(p, "max", "AM-PM") - extreme(p, "min", "AM-PM")
 
 
 # Post-layout phase benches (issue 14): their limits are the bench limits weight_phase and
@@ -175,8 +207,11 @@ def unary_drift(codes, phases, lsb: int) -> float:
     u = unary_codes(ph, lsb)
     if len(u) < 2:
         raise ValueError(f"unary drift: {len(u)} unary code(s) characterised, two needed")
-    p = unwrap_deg(np.array([ph[c] for c in u]))
-    return float(p.max() - p.min())
+    p = np.array([ph[c] for c in u])
+    if not np.all(np.isfinite(p)):
+        raise ValueError(f"unary drift: phases {list(p)} of codes {u} not all finite")
+    p = unwrap_deg(p)
+    return extreme(p, "max", "unary drift") - extreme(p, "min", "unary drift")
 
 
 def sp_figures(s22: np.ndarray, hp: np.ndarray, hn: np.ndarray, flo: float) -> dict:

@@ -43,7 +43,9 @@ writes <out>/postlayout.md (schematic beside extracted per corner, spec limits a
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
+import math
 import re
 import sys
 import time
@@ -90,8 +92,11 @@ def parse(text: str) -> dict:
             cells[t[1]] = cur
         elif k == ".ends":
             cur = None
-        elif cur is None or k.startswith("."):
-            continue
+        elif k.startswith("."):
+            if k != ".end":        # (.include, .option, .param ... would change what is simulated)
+                raise ValueError(f"postlayout: unexpected control line in extracted netlist: {ln[:60]}")
+        elif cur is None:
+            raise ValueError(f"postlayout: element outside any .subckt in extracted netlist: {ln[:60]}")
         elif k[0] == "x":
             i = next((j for j in range(1, len(t)) if "=" in t[j]), len(t))
             cur["x"].append((t[0], t[1:i - 1], t[i - 1], " ".join(t[i:])))
@@ -126,10 +131,19 @@ def _safe(node: str) -> str:
 
 
 # ----------------------------------------------------------------------------- graph match
+def _colour(obj) -> str:
+    """A stable colour id for a colour-refinement label: a digest of its repr (tuples of str,
+    int and float only), the same in every Python process (the built-in hash() of a str is
+    salted per process, PYTHONHASHSEED)."""
+    return hashlib.blake2b(repr(obj).encode(), digest_size=10).hexdigest()
+
+
 def match_devices(sch: list, ext: list, fixed: tuple = SW_PORTS) -> dict:
     """Map extracted MOS devices onto schematic devices.  sch / ext: [(name, d, g, s, b, model,
     w_um, l_um)].  Colour refinement on the bipartite device/net graph (source and drain
-    interchangeable), port nets fixed by name, ties broken by individualisation.
+    interchangeable), port nets fixed by name, ties broken by individualisation (the tied class
+    with the least colour id, its first device in list order; colour ids are stable digests,
+    _colour, so the pairing is the same in every process).
     Returns {ext name: sch name}; raises ValueError if the two are not the same circuit."""
     if len(sch) != len(ext):
         raise ValueError(f"switch match: {len(sch)} schematic vs {len(ext)} extracted devices")
@@ -149,9 +163,9 @@ def match_devices(sch: list, ext: list, fixed: tuple = SW_PORTS) -> dict:
         for _ in range(60):
             new = []
             for devs, nets, dcol, ncol in G:
-                dc = [hash((dcol[i], ncol[g], tuple(sorted((ncol[d], ncol[s]))), ncol[b]))
+                dc = [_colour((dcol[i], ncol[g], tuple(sorted((ncol[d], ncol[s]))), ncol[b]))
                       for i, (_, d, g, s, b, _, _, _) in enumerate(devs)]
-                nc = {x: hash((ncol[x], tuple(sorted((dc[i], r) for i, r in v)))) for x, v in nets.items()}
+                nc = {x: _colour((ncol[x], tuple(sorted((dc[i], r) for i, r in v)))) for x, v in nets.items()}
                 new.append((dc, nc))
             changed = False
             for k, (dc, nc) in enumerate(new):
@@ -175,7 +189,7 @@ def match_devices(sch: list, ext: list, fixed: tuple = SW_PORTS) -> dict:
         i, j = cs.index(c), ce.index(c)
         for k, idx in ((0, i), (1, j)):
             dcol = list(G[k][2])
-            dcol[idx] = hash((c, "pick"))
+            dcol[idx] = _colour((c, "pick"))
             G[k] = (G[k][0], G[k][1], dcol, G[k][3])
         refine()
     else:
@@ -403,7 +417,12 @@ def op_check(spec: DacSpec, text: str, run_dir: Path, code: int | None = None,
     if not f.exists():
         return {"ok": False}
     t = f.read_text().split()
-    i, vp, vn, vi = (float(x) for x in t[1:5])
+    try:
+        if len(t) < 5 or t[0] != "OP":
+            raise ValueError(f"{len(t)} field(s)")
+        i, vp, vn, vi = (float(x) for x in t[1:5])
+    except ValueError as e:
+        raise RuntimeError(f"postlayout: operating point {f} unreadable: {e}") from None
     return {"ok": True, "i_vdd": -i, "v": {"outp": vp, "outn": vn, "iref": vi}}
 
 
@@ -425,7 +444,9 @@ ROWS = [("pout_fs", "pout_fs", "Pout full code", "dBm", 2),
 def table(spec: DacSpec, sch: dict, ext: dict) -> tuple[str, bool]:
     from .. import spec as specmod
     lim = {r["id"]: r for r in specmod.load()}
-    corners = [c for c in ext["corners"] if c in sch["corners"]]
+    corners = list(ext["corners"])
+    if not corners:
+        raise RuntimeError("postlayout: the extracted run holds no corner to tabulate")
     L = ["| figure | unit | limit | corner | schematic | extracted | delta | margin (extracted) | |",
          "|---|---|---|---|---|---|---|---|---|"]
     ok = True
@@ -433,9 +454,15 @@ def table(spec: DacSpec, sch: dict, ext: dict) -> tuple[str, bool]:
         r = lim[fid]
         sense, lv = r["sense"], float(r["project_limit"])
         for c in corners:
-            a = sch["corners"][c]["summary"].get(key)
+            a = sch["corners"][c]["summary"].get(key) if c in sch["corners"] else None
             b = ext["corners"][c]["summary"].get(key)
-            if b is None:
+            if not isinstance(a, (int, float)) or isinstance(a, bool) or not math.isfinite(a):
+                a = None                   # the schematic column is reported, not judged
+            if b is None or isinstance(b, bool) or not isinstance(b, (int, float)) or not math.isfinite(b):
+                ok = False                 # not measured on the extracted view: never a pass
+                L.append(f"| {name} | {unit} | {'>=' if sense == 'min' else '<='} {lv:g} | {c} | "
+                         f"{'-' if a is None else f'{a:.{nd}f}'} | - | - | - | "
+                         f"FAIL ({'missing' if b is None else f'not a number: {b!r}'}) |")
                 continue
             mg = (b - lv) if sense == "min" else (lv - b)
             good = mg >= 0
@@ -450,8 +477,11 @@ def phase_table(spec: DacSpec, sch: dict, ext: dict, held: dict) -> tuple[str, b
     """Per corner: each binary cell's phase against one unary cell (bench limit weight_phase),
     the drift over the codes from one unary cell up (unary_drift) beside the same drift with the
     switch drains held at VDD (diagnosis), the code-0 output (LO feedthrough) and the LO periods
-    each view's codes ran before their window (settled benches)."""
+    each view's codes ran before their window (settled benches).  An extracted corner without
+    its weight phases or its unary drift (their codes not characterised) is FAIL (missing):
+    those bench limits are judged on the extracted view only."""
     from .. import spec as specmod
+    from . import post
     lw, ld = specmod.bench_limit("weight_phase"), specmod.bench_limit("unary_drift")
     L = ["| corner | view | binary cell phase vs unary cell (deg) | unary drift (deg) | drift, drains held (deg) "
          "| code 0 output (mV) | periods per code (min-max) |", "|---|---|---|---|---|---|---|"]
@@ -471,12 +501,19 @@ def phase_table(spec: DacSpec, sch: dict, ext: dict, held: dict) -> tuple[str, b
                     good = sm["weight_phase_worst"] <= lw
                     ok &= good
                     wtxt += f" {'PASS' if good else 'FAIL'} (<= {lw:g})"
+                else:
+                    ok = False
+                    wtxt += " FAIL (missing: codes " f"{post.weight_codes(spec.lsb)} not all characterised)"
                 if dr is not None:
                     ok &= dr <= ld
+                else:
+                    ok = False
             h = held.get(c, {}).get("unary_drift") if view == "extracted" else None
             dtxt = "-" if dr is None else f"{dr:.2f}"
             if dr is not None and view == "extracted":
                 dtxt += f" {'PASS' if dr <= ld else 'FAIL'} (<= {ld:g})"
+            elif view == "extracted":
+                dtxt += " FAIL (missing: fewer than two unary codes)"
             htxt = "-" if h is None else f"{h:.2f}"
             c0txt = "-" if code0 is None else f"{code0['amp'] * 1e3:.3f}"
             per = [f["settle"]["periods"] for f in d["codes"].values() if "settle" in f]
@@ -526,13 +563,13 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
     # the routed decoder's supply at transistor level (the spec row idd is the whole tile): the
     # same bench and numbers as the schematic characterisation's, added to both columns
     from .stage import decoder_supply
-    dec = decoder_supply(spec, ext, out, build_root, corners)
-    if dec is not None:
-        for n, d in sch["corners"].items():
-            sm = d["summary"]
-            if n in ext["corners"] and "idd_decoder" in ext["corners"][n]["summary"]:
-                sm["idd_decoder"] = ext["corners"][n]["summary"]["idd_decoder"]
-                sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
+    # (no routed decoder view: one line, FileNotFoundError; the tile row is never the array's alone)
+    decoder_supply(spec, ext, out, build_root, corners)
+    for n, d in sch["corners"].items():
+        sm = d["summary"]
+        if n in ext["corners"]:
+            sm["idd_decoder"] = ext["corners"][n]["summary"]["idd_decoder"]
+            sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
     # issue 14 diagnosis: the unary codes with the switch drains held at VDD (no output swing)
     from . import post
     hcodes = [c for c in post.unary_codes(codes, spec.lsb) if c in (2 ** spec.lsb, 2 ** (spec.bits - 1),
@@ -547,8 +584,8 @@ def run(spec: DacSpec, out: Path, build_root: Path, corners=None, codes=None, jo
     ptab, pok = phase_table(spec, sch, ext, held)
     ok &= pok
     from .. import spec as specmod
-    rows_m = [r for r in specmod.load() if r["id"] in sr["figures"]]
-    sc_ok, sc_text = specmod.check(rows_m, out / "results.json")
+    sc_ok, sc_text = specmod.check([r for r in specmod.load() if r["per"] == "corner"],
+                                   out / "results.json", corners=corners)
     md = [f"# Post-layout characterisation {spec.name} (dutile.characterise.postlayout)", "",
           f"Array: {gds} extracted by Magic (C only) -> {out / 'array_extracted.spice'}; "
           f"balun view: {ext['balun_view']}; codes {codes}; schematic column: {sch_src}.", "",

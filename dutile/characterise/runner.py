@@ -6,6 +6,10 @@ characterise(spec, work, corners, codes, mc_runs, mc_codes, ...) -> results dict
   corners.<corner>.sp.<code>.<lo> : S22 / in-situ balun figures (lo = hi | lo)
   corners.<corner>.summary       : pout_fs, idd_fs, idd_max, eff, inl, dnl, ampm, hd2 ...
   mc.runs[i]                      : per-run amplitude/phase per mc code, INL, DNL, AM-PM
+  partial, dropped                : whether this was a partial collect, and what it left out
+                                    (codes, MC runs, sp decks, corners; each named)
+A missing or unreadable output of any code, MC run or corner raises CollectError (one line naming
+the file) unless partial=True.
 """
 from __future__ import annotations
 
@@ -28,6 +32,38 @@ SHORT_CODES = (0, 1, 2, 3, 4, 8, 16, 32, 48, 63)
 MC_SEED0 = 1000
 
 
+class CollectError(RuntimeError):
+    """An output of the characterisation decks that is missing or cannot be read (no file, a
+    word where a number stands, a truncated table, a non-finite value), or a corner with too few
+    codes to judge; str() is one line naming the file or the corner."""
+
+
+class TileSupplyError(ValueError):
+    """The tile's supply row (idd) asked for a corner whose routed decoder supply was not
+    simulated; str() is one line."""
+
+
+def read_table(f: Path, what: str, ncols: int, min_rows: int = 2) -> np.ndarray:
+    """An ngspice wrdata table, checked: the file exists, every entry is a finite number, at least
+    `ncols` columns and `min_rows` rows.  CollectError (one line naming the file) otherwise."""
+    f = Path(f)
+    if not f.is_file():
+        raise CollectError(f"characterise: {f} missing ({what})")
+    import warnings
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")          # an empty file: caught by the row count below
+            a = kit.read_wrdata(f)
+    except ValueError as e:
+        raise CollectError(f"characterise: {f} unreadable ({what}): {str(e).splitlines()[0]}") from None
+    if a.shape[0] < min_rows or a.shape[1] < ncols:
+        raise CollectError(f"characterise: {f} holds {a.shape[0]} row(s) of {a.shape[1]} column(s), "
+                           f"at least {min_rows} of {ncols} expected ({what})")
+    if not np.all(np.isfinite(a)):
+        raise CollectError(f"characterise: {f} holds a value that is not a finite number ({what})")
+    return a
+
+
 class Unsettled(RuntimeError):
     """A code's transient did not settle within the count bound (benches.SETTLE_MAX periods):
     its figures are not judged; str() is one line naming the deck's output and the code."""
@@ -36,8 +72,11 @@ class Unsettled(RuntimeError):
 def settled_figures(spec: DacSpec, wave, code: int, where: str, name: str, t_start: float = 0.0) -> dict:
     """post.analyse_wave of one code's waveform, with its settle record ("settle"), once
     post.settle_check has found its last two windows agreeing; Unsettled otherwise."""
-    st = post.settle_check(wave, spec.flo, code, benches.WINDOW_PERIODS, benches.SETTLE_DB,
-                           benches.SETTLE_DEG, benches.settle_abs_tol(spec), t_start)
+    try:
+        st = post.settle_check(wave, spec.flo, code, benches.WINDOW_PERIODS, benches.SETTLE_DB,
+                               benches.SETTLE_DEG, benches.settle_abs_tol(spec), t_start)
+    except ValueError as e:               # too short a waveform, no carrier: nothing to judge
+        raise CollectError(f"characterise: {name}: code {code} ({where}): {e}") from None
     if not st["settled"]:
         raise Unsettled(f"{name}: code {code} ({where}) not settled in {st['periods']} LO periods "
                         f"(count bound {benches.SETTLE_MAX}): last two windows differ by "
@@ -80,7 +119,7 @@ def _put(work: Path, tag: str, deck: str) -> tuple[str, str]:
 
 
 def jobs_default() -> int:
-    return int(os.environ.get("DUTILE_JOBS", os.cpu_count() or 2))
+    return int(os.environ.get("DUTILE_JOBS", kit.usable_cores()))
 
 
 def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: int = 0,
@@ -90,18 +129,25 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
                  partial: bool = False) -> dict:
     """fresh=False keeps an existing work directory (decks are rewritten identically);
     run_prefix: run only the decks whose name starts with it ("" = all, None = none: collect
-    only); partial=True collects what finished (missing codes skipped, incomplete MC runs
-    dropped) -- the datasheet then says how many codes/runs it holds."""
+    only); partial=False (the default): a missing or unreadable output of any code, MC run, sp
+    deck or corner raises CollectError (one line naming it); partial=True collects what finished
+    and records what it left out in res["dropped"] (corner / code / MC run / sp deck, each named;
+    a corner with fewer than three codes is left out and recorded too) -- the datasheet lists it.
+    Monte Carlo codes: at least three, two of them non-zero (INL and AM-PM need them; ValueError
+    before any deck runs)."""
     work = Path(work)
     if fresh and work.exists():
         shutil.rmtree(work)
     kit.prepare_spice_rundir(work)
-    corners = list(corners or spec.corners)
+    corners = list(spec.corners if corners is None else corners)     # [] : the Monte Carlo alone
     full = 2 ** spec.bits - 1
     codes = sorted(set(codes if codes is not None else range(full + 1)))
     mc_codes = sorted(set(mc_codes if mc_codes is not None else short_codes(spec.bits)))
     sp_codes = list(sp_codes if sp_codes is not None else [2 ** (spec.bits - 1), full])
     jobs = jobs or jobs_default()
+    if mc_runs and (len(mc_codes) < 3 or sum(1 for c in mc_codes if c > 0) < 2):
+        raise ValueError(f"characterise: Monte Carlo codes {mc_codes}: at least three, two of them "
+                         "non-zero, are needed for INL and AM-PM")
     arr = an.generate(spec)
     (work / "array.sp").write_text(array_text if array_text is not None else arr.text)
     btxt, bsrc = benches.balun_view(spec, build_root)
@@ -155,55 +201,96 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
            "balun_view": bsrc, "corners": {}, "mc": {"runs": [], "corner": mcc.name, "codes": mc_codes},
            "timing": {"wall_s": round(wall, 1), "jobs": jobs, "cpu_s": round(sum(t for _, t in times), 1),
                       "decks": len(tasks)}}
+    res["partial"] = bool(partial)
+    dropped: dict = {"codes": [], "mc_runs": [], "sp": [], "corners": []}
+    res["dropped"] = dropped
     mc_raw: dict = {}
-    incomplete = set()
+    mc_missing: dict = {}
     for cname, run, ch, outs in tran_map:
         t_start = 0.0                  # a deck's codes follow one another in one transient
-        for code, o in zip(ch, outs):
+        where = f"{cname}{'' if run is None else f', MC run {run}'}"
+        for k, (code, o) in enumerate(zip(ch, outs)):
             f = work / o.rsplit("_c", 1)[0] / o
-            if partial and not f.exists():
-                incomplete.add(run)
+            if not f.is_file():
+                if not partial:
+                    raise CollectError(f"characterise: {f} missing ({where}, code {code}; "
+                                       f"its deck's log is in {f.parent})")
+                if run is None:        # this code and the ones after it in the same transient
+                    dropped["codes"] += [{"corner": cname, "code": int(c),
+                                          "file": str(work / oo.rsplit("_c", 1)[0] / oo)}
+                                         for c, oo in zip(ch[k:], outs[k:])]
+                else:
+                    mc_missing.setdefault(run, []).extend(
+                        (int(c), str(work / oo.rsplit("_c", 1)[0] / oo)) for c, oo in zip(ch[k:], outs[k:]))
                 break
-            wave = kit.read_wrdata(f)
-            fig = settled_figures(spec, wave, code, f"{cname}{'' if run is None else f', MC run {run}'}",
-                                  f.name, t_start)
+            wave = read_table(f, f"{where}, code {code}", 6)
+            fig = settled_figures(spec, wave, code, where, f.name, t_start)
             t_start = float(wave[-1, 0])
             if run is None:
                 res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["codes"][code] = fig
             else:
                 mc_raw.setdefault(run, {})[code] = fig
+    for run in sorted(mc_missing):
+        dropped["mc_runs"].append({"run": run, "seed": MC_SEED0 + run, "corner": mcc.name,
+                                   "missing_codes": sorted(c for c, _ in mc_missing[run]),
+                                   "outputs": [list(x) for x in mc_missing[run]]})
     for cname, code, lo, outs in sp_map:
         fs = [work / o.rsplit("_", 1)[0] / o for o in outs]
-        if partial and not all(f.exists() for f in fs):
+        miss = [f for f in fs if not f.is_file()]
+        if miss:
+            if not partial:
+                raise CollectError(f"characterise: {miss[0]} missing ({cname}, sp deck at code {code}, LO {lo})")
+            dropped["sp"].append({"corner": cname, "code": int(code), "lo": lo, "file": str(miss[0])})
             continue
-        s22, hp, hn = (np.loadtxt(f, ndmin=2) for f in fs)
-        res["corners"].setdefault(cname, {"codes": {}, "sp": {}})["sp"].setdefault(str(code), {})[lo] = post.sp_figures(s22, hp, hn, spec.flo)
+        if cname not in res["corners"]:    # (partial) a corner none of whose codes finished
+            continue
+        s22, hp, hn = (read_table(f, f"{cname}, sp at code {code}, LO {lo}", 3, 1) for f in fs)
+        res["corners"][cname]["sp"].setdefault(str(code), {})[lo] = post.sp_figures(s22, hp, hn, spec.flo)
+    for c in corners:
+        if c.name not in res["corners"]:
+            if not partial:
+                raise CollectError(f"characterise: corner {c.name}: no code collected ({work})")
+            dropped["corners"].append({"corner": c.name, "reason": "no code collected"})
+    for cname in list(res["corners"]):
+        n = len(res["corners"][cname]["codes"])
+        if n < 3:
+            cs = sorted(res["corners"][cname]["codes"])
+            if not partial:
+                raise CollectError(f"characterise: corner {cname} holds {n} code(s) {cs}; INL and "
+                                   "AM-PM need three")
+            dropped["corners"].append({"corner": cname, "reason": f"{n} code(s) collected {cs}, three needed"})
+            del res["corners"][cname]
     # the balun's own figures (ports at their design impedances; spec rows imbalance / phase
     # error) on the same view and cap/res corner, with the DAC's output admittance at its inputs
-    from ..balun import bench as bbench
-    from ..balun import design as bdesign
-    from . import yout
-    yd = yout.ydac_for_balun(spec, work / "yout")
-    rdiff = bdesign.hand_defaults()["rdiff"]
-    for c in corners:
-        if c.name in res["corners"]:
-            nw = bbench.run_sp(btxt, c.cap, c.res, spec.flo, work / f"balun_{c.name}")
-            res["corners"][c.name]["balun"] = bbench.figures(nw, spec.flo, rdiff, spec.rload, spec.ifs, yd)
-    res["ydac"] = [yd.real, yd.imag]
-    res["ydac_mutual"] = [yd.mutual.real, yd.mutual.imag]
-    for cname in list(res["corners"]):
-        if len(res["corners"][cname]["codes"]) < 3:      # (partial collect) too few codes
-            del res["corners"][cname]
-            continue
-        res["corners"][cname]["summary"] = summarise(spec, res["corners"][cname])
+    if res["corners"]:
+        from ..balun import bench as bbench
+        from ..balun import design as bdesign
+        from . import yout
+        yd = yout.ydac_for_balun(spec, work / "yout")
+        rdiff = bdesign.hand_defaults()["rdiff"]
+        for c in corners:
+            if c.name in res["corners"]:
+                nw = bbench.run_sp(btxt, c.cap, c.res, spec.flo, work / f"balun_{c.name}")
+                res["corners"][c.name]["balun"] = bbench.figures(nw, spec.flo, rdiff, spec.rload, spec.ifs, yd)
+        res["ydac"] = [yd.real, yd.imag]
+        res["ydac_mutual"] = [yd.mutual.real, yd.mutual.imag]
+    for cname in res["corners"]:
+        try:
+            res["corners"][cname]["summary"] = summarise(spec, res["corners"][cname])
+        except ValueError as e:
+            raise CollectError(f"characterise: corner {cname}: {e}") from None
     for run in sorted(mc_raw):
-        if run in incomplete:
+        if run in mc_missing:
             continue
         cs = sorted(mc_raw[run])
-        lin = post.linearity(cs, [mc_raw[run][c]["amp"] for c in cs])
+        try:
+            lin = post.linearity(cs, [mc_raw[run][c]["amp"] for c in cs])
+            am = post.ampm(cs, [mc_raw[run][c]["phase"] for c in cs])
+        except ValueError as e:
+            raise CollectError(f"characterise: MC run {run} (seed {MC_SEED0 + run}): {e}") from None
         res["mc"]["runs"].append({"run": run, "seed": MC_SEED0 + run, "inl": lin["inl_max"],
                                   "dnl": lin["dnl_max"], "dnl_partial": lin.get("dnl_partial", False),
-                                  "ampm": post.ampm(cs, [mc_raw[run][c]["phase"] for c in cs]),
+                                  "ampm": am,
                                   "amp": {c: mc_raw[run][c]["amp"] for c in cs},
                                   "phase": {c: mc_raw[run][c]["phase"] for c in cs},
                                   "inl_curve": lin["inl"]})
@@ -234,7 +321,8 @@ def held_drain(spec: DacSpec, work: Path, corners, codes, array_text: str | None
     res: dict = {}
     for cname, code, o in cmap:
         f = work / o.rsplit("_c", 1)[0] / o
-        fig = settled_figures(spec, kit.read_wrdata(f), code, f"{cname}, drains held", f.name)
+        fig = settled_figures(spec, read_table(f, f"{cname}, code {code}, drains held", 6), code,
+                              f"{cname}, drains held", f.name)
         res.setdefault(cname, {"phase": {}, "periods": {}})["phase"][code] = fig["phase"]
         res[cname]["periods"][code] = fig["settle"]["periods"]
     for cname, d in res.items():
@@ -244,6 +332,8 @@ def held_drain(spec: DacSpec, work: Path, corners, codes, array_text: str | None
 
 
 def summarise(spec: DacSpec, d: dict) -> dict:
+    """The figures of one corner over its codes (docs/characterisation.md); every worst value is
+    post.extreme's (a NaN or an empty set is a ValueError, never skipped)."""
     full = 2 ** spec.bits - 1
     cd = {int(k): v for k, v in d["codes"].items()}
     cs = sorted(cd)
@@ -251,8 +341,8 @@ def summarise(spec: DacSpec, d: dict) -> dict:
     s = {"n_codes": len(cs), "inl": lin["inl_max"], "dnl": lin["dnl_max"],
          "dnl_partial": lin.get("dnl_partial", False), "lsb_mv": lin["lsb_v"] * 1e3,
          "inl_curve": lin["inl"], "ampm": post.ampm(cs, [cd[c]["phase"] for c in cs]),
-         "idd_max": max(cd[c]["idd"] for c in cs) * 1e3,
-         "hd2_worst": max(cd[c]["hd2_dbc"] for c in cs if c > 0)}
+         "idd_max": post.extreme([cd[c]["idd"] for c in cs], "max", "supply current over codes") * 1e3,
+         "hd2_worst": post.extreme([cd[c]["hd2_dbc"] for c in cs if c > 0], "max", "HD2 over codes")}
     ph = [cd[c]["phase"] for c in cs]
     if all(c in cd for c in post.weight_codes(spec.lsb)):
         wp = post.weight_phases(cs, ph, spec.lsb)
@@ -267,10 +357,11 @@ def summarise(spec: DacSpec, d: dict) -> dict:
                  vmin_outp=f["vmin_p"], vmin_outn=f["vmin_n"])
     sp = d.get("sp", {})
     if sp:
-        s["s22_worst"] = max(v["s22_db"] for c in sp.values() for v in c.values())
+        vs = [v for c in sp.values() for v in c.values()]
+        s["s22_worst"] = post.extreme([v["s22_db"] for v in vs], "max", "S22 over sp decks")
         # in situ, under the DAC's current drive (common-mode rejection; reported)
-        s["imb_cd_worst"] = max(abs(v["imb_db"]) for c in sp.values() for v in c.values())
-        s["phase_err_cd_worst"] = max(abs(v["phase_err"]) for c in sp.values() for v in c.values())
+        s["imb_cd_worst"] = post.extreme([abs(v["imb_db"]) for v in vs], "max", "in-situ imbalance")
+        s["phase_err_cd_worst"] = post.extreme([abs(v["phase_err"]) for v in vs], "max", "in-situ phase error")
     b = d.get("balun")
     if b:
         s["imb_balun"], s["phase_err_balun"] = b["imb_db"], b["phase_err"]
@@ -278,8 +369,26 @@ def summarise(spec: DacSpec, d: dict) -> dict:
     return s
 
 
-def results_json(spec: DacSpec, res: dict) -> dict:
-    """The dutile.spec results format: figures.<id>.corners / mc."""
+def mc_stats(runs: list, fid: str) -> dict:
+    """The Monte Carlo block of one figure over the runs: n, mean, worst (the greatest: inl, dnl
+    and ampm are judged at most) and sigma when there are two runs or more (one run has none:
+    it is left out, never written as 0)."""
+    v = [r[fid] for r in runs]
+    worst = post.extreme(v, "max", f"Monte Carlo {fid}")
+    a = np.array(v, float)
+    out = {"n": len(v), "mean": float(a.mean()), "worst": worst}
+    if len(v) > 1:
+        out["sigma"] = float(a.std(ddof=1))
+    return out
+
+
+def results_json(spec: DacSpec, res: dict, array_only: bool = False) -> dict:
+    """The dutile.spec results format: figures.<id>.corners / mc.
+    The spec row idd is the whole tile's supply (idd_tile_max: the array, bias and balun plus
+    the routed decoder, characterise.stage.decoder_supply); a corner without it raises
+    TileSupplyError (one line) unless array_only=True, which writes the array's own maximum
+    under its own id, idd_array (no spec row: spec-check lists it as not judged), and the tile's
+    idd only for the corners that have it."""
     fig: dict = {}
 
     def put(fid, key, absval=False):
@@ -288,11 +397,17 @@ def results_json(spec: DacSpec, res: dict) -> dict:
             if v is not None:
                 fig.setdefault(fid, {"corners": {}})["corners"][cname] = abs(v) if absval else v
     put("pout_fs", "pout_fs")
-    # the whole tile: array + bias + balun, plus the routed decoder where its bench ran
+    # the whole tile: array + bias + balun + the routed decoder
     for cname, d in res["corners"].items():
-        v = d["summary"].get("idd_tile_max", d["summary"].get("idd_max"))
-        if v is not None:
-            fig.setdefault("idd", {"corners": {}})["corners"][cname] = v
+        sm = d["summary"]
+        if array_only:
+            fig.setdefault("idd_array", {"corners": {}})["corners"][cname] = sm["idd_max"]
+        if "idd_tile_max" in sm:
+            fig.setdefault("idd", {"corners": {}})["corners"][cname] = sm["idd_tile_max"]
+        elif not array_only:
+            raise TileSupplyError(f"characterise: corner {cname} has no tile supply (idd_tile_max): the "
+                                  "routed decoder's supply was not simulated (characterise.stage."
+                                  "decoder_supply); the array alone is idd_array, asked with array_only")
     put("inl", "inl")
     put("dnl", "dnl")
     put("ampm", "ampm")
@@ -303,11 +418,33 @@ def results_json(spec: DacSpec, res: dict) -> dict:
     runs = res["mc"]["runs"]
     if runs:
         for fid in ("inl", "dnl", "ampm"):
-            v = np.array([r[fid] for r in runs])
-            fig.setdefault(fid, {"corners": {}})["mc"] = {
-                "n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
-                "worst": float(v.max()), "corner": res["mc"]["corner"], "codes": len(res["mc"]["codes"])}
+            fig.setdefault(fid, {"corners": {}})["mc"] = dict(
+                mc_stats(runs, fid), corner=res["mc"]["corner"], codes=len(res["mc"]["codes"]))
+            dr = res.get("dropped", {}).get("mc_runs")
+            if dr:
+                fig[fid]["mc"]["dropped_runs"] = [r["run"] for r in dr]
     return {"figures": fig}
+
+
+def decoder_figures(rows: list) -> dict:
+    """The reduction of decoder_bench's rows ({"code", "amp", "idd_decoder", ...} per code): the
+    LSB of the best-fit line through the origin, each row's amplitude and error in LSB, the
+    greatest |error| and the greatest decoder supply (post.extreme: a NaN is an error)."""
+    if not rows:
+        raise ValueError("decoder bench: no code row to reduce")
+    cs = np.array([r["code"] for r in rows], float)
+    am = np.array([r["amp"] for r in rows], float)
+    if not np.all(np.isfinite(am)) or not np.dot(cs, cs) > 0:
+        raise ValueError(f"decoder bench: amplitudes {list(am)} at codes {list(cs)} cannot give an LSB")
+    lsb = float(np.dot(cs, am) / np.dot(cs, cs))            # line through the origin
+    if not lsb > 0:
+        raise ValueError(f"decoder bench: LSB {lsb:.3g} V from codes {list(cs)}: no signal")
+    for r in rows:
+        r["amp_lsb"] = r["amp"] / lsb
+        r["err_lsb"] = r["amp"] / lsb - r["code"]
+    return {"lsb_v": lsb,
+            "max_err_lsb": post.extreme([abs(r["err_lsb"]) for r in rows], "max", "decoder bench |error|"),
+            "idd_decoder_max": post.extreme([r["idd_decoder"] for r in rows], "max", "decoder supply")}
 
 
 def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | None = None,
@@ -326,7 +463,10 @@ def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | Non
     (work / "array.sp").write_text(arr.text)
     btxt, bsrc = benches.balun_view(spec, build_root)
     (work / "balun.sp").write_text(btxt)
-    dtxt, dname, dports = benches.decoder_spice(Path(cdl).read_text())
+    try:
+        dtxt, dname, dports = benches.decoder_spice(Path(cdl).read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        raise ValueError(f"characterise: routed decoder view {cdl} unreadable: {str(e).splitlines()[0]}") from None
     (work / "decoder.sp").write_text(dtxt)
     deck, meta = benches.decoder_deck(spec, arr, corner, codes, str((work / "array.sp").resolve()),
                                       str((work / "balun.sp").resolve()), str((work / "decoder.sp").resolve()),
@@ -334,7 +474,7 @@ def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | Non
     (work / "dec.sp").write_text(deck)
     t0 = time.time()
     kit.run_ngspice(work / "dec.sp", work)
-    a = kit.read_wrdata(work / meta["out"])
+    a = read_table(work / meta["out"], f"decoder bench at {corner.name}", 7)
     t = a[:, 0]
     rows = []
     for c, w0, w1 in meta["windows"]:
@@ -348,13 +488,6 @@ def decoder_bench(spec: DacSpec, work: Path, cdl: Path, corner: kit.Corner | Non
                      # the decoder's current over the last two whole CLK periods (its own rate)
                      "idd_decoder": float(-np.mean(np.interp(
                          np.linspace(w1 - 2 * PERIOD_NS * 1e-9, w1, 2000, endpoint=False), t, a[:, 6])))})
-    cs = np.array([r["code"] for r in rows], float)
-    am = np.array([r["amp"] for r in rows])
-    lsb = float(np.dot(cs, am) / np.dot(cs, cs))            # line through the origin
-    for r in rows:
-        r["amp_lsb"] = r["amp"] / lsb
-        r["err_lsb"] = r["amp"] / lsb - r["code"]
-    return {"corner": corner.name, "codes": codes, "rows": rows, "lsb_v": lsb, "balun_view": bsrc,
-            "decoder": str(cdl), "seconds": round(time.time() - t0, 1),
-            "max_err_lsb": float(max(abs(r["err_lsb"]) for r in rows)),
-            "idd_decoder_max": float(max(r["idd_decoder"] for r in rows))}
+    red = decoder_figures(rows)
+    return {"corner": corner.name, "codes": codes, "rows": rows, "balun_view": bsrc,
+            "decoder": str(cdl), "seconds": round(time.time() - t0, 1), **red}

@@ -8,6 +8,9 @@ datasheet.md (spec-check table + per-corner detail + MC table + Verilog-A check)
 the Verilog-A model and its OSDI.
 Environment for the build stage: DUTILE_CHAR_CODES=all|short (default short),
 DUTILE_CHAR_MC=<runs> (default 5), DUTILE_JOBS.
+The spec row idd is the whole tile's supply: the routed decoder's CDL (decoder stage) is needed;
+without it the stage fails with one line, unless --no-decoder asks for the array's own figure
+(idd_array; the idd row is then FAIL (missing) in the spec-check).
 """
 from __future__ import annotations
 
@@ -79,9 +82,8 @@ def plots(res: dict, out: Path) -> list[str]:
 
 def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | None = None) -> tuple[bool, str]:
     rows = specmod.load()
-    # figures this stage does not measure (area: layout) are checked elsewhere
-    rows_m = [r for r in rows if r["id"] in sr["figures"]]
-    ok, table = specmod.check(rows_m, _tmpjson(sr))
+    ok, table = specmod.check([r for r in rows if r["per"] == "corner"], _tmpjson(sr),
+                              corners=spec.corners)
     corners = list(res["corners"])
     L = [f"# Datasheet {spec.name}: {spec.bits} bits ({spec.msb} unary + {spec.lsb} binary), "
          f"iunit {spec.iunit * 1e6:.4g} uA, LO {spec.flo / 1e9:g} GHz, load {spec.rload:g} ohm", "",
@@ -90,13 +92,12 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | N
          "LO/LOB square waves (their drivers are not in the supply current). Definitions: "
          "docs/characterisation.md.", "",
          "## Against the specification (dutile spec-check)", "", table, "",
-         "Not measured here: tile area (layout, issue 6).", "",
+         "Not measured here: tile area (layout, issue 6).", ""] + _not_judged(res, sr, dec) + [
          "## Per corner", "", "| figure | unit | " + " | ".join(corners) + " |",
          "|---|---|" + "---|" * len(corners)]
     for key, name, unit in FIGS:
         vals = [res["corners"][c]["summary"].get(key) for c in corners]
         L.append(f"| {name} | {unit} | " + " | ".join("-" if v is None else f"{v:.4g}" for v in vals) + " |")
-    any_c = next(iter(res["corners"].values()))
     L += ["", "Codes characterised per corner: " + ", ".join(
         f"{c}: {len(d['codes'])} of {2 ** spec.bits} ({sorted(int(k) for k in d['codes'])})"
         for c, d in res["corners"].items()),
@@ -111,15 +112,17 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | N
         L.append("Monte Carlo runs: the same settling rule per code (every run's codes settled).")
     runs = res["mc"]["runs"]
     if runs:
+        from .runner import mc_stats
         L += ["", f"## Monte Carlo ({len(runs)} runs, {res['mc']['corner']} with mismatch libraries, "
               f"fixed seeds {runs[0]['seed']}..{runs[-1]['seed']}, codes {res['mc']['codes']})", "",
               "| run | seed | INL (LSB) | DNL/step (LSB) | AM-PM (deg) |", "|---|---|---|---|---|"]
         for r in runs:
             L.append(f"| {r['run']} | {r['seed']} | {r['inl']:.3f} | {r['dnl']:.3f} | {r['ampm']:.2f} |")
         for k in ("inl", "dnl", "ampm"):
-            v = np.array([r[k] for r in runs])
-            L.append(f"\n{k}: mean {v.mean():.3f}, sigma {v.std(ddof=1) if len(v) > 1 else 0:.3f}, "
-                     f"worst {v.max():.3f}, mean+3 sigma {v.mean() + 3 * (v.std(ddof=1) if len(v) > 1 else 0):.3f}")
+            m = mc_stats(runs, k)
+            L.append(f"\n{k}: mean {m['mean']:.3f}, " + (
+                f"sigma {m['sigma']:.3f}, worst {m['worst']:.3f}, mean+3 sigma {m['mean'] + 3 * m['sigma']:.3f}"
+                if "sigma" in m else f"worst {m['worst']:.3f} (one run: no sigma)"))
     if va:
         L += ["", "## Verilog-A model check (OpenVAF, ngspice pre_osdi)", "",
               f"max |d amplitude| {va['max_d_amp_db']:.4f} dB (limit 0.1), max |d phase| "
@@ -147,6 +150,34 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | N
     return ok, "\n".join(L)
 
 
+def _not_judged(res: dict, sr: dict, dec: dict | None) -> list[str]:
+    """Datasheet lines for what this run did not judge: a partial collect's dropped corners,
+    codes, MC runs and sp decks (runner.characterise partial=True), and an array-only supply."""
+    L = []
+    dr = res.get("dropped") or {}
+    if any(dr.get(k) for k in ("corners", "codes", "mc_runs", "sp")):
+        L += ["## Not collected (partial collect: these were left out, the figures do not cover them)", ""]
+        for c in dr.get("corners", []):
+            L.append(f"- corner {c['corner']}: {c['reason']}")
+        for c in dr.get("codes", []):
+            L.append(f"- corner {c['corner']}, code {c['code']}: no output ({c['file']})")
+        for r in dr.get("mc_runs", []):
+            L.append(f"- Monte Carlo run {r['run']} (seed {r['seed']}, {r['corner']}): codes "
+                     f"{r['missing_codes']} missing")
+        for c in dr.get("sp", []):
+            L.append(f"- corner {c['corner']}, S22 deck at code {c['code']} LO {c['lo']}: no output ({c['file']})")
+        L.append("")
+    if "idd_array" in sr["figures"]:
+        L += ["Tile supply (idd): the routed decoder's supply was not simulated in this run "
+              "(--no-decoder); the array, bias and balun alone are idd_array (not the spec row).", ""]
+    return L
+
+
+def dropped_any(res: dict) -> bool:
+    dr = res.get("dropped") or {}
+    return any(dr.get(k) for k in ("corners", "codes", "mc_runs", "sp"))
+
+
 def _tmpjson(sr: dict) -> Path:
     import tempfile
     f = Path(tempfile.mkstemp(suffix=".json", prefix="dutile_sr_")[1])
@@ -159,15 +190,21 @@ def decoder_supply(spec: DacSpec, res: dict, out: Path, build_root: Path | None 
     """The routed decoder at transistor level, one deck per corner of `res`: its supply current
     is part of the tile's (spec row idd: whole tile on 1.2 V).  Adds idd_decoder and
     idd_tile_max (= idd_max + idd_decoder) to each corner's summary; returns the tt entry (with
-    per_corner) or None when the decoder stage has not run."""
+    per_corner).  The decoder's CDL missing (decoder stage not run), or a corner of `res`
+    outside `corners`: FileNotFoundError / ValueError, one line."""
     root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
     from ..decoder.gen import DecoderSpec
     cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
-    if not cdl.exists():
-        return None
+    if not cdl.is_file():
+        raise FileNotFoundError(f"characterise: routed decoder view {cdl} missing: the tile supply row "
+                                "(idd) needs its supply (run `dutile build --stage decoder`)")
     from concurrent.futures import ThreadPoolExecutor
     cmap = {c.name: c for c in (corners or spec.corners)}
-    names = [n for n in res["corners"] if n in cmap]
+    names = list(res["corners"])
+    out_of = [n for n in names if n not in cmap]
+    if not names or out_of:
+        raise ValueError(f"characterise: decoder supply: corners {out_of or names} of the results "
+                         f"{'are not among ' + str(sorted(cmap)) if out_of else 'hold nothing to add to'}")
     with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
         decs = dict(zip(names, ex.map(lambda n: runner.decoder_bench(
             spec, Path(out) / f"work_decoder_{n}", cdl, corner=cmap[n], build_root=build_root), names)))
@@ -193,9 +230,12 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
                               mc_codes=runner.short_codes(spec.bits), jobs=jobs, build_root=build_root,
                               fresh=not collect and run_prefix == "", run_prefix=run_prefix,
                               partial=collect)
+    if not res["corners"]:
+        raise RuntimeError(f"characterise: no corner collected in {out / 'work'} "
+                           f"(left out: {[c['corner'] for c in res['dropped']['corners']]})")
     dec = decoder_supply(spec, res, out, build_root, corners) if decoder_bench else None
     (out / "results.json").write_text(json.dumps(res, indent=1, default=float))
-    sr = runner.results_json(spec, res)
+    sr = runner.results_json(spec, res, array_only=not decoder_bench)
     (out / "spec_results.json").write_text(json.dumps(sr, indent=1))
     va = None
     if va_check:
@@ -205,7 +245,9 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
     plots(res, out)
     ok, text = datasheet(spec, res, sr, va, dec)
     (out / "datasheet.md").write_text(text)
-    return {"spec_ok": ok, "datasheet": "datasheet.md", "timing": res["timing"]}
+    # a partial collect judges only what it holds: never a spec pass (the datasheet lists the rest)
+    return {"spec_ok": ok and not dropped_any(res), "datasheet": "datasheet.md", "timing": res["timing"],
+            "dropped": res["dropped"]}
 
 
 def stage(spec: DacSpec, out: Path) -> dict:
@@ -226,17 +268,21 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=None)
     ap.add_argument("--run-prefix", default="", help="rerun only decks starting with this (keeps work/)")
     ap.add_argument("--collect", action="store_true",
-                    help="run nothing; collect the finished decks of an existing work/ (partial)")
+                    help="run nothing; collect the finished decks of an existing work/ (partial: "
+                         "what is left out is listed in the datasheet and fails the spec-check)")
+    ap.add_argument("--no-decoder", action="store_true",
+                    help="no routed-decoder bench: the array's supply alone as idd_array; the tile "
+                         "row idd is then FAIL (missing)")
     a = ap.parse_args(argv)
     try:
         spec = make_spec(a.bits, a.msb, a.iunit, a.flo, corners=a.corners)
-    except ValueError as e:
-        print(f"error: {e}", file=sys.stderr)
+        codes = a.codes if a.codes in ("all", "short") else [int(x) for x in a.codes.split(",")]
+        out = Path(a.out or f"build/{spec.name}/characterise")
+        info = run(spec, out, codes=codes, mc=a.mc, jobs=a.jobs, collect=a.collect,
+                   run_prefix=None if a.collect else a.run_prefix, decoder_bench=not a.no_decoder)
+    except (ValueError, FileNotFoundError, RuntimeError, kit.KitError) as e:
+        print(f"error: {str(e).splitlines()[0] if str(e) else type(e).__name__}", file=sys.stderr)
         return 2
-    codes = a.codes if a.codes in ("all", "short") else [int(x) for x in a.codes.split(",")]
-    out = Path(a.out or f"build/{spec.name}/characterise")
-    info = run(spec, out, codes=codes, mc=a.mc, jobs=a.jobs, collect=a.collect,
-               run_prefix=None if a.collect else a.run_prefix)
     print((out / "datasheet.md").read_text())
     return 0 if info["spec_ok"] else 1
 

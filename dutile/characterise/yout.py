@@ -58,7 +58,7 @@ def measure(spec: DacSpec, work: Path | None = None, corners=None, codes=None,
 
 def kit_jobs() -> int:
     import os
-    return int(os.environ.get("DUTILE_JOBS", os.cpu_count() or 2))
+    return int(os.environ.get("DUTILE_JOBS", kit.usable_cores()))
 
 
 def average(entry: dict) -> complex:

@@ -20,6 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from ..signoff.magic import check_log
 from . import kitfiles
 from .gen import DecoderSpec, testbench, verilog
 from .kitfiles import LIB_CORNERS, sc  # noqa: F401  (sc: also used by dutile.array.lvs)
@@ -31,7 +32,7 @@ PERIOD_NS = 2.5          # sample clock: 400 MS/s amplitude words (docs/decoder.
 # wire RC is derived from the kit's LAYERS_RC over these (kitfiles.wire_rc)
 ROUTING_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
 # detailed-router threads: the flow shares its host with other runs, at most 2 cores each
-THREADS = min(2, os.cpu_count() or 1)
+THREADS = min(2, kit.usable_cores())
 
 
 def _fill(template: str, **kv) -> str:
@@ -87,11 +88,14 @@ def synth(spec: DecoderSpec, out: Path) -> dict:
     (out / "synth.ys").write_text(ys)
     env = dict(os.environ, TMPDIR="/tmp")
     _run(["yosys", "-q", "-s", "synth.ys"], out, "yosys.log", env=env)
-    stat = (out / "synth_stat.txt").read_text()
-    m = re.search(r"Chip area for (?:top )?module.*?:\s*([\d.]+)", stat)
-    cells = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", stat, re.M)
-    return {"synth_area_um2": float(m.group(1)) if m else None,
-            "synth_cells": int(cells.group(1)) if cells else None}
+    path = out / "synth_stat.txt"
+    stat = _text(path)
+    m = re.search(r"Chip area for (?:top )?module.*?:\s*(\S+)", stat)
+    cells = re.search(r"^\s*(\S+)\s+\S+\s+cells\s*$", stat, re.M)
+    if not m or not cells:
+        raise ReportError(f"decoder report {path}: no '{'Chip area' if not m else 'cells'}' line")
+    return {"synth_area_um2": _num(path, m.group(1), "chip area"),
+            "synth_cells": _int(path, cells.group(1), "cell count")}
 
 
 MAX_ONE_EDGE_MSB = 5     # outputs on one edge up to msb 5 (the array uses msb <= 5; larger: unverified)
@@ -137,25 +141,108 @@ def pnr_inputs(spec: DecoderSpec, out: Path) -> dict:
 def pnr(spec: DecoderSpec, out: Path) -> dict:
     out = Path(out).resolve()
     kit.require_tool("openroad")
-    util = UTIL
     pnr_inputs(spec, out)
-    log = _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log")
-    drc = (out / "route_drc.rpt")
-    nviol = 0
-    if drc.exists():
-        nviol = len(re.findall(r"violation type", drc.read_text(), re.I))
-    x0, y0, x1, y1, ninst = (out / "die.txt").read_text().split()
-    wns = float((out / "wns_setup.txt").read_text().split()[-1])
-    whs = float((out / "wns_hold.txt").read_text().split()[-1])
-    slack = {}
-    for c in LIB_CORNERS:
-        for kind in ("max", "min"):
-            vals = re.findall(r"^\S+\s+(-?[\d.]+)\s*$", (out / f"slack_{c}_{kind}.txt").read_text(), re.M)
-            slack[f"{c}_{'setup' if kind == 'max' else 'hold'}_ns"] = min(float(v) for v in vals)
-    ant = re.search(r"Found (\d+) net violations", log)
-    return {"die_um": [float(x1) - float(x0), float(y1) - float(y0)], "instances": int(ninst),
-            "route_drc": nviol, "antenna_nets": int(ant.group(1)) if ant else 0,
-            "wns_setup_ns": wns, "wns_hold_ns": whs, "slack_ns": slack, "utilisation": util}
+    for old in REPORTS + ("route_drc.rpt", "antenna.rpt"):
+        (out / old).unlink(missing_ok=True)
+    _run(["openroad", "-exit", "-no_init", "-no_splash", "pnr.tcl"], out, "openroad.log")
+    return {**read_reports(out), "utilisation": UTIL}
+
+
+class ReportError(RuntimeError):
+    """A decoder report is missing or cannot be read (one line naming the file)."""
+
+
+# the reports pnr.tcl writes (besides route_drc.rpt, which the detailed router writes, and the
+# log); slack_<corner>_<max|min>.txt per stdcell corner
+REPORTS = ("die.txt", "wns_setup.txt", "wns_hold.txt") + tuple(
+    f"slack_{c}_{k}.txt" for c in LIB_CORNERS for k in ("max", "min"))
+
+
+def _text(path: Path) -> str:
+    if not path.is_file():
+        raise ReportError(f"decoder report {path}: no such file")
+    return path.read_text(errors="replace")
+
+
+def _num(path: Path, word: str, what: str) -> float:
+    try:
+        v = float(word)
+    except ValueError:
+        raise ReportError(f"decoder report {path}: {what} {word!r} is not a number") from None
+    if v != v:
+        raise ReportError(f"decoder report {path}: {what} is NaN")
+    return v
+
+
+def _int(path: Path, word: str, what: str) -> int:
+    if not re.fullmatch(r"\d+", word):
+        raise ReportError(f"decoder report {path}: {what} {word!r} is not a count")
+    return int(word)
+
+
+def read_slack(path: Path) -> float:
+    """Worst (least) slack in an OpenROAD `report_checks -format slack_only` file: the
+    header 'Group Slack', a dashed rule, then one '<group> <slack>' line per path group."""
+    vals = []
+    for line in _text(path).splitlines():
+        f = line.split()
+        if not f or f == ["Group", "Slack"] or set(line.strip()) == {"-"}:
+            continue
+        if len(f) != 2:
+            raise ReportError(f"decoder report {path}: unreadable line {line.strip()!r}")
+        vals.append(_num(path, f[1], f"slack of group {f[0]}"))
+    if not vals:
+        raise ReportError(f"decoder report {path}: no slack line")
+    return min(vals)
+
+
+def read_reports(out: Path) -> dict:
+    """The figures of the OpenROAD run in `out`: die size and instance count (die.txt), route
+    DRC count (route_drc.rpt, with the log's last router count), antenna nets (the log's last
+    'Found N net violations'), worst setup / hold slack (wns_*.txt), the worst slack per
+    stdcell corner and kind (slack_*.txt) and the worst of those.  Raises ReportError, one line
+    naming the file, on a missing file, a missing line or a word where a number stands."""
+    out = Path(out)
+    log_path = out / "openroad.log"
+    log = _text(log_path)
+    # route DRC: the detailed router writes one 'violation type' block per violation (an empty
+    # file when there is none) and logs its count after each iteration
+    rpt = out / "route_drc.rpt"
+    text = _text(rpt)
+    nviol = len(re.findall(r"^\s*violation type", text, re.I | re.M))
+    if text.strip() and not nviol:
+        raise ReportError(f"decoder report {rpt}: no 'violation type' line in a non-empty report")
+    if "Complete detail routing" not in log:
+        raise ReportError(f"decoder report {log_path}: no 'Complete detail routing' line")
+    counts = re.findall(r"Number of violations = (\S+?)\.?\s*$", log, re.M)
+    if not counts:
+        raise ReportError(f"decoder report {log_path}: no 'Number of violations' line of the router")
+    last = _num(log_path, counts[-1], "the router's last violation count")
+    if (last == 0) != (nviol == 0):
+        raise ReportError(f"decoder report {rpt}: {nviol} violations, the router's last count {last:g} "
+                          f"in {log_path}")
+    ant = re.findall(r"Found (\S+) net violations", log)
+    if not ant:
+        raise ReportError(f"decoder report {log_path}: no 'Found N net violations' line (antenna check)")
+    antenna = _int(log_path, ant[-1], "antenna net violations")
+    die_path = out / "die.txt"
+    f = _text(die_path).split()
+    if len(f) != 5:
+        raise ReportError(f"decoder report {die_path}: {len(f)} fields, not 'x0 y0 x1 y1 instances'")
+    x0, y0, x1, y1 = (_num(die_path, v, k) for v, k in zip(f[:4], ("x0", "y0", "x1", "y1")))
+    ninst = _int(die_path, f[4], "instance count")
+    wns = {}
+    for kind, name in (("max", "wns_setup.txt"), ("min", "wns_hold.txt")):
+        p = out / name
+        m = re.fullmatch(rf"\s*worst slack {kind} (\S+)\s*", _text(p))
+        if not m:
+            raise ReportError(f"decoder report {p}: no single 'worst slack {kind} <ns>' line")
+        wns[kind] = _num(p, m.group(1), f"worst {kind} slack")
+    slack = {f"{c}_{'setup' if kind == 'max' else 'hold'}_ns": read_slack(out / f"slack_{c}_{kind}.txt")
+             for c in LIB_CORNERS for kind in ("max", "min")}
+    return {"die_um": [x1 - x0, y1 - y0], "instances": ninst, "route_drc": nviol,
+            "antenna_nets": antenna, "wns_setup_ns": wns["max"], "wns_hold_ns": wns["min"],
+            "slack_ns": slack, "worst_slack_ns": min(slack.values())}
 
 
 def merge_inputs() -> dict:
@@ -228,10 +315,12 @@ def simulate(spec: DecoderSpec, out: Path) -> dict:
            str(out / f"{spec.name}.v"), str(tb)]
     _run(cmd, out, "iverilog.log")
     log = _run(["vvp", "-n", "tb.vvp"], out, "vvp.log")
-    m = re.search(r"^PASS (\d+)", log, re.M)
+    m = re.search(r"^PASS (\S+)", log, re.M)
     fails = [l for l in log.splitlines() if l.startswith("FAIL")]
-    return {"sim_codes": int(m.group(1)) if m else 0, "sim_pass": bool(m) and not fails,
-            "sim_fail": fails[:3]}
+    if not m and not fails:
+        raise ReportError(f"decoder simulation {out / 'vvp.log'}: neither a PASS nor a FAIL line")
+    return {"sim_codes": _int(out / "vvp.log", m.group(1), "checked codes") if m else 0,
+            "sim_pass": bool(m) and not fails, "sim_fail": fails[:3]}
 
 
 def write_lef(spec: DecoderSpec, out: Path) -> dict:
@@ -240,11 +329,19 @@ def write_lef(spec: DecoderSpec, out: Path) -> dict:
     out = Path(out).resolve()
     tcl = _fill("lef.tcl.tmpl", GDS=out / f"{spec.name}.gds", TOP=spec.name, OUT=out)
     (out / "lef.tcl").write_text(tcl)
-    _run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "lef.tcl"], out, "magic_lef.log")
     lef = out / f"{spec.name}.lef"
-    if not lef.exists():
+    lef.unlink(missing_ok=True)          # an earlier run's LEF never stands in for this one
+    _run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "lef.tcl"], out, "magic_lef.log")
+    try:
+        check_log(out / "magic_lef.log", f"LEF of {spec.name}")
+    except RuntimeError:
+        lef.unlink(missing_ok=True)         # what a failed run wrote is not a view
+        raise
+    if not lef.is_file() or not lef.stat().st_size:
         raise RuntimeError(f"Magic wrote no LEF (log {out / 'magic_lef.log'})")
     pins = re.findall(r"^\s*PIN (\S+)", lef.read_text(), re.M)
+    if not pins:
+        raise RuntimeError(f"Magic wrote a LEF without a PIN: {lef}")
     return {"lef_pins": len(pins)}
 
 
@@ -283,6 +380,14 @@ def run(spec: DecoderSpec, out: Path, signoff: bool = True, mp: int = 1) -> Deco
         raise RuntimeError(f"{spec.name}: detailed route left {res.figures['route_drc']} violations")
     if not res.figures["sim_pass"]:
         raise RuntimeError(f"{spec.name}: gate-level simulation failed: {res.figures['sim_fail']}")
+    if res.figures["sim_codes"] != 2 ** (spec.msb + spec.lsb):
+        raise RuntimeError(f"{spec.name}: gate-level simulation checked {res.figures['sim_codes']} codes, "
+                           f"not all {2 ** (spec.msb + spec.lsb)}")
+    if res.figures["antenna_nets"]:
+        raise RuntimeError(f"{spec.name}: {res.figures['antenna_nets']} nets with antenna violations after repair")
+    if res.figures["worst_slack_ns"] < 0:
+        raise RuntimeError(f"{spec.name}: negative slack {res.figures['worst_slack_ns']} ns at the "
+                           f"{PERIOD_NS} ns sample clock ({res.figures['slack_ns']})")
     if signoff:
         t0 = time.time()
         d = run_drc(res.gds, spec.name, out / "drc", mp=mp)

@@ -8,7 +8,9 @@ redrawing to equal the GDS shapes (TopMetal2, TopMetal1, TopVia2 XOR empty: othe
 not a Dutile spiral and fails), recomputes Ls (Greenhouse) and Rs (at the model's frequency), and
 compares them with the Ls/Rs elements of the subcircuit of the same name in the simulation
 netlist.  A difference above 1 %, a spiral in the GDS without a subcircuit, or a Dutile spiral
-subcircuit without a spiral cell fails, naming the cell.
+subcircuit without a spiral cell fails, naming the cell.  A spiral subcircuit without its model
+frequency (f= on its `* dutile-spiral` line), or with a word where a number stands, raises
+ValueError, one line naming the netlist: Rs is never computed at an assumed frequency.
 """
 from __future__ import annotations
 
@@ -139,7 +141,10 @@ def recover(ly, cell) -> Found:
 def find_spirals(gds: Path) -> list[Found]:
     import klayout.db as db
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ValueError(f"geomcheck: {gds}: not a readable GDS ({str(e).splitlines()[0]})") from None
     L = _layers(ly)
     out = []
     for cell in ly.each_cell():
@@ -151,9 +156,23 @@ def find_spirals(gds: Path) -> list[Found]:
 _NUM = r"[-+0-9.eE]+"
 
 
+def _float(path: Path, cell: str, what: str, word: str) -> float:
+    try:
+        v = float(word)
+    except ValueError:
+        raise ValueError(f"geomcheck: {path}: spiral {cell}: {what} {word!r} is not a number") from None
+    if not v == v or v in (float("inf"), float("-inf")):
+        raise ValueError(f"geomcheck: {path}: spiral {cell}: {what} is {v}")
+    return v
+
+
 def read_netlist(path: Path) -> dict:
-    """{subckt name (lower): {'Ls','Rs','f','dutile': bool}} for every subckt with Ls/Rs elements."""
-    text = Path(path).read_text()
+    """{subckt name (lower): {'Ls','Rs','f','dutile': bool}} for every subckt with Ls/Rs elements.
+
+    'f' is the model frequency of the `* dutile-spiral name=... f=...` line (None for a
+    subcircuit without that line); a value that is not a number raises ValueError naming the file."""
+    path = Path(path)
+    text = path.read_text()
     out = {}
     meta = {m.group(1).lower(): m.group(2) for m in
             re.finditer(r"^\*\s*dutile-spiral\s+name=(\S+)\s+(.*)$", text, re.M)}
@@ -162,9 +181,11 @@ def read_netlist(path: Path) -> dict:
         ls = re.search(rf"^Ls\s+\S+\s+\S+\s+({_NUM})\s*$", body, re.M | re.I)
         rs = re.search(rf"^Rs\s+\S+\s+\S+\s+({_NUM})\s*$", body, re.M | re.I)
         if name in meta or (ls and rs):
-            fm = re.search(rf"\bf=({_NUM})", meta.get(name, ""))
-            out[name] = {"Ls": float(ls.group(1)) if ls else None, "Rs": float(rs.group(1)) if rs else None,
-                         "f": float(fm.group(1)) if fm else None, "dutile": name in meta}
+            fm = re.search(r"\bf=(\S+)", meta[name]) if name in meta else None
+            out[name] = {"Ls": _float(path, name, "Ls", ls.group(1)) if ls else None,
+                         "Rs": _float(path, name, "Rs", rs.group(1)) if rs else None,
+                         "f": _float(path, name, "model frequency f", fm.group(1)) if fm else None,
+                         "dutile": name in meta}
     return out
 
 
@@ -188,7 +209,11 @@ def check(gds: Path, netlist: Path) -> Report:
         if n is None or n["Ls"] is None or n["Rs"] is None:
             rep.rows.append(Row(f.cell, False, "spiral in GDS but no model subcircuit of the same name in the netlist", str(f.geom)))
             continue
-        fr = n["f"] if n["f"] else 2.5e9
+        if n["f"] is None or n["f"] <= 0:
+            got = "no f=" if n["f"] is None else f"f={n['f']:g}"
+            raise ValueError(f"geomcheck: {netlist}: spiral {f.cell} has no model frequency "
+                             f"({got} on a '* dutile-spiral name={f.cell}' line)")
+        fr = n["f"]
         Ls = model.greenhouse_L(f.geom)
         Rs = model.series_R(f.geom, fr)
         eL, eR = abs(n["Ls"] / Ls - 1), abs(n["Rs"] / Rs - 1)

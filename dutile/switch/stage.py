@@ -44,6 +44,45 @@ def _signoff(p: SwitchParams, out: Path) -> dict:
             "lvs_match": lvs.match, "lvs": lvs.summary()}
 
 
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def worst_margin(corners: list, margins: list) -> tuple[float | None, str | None]:
+    """(least margin, None) over the corners, or (None, corner) naming the first corner whose
+    margin is not a finite number (a NaN anywhere fails the row; Python's min() would skip one
+    that is not first)."""
+    if not margins:
+        return None, "no corner"
+    for c, m in zip(corners, margins):
+        if not _finite(m):
+            return None, c
+    return min(margins), None
+
+
+def worst_phase_diff(corners: list, a: list, b: list) -> tuple[float | None, str | None]:
+    """(greatest |a - b| over the corners, None), or (None, corner) naming the first corner where
+    a phase is not a finite number."""
+    if not corners:
+        return None, "no corner"
+    d = []
+    for c, x, y in zip(corners, a, b):
+        if not (_finite(x) and _finite(y)):
+            return None, c
+        d.append(abs(x - y))
+    return max(d), None
+
+
+def spread(corners: list, vals: list) -> tuple[float | None, str | None]:
+    """(max - min over the corners, None), or (None, corner) naming the first non-finite one."""
+    if not vals:
+        return None, "no corner"
+    for c, v in zip(corners, vals):
+        if not _finite(v):
+            return None, c
+    return max(vals) - min(vals), None
+
+
 def _fmt(x, unit="", k=1.0, nd=3):
     if x is None or (isinstance(x, float) and math.isnan(x)):
         return "n/a"
@@ -118,13 +157,14 @@ def datasheet(spec, cells, bench_cells, table, sh, info) -> str:
 
     def row(p, name, target, key, fn_val, fn_margin, unit="", k=1.0, nd=3):
         vals = [fn_val(table[(p.name, c)]) for c in cn]
-        margins = [fn_margin(v) for v in vals]
-        wm = min(margins)
         if target.startswith("info"):
             L.append(f"| {p.name} | {name} | {target} | " + " | ".join(_fmt(v, unit, k, nd) for v in vals) + " | | |")
             return
+        margins = [fn_margin(v) if _finite(v) else math.nan for v in vals]
+        wm, bad = worst_margin(cn, margins)
         L.append(f"| {p.name} | {name} | {target} | " + " | ".join(_fmt(v, unit, k, nd) for v in vals)
-                 + f" | {_fmt(wm, unit, k, nd)} | {'pass' if wm >= 0 else 'FAIL'} |")
+                 + (f" | {_fmt(wm, unit, k, nd)} | {'pass' if wm >= 0 else 'FAIL'} |" if bad is None
+                    else f" | not a number at {bad} | FAIL |"))
 
     for p in bench_cells:
         row(p, "fundamental/side / (2/pi) I_tail", f"1 +- {FUND_TOL:g}", None, lambda r: r["fund_ratio_act"],
@@ -149,17 +189,27 @@ def datasheet(spec, cells, bench_cells, table, sh, info) -> str:
     # spreads
     L += ["", "## Delay spread and weight matching", "", "| figure | target | value | margin | verdict |", "|---|---|---|---|---|"]
     for p in bench_cells:
-        d = [table[(p.name, c)]["delay"] for c in cn]
-        sp = (max(d) - min(d)) / T * 360
-        L.append(f"| {p.name}: enable delay spread over corners | <= {SPREAD_DEG_MAX:g} deg | {sp:.3g} deg ({(max(d) - min(d)) * 1e12:.3g} ps) | "
-                 f"{SPREAD_DEG_MAX - sp:.3g} deg | {'pass' if sp <= SPREAD_DEG_MAX else 'FAIL'} |")
-        ds = [table[(p.name, c)]["delay_ss"] for c in cn]
-        L.append(f"| {p.name}: steady delay spread over corners | info | {(max(ds) - min(ds)) / T * 360:.3g} deg | | |")
+        dd, bad = spread(cn, [table[(p.name, c)]["delay"] for c in cn])
+        if bad is None:
+            sp = dd / T * 360
+            L.append(f"| {p.name}: enable delay spread over corners | <= {SPREAD_DEG_MAX:g} deg | {sp:.3g} deg ({dd * 1e12:.3g} ps) | "
+                     f"{SPREAD_DEG_MAX - sp:.3g} deg | {'pass' if sp <= SPREAD_DEG_MAX else 'FAIL'} |")
+        else:
+            L.append(f"| {p.name}: enable delay spread over corners | <= {SPREAD_DEG_MAX:g} deg | "
+                     f"delay not a number at {bad} | | FAIL |")
+        ds, bad = spread(cn, [table[(p.name, c)]["delay_ss"] for c in cn])
+        L.append(f"| {p.name}: steady delay spread over corners | info | "
+                 f"{f'{ds / T * 360:.3g} deg' if bad is None else f'not a number at {bad}'} | | |")
     if len(bench_cells) > 1:
         a, b = bench_cells
-        dph = max(abs(table[(a.name, c)]["phase_deg"] - table[(b.name, c)]["phase_deg"]) for c in cn)
-        L.append(f"| phase weight 1 vs weight {b.weight} (worst corner) | <= {PHASE_W_MAX:g} deg | {dph:.3g} deg | "
-                 f"{PHASE_W_MAX - dph:.3g} deg | {'pass' if dph <= PHASE_W_MAX else 'FAIL'} |")
+        dph, bad = worst_phase_diff(cn, [table[(a.name, c)]["phase_deg"] for c in cn],
+                                    [table[(b.name, c)]["phase_deg"] for c in cn])
+        if bad is None:
+            L.append(f"| phase weight 1 vs weight {b.weight} (worst corner) | <= {PHASE_W_MAX:g} deg | {dph:.3g} deg | "
+                     f"{PHASE_W_MAX - dph:.3g} deg | {'pass' if dph <= PHASE_W_MAX else 'FAIL'} |")
+        else:
+            L.append(f"| phase weight 1 vs weight {b.weight} (worst corner) | <= {PHASE_W_MAX:g} deg | "
+                     f"phase not a number at {bad} | | FAIL |")
         for c in cn:
             d1 = table[(a.name, c)]["delay"] - table[(a.name, c)]["delay_ss"]
             d2 = table[(b.name, c)]["delay"] - table[(b.name, c)]["delay_ss"]
@@ -174,11 +224,13 @@ def datasheet(spec, cells, bench_cells, table, sh, info) -> str:
     # binary cells other than weight 1 and 2^lsb are estimated by linear interpolation in weight
     est = spec.n_unary * iu + sum(i1 + (iu - i1) * (2 ** k - 1) / max(1, spec.unary_weight - 1) for k in range(n_bin))
     tot = est + spec.ifs
+    from .. import spec as specmod
+    lim = float(specmod.by_id()["idd"]["project_limit"]) * 1e-3      # mA in spec/spec.yaml
     L += [f"- latch+drivers: {spec.n_unary} unary x {iu * 1e6:.3g} uA + {n_bin} binary cells "
           f"(weight 1 measured {i1 * 1e6:.3g} uA, others interpolated) = {est * 1e3:.3g} mA",
           f"- plus I_FS {spec.ifs * 1e3:.3g} mA (code independent: dumped when disabled) = {tot * 1e3:.3g} mA "
-          f"against the 6 mA spec limit (LO distribution buffers not included): margin {(6e-3 - tot) * 1e3:.3g} mA "
-          f"-> {'pass' if tot <= 6e-3 else 'FAIL'}", ""]
+          f"against the {lim * 1e3:g} mA spec limit (LO distribution buffers not included): margin {(lim - tot) * 1e3:.3g} mA "
+          f"-> {'pass' if tot <= lim else 'FAIL'}", ""]
     if sh:
         L += ["## Latch setup / hold against the LO (weight " f"{pu.weight} cell)", "",
               "EN edge swept by bisection (2.5 ps) against the LO rise at which the cell changes state; good = output "

@@ -30,24 +30,64 @@ def characterise(sz: dict, corners, mc_n: int = 60, mc_seed: int = 5, keep: Path
     return res
 
 
+def _num(x, what: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ValueError(f"unitcell datasheet: {what} is {x!r}, not a finite number")
+    return float(x)
+
+
+def current_error(per_corner: dict, iu: float, what: str) -> tuple[dict, float]:
+    """{corner: (least, greatest) current} over the supplies of each corner, and the greatest
+    relative error |I / iu - 1| over every corner and supply.  per_corner: {corner: {supply: A}}.
+    ValueError (one line) on an empty set or a value that is not a finite number."""
+    if not per_corner:
+        raise ValueError(f"unitcell datasheet: {what}: no corner")
+    span, errs = {}, []
+    for c, d in per_corner.items():
+        if not d:
+            raise ValueError(f"unitcell datasheet: {what} at {c}: no supply point")
+        v = [_num(x, f"{what} at {c}, supply {k}") for k, x in d.items()]
+        span[c] = (min(v), max(v))
+        errs += [abs(x / iu - 1) for x in v]
+    return span, max(errs)
+
+
+def corner_extreme(per_corner: dict, sense: str, what: str) -> float:
+    """The greatest (sense "max") or least ("min") value over the corners; ValueError (one line)
+    on an empty set or a value that is not a finite number (never skipped)."""
+    if not per_corner:
+        raise ValueError(f"unitcell datasheet: {what}: no corner")
+    v = [_num(x, f"{what} at {c}") for c, x in per_corner.items()]
+    if sense == "max":
+        return max(v)
+    if sense == "min":
+        return min(v)
+    raise ValueError(f"unitcell datasheet: sense {sense!r} is neither max nor min")
+
+
 def _fmt(x, unit, k=1.0, nd=3):
     return f"{x / k:.{nd}g} {unit}"
 
 
 def hand_targets(root: Path) -> dict:
     """Targets from the hand stage's output (root/hand/hand.json) when it ran: the switch tail
-    voltage at ss (compliance limit) and the hand analysis's unit sigma."""
+    voltage at ss (compliance limit) and the hand analysis's unit sigma; without that file, the
+    default size's values (benches.V_TAIL_SS, docs/hand-analysis.md) and "src" says so.  A
+    hand.json without its headroom ss row or its matching sigma_u is a ValueError (one line)."""
     f = Path(root) / "hand" / "hand.json"
     out = {"v_tail_ss": benches.V_TAIL_SS, "src": "docs/hand-analysis.md (default size)"}
     if f.exists():
-        h = json.loads(f.read_text())
-        for r in h.get("headroom", []):
-            if r.get("mos") == "ss":
-                out["v_tail_ss"] = float(r["vs"])
-                out["src"] = "hand.json of this build"
-        m = h.get("matching", {})
-        if "sigma_u" in m:
-            out["sigma_hand"] = float(m["sigma_u"])
+        try:
+            h = json.loads(f.read_text())
+            ss = [r for r in h["headroom"] if r["mos"] == "ss"]
+            if len(ss) != 1:
+                raise ValueError(f"{len(ss)} ss rows in 'headroom'")
+            out["v_tail_ss"] = _num(ss[0]["vs"], "hand.json headroom ss vs")
+            out["sigma_hand"] = _num(h["matching"]["sigma_u"], "hand.json matching sigma_u")
+        except (ValueError, KeyError, TypeError) as e:
+            what = f"no {e}" if isinstance(e, KeyError) else str(e).splitlines()[0]
+            raise ValueError(f"unitcell: hand analysis {f} unreadable: {what}") from None
+        out["src"] = "hand.json of this build"
     return out
 
 
@@ -62,34 +102,31 @@ def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int, hand: dict | Non
         rows.append({"figure": fig, "target": target, "values": vals, "margin": margin, "pass": ok})
 
     # current at D = VDD over supply, per corner
-    vals, worst = {}, 0.0
-    for c, r in ch["corners"].items():
-        lo, hi = min(r["i_vdd"].values()), max(r["i_vdd"].values())
-        vals[c] = f"{lo * 1e6:.2f}..{hi * 1e6:.2f} uA"
-        worst = max(worst, abs(lo / iu - 1), abs(hi / iu - 1))
+    span, worst = current_error({c: r["i_vdd"] for c, r in ch["corners"].items()}, iu, "I at D = VDD")
+    vals = {c: f"{lo * 1e6:.2f}..{hi * 1e6:.2f} uA" for c, (lo, hi) in span.items()}
     row(f"I unit, D = VDD, VDD {benches.SUPPLIES[0]}..{benches.SUPPLIES[-1]} V",
         f"{iu * 1e6:.2f} uA +-{I_TOL * 100:.0f} %", vals, f"{(I_TOL - worst) * 100:+.1f} %-pt", worst <= I_TOL)
-    vals, worst = {}, 0.0
-    for c, r in ch["corners"].items():
-        lo = min(r["i_lo"].values())
-        vals[c] = f"{lo * 1e6:.2f} uA"
-        worst = max(worst, abs(lo / iu - 1))
+    # the least current at the swing bottom per corner, judged by its error (as before: the
+    # least, which the swing bottom's compliance lowers)
+    span, _ = current_error({c: r["i_lo"] for c, r in ch["corners"].items()}, iu, "I at the swing bottom")
+    vals = {c: f"{lo * 1e6:.2f} uA" for c, (lo, _) in span.items()}
+    worst = corner_extreme({c: abs(lo / iu - 1) for c, (lo, _) in span.items()}, "max", "I error at the swing bottom")
     row(f"I unit, D = VDD - {benches.SWING} V (swing bottom)", f"{iu * 1e6:.2f} uA +-{I_TOL * 100:.0f} %",
         vals, f"{(I_TOL - worst) * 100:+.1f} %-pt", worst <= I_TOL)
     comp = {c: r["compliance"] for c, r in ch["corners"].items()}
-    w = max(comp.values())
+    w = corner_extreme(comp, "max", "compliance")
     row("compliance (1 % below saturated line)",
         f"<= {cmax:.3f} V (switch tail at ss {hand['v_tail_ss']:.3f} V - 30 mV; {hand['src']})",
         {c: f"{v:.3f} V" for c, v in comp.items()}, f"{cmax - w:+.3f} V", w <= cmax)
     vx = {c: r["vx"] for c, r in ch["corners"].items()}
+    vlo, vhi = corner_extreme(vx, "min", "VX"), corner_extreme(vx, "max", "VX")
     row("source drain VX (D = VDD)", "0.25..0.35 V", {c: f"{v:.3f} V" for c, v in vx.items()},
-        f"{min(min(vx.values()) - 0.25, 0.35 - max(vx.values())):+.3f} V",
-        all(0.25 <= v <= 0.35 for v in vx.values()))
+        f"{min(vlo - 0.25, 0.35 - vhi):+.3f} V", 0.25 <= vlo and vhi <= 0.35)
     rt = rout_target(bits)
     ro = {c: r["rout_dc"] for c, r in ch["corners"].items()}
+    rmin = corner_extreme(ro, "min", "Rout DC")
     row(f"Rout DC at D = 1.2 V (INL <= {INL_ROUT_BUDGET} LSB s.e.)", f">= {rt / 1e3:.0f} kohm",
-        {c: f"{v / 1e3:.0f} kohm" for c, v in ro.items()}, f"x{min(ro.values()) / rt:.2f}",
-        min(ro.values()) >= rt)
+        {c: f"{v / 1e3:.0f} kohm" for c, v in ro.items()}, f"x{rmin / rt:.2f}", rmin >= rt)
     row(f"Rout at {benches.FLO / 1e9:g} GHz", "info (switch/array)",
         {c: f"{r['rout_flo'] / 1e3:.1f} kohm" for c, r in ch["corners"].items()}, "-", True)
     row(f"Cout at {benches.FLO / 1e9:g} GHz", "info (switch/array)",
