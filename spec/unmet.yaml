@@ -1,5 +1,5 @@
-# The unmet list: every figure of the brief not yet met and everything of the brief not yet
-# built.  One row each; the limit is read from spec/spec.yaml by `figure` (never restated here).
+# The unmet list: every figure of the specification not yet met and everything the project
+# owes not yet built.  One row each; the limit is read from spec/spec.yaml by `figure` (never restated here).
 # `dutile unmet` prints it, `make test` prints it after the CI summary, `make release` refuses
 # while a row is held that is not out of reach (out_of_reach: true needs three attempts and an
 # analysis paragraph).  A test of a listed figure is an expected failure only through this list
@@ -262,6 +262,7 @@ rows:
     figure: not built
     corner: "-"
     issue: 18
+    note: "the spec rows are built (tests/test_spec.py: every row just past, at and inside its limit, one corner past or missing while the rest pass; issue 23); DRC rule kinds, LVS sizes and the geometry check's tolerance are not"
     best: {value: null, commit: c87302b, date: 2026-12-17}
     attempts: []
     out_of_reach: false

@@ -105,6 +105,24 @@ or the build stage `characterise` (DUTILE_CHAR_CODES=short|all, DUTILE_CHAR_MC, 
 Outputs: results.json, spec_results.json (the `dutile spec-check` format), datasheet.md,
 amp_phase.png, inl.png, s22.png, veriloga/<model>.va/.osdi.
 
+What the stage refuses (issue 23; docs/gates.md lists every gate):
+* The spec row idd is the whole tile: the routed decoder's CDL (build/<size>/decoder) is needed,
+  and without it the stage stops with one line.  `--no-decoder` runs without it: the array, bias
+  and balun alone are reported as `idd_array`, and the idd row shows FAIL (missing).
+* A code, Monte Carlo run, S22 deck or corner whose output is missing or unreadable stops the
+  collect with one line naming the file.  `--collect` (partial collect of an interrupted run)
+  keeps what finished, records what it left out in results.json (`dropped`) and lists it in the
+  datasheet; a partial collect is never a spec pass.
+* AM-PM needs two non-zero codes and the linearity three codes (each a one-line error); the
+  Monte Carlo codes are checked before any deck runs.
+* The datasheet's spec-check holds every row at every corner of the size's set and the INL/DNL
+  rows with their Monte Carlo block (worst run and mean + 3 sigma).
+
+The CI Monte Carlo (tests/test_characterise.py): 3 fixed-seed runs (seeds 1000-1002) at tt on
+codes 0 1 3 4 31 32 63 (the binary carry 3 -> 4 and the MSB step 31 -> 32 are unit steps, so DNL is
+judged there), and a planted 0.85-width MSB cell (tests/faults/msb_cell_mismatch.patch) that one
+Monte Carlo run on the same codes must report past the DNL limit.
+
 Cost (before the settled benches): one code at one corner was ~40-55 CPU-seconds of ngspice
 (12 LO periods, ~1000 MOS).  With the settled benches (issue 14) the schematic codes run 14-38
 periods (make at 0bf86dd, build/n6m4/characterise/datasheet.md: 14 at code 48 to 38 at code

@@ -1,0 +1,35 @@
+# Gates: what each one does when it cannot judge (issue 23)
+
+Every gate of the project reads an input (a results file, a tool report, a simulation output)
+and gives a verdict.  A gate that cannot judge - its input missing, truncated, renamed, a word
+where a number stands, a NaN, a tool that crashed or gave no verdict - stops with one line naming
+the file and what is missing (the CLI exits 2; exit 1 stays a FAIL of a judged figure).  It never
+reads as a pass, a zero or a skip.  Each worst / least / greatest value that is judged or reported
+is taken by one function with a test on unequal inputs in both orders.
+
+| gate | code | refuses (one line) | tests |
+|---|---|---|---|
+| spec-check | dutile/spec.py `check(rows, results, corners)`, `dutile spec-check --corners SET` | a row without a value at a corner of the set asked for (`per: corner`), the area row without its `layout` value, an INL/DNL row without its Monte Carlo block (`monte_carlo: true`: n, mean, sigma, worst; the worst run and mean + 3 sigma both judged), a negative value on a magnitude row (imbalance, phase error, INL, DNL, AM-PM), a NaN or a word, a malformed table row | tests/test_spec.py (every row just past / at / inside its limit; one corner past while the rest pass; one corner missing; the two results files of the issue, tests/cases/results_tt_only.yaml and results_signed_balun.yaml) |
+| unmet list | dutile/unmet.py `load` | no `rows` key, `rows:` null, not a list (only `rows: []` is empty) | tests/test_unmet.py `test_cli_garbled_list_one_line`, `test_cli_missing_list_one_line` |
+| kit DRC | dutile/signoff/drc.py `count_lyrdb`, `read_run` | a report without `<items>` or `<categories>`, not XML, truncated, of another cell; a runner exit code that disagrees with its verdict line; a rule table that raised (the kit runner with `--mp` logs `<table> generated an exception` and still logs Passed) or did not reach its deck's end line | tests/test_gates_readers.py `test_drc_*` on real kit outputs (tests/fixtures/gates/drc) and garbled copies |
+| kit LVS | dutile/signoff/lvs.py `verdict` | no log, an empty log, neither or both verdict lines, a runner exit code not 0 (the kit runner exits 0 on a mismatch: the verdict line decides) | `test_lvs_real_verdicts`, `test_lvs_undecided_raises` |
+| Magic | dutile/signoff/magic.py | old `_pex.spice`, `.ext` and LEF removed before a run; an error line in Magic's log; an extraction without `exttospice finished.` | `test_magic_*` |
+| decoder reports | dutile/decoder/flow.py `read_reports` | a missing report file or line, a word or NaN where a number stands, a route DRC report that disagrees with the router's count; worst slack = least of the six corner/kind slacks | `test_decoder_*` (tests/fixtures/gates/decoder) |
+| spiral geometry check | dutile/spiral/check.py | a spiral without its model frequency (no 2.5 GHz default), an unreadable GDS | tests/test_spiral_geomcheck.py `test_missing_model_frequency_fails_with_one_line` and the two after it |
+| characterisation collect | dutile/characterise/runner.py `characterise` | a missing or unreadable output of any code, Monte Carlo run, S22 deck; a corner with fewer than three codes; Monte Carlo codes too few for INL and AM-PM (before any deck runs).  A partial collect (`--collect`) records what it left out (`dropped`) and is never a spec pass | tests/test_collect_gates.py |
+| tile supply | runner.py `results_json`, stage.py `decoder_supply` | a corner without the routed decoder's supply (the array alone is `idd_array`, never the row idd); the decoder CDL missing | `test_tile_row_*`, `test_decoder_view_*` |
+| AM-PM, linearity | dutile/characterise/post.py `ampm`, `linearity`, `extreme` | fewer than two non-zero codes (AM-PM), fewer than three codes (INL), a NaN anywhere | `test_ampm_*`, `test_linearity_*`, tests/test_reductions.py |
+| post-layout tables | dutile/characterise/postlayout.py `table`, `phase_table`, `match_devices` | a missing or non-number figure is FAIL; an extracted corner without its weight-phase or drift codes; the device match pairs by blake2b digests of names (the same pairing in every process, `PYTHONHASHSEED` 0-3) | `test_postlayout_*`, `test_device_match_same_in_every_process` |
+| switch, unit cell, balun, hand, LO skew datasheets | switch/stage.py, unitcell/stage.py, balun/flow.py `worst_corner`, hand.py, array/skew.py | a NaN at any corner (named) | tests/test_reductions.py, tests/test_collect_gates.py `test_skew_*`, `test_unitcell_hand_targets`, `test_balun_cache_without_overlay_is_refused` |
+
+The CI Monte Carlo (tests/test_characterise.py): 3 runs on codes 0 1 3 4 31 32 63, so INL, DNL
+(3 -> 4 and 31 -> 32 are unit steps) and AM-PM can fail; `test_planted_mismatch_caught_by_ci_monte_carlo`
+plants a 0.85-width MSB cell (tests/faults/msb_cell_mismatch.patch) that one Monte Carlo run on
+the same codes reports past the DNL limit (0.57 LSB at seed 1000, measured on 3a5ac2d's netlist
+with the patch applied).
+
+Left as they are (read, not a missing input turned into a pass): sums of found items
+(`.get(k, 0) + 1` in the DRC reader), a report line's display default (`fill_strip_um` in
+dutile/tile/flow.py), optional arguments (`tables or []`, `rf_boxes or []`), and the enable-map
+check (dutile/array/wiring.py: a binary bit not found becomes an empty list, which the length
+check reports as an error).
