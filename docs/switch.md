@@ -191,6 +191,64 @@ flat M cards, NMOS bulks on net SUB and PMOS bulks on NW, plus one ptap1 (VSS-SU
 devices (`tap_extraction.lvs`). The simulation netlist (`cell.spice_netlist`, Hdl21 /
 ihp-hdl21) ties the bulks to VSS/VDD directly.
 
+### Issue 15: a two-row cell tried (not taken)
+
+Baseline, one-row cell of 31682ca, lone cells at 66.7 uA as the array builds them
+(`array_params(default_iunit(6), w, 4)`), Magic C per net by the `cell_caps` method of
+tests/test_switch.py (`_extracted_net_caps`).  These are the figures of today's generator; the
+table above is older (before the activity-weighted placement): the worst nets are now QP / QN
+at 8.2 / 9.0 fF, as the comment of `WIRE_C_MAX_FF` in tests/test_switch.py says.  Two-row
+prototype: commit 282c916 (same method, same cells).  fF:
+
+| net | w1 one-row | w1 two-row | w2 one-row | w2 two-row | w4 one-row | w4 two-row |
+|---|---:|---:|---:|---:|---:|---:|
+| QP | 8.20 | 8.29 | 8.20 | 8.29 | 8.20 | 8.29 |
+| QN | 8.98 | 8.16 | 8.98 | 8.15 | 9.01 | 8.18 |
+| XA | 2.50 | 5.99 | 2.50 | 5.99 | 2.50 | 5.99 |
+| XB | 3.44 | 3.92 | 3.44 | 3.92 | 3.44 | 3.92 |
+| QPB | 3.43 | 2.25 | 3.43 | 2.25 | 3.43 | 2.25 |
+| QNB | 2.58 | 2.05 | 2.58 | 2.05 | 2.58 | 2.05 |
+| NA | 2.47 | 3.52 | 2.47 | 3.52 | 2.47 | 3.52 |
+| NB | 3.12 | 2.45 | 3.12 | 2.45 | 3.12 | 2.45 |
+| GP | 2.51 | 2.42 | 2.51 | 2.42 | 2.52 | 2.42 |
+| GN | 2.21 | 1.76 | 2.20 | 1.76 | 2.22 | 1.77 |
+| GD | 2.11 | 3.61 | 2.11 | 3.61 | 2.10 | 3.61 |
+| DM3 | 1.75 | 2.53 | 1.75 | 2.53 | 1.75 | 2.53 |
+| sum of the 12 | 43.32 | 46.96 | 43.31 | 46.94 | 43.36 | 46.99 |
+| LO | 19.93 | 13.80 | 19.93 | 13.80 | 19.93 | 13.80 |
+| LOB | 17.33 | 12.22 | 17.33 | 12.22 | 17.33 | 12.22 |
+
+The goal (every chain net and the sum at most half the one-row figure: sum <= 21.7 fF, QP
+<= 4.1, GN <= 1.1 fF, ...) is not met; the two-row cell is worse in sum (+3.6 fF) and it is
+not the cell: the branch keeps the one-row generator.  The prototype: an N row (top-aligned,
+as the one-row cell, so the port channel and the stacked dummies keep their y), an internal
+channel, a P row in one NWell strip (tallest P element + 1.2 um) with a Metal1 VDD rail and
+one Metal3 drop to the VDD port track; every PMOS above an NMOS of its gate net (the LO / LOB
+devices 4 + 4 per phase, so the P devices need no LO riser), one poly line per column across
+the channel; the column order, pairing and orientations annealed; the channel routed by
+left-edge with vertical constraints.  Measured there: 39.2 x 20.1 um against 72.2 x 15.4 um
+(787 against 1108 um2), LO / LOB wiring 31 / 29 % lower.  Kit DRC clean and LVS match for the
+lone w4 cell at 66.7 uA (a9c4944) and the w1 and w2 array cells at 66.7 uA (282c916); at
+280 uA w4 (N = 4) the build stops on a cycle of vertical constraints (EN, QN, QP) that the
+router cannot order (the annealing cost carries a penalty for such a cycle; why the annealed
+plan kept one was not found).  Neither the other sizes nor an array were built with it.
+
+Why it lost: every net with N and P terminals crosses the whole channel (the N riser and the
+P riser add to its height), the channel took 7 rows (about 10 um) for 14 tracks, and the two
+risers of one column run 0.51 um apart over that height (XA 2.5 -> 6.0 fF, GD 2.1 -> 3.6 fF;
+GD-DM1 coupling 0.82 fF in a9c4944).  Track pitch 0.56 um instead of 1.12 um made it worse
+(60.3 fF in sum, w4).  What is left: a cell whose N-P pairs connect inside their column on
+Metal1 without crossing a channel (standard-cell style: the inverter, NAND and driver outputs
+need no track), so that only the nets that really span the cell (QP, QN with the
+compensation devices MCP / MCN at the output end, LO, LOB) take tracks, in a channel of 2-3
+rows; QP and QN each reach 10 or more terminals and bound the sum.
+
+Commands (scratch under /tmp, none committed):
+
+    # per-net C of w1, w2, w4 at 66.7 uA: tests/test_switch.py::_extracted_net_caps on
+    # array_params(default_iunit(6), w, 4), summed over the 12 nets above
+    # DRC / LVS of a lone cell: layout.build, layout.lvs_netlist, dutile.signoff.run_drc / run_lvs
+
 ## Benches (dutile/switch/bench.py)
 
 ngspice transient, kit models per corner (`kit.Corner.lib_lines()`), results by `wrdata`.
