@@ -136,6 +136,7 @@ rows:
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "6.156 mA (not better; best stays)"}
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "6.202 mA (settled: the bias lines raise the full-code current while they settle; not better, best stays)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.192 mA (not better; best stays)"}
+      - {date: 2026-12-17, commit: 282c916, tried: "two-row switch cell (N row, channel, P row) for less gate-chain wiring (issue 15; docs/switch.md)", result: "lone-cell Magic chain-net sum 47.0 fF against 43.3 fF for the one-row cell (worse), so no array was built with it and the row was not re-measured; best stays"}
     out_of_reach: false
   - id: tile.postlayout.s22.ss
     block: n6m4 tile, extracted (array + decoder + balun)
