@@ -1,5 +1,7 @@
 # Dutile: read top to bottom.
-#   make            venv if missing, then build and sign off the default size
+#   make            venv if missing, then build and sign off the default size; ends with its
+#                   verdict (build/n<N>m<M>/verdict.md): non-zero on a DRC/LVS failure, a stage
+#                   that did not run, or a failing spec row not in the unmet list
 #   make test       short form of every bench (CI)
 #   make all-sizes  every N = 4..8 plus extra splits at N = 6
 #   make mc         long Monte Carlo sweeps
@@ -28,10 +30,13 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.txt
 	touch $@
 
-# ---- the default size: hand analysis, blocks, sign-off ---------------------------------------
+# ---- the default size: hand analysis, blocks, sign-off, then the verdict (also after a failed
+# build: the stages that did not run are its FAIL lines; the build's exit status comes first) ---
 default: venv
 	$(DUTILE) hand --bits $(BITS)
-	$(DUTILE) build --bits $(BITS) --corners $(CORNERS)
+	rc=0; $(DUTILE) build --bits $(BITS) --corners $(CORNERS) || rc=$$?; \
+	$(PY) -m dutile.verdict --bits $(BITS) --corners $(CORNERS) || { v=$$?; [ $$rc -ne 0 ] || rc=$$v; }; \
+	exit $$rc
 
 hand: venv
 	$(DUTILE) hand --bits $(BITS) --doc docs/hand-analysis.md

@@ -8,9 +8,18 @@ The output folder is probed for writing before any stage runs (one-line OutDirEr
 temporary or half-swapped stage folders a killed build left behind are cleared at start.
 A stage folder is created with the ordinary mode (0777 less the umask: 0755 under umask 022),
 and the JSON files at its top level name its final path, never the temporary one.
+
+build/<size>/build.json records each stage's last run that ended: `ok`, or `failed` with the
+error's first line, with the spec it was asked for (bits, msb, iunit, flo, rload, corners).  A
+failed stage keeps its previous output in place; the record is what tells the verdict
+(dutile/verdict.py, `python -m dutile.verdict`, run by `make` after the build) that this output
+is not the last run's.  A stage ended by a signal (or its tool stopped from outside,
+kit.ToolInterrupted) writes nothing: the build folder is left as it was.  The record is replaced whole (a temporary file renamed over it, under a lock on the build
+folder), never left half-written.
 """
 from __future__ import annotations
 
+import fcntl
 import json
 import os
 import re
@@ -20,6 +29,7 @@ import time
 from pathlib import Path
 from typing import Callable
 
+from .kit import ToolInterrupted
 from .params import DacSpec
 
 
@@ -56,8 +66,55 @@ _ACTIVE: dict[Path, tuple[Path, Path]] = {}
 _DISCARDED: list[Path] = []     # temporary folders discarded; abandon() clears them again
 
 
+RECORD = "build.json"      # the stages' last runs, in the build folder
+
+
 def stage_names() -> list[str]:
     return [n for n, _ in STAGES]
+
+
+def spec_dict(spec: DacSpec) -> dict:
+    """What a build of `spec` was asked for (spec.json, and each stage's build record)."""
+    return {"bits": spec.bits, "msb": spec.msb, "iunit": spec.iunit, "flo": spec.flo,
+            "rload": spec.rload, "corners": [c.name for c in spec.corners]}
+
+
+def read_record(root: Path) -> dict:
+    """The stage records of build/<size>/build.json ({stage: {status, ...}}); {} when the file
+    is missing.  ValueError (one line, naming the file) when it cannot be read as a record."""
+    f = Path(root) / RECORD
+    try:
+        data = json.loads(f.read_text())
+    except FileNotFoundError:
+        return {}
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise ValueError(f"build record {f} cannot be read: {(str(e).splitlines() or [type(e).__name__])[0]}") from None
+    st = data.get("stages") if isinstance(data, dict) else None
+    if not isinstance(st, dict) or not all(isinstance(v, dict) for v in st.values()):
+        raise ValueError(f"build record {f} has no 'stages' mapping of stage records")
+    return st
+
+
+def _note(root: Path, name: str, **entry) -> None:
+    """Set the record of stage `name` in build/<size>/build.json: read, change and replace the
+    file under an exclusive lock on the build folder (builds of other stages into the same
+    folder at the same time keep their records).  An unreadable record is replaced by a new one
+    (the stages it held then count as having no record)."""
+    fd = os.open(root, os.O_RDONLY)
+    tmp = root / f".{RECORD}.tmp-{os.getpid()}-{secrets.token_hex(4)}"
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX)
+        try:
+            stages = read_record(root)
+        except ValueError:
+            stages = {}
+        stages[name] = dict(entry, pid=os.getpid(),
+                            time=time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()))
+        tmp.write_text(json.dumps({"stages": stages}, indent=1, default=str))
+        os.replace(tmp, root / RECORD)
+    finally:
+        tmp.unlink(missing_ok=True)
+        os.close(fd)
 
 
 def check_out(root: Path) -> None:
@@ -109,6 +166,9 @@ def clean_stale(root: Path) -> None:
                 old.rename(root / name)
             else:
                 shutil.rmtree(old, ignore_errors=True)
+    for t in root.glob(f".{RECORD}.tmp-*"):          # a record write cut off by a forced exit
+        if not _running_elsewhere(t):
+            t.unlink(missing_ok=True)
 
 
 def _make_tmp(root: Path, name: str) -> Path:
@@ -202,12 +262,22 @@ def build(spec: DacSpec, root: Path, only: list[str] | None = None) -> dict:
     check_out(root)
     clean_stale(root)
     results = {}
+    asked = spec_dict(spec)
     for name, fn in STAGES:
         if only and name not in only:
             continue
-        results[name] = run_stage(name, fn, spec, root)
+        try:
+            results[name] = run_stage(name, fn, spec, root)
+        except Exception as e:
+            if isinstance(e, ToolInterrupted):     # a signal: the folder is left as it was
+                raise
+            try:
+                _note(root, name, status="failed", spec=asked,
+                      error=(str(e).splitlines() or [""])[0] or type(e).__name__)
+            except Exception:  # noqa: BLE001  the stage's error is the one raised
+                pass
+            raise
+        _note(root, name, status="ok", seconds=results[name]["seconds"], spec=asked)
         print(f"[{spec.name}] stage {name}: ok ({results[name]['seconds']} s)", flush=True)
-    (root / "spec.json").write_text(json.dumps({
-        "bits": spec.bits, "msb": spec.msb, "iunit": spec.iunit, "flo": spec.flo,
-        "rload": spec.rload, "corners": [c.name for c in spec.corners]}, indent=1))
+    (root / "spec.json").write_text(json.dumps(asked, indent=1))
     return results

@@ -105,13 +105,16 @@ def main(argv=None) -> int:
     p.add_argument("--out", default=None, help="output directory (default build/n<N>m<M>)")
     p.add_argument("--stage", default=None, help="comma list of stages to run (default all)")
     p.set_defaults(fn=cmd_build)
-    p = sub.add_parser("hand", help="print the hand analysis beside the brief")
+    p = sub.add_parser("hand", help="print the hand analysis beside the specification table")
     _spec_args(p)
     p.add_argument("--doc", default=None, help="also write the explained analysis to this markdown file")
     p.set_defaults(fn=cmd_hand)
     p = sub.add_parser("spec", help="print the specification table")
     p.set_defaults(fn=cmd_spec)
-    p = sub.add_parser("spec-check", help="hold measured results against the spec")
+    p = sub.add_parser("spec-check", help="hold measured results against the specification table (spec/spec.yaml)",
+                       description="Hold a results file against each row's limit in the specification "
+                                   "table (spec/spec.yaml): exit 0 when every row passes, 1 on a FAIL, "
+                                   "2 on a results file or table that cannot be read.")
     p.add_argument("results", help="results file (JSON or YAML)")
     p.add_argument("--corners", default="default",
                    help="the corner set every per-corner row must hold: default|typ|full|tt,ff,ss|tt-typ-typ,...")
@@ -182,7 +185,7 @@ class _Interrupted(BaseException):
 
 def _end_tools(sig=signal.SIGTERM) -> int:
     """Signal every process this one started and their descendants (a tool started by
-    kit.run_tool leads its own session: its whole process group); return how many were left."""
+    kit.run_tool runs under setsid: its whole process group); return how many were left."""
     try:
         import psutil
         procs = psutil.Process().children(recursive=True)

@@ -478,7 +478,7 @@ def report(spec: DacSpec, r: dict) -> str:
     L.append("\n## Area budget\n")
     L.append(f"- {a['n_spirals']} spirals {a['spirals']:.3f} mm2, MIM {a['mim']:.4f} mm2, array {a['array']:.4f} mm2, "
              f"decoder {a['decoder']:.4f} mm2; with 50 % routing {a['total']:.3f} mm2")
-    L.append("\n## Thesis LC balun (the power-combiner dissertation, section 4.3, Table 4-5, the thesis's 0.18 um process; compared only)\n")
+    L.append("\n## Thesis LC balun (the power-combiner dissertation, section 4.3, Table 4-5, the dissertation's process; compared only)\n")
     L.append(f"- thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = {eng(b['L'], 'H')}, C = {eng(b['C'], 'F')} "
              f"(ours transforms 50 ohm to {RIN_DIFF:g} ohm differential; theirs was a 50-ohm-class combiner)")
     return "\n".join(L) + "\n"

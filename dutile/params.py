@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from . import kit
 
 # ---- ranges the compiler accepts (stated, with reasons) -------------------------------
-BITS_RANGE = (4, 8)            # brief: N = 4..8
+BITS_RANGE = (4, 8)            # the sizes a tile is built in: N = 4..8
 MSB_MIN = 2                    # a unary matrix needs at least 3 cells (2 MSBs) to be a matrix
 IUNIT_RANGE = (1e-6, 500e-6)   # below 1 uA the unit source is leakage/mismatch dominated;
                                # above 500 uA one unit needs a cell wider than the array pitch

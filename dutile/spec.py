@@ -6,7 +6,7 @@ Results file (JSON or YAML):
       corners: {<corner name>: value, ...}                  # per-corner measurements
       mc: {n: 60, mean: .., sigma: .., worst: ..}            # Monte Carlo statistic (sigma
                                                              # left out only when n is 1)
-check(rows, results, corners) holds each row against its project limit:
+check(rows, results, corners) holds each row against its limit (the row's `limit`):
   - a row with `per: corner` needs a value at every corner of `corners` (the set that was asked
     for); a row with `per: layout` needs its one value under the corner name `layout`;
   - a row with `monte_carlo: true` needs the `mc` block of two runs or more; its worst run and
@@ -27,6 +27,7 @@ import yaml
 SPEC_FILE = Path(__file__).resolve().parent.parent / "spec" / "spec.yaml"
 LAYOUT = "layout"          # the corner name of a `per: layout` row's one value
 PER = ("corner", LAYOUT)
+OLD_LIMIT_KEYS = ("brief_limit", "project_limit")   # two limit fields of an older table: refused
 
 
 class SpecError(ValueError):
@@ -42,15 +43,17 @@ def check_row(r, where: str) -> None:
     """A row of the table as the checker needs it; SpecError (one line) otherwise."""
     if not isinstance(r, dict):
         raise SpecError(f"{where} is not a mapping")
-    for k in ("id", "figure", "unit", "sense", "project_limit", "per", "monte_carlo", "magnitude",
+    old = [k for k in OLD_LIMIT_KEYS if k in r]
+    if old:
+        raise SpecError(f"{where} carries '{old[0]}': a row holds one 'limit', the specification's")
+    for k in ("id", "figure", "unit", "sense", "limit", "per", "monte_carlo", "magnitude",
               "resolution"):
         if k not in r:
             raise SpecError(f"{where} has no '{k}'")
     if r["sense"] not in ("min", "max"):
         raise SpecError(f"{where}: sense is {r['sense']!r}, not min or max")
-    for k in ("brief_limit", "project_limit"):
-        if k in r and not _finite(r[k]):
-            raise SpecError(f"{where}: {k} is {r[k]!r}, not a number")
+    if not _finite(r["limit"]):
+        raise SpecError(f"{where}: limit is {r['limit']!r}, not a number")
     if r["per"] not in PER:
         raise SpecError(f"{where}: per is {r['per']!r}, not corner or {LAYOUT}")
     for k in ("monte_carlo", "magnitude"):
@@ -86,7 +89,7 @@ def by_id(rows=None) -> dict:
 
 def load_benches(path: Path = SPEC_FILE) -> list[dict]:
     """The bench limits of spec/spec.yaml (`benches:`): checks of one mechanism behind a row
-    (`serves`), with the rows' keys id, figure, unit, sense, project_limit, magnitude, condition."""
+    (`serves`), with the rows' keys id, figure, unit, sense, limit, magnitude, condition."""
     ids = {r["id"] for r in load(path)}
     rows = yaml.safe_load(Path(path).read_text()).get("benches")
     if not isinstance(rows, list) or not rows:
@@ -95,29 +98,36 @@ def load_benches(path: Path = SPEC_FILE) -> list[dict]:
         if not isinstance(r, dict) or r.get("serves") not in ids:
             raise SpecError(f"{path}: bench limit {r.get('id') if isinstance(r, dict) else r!r} "
                             f"serves no row of the table")
+        where = f"{path}: bench limit {r.get('id', '?')}"
+        old = [k for k in OLD_LIMIT_KEYS if k in r]
+        if old:
+            raise SpecError(f"{where} carries '{old[0]}': a row holds one 'limit', the specification's")
+        if "limit" not in r:
+            raise SpecError(f"{where} has no 'limit'")
+        if not _finite(r["limit"]):
+            raise SpecError(f"{where}: limit is {r['limit']!r}, not a number")
     return rows
 
 
 def bench_limit(bench_id: str) -> float:
     """The limit of one bench check (spec/spec.yaml `benches:`); KeyError if it is not there."""
-    return float({r["id"]: r for r in load_benches()}[bench_id]["project_limit"])
+    return float({r["id"]: r for r in load_benches()}[bench_id]["limit"])
 
 
 def render_table(rows: list[dict], hand: dict | None = None) -> str:
-    head = "| Figure | Unit | Brief limit | Project limit | Condition |"
+    head = "| Figure | Unit | Limit | Condition |"
     if hand is not None:
-        head = "| Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |"
+        head = "| Figure | Unit | Limit | Hand analysis | Margin | Condition |"
     out = [head, "|" + "---|" * (head.count("|") - 1)]
     for r in rows:
-        lim = f"{'>=' if r['sense'] == 'min' else '<='} {r['brief_limit']:g}"
-        plim = f"{'>=' if r['sense'] == 'min' else '<='} {r['project_limit']:g}"
+        lim = f"{'>=' if r['sense'] == 'min' else '<='} {r['limit']:g}"
         if hand is not None:
             h = hand.get(r["id"])
             hv = "n/a" if h is None else f"{h:.3g}"
             m = "n/a" if h is None else f"{margin(r, h):+.3g}"
-            out.append(f"| {r['figure']} | {r['unit']} | {lim} | {plim} | {hv} | {m} | {r['condition']} |")
+            out.append(f"| {r['figure']} | {r['unit']} | {lim} | {hv} | {m} | {r['condition']} |")
         else:
-            out.append(f"| {r['figure']} | {r['unit']} | {lim} | {plim} | {r['condition']} |")
+            out.append(f"| {r['figure']} | {r['unit']} | {lim} | {r['condition']} |")
     return "\n".join(out)
 
 
@@ -126,7 +136,7 @@ def margin(row: dict, value: float) -> float:
     is judged on |value|."""
     if not isinstance(row.get("magnitude"), bool):
         raise SpecError(f"spec row {row.get('id', '?')}: no 'magnitude' true or false")
-    lim = row["project_limit"]
+    lim = row["limit"]
     v = abs(value) if row["magnitude"] else value
     return v - lim if row["sense"] == "min" else lim - v
 
@@ -290,13 +300,13 @@ def check(rows: list[dict], results_path: Path, corners) -> tuple[bool, str]:
     given = {c for f in res.values() for c in f.get("corners", {})}
     lay = [LAYOUT] if any(r["per"] == LAYOUT for r in rows) or LAYOUT in given else []
     cols = names + [c for c in lay if c not in names] + sorted(given - set(names) - set(lay))
-    head = ["Figure", "Unit", "Brief limit", "Project limit"] + cols + ["MC", "Worst", "Margin", "Result"]
+    head = ["Figure", "Unit", "Limit"] + cols + ["MC", "Worst", "Margin", "Result"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     ok = True
     for r in rows:
         f = res.get(r["id"])
         sgn = ">=" if r["sense"] == "min" else "<="
-        cells = [r["figure"], r["unit"], f"{sgn} {r['brief_limit']:g}", f"{sgn} {r['project_limit']:g}"]
+        cells = [r["figure"], r["unit"], f"{sgn} {r['limit']:g}"]
         if not f:
             ok = False
             lines.append("| " + " | ".join(cells + ["-"] * len(cols) + ["-", "-", "-", "FAIL (missing)"]) + " |")

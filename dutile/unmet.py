@@ -102,7 +102,7 @@ def load(path: Path = UNMET_FILE) -> list[dict]:
             row["limit"], row["unit"] = "-", ""
         else:
             s = spec[fig]
-            row["limit"] = f"{'>=' if s['sense'] == 'min' else '<='} {s['project_limit']:g}"
+            row["limit"] = f"{'>=' if s['sense'] == 'min' else '<='} {s['limit']:g}"
             row["unit"] = s["unit"]
         out.append(row)
     return out

@@ -1,7 +1,7 @@
-# Dutile specification table (project copy of the user's brief).
+# Dutile specification table: the figures a tile is signed off on, each with its limit.
 # At 2.5 GHz LO and 1.2 V; corners tt/ff/ss (cornerMOSlv) with typ/bcs/wcs (cornerCAP, cornerRES).
-# Fixed after milestone 1 (issue 2): tests/test_spec.py pins every limit. A limit never changes:
-# every limit of the brief stands as written (project_limit == brief_limit).
+# Fixed after milestone 1 (issue 2): tests/test_spec.py pins every limit. A limit never changes
+# and is never eased; each row holds one `limit`, the specification's.
 # How `dutile spec-check` (dutile/spec.py) judges a row:
 #   per          corner: a value at every corner of the set checked; layout: one value of the
 #                finished GDS, under the corner name `layout`
@@ -16,20 +16,18 @@ figures:
     figure: Output at full code
     unit: dBm
     sense: min            # measured must be >= limit
-    brief_limit: -3.0
-    project_limit: -3.0
+    limit: -3.0
     per: corner
     monte_carlo: false
     magnitude: false
     resolution: 0.01
     condition: into 50 ohm, full code, every corner of the set
-    reason: brief limit kept (hand analysis shows -2 dBm at typical with spiral Q = 10)
+    reason: limit kept (hand analysis shows -2 dBm at typical with spiral Q = 10)
   - id: idd
     figure: Supply current
     unit: mA
     sense: max
-    brief_limit: 6.0
-    project_limit: 6.0
+    limit: 6.0
     per: corner
     monte_carlo: false
     magnitude: false
@@ -38,49 +36,45 @@ figures:
       whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the
       LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO
       input capacitance (datasheet row "LO/LOB input load", reported beside)
-    reason: brief limit kept
+    reason: limit kept
   - id: inl
     figure: Amplitude INL at 6 bits
     unit: LSB
     sense: max
-    brief_limit: 0.5
-    project_limit: 0.5
+    limit: 0.5
     per: corner
     monte_carlo: true
     magnitude: true
     resolution: 0.001
     condition: best-fit line, every corner and every Monte Carlo run
-    reason: brief limit kept
+    reason: limit kept
   - id: dnl
     figure: Amplitude DNL at 6 bits
     unit: LSB
     sense: max
-    brief_limit: 0.5
-    project_limit: 0.5
+    limit: 0.5
     per: corner
     monte_carlo: true
     magnitude: true
     resolution: 0.001
     condition: every corner and every Monte Carlo run
-    reason: brief limit kept
+    reason: limit kept
   - id: ampm
     figure: AM-PM over codes
     unit: deg
     sense: max
-    brief_limit: 5.0
-    project_limit: 5.0
+    limit: 5.0
     per: corner
     monte_carlo: false
     magnitude: true
     resolution: 0.01
     condition: max - min output phase over codes 1..full, every corner
-    reason: brief limit kept
+    reason: limit kept
   - id: imbalance
     figure: Balun amplitude imbalance
     unit: dB
     sense: max
-    brief_limit: 0.5
-    project_limit: 0.5
+    limit: 0.5
     per: corner
     monte_carlo: false
     magnitude: true
@@ -91,7 +85,7 @@ figures:
       balun characterisation, dutile/balun/bench.py imb_db).  The same two paths under the DAC's
       current drive (imb_cd_db) measure the common-mode rejection at the LO; reported beside.
     reason: >-
-      Brief limit kept. The plain lattice balun cannot hold it over the MIM corners (cornerCAP.lib
+      Limit kept. The plain lattice balun cannot hold it over the MIM corners (cornerCAP.lib
       scales the MIM density by 0.9/1.1; dutile hand: about 1.2-1.4 dB at either cap corner); the
       balun therefore makes arm N a high-pass T whose transfer depends to first order on its
       inductor only, like arm P (dutile/balun/design.py), so both arms track the spirals.
@@ -99,8 +93,7 @@ figures:
     figure: Balun phase error
     unit: deg
     sense: max
-    brief_limit: 5.0
-    project_limit: 5.0
+    limit: 5.0
     per: corner
     monte_carlo: false
     magnitude: true
@@ -108,53 +101,50 @@ figures:
     condition: >-
       deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports
       terminated as for the imbalance row (phase_err; the current-drive figure reported beside)
-    reason: brief limit kept
+    reason: limit kept
   - id: s22
     figure: S22
     unit: dB
     sense: max
-    brief_limit: -10.0
-    project_limit: -10.0
+    limit: -10.0
     per: corner
     monte_carlo: false
     magnitude: false
     resolution: 0.01
     condition: at the RF output, LO frequency, DAC at mid and full code, every corner
-    reason: brief limit kept (met by an rppd back-termination across the DAC outputs)
+    reason: limit kept (met by an rppd back-termination across the DAC outputs)
   - id: hd2
     figure: Second harmonic
     unit: dBc
     sense: max
-    brief_limit: -25.0
-    project_limit: -25.0
+    limit: -25.0
     per: corner
     monte_carlo: false
     magnitude: false
     resolution: 0.01
     condition: at the RF output, full code and worst over codes, every corner
-    reason: brief limit kept
+    reason: limit kept
   - id: area
     figure: Tile area
     unit: mm2
     sense: max
-    brief_limit: 0.6
-    project_limit: 0.6
+    limit: 0.6
     per: layout
     monte_carlo: false
     magnitude: false
     resolution: 0.0001
     condition: GDS bounding box of the finished tile
-    reason: brief limit kept
+    reason: limit kept
 
 # Bench limits (issue 14): checks of one mechanism behind a row of the table above, not rows of
-# the brief's table.  Each names the row it serves; its limit is fixed like the rows' and never
+# the table itself.  Each names the row it serves; its limit is fixed like the rows' and never
 # eased.  tests/test_spec.py pins them; spec/unmet.yaml may list them by id.
 benches:
   - id: weight_phase
     figure: Phase of each binary cell alone against one unary cell alone
     unit: deg
     sense: max
-    project_limit: 1.0
+    limit: 1.0
     magnitude: true
     serves: ampm
     condition: >-
@@ -165,7 +155,7 @@ benches:
     figure: Phase drift over the unary codes
     unit: deg
     sense: max
-    project_limit: 2.0
+    limit: 2.0
     magnitude: true
     serves: ampm
     condition: >-

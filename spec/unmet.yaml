@@ -193,7 +193,7 @@ rows:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-3.42 dBm (wcs-bcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
-  # ---- N = 8 at schematic level (docs/datasheets/n8m5.md; re-run 2026-12-17 at 5bd6cb3) -------
+  # ---- the datasheets at schematic level (docs/datasheets/; make's characterise stage) -------
   - id: n6m4.schematic.s22
     block: n6m4 array, schematic, with the balun centred against the extracted array (make characterise stage)
     figure: s22
@@ -249,7 +249,53 @@ rows:
   - {id: n5m3.postlayout, block: n5m3 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
   - {id: n7m4.postlayout, block: n7m4 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
   - {id: n8m5.postlayout, block: n8m5 tile after extraction, figure: not built, corner: "-", issue: 17, best: {value: null, commit: c87302b, date: 2026-12-17}, attempts: [], out_of_reach: false}
-  # ---- views and benches of the brief not built -------------------------------------------------
+  # ---- the 20-run Monte Carlo sign-off of each size, not run on the current cells (issue 26) ---
+  - id: n4m2.mc_signoff
+    block: n4m2 array + balun, schematic, INL/DNL over a fixed-seed Monte Carlo of 20 runs (mismatch libraries; the sign-off's count, dutile/characterise/stage.py SIGNOFF_MC_RUNS)
+    figure: not built
+    corner: tt
+    issue: 26
+    note: "docs/datasheets/n4m2.md ran 3 runs (seeds 1000..1002): `python -m dutile.characterise.stage --bits 4 --mc 3 --jobs 2` on the tree at dc0807a"
+    best: {value: null, commit: 5a6c4e9, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: n5m3.mc_signoff
+    block: n5m3 array + balun, schematic, INL/DNL over a fixed-seed Monte Carlo of 20 runs (mismatch libraries; the sign-off's count, dutile/characterise/stage.py SIGNOFF_MC_RUNS)
+    figure: not built
+    corner: tt
+    issue: 26
+    note: "docs/datasheets/n5m3.md ran 3 runs (seeds 1000..1002): `python -m dutile.characterise.stage --bits 5 --mc 3 --jobs 2` on the tree at dc0807a"
+    best: {value: null, commit: 5a6c4e9, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: n6m4.mc_signoff
+    block: n6m4 array + balun, schematic, INL/DNL over a fixed-seed Monte Carlo of 20 runs (mismatch libraries; the sign-off's count, dutile/characterise/stage.py SIGNOFF_MC_RUNS)
+    figure: not built
+    corner: tt
+    issue: 26
+    note: "docs/datasheets/n6m4.md ran 20 runs (seeds 1000..1019, `python -m dutile.characterise.stage --bits 6 --codes all --mc 20 --jobs 6`) on the design at 14efb29, before the switch-cell changes 33f9ba7, 1ff749d, 51a3fb0 and c7e360b; on the current cells the short form at dc0807a ran 3 runs and make's characterise stage runs 5 (DUTILE_CHAR_MC default)"
+    best: {value: null, commit: 5a6c4e9, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: n7m4.mc_signoff
+    block: n7m4 array + balun, schematic, INL/DNL over a fixed-seed Monte Carlo of 20 runs (mismatch libraries; the sign-off's count, dutile/characterise/stage.py SIGNOFF_MC_RUNS)
+    figure: not built
+    corner: tt
+    issue: 26
+    note: "docs/datasheets/n7m4.md ran 3 runs (seeds 1000..1002): `python -m dutile.characterise.stage --bits 7 --mc 3 --jobs 2` on the tree at dc0807a"
+    best: {value: null, commit: 5a6c4e9, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  - id: n8m5.mc_signoff
+    block: n8m5 array + balun, schematic, INL/DNL over a fixed-seed Monte Carlo of 20 runs (mismatch libraries; the sign-off's count, dutile/characterise/stage.py SIGNOFF_MC_RUNS)
+    figure: not built
+    corner: tt
+    issue: 26
+    note: "docs/datasheets/n8m5.md ran 3 runs (seeds 1000..1002): `python -m dutile.characterise.stage --bits 8 --mc 3 --jobs 5` on the tree at 5bd6cb3"
+    best: {value: null, commit: 5a6c4e9, date: 2026-12-17}
+    attempts: []
+    out_of_reach: false
+  # ---- views and benches not built ---------------------------------------------------------------
   - id: n6m4.postlayout.mismatch
     block: n6m4 tile after extraction, Monte Carlo (mismatch libraries)
     figure: not built
@@ -284,7 +330,7 @@ rows:
     attempts: []
     out_of_reach: false
   - id: spiral.rf_model
-    block: spiral Rs(f), Ls(f) from our own filament solve (the pi model's skin formula overstates Rs 1.4-1.85x)
+    block: spiral Rs(f), Ls(f) from the project's own filament solve (the pi model's skin formula overstates Rs 1.4-1.85x)
     figure: not built
     corner: "-"
     issue: 16

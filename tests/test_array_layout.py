@@ -27,7 +27,7 @@ def _spec(case):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, array_n6):
-    """The short cases: the default size from the session's shared build (conftest.array_n6),
+    """The short cases: the default size from the test session's shared build (conftest.array_n6),
     the others built here."""
     from dutile.array import flow
     res = {array_n6[0].name: array_n6}

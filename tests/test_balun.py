@@ -107,9 +107,8 @@ def test_corners_meet_spec(centred, tmp_path):
     figs = bench.corner_sweep(Balun(p).sim_view(), FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"],
                               ydac=d["ydac"])
     assert len(figs) == 9
-    brief = bench.load_limits("brief")
     for c, f in figs.items():
-        for sid, (key, sense, lim) in brief.items():
+        for sid, (key, sense, lim) in bench.load_limits().items():
             assert bench.margin(key, sense, lim, f[key]) >= 0, (c, sid, f[key], lim)
         assert f["zin_err"] < 0.15, (c, f["zin_re"], f["zin_im"])
     # Touchstone written and read back by scikit-rf
@@ -121,16 +120,15 @@ def test_corners_meet_spec(centred, tmp_path):
 
 def test_post_layout_meets_spec(centred, tmp_path):
     """Layout of the post-layout-loop values, extracted by Magic (spirals from our model):
-    every figure within the brief limits at all 9 cap/res corners."""
+    every figure within the specification's limits at all 9 cap/res corners."""
     from dutile.balun import extract
     d, _ = centred
     ex = extract.extracted_block(d["params"], tmp_path / "ext")
     assert ex["n_parasitic_c"] > 10 and ex["c_total_f"] > 50e-15
     figs = bench.corner_sweep(ex["block"], FLO, tmp_path / "sp", ifs=IFS, rdiff=d["values"]["rdiff"],
                               touchstone=False, ydac=d["ydac"])
-    brief = bench.load_limits("brief")
     for c, f in figs.items():
-        for sid, (key, sense, lim) in brief.items():
+        for sid, (key, sense, lim) in bench.load_limits().items():
             assert bench.margin(key, sense, lim, f[key]) >= 0, (c, sid, f[key], lim)
 
 
@@ -156,7 +154,7 @@ def test_planted_fault_cap_30pct_small(centred, tmp_path):
     assert n >= 1 and bad != good
     figs = bench.corner_sweep(bad, FLO, tmp_path, ifs=IFS, rdiff=d["values"]["rdiff"], touchstone=False,
                               ydac=d["ydac"])
-    lim = bench.load_limits("project")
+    lim = bench.load_limits()
     worst = {sid: max(figs.values(), key=lambda f: -bench.margin(key, sense, l, f[key]))[key]
              for sid, (key, sense, l) in lim.items()}
     print("faulted", FAULT_CAP, worst)
@@ -192,7 +190,7 @@ def test_layout_drc_lvs_clean(centred, tmp_path):
 @pytest.mark.long
 @pytest.mark.parametrize("flo", [2.0e9, 3.0e9])
 def test_other_lo_frequencies(flo, tmp_path):
-    """Re-sized, both loops, extracted: the project limits at all 9 corners."""
+    """Re-sized, both loops, extracted: the specification's limits at all 9 corners."""
     from dutile.balun import extract
     yd = dac_admittance(flo, tmp_path / "yout")
     d = flow.design_balun(flo, 50.0, IFS, work=tmp_path, ydac=yd)
@@ -200,7 +198,7 @@ def test_other_lo_frequencies(flo, tmp_path):
     figs = bench.corner_sweep(ex["block"], flo, tmp_path / "sp", ifs=IFS,
                               rdiff=d["values"]["rdiff"], touchstone=False, ydac=yd)
     for c, f in figs.items():
-        for sid, (key, sense, lim) in bench.load_limits("project").items():
+        for sid, (key, sense, lim) in bench.load_limits().items():
             assert bench.margin(key, sense, lim, f[key]) >= 0, (flo, c, sid, f[key])
 
 

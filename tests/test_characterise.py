@@ -35,12 +35,41 @@ def test_short_codes_list():
     assert runner.short_codes(6) == list(runner.SHORT_CODES)
 
 
+def _passing_res(n_runs: int) -> dict:
+    """A characterisation result (synthetic figures, every spec row of the corner set inside its
+    limit, the tile supply with its decoder) with a Monte Carlo of n_runs runs."""
+    sm = {"pout_fs": -2.0, "idd_max": 5.5, "idd_decoder": 0.3, "idd_tile_max": 5.8, "inl": 0.1,
+          "dnl": 0.1, "ampm": 1.0, "hd2_worst": -30.0, "s22_worst": -12.0, "imb_balun": 0.1,
+          "phase_err_balun": 1.0}
+    codes = {str(c): {"settle": {"periods": 14}} for c in runner.SHORT_CODES}
+    runs = [{"run": i, "seed": runner.MC_SEED0 + i, "inl": 0.1 + 0.001 * i, "dnl": 0.1,
+             "ampm": 1.0 + 0.001 * i} for i in range(n_runs)]
+    return {"corners": {c.name: {"summary": dict(sm), "codes": codes} for c in SPEC.corners},
+            "mc": {"runs": runs, "corner": "tt-typ-typ", "codes": list(runner.SHORT_CODES)},
+            "balun_view": "synthetic", "timing": {"decks": 1, "wall_s": 1, "jobs": 1, "cpu_s": 1}}
+
+
+@pytest.mark.parametrize("n_runs,signoff", [(3, False), (19, False), (20, True), (60, True)])
+def test_datasheet_says_a_short_monte_carlo_is_not_a_sign_off(n_runs, signoff):
+    """Every row passes; on fewer than stage.SIGNOFF_MC_RUNS (20) Monte Carlo runs the datasheet
+    says plainly, above its spec-check table, that it is not a sign-off; on 20 or more it does not."""
+    assert stage.SIGNOFF_MC_RUNS == 20
+    res = _passing_res(n_runs)
+    ok, text = stage.datasheet(SPEC, res, runner.results_json(SPEC, res), None, None)
+    assert ok, text
+    head = text.split("| Figure |")[0]
+    assert ("**Not a sign-off:**" in head) is not signoff, head
+    if not signoff:
+        assert f"is {n_runs} runs; a sign-off takes a fixed-seed Monte Carlo of 20 runs or more" in head
+    assert f"n={n_runs}," in text
+
+
 def test_full_code_figures(short):
     _, res = short
     s = res["corners"]["tt-typ-typ"]["summary"]
     print(json.dumps({k: v for k, v in s.items() if not isinstance(v, list)}, default=float))
     # real figures from the transistor-level bench (numbers printed for the report)
-    lim = {r["id"]: r["project_limit"] for r in specmod.load()}
+    lim = {r["id"]: r["limit"] for r in specmod.load()}
     assert lim["pout_fs"] <= s["pout_fs"] < 2    # dBm into 50 ohm: the spec row at tt (measured -1.9)
     assert 4.0 < s["idd_fs"] <= lim["idd"]       # mA: the spec row at tt (measured 5.92, LO drivers ideal)
     assert s["idd_max"] >= s["idd_fs"] - 1e-9
@@ -107,7 +136,7 @@ def test_planted_fault_msb_cell_half_width_fails_inl(tmp_path):
     res = runner.characterise(SPEC, tmp_path / "work", corners=TT, codes=[0, 3, 4, 8, 63],
                               sp_codes=[], array_text=text)
     inl = res["corners"]["tt-typ-typ"]["summary"]["inl"]
-    lim = specmod.by_id()["inl"]["project_limit"]
+    lim = specmod.by_id()["inl"]["limit"]
     print(f"INL with the faulted MSB cell: {inl:.3f} LSB (limit {lim})")
     assert inl > lim
 
@@ -122,7 +151,7 @@ def test_planted_mismatch_caught_by_ci_monte_carlo(tmp_path):
     res = runner.characterise(SPEC, tmp_path / "work", corners=[], codes=[], sp_codes=[],
                               mc_runs=1, mc_codes=MC_CODES, array_text=text)
     (run,) = res["mc"]["runs"]
-    lim = specmod.by_id()["dnl"]["project_limit"]
+    lim = specmod.by_id()["dnl"]["limit"]
     print(f"Monte Carlo run {run['run']} (seed {run['seed']}) with the 0.85-width MSB cell: "
           f"DNL {run['dnl']:.3f} LSB, INL {run['inl']:.3f} LSB (limit {lim})")
     assert run["dnl"] > lim

@@ -161,6 +161,29 @@ def test_unwritable_out_one_line(tmp_path, case):
         assert list((tmp_path / "ro").iterdir()) == []
 
 
+# ---- the specification table as the CLI prints it: one limit per row, the specification's ------
+def test_spec_prints_one_limit_column(dutile):
+    from dutile import spec as spectab
+    r = dutile("spec")
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.strip().splitlines()
+    assert lines[0] == "| Figure | Unit | Limit | Condition |", lines[0]
+    rows = spectab.load()
+    assert len(lines) == len(rows) + 2
+    for r_, line in zip(rows, lines[2:]):
+        cells = [c.strip() for c in line.split("|")[1:-1]]
+        assert cells[:3] == [r_["figure"], r_["unit"], f"{'>=' if r_['sense'] == 'min' else '<='} {r_['limit']:g}"]
+
+
+@pytest.mark.parametrize("cmd", [[], ["spec"], ["spec-check"], ["hand"]])
+def test_help_speaks_of_the_specification(dutile, cmd):
+    r = dutile(*cmd, "--help")
+    assert r.returncode == 0, r.stderr
+    assert "project limit" not in r.stdout.lower(), r.stdout      # the word itself: test_field_rules
+    if cmd in ([], ["spec-check"]):
+        assert "specification table" in r.stdout, r.stdout
+
+
 # ---- a malformed results file: one line naming it, exit 2 (exit 1 is a spec FAIL) ----------------
 BAD_RESULTS = [
     ("r.json", '{"figures": {', "is not valid JSON"),

@@ -1,12 +1,16 @@
-"""The field rules of DEVELOPERS.md that the code itself must show (issue 13): limits by count,
-not by seconds; names of processes; what git hides; what CI installs.  (One thread per ngspice
-run: tests/test_kit.py; nothing skipped outside the unmet list: tests/test_unmet.py.)"""
+"""The field rules of DEVELOPERS.md that the code itself must show (issues 13 and 26): limits by
+count, not by seconds; names of processes; what git hides; what CI installs; the project's own
+words (a limit is the specification's; no file gives a session, helper process or reviewing party
+as the one that did something).  (One thread per ngspice run: tests/test_kit.py; nothing skipped outside the unmet
+list: tests/test_unmet.py.)"""
 from __future__ import annotations
 
 import io
 import re
 import tokenize
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE = sorted((ROOT / "dutile").rglob("*.py")) + sorted((ROOT / "tests").rglob("*.py"))
@@ -39,20 +43,98 @@ def test_tools_run_through_the_kit_runner():
     assert not bad, bad
 
 
-PROCESS_NAME = re.compile(r"(\d+(?:\.\d+)?\s?(?:um|nm|µm))\s+(CMOS|process|technology|node)\b")
+PROCESS_NAME = re.compile(r"(\d+(?:\.\d+)?\s?(?:um|nm|µm))\s+(CMOS|process|technology|node)\b", re.I)
+
+
+def _project_texts() -> list[Path]:
+    """The project's own text: code, tests, docs, the specification, the build and CI files.
+    tests/fixtures/ holds tool output recorded as it was written (its logs name the scratch
+    directories of the runs that wrote them) and is not the project's wording.  This file is
+    scanned too: its planted lines are split into string pieces so that its own text carries none
+    of the words its rules look for."""
+    files = CODE + sorted((ROOT / "docs").rglob("*.md")) + sorted((ROOT / "spec").glob("*.yaml")) + \
+        sorted((ROOT / "tests" / "cases").glob("*")) + sorted((ROOT / "tests" / "faults").glob("*")) + \
+        [ROOT / n for n in ("README.md", "DEVELOPERS.md", "Makefile", "pytest.ini", ".ci/run")]
+    return [f for f in files if f.is_file()]
+
+
+def _hits(pattern: re.Pattern, files, root: Path = ROOT) -> list[str]:
+    return [f"{f.relative_to(root)}:{i}: {line.strip()[:100]}"
+            for f in files for i, line in enumerate(f.read_text().splitlines(), 1) if pattern.search(line)]
+
+
+def _process_hits(files, root: Path = ROOT) -> list[str]:
+    return [f"{f.relative_to(root)}:{i}: {line.strip()[:100]}"
+            for f in files for i, line in enumerate(f.read_text().splitlines(), 1)
+            if PROCESS_NAME.search(line) and "SG13G2" not in line]
 
 
 def test_other_processes_unnamed():
-    """A process that is not on this machine is named only as the thesis's process, never by
-    its foundry's name."""
-    texts = CODE + sorted((ROOT / "docs").rglob("*.md")) + [ROOT / "README.md", ROOT / "DEVELOPERS.md"]
-    bad = []
-    for f in texts:
-        for i, line in enumerate(f.read_text().splitlines(), 1):
-            for m in PROCESS_NAME.finditer(line):
-                if "thesis's" not in line[max(0, m.start() - 20):m.start()] and "SG13G2" not in line:
-                    bad.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()[:100]}")
+    """A process that is not on this machine is never named, not by its feature size with a
+    word like process, CMOS, technology or node either: the dissertation's process is "the
+    dissertation's process".  Only a line that names SG13G2 may give a feature size so."""
+    bad = _process_hits(_project_texts())
     assert not bad, "\n".join(bad)
+
+
+# The word for the user's requirements document: the project says "the specification" and "the
+# limit".
+BRIEF_WORD = re.compile(r"\bbrief\b", re.I)
+
+# Phrases that give a session, helper process or reviewing party as the one that did something,
+# and build paths named after helper processes.  pytest's test session (scope="session", "the test session's shared build") and code
+# identifiers named helper (def _helper, "layer helpers") are not among them.
+ACTOR = re.compile(r"\b(this|previous|earlier|last|other)\s+sessions?\b"
+                   r"|\bsessions?\s+(before|earlier)\b"
+                   r"|\bhelper\s+sessions?\b|\ba\s+helper\b(?!\s+(function|method|class|module))"
+                   r"|\bthe\s+review('s)?\b|\breview(er)?s?\s+(found|ran|measured|run)\b"
+                   r"|\bindependent\s+review\b|\breviewers?\b"
+                   r"|[/\\]helper[0-9A-Za-z_]*[/\\]", re.I)
+
+
+def test_no_brief_word():
+    """No project file uses the word for the user's requirements document: a limit is the
+    specification's (issue 26)."""
+    bad = _hits(BRIEF_WORD, _project_texts())
+    assert not bad, "\n".join(bad)
+
+
+def test_no_session_helper_or_reviewer_as_actor():
+    """No project file gives a session, helper process or reviewing party as the one that did
+    something, nor names a build path after helper processes: a doc says what was run, with
+    its command and commit (issue 26)."""
+    bad = _hits(ACTOR, _project_texts())
+    assert not bad, "\n".join(bad)
+
+
+# Planted lines, each split into string pieces so that this file's own text does not match.
+@pytest.mark.parametrize("line, rule", [
+    ("Cited against the thesis's 0.18 u" "m process.", "process"),
+    ("a 65 nm" " CMOS reference", "process"),
+    ("the 130nm" " technology of the paper", "process"),
+    ("The Bri" "ef limit column.", "word"),
+    ("as the bri" "ef asks", "word"),
+    ("The previous" " session's characterisation found 0.49 dB.", "actor"),
+    ("measured in this" " session", "actor"),
+    ("History (earlier" " sessions)", "actor"),
+    ("the" " review's 25-period run", "actor"),
+    ("a" " helper ran the antenna deck", "actor"),
+    ("dutile build --out build/hel" "per8/n6m4", "actor"),
+    ("an independent rev" "iew found it", "actor"),
+])
+def test_word_rules_fail_on_a_planted_line(tmp_path, line, rule):
+    """Each word rule fails on one planted line in a file among clean ones, and names only it."""
+    clean = tmp_path / "clean.md"
+    clean.write_text("Measured by `make` on 5a6c4e9 (IHP SG13G2, 130 nm SG13G2 process).\n"
+                     "@pytest.fixture(scope=\"session\") gives the test session's shared build.\n"
+                     "def _helper(): a helper function; the limit is the specification's.\n")
+    planted = tmp_path / "planted.md"
+    planted.write_text("first line\n" + line + "\n")
+    check = {"process": lambda fs: _process_hits(fs, tmp_path),
+             "word": lambda fs: _hits(BRIEF_WORD, fs, tmp_path),
+             "actor": lambda fs: _hits(ACTOR, fs, tmp_path)}[rule]
+    assert check([clean, planted]) == [f"planted.md:2: {line}"]
+    assert check([clean]) == []
 
 
 def test_gitignore_hides_build_products():

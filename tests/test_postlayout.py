@@ -4,10 +4,13 @@ dutile/characterise/postlayout.py, docs/postlayout.md).
 Short form: the array with its merged stdcell decoder is built (dutile.array.flow, no sign-off),
 Magic extracts it, the extracted view must keep the schematic's name and port order, every switch
 transistor must match the schematic (a planted mis-size in the extraction is refused), ngspice
-must find the operating point (no floating node) with the schematic's bias, and at tt on three
-codes the extracted array must give the schematic's amplitude/phase within the measured
-parasitic shift and the spec at full code.
-Long form (@long): the default corner set on the brief's short code list, spec-checked.
+must find the operating point (no floating node) with the schematic's bias.  At tt on SHORT_CODES
+(1 2 4 32 63) both views run through the same settled benches: the extracted view must still steer
+(amplitude rising with code) and every code must settle; the shift of amplitude and phase against
+the schematic is printed, not asserted.  The per-weight phase and unary-drift benches and the spec
+rows at tt (pout_fs, idd of the whole tile, hd2, s22, ampm) are asserted against their limits.
+Long form (@long): the default corner set on the specification's short code list
+(runner.SHORT_CODES), spec-checked.
 Each spec row is its own test; the rows the extracted tile fails are rows of the unmet list
 (spec/unmet.yaml) and expected failures through it alone (tests/unmet.py); a listed row that
 passes fails CI until it leaves the list."""
@@ -33,7 +36,7 @@ SPEC = make_spec(6)
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory, array_n6):
     w = tmp_path_factory.mktemp("postlayout")
-    # the array stage's own extraction (flow.extracted_view) of the session's shared build:
+    # the array stage's own extraction (flow.extracted_view) of the test session's shared build:
     # Magic netlist + drop-in view
     _, out, r = array_n6
     pex = out / "pex" / "magic" / f"{r['top']}_pex.spice"
@@ -122,8 +125,8 @@ def ext3(extracted):
 @pytest.fixture(scope="module")
 def tt3(ext3, extracted, array_n6):
     """The tile at tt: the extracted array of ext3 and the schematic array through the same
-    benches and balun.  The supply row is the whole tile's: the routed decoder of the session's
-    array build at transistor level (characterise.stage.decoder_supply, as the postlayout stage
+    benches and balun.  The supply row is the whole tile's: the routed decoder of the test
+    session's array build at transistor level (characterise.stage.decoder_supply, as the postlayout stage
     adds it) on top of the array, bias and balun."""
     from dutile.characterise.stage import decoder_supply
     w, pex, text, info = extracted
@@ -213,11 +216,11 @@ def test_tt_spec_after_extraction(tt3, fig, key):
     row = specmod.by_id()[fig]
     v = e["summary"][key]
     print(f"{fig} extracted at tt: {v:.4g} {row['unit']} (schematic {s['summary'][key]:.4g}); "
-          f"limit {row['project_limit']}")
+          f"limit {row['limit']}")
     assert specmod.margin(row, v) >= 0
 
 
-# ---- long form: the default corner set on the brief's short code list ------------------------
+# ---- long form: the default corner set on the specification's short code list --------------
 LONG_FIGS = ["pout_fs", "idd", "inl", "dnl", "ampm", "hd2", "s22", "imbalance", "phase_err"]
 LONG_CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 
@@ -241,7 +244,7 @@ def long_run(tmp_path_factory):
     for b in ("weight_phase", "unary_drift") for c in LONG_CORNERS])
 def test_long_phase_benches(long_run, bench, corner):
     """The per-weight phase and unary-drift benches (spec/spec.yaml benches) after extraction at
-    each corner of the default set, on the brief's short code list."""
+    each corner of the default set, on the specification's short code list."""
     _, res = long_run
     full = json.loads((res["out"] / "results_full.json").read_text())["extracted"]
     sm = full["corners"][LONG_CORNERS[corner]]["summary"]
@@ -260,5 +263,5 @@ def test_long_default_corners(long_run, fig, corner):
     figs, _ = long_run
     row = specmod.by_id()[fig]
     v = float(figs[fig]["corners"][LONG_CORNERS[corner]])
-    print(f"{fig} at {corner}: {v:.4g} {row['unit']}, limit {row['project_limit']}")
+    print(f"{fig} at {corner}: {v:.4g} {row['unit']}, limit {row['limit']}")
     assert specmod.margin(row, v) >= 0

@@ -77,7 +77,7 @@ def test_abs_tolerance_is_one_lsb_at_the_spec_floor():
     """settle_abs_tol: the 0.01 dB change of one LSB of the least full-scale output the pout_fs
     row allows (-3 dBm into 50 ohm: 0.2236 V peak / 63), about 4.1 uV."""
     from dutile import spec as specmod
-    p = 1e-3 * 10 ** (specmod.by_id()["pout_fs"]["project_limit"] / 10)
+    p = 1e-3 * 10 ** (specmod.by_id()["pout_fs"]["limit"] / 10)
     lsb = math.sqrt(2 * SPEC.rload * p) / 63
     assert TOL_ABS == pytest.approx(lsb * (10 ** (0.01 / 20) - 1), rel=1e-12)
     assert 3.5e-6 < TOL_ABS < 4.5e-6

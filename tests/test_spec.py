@@ -12,18 +12,21 @@ from dutile import spec as spectab
 from dutile.spec import ResultsError, SpecError
 from tests.conftest import CASES
 
-PINNED = {  # id: (sense, brief limit, project limit)
-    "pout_fs": ("min", -3.0, -3.0),
-    "idd": ("max", 6.0, 6.0),
-    "inl": ("max", 0.5, 0.5),
-    "dnl": ("max", 0.5, 0.5),
-    "ampm": ("max", 5.0, 5.0),
-    "imbalance": ("max", 0.5, 0.5),
-    "phase_err": ("max", 5.0, 5.0),
-    "s22": ("max", -10.0, -10.0),
-    "hd2": ("max", -25.0, -25.0),
-    "area": ("max", 0.6, 0.6),
+PINNED = {  # id: (sense, limit), the specification's
+    "pout_fs": ("min", -3.0),
+    "idd": ("max", 6.0),
+    "inl": ("max", 0.5),
+    "dnl": ("max", 0.5),
+    "ampm": ("max", 5.0),
+    "imbalance": ("max", 0.5),
+    "phase_err": ("max", 5.0),
+    "s22": ("max", -10.0),
+    "hd2": ("max", -25.0),
+    "area": ("max", 0.6),
 }
+# each row's unit and condition as written: the single `limit` field changed none of them
+PINNED_UNITS = {"pout_fs": "dBm", "idd": "mA", "inl": "LSB", "dnl": "LSB", "ampm": "deg", "imbalance": "dB",
+                "phase_err": "deg", "s22": "dB", "hd2": "dBc", "area": "mm2"}
 
 
 BENCHES_PINNED = {"weight_phase": ("max", 1.0, "ampm"), "unary_drift": ("max", 2.0, "ampm")}
@@ -33,7 +36,7 @@ def test_bench_limits_pinned():
     """The bench limits of issue 14 (spec/spec.yaml `benches:`) as written there, each serving a
     row of the table."""
     rows = spectab.load_benches()
-    assert {r["id"]: (r["sense"], r["project_limit"], r["serves"]) for r in rows} == BENCHES_PINNED
+    assert {r["id"]: (r["sense"], r["limit"], r["serves"]) for r in rows} == BENCHES_PINNED
     assert all(r["condition"].strip() and r["source"] for r in rows)
 
 
@@ -51,13 +54,37 @@ def test_bench_limits_refuse_a_garbled_table(tmp_path):
 
 
 def test_spec_table_pinned():
-    rows = spectab.load()
-    assert [r["id"] for r in rows] == list(PINNED)
-    for r in rows:
-        assert (r["sense"], r["brief_limit"], r["project_limit"]) == PINNED[r["id"]], r["id"]
+    """Each row's one `limit` (and its sense and unit) read from the table file itself equals
+    the value pinned here; no row carries another limit field."""
+    raw = yaml.safe_load(spectab.SPEC_FILE.read_text())["figures"]
+    assert [r["id"] for r in raw] == list(PINNED)
+    for r in raw:
+        assert (r["sense"], r["limit"]) == PINNED[r["id"]], r["id"]
+        assert r["unit"] == PINNED_UNITS[r["id"]], r["id"]
+        assert not [k for k in r if k.endswith("limit") and k != "limit"], r["id"]
         assert r["reason"].strip() and r["condition"].strip()
-    revised = [r["id"] for r in rows if r["brief_limit"] != r["project_limit"]]
-    assert revised == []                     # milestone 1 revised no limit
+    rows = spectab.load()                    # the checker's reading of the same table
+    assert {r["id"]: (r["sense"], r["limit"]) for r in rows} == PINNED
+
+
+@pytest.mark.parametrize("old", ["brief_limit", "project_limit"])
+@pytest.mark.parametrize("table", ["figures", "benches"])
+def test_a_row_with_an_old_limit_field_is_refused(tmp_path, old, table):
+    """A row (or bench limit) that still carries `brief_limit` or `project_limit`, beside its
+    `limit` or in its place: refused with one line naming the file, the row and the field."""
+    for keep in (True, False):
+        data = yaml.safe_load(spectab.SPEC_FILE.read_text())
+        r = data[table][1]
+        r[old] = r["limit"]
+        if not keep:
+            del r["limit"]
+        f = tmp_path / "spec.yaml"
+        f.write_text(yaml.safe_dump(data))
+        with pytest.raises(SpecError) as e:
+            spectab.load_benches(f) if table == "benches" else spectab.load(f)
+        line = str(e.value)
+        assert len(line.splitlines()) == 1 and str(f) in line and r["id"] in line, line
+        assert f"carries '{old}'" in line, line
 
 
 def test_spec_check_pass(dutile):
@@ -70,7 +97,8 @@ def test_spec_check_fail(dutile):
     r = dutile("spec-check", str(CASES / "results_fail.yaml"))
     assert r.returncode == 1
     out = r.stdout
-    assert "| Output at full code | dBm | >= -3 | >= -3 |" in out
+    assert "| Output at full code | dBm | >= -3 |" in out
+    assert out.splitlines()[0].startswith("| Figure | Unit | Limit | tt-typ-typ |"), out
     fails = [l for l in out.splitlines() if "FAIL" in l]
     # S22 at ss is -9.2 dB (fails by 0.8 dB), HD2 is missing
     assert any(l.startswith("| S22 ") and "-9.2" in l and "-0.8" in l for l in fails), out
@@ -119,7 +147,7 @@ def test_spec_rules_pinned():
 def _inside(row: dict, steps: float = 100) -> float:
     """A value `steps` reported digits inside the row's limit."""
     d = steps * row["resolution"]
-    return row["project_limit"] + d if row["sense"] == "min" else row["project_limit"] - d
+    return row["limit"] + d if row["sense"] == "min" else row["limit"] - d
 
 
 def _passing(corners=DEFAULT) -> dict:
@@ -162,7 +190,7 @@ def test_check_passes_the_complete_case(tmp_path):
 def test_just_past_values_are_one_reported_digit_past():
     for r in ROWS:
         d = r["resolution"]
-        past = r["project_limit"] - d if r["sense"] == "min" else r["project_limit"] + d
+        past = r["limit"] - d if r["sense"] == "min" else r["limit"] + d
         assert past == pytest.approx(JUST_PAST[r["id"]], abs=1e-12), r["id"]
 
 
@@ -172,7 +200,7 @@ def test_edge_of_each_row(tmp_path, rid, where, verdict):
     """Every corner at the value: one reported digit past the limit, exactly at it, one digit
     inside it."""
     r = BY_ID[rid]
-    lim, d = r["project_limit"], r["resolution"]
+    lim, d = r["limit"], r["resolution"]
     if where == "past":
         v = JUST_PAST[rid]
     elif where == "at":
@@ -242,7 +270,7 @@ def test_magnitude_row_negative_value(tmp_path, rid, scale):
     that of the magnitude)."""
     r = BY_ID[rid]
     figs = _passing()
-    v = -scale * r["project_limit"]
+    v = -scale * r["limit"]
     figs[rid]["corners"][DEFAULT[1]] = v
     ok, table = _check(tmp_path, figs)
     assert not ok
@@ -251,7 +279,7 @@ def test_magnitude_row_negative_value(tmp_path, rid, scale):
     if scale > 1:
         cells = [c.strip() for c in _line(table, rid).split("|")]
         assert float(cells[-4]) == pytest.approx(abs(v)) and float(cells[-3]) == pytest.approx(
-            r["project_limit"] - abs(v)), table
+            r["limit"] - abs(v)), table
         assert "past the limit" in verdict
 
 
@@ -365,7 +393,7 @@ def test_mc_terms_at_their_edge(tmp_path, rid, sense, term, where, verdict):
     row) at the limit / one digit past it.  Values in binary fractions of the limit, so that
     "at" is exact."""
     r = _mc_row(rid, sense)
-    lim, d = r["project_limit"], r["resolution"]
+    lim, d = r["limit"], r["resolution"]
     out = 1 if sense == "max" else -1          # the direction of failing
     figs = _passing()
     figs = {r["id"]: figs[r["id"] if sense == "max" else "pout_fs"]}
@@ -389,7 +417,7 @@ def test_mc_terms_at_their_edge(tmp_path, rid, sense, term, where, verdict):
 def test_mc_judged_where_given_though_not_required(tmp_path):
     """AM-PM's condition does not name Monte Carlo; a Monte Carlo block given is judged."""
     figs = _passing()
-    lim = BY_ID["ampm"]["project_limit"]
+    lim = BY_ID["ampm"]["limit"]
     figs["ampm"]["mc"] = {"n": 20, "mean": lim / 2, "sigma": lim / 40, "worst": JUST_PAST["ampm"]}
     ok, table = _check(tmp_path, figs)
     assert not ok and _verdict(table, "ampm") == "FAIL (past the limit at MC worst)", table
@@ -477,7 +505,8 @@ def _spec_copy(tmp_path, edit) -> Path:
     (lambda d: d["figures"][2].update(monte_carlo="yes"), "monte_carlo is 'yes', not true or false"),
     (lambda d: d["figures"][5].pop("magnitude"), "row 6 (imbalance) has no 'magnitude'"),
     (lambda d: d["figures"][0].update(sense="least"), "sense is 'least', not min or max"),
-    (lambda d: d["figures"][1].update(project_limit="six"), "project_limit is 'six', not a number"),
+    (lambda d: d["figures"][1].update(limit="six"), "limit is 'six', not a number"),
+    (lambda d: d["figures"][1].pop("limit"), "row 2 (idd) has no 'limit'"),
     (lambda d: d["figures"][1].update(resolution=0), "resolution is 0, not a positive number"),
     (lambda d: d.update(figs=d.pop("figures")), "no `figures` list"),
     (lambda d: d["figures"].append(dict(d["figures"][0])), "duplicate id pout_fs"),

@@ -4,7 +4,7 @@ density and the kit LVS (deep) against the tile view built from the two blocks' 
 Magic LEF read back by OpenROAD.  Planted faults are edits of the built, filled tile GDS.
 
 Inputs are built in the test session, not taken from build/: the array by dutile.array.flow.run
-(the session's shared build, tests/conftest.py array_n6), the balun GDS and LVS view from the
+(the test session's shared build, tests/conftest.py array_n6), the balun GDS and LVS view from the
 centred values of tests/cases/balun_2p5G.json (dutile.balun.layout.write_gds, Balun.lvs_view),
 so the test needs no ngspice loop."""
 from __future__ import annotations
@@ -24,7 +24,7 @@ def tile(tmp_path_factory, array_n6):
     from dutile.balun import flow as bflow, layout as blayout
     from dutile.balun.netlist import Balun
     from dutile.tile import flow
-    spec, aout, a = array_n6                      # the session's shared array build (conftest)
+    spec, aout, a = array_n6                      # the test session's shared array build (conftest)
     root = tmp_path_factory.mktemp("tile")
     (root / "array").symlink_to(aout, target_is_directory=True)
     p = bflow.params_from_json(json.loads((CASES / "balun_2p5G.json").read_text())["params"])

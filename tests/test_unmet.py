@@ -12,7 +12,7 @@ import yaml
 
 from dutile import spec as specmod
 from dutile import unmet
-from tests import unmet as helper
+from tests import unmet as unmet_marks
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
@@ -55,7 +55,7 @@ def test_rows_are_well_formed_and_limits_come_from_the_spec():
             assert r["best"]["value"] is None and r["limit"] == "-"
         else:
             s = spec[r["figure"]]
-            assert r["limit"] == f"{'>=' if s['sense'] == 'min' else '<='} {s['project_limit']:g}"
+            assert r["limit"] == f"{'>=' if s['sense'] == 'min' else '<='} {s['limit']:g}"
             # a listed figure fails its limit: its best value is past it
             assert specmod.margin(s, r["best"]["value"]) < 0, r["id"]
         assert re.fullmatch(r"[0-9a-f]{7,40}", str(r["best"]["commit"])), r["id"]
@@ -63,14 +63,39 @@ def test_rows_are_well_formed_and_limits_come_from_the_spec():
             assert re.fullmatch(r"[0-9a-f]{7,40}", str(a["commit"])), r["id"]
 
 
-def test_the_brief_is_listed():
-    """The rows the brief and issue 13 require while they are open."""
+def test_open_work_is_listed():
+    """The rows the specification, issue 13 and issue 26 require while they are open: the next
+    blocks, the sizes not characterised after extraction, and each size's 20-run Monte Carlo
+    sign-off not run on the current cells."""
     ids = unmet.ids()
     for need in ("wilkinson", "branchline", "n4m2.postlayout", "n5m3.postlayout",
-                 "n7m4.postlayout", "n8m5.postlayout"):
+                 "n7m4.postlayout", "n8m5.postlayout", "n4m2.mc_signoff", "n5m3.mc_signoff",
+                 "n7m4.mc_signoff", "n8m5.mc_signoff"):
         assert need in ids
     figs = {(r["figure"], r["corner"]) for r in unmet.load() if r["id"].startswith("tile.postlayout.")}
     assert {("ampm", "tt"), ("ampm", "ff"), ("ampm", "ss")} <= figs
+
+
+MC_RUNS_RE = re.compile(r"^## Monte Carlo \((\d+) runs?,", re.M)
+
+
+def test_each_short_monte_carlo_datasheet_has_its_sign_off_row():
+    """A committed datasheet (docs/datasheets/<size>.md) whose Monte Carlo has fewer runs than a
+    sign-off's (characterise.stage.SIGNOFF_MC_RUNS) has its `<size>.mc_signoff` row, `not built`."""
+    from dutile.characterise.stage import SIGNOFF_MC_RUNS
+    rows = {r["id"]: r for r in unmet.load()}
+    sheets = sorted((ROOT / "docs" / "datasheets").glob("n*m*.md"))
+    assert sheets
+    short = []
+    for f in sheets:
+        runs = [int(n) for n in MC_RUNS_RE.findall(f.read_text())]
+        assert len(runs) == 1, f"{f}: no one '## Monte Carlo (K runs, ...' heading"
+        if runs[0] < SIGNOFF_MC_RUNS:
+            short.append(f.stem)
+    assert short, "every committed datasheet ran a sign-off Monte Carlo"
+    for size in short:
+        r = rows.get(f"{size}.mc_signoff")
+        assert r is not None and r["figure"] == unmet.NOT_BUILT, size
 
 
 def _write(tmp_path, rows):
@@ -125,11 +150,11 @@ def test_release_refuses_and_names_the_rows(dutile, tmp_path):
     assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1
 
 
-def test_helper_marks_only_listed_ids():
+def test_marks_only_listed_ids():
     listed = next(iter(unmet.ids()))
-    m = helper.unmet(listed)
+    m = unmet_marks.unmet(listed)
     assert m.name == "xfail" and m.kwargs["strict"] is True
-    assert helper.unmet("not.a.row").name == "unmet_met"
+    assert unmet_marks.unmet("not.a.row").name == "unmet_met"
 
 
 def test_make_release_refuses(tmp_path):

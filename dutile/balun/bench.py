@@ -219,20 +219,9 @@ def margin(key: str, sense: str, lim: float, val: float) -> float:
     return val - lim
 
 
-def load_limits(which: str = "design") -> dict:
-    """Limits from spec/spec.yaml: which="project" -> project_limit, "brief" -> brief_limit,
-    "design" -> the stricter of the two (what the balun is designed to)."""
+def load_limits() -> dict:
+    """{spec id: (figure key, sense, limit)} with each row's limit read from spec/spec.yaml
+    (the specification's; the balun is designed to it)."""
     from .. import spec as sp
     rows = sp.by_id()
-    out = {}
-    for sid, (key, sense, _) in LIMITS.items():
-        r = rows[sid]
-        b, pj = float(r["brief_limit"]), float(r["project_limit"])
-        if which == "brief":
-            lim = b
-        elif which == "project":
-            lim = pj
-        else:
-            lim = max(b, pj) if sense == "min" else min(b, pj)
-        out[sid] = (key, sense, lim)
-    return out
+    return {sid: (key, sense, float(rows[sid]["limit"])) for sid, (key, sense, _) in LIMITS.items()}

@@ -14,7 +14,7 @@ from . import bench, design
 from .netlist import Balun, BalunParams, device_table
 
 MAX_D_OUT = 320.0    # um, largest spiral the tile budget allows (hand analysis: 3 spirals ~0.2 mm2)
-# the power-combiner dissertation, section 4.3, Table 4-6: LC balun at 2.5 GHz in the thesis's 0.18 um process: compared only
+# the power-combiner dissertation, section 4.3, Table 4-6: LC balun at 2.5 GHz in the dissertation's process: compared only
 THESIS_T46 = [("ADS schematic", -0.640, 173.966, 52.285, 0.349),
               ("Cadence schematic", -0.638, 174.1, 52.18, 0.238),
               ("Cadence with parasitics", -0.716, 172.8, 50.48, 0.35),
@@ -174,33 +174,30 @@ def corner_table(figs: dict, title: str = "") -> str:
                  f"{f['imb_db']:+.2f} | {f['phase_err']:+.2f} | {f['s22_db']:.1f} | {f['gp_db']:.2f} | "
                  f"{f['hd2_dm_db']:.1f} | {f['hd2_cm_db']:.1f} |")
     L.append("")
-    L.append("| figure | brief limit | project limit | worst | corner | margin (brief) | margin (project) |")
-    L.append("|---|---|---|---|---|---|---|")
-    lb, lp = bench.load_limits("brief"), bench.load_limits("project")
-    for sid, (key, sense, l) in lp.items():
-        wc, wv, mp = worst_corner(figs, key, sense, l)
-        mb = bench.margin(key, sense, lb[sid][2], wv)
+    L.append("| figure | limit | worst | corner | margin |")
+    L.append("|---|---|---|---|---|")
+    for sid, (key, sense, l) in bench.load_limits().items():
+        wc, wv, m = worst_corner(figs, key, sense, l)
         fmt = {"absmax": "abs <= {:g}", "max": "<= {:g}", "min": ">= {:g}"}[sense]
-        L.append(f"| {sid} ({key}) | {fmt.format(lb[sid][2])} | {fmt.format(l)} | {wv:+.2f} | "
-                 f"{'-'.join(wc)} | {mb:+.2f}{'' if mb >= 0 else ' FAIL'} | "
-                 f"{mp:+.2f}{'' if mp >= 0 else ' FAIL'} |")
+        L.append(f"| {sid} ({key}) | {fmt.format(l)} | {wv:+.2f} | "
+                 f"{'-'.join(wc)} | {m:+.2f}{'' if m >= 0 else ' FAIL'} |")
     return "\n".join(L) + "\n"
 
 
 def thesis_table(fig_typ: dict) -> str:
     L = ["| source | Gp dB | alpha deg | Re Zin ohm | Im Zin ohm |", "|---|---|---|---|---|"]
     for row in THESIS_T46:
-        L.append(f"| thesis Table 4-6: {row[0]} | {row[1]:.3f} | {row[2]:.2f} | {row[3]:.2f} | {row[4]:.2f} |")
+        L.append(f"| the power-combiner dissertation, Table 4-6: {row[0]} | {row[1]:.3f} | {row[2]:.2f} | {row[3]:.2f} | {row[4]:.2f} |")
     L.append(f"| Dutile (ngspice, typ) | {fig_typ['gp_db']:.3f} | {180 + fig_typ['phase_err']:.2f} | "
              f"{fig_typ['zin_re']:.2f} | {fig_typ['zin_im']:.2f} |")
-    L.append("\n(thesis: 50-ohm-class balun in the thesis's 0.18 um process, Zin single ended; ours: differential "
+    L.append("\n(the dissertation: 50-ohm-class balun in the dissertation's process, Zin single ended; ours: differential "
              "Zin of a 321-ohm DAC load with back-termination; compared only)")
     return "\n".join(L) + "\n"
 
 
 def results_rows(figs: dict) -> dict:
     """spec-check results format (dutile.spec): figures.<id>.corners.{cap-res: value}."""
-    lim = bench.load_limits("project")
+    lim = bench.load_limits()
     out = {}
     for sid, (key, sense, _) in lim.items():
         out[sid] = {"corners": {f"{c}-{r}": (abs(f[key]) if sense == "absmax" else f[key])

@@ -113,7 +113,7 @@ def settle_abs_tol(spec: DacSpec) -> float:
     amplitude bound is at one LSB of the specification's least full-scale output (pout_fs limit
     into rload), in volts."""
     from .. import spec as specmod
-    p_w = 1e-3 * 10 ** (float(specmod.by_id()["pout_fs"]["project_limit"]) / 10)
+    p_w = 1e-3 * 10 ** (float(specmod.by_id()["pout_fs"]["limit"]) / 10)
     lsb = math.sqrt(2 * spec.rload * p_w) / (2 ** spec.bits - 1)
     return lsb * (10 ** (SETTLE_DB / 20) - 1)
 

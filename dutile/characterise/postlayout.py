@@ -452,7 +452,7 @@ def table(spec: DacSpec, sch: dict, ext: dict) -> tuple[str, bool]:
     ok = True
     for fid, key, name, unit, nd in ROWS:
         r = lim[fid]
-        sense, lv = r["sense"], float(r["project_limit"])
+        sense, lv = r["sense"], float(r["limit"])
         for c in corners:
             a = sch["corners"][c]["summary"].get(key) if c in sch["corners"] else None
             b = ext["corners"][c]["summary"].get(key)

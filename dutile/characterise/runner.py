@@ -87,7 +87,7 @@ def settled_figures(spec: DacSpec, wave, code: int, where: str, name: str, t_sta
 
 
 def short_codes(bits: int) -> list[int]:
-    """The short-form code subset scaled to `bits` (the brief's list at 6 bits)."""
+    """The short-form code subset scaled to `bits` (at 6 bits: 0, 1, 2, 3, 4, 8, 16, 32, 48, 63)."""
     full = 2 ** bits - 1
     cs = {0, 1, 2, 3, 4, full}
     k = 8

@@ -7,7 +7,7 @@ Writes results.json (raw figures), spec_results.json (dutile spec-check format),
 datasheet.md (spec-check table + per-corner detail + MC table + Verilog-A check), PNG plots,
 the Verilog-A model and its OSDI.
 Environment for the build stage: DUTILE_CHAR_CODES=all|short (default short),
-DUTILE_CHAR_MC=<runs> (default 5), DUTILE_JOBS.
+DUTILE_CHAR_MC=<runs> (default 5: fewer than the 20 of a sign-off, which the datasheet then says), DUTILE_JOBS.
 The spec row idd is the whole tile's supply: the routed decoder's CDL (decoder stage) is needed;
 without it the stage fails with one line, unless --no-decoder asks for the array's own figure
 (idd_array; the idd row is then FAIL (missing) in the spec-check).
@@ -41,6 +41,23 @@ FIGS = [("pout_fs", "Pout full code", "dBm"), ("idd_fs", "I_DD full code", "mA")
         ("swing_ratio", "v(OUTP)/v(OUTN) swing split (balun bench)", ""),
         ("vmin_outp", "min v(OUTP) full code", "V"), ("vmin_outn", "min v(OUTN) full code", "V"),
         ("lsb_mv", "LSB of the fundamental", "mV")]
+
+# The Monte Carlo a sign-off rests on.  The INL and DNL rows of spec/spec.yaml hold "every Monte
+# Carlo run" without a count; the count is the characterisation's (issue 7: a fixed-seed
+# mismatch Monte Carlo of 20 to 60 runs), and the project's sign-off runs 20
+# (docs/characterisation.md, `--mc 20`).  A datasheet on fewer runs says that it is not a sign-off.
+SIGNOFF_MC_RUNS = 20
+
+
+def mc_signoff_note(n_runs: int) -> list[str]:
+    """Datasheet lines for a Monte Carlo shorter than a sign-off's (none at SIGNOFF_MC_RUNS runs
+    or more)."""
+    if n_runs >= SIGNOFF_MC_RUNS:
+        return []
+    return [f"**Not a sign-off:** the Monte Carlo of this datasheet is {n_runs} run"
+            f"{'' if n_runs == 1 else 's'}; a sign-off takes a fixed-seed Monte Carlo of "
+            f"{SIGNOFF_MC_RUNS} runs or more (`--mc {SIGNOFF_MC_RUNS}`, DUTILE_CHAR_MC={SIGNOFF_MC_RUNS}). "
+            f"A PASS below holds for these {n_runs} run{'' if n_runs == 1 else 's'} only.", ""]
 
 
 def plots(res: dict, out: Path) -> list[str]:
@@ -91,7 +108,8 @@ def datasheet(spec: DacSpec, res: dict, sr: dict, va: dict | None, dec: dict | N
          f"({res['balun_view']}), ngspice; decoder replaced by ideal thermometer/binary enables, ideal "
          "LO/LOB square waves (their drivers are not in the supply current). Definitions: "
          "docs/characterisation.md.", "",
-         "## Against the specification (dutile spec-check)", "", table, "",
+         "## Against the specification (dutile spec-check)", ""] + mc_signoff_note(len(res["mc"]["runs"])) + [
+         table, "",
          "Not measured here: tile area (layout, issue 6).", ""] + _not_judged(res, sr, dec) + [
          "## Per corner", "", "| figure | unit | " + " | ".join(corners) + " |",
          "|---|---|" + "---|" * len(corners)]
@@ -246,8 +264,11 @@ def run(spec: DacSpec, out: Path, codes="short", mc: int = 5, jobs=None, corners
     ok, text = datasheet(spec, res, sr, va, dec)
     (out / "datasheet.md").write_text(text)
     # a partial collect judges only what it holds: never a spec pass (the datasheet lists the rest)
-    return {"spec_ok": ok and not dropped_any(res), "datasheet": "datasheet.md", "timing": res["timing"],
-            "dropped": res["dropped"]}
+    # a sign-off also needs the Monte Carlo of SIGNOFF_MC_RUNS runs (the datasheet says so)
+    n_mc = len(res["mc"]["runs"])
+    return {"spec_ok": ok and not dropped_any(res), "mc_runs": n_mc,
+            "signed_off": ok and not dropped_any(res) and n_mc >= SIGNOFF_MC_RUNS,
+            "datasheet": "datasheet.md", "timing": res["timing"], "dropped": res["dropped"]}
 
 
 def stage(spec: DacSpec, out: Path) -> dict:

@@ -17,7 +17,7 @@ S_THESIS = 2.0   # the thesis gives no spacing: our TopMetal2 minimum
 
 
 def thesis_table() -> str:
-    L = ["| inductor | D in um | W um | N | thesis L nH (circular, the thesis's 0.18 um process) | our d_out um (square, s=2) | "
+    L = ["| inductor | D in um | W um | N | thesis L nH (circular, the dissertation's process) | our d_out um (square, s=2) | "
          "Greenhouse nH | Neumann nH | Mohan Wheeler nH | current sheet nH | ours/thesis | Rs(2.5G) ohm | Q(2.5G) |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     from .design import q_at

@@ -225,7 +225,7 @@ def datasheet(spec, cells, bench_cells, table, sh, info) -> str:
     est = spec.n_unary * iu + sum(i1 + (iu - i1) * (2 ** k - 1) / max(1, spec.unary_weight - 1) for k in range(n_bin))
     tot = est + spec.ifs
     from .. import spec as specmod
-    lim = float(specmod.by_id()["idd"]["project_limit"]) * 1e-3      # mA in spec/spec.yaml
+    lim = float(specmod.by_id()["idd"]["limit"]) * 1e-3      # mA in spec/spec.yaml
     L += [f"- latch+drivers: {spec.n_unary} unary x {iu * 1e6:.3g} uA + {n_bin} binary cells "
           f"(weight 1 measured {i1 * 1e6:.3g} uA, others interpolated) = {est * 1e3:.3g} mA",
           f"- plus I_FS {spec.ifs * 1e3:.3g} mA (code independent: dumped when disabled) = {tot * 1e3:.3g} mA "

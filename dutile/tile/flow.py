@@ -40,7 +40,7 @@ def inputs(root: Path) -> dict:
 
 def area_limit() -> float:
     from ..spec import by_id
-    return float(by_id()["area"]["project_limit"])
+    return float(by_id()["area"]["limit"])
 
 
 def deck_densities(drc_dir: Path) -> dict:

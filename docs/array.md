@@ -48,7 +48,8 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
   (one per cell, 2.0 um pitch) climbs to the switch cell's S height, and Metal5 plus a stack
   reach the switch's Metal2 S track, extended out of the cell. The tail wire's capacitance is
   the same for every weight while the switch gm scales with the weight, so a long tail lags
-  the small cells: after Magic extraction (C only) with the binary cells at the top of the
+  the small cells: after Magic extraction (C only; the post-layout runs of docs/postlayout.md,
+  commit d11953f) with the binary cells at the top of the
   column and a 1.0 um channel pitch, the weight-1 tail coupled 38.6 fF to the weight-2 tail
   and codes 1-3 lagged code 4..63 by ~30 deg (tt). Hence the binary cells sit at the bottom of
   the column, next to the binary unit row, and the channel pitch is 2.0 um.
@@ -62,7 +63,7 @@ the array without the decoder, with the EN_T/EN_B pins of the simulation view.
   * VDD, VSS, LO and LOB go to Metal3 buses, 1 um wide, in that order from the output buses
     (the first 3.0 um right of OUTN, so the VDD bus's TopMetal1 decoder-strap pad clears OUTN by
     TM1.b).  The supply buses shield LO/LOB from the outputs: with LO on the bus next to OUTN
-    (2 um), Magic (C only) gave OUTN-LO 3.43 / OUTN-LOB 2.11 fF against OUTP 0.72 / 0.66 fF, a
+    (2 um), Magic (C only; commit a64d292, the extraction command not recorded) gave OUTN-LO 3.43 / OUTN-LOB 2.11 fF against OUTP 0.72 / 0.66 fF, a
     differential LO coupling of 1.26 fF and 0.56 mV at the output at code 0 (0.17 LSB, bending
     the phase of the small codes).  With the supplies between: OUTP 0.38 / 0.66, OUTN 0.85 /
     1.12 fF, differential -0.01 fF; code 0 gives 0.19 mV (tt).  The tile takes VDD/VSS up and
@@ -146,7 +147,8 @@ The kit runner's antenna deck (`run_drc.py --antenna`, `rule_decks/antenna.drc`)
 in the kit and was not in the sign-off. Run on the array it failed: Ant.b at Metal4, Metal5,
 TopMetal1 and TopMetal2 (the ratio is cumulative, so one excess shows on every layer above)
 on 14 gates, two per input of 7 of the 8 decoder inputs. Measured on the N = 6 array at
-66.7 uA (build/helper4/ant0, antenna deck alone, 12 s): cumulative metal / gate area
+66.7 uA (the kit antenna deck alone on the array stage's GDS, 12 s; commit bca64b5, which added
+these figures; the command line was not recorded): cumulative metal / gate area
 274-292 per gate, of which the Metal4 riser from the decoder to the array's top edge is
 253-264. CLK (a larger clock-buffer gate) stayed below the limit.
 
@@ -187,8 +189,9 @@ Extraction: Magic's kit extract tech does extract `dantenna`, but `extresist` se
 (exit -11) on the N = 4 array with the diodes and ran without them. `dutile.array.skew` therefore
 extracts a copy without the diodes. They sit between VSS and decoder inputs, which its bench
 holds with ideal sources. With that copy, N = 4 measured 1.01 ps skew over 5 cells (drift
-0.09 ps), against 1.04 / 0.09 before. The post-layout view (dutile/characterise/postlayout.py,
-another owner) drops them on its tied inputs.
+0.09 ps; `dutile.array.skew` in the long run of tests/test_array_layout_sizes.py at 6db159b,
+commit 9c4434a), against 1.04 / 0.09 before. The post-layout view
+(dutile/characterise/postlayout.py) drops them on its tied inputs.
 
 ## Sign-off (kit KLayout DRC full deck + antenna deck without density, kit LVS deep mode)
 
@@ -223,8 +226,8 @@ that switch cell:
 * DRC: Act.c 2, Gat.d 2, Gat.f 1, M1.b 12;
 * LVS: W 0.215 / L 0.128 extracted against 0.2 / 0.13, nets GP/GN mismatched.
 
-The antenna deck was clean there too, and the diodes matched. The switch owner fixed it in
-2383dad.
+The antenna deck was clean there too, and the diodes matched. 2383dad fixed it (gate-load
+devices of at least the 0.3 um contacted width).
 
 ### Previous run (before the antenna diodes and the current change)
 
@@ -255,20 +258,22 @@ pin column at the right edge is gone. A first placement to the right of the buse
 N = 8 to 846.7 x 735.5 um (0.623 mm2, over the 0.6 limit); hence the current place.
 
 Decoder timing of the seven routed blocks the array merges (separate runs of the decoder flow
-without sign-off, 05:50 UTC, 2.5 ns clock): worst setup
+without sign-off, 05:50 UTC, 2.5 ns clock; commit c4c78aa, which added the figures; the exact
+command was not recorded): worst setup
 slack typ / slow / fast 1.54 / 1.04 / 1.86 ns (m5l3) to 1.91 / 1.56 / 2.10 ns (m2l2), hold
 >= 0.13 ns, every code passing the Icarus check.
 
 History: earlier runs failed on NBL.a (N = 4 and 5 at their default unit current, N = 6
-msb 3). That came from the switch leaf cell, whose scaled latch PMOS was not split; the
-switch owner fixed it in bac5098. N = 5 then showed one LU.a in the array's bias block, fixed
+msb 3). That came from the switch leaf cell, whose scaled latch PMOS was not split; bac5098
+fixed it. N = 5 then showed one LU.a in the array's bias block, fixed
 by the per-PMOS NWell ties above.
 
 LEF: Magic `lef write -hide` (dutile.signoff.write_lef). OpenROAD reads it after the kit's
 tech LEF (libs.ref/sg13g2_stdcell/lef) and sees the macro at the GDS size with every port and
 no other.
 
-Planted faults (short tests, edits of the built merged GDS with klayout.db):
+Planted faults (short tests of tests/test_array_layout.py, edits of the built merged GDS with
+klayout.db; figures of `pytest -q tests/test_array_layout.py` at commit c4c78aa):
 * One unary cell's OUTP switch drain is re-wired to OUTN: its OUTP track extension is removed
   and a Metal2 bridge to its own OUTN track is added. LVS: MISMATCH (the unedited GDS
   matches in the same test).
@@ -292,8 +297,9 @@ bus and gave 0.1 ps. ngspice (tt, KLU) runs the whole extracted netlist with its
 It measures the 50 % crossing of the second rising edge at every LO gate and averages the
 gates of each switch cell (cells found by position).
 
-Measured 07:20-08:00 UTC on the current layout (switch column stacked by
-`order.column_slots`, switch cells of cd3b21e):
+Measured 07:20-08:00 UTC by `dutile.array.skew.measure` on the layout of commit c4c78aa, which
+added the table (switch column stacked by `order.column_slots`, switch cells of cd3b21e; the
+N = 8 row and the N = 4 re-measurement at e2b2ba5); not re-run on later layouts:
 
 | size | switch cells | LO delay bottom cell / top cell (ps) | skew (ps) | mean delay of the on cells over all codes: drift (ps) | same drift if T[j] were stacked in slot j (ps, from the same measured profile) |
 |---|---|---|---|---|---|
@@ -305,7 +311,7 @@ Measured 07:20-08:00 UTC on the current layout (switch column stacked by
 The transient uses Gear integration. The trapezoidal rule stopped converging at N = 8, and
 N = 4 gives the same crossings with either (to 0.01 ps). The N = 8 figures are from the
 same deck re-run with Gear after the trapezoidal run failed at 520 ps. The N = 4 row was
-re-measured with the final code.
+re-measured with the code of e2b2ba5.
 
 The LO bus is one Metal3 line, 1 um wide (88 mOhm/sq in the kit's Magic extract tech), fed at
 the top and loaded by every cell's latch. Its delay grows with the distance from the pin,

@@ -23,7 +23,7 @@ shunt L on the other.  Read as two impedance inverters whose output shunts cance
 transfers `Y21 = j w C` - proportional to the MIM capacitance - while the L arm transfers
 `1/(j w L)`.  The kit's cap corners are +-10 % (cornerCAP.lib cap_bcs `0.9*1.5E-15`, cap_wcs
 `1.1*1.5E-15`), so the plain lattice unbalances ~0.8-0.9 dB at the cap corners (measured with our
-bench before the change: 0.25/-1.51 dB at cap bcs/wcs with Q = 10 spirals; the hand analysis
+bench before the change, commit 3fa28fa: 0.25/-1.51 dB at cap bcs/wcs with Q = 10 spirals; the hand analysis
 gives 1.2 dB) - beyond the 0.5 dB limit.
 
 Change (design.py docstring has the algebra): arm N becomes a **high-pass T** (C, shunt L, C) with
@@ -43,7 +43,7 @@ Element values (design.element_values(rdiff, rload, flo, k)):
   of OUTN: `L2 = L`, `Cn = 1/(w0^2 L2)` (a tank with no admittance at flo).  An alternative with
   L2 = L/2, Cn = 2C (equal cap-corner detuning at both inputs) was simulated and dropped:
   +-3.3 deg phase error over the cap corners against +-0.4 deg.
-- At 2.5 GHz, 50 ohm: X = 163.0 ohm, L = 10.38 nH, C = 390.6 fF, Cp = 781 fF, Co = 91 fF,
+- At 2.5 GHz, 50 ohm (design.element_values at commit 3fa28fa): X = 163.0 ohm, L = 10.38 nH, C = 390.6 fF, Cp = 781 fF, Co = 91 fF,
   Cb = 5.09 pF, Rt = 900 ohm.
 
 Roles of the resistors (all rppd):
@@ -63,7 +63,7 @@ optimize.recentre: Nelder-Mead (three restarts on shrinking simplices) over the 
 cap_cmim / rppd models and our spiral pi subcircuits (dutile.spiral.model.subckt at flo) at typ
 and the four extreme cap/res pairs.  **The source is the DAC as it is**: its small-signal output
 admittance per side, measured on the array netlist (dutile.characterise.yout: static-latch view,
-tt, mid code, LO-averaged; 34.6 uS + 81.7 fF at N = 6), sits at both inputs in every figure
+tt, mid code, LO-averaged; 34.6 uS + 81.7 fF at N = 6, commit 98f11b6), sits at both inputs in every figure
 that is taken with the DAC at the inputs (S22, Pout, the current-drive paths).  Objective: the
 typical corner's worst normalised margin first, then the worst over the loop corners, of
 imbalance and phase error (ports at rdiff/2: the spec rows), S22 and Pout with the DAC at the
@@ -71,7 +71,13 @@ inputs, and two design targets: |Zin/rdiff - 1| <= 15 % (the DAC's swing budget)
 split |20 log v(OUTP)/v(OUTN)| <= 1 dB under the DAC's differential current (so neither output's
 trough runs below the switch headroom; the earlier design without it let OUTN swing 1.33x OUTP,
 down to 0.60 V).  Limits come from spec/spec.yaml.  The spirals keep their sized geometry
-(d_out 194.5 um, w 6 um, s 2 um, 8 turns; model Ls 10.47 nH, Rs 16.8 ohm, Q 6.5 at 2.5 GHz).
+(d_out 194.5 um, w 6 um, s 2 um, 8 turns; model Ls 10.47 nH, Rs 16.8 ohm, Q 6.5 at 2.5 GHz;
+commit 98f11b6).
+
+Values of the two loops below: the 4.4 mA design (before d056b36), commit 98f11b6, which added
+them (the balun loops of flow.design_balun; the command line was not recorded, the file's
+"Reproduce" line names the stage); not re-run since in this form (the 4.2 mA figures: next
+section).
 
 1. Schematic loop (flow.design_balun -> params_sch): Cp 650.0 fF, Co 74.6 fF, C1a 430.8 fF,
    C1b 605.3 fF, Cn 146.6 fF, Cb 9.99 pF; RtP 714, RtN 551 ohm.
@@ -94,7 +100,7 @@ v(out)/i(OUTN), measure how much common-mode input current reaches the output; a
 their ratio moves with the input nodes' MIM susceptance (+-0.45 dB, 3-11 deg here).  For a
 current-steering DAC the LO-rate current is differential by construction, so that figure is
 reported (columns "(DAC)") and its consequence that matters, the swing split, is held by the
-loop.  The previous session's characterisation compared the current-drive figure with the limit
+loop.  The characterisation before 98f11b6 compared the current-drive figure with the limit
 (1.8-2.4 dB, 13-19 deg with RtP 537 / RtN 706 ohm); that was a CM-rejection figure of a design
 with unequal node impedances, not the balun's balance.
 
@@ -108,7 +114,7 @@ substrate).  Removing the spirals keeps OUTP, OUTN, O, M apart (Magic would merg
 two ports; `extresist` segfaults there).  Each spiral's Ls, Rs, Cs and Cox/Csub/Rsub come from
 dutile.spiral.model.subckt at flo - the spiral metal's capacitance is counted only there.
 Not in the extracted view: spiral-to-routing coupling (tracks run outside the IND markers),
-routing resistance (Magic C only), 14 fF of Magic C on rppd body nodes (dropped from the
+routing resistance (Magic C only), 14 fF of Magic C on rppd body nodes (commit 3fa28fa) (dropped from the
 overlay, kept in the extracted view).  Magic's MIM plate-to-plate fringe (0.6-3.7 fF per
 capacitor) may overlap the kit model's perimeter term (CJSW) - under 1 % of each capacitor.
 
@@ -128,7 +134,8 @@ Reproduce: `.venv/bin/python -m dutile build --bits 6 --stage balun` (build/n6m4
 ### 2.5 GHz, post-layout values, EXTRACTED view (the signed-off figures, all 9 cap x res corners)
 
 I_FS 4.202 mA, DAC admittance 33.9 uS + 78.4 fF per side (yout bench, tt, mid code); balun
-stage run of 2026-12-16 ~11:25 UTC (`dutile build --bits 6`, build/n6m4/balun/balun.md).
+stage run of 2026-12-16 ~11:25 UTC (`dutile build --bits 6`, build/n6m4/balun/balun.md); commit
+a4ee6ae added these tables.
 
 | cap | res | imbalance dB | phase err deg | S22 (DAC) dB | Pout dBm | v(OUTP)/v(OUTN) | imbalance (DAC) dB | phase err (DAC) deg | Z DAC load ohm | Gp dB | 2f0 CM dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -150,8 +157,8 @@ stage run of 2026-12-16 ~11:25 UTC (`dutile build --bits 6`, build/n6m4/balun/ba
 | Pout at full code | >= -3 dBm | -2.81 | wcs-bcs | +0.19 |
 
 Layout 537 x 583 um (0.313 mm2), kit DRC clean (full deck, no density), LVS match, the four
-spirals match their models (geometry check). The paragraph below is from the 4.4 mA design
-(before d056b36), kept for the record.
+spirals match their models (geometry check). The paragraphs below are from the 4.4 mA design
+(before d056b36; commit 98f11b6), kept for the record.
 
 Schematic loop values, schematic view, worst of 9: imbalance 0.47 dB, phase 3.15 deg, S22
 -14.9 dB, Pout -2.88 dBm.  Layout 642 x 583 um (0.374 mm2; Cb grew to 12.1 pF), kit DRC clean
@@ -169,9 +176,9 @@ the spirals' Q of 6.5 and the back-termination's 1.9 dB.
 | thesis Cadence schematic | -0.638 | 174.10 | 52.18 | 0.24 |
 | thesis Cadence with parasitics | -0.716 | 172.80 | 50.48 | 0.35 |
 | thesis ADS Momentum | -0.746 | 180.60 | 56.67 | 4.94 |
-| Dutile extracted, typ | -3.12 | 182.71 | 336 | -5 |
+| Dutile extracted, typ (commit 98f11b6) | -3.12 | 182.71 | 336 | -5 |
 
-The thesis balun is a 50-ohm-class design in the thesis's 0.18 um process (single-ended Zin); ours presents
+The thesis balun is a 50-ohm-class design in the dissertation's process (single-ended Zin); ours presents
 321 ohm differential including the back-termination (Gp includes its 1.9 dB) with Q = 6.5
 spirals.
 
@@ -180,7 +187,9 @@ spirals.
 tests/test_balun.py::test_planted_fault_cap_30pct_small edits the simulation netlist (schematic
 loop values): the cmim instance of Cp (arm P's input shunt) gets w and l scaled by sqrt(0.7).
 Over the 9 corners, each capacitor 30 % small in turn (worst of 9; S22 / Pout / imbalance /
-phase; limits -10 dB / -3 dBm / 0.5 dB / 5 deg):
+phase; limits -10 dB / -3 dBm / 0.5 dB / 5 deg; commit 98f11b6, schematic-loop values of the
+4.4 mA design; the Cp row is the test's, the other rows the same bench with the other capacitor
+scaled, not a committed test):
 
 | capacitor | S22 dB | Pout dBm | imbalance dB | phase deg | caught by |
 |---|---|---|---|---|---|
@@ -192,7 +201,7 @@ phase; limits -10 dB / -3 dBm / 0.5 dB / 5 deg):
 | Cb | -14.79 | -2.86 | 0.47 | 3.15 | not caught (DC block) |
 
 With the DAC's own admittance at the inputs S22 no longer fails for any single capacitor 30 %
-small (it did with an ideal current source and the old values: C1b gave -8.6 dB); the brief's
+small (it did with an ideal current source and the old values: C1b gave -8.6 dB); issue 4's
 "S22 and output power" fault is therefore caught by the output power plus the balance rows.
 
 ## Layout
@@ -203,7 +212,8 @@ ports down, bottom row Lm, L2 rotated 180 deg with the ports up), a device row b
 band above and below the row, TopMetal2 columns from every terminal to its track (TopVia2
 arrays at the crossings), via stacks Metal1/Metal5 -> TopMetal2 drawn from the kit rule values
 (sg13g2_tech.json Vn_*, TV1_*, TV2_*), the VDD tracks of the two bands tied at the left end, and
-TopMetal2 pins OUTP, OUTN, OUT, VDD, VSS.  2.5 GHz: 642 x 583 um, 0.374 mm2 (the test asserts
+TopMetal2 pins OUTP, OUTN, OUT, VDD, VSS.  2.5 GHz: 642 x 583 um, 0.374 mm2 at 98f11b6 (537 x 583 um
+at a4ee6ae) (the test asserts
 < 0.6 mm2; the whole tile limit is 0.6 mm2, so the balun takes over half of it).  Kit DRC (full deck, no density): clean;
 kit LVS against the LVS view (inductor w/s/d/nr_r, cmim w/l, rppd w/l, ptap1): match
 (tests/test_balun.py::test_layout_drc_lvs_clean).
@@ -213,9 +223,9 @@ kit LVS against the LVS view (inductor w/s/d/nr_r, cmim w/l, rppd w/l, ptap1): m
 - LEF is written by the build stage through dutile.signoff.write_lef; not checked by a test.
 - No planted layout (GDS) fault for the balun's own DRC/LVS.
 - The spiral models are evaluated at flo only (one pi per spiral) over the whole 1-6 GHz sweep.
-- The 2.0 / 3.0 GHz designs of the previous session (extracted, all 9 corners within the
-  limits then) have not been re-centred with the DAC admittance and the swing target; the long
-  test test_other_lo_frequencies does that and was not run this session.
+- The 2.0 / 3.0 GHz designs of commit 3fa28fa (extracted, all 9 corners within the limits
+  then) have not been re-centred with the DAC admittance and the swing target; the long test
+  test_other_lo_frequencies does that, and no run of it since 3fa28fa is recorded here.
 - The imbalance margin (0.02 dB) is the cap-corner spread of the topology; a structural fix
   (equal MIM susceptance at both inputs) is not done.
 - The DAC admittance is one LO-averaged value at the mid code; the switch compensation keeps it
@@ -238,7 +248,8 @@ code, LO-averaged).  Three changes made it build and made its source model whole
   tile 0.6054 mm2); `rppd_width` steps the width down so no resistor is taller than the
   tallest cmim.
 
-Signed-off figures of the balun stage (the run of 9bbb976, 288 s; DRC clean full deck without
+Figures of the balun stage (the run of 9bbb976, `dutile build --bits 6 --stage balun,tile,postlayout`
+as docs/tile.md names it, 288 s; commit 656b983 added them; DRC clean full deck without
 density, LVS match, geometry-versus-model check: the four spirals match), worst of the nine
 cap/res corners with the extracted array's admittance at the inputs: imbalance -0.79 dB
 (wcs-wcs) FAIL, phase error 5.26 deg (bcs-wcs) FAIL, S22 -9.17 dB (wcs-wcs) FAIL, Pout -3.42 dBm

@@ -29,7 +29,8 @@ its thermometer/binary outputs), RL = spec.rload at the RF output, or the ngspic
 The balun is its extracted view when the balun stage has run (`build/<size>/balun/
 balun_extracted.spice`: Magic C + kit cmim/rppd + our spiral pi models at the LO), else the
 post-layout values with their extraction overlay from the balun cache under build/ or
-`tests/cases/balun_2p5G.json` (2.5 GHz, 50 ohm; within 0.01-0.1 dB of the extracted view), else
+`tests/cases/balun_2p5G.json` (2.5 GHz, 50 ohm; within 0.01-0.1 dB of the extracted view at
+commit 50a02b6), else
 the balun design loop.
 
 * **Transient** (one deck per corner / MC run / chunk of codes; a deck's codes follow one
@@ -48,13 +49,14 @@ the balun design loop.
   The slow mode (measured, docs/postlayout.md "Settling"): the bias lines VBC (cascode gates)
   and VBN (unit-source gates) move for well over 50 periods after a start from the operating
   point; the window criterion passes on their slope, so a residual drift of the amplitude
-  remains (code 63, extracted, tt: +0.042 dB between period 16 and 57).
+  remains (code 63, extracted, tt: +0.042 dB between period 16 and 57; docs/postlayout.md
+  "Settling", commit 4078e99).
 * **sp / ac** (one deck per corner, code and LO state): the DAC static at the code with LO high
   (enabled cells steer into OUTP) or LO low (into OUTN), the array in its **static-latch bench
   view** (benches.static_latch_view: each cell's two retiming latches made transparent by tying
   their transmission-gate clocks, so QP = QN = EN; every device stays as sized).  The previous
   `.nodeset` did not hold the latches: ngspice's gmin stepping drops the hint and every latch
-  fell to 0 (checked on a code-32 deck: GP, GN = 0, GD = 1.2 V in every cell), so the old S22 /
+  fell to 0 (checked on a code-32 deck, commit 50a02b6: GP, GN = 0, GD = 1.2 V in every cell), so the old S22 /
   in-situ rows at "LO high" were taken with the DAC off.  S22 = S_1_1 at OUT (port z0 = rload; a
   second port on an isolated dummy node because ngspice `sp` needs two). In-situ balun paths:
   unit AC current into OUTP, then into OUTN, v(out) at the LO: Z_P, Z_N.
@@ -137,8 +139,10 @@ routed decoder bench at every corner), shared 8-core host at load 13-30:
         --codes all --mc 20 --jobs 6 --out build/n6m4/characterise_full
 
 53 decks, 5838 s wall on 6 workers, 34328 CPU-s. All 64 codes at each corner; MC: 20 fixed-seed
-runs (seeds 1000..1019) at tt with the mismatch libraries on the brief's short code list
-(0 1 2 3 4 8 16 32 48 63), every unit source its own instance.
+runs (seeds 1000..1019) at tt with the mismatch libraries on the short code list
+(runner.SHORT_CODES: 0 1 2 3 4 8 16 32 48 63), every unit source its own instance.  Commit a8e9769
+added the table below; the datasheet this run wrote is docs/datasheets/n6m4.md (commit d15ee99).
+The balun was the view in build/ at the time of the run (build/n6m4/balun/balun_extracted.spice).
 
 | Figure | limit | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs | MC (20 runs, tt) | worst | margin | |
 |---|---|---|---|---|---|---|---|---|
@@ -166,20 +170,28 @@ Read with it:
 * The MC covers mismatch at tt only; corners x mismatch were not run.
 
 ## Datasheets as generated (docs/datasheets/)
-`n6m4.md` is the run above (every code, 20-run MC, decoder at every corner). `n4m2.md`,
-`n5m3.md`, `n7m4.md`, `n8m5.md` are the short form (`--codes short --mc 3 --jobs 2`, 13:30-14:30 UTC,
-at the code of a8e9769 / 14efb29 for the netlists; no decoder bench: the decoder stage was not
-built for those sizes, so their supply row is without the decoder's ~0.2-0.3 mA). The PNG plots
-are build products (build/<size>/characterise/).
+`n6m4.md` is the run above (every code, 20-run MC, decoder at every corner; commit d15ee99).
+`n4m2.md`, `n5m3.md`, `n7m4.md` (commit 519375b) and `n8m5.md` (commit dc0807a) are the short
+form (`--codes short --mc 3`), re-run on 2026-12-17 (below); each file's first lines name its
+command and the tree it ran on.  They have no decoder bench (the decoder stage was not built for
+those sizes), so their supply row is without the decoder's ~0.2-0.3 mA, and their Monte Carlo has
+3 runs: none of the four is a sign-off, and the 20-run Monte Carlo of N = 4, 5, 7, 8 has not been
+run.  `n6m4.md`'s 20 runs are of the cells of 14efb29, before the switch-cell changes 33f9ba7,
+1ff749d, 51a3fb0 and c7e360b; each size's 20-run sign-off on the current cells is a row
+`<size>.mc_signoff` of spec/unmet.yaml.  The PNG plots are build products (build/<size>/characterise/).
 
-N = 8 (16.5 uA) fails two rows as the generic spec check applies them: INL 0.95 LSB in its own
-8-bit LSB (0.24 LSB at the 6-bit scale the brief's row is written for) and AM-PM 5.38 deg at ff
-(limit 5). N = 4, 5, 7 pass every row.
+The first short-form run (2026-12-16, 13:30-14:30 UTC, the code of a8e9769 / 14efb29 for the
+netlists; commit d15ee99 for N = 4, 5, 7 and ecba132 for N = 8, files since overwritten by the
+re-run) had N = 4, 5, 7 passing every row and N = 8 failing two rows as the generic spec check
+applies them: INL 0.95 LSB in its own 8-bit LSB (0.24 LSB at the 6-bit scale the specification's
+row is written for) and AM-PM 5.38 deg at ff (limit 5).
 
-Re-run 2026-12-17 on the current switch cells (every cell carries the unary gate chain,
-33f9ba7/1ff749d/51a3fb0), same command, dc0807a; `n4m2.md`, `n5m3.md`, `n7m4.md`, `n8m5.md`
-are these runs (worst over tt/ff/ss and the 3-run MC; margin to the limit); n6m4 the same short
-form (`--bits 6 --mc 3 --jobs 6`, not committed over the long-form `n6m4.md`):
+Re-run 2026-12-17 on the switch cells in which every cell carries the unary gate chain
+(33f9ba7/1ff749d/51a3fb0): `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits <N>
+--mc 3 --jobs 2 --out /tmp/n<N>char` on the tree at dc0807a (dutile/ as at 5bd6cb3), N = 8 with
+`--jobs 5` at 5bd6cb3; commit 519375b added the table (the n8m5 row: dc0807a; the n6m4 row:
+`--bits 6 --mc 3 --jobs 6` at dc0807a, commit 45a29ea, its datasheet not committed over the
+long-form `n6m4.md`).  Worst over tt/ff/ss and the 3-run MC; margin to the limit:
 
 | size | Pout dBm (>= -3) | supply mA, no decoder (<= 6) | INL LSB (<= 0.5) | AM-PM deg (<= 5) | HD2 dBc (<= -25) |
 |---|---|---|---|---|---|
@@ -189,5 +201,14 @@ form (`--bits 6 --mc 3 --jobs 6`, not committed over the long-form `n6m4.md`):
 | n7m4 | -2.36 (+0.64) | 5.23 (+0.77) | 0.624 MC (-0.124) FAIL | 4.00 (+1.00) | -36.8 (+11.8) |
 | n8m5 | -1.66 (+1.34) | 5.33 (+0.67) | 2.86 (-2.36) FAIL | 5.57 (-0.57) FAIL | -23.8 (-1.15) FAIL |
 
-N = 7 and N = 8 lost INL (and N = 8 AM-PM and HD2) since the switch-cell changes of
-2026-12-16; they are rows of spec/unmet.yaml (n7m4.schematic.inl, n8m5.schematic.*).
+On these 3-run short forms N = 4, 5 and 6 pass the rows of the table; N = 7 fails INL and N = 8
+fails INL, AM-PM and HD2.  N = 7 and N = 8 lost INL (and N = 8 AM-PM and HD2) since the
+switch-cell changes of 2026-12-16; they are rows of spec/unmet.yaml (n7m4.schematic.inl,
+n8m5.schematic.*).
+
+A `make` of 45a29ea (issue 26) wrote build/n6m4/characterise/datasheet.md with the balun that
+`make` designs (centred on the extracted array): two rows fail there at schematic level, balun
+imbalance 0.866 dB at ss-wcs-wcs (limit 0.5) and S22 -8.59 dB at ff-bcs-bcs (limit -10).  The
+n6m4 figures above were taken with the balun view each run names (docs/datasheets/n6m4.md, its
+opening lines) and do not show these two failures; which balun the 45a29ea tree's `make` gives
+is the figure that stands.

@@ -18,7 +18,7 @@ Module `dut_dec_m<msb>l<lsb>`, ports:
 | `B[lsb-1:0]` | out | the LSBs, retimed |
 | `VDD`, `VSS` | power | TopMetal1 straps at the core edges (as built: VSS left, VDD right) |
 
-Architecture (the "your call" of the brief): **the row and column thermometer decoders and
+Architecture (a choice the specification leaves to the design): **the row and column thermometer decoders and
 the per-cell local logic all live in this block**, so the array receives one finished enable
 line per unary cell.
 * Every data input is retimed by a flop on `CLK`.
@@ -145,7 +145,8 @@ or `python -m dutile build --bits 6 --stage decoder`.
 an unchanged copy of the package in `/tmp/dec_before`, with the detailed router at 2 threads.
 "after" is the kit-only flow, as run by `tests/test_decoder.py`: the short test for
 msb 4 / lsb 2 and `-m long` for the rest. Both sets ran pinned to 2 of the 8 cores of a
-shared host (`taskset -c 6,7`).
+shared host (`taskset -c 6,7`).  Commit 908e65f added the table (the "after" rows are its
+flow).
 
 Columns:
 * wire and vias: the detailed router's final totals;
@@ -202,6 +203,10 @@ Findings:
   took 49.4 s.
 
 ## Measured earlier (platform files, before the pin-side constraints; `pytest -s -m long tests/test_decoder.py`)
+
+Commits 5507f4c (msb 2..6), dc0bacf (msb 7) and 9c950df (msb 8) added the rows; not re-run since
+in this form (the kit-only rows above are the current flow's).
+
 | msb | lsb | T outputs | die (um) | logic cells / all instances | setup slack typ / slow / fast (ns, 2.5 ns clock) | hold slack typ / slow / fast (ns) | codes simulated | route DRC | kit DRC | LVS | PnR s | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 2 | 2 | 3 | 45.6 x 45.6 | 19 / 127 | 1.92 / 1.58 / 2.11 | 0.19 / 0.30 / 0.13 | 16 all pass | 0 | clean | match | 126 | 266 | 32 |
@@ -222,7 +227,8 @@ inflates the times several-fold.
 
 msb = 7 and 8 are in the table, from the final flow. They ran after the host load had dropped.
 
-Earlier runs of the same sizes, before the last two flow changes, are kept for the record:
+Earlier runs of the same sizes, before the last two flow changes (commit a10ee58), are kept for
+the record:
 * msb 8, with post-route fillers: 172 x 172 um, 690 logic cells, setup slack typ / slow /
   fast 0.94 / 0.02 / 1.48 ns, hold 0.13 / 0.22 / 0.09 ns, all 256 words pass, DRC clean, LVS
   match. PnR took 538 s, DRC 262 s. The slow-corner margin is thin, 0.02 ns: at 172 um the
@@ -240,9 +246,9 @@ Earlier runs of the same sizes, before the last two flow changes, are kept for t
 ## Limits and open points
 * The T outputs come one AO21 gate after the flops, not straight from a flop, so they can
   glitch for a moment after CLK. Glitch-free switching at each cell relies on the per-cell LO
-  latch, which belongs to the leaf-cell helper.
+  latch, which is the switch cell's (docs/switch.md).
 * The earlier table above was taken before the pin-side constraints. After them, msb 4 /
-  lsb 2 (the short test) was re-run: 69.0 x 69.0 um, 357 instances (68 logic cells), setup
+  lsb 2 (the short test, `pytest -q tests/test_decoder.py`, commit 1614b79) was re-run: 69.0 x 69.0 um, 357 instances (68 logic cells), setup
   slack typ / slow / fast 1.72 / 1.32 / 2.00 ns, hold 0.19 / 0.30 / 0.13 ns, 64 codes pass,
   kit DRC clean, LVS match. The array flow routed msb 2..5 with them (route DRC 0, all codes
   pass, slow setup slack 1.04 to 1.56 ns; docs/array.md). msb 6..8 are unconstrained, as

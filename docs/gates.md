@@ -25,8 +25,9 @@ is taken by one function with a test on unequal inputs in both orders.
 The CI Monte Carlo (tests/test_characterise.py): 3 runs on codes 0 1 3 4 31 32 63, so INL, DNL
 (3 -> 4 and 31 -> 32 are unit steps) and AM-PM can fail; `test_planted_mismatch_caught_by_ci_monte_carlo`
 plants a 0.85-width MSB cell (tests/faults/msb_cell_mismatch.patch) that one Monte Carlo run on
-the same codes reports past the DNL limit (0.57 LSB at seed 1000, measured on 3a5ac2d's netlist
-with the patch applied).
+the same codes reports past the DNL limit (0.57 LSB at seed 1000, measured on 3a5ac2d's
+netlist with the patch applied; commit c421ec5 added the figure, the command line was not
+recorded).
 
 Left as they are (read, not a missing input turned into a pass): sums of found items
 (`.get(k, 0) + 1` in the DRC reader), a report line's display default (`fill_strip_um` in

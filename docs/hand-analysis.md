@@ -47,18 +47,18 @@ tests/test_hand.py fails if this file and the script disagree.
 
 ## Specification beside the hand analysis (worst over cap/res corners where they apply)
 
-| Figure | Unit | Brief limit | Project limit | Hand analysis | Margin | Condition |
-|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -3.48 | -0.478 | into 50 ohm, full code, every corner of the set |
-| Supply current | mA | <= 6 | <= 6 | 5.44 | +0.562 | whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO input capacitance (datasheet row "LO/LOB input load", reported beside) |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.142 | +0.358 | best-fit line, every corner and every Monte Carlo run |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0936 | +0.406 | every corner and every Monte Carlo run |
-| AM-PM over codes | deg | <= 5 | <= 5 | 2.53 | +2.47 | max - min output phase over codes 1..full, every corner |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.393 | +0.107 | between the two inputs' paths at the LO, every cap/res corner, with the balun's ports terminated in their design impedances (rdiff/2 per input, rload at the output: the standard balun characterisation, dutile/balun/bench.py imb_db).  The same two paths under the DAC's current drive (imb_cd_db) measure the common-mode rejection at the LO; reported beside. |
-| Balun phase error | deg | <= 5 | <= 5 | 1.96 | +3.04 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports terminated as for the imbalance row (phase_err; the current-drive figure reported beside) |
-| S22 | dB | <= -10 | <= -10 | -11.3 | +1.28 | at the RF output, LO frequency, DAC at mid and full code, every corner |
-| Second harmonic | dBc | <= -25 | <= -25 | -33.1 | +8.05 | at the RF output, full code and worst over codes, every corner |
-| Tile area | mm2 | <= 0.6 | <= 0.6 | 0.395 | +0.205 | GDS bounding box of the finished tile |
+| Figure | Unit | Limit | Hand analysis | Margin | Condition |
+|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | -3.48 | -0.478 | into 50 ohm, full code, every corner of the set |
+| Supply current | mA | <= 6 | 5.44 | +0.562 | whole tile on 1.2 V (DAC, latches, gate drivers, bias), worst over codes, every corner; the LO/LOB inputs are driven by the transmitter's phase path, whose buffers charge the tile's LO input capacitance (datasheet row "LO/LOB input load", reported beside) |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | 0.142 | +0.358 | best-fit line, every corner and every Monte Carlo run |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | 0.0936 | +0.406 | every corner and every Monte Carlo run |
+| AM-PM over codes | deg | <= 5 | 2.53 | +2.47 | max - min output phase over codes 1..full, every corner |
+| Balun amplitude imbalance | dB | <= 0.5 | 0.393 | +0.107 | between the two inputs' paths at the LO, every cap/res corner, with the balun's ports terminated in their design impedances (rdiff/2 per input, rload at the output: the standard balun characterisation, dutile/balun/bench.py imb_db).  The same two paths under the DAC's current drive (imb_cd_db) measure the common-mode rejection at the LO; reported beside. |
+| Balun phase error | deg | <= 5 | 1.96 | +3.04 | deviation from 180 deg between the two inputs' paths at the LO, every cap/res corner, ports terminated as for the imbalance row (phase_err; the current-drive figure reported beside) |
+| S22 | dB | <= -10 | -11.3 | +1.28 | at the RF output, LO frequency, DAC at mid and full code, every corner |
+| Second harmonic | dBc | <= -25 | -33.1 | +8.05 | at the RF output, full code and worst over codes, every corner |
+| Tile area | mm2 | <= 0.6 | 0.395 | +0.205 | GDS bounding box of the finished tile |
 
 ## Process facts read from the kit
 
@@ -132,6 +132,6 @@ tests/test_hand.py fails if this file and the script disagree.
 
 - 4 spirals 0.220 mm2, MIM 0.0180 mm2, array 0.0134 mm2, decoder 0.0120 mm2; with 50 % routing 0.395 mm2
 
-## Thesis LC balun (the power-combiner dissertation, section 4.3, Table 4-5, the thesis's 0.18 um process; compared only)
+## Thesis LC balun (the power-combiner dissertation, section 4.3, Table 4-5, the dissertation's process; compared only)
 
 - thesis: L = 1.5965 nH, C = 0.6 pF at 2.5 GHz; ours: L = 10.07 nH, C = 402.6 fF (ours transforms 50 ohm to 500 ohm differential; theirs was a 50-ohm-class combiner)

@@ -19,7 +19,7 @@ codes follow one another in one transient.  The report below prints the periods 
 **The slow mode is the bias lines.**  A 60-period transient from the operating point,
 extracted array (45a29ea layout), tt: the runner's deck of 0bf86dd for the code with its control
 section replaced by a fixed 60-period `tran` and `wrdata` of v(out), IREF, VBC (scratch decks and
-scripts, run 2026-12-17 11:30-11:50 UTC, not kept):
+scripts, run 2026-12-17 11:30-11:50 UTC, not kept; commit 0810dff added the table):
 
 | | period 5 | 13 | 25 | 41 | 57 |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ the settled figures below carry that residual (about 0.04 dB at full code, tt).
 ### Per-weight phase (bench limit weight_phase, 1 deg)
 Diagnosis by edits of the extracted view of 45a29ea (codes 1 2 4, settled): a scratch script edits
 the view text and calls `runner.characterise` with the tests/cases balun, benches of 0bf86dd (the
-x 0.5 row) and 503aed2 (the rest); not kept:
+x 0.5 row) and 503aed2 (the rest); not kept; commit 0810dff added the table:
 
 | edit | w1 against w4 (deg) | w2 against w4 (deg) |
 |---|---|---|
@@ -73,7 +73,8 @@ missing width (centred on the schematic).
 
 ### Unary drift (bench limit unary_drift, 2 deg) and the output compensation
 Edits of the extracted view of 45a29ea, tt, codes 4 / 32 / 63 (the same scratch script,
-`runner.characterise` / `runner.held_drain` of 503aed2, tests/cases balun; not kept):
+`runner.characterise` / `runner.held_drain` of 503aed2, tests/cases balun; not kept; commit 0810dff
+added the table):
 
 | edit | drift 4 -> 63 (deg) |
 |---|---|
@@ -91,7 +92,7 @@ gate chains delay every cell by about 70 deg more than in the schematic (code 4:
 extracted against +16.9 schematic, same balun), the switches commutate at another point of the
 output waveform, and the compensation over-corrects.  A compensation between the two (half the
 area) would leave both views about 2-3 deg off and the schematic Monte Carlo (AM-PM mean + 3
-sigma 3.97 deg today) near its limit: not adopted.  The drains-held figure is what a layout
+sigma 3.97 deg at 0810dff) near its limit: not adopted.  The drains-held figure is what a layout
 whose chain delay matches the schematic's would keep: the gate-chain wiring (issue 15) is the
 lever.
 
@@ -99,13 +100,14 @@ lever.
 
 Both runs: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corners
 default --codes short --jobs 6 --schematic-json build/n6m4/characterise/results.json` (the
-schematic column quoted from the `make` characterise stage of this session, settled benches,
-the same balun view), the balun view of that `make` (build/n6m4/balun, the 8c02938 loop's
+schematic column quoted from the characterise stage of the `make` that built build/n6m4 with the
+array of 45a29ea, settled benches, the same balun view), the balun view of that `make` (build/n6m4/balun, the 8c02938 loop's
 optimum again: imbalance 0.866 dB, phase error 3.71 deg, worst of 9).  *Before*: the array of
 45a29ea, benches of 503aed2 (build/n6m4).  *After*: the array of c7e360b (dummy gates stacked
 under their switch; `dutile build --stage array`, DRC 0, LVS match; the tile with it: 949.0 x
 582.81 um = 0.5531 mm2, DRC 0 with density and antenna, LVS match), `--build-root` of that
-build.  The unsettled 8-period figures of c87302b (the table of issue 14) are beside.
+build.  The unsettled 8-period figures of c87302b (the table of issue 14) are beside.  Commit
+0810dff added the table.
 
 | figure | limit | corner | c87302b, 8 periods | before (settled) | after (settled) | margin after |
 |---|---|---|---|---|---|---|
@@ -131,7 +133,8 @@ build.  The unsettled 8-period figures of c87302b (the table of issue 14) are be
 | code 0 output, LO feedthrough (mV) | | tt / ff / ss | | 0.047 / 0.148 / 0.050 | 0.044 / 0.147 / 0.035 | |
 | LO periods per code | | tt / ff / ss | 12 | 18-28 / 16-48 / 14-54 | 18-28 / 16-48 / 14-52 | |
 
-Settled, INL at ss is 0.27-0.28 LSB (the review's 25-period run on c87302b had 0.531); HD2 at ss passes by 0.07 dB; the supply at tt, which passed by 0.003 mA
+Settled, INL at ss is 0.27-0.28 LSB (a 25-period run on c87302b had 0.531; its command is not
+recorded); HD2 at ss passes by 0.07 dB; the supply at tt, which passed by 0.003 mA
 with 8 periods, fails by 0.026 mA: the full-code current rises while the bias lines settle
 (code 63, tt: +23 uA from period 13 to 57).  The code-0 feedthrough (0.04-0.15 mV, 0.01-0.04
 LSB) can turn code 1 by up to 0.7 deg at tt and 2.1 deg at ff (in quadrature); it is in the
@@ -141,6 +144,7 @@ tests/cases/balun_2p5G_n6m4_extracted.json) on c7e360b's array: w1 -1.91, w2 -0.
 drift 3.68 deg, AM-PM 5.59 deg, Pout -2.82 dBm, array supply 5.747 mA at code 63.
 
 ### What is left, and why
+(Figures from the tables above, commit 0810dff.)
 * AM-PM after extraction fails by 0.2-1.5 deg.  Two trims set on the schematic are mis-centred
   after extraction, because the extraction adds about 70 deg of gate-chain delay: the dummy
   gate width (the weight-1 cell still lags 1.8 deg at tt and 3.7 at ff; its ff-ss spread is
@@ -156,8 +160,8 @@ drift 3.68 deg, AM-PM 5.59 deg, Pout -2.82 dBm, array supply 5.747 mA at code 63
 Status: **the extracted tile does not meet the spec.**  At tt it passes Pout (margin 0.01 dB),
 supply (0.003 mA), INL, DNL, HD2 and S22 and fails AM-PM (10.7 deg against 5); ff fails supply,
 AM-PM and the balun phase; ss fails Pout, AM-PM, HD2, S22 and the balun imbalance (table
-below).  The flow runs end to end in `make` (build stage `postlayout`); today's layout changes
-took AM-PM at tt from 27.3 to 10.7 deg (below).  Every failing figure is a row of the unmet
+below).  The flow runs end to end in `make` (build stage `postlayout`); the layout changes of
+2026-12-16 (1ff749d -> 51a3fb0) took AM-PM at tt from 27.3 to 10.7 deg (below).  Every failing figure is a row of the unmet
 list (spec/unmet.yaml, printed at the end of `make test`); `tests/test_postlayout.py` holds each
 spec row per corner as its own test, an expected failure only through that list, so a row that
 starts to pass fails CI until it leaves the list.  (The table below was re-run on c87302b on
@@ -187,7 +191,7 @@ starts to pass fails CI until it leaves the list.  (The table below was re-run o
 `PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage balun,tile,postlayout` on the
 array of commit 51a3fb0 (stages switch..array of 18:31-18:40 UTC) and the balun of 9bbb976,
 19:36-20:10 UTC, 6 ngspice jobs on a shared 8-core host; extracted decks 5264 CPU-s, schematic
-2413 CPU-s.  Both columns through the same benches and the same extracted balun view.
+2413 CPU-s; commit ea06084 added the table.  Both columns through the same benches and the same extracted balun view.
 
 | figure | limit | corner | schematic | extracted | margin (extracted) | |
 |---|---|---|---|---|---|---|
@@ -234,7 +238,8 @@ size (300.73 x 406.7 um) and its extracted output admittance equal within 0.1 uS
 195.6 fF per side, -60.0 fF OUTP-OUTN).  The balun loop, re-run on it, landed on another
 optimum: worst of 9 CAP/RES imbalance 0.87 dB, phase error 3.73 deg (now a pass), S22 -8.57 dB,
 Pout -3.58 dBm (c87302b: 0.79 / 5.26 / -9.17 / -3.42).  The tile (1006.60 x 582.81 um =
-0.5867 mm2) after extraction, same benches and codes as above:
+0.5867 mm2) after extraction, same benches and codes as above (`make` on 8c02938; commit 5bd6cb3
+added the table):
 
 | figure | limit | tt | ff | ss |
 |---|---|---|---|---|
@@ -253,6 +258,10 @@ the unmet row tile.postlayout.pout_fs.tt.  The short test (tests/test_postlayout
 balun (tests/cases/balun_2p5G_n6m4_extracted.json, the balun stage's cache of this build).
 
 ## What was found and fixed on 2026-12-16 (layout of 1ff749d -> 51a3fb0, balun 9bbb976)
+
+Commit ea06084 added the figures of this section (the postlayout stage at tt and scratch
+diagnosis decks on its extracted view, not kept; command lines other than those named here were
+not recorded).
 
 Start of the day (layout of 1ff749d, balun of tests/cases/balun_2p5G.json, tt, codes 0 1 2 3 4
 8 16 32 48 63): AM-PM 27.3 deg, Pout -3.98 dBm, array supply 5.73 mA (decoder not added), INL
@@ -312,13 +321,13 @@ from code 0 to 63 after extraction, 43 -> 85 uS in the schematic; C flat within 
   at 1.2 V, 2.5 GHz, most of it wiring of NA/NB/GP/GN).  Closing both needs less wiring per
   cell (the two-row switch cell of docs/switch.md) before the drive can grow.  Measured on the
   extracted view with the NAND devices of every cell at twice their width (an edit of the
-  extracted netlist, codes 0 1 4 32 63, same balun): ss Pout -4.75 -> -3.33 dBm, ss HD2 worst
+  extracted netlist, codes 0 1 4 32 63, same balun; scratch script not kept, commit fd438d2): ss Pout -4.75 -> -3.33 dBm, ss HD2 worst
   -23.2 -> -33.0 dBc, ss INL 0.58 -> 0.43 LSB, the chain delay 25 deg shorter; array supply
   +0.23 / +0.17 / +0.35 mA at tt / ff / ss (tile with the decoder 6.22 / 6.33 mA: FAIL at tt and
   ff), AM-PM 10.7 / 8.4 / 11.0 -> 11.1 / 9.2 / 13.9 deg.
 * **AM-PM.**  (a) The binary cells' tails: w1/w2 carry 33/35 fF of tail wiring against
   42-65 fF for cells of 4x the current (C/I 0.50 / 0.26 / 0.16-0.24 fF/uA); removing their tail
-  capacitance in the extracted view was worth ~10 deg before today's fixes.  A tail
+  capacitance in the extracted view was worth ~10 deg before the fixes of 2026-12-16 (layout 1ff749d -> 51a3fb0).  A tail
   capacitance proportional to the cell current (padding the unary tails with a MOS capacitor
   to VDD, or shorter binary tails) is the construction that keeps every cell's S-node time
   constant equal over corners.  (b) The unary drift: 1.8 deg into a resistive load, 4.1 deg
@@ -340,19 +349,21 @@ PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage decoder,array,spi
 PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 --corners tt \
     --codes 0,1,2,3,4,8,16,32,48,63 --jobs 4          # one corner, into build/n6m4/postlayout
 ```
-`pytest -q tests/test_postlayout.py` is the short form: extraction of the session's array
-build, drop-in view, operating point against the schematic, settled benches at tt on codes 1,
+`pytest -q tests/test_postlayout.py` is the short form: extraction of the test session's array
+build (tests/conftest.py array_n6), drop-in view, operating point against the schematic, settled benches at tt on codes 1,
 2, 4, 32, 63 with the balun centred against the extracted array
 (tests/cases/balun_2p5G_n6m4_extracted.json): one test per spec row (Pout, tile supply with the
 routed decoder, HD2, S22, AM-PM), the per-weight phase and the unary drift (bench limits), and
 the settling record.  Figures at c7e360b in "Settled, before and after" above.  The long form
 (`make mc`) holds every spec row and both bench limits at tt/ff/ss, one test each.
 
-## History: the first three layouts (earlier sessions)
+## History: the first three layouts (commits d11953f and ecba132)
 ### Results, tt-typ-typ, codes 0 1 2 3 4 8 16 32 48 63
 
-Three layouts of the same schematic. Run (a) is the previous session's; (b) and (c) this
-session's (`build/pl1`, `build/pl3`, scratch).
+Three layouts of the same schematic, each extracted and simulated by the postlayout module at
+tt; the exact command lines were not recorded.  Run (a) is of the first layout, before d11953f;
+(b) and (c) were run for commit d11953f, which added the table (scratch build directories
+`build/pl1`, `build/pl3`, not kept).
 
 | figure | limit | schematic | (a) first layout | (b) switch cell re-laid | (c) + binary cells at the column bottom, 2 um channel |
 |---|---|---|---|---|---|
@@ -373,7 +384,8 @@ alone) lag by 28-48 deg.
 
 `python -m dutile.characterise.postlayout --corners ff-bcs-bcs,ss-wcs-wcs --codes
 0,1,2,3,4,8,16,32,48,63 --jobs 5 --schematic-json build/n6m4/characterise_full/results.json`
-(14:41-14:50 UTC; schematic column = the full characterisation of docs/characterisation.md).
+(14:41-14:50 UTC; schematic column = the full characterisation of docs/characterisation.md;
+commit ecba132 added the table).
 
 | figure | limit | ff schematic | ff extracted | ss schematic | ss extracted |
 |---|---|---|---|---|---|

@@ -1,14 +1,15 @@
 # Thesis Table 2-1 versus our model (compared only)
 
 The eight inductors of the power-combiner dissertation, section 2.2, Table 2-1 (inner diameter D,
-width W, turns N, manufacturer L) are **circular** spirals in the thesis's 0.18 um process.  Here the same
+width W, turns N, manufacturer L) are **circular** spirals in the dissertation's process.  Here the same
 D, W, N are drawn as **square** spirals on our SG13G2 stack (TopMetal2, TopMetal1 underpass) with
 the spacing the thesis does not give set to our TopMetal2 minimum, s = 2 um, so
 d_out = D + 2 N W + 2 (N - 1) s.  No test passes on these numbers.
 
-Reproduce: `PYTHONPATH=. .venv/bin/python -m dutile.spiral.report` (last table of its output).
+Run: `PYTHONPATH=. .venv/bin/python -m dutile.spiral.report` (last table of its output), commit e53269e, which
+added the table; the rows have not been re-run since.
 
-| inductor | D in um | W um | N | thesis L nH (circular, the thesis's 0.18 um process) | our d_out um (square, s=2) | Greenhouse nH | Neumann nH | Mohan Wheeler nH | current sheet nH | ours/thesis | Rs(2.5G) ohm | Q(2.5G) |
+| inductor | D in um | W um | N | thesis L nH (circular, the dissertation's process) | our d_out um (square, s=2) | Greenhouse nH | Neumann nH | Mohan Wheeler nH | current sheet nH | ours/thesis | Rs(2.5G) ohm | Q(2.5G) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ind 01 | 126 | 6 | 1.5 | 0.585 | 146 | 0.846 | 0.844 | 0.748 | 0.818 | 1.45 | 3.47 | 3.81 |
 | ind 02 | 238 | 20 | 1.5 | 1.210 | 300 | 1.558 | 1.559 | 1.351 | 1.406 | 1.29 | 1.99 | 11.02 |
@@ -35,7 +36,7 @@ Why they differ (ours/thesis = 1.21 .. 1.45):
   value of the coil alone (and its Momentum runs include pads and access lines).
 - **Spacing unknown.**  s = 2 um is our assumption; a wider spacing in the thesis's coils lowers
   their mutual coupling per turn but lengthens the winding, so it moves the comparison a few %.
-- **Other process.**  The thesis's process has a top metal that is thinner and closer to the substrate; inductance is
+- **Other process.**  The dissertation's process has a top metal that is thinner and closer to the substrate; inductance is
   nearly geometry-only (thickness enters the GMDs weakly), but Rs and Q are not comparable at all
   (our Rs uses the thesis eq. 6 with our TopMetal2 sheet resistance and skin depth).
 - ind 04 and ind 08 have the same D, W, N in the table (different runs) and so the same row here.

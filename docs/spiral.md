@@ -80,7 +80,7 @@ stand-alone netlists carry `Rtap SUB sub_i ptap1 A=4p P=8u` and the inductor's t
 - `subckt(..., shunts=False)` leaves Cox/Csub/Rsub out, for a post-layout netlist whose Magic
   extraction already holds the spiral's capacitance to substrate (do not count Cox twice).
 - The cell puts PWell:block under the coil (as the kit's own inductor does), so the silicon under
-  it is the bare p- substrate; the thesis's Gsi is then, if anything, a pessimistic (lossier) value.
+  it is the bare p- substrate; the dissertation's Gsi is then, if anything, a pessimistic (lossier) value.
 - `mohan_wheeler_L`, `current_sheet_L`: Mohan's square-spiral expressions, reported only.
 
 ## Sizing (`design.size_for(L, f, max_d_out)`)
@@ -91,7 +91,7 @@ at the LO frequency (a target that does not fit d_out <= 320 um is listed as not
 draws them into one GDS, writes their subcircuits, runs the geometry check and kit DRC + LVS
 (`build/<size>/spiral/`: spirals.gds, spirals_sim.cir, spirals_lvs.cir, spirals.md,
 geomcheck.md, signoff.md; about 35 s).
-At 2.5 GHz (`dutile build --stage spiral`):
+At 2.5 GHz (`dutile build --stage spiral`; commit e53269e added the table; not re-run since):
 
 | target nH | geometry | Ls nH | Rs ohm | Q | SRF GHz | area mm2 |
 |---|---|---|---|---|---|---|
@@ -109,7 +109,10 @@ simulation netlist.  > 1 %, a spiral cell without subcircuit, or a `dutile-spira
 without a cell fails with the name; exit status 1 (2 for a missing file).  A flow that draws
 spirals must therefore name each spiral cell like its model subcircuit (one cell per instance).
 
-## Results (reproduce: `PYTHONPATH=. .venv/bin/python -m dutile.spiral.report`)
+## Results (`PYTHONPATH=. .venv/bin/python -m dutile.spiral.report`, commit e53269e)
+
+Commit e53269e added the tables of this section, as printed by that command (the report
+generator of 509854b); they have not been re-run since.
 
 ### Greenhouse versus Neumann (24 geometries)
 
@@ -195,11 +198,12 @@ The Rs error at f_low is the expected 2 w^2 Ls Cs = +0.10 % of the Cs bridge; th
 ### Sign-off
 Kit DRC (full deck, no density) clean and kit LVS match for one GDS holding six spirals
 (d_out 100..400 um, w 2..20 um, s 2..6 um, 1.5..8 turns, integer and half turns); a netlist with
-a wrong d fails LVS (tests/test_spiral_signoff.py, about 40 s).
+a wrong d fails LVS (tests/test_spiral_signoff.py, commit e53269e, about 40 s).
 
 ### Benchmark (`python -m dutile.spiral.bench`, for `make bench`)
 Greenhouse, 6-turn 300 um spiral: 12.5 ms with a cold GMD cache (target 50 ms), 2 ms warm;
-Neumann cross-check of the same: 1.16 s; size_for(6 nH, 2.5 GHz): 1.5 s (one run on this host).
+Neumann cross-check of the same: 1.16 s; size_for(6 nH, 2.5 GHz): 1.5 s (one run of
+`python -m dutile.spiral.bench` at commit e53269e on the project's build host).
 
 ## Tests (`make test`)
 - `tests/test_spiral_model.py`: Greenhouse vs Neumann on 24 geometries (0.5 % mutual sum,
@@ -210,7 +214,7 @@ Neumann cross-check of the same: 1.16 s; size_for(6 nH, 2.5 GHz): 1.5 s (one run
   (one turn removed; inner turn cut out) and a netlist without the model fail, naming the cell.
 
 ## Not done / limits
-- No field solver: the pi model's substrate constants are the thesis's typical values, not SG13G2
-  data; Cox/Csub/Rsub are the thesis's lumped forms.  Rs from eq. 6 is pessimistic.
+- No field solver: the pi model's substrate constants are the dissertation's typical values, not SG13G2
+  data; Cox/Csub/Rsub are the dissertation's lumped forms.  Rs from eq. 6 is pessimistic.
 - Rs is frozen at the model frequency inside the subcircuit.
 - The deck's d is 0 for half-turn spirals (ports on two sides); size_for uses integer turns only.

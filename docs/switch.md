@@ -48,6 +48,9 @@ decision). The cost: full-scale supply current at every code.
 
 ## Sizing (dutile/switch/cell.py)
 
+Figures of this section: the switch bench of `dutile build --bits 6 --stage switch` on commit
+e6928ff, which added them (69.8 uA then); not re-run since.
+
 * Switch width: cell current / 100 uA/um (`J_SWITCH`), L = 0.13 um; 0.7 um per 70 uA unit.
   At 70 uA/um the tail node sat ~40 mV higher but the gate chain needed ~40 % more supply
   current (measured: weight-4 cell 110 uA vs 78 uA at tt), which broke the 6 mA budget. With
@@ -102,8 +105,9 @@ riser starts at the same height.
   in the extracted array codes 1-3 lagged the unary codes by ~14 deg beyond the tail effect
   (docs/postlayout.md).  Where the unary switch has more fingers than the binary one (N = 4,
   N = 5, N = 6 with 3 MSBs) the extra finger slots stay empty, so no later device moves.  The
-  eight array cases of tests/cases/array_layout.json (long list) were built with it: DRC 0 (full
-  deck + antenna), LVS match (n4m2, n5m3 and n6m3 again after the empty slots).  Tests:
+  eight array cases of tests/cases/array_layout.json (long list, tests/test_array_layout_sizes.py)
+  were built with it (commit c87302b added this result; the command line was not recorded): DRC 0
+  (full deck + antenna), LVS match (n4m2, n5m3 and n6m3 again after the empty slots).  Tests:
   tests/test_switch.py `test_binary_cells_take_the_unary_row` (N = 4/6/8) and
   `test_binary_cell_chain_wiring_equals_unary` (Magic, w1 against w4).
 * Internal channel (above the row): only internal nets, on Metal2 tracks packed by left-edge
@@ -132,7 +136,9 @@ Every via, pad and minimum-area dimension is that of the first layout: Via1/Via2
 Extracted wiring capacitance, before (one row, one Metal2 track per net at 0.56 um pitch) and
 after. Magic (`dutile.signoff.magic.extract_pex`, kit tech file), total C per node of the flat
 netlist, in fF; the internal nets are named by a Metal2 label on their track in a copy of the
-GDS. Unit current 66.7 uA (`default_iunit(6)`):
+GDS. Unit current 66.7 uA (`default_iunit(6)`).  Commit d2b0668 added the table ("after": its layout,
+by the method of the commands below; "before": the layout before it); the generator has changed
+since (Issue 15 below has the figures of 31682ca):
 
 | net | w1 before | w1 after | w2 before | w2 after | w4 before | w4 after |
 |-----|----------:|---------:|----------:|---------:|----------:|---------:|
@@ -153,7 +159,7 @@ GDS. Unit current 66.7 uA (`default_iunit(6)`):
 | OUTN | 3.6 | 2.7 | 2.3 | 2.7 | 2.5 | 2.8 |
 | S    | 3.6 | 12.7 | 3.7 | 12.3 | 3.7 | 12.3 |
 
-The worst internal net is 5.9 fF at weight 4, 6.1 fF at weight 2 and 6.9 fF (XB) at weight 1.
+The worst internal net (d2b0668) is 5.9 fF at weight 4, 6.1 fF at weight 2 and 6.9 fF (XB) at weight 1.
 The last two miss the 6 fF target by 0.1 and 0.9 fF. At 280 uA (N = 4) the weight-4 cell has
 its gate chain scaled 11x, 3 PMOS fingers per wide device and a 107 um row. There QP/QN reach
 11.2/10.4 fF (the latch output devices are scaled 11x too) and OUTP/OUTN 5.8/5.9 fF. At
@@ -167,7 +173,7 @@ instead, so the cell-level S numbers are not comparable. The array-level S has n
 re-extracted. In the cell, S couples mostly to the full-length EN track next to it (~4 fF of
 its 12 fF).
 
-Cell sizes (bounding box): 66.7 uA w1 / w2 / w4: 74.8 x 13.8, 72.2 x 14.5, 72.2 x 15.8 um
+Cell sizes (bounding box, d2b0668): 66.7 uA w1 / w2 / w4: 74.8 x 13.8, 72.2 x 14.5, 72.2 x 15.8 um
 (1030..1140 um2, before 1110..1190 um2); 280 uA w4 107.1 x 18.0 um. The N = 6 array with these
 cells (`dutile.array.flow.run(make_spec(6), ...)` with the n6m4 decoder, array code at 1f1e40c):
 300.4 x 412.9 um, DRC 0 (full deck + antenna), LVS match, enable map clean.
@@ -181,9 +187,12 @@ Commands (scratch runs under build/, none committed):
     # tracks (build()["net_tracks"]), then sum the C cards per node (tests/test_switch.py, _net_caps)
     .venv/bin/python -m pytest -q tests/test_switch.py -k wiring_capacitance
 
-The test asserts a worst internal net <= 6.5 fF at 66.7 uA weight 4. That is 5.9 fF measured,
-against 37 fF for the old layout, with margin for small layout edits. OUTP and OUTN must each
-be <= 3 fF and within 10 % of each other.
+tests/test_switch.py (`test_switch_layout_wiring_capacitance`, weight-4 cell at 66.7 uA) holds the worst
+internal net at WIRE_C_MAX_FF = 10.0 fF: the static latch nets QP / QN measure 8.2 / 9.0 fF with the
+activity-weighted placement (Issue 15 table below, 31682ca), against 37.6 fF for the old layout;
+the nets charged at the LO rate (NA NB GP GN NAM NBM DM3), summed, at ACTIVE_C_MAX_FF = 13.0 fF
+(12.0 fF measured); OUTP and OUTN each at OUT_C_MAX_FF = 3.0 fF and within 10 % of each other
+(WIRE_C_MAX_FF and ACTIVE_C_MAX_FF since 1f483aa).
 
 LVS netlist (`layout.lvs_netlist`): written from the same device list as the Hdl21 netlist,
 flat M cards, NMOS bulks on net SUB and PMOS bulks on NW, plus one ptap1 (VSS-SUB) / ntap1
@@ -195,7 +204,7 @@ ihp-hdl21) ties the bulks to VSS/VDD directly.
 
 Baseline, one-row cell of 31682ca, lone cells at 66.7 uA as the array builds them
 (`array_params(default_iunit(6), w, 4)`), Magic C per net by the `cell_caps` method of
-tests/test_switch.py (`_extracted_net_caps`).  These are the figures of today's generator; the
+tests/test_switch.py (`_extracted_net_caps`).  These are the figures of the generator at 31682ca; the
 table above is older (before the activity-weighted placement): the worst nets are now QP / QN
 at 8.2 / 9.0 fF, as the comment of `WIRE_C_MAX_FF` in tests/test_switch.py says.  Two-row
 prototype: commit 282c916 (same method, same cells).  fF:
@@ -258,7 +267,7 @@ the tail mirror and the cascode bias (VBC = 0.8 V). Tail: sg13_lv_nmos mirror (L
 
 * Fundamental per side: Fourier of OUTP current over 6 settled periods, compared with
   (2/pi) x the tail current the bench actually delivered (mean of OUTP+OUTN; the bench
-  mirror is 3..12 % off the nominal current over corners) and, for information, with the
+  mirror is 3..12 % off the nominal current over corners, measured at e6928ff) and, for information, with the
   nominal (2/pi) x weight x iunit.
 * Symmetry: OUTP vs OUTN fundamental (dB) and the duty of iP - iN > 0.
 * Crossing point: value of GP where GP = GN, minimum over the window.
@@ -272,7 +281,15 @@ the tail mirror and the cascode bias (VBC = 0.8 V). Tail: sg13_lv_nmos mirror (L
 * Setup/hold: bisection (2.5 ps) of the EN edge against the LO rise at which the cell changes
   state; good = output event within 10 ps of nominal.
 
-## Results (default size n6m4, iunit 69.8 uA, 2.5 GHz; `dutile build --bits 6 --stage switch`)
+## Results (n6m4 at iunit 69.8 uA, 2.5 GHz; `dutile build --bits 6 --stage switch`)
+
+Run: `dutile build --bits 6 --stage switch` on commit 3577126, which added the table, when the
+default unit current was 69.8 uA.  The cells have changed since (the compensation gates of
+cd3b21e, the unary gate chain in every cell of 33f9ba7, 66.7 uA since d056b36); the table was not
+re-run.  The "target" column is the one of that commit: tests/test_switch.py now holds the
+weight-1 cell at 66.7 uA, tt, at 1.00 <= fundamental / ((2/pi) I_tail) <= 1.13 (measured there
+1.111 / 1.098 / 1.126 at tt / ff / ss, weight 4 1.065 / 1.058 / 1.073; test comment, 2ba62f7 and
+80445cb).
 
 Sign-off: the weight 1, 2 and 4 cells are DRC clean (kit deck, no density) and LVS match.
 `tests/test_switch_sizes.py` (long) also signs off 20 uA (w1, w4), 250 uA (w1, w4) and
@@ -280,7 +297,7 @@ Sign-off: the weight 1, 2 and 4 cells are DRC clean (kit deck, no density) and L
 
 | figure | target | w1 tt / ff / ss | w4 tt / ff / ss |
 |---|---|---|---|
-| fundamental per side / (2/pi) I_tail | 1 +- 0.10 | 1.08 / 1.07 / 1.10 | 1.06 / 1.06 / 1.07 |
+| fundamental per side / (2/pi) I_tail | 1 +- 0.10 (at 3577126) | 1.08 / 1.07 / 1.10 | 1.06 / 1.06 / 1.07 |
 | OUTP/OUTN fundamental imbalance | <= 0.1 dB | 0.030 / 0.027 / 0.032 dB | 0.017 / 0.016 / 0.018 dB |
 | duty of iP - iN > 0 | 0.5 +- 0.01 | 0.499 / 0.499 / 0.498 | 0.500 / 0.500 / 0.500 |
 | GP/GN crossing (min) | >= 0.6 V | 0.83 / 0.77 / 0.87 V | 0.99 / 0.96 / 1.01 V |
@@ -299,12 +316,16 @@ Sign-off: the weight 1, 2 and 4 cells are DRC clean (kit deck, no density) and L
 * Latch (w4): setup 114 / 88 / 146 ps before the LO rise at which the cell switches, hold
   -58 / -45 / -76 ps after the previous LO rise: valid EN window 344 / 358 / 331 ps of the
   400 ps period (tt / ff / ss).
-* Supply at full code: 15 x 78 uA + binary cells = 1.25 mA of gate chain + 4.4 mA I_FS =
+* Supply at full code (3577126, 69.8 uA): 15 x 78 uA + binary cells = 1.25 mA of gate chain + 4.4 mA I_FS =
   5.65 mA against 6 mA (margin 0.35 mA) without the LO distribution buffers; the cells load
   LO/LOB with a further ~0.8 mA-equivalent of charging current (15 x 47 uA + LSBs) that the LO
   buffers will draw. Together that exceeds 6 mA: the LO tree is the next budget question.
 
-## Output-capacitance compensation and the weight-1 gate trim (AM-PM, this session)
+## Output-capacitance compensation and the weight-1 gate trim (AM-PM, commit cd3b21e)
+
+Run: the yout bench (`dutile.characterise.yout`) and the switch bench (`dutile/switch/bench.py`)
+on commit cd3b21e, which added the two tables below and the array result; the scripts that swept
+k and the gate load were not committed.  The later paragraphs name their commits.
 
 The array's AM-PM was 7.0 / 8.6 / 5.4 deg (tt / ff / ss, N = 6 with the balun), and two
 mechanisms made it, found with the benches below (all ngspice, kit models):
@@ -351,17 +372,17 @@ mechanisms made it, found with the benches below (all ngspice, kit models):
    narrower than W_MIN = 0.3 um: the cell layout draws contacted devices of at least 0.3 um (a
    0.2 um PCell broke Act.c / Gat.d / M1.b and LVS W in the weight-1 cell).  At 66.7 uA the rule
    gives 0.3 um (the 0.2 um it would otherwise give measured 0.44 / 1.28 / 2.49 deg of array
-   AM-PM over codes 1 2 4 16 63; the 0.3 um figures are the characterisation's). Tried and dropped: LSB cells drawn with the unary cell's
+   AM-PM over codes 1 2 4 16 63, commit 5268d45; the 0.3 um figures are the characterisation's). Tried and dropped: LSB cells drawn with the unary cell's
    switch (low current density: the weight-1 cell then lagged 11.5-14.6 deg), the gate chain
    scaled below 1 um by longer devices (lagged 18-21 deg), a longer driver NMOS (no effect),
    a scaled AOI dump gate (no effect).
 
-Array result (transistor level, old balun, 69.8 uA, codes 1 2 4 8 16 32 48 63): AM-PM 1.30 /
+Array result (transistor level, old balun, 69.8 uA, codes 1 2 4 8 16 32 48 63; commit cd3b21e): AM-PM 1.30 /
 1.99 / 2.51 deg at tt / ff-bcs-bcs / ss-wcs-wcs (was 7.25 / 8.59 / 6.03), supply unchanged
 (5.92 / 5.95 / 5.88 mA at full code).
 
-Supply: with the routed decoder in the bench (0.2-0.27 mA) the tile drew 6.2 mA at full code.
-Cheaper gate chains were measured on the switch bench (weight-4 cell, tt: 78.4 uA): J_SWITCH
+Supply (commit 5975230): with the routed decoder in the bench (0.2-0.27 mA) the tile drew 6.2 mA
+at full code.  Cheaper gate chains were measured on the switch bench (weight-4 cell, tt: 78.4 uA): J_SWITCH
 120 uA/um 66.2 uA (tail node -30 mV: ss weight-1 S min 0.216 V), driver PMOS 0.3 x W 73.3 uA,
 NAND at half size 67.6 uA but the weight-1 cell then leads 7-8 deg (its chain is on minimum
 sizes).  None was taken: the full-scale current went from 4.4 to 4.2 mA instead (params.py), a
@@ -375,7 +396,8 @@ code 1 (the weight-1 cell) and code 2.
   gate-chain supply current and is not affordable in the 6 mA budget.
 * Fundamental 6..10 % above (2/pi) x I_tail: gate-drain feedthrough of the rail-to-rail gate
   swing into the outputs (Cgd x dV/dt at the LO rate, in phase with the steering). It scales
-  with the number of enabled cells (a gain term, not a nonlinearity). At 66.7 uA it is
+  with the number of enabled cells (a gain term, not a nonlinearity). At 66.7 uA (the switch
+  bench of tests/test_switch.py, commit 2ba62f7) it is
   11.1 / 9.8 / 12.6 % for the weight-1 cell, 9.1 / 8.0 / 10.4 % (weight 2) and 6.5 / 5.8 / 7.3 %
   (weight 4) at tt / ff / ss: the binary LSBs are ~0.05 LSB heavy (a DNL term; the array's
   INL/DNL rows carry the spec).
@@ -388,6 +410,7 @@ code 1 (the weight-1 cell) and code 2.
   unit-cell bench's job).
 * No post-layout (extracted) simulation of the cell, no LEF, no Verilog-A view yet.
 * The layout is a one-row channel-routed cell (~1030..1150 um2 per cell at 66.7 uA), not
-  pitch-matched to the unit source or the array. Internal wiring is 6.9 fF worst at weight 1
-  (target 6 fF) and 11 fF at 280 uA weight 4. A two-row floor plan (a second, mirrored device row
-  facing the same internal channel) would roughly halve the x-spans. Not done yet.
+  pitch-matched to the unit source or the array. Internal wiring (d2b0668) was 6.9 fF worst at
+  weight 1 (target 6 fF) and 11 fF at 280 uA weight 4; with the activity-weighted placement the
+  static latch nets QP / QN are 8.2 / 9.0 fF (31682ca). A two-row floor plan was tried in
+  issue 15 and not taken (above).

@@ -30,6 +30,10 @@ site left out is the dummy, `dummy_site(rows, cols)`.
 
 ## Centroid, every code k = 1 .. 2^msb - 1 (limit: 1 pitch)
 
+Commit 141de36 added both tables; `pytest -q -s tests/test_order.py` prints them.
+`PYTHONPATH=. .venv/bin/python -m dutile.array.order` (the same `table()`, in one table) printed the
+same figures, every digit, on 5a6c4e9 (dutile/array/order.py unchanged there).
+
 | msb | matrix | codes | worst distance (pitch) | row-by-row |
 |---|---|---|---|---|
 | 2 | 2x2 | 3 | 0.707 | 0.707 |

@@ -11,6 +11,10 @@ The tile is assembled from the GDS the earlier stages build, never redrawn:
 
 ## Floorplan (n6m4, um, tile origin at the lower-left corner)
 
+Dimensions in this section are those of the tile the tile stage built at commits 2c69e17 /
+23278e6 (which added them), before the re-laid array; the tile of the figures below (656b983) is
+1001.37 um wide.
+
 ```
  y
 582.8 +-----------------------------+--+--+--+--+----------------------------------------------+
@@ -60,7 +64,7 @@ The kit's filler macros (`libs.tech/klayout/tech/macros/sg13g2_filler_*.lym`, ru
 `tech/scripts/filler.py`) were read and not used: they fill only inside an EdgeSeal (a tile
 has none), they do not exclude IND or MIM, and their Activ pattern (3.4 um squares on a 5 um
 pitch, 46 %) cannot reach 35 % global Activ on a tile of which 31.7 % is inductor (IND
-0.1746 mm2 of 0.5512 mm2).  Our fill (klayout.db `Cell.fill_region`, one global grid per
+0.1746 mm2 of 0.5512 mm2, the tile of 23278e6).  Our fill (klayout.db `Cell.fill_region`, one global grid per
 pattern, all instances below one container cell `<top>_fill`) takes every rule value from the
 kit deck's JSON at run time (`sg13g2_tech_default.json` merged with the pycell library's
 `sg13g2_tech_mod.json`, as the deck does):
@@ -96,7 +100,8 @@ Because Activ and GatPoly share the same free area, the tile has little slack on
 Measured by the `tile` stage of `PYTHONPATH=. .venv/bin/python -m dutile build --bits 6 --stage
 balun,tile,postlayout` (tile stage 263 s, 2026-12-16 evening: array of commit 51a3fb0 - binary switch
 cells on the unary row, supply buses between the outputs and LO/LOB; balun of 9bbb976,
-designed against the extracted array's full output admittance), shared 8-core host:
+designed against the extracted array's full output admittance), shared 8-core host; commit
+656b983 added the table:
 
 | figure | value |
 |---|---|
@@ -117,12 +122,13 @@ when its body would outgrow the device row (dutile/balun/netlist.py `rppd_width`
 
 **Fill strip.** The blocks leave too little free area for the kit's global Activ (35 %) and
 GatPoly (15 %) minima (the balun is ~1/3 inductor, no fill): without it the filled tile
-measured Activ/GatPoly margin -2.06 %. `dutile.tile.flow` widens the tile by an empty strip
+(the run at a8e9769 above, commit de862a6) measured Activ/GatPoly margin -2.06 %. `dutile.tile.flow` widens the tile by an empty strip
 right of the balun until the tighter of the two clears its minimum by 0.3 % (tries: 0 um
 -2.06 %, 20 um -1.46 %, 85 um +0.26 %, 95 um +0.28 %, 130 um +0.61 %). With the previous
 array (281 um wide, switch cells of the first layout) 105 um sufficed (0.5516 mm2).
 
-Density (the kit density deck's own log; our `fill.densities` gives the same):
+Density (the kit density deck's own log of the tile stage run at a8e9769, commit de862a6; our
+`fill.densities` gives the same; the run of 656b983 has the densities of its table above):
 
 | layer | density | kit limits (global) |
 |---|---|---|
@@ -154,8 +160,8 @@ The current default (66.7 uA) could not be signed off: see the limits.
 # the array and balun stages first (build/n6m4/array, build/n6m4/balun), then
 .venv/bin/python -m dutile build --bits 6 --stage tile          # -> build/n6m4/tile/
 # or the same into another build directory that holds array/ and balun/:
-.venv/bin/python -m dutile build --bits 6 --out build/helper8/n6m4 --stage decoder,array
-.venv/bin/python -m dutile build --bits 6 --out build/helper8/n6m4 --stage tile
+.venv/bin/python -m dutile build --bits 6 --out build/other/n6m4 --stage decoder,array
+.venv/bin/python -m dutile build --bits 6 --out build/other/n6m4 --stage tile
 # the test (builds its own array and balun in a temporary directory):
 .venv/bin/python -m pytest -q -s tests/test_tile.py
 ```
@@ -174,7 +180,8 @@ Outputs in `build/<size>/tile/`: `<top>.gds` (filled), `<top>.cdl` (LVS view), `
 
 ## Planted faults (tests/test_tile.py, edits of the built, filled tile GDS with klayout.db)
 
-Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, same host):
+Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, same host; commit
+23278e6, which added the table; the antenna row: d60eeef, commit ee7df71):
 4 passed; setup (decoder place and route, array GDS, balun GDS, tile flow with full sign-off)
 223 s, the planted faults 83 + 5 + 6 s, 318 s in all.
 
@@ -192,7 +199,7 @@ Measured by `pytest -q -s --durations=0 tests/test_tile.py` (07:50-07:55 UTC, sa
   ~2.4 squares of 2.5 um TopMetal1 (~0.05 ohm) against a ~300 ohm differential load; the routes
   themselves are equal.
 * Activ and GatPoly global densities need the fill strip (above): 130 um, 0.076 mm2 of the
-  tile. A layout that leaves more free area inside the blocks, or an Activ/GatPoly fill that
+  tile at a8e9769; 140 um in the run of 656b983. A layout that leaves more free area inside the blocks, or an Activ/GatPoly fill that
   reaches a higher density, would give that area back.
 * The fill over the array and the decoder is new floating metal that the array's extracted
   views (LO skew, characterisation) did not see; the post-extraction part of issue 8 should

@@ -23,7 +23,8 @@ from the same matched device.
    A_beta = 0.5 % um.  sigma(I)/I^2 = (gm/Id A_VT)^2/WL + A_beta^2/WL + (dW/W)^2 + (dL/L)^2.
 3. Source at gm/Id = 10 /V (moderate inversion, VGS ~ 0.43 V at tt); the current density at
    that gm/Id and L comes from a gm/Id sweep of the kit model (ngspice, tt, VDS = 0.27 V,
-   W = 10 um at 8 lengths) - no typed-in mobility.  Area from step 2 (x1.15 for the dW/dL terms),
+   W = 10 um at 8 lengths) - no typed-in mobility.  (Figures of this list: the unitcell stage at
+   commit 7f9d016.)  Area from step 2 (x1.15 for the dW/dL terms),
    W/L from the density; L >= 1 um.  L = 0.5 um was tried first: channel-length modulation of
    the source alone then held the 1 % compliance at 0.37-0.38 V, equal to the switch tail
    voltage at ss (0.381 V, docs/hand-analysis.md "Headroom of the switch"): no margin.  With
@@ -33,10 +34,14 @@ from the same matched device.
    <= 4 um).
 5. Bias: VBN from iunit into a low-voltage cascode replica (source + cascode in series, source
    gate tied to the top of the replica), VBC swept so that the source drain X sits at 0.27 V
-   (brief: 0.25-0.35 V).  In the benches VBC comes from a diode-connected sg13_lv_nmos
+   (target 0.25-0.35 V, the datasheet row "source drain VX" below).  In the benches VBC comes from a diode-connected sg13_lv_nmos
    (L = 1 um, width iterated at tt to give that VBC at iunit), so VBC tracks VT over corners.
    Reference currents in the benches are ideal (bench only); the array's bias generator is not
    part of this cell.
+
+Sizing by `size_unit` in the unitcell stage (run: `dutile build --stage unitcell` and the same stage
+at 20 uA and 200 uA, commit 7f9d016, which added this table; the command that set 20 and 200 uA
+is not recorded; not re-run since):
 
 | iunit | bits | source W/L (ng) | cascode W/L (ng) | sigma target | Pelgrom | VBN / VBC (tt) | cell pitch |
 |---|---|---|---|---|---|---|---|
@@ -92,6 +97,10 @@ continuations, unquoted values, M elements: the reader only maps M lines to its 
 
 ## Datasheet, iunit = 69.8 uA, 6 bit (`dutile build --stage unitcell`, corners default)
 
+Run: `dutile build --stage unitcell` (corners default) on commit 7f9d016, which added the
+table, when the default unit current was 69.8 uA (it is 66.7 uA since d056b36, docs/tile.md); not
+re-run at 66.7 uA.
+
 | figure | target | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs | margin |
 |---|---|---|---|---|---|
 | I unit, D = VDD, VDD 1.08..1.32 V | 69.80 uA +-5 % | 70.87..71.12 uA | 70.98..71.22 uA | 70.75..71.01 uA | +3.0 %-pt |
@@ -106,7 +115,7 @@ continuations, unquoted values, M elements: the reader only maps M lines to its 
 | INL 3 sigma from MC sigma | <= 0.5 LSB | 0.127 LSB | | | +0.373 LSB |
 | DRC (full deck, no density) / LVS: unit, dummy, edge_tb, edge_lr, corner, ring | 0 / match | 0 / match (all six) | | | - |
 
-The same stage at 20 uA (6 bit) and 200 uA (5 bit) passes every row, all six cells DRC 0 / LVS
+The same stage at 20 uA (6 bit) and 200 uA (5 bit), commit 7f9d016 (command not recorded), passes every row, all six cells DRC 0 / LVS
 match (compliance 0.326 / 0.328 V at ss, MC sigma 1.89 % vs Pelgrom 1.95 %, 0.62 % vs 0.67 %).
 
 ## Not done / known limits

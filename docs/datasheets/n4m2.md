@@ -1,20 +1,24 @@
 # Datasheet n4m2: 4 bits (2 unary + 2 binary), iunit 280 uA, LO 2.5 GHz, load 50 ohm
 
+Run: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 4 --mc 3 --jobs 2 --out /tmp/n4char` on the tree at dc0807a (dutile/ as at 5bd6cb3, the file's last line); this file was committed in 519375b and its figures are those of that run (not re-run since).  On the branch issue26 the two limit columns the code of that commit wrote (equal on every row) were re-headed as one column "Limit", the specification's; no figure was changed.
+
+Not a sign-off: the Monte Carlo below has 3 runs (short form).  The 20-run Monte Carlo sign-off of n4m2 has not been run (spec/unmet.yaml row n4m2.mc_signoff).
+
 Transistor-level array (dutile.array.netlist) + balun simulation view (tests/cases/balun_2p5G.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
-| Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.28 | -2.53 | -2.25 | - | -2.53 | +0.466 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.37 | 5.28 | 5.33 | - | 5.37 | +0.631 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0378 | 0.0767 | 0.0662 | n=3 worst 0.0867 3s 0.138 | 0.0867 | +0.413 | PASS |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0524 | 0.035 | 0.0737 | n=3 worst 0.0338 3s 0.05 | 0.0737 | +0.426 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 0.646 | 0.836 | 1 | n=3 worst 3.19 3s 5.14 | 3.19 | +1.81 | PASS |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
-| Balun phase error | deg | <= 5 | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
-| S22 | dB | <= -10 | <= -10 | -11.9 | -16.3 | -16.1 | - | -11.9 | +1.93 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -38.2 | -39 | -39.4 | - | -38.2 | +13.2 | PASS |
+| Figure | Unit | Limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | -2.28 | -2.53 | -2.25 | - | -2.53 | +0.466 | PASS |
+| Supply current | mA | <= 6 | 5.37 | 5.28 | 5.33 | - | 5.37 | +0.631 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | 0.0378 | 0.0767 | 0.0662 | n=3 worst 0.0867 3s 0.138 | 0.0867 | +0.413 | PASS |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | 0.0524 | 0.035 | 0.0737 | n=3 worst 0.0338 3s 0.05 | 0.0737 | +0.426 | PASS |
+| AM-PM over codes | deg | <= 5 | 0.646 | 0.836 | 1 | n=3 worst 3.19 3s 5.14 | 3.19 | +1.81 | PASS |
+| Balun amplitude imbalance | dB | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
+| Balun phase error | deg | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
+| S22 | dB | <= -10 | -11.9 | -16.3 | -16.1 | - | -11.9 | +1.93 | PASS |
+| Second harmonic | dBc | <= -25 | -38.2 | -39 | -39.4 | - | -38.2 | +13.2 | PASS |
 
 Not measured here: tile area (layout, issue 6).
 

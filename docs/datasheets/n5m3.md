@@ -1,20 +1,24 @@
 # Datasheet n5m3: 5 bits (3 unary + 2 binary), iunit 135.5 uA, LO 2.5 GHz, load 50 ohm
 
+Run: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 5 --mc 3 --jobs 2 --out /tmp/n5char` on the tree at dc0807a (dutile/ as at 5bd6cb3, the file's last line); this file was committed in 519375b and its figures are those of that run (not re-run since).  On the branch issue26 the two limit columns the code of that commit wrote (equal on every row) were re-headed as one column "Limit", the specification's; no figure was changed.
+
+Not a sign-off: the Monte Carlo below has 3 runs (short form).  The 20-run Monte Carlo sign-off of n5m3 has not been run (spec/unmet.yaml row n5m3.mc_signoff).
+
 Transistor-level array (dutile.array.netlist) + balun simulation view (tests/cases/balun_2p5G.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
-| Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.28 | -2.57 | -2.26 | - | -2.57 | +0.432 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.23 | 5.13 | 5.2 | - | 5.23 | +0.77 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0881 | 0.102 | 0.0788 | n=3 worst 0.097 3s 0.122 | 0.102 | +0.398 | PASS |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0201 | 0.0267 | 0.0179 | n=3 worst 0.0346 3s 0.0473 | 0.0346 | +0.465 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 0.604 | 0.8 | 0.789 | n=3 worst 2.61 3s 3.53 | 2.61 | +2.39 | PASS |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
-| Balun phase error | deg | <= 5 | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
-| S22 | dB | <= -10 | <= -10 | -12 | -16.4 | -16.3 | - | -12 | +2.03 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -37 | -38.5 | -38.7 | - | -37 | +12 | PASS |
+| Figure | Unit | Limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | -2.28 | -2.57 | -2.26 | - | -2.57 | +0.432 | PASS |
+| Supply current | mA | <= 6 | 5.23 | 5.13 | 5.2 | - | 5.23 | +0.77 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | 0.0881 | 0.102 | 0.0788 | n=3 worst 0.097 3s 0.122 | 0.102 | +0.398 | PASS |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | 0.0201 | 0.0267 | 0.0179 | n=3 worst 0.0346 3s 0.0473 | 0.0346 | +0.465 | PASS |
+| AM-PM over codes | deg | <= 5 | 0.604 | 0.8 | 0.789 | n=3 worst 2.61 3s 3.53 | 2.61 | +2.39 | PASS |
+| Balun amplitude imbalance | dB | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
+| Balun phase error | deg | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
+| S22 | dB | <= -10 | -12 | -16.4 | -16.3 | - | -12 | +2.03 | PASS |
+| Second harmonic | dBc | <= -25 | -37 | -38.5 | -38.7 | - | -37 | +12 | PASS |
 
 Not measured here: tile area (layout, issue 6).
 

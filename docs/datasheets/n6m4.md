@@ -1,20 +1,28 @@
 # Datasheet n6m4: 6 bits (4 unary + 2 binary), iunit 66.7 uA, LO 2.5 GHz, load 50 ohm
 
+Run: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 6 --corners default --codes all --mc 20 --jobs 6 --out build/n6m4/characterise_full` on the design at 14efb29 (docs/characterisation.md, "Results, N = 6"); this file was committed in d15ee99 and its figures are those of that run (not re-run since).  On the branch issue26 the two limit columns the code of that commit wrote (equal on every row) were re-headed as one column "Limit", the specification's; no figure was changed.
+
+Balun: the simulation view named below, as it stood in build/ at the time of the run.  A `make` of 45a29ea (the balun that make designs, centred on the extracted array; issue 26) wrote build/n6m4/characterise/datasheet.md with two rows failing at schematic level: balun imbalance 0.866 dB at ss-wcs-wcs and S22 -8.59 dB at ff-bcs-bcs.  This file is not that run.
+
+Monte Carlo: 20 runs, on the cells of 14efb29, before the switch-cell changes 33f9ba7, 1ff749d,
+51a3fb0 and c7e360b; the 20-run sign-off on the current cells has not been run (spec/unmet.yaml
+row n6m4.mc_signoff).
+
 Transistor-level array (dutile.array.netlist) + balun simulation view (build/n6m4/balun/balun_extracted.spice), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
-| Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.09 | -2.14 | -1.97 | - | -2.14 | +0.861 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.92 | 5.82 | 5.88 | - | 5.92 | +0.0841 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.157 | 0.181 | 0.16 | n=20 worst 0.171 3s 0.179 | 0.181 | +0.319 | PASS |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.112 | 0.107 | 0.0872 | n=20 worst 0.124 3s 0.149 | 0.124 | +0.376 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 1.13 | 4.2 | 1.23 | n=20 worst 3.27 3s 4.05 | 4.2 | +0.797 | PASS |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.493 | 0.488 | 0.029 | - | 0.493 | +0.0067 | PASS |
-| Balun phase error | deg | <= 5 | <= 5 | 3.26 | 1.64 | 2.6 | - | 3.26 | +1.74 | PASS |
-| S22 | dB | <= -10 | <= -10 | -12.7 | -15.8 | -16.6 | - | -12.7 | +2.74 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -35.3 | -30.4 | -30.8 | - | -30.4 | +5.39 | PASS |
+| Figure | Unit | Limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | -2.09 | -2.14 | -1.97 | - | -2.14 | +0.861 | PASS |
+| Supply current | mA | <= 6 | 5.92 | 5.82 | 5.88 | - | 5.92 | +0.0841 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | 0.157 | 0.181 | 0.16 | n=20 worst 0.171 3s 0.179 | 0.181 | +0.319 | PASS |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | 0.112 | 0.107 | 0.0872 | n=20 worst 0.124 3s 0.149 | 0.124 | +0.376 | PASS |
+| AM-PM over codes | deg | <= 5 | 1.13 | 4.2 | 1.23 | n=20 worst 3.27 3s 4.05 | 4.2 | +0.797 | PASS |
+| Balun amplitude imbalance | dB | <= 0.5 | 0.493 | 0.488 | 0.029 | - | 0.493 | +0.0067 | PASS |
+| Balun phase error | deg | <= 5 | 3.26 | 1.64 | 2.6 | - | 3.26 | +1.74 | PASS |
+| S22 | dB | <= -10 | -12.7 | -15.8 | -16.6 | - | -12.7 | +2.74 | PASS |
+| Second harmonic | dBc | <= -25 | -35.3 | -30.4 | -30.8 | - | -30.4 | +5.39 | PASS |
 
 Not measured here: tile area (layout, issue 6).
 

@@ -1,20 +1,24 @@
 # Datasheet n7m4: 7 bits (4 unary + 3 binary), iunit 33.1 uA, LO 2.5 GHz, load 50 ohm
 
+Run: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 7 --mc 3 --jobs 2 --out /tmp/n7char` on the tree at dc0807a (dutile/ as at 5bd6cb3, the file's last line); this file was committed in 519375b and its figures are those of that run (not re-run since).  On the branch issue26 the two limit columns the code of that commit wrote (equal on every row) were re-headed as one column "Limit", the specification's; no figure was changed.
+
+Not a sign-off: the Monte Carlo below has 3 runs (short form).  The 20-run Monte Carlo sign-off of n7m4 has not been run (spec/unmet.yaml row n7m4.mc_signoff).
+
 Transistor-level array (dutile.array.netlist) + balun simulation view (tests/cases/balun_2p5G.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
-| Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -2.18 | -2.36 | -2.11 | - | -2.36 | +0.635 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.23 | 5.12 | 5.19 | - | 5.23 | +0.774 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.562 | 0.477 | 0.531 | n=3 worst 0.624 3s 0.74 | 0.624 | -0.124 | FAIL |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0284 | 0.0582 | 0.0266 | n=3 worst 0.0927 3s 0.157 | 0.0927 | +0.407 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 1.35 | 4 | 2.07 | n=3 worst 2.47 3s 2.8 | 4 | +0.995 | PASS |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
-| Balun phase error | deg | <= 5 | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
-| S22 | dB | <= -10 | <= -10 | -12.2 | -16.5 | -16.4 | - | -12.2 | +2.22 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -37.1 | -36.8 | -36.8 | - | -36.8 | +11.8 | PASS |
+| Figure | Unit | Limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | -2.18 | -2.36 | -2.11 | - | -2.36 | +0.635 | PASS |
+| Supply current | mA | <= 6 | 5.23 | 5.12 | 5.19 | - | 5.23 | +0.774 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | 0.562 | 0.477 | 0.531 | n=3 worst 0.624 3s 0.74 | 0.624 | -0.124 | FAIL |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | 0.0284 | 0.0582 | 0.0266 | n=3 worst 0.0927 3s 0.157 | 0.0927 | +0.407 | PASS |
+| AM-PM over codes | deg | <= 5 | 1.35 | 4 | 2.07 | n=3 worst 2.47 3s 2.8 | 4 | +0.995 | PASS |
+| Balun amplitude imbalance | dB | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
+| Balun phase error | deg | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
+| S22 | dB | <= -10 | -12.2 | -16.5 | -16.4 | - | -12.2 | +2.22 | PASS |
+| Second harmonic | dBc | <= -25 | -37.1 | -36.8 | -36.8 | - | -36.8 | +11.8 | PASS |
 
 Not measured here: tile area (layout, issue 6).
 

@@ -1,20 +1,24 @@
 # Datasheet n8m5: 8 bits (5 unary + 3 binary), iunit 16.5 uA, LO 2.5 GHz, load 50 ohm
 
+Run: `PYTHONPATH=. .venv/bin/python -m dutile.characterise.stage --bits 8 --mc 3 --jobs 5 --out /tmp/n8char` on the tree at 5bd6cb3 (the file's last line); this file was committed in dc0807a and its figures are those of that run (not re-run since).  On the branch issue26 the two limit columns the code of that commit wrote (equal on every row) were re-headed as one column "Limit", the specification's; no figure was changed.
+
+Not a sign-off: the Monte Carlo below has 3 runs (short form).  The 20-run Monte Carlo sign-off of n8m5 has not been run (spec/unmet.yaml row n8m5.mc_signoff).
+
 Transistor-level array (dutile.array.netlist) + balun simulation view (tests/cases/balun_2p5G.json (post-layout values + extraction overlay)), ngspice; decoder replaced by ideal thermometer/binary enables, ideal LO/LOB square waves (their drivers are not in the supply current). Definitions: docs/characterisation.md.
 
 ## Against the specification (dutile spec-check)
 
-| Figure | Unit | Brief limit | Project limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Output at full code | dBm | >= -3 | >= -3 | -1.58 | -1.66 | -1.42 | - | -1.66 | +1.34 | PASS |
-| Supply current | mA | <= 6 | <= 6 | 5.33 | 5.02 | 5.23 | - | 5.33 | +0.667 | PASS |
-| Amplitude INL at 6 bits | LSB | <= 0.5 | <= 0.5 | 1.76 | 2.86 | 2.19 | n=3 worst 2.3 3s 2.46 | 2.86 | -2.36 | FAIL |
-| Amplitude DNL at 6 bits | LSB | <= 0.5 | <= 0.5 | 0.0417 | 0.104 | 0.0788 | n=3 worst 0.059 3s 0.0615 | 0.104 | +0.396 | PASS |
-| AM-PM over codes | deg | <= 5 | <= 5 | 5.57 | 3.31 | 3.82 | n=3 worst 4.68 3s 6.96 | 5.57 | -0.574 | FAIL |
-| Balun amplitude imbalance | dB | <= 0.5 | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
-| Balun phase error | deg | <= 5 | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
-| S22 | dB | <= -10 | <= -10 | -12.4 | -16.7 | -16.9 | - | -12.4 | +2.44 | PASS |
-| Second harmonic | dBc | <= -25 | <= -25 | -28.6 | -23.8 | -25.5 | - | -23.8 | -1.15 | FAIL |
+| Figure | Unit | Limit | ff-bcs-bcs | ss-wcs-wcs | tt-typ-typ | MC | Worst | Margin | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| Output at full code | dBm | >= -3 | -1.58 | -1.66 | -1.42 | - | -1.66 | +1.34 | PASS |
+| Supply current | mA | <= 6 | 5.33 | 5.02 | 5.23 | - | 5.33 | +0.667 | PASS |
+| Amplitude INL at 6 bits | LSB | <= 0.5 | 1.76 | 2.86 | 2.19 | n=3 worst 2.3 3s 2.46 | 2.86 | -2.36 | FAIL |
+| Amplitude DNL at 6 bits | LSB | <= 0.5 | 0.0417 | 0.104 | 0.0788 | n=3 worst 0.059 3s 0.0615 | 0.104 | +0.396 | PASS |
+| AM-PM over codes | deg | <= 5 | 5.57 | 3.31 | 3.82 | n=3 worst 4.68 3s 6.96 | 5.57 | -0.574 | FAIL |
+| Balun amplitude imbalance | dB | <= 0.5 | 0.49 | 0.49 | 0.0266 | - | 0.49 | +0.00974 | PASS |
+| Balun phase error | deg | <= 5 | 3.24 | 1.6 | 2.58 | - | 3.24 | +1.76 | PASS |
+| S22 | dB | <= -10 | -12.4 | -16.7 | -16.9 | - | -12.4 | +2.44 | PASS |
+| Second harmonic | dBc | <= -25 | -28.6 | -23.8 | -25.5 | - | -23.8 | -1.15 | FAIL |
 
 Not measured here: tile area (layout, issue 6).
 
