@@ -27,6 +27,7 @@ import yaml
 SPEC_FILE = Path(__file__).resolve().parent.parent / "spec" / "spec.yaml"
 LAYOUT = "layout"          # the corner name of a `per: layout` row's one value
 PER = ("corner", LAYOUT)
+MISSING_MC = "missing Monte Carlo"    # the reason a monte_carlo row without its block fails
 OLD_LIMIT_KEYS = ("brief_limit", "project_limit")   # two limit fields of an older table: refused
 
 
@@ -270,7 +271,7 @@ def _judge(row: dict, f: dict, names: list[str]) -> tuple[list[tuple[str, float]
     mc = f.get("mc")
     if mc is None:
         if row["monte_carlo"]:
-            why.append("missing Monte Carlo")
+            why.append(MISSING_MC)
     else:
         if row["monte_carlo"] and mc["n"] < 2:
             why.append(f"Monte Carlo of {mc['n']} run: no sigma")

@@ -183,6 +183,28 @@ def touching(unmet_rows: list[dict], fid: str, size: str, view: str) -> list[dic
     return out
 
 
+MISSING_MC = specmod.MISSING_MC
+
+
+def mc_not_built(unmet_rows: list[dict], size: str, view: str) -> list[dict]:
+    """The `not built` rows of the unmet list that hold this size's Monte Carlo in this view
+    (the size and the view named in the row's id or block as in `touching`, and `mismatch` or
+    `Monte Carlo` in them): a row that fails only as missing Monte Carlo is listed through them."""
+    out = []
+    for u in unmet_rows:
+        if u.get("figure") != unmetmod.NOT_BUILT:
+            continue
+        text = f"{u['id']} {u.get('block', '')}"
+        idw, blw = _words(str(u["id"])), _words(str(u.get("block", "")))
+        if size not in idw | blw or not re.search(r"\bmismatch\b|Monte Carlo", text):
+            continue
+        named = [v for v, ws in VIEW_WORDS.items() if idw & set(ws)] or \
+                [v for v, ws in VIEW_WORDS.items() if blw & set(ws)]
+        if view in named:
+            out.append(u)
+    return out
+
+
 def covers(corner_field, item: str) -> bool:
     """Whether an unmet row's `corner` names the judged item: a corner name, or `MC ...`."""
     f = str(corner_field)
@@ -244,7 +266,13 @@ def judge_row(row: dict, path: Path, res: dict, names: list[str], unmet_rows: li
     if not reasons:
         reasons = ["the checker's FAIL"]
         why = reasons
+    # a value past the limit is listed only by a row of this figure (its corner names it)
     uncovered = [c for c in past if not any(covers(u["corner"], c) for u in r.unmet)]
+    if why and set(why) == {MISSING_MC}:          # the view's Monte Carlo listed as not built
+        mc_rows = mc_not_built(unmet_rows, size, view)
+        if mc_rows:
+            r.unmet = r.unmet + [u for u in mc_rows if u not in r.unmet]
+            why = []
     if r.unmet and not why and not uncovered:
         r.result, r.fails_verdict = f"FAIL (listed: {'; '.join(reasons)})", False
     else:

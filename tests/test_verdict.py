@@ -544,3 +544,28 @@ def test_make_ends_with_the_verdict():
     recipe = mk.split("\ndefault:", 1)[1].split("\n\n", 1)[0]
     assert recipe.index("$(DUTILE) build") < recipe.index("-m dutile.verdict")
     assert "|| rc=$$?" in recipe and "exit $$rc" in recipe
+
+
+def test_missing_monte_carlo_listed_by_the_views_not_built_row(tmp_path):
+    """A row that fails only as missing Monte Carlo is listed through the view's `not built`
+    Monte Carlo row of the unmet list (n6m4.postlayout.mismatch), never through another view's
+    or size's; a value past the limit beside it still needs its own row."""
+    root = make_build(tmp_path)
+    edit_json(root / "postlayout/results.json", lambda d: d["figures"]["inl"].pop("mc"))
+    nb = {"id": "n6m4.postlayout.mismatch", "block": "n6m4 tile after extraction, Monte Carlo (mismatch libraries)",
+          "figure": "not built", "corner": "tt", "best": {"value": None, "commit": "0000000", "date": "2026-12-17"},
+          "attempts": [], "out_of_reach": False}
+    v = verdict.judge(SPEC, root, unmet_rows=[])
+    assert cells(table_line(v, "inl", "extracted"))[7].startswith("FAIL (not listed: missing Monte Carlo"), v.text
+    assert not v.ok
+    v = verdict.judge(SPEC, root, unmet_rows=unmet_list(tmp_path, [nb]))
+    line = cells(table_line(v, "inl", "extracted"))
+    assert line[7].startswith("FAIL (listed: missing Monte Carlo") and line[8] == "n6m4.postlayout.mismatch", line
+    assert v.ok, v.failures
+    for other in (dict(nb, id="n8m5.postlayout.mismatch", block="n8m5 tile after extraction, Monte Carlo"),
+                  dict(nb, id="n6m4.schematic.mismatch", block="n6m4 array, schematic, Monte Carlo")):
+        v = verdict.judge(SPEC, root, unmet_rows=unmet_list(tmp_path, [other]))
+        assert cells(table_line(v, "inl", "extracted"))[7].startswith("FAIL (not listed"), v.text
+    set_value(root, "postlayout/results.json", "inl", "tt-typ-typ", 0.62)
+    v = verdict.judge(SPEC, root, unmet_rows=unmet_list(tmp_path, [nb]))
+    assert cells(table_line(v, "inl", "extracted"))[7].startswith("FAIL (not listed at tt-typ-typ"), v.text
