@@ -185,8 +185,10 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
 
     t0 = time.time()
     times = []
-    # longest first: transient decks before the short sp decks
-    tasks.sort(key=lambda t: 0 if Path(t[0]).name.startswith(("t_", "m")) else 1)
+    # longest first (the workers take the decks in this order): the transient decks by their
+    # number of codes (each code a settled stretch of the one transient), then the short sp decks
+    n_codes = {outs[0].rsplit("_c", 1)[0]: len(ch) for _, _, ch, outs in tran_map}
+    tasks.sort(key=lambda t: -n_codes.get(Path(t[0]).stem, 0))
     if run_prefix is None:
         tasks = []
     else:

@@ -161,8 +161,10 @@ def check_runner(run_dir: Path, rc: int) -> bool:
         raise DrcUnjudged(f"kit DRC: the runner skipped the unreadable report {skipped[0]} ({log})")
     passed, failed = PASSED in text, FAILED in text
     if passed == failed:
+        errs = re.findall(r"^.*\|\s*ERROR\s*\|\s*(.*\S)", text, re.M)
+        last = f"; its last error: {errs[-1][:160]}" if errs else "; it logged no error line"
         raise DrcUnjudged(f"kit DRC: {'both verdicts' if passed else 'no verdict'} in the runner log {log} "
-                          f"(runner exit {rc})")
+                          f"(runner exit {rc}{last})")
     if rc != (1 if failed else 0):
         raise DrcUnjudged(f"kit DRC: runner exit {rc} after the verdict "
                           f"'{FAILED if failed else PASSED}' ({log})")
