@@ -134,11 +134,15 @@ def tt3(ext3, extracted, array_n6):
     (root / SPEC.name).mkdir(exist_ok=True)
     if not (root / SPEC.name / "decoder").exists():
         (root / SPEC.name / "decoder").symlink_to(array_n6[1] / "decoder")
-    sch = runner.characterise(SPEC, w / "sch", corners=[kit.Corner()], codes=SHORT_CODES, sp_codes=[63],
-                              mc_runs=0, jobs=2, build_root=root)
     tt = {"corners": {"tt-typ-typ": ext["corners"]["tt-typ-typ"]}}
-    dec = decoder_supply(SPEC, tt, w / "dec", root, [kit.Corner()])
-    assert dec is not None, "the routed decoder of the array build was not found"
+    # the decoder bench is one ngspice run: it runs beside the schematic decks, not after them
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_sch = ex.submit(runner.characterise, SPEC, w / "sch", corners=[kit.Corner()], codes=SHORT_CODES,
+                          sp_codes=[63], mc_runs=0, jobs=2, build_root=root)
+        f_dec = ex.submit(decoder_supply, SPEC, tt, w / "dec", root, [kit.Corner()])
+        sch, dec = f_sch.result(), f_dec.result()
+    assert "idd_decoder" in ext["corners"]["tt-typ-typ"]["summary"], "the routed decoder's supply was not added"
     e, s = ext["corners"]["tt-typ-typ"], sch["corners"]["tt-typ-typ"]
     s["summary"]["idd_decoder"] = e["summary"]["idd_decoder"]
     s["summary"]["idd_tile_max"] = s["summary"]["idd_max"] + s["summary"]["idd_decoder"]
