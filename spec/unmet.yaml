@@ -194,15 +194,15 @@ rows:
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
   # ---- the datasheets at schematic level (docs/datasheets/; make's characterise stage) -------
-  - id: n6m4.schematic.s22
+  - id: n6m4.schematic.imbalance
     block: n6m4 array, schematic, with the balun centred against the extracted array (make characterise stage)
-    figure: s22
-    corner: ff
+    figure: imbalance
+    corner: ss
     issue: 17
-    note: "the balun is designed for the extracted array's output admittance (2 x 120 fF per side more than the schematic array shows); tt -10.6, ss -11.5 dB"
-    best: {value: -8.59, commit: 0bf86dd, date: 2026-12-17}
+    note: "ports at their design impedances (spec row condition); tt 0.206, ff 0.374 dB; the extracted tile's row is tile.postlayout.imbalance.ss"
+    best: {value: 0.826, commit: eb45320, date: 2026-12-17}
     attempts:
-      - {date: 2026-12-17, commit: 0bf86dd, tried: "make: characterise stage with settled benches, the balun stage's view of this build (build/n6m4/characterise/datasheet.md)", result: "-8.59 dB at ff"}
+      - {date: 2026-12-17, commit: eb45320, tried: "make (dutile build --stage tile,array_netlist,characterise,postlayout after a make of 0fc3631; characterise stage, the balun stage's view of this build; build/n6m4/characterise/datasheet.md and python -m dutile.verdict)", result: "0.826 dB at ss-wcs-wcs"}
     out_of_reach: false
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic

@@ -207,8 +207,13 @@ switch-cell changes of 2026-12-16; they are rows of spec/unmet.yaml (n7m4.schema
 n8m5.schematic.*).
 
 A `make` of 45a29ea (issue 26) wrote build/n6m4/characterise/datasheet.md with the balun that
-`make` designs (centred on the extracted array): two rows fail there at schematic level, balun
+`make` designs (centred on the extracted array): two rows failed there at schematic level, balun
 imbalance 0.866 dB at ss-wcs-wcs (limit 0.5) and S22 -8.59 dB at ff-bcs-bcs (limit -10).  The
-n6m4 figures above were taken with the balun view each run names (docs/datasheets/n6m4.md, its
-opening lines) and do not show these two failures; which balun the 45a29ea tree's `make` gives
-is the figure that stands.
+characterise stage of the build on eb45320 (`dutile build --bits 6 --corners default --stage
+tile,array_netlist,characterise,postlayout` after `make` of 0fc3631, 5 Monte Carlo runs; its
+postlayout stage was stopped) gives, with that build's balun: imbalance 0.826 dB at ss-wcs-wcs
+(FAIL, row n6m4.schematic.imbalance of spec/unmet.yaml), S22 -10.96 dB at ff-bcs-bcs (PASS: the
+row n6m4.schematic.s22 left the list), Pout -1.68 dBm, tile supply 5.50 mA (with the routed
+decoder), INL 0.191 / DNL 0.093 LSB and AM-PM 4.18 deg (Monte Carlo mean + 3 sigma over 5 runs:
+not a sign-off), HD2 -32.8 dBc (worst corner each).  The n6m4 figures above were taken with the
+balun view each run names (docs/datasheets/n6m4.md, its opening lines).
