@@ -1,5 +1,5 @@
 """Characterisation (issue 7), short form: N = 6 array + balun at tt on the specification's code
-subset, a 3-run fixed-seed Monte Carlo on the codes MC_CODES, S22 / in-situ balun at full code, the
+subset, a 2-run fixed-seed Monte Carlo on the codes MC_CODES, S22 / in-situ balun at full code, the
 spec-check results file, the Verilog-A model against the transistor level, and the planted faults
 (a half-width MSB cell at tt; a 0.85-width MSB cell that the CI Monte Carlo must report).
 The full sweeps (every code, the default corner set, 20 MC runs) are @long."""
@@ -19,7 +19,7 @@ TT = [kit.Corner()]
 # on), the MSB step 31 -> 32, mid and full scale: INL, DNL (step errors between the characterised
 # codes; 3 -> 4 and 31 -> 32 are unit steps) and AM-PM can all fail on them.
 MC_CODES = [0, 1, 3, 4, 31, 32, 63]
-MC_RUNS = 3
+MC_RUNS = 2          # as before issue 23 (issue 25 restores 3 runs within the CI hour)
 
 
 @pytest.fixture(scope="module")

@@ -159,7 +159,9 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
     tasks, tran_map, sp_map = [], [], []
     # split every corner's codes into chunks so that all workers stay busy
     n_tran = len(corners) + mc_runs
-    per = max(1, math.ceil(jobs * 2 / max(1, n_tran)))
+    # one chunk per worker: each deck starts from the operating point and pays the first code's
+    # longer settling once, so fewer, longer decks cost less CPU than two per worker
+    per = max(1, math.ceil(jobs / max(1, n_tran)))
     if mc_runs:           # the corner decks carry every code: split them so they end with the MC decks
         per = max(per, math.ceil(len(codes) / max(1, len(mc_codes))))
     for c in corners:
@@ -175,7 +177,7 @@ def characterise(spec: DacSpec, work: Path, corners=None, codes=None, mc_runs: i
                 tasks.append(_put(work, tag, deck))
                 sp_map.append((c.name, code, "hi" if lo else "lo", outs))
     mcc = mc_corner or kit.Corner()
-    per_mc = max(1, math.ceil(jobs * 2 / max(1, n_tran))) if mc_runs else 1
+    per_mc = max(1, math.ceil(jobs / max(1, n_tran))) if mc_runs else 1
     for r in range(mc_runs):
         for i, ch in enumerate(_chunks(mc_codes, per_mc)):
             tag = f"m{r}_{i}"

@@ -120,7 +120,7 @@ What the stage refuses (issue 23; docs/gates.md lists every gate):
 * The datasheet's spec-check holds every row at every corner of the size's set and the INL/DNL
   rows with their Monte Carlo block (worst run and mean + 3 sigma).
 
-The CI Monte Carlo (tests/test_characterise.py): 3 fixed-seed runs (seeds 1000-1002) at tt on
+The CI Monte Carlo (tests/test_characterise.py): 2 fixed-seed runs (seeds 1000-1001) at tt on
 codes 0 1 3 4 31 32 63 (the binary carry 3 -> 4 and the MSB step 31 -> 32 are unit steps, so DNL is
 judged there), and a planted 0.85-width MSB cell (tests/faults/msb_cell_mismatch.patch) that one
 Monte Carlo run on the same codes must report past the DNL limit.

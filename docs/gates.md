@@ -22,7 +22,7 @@ is taken by one function with a test on unequal inputs in both orders.
 | post-layout tables | dutile/characterise/postlayout.py `table`, `phase_table`, `match_devices` | a missing or non-number figure is FAIL; an extracted corner without its weight-phase or drift codes; the device match pairs by blake2b digests of names (the same pairing in every process, `PYTHONHASHSEED` 0-3) | `test_postlayout_*`, `test_device_match_same_in_every_process` |
 | switch, unit cell, balun, hand, LO skew datasheets | switch/stage.py, unitcell/stage.py, balun/flow.py `worst_corner`, hand.py, array/skew.py | a NaN at any corner (named) | tests/test_reductions.py, tests/test_collect_gates.py `test_skew_*`, `test_unitcell_hand_targets`, `test_balun_cache_without_overlay_is_refused` |
 
-The CI Monte Carlo (tests/test_characterise.py): 3 runs on codes 0 1 3 4 31 32 63, so INL, DNL
+The CI Monte Carlo (tests/test_characterise.py): 2 runs on codes 0 1 3 4 31 32 63, so INL, DNL
 (3 -> 4 and 31 -> 32 are unit steps) and AM-PM can fail; `test_planted_mismatch_caught_by_ci_monte_carlo`
 plants a 0.85-width MSB cell (tests/faults/msb_cell_mismatch.patch) that one Monte Carlo run on
 the same codes reports past the DNL limit (0.57 LSB at seed 1000, measured on 3a5ac2d's
