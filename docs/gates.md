@@ -25,9 +25,12 @@ is taken by one function with a test on unequal inputs in both orders.
 The CI Monte Carlo (tests/test_characterise.py): 2 runs on codes 0 1 3 4 31 32 63, so INL, DNL
 (3 -> 4 and 31 -> 32 are unit steps) and AM-PM can fail; `test_planted_mismatch_caught_by_ci_monte_carlo`
 plants a 0.85-width MSB cell (tests/faults/msb_cell_mismatch.patch) that one Monte Carlo run on
-the same codes reports past the DNL limit (0.57 LSB at seed 1000, measured on 3a5ac2d's
-netlist with the patch applied; commit c421ec5 added the figure, the command line was not
-recorded).
+the same codes reports past the DNL limit: DNL 0.570 LSB at seed 1000 and 0.612 at seed 1001
+(limit 0.5), 0.610 at tt-typ-typ without mismatch, on the netlist of 3a5ac2d with the patch
+applied (`runner.characterise(make_spec(6), work, corners=[kit.Corner()], codes=MC_CODES,
+sp_codes=[], mc_runs=2, mc_codes=MC_CODES, jobs=3, array_text=<patched netlist>)`, the working
+tree of 31682ca; the test itself runs one Monte Carlo run and prints its DNL:
+`PYTHONPATH=. .venv/bin/python -m pytest -q -s tests/test_characterise.py -k mismatch`).
 
 Left as they are (read, not a missing input turned into a pass): sums of found items
 (`.get(k, 0) + 1` in the DRC reader), a report line's display default (`fill_strip_um` in
