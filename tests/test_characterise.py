@@ -1,8 +1,12 @@
-"""Characterisation (issue 7), short form: N = 6 array + balun at tt on the specification's code
-subset, a 2-run fixed-seed Monte Carlo on the codes MC_CODES, S22 / in-situ balun at full code, the
+"""Characterisation (issue 7), short form: the N = 6 schematic array driving the balun the product
+builds (tests/conftest.py tile_runs: the balun stage's extracted view, as `make` uses it) at tt,
+ff and ss: tt on the specification's code subset with a 2-run fixed-seed Monte Carlo on the codes
+MC_CODES, ff and ss on conftest.CI_CODES; S22 / in-situ balun at full code; the routed decoder's
+supply at each corner (the tile row idd); every spec row at every corner of the default set as
+its own test (a row of the unmet list is an expected failure through that list only); the
 spec-check results file, the Verilog-A model against the transistor level, and the planted faults
-(a half-width MSB cell at tt; a 0.85-width MSB cell that the CI Monte Carlo must report).
-The full sweeps (every code, the default corner set, 20 MC runs) are @long."""
+(a half-width MSB cell at tt; a 0.85-width MSB cell that the CI Monte Carlo must report), on the
+same balun.  The full sweeps (every code, the default corner set, 20 MC runs) are @long."""
 import json
 from pathlib import Path
 
@@ -12,23 +16,41 @@ from dutile import kit, spec as specmod
 from dutile.array import netlist as an
 from dutile.characterise import runner, stage, veriloga
 from dutile.params import make_spec
+from tests.conftest import CI_CODES, MC_CODES, MC_RUNS
+from tests.unmet import unmet
 
 SPEC = make_spec(6)
 TT = [kit.Corner()]
-# The CI Monte Carlo codes (issue 23): 0, 1, the binary carry 3 -> 4 (the first unary cell turns
-# on), the MSB step 31 -> 32, mid and full scale: INL, DNL (step errors between the characterised
-# codes; 3 -> 4 and 31 -> 32 are unit steps) and AM-PM can all fail on them.
-MC_CODES = [0, 1, 3, 4, 31, 32, 63]
-MC_RUNS = 2          # as before issue 23 (issue 25 restores 3 runs within the CI hour)
+CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 
 
 @pytest.fixture(scope="module")
-def short(tmp_path_factory):
+def short(tile_runs, tmp_path_factory):
+    """The schematic view of the CI benches (conftest.tile_runs), with the tile's supply."""
     w = tmp_path_factory.mktemp("char")
-    res = runner.characterise(SPEC, w / "work", corners=TT, codes=runner.SHORT_CODES,
-                              sp_codes=[63], mc_runs=MC_RUNS, mc_codes=MC_CODES)
+    res = tile_runs["sch"]
     (w / "results.json").write_text(json.dumps(res, default=float))
     return w, res
+
+
+# every spec row of the table at every corner of the default set, schematic array with the
+# product's balun; a row of the unmet list (spec/unmet.yaml) is an expected failure through it
+ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("inl", "inl"), ("dnl", "dnl"), ("ampm", "ampm"),
+        ("hd2", "hd2_worst"), ("s22", "s22_worst"), ("imbalance", "imb_balun"), ("phase_err", "phase_err_balun")]
+
+
+@pytest.mark.parametrize("fig,key,corner", [
+    pytest.param(f, k, c, marks=unmet(f"n6m4.schematic.{f}.{c}"), id=f"{f}-{c}")
+    for f, k in ROWS for c in CORNERS])
+def test_schematic_row(short, fig, key, corner):
+    _, res = short
+    row = specmod.by_id()[fig]
+    d = res["corners"][CORNERS[corner]]
+    v = d["summary"][key]
+    v = abs(v) if row["magnitude"] else v
+    print(f"{fig} schematic at {corner}: {v:.4g} {row['unit']} over codes {sorted(d['codes'])}; "
+          f"limit {row['limit']}")
+    assert specmod.margin(row, v) >= 0
 
 
 def test_short_codes_list():
@@ -65,25 +87,22 @@ def test_datasheet_says_a_short_monte_carlo_is_not_a_sign_off(n_runs, signoff):
 
 
 def test_full_code_figures(short):
+    """The tt figures beside the spec rows (the rows themselves: test_schematic_row, every
+    corner): supply over codes against full code, the outputs' swing, the LO input load, and the
+    amplitude rising with the code over the code subset."""
     _, res = short
     s = res["corners"]["tt-typ-typ"]["summary"]
     print(json.dumps({k: v for k, v in s.items() if not isinstance(v, list)}, default=float))
-    # real figures from the transistor-level bench (numbers printed for the report)
-    lim = {r["id"]: r["limit"] for r in specmod.load()}
-    assert lim["pout_fs"] <= s["pout_fs"] < 2    # dBm into 50 ohm: the spec row at tt (measured -1.9)
-    assert 4.0 < s["idd_fs"] <= lim["idd"]       # mA: the spec row at tt (measured 5.92, LO drivers ideal)
-    assert s["idd_max"] >= s["idd_fs"] - 1e-9
-    assert 0 <= s["inl"] <= lim["inl"]
-    assert 0 <= s["ampm"] <= lim["ampm"]         # deg over the code subset (measured 1.3 at tt)
-    assert s["s22_worst"] <= lim["s22"]
-    # the balun's own balance (ports at their design impedances) on the same view and corner
-    assert abs(s["imb_balun"]) <= lim["imbalance"] and abs(s["phase_err_balun"]) <= lim["phase_err"]
+    assert -20 < s["pout_fs"] < 2                # dBm into 50 ohm: a carrier, not a dead output
+    assert 4.0 < s["idd_fs"] <= s["idd_max"] + 1e-9
+    assert s["idd_tile_max"] == pytest.approx(s["idd_max"] + s["idd_decoder"])
+    assert 0.1 < s["idd_decoder"] < 1.0          # mA: the routed decoder's share, not a zero
     assert 0.89 <= s["swing_ratio"] <= 1.12      # the two outputs swing alike (+-1 dB design target)
     assert 0 < s["ilo_fs"] < 2                   # mA: LO/LOB input load reported beside I_DD
-    # amplitude monotonic over the code subset
-    cd = res["corners"]["tt-typ-typ"]["codes"]
-    amps = [cd[c]["amp"] for c in sorted(cd)]
-    assert all(b > a for a, b in zip(amps, amps[1:]))
+    for cn, d in res["corners"].items():         # amplitude monotonic over the code subset
+        cd = d["codes"]
+        amps = [cd[c]["amp"] for c in sorted(cd)]
+        assert all(b > a for a, b in zip(amps, amps[1:])), cn
 
 
 def test_mc_draws_differ(short):
@@ -97,22 +116,25 @@ def test_mc_draws_differ(short):
 
 
 def test_spec_results_and_check(short):
+    """The spec-check results file of the CI benches (the tile supply with the routed decoder at
+    every corner) judged over the default corner set: every row present at every corner, the
+    Monte Carlo block's worst run the greatest of the runs.  The verdict per row is
+    test_schematic_row's; the table is printed."""
     w, res = short
-    # no routed decoder in this bench: the array's own supply is idd_array, and the tile's row
-    # idd is not judged here (test_postlayout's tt3 judges it with the routed decoder)
-    sr = runner.results_json(SPEC, res, array_only=True)
+    sr = runner.results_json(SPEC, res)
     f = w / "spec_results.json"
     f.write_text(json.dumps(sr))
-    rows = [r for r in specmod.load() if r["id"] in sr["figures"]]
-    assert {"pout_fs", "inl", "dnl", "ampm", "hd2", "s22", "imbalance", "phase_err"} <= {r["id"] for r in rows}
-    assert "idd" not in sr["figures"] and set(sr["figures"]["idd_array"]["corners"]) == {"tt-typ-typ"}
+    rows = [r for r in specmod.load() if r["per"] == "corner"]
+    assert {r["id"] for r in rows} <= set(sr["figures"])
+    for r in rows:
+        assert set(sr["figures"][r["id"]]["corners"]) == {c.name for c in SPEC.corners}, r["id"]
     for fid in ("inl", "dnl", "ampm"):
         mc = sr["figures"][fid]["mc"]
         assert mc["n"] == MC_RUNS and mc["codes"] == len(MC_CODES)
         assert mc["worst"] == max(r[fid] for r in res["mc"]["runs"])
-    ok, table = specmod.check(rows, f, corners=TT)
+    ok, table = specmod.check(rows, f, corners=SPEC.corners)
     print(table)
-    assert "tt-typ-typ" in table and f"n={MC_RUNS}" in table
+    assert all(c.name in table for c in SPEC.corners) and f"n={MC_RUNS}" in table
 
 
 def test_veriloga_matches_transistor_level(short, tmp_path):
@@ -126,30 +148,30 @@ def test_veriloga_matches_transistor_level(short, tmp_path):
     assert va["max_d_phase_deg"] <= 1.0
 
 
-def test_planted_fault_msb_cell_half_width_fails_inl(tmp_path):
+def test_planted_fault_msb_cell_half_width_fails_inl(tile_runs, tmp_path):
     """Planted fault (tests/faults/msb_cell_half_width.patch, applied to a copy of the generated
     netlist): the unit sources of the first unary (MSB) cell at half width.  INL must exceed the
-    0.5 LSB limit."""
+    0.5 LSB limit (the product's balun, as the CI benches)."""
     from tests import faults
     text = faults.apply("msb_cell_half_width", an.generate(SPEC).text)
     # codes around the faulted cell's first step (3 -> 4) and the ends of the line
     res = runner.characterise(SPEC, tmp_path / "work", corners=TT, codes=[0, 3, 4, 8, 63],
-                              sp_codes=[], array_text=text)
+                              sp_codes=[], array_text=text, build_root=tile_runs["root"])
     inl = res["corners"]["tt-typ-typ"]["summary"]["inl"]
     lim = specmod.by_id()["inl"]["limit"]
     print(f"INL with the faulted MSB cell: {inl:.3f} LSB (limit {lim})")
     assert inl > lim
 
 
-def test_planted_mismatch_caught_by_ci_monte_carlo(tmp_path):
+def test_planted_mismatch_caught_by_ci_monte_carlo(tile_runs, tmp_path):
     """Planted fault (tests/faults/msb_cell_mismatch.patch, applied to a copy of the generated
     netlist): the first unary cell's unit sources at 0.85 of their width, a step error near
     -0.6 LSB where it turns on (3 -> 4).  One Monte Carlo run (the first CI seed) on the CI codes
-    MC_CODES, no corner decks: its DNL must be past the 0.5 LSB limit."""
+    MC_CODES, no corner decks: its DNL must be past the 0.5 LSB limit (the product's balun, as the CI benches)."""
     from tests import faults
     text = faults.apply("msb_cell_mismatch", an.generate(SPEC).text)
     res = runner.characterise(SPEC, tmp_path / "work", corners=[], codes=[], sp_codes=[],
-                              mc_runs=1, mc_codes=MC_CODES, array_text=text)
+                              mc_runs=1, mc_codes=MC_CODES, array_text=text, build_root=tile_runs["root"])
     (run,) = res["mc"]["runs"]
     lim = specmod.by_id()["dnl"]["limit"]
     print(f"Monte Carlo run {run['run']} (seed {run['seed']}) with the 0.85-width MSB cell: "

@@ -1,19 +1,21 @@
 """Post-layout characterisation of the N = 6 array (issue 8, "After extraction";
 dutile/characterise/postlayout.py, docs/postlayout.md).
 
-Short form: the array with its merged stdcell decoder is built (dutile.array.flow, no sign-off),
-Magic extracts it, the extracted view must keep the schematic's name and port order, every switch
-transistor must match the schematic (a planted mis-size in the extraction is refused), ngspice
-must find the operating point (no floating node) with the schematic's bias.  At tt on SHORT_CODES
-(1 2 4 32 63) both views run through the same settled benches: the extracted view must still steer
-(amplitude rising with code) and every code must settle; the shift of amplitude and phase against
-the schematic is printed, not asserted.  The per-weight phase and unary-drift benches and the spec
-rows at tt (pout_fs, idd of the whole tile, hd2, s22, ampm) are asserted against their limits.
-Long form (@long): the default corner set on the specification's short code list
-(runner.SHORT_CODES), spec-checked.
-Each spec row is its own test; the rows the extracted tile fails are rows of the unmet list
+Short form: the array with its merged stdcell decoder is built (conftest.array_n6), Magic extracts
+it, the extracted view must keep the schematic's name and port order, every switch transistor must
+match the schematic (a planted mis-size in the extraction is refused), ngspice must find the
+operating point (no floating node) with the schematic's bias.  The balun is the product's
+(conftest.product_balun: the balun stage against the session's extracted array; its key must be
+the committed design's).  At tt, ff and ss on conftest.CI_CODES (1 2 4 32 63) both views run
+through the same settled benches (conftest.tile_runs): the extracted view must still steer
+(amplitude rising with code) and every code must settle; the shift against the schematic is
+printed.  The per-weight phase and unary-drift benches and every spec row (pout_fs, idd of the
+whole tile, inl, dnl, ampm, hd2, s22, imbalance, phase_err) are asserted against their limits at
+each corner.  Each is its own test; the rows the extracted tile fails are rows of the unmet list
 (spec/unmet.yaml) and expected failures through it alone (tests/unmet.py); a listed row that
-passes fails CI until it leaves the list."""
+passes fails CI until it leaves the list.
+Long form (@long): the postlayout stage's run on the specification's short code list
+(runner.SHORT_CODES) at the default corner set, spec-checked."""
 from __future__ import annotations
 
 import json
@@ -56,6 +58,11 @@ def test_view_is_a_drop_in(extracted):
     assert info["switch_match"] == {k: len(v) for k, v in sw.items()}
     assert info["switches"] == SPEC.n_unary + SPEC.lsb
     assert info["c_total_f"] > 0.5e-12                     # the routing capacitance is there
+    # the dummy ring's transistors with all four terminals on one net are dropped (they carry no
+    # current); no MOS of the view has its four terminals on one net, and the rest stay
+    assert info["shorted_mos_dropped"] > 0
+    mos = [l.split() for l in text.splitlines() if l.startswith("x") and " sg13_lv_" in l]
+    assert mos and all(len(set(f[1:5])) > 1 for f in mos)
     # the static-latch bench view finds the renamed latch gates (8 per switch weight)
     from dutile.characterise import benches
     st = benches.static_latch_view(text)
@@ -89,73 +96,47 @@ def test_operating_point_matches_schematic(extracted, tmp_path):
     assert abs(e["v"]["iref"] - s["v"]["iref"]) < 2e-3
 
 
-def _tile_root(root: Path) -> Path:
-    """A build root holding only the balun the balun stage centred against the extracted array
-    (tests/cases/balun_2p5G_n6m4_extracted.json), where the benches look for it
-    (characterise.benches.balun_view): the tile's balun, and never a local build/."""
-    root.mkdir(parents=True)
-    shutil.copy(Path(__file__).parent / "cases" / "balun_2p5G_n6m4_extracted.json",
-                root / "balun_cache_2.5G_50ohm.json")
-    return root
+# ---- the balun the CI benches use is the product's ---------------------------------------------
+def test_ci_balun_is_the_committed_design(product_balun):
+    """The balun stage of the test session (conftest.product_balun) computed, from this tree and
+    the session's extracted array, the key of the committed design (tests/cases/
+    balun_2p5G_n6m4_extracted.json, the balun stage's cache of `make`): so it took those values,
+    and they are what `make` designs on this tree.  A key that differs means the committed
+    design is stale (the array, the spiral models, the kit facts or the balun sources changed):
+    re-run `make` and commit build/balun_cache_2.5G_50ohm.json in its place."""
+    from tests.conftest import BALUN_CASE
+    root, info, key = product_balun
+    case = json.loads(BALUN_CASE.read_text())
+    built = json.loads((root / SPEC.name / "balun" / "balun.json").read_text())
+    print(f"balun stage key {key}, committed {case['key']}; stage: {info.get('drc')}; {info.get('lvs')}")
+    assert key == case["key"], (f"{BALUN_CASE.name} is not the balun this tree builds (key {case['key']}, "
+                                f"this tree {key}): re-run make and commit its balun cache")
+    assert built["params"]["caps"] == case["params"]["caps"]
+    assert (built["params"]["RtP"], built["params"]["RtN"]) == (case["params"]["RtP"], case["params"]["RtN"])
+    assert info["drc_clean"] and info["lvs_match"]
 
 
-# Codes of the short post-layout benches: each binary cell alone (1, 2), one unary cell alone
-# (4), mid and full scale (32, 63); the per-weight phase bench reads 1 and 2 against 4, the
+# Codes of the CI benches (conftest.CI_CODES): each binary cell alone (1, 2), one unary cell
+# alone (4), mid and full scale (32, 63); the per-weight phase bench reads 1 and 2 against 4, the
 # unary-drift bench 4 .. 63 (spec/spec.yaml benches weight_phase, unary_drift; issue 14).
-SHORT_CODES = [1, 2, 4, 32, 63]
 CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 
 
 @pytest.fixture(scope="module")
-def ext3(extracted):
-    """The extracted array with the balun the balun stage centres against it
-    (tests/cases/balun_2p5G_n6m4_extracted.json, written by the balun stage of `make` at
-    8c02938: post-layout values + extraction overlay) at tt on SHORT_CODES, settled benches
-    (each code until two consecutive 4-period windows agree), S22 at full code.  ff and ss are
-    the long form's (one extracted code costs ~100-300 CPU-s settled; the three corners were
-    ~50 min of the 2-core CI hour).  The build root is the test's own, so a local build/ never
-    changes the figures."""
-    w, pex, text, info = extracted
-    root = _tile_root(w / "build_root")
-    res = runner.characterise(SPEC, w / "ext", array_text=text, corners=[kit.Corner()],
-                              codes=SHORT_CODES, sp_codes=[63], mc_runs=0, jobs=2, build_root=root)
-    return res, root
+def tt3(tile_runs):
+    """Both views at tt from the CI benches (conftest.tile_runs)."""
+    return tile_runs["ext"]["corners"]["tt-typ-typ"], tile_runs["sch"]["corners"]["tt-typ-typ"]
 
 
-@pytest.fixture(scope="module")
-def tt3(ext3, extracted, array_n6):
-    """The tile at tt: the extracted array of ext3 and the schematic array through the same
-    benches and balun.  The supply row is the whole tile's: the routed decoder of the test
-    session's array build at transistor level (characterise.stage.decoder_supply, as the postlayout stage
-    adds it) on top of the array, bias and balun."""
-    from dutile.characterise.stage import decoder_supply
-    w, pex, text, info = extracted
-    ext, root = ext3
-    (root / SPEC.name).mkdir(exist_ok=True)
-    if not (root / SPEC.name / "decoder").exists():
-        (root / SPEC.name / "decoder").symlink_to(array_n6[1] / "decoder")
-    tt = {"corners": {"tt-typ-typ": ext["corners"]["tt-typ-typ"]}}
-    # the decoder bench is one ngspice run: it runs beside the schematic decks, not after them
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f_sch = ex.submit(runner.characterise, SPEC, w / "sch", corners=[kit.Corner()], codes=SHORT_CODES,
-                          sp_codes=[63], mc_runs=0, jobs=2, build_root=root)
-        f_dec = ex.submit(decoder_supply, SPEC, tt, w / "dec", root, [kit.Corner()])
-        sch, dec = f_sch.result(), f_dec.result()
-    assert "idd_decoder" in ext["corners"]["tt-typ-typ"]["summary"], "the routed decoder's supply was not added"
-    e, s = ext["corners"]["tt-typ-typ"], sch["corners"]["tt-typ-typ"]
-    s["summary"]["idd_decoder"] = e["summary"]["idd_decoder"]
-    s["summary"]["idd_tile_max"] = s["summary"]["idd_max"] + s["summary"]["idd_decoder"]
-    return e, s
-
-
-def test_tt_short_codes(tt3):
-    """Both views simulated at tt on SHORT_CODES: the extracted view runs through the same
+def test_tt_short_codes(tt3, tile_runs):
+    """Both views simulated at tt on the CI codes: the extracted view runs through the same
     benches (transient, sp in the static-latch view, balun rows) and gives a signal at every
     code; the shift against the schematic is printed (docs/postlayout.md has the table)."""
     import math
+    from tests.conftest import CI_CODES
     e, s = tt3
-    for c in SHORT_CODES:
+    assert sorted(e["codes"]) == CI_CODES
+    for c in CI_CODES:
         da = 20 * math.log10(e["codes"][c]["amp"] / s["codes"][c]["amp"])
         dp = e["codes"][c]["phase"] - s["codes"][c]["phase"]
         print(f"code {c}: extracted {e['codes'][c]['pout_dbm']:.2f} dBm vs schematic "
@@ -163,81 +144,84 @@ def test_tt_short_codes(tt3):
               f"{e['codes'][c]['idd'] * 1e3:.3f} mA (sch {s['codes'][c]['idd'] * 1e3:.3f})")
     print("extracted", {k: v for k, v in e["summary"].items() if not isinstance(v, list)})
     print("schematic", {k: v for k, v in s["summary"].items() if not isinstance(v, list)})
-    for d in (e, s):
-        amps = [d["codes"][c]["amp"] for c in SHORT_CODES]
-        assert all(b > a for a, b in zip(amps, amps[1:]))    # the code still steers the output
-    assert e["summary"]["s22_worst"] < 0
+    print("timing", tile_runs["ext"]["timing"], tile_runs["sch"]["timing"])
+    for cn in CORNERS.values():
+        d = tile_runs["ext"]["corners"][cn]
+        amps = [d["codes"][c]["amp"] for c in CI_CODES]
+        assert all(b > a for a, b in zip(amps, amps[1:])), cn    # the code still steers the output
+        assert d["summary"]["s22_worst"] < 0
 
 
-# ---- issue 14: settled benches, per-weight phase, unary drift (tt; ff and ss: long form) -----
-def test_every_code_settled(ext3):
+# ---- issue 14: settled benches, per-weight phase, unary drift (every corner) ------------------
+def test_every_code_settled(tile_runs):
     """Each code of the extracted benches ran until its last two 4-period windows agreed
     (runner raises Unsettled otherwise); the periods each code needed are printed."""
     from dutile.characterise import benches
-    ext, _ = ext3
+    from tests.conftest import CI_CODES
+    ext = tile_runs["ext"]
+    assert set(ext["corners"]) == set(CORNERS.values())
     for cn in ext["corners"]:
         d = ext["corners"][cn]
         per = {c: f["settle"]["periods"] for c, f in d["codes"].items()}
         print(cn, "periods per code:", per)
-        assert set(per) == set(SHORT_CODES)
+        assert set(per) == set(CI_CODES)
         assert all(f["settle"]["settled"] for f in d["codes"].values())
         assert max(per.values()) <= benches.SETTLE_MAX
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=unmet("tile.postlayout.weight_phase.tt"), id="tt")])
-def test_weight_phase_after_extraction(ext3, corner):
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"tile.postlayout.weight_phase.{c}"), id=c)
+                                    for c in CORNERS])
+def test_weight_phase_after_extraction(tile_runs, corner):
     """Each binary cell alone (codes 1, 2) against one unary cell alone (code 4), extracted
     view: within the bench limit weight_phase (spec/spec.yaml)."""
-    ext, _ = ext3
-    sm = ext["corners"][CORNERS[corner]]["summary"]
+    sm = tile_runs["ext"]["corners"][CORNERS[corner]]["summary"]
     lim = specmod.bench_limit("weight_phase")
     print(f"{corner}: binary cell phase against the unary cell (deg): {sm['weight_phase']}; limit {lim}")
     assert sm["weight_phase_worst"] <= lim
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=unmet("tile.postlayout.unary_drift.tt"), id="tt")])
-def test_unary_drift_after_extraction(ext3, corner):
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"tile.postlayout.unary_drift.{c}"), id=c)
+                                    for c in CORNERS])
+def test_unary_drift_after_extraction(tile_runs, corner):
     """Phase max - min over codes 4, 32, 63 (one unary cell to full scale), extracted view:
     within the bench limit unary_drift (spec/spec.yaml)."""
-    ext, _ = ext3
-    d = ext["corners"][CORNERS[corner]]
+    d = tile_runs["ext"]["corners"][CORNERS[corner]]
     lim = specmod.bench_limit("unary_drift")
     print(f"{corner}: phase per code {({c: round(f['phase'], 2) for c, f in d['codes'].items()})}; "
           f"drift {d['summary']['unary_drift']:.2f} deg, limit {lim}")
     assert d["summary"]["unary_drift"] <= lim
 
 
-# spec rows at tt on the short codes: each figure its own test; a figure of the unmet list
-# (spec/unmet.yaml) is an expected failure through that list only
-TT_ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("hd2", "hd2_worst"), ("s22", "s22_worst"),
-           ("ampm", "ampm")]
+# every spec row at every corner of the default set, extracted array with the product's balun:
+# each figure its own test; a figure of the unmet list (spec/unmet.yaml) is an expected failure
+# through that list only
+ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("inl", "inl"), ("dnl", "dnl"), ("ampm", "ampm"),
+        ("hd2", "hd2_worst"), ("s22", "s22_worst"), ("imbalance", "imb_balun"), ("phase_err", "phase_err_balun")]
 
 
-@pytest.mark.parametrize("fig,key", [pytest.param(f, k, marks=unmet(f"tile.postlayout.{f}.tt"), id=f)
-                                     for f, k in TT_ROWS])
-def test_tt_spec_after_extraction(tt3, fig, key):
-    e, s = tt3
+@pytest.mark.parametrize("fig,key,corner", [pytest.param(f, k, c, marks=unmet(f"tile.postlayout.{f}.{c}"),
+                                                         id=f"{f}-{c}")
+                                            for f, k in ROWS for c in CORNERS])
+def test_spec_row_after_extraction(tile_runs, fig, key, corner):
+    e = tile_runs["ext"]["corners"][CORNERS[corner]]
+    s = tile_runs["sch"]["corners"][CORNERS[corner]]
     row = specmod.by_id()[fig]
     v = e["summary"][key]
-    print(f"{fig} extracted at tt: {v:.4g} {row['unit']} (schematic {s['summary'][key]:.4g}); "
-          f"limit {row['limit']}")
+    print(f"{fig} extracted at {corner}: {v:.4g} {row['unit']} (schematic {s['summary'][key]:.4g}) "
+          f"over codes {sorted(e['codes'])}; limit {row['limit']}")
     assert specmod.margin(row, v) >= 0
 
 
-# ---- long form: the default corner set on the specification's short code list --------------
-LONG_FIGS = ["pout_fs", "idd", "inl", "dnl", "ampm", "hd2", "s22", "imbalance", "phase_err"]
-LONG_CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
-
-
+# ---- long form: the postlayout stage's run on the specification's short code list -------------
 @pytest.fixture(scope="module")
-def long_run(tmp_path_factory):
-    """Extract, re-simulate at tt/ff/ss on the short code list, schematic beside."""
-    from dutile.array import flow
-    w = _tile_root(tmp_path_factory.mktemp("postlayout_long") / "build")
-    r = flow.run(SPEC, w / "n6m4" / "array", signoff=False, lef=False)
-    out = w / "postlayout"
-    res = pl.run(SPEC, out, w, corners=SPEC.corners, codes=runner.SHORT_CODES, jobs=4,
-                 gds=w / "n6m4" / "array" / r["gds"])
+def long_run(product_balun, array_n6, tmp_path_factory):
+    """The postlayout stage's run (dutile.characterise.postlayout.run) on the session's build
+    root (the product's balun), the default corner set on runner.SHORT_CODES."""
+    root, _, _ = product_balun
+    spec, aout, r = array_n6
+    out = tmp_path_factory.mktemp("postlayout_long")
+    res = pl.run(SPEC, out, root, corners=SPEC.corners, codes=runner.SHORT_CODES, jobs=4,
+                 gds=aout / r["gds"])
     print((out / "postlayout.md").read_text())
     return json.loads((out / "results.json").read_text())["figures"], res
 
@@ -245,13 +229,13 @@ def long_run(tmp_path_factory):
 @pytest.mark.long
 @pytest.mark.parametrize("bench,corner", [
     pytest.param(b, c, marks=unmet(f"tile.postlayout.{b}.{c}"), id=f"{b}-{c}")
-    for b in ("weight_phase", "unary_drift") for c in LONG_CORNERS])
+    for b in ("weight_phase", "unary_drift") for c in CORNERS])
 def test_long_phase_benches(long_run, bench, corner):
     """The per-weight phase and unary-drift benches (spec/spec.yaml benches) after extraction at
     each corner of the default set, on the specification's short code list."""
     _, res = long_run
     full = json.loads((res["out"] / "results_full.json").read_text())["extracted"]
-    sm = full["corners"][LONG_CORNERS[corner]]["summary"]
+    sm = full["corners"][CORNERS[corner]]["summary"]
     v = sm["weight_phase_worst"] if bench == "weight_phase" else sm["unary_drift"]
     lim = specmod.bench_limit(bench)
     print(f"{bench} at {corner}: {v:.3f} deg, limit {lim}")
@@ -261,11 +245,11 @@ def test_long_phase_benches(long_run, bench, corner):
 @pytest.mark.long
 @pytest.mark.parametrize("fig,corner", [
     pytest.param(f, c, marks=unmet(f"tile.postlayout.{f}.{c}"), id=f"{f}-{c}")
-    for f in LONG_FIGS for c in LONG_CORNERS])
+    for f, _ in ROWS for c in CORNERS])
 def test_long_default_corners(long_run, fig, corner):
     """Every spec row after extraction at each corner of the default set."""
     figs, _ = long_run
     row = specmod.by_id()[fig]
-    v = float(figs[fig]["corners"][LONG_CORNERS[corner]])
+    v = float(figs[fig]["corners"][CORNERS[corner]])
     print(f"{fig} at {corner}: {v:.4g} {row['unit']}, limit {row['limit']}")
     assert specmod.margin(row, v) >= 0

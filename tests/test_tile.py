@@ -4,9 +4,8 @@ density and the kit LVS (deep) against the tile view built from the two blocks' 
 Magic LEF read back by OpenROAD.  Planted faults are edits of the built, filled tile GDS.
 
 Inputs are built in the test session, not taken from build/: the array by dutile.array.flow.run
-(the test session's shared build, tests/conftest.py array_n6), the balun GDS and LVS view from the
-centred values of tests/cases/balun_2p5G.json (dutile.balun.layout.write_gds, Balun.lvs_view),
-so the test needs no ngspice loop."""
+(tests/conftest.py array_n6) and the balun by the product's balun stage against it
+(tests/conftest.py product_balun), read as the tile stage reads them (dutile.tile.flow.inputs)."""
 from __future__ import annotations
 
 import json
@@ -20,21 +19,15 @@ CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
-def tile(tmp_path_factory, array_n6):
-    from dutile.balun import flow as bflow, layout as blayout
-    from dutile.balun.netlist import Balun
+def tile(tmp_path_factory, array_n6, product_balun):
     from dutile.tile import flow
     spec, aout, a = array_n6                      # the test session's shared array build (conftest)
-    root = tmp_path_factory.mktemp("tile")
-    (root / "array").symlink_to(aout, target_is_directory=True)
-    p = bflow.params_from_json(json.loads((CASES / "balun_2p5G.json").read_text())["params"])
-    (root / "balun").mkdir()
-    info = blayout.write_gds(p, root / "balun" / "balun.gds")
-    (root / "balun" / "balun_lvs.spice").write_text(Balun(p).lvs_view(info["n_taps"]))
-    src = flow.inputs(root)
+    root, _, _ = product_balun                    # and the product's balun stage beside it
+    src = flow.inputs(root / spec.name)           # what the tile stage reads
     assert src["array_top"] == a["top"]
-    res = flow.run(spec, root / "tile", src)
-    return spec, root / "tile", src, res
+    out = tmp_path_factory.mktemp("tile") / "tile"
+    res = flow.run(spec, out, src)
+    return spec, out, src, res
 
 
 def test_tile_signoff(tile):

@@ -48,7 +48,8 @@ def sim_block(p: BalunParams) -> str:
 
 def cache_key(p0: BalunParams, rload: float, ifs: float, ydac: complex = 0j) -> str:
     """What the re-centred result depends on: the ideal values, the spiral geometries and their
-    model (its subcircuit text), the kit passive models' facts and the loop settings."""
+    model (its subcircuit text), the kit passive models' facts, the DAC source admittance, the
+    loop settings and the sources of the layout, extraction, netlist, loop and bench modules."""
     import hashlib
     from .netlist import kit_facts
     from . import optimize
@@ -66,7 +67,9 @@ def cache_key(p0: BalunParams, rload: float, ifs: float, ydac: complex = 0j) -> 
                         + ([f"{ydac.mutual.real:.3e}", f"{ydac.mutual.imag:.3e}"] if getattr(ydac, "mutual", 0) else []),
                         sort_keys=True, default=str).encode())
     here = Path(__file__).resolve().parent
-    for src in ("layout.py", "extract.py", "netlist.py"):     # the drawn parasitics depend on these
+    # the drawn parasitics depend on layout/extract/netlist; the loop's objective and its
+    # figures on optimize/bench: a change to any of them is another design (the cache is stale)
+    for src in ("layout.py", "extract.py", "netlist.py", "optimize.py", "bench.py"):
         h.update((here / src).read_bytes())
     return h.hexdigest()[:16]
 

@@ -30,6 +30,10 @@ replaces the schematic array (dutile.array.netlist.generate) in the characterisa
   so ngspice's operating point has no floating node (same purpose as
   dutile.balun.extract.fold_resistor_bodies; the array has no resistor);
 * antenna diodes (dantenna) on the decoder inputs sit between two nodes tied to VSS: dropped;
+* transistors whose four terminals are one net (the dummy ring's devices: drain, gate, source
+  and bulk all on VSS) carry no current into any node and are dropped (exact: the same
+  iterations, time points and waveforms; 504 of 1725 MOS on the n6m4 array, a third of the
+  transient's device-evaluation time);
 * capacitors of 0 F (and pairs whose corrected sum is not positive) are dropped.
 
     PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 \
@@ -346,14 +350,17 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
     def nm(x):
         x = ren.get(x, x)
         return "VSS" if (x in tie or x.startswith(dname + "/")) else x
-    devs, insts, ndec, ndiode = [], [], 0, 0
+    devs, insts, ndec, ndiode, nshort = [], [], 0, 0, 0
     for xn, nodes, cell, par in flat["x"]:
         if xn.startswith(dname + "/"):
             ndec += 1                                             # a decoder transistor
         elif cell in sw_names:
             insts.append((xn, [nm(n) for n in nodes], cell))
         elif cell in MOS_MODELS:
-            devs.append((xn, [nm(n) for n in nodes], cell, par))
+            if len({nm(n) for n in nodes[:4]}) == 1:
+                nshort += 1                                       # every terminal on one net
+            else:
+                devs.append((xn, [nm(n) for n in nodes], cell, par))
         elif cell in DIODES:
             if len({nm(n) for n in nodes}) > 1:
                 devs.append((xn, [nm(n) for n in nodes], cell, par))
@@ -387,6 +394,7 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
     L.append(f".ends {top}")
     info.update(top=top, ports=ports, mos_top=len(devs), switches=len(insts), caps_top=len(caps),
                 cap_only_nodes_eliminated=nel, tied_to_vss=len(tie), decoder_mos_dropped=ndec, antenna_diodes_on_tied_inputs=ndiode,
+                shorted_mos_dropped=nshort,
                 negative_pairs_dropped_f=neg, c_total_f=sum(v for _, _, v in caps))
     return "\n".join(L) + "\n", info
 

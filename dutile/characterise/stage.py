@@ -210,6 +210,20 @@ def decoder_supply(spec: DacSpec, res: dict, out: Path, build_root: Path | None 
     idd_tile_max (= idd_max + idd_decoder) to each corner's summary; returns the tt entry (with
     per_corner).  The decoder's CDL missing (decoder stage not run), or a corner of `res`
     outside `corners`: FileNotFoundError / ValueError, one line."""
+    cmap = {c.name: c for c in (corners or spec.corners)}
+    names = list(res["corners"])
+    out_of = [n for n in names if n not in cmap]
+    if not names or out_of:
+        raise ValueError(f"characterise: decoder supply: corners {out_of or names} of the results "
+                         f"{'are not among ' + str(sorted(cmap)) if out_of else 'hold nothing to add to'}")
+    decs = decoder_benches(spec, out, build_root, [cmap[n] for n in names])
+    return add_decoder_supply(res, decs)
+
+
+def decoder_benches(spec: DacSpec, out: Path, build_root: Path | None, corners) -> dict:
+    """runner.decoder_bench of the routed decoder at each of `corners`, one ngspice run per
+    corner side by side: {corner name: bench result}; also written to <out>/decoder_bench.json.
+    The decoder's CDL missing (decoder stage not run): FileNotFoundError, one line."""
     root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
     from ..decoder.gen import DecoderSpec
     cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
@@ -217,17 +231,24 @@ def decoder_supply(spec: DacSpec, res: dict, out: Path, build_root: Path | None 
         raise FileNotFoundError(f"characterise: routed decoder view {cdl} missing: the tile supply row "
                                 "(idd) needs its supply (run `dutile build --stage decoder`)")
     from concurrent.futures import ThreadPoolExecutor
-    cmap = {c.name: c for c in (corners or spec.corners)}
-    names = list(res["corners"])
-    out_of = [n for n in names if n not in cmap]
-    if not names or out_of:
-        raise ValueError(f"characterise: decoder supply: corners {out_of or names} of the results "
-                         f"{'are not among ' + str(sorted(cmap)) if out_of else 'hold nothing to add to'}")
-    with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
-        decs = dict(zip(names, ex.map(lambda n: runner.decoder_bench(
-            spec, Path(out) / f"work_decoder_{n}", cdl, corner=cmap[n], build_root=build_root), names)))
+    corners = list(corners)
+    with ThreadPoolExecutor(max_workers=max(1, len(corners))) as ex:
+        decs = dict(zip([c.name for c in corners], ex.map(lambda c: runner.decoder_bench(
+            spec, Path(out) / f"work_decoder_{c.name}", cdl, corner=c, build_root=build_root), corners)))
+    Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "decoder_bench.json").write_text(json.dumps(decs, indent=1))
-    for n, dd in decs.items():
+    return decs
+
+
+def add_decoder_supply(res: dict, decs: dict) -> dict:
+    """Add each corner's decoder supply (decoder_benches) to the corner's summary of `res`:
+    idd_decoder and idd_tile_max (= idd_max + idd_decoder, the spec row idd).  A corner of `res`
+    without its decoder bench: ValueError (one line).  Returns the tt entry (with per_corner)."""
+    miss = [n for n in res["corners"] if n not in decs]
+    if miss:
+        raise ValueError(f"characterise: decoder supply: no decoder bench at {miss}")
+    for n in res["corners"]:
+        dd = decs[n]
         sm = res["corners"][n]["summary"]
         sm["idd_decoder"] = dd["idd_decoder_max"] * 1e3
         sm["idd_tile_max"] = sm["idd_max"] + sm["idd_decoder"]
