@@ -23,29 +23,27 @@ def dutile():
     return run_dutile
 
 
-@pytest.fixture(scope="session")
-def build_n6(tmp_path_factory):
-    """The test session's build root, laid out as `make` lays out build/: <root>/n6m4/array,
-    <root>/n6m4/decoder, <root>/n6m4/balun and the balun stage's cache beside the size folder.
-    Never the repository's own build/."""
-    return tmp_path_factory.mktemp("build")
+# ---- the session's build of the default size (array, the product's balun, the DAC benches) ----
+# One chain, run in a background thread from the first test of a session that needs any of it:
+# array -> balun stage -> DAC benches.  The tests that need none of it run meanwhile (the chain's
+# tools and the foreground tests share the cores), and the modules that read it run last
+# (pytest_collection_modifyitems), in the order of the chain.  A step that raises fails every
+# test that reads it or a later step, with its own error.
+_CHAIN_STEPS = ("array_n6", "product_balun", "tile_runs")
 
 
-@pytest.fixture(scope="session")
-def array_n6(build_n6):
-    """The default size's array, built once for every module that needs it (array sign-off,
-    post-layout, tile): decoder place and route, GDS, kit DRC with the antenna deck, kit LVS,
-    the enable-map check, Magic LEF read by OpenROAD, and the extracted simulation view
-    (dutile.array.flow.run as the array build stage runs it), into <build_n6>/n6m4/array; its
-    routed decoder is <build_n6>/n6m4/decoder (where the decoder stage puts it).  Returns (spec,
-    out, result); tests edit copies, never these files."""
+def _build_array(root: Path):
+    """The default size's array (dutile.array.flow.run as the array build stage runs it: decoder
+    place and route, GDS, kit DRC with the antenna deck, kit LVS, the enable-map check, Magic
+    LEF read by OpenROAD, the extracted simulation view) into <root>/n6m4/array; its routed
+    decoder is <root>/n6m4/decoder (where the decoder stage puts it)."""
     from dutile.array import flow
     from dutile.params import make_spec
     spec = make_spec(6)
-    out = build_n6 / spec.name / "array"
+    out = root / spec.name / "array"
     out.mkdir(parents=True)
     r = flow.run(spec, out, extract=True)
-    (build_n6 / spec.name / "decoder").symlink_to(out / "decoder", target_is_directory=True)
+    (root / spec.name / "decoder").symlink_to(out / "decoder", target_is_directory=True)
     return spec, out, r
 
 
@@ -57,17 +55,14 @@ def array_n6(build_n6):
 BALUN_CASE = CASES / "balun_2p5G_n6m4_extracted.json"
 
 
-@pytest.fixture(scope="session")
-def product_balun(array_n6):
+def _product_balun(root: Path, arr):
     """The product's balun stage (dutile.build STAGES "balun": closed loop or its cache, layout,
-    kit DRC/LVS, geometry check, Magic extraction, 9-corner tables) run on the session's build
-    root against the extracted array of array_n6.  Returns (root, stage info, cache key the
-    stage computed)."""
+    kit DRC/LVS, geometry check, Magic extraction, 9-corner tables) on the build root, against
+    the extracted array.  Returns (root, stage info, the cache key the stage computed)."""
     import json
     import shutil
     from dutile import build
-    spec, aout, _ = array_n6
-    root = aout.parent.parent
+    spec = arr[0]
     shutil.copy(BALUN_CASE, root / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json")
     info = build.run_stage("balun", dict(build.STAGES)["balun"], spec, root / spec.name)
     key = json.loads((root / spec.name / "balun" / "balun.json").read_text())["key"]
@@ -87,20 +82,18 @@ MC_RUNS = 2          # as before issue 23 (issue 25 restores 3 runs within the C
 SP_CODES = [63]
 
 
-@pytest.fixture(scope="session")
-def tile_runs(product_balun, array_n6):
+def _tile_runs(root: Path, arr, bal):
     """The n6m4 tile through the characterisation benches (dutile.characterise.runner) on the
-    balun the product builds (product_balun: its extracted view, as `make` uses it), at tt, ff
-    and ss: the schematic array (tt: runner.SHORT_CODES with the CI Monte Carlo; ff, ss:
-    CI_CODES) and the extracted array of array_n6 (CI_CODES), S22 at SP_CODES; the routed
-    decoder's supply at each corner (characterise.stage.decoder_benches) added to both views'
-    summaries (the spec row idd is the whole tile's).  All runs start together and share the
-    cores.  Returns {"sch": results, "ext": results, "dec": decoder benches, "root": root}."""
+    balun the product builds (its extracted view, as `make` uses it), at tt, ff and ss: the
+    schematic array (tt: runner.SHORT_CODES with the CI Monte Carlo; ff, ss: CI_CODES) and the
+    extracted array (CI_CODES), S22 at SP_CODES; the routed decoder's supply at each corner
+    (characterise.stage.decoder_benches) added to both views' summaries (the spec row idd is
+    the whole tile's).  All runs start together and share the cores.
+    Returns {"sch": results, "ext": results, "dec": decoder benches, "root": root}."""
     from concurrent.futures import ThreadPoolExecutor
     from dutile import kit
     from dutile.characterise import runner, stage
-    root, _, _ = product_balun
-    spec, aout, r = array_n6
+    spec, aout, r = arr
     text = (aout / r["extracted_view"]).read_text()
     w = root / "ci_benches"
     tt, ff, ss = (kit.parse_corners(c)[0] for c in kit.CORNER_SETS["default"])
@@ -119,6 +112,86 @@ def tile_runs(product_balun, array_n6):
     for res in (sch, ext):
         stage.add_decoder_supply(res, decs)
     return {"sch": sch, "ext": ext, "dec": decs, "root": root}
+
+
+class _Chain:
+    """The session's chain array -> balun -> benches in one daemon thread; each step's result
+    (or its error) in a Future read by the fixture of the same name."""
+
+    def __init__(self):
+        import concurrent.futures as cf
+        self.futures = {k: cf.Future() for k in _CHAIN_STEPS}
+        self.started = False
+
+    def start(self, root: Path) -> None:
+        import threading
+        if not self.started:
+            self.started = True
+            threading.Thread(target=self._run, args=(root,), daemon=True, name="dutile-ci-chain").start()
+
+    def _run(self, root: Path) -> None:
+        done = {}
+        try:
+            done["array_n6"] = _build_array(root)
+            self.futures["array_n6"].set_result(done["array_n6"])
+            done["product_balun"] = _product_balun(root, done["array_n6"])
+            self.futures["product_balun"].set_result(done["product_balun"])
+            done["tile_runs"] = _tile_runs(root, done["array_n6"], done["product_balun"])
+            self.futures["tile_runs"].set_result(done["tile_runs"])
+        except BaseException as e:  # noqa: BLE001  every later step fails with this error
+            for k in _CHAIN_STEPS:
+                if k not in done:
+                    self.futures[k].set_exception(e)
+
+
+_CHAIN = _Chain()
+
+
+def _chain_rank(item) -> int:
+    """0: needs nothing of the chain; 1 + the index of the last chain step it reads."""
+    names = set(getattr(item, "fixturenames", ()))
+    return max([1 + i for i, k in enumerate(_CHAIN_STEPS) if k in names], default=0)
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """Modules that read the chain run after those that do not, in the chain's order (a module
+    keeps its tests together and in their order)."""
+    rank: dict = {}
+    for it in items:
+        m = it.nodeid.split("::")[0]
+        rank[m] = max(rank.get(m, 0), _chain_rank(it))
+    first = {}
+    for i, it in enumerate(items):
+        first.setdefault(it.nodeid.split("::")[0], i)
+    items.sort(key=lambda it: (rank[it.nodeid.split("::")[0]], first[it.nodeid.split("::")[0]]))
+
+
+@pytest.fixture(scope="session", autouse=True)
+def _chain_start(request, tmp_path_factory):
+    """Start the chain at the first test of a session in which any test reads it."""
+    if any(_chain_rank(it) for it in request.session.items):
+        _CHAIN.start(tmp_path_factory.mktemp("build"))
+
+
+@pytest.fixture(scope="session")
+def array_n6():
+    """The default size's array of the session (_build_array), shared by every module that needs
+    it (array sign-off, post-layout, tile).  Returns (spec, out, result); tests edit copies,
+    never these files."""
+    return _CHAIN.futures["array_n6"].result()
+
+
+@pytest.fixture(scope="session")
+def product_balun(array_n6):
+    """The product's balun stage on the session's build root (_product_balun): (root, stage
+    info, cache key)."""
+    return _CHAIN.futures["product_balun"].result()
+
+
+@pytest.fixture(scope="session")
+def tile_runs(product_balun):
+    """The CI DAC benches of the session (_tile_runs): {"sch", "ext", "dec", "root"}."""
+    return _CHAIN.futures["tile_runs"].result()
 
 
 # ---- CI summary (issue 8): checks run, planted faults caught, total time ---------------------

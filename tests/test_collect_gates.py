@@ -299,6 +299,35 @@ def test_decoder_supply_refuses_a_corner_it_was_not_given(tmp_path, root):
         stage.decoder_supply(SPEC, res, tmp_path / "out", root, TT)
 
 
+@pytest.mark.parametrize("missing", ["tt-typ-typ", "ss-wcs-wcs"])
+def test_add_decoder_supply_refuses_a_corner_without_its_bench(missing):
+    """Two corners of results, the decoder bench of one of them only (either one): one line
+    naming the corner without its bench, and no tile supply written to either corner."""
+    from dutile.characterise import stage
+    res = _res_tt(tile=False)
+    res["corners"]["ss-wcs-wcs"] = {"summary": dict(res["corners"]["tt-typ-typ"]["summary"])}
+    decs = {c: {"idd_decoder_max": 0.3e-3, "max_err_lsb": 0.01} for c in ("tt-typ-typ", "ss-wcs-wcs")
+            if c != missing}
+    with pytest.raises(ValueError, match=f"no decoder bench at \\['{missing}'\\]") as e:
+        stage.add_decoder_supply(res, decs)
+    _one_line(e)
+    assert all("idd_tile_max" not in d["summary"] for d in res["corners"].values())
+
+
+def test_add_decoder_supply_adds_each_corners_own_bench():
+    """Unequal decoder supplies at two corners land each on its own corner (in both orders of
+    the benches): idd_tile_max = idd_max + that corner's decoder supply."""
+    from dutile.characterise import stage
+    for order in (("tt-typ-typ", "ss-wcs-wcs"), ("ss-wcs-wcs", "tt-typ-typ")):
+        res = _res_tt(tile=False)
+        res["corners"]["ss-wcs-wcs"] = {"summary": dict(res["corners"]["tt-typ-typ"]["summary"], idd_max=5.0)}
+        supply = {"tt-typ-typ": 0.30e-3, "ss-wcs-wcs": 0.25e-3}
+        decs = {c: {"idd_decoder_max": supply[c], "max_err_lsb": 0.01} for c in order}
+        stage.add_decoder_supply(res, decs)
+        assert res["corners"]["tt-typ-typ"]["summary"]["idd_tile_max"] == pytest.approx(5.55 + 0.30)
+        assert res["corners"]["ss-wcs-wcs"]["summary"]["idd_tile_max"] == pytest.approx(5.0 + 0.25)
+
+
 # ---- the post-layout tables -------------------------------------------------------------------------
 def _pl_summary(**kw):
     sm = {"pout_fs": 0.0, "idd_tile_max": 5.8, "idd_max": 5.5, "inl": 0.1, "dnl": 0.1, "ampm": 1.0,

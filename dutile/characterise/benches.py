@@ -40,7 +40,12 @@ SETTLE_MAX = 96            # count bound (periods of one code)
 CHECK_STEP = 2             # periods between checks
 SETTLE_DB = 0.01           # amplitude agreement of two consecutive windows (dB)
 SETTLE_DEG = 0.05          # phase agreement (deg)
-TSTEP = 4e-12
+# Largest time step of every transient deck (ngspice takes min(TSTEP, span/50) as its cap; the
+# LO edges are 20 ps).  8 ps against 4 ps (docs/characterisation.md "Time step"): the extracted
+# view at ss on codes 1 2 4 32 63 moves by at most 0.0003 dB in Pout, 0.008 LSB in INL, 0.045 deg
+# in AM-PM, 0.07 dB in HD2 and 0.2 % in supply, every phase by the same 0.17 deg; the routed
+# decoder's supply by 0.09 %; 1.7 times less CPU.  12 ps moved INL by 0.12 LSB: not taken.
+TSTEP = 8e-12
 
 
 def balun_view(spec: DacSpec, build_root: Path | None = None) -> tuple[str, str]:

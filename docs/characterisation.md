@@ -44,7 +44,7 @@ the balun design loop.
   of two bench B-source products), `post.settle_check` judges the written waveform with the
   full tolerance, and a code that has not settled within the count bound (96 periods) raises
   `runner.Unsettled` naming the code: no figure.  The datasheet and the post-layout report
-  print the periods each code ran.  Max step 4 ps.  The window written by `wrdata` holds
+  print the periods each code ran.  Max step 8 ps ("Time step" below; 4 ps before issue 32).  The window written by `wrdata` holds
   v(out), v(outp), v(outn), v(lo), i(vdd), i(vlo), i(vlob).
   The slow mode (measured, docs/postlayout.md "Settling"): the bias lines VBC (cascode gates)
   and VBN (unit-source gates) move for well over 50 periods after a start from the operating
