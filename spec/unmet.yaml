@@ -34,19 +34,6 @@ rows:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "9.69 deg (the 8-period figure was not settled)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.49 deg"}
     out_of_reach: false
-  - id: tile.postlayout.ampm.ss
-    block: n6m4 tile, extracted (array + decoder + balun)
-    figure: ampm
-    corner: ss
-    issue: 14
-    best: {value: 5.17, commit: c7e360b, date: 2026-12-17}
-    attempts:
-      - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "56 -> 11.03 deg"}
-      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder from kit files and the balun re-centred", result: "10.70 deg"}
-      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "7.21 deg (the 8-period figure was not settled)"}
-      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "5.17 deg"}
-    out_of_reach: false
-  # ---- issue 14: the post-layout phase benches (spec/spec.yaml benches; settled benches) -------
   - id: tile.postlayout.weight_phase.tt
     block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
     figure: weight_phase
@@ -150,6 +137,17 @@ rows:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-8.61 dB (not better; best stays)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-8.96 dB (not better; best stays)"}
     out_of_reach: false
+  - id: tile.postlayout.hd2.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: hd2
+    corner: ss
+    issue: 32
+    note: "left the list in 0810dff on -25.07 dBc measured with the balun of 8c02938; the balun `make` designs since c7e360b's array (Cb 7.34 pF, RtN 937 ohm) misses it"
+    best: {value: -24.09, commit: 9a46789, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-17, commit: 0810dff, tried: "settled benches, the balun of 8c02938's make (Cb 2.50 pF, Cn 116 fF, RtP 3437, RtN 1762 ohm)", result: "-25.07 dBc (met with that balun; the row left the list)"}
+      - {date: 2026-12-18, commit: 9a46789, tried: "make on a clean build: the balun loop on the extracted array of c7e360b's layout (Cb 7.34 pF, Cn 67.3 fF, RtP 2877, RtN 937 ohm), postlayout stage, codes 0 1 2 3 4 8 16 32 48 63", result: "-24.09 dBc at code 63 (48: -24.50, 32: -24.99, 1: -24.93); tt -37.74, ff -32.01"}
+    out_of_reach: false
   - id: tile.postlayout.imbalance.ss
     block: n6m4 tile, extracted (balun ports at their design impedances)
     figure: imbalance
@@ -194,7 +192,7 @@ rows:
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
     out_of_reach: false
   # ---- the datasheets at schematic level (docs/datasheets/; make's characterise stage) -------
-  - id: n6m4.schematic.imbalance
+  - id: n6m4.schematic.imbalance.ss
     block: n6m4 array, schematic, with the balun centred against the extracted array (make characterise stage)
     figure: imbalance
     corner: ss

@@ -24,124 +24,53 @@ def dutile():
 
 
 # ---- the session's build of the default size (array, the product's balun, the DAC benches) ----
-# One chain, run in a background thread from the first test of a session that needs any of it:
-# array -> balun stage -> DAC benches.  The tests that need none of it run meanwhile (the chain's
-# tools and the foreground tests share the cores), and the modules that read it run last
-# (pytest_collection_modifyitems), in the order of the chain.  A step that raises fails every
-# test that reads it or a later step, with its own error.
-_CHAIN_STEPS = ("array_n6", "product_balun", "tile_runs")
-
-
-def _build_array(root: Path):
-    """The default size's array (dutile.array.flow.run as the array build stage runs it: decoder
-    place and route, GDS, kit DRC with the antenna deck, kit LVS, the enable-map check, Magic
-    LEF read by OpenROAD, the extracted simulation view) into <root>/n6m4/array; its routed
-    decoder is <root>/n6m4/decoder (where the decoder stage puts it)."""
-    from dutile.array import flow
-    from dutile.params import make_spec
-    spec = make_spec(6)
-    out = root / spec.name / "array"
-    out.mkdir(parents=True)
-    r = flow.run(spec, out, extract=True)
-    (root / spec.name / "decoder").symlink_to(out / "decoder", target_is_directory=True)
-    return spec, out, r
-
-
-# The balun the product builds for the default size: the balun stage's cache of `make` (the
-# closed loop against the extracted array), committed verbatim.  The stage takes it only when its
-# key is the one this tree computes (dutile.balun.flow.cache_key: the extracted array's
-# admittance, the spiral models, the kit facts and the balun sources); otherwise it runs the loop
-# itself and tests/test_postlayout.py test_ci_balun_is_the_committed_design fails.
-BALUN_CASE = CASES / "balun_2p5G_n6m4_extracted.json"
-
-
-def _product_balun(root: Path, arr):
-    """The product's balun stage (dutile.build STAGES "balun": closed loop or its cache, layout,
-    kit DRC/LVS, geometry check, Magic extraction, 9-corner tables) on the build root, against
-    the extracted array.  Returns (root, stage info, the cache key the stage computed)."""
-    import json
-    import shutil
-    from dutile import build
-    spec = arr[0]
-    shutil.copy(BALUN_CASE, root / f"balun_cache_{spec.flo / 1e9:g}G_{spec.rload:g}ohm.json")
-    info = build.run_stage("balun", dict(build.STAGES)["balun"], spec, root / spec.name)
-    key = json.loads((root / spec.name / "balun" / "balun.json").read_text())["key"]
-    return root, info, key
-
-
-# ---- the DAC benches of CI: both views at every corner of the default set -------------------
-# Codes of the CI benches at ff and ss (both views) and of the extracted view at tt: each binary
-# cell alone (1, 2), one unary cell alone (4), mid and full scale (32, 63).  The schematic at tt
-# runs the specification's short code list (runner.SHORT_CODES) and the CI Monte Carlo.
-CI_CODES = [1, 2, 4, 32, 63]
-# The CI Monte Carlo codes (issue 23): 0, 1, the binary carry 3 -> 4 (the first unary cell turns
-# on), the MSB step 31 -> 32, mid and full scale: INL, DNL (step errors between the characterised
-# codes; 3 -> 4 and 31 -> 32 are unit steps) and AM-PM can all fail on them.
-MC_CODES = [0, 1, 3, 4, 31, 32, 63]
-MC_RUNS = 2          # as before issue 23 (issue 25 restores 3 runs within the CI hour)
-SP_CODES = [63]
-
-
-def _tile_runs(root: Path, arr, bal):
-    """The n6m4 tile through the characterisation benches (dutile.characterise.runner) on the
-    balun the product builds (its extracted view, as `make` uses it), at tt, ff and ss: the
-    schematic array (tt: runner.SHORT_CODES with the CI Monte Carlo; ff, ss: CI_CODES) and the
-    extracted array (CI_CODES), S22 at SP_CODES; the routed decoder's supply at each corner
-    (characterise.stage.decoder_benches) added to both views' summaries (the spec row idd is
-    the whole tile's).  All runs start together and share the cores.
-    Returns {"sch": results, "ext": results, "dec": decoder benches, "root": root}."""
-    from concurrent.futures import ThreadPoolExecutor
-    from dutile import kit
-    from dutile.characterise import runner, stage
-    spec, aout, r = arr
-    text = (aout / r["extracted_view"]).read_text()
-    w = root / "ci_benches"
-    tt, ff, ss = (kit.parse_corners(c)[0] for c in kit.CORNER_SETS["default"])
-    jobs = 2
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        f_ext = ex.submit(runner.characterise, spec, w / "ext", array_text=text, corners=[tt, ff, ss],
-                          codes=CI_CODES, sp_codes=SP_CODES, mc_runs=0, jobs=jobs, build_root=root)
-        f_tt = ex.submit(runner.characterise, spec, w / "sch_tt", corners=[tt], codes=runner.SHORT_CODES,
-                         sp_codes=SP_CODES, mc_runs=MC_RUNS, mc_codes=MC_CODES, jobs=jobs, build_root=root)
-        f_fs = ex.submit(runner.characterise, spec, w / "sch_fs", corners=[ff, ss], codes=CI_CODES,
-                         sp_codes=SP_CODES, mc_runs=0, jobs=jobs, build_root=root)
-        f_dec = ex.submit(stage.decoder_benches, spec, w / "dec", root, [tt, ff, ss])
-        ext, sch, sfs, decs = f_ext.result(), f_tt.result(), f_fs.result(), f_dec.result()
-    sch["corners"].update(sfs["corners"])
-    sch["timing"] = {"tt": sch["timing"], "ff/ss": sfs["timing"]}
-    for res in (sch, ext):
-        stage.add_decoder_supply(res, decs)
-    return {"sch": sch, "ext": ext, "dec": decs, "root": root}
+# tests/chain.py runs array -> balun stage -> DAC benches in a process of its own, started at the
+# first test of a session that needs any of it.  The tests that need none of it run meanwhile (the
+# chain's tools and the foreground tests share the cores), and the modules that read it run last
+# (pytest_collection_modifyitems), in the order of the chain.  A step that fails fails every test
+# that reads it or a later step, with the step's one-line error.
+from tests.chain import BALUN_CASE, CI_CODES, DEC_CODES, MC_CODES, MC_RUNS, SP_CODES, STEPS as _CHAIN_STEPS  # noqa: E402,F401
 
 
 class _Chain:
-    """The session's chain array -> balun -> benches in one daemon thread; each step's result
-    (or its error) in a Future read by the fixture of the same name."""
+    """The chain's process and what it has reported (`done <step>` / `error <step> <line>`)."""
 
     def __init__(self):
-        import concurrent.futures as cf
-        self.futures = {k: cf.Future() for k in _CHAIN_STEPS}
-        self.started = False
+        self.proc = None
+        self.root = None
+        self.lines: list[str] = []
 
     def start(self, root: Path) -> None:
-        import threading
-        if not self.started:
-            self.started = True
-            threading.Thread(target=self._run, args=(root,), daemon=True, name="dutile-ci-chain").start()
+        if self.proc is None:
+            self.root = Path(root)
+            env = dict(os.environ)
+            env["PYTHONPATH"] = str(ROOT) + os.pathsep + env.get("PYTHONPATH", "")
+            log = open(self.root / "chain.log", "w")
+            self.proc = subprocess.Popen([sys.executable, "-m", "tests.chain", str(self.root)], cwd=ROOT,
+                                         env=env, stdout=subprocess.PIPE, stderr=log, text=True)
 
-    def _run(self, root: Path) -> None:
-        done = {}
-        try:
-            done["array_n6"] = _build_array(root)
-            self.futures["array_n6"].set_result(done["array_n6"])
-            done["product_balun"] = _product_balun(root, done["array_n6"])
-            self.futures["product_balun"].set_result(done["product_balun"])
-            done["tile_runs"] = _tile_runs(root, done["array_n6"], done["product_balun"])
-            self.futures["tile_runs"].set_result(done["tile_runs"])
-        except BaseException as e:  # noqa: BLE001  every later step fails with this error
-            for k in _CHAIN_STEPS:
-                if k not in done:
-                    self.futures[k].set_exception(e)
+    def result(self, step: str):
+        """The step's result, once the chain has reported it; RuntimeError (one line) when the
+        chain reported an error at this step or before it, or ended without reporting it."""
+        import pickle
+        if self.proc is None:
+            raise RuntimeError(f"CI chain: not started (step {step})")
+        while not any(l == f"done {step}" or l.startswith("error ") for l in self.lines):
+            line = self.proc.stdout.readline()
+            if not line:
+                rc = self.proc.wait()
+                raise RuntimeError(f"CI chain: ended (exit {rc}) without step {step} "
+                                   f"(log {self.root / 'chain.log'})")
+            self.lines.append(line.strip())
+        err = next((l for l in self.lines if l.startswith("error ")), None)
+        if err is not None and f"done {step}" not in self.lines:
+            raise RuntimeError(f"CI chain: {err} (log {self.root / 'chain.log'})")
+        return pickle.loads((self.root / f"{step}.pkl").read_bytes())
+
+    def stop(self) -> None:
+        if self.proc is not None and self.proc.poll() is None:
+            self.proc.terminate()
+            self.proc.wait()
 
 
 _CHAIN = _Chain()
@@ -157,41 +86,43 @@ def pytest_collection_modifyitems(session, config, items):
     """Modules that read the chain run after those that do not, in the chain's order (a module
     keeps its tests together and in their order)."""
     rank: dict = {}
-    for it in items:
+    first: dict = {}
+    for i, it in enumerate(items):
         m = it.nodeid.split("::")[0]
         rank[m] = max(rank.get(m, 0), _chain_rank(it))
-    first = {}
-    for i, it in enumerate(items):
-        first.setdefault(it.nodeid.split("::")[0], i)
+        first.setdefault(m, i)
     items.sort(key=lambda it: (rank[it.nodeid.split("::")[0]], first[it.nodeid.split("::")[0]]))
 
 
 @pytest.fixture(scope="session", autouse=True)
 def _chain_start(request, tmp_path_factory):
-    """Start the chain at the first test of a session in which any test reads it."""
+    """Start the chain at the first test of a session in which any test reads it; end it with
+    the session (a session stopped early does not leave it running)."""
     if any(_chain_rank(it) for it in request.session.items):
         _CHAIN.start(tmp_path_factory.mktemp("build"))
+    yield
+    _CHAIN.stop()
 
 
 @pytest.fixture(scope="session")
 def array_n6():
-    """The default size's array of the session (_build_array), shared by every module that needs
-    it (array sign-off, post-layout, tile).  Returns (spec, out, result); tests edit copies,
-    never these files."""
-    return _CHAIN.futures["array_n6"].result()
+    """The default size's array of the session (tests/chain.py _build_array), shared by every
+    module that needs it (array sign-off, post-layout, tile).  Returns (spec, out, result);
+    tests edit copies, never these files."""
+    return _CHAIN.result("array_n6")
 
 
 @pytest.fixture(scope="session")
 def product_balun(array_n6):
-    """The product's balun stage on the session's build root (_product_balun): (root, stage
-    info, cache key)."""
-    return _CHAIN.futures["product_balun"].result()
+    """The product's balun stage on the session's build root (tests/chain.py _product_balun):
+    (root, stage info, cache key)."""
+    return _CHAIN.result("product_balun")
 
 
 @pytest.fixture(scope="session")
 def tile_runs(product_balun):
-    """The CI DAC benches of the session (_tile_runs): {"sch", "ext", "dec", "root"}."""
-    return _CHAIN.futures["tile_runs"].result()
+    """The CI DAC benches of the session (tests/chain.py _tile_runs): {"sch", "ext", "dec", "root"}."""
+    return _CHAIN.result("tile_runs")
 
 
 # ---- CI summary (issue 8): checks run, planted faults caught, total time ---------------------

@@ -1,7 +1,7 @@
 """Characterisation (issue 7), short form: the N = 6 schematic array driving the balun the product
 builds (tests/conftest.py tile_runs: the balun stage's extracted view, as `make` uses it) at tt,
 ff and ss: tt on the specification's code subset with a 2-run fixed-seed Monte Carlo on the codes
-MC_CODES, ff and ss on conftest.CI_CODES; S22 / in-situ balun at full code; the routed decoder's
+MC_CODES, ff and ss on tests/chain.py CI_CODES; S22 / in-situ balun at full code; the routed decoder's
 supply at each corner (the tile row idd); every spec row at every corner of the default set as
 its own test (a row of the unmet list is an expected failure through that list only); the
 spec-check results file, the Verilog-A model against the transistor level, and the planted faults
@@ -16,7 +16,7 @@ from dutile import kit, spec as specmod
 from dutile.array import netlist as an
 from dutile.characterise import runner, stage, veriloga
 from dutile.params import make_spec
-from tests.conftest import CI_CODES, MC_CODES, MC_RUNS
+from tests.chain import CI_CODES, MC_CODES, MC_RUNS
 from tests.unmet import unmet
 
 SPEC = make_spec(6)
@@ -26,7 +26,7 @@ CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 
 @pytest.fixture(scope="module")
 def short(tile_runs, tmp_path_factory):
-    """The schematic view of the CI benches (conftest.tile_runs), with the tile's supply."""
+    """The schematic view of the CI benches (tests/chain.py _tile_runs), with the tile's supply."""
     w = tmp_path_factory.mktemp("char")
     res = tile_runs["sch"]
     (w / "results.json").write_text(json.dumps(res, default=float))

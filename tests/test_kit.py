@@ -34,7 +34,7 @@ def test_parallel_pcell_library_loads():
     assert all(o == ["ok"] for o in outs), outs
 
 
-INVERTER_DECK = """* one inverter driven at 2.5 GHz for 100 ns (long enough to sample the run's threads)
+INVERTER_DECK = """* one inverter driven at 2.5 GHz for 20 ns (long enough to sample the run's threads)
 .lib cornerMOSlv.lib mos_tt
 VDD vdd 0 1.2
 VIN in 0 pulse(0 1.2 0 10p 10p 190p 400p)
@@ -42,7 +42,7 @@ XM1 out in 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XM2 out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 C1 out 0 10f
 .control
-tran 1p 100n
+tran 1p 20n
 .endc
 .end
 """
@@ -78,10 +78,14 @@ def _max_threads(deck, run_dir):
     return seen, box["log"]
 
 
-def test_ngspice_runs_one_thread(tmp_path):
+def test_ngspice_runs_one_thread(tmp_path, monkeypatch):
     """ngspice 45 ignores OMP_NUM_THREADS and runs 2 threads; every run directory's .spiceinit
     sets num_threads=1.  Measured on the running process; the same deck with the kit's plain
-    .spiceinit (the planted fault: the line removed) runs more than one thread."""
+    .spiceinit (the planted fault: the line removed) runs more than one thread.  The OpenMP
+    threads wait passively (OMP_WAIT_POLICY) and the deck is 20 ns: with the two CI cores shared
+    with the CI chain's runs (tests/conftest.py) the 2-thread run of a 100 ns deck was still
+    running after 27 minutes (6 CPU-minutes); the thread count does not depend on either."""
+    monkeypatch.setenv("OMP_WAIT_POLICY", "PASSIVE")
     deck = tmp_path / "inv.sp"
     deck.write_text(INVERTER_DECK)
     n, log = _max_threads(deck, tmp_path)

@@ -1,13 +1,13 @@
 """Post-layout characterisation of the N = 6 array (issue 8, "After extraction";
 dutile/characterise/postlayout.py, docs/postlayout.md).
 
-Short form: the array with its merged stdcell decoder is built (conftest.array_n6), Magic extracts
+Short form: the array with its merged stdcell decoder is built (tests/chain.py _build_array), Magic extracts
 it, the extracted view must keep the schematic's name and port order, every switch transistor must
 match the schematic (a planted mis-size in the extraction is refused), ngspice must find the
 operating point (no floating node) with the schematic's bias.  The balun is the product's
-(conftest.product_balun: the balun stage against the session's extracted array; its key must be
-the committed design's).  At tt, ff and ss on conftest.CI_CODES (1 2 4 32 63) both views run
-through the same settled benches (conftest.tile_runs): the extracted view must still steer
+(tests/chain.py _product_balun: the balun stage against the session's extracted array; its key must be
+the committed design's).  At tt, ff and ss on tests/chain.py CI_CODES (1 2 4 32 63) both views run
+through the same settled benches (tests/chain.py _tile_runs): the extracted view must still steer
 (amplitude rising with code) and every code must settle; the shift against the schematic is
 printed.  The per-weight phase and unary-drift benches and every spec row (pout_fs, idd of the
 whole tile, inl, dnl, ampm, hd2, s22, imbalance, phase_err) are asserted against their limits at
@@ -98,13 +98,13 @@ def test_operating_point_matches_schematic(extracted, tmp_path):
 
 # ---- the balun the CI benches use is the product's ---------------------------------------------
 def test_ci_balun_is_the_committed_design(product_balun):
-    """The balun stage of the test session (conftest.product_balun) computed, from this tree and
+    """The balun stage of the test session (tests/chain.py _product_balun) computed, from this tree and
     the session's extracted array, the key of the committed design (tests/cases/
     balun_2p5G_n6m4_extracted.json, the balun stage's cache of `make`): so it took those values,
     and they are what `make` designs on this tree.  A key that differs means the committed
     design is stale (the array, the spiral models, the kit facts or the balun sources changed):
     re-run `make` and commit build/balun_cache_2.5G_50ohm.json in its place."""
-    from tests.conftest import BALUN_CASE
+    from tests.chain import BALUN_CASE
     root, info, key = product_balun
     case = json.loads(BALUN_CASE.read_text())
     built = json.loads((root / SPEC.name / "balun" / "balun.json").read_text())
@@ -116,7 +116,7 @@ def test_ci_balun_is_the_committed_design(product_balun):
     assert info["drc_clean"] and info["lvs_match"]
 
 
-# Codes of the CI benches (conftest.CI_CODES): each binary cell alone (1, 2), one unary cell
+# Codes of the CI benches (tests/chain.py CI_CODES): each binary cell alone (1, 2), one unary cell
 # alone (4), mid and full scale (32, 63); the per-weight phase bench reads 1 and 2 against 4, the
 # unary-drift bench 4 .. 63 (spec/spec.yaml benches weight_phase, unary_drift; issue 14).
 CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
@@ -124,7 +124,7 @@ CORNERS = {"tt": "tt-typ-typ", "ff": "ff-bcs-bcs", "ss": "ss-wcs-wcs"}
 
 @pytest.fixture(scope="module")
 def tt3(tile_runs):
-    """Both views at tt from the CI benches (conftest.tile_runs)."""
+    """Both views at tt from the CI benches (tests/chain.py _tile_runs)."""
     return tile_runs["ext"]["corners"]["tt-typ-typ"], tile_runs["sch"]["corners"]["tt-typ-typ"]
 
 
@@ -133,7 +133,7 @@ def test_tt_short_codes(tt3, tile_runs):
     benches (transient, sp in the static-latch view, balun rows) and gives a signal at every
     code; the shift against the schematic is printed (docs/postlayout.md has the table)."""
     import math
-    from tests.conftest import CI_CODES
+    from tests.chain import CI_CODES
     e, s = tt3
     assert sorted(e["codes"]) == CI_CODES
     for c in CI_CODES:
@@ -157,7 +157,7 @@ def test_every_code_settled(tile_runs):
     """Each code of the extracted benches ran until its last two 4-period windows agreed
     (runner raises Unsettled otherwise); the periods each code needed are printed."""
     from dutile.characterise import benches
-    from tests.conftest import CI_CODES
+    from tests.chain import CI_CODES
     ext = tile_runs["ext"]
     assert set(ext["corners"]) == set(CORNERS.values())
     for cn in ext["corners"]:

@@ -83,6 +83,7 @@ def extracted_block(p: BalunParams, run_dir: Path) -> dict:
         if ln[:1] in ("X", "x") and ln.split()[-1] in cellnames else ln
         for ln in body.splitlines())
     pre, body = fold_resistor_bodies(pre, body)
+    body = canonical_order(body)
     lines = [f"* {p.name}: extracted view (Magic C + devices, spirals from dutile.spiral.model)", pre]
     for lname in SPIRAL_NAMES:
         lines.append(sm.subckt(p.geoms[lname], p.flo, spiral_cell_name(p, lname)))
@@ -98,6 +99,35 @@ def extracted_block(p: BalunParams, run_dir: Path) -> dict:
     par, dropped = parasitic_overlay(text, rc_name)
     return {"block": block, "pex": str(pex), "n_parasitic_c": len(caps),
             "c_total_f": c_tot, "ports": ports, "overlay": par, "dropped_f": dropped}
+
+
+def canonical_order(body: str) -> str:
+    """The top cell's elements in an order that does not depend on Magic's: devices (X) sorted
+    by their nodes, cell and parameters, then capacitors (each with its two nets in name order)
+    sorted by nets and value and renamed C0, C1, ... in that order; other lines first, as they
+    came.  A continuation line (`+`) is refused: ValueError.  Magic writes the same
+    elements in another order from one run to the next (the same layout, two runs: C0 `M O
+    0.7198f` in one is C8 in the other), and ngspice numbers nodes in the order it meets them,
+    so the order moves the numerics: a settled code of the DAC benches stops one check earlier
+    or later, which moved the extracted INL at ss on five codes by 0.1 LSB (docs/postlayout.md
+    "Issue 32")."""
+    other, xs, cs = [], [], []
+    for ln in body.splitlines():
+        if not ln.strip():
+            continue
+        f = ln.split()
+        if ln[0] == "+":
+            raise ValueError("balun extraction: a continuation line in the top cell; the canonical "
+                             "order needs one element per line")
+        if ln[0] in "Xx":
+            xs.append((f[1:], ln))
+        elif ln[0] in "Cc" and len(f) >= 4:
+            cs.append(sorted(f[1:3]) + f[3:])         # a capacitor's two nets in either order
+        else:
+            other.append(ln)
+    xs.sort(key=lambda x: x[0])
+    cs.sort()
+    return "\n".join(other + [ln for _, ln in xs] + [f"C{i} " + " ".join(f) for i, f in enumerate(cs)]) + "\n"
 
 
 def fold_resistor_bodies(pre: str, body: str) -> tuple[str, str]:

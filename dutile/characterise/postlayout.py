@@ -226,7 +226,7 @@ def sum_caps(caps: list) -> tuple[dict, float]:
     entries where a parent shape shields a subcell wire); only the sum per pair is physical.
     Pairs whose sum stays negative are dropped; returns (pairs, the sum dropped that way)."""
     acc: dict = defaultdict(float)
-    for a, b, v in caps:
+    for a, b, v in sorted(caps):        # one summation order, whatever order Magic wrote them in
         if a != b:
             acc[(a, b) if a < b else (b, a)] += v
     neg = sum(v for v in acc.values() if v < 0)

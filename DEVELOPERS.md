@@ -105,6 +105,20 @@ fault cases and whether each was caught, time) and, under `make test`, the unmet
 `.ci/run` is CI: apt packages after `apt-get update`, then `make venv` and `make test` (its
 rules under "Work on an issue").
 
+The test session builds the default size the way `make` does, once (tests/conftest.py): the
+array (`array_n6`: decoder place and route, sign-off, extracted view), the product's balun stage
+against it (`product_balun`: the committed design tests/cases/balun_2p5G_n6m4_extracted.json is
+the stage's cache, taken only when its key is the one this tree computes; a stale design fails
+`test_ci_balun_is_the_committed_design`) and the DAC benches of both views at tt, ff and ss
+(`tile_runs`, codes `CI_CODES`; the schematic at tt on the short list with the CI Monte Carlo;
+the routed decoder's supply per corner).  The three run one after the other in a process of
+their own (tests/chain.py, so that no test's monkeypatch of a product module reaches them),
+started at the first test of a session that needs them; the modules that do not need them run
+first, meanwhile, and those that read them run last (`pytest_collection_modifyitems`).  Every
+spec row at every corner of both views is its own test (test_characterise.py
+`test_schematic_row`, test_postlayout.py `test_spec_row_after_extraction`), listed misses
+through the unmet list only.
+
 Other commands: `dutile hand --bits N [--doc docs/hand-analysis.md]`, `dutile spec`,
 `dutile spec-check RESULTS --corners SET`, `dutile unmet [--release]`,
 `dutile geomcheck GDS NETLIST` (spiral geometry against its model netlist).
@@ -282,6 +296,14 @@ Each with where it is recorded; the code named applies it.
   limit; a run ended from outside (Ctrl-C, SIGTERM) ends the tool's process group and reports
   one line with the log (tests/test_kit.py `test_tool_interrupted_is_one_line_with_its_log`,
   tests/test_cli.py `test_interrupted_build_leaves_no_partial_output`).
+* **Transient step.**  Every transient deck caps its step at 8 ps (`benches.TSTEP`; 4 ps
+  before issue 32): against 4 ps the figures move within what the settling rule leaves and
+  every phase by the same 0.15-0.17 deg, for 1.7 times less CPU; 12 ps moved INL by 0.12 LSB
+  (docs/characterisation.md "Time step" has the table and its runs).
+* **Extracted view.**  Transistors whose four terminals are one net (the dummy ring: 504 of
+  1725 MOS on n6m4) are dropped from the extracted simulation view: a 4 ns transient gave the
+  same iterations, time points and waveforms to the printed digit with a third less time
+  (docs/postlayout.md "Issue 32").
 * **Fixed-seed Monte Carlo.**  The seed is computed into a vector, then `setseed $&seed`,
   `reset`, then the analysis; run r uses seed 1000 + r with `mos_tt_mismatch`,
   `cap_typ_mismatch`, `res_typ_mismatch` (docs/characterisation.md "Definitions"; the unit

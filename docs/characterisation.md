@@ -64,6 +64,42 @@ the balun design loop.
   AC at the LO): Y per side by code, corner and LO state; its LO average at the mid code is the
   source the balun is designed with (docs/balun.md) and the balun rows below are taken with.
 
+### Time step (issue 32)
+
+Every transient deck (settled codes, held-drain diagnosis, routed-decoder bench) caps its step
+at `benches.TSTEP`, 8 ps since issue 32 (4 ps before).  The same decks at 4, 8 and 12 ps, one
+ngspice run each, one core each, on a host running other jobs (2026-12-18 UTC; scratch scripts
+not kept: `benches.TSTEP = s` and then the runner call named per row, on the working tree of
+e9f0646 and the `make` build of 9a46789, the balun stage's extracted view of that build):
+
+| bench | figure | 4 ps | 8 ps | 12 ps |
+|---|---|---|---|---|
+| extracted array (postlayout.sim_view of the build's Magic netlist), ss-wcs-wcs, codes 1 2 4 32 63 (`runner.characterise(..., corners=[ss], codes=[1, 2, 4, 32, 63], sp_codes=[], jobs=1, build_root=build)`) | CPU s | 1122 | 648 | 517 |
+| | Pout full code (dBm) | -4.7741 | -4.7738 | -4.7672 |
+| | INL (LSB) | 0.568 | 0.560 | 0.450 |
+| | DNL (LSB) | 0.052 | 0.051 | 0.047 |
+| | AM-PM (deg) | 4.790 | 4.835 | 4.853 |
+| | supply, array + balun, max over codes (mA) | 5.426 | 5.438 | 5.454 |
+| | HD2 worst code (dBc) | -24.08 | -24.15 | -24.06 |
+| | per-weight phase worst (deg) | 0.365 | 0.372 | 0.409 |
+| | phase of code 1 (deg) | -83.44 | -83.27 | -83.45 |
+| | LO periods per code (1 2 4 32 63) | 36 22 22 40 38 | 28 24 24 36 32 | 36 24 24 40 16 |
+| routed decoder bench, tt (`runner.decoder_bench(spec, work, build/n6m4/decoder/dut_dec_m4l2.cdl, corner=tt, build_root=build)`) | CPU s | 1325 | 739 | 594 |
+| | decoder supply, max over its 4 codes (uA) | 271.94 | 272.19 | 272.32 |
+| | max delivery error (LSB) | 0.319 | 0.326 | 0.331 |
+| schematic array, ss-wcs-wcs, codes 1 32 63 (balun of tests/cases/balun_2p5G_n6m4_extracted.json at 9a46789) | CPU s | 355 | 224 | - |
+| | amplitude code 63 (mV) | 266.137 | 265.839 | - |
+| | HD2 code 63 (dBc) | -35.32 | -35.47 | - |
+| | phase code 63 (deg) | -9.530 | -9.382 | - |
+
+At 8 ps every figure is within what the settling rule itself leaves (a code's stop moves with
+the numerics: the bias-line tail, "Settling" in docs/postlayout.md, moves the supply by up to
+0.2 % and the amplitudes by a few hundredths of a dB, which on five codes is a few hundredths of
+an LSB of INL); every phase moves by the same 0.15-0.17 deg, which no row reads (AM-PM, the
+per-weight phase and the unary drift are differences).  At 12 ps INL moved by 0.12 LSB: not
+taken.  The step went to 8 ps so that `make test` can run both views at tt, ff and ss within
+the CI hour (issue 32); every figure of the docs made before 1afe5db was made at 4 ps.
+
 ## Definitions — `dutile/characterise/post.py`
 * amplitude(code): |V1| of v(out), Fourier sum over the integer-period window (128 points/period);
   phase(code): angle of V1 minus the angle of the LO source's fundamental in the same window.
@@ -212,7 +248,7 @@ imbalance 0.866 dB at ss-wcs-wcs (limit 0.5) and S22 -8.59 dB at ff-bcs-bcs (lim
 characterise stage of the build on eb45320 (`dutile build --bits 6 --corners default --stage
 tile,array_netlist,characterise,postlayout` after `make` of 0fc3631, 5 Monte Carlo runs; its
 postlayout stage was stopped) gives, with that build's balun: imbalance 0.826 dB at ss-wcs-wcs
-(FAIL, row n6m4.schematic.imbalance of spec/unmet.yaml), S22 -10.96 dB at ff-bcs-bcs (PASS: the
+(FAIL, row n6m4.schematic.imbalance.ss of spec/unmet.yaml), S22 -10.96 dB at ff-bcs-bcs (PASS: the
 row n6m4.schematic.s22 left the list), Pout -1.68 dBm, tile supply 5.50 mA (with the routed
 decoder), INL 0.191 / DNL 0.093 LSB and AM-PM 4.18 deg (Monte Carlo mean + 3 sigma over 5 runs:
 not a sign-off), HD2 -32.8 dBc (worst corner each).  The n6m4 figures above were taken with the

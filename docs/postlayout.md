@@ -7,6 +7,42 @@ the unmet list (spec/unmet.yaml, printed at the end of `make test`); `tests/test
 holds each spec row and each bench limit as its own test, an expected failure only through that
 list, so a row that starts to pass fails CI until it leaves the list.
 
+## Issue 32: `make` on a clean clone, and what CI holds (2026-12-18)
+
+**What was wrong.**  `make` on a clean clone of 9a46789 ended with the verdict FAIL: the extracted
+HD2 at ss, -24.09 dBc at code 63 (48: -24.50, 32: -24.99), past the -25 dBc limit and not on the
+unmet list.  Reproduced by `make` on 9a46789 (2026-12-18 00:12-02:30 UTC, this host): the balun
+loop, run on the extracted array of that tree, landed on Cb 7.34 pF, Cn 67.3 fF, RtP 2877 ohm,
+RtN 937 ohm (the values the issue gives, to the digit: the loop gave the same design on two
+hosts), and the verdict named the same row.  The row tile.postlayout.hd2.ss had left the list
+in 0810dff on -25.07 dBc measured with the balun of 8c02938's `make` (Cb 2.50 pF, RtP 3437,
+RtN 1762 ohm); `make test` then simulated the extracted tile at tt only, on that stored balun,
+and the schematic rows at tt only, so nothing in CI could see the miss.
+
+**What changed.**
+* The miss is listed (spec/unmet.yaml tile.postlayout.hd2.ss, with this run as its attempt).
+* `make test` holds every row of the specification in both views at tt, ff and ss (codes 1 2 4
+  32 63; the schematic at tt on the short list with the CI Monte Carlo), each row and corner its
+  own test, on the balun the product builds: the test session runs the balun stage against its
+  own extracted array, with the committed design (tests/cases/balun_2p5G_n6m4_extracted.json,
+  the balun stage's cache of `make`) as the stage's cache, taken only when its key is the one
+  the tree computes; `test_ci_balun_is_the_committed_design` fails when it is not.  The routed
+  decoder's supply runs at each corner, so the tile row idd is judged at each.  The per-weight
+  phase and unary-drift benches run at every corner too.
+* The balun cache key also covers the loop's and the bench's sources (dutile/balun/optimize.py,
+  bench.py): a change to the loop is another design, never a reused one.
+* To fit the CI hour: the extracted view drops its shorted transistors (below), and every
+  transient deck steps at 8 ps (docs/characterisation.md "Time step").
+
+**Shorted transistors of the extracted view.**  504 of the 1725 MOS of the n6m4 extracted array
+(the dummy ring's) have drain, gate, source and bulk on VSS.  They carry no current into any node;
+`postlayout.sim_view` drops them (`shorted_mos_dropped` in the view's JSON).  A 4 ns transient at
+tt of the view with and without them (the runner's tran deck of the build of 9a46789 with its
+control section replaced by `tran 4e-12 4e-9`, `wrdata` of v(out) and i(vdd), `rusage all`;
+scratch decks, 2026-12-18, not kept): 3613 transient iterations and 1192 accepted time points
+in both, the largest difference of v(out) 1e-10 V and of i(vdd) 1e-11 A (the printed digits),
+analysis time 92.3 s against 61.1 s (device load 76.3 s against 48.0 s).
+
 ## Issue 14: settled benches, per-weight phase, unary drift (2026-12-17)
 
 ### Settling (dutile/characterise/benches.py, post.settle_check; docs/characterisation.md)
