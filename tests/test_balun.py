@@ -212,3 +212,18 @@ def test_cmim_floor_holds_the_via_landing():
     print(f"plate at {CMIM_SIDE_MIN} um: {plate:.2f} um, landing needs {need:.2f} um")
     assert plate >= need and cmim_min_side() == CMIM_SIDE_MIN
     assert blayout.cmim_landing(4.5)[0] < need
+
+
+def test_extracted_view_order_does_not_depend_on_magics():
+    """The same elements in two orders (and a capacitor with its nets the other way round) give
+    the same extracted body (extract.canonical_order); a continuation line is refused."""
+    from dutile.balun.extract import canonical_order
+    a = ["Xcmim_0 VSS OUTP VDD rc_cmim", "Xrppd_0 VSS VDD OUTP rc_rppd", "C0 M O 0.7198f",
+         "C1 OUTP O 10.4782f", "C2_f1 VDD OUT 6.935e-18", "C3 OUTN VDD 4.5639f"]
+    b = [a[3], "C9 O M 0.7198f", a[1], a[4], a[0], a[5]]
+    assert canonical_order("\n".join(a)) == canonical_order("\n".join(b))
+    out = canonical_order("\n".join(b)).splitlines()
+    assert [l.split()[0] for l in out if l.startswith("C")] == ["C0", "C1", "C2", "C3"]
+    assert sum(l.startswith("X") for l in out) == 2
+    with pytest.raises(ValueError, match="continuation line"):
+        canonical_order("C0 M O 1f\n+ m=2")

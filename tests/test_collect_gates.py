@@ -517,3 +517,61 @@ def test_skew_netlist_refuses_an_unknown_element():
     with pytest.raises(RuntimeError, match="unparsed element line.*D1") as e:
         skew.flatten_netlist(net.replace(".ends", "D1 a_0_0 VSS dantenna\n.ends"))
     _one_line(e)
+
+
+# ---- the CI chain's report (tests/conftest.py _Chain) ------------------------------------------
+def _fake_chain(tmp_path, script: str):
+    """A _Chain whose process is `script` (python -c) instead of tests/chain.py."""
+    import subprocess
+    import sys
+    from tests.conftest import _Chain
+    ch = _Chain()
+    ch.root = tmp_path
+    ch.proc = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True)
+    return ch
+
+
+def test_chain_step_error_fails_that_step_and_the_later_ones(tmp_path):
+    """The chain reports an error at the balun step: the array (done before) is read, the balun
+    step and the benches after it fail with the chain's one line."""
+    import pickle
+    (tmp_path / "array_n6.pkl").write_bytes(pickle.dumps(("spec", "out", {"top": "x"})))
+    ch = _fake_chain(tmp_path, "print('done array_n6'); print('a tool line'); "
+                               "print('error product_balun ValueError: balun cache garbled')")
+    assert ch.result("array_n6") == ("spec", "out", {"top": "x"})
+    for step in ("product_balun", "tile_runs"):
+        with pytest.raises(RuntimeError, match="error product_balun ValueError: balun cache garbled") as e:
+            ch.result(step)
+        _one_line(e)
+
+
+def test_chain_that_ends_without_a_step_fails_it(tmp_path):
+    """The chain's process ends (exit 3) after the array: the balun step is never a pass."""
+    import pickle
+    (tmp_path / "array_n6.pkl").write_bytes(pickle.dumps(1))
+    ch = _fake_chain(tmp_path, "import sys; print('done array_n6'); sys.exit(3)")
+    assert ch.result("array_n6") == 1
+    with pytest.raises(RuntimeError, match=r"ended \(exit 3\) without step product_balun") as e:
+        ch.result("product_balun")
+    _one_line(e)
+
+
+def test_chain_not_started_fails(tmp_path):
+    from tests.conftest import _Chain
+    with pytest.raises(RuntimeError, match="not started"):
+        _Chain().result("array_n6")
+
+
+def test_extracted_capacitances_sum_the_same_in_any_order():
+    """postlayout.sum_caps sums each node pair in one order, so the sums are the same to the
+    last bit whatever order Magic wrote the capacitances in."""
+    import random
+    from dutile.characterise import postlayout as pl
+    rnd = random.Random(7)
+    caps = [("A", "B", rnd.uniform(-1e-15, 3e-15)) for _ in range(200)] + \
+           [("B", "A", rnd.uniform(0, 1e-16)) for _ in range(50)] + [("A", "C", 1e-15), ("C", "C", 5e-15)]
+    ref = pl.sum_caps(caps)
+    for seed in range(3):
+        sh = list(caps)
+        random.Random(seed).shuffle(sh)
+        assert pl.sum_caps(sh) == ref

@@ -1,8 +1,10 @@
 # Post-layout characterisation of the N = 6 array (issues 8 and 14, "After extraction")
 
-Status: **the extracted tile does not meet the spec.**  AM-PM after extraction fails at every
-corner (table "Settled, before and after"), and so do the two bench limits of issue 14 (per-weight
-phase 1 deg at tt and ff, unary drift 2 deg at every corner).  Every failing figure is a row of
+Status: **the extracted tile does not meet the spec.**  After extraction, on the balun `make`
+designs (issue 32), Pout fails at ss, the tile supply at tt and ff, AM-PM at tt and ff, HD2, S22 and
+the balun imbalance at ss, and so do the two bench limits of issue 14 (per-weight phase 1 deg at
+tt and ff, unary drift 2 deg at every corner); the verdict of `make` lists them (section "Issue
+32").  Every failing figure is a row of
 the unmet list (spec/unmet.yaml, printed at the end of `make test`); `tests/test_postlayout.py`
 holds each spec row and each bench limit as its own test, an expected failure only through that
 list, so a row that starts to pass fails CI until it leaves the list.
@@ -31,8 +33,20 @@ and the schematic rows at tt only, so nothing in CI could see the miss.
   phase and unary-drift benches run at every corner too.
 * The balun cache key also covers the loop's and the bench's sources (dutile/balun/optimize.py,
   bench.py): a change to the loop is another design, never a reused one.
-* To fit the CI hour: the extracted view drops its shorted transistors (below), and every
-  transient deck steps at 8 ps (docs/characterisation.md "Time step").
+* To fit the CI hour: the extracted view drops its shorted transistors (below), every
+  transient deck steps at 8 ps (docs/characterisation.md "Time step"), and the session's array,
+  balun stage and DAC benches run in a process of their own (tests/chain.py) while the tests that
+  do not read them run; the routed decoder's bench runs on codes 63 31 1 in CI (`make`: 63 31 1
+  48; the greatest supply is code 31's at every corner, its window holding the change 31 -> 1).
+* The balun's extracted view lists its elements in one order (dutile/balun/extract.py
+  `canonical_order`) and the array's capacitances are summed in one order: Magic wrote the same
+  balun's elements in another order from one run to the next; two runs of the same deck that
+  differed only in that order and in the sixth digit of two array capacitances (the CI run on
+  1afe5db, and the runner call of docs/characterisation.md "Time step" at 8 ps) gave the
+  extracted INL at ss on codes 1 2 4 32 63 as 0.467 and 0.560 LSB.  A
+  settled code stops at one of the checks 2 periods apart; the order of the elements moves the
+  numerics enough to move that stop, and at ss the bias lines still drift by a few hundredths of
+  a dB there.
 
 **Shorted transistors of the extracted view.**  504 of the 1725 MOS of the n6m4 extracted array
 (the dummy ring's) have drain, gate, source and bulk on VSS.  They carry no current into any node;
