@@ -43,14 +43,21 @@ ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("inl", "inl"), ("dnl",
     pytest.param(f, k, c, marks=unmet(f"n6m4.schematic.{f}.{c}"), id=f"{f}-{c}")
     for f, k in ROWS for c in CORNERS])
 def test_schematic_row(short, fig, key, corner):
+    """The row as the specification judges it: the value at the corner within the limit and,
+    for a row that names Monte Carlo (INL, DNL), at the Monte Carlo's corner (tt) its worst run
+    and its mean + 3 sigma too."""
     _, res = short
     row = specmod.by_id()[fig]
     d = res["corners"][CORNERS[corner]]
     v = d["summary"][key]
-    v = abs(v) if row["magnitude"] else v
     print(f"{fig} schematic at {corner}: {v:.4g} {row['unit']} over codes {sorted(d['codes'])}; "
-          f"limit {row['limit']}")
+          f"limit {row['limit']}; margin {specmod.margin(row, v):+.4g}")
     assert specmod.margin(row, v) >= 0
+    if row["monte_carlo"] and CORNERS[corner] == res["mc"]["corner"]:
+        m = runner.mc_stats(res["mc"]["runs"], fig)
+        judged = {"worst run": m["worst"], "mean + 3 sigma": m["mean"] + 3 * m["sigma"]}
+        print(f"  Monte Carlo ({m['n']} runs): " + ", ".join(f"{k} {x:.4g}" for k, x in judged.items()))
+        assert all(specmod.margin(row, x) >= 0 for x in judged.values())
 
 
 def test_short_codes_list():

@@ -199,17 +199,31 @@ ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("inl", "inl"), ("dnl",
         ("hd2", "hd2_worst"), ("s22", "s22_worst"), ("imbalance", "imb_balun"), ("phase_err", "phase_err_balun")]
 
 
-@pytest.mark.parametrize("fig,key,corner", [pytest.param(f, k, c, marks=unmet(f"tile.postlayout.{f}.{c}"),
-                                                         id=f"{f}-{c}")
+def _row_mark(fig: str, corner: str):
+    """The unmet-list row a test of this figure and corner fails through: a row judged with its
+    Monte Carlo (spec/spec.yaml monte_carlo: INL, DNL) cannot pass after extraction while the
+    extracted Monte Carlo is not built (n6m4.postlayout.mismatch), whatever its corner value;
+    every other row through its own tile.postlayout.<figure>.<corner>."""
+    if specmod.by_id()[fig]["monte_carlo"]:
+        return unmet("n6m4.postlayout.mismatch")
+    return unmet(f"tile.postlayout.{fig}.{corner}")
+
+
+@pytest.mark.parametrize("fig,key,corner", [pytest.param(f, k, c, marks=_row_mark(f, c), id=f"{f}-{c}")
                                             for f, k in ROWS for c in CORNERS])
 def test_spec_row_after_extraction(tile_runs, fig, key, corner):
+    """The row as the specification judges it: the value at the corner within the limit, and,
+    for a row that names Monte Carlo, its Monte Carlo block (none after extraction: the row
+    fails, listed through the not-built extracted Monte Carlo)."""
     e = tile_runs["ext"]["corners"][CORNERS[corner]]
     s = tile_runs["sch"]["corners"][CORNERS[corner]]
     row = specmod.by_id()[fig]
     v = e["summary"][key]
     print(f"{fig} extracted at {corner}: {v:.4g} {row['unit']} (schematic {s['summary'][key]:.4g}) "
-          f"over codes {sorted(e['codes'])}; limit {row['limit']}")
+          f"over codes {sorted(e['codes'])}; limit {row['limit']}; margin {specmod.margin(row, v):+.4g}")
     assert specmod.margin(row, v) >= 0
+    if row["monte_carlo"]:
+        assert tile_runs["ext"]["mc"]["runs"], f"{fig} after extraction: no Monte Carlo (the row needs it)"
 
 
 # ---- long form: the postlayout stage's run on the specification's short code list -------------

@@ -73,7 +73,9 @@ def test_open_work_is_listed():
                  "n7m4.mc_signoff", "n8m5.mc_signoff"):
         assert need in ids
     figs = {(r["figure"], r["corner"]) for r in unmet.load() if r["id"].startswith("tile.postlayout.")}
-    assert {("ampm", "tt"), ("ampm", "ff"), ("ampm", "ss")} <= figs
+    # AM-PM at ss after extraction left the list on 4.79 deg (make on 9a46789, issue 32); the
+    # extracted HD2 at ss came back on it (-24.09 dBc, same run)
+    assert {("ampm", "tt"), ("ampm", "ff"), ("hd2", "ss")} <= figs
 
 
 MC_RUNS_RE = re.compile(r"^## Monte Carlo \((\d+) runs?,", re.M)
