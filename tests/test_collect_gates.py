@@ -575,3 +575,25 @@ def test_extracted_capacitances_sum_the_same_in_any_order():
         sh = list(caps)
         random.Random(seed).shuffle(sh)
         assert pl.sum_caps(sh) == ref
+
+
+def test_extracted_fingers_merge_keeps_each_nets_junctions():
+    """postlayout.merge_fingers: two fingers of one transistor, the second drawn the other way
+    round, become one instance with m=2 whose junction area and perimeter on each net, times m,
+    are the fingers' sums on that net; a finger of another width, a device with another
+    parameter and a device on other nets stay as they are."""
+    from dutile.characterise import postlayout as pl
+    devs = [("x1", ["A", "G", "B", "VSS"], "sg13_lv_nmos", "ad=1p pd=2u as=3p ps=4u w=1u l=0.5u"),
+            ("x2", ["B", "G", "A", "VSS"], "sg13_lv_nmos", "ad=5p pd=6u as=9p ps=11u w=1u l=0.5u"),
+            ("x3", ["A", "G", "B", "VSS"], "sg13_lv_nmos", "ad=1p pd=2u as=3p ps=4u w=2u l=0.5u"),
+            ("x4", ["A", "G", "B", "VSS"], "sg13_lv_nmos", "ad=1p pd=2u as=3p ps=4u w=1u l=0.5u ng=2"),
+            ("x5", ["A", "G", "C", "VSS"], "sg13_lv_nmos", "ad=1p pd=2u as=3p ps=4u w=1u l=0.5u")]
+    out, n = pl.merge_fingers(devs)
+    assert n == 1 and [d[0] for d in out] == ["x1", "x3", "x4", "x5"]
+    p = dict(kv.split("=") for kv in out[0][3].split())
+    assert out[0][1] == ["A", "G", "B", "VSS"] and p["m"] == "2" and p["w"] == "1u"
+    # on net A: x1's drain (1p, 2u) and x2's source (9p, 11u); on net B: x1's source (3p, 4u) and
+    # x2's drain (5p, 6u)
+    assert 2 * pl._val(p["ad"]) == pytest.approx(10e-12) and 2 * pl._val(p["pd"]) == pytest.approx(13e-6)
+    assert 2 * pl._val(p["as"]) == pytest.approx(8e-12) and 2 * pl._val(p["ps"]) == pytest.approx(10e-6)
+    assert out[1:] == [tuple(d) for d in devs[2:]]

@@ -61,6 +61,8 @@ def test_view_is_a_drop_in(extracted):
     # the dummy ring's transistors with all four terminals on one net are dropped (they carry no
     # current); no MOS of the view has its four terminals on one net, and the rest stay
     assert info["shorted_mos_dropped"] > 0
+    # the unit cells' fingers are merged into one instance per transistor (m = the fingers)
+    assert info["fingers_merged"] > 0 and any(" m=4" in l for l in text.splitlines())
     mos = [l.split() for l in text.splitlines() if l.startswith("x") and " sg13_lv_" in l]
     assert mos and all(len(set(f[1:5])) > 1 for f in mos)
     # the static-latch bench view finds the renamed latch gates (8 per switch weight)

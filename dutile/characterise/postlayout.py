@@ -31,9 +31,9 @@ replaces the schematic array (dutile.array.netlist.generate) in the characterisa
   dutile.balun.extract.fold_resistor_bodies; the array has no resistor);
 * antenna diodes (dantenna) on the decoder inputs sit between two nodes tied to VSS: dropped;
 * transistors whose four terminals are one net (the dummy ring's devices: drain, gate, source
-  and bulk all on VSS) carry no current into any node and are dropped (exact: the same
-  iterations, time points and waveforms; 504 of 1725 MOS on the n6m4 array, a third of the
-  transient's device-evaluation time);
+  and bulk all on VSS) carry no current into any node and are dropped, and the fingers of one
+  transistor become one instance with the kit's multiplier m (merge_fingers); both keep the
+  circuit's equations (docs/postlayout.md "Issue 32" has the runs that compared them);
 * capacitors of 0 F (and pairs whose corrected sum is not positive) are dropped.
 
     PYTHONPATH=. .venv/bin/python -m dutile.characterise.postlayout --bits 6 \
@@ -268,6 +268,54 @@ def eliminate_cap_only_nodes(caps: list, keep: set) -> tuple[list, int]:
     return out, k
 
 
+JUNCTION = (("ad", "as"), ("pd", "ps"))     # drain-side and source-side junction geometry
+
+
+def merge_fingers(devs: list) -> tuple[list, int]:
+    """Parallel fingers of one transistor as one instance with the kit's multiplier m: MOS
+    instances [(name, [d, g, s, b], model, params)] of one model, the same gate, bulk, W and L
+    and the same two channel nets (in either order) become the first of them with m = their
+    count and each junction parameter the mean over them, taken on the same net (a finger drawn
+    the other way round has its ad/as and pd/ps exchanged: the kit's PSP device is symmetric).
+    The kit passes m to PSP's MULT, which multiplies the device's currents and charges; the
+    junction currents and charges are linear in the junction areas and perimeters, so the sum of
+    the fingers is kept.  An instance with any other parameter, or with m already, stays as it
+    is.  Returns (instances, fingers merged away)."""
+    groups: dict = {}
+    order = []
+    for xn, nodes, model, par in devs:
+        p = dict(kv.split("=", 1) for kv in par.split())
+        d, g, s, b = nodes[:4]
+        if set(p) != {"ad", "as", "pd", "ps", "w", "l"} or len(nodes) != 4:
+            key = ("single", xn)
+        else:
+            key = (model, g, b, frozenset((d, s)), p["w"], p["l"])
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((xn, nodes, model, par, p))
+    out, merged = [], 0
+    for key in order:
+        grp = groups[key]
+        if key[0] == "single" or len(grp) == 1:
+            out += [(xn, nodes, model, par) for xn, nodes, model, par, _ in grp]
+            continue
+        xn0, nodes0, model0, _, p0 = grp[0]
+        d0 = nodes0[0]
+        acc = {k: 0.0 for pair in JUNCTION for k in pair}
+        for _, nodes, _, _, p in grp:
+            flip = nodes[0] != d0
+            for dk, sk in JUNCTION:
+                acc[dk] += _val(p[sk] if flip else p[dk])
+                acc[sk] += _val(p[dk] if flip else p[sk])
+        n = len(grp)
+        par = " ".join([f"{k}={acc[k] / n:.6g}" for k in ("ad", "pd", "as", "ps")] +
+                       [f"w={p0['w']}", f"l={p0['l']}", f"m={n}"])
+        out.append((xn0, nodes0, model0, par))
+        merged += n - 1
+    return out, merged
+
+
 # ----------------------------------------------------------------------------- sim view
 def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
     """The extracted array as a drop-in for dutile.array.netlist.generate(spec).text.
@@ -372,6 +420,7 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
     for xn, nodes, cell in insts:
         pc = dict(zip(cells[cell]["ports"], nodes))
         allc += [(pc[a], pc[b], v) for a, b, v in port_caps[cell]]
+    devs, nmerged = merge_fingers(devs)
     ports = sch.ports
     keep = set(ports) | {n for _, ns, _, _ in devs for n in ns} | {n for _, ns, _ in insts for n in ns}
     pairs, neg = sum_caps(allc)
@@ -394,7 +443,7 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
     L.append(f".ends {top}")
     info.update(top=top, ports=ports, mos_top=len(devs), switches=len(insts), caps_top=len(caps),
                 cap_only_nodes_eliminated=nel, tied_to_vss=len(tie), decoder_mos_dropped=ndec, antenna_diodes_on_tied_inputs=ndiode,
-                shorted_mos_dropped=nshort,
+                shorted_mos_dropped=nshort, fingers_merged=nmerged,
                 negative_pairs_dropped_f=neg, c_total_f=sum(v for _, _, v in caps))
     return "\n".join(L) + "\n", info
 

@@ -301,8 +301,9 @@ Each with where it is recorded; the code named applies it.
   every phase by the same 0.15-0.17 deg, for 1.7 times less CPU; 12 ps moved INL by 0.12 LSB
   (docs/characterisation.md "Time step" has the table and its runs).
 * **Extracted view.**  Transistors whose four terminals are one net (the dummy ring: 504 of
-  1725 MOS on n6m4) are dropped from the extracted simulation view: a 4 ns transient gave the
-  same iterations, time points and waveforms to the printed digit with a third less time
+  1725 MOS on n6m4) are dropped from the extracted simulation view, and the fingers of one
+  transistor are one instance with the kit's multiplier m (386 more): a 4 ns transient gave the
+  same iterations, time points and waveforms to the printed digit with half the time
   (docs/postlayout.md "Issue 32").
 * **Fixed-seed Monte Carlo.**  The seed is computed into a vector, then `setseed $&seed`,
   `reset`, then the analysis; run r uses seed 1000 + r with `mos_tt_mismatch`,

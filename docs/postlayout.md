@@ -33,7 +33,8 @@ and the schematic rows at tt only, so nothing in CI could see the miss.
   phase and unary-drift benches run at every corner too.
 * The balun cache key also covers the loop's and the bench's sources (dutile/balun/optimize.py,
   bench.py): a change to the loop is another design, never a reused one.
-* To fit the CI hour: the extracted view drops its shorted transistors (below), every
+* To fit the CI hour: the extracted view drops its shorted transistors and merges the fingers
+  of each unit-cell transistor (below), every
   transient deck steps at 8 ps (docs/characterisation.md "Time step"), and the session's array,
   balun stage and DAC benches run in a process of their own (tests/chain.py) while the tests that
   do not read them run; the routed decoder's bench runs on codes 63 31 1 in CI (`make`: 63 31 1
@@ -56,6 +57,18 @@ control section replaced by `tran 4e-12 4e-9`, `wrdata` of v(out) and i(vdd), `r
 scratch decks, 2026-12-18, not kept): 3613 transient iterations and 1192 accepted time points
 in both, the largest difference of v(out) 1e-10 V and of i(vdd) 1e-11 A (the printed digits),
 analysis time 92.3 s against 61.1 s (device load 76.3 s against 48.0 s).
+
+**Fingers merged.**  The unit cells' transistors are drawn as 2 or 4 fingers, which Magic extracts
+as separate instances (the schematic has one per transistor).  `postlayout.merge_fingers` makes
+the fingers of one transistor (same model, gate, bulk, W, L and channel nets) one instance with
+the kit's multiplier m (passed to PSP's MULT) and each junction's area and perimeter the mean
+over the fingers on the same net (a finger drawn the other way round has ad/as and pd/ps
+exchanged): 386 of the 520 remaining top-level MOS on n6m4 (`fingers_merged`).  The same 4 ns
+transient, views from the Magic netlist of the `make` build on 1afe5db with and without the
+merge (scratch decks, 2026-12-18, not kept): 3613 transient iterations and 1192 accepted time
+points in both, the largest difference of v(out) 1e-9 V of 0.131 V and of i(vdd) 1.3e-10 A of
+14 mA (the last printed digit), analysis time 69.1 s against 46.8 s.  The operating point took
+3791 iterations against 3902 (the same point).
 
 ## Issue 14: settled benches, per-weight phase, unary drift (2026-12-17)
 
