@@ -6,6 +6,7 @@ flow.design_balun); the tests simulate them afresh with the current models and c
 that no longer meets the spec fails here even when the cache key is stale."""
 from __future__ import annotations
 
+import json
 import math
 import re
 from pathlib import Path
@@ -164,25 +165,30 @@ def test_planted_fault_cap_30pct_small(centred, tmp_path):
 
 
 # ---------------------------------------------------------------- layout
-def test_layout_drc_lvs_clean(centred, tmp_path):
-    from dutile.balun import layout
-    d, _ = centred
-    info = layout.build_and_signoff(d["params"], tmp_path, lef=False)
+def test_layout_drc_lvs_clean(product_balun, tmp_path):
+    """The balun the product builds, as its balun stage laid it out and signed it off in the
+    test session (tests/chain.py _product_balun: kit DRC, kit LVS, the geometry check): clean
+    and matched, within the area; the geometry-versus-model check on its GDS passes and catches
+    a spiral model that no longer matches the drawing."""
+    root, info, _ = product_balun
+    out = root / "n6m4" / "balun"
     assert info["drc_clean"], info["drc"]
     assert info["lvs_match"], info["lvs"]
     assert info["area_mm2"] < 0.6
     # geometry-versus-model check on the balun's own GDS: all four spirals match their models
     from dutile.balun.netlist import Balun
     from dutile.spiral.check import check
+    p = flow.params_from_json(json.loads((out / "balun.json").read_text())["params"])
     sim = tmp_path / "balun_sim.spice"
-    sim.write_text(Balun(d["params"]).sim_view())
-    rep = check(tmp_path / f"{d['params'].name}.gds", sim)
+    sim.write_text(Balun(p).sim_view())
+    assert sim.read_text() == (out / "balun_sim.spice").read_text()
+    rep = check(out / f"{p.name}.gds", sim)
     assert rep.ok and len(rep.rows) == 4, rep.text()
     # and it catches a spiral model that no longer matches the drawing (L1's model from 7 turns)
     from dataclasses import replace
-    p2 = d["params"].with_(geoms={**d["params"].geoms, "L1": replace(d["params"].geoms["L1"], turns=7)})
+    p2 = p.with_(geoms={**p.geoms, "L1": replace(p.geoms["L1"], turns=7)})
     sim.write_text(Balun(p2).sim_view())
-    bad = check(tmp_path / f"{d['params'].name}.gds", sim)
+    bad = check(out / f"{p.name}.gds", sim)
     assert not bad.ok and any(not r.ok and r.name.endswith("_l1") for r in bad.rows), bad.text()
 
 

@@ -46,6 +46,10 @@ SETTLE_DEG = 0.05          # phase agreement (deg)
 # in AM-PM, 0.07 dB in HD2 and 0.2 % in supply, every phase by the same 0.17 deg; the routed
 # decoder's supply by 0.09 %; 1.7 times less CPU.  12 ps moved INL by 0.12 LSB: not taken.
 TSTEP = 8e-12
+# The routed-decoder bench (decoder_deck) reads mean supply currents over CLK periods and each
+# code's amplitude against a delivery check: at 12 ps its decoder supply is within 0.14 % of 4 ps
+# and its largest delivery error within 0.012 LSB (same table), for 0.45 of the 4 ps CPU.
+DECODER_TSTEP = 12e-12
 
 
 def balun_view(spec: DacSpec, build_root: Path | None = None) -> tuple[str, str]:
@@ -340,7 +344,7 @@ def decoder_deck(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, codes:
     tstop = t_first + len(codes) * hold + 2 * tc
     out = f"{tag}.txt"
     L += [".control", "set wr_singlescale", "option numdgt=8",
-          f"tran {TSTEP:.3e} {tstop:.6e}",
+          f"tran {DECODER_TSTEP:.3e} {tstop:.6e}",
           f"wrdata {out} v(out) v(outp) v(outn) v(lo) i(vdd) i(vddd)", ".endc", ".end"]
     wins = []
     for k, c in enumerate(codes):

@@ -296,10 +296,11 @@ Each with where it is recorded; the code named applies it.
   limit; a run ended from outside (Ctrl-C, SIGTERM) ends the tool's process group and reports
   one line with the log (tests/test_kit.py `test_tool_interrupted_is_one_line_with_its_log`,
   tests/test_cli.py `test_interrupted_build_leaves_no_partial_output`).
-* **Transient step.**  Every transient deck caps its step at 8 ps (`benches.TSTEP`; 4 ps
-  before issue 32): against 4 ps the figures move within what the settling rule leaves and
-  every phase by the same 0.15-0.17 deg, for 1.7 times less CPU; 12 ps moved INL by 0.12 LSB
-  (docs/characterisation.md "Time step" has the table and its runs).
+* **Transient step.**  Every transient deck of the DAC caps its step at 8 ps
+  (`benches.TSTEP`; 4 ps before issue 32): against 4 ps the figures move within what the
+  settling rule leaves and every phase by the same 0.15-0.17 deg, for 1.7 times less CPU; 12 ps
+  moved INL by 0.12 LSB.  The routed-decoder bench steps at 12 ps (`benches.DECODER_TSTEP`: its
+  supply within 0.14 % of 4 ps).  docs/characterisation.md "Time step" has the table and runs.
 * **Extracted view.**  Transistors whose four terminals are one net (the dummy ring: 504 of
   1725 MOS on n6m4) are dropped from the extracted simulation view, and the fingers of one
   transistor are one instance with the kit's multiplier m (386 more): a 4 ns transient gave the

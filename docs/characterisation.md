@@ -66,8 +66,10 @@ the balun design loop.
 
 ### Time step (issue 32)
 
-Every transient deck (settled codes, held-drain diagnosis, routed-decoder bench) caps its step
-at `benches.TSTEP`, 8 ps since issue 32 (4 ps before).  The same decks at 4, 8 and 12 ps, one
+Every transient deck of the DAC (settled codes, held-drain diagnosis) caps its step at
+`benches.TSTEP`, 8 ps since issue 32 (4 ps before); the routed-decoder bench at
+`benches.DECODER_TSTEP`, 12 ps (its figures are mean supply currents over CLK periods and a
+delivery check per code).  The same decks at 4, 8 and 12 ps, one
 ngspice run each, one core each, on a host running other jobs (2026-12-18 UTC; scratch scripts
 not kept: `benches.TSTEP = s` and then the runner call named per row, on the working tree of
 e9f0646 and the `make` build of 9a46789, the balun stage's extracted view of that build):
@@ -97,7 +99,8 @@ the numerics: the bias-line tail, "Settling" in docs/postlayout.md, moves the su
 0.2 % and the amplitudes by a few hundredths of a dB, which on five codes is a few hundredths of
 an LSB of INL); every phase moves by the same 0.15-0.17 deg, which no row reads (AM-PM, the
 per-weight phase and the unary drift are differences).  At 12 ps INL moved by 0.12 LSB: not
-taken.  The step went to 8 ps so that `make test` can run both views at tt, ff and ss within
+taken for the DAC decks.  The decoder bench at 12 ps: its supply +0.14 % and its largest
+delivery error +0.012 LSB against 4 ps, at 0.45 of the CPU: taken for that bench.  The step went to 8 ps so that `make test` can run both views at tt, ff and ss within
 the CI hour (issue 32); every figure of the docs made before 1afe5db was made at 4 ps.
 
 ## Definitions — `dutile/characterise/post.py`
