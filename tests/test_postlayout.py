@@ -201,22 +201,12 @@ ROWS = [("pout_fs", "pout_fs"), ("idd", "idd_tile_max"), ("inl", "inl"), ("dnl",
         ("hd2", "hd2_worst"), ("s22", "s22_worst"), ("imbalance", "imb_balun"), ("phase_err", "phase_err_balun")]
 
 
-def _row_mark(fig: str, corner: str):
-    """The unmet-list row a test of this figure and corner fails through: a row judged with its
-    Monte Carlo (spec/spec.yaml monte_carlo: INL, DNL) cannot pass after extraction while the
-    extracted Monte Carlo is not built (n6m4.postlayout.mismatch), whatever its corner value;
-    every other row through its own tile.postlayout.<figure>.<corner>."""
-    if specmod.by_id()[fig]["monte_carlo"]:
-        return unmet("n6m4.postlayout.mismatch")
-    return unmet(f"tile.postlayout.{fig}.{corner}")
-
-
-@pytest.mark.parametrize("fig,key,corner", [pytest.param(f, k, c, marks=_row_mark(f, c), id=f"{f}-{c}")
+@pytest.mark.parametrize("fig,key,corner", [pytest.param(f, k, c, marks=unmet(f"tile.postlayout.{f}.{c}"),
+                                                         id=f"{f}-{c}")
                                             for f, k in ROWS for c in CORNERS])
 def test_spec_row_after_extraction(tile_runs, fig, key, corner):
-    """The row as the specification judges it: the value at the corner within the limit, and,
-    for a row that names Monte Carlo, its Monte Carlo block (none after extraction: the row
-    fails, listed through the not-built extracted Monte Carlo)."""
+    """The row's value at the corner within the limit (for INL and DNL the corner value; their
+    Monte Carlo terms: test_monte_carlo_rows_after_extraction)."""
     e = tile_runs["ext"]["corners"][CORNERS[corner]]
     s = tile_runs["sch"]["corners"][CORNERS[corner]]
     row = specmod.by_id()[fig]
@@ -224,8 +214,17 @@ def test_spec_row_after_extraction(tile_runs, fig, key, corner):
     print(f"{fig} extracted at {corner}: {v:.4g} {row['unit']} (schematic {s['summary'][key]:.4g}) "
           f"over codes {sorted(e['codes'])}; limit {row['limit']}; margin {specmod.margin(row, v):+.4g}")
     assert specmod.margin(row, v) >= 0
-    if row["monte_carlo"]:
-        assert tile_runs["ext"]["mc"]["runs"], f"{fig} after extraction: no Monte Carlo (the row needs it)"
+
+
+@pytest.mark.parametrize("fig", [pytest.param(f, marks=unmet("n6m4.postlayout.mismatch"), id=f)
+                                 for f, _ in ROWS if specmod.by_id()[f]["monte_carlo"]])
+def test_monte_carlo_rows_after_extraction(tile_runs, fig):
+    """A row that names Monte Carlo (INL, DNL) is judged on its Monte Carlo runs too; after
+    extraction there are none (the extracted Monte Carlo is the not-built row
+    n6m4.postlayout.mismatch), so the row cannot pass there, whatever its corner values."""
+    runs = tile_runs["ext"]["mc"]["runs"]
+    print(f"{fig} after extraction: {len(runs)} Monte Carlo runs")
+    assert runs, f"{fig} after extraction: no Monte Carlo (the row needs it)"
 
 
 # ---- long form: the postlayout stage's run on the specification's short code list -------------
