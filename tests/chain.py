@@ -78,7 +78,7 @@ def _tile_runs(root: Path, arr, bal):
     schematic array (tt: runner.SHORT_CODES with the CI Monte Carlo; ff, ss: CI_CODES) and the
     extracted array (CI_CODES), S22 at SP_CODES; the routed decoder's supply at each corner
     (characterise.stage.decoder_benches) added to both views' summaries (the spec row idd is
-    the whole tile's).  All runs start together and share the cores.
+    the whole tile's).
     Returns {"sch": results, "ext": results, "dec": decoder benches, "root": root}."""
     from concurrent.futures import ThreadPoolExecutor
     from dutile import kit
@@ -87,17 +87,18 @@ def _tile_runs(root: Path, arr, bal):
     text = (aout / r["extracted_view"]).read_text()
     w = root / "ci_benches"
     tt, ff, ss = (kit.parse_corners(c)[0] for c in kit.CORNER_SETS["default"])
-    # every transient deck starts at once (one worker per deck: the extracted corners, the
-    # schematic tt deck and the two Monte Carlo runs, the schematic ff and ss decks, a decoder
-    # bench per corner), so that the cores are shared to the end and no deck waits for a worker
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    # two runs at a time, two ngspice workers each (the longest first: the extracted corners and
+    # the decoder benches, then the schematic): with the session's own tests beside them the two
+    # cores stay busy without a dozen processes sharing them
+    jobs = 2
+    with ThreadPoolExecutor(max_workers=2) as ex:
         f_ext = ex.submit(runner.characterise, spec, w / "ext", array_text=text, corners=[tt, ff, ss],
-                          codes=CI_CODES, sp_codes=SP_CODES, mc_runs=0, jobs=3, build_root=root)
+                          codes=CI_CODES, sp_codes=SP_CODES, mc_runs=0, jobs=jobs, build_root=root)
+        f_dec = ex.submit(stage.decoder_benches, spec, w / "dec", root, [tt, ff, ss], DEC_CODES, jobs)
         f_tt = ex.submit(runner.characterise, spec, w / "sch_tt", corners=[tt], codes=runner.SHORT_CODES,
-                         sp_codes=SP_CODES, mc_runs=MC_RUNS, mc_codes=MC_CODES, jobs=3, build_root=root)
+                         sp_codes=SP_CODES, mc_runs=MC_RUNS, mc_codes=MC_CODES, jobs=jobs, build_root=root)
         f_fs = ex.submit(runner.characterise, spec, w / "sch_fs", corners=[ff, ss], codes=CI_CODES,
-                         sp_codes=SP_CODES, mc_runs=0, jobs=2, build_root=root)
-        f_dec = ex.submit(stage.decoder_benches, spec, w / "dec", root, [tt, ff, ss], DEC_CODES)
+                         sp_codes=SP_CODES, mc_runs=0, jobs=jobs, build_root=root)
         ext, sch, sfs, decs = f_ext.result(), f_tt.result(), f_fs.result(), f_dec.result()
     sch["corners"].update(sfs["corners"])
     sch["timing"] = {"tt": sch["timing"], "ff/ss": sfs["timing"]}

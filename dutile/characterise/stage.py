@@ -220,11 +220,12 @@ def decoder_supply(spec: DacSpec, res: dict, out: Path, build_root: Path | None 
     return add_decoder_supply(res, decs)
 
 
-def decoder_benches(spec: DacSpec, out: Path, build_root: Path | None, corners, codes=None) -> dict:
+def decoder_benches(spec: DacSpec, out: Path, build_root: Path | None, corners, codes=None,
+                    jobs: int | None = None) -> dict:
     """runner.decoder_bench of the routed decoder at each of `corners` (on `codes`, default the
-    bench's own four), one ngspice run per corner side by side: {corner name: bench result};
-    also written to <out>/decoder_bench.json.  The decoder's CDL missing (decoder stage not
-    run): FileNotFoundError, one line."""
+    bench's own four), one ngspice run per corner, `jobs` at a time (default all at once):
+    {corner name: bench result}; also written to <out>/decoder_bench.json.  The decoder's CDL
+    missing (decoder stage not run): FileNotFoundError, one line."""
     root = Path(build_root) if build_root else Path(__file__).resolve().parents[2] / "build"
     from ..decoder.gen import DecoderSpec
     cdl = root / spec.name / "decoder" / f"{DecoderSpec(spec.msb, spec.lsb).name}.cdl"
@@ -233,7 +234,7 @@ def decoder_benches(spec: DacSpec, out: Path, build_root: Path | None, corners, 
                                 "(idd) needs its supply (run `dutile build --stage decoder`)")
     from concurrent.futures import ThreadPoolExecutor
     corners = list(corners)
-    with ThreadPoolExecutor(max_workers=max(1, len(corners))) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, jobs or len(corners))) as ex:
         decs = dict(zip([c.name for c in corners], ex.map(lambda c: runner.decoder_bench(
             spec, Path(out) / f"work_decoder_{c.name}", cdl, corner=c, codes=codes, build_root=build_root),
             corners)))
