@@ -174,6 +174,19 @@ def test_drc_run_exit_status_against_verdict_raises(tmp_path, src, stem, rc):
     _one_line(e, f"runner exit {rc}")
 
 
+def test_drc_run_killed_runner_names_its_console(tmp_path):
+    """A runner whose KLayout died (no verdict in its log, exit 1): the one-line error carries
+    the last line of the runner's console (run_drc.out), where the cause shows."""
+    d = _copy("drc/m1_clean", tmp_path / "r")
+    log = next(d.glob("drc_run_*.log"))
+    log.write_text("".join(l for l in log.read_text().splitlines(keepends=True) if drc.PASSED not in l))
+    (d / "run_drc.out").write_text("Traceback (most recent call last):\n  ...\nsubprocess.CalledProcessError: "
+                                   "Command 'klayout -b -r x.drc' died with <Signals.SIGKILL: 9>.\n\n")
+    with pytest.raises(drc.DrcUnjudged) as e:
+        drc.read_run(d, "cell", TOP, 1, M1)
+    _one_line(e, "no verdict", "runner exit 1", "its console ends: subprocess.CalledProcessError", "SIGKILL")
+
+
 @pytest.mark.parametrize("garble,words", [
     ("no_verdict", ["no verdict"]),
     ("both_verdicts", ["both verdicts"]),

@@ -147,6 +147,15 @@ def runner_log(run_dir: Path) -> Path:
     return logs[0]
 
 
+def console_tail(run_dir: Path) -> str:
+    """The last line of the kit runner's console output (run_drc.out: where a KLayout run that
+    died, a traceback of the runner, or a kill by the system shows; the runner's own log does not
+    say), as '; its console ends: ...', or '' when that file is absent or empty."""
+    f = Path(run_dir) / "run_drc.out"
+    lines = [x.strip() for x in f.read_text(errors="replace").splitlines() if x.strip()] if f.is_file() else []
+    return f"; its console ends: {lines[-1][:200]}" if lines else ""
+
+
 def check_runner(run_dir: Path, rc: int) -> bool:
     """Judge the kit runner's own log and exit status; return True when it reports
     violations.  Raises DrcUnjudged on a crashed or skipped rule table, a missing or double
@@ -164,7 +173,7 @@ def check_runner(run_dir: Path, rc: int) -> bool:
         errs = re.findall(r"^.*\|\s*ERROR\s*\|\s*(.*\S)", text, re.M)
         last = f"; its last error: {errs[-1][:160]}" if errs else "; it logged no error line"
         raise DrcUnjudged(f"kit DRC: {'both verdicts' if passed else 'no verdict'} in the runner log {log} "
-                          f"(runner exit {rc}{last})")
+                          f"(runner exit {rc}{last}{console_tail(run_dir)})")
     if rc != (1 if failed else 0):
         raise DrcUnjudged(f"kit DRC: runner exit {rc} after the verdict "
                           f"'{FAILED if failed else PASSED}' ({log})")
