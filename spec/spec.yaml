@@ -162,3 +162,15 @@ benches:
       output phase max - min over the characterised codes from one unary cell to full scale
       (codes >= 2^lsb), the extracted array with its balun, settled benches, every corner
     source: issue 14
+  - id: swing_split
+    figure: Swing split of the two DAC outputs on the balun
+    unit: dB
+    sense: max
+    limit: 1.0
+    magnitude: true
+    serves: hd2
+    condition: >-
+      |20 log10 |v(OUTP)/v(OUTN)|| under a differential drive of the balun's view at the corner's
+      cap/res pair, the DAC's output admittance at its inputs (dutile/balun/bench.py swing_ratio):
+      an unequal split puts one output's trough below the switch's headroom
+    source: "the balun loop's design target, dutile/balun/optimize.py SWING_TOL_DB"

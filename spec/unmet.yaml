@@ -214,6 +214,26 @@ rows:
     attempts:
       - {date: 2026-12-17, commit: eb45320, tried: "make (dutile build --stage tile,array_netlist,characterise,postlayout after a make of 0fc3631; characterise stage, the balun stage's view of this build; build/n6m4/characterise/datasheet.md and python -m dutile.verdict)", result: "0.826 dB at ss-wcs-wcs"}
     out_of_reach: false
+  - id: n6m4.schematic.swing_split.tt
+    block: n6m4 balun of the product (centred against the extracted array) with the schematic DAC's output admittance at its inputs (characterise runner)
+    figure: swing_split
+    corner: tt
+    issue: 32
+    note: "v(OUTP)/v(OUTN) 1.1268; ss 0.274 dB (met); the balun loop centres this design target with the extracted array's admittance (balun stage's datasheet, typ-typ 1.080 = 0.67 dB) and holds it there only softly (a term of its objective): bcs-bcs 1.155"
+    best: {value: 1.037, commit: 10c1f5e, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.037 dB at tt"}
+    out_of_reach: false
+  - id: n6m4.schematic.swing_split.ff
+    block: n6m4 balun of the product (centred against the extracted array) with the schematic DAC's output admittance at its inputs (characterise runner)
+    figure: swing_split
+    corner: ff
+    issue: 32
+    note: "v(OUTP)/v(OUTN) 1.1301; ss 0.274 dB (met); the balun loop centres this design target with the extracted array's admittance (balun stage's datasheet, typ-typ 1.080 = 0.67 dB) and holds it there only softly (a term of its objective): bcs-bcs 1.155"
+    best: {value: 1.062, commit: 10c1f5e, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.062 dB at ff"}
+    out_of_reach: false
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic
     figure: inl

@@ -95,8 +95,8 @@ def test_datasheet_says_a_short_monte_carlo_is_not_a_sign_off(n_runs, signoff):
 
 def test_full_code_figures(short):
     """The tt figures beside the spec rows (the rows themselves: test_schematic_row, every
-    corner): supply over codes against full code, the outputs' swing, the LO input load, and the
-    amplitude rising with the code over the code subset."""
+    corner): supply over codes against full code, the LO input load, and the amplitude rising
+    with the code over the code subset (the outputs' swing split: test_swing_split)."""
     _, res = short
     s = res["corners"]["tt-typ-typ"]["summary"]
     print(json.dumps({k: v for k, v in s.items() if not isinstance(v, list)}, default=float))
@@ -104,12 +104,26 @@ def test_full_code_figures(short):
     assert 4.0 < s["idd_fs"] <= s["idd_max"] + 1e-9
     assert s["idd_tile_max"] == pytest.approx(s["idd_max"] + s["idd_decoder"])
     assert 0.1 < s["idd_decoder"] < 1.0          # mA: the routed decoder's share, not a zero
-    assert 0.89 <= s["swing_ratio"] <= 1.12      # the two outputs swing alike (+-1 dB design target)
     assert 0 < s["ilo_fs"] < 2                   # mA: LO/LOB input load reported beside I_DD
     for cn, d in res["corners"].items():         # amplitude monotonic over the code subset
         cd = d["codes"]
         amps = [cd[c]["amp"] for c in sorted(cd)]
         assert all(b > a for a, b in zip(amps, amps[1:])), cn
+
+
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"n6m4.schematic.swing_split.{c}"), id=c)
+                                    for c in CORNERS])
+def test_swing_split(short, corner):
+    """The two outputs swing alike on the balun: |20 log v(OUTP)/v(OUTN)| within the bench limit
+    swing_split (the balun loop's design target) at the corner, the DAC's schematic output
+    admittance at the balun's inputs (runner: yout.ydac_for_balun)."""
+    import math
+    _, res = short
+    r = res["corners"][CORNERS[corner]]["summary"]["swing_ratio"]
+    db = abs(20 * math.log10(r))
+    lim = specmod.bench_limit("swing_split")
+    print(f"swing split at {corner}: v(OUTP)/v(OUTN) {r:.4f} = {db:.3f} dB; limit {lim} dB; margin {lim - db:+.3f}")
+    assert db <= lim
 
 
 def test_mc_draws_differ(short):

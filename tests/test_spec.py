@@ -29,7 +29,8 @@ PINNED_UNITS = {"pout_fs": "dBm", "idd": "mA", "inl": "LSB", "dnl": "LSB", "ampm
                 "phase_err": "deg", "s22": "dB", "hd2": "dBc", "area": "mm2"}
 
 
-BENCHES_PINNED = {"weight_phase": ("max", 1.0, "ampm"), "unary_drift": ("max", 2.0, "ampm")}
+BENCHES_PINNED = {"weight_phase": ("max", 1.0, "ampm"), "unary_drift": ("max", 2.0, "ampm"),
+                  "swing_split": ("max", 1.0, "hd2")}
 
 
 def test_bench_limits_pinned():
@@ -38,6 +39,12 @@ def test_bench_limits_pinned():
     rows = spectab.load_benches()
     assert {r["id"]: (r["sense"], r["limit"], r["serves"]) for r in rows} == BENCHES_PINNED
     assert all(r["condition"].strip() and r["source"] for r in rows)
+
+
+def test_swing_split_is_the_balun_loops_target():
+    """The bench limit swing_split is the design target the balun loop centres on."""
+    from dutile.balun import optimize
+    assert spectab.bench_limit("swing_split") == optimize.SWING_TOL_DB
 
 
 def test_bench_limits_refuse_a_garbled_table(tmp_path):
@@ -141,7 +148,8 @@ def test_spec_rules_pinned():
     for r in ROWS:
         assert r["monte_carlo"] == ("monte carlo" in r["condition"].lower()), r["id"]
     assert {b["id"]: b["magnitude"] for b in spectab.load_benches()} == {"weight_phase": True,
-                                                                         "unary_drift": True}
+                                                                         "unary_drift": True,
+                                                                         "swing_split": True}
 
 
 def _inside(row: dict, steps: float = 100) -> float:
