@@ -137,28 +137,17 @@ rows:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-8.61 dB (not better; best stays)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-8.96 dB (not better; best stays)"}
     out_of_reach: false
-  - id: tile.postlayout.inl.ss
-    block: n6m4 tile, extracted (array + decoder + balun)
-    figure: inl
-    corner: ss
-    issue: 32
-    note: "at ss the settled amplitudes still carry the bias lines' drift (a few hundredths of a dB at mid and full scale, docs/postlayout.md Issue 32), about 0.05-0.1 LSB of INL: the figure moves across the limit with the numerics"
-    best: {value: 0.518, commit: 1afe5db, date: 2026-12-18}
-    attempts:
-      - {date: 2026-12-18, commit: 9a46789, tried: "make, postlayout stage at a 4 ps step, codes 0 1 2 3 4 8 16 32 48 63", result: "0.473 LSB (inside the limit)"}
-      - {date: 2026-12-18, commit: 1afe5db, tried: "make, postlayout stage at an 8 ps step, same codes", result: "0.518 LSB"}
-      - {date: 2026-12-18, commit: e9f0646, tried: "runner on codes 1 2 4 32 63 at 4, 8 and 12 ps (docs/characterisation.md Time step)", result: "0.568 / 0.560 / 0.450 LSB"}
-    out_of_reach: false
   - id: tile.postlayout.hd2.ss
     block: n6m4 tile, extracted (array + decoder + balun)
     figure: hd2
     corner: ss
     issue: 32
     note: "left the list in 0810dff on -25.07 dBc measured with the balun of 8c02938; the balun `make` designs since c7e360b's array (Cb 7.34 pF, RtN 937 ohm) misses it"
-    best: {value: -24.09, commit: 9a46789, date: 2026-12-18}
+    best: {value: -24.14, commit: 10c1f5e, date: 2026-12-18}
     attempts:
       - {date: 2026-12-17, commit: 0810dff, tried: "settled benches, the balun of 8c02938's make (Cb 2.50 pF, Cn 116 fF, RtP 3437, RtN 1762 ohm)", result: "-25.07 dBc (met with that balun; the row left the list)"}
       - {date: 2026-12-18, commit: 9a46789, tried: "make on a clean build: the balun loop on the extracted array of c7e360b's layout (Cb 7.34 pF, Cn 67.3 fF, RtP 2877, RtN 937 ohm), postlayout stage, codes 0 1 2 3 4 8 16 32 48 63", result: "-24.09 dBc at code 63 (48: -24.50, 32: -24.99, 1: -24.93); tt -37.74, ff -32.01"}
+      - {date: 2026-12-18, commit: 10c1f5e, tried: "make on a clean clone: the same balun design, the extracted view with its fingers merged and its shorted transistors dropped, an 8 ps step", result: "-24.14 dBc at code 63 (48: -24.55, 32: -25.08, 1: -25.00); tt -37.96, ff -31.99"}
     out_of_reach: false
   - id: tile.postlayout.imbalance.ss
     block: n6m4 tile, extracted (balun ports at their design impedances)

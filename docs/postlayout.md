@@ -49,6 +49,26 @@ and the schematic rows at tt only, so nothing in CI could see the miss.
   numerics enough to move that stop, and at ss the bias lines still drift by a few hundredths of
   a dB there.
 
+**Where it stands (10c1f5e).**  `make` on a clean clone of 10c1f5e (this host, 2026-12-18
+05:53-06:36 UTC, `DUTILE_JOBS=5 taskset -c 2-7 make`, empty HOME) exits 0, verdict PASS: every
+stage ran, DRC clean and LVS match at every stage, every missed row listed.  The balun loop gave
+the same design as on 9a46789.  Extracted, codes 0 1 2 3 4 8 16 32 48 63 (tt / ff / ss): Pout
+-2.997 / -2.184 / -4.778 dBm (limit >= -3: tt passes by 0.003, ss listed), INL 0.280 / 0.154 /
+0.466 LSB (limit 0.5; no extracted Monte Carlo: listed through n6m4.postlayout.mismatch), HD2 at
+ss -24.14 dBc at code 63 (48: -24.55, 32: -25.08; listed).  `make test` on a clean clone of the
+same commit (`HOME=$(mktemp -d) taskset -c 0,1 .ci/run`, 31 min 16 s wall, beside that `make`)
+measured, extracted on codes 1 2 4 32 63 (tt / ff / ss): Pout -2.999 / -2.188 / -4.743 dBm, tile
+supply 6.028 / 6.204 / 5.721 mA, INL 0.348 / 0.186 / 0.475 LSB, AM-PM 5.49 / 6.50 / 4.87 deg, HD2
+-37.96 / -31.99 / -24.10 dBc, S22 -10.53 / -12.83 / -8.91 dB, imbalance 0.206 / 0.374 / 0.826 dB,
+phase error 2.95 / 4.67 / 1.03 deg; the misses are the rows of the unmet list.  The extracted INL at
+ss has been 0.473 (make, 9a46789, 4 ps), 0.518 (make, 1afe5db, 8 ps) and 0.466 (make, 10c1f5e,
+fingers merged): the bias lines' residual drift at ss (below) and the numerics move it by about
+0.05 LSB, so it stands 0.03 LSB inside the limit; its row left the list on 10c1f5e and CI holds it
+at ss.  Two figures failed that CI run: the INL row's listed miss passed (it left the list), and
+the outputs' swing split on the product's balun with the schematic DAC's admittance, 1.037 dB at tt
+(1.062 at ff, 0.274 at ss), past the balun loop's 1 dB design target: that target is now the bench
+limit swing_split of spec/spec.yaml, its own test at each corner, tt and ff listed.
+
 **Shorted transistors of the extracted view.**  504 of the 1725 MOS of the n6m4 extracted array
 (the dummy ring's) have drain, gate, source and bulk on VSS.  They carry no current into any node;
 `postlayout.sim_view` drops them (`shorted_mos_dropped` in the view's JSON).  A 4 ns transient at
