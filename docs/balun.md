@@ -70,7 +70,8 @@ imbalance and phase error (ports at rdiff/2: the spec rows), S22 and Pout with t
 inputs, and two design targets: |Zin/rdiff - 1| <= 15 % (the DAC's swing budget) and the swing
 split |20 log v(OUTP)/v(OUTN)| <= 1 dB under the DAC's differential current (so neither output's
 trough runs below the switch headroom; the earlier design without it let OUTN swing 1.33x OUTP,
-down to 0.60 V).  Limits come from spec/spec.yaml.  The spirals keep their sized geometry
+down to 0.60 V); the 1 dB is the bench limit swing_split of spec/spec.yaml, held by its own
+test at tt, ff and ss (tests/test_characterise.py test_swing_split).  Limits come from spec/spec.yaml.  The spirals keep their sized geometry
 (d_out 194.5 um, w 6 um, s 2 um, 8 turns; model Ls 10.47 nH, Rs 16.8 ohm, Q 6.5 at 2.5 GHz;
 commit 98f11b6).
 
