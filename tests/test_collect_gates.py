@@ -577,6 +577,25 @@ def test_extracted_capacitances_sum_the_same_in_any_order():
         assert pl.sum_caps(sh) == ref
 
 
+def test_extracted_capacitance_cards_on_the_1aF_grid():
+    """postlayout.cap_card: the two pairs that differed by Magic's last printed unit between two
+    CI runs of one GDS (9.03292 / 9.03293 fF, 1.53247 / 1.53248 fF) give one card each, and so
+    does a sum on the half aF that float rounding puts either side of it; values
+    1 aF apart give two cards; a value under half an aF gives none; the card's value is the
+    capacitance to within half an aF."""
+    from dutile.characterise import postlayout as pl
+    for x, y in ((9.03292e-15, 9.03293e-15), (1.53247e-15, 1.53248e-15)):
+        assert pl.cap_card(3, "EN_T3", "VSS", x) == pl.cap_card(3, "EN_T3", "VSS", y)
+    # a sum on the half aF with float rounding either side (a pair of two Magic runs): one card
+    assert pl.cap_card(1, "A", "B", 1.1425e-15 + 2e-28) == pl.cap_card(1, "A", "B", 1.1425e-15 - 2e-28)
+    assert pl.cap_card(0, "A", "B", 2.000e-15) != pl.cap_card(0, "A", "B", 2.001e-15)
+    assert pl.cap_card(0, "A", "B", 0.4e-18) is None
+    for v in (9.03292e-15, 0.6e-18, 123.4567e-15):
+        card = pl.cap_card(5, "A", "B", v)
+        assert card.split()[:3] == ["C5", "A", "B"]
+        assert abs(float(card.split()[3]) - v) <= 0.5e-18 + 1e-30
+
+
 def test_extracted_fingers_merge_keeps_each_nets_junctions():
     """postlayout.merge_fingers: two fingers of one transistor, the second drawn the other way
     round, become one instance with m=2 whose junction area and perimeter on each net, times m,

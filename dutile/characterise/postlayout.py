@@ -233,6 +233,25 @@ def sum_caps(caps: list) -> tuple[dict, float]:
     return {k: v for k, v in acc.items() if v > 0}, neg
 
 
+CAP_UNIT = 1e-20    # F: the resolution Magic prints capacitances with (0.01 aF, "0.08596f")
+CAP_GRID = 100      # units of CAP_UNIT: the extracted view writes capacitances on a 1 aF grid
+
+
+def cap_card(i: int, a: str, b: str, v: float) -> str | None:
+    """The SPICE card of capacitor i between a and b, its value on a 1 aF grid, or None when it
+    rounds to nothing.  Two runs of Magic on one GDS write the same capacitances in another
+    order and split a pair's parts between the hierarchy levels differently, so the sums per
+    pair differ: by float rounding (196 of 3293 pairs of the n6m4 array, about 1e-16 of the
+    value) and, for a pair or two, by one unit of Magic's printed resolution (two CI runs:
+    9.03292 / 9.03293 fF, 1.53247 / 1.53248 fF).  The settled benches turn so small a change
+    into another stop (docs/postlayout.md, issue 32).  The value is first taken in Magic's own
+    unit (0.01 aF: the float rounding goes), then to the aF, half up on whole units: one unit
+    of Magic's moves a card only from 49.xx to 50 hundredths (or back), about one such pair in
+    fifty.  The grid moves the array's total by 0.8 fF of 3396 fF (sum of magnitudes)."""
+    n = (round(v / CAP_UNIT) + CAP_GRID // 2) // CAP_GRID
+    return f"C{i} {_safe(a)} {_safe(b)} {n}e-18" if n > 0 else None
+
+
 def eliminate_cap_only_nodes(caps: list, keep: set) -> tuple[list, int]:
     """Remove every node (not in keep) that only capacitors touch, exactly (star-mesh:
     C_ij = C_i C_j / sum C; a purely capacitive star is eliminated at every frequency).
@@ -367,8 +386,7 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
         L = [f".subckt {sw}_pex {' '.join(sp)}"]
         for xn, nodes, model, par in sorted(flat["x"], key=lambda x: m[x[0]]):
             L.append(f"x{m[xn]} {' '.join(_safe(n) for n in nodes)} {model} {par}")
-        for i, (a, b, v) in enumerate(sorted(caps)):
-            L.append(f"C{i} {_safe(a)} {_safe(b)} {v:.6g}")
+        L += [c for c in (cap_card(i, a, b, v) for i, (a, b, v) in enumerate(sorted(caps))) if c]
         L.append(f".ends {sw}_pex")
         sub_txt.append("\n".join(L))
         info.setdefault("switch_caps", {})[sw] = {"n": len(caps), "c_f": sum(v for _, _, v in caps),
@@ -438,8 +456,7 @@ def sim_view(spec: DacSpec, pex_text: str) -> tuple[str, dict]:
         L.append(f"x{_safe(xn)} {' '.join(_safe(n) for n in nodes)} {cell}_pex")
     for k, (xn, nodes, model, par) in enumerate(devs):
         L.append(f"x{_safe(xn)} {' '.join(_safe(n) for n in nodes)} {model} {par}")
-    for i, (a, b, v) in enumerate(sorted(caps)):
-        L.append(f"C{i} {_safe(a)} {_safe(b)} {v:.6g}")
+    L += [c for c in (cap_card(i, a, b, v) for i, (a, b, v) in enumerate(sorted(caps))) if c]
     L.append(f".ends {top}")
     info.update(top=top, ports=ports, mos_top=len(devs), switches=len(insts), caps_top=len(caps),
                 cap_only_nodes_eliminated=nel, tied_to_vss=len(tie), decoder_mos_dropped=ndec, antenna_diodes_on_tied_inputs=ndiode,
