@@ -9,83 +9,76 @@
 version: 1
 rows:
   # ---- the n6m4 tile after Magic extraction (build stage postlayout; docs/postlayout.md) -----
-  - id: tile.postlayout.ampm.tt
-    block: n6m4 tile, extracted (array + decoder + balun)
-    figure: ampm
-    corner: tt
-    issue: 14
-    best: {value: 5.58, commit: c7e360b, date: 2026-12-17}
-    attempts:
-      - {date: 2026-12-16, commit: 1f1e40c, tried: "binary switch cells at the bottom of the column, Metal4 tail channel at 2.0 um pitch (weight-1 tail coupled 38.6 fF to weight-2)", result: "49 -> 27.3 deg"}
-      - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply buses shield LO/LOB from the output buses", result: "27.3 -> 10.7 deg; binary cells still lag 5-7 deg, unary codes drift 2.4-5.9 deg"}
-      - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "10.74 deg (not better; best stays)"}
-      - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "8.61 deg (the 8-period figure was not settled)"}
-      - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "5.58 deg"}
-    out_of_reach: false
   - id: tile.postlayout.ampm.ff
     block: n6m4 tile, extracted (array + decoder + balun)
     figure: ampm
     corner: ff
     issue: 14
-    best: {value: 6.49, commit: c7e360b, date: 2026-12-17}
+    best: {value: 5.4, commit: 9bd556a, date: 2026-12-18}
     attempts:
       - {date: 2026-12-16, commit: 51a3fb0, tried: "binary switch cells take the unary cell's device row; supply-bus LO shield", result: "42 -> 8.40 deg"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "8.49 deg (not better; best stays)"}
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "9.69 deg (the 8-period figure was not settled)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.49 deg"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "5.40 deg (make test, codes 1 2 4 32 63: 5.40)"}
     out_of_reach: false
   - id: tile.postlayout.weight_phase.tt
     block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
     figure: weight_phase
     corner: tt
     issue: 14
-    best: {value: 1.79, commit: c7e360b, date: 2026-12-17}
+    best: {value: 1.42, commit: 9bd556a, date: 2026-12-18}
     attempts:
       - {date: 2026-12-17, commit: 0bf86dd, tried: "settled benches on the array of 45a29ea (dummy gate loads in their own row slots)", result: "w1 -4.88, w2 -4.01 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch: GP/GN wiring equal to the unary cell's (extracted 2.71/2.39 against 2.73/2.40 fF)", result: "w1 -1.91, w2 -0.84 deg"}
       - {date: 2026-12-17, commit: 0bf86dd, tried: "diagnosis, not adopted: dummy width re-trimmed on the extracted view (0.225 of the missing width)", result: "w1 +0.5 / -0.9 / +0.6 deg at tt / ff / ss after extraction, but the schematic binary cells then lead 7.1 / 5.2 / 8.8 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, 10 codes, build balun", result: "w1 -1.79, w2 -0.79 deg (make test, codes 1 2 4 32 63: -1.91 / -0.84)"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "w1 -1.42, w2 -0.66 deg (make test: 1.43)"}
     out_of_reach: false
   - id: tile.postlayout.weight_phase.ff
     block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
     figure: weight_phase
     corner: ff
     issue: 14
-    best: {value: 3.71, commit: c7e360b, date: 2026-12-17}
+    best: {value: 3.18, commit: 9bd556a, date: 2026-12-18}
     attempts:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (GP/GN wiring equal to the unary cell's)", result: "w1 -3.86, w2 -1.56 deg (the ff-ss spread of the weight-1 cell is 4.2 deg: no single dummy width centres both)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, 10 codes, build balun", result: "w1 -3.71, w2 -1.51 deg"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "w1 -3.18, w2 -1.30 deg (make test: 3.19)"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.tt
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
     figure: unary_drift
     corner: tt
     issue: 14
-    best: {value: 3.79, commit: c7e360b, date: 2026-12-17}
+    best: {value: 3.19, commit: 9bd556a, date: 2026-12-18}
     attempts:
       - {date: 2026-12-17, commit: 0bf86dd, tried: "settled benches, codes 4 / 63 of the array of 45a29ea", result: "3.75 deg; switch drains held at VDD: 0.76 deg; output-compensation devices MCP/MCN removed from the extracted view: 0.54 deg (schematic without them: -4.76 deg)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "3.67 deg (codes 4, 32, 63)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "3.79 deg (45a29ea array: 3.85); switch drains held at VDD: 0.94 deg"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "3.19 deg (make test: 3.16)"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.ff
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
     figure: unary_drift
     corner: ff
     issue: 14
-    best: {value: 2.78, commit: c7e360b, date: 2026-12-17}
+    best: {value: 2.21, commit: 9bd556a, date: 2026-12-18}
     attempts:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "2.70 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 0.93 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "2.78 deg (45a29ea array: 2.88); switch drains held at VDD: 1.2 deg"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "2.21 deg (make test: 2.21)"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.ss
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
     figure: unary_drift
     corner: ss
     issue: 14
-    best: {value: 5.17, commit: c7e360b, date: 2026-12-17}
+    best: {value: 4.38, commit: 9bd556a, date: 2026-12-18}
     attempts:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "5.00 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 2.44 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "5.17 deg (45a29ea array: 5.21); switch drains held at VDD: 0.29 deg"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "4.38 deg (make test: 4.37)"}
     out_of_reach: false
   - id: tile.postlayout.pout_fs.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -137,6 +130,19 @@ rows:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-8.61 dB (not better; best stays)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-8.96 dB (not better; best stays)"}
     out_of_reach: false
+  - id: tile.postlayout.inl.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: inl
+    corner: ss
+    issue: 32
+    note: "at ss the settled amplitudes still carry the bias lines' drift (docs/postlayout.md, Issue 32): the code-63 stop moved from 16 to 36 periods between two runs of one tree and the INL with it by 0.08 LSB; the balun the loop lands on moves it further"
+    best: {value: 0.556, commit: 9bd556a, date: 2026-12-18, note: "with the balun of this tree's loop; 0.466 on 10c1f5e with the balun of 9a46789's loop"}
+    attempts:
+      - {date: 2026-12-18, commit: 9a46789, tried: "make, postlayout stage at a 4 ps step, codes 0 1 2 3 4 8 16 32 48 63", result: "0.473 LSB (inside the limit)"}
+      - {date: 2026-12-18, commit: 1afe5db, tried: "make, postlayout stage at an 8 ps step, same codes", result: "0.518 LSB"}
+      - {date: 2026-12-18, commit: 10c1f5e, tried: "make on a clean clone: extracted view with its fingers merged, the balun of 9a46789's loop (Cb 7.34 pF, RtP 2877, RtN 937 ohm)", result: "0.466 LSB (make test on codes 1 2 4 32 63: 0.475 and, on 75f4b39 with a view differing in one capacitance by 0.01 aF, 0.557)"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the extracted view's capacitances on a 1 aF grid (one view run to run); its DAC admittance moved in the fifth digit and the balun loop landed on another design (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm)", result: "0.556 LSB (make test on codes 1 2 4 32 63: 0.701)"}
+    out_of_reach: false
   - id: tile.postlayout.hd2.ss
     block: n6m4 tile, extracted (array + decoder + balun)
     figure: hd2
@@ -148,6 +154,7 @@ rows:
       - {date: 2026-12-17, commit: 0810dff, tried: "settled benches, the balun of 8c02938's make (Cb 2.50 pF, Cn 116 fF, RtP 3437, RtN 1762 ohm)", result: "-25.07 dBc (met with that balun; the row left the list)"}
       - {date: 2026-12-18, commit: 9a46789, tried: "make on a clean build: the balun loop on the extracted array of c7e360b's layout (Cb 7.34 pF, Cn 67.3 fF, RtP 2877, RtN 937 ohm), postlayout stage, codes 0 1 2 3 4 8 16 32 48 63", result: "-24.09 dBc at code 63 (48: -24.50, 32: -24.99, 1: -24.93); tt -37.74, ff -32.01"}
       - {date: 2026-12-18, commit: 10c1f5e, tried: "make on a clean clone: the same balun design, the extracted view with its fingers merged and its shorted transistors dropped, an 8 ps step", result: "-24.14 dBc at code 63 (48: -24.55, 32: -25.08, 1: -25.00); tt -37.96, ff -31.99"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm)", result: "-23.89 dBc (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.imbalance.ss
     block: n6m4 tile, extracted (balun ports at their design impedances)
@@ -212,6 +219,7 @@ rows:
     best: {value: 1.037, commit: 10c1f5e, date: 2026-12-18}
     attempts:
       - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.037 dB at tt"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make test on a clean clone with the balun the loop lands on with the 1 aF-grid view (Cb 7.40 pF, RtP 3059, RtN 987 ohm)", result: "1.1725 = 1.382 dB (not better; best stays)"}
     out_of_reach: false
   - id: n6m4.schematic.swing_split.ff
     block: n6m4 balun of the product (centred against the extracted array) with the schematic DAC's output admittance at its inputs (characterise runner)
@@ -222,6 +230,7 @@ rows:
     best: {value: 1.062, commit: 10c1f5e, date: 2026-12-18}
     attempts:
       - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.062 dB at ff"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make test on a clean clone with the balun the loop lands on with the 1 aF-grid view (Cb 7.40 pF, RtP 3059, RtN 987 ohm)", result: "1.2098 = 1.654 dB (not better; best stays)"}
     out_of_reach: false
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic

@@ -73,9 +73,10 @@ def test_open_work_is_listed():
                  "n7m4.mc_signoff", "n8m5.mc_signoff"):
         assert need in ids
     figs = {(r["figure"], r["corner"]) for r in unmet.load() if r["id"].startswith("tile.postlayout.")}
-    # AM-PM at ss after extraction left the list on 4.79 deg (make on 9a46789, issue 32); the
-    # extracted HD2 at ss came back on it (-24.09 dBc, same run)
-    assert {("ampm", "tt"), ("ampm", "ff"), ("hd2", "ss")} <= figs
+    # AM-PM at ss after extraction left the list on 4.79 deg (make on 9a46789, issue 32), at tt
+    # on 4.61 deg with the balun of 9bd556a's loop; the extracted HD2 and INL at ss came back on
+    # it (-24.09 dBc, 9a46789; 0.556 LSB, 9bd556a)
+    assert {("ampm", "ff"), ("hd2", "ss"), ("inl", "ss")} <= figs
 
 
 MC_RUNS_RE = re.compile(r"^## Monte Carlo \((\d+) runs?,", re.M)

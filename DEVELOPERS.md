@@ -119,6 +119,12 @@ spec row at every corner of both views is its own test (test_characterise.py
 `test_schematic_row`, test_postlayout.py `test_spec_row_after_extraction`), listed misses
 through the unmet list only.
 
+The extracted array view writes its capacitances on a 1 aF grid (dutile/characterise/postlayout.py
+`cap_card`): Magic sums a node pair's parts in another order from one run of a GDS to the next,
+and the settled benches turn a change in the last printed digit into another stop of a code
+(two CI runs of one tree: extracted INL at ss 0.475 and 0.557 LSB).  On the grid, fourteen Magic
+runs of the n6m4 array GDS (2026-12-18, scratch, not kept) gave one view to the byte.
+
 Other commands: `dutile hand --bits N [--doc docs/hand-analysis.md]`, `dutile spec`,
 `dutile spec-check RESULTS --corners SET`, `dutile unmet [--release]`,
 `dutile geomcheck GDS NETLIST` (spiral geometry against its model netlist).

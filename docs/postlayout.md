@@ -1,7 +1,7 @@
 # Post-layout characterisation of the N = 6 array (issues 8 and 14, "After extraction")
 
 Status: **the extracted tile does not meet the spec.**  After extraction, on the balun `make`
-designs (issue 32), Pout fails at ss, the tile supply at tt and ff, AM-PM at tt and ff, HD2, S22 and
+designs (issue 32), Pout fails at ss, the tile supply at tt and ff, AM-PM at ff, INL, HD2, S22 and
 the balun imbalance at ss, and so do the two bench limits of issue 14 (per-weight phase 1 deg at
 tt and ff, unary drift 2 deg at every corner); the verdict of `make` lists them (section "Issue
 32").  Every failing figure is a row of
@@ -49,25 +49,40 @@ and the schematic rows at tt only, so nothing in CI could see the miss.
   numerics enough to move that stop, and at ss the bias lines still drift by a few hundredths of
   a dB there.
 
-**Where it stands (10c1f5e).**  `make` on a clean clone of 10c1f5e (this host, 2026-12-18
-05:53-06:36 UTC, `DUTILE_JOBS=5 taskset -c 2-7 make`, empty HOME) exits 0, verdict PASS: every
-stage ran, DRC clean and LVS match at every stage, every missed row listed.  The balun loop gave
-the same design as on 9a46789.  Extracted, codes 0 1 2 3 4 8 16 32 48 63 (tt / ff / ss): Pout
--2.997 / -2.184 / -4.778 dBm (limit >= -3: tt passes by 0.003, ss listed), INL 0.280 / 0.154 /
-0.466 LSB (limit 0.5; no extracted Monte Carlo: listed through n6m4.postlayout.mismatch), HD2 at
-ss -24.14 dBc at code 63 (48: -24.55, 32: -25.08; listed).  `make test` on a clean clone of the
-same commit (`HOME=$(mktemp -d) taskset -c 0,1 .ci/run`, 31 min 16 s wall, beside that `make`)
-measured, extracted on codes 1 2 4 32 63 (tt / ff / ss): Pout -2.999 / -2.188 / -4.743 dBm, tile
-supply 6.028 / 6.204 / 5.721 mA, INL 0.348 / 0.186 / 0.475 LSB, AM-PM 5.49 / 6.50 / 4.87 deg, HD2
--37.96 / -31.99 / -24.10 dBc, S22 -10.53 / -12.83 / -8.91 dB, imbalance 0.206 / 0.374 / 0.826 dB,
-phase error 2.95 / 4.67 / 1.03 deg; the misses are the rows of the unmet list.  The extracted INL at
-ss has been 0.473 (make, 9a46789, 4 ps), 0.518 (make, 1afe5db, 8 ps) and 0.466 (make, 10c1f5e,
-fingers merged): the bias lines' residual drift at ss (below) and the numerics move it by about
-0.05 LSB, so it stands 0.03 LSB inside the limit; its row left the list on 10c1f5e and CI holds it
-at ss.  Two figures failed that CI run: the INL row's listed miss passed (it left the list), and
-the outputs' swing split on the product's balun with the schematic DAC's admittance, 1.037 dB at tt
-(1.062 at ff, 0.274 at ss), past the balun loop's 1 dB design target: that target is now the bench
-limit swing_split of spec/spec.yaml, its own test at each corner, tt and ff listed.
+**One extracted view from run to run.**  Two clean-clone runs of `make test` on trees that
+differ in no simulated source (10c1f5e and 75f4b39, 2026-12-18) gave the extracted INL at ss on
+codes 1 2 4 32 63 as 0.475 and 0.557 LSB: their array views differed in one capacitance each by
+0.01 aF (Magic sums a pair's parts in another order from one run of a GDS to the next; its
+printed unit is 0.01 aF), and the code-63 stop at ss moved from 16 to 36 periods, its amplitude by
+0.45 %.  The view now writes its capacitances on a 1 aF grid, taken first in Magic's unit
+(`postlayout.cap_card`; DEVELOPERS.md): fourteen Magic runs of that GDS gave one view to the
+byte, and the `make` and the `make test` below built the same view and the same balun cache to
+the byte.  The grid moved the view's DAC admittance in the fifth digit; the balun loop, run on
+that admittance, landed on another design (Cb 7.40 pF, Co 52 fF, Cn 89 fF, RtP 3059 ohm, RtN
+987 ohm, against Cb 7.34 pF, Co 124 fF, Cn 67 fF, RtP 2877, RtN 937): the loop's result follows
+its inputs closely enough that a change in the fifth digit picks another of its near-equal
+optima.  That design is now tests/cases/balun_2p5G_n6m4_extracted.json.
+
+**Where it stands (9bd556a).**  `make` on a clean clone of 9bd556a (this host, 2026-12-18
+07:11-07:43 UTC, `DUTILE_JOBS=5 taskset -c 2-7 make`, empty HOME): every stage ran, DRC clean
+and LVS match at every stage; extracted on codes 0 1 2 3 4 8 16 32 48 63 (tt / ff / ss): Pout
+-2.90 / -2.07 / -4.69 dBm, tile supply 6.037 / 6.195 / 5.715 mA, INL 0.284 / 0.207 / 0.556 LSB,
+AM-PM 4.61 / 5.40 / 4.38 deg, HD2 -37.72 / -31.95 / -23.89 dBc.  The verdict failed on the
+extracted INL at ss, which was not listed; it is listed now (tile.postlayout.inl.ss), and the
+verdict of that build read against the list of this commit is PASS (`python -m dutile.verdict
+--bits 6 --corners default`, exit 0).  The extracted AM-PM at tt met its limit (4.61 deg, margin
+0.39) and left the list.  `make test` on a clean clone of the same commit (`HOME=$(mktemp -d)
+taskset -c 0,1 .ci/run`, 25 min 9 s wall) measured, extracted on codes 1 2 4 32 63 (tt / ff /
+ss): Pout -2.903 / -2.063 / -4.708 dBm, tile supply 6.029 / 6.203 / 5.682 mA, INL 0.356 / 0.211 /
+0.701 LSB, AM-PM 4.585 / 5.40 / 4.37 deg, HD2 -37.72 / -31.98 / -23.91 dBc, S22 -10.85 / -13.55 /
+-8.91 dB, imbalance 0.191 / 0.438 / 0.845 dB, phase error 1.13 / 2.50 / 0.42 deg; it failed the
+three tests the list and the committed balun then did not match (the balun key, the INL at ss,
+the AM-PM at tt).  The extracted INL at ss has been 0.473 (9a46789, 4 ps), 0.518 (1afe5db), 0.466
+(10c1f5e) and 0.556 (9bd556a, another balun) in `make`: at ss the bias lines still drift where
+the settling rule stops (below), so the figure moves by about 0.1 LSB with the stop.  The outputs'
+swing split on the product's balun with the schematic DAC's admittance (bench limit swing_split,
+the balun loop's 1 dB design target, its own test at each corner) is 1.38 / 1.65 / 0.48 dB: tt
+and ff listed.
 
 **Shorted transistors of the extracted view.**  504 of the 1725 MOS of the n6m4 extracted array
 (the dummy ring's) have drain, gate, source and bulk on VSS.  They carry no current into any node;
