@@ -177,6 +177,7 @@ rows:
       - {date: 2026-12-16, commit: a64d292, tried: "cmim unit floor 6 -> 5.0 um so the loop can shrink Co", result: "loop ends at the smallest cmim unit"}
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "0.79 dB (wcs-wcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun stage's loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), build/n6m4/balun/balun.md post-layout loop", result: "0.84 dB at wcs-wcs (not better; best stays)"}
     out_of_reach: false
   - id: balun.extracted.s22
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -187,6 +188,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-9.17 dB (wcs-wcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun stage's loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), build/n6m4/balun/balun.md post-layout loop", result: "-8.84 dB at wcs-wcs (not better; best stays)"}
     out_of_reach: false
   - id: balun.extracted.pout_fs
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -198,6 +200,7 @@ rows:
       - {date: 2026-12-16, commit: 0085d50, tried: "balun loop treats an undrawable cmim as infeasible (the loop had aborted)", result: "loop completes against the extracted admittance"}
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-3.42 dBm (wcs-bcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
+      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun stage's loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), build/n6m4/balun/balun.md post-layout loop", result: "-3.47 dBm at wcs-bcs (not better; best stays)"}
     out_of_reach: false
   # ---- the datasheets at schematic level (docs/datasheets/; make's characterise stage) -------
   - id: n6m4.schematic.imbalance.ss

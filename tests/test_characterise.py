@@ -117,13 +117,34 @@ def test_swing_split(short, corner):
     """The two outputs swing alike on the balun: |20 log v(OUTP)/v(OUTN)| within the bench limit
     swing_split (the balun loop's design target) at the corner, the DAC's schematic output
     admittance at the balun's inputs (runner: yout.ydac_for_balun)."""
-    import math
     _, res = short
     r = res["corners"][CORNERS[corner]]["summary"]["swing_ratio"]
-    db = abs(20 * math.log10(r))
-    lim = specmod.bench_limit("swing_split")
-    print(f"swing split at {corner}: v(OUTP)/v(OUTN) {r:.4f} = {db:.3f} dB; limit {lim} dB; margin {lim - db:+.3f}")
-    assert db <= lim
+    m = swing_split_margin(r)
+    print(f"swing split at {corner}: v(OUTP)/v(OUTN) {r:.4f} = {swing_split_db(r):+.3f} dB; limit "
+          f"{specmod.bench_limit('swing_split')} dB; margin {m:+.3f}")
+    assert m >= 0
+    assert r <= SWING_RATIO_MAX          # the bound this test held before the bench limit (0.98 dB)
+
+
+SWING_RATIO_MAX = 1.12   # the ratio bound the test held before swing_split was a bench limit
+
+
+def swing_split_db(ratio: float) -> float:
+    import math
+    return 20 * math.log10(ratio)
+
+
+def swing_split_margin(ratio: float) -> float:
+    """The bench limit swing_split judged as the specification judges a magnitude row."""
+    row = {r["id"]: r for r in specmod.load_benches()}["swing_split"]
+    return specmod.margin(row, swing_split_db(ratio))
+
+
+@pytest.mark.parametrize("db,ok", [(1.001, False), (-1.001, False), (0.999, True), (-0.999, True),
+                                   (0.0, True)])
+def test_swing_split_edges(db, ok):
+    """Just past the 1 dB either way (OUTP the larger, OUTN the larger) fails; just inside passes."""
+    assert (swing_split_margin(10 ** (db / 20)) >= 0) is ok
 
 
 def test_mc_draws_differ(short):
