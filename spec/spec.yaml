@@ -174,3 +174,17 @@ benches:
       cap/res pair, the DAC's output admittance at its inputs (dutile/balun/bench.py swing_ratio):
       an unequal split puts one output's trough below the switch's headroom
     source: "the balun loop's design target, dutile/balun/optimize.py SWING_TOL_DB"
+  - id: compliance_headroom
+    figure: Headroom of the unit source below the switch tail
+    unit: V
+    sense: min
+    limit: 0.0
+    magnitude: false
+    serves: inl
+    condition: >-
+      switch tail at ss (the hand analysis's switch headroom bench of the switch the build draws,
+      dutile.hand.switch_headroom) less 30 mV for the dip of the tail node at the LO crossing
+      (dutile/unitcell/benches.py TAIL_DIP), less the unit source's compliance (the lowest output
+      voltage where its current is 1 % below its saturated line) at the corner: below it the unit
+      current leaves its 1 % band at the operating point
+    source: "the unit-cell datasheet's compliance row (issue 35)"

@@ -235,6 +235,36 @@ rows:
       - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.062 dB at ff"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make test on a clean clone with the balun the loop lands on with the 1 aF-grid view (Cb 7.40 pF, RtP 3059, RtN 987 ohm)", result: "1.2098 = 1.654 dB (not better; best stays)"}
     out_of_reach: false
+  - id: n6m4.unitcell.compliance.tt
+    block: n6m4 unit current source (66.7 uA) under the unary cell's switch
+    figure: compliance_headroom
+    corner: tt
+    issue: 35
+    note: "compliance 0.328 V at tt; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; an operating point of the generated array at ss puts the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (issue 35)"
+    best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+    out_of_reach: false
+  - id: n6m4.unitcell.compliance.ff
+    block: n6m4 unit current source (66.7 uA) under the unary cell's switch
+    figure: compliance_headroom
+    corner: ff
+    issue: 35
+    note: "compliance 0.328 V at ff; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; an operating point of the generated array at ss puts the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (issue 35)"
+    best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+    out_of_reach: false
+  - id: n6m4.unitcell.compliance.ss
+    block: n6m4 unit current source (66.7 uA) under the unary cell's switch
+    figure: compliance_headroom
+    corner: ss
+    issue: 35
+    note: "compliance 0.328 V at ss; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; an operating point of the generated array at ss puts the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (issue 35)"
+    best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+    out_of_reach: false
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic
     figure: inl

@@ -446,11 +446,13 @@ def test_skew_reader_refuses_missing_or_garbled(tmp_path, lines, match):
 
 # ---- the unit cell's targets from the hand analysis ------------------------------------------------------
 def test_unitcell_hand_targets(tmp_path):
-    """No hand stage output: the default size's values, said so; a hand.json without its headroom
-    ss row, without matching, or with a word for a number: one line naming the file."""
+    """No hand stage output and no size: one line naming the missing file (no typed value stands
+    in); a hand.json without its headroom ss row, without matching, or with a word for a number:
+    one line naming the file."""
     from dutile.unitcell import stage
-    t = stage.hand_targets(tmp_path)
-    assert "default size" in t["src"] and "sigma_hand" not in t
+    with pytest.raises(ValueError, match="no hand analysis") as e:
+        stage.hand_targets(tmp_path)
+    assert str(tmp_path / "hand" / "hand.json") in _one_line(e)
     (tmp_path / "hand").mkdir()
     f = tmp_path / "hand" / "hand.json"
     good = {"headroom": [{"mos": "tt", "vs": 0.5}, {"mos": "ss", "vs": 0.42}], "matching": {"sigma_u": 0.01}}

@@ -30,7 +30,7 @@ PINNED_UNITS = {"pout_fs": "dBm", "idd": "mA", "inl": "LSB", "dnl": "LSB", "ampm
 
 
 BENCHES_PINNED = {"weight_phase": ("max", 1.0, "ampm"), "unary_drift": ("max", 2.0, "ampm"),
-                  "swing_split": ("max", 1.0, "hd2")}
+                  "swing_split": ("max", 1.0, "hd2"), "compliance_headroom": ("min", 0.0, "inl")}
 
 
 def test_bench_limits_pinned():
@@ -149,7 +149,8 @@ def test_spec_rules_pinned():
         assert r["monte_carlo"] == ("monte carlo" in r["condition"].lower()), r["id"]
     assert {b["id"]: b["magnitude"] for b in spectab.load_benches()} == {"weight_phase": True,
                                                                          "unary_drift": True,
-                                                                         "swing_split": True}
+                                                                         "swing_split": True,
+                                                                         "compliance_headroom": False}
 
 
 def _inside(row: dict, steps: float = 100) -> float:

@@ -1,7 +1,7 @@
 """Unit current source: sizing, DRC/LVS of the default cell, bench figures from ngspice.
 
-Short form (make test): DRC+LVS of the default unit and dummy cells, tt current, compliance
-at tt/ss, a 30-instance mismatch MC against Pelgrom.  Long (make mc): 100-instance MC, the
+Short form (make test): DRC+LVS of the 70 uA unit and dummy cells, tt current, the default
+size's compliance at tt/ff/ss against the switch tail of the switch it draws, a 30-instance mismatch MC against Pelgrom.  Long (make mc): 100-instance MC, the
 ring assembly and the other unit currents' sign-off.
 """
 import math
@@ -11,7 +11,9 @@ from pathlib import Path
 import pytest
 
 from dutile import kit
+from dutile.params import make_spec
 from dutile.unitcell import benches, cells, sizing, stage
+from tests.unmet import unmet
 
 IU = 70e-6
 BITS = 6
@@ -80,12 +82,56 @@ def test_tt_current_near_iunit(dcac):
     assert 0.25 <= r["vx"] <= 0.35
 
 
-def test_compliance_below_swing_limit(dcac):
+@pytest.fixture(scope="module")
+def default_unit():
+    """The default size's unit source at tt, ff, ss and the switch tail of the switch that size
+    draws (the hand analysis's switch headroom bench, as the unit-cell stage reads it)."""
+    spec = make_spec(6)
+    z = sizing.size_unit(spec.iunit, spec.bits)
+    comp = {c: benches.dc_ac(z, kit.parse_corner(c))["compliance"] for c in ("tt", "ff", "ss")}
+    return comp, stage.hand_targets(Path("/nonexistent"), spec)
+
+
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=unmet(f"n6m4.unitcell.compliance.{c}"), id=c)
+                                    for c in ("tt", "ff", "ss")])
+def test_compliance_below_switch_tail(default_unit, corner):
+    """The default size's unit holds its current (1 % below its saturated line) down to the
+    switch tail at ss less the tail dip: the limit is that of the switch the build draws, judged
+    by the function the unit-cell datasheet judges with."""
+    comp, hand = default_unit
+    lim = stage.compliance_limit(hand["v_tail_ss"])
+    print(f"compliance {corner} {comp[corner]:.4f} V, limit {lim:.4f} V (tail at ss {hand['v_tail_ss']:.4f} V)")
+    assert stage.compliance_ok(hand["v_tail_ss"], comp[corner]), (corner, comp[corner], lim)
+
+
+def test_compliance_below_swing_bottom(dcac):
     for c, r in dcac.items():
-        # stack must stay saturated down to 0.8 V at the switch drain; 0.2 V left for the switch
-        assert r["compliance"] <= benches.COMPLIANCE_MAX, (c, r["compliance"])
+        # the stack must stay saturated at the swing bottom
         assert r["compliance"] < 1.2 - benches.SWING
         assert abs(r["i_lo"][1.2] / IU - 1) < 0.05
+
+
+def _compliance_cases():
+    import csv
+    f = Path(__file__).parent / "fixtures" / "c-compliance" / "cases.csv"
+    return [pytest.param(r, id=r["case"]) for r in csv.DictReader(f.open())]
+
+
+@pytest.mark.parametrize("case", _compliance_cases())
+def test_compliance_judgement_cases(case):
+    """Pairs (switch tail at ss, compliance) on both sides of the 30 mV rule and this build's
+    pair (tests/fixtures/c-compliance): each gets its stated verdict from the one judgement."""
+    assert case["expected"] in ("pass", "fail"), case
+    got = stage.compliance_ok(float(case["v_tail_ss_V"]), float(case["compliance_V"]))
+    assert got == (case["expected"] == "pass"), case
+
+
+def test_compliance_judgement_refuses_garbage():
+    for bad in (float("nan"), "abc", None):
+        with pytest.raises(ValueError):
+            stage.compliance_ok(bad, 0.3)
+        with pytest.raises(ValueError):
+            stage.compliance_ok(0.3, bad)
 
 
 def test_rout_and_cout_figures(dcac, sz):

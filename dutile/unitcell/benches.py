@@ -22,12 +22,11 @@ from . import netlist, sizing
 SUPPLIES = (1.08, 1.2, 1.32)
 SWING = 0.35            # V peak fundamental per side (design.md): output bottom = VDD - SWING
 # Compliance limit: the unit output D is the switch source (tail) node.  With its gate at VDD
-# the switch sets that node at 0.381 V at ss (0.430 tt, 0.481 ff) for the switch that stays
-# saturated down to 0.80 V at its drain (docs/hand-analysis.md, "Headroom of the switch").
-# The unit must hold its current (1 % criterion) below that, with 30 mV left for the dip of the
-# tail node at the LO crossing.
-V_TAIL_SS = 0.381
-COMPLIANCE_MAX = V_TAIL_SS - 0.03
+# the switch sets that node at its tail voltage; the unit must hold its current (1 % criterion)
+# below the tail at ss with TAIL_DIP left for the dip of the tail node at the LO crossing.  The
+# tail is the hand analysis's of the switch the build draws (dutile.hand.switch_headroom, the
+# build's hand/hand.json), never a number typed here: dutile.unitcell.stage.compliance_limit.
+TAIL_DIP = 0.03
 DROP = 0.01             # compliance: the D voltage where the current is 1 % below I(D = VDD)
 FLO = 2.5e9
 L_VBC = 1.0

@@ -69,32 +69,59 @@ def _fmt(x, unit, k=1.0, nd=3):
     return f"{x / k:.{nd}g} {unit}"
 
 
-def hand_targets(root: Path) -> dict:
-    """Targets from the hand stage's output (root/hand/hand.json) when it ran: the switch tail
-    voltage at ss (compliance limit) and the hand analysis's unit sigma; without that file, the
-    default size's values (benches.V_TAIL_SS, docs/hand-analysis.md) and "src" says so.  A
-    hand.json without its headroom ss row or its matching sigma_u is a ValueError (one line)."""
+def compliance_limit(v_tail_ss: float) -> float:
+    """The compliance the unit source must reach: the switch tail at ss less TAIL_DIP (the dip
+    of the tail node at the LO crossing)."""
+    return _num(v_tail_ss, "switch tail at ss") - benches.TAIL_DIP
+
+
+def compliance_margin(v_tail_ss: float, compliance: float) -> float:
+    """The bench limit compliance_headroom (spec/spec.yaml) judged as the specification judges
+    a row: the headroom (switch tail at ss - TAIL_DIP - compliance) against its limit; >= 0
+    passes.  The one judgement of the unit-cell datasheet's compliance row and of its test."""
+    from .. import spec as spectab
+    row = {r["id"]: r for r in spectab.load_benches()}["compliance_headroom"]
+    return spectab.margin(row, compliance_limit(v_tail_ss) - _num(compliance, "compliance"))
+
+
+def compliance_ok(v_tail_ss: float, compliance: float) -> bool:
+    return compliance_margin(v_tail_ss, compliance) >= 0
+
+
+def hand_targets(root: Path, spec=None) -> dict:
+    """Targets from the hand analysis of the switch the build draws: the switch tail voltage at
+    ss (compliance limit) and the hand analysis's unit sigma, read from the hand stage's output
+    (root/hand/hand.json).  Without that file the switch headroom bench of the hand analysis
+    (dutile.hand.switch_headroom) is run here for `spec` ("src" says so; no unit sigma); without
+    either a ValueError (one line): no typed value stands in.  A hand.json without its headroom
+    ss row or its matching sigma_u is a ValueError (one line)."""
     f = Path(root) / "hand" / "hand.json"
-    out = {"v_tail_ss": benches.V_TAIL_SS, "src": "docs/hand-analysis.md (default size)"}
-    if f.exists():
-        try:
-            h = json.loads(f.read_text())
-            ss = [r for r in h["headroom"] if r["mos"] == "ss"]
-            if len(ss) != 1:
-                raise ValueError(f"{len(ss)} ss rows in 'headroom'")
-            out["v_tail_ss"] = _num(ss[0]["vs"], "hand.json headroom ss vs")
-            out["sigma_hand"] = _num(h["matching"]["sigma_u"], "hand.json matching sigma_u")
-        except (ValueError, KeyError, TypeError) as e:
-            what = f"no {e}" if isinstance(e, KeyError) else str(e).splitlines()[0]
-            raise ValueError(f"unitcell: hand analysis {f} unreadable: {what}") from None
-        out["src"] = "hand.json of this build"
+    if not f.exists():
+        if spec is None:
+            raise ValueError(f"unitcell: no hand analysis {f} and no size to run its switch headroom bench for")
+        from .. import hand
+        ss = [r for r in hand.switch_headroom(spec) if r["mos"] == "ss"]
+        return {"v_tail_ss": _num(ss[0]["vs"], "switch headroom ss vs"),
+                "src": "switch headroom bench of the hand analysis, run by the unit-cell stage"}
+    out = {}
+    try:
+        h = json.loads(f.read_text())
+        ss = [r for r in h["headroom"] if r["mos"] == "ss"]
+        if len(ss) != 1:
+            raise ValueError(f"{len(ss)} ss rows in 'headroom'")
+        out["v_tail_ss"] = _num(ss[0]["vs"], "hand.json headroom ss vs")
+        out["sigma_hand"] = _num(h["matching"]["sigma_u"], "hand.json matching sigma_u")
+    except (ValueError, KeyError, TypeError) as e:
+        what = f"no {e}" if isinstance(e, KeyError) else str(e).splitlines()[0]
+        raise ValueError(f"unitcell: hand analysis {f} unreadable: {what}") from None
+    out["src"] = "hand.json of this build"
     return out
 
 
-def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int, hand: dict | None = None) -> tuple[str, list[dict]]:
+def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int, hand: dict) -> tuple[str, list[dict]]:
+    """hand: hand_targets of the build (the compliance limit and the unit sigma come from it)."""
     iu = sz["iunit"]
-    hand = hand or hand_targets(Path("/nonexistent"))
-    cmax = hand["v_tail_ss"] - 0.03
+    cmax = compliance_limit(hand["v_tail_ss"])
     rows = []
     cn = list(ch["corners"])
 
@@ -116,8 +143,9 @@ def datasheet(sz: dict, ch: dict, sign: dict | None, bits: int, hand: dict | Non
     comp = {c: r["compliance"] for c, r in ch["corners"].items()}
     w = corner_extreme(comp, "max", "compliance")
     row("compliance (1 % below saturated line)",
-        f"<= {cmax:.3f} V (switch tail at ss {hand['v_tail_ss']:.3f} V - 30 mV; {hand['src']})",
-        {c: f"{v:.3f} V" for c, v in comp.items()}, f"{cmax - w:+.3f} V", w <= cmax)
+        f"<= {cmax:.3f} V (switch tail at ss {hand['v_tail_ss']:.3f} V - {benches.TAIL_DIP * 1e3:.0f} mV; {hand['src']})",
+        {c: f"{v:.3f} V" for c, v in comp.items()}, f"{compliance_margin(hand['v_tail_ss'], w):+.3f} V",
+        compliance_ok(hand["v_tail_ss"], w))
     vx = {c: r["vx"] for c, r in ch["corners"].items()}
     vlo, vhi = corner_extreme(vx, "min", "VX"), corner_extreme(vx, "max", "VX")
     row("source drain VX (D = VDD)", "0.25..0.35 V", {c: f"{v:.3f} V" for c, v in vx.items()},
@@ -171,7 +199,7 @@ def run(spec, out: Path) -> dict:
     sign = cells.signoff_all(info, out)
     sz = info["sizing"]
     ch = characterise(sz, spec.corners, mc_n=60, keep=out / "sim")
-    md, rows = datasheet(sz, ch, sign, spec.bits, hand_targets(out.parent))
+    md, rows = datasheet(sz, ch, sign, spec.bits, hand_targets(out.parent, spec))
     (out / "datasheet.md").write_text(md)
     (out / "unitcell.json").write_text(json.dumps({"sizing": sz, "bench": ch, "signoff": sign,
                                                    "rows": rows, "pitch": info["pitch"]}, indent=1, default=float))

@@ -27,8 +27,8 @@ from the same matched device.
    commit 7f9d016.)  Area from step 2 (x1.15 for the dW/dL terms),
    W/L from the density; L >= 1 um.  L = 0.5 um was tried first: channel-length modulation of
    the source alone then held the 1 % compliance at 0.37-0.38 V, equal to the switch tail
-   voltage at ss (0.381 V, docs/hand-analysis.md "Headroom of the switch"): no margin.  With
-   L = 1 um the compliance is 0.33 V and matching gains 2x margin (sigma 1.1 % at 69.8 uA; the
+   voltage at ss of the switch of that time (0.381 V; the switch the build draws now gives
+   0.279 V, below): no margin.  With L = 1 um the compliance is 0.33 V and matching gains 2x margin (sigma 1.1 % at 69.8 uA; the
    hand analysis's W/L = 11.63/1.0 um, sigma 1.15 %, is close).
 4. Cascode L = 0.3 um at gm/Id = 15 /V (small Vdsat); same finger count rule (even ng, fingers
    <= 4 um).
@@ -86,34 +86,50 @@ continuations, unquoted values, M elements: the reader only maps M lines to its 
   corner; the unit's only supply dependence is through D (bias from the replica).
 - compliance: D swept 0..1.32 V; the lowest D where the current stays within 1 % of the
   saturated line (linear extrapolation of I(D) around 1.2 V).  Limit = the switch tail voltage
-  at ss minus 30 mV for the tail dip at the LO crossing: 0.381 - 0.03 = 0.351 V, read from the
-  hand stage's `hand.json` of the same build when it ran (headroom, mos = ss), else the
-  default-size value of docs/hand-analysis.md.
+  at ss minus 30 mV (benches.TAIL_DIP) for the tail dip at the LO crossing, the tail being that
+  of the hand analysis's switch headroom bench for the switch the build draws: read from the
+  hand stage's `hand.json` of the same build, or, without it, that bench run by the stage
+  itself (dutile.hand.switch_headroom); no typed value stands in.  It is the bench limit
+  `compliance_headroom` of spec/spec.yaml (tail at ss - 30 mV - compliance >= 0), judged by
+  stage.compliance_margin in the datasheet and in tests/test_unitcell.py
+  (test_compliance_below_switch_tail, the default size at tt, ff and ss; the judgement's
+  just-past and just-inside pairs, tests/fixtures/c-compliance).  The default size misses it
+  (below, and spec/unmet.yaml n6m4.unitcell.compliance.*).
 - DC output resistance (slope 1.1..1.3 V) against (2^N)^2 R_L / (4 * 0.25 LSB), R_L = 125 ohm
   per side (single-ended INL from finite Rout held at 0.25 LSB; the switch adds more cascoding).
 - Rout and Cout at 2.5 GHz from a one-point AC analysis at D = 1.2 V (Y = I/V).
 - mismatch MC: N separate unit instances (per-instance draws, `_mismatch` libraries) on one
   replica bias, seed 5 (`setseed`, `reset`, `op`), sigma(I)/I with its chi-square 95 % interval.
 
-## Datasheet, iunit = 69.8 uA, 6 bit (`dutile build --stage unitcell`, corners default)
+## Datasheet, iunit = 66.7 uA, 6 bit (the default size)
 
-Run: `dutile build --stage unitcell` (corners default) on commit 7f9d016, which added the
-table, when the default unit current was 69.8 uA (it is 66.7 uA since d056b36, docs/tile.md); not
-re-run at 66.7 uA.
+Run: `make` on a clean clone of 62c65d4 (build/n6m4/unitcell/datasheet.md, the unit-cell stage
+with the build's hand.json: switch tail 0.332 / 0.387 / 0.279 V at tt / ff / ss).  The
+compliance row's limit is the switch tail at ss less 30 mV.
 
-| figure | target | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs | margin |
-|---|---|---|---|---|---|
-| I unit, D = VDD, VDD 1.08..1.32 V | 69.80 uA +-5 % | 70.87..71.12 uA | 70.98..71.22 uA | 70.75..71.01 uA | +3.0 %-pt |
-| I unit, D = VDD - 0.35 V | 69.80 uA +-5 % | 70.39 uA | 70.51 uA | 70.28 uA | +4.0 %-pt |
-| compliance (1 % below saturated line) | <= 0.35 V | 0.328 V | 0.328 V | 0.328 V | +0.023 V |
-| source drain VX | 0.25..0.35 V | 0.277 V | 0.278 V | 0.276 V | +0.026 V |
-| Rout DC at D = 1.2 V | >= 512 kohm | 949 kohm | 977 kohm | 948 kohm | x1.85 |
-| Rout at 2.5 GHz | info | 82.8 kohm | 85.2 kohm | 81.3 kohm | - |
-| Cout at 2.5 GHz | info | 9.29 fF | 9.18 fF | 9.40 fF | - |
-| VBN / VBC (replica bias) | info | 0.427 / 0.681 V | 0.381 / 0.631 V | 0.474 / 0.733 V | - |
-| sigma(I)/I, MC 60 instances, seed 5 | <= 2.08 % (Pelgrom 1.11 %) | 1.06 % (95 % CI 0.89..1.29) | | | x1.97 |
-| INL 3 sigma from MC sigma | <= 0.5 LSB | 0.127 LSB | | | +0.373 LSB |
-| DRC (full deck, no density) / LVS: unit, dummy, edge_tb, edge_lr, corner, ring | 0 / match | 0 / match (all six) | | | - |
+| figure | target | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs | margin | pass |
+|---|---|---|---|---|---|---|
+| I unit, D = VDD, VDD 1.08..1.32 V | 66.70 uA +-5 % | 67.72..67.96 uA | 67.82..68.06 uA | 67.61..67.85 uA | +3.0 %-pt | yes |
+| I unit, D = VDD - 0.35 V (swing bottom) | 66.70 uA +-5 % | 67.26 uA | 67.38 uA | 67.15 uA | +4.0 %-pt | yes |
+| compliance (1 % below saturated line) | <= 0.249 V (switch tail at ss 0.279 V - 30 mV) | 0.328 V | 0.328 V | 0.328 V | -0.079 V | NO (listed) |
+| source drain VX (D = VDD) | 0.25..0.35 V | 0.277 V | 0.278 V | 0.276 V | +0.026 V | yes |
+| Rout DC at D = 1.2 V | >= 512 kohm | 993 kohm | 1022 kohm | 992 kohm | x1.94 | yes |
+| Rout at 2.5 GHz | info | 86.7 kohm | 89.1 kohm | 85.1 kohm | - | - |
+| Cout at 2.5 GHz | info | 8.88 fF | 8.77 fF | 8.98 fF | - | - |
+| VBN / VBC (replica bias) | info | 0.428 / 0.681 V | 0.382 / 0.632 V | 0.476 / 0.734 V | - | - |
+| sigma(I)/I, MC 60 instances, seed 5 (tt) | <= 2.08 % (Pelgrom 1.13 %; hand analysis 1.18 %) | 1.08 % (95 % CI 0.92..1.32) | | | x1.93 | yes |
+| INL 3 sigma from MC sigma | <= 0.5 LSB | 0.130 LSB | | | +0.370 LSB | yes |
+| DRC (full deck, no density) / LVS: unit, dummy, edge_tb, edge_lr, corner, ring | 0 / match | 0 / match (all six) | | | - | yes |
+
+The compliance is missed at every corner: the switch of the unary cell (W 2.22 um per MSB cell
+at L 0.13 um, hand analysis) puts its source at 0.279 V at ss, below the 0.328 V the unit needs.
+A second look outside the project's benches (issue 35): an operating point of the generated
+array at ss (IREF into its pin, full code, LO high, outputs at VDD) puts the unary tail at
+0.282 V, where one unit source with that bias is 1.65 % below its saturated line.  Earlier
+text here held the compliance against 0.351 V, the tail of an earlier switch
+(0.381 V at ss), typed into the benches: that number is gone.  What would give the headroom (a
+wider switch, a lower source overdrive, a cascode at lower Vdsat) is not done; the rows stay on
+the unmet list with this figure.
 
 The same stage at 20 uA (6 bit) and 200 uA (5 bit), commit 7f9d016 (command not recorded), passes every row, all six cells DRC 0 / LVS
 match (compliance 0.326 / 0.328 V at ss, MC sigma 1.89 % vs Pelgrom 1.95 %, 0.62 % vs 0.67 %).
