@@ -1,9 +1,9 @@
 """ngspice bench decks of the transistor-level DAC array driving the balun's simulation view.
 
 Bench elements (ideal, outside the signed-off blocks): the 1.2 V supply VDD (its current is the
-tile's supply current at its VDD pin: array, latches, gate drivers, the bias branch's VBC
-generator, and the DAC current through the balun inductors), IREF (the reference current, an
-input of the tile fed from its own 1.2 V bench source VREF, reported apart), the LO/LOB square
+tile's supply current: array, latches, gate drivers, the bias branch's VBC generator, the DAC
+current through the balun inductors, and IREF), IREF (the reference current into the tile's IREF
+pin, fed from VDD, so the supply figure holds it, as docs/characterisation.md defines), the LO/LOB square
 waves (20 ps edges), the enable pins (decoder replaced by its thermometer/binary outputs), the
 load resistor RL (spec.rload) or the 50 ohm sp port.
 
@@ -91,8 +91,7 @@ def _common(spec: DacSpec, arr: an.ArrayNetlist, corner: kit.Corner, mismatch: b
         corner.lib_lines(mismatch),
         f".include {array_file}",
         f"VDD vdd 0 {VDD}",
-        f"VREF vref 0 {VDD}",
-        f"IREF vref iref {spec.iunit:.6e}",
+        f"IREF vdd iref {spec.iunit:.6e}",
         f"VLO lo 0 PULSE(0 {VDD} {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
         f"VLOB lob 0 PULSE({VDD} 0 {T / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {T / 2 - T_EDGE:.6e} {T:.6e})",
         f"XA outp outn vdd 0 iref lo lob {' '.join(p.lower() for p in arr.ports[7:])} {arr.top}",

@@ -109,6 +109,13 @@ the CI hour (issue 32); every figure of the docs made before 1afe5db was made at
 * Pout = |V1|^2 / (2 RL); supply current = mean of the VDD source current over the window:
   everything on the 1.2 V supply — DAC current through the balun inductors, latches and gate
   drivers, bias branch and IREF. Not included: the LO/LOB drivers (ideal bench sources).
+  IREF is fed from VDD in every DAC bench (benches._common).  Until issue 37 the transient decks
+  fed it from a bench source of their own (VREF) and their supply rows left out iunit (66.7 uA
+  at the default size) although this definition included it; supply figures in these docs
+  that name a commit before that change are short of it.  tests/test_supply_iref.py: one
+  operating point of that bench (schematic array, full code, outputs tied to VDD) in which the
+  VDD source delivers what leaves at the tile's ground pin, to 1 ppm, and the old bench short of
+  iunit.
   Efficiency = Pout / (1.2 V x I_DD) at full code.
 * **INL: best fit** — amplitude minus the least-squares line over the characterised codes, in
   LSB = slope of that line; reported max |INL|. **DNL**: (A(k+1) - A(k))/LSB - 1 when every code is
