@@ -233,3 +233,64 @@ def test_extracted_view_order_does_not_depend_on_magics():
     assert sum(l.startswith("X") for l in out) == 2
     with pytest.raises(ValueError, match="continuation line"):
         canonical_order("C0 M O 1f\n+ m=2")
+
+
+# ---------------------------------------------------------------- one key, one design (issue 36)
+def _case_admittance():
+    """The DAC admittance stored in the committed design (tests/cases, the balun stage's cache of
+    `make`), as the stage hands it to the loop."""
+    from dutile.characterise.yout import DacAdmittance
+    case = json.loads((CASES / "balun_2p5G_n6m4_extracted.json").read_text())
+    return DacAdmittance(complex(*case["ydac"]), complex(*case["ydac_mutual"])), case
+
+
+def _moved(y, frac: float):
+    """y with each part moved by `frac` of the way from its value to the edge of its rounding
+    step at KEY_DIGITS significant digits (frac in (-1, 1): inside the step, the same key)."""
+    from dutile.characterise.yout import DacAdmittance
+
+    def mv(x):
+        half = 0.5 * 10.0 ** (math.floor(math.log10(abs(x))) - (flow.KEY_DIGITS - 1))
+        return x + frac * half
+    m = y.mutual
+    return DacAdmittance(complex(mv(y.real), mv(y.imag)), complex(mv(m.real), mv(m.imag)))
+
+
+def test_key_holds_the_admittance_the_loop_reads():
+    """Admittances inside one rounding step of the key give one key and one loop input, to the
+    bit; the moves of issue 36 (x (1 + 3e-5), x (1 - 2e-5)) among them; a move across a step
+    gives another key.  A part that is not a finite number is refused."""
+    from dutile.characterise.yout import DacAdmittance
+    y, case = _case_admittance()
+    p0, _ = flow.initial_params(FLO, 50.0)
+    k0 = flow.cache_key(p0, 50.0, IFS, y)
+    assert k0 + "-pl" == case["key"]
+    q0 = flow.loop_admittance(y)
+    for z in (_moved(y, 0.9), _moved(y, -0.9),
+              DacAdmittance(y * (1 + 3e-5), y.mutual * (1 + 3e-5)),
+              DacAdmittance(y * (1 - 2e-5), y.mutual * (1 - 2e-5))):
+        q = flow.loop_admittance(z)
+        assert (q, q.mutual) == (q0, q0.mutual)
+        assert flow.cache_key(p0, 50.0, IFS, z) == k0
+    assert flow.cache_key(p0, 50.0, IFS, _moved(y, 2.5)) != k0
+    assert flow.cache_key(p0, 50.0, IFS, y, maxiter=249) != k0
+    for bad in (complex(float("nan"), 1.0), complex(1.0, float("inf"))):
+        with pytest.raises(ValueError, match="not a finite number"):
+            flow.loop_admittance(bad)
+
+
+def test_loop_designs_the_committed_balun_on_an_admittance_moved_inside_the_key(tmp_path):
+    """Both loops of the balun (schematic, then on its Magic extraction), run here from nothing
+    (no cache) on the committed design's admittance moved to 0.9 of its rounding step, design
+    the committed balun value for value: one key, one design, whatever the admittance within
+    the key's rounding."""
+    y, case = _case_admittance()
+    z = _moved(y, 0.9)
+    d = flow.design_balun(FLO, 50.0, IFS, work=tmp_path / "work", cache=None, ydac=z)
+    assert d["key"] == case["key"] and not d["cached"]
+    got = {"params": flow.params_json(d["params"]), "params_sch": flow.params_json(d["params_sch"]),
+           "overlay": d["overlay"]}
+    want = {k: case[k] for k in got}
+    print(f"loop on the moved admittance: Cb {got['params']['caps'].get('Cb')}, RtP {got['params']['RtP']}, "
+          f"RtN {got['params']['RtN']}; committed: Cb {want['params']['caps'].get('Cb')}")
+    assert json.loads(json.dumps(got, default=str)) == want

@@ -20,6 +20,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from ..signoff.magic import cap_af
 from .netlist import Balun, BalunParams, SPIRAL_NAMES, spiral_cell_name
 
 
@@ -199,8 +200,9 @@ NAMED = ("OUTP", "OUTN", "OUT", "VDD", "VSS", "O", "M")
 
 
 def parasitic_overlay(pex_text: str, top: str) -> tuple[dict, float]:
-    """Magic's capacitances flattened onto the named nets: {(a, b): C in F} (a < b), and the sum
-    of the capacitance left out because one end is not a named net (rppd body nodes)."""
+    """Magic's capacitances flattened onto the named nets: {(a, b): C in F} (a < b), each pair's
+    sum on the 1 aF grid, and the sum of the capacitance left out because one end is not a
+    named net (rppd body nodes)."""
     cells: dict = {}
     cur = None
     for ln in pex_text.splitlines():
@@ -238,7 +240,9 @@ def parasitic_overlay(pex_text: str, top: str) -> tuple[dict, float]:
         m["sub"] = m.get("sub", "VSS")
         for a, b, c in cells[cname]["caps"]:
             add(m.get(a, a + "@"), m.get(b, b + "@"), c)
-    return out, dropped
+    # on the 1 aF grid of the extracted views (signoff.magic.cap_af): the balun loop reads this
+    # overlay, and another summation order of Magic's parts must not give it another input
+    return {k: cap_af(c) * 1e-18 for k, c in out.items()}, dropped
 
 
 def _val(tok: str) -> float:
@@ -250,4 +254,5 @@ def _val(tok: str) -> float:
 
 
 def overlay_lines(par: dict) -> list[str]:
-    return [f"Cpar{i} {a} {b} {c:.6g}" for i, ((a, b), c) in enumerate(sorted(par.items()))]
+    """The overlay's cards, each value in whole aF (parasitic_overlay puts it on that grid)."""
+    return [f"Cpar{i} {a} {b} {round(c / 1e-18)}e-18" for i, ((a, b), c) in enumerate(sorted(par.items()))]

@@ -46,31 +46,65 @@ def sim_block(p: BalunParams) -> str:
     return Balun(p).sim_view()
 
 
-def cache_key(p0: BalunParams, rload: float, ifs: float, ydac: complex = 0j) -> str:
-    """What the re-centred result depends on: the ideal values, the spiral geometries and their
-    model (its subcircuit text), the kit passive models' facts, the DAC source admittance, the
-    loop settings and the sources of the layout, extraction, netlist, loop and bench modules."""
+KEY_DIGITS = 4      # significant digits of each part of the DAC admittance: the loop reads it so
+LOOP_SOURCES = ("balun/*.py", "spiral/*.py", "signoff/magic.py", "kit.py", "process.py")
+KIT_MODEL_FILES = ("cornerCAP.lib", "capacitors_mod.lib", "cornerRES.lib", "resistors_mod.lib")
+
+
+def loop_admittance(ydac: complex) -> complex:
+    """The DAC admittance as the balun loop reads it and the cache key holds it: each part (self
+    and, where given, the OUTP-OUTN transfer `.mutual`) to KEY_DIGITS significant digits.  The
+    loop's result is not smooth in its inputs: it picks one of several near-equal optima, and a
+    change of 3e-5 of the admittance picks another (issue 36).  Rounded here, two admittances
+    that give one key give the loop one input, so one key is one design; a change that crosses a
+    rounding step changes the key, and the committed design no longer matches."""
+    def q(x: float) -> float:
+        x = float(x)
+        if x != x or x in (float("inf"), float("-inf")):
+            raise ValueError(f"balun loop: DAC admittance part {x!r} is not a finite number")
+        return float(f"{x:.{KEY_DIGITS - 1}e}")
+    y = complex(q(ydac.real), q(ydac.imag))
+    m = getattr(ydac, "mutual", None)
+    if m is None:
+        return y
+    return type(ydac)(y, complex(q(complex(m).real), q(complex(m).imag)))
+
+
+def cache_key(p0: BalunParams, rload: float, ifs: float, ydac: complex = 0j, maxiter: int = 250) -> str:
+    """What the re-centred result depends on, each as the loop reads it: the ideal values, the
+    spiral geometries and their model's numbers (as the subcircuit text writes them), the kit's
+    passive model files (whole), the DAC source admittance (loop_admittance), the load, the
+    full-scale current, the loop settings and iteration bound, and the sources the loop runs
+    (LOOP_SOURCES: layout, extraction, netlist, loop, benches, the spiral model and layout,
+    the Magic run, the kit reader).  Not held: the versions of ngspice and Magic on the
+    machine."""
     import hashlib
+    from .. import kit
     from .netlist import kit_facts
     from . import optimize
     h = hashlib.sha256()
     h.update(json.dumps({k: round(v, 18) for k, v in p0.targets.items()}, sort_keys=True).encode())
+    h.update(json.dumps([repr(float(p0.flo)), p0.name]).encode())
     from ..spiral import model as sm
     for lname in sorted(p0.geoms):            # the spiral model's numbers (not its comment text)
         g = p0.geoms[lname]
         pp = sm.pi_params(g, p0.flo)
-        h.update(json.dumps([str(g)] + [f"{pp[k]:.6e}" for k in ("Ls", "Rs", "Cs", "Cox", "Csub", "Rsub")]).encode())
+        h.update(json.dumps([str(g)] + [sm._eng(pp[k]) for k in ("Ls", "Rs", "Cs", "Cox", "Csub", "Rsub")]).encode())
     h.update(json.dumps(kit_facts(), sort_keys=True).encode())
+    for f in KIT_MODEL_FILES:
+        h.update((kit.models_dir() / f).read_bytes())
+    y = loop_admittance(ydac)
     h.update(json.dumps([rload, ifs, optimize.LOOP_CORNERS, optimize.SHAPE, optimize.ZIN_TOL,
                          optimize.SWING_TOL_DB, bench.load_limits(), bench.LIMITS,
-                         f"{ydac.real:.3e}", f"{ydac.imag:.3e}"]
-                        + ([f"{ydac.mutual.real:.3e}", f"{ydac.mutual.imag:.3e}"] if getattr(ydac, "mutual", 0) else []),
+                         f"{y.real:.3e}", f"{y.imag:.3e}"]
+                        + ([f"{y.mutual.real:.3e}", f"{y.mutual.imag:.3e}"] if getattr(y, "mutual", 0) else [])
+                        + [int(maxiter)],
                         sort_keys=True, default=str).encode())
-    here = Path(__file__).resolve().parent
-    # the drawn parasitics depend on layout/extract/netlist; the loop's objective and its
-    # figures on optimize/bench: a change to any of them is another design (the cache is stale)
-    for src in ("layout.py", "extract.py", "netlist.py", "optimize.py", "bench.py"):
-        h.update((here / src).read_bytes())
+    root = Path(__file__).resolve().parent.parent
+    for pat in LOOP_SOURCES:
+        for src in sorted(root.glob(pat)):
+            h.update(src.relative_to(root).as_posix().encode())
+            h.update(src.read_bytes())
     return h.hexdigest()[:16]
 
 
@@ -96,9 +130,10 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.2e-3, work: Pat
     values even when the key no longer matches - the figures are simulated afresh anyway, so a
     design that drifted out of spec with the models still fails; 'stale' says so."""
     from . import optimize
+    ydac = loop_admittance(ydac)
     p0, v = initial_params(flo, rload, name)
     rdiff = v["rdiff"]
-    key = cache_key(p0, rload, ifs, ydac) + ("-pl" if post_layout else "")
+    key = cache_key(p0, rload, ifs, ydac, maxiter) + ("-pl" if post_layout else "")
     hit = None
     if cache is not None and Path(cache).exists():
         d = json.loads(Path(cache).read_text())

@@ -233,8 +233,7 @@ def sum_caps(caps: list) -> tuple[dict, float]:
     return {k: v for k, v in acc.items() if v > 0}, neg
 
 
-CAP_UNIT = 1e-20    # F: the resolution Magic prints capacitances with (0.01 aF, "0.08596f")
-CAP_GRID = 100      # units of CAP_UNIT: the extracted view writes capacitances on a 1 aF grid
+from ..signoff.magic import CAP_GRID, CAP_UNIT, cap_af  # noqa: E402  (the 1 aF grid)
 
 
 def cap_card(i: int, a: str, b: str, v: float) -> str | None:
@@ -245,10 +244,11 @@ def cap_card(i: int, a: str, b: str, v: float) -> str | None:
     value) and, for a pair or two, by one unit of Magic's printed resolution (two CI runs:
     9.03292 / 9.03293 fF, 1.53247 / 1.53248 fF).  The settled benches turn so small a change
     into another stop (docs/postlayout.md, issue 32).  The value is first taken in Magic's own
-    unit (0.01 aF: the float rounding goes), then to the aF, half up on whole units: one unit
+    unit (0.01 aF: the float rounding goes), then to the aF, half up on whole units
+    (signoff.magic.cap_af): one unit
     of Magic's moves a card only from 49.xx to 50 hundredths (or back), about one such pair in
     fifty.  The grid moves the array's total by 0.8 fF of 3396 fF (sum of magnitudes)."""
-    n = (round(v / CAP_UNIT) + CAP_GRID // 2) // CAP_GRID
+    n = cap_af(v)
     return f"C{i} {_safe(a)} {_safe(b)} {n}e-18" if n > 0 else None
 
 

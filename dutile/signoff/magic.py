@@ -28,6 +28,20 @@ class MagicFailed(RuntimeError):
     """Magic did not produce the view (one line naming the log)."""
 
 
+CAP_UNIT = 1e-20    # F: the resolution Magic prints capacitances with (0.01 aF, "0.08596f")
+CAP_GRID = 100      # units of CAP_UNIT: extracted views write capacitances on a 1 aF grid
+
+
+def cap_af(v: float) -> int:
+    """A capacitance Magic extracted (F, possibly a sum of its parts) in whole aF: first in
+    Magic's own unit (0.01 aF: the float rounding of a sum goes), then to the aF, half up on
+    whole units.  Two Magic runs on one GDS can split and sum a pair's parts differently (by
+    float rounding, and for a pair or two by one unit of Magic's: docs/postlayout.md, issue
+    32): on this grid they write one value, but where one unit moves a value across 49.xx /
+    50 hundredths of an aF."""
+    return (round(v / CAP_UNIT) + CAP_GRID // 2) // CAP_GRID
+
+
 def check_log(log: Path, what: str) -> str:
     """Raise MagicFailed naming `log` when it shows an error of the run script; return its text."""
     log = Path(log)
