@@ -28,3 +28,24 @@ def apply(name: str, text: str, target: str = "array.sp") -> str:
         out = f.read_text()
     assert out != text, f"{patch.name} changed nothing"
     return out
+
+
+def module(name: str, modname: str, target: str):
+    """A copy of the product module `modname` (e.g. "dutile.signoff.lvs", whose file is written
+    as `target` for the patch) with tests/faults/<name>.patch applied, imported as a module of
+    the same package (its relative imports reach the product's own modules).  The product's
+    module itself is neither changed nor replaced."""
+    import importlib
+    import importlib.util
+    import sys
+    src = Path(importlib.import_module(modname).__file__)
+    text = apply(name, src.read_text(), target)
+    d = Path(tempfile.mkdtemp(prefix="dutile-fault-module-"))
+    f = d / target
+    f.write_text(text)
+    qual = f"{modname}__fault_{name}"
+    spec = importlib.util.spec_from_file_location(qual, f)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[qual] = mod      # dataclasses look their module up while the copy runs
+    spec.loader.exec_module(mod)
+    return mod
