@@ -141,3 +141,120 @@ def test_unreadable_gds_fails_with_one_line(built, tmp_path):
         check.check(bad, net)
     s = str(e.value)
     assert "\n" not in s and str(bad) in s and "not a readable GDS" in s, s
+
+
+# ---- just past and just inside the 1 % tolerance (issue 39; tests/fixtures/c-just-past) --------
+# Each row of geomcheck.csv is one edit of a copy of the spiral stage's simulation netlist: the
+# Ls or Rs element of one spiral subcircuit times the row's factor, then the check of the
+# unedited GDS against it.
+import csv  # noqa: E402
+import re  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "fixtures" / "c-just-past"
+GEOM_ROWS = list(csv.DictReader((CASE / "geomcheck.csv").open(newline="")))
+VERDICT = {"pass": True, "fail": False}
+
+
+def row_edit(what: str):
+    """(element, factor) read from a row's edit ("the Ls element of one spiral subcircuit x
+    1.011"), None for "none"; AssertionError for an edit that names no single element and factor."""
+    if what == "none":
+        return None
+    el = set(re.findall(r"\b(Ls|Rs)\b", what))
+    fac = re.findall(r"\bx (\d+(?:\.\d+)?)\b", what)
+    assert len(el) == 1 and len(fac) == 1, f"geomcheck.csv: edit not read: {what!r}"
+    return el.pop(), float(fac[0])
+
+
+def first_spiral(text: str) -> str:
+    """The first spiral subcircuit of a simulation netlist (its `* dutile-spiral name=` line)."""
+    m = re.search(r"^\*\s*dutile-spiral\s+name=(\S+)", text, re.M)
+    assert m, "no dutile-spiral subcircuit in the netlist"
+    return m.group(1)
+
+
+def scale_element(text: str, cell: str, element: str, factor: float) -> str:
+    """`text` with the value of the `element` line (Ls or Rs) of subcircuit `cell` times `factor`;
+    every other line as it was."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    assert m, f"no .subckt {cell}"
+    body = m.group(1)
+    e = list(re.finditer(rf"^({element}\s+\S+\s+\S+\s+)(\S+)\s*$", body, re.M))
+    assert len(e) == 1, f"{len(e)} {element} lines in {cell}"
+    v = float(e[0].group(2)) * factor
+    new = body[:e[0].start(2)] + f"{v:.9e}" + body[e[0].end(2):]
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+def _edited(net: Path, tmp_path: Path, row: dict):
+    """(netlist path, edited cell or None, element, factor) of a row."""
+    text = net.read_text()
+    ed = row_edit(row["edit_of_the_spiral_simulation_netlist"])
+    if ed is None:
+        out = text
+        cell = None
+    else:
+        cell = first_spiral(text)
+        out = scale_element(text, cell, *ed)
+        assert out != text
+    p = tmp_path / f"{row['case']}_sim.cir"
+    p.write_text(out)
+    return p, cell, ed
+
+
+def test_geomcheck_case_rows_read():
+    assert [r["case"] for r in GEOM_ROWS][0] == "unedited" and len(GEOM_ROWS) == 6
+    assert all(r["expected"] in VERDICT for r in GEOM_ROWS), GEOM_ROWS
+    assert [row_edit(r["edit_of_the_spiral_simulation_netlist"]) for r in GEOM_ROWS] == [
+        None, ("Ls", 1.011), ("Ls", 1.009), ("Ls", 0.989), ("Rs", 1.011), ("Rs", 0.991)]
+
+
+@pytest.mark.parametrize("row", GEOM_ROWS, ids=[r["case"] for r in GEOM_ROWS])
+def test_geomcheck_case_row(built, row, tmp_path):
+    """The row's verdict; a failing row fails on the edited spiral alone, the others pass; the
+    edited element differs from the drawn geometry by the row's factor (the unedited netlist
+    holds Ls and Rs to better than 1e-5 of the GDS)."""
+    gds, net = built
+    p, cell, ed = _edited(net, tmp_path, row)
+    rep = check.check(gds, p)
+    assert rep.ok is VERDICT[row["expected"]], (row["case"], rep.text())
+    assert len(rep.rows) == 4, rep.text()
+    for r in rep.rows:
+        for k in ("Ls", "Rs"):
+            ratio = getattr(r, f"{k}_net") / getattr(r, f"{k}_gds")
+            want = ed[1] if (ed and r.name == cell and ed[0] == k) else 1.0
+            assert abs(ratio / want - 1) < 1e-5, (row["case"], r.name, k, ratio, want)
+    bad = [r for r in rep.rows if not r.ok]
+    if VERDICT[row["expected"]]:
+        assert not bad
+    else:
+        assert [r.name for r in bad] == [cell] and f"{ed[0]} {abs(ed[1] - 1):.1%}" in bad[0].msg, rep.text()
+
+
+def test_geomcheck_edges_catch_planted_ten_percent_tolerance(built, tmp_path):
+    """A copy of dutile/spiral/check.py with a 10 % tolerance
+    (tests/faults/geomcheck_tolerance_ten_percent.patch) gives another verdict than the case on
+    its just-past rows, i.e. test_geomcheck_case_row fails with it."""
+    from tests import faults
+    bad = faults.module("geomcheck_tolerance_ten_percent", "dutile.spiral.check", "check.py")
+    gds, net = built
+    got = {}
+    for row in GEOM_ROWS:
+        p, _, _ = _edited(net, tmp_path, row)
+        got[row["case"]] = "pass" if bad.check(gds, p).ok else "fail"
+    wrong = [k for k in got if got[k] != {r["case"]: r["expected"] for r in GEOM_ROWS}[k]]
+    assert wrong, f"with a 10 % tolerance every row still gives the case's verdict: {got}"
+    print(f"planted 10 % tolerance: verdicts {got}; wrong on {wrong}")
+
+
+# The sides the case leaves out, in the same form: Ls just inside below, Rs just past below and
+# just inside above.
+MORE_ROWS = [{"case": "ls_just_inside_low", "edit_of_the_spiral_simulation_netlist": "the same Ls x 0.991", "expected": "pass"},
+             {"case": "rs_just_past_low", "edit_of_the_spiral_simulation_netlist": "the same Rs x 0.989", "expected": "fail"},
+             {"case": "rs_just_inside_high", "edit_of_the_spiral_simulation_netlist": "the same Rs x 1.009", "expected": "pass"}]
+
+
+@pytest.mark.parametrize("row", MORE_ROWS, ids=[r["case"] for r in MORE_ROWS])
+def test_geomcheck_other_sides(built, row, tmp_path):
+    test_geomcheck_case_row(built, row, tmp_path)
