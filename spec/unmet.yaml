@@ -340,7 +340,7 @@ rows:
     figure: not built
     corner: "-"
     issue: 18
-    note: "the spec rows are built (tests/test_spec.py: every row just past, at and inside its limit, one corner past or missing while the rest pass; issue 23); DRC rule kinds, LVS sizes and the geometry check's tolerance are not"
+    note: "the spec rows are built (tests/test_spec.py: every row just past, at and inside its limit, one corner past or missing while the rest pass; issue 23); LVS sizes and pins and the geometry check's tolerance are built (issue 39, case tests/fixtures/c-just-past: tests/test_lvs_just_past.py runs the kit LVS of the default unit-cell ring with one W and one L 5 nm past (mismatch), one W 0.1 pm off (match), the unit's two gate ports swapped in its .SUBCKT line and two top-level pin mix-ups (mismatch); tests/test_spiral_geomcheck.py Ls and Rs x 1.011 and x 0.989 fail, x 1.009 and x 0.991 pass); DRC rule kinds are not"
     best: {value: null, commit: c87302b, date: 2026-12-17}
     attempts: []
     out_of_reach: false

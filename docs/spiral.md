@@ -211,7 +211,10 @@ Neumann cross-check of the same: 1.16 s; size_for(6 nH, 2.5 GHz): 1.5 s (one run
 - `tests/test_spiral_spice.py`: ngspice self-check of three subcircuits (1 % / 0.1 %).
 - `tests/test_spiral_signoff.py`: DRC sweep, LVS sweep, wrong-d LVS must fail.
 - `tests/test_spiral_geomcheck.py`: clean build passes; planted faults in a real built GDS
-  (one turn removed; inner turn cut out) and a netlist without the model fail, naming the cell.
+  (one turn removed; inner turn cut out) and a netlist without the model fail, naming the cell;
+  Ls and Rs of one spiral scaled just past 1 % (x 1.011, x 0.989) fail and just inside (x 1.009,
+  x 0.991) pass (case tests/fixtures/c-just-past, docs/gates.md "Just past and just inside"),
+  and a copy of check.py with a 10 % tolerance is caught.
 
 ## Not done / limits
 - No field solver: the pi model's substrate constants are the dissertation's typical values, not SG13G2
