@@ -42,12 +42,12 @@ def module(name: str, modname: str, target: str):
     import sys
     src = Path(importlib.import_module(modname).__file__)
     text = apply(name, src.read_text(), target)
-    d = Path(tempfile.mkdtemp(prefix="dutile-fault-module-"))
-    f = d / target
-    f.write_text(text)
     qual = f"{modname}__fault_{name}"
-    spec = importlib.util.spec_from_file_location(qual, f)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[qual] = mod      # dataclasses look their module up while the copy runs
-    spec.loader.exec_module(mod)
+    with tempfile.TemporaryDirectory(prefix="dutile-fault-module-") as d:
+        f = Path(d) / target
+        f.write_text(text)
+        spec = importlib.util.spec_from_file_location(qual, f)
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[qual] = mod      # dataclasses look their module up while the copy runs
+        spec.loader.exec_module(mod)
     return mod
