@@ -1,8 +1,10 @@
-"""Planted faults: patches under tests/faults/ applied to a copy of a generated view.
+"""Planted faults: patches under tests/faults/ applied to a copy of a generated view or of a
+product module.
 
 A planted fault is never a switch or a function of the product (dutile/): it is a unified diff,
 whose first lines say it is a deliberate test bug, applied here with GNU patch (no fuzz) to a
-copy of the text the product generated.  A patch that does not apply exactly - the product
+copy of the text the product generated (`apply`), or to a copy of a product module's source
+that is then imported beside the product's own module (`module`).  A patch that does not apply exactly - the product
 changed under it - fails the test that uses it, with patch's own message."""
 from __future__ import annotations
 
@@ -28,3 +30,24 @@ def apply(name: str, text: str, target: str = "array.sp") -> str:
         out = f.read_text()
     assert out != text, f"{patch.name} changed nothing"
     return out
+
+
+def module(name: str, modname: str, target: str):
+    """A copy of the product module `modname` (e.g. "dutile.signoff.lvs", whose file is written
+    as `target` for the patch) with tests/faults/<name>.patch applied, imported as a module of
+    the same package (its relative imports reach the product's own modules).  The product's
+    module itself is neither changed nor replaced."""
+    import importlib
+    import importlib.util
+    import sys
+    src = Path(importlib.import_module(modname).__file__)
+    text = apply(name, src.read_text(), target)
+    qual = f"{modname}__fault_{name}"
+    with tempfile.TemporaryDirectory(prefix="dutile-fault-module-") as d:
+        f = Path(d) / target
+        f.write_text(text)
+        spec = importlib.util.spec_from_file_location(qual, f)
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[qual] = mod      # dataclasses look their module up while the copy runs
+        spec.loader.exec_module(mod)
+    return mod
