@@ -245,13 +245,13 @@ def _case_admittance():
 
 
 def _moved(y, frac: float):
-    """y with each part moved by `frac` of the way from its value to the edge of its rounding
-    step at KEY_DIGITS significant digits (frac in (-1, 1): inside the step, the same key)."""
+    """y with each part put `frac` of the way from the centre of its rounding step at KEY_DIGITS
+    significant digits to the step's edge (frac in (-1, 1): inside the step, the same key)."""
     from dutile.characterise.yout import DacAdmittance
 
     def mv(x):
         half = 0.5 * 10.0 ** (math.floor(math.log10(abs(x))) - (flow.KEY_DIGITS - 1))
-        return x + frac * half
+        return float(f"{x:.{flow.KEY_DIGITS - 1}e}") + frac * half
     m = y.mutual
     return DacAdmittance(complex(mv(y.real), mv(y.imag)), complex(mv(m.real), mv(m.imag)))
 

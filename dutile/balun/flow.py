@@ -46,7 +46,7 @@ def sim_block(p: BalunParams) -> str:
     return Balun(p).sim_view()
 
 
-KEY_DIGITS = 4      # significant digits of each part of the DAC admittance: the loop reads it so
+KEY_DIGITS = 4      # significant digits of each part of the DAC admittance the loop reads (loop_admittance)
 LOOP_SOURCES = ("balun/*.py", "spiral/*.py", "signoff/magic.py", "kit.py", "process.py")
 KIT_MODEL_FILES = ("cornerCAP.lib", "capacitors_mod.lib", "cornerRES.lib", "resistors_mod.lib")
 
@@ -124,6 +124,8 @@ def design_balun(flo: float, rload: float = 50.0, ifs: float = 4.2e-3, work: Pat
     2. post_layout: lay it out, extract with Magic (extract.py), and run the loop again with the
        extracted capacitances overlaid on the schematic (params): the values that, once drawn,
        give the centred response.  The layout and every view are built from these.
+    ydac: the DAC's source admittance at the balun's inputs; the loops read it as the key holds
+    it (loop_admittance), and the returned 'ydac' is that.
     Returns {'params', 'params_sch', 'params0', 'values', 'before', 'overlay', 'key', 'cached'}.
     cache: a JSON file with a previous result, used only when its key (cache_key) matches;
     otherwise the loops run and the file is rewritten.  reuse_stale=True (tests) takes the cached

@@ -89,8 +89,17 @@ section).
    datasheet rows are built from these.
 
 Both results for 2.5 GHz are cached in tests/cases/balun_2p5G.json (with the DAC admittance and
-the extraction overlay) under a key over everything they depend on; a stale key makes the loops
-run again (4.5-8.5 minutes on 8 cores).
+the extraction overlay) under a key over what the loops read (flow.cache_key); a stale key makes
+the loops run again (4.5-8.5 minutes on 8 cores).  The loops' result is not smooth in the DAC
+admittance: a change of 3e-5 of it picks another of several near-equal optima (issue 36).  So
+the loops read the admittance as the key holds it, each part to four significant digits
+(flow.loop_admittance), and the extraction overlay on the 1 aF grid of the extracted views
+(signoff.magic.cap_af): within one rounding step every admittance gives the loops one input,
+one key and one design, and a step crossed gives another key.  The key also holds the kit's
+passive model files whole, the iteration bound, and the sources the loops run (balun, spiral,
+the Magic run, the kit reader); it does not hold the versions of ngspice and Magic.
+tests/test_balun.py runs both loops from nothing on the committed design's admittance moved
+to 0.9 of its rounding step and must get that design value for value.
 
 ### Which "imbalance"
 
