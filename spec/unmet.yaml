@@ -21,6 +21,7 @@ rows:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "9.69 deg (the 8-period figure was not settled)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.49 deg"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "5.40 deg (make test, codes 1 2 4 32 63: 5.40)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "7.01 deg (make), 7.00 (make test) (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.weight_phase.tt
     block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
@@ -34,6 +35,7 @@ rows:
       - {date: 2026-12-17, commit: 0bf86dd, tried: "diagnosis, not adopted: dummy width re-trimmed on the extracted view (0.225 of the missing width)", result: "w1 +0.5 / -0.9 / +0.6 deg at tt / ff / ss after extraction, but the schematic binary cells then lead 7.1 / 5.2 / 8.8 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, 10 codes, build balun", result: "w1 -1.79, w2 -0.79 deg (make test, codes 1 2 4 32 63: -1.91 / -0.84)"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "w1 -1.42, w2 -0.66 deg (make test: 1.43)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "w1 -2.15, w2 -0.91 deg (make)"}
     out_of_reach: false
   - id: tile.postlayout.weight_phase.ff
     block: n6m4 array extracted, with the balun centred against it (each binary cell alone against one unary cell alone)
@@ -45,6 +47,7 @@ rows:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (GP/GN wiring equal to the unary cell's)", result: "w1 -3.86, w2 -1.56 deg (the ff-ss spread of the weight-1 cell is 4.2 deg: no single dummy width centres both)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, 10 codes, build balun", result: "w1 -3.71, w2 -1.51 deg"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "w1 -3.18, w2 -1.30 deg (make test: 3.19)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "w1 -4.04, w2 -1.62 deg (make)"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.tt
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
@@ -57,6 +60,7 @@ rows:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "3.67 deg (codes 4, 32, 63)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "3.79 deg (45a29ea array: 3.85); switch drains held at VDD: 0.94 deg"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "3.19 deg (make test: 3.16)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "3.94 deg (make)"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.ff
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
@@ -68,6 +72,7 @@ rows:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "2.70 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 0.93 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "2.78 deg (45a29ea array: 2.88); switch drains held at VDD: 1.2 deg"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "2.21 deg (make test: 2.21)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "2.97 deg (make)"}
     out_of_reach: false
   - id: tile.postlayout.unary_drift.ss
     block: n6m4 array extracted, with the balun centred against it (phase max - min over the codes from one unary cell up)
@@ -79,6 +84,7 @@ rows:
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch", result: "5.00 deg (codes 4, 32, 63); without MCP/MCN (extracted view edit, 45a29ea array): 2.44 deg"}
       - {date: 2026-12-17, commit: c7e360b, tried: "postlayout stage, codes 4 8 16 32 48 63, build balun", result: "5.17 deg (45a29ea array: 5.21); switch drains held at VDD: 0.29 deg"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop's design with the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), postlayout stage", result: "4.38 deg (make test: 4.37)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "5.18 deg (make) (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.pout_fs.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -92,6 +98,7 @@ rows:
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-4.87 dBm (not better; best stays)"}
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-4.81 dBm"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-4.66 dBm"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "-4.854 dBm (make), -4.850 (make test) (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.idd.tt
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -103,6 +110,7 @@ rows:
     attempts:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "6.031 mA"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.026 mA (make test short bench, codes 1 2 4 32 63, tests/cases balun: 6.019 mA)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "6.099 mA (make; with IREF, 66.7 uA, which earlier attempts left out)"}
     out_of_reach: false
   - id: tile.postlayout.idd.ff
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -117,6 +125,7 @@ rows:
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "6.202 mA (settled: the bias lines raise the full-code current while they settle; not better, best stays)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "6.192 mA (not better; best stays)"}
       - {date: 2026-12-17, commit: 282c916, tried: "two-row switch cell (N row, channel, P row) for less gate-chain wiring (issue 15; docs/switch.md)", result: "lone-cell Magic chain-net sum 47.0 fF against 43.3 fF for the one-row cell (worse), so no array was built with it and the row was not re-measured; best stays"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "6.270 mA (make; with IREF, which earlier attempts left out)"}
     out_of_reach: false
   - id: tile.postlayout.s22.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -129,6 +138,7 @@ rows:
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "-8.61 dB (not better; best stays)"}
       - {date: 2026-12-17, commit: 503aed2, tried: "settled benches (each code until two consecutive 4-period windows agree), array of 45a29ea, build balun: postlayout --corners default --codes short", result: "-8.61 dB (not better; best stays)"}
       - {date: 2026-12-17, commit: c7e360b, tried: "dummy gate loads stacked under their switch (binary-cell GP/GN wiring equal to the unary cell's), settled benches, build balun", result: "-8.96 dB (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "-8.70 dB (make) (not better; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.inl.ss
     block: n6m4 tile, extracted (array + decoder + balun)
@@ -142,19 +152,7 @@ rows:
       - {date: 2026-12-18, commit: 1afe5db, tried: "make, postlayout stage at an 8 ps step, same codes", result: "0.518 LSB"}
       - {date: 2026-12-18, commit: 10c1f5e, tried: "make on a clean clone: extracted view with its fingers merged, the balun of 9a46789's loop (Cb 7.34 pF, RtP 2877, RtN 937 ohm)", result: "0.466 LSB (make test on codes 1 2 4 32 63: 0.475 and, on 75f4b39 with a view differing in one capacitance by 0.01 aF, 0.557)"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the extracted view's capacitances on a 1 aF grid (one view run to run); its DAC admittance moved in the fifth digit and the balun loop landed on another design (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm)", result: "0.556 LSB (make test on codes 1 2 4 32 63: 0.701)"}
-    out_of_reach: false
-  - id: tile.postlayout.hd2.ss
-    block: n6m4 tile, extracted (array + decoder + balun)
-    figure: hd2
-    corner: ss
-    issue: 32
-    note: "left the list in 0810dff on -25.07 dBc measured with the balun of 8c02938; the balun `make` designs since c7e360b's array (Cb 7.34 pF, RtN 937 ohm) misses it"
-    best: {value: -24.14, commit: 10c1f5e, date: 2026-12-18}
-    attempts:
-      - {date: 2026-12-17, commit: 0810dff, tried: "settled benches, the balun of 8c02938's make (Cb 2.50 pF, Cn 116 fF, RtP 3437, RtN 1762 ohm)", result: "-25.07 dBc (met with that balun; the row left the list)"}
-      - {date: 2026-12-18, commit: 9a46789, tried: "make on a clean build: the balun loop on the extracted array of c7e360b's layout (Cb 7.34 pF, Cn 67.3 fF, RtP 2877, RtN 937 ohm), postlayout stage, codes 0 1 2 3 4 8 16 32 48 63", result: "-24.09 dBc at code 63 (48: -24.50, 32: -24.99, 1: -24.93); tt -37.74, ff -32.01"}
-      - {date: 2026-12-18, commit: 10c1f5e, tried: "make on a clean clone: the same balun design, the extracted view with its fingers merged and its shorted transistors dropped, an 8 ps step", result: "-24.14 dBc at code 63 (48: -24.55, 32: -25.08, 1: -25.00); tt -37.96, ff -31.99"}
-      - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm)", result: "-23.89 dBc (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "0.460 LSB (make, codes 0..63 short list: met there), 0.530 LSB (make test, codes 1 2 4 32 63: missed)"}
     out_of_reach: false
   - id: tile.postlayout.imbalance.ss
     block: n6m4 tile, extracted (balun ports at their design impedances)
@@ -165,6 +163,7 @@ rows:
     attempts:
       - {date: 2026-12-16, commit: 9bbb976, tried: "balun designed against the array's full output admittance", result: "0.79 dB at ss"}
       - {date: 2026-12-17, commit: 8c02938, tried: "make with the decoder flow on kit files (tracks, RC, LEF) and the balun loop re-run on the new extraction", result: "0.866 dB (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "0.841 dB (make and make test) (not better; best stays)"}
     out_of_reach: false
   # ---- the balun against the extracted array, 9 CAP/RES corners (build stage balun) ----------
   - id: balun.extracted.imbalance
@@ -178,6 +177,7 @@ rows:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "0.79 dB (wcs-wcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun stage's loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), build/n6m4/balun/balun.md post-layout loop", result: "0.84 dB at wcs-wcs (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "0.841 dB at wcs-wcs (balun stage, build/n6m4/balun/balun_results.json) (not better; best stays)"}
     out_of_reach: false
   - id: balun.extracted.s22
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -189,6 +189,17 @@ rows:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-9.17 dB (wcs-wcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun stage's loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), build/n6m4/balun/balun.md post-layout loop", result: "-8.84 dB at wcs-wcs (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "-8.65 dB at wcs-wcs (balun stage) (not better; best stays)"}
+    out_of_reach: false
+  - id: balun.extracted.phase_err
+    block: balun of n6m4, extracted, against the extracted array's admittance
+    figure: phase_err
+    corner: worst of 9 CAP-RES (bcs-wcs)
+    issue: 36
+    note: "the balun stage's own figures (build/n6m4/balun/balun_results.json); met with the balun of the unrounded admittance (8c02938: 3.73 deg worst of 9)"
+    best: {value: 5.66, commit: 7e766aa, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "5.66 deg at bcs-wcs (bcs-bcs 5.64)"}
     out_of_reach: false
   - id: balun.extracted.pout_fs
     block: balun of n6m4, extracted, against the extracted array's admittance
@@ -201,6 +212,7 @@ rows:
       - {date: 2026-12-16, commit: 9bbb976, tried: "OUTP-OUTN transfer admittance in the source model", result: "-3.42 dBm (wcs-bcs)"}
       - {date: 2026-12-17, commit: 8c02938, tried: "balun loop re-run against the array of 8c02938 (admittance equal within 0.1 uS): another optimum", result: "worst of 9: imbalance 0.87 dB, phase error 3.73 deg (a pass), S22 -8.57 dB, Pout -3.58 dBm"}
       - {date: 2026-12-18, commit: 9bd556a, tried: "make on a clean clone: the balun stage's loop on the 1 aF-grid view (Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 ohm), build/n6m4/balun/balun.md post-layout loop", result: "-3.47 dBm at wcs-bcs (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "-3.55 dBm at wcs-bcs (balun stage) (not better; best stays)"}
     out_of_reach: false
   # ---- the datasheets at schematic level (docs/datasheets/; make's characterise stage) -------
   - id: n6m4.schematic.imbalance.ss
@@ -212,28 +224,7 @@ rows:
     best: {value: 0.826, commit: eb45320, date: 2026-12-17}
     attempts:
       - {date: 2026-12-17, commit: eb45320, tried: "make (dutile build --stage tile,array_netlist,characterise,postlayout after a make of 0fc3631; characterise stage, the balun stage's view of this build; build/n6m4/characterise/datasheet.md and python -m dutile.verdict)", result: "0.826 dB at ss-wcs-wcs"}
-    out_of_reach: false
-  - id: n6m4.schematic.swing_split.tt
-    block: n6m4 balun of the product (centred against the extracted array) with the schematic DAC's output admittance at its inputs (characterise runner)
-    figure: swing_split
-    corner: tt
-    issue: 32
-    note: "v(OUTP)/v(OUTN) 1.1268; ss 0.274 dB (met); the balun loop centres this design target with the extracted array's admittance (balun stage's datasheet, typ-typ 1.080 = 0.67 dB) and holds it there only softly (a term of its objective): bcs-bcs 1.155"
-    best: {value: 1.037, commit: 10c1f5e, date: 2026-12-18}
-    attempts:
-      - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.037 dB at tt"}
-      - {date: 2026-12-18, commit: 9bd556a, tried: "make test on a clean clone with the balun the loop lands on with the 1 aF-grid view (Cb 7.40 pF, RtP 3059, RtN 987 ohm)", result: "1.1725 = 1.382 dB (not better; best stays)"}
-    out_of_reach: false
-  - id: n6m4.schematic.swing_split.ff
-    block: n6m4 balun of the product (centred against the extracted array) with the schematic DAC's output admittance at its inputs (characterise runner)
-    figure: swing_split
-    corner: ff
-    issue: 32
-    note: "v(OUTP)/v(OUTN) 1.1301; ss 0.274 dB (met); the balun loop centres this design target with the extracted array's admittance (balun stage's datasheet, typ-typ 1.080 = 0.67 dB) and holds it there only softly (a term of its objective): bcs-bcs 1.155"
-    best: {value: 1.062, commit: 10c1f5e, date: 2026-12-18}
-    attempts:
-      - {date: 2026-12-18, commit: 10c1f5e, tried: "measured: make test on a clean clone (tests/test_characterise.py test_swing_split, the CI chain's schematic benches with the product's balun); the same value in make's characterise datasheet", result: "1.062 dB at ff"}
-      - {date: 2026-12-18, commit: 9bd556a, tried: "make test on a clean clone with the balun the loop lands on with the 1 aF-grid view (Cb 7.40 pF, RtP 3059, RtN 987 ohm)", result: "1.2098 = 1.654 dB (not better; best stays)"}
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa and make test on a clean clone: the balun both loops design on the DAC admittance read as the key holds it (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm); supply rows with IREF (issue 37)", result: "0.841 dB (make) (not better; best stays)"}
     out_of_reach: false
   - id: n6m4.unitcell.compliance.tt
     block: n6m4 unit current source (66.7 uA) under the unary cell's switch
@@ -264,6 +255,56 @@ rows:
     best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
     attempts:
       - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+    out_of_reach: false
+  - id: tile.postlayout.pout_fs.tt
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: pout_fs
+    corner: tt
+    issue: 36
+    note: "met with the balun the loop designed on the unrounded admittance (62c65d4: CI -2.903 dBm, make on 9bd556a -2.90); the loop picks one of several near-equal optima of its own objective, which does not hold the tile's Pout at tt"
+    best: {value: -3.045, commit: 7e766aa, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa (DUTILE_JOBS=4, codes 0 1 2 3 4 8 16 32 48 63) and make test on a clean clone (codes 1 2 4 32 63): the balun both loops design on the DAC admittance read as the key holds it, four digits (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm)", result: "-3.047 dBm (make), -3.045 dBm (make test)"}
+    out_of_reach: false
+  - id: tile.postlayout.ampm.tt
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: ampm
+    corner: tt
+    issue: 36
+    note: "met with the balun the loop designed on the unrounded admittance (62c65d4: CI 4.585 deg, make on 9bd556a 4.61); AM-PM is not a term of the balun loop's objective"
+    best: {value: 6.09, commit: 7e766aa, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa (DUTILE_JOBS=4, codes 0 1 2 3 4 8 16 32 48 63) and make test on a clean clone (codes 1 2 4 32 63): the balun both loops design on the DAC admittance read as the key holds it, four digits (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm)", result: "6.09 deg (make), 6.11 deg (make test)"}
+    out_of_reach: false
+  - id: tile.postlayout.ampm.ss
+    block: n6m4 tile, extracted (array + decoder + balun)
+    figure: ampm
+    corner: ss
+    issue: 36
+    note: "met with the balun the loop designed on the unrounded admittance (62c65d4: CI 4.37 deg, make on 9bd556a 4.38); AM-PM is not a term of the balun loop's objective"
+    best: {value: 5.18, commit: 7e766aa, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa (DUTILE_JOBS=4, codes 0 1 2 3 4 8 16 32 48 63) and make test on a clean clone (codes 1 2 4 32 63): the balun both loops design on the DAC admittance read as the key holds it, four digits (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm)", result: "5.18 deg (make), 5.19 deg (make test)"}
+    out_of_reach: false
+  - id: tile.postlayout.phase_err.ff
+    block: n6m4 tile, extracted (balun ports at their design impedances)
+    figure: phase_err
+    corner: ff
+    issue: 36
+    note: "the balun's in-situ phase error with the extracted array at ff-bcs-bcs; met with the balun of the unrounded admittance (62c65d4: CI 2.50 deg)"
+    best: {value: 5.64, commit: 7e766aa, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa (DUTILE_JOBS=4, codes 0 1 2 3 4 8 16 32 48 63) and make test on a clean clone (codes 1 2 4 32 63): the balun both loops design on the DAC admittance read as the key holds it, four digits (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm)", result: "5.64 deg (make and make test)"}
+    out_of_reach: false
+  - id: n6m4.schematic.phase_err.ff
+    block: n6m4 array, schematic, with the balun centred against the extracted array (make characterise stage)
+    figure: phase_err
+    corner: ff
+    issue: 36
+    note: "the balun's in-situ phase error at ff-bcs-bcs (the balun's view is the one of both views); met with the balun of the unrounded admittance"
+    best: {value: 5.64, commit: 7e766aa, date: 2026-12-18}
+    attempts:
+      - {date: 2026-12-18, commit: 7e766aa, tried: "make on a clean clone of 7e766aa (DUTILE_JOBS=4, codes 0 1 2 3 4 8 16 32 48 63) and make test on a clean clone (codes 1 2 4 32 63): the balun both loops design on the DAC admittance read as the key holds it, four digits (issue 36: Cb 4.59 pF, Co 126 fF, Cn 109 fF, RtP 2392, RtN 1222 ohm)", result: "5.64 deg (make and make test)"}
     out_of_reach: false
   - id: n8m5.schematic.inl
     block: n8m5 array + balun, schematic

@@ -73,10 +73,11 @@ def test_open_work_is_listed():
                  "n7m4.mc_signoff", "n8m5.mc_signoff"):
         assert need in ids
     figs = {(r["figure"], r["corner"]) for r in unmet.load() if r["id"].startswith("tile.postlayout.")}
-    # AM-PM at ss after extraction left the list on 4.79 deg (make on 9a46789, issue 32), at tt
-    # on 4.61 deg with the balun of 9bd556a's loop; the extracted HD2 and INL at ss came back on
-    # it (-24.09 dBc, 9a46789; 0.556 LSB, 9bd556a)
-    assert {("ampm", "ff"), ("hd2", "ss"), ("inl", "ss")} <= figs
+    # the balun the loops design on the admittance read as the key holds it (issue 36) misses
+    # AM-PM at every corner, Pout at tt and the phase error at ff after extraction; the extracted
+    # INL at ss is missed on CI's codes (0.530 LSB); HD2 at ss left the list (-25.14 dBc)
+    assert {("ampm", "tt"), ("ampm", "ff"), ("ampm", "ss"), ("pout_fs", "tt"), ("phase_err", "ff"),
+            ("inl", "ss")} <= figs
 
 
 MC_RUNS_RE = re.compile(r"^## Monte Carlo \((\d+) runs?,", re.M)

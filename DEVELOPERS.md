@@ -109,7 +109,9 @@ The test session builds the default size the way `make` does, once (tests/confte
 array (`array_n6`: decoder place and route, sign-off, extracted view), the product's balun stage
 against it (`product_balun`: the committed design tests/cases/balun_2p5G_n6m4_extracted.json is
 the stage's cache, taken only when its key is the one this tree computes; a stale design fails
-`test_ci_balun_is_the_committed_design`) and the DAC benches of both views at tt, ff and ss
+`test_ci_balun_is_the_committed_design`; the loops read the DAC admittance rounded as the key
+holds it, so one key is one design, and `test_loop_designs_the_committed_balun_on_an_admittance_moved_inside_the_key`
+runs both loops from nothing to show it: docs/balun.md) and the DAC benches of both views at tt, ff and ss
 (`tile_runs`, codes `CI_CODES`; the schematic at tt on the short list with the CI Monte Carlo;
 the routed decoder's supply per corner).  The three run one after the other in a process of
 their own (tests/chain.py, so that no test's monkeypatch of a product module reaches them),

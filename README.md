@@ -23,7 +23,10 @@ list holds no row of its size.
 
 `make test` runs the short form of every bench.  It builds the default size's array and runs the
 product's balun stage against it in the test session (the balun's committed design, tests/cases,
-must carry the key this tree computes, or the test that compares them fails), then holds every
+must carry the key this tree computes, or the test that compares them fails; the balun's
+design loops read the DAC admittance rounded as that key holds it, so one key is one design, and
+a test runs both loops from nothing on an admittance moved inside the key's rounding and must get
+the committed design), then holds every
 row of the specification, schematic and extracted, at tt, ff and ss on a short code list
 (1 2 4 32 63; the schematic at tt on the specification's short list 0 1 2 3 4 8 16 32 48 63 with a
 2-run fixed-seed Monte Carlo; S22 at full code; the routed decoder's supply at each corner).  A
