@@ -9,6 +9,54 @@ the unmet list (spec/unmet.yaml, printed at the end of `make test`); `tests/test
 holds each spec row and each bench limit as its own test, an expected failure only through that
 list, so a row that starts to pass fails CI until it leaves the list.
 
+## Issue 36: one balun key, one design; issue 37: the supply with IREF (2026-12-18)
+
+**The key.**  The balun cache key held the DAC admittance to four digits while the loops read it
+whole; the loops' result is not smooth in it (a move of 3e-5 gave another balun, 2e-5 a third),
+so two trees with one key could design two baluns.  The loops now read the admittance as the key
+holds it (balun.flow.loop_admittance, four significant digits per part, self and OUTP-OUTN
+transfer), the extraction overlay the second loop reads is on the 1 aF grid of the extracted
+views (signoff.magic.cap_af), and the key also holds the kit's passive model files, the loops'
+iteration bound and the sources they run (docs/balun.md).  tests/test_balun.py: admittances
+inside one rounding step (those of the issue among them) give one key and one loop input to the
+bit, a step crossed another key; and both loops run from nothing on the committed design's
+admittance moved to 0.9 of its step must give the committed design value for value.
+
+**The design that follows.**  Read rounded, the admittance of this tree's extracted array gave
+the loops another of their optima: Cb 4.59 pF, Co 126 fF, Cn 109 fF, C1a 474 fF, RtP 2392 ohm,
+RtN 1222 ohm (against Cb 7.40 pF, Co 52 fF, RtP 3059, RtN 987 on the unrounded admittance).
+`make` on a clean clone of 7e766aa (`HOME=$(mktemp -d) DUTILE_JOBS=4 taskset -c 2-5 make`, this
+host, 2026-12-18) ran its loops from nothing and wrote that design byte for byte
+(tests/cases/balun_2p5G_n6m4_extracted.json); every stage ran, DRC clean and LVS match at every
+stage, tile 0.5570 mm2.  Extracted, codes 0 1 2 3 4 8 16 32 48 63 (build/n6m4/postlayout/
+results.json); the supply rows now hold IREF (issue 37: the transient decks fed it from a bench
+source of their own and left out 66.7 uA, though docs/characterisation.md defined the supply
+with it):
+
+| figure | limit | tt | ff | ss |
+|---|---|---|---|---|
+| Pout (dBm) | >= -3 | -3.047 (-0.047, listed) | -2.238 (+0.76) | -4.854 (-1.85, listed) |
+| tile supply (mA) | <= 6 | 6.099 (-0.10, listed) | 6.270 (-0.27, listed) | 5.758 (+0.24) |
+| INL (LSB) | <= 0.5 | 0.281 | 0.164 | 0.460 (+0.04) |
+| AM-PM (deg) | <= 5 | 6.09 (-1.09, listed) | 7.01 (-2.01, listed) | 5.18 (-0.18, listed) |
+| HD2 (dBc) | <= -25 | -38.84 | -33.05 | -25.14 (+0.14) |
+| S22 (dB) | <= -10 | -10.47 (+0.47) | -13.31 | -8.70 (-1.30, listed) |
+| imbalance (dB) | <= 0.5 | 0.288 | 0.223 | 0.841 (-0.34, listed) |
+| phase error (deg) | <= 5 | 4.42 (+0.58) | 5.64 (-0.64, listed) | 2.93 |
+
+Against the balun of the unrounded admittance (docs above, 9bd556a) this design is better in
+HD2 at ss (met, the row left the list) and in the schematic swing split (tt 0.28 dB, ff 0.08 dB:
+met, left the list), and worse in AM-PM (tt and ss now missed), Pout at tt (missed by 0.05 dB)
+and the phase error at ff (missed): none of AM-PM, the tile's Pout or the in-situ phase error
+with the transistor array is a term of the loops' objective, so which of its near-equal optima
+the loops pick decides them.  Both designs are the loops' own answers to inputs that differ by
+less than the key's rounding; the figures of either were not a reason to take it.  What would
+make those rows a property of the design rather than of the optimum picked: a loop objective
+that holds the tile's figures, or a loop that converges to one optimum; neither is built.
+`make test` on a clean clone of 7e766aa (2 cores): the same design from the stage's cache,
+extracted on CI's codes 1 2 4 32 63: Pout -3.045 / -2.239 / -4.850 dBm, AM-PM 6.11 / 7.00 /
+5.19 deg, INL 0.324 / 0.179 / 0.530 LSB, HD2 -41.08 / -38.55 / -25.13 dBc.
+
 ## Issue 32: `make` on a clean clone, and what CI holds (2026-12-18)
 
 **What was wrong.**  `make` on a clean clone of 9a46789 ended with the verdict FAIL: the extracted
