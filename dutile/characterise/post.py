@@ -34,12 +34,16 @@ def harmonics(t, x, flo, t0, nper, nh=3) -> np.ndarray:
 
 
 def analyse_wave(a: np.ndarray, flo: float, rload: float, nper: int) -> dict:
-    """a: wrdata columns time v(out) v(outp) v(outn) v(lo) i(vdd) [i(vlo) i(vlob)] (single scale)."""
+    """a: wrdata columns time v(out) v(outp) v(outn) v(lo) i(vdd) [i(vlo) i(vlob)] (single scale).
+    The figures of the last `nper` LO periods; a waveform that holds fewer (a truncated file)
+    raises ValueError (one line): a shorter window is never taken in its place."""
     t = a[:, 0]
     T = 1 / flo
-    t0 = t[-1] - nper * T
-    t0 = max(t0, t[0])
-    nper = int(round((t[-1] - t0) / T + 1e-6))
+    if a.ndim != 2 or a.shape[1] < 6 or a.shape[0] < 2:
+        raise ValueError(f"analyse_wave: a table of {a.shape} holds no waveform of six columns")
+    if t[-1] - t[0] < (nper - 1e-3) * T:
+        raise ValueError(f"analyse_wave: waveform {t[0] * 1e9:.4f}..{t[-1] * 1e9:.4f} ns holds fewer than "
+                         f"{nper} LO periods")
     t0 = t[-1] - nper * T
     ho = harmonics(t, a[:, 1], flo, t0, nper)
     hp = harmonics(t, a[:, 2], flo, t0, nper)
