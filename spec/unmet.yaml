@@ -349,6 +349,7 @@ rows:
     figure: not built
     corner: "-"
     issue: 18
+    note: "built (issue 38): every figure of the DAC benches' reductions (Pout, amplitude, phase against the LO, HD2, supply, OUTP/OUTN swing and angle, S22, in-situ imbalance and phase error, and the summary's pout_fs, idd_fs, hd2_fs, efficiency) against planted known answers (tests/test_figures_known.py); the extracted tile's full-code Pout, amplitude, phase, HD2 and supply at tt, ff and ss against a second simulation path on the same views (tests/test_crosscheck.py). Not built: a second simulation of the other codes and of the rows built on them (INL, DNL, AM-PM, per-weight phase, unary drift, worst HD2), of the schematic view, of S22 and the balun rows (imbalance, phase error, swing split), of the Monte Carlo, of the routed decoder's supply and of the LO input load; the second path shares ngspice, the kit models and the views with the benches, so it is not independent of those; the project writes no Liberty"
     best: {value: null, commit: c87302b, date: 2026-12-17}
     attempts: []
     out_of_reach: false

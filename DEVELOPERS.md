@@ -47,7 +47,7 @@ A block imports what is below it, never a block above it.
 | dutile/tile/ | the finished tile: array and balun placed and routed, the project's own density fill, LVS view from the blocks' views; stage `tile` (docs/tile.md) |
 | dutile/characterise/ | the array driving the balun at transistor level: bench decks, parallel runner, post-processing (INL/DNL, AM-PM, S22, HD2), Verilog-A model, output admittance; stages `characterise` and `postlayout` (docs/characterisation.md, docs/postlayout.md) |
 | spec/spec.yaml, spec/unmet.yaml | the specification table and the unmet list |
-| tests/ | pytest: tests/cases/ (inputs the project writes), tests/fixtures/ (tool outputs recorded as written), tests/faults/ (planted faults), tests/unmet.py (the one way to an expected failure) |
+| tests/ | pytest: tests/cases/ (inputs the project writes), tests/fixtures/ (tool outputs recorded as written, known-answer inputs), tests/faults/ (planted faults), tests/crosscheck/ (the second simulation path's deck), tests/unmet.py (the one way to an expected failure) |
 
 Code models for new blocks: Hdl21 (a parameter class and a generator per cell, each parameter
 described), gdsfactory (a cell is a function of its parameters, with a geometry regression
@@ -237,7 +237,15 @@ gate. A design is never made weaker so that a fault gets caught.
 * Each reported figure and Liberty entry type is compared with an independent simulation,
   tightly enough to catch a factor of 2, a swapped edge or sense, and min for max.  A test
   compares the SDC, derates, limits and corner-RC pairings with spec/spec.yaml.  (Both are rows
-  of the unmet list while not built: `crosscheck.independent`, `spec.consistency`.)
+  of the unmet list while not built: `crosscheck.independent`, `spec.consistency`.)  Built of the
+  first (issue 38, docs/characterisation.md "What the figures are checked against"):
+  tests/test_figures_known.py reads planted known answers (tests/fixtures/c-figures) through the
+  benches' reader and reductions, within 0.01 dB, 0.01 deg and 0.1 %; tests/test_crosscheck.py
+  runs a second simulation path (its own deck, sources, run length and Fourier sums) on the views
+  CI judges and compares the extracted tile's full-code Pout (0.1 dB), amplitude (1.2 %), phase
+  against the LO (1 deg), HD2 (1 dB) and supply (2 %) at tt, ff and ss.  Both fail on planted
+  faults in a copy of dutile/characterise/post.py (tests/faults/).  What is not built is in the
+  row's note.
 * LVS alone must fail two damaged copies: one device's W or L just past the LVS setup's
   tolerance, and two ports swapped in a .SUBCKT line.
 * One run folder per worker, one thread per ngspice run (`set num_threads=1`), fixed seeds,

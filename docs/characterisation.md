@@ -130,6 +130,72 @@ the CI hour (issue 32); every figure of the docs made before 1afe5db was made at
 * Monte Carlo: `mos_tt_mismatch`, `cap_typ_mismatch`, `res_typ_mismatch`; run r uses seed 1000+r
   (`setseed`, `reset`); every unit source and every switch device is its own instance.
 
+## What the figures are checked against (issue 38)
+
+Two checks in `make test` set the benches' figures beside answers the benches did not compute.
+
+**Known answers** (tests/test_figures_known.py).  tests/fixtures/c-figures is a copy of
+../shared/cases/c-figures: a written transient window in the benches' column order (20 LO periods,
+1 ps steps), an S22 table and the two in-situ path transfers, with the truth planted in them
+(its README.md) and expected.json computed from the definitions above.  Each file is read by
+`runner.read_table` and reduced by `post.analyse_wave` (over `benches.WINDOW_PERIODS`) and
+`post.sp_figures`, and again through `runner.settled_figures` and `runner.summarise` to the
+reported pout_fs, idd_fs, hd2_fs, efficiency, INL, AM-PM, S22 and in-situ worsts.  Tolerances:
+0.01 dB (Pout, HD2, S22, in-situ imbalance), 0.01 deg (phase against the LO fundamental, the
+OUTP-OUTN angle, in-situ phase error), 0.1 % (amplitudes, supply); the resampling of the 1 ps
+file moves Pout by 2e-4 dB.  Planted faults on a copy of post.py, imported from the copy:
+tests/faults/pout_factor2.patch (Pout = |V1|^2 / RL, 3.01 dB high) and
+tests/faults/phase_err_radians.patch (in-situ phase error in radians) must each fail the
+comparison on that figure alone.  A missing, cut, emptied or garbled input raises
+(`runner.CollectError`); a window shorter than `benches.WINDOW_PERIODS` periods raises in
+`analyse_wave` (before issue 38 it took a shorter window, or values held past the file's end).
+
+**Second simulation path** (tests/test_crosscheck.py), in the session after the CI chain
+(tests/chain.py), on the array view and balun view the chain's extracted benches ran on (the test
+checks both files against the benches' copies, to the byte):
+
+| | CI benches (dutile/characterise) | second path (tests/) |
+|---|---|---|
+| deck | benches.tran_deck | tests/crosscheck/full_code_tran.sp, filled from the views' own .subckt lines (array top cell and port order, balun ports), connected by port name |
+| code | 63 after 1, 2, 4, 32 in one transient (`alter` of the enable sources) | 63 from the operating point, every EN pin on one source |
+| LO | first rising edge at T/2, 20 ps edges | rising at t = 0, 20 ps edges |
+| settling | until two 4-period windows agree (0.01 dB, 0.05 deg) | a fixed 40 LO periods |
+| step | 8 ps | 5 ps |
+| reduction | post.harmonics: uniform resampling, 128 points a period, last 4 periods | trapezoid sums over ngspice's own time points, last 8 periods, in the test file |
+| supply | mean i(VDD) over the window | mean i(VSUP) over the window; the reference current from a source of its own, added only when the benches feed IREF from VDD (read from the benches' deck) |
+
+Shared by both: ngspice and the kit's models (run through `kit.run_ngspice`: the kit's
+.spiceinit, one thread), the two views, the compiler inputs (iunit, 50 ohm, 2.5 GHz, 1.2 V) and
+the definitions above.  Compared at tt, ff and ss: Pout within 0.1 dB, amplitude 1.2 %, phase of
+v(out) against the LO fundamental 1 deg (a swapped LO edge or sense moves it by 180 deg), HD2
+1 dB, supply 2 %; the second path's last window against the one before must agree within a
+quarter of the Pout and phase tolerances.  Planted faults on a copy of post.py
+(tests/faults/pout_factor2.patch, tests/faults/phase_sense_swapped.patch) re-reduce CI's own
+code-63 waveforms and must fail the comparison on Pout, resp. phase, at every corner.  On this
+tree the benches feed IREF from a 1.2 V source VREF of their own, so neither supply figure holds
+the 66.7 uA reference current.
+
+Scratch runs of the two decks (2026-12-18, scripts not kept: `benches.tran_deck` at code 63
+alone with `runner.settled_figures`, and this file's `deck` and `figures`, each on core 1 of a
+shared host) on the extracted array and balun views of `make` on 62c65d4 (build/n6m4/array,
+build/n6m4/balun); tree of 0c549fe:
+
+| corner | Pout dBm, benches / second path | phase deg | HD2 dBc | supply mA (no IREF in either) | benches' stop (periods) | second path CPU s |
+|---|---|---|---|---|---|---|
+| tt | -2.929 / -2.889 | -53.46 / -53.57 | -39.12 / -38.91 | 5.728 / 5.745 | 20 | 62 |
+| ff | -2.064 / -2.059 | -24.71 / -24.76 | -38.29 / -38.33 | 5.913 / 5.909 | 46 | 64 |
+| ss | -4.718 / -4.699 | -76.97 / -77.16 | -23.90 / -23.84 | 5.427 / 5.425 | 42 | 62 |
+
+The largest gaps, 0.040 dB and 0.30 % at tt, are where the benches stopped earliest: the bias
+lines' slow settling (docs/postlayout.md "Settling") is still moving the amplitude there.  The
+second path's last 8-period window moved by +0.008 / +0.016 / -0.011 dB against the one before
+(tt / ff / ss).
+
+What neither check covers is the note of the row `crosscheck.independent` of spec/unmet.yaml: a
+second simulation of the other codes and of INL, DNL, AM-PM, the per-weight phase and unary
+drift, of the schematic view, S22 and the balun rows, the Monte Carlo, the routed decoder's supply
+and the LO input load.  The project writes no Liberty.
+
 ## Verilog-A model — `dutile/characterise/veriloga.py`
 `dutile_dac_<size>(out, vdd, vss, b0..b<N-1>)`: code from the bit pins (threshold VDD/2); amplitude
 A, absolute phase phi (against cos(2 pi flo t), the benches' LO timing) and supply current per code
