@@ -40,6 +40,7 @@ import pytest
 
 from dutile import kit
 from dutile.params import make_spec
+from tests import tolerance
 
 SPEC = make_spec(6)
 DECK = Path(__file__).resolve().parent / "crosscheck" / "full_code_tran.sp"
@@ -154,14 +155,7 @@ def figures(a: np.ndarray, periods: int = XC_PERIODS, window: int = XC_WINDOW) -
 
 def off(key: str, got: float, want: float) -> float:
     """|got - want| in units of the key's tolerance (> 1: a miss)."""
-    kind, tol = TOL[key]
-    if not (math.isfinite(got) and math.isfinite(want)):
-        return math.inf
-    if kind == "rel":
-        return abs(got / want - 1) / tol
-    if kind == "deg":
-        return abs((got - want + 180.0) % 360.0 - 180.0) / tol
-    return abs(got - want) / tol
+    return tolerance.off(*TOL[key], got, want)
 
 
 # ---- the CI chain's views and figures ------------------------------------------------------------

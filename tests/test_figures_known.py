@@ -35,6 +35,7 @@ import pytest
 
 from dutile.characterise import benches, post, runner
 from dutile.params import VDD, make_spec
+from tests import tolerance
 
 FIX = Path(__file__).resolve().parent / "fixtures" / "c-figures"
 EXPECTED = json.loads((FIX / "expected.json").read_text())
@@ -43,19 +44,19 @@ FLO = 2.5e9          # the planted signals' LO (README.md)
 RL = 50.0            # the load the planted Pout is given into (README.md)
 POST_PY = Path(post.__file__)
 
-# figure of expected.json -> (kind, tolerance): "db" and "deg" absolute (deg wrapped to +-180),
-# "rel" relative
+# figure of expected.json -> (kind, tolerance) (tests/tolerance.py): "abs" (dB), "deg" (wrapped to
+# +-180), "rel" relative
 TOL = {
     "amp_V": ("rel", 1e-3),
     "phase_deg_vs_LO_fundamental": ("deg", 0.01),
-    "pout_dbm_into_50_ohm": ("db", 0.01),
-    "hd2_dbc": ("db", 0.01),
+    "pout_dbm_into_50_ohm": ("abs", 0.01),
+    "hd2_dbc": ("abs", 0.01),
     "idd_mA": ("rel", 1e-3),
     "vp1_V": ("rel", 1e-3),
     "vn1_V": ("rel", 1e-3),
     "vp_vn_deg_abs": ("deg", 0.01),
-    "s22_db_at_2p5GHz": ("db", 0.01),
-    "in_situ_imbalance_db": ("db", 0.01),
+    "s22_db_at_2p5GHz": ("abs", 0.01),
+    "in_situ_imbalance_db": ("abs", 0.01),
     "in_situ_phase_error_deg": ("deg", 0.01),
 }
 
@@ -82,14 +83,7 @@ def product_figures(pm, d: Path = FIX) -> dict:
 
 def off(key: str, got: float, want: float) -> float:
     """How far `got` is from `want` in units of the figure's tolerance (> 1: a miss)."""
-    kind, tol = TOL[key]
-    if not math.isfinite(got):
-        return math.inf
-    if kind == "rel":
-        return abs(got / want - 1) / tol
-    if kind == "deg":
-        return abs((got - want + 180.0) % 360.0 - 180.0) / tol
-    return abs(got - want) / tol
+    return tolerance.off(*TOL[key], got, want)
 
 
 def misses(figs: dict) -> dict:
@@ -120,7 +114,7 @@ def test_every_expected_figure_has_a_tolerance():
     # each tolerance far tighter than a factor of 2 in the figure: 3.01 dB in a power, 6.02 dB in
     # an amplitude ratio, a radian read as a degree (57.3 - 1 deg off on a 1-deg figure)
     for k, (kind, tol) in TOL.items():
-        assert tol <= {"db": 0.01, "deg": 0.01, "rel": 1e-3}[kind], k
+        assert tol <= {"abs": 0.01, "deg": 0.01, "rel": 1e-3}[kind], k
 
 
 @pytest.mark.parametrize("key", sorted(EXPECTED))
@@ -169,9 +163,8 @@ def test_known_answers_through_the_reported_summary():
     bad = {}
     for k, (v, tol, kind) in want.items():
         got = s[k]
-        d = abs(got / v - 1) if kind == "rel" else abs(got - v)
         print(f"{k}: reported {got:.6g}, known {v:.6g}")
-        if not d <= tol:
+        if tolerance.off(kind, tol, got, v) > 1:
             bad[k] = (got, v)
     assert abs(10 * math.log10(p_w / 1e-3) - EXPECTED["pout_dbm_into_50_ohm"]) < 1e-4
     assert not bad, bad
