@@ -74,9 +74,9 @@ def array_top(text: str) -> tuple[str, list[str]]:
 
 
 def balun_top(text: str) -> tuple[str, list[str]]:
+    """The balun view's cell: the one subcircuit whose ports are OUTP OUTN OUT VDD VSS (any order)."""
     tops = [(n, p) for n, p in subckt_ports(text).items()
-            if [x.upper() for x in p] == ["OUTP", "OUTN", "OUT", "VDD", "VSS"] or
-            {x.upper() for x in p} == {"OUTP", "OUTN", "OUT", "VDD", "VSS"}]
+            if sorted(x.upper() for x in p) == sorted(BALUN_NODE)]
     assert len(tops) == 1, f"balun view: {len(tops)} subcircuits with ports OUTP OUTN OUT VDD VSS"
     return tops[0]
 
@@ -211,13 +211,14 @@ def second_path(array_n6, product_balun, tile_runs, tmp_path_factory):
         d = w / corner
         kit.prepare_spice_rundir(d)
         (d / "xc.sp").write_text(deck(corner, afile, bfile, "xc.txt"))
-        t0 = time.process_time()
         t1 = time.time()
-        kit.run_ngspice(d / "xc.sp", d)
+        log = kit.run_ngspice(d / "xc.sp", d)
         a = np.loadtxt(d / "xc.txt", ndmin=2)
+        # wr_singlescale: one time column, then the 4 vectors
         assert a.shape[1] == 5 and np.all(np.isfinite(a)), f"{d / 'xc.txt'}: not a 5-column table of numbers"
-        # ngspice writes one scale column when wr_singlescale is set: time, then the 4 vectors
-        return corner, dict(figures(a), wall_s=round(time.time() - t1, 1))
+        m = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+        assert m, f"{d}: ngspice printed no analysis time"
+        return corner, dict(figures(a), wall_s=round(time.time() - t1, 1), analysis_s=float(m.group(1)))
 
     jobs = max(1, min(len(CORNERS), len(os.sched_getaffinity(0)), 2))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -248,7 +249,7 @@ def test_full_code_matches_second_path(second_path, tile_runs, corner):
     print(f"{corner}: CI settled in {ci['periods']} LO periods; second path {XC_PERIODS} periods, "
           f"last window against the one before {xc['drift_db']:+.4f} dB {xc['drift_deg']:+.3f} deg; "
           f"reference current {xc['iref'] * 1e6:.2f} uA ({'in' if inc else 'not in'} the benches' supply "
-          f"figure); {xc['wall_s']} s")
+          f"figure); ngspice analysis {xc['analysis_s']:.1f} s, wall {xc['wall_s']} s")
     assert abs(xc["drift_db"]) < 0.25 * TOL["pout_dbm"][1] and abs(xc["drift_deg"]) < 0.25 * TOL["phase"][1]
     bad = {k: v for k, v in cmp.items() if v[2] > 1}
     assert not bad, bad
@@ -300,6 +301,37 @@ def test_second_path_catches_planted(second_path, tile_runs, tmp_path, fault, fa
         missed = {k for k, v in cmp.items() if v[2] > 1}
         print(corner, fault, {k: cmp[k] for k in missed})
         assert missed == fails, (corner, cmp)
+
+
+def test_deck_follows_the_views_port_order(tmp_path):
+    """The deck connects by port name in the order the views' .subckt lines give: the array's
+    OUTP/OUTN and LO/LOB swapped in a copy of its .subckt line (and the balun's OUTP/OUTN) swap
+    the nodes of XDAC (XBAL); a port the deck does not know is refused."""
+    from dutile.array import netlist as an
+    a = an.generate(SPEC)
+    bal = ".subckt balun OUTP OUTN OUT VDD VSS\nR1 OUTP OUT 1\n.ends\n"
+    fa, fb = tmp_path / "a.sp", tmp_path / "b.sp"
+    fa.write_text(a.text)
+    fb.write_text(bal)
+
+    def xline(d, name):
+        return next(l for l in d.splitlines() if l.startswith(name + " ")).split()
+
+    d0 = deck("tt", fa, fb, "o.txt")
+    assert xline(d0, "XDAC")[1:8] == ["np", "nn", "nsup", "0", "nref", "nlo", "nlob"]
+    assert xline(d0, "XDAC")[-1] == a.top and xline(d0, "XBAL")[1:] == ["np", "nn", "nrf", "nsup", "0", "balun"]
+    line = f".SUBCKT {a.top} " + " ".join(a.ports)
+    assert line in a.text
+    sw = a.ports[:]
+    sw[0], sw[1], sw[5], sw[6] = sw[1], sw[0], sw[6], sw[5]
+    fa.write_text(a.text.replace(line, f".SUBCKT {a.top} " + " ".join(sw)))
+    fb.write_text(bal.replace("OUTP OUTN OUT", "OUTN OUTP OUT"))
+    d1 = deck("tt", fa, fb, "o.txt")
+    assert xline(d1, "XDAC")[1:8] == ["nn", "np", "nsup", "0", "nref", "nlob", "nlo"]
+    assert xline(d1, "XBAL")[1:3] == ["nn", "np"]
+    fa.write_text(a.text.replace(line, line + " EXTRA"))
+    with pytest.raises(AssertionError, match="EXTRA"):
+        deck("tt", fa, fb, "o.txt")
 
 
 def test_fourier_of_this_file_on_a_known_signal():
