@@ -25,6 +25,6 @@ set wr_singlescale
 option numdgt=10
 tran $tstep $tstop $tsave $tstep
 wrdata $out v(nrf) v(nlo) i(vsup) i(vrefsup)
-rusage totanalysis
+rusage time
 .endc
 .end

@@ -175,21 +175,22 @@ code-63 waveforms and must fail the comparison on Pout, resp. phase, at every co
 tree the benches feed IREF from a 1.2 V source VREF of their own, so neither supply figure holds
 the 66.7 uA reference current.
 
-Scratch runs of the two decks (2026-12-18, scripts not kept: `benches.tran_deck` at code 63
-alone with `runner.settled_figures`, and this file's `deck` and `figures`, each on core 1 of a
-shared host) on the extracted array and balun views of `make` on 62c65d4 (build/n6m4/array,
-build/n6m4/balun); tree of 0c549fe:
+`pytest -q -s tests/test_crosscheck.py` on 0c549fe (the session's chain built the array, the
+balun stage and the CI benches of that tree, then the three runs one after the other; all on one
+core of a shared host, 2026-12-18, 37.5 min in all), CI's reported figure / the second path's:
 
-| corner | Pout dBm, benches / second path | phase deg | HD2 dBc | supply mA (no IREF in either) | benches' stop (periods) | second path CPU s |
-|---|---|---|---|---|---|---|
-| tt | -2.929 / -2.889 | -53.46 / -53.57 | -39.12 / -38.91 | 5.728 / 5.745 | 20 | 62 |
-| ff | -2.064 / -2.059 | -24.71 / -24.76 | -38.29 / -38.33 | 5.913 / 5.909 | 46 | 64 |
-| ss | -4.718 / -4.699 | -76.97 / -77.16 | -23.90 / -23.84 | 5.427 / 5.425 | 42 | 62 |
+| corner | Pout dBm | amplitude mV | phase deg | HD2 dBc | supply mA (no IREF in either) | CI's stop (periods) | second path, wall s |
+|---|---|---|---|---|---|---|---|
+| tt | -2.903 / -2.889 | 226.38 / 226.74 | -53.45 / -53.57 | -38.97 / -38.91 | 5.756 / 5.745 | 20 | 56.2 |
+| ff | -2.063 / -2.059 | 249.38 / 249.49 | -24.71 / -24.76 | -38.33 / -38.33 | 5.921 / 5.909 | 42 | 53.1 |
+| ss | -4.708 / -4.699 | 183.90 / 184.10 | -76.96 / -77.16 | -23.91 / -23.84 | 5.417 / 5.425 | 46 | 56.7 |
 
-The largest gaps, 0.040 dB and 0.30 % at tt, are where the benches stopped earliest: the bias
-lines' slow settling (docs/postlayout.md "Settling") is still moving the amplitude there.  The
-second path's last 8-period window moved by +0.008 / +0.016 / -0.011 dB against the one before
-(tt / ff / ss).
+Largest gaps against the tolerances: 0.014 dB Pout (tt), 0.16 % amplitude (tt), 0.20 deg phase
+(ss), 0.07 dB HD2, 0.20 % supply (ff), at most 0.20 of a tolerance.  The second path's last
+8-period window moved by +0.008 / +0.016 / -0.011 dB against the one before (tt / ff / ss): the
+bias lines' slow settling (docs/postlayout.md "Settling").  With the planted faults the same run
+put Pout 3.0 dB off at every corner (30 tolerances) and the phase 107 / 49 / 154 deg off.  In
+CI (two cores) the three runs go two at a time: about 160 CPU-s beside the chain.
 
 What neither check covers is the note of the row `crosscheck.independent` of spec/unmet.yaml: a
 second simulation of the other codes and of INL, DNL, AM-PM, the per-weight phase and unary
