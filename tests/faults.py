@@ -1,9 +1,11 @@
-"""Planted faults: patches under tests/faults/ applied to a copy of a generated view.
+"""Planted faults: patches under tests/faults/ applied to a copy of a generated view or of a
+product module.
 
 A planted fault is never a switch or a function of the product (dutile/): it is a unified diff,
 whose first lines say it is a deliberate test bug, applied here with GNU patch (no fuzz) to a
-copy of the text the product generated.  A patch that does not apply exactly - the product
-changed under it - fails the test that uses it, with patch's own message."""
+copy of the text the product generated or of a product source file.  A patch that does not
+apply exactly - the product changed under it - fails the test that uses it, with patch's own
+message."""
 from __future__ import annotations
 
 import subprocess

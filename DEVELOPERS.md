@@ -198,8 +198,9 @@ restated.  Corners tt/ff/ss stand for tt-typ-typ / ff-bcs-bcs / ss-wcs-wcs.
 ## Planted faults
 
 A planted fault is a unified diff under tests/faults/, applied by tests/faults.py with GNU patch
-(no fuzz) to a copy of a view the product generated; it is never a switch, option or function in
-dutile/. Its first line says `DELIBERATE TEST BUG`, and its comments claim nothing false. A
+(no fuzz) to a copy of a view the product generated, or to a copy of a product module that the
+test then imports from the copy (dutile/characterise/post.py: tests/test_figures_known.py,
+tests/test_crosscheck.py); it is never a switch, option or function in dutile/. Its first line says `DELIBERATE TEST BUG`, and its comments claim nothing false. A
 patch that no longer applies fails the test that uses it. A test that edits a copy of a built
 GDS with klayout.db (tests/test_tile.py, docs/tile.md "Planted faults") plants its fault the
 same way: in tests/, on a copy, never in dutile/. CI runs a fixed list of faults on every
