@@ -19,6 +19,7 @@ is taken by one function with a test on unequal inputs in both orders.
 | characterisation collect | dutile/characterise/runner.py `characterise` | a missing or unreadable output of any code, Monte Carlo run, S22 deck; a corner with fewer than three codes; Monte Carlo codes too few for INL and AM-PM (before any deck runs).  A partial collect (`--collect`) records what it left out (`dropped`) and is never a spec pass | tests/test_collect_gates.py |
 | tile supply | runner.py `results_json`, stage.py `decoder_supply`, `add_decoder_supply` | a corner without the routed decoder's supply (the array alone is `idd_array`, never the row idd); the decoder CDL missing; a corner of the results without its decoder bench (nothing written to any corner) | `test_tile_row_*`, `test_decoder_view_*`, `test_add_decoder_supply_*` |
 | the CI chain and its balun | tests/conftest.py `_Chain.result`, tests/test_postlayout.py | a chain step that raised fails every test that reads it or a later step with the step's one line; a chain that ended without reporting a step fails its readers; a committed balun design whose key is not the one the tree computes fails `test_ci_balun_is_the_committed_design` | `test_chain_*` (tests/test_collect_gates.py), `test_ci_balun_is_the_committed_design` |
+| waveform reduction | dutile/characterise/post.py `analyse_wave`, runner.py `read_table` | a table of fewer than six columns or two rows; a waveform shorter than the window asked for (`benches.WINDOW_PERIODS` periods; before issue 38 it took a shorter window, or values held past the file's end); through `read_table`: a missing, cut, emptied or garbled (word, NaN, inf) file | tests/test_figures_known.py `test_missing_input_raises`, `test_input_cut_inside_a_line_raises`, `test_empty_input_raises`, `test_garbled_number_raises`, `test_window_cut_short_raises` |
 | AM-PM, linearity | dutile/characterise/post.py `ampm`, `linearity`, `extreme` | fewer than two non-zero codes (AM-PM), fewer than three codes (INL), a NaN anywhere | `test_ampm_*`, `test_linearity_*`, tests/test_reductions.py |
 | post-layout tables | dutile/characterise/postlayout.py `table`, `phase_table`, `match_devices` | a missing or non-number figure is FAIL; an extracted corner without its weight-phase or drift codes; the device match pairs by blake2b digests of names (the same pairing in every process, `PYTHONHASHSEED` 0-3) | `test_postlayout_*`, `test_device_match_same_in_every_process` |
 | switch, unit cell, balun, hand, LO skew datasheets | switch/stage.py, unitcell/stage.py, balun/flow.py `worst_corner`, hand.py, array/skew.py | a NaN at any corner (named) | tests/test_reductions.py, tests/test_collect_gates.py `test_skew_*`, `test_unitcell_hand_targets`, `test_balun_cache_without_overlay_is_refused` |
