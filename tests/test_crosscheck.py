@@ -17,10 +17,10 @@ docs/characterisation.md.
 
 Compared (TOL, at each corner): Pout within 0.1 dB, amplitude within 1.2 %, phase of v(out)
 against the LO fundamental within 1 deg (a swapped LO edge or sense is 180 deg), HD2 within
-1 dB, supply within 2 % (like with like: the supply figure is the current of the 1.2 V source
-feeding the array's VDD pin and the balun's centre tap; the reference current is added to this
-path's figure only when the benches feed IREF from that same source, read from the benches'
-deck).  CI cost: three transients of XC_PERIODS periods (docs/characterisation.md "Second
+1 dB, supply within 0.5 % (the supply figure as docs/characterisation.md defines it: the current
+of the 1.2 V source feeding the array's VDD pin and the balun's centre tap, plus the reference
+current IREF, which this path feeds from a 1.2 V source of its own and adds; a supply figure
+that leaves IREF out, 1.2 % of it at the default size, fails).  CI cost: three transients of XC_PERIODS periods (docs/characterisation.md "Second
 simulation path" gives the CPU seconds).
 
 Planted faults (tests/faults/pout_factor2.patch, tests/faults/phase_sense_swapped.patch on a copy
@@ -54,7 +54,7 @@ XC_PERIODS = 40           # LO periods from the operating point (a count, never 
 XC_WINDOW = 8             # the last XC_WINDOW periods are reduced
 XC_TSTEP = 5e-12          # largest time step
 TOL = {"pout_dbm": ("abs", 0.1), "amp": ("rel", 0.012), "phase": ("deg", 1.0),
-       "hd2_dbc": ("abs", 1.0), "idd": ("rel", 0.02)}
+       "hd2_dbc": ("abs", 1.0), "idd": ("rel", 0.005)}
 
 
 # ---- the deck, from the views' ports ---------------------------------------------------------
@@ -172,14 +172,6 @@ def _ci_deck(tile_runs, cname: str) -> str:
     return ds[0].read_text()
 
 
-def iref_from_supply(ci_deck: str) -> bool:
-    """Whether the benches' deck feeds the reference current from the supply source VDD (then
-    the supply figure holds it) or from a source of its own."""
-    m = re.search(r"^IREF\s+(\S+)\s+(\S+)", ci_deck, re.M | re.I)
-    assert m, "benches' deck: no IREF line"
-    return m.group(1).lower() == "vdd"
-
-
 def ci_figures(tile_runs, corner: str) -> dict:
     """CI's reported figures of the extracted tile at full code at this corner: the code-63
     figures and the corner summary's pout_fs, idd_fs, hd2_fs (the datasheet's)."""
@@ -193,9 +185,10 @@ def ci_figures(tile_runs, corner: str) -> dict:
             "idd": s["idd_fs"] * 1e-3, "periods": c["settle"]["periods"]}
 
 
-def compare(ci: dict, xc: dict, iref_in_supply: bool) -> dict:
-    """{figure: (CI, second path, off in tolerances)} for every figure of TOL."""
-    mine = dict(xc, idd=xc["idd_vsup"] + (xc["iref"] if iref_in_supply else 0.0))
+def compare(ci: dict, xc: dict) -> dict:
+    """{figure: (CI, second path, off in tolerances)} for every figure of TOL; the second path's
+    supply holds the reference current (the definition's supply current)."""
+    mine = dict(xc, idd=xc["idd_vsup"] + xc["iref"])
     return {k: (ci[k], mine[k], off(k, ci[k], mine[k])) for k in TOL}
 
 
@@ -242,14 +235,12 @@ def test_full_code_matches_second_path(second_path, tile_runs, corner):
     bounded well inside TOL."""
     ci = ci_figures(tile_runs, corner)
     xc = second_path[corner]
-    inc = iref_from_supply(_ci_deck(tile_runs, CORNERS[corner][0]))
-    cmp = compare(ci, xc, inc)
+    cmp = compare(ci, xc)
     for k, (a, b, o) in cmp.items():
         print(f"{corner} {k}: CI {a:.6g}, second path {b:.6g} ({o:.2f} of the tolerance)")
     print(f"{corner}: CI settled in {ci['periods']} LO periods; second path {XC_PERIODS} periods, "
           f"last window against the one before {xc['drift_db']:+.4f} dB {xc['drift_deg']:+.3f} deg; "
-          f"reference current {xc['iref'] * 1e6:.2f} uA ({'in' if inc else 'not in'} the benches' supply "
-          f"figure); ngspice analysis {xc['analysis_s']:.1f} s, wall {xc['wall_s']} s")
+          f"reference current {xc['iref'] * 1e6:.2f} uA (in the supply figure); ngspice analysis {xc['analysis_s']:.1f} s, wall {xc['wall_s']} s")
     assert abs(xc["drift_db"]) < 0.25 * TOL["pout_dbm"][1] and abs(xc["drift_deg"]) < 0.25 * TOL["phase"][1]
     bad = {k: v for k, v in cmp.items() if v[2] > 1}
     assert not bad, bad
@@ -296,8 +287,7 @@ def test_second_path_catches_planted(second_path, tile_runs, tmp_path, fault, fa
         own = _rereduced(post, tile_runs, corner)
         assert own["pout_dbm"] == ci["pout_dbm"] and own["phase"] == ci["phase"]
         bad = _rereduced(m, tile_runs, corner)
-        inc = iref_from_supply(_ci_deck(tile_runs, CORNERS[corner][0]))
-        cmp = compare(dict(ci, **bad), second_path[corner], inc)
+        cmp = compare(dict(ci, **bad), second_path[corner])
         missed = {k for k, v in cmp.items() if v[2] > 1}
         print(corner, fault, {k: cmp[k] for k in missed})
         assert missed == fails, (corner, cmp)
@@ -351,3 +341,12 @@ def test_fourier_of_this_file_on_a_known_signal():
     assert abs(f["hd2_dbc"] - 20 * math.log10(0.1)) < 0.05
     assert abs(f["idd_vsup"] / 4e-3 - 1) < 1e-3 and abs(f["iref"] / 66.7e-6 - 1) < 1e-6
     assert abs(f["drift_db"]) < 1e-3
+
+
+def test_second_path_sees_a_supply_without_the_reference_current(second_path, tile_runs):
+    """CI's full-code supply short of iunit (the transient benches fed IREF from a source of their
+    own until issue 37) fails the comparison at every corner; nothing else does."""
+    for corner in CORNERS:
+        ci = ci_figures(tile_runs, corner)
+        cmp = compare(dict(ci, idd=ci["idd"] - SPEC.iunit), second_path[corner])
+        assert {k for k, v in cmp.items() if v[2] > 1} == {"idd"}, (corner, cmp)

@@ -169,18 +169,20 @@ checks both files against the benches' copies, to the byte):
 | settling | until two 4-period windows agree (0.01 dB, 0.05 deg) | a fixed 40 LO periods |
 | step | 8 ps | 5 ps |
 | reduction | post.harmonics: uniform resampling, 128 points a period, last 4 periods | trapezoid sums over ngspice's own time points, last 8 periods, in the test file |
-| supply | mean i(VDD) over the window | mean i(VSUP) over the window; the reference current from a source of its own, added only when the benches feed IREF from VDD (read from the benches' deck) |
+| supply | mean i(VDD) over the window (IREF fed from VDD) | mean i(VSUP) over the window plus the reference current, fed from a source of its own (the definition's supply) |
 
 Shared by both: ngspice and the kit's models (run through `kit.run_ngspice`: the kit's
 .spiceinit, one thread), the two views, the compiler inputs (iunit, 50 ohm, 2.5 GHz, 1.2 V) and
 the definitions above.  Compared at tt, ff and ss: Pout within 0.1 dB, amplitude 1.2 %, phase of
 v(out) against the LO fundamental 1 deg (a swapped LO edge or sense moves it by 180 deg), HD2
-1 dB, supply 2 %; the second path's last window against the one before must agree within a
+1 dB, supply 0.5 % (a supply without IREF, 1.2 % short at the default size, fails:
+test_second_path_sees_a_supply_without_the_reference_current); the second path's last window against the one before must agree within a
 quarter of the Pout and phase tolerances.  Planted faults on a copy of post.py
 (tests/faults/pout_factor2.patch, tests/faults/phase_sense_swapped.patch) re-reduce CI's own
-code-63 waveforms and must fail the comparison on Pout, resp. phase, at every corner.  On this
-tree the benches feed IREF from a 1.2 V source VREF of their own, so neither supply figure holds
-the 66.7 uA reference current.
+code-63 waveforms and must fail the comparison on Pout, resp. phase, at every corner.  The
+table below was made before issue 37, when the benches fed IREF from a 1.2 V source VREF of
+their own: neither supply figure there holds the 66.7 uA reference current, and the supply was
+then compared within 2 %.
 
 `pytest -q -s tests/test_crosscheck.py` on 0c549fe (the session's chain built the array, the
 balun stage and the CI benches of that tree, then the three runs one after the other; all on one
