@@ -231,30 +231,33 @@ rows:
     figure: compliance_headroom
     corner: tt
     issue: 35
-    note: "compliance 0.328 V at tt; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; an operating point of the generated array at ss puts the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (issue 35)"
+    note: "compliance 0.328 V at tt; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; issue 35 reports an operating point of the generated array at ss with the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (not run by the tests)"
     best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
     attempts:
       - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+      - {date: 2026-12-18, commit: a1b837b, tried: "make on a clean clone (the limit from the build's hand.json through stage.compliance_margin) and .ci/run on a clean clone (test_compliance_below_switch_tail)", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V (the same; best stays)"}
     out_of_reach: false
   - id: n6m4.unitcell.compliance.ff
     block: n6m4 unit current source (66.7 uA) under the unary cell's switch
     figure: compliance_headroom
     corner: ff
     issue: 35
-    note: "compliance 0.328 V at ff; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; an operating point of the generated array at ss puts the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (issue 35)"
+    note: "compliance 0.328 V at ff; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; issue 35 reports an operating point of the generated array at ss with the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (not run by the tests)"
     best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
     attempts:
       - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+      - {date: 2026-12-18, commit: a1b837b, tried: "make on a clean clone (the limit from the build's hand.json through stage.compliance_margin) and .ci/run on a clean clone (test_compliance_below_switch_tail)", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V (the same; best stays)"}
     out_of_reach: false
   - id: n6m4.unitcell.compliance.ss
     block: n6m4 unit current source (66.7 uA) under the unary cell's switch
     figure: compliance_headroom
     corner: ss
     issue: 35
-    note: "compliance 0.328 V at ss; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; an operating point of the generated array at ss puts the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (issue 35)"
+    note: "compliance 0.328 V at ss; switch tail at ss 0.279 V (hand analysis of the switch the build draws; tt 0.332, ff 0.387 V), limit 0.279 - 0.030 = 0.249 V; issue 35 reports an operating point of the generated array at ss with the unary tail at 0.282 V, where the unit current is 1.65 % below its saturated line (not run by the tests)"
     best: {value: -0.079, commit: 62c65d4, date: 2026-12-18}
     attempts:
       - {date: 2026-12-18, commit: 62c65d4, tried: "measured: make on a clean clone (build/n6m4/unitcell/datasheet.md, the limit from the build's hand.json); tests/test_unitcell.py test_compliance_below_switch_tail, the same unit bench", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V"}
+      - {date: 2026-12-18, commit: a1b837b, tried: "make on a clean clone (the limit from the build's hand.json through stage.compliance_margin) and .ci/run on a clean clone (test_compliance_below_switch_tail)", result: "compliance 0.328 V against 0.249 V: headroom -0.079 V (the same; best stays)"}
     out_of_reach: false
   - id: tile.postlayout.pout_fs.tt
     block: n6m4 tile, extracted (array + decoder + balun)

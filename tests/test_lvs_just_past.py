@@ -217,6 +217,18 @@ def test_lvs_catches_top_level_pin_mixup(ring, case, tmp_path):
     assert not r.match, r.summary()
 
 
+def test_kit_lvs_pairs_a_top_cells_pins_by_name(ring, tmp_path):
+    """What the kit LVS does not compare (docs/gates.md): the port order of the top cell's own
+    .SUBCKT line.  The unit cell alone with its two gate ports swapped in that line, body
+    unchanged, matches: its pins are paired by name.  The same swap is a mismatch where the
+    subcircuit is instantiated by position (test_lvs_case_row, ports_swapped_in_subckt_line).
+    Should the kit start to compare it, this test fails and the docs are to be changed."""
+    out, _, unit = ring
+    (tmp_path / "unit.cdl").write_text(swap_gate_ports((out / f"{unit}.cdl").read_text(), unit))
+    r = run_lvs(out / f"{unit}.gds", tmp_path / "unit.cdl", unit, tmp_path / "lvs")
+    assert r.match, r.summary()
+
+
 def test_lvs_edges_catch_planted_ignored_top_ports(ring, tmp_path):
     """A copy of dutile/signoff/lvs.py that runs the kit LVS with --ignore_top_ports_mismatch
     (tests/faults/lvs_ignore_top_ports.patch): the damage cases of this file whose verdict

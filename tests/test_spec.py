@@ -47,6 +47,16 @@ def test_swing_split_is_the_balun_loops_target():
     assert spectab.bench_limit("swing_split") == optimize.SWING_TOL_DB
 
 
+def test_compliance_headroom_is_the_unit_cells_rule():
+    """The bench limit compliance_headroom takes the tail dip the unit-cell stage subtracts
+    (benches.TAIL_DIP) as its condition states it, and the stage judges it through the table."""
+    from dutile.unitcell import benches, stage
+    row = {r["id"]: r for r in spectab.load_benches()}["compliance_headroom"]
+    assert f"{benches.TAIL_DIP * 1e3:.0f} mV" in row["condition"] and benches.TAIL_DIP == 0.03
+    assert stage.compliance_margin(0.40, 0.37) == pytest.approx(0.0)
+    assert stage.compliance_margin(0.40, 0.3701) < 0 < stage.compliance_margin(0.40, 0.3699)
+
+
 def test_bench_limits_refuse_a_garbled_table(tmp_path):
     """No `benches` list, or a bench serving no row of the table: an error, never a limit."""
     data = yaml.safe_load(spectab.SPEC_FILE.read_text())

@@ -63,8 +63,8 @@ row by row, each row its own test with its verdict asserted:
   tests/faults/geomcheck_tolerance_ten_percent.patch (`TOL = 0.10`): the three just-past rows
   pass; with it in the product five tests fail (those three, Rs x 0.989 and the planted test).  Under a second.
 
-What the kit LVS does not compare, from scratch runs on this tree (not kept): the order of the
-top cell's own .SUBCKT line (the unit cell alone with `D VBC VBN VSS` in its line, body
+What the kit LVS does not compare (`test_kit_lvs_pairs_a_top_cells_pins_by_name` asserts it on
+every CI run): the order of the top cell's own .SUBCKT line (the unit cell alone with `D VBC VBN VSS` in its line, body
 unchanged, matches: its pins are matched by name); a swap in that line is a mismatch only where
 the subcircuit is instantiated, as in the ring.  DRC rule kinds just past their limits are not
 built (unmet row `gates.edge_cases`).

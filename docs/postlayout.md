@@ -53,7 +53,7 @@ the loops pick decides them.  Both designs are the loops' own answers to inputs 
 less than the key's rounding; the figures of either were not a reason to take it.  What would
 make those rows a property of the design rather than of the optimum picked: a loop objective
 that holds the tile's figures, or a loop that converges to one optimum; neither is built.
-`make test` on a clean clone of 7e766aa (2 cores): the same design from the stage's cache,
+`make venv && make test` on a clean clone of 7e766aa (`CI=true`, empty HOME, `taskset -c 6,7`): the same design from the stage's cache,
 extracted on CI's codes 1 2 4 32 63: Pout -3.045 / -2.239 / -4.850 dBm, AM-PM 6.11 / 7.00 /
 5.19 deg, INL 0.324 / 0.179 / 0.530 LSB, HD2 -41.08 / -38.55 / -25.13 dBc.
 

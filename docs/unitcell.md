@@ -103,8 +103,10 @@ continuations, unquoted values, M elements: the reader only maps M lines to its 
 
 ## Datasheet, iunit = 66.7 uA, 6 bit (the default size)
 
-Run: `make` on a clean clone of 62c65d4 (build/n6m4/unitcell/datasheet.md, the unit-cell stage
-with the build's hand.json: switch tail 0.332 / 0.387 / 0.279 V at tt / ff / ss).  The
+Run: `HOME=$(mktemp -d) DUTILE_JOBS=5 make` on a clean clone of a1b837b
+(build/n6m4/unitcell/datasheet.md, the unit-cell stage with the build's hand.json: switch tail
+0.332 / 0.387 / 0.279 V at tt / ff / ss); `make` on 62c65d4 (empty build folder, the limit then
+already read from hand.json by the datasheet but not by the test) wrote the same table.  The
 compliance row's limit is the switch tail at ss less 30 mV.
 
 | figure | target | tt-typ-typ | ff-bcs-bcs | ss-wcs-wcs | margin | pass |
@@ -123,9 +125,10 @@ compliance row's limit is the switch tail at ss less 30 mV.
 
 The compliance is missed at every corner: the switch of the unary cell (W 2.22 um per MSB cell
 at L 0.13 um, hand analysis) puts its source at 0.279 V at ss, below the 0.328 V the unit needs.
-A second look outside the project's benches (issue 35): an operating point of the generated
-array at ss (IREF into its pin, full code, LO high, outputs at VDD) puts the unary tail at
-0.282 V, where one unit source with that bias is 1.65 % below its saturated line.  Earlier
+Issue 35 reports a second look outside the project's benches, not run by its tests: an
+operating point of the generated array at ss (IREF into its pin, full code, LO high, outputs at
+VDD) puts the unary tail at 0.282 V, where one unit source with that bias is 1.65 % below its
+saturated line.  Earlier
 text here held the compliance against 0.351 V, the tail of an earlier switch
 (0.381 V at ss), typed into the benches: that number is gone.  What would give the headroom (a
 wider switch, a lower source overdrive, a cascode at lower Vdsat) is not done; the rows stay on
